@@ -1,0 +1,97 @@
+# Deck pieces shared by the benches
+
+import numpy as np
+
+F_REF = 180e6
+N_DIV = 32
+F_TARGET = F_REF * N_DIV
+REF_EDGE = 100e-12
+REF_SOURCE_OHMS = 100
+
+
+def supplies(here):
+    """Supplies of the IP (vdd) and of the serializer loads (vdd_ser), and the serializer's bias."""
+    return "\n".join([
+        f"vsupply vdd 0 {here.vdd}",
+        f"vserial vdd_ser 0 {here.vdd}",
+        "vground vss 0 0",
+        "xserial_bias sbn sbp shold slo shi vdd_ser vss bias",
+    ])
+
+
+def levels(here, **bits):
+    """Static control levels, 0 or 1 each, driven as CMOS levels."""
+    return "\n".join(f"vctl_{name} {name} 0 {here.vdd * int(bool(value))}"
+                     for name, value in bits.items())
+
+
+def band_bits(band):
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} outside 0 to 15")
+    return {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def clock_generator(prefix="xclock", vctrl="vctrl"):
+    """The clock generator with a serializer clock input on each output."""
+    lines = [f"{prefix} {vctrl} fb seq ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn",
+             "+ b0 b1 b2 b3 core_en full_en half_en seq_en vbn vdd vss nelquad_clock",
+             "xmain_bias vbn vbp vhold vlo vhi vdd vss bias"]
+    lines += serializer_loads()
+    return "\n".join(lines)
+
+
+def serializer_loads():
+    return ["xser_i ck_ip ck_in sbn vdd_ser vss serload",
+            "xser_q ck_qp ck_qn sbn vdd_ser vss serload",
+            "xser_hi hck_ip hck_in sbn vdd_ser vss serload",
+            "xser_hq hck_qp hck_qn sbn vdd_ser vss serload"]
+
+
+def kick(tank_i, tank_q, frequency, lead="i", amplitude=2e-3, stop=0.3e-9):
+    """Quadrature current kick into both tanks for the first stop seconds.
+
+    lead names the tank that leads by 90 deg. The envelope falls to zero at stop, so the core then
+    runs on its own.
+    """
+    if lead not in ("i", "q"):
+        raise ValueError("lead is i or q")
+    shift = -np.pi / 2 if lead == "i" else np.pi / 2
+    envelope = f"{amplitude}*max(0,1-time/{stop})"
+    omega = 2 * np.pi * frequency
+    return "\n".join([
+        f"bkick_i {tank_i[0]} {tank_i[1]} i={envelope}*cos({omega}*time)",
+        f"bkick_q {tank_q[0]} {tank_q[1]} i={envelope}*cos({omega}*time+({shift}))",
+    ])
+
+
+def reference_edges(first, cycles, step=0.0, step_from=1):
+    """Rising edge times of the reference, with a delay step from edge step_from on."""
+    edges = first + np.arange(cycles) / F_REF
+    edges[step_from:] += step
+    return edges
+
+
+def reference(here, edges, node="ref", stop=None):
+    """Reference clock from rising edges, through the pad's source resistance, with real edges."""
+    half = 0.5 / F_REF
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for time, value in ((edge - REF_EDGE / 2, 0.0), (edge + REF_EDGE / 2, here.vdd),
+                            (edge + half - REF_EDGE / 2, here.vdd), (edge + half + REF_EDGE / 2, 0.0)):
+            if time > points[-1][0]:
+                points.append((time, value))
+    if stop is not None and stop > points[-1][0]:
+        points.append((stop, points[-1][1]))
+    text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    return f"vref_source ref_pad 0 pwl({text})\nrref_source ref_pad {node} {REF_SOURCE_OHMS}"
+
+
+def pump_path():
+    """Bias, pfd, pump and filter as the IP connects them."""
+    return "\n".join([
+        "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
+        "xpfd ref fb up upb dn dnb vdd vss pfd",
+        "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
+        "xlf vctrl vss lf",
+        "cw_vctrl vctrl vss 20f",
+    ])

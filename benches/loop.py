@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# Closed-loop bench
+
+import os
+import sys
+
+import numpy as np
+
+import fixtures
+import measure
+import oscillator
+import simulate
+from simulate import progress, report
+
+MODES = ("full", "half")
+SETTLE_STOP = 3e-6
+SETTLE_ERROR = 1e-9
+STEP = 100e-12
+TRAN_CYCLES = 10
+STEPS_PER_VCO_CYCLE = 100
+
+
+def mode():
+    name = os.environ.get("NQ_MODE", "full")
+    if name not in MODES:
+        raise simulate.SimulationError(f"mode {name!r}: valid modes are {', '.join(MODES)}")
+    return name
+
+
+# Settling run: transistor pfd, cp, lf and bias, fitted oscillator and dividers
+
+def settle_deck(here, fit):
+    first_fb = 2e-9
+    cycles = int(SETTLE_STOP * fixtures.F_REF) + 1
+    edges = fixtures.reference_edges(first_fb + SETTLE_ERROR, cycles)
+    body = "\n".join([
+        fixtures.supplies(here),
+        fixtures.levels(here, cp_en=1, hold=0),
+        fixtures.pump_path(),
+        fixtures.reference(here, edges, stop=SETTLE_STOP),
+        oscillator.behavioural(here, fit, first_fb),
+    ])
+    vectors = {"ref_in": "v(ref)", "fb_in": "v(fb)", "control": "v(vctrl)"}
+    return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, 50e-12)
+
+
+# Ten reference cycles on transistors, from lock, with and without a phase step
+
+def tran_deck(here, band, fit, half, step):
+    tank = ("xpll.xclock.ti_p", "xpll.xclock.ti_n"), ("xpll.xclock.tq_p", "xpll.xclock.tq_n")
+    edges = fixtures.reference_edges(fit["first_edge"], TRAN_CYCLES + 1, step=step)
+    stop = edges[-1] + 0.5 / fixtures.F_REF
+    preset = oscillator.divider_preset("xpll.xclock", here.vdd)
+    body = "\n".join([
+        fixtures.supplies(here),
+        fixtures.levels(here, cp_en=1, hold=0, **oscillator.enables(band, half)),
+        "xpll ref fb fb2 clk90 seq lo hi ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn",
+        "+ b0 b1 b2 b3 core_en cp_en hold full_en half_en seq_en vdd vss nelquad",
+        *fixtures.serializer_loads(),
+        fixtures.reference(here, edges, stop=stop),
+        fixtures.kick(*tank, fixtures.F_TARGET, lead="i"),
+        f".ic v(xpll.vctrl)={fit['v_lock']:.5f} {preset}",
+    ])
+    vectors = {"tank_i": "v(xpll.xclock.ti_p)-v(xpll.xclock.ti_n)", "ref_in": "v(ref)",
+               "fb_in": "v(fb)", "control": "v(xpll.vctrl)", "supply": "-i(vsupply)"}
+    step_time = 1 / (fixtures.F_TARGET * STEPS_PER_VCO_CYCLE)
+    return simulate.deck(here, f"ten-cycle run, step {step * 1e12:.0f} ps", body, vectors, stop,
+                         step_time)
+
+
+def tran_figures(here, waves):
+    time = waves["time"]
+    ref_edges = measure.crossings(time, waves["ref_in"], here.vdd / 2)
+    fb_edges = measure.crossings(time, waves["fb_in"], here.vdd / 2)
+    vco_edges = measure.crossings(time, waves["tank_i"], 0.0)
+    counts = measure.cycle_counts(vco_edges, fb_edges)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    power = measure.average_power(time, waves["supply"], here.vdd, fb_edges[0], fb_edges[-1])
+    return dict(counts=counts, errors=errors, power=power, vctrl=float(waves["control"][-1]))
+
+
+def main():
+    here = simulate.corner()
+    half = mode() == "half"
+    progress(f"loop bench at {here.name}, {mode()} mode")
+    cpu = 0.0
+
+    band, used = oscillator.choose_band(here, half)
+    cpu += used
+    fit, used = oscillator.fit(here, band, half)
+    cpu += used
+    progress(f"lock point {fit['v_lock']:.4f} V, gain {fit['gain'] / 1e6:.0f} MHz/V, "
+             f"first fb edge {fit['first_edge'] * 1e9:.3f} ns")
+
+    progress("settling run and the two ten-cycle runs, side by side")
+    decks = {"settle": settle_deck(here, fit),
+             "tran_step": tran_deck(here, band, fit, half, STEP),
+             "tran_twin": tran_deck(here, band, fit, half, 0.0)}
+    runs = simulate.run_all(here, decks)
+    cpu += sum(run[1] for run in runs.values())
+    for name, (_, seconds) in runs.items():
+        progress(f"{name}: {seconds:.0f} s of CPU")
+
+    waves = runs["settle"][0]
+    ref_edges = measure.crossings(waves["time"], waves["ref_in"], here.vdd / 2)
+    fb_edges = measure.crossings(waves["time"], waves["fb_in"], here.vdd / 2)
+    settle_errors = measure.phase_errors(ref_edges, fb_edges)
+    settle_locked, settle_mean, settle_spread = measure.lock_decision(settle_errors)
+
+    stepped = tran_figures(here, runs["tran_step"][0])
+    twin = tran_figures(here, runs["tran_twin"][0])
+    cycles = min(stepped["errors"].size, twin["errors"].size)
+    difference, correction = measure.step_response(stepped["errors"][:cycles],
+                                                   twin["errors"][:cycles], STEP)
+    drift = float(np.polyfit(np.arange(twin["errors"].size), twin["errors"], 1)[0])
+    counts = np.concatenate([stepped["counts"], twin["counts"]])
+    count_ok, sign_ok = measure.ten_cycle_checks(counts, correction,
+                                                 stepped["vctrl"] - twin["vctrl"], STEP,
+                                                 fixtures.N_DIV)
+    locked = settle_locked and count_ok and sign_ok
+
+    report("lock", float(locked))
+    report("settle_band", band)
+    report("settle_gain_mhz_per_v", fit["gain"] / 1e6)
+    report("settle_vctrl_v", float(waves["control"][-1]))
+    report("settle_error_mean_ps", settle_mean * 1e12)
+    report("settle_error_spread_ps", settle_spread * 1e12)
+    report("settle_lock", float(settle_locked))
+    report("tran_count_min", float(counts.min()))
+    report("tran_count_max", float(counts.max()))
+    report("tran_correction_ps", float(correction[-1]) * 1e12)
+    report("tran_vctrl_step_mv", (stepped["vctrl"] - twin["vctrl"]) * 1e3)
+    report("tran_twin_drift_ps", drift * 1e12)
+    report("power_mw", twin["power"] * 1e3)
+    report("cpu_s", cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (simulate.SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+# Oscillator and divider fits shared by the loop benches
+
+import numpy as np
+
+import fixtures
+import measure
+import simulate
+from simulate import progress
+
+FIT_VCTRL = (0.40, 0.60, 0.80)
+WINDOW = (0.35, 0.85)
+FB_EDGE_GAIN = 20
+FB_SOURCE_OHMS = 200
+
+
+def enables(band, half):
+    return dict(fixtures.band_bits(band), core_en=1, full_en=int(not half), half_en=int(half),
+                seq_en=0)
+
+
+def divider_preset(prefix, vdd):
+    """A definite divider state: the CML stages tipped one way, TSPC outputs high (state nodes low).
+
+    The CML dividers are symmetric and can otherwise stay balanced in a transient.
+    """
+    tipped = [f"v({prefix}.{stage}_ip)={vdd} v({prefix}.{stage}_in)={vdd - 0.3:.3f}"
+              for stage in ("d1", "d2", "d3")]
+    stored = [f"v({prefix}.{stage}.d)=0" for stage in ("xt1", "xt2", "xt3")]
+    return " ".join(tipped + stored)
+
+
+# Fits of the oscillator and dividers
+
+def clock_deck(here, band, vctrl, stop, half, with_divider=True):
+    """The clock generator at a band, with vctrl a fixed level or a pwl text."""
+    tank = ("xclock.ti_p", "xclock.ti_n"), ("xclock.tq_p", "xclock.tq_n")
+    body = "\n".join([
+        fixtures.supplies(here),
+        fixtures.levels(here, **enables(band, half)),
+        f"vfix vctrl 0 {vctrl}",
+        fixtures.clock_generator(),
+        fixtures.kick(*tank, fixtures.F_TARGET, lead="i"),
+        f".ic {divider_preset('xclock', here.vdd)}",
+    ])
+    vectors = {"tank_i": "v(xclock.ti_p)-v(xclock.ti_n)"}
+    if with_divider:
+        vectors["fb_out"] = "v(fb)"
+    step = 1 / (fixtures.F_TARGET * 50)
+    return simulate.deck(here, f"oscillator fit, band {band}, vctrl {vctrl}", body, vectors,
+                         stop, step)
+
+
+def choose_band(here, half):
+    """Two short runs at mid window give the band step; the band nearest the target is taken."""
+    progress("band estimate: bands 7 and 8 at 0.60 V")
+    runs = simulate.run_all(here, {f"band{band}": clock_deck(here, band, 0.6, 4e-9, half, False)
+                                   for band in (7, 8)})
+    frequency = {band: measure.frequency(runs[f"band{band}"][0]["time"],
+                                         runs[f"band{band}"][0]["tank_i"], cycles=8)
+                 for band in (7, 8)}
+    step = frequency[7] - frequency[8]
+    if step <= 0:
+        raise simulate.SimulationError(f"band 7 is not above band 8: {frequency}")
+    band = int(np.clip(np.rint(8 + (frequency[8] - fixtures.F_TARGET) / step), 0, 15))
+    progress(f"band {band} (band 8 at {frequency[8] / 1e9:.4f} GHz, step {step / 1e6:.1f} MHz)")
+    return band, sum(run[1] for run in runs.values())
+
+
+def fit(here, band, half):
+    """Frequency against vctrl and the first fb edge from the preset, at this corner."""
+    decks = {f"fit{index}": clock_deck(here, band, vctrl, 10e-9, half)
+             for index, vctrl in enumerate(FIT_VCTRL)}
+    runs = simulate.run_all(here, decks)
+    frequencies, first_edges = [], []
+    for index in range(len(FIT_VCTRL)):
+        waves = runs[f"fit{index}"][0]
+        frequencies.append(measure.frequency(waves["time"], waves["tank_i"], cycles=32))
+        edges = measure.crossings(waves["time"], waves["fb_out"], here.vdd / 2)
+        if edges.size < 2:
+            raise simulate.SimulationError(f"fit{index}: fb has {edges.size} rising edges")
+        first_edges.append(edges[0])
+    coefficients = np.polyfit(FIT_VCTRL, frequencies, 2)
+    roots = [root.real for root in np.roots(coefficients - [0, 0, fixtures.F_TARGET])
+             if abs(root.imag) < 1e-9 and WINDOW[0] - 0.2 <= root.real <= WINDOW[1] + 0.2]
+    if not roots:
+        raise simulate.SimulationError(
+            f"band {band}: the target is not reached, f = {np.round(np.array(frequencies) / 1e9, 4)} GHz")
+    v_lock = min(roots, key=lambda root: abs(root - 0.6))
+    gain = np.polyval(np.polyder(coefficients), v_lock)
+    first_edge = float(np.interp(v_lock, FIT_VCTRL, first_edges))
+    cpu = sum(run[1] for run in runs.values())
+    for vctrl, frequency in zip(FIT_VCTRL, frequencies):
+        progress(f"fit: {vctrl:.2f} V gives {frequency / 1e9:.4f} GHz")
+    return dict(coefficients=coefficients, v_lock=v_lock, gain=gain, first_edge=first_edge), cpu
+
+
+
+def behavioural(here, fit, first_fb):
+    """Fitted oscillator and divider by 32: fb rises at first_fb and every 32 VCO cycles after."""
+    a2, a1, a0 = fit["coefficients"]
+    f0 = fixtures.F_TARGET
+    offset = f0 * first_fb
+    return "\n".join([
+        "* fitted oscillator: phase in VCO cycles, relative to the target frequency",
+        f"bphase 0 phase i=({a2}*v(vctrl)*v(vctrl)+{a1}*v(vctrl)+{a0})-{f0}",
+        "cphase phase 0 1",
+        "* fitted divider by 32 with real edges",
+        f"bdivider fb_drive 0 v={here.vdd}/2*(1+tanh({FB_EDGE_GAIN}*"
+        f"sin(2*pi*({f0}*time+v(phase)-{offset})/{fixtures.N_DIV})))",
+        f"rdivider fb_drive fb {FB_SOURCE_OHMS}",
+        f".ic v(phase)=0 v(vctrl)={fit['v_lock']:.5f}",
+    ])

@@ -1,0 +1,147 @@
+# ngspice runs for the benches
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = ["cells/nelquad.spice", "cells/coil.spice", "cells/serload.spice"]
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+ERRORS = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector|"
+                    r"could not find|unknown subckt|not found", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    seed: int
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner():
+    """The corner that signoff hands to a command bench."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                               "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(key)]
+    if missing:
+        raise SimulationError("run under signoff: " + ", ".join(missing) + " not set")
+    here = Corner(name=os.environ["SIGNOFF_CORNER"],
+                  vdd=float(os.environ["SIGNOFF_VDD"]),
+                  temp=float(os.environ["SIGNOFF_TEMP"]),
+                  seed=int(os.environ.get("SIGNOFF_SEED") or 0),
+                  header=Path(os.environ["SIGNOFF_HEADER"]),
+                  netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                  folder=Path(os.environ["SIGNOFF_DIR"]))
+    for path in (here.header, here.netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    _spiceinit(here.folder)
+    return here
+
+
+def _spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12"]
+    for name in OSDI:
+        if not (kit / name).is_file():
+            raise SimulationError(f"{kit / name} is missing")
+        lines.append(f"osdi {kit / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def jobs():
+    return max(1, int(os.environ.get("NQ_JOBS", "4")))
+
+
+def deck(here, title, body, vectors, stop, step, start=0.0, options=""):
+    """A transient deck on the corner's header and cells.
+
+    vectors maps each output name to an ngspice expression (v(x.node), i(vsupply), ...).
+    """
+    includes = [f".include {here.header}", f".include {here.netlist}"]
+    includes += [f".include {ROOT / model}" for model in MODELS]
+    probes = sorted(set(re.findall(r"[vi]\([^()]+\)", " ".join(vectors.values()))))
+    lets = [f"let {name} = {expression}" for name, expression in vectors.items()]
+    return "\n".join([
+        f"* {title}",
+        *includes,
+        ".option method=trap reltol=1e-4 " + options,
+        body,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(probes),
+        f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}",
+        *lets,
+        "wrdata {data} " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(here, name, text):
+    """Run one deck in the corner's folder; returns the waveforms by vector name and CPU seconds."""
+    data = here.folder / f"{name}.dat"
+    log = here.folder / f"{name}.log"
+    source = here.folder / f"{name}.cir"
+    if data.exists():
+        data.unlink()
+    source.write_text(text.replace("{data}", data.name))
+    with log.open("w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", source.name], cwd=here.folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    output = log.read_text(errors="replace")
+    found = ERRORS.search(output)
+    if process.returncode != 0 or found:
+        where = found.group(0) if found else f"exit {process.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+    return read(data), cpu
+
+
+def read(path):
+    """Columns of a wrdata file with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name}: no data written")
+    with path.open() as handle:
+        names = handle.readline().split()
+    values = np.loadtxt(path, skiprows=1, ndmin=2)
+    if values.shape[0] < 3 or values.shape[1] != len(names):
+        raise SimulationError(f"{path.name}: {values.shape} values for {len(names)} names")
+    return {key: values[:, column] for column, key in enumerate(names)}
+
+
+def run_all(here, decks):
+    """Run several decks side by side, one ngspice thread each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {name: pool.submit(run, here, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def report(name, value, digits=6):
+    """Print a figure the way signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"{name} has no value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def progress(text):
+    print(f"# {text}", file=sys.stderr, flush=True)

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below
+has its failing case, its severity, the fix carried into the design, and the test or run that
+covers it. "Pending" means the covering test depends on a part that is not built yet. It is then
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - R1
+     - Icp mirrored from a constant-gm core moves Icp R by 0.6 to 1.6 times over corners, so
+       bandwidth reaches 6 MHz at ss and peaking 1.7 dB at ff.
+     - high
+     - The bias forces a fixed fraction of vdd across an rppd resistor (``cells/bias.spice``), and
+       the pump and every tail mirror it. Loop R 9 kohm, C1 55 pF, C2 1 pF, Icp 200 uA.
+     - ``pfdcp`` prints ``icp_r_v`` at every corner. The model bench (bandwidth at the lowest and
+       highest local KVCO) and the unit test of the bandwidth measurement are pending.
+   * - R2
+     - A band picked on a count tie settles vctrl outside vwin and the controller never locks or
+       flags an error.
+     - high
+     - The vwin band-step rule acts from 1 us after the pump takes over, also while acquiring. A
+       step past band 0 or 15, or no lock 4 us after a step, raises error_oob.
+     - Pending: the controller and its logic bench (tie cases at tt, ss and ff step sizes).
+   * - R3
+     - A search whose long-count test admits 63 to 65 takes four long counts (12.1 us).
+     - medium
+     - Only a short count of exactly 64 goes long, so at most three trials go long.
+     - Pending: logic-bench case at a middle band's hold point.
+   * - R4
+     - A StrongARM sequence sampler clocked by a CML buffer never resets at ss and reads the same
+       with its inputs swapped.
+     - high
+     - ``seqflop`` is a CML master-slave flop built from the divider latch, with a slow CML-to-CMOS
+       stage, on only during the check.
+     - ``core`` bench row ``seq_report``: the flop reads right with its inputs in both orders at
+       every corner, driven by the real internal buffers.
+   * - R5
+     - A core that never starts leaves the flop at its power-up value, which can pass all four reads.
+     - medium
+     - The flop output is cleared while its enable is low. The controller needs 12 fb2 edges in 16
+       cycles before it reads the flop.
+     - Pending: logic-bench case with the oscillator held off.
+   * - R6
+     - The ten-cycle run's preset is a little off frequency and drifts about 55 ps over the eight
+       cycles after the step.
+     - high
+     - A twin run from the same preset without the step. Count, sign and agreement are judged on
+       the difference, and the twin's drift is printed (``tran_twin_drift_ps``).
+     - ``tests/test_measure.py`` (pure drift cancels, a flipped sign fails). ``loop`` bench at
+       every corner.
+   * - R7
+     - step_agree taken as a share of the step passes a model with 1.5 times the loop gain.
+     - medium
+     - step_agree_pct is taken over the last four cycles as a share of the transistors' own
+       correction.
+     - Pending: the model comparison in the loop bench, with a case that must fail at 1.3 times
+       the model's Icp.
+   * - R8
+     - A stopped reference leaves locked high while the pump pulls vctrl to ground.
+     - high
+     - A watchdog in the fb2 domain clears locked, sets ref_lost and closes the hold switch after
+       8 fb2 cycles without a clk90 toggle.
+     - Pending: logic-bench case with the reference stopped for 5 us.
+   * - R9
+     - D3's quadrature is exactly 90 deg without mismatch, so a nominal run cannot see its error.
+     - medium
+     - ``half_iq`` takes 6 mismatch seeds at every corner, and D3 is driven through an internal
+       buffer as in the product.
+     - ``halfrate`` bench, 6 seeds a corner.

@@ -1,0 +1,115 @@
+# nelquad
+
+nelquad is a 5.76 GHz quadrature clock PLL for the quarter-rate transmitter of a 23 Gb/s serial link,
+on IHP SG13G2 1.2 V CMOS. It multiplies a 180 MHz reference by 32. Its oscillator is a series-coupled
+LC quadrature oscillator (S-QOSC) with a mode-select capacitor at each series node, which makes the two
+quadrature modes non-degenerate, so only I-leads-Q meets the start-up condition and no sequence
+correction follows the core (Bagheri, Design Techniques in CMOS LC Quadrature Oscillators for Broadband
+Applications, sections 4.1 and 4.4.1). A further CML divide-by-2 gives 2.88 GHz quadrature clocks for
+11.5 Gb/s lanes (half mode).
+
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cmim
+capacitors, one block a file in `cells/`. The controller (SystemVerilog) is not built yet.
+
+## Block diagram
+
+```
+ref 180M -> pfd -up/dn-> cp -> lf --vctrl--> qvco + 2 coils --I--> cmlbuf out I -> ck_i 5.76G
+                          ^ hold              ^ band[3:0]   |   +-> cmlbuf int I -> D1 -> D2 -> cml2cmos -> T1 -> T2 -> T3 -> fb
+                        bias -> every tail                  +-Q--> cmlbuf out Q -> ck_q 5.76G
+                                                            |   +-> cmlbuf int Q -> D3 -> cmlbuf hout I, Q -> hck_i, hck_q 2.88G
+                                                         seqflop (clock int I, data int Q) -> seq
+fb -> T4 -> fb2 90M      ref -> T5 -> clk90 90M -> vwin (vctrl against 0.40 and 0.80 V) -> lo, hi
+```
+
+## Getting started
+
+On a fresh machine, run one closed loop at the typical corner, then the whole test:
+
+```
+make loop
+make test
+```
+
+`make test` is what CI runs (`.ci/run` installs the packages first). It runs the unit tests, then
+`signoff run` on every configuration in `signoff/`, prints the CPU time of each bench and prints the
+open items of `signoff/pending`.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make loop CORNER=tt MODE=full` | the loop bench at one corner (tt, ss or ff) in full or half mode |
+| `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop |
+| `make unit` | the unit tests of the measurements (pytest) |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make test` | unit tests, sign-off and the open items |
+
+An unknown CORNER, MODE or BLOCK stops with a list of the valid ones. Each bench works in its own folder
+under `build/signoff/`, runs one ngspice thread a simulation and up to four simulations side by side
+(`NQ_JOBS`).
+
+## Benches
+
+| Bench | Cells | Prints | Runs |
+|---|---|---|---|
+| tuning | qvco, buffers, dividers, seqflop, bias | f_min_ghz, f_max_ghz, overlap_pct | 16 bands at vctrl 0.35 and 0.85 V |
+| core | the same | i_lead_deg and swing_mvppd for bands 0 and 15, seq_ok | started with Q ahead of I, 6 mismatch seeds a corner, a second flop with swapped inputs |
+| halfrate | cmlbuf, cmldiv2, bias | i_lead_deg, swing_mvppd | int buffer, D3 and two hout buffers from a 5.76 GHz source, 6 seeds a corner |
+| pfdcp | pfd, cp, lf, bias and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 1.5 us in lock, two pump ramps |
+| loop | every cell | lock, power_mw, settle_..., tran_... | the oscillator fit, a 3 us settling run, two ten-cycle runs on transistors |
+
+The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
+take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors and
+replaces the oscillator and dividers with a behavioural phase integrator and divider fitted at that
+corner. It starts from the preset band and vctrl with 1 ns of phase error and runs 3 us. The ten-cycle
+run has every block as transistors and starts in lock, with a 100 ps reference step at the second
+cycle, beside a twin run without the step. `lock` is 1 when the settling run's phase error stays within
+10 ps of its mean over the last 32 cycles with the mean within 50 ps, every feedback cycle of both
+ten-cycle runs counts 32 oscillator cycles, and the step run ends with vctrl below the twin's and a
+correction of the right sign.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.2 V +-5 % |
+| ref | in | 180 MHz CMOS reference |
+| ck_ip, ck_in, ck_qp, ck_qn | out | 5.76 GHz CML quadrature, I leads Q (full mode) |
+| hck_ip, hck_in, hck_qp, hck_qn | out | 2.88 GHz CML quadrature, I leads Q (half mode) |
+| clk90 | out | 90 MHz register clock (ref / 2) |
+| fb, fb2 | out | feedback clock (180 MHz) and its half (90 MHz) for the band counter |
+| seq | out | sequence flop, 1 when I leads Q |
+| lo, hi | out | vctrl below 0.40 V, above 0.80 V (clocked by clk90) |
+| b0 to b3 | in | band, 0 the highest frequency |
+| core_en, cp_en, hold, full_en, half_en, seq_en | in | controls from the controller |
+
+The controller's register port (reg_addr, reg_wdata, reg_we, reg_rdata), rst_n, locked and error come
+with the controller, which is not built yet. Its registers are planned as follows.
+
+| Register | Bits |
+|---|---|
+| 0 CTRL | enable, mode (0 full, 1 half), restart (self-clearing), band_override |
+| 1 BAND | band value for override, reads the band in use |
+| 2 STATUS | locked, seq_ok, searching, error_oob, error_seq, ref_lost |
+| 3 TRIM | icp_trim[1:0], tail_trim[1:0] |
+| 4 COUNT | last fb2 count, low byte |
+| 5 DRIFT | drift steps since lock, saturating |
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off. Only its last line `SIGNOFF PASS` is signed off. SIGNOFF OPEN means every failure is on the pending list. |
+| ngspice 45 | every bench, with the kit's OSDI models |
+| IHP SG13G2 kit under `$PDK_ROOT` | devices and corners |
+| Python 3 with numpy, pytest | bench scripts, measurements and their tests (`requirements.txt`) |
+| GNU make | the targets above |
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the test that covers each finding.
+- `doc/qvco.md`, `doc/cml.md`, `doc/logic_cells.md`, `doc/pump.md`: design notes of the blocks, each with
+  its design failures, their causes and fixes.
+- `doc/loop.md`: the closed loop, its runs and CPU times.
+- `signoff/pending`: every row and part that is not met or not built yet, with its reason.

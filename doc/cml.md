@@ -1,0 +1,188 @@
+# CML clock blocks
+
+The CML blocks carry the two oscillator tanks to the serializer, the feedback divider and the sequence
+check. Every stage has rppd loads and a tail mirrored from vbn. Because the bias cell makes the tail
+current go as vdd over an rppd resistance, every swing in this note moves only with vdd. Every tail is
+switched at its gate: a small pass device connects vbn when the enable is high, and a pull-down holds the
+gate at vss when it is low. A disabled stage draws no current and its outputs rest at vdd.
+
+| Cell | Instances | Tail current, nominal |
+|---|---|---|
+| cmlbuf | out I, out Q, int I, int Q, hout I, hout Q | 2.5 mA |
+| cmldiv2 | D1, D2, D3 | 2 x 1.5 mA |
+| seqflop | one, on during the sequence check | 2 x 0.5 mA + 50 uA |
+| cml2cmos | one, behind D2 | 0.3 mA |
+| serload | model of the serializer clock input, one per output buffer | 1 mA |
+
+The tails sit at 0.25 to 0.35 V of drain voltage, well below the 0.52 V of the bias cell's diode, so
+they carry 75 to 90 % of their nominal current. The measured currents below include that loss.
+
+## cmlbuf
+
+One differential pair (sg13_lv_nmos 16/0.13 um, 8 fingers) switches the tail into two rppd loads of
+4/2.6 um (about 190 ohm). The input pair is the tank's load, so it is kept small: it adds about 29 fF a
+side at 5.76 GHz with a serload on the output (tt, 27 fF at ss, 32 fF at ff, AC analysis in scratch
+deck cin_<corner>, schematic), so two buffers take about
+60 fF of the tank's 0.45 pF parasitic budget. The swing into a serload is set by how fully a 0.6 Vppd
+input switches the pair, not by bandwidth: the output swing is the same at 5.76 and 2.88 GHz.
+
+The hout buffers are driven by D3, whose outputs sit near vdd - 0.3 V instead of at vdd. Their tails
+then run at a lower drain voltage and carry about 10 % less current than the out buffers.
+
+## cmldiv2
+
+Two CML latches in a loop. Each latch has a clock pair (12/0.13 um), a tracking pair (10/0.13 um), a
+latch pair (20/0.13 um), rppd loads of 2/3.5 um (about 490 ohm) and a 75/0.5 um tail. The master
+tracks while ckp is high and drives (ip, in). The slave tracks while ckn is high, copies the master into
+(qp, qn) and feeds it back inverted. I therefore changes at the rising edge of the clock and Q half a
+clock period later, so I leads Q by 90 deg at the output.
+
+The latch pair is twice the tracking pair so that a latch still holds its state at ss when the clock
+only partly steers the tail. The loop then self-oscillates near 3 GHz, which puts the bottom of the
+sensitivity curve between 5.76 and 6.5 GHz.
+
+When you simulate the divider, start it from an initial condition on one output (for example
+`.ic v(d1ip)={vdd-0.2}`). The circuit is exactly symmetric, so the operating point is the balanced
+state, and without noise the transient can stay there.
+
+## seqflop
+
+A CML master-slave flop built like the divider latch, scaled to 0.5 mA a latch (pairs of 8/0.13 um,
+loads of 1/3 um), followed by a slow CML-to-CMOS stage. The master holds its data from the falling
+edge of ckp (int I). When I leads Q by 90 deg, Q is at its maximum at that edge, so the flop holds a
+high and q reads 1. When Q leads I, it holds a low and q reads 0.
+
+The CML-to-CMOS stage is an NMOS pair (2/0.13 um, 50 uA) into a PMOS mirror (4/0.25 um), followed by
+one inverter whose threshold is raised to about 0.7 V because the amplifier output only falls to
+about 0.4 V. A PMOS on the amplifier output, gated by en, holds q at 0 while en is low. With en low
+every tail is off and the block draws no current (0.000 mA measured).
+
+| Port | Direction | Function |
+|---|---|---|
+| ckp, ckn | in | int I buffer output |
+| dp, dn | in | int Q buffer output |
+| en | in | CMOS enable, active high |
+| q | out | 1 when I leads Q, 0 when Q leads I or en is low |
+
+## cml2cmos
+
+An NMOS pair (4/0.13 um, 0.3 mA) into rppd loads of 1/5 um (about 1.4 kohm) converts D2's output to a
+single-ended swing of about 0.4 V. That node is coupled through a 5 x 5 um cmim capacitor into an
+inverter. The inverter input is biased at the threshold of a replica inverter through a long
+transmission gate (0.15/2 um), so the crossing sits at the inverter's own threshold at every corner and
+the output duty cycle stays within 1 % of 50 %. Two more inverters (2/1 um and 4/2 um) drive the TSPC
+clock. While en is low the tail and the replica are off, the inverter input is held low and out rests
+high.
+
+## serload
+
+A model of the serializer's clock input, not a signoff cell: a pair of sg13_lv_nmos 10/0.13 um on rppd
+loads of 2/2 um (about 300 ohm), a 1 mA tail from vbn, and 40 fF of wire a side as plain capacitors.
+
+## Testbench
+
+Every figure below is from a schematic simulation in a scratch deck (run folder runs/cml, not in the
+repository). The source is an ideal 5.76 GHz differential sine standing in for the two tanks, 0.6 Vppd
+around vdd - 0.05 V, with Q lagging I by 90 deg. It drives the out buffers into serloads, the int
+buffers (15 fF of wire a side) into D1, D2, cml2cmos and a tspcdiv2, and int Q into D3, 10 fF of wire,
+two hout buffers and two serloads. Two seqflops sit on the int buffers, one in the product order and one
+with clock and data swapped, enabled 1 ns into the run. The bias cell is replaced by a 100 uA source
+scaled as vdd / 1.2 x 260 / R_sheet into the reference diode, as the bias cell scales it. Steps are
+at most 0.8 ps (217 a cycle at 5.76 GHz), trap integration. Figures are taken over the last 3 ns of an
+8 ns run.
+
+The chain deck holds 194 MOSFETs (six buffers, three dividers, two seqflops, cml2cmos, one tspcdiv2,
+four serloads and the reference) and runs at about 8.5 s of one thread per simulated ns.
+
+## Measured figures
+
+All figures are schematic, from the scratch decks named in each table (chain_<corner>_5.76_0.15_0 with
+tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low end of the tank swing.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| out buffer into serload, 5.76 GHz (mVppd) | 586 | 515 | 645 |
+| hout buffer into serload, 2.88 GHz (mVppd) | 740 | 527 | 857 |
+| int buffer at D1 and seqflops (mVppd) | 531 | 463 | 585 |
+| D1 output, 2.88 GHz (mVppd) | 795 | 623 | 923 |
+| D2 output, 1.44 GHz (mVppd) | 1032 | 793 | 1183 |
+| D3 and hout I lead over Q (deg, fundamental) | 90.0 | 90.0 | 90.1 |
+| cml2cmos duty cycle (%) | 49.3 | 49.9 | 49.3 |
+| cml2cmos output levels (V) | -0.03 to 1.25 | -0.03 to 1.18 | -0.03 to 1.31 |
+| seqflop, product order | 1 | 1 | 1 |
+| seqflop, swapped | 0 | 0 | 0 |
+| seqflop settling after en (5.76 GHz cycles) | 4.4 | 6.1 | 3.4 |
+
+| Current per instance (mA) | tt | ss | ff |
+|---|---|---|---|
+| cmlbuf, out and int | 2.17 | 1.81 | 2.61 |
+| cmlbuf, hout | 1.97 | 1.56 | 2.40 |
+| cmldiv2 D1, D2, D3 | 2.35, 2.25, 2.34 | 1.86, 1.73, 1.84 | 2.87, 2.80, 2.87 |
+| seqflop, enabled | 0.88 | 0.72 | 1.06 |
+| seqflop, en low | 0.000 | 0.000 | 0.000 |
+| cml2cmos | 0.34 | 0.29 | 0.43 |
+| serload | 0.86 | 0.72 | 1.03 |
+
+### Divider range
+
+The sensitivity curve is the smallest differential clock that D1 divides correctly (output at half the
+input frequency and above 200 mVppd), from an ideal sine at vdd - 0.2 V common mode with D2 as load
+(scratch decks ds_<corner>_<f>_<amplitude>, schematic). The amplitude steps are 0.04, 0.08, 0.16, 0.28,
+0.4, 0.6, 0.8 and 1.2 Vppd.
+
+| Input (GHz) | 2 | 4 | 5 | 5.76 | 6.5 | 7.5 | 9 |
+|---|---|---|---|---|---|---|---|
+| tt (Vppd) | 0.8 | 0.4 | 0.28 | 0.08 | 0.08 | 0.4 | 0.8 |
+| ss (Vppd) | 0.8 | 0.4 | 0.16 | 0.04 | 0.28 | 0.6 | above 1.2 |
+| ff (Vppd) | 0.8 | 0.6 | 0.4 | 0.16 | 0.04 | 0.28 | 0.6 |
+
+Through the int buffer from the 0.6 Vppd source, the whole chain divides correctly at 5.0 and 6.5 GHz
+at every corner (scratch decks chain_<corner>_5_0.15_0 and chain_<corner>_6.5_0.15_0, schematic). The
+int buffer then gives 480 and 445 mVppd at ss and 599 and 569 mVppd at ff, so the smallest margin over
+the curve is 1.5 times, at ff and 5.0 GHz. The cml2cmos duty cycle over that range is 48.2 to 50.6 %.
+
+### Mismatch
+
+Six seeds a corner (mos_tt_mismatch, mos_ss_mismatch and mos_ff_mismatch with the corner's passives,
+`.option seed=1` to 6, scratch decks chain_mm<seed>_0.15_0, chain_mmss<seed>_5.76_0.15_0 and
+chain_mmff<seed>_5.76_0.15_0, schematic) give the following I lead over Q at 2.88 GHz, taken from the
+fundamentals of the hout buffer outputs. Resistor mismatch is not included.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| tt (deg) | 90.77 | 90.02 | 90.65 | 90.15 | 90.71 | 90.83 |
+| ss (deg) | 90.48 | 90.11 | 90.39 | 90.02 | 90.68 | 90.55 |
+| ff (deg) | 91.08 | 89.90 | 90.79 | 90.30 | 90.70 | 91.01 |
+
+Rising and falling crossings taken apart spread further, because an output offset moves the two
+crossings of each output in opposite directions: 88.99 to 92.08 deg at tt, 89.21 to 91.91 deg at ff,
+and 87.97 to 93.50 deg at ss, where seed 6 puts the rising-edge lead 3.5 deg off. The offset is already
+at D3's outputs (about 10 mV), not added by the hout buffers. The seqflop read 1 in the product order
+and 0 swapped at all 18 seeds.
+
+### Behind the quadrature core
+
+With cells/qvco.spice and two coil models in place of the ideal source (nelquad_clock from
+cells/nelquad.spice, band 8, vctrl held at 0.475 V, serloads on all four outputs, tt, scratch deck
+vco_tt, schematic), the tanks swing 957 mVppd at 5.62 GHz around 1.197 V. The out buffers give
+817 mVppd and the hout buffers 800 mVppd, I leads Q by 90.14 deg at the out buffers and by 90.01 deg
+at the hout buffers, cml2cmos toggles at 1.41 GHz and the seqflop reads 1. The 12 ns run takes 160 s.
+
+### Sequence margin
+
+With ideal quadrature clocks at the int buffer level (460 mVppd), the seqflop reads 1 for Q lagging I by
+anything from 30 to 150 deg, and 0 with clock and data swapped, at tt, ss and ff (scratch deck
+seqph_<corner>, schematic).
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first divider (equal 16 um pairs, 1 mA a latch, 400 ohm) needed 0.6 Vppd at 5.76 GHz and stopped dividing at ss | sg13_lv_nmos at 35 uA/um gives a gm/Id of only about 9 /V, and a clock of 0.3 Vppd leaves part of the tail on the tracking pair, so the latch gain in hold fell below one and an initial imbalance decayed | latch pair twice the tracking pair, 490 ohm loads, 1.5 mA tails; the curve now bottoms at 0.04 to 0.08 Vppd |
+| A wider divider (24 um pairs) divided at low frequency but failed at 6.5 GHz at ss | its own capacitance pulled the self-oscillation down | kept the clock and tracking pairs at 12 and 10 um |
+| The buffer gave 388 to 436 mVppd at ss with 145 ohm loads | the 0.6 Vppd input only partly switches the pair; the swing was the same at 2.88 GHz, so bandwidth was not the limit | 190 ohm loads (4/2.6 um) |
+| A series enable switch under the buffer's input pair left 0.29 V on the tail | the switch took 70 mV, and the hout buffers see an input common mode near vdd - 0.3 V | every tail is switched at its gate instead |
+| cml2cmos gave a 60 % duty cycle | the inverter was self-biased by a MOS resistor from its own output, which sets the output's mean, not its crossing, to the threshold | bias from a replica inverter that carries no signal; 49 to 50 % at every corner |
+| seqflop read 1 in both orders at ss | the 1/0.5 um PMOS mirror could not lift the amplifier output above the inverter threshold | 4/0.25 um mirror and an inverter threshold near 0.7 V |
+| Divider outputs stayed at zero in the first chain runs | the symmetric circuit starts on its balanced operating point | an initial condition on one output in every deck |
+| A plain zero-crossing count reported wrong division ratios below 4 GHz | clock feedthrough makes small glitches on the divider output at every clock edge | crossings are counted with 50 mV of hysteresis |

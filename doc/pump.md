@@ -1,0 +1,166 @@
+# Bias generator, charge pump and loop filter
+
+The bias generator, the charge pump and the loop filter set the loop gain of nelquad. The bias current
+is a fixed fraction of vdd over an rppd resistor, and the loop resistor is rppd too, so the product Icp R
+moves with vdd and not with the resistor corner. The pump is cascoded and steers its currents between
+vctrl and a dump node that a unity-gain follower holds at vctrl.
+
+Every figure below is from a schematic simulation (ngspice 45, kit models, no extraction, no mismatch
+seeds) in the pump's scratch run folder. Each table names its deck. The corners are tt (1.2 V, 27 C),
+ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs passives).
+
+## Bias generator (cells/bias.spice)
+
+A 15-unit rppd ladder (w=1u l=10u units, 40 kohm, 30 uA) gives vlo at 5/15, vhold at 6/15 and vhi at
+10/15 of vdd, and each tap has a 0.6 pF cmim decoupling capacitor against comparator kickback. A second
+15-unit divider (w=1u l=20u units) gives the set point at 7/15 of vdd. It is kept apart from the tap
+ladder because the hold switch loads vhold while C1 charges, and a shared ladder would pass that load
+into the bias current.
+
+An NMOS-input amplifier (pair w=4u l=0.5u, PMOS mirror w=0.5u l=0.5u, 10 uA tail from vbn) drives a PMOS
+pass device (w=5u l=0.5u) that forces the set point across the set resistor (rppd w=2u, 85 um long,
+11.1 kohm), so 50 uA flows at tt. A 2.4 pF cmim from the pass gate to vdd makes that gate the dominant
+pole. A twice-wider PMOS copy feeds the vbn reference (sg13_lv_nmos w=5u l=0.5u, diode), and an NMOS
+copy of vbn feeds the vbp reference (sg13_lv_pmos w=10u l=0.5u, diode).
+
+With no current the amplifier tail is off, so the cell has a second stable state at zero. The start-up
+leg (a weak PMOS w=0.15u l=10u into an NMOS sensing vbn) pulls the pass gate low until vbn rises past
+its threshold, and then releases it.
+
+| Figure (tb_bias_dc.cir, schematic) | tt | ss | ff |
+|---|---|---|---|
+| vbn reference current (uA) | 98.6 | 83.3 | 116.6 |
+| vbp reference current (uA) | 97.6 | 80.1 | 119.5 |
+| vbn (V) | 0.516 | 0.537 | 0.492 |
+| vbp (V) | 0.485 | 0.419 | 0.567 |
+| vlo, vhold, vhi (V) | 0.400, 0.480, 0.800 | 0.380, 0.456, 0.760 | 0.420, 0.504, 0.840 |
+| cell supply current (uA) | 300 | 251 | 359 |
+
+The reference current follows 7/15 vdd over the set resistor, so it moves by -16 % at ss and +18 % at
+ff. The vbp copy adds a further -3 % at ss and +3 % at ff, because its drain (vbp) sits up to 0.12 V
+away from the vbn diode's drain voltage.
+
+Start-up was checked with the supply stepped to its full value in 1 ns, and ramped from 0 V over 1 us
+and over 20 us, with 2 pF on vbn for the tails across the chip (tb_bias_tran.cir, schematic). Every
+case starts. After the 1 ns step, vbn is within 1 % of its final value at 50 ns (tt), 135 ns (ss) and
+30 ns (ff). On the ramps it tracks the supply. A 5 uA step into the set node gives a monotonic response
+with no overshoot at any corner (tb_bias_step.cir, schematic).
+
+## Charge pump (cells/cp.spice)
+
+### Current sources
+
+The kit's reference densities leave the PMOS source far from saturation at the top of the window. A
+PMOS at the vbp density (10 uA/um, l=0.5u) gives only 70 % of its current at 0.25 V, while at ss with
+vctrl at 0.85 V only 0.29 V is left for source, cascode and switch. The pump therefore runs its sources
+at about 0.12 to 0.15 V and copies them from local references that are cascoded to the same drain
+voltage, so the ratio holds even where the sources are close to triode.
+
+| Device | Size | Current at tt |
+|---|---|---|
+| vbp copy into the NMOS local reference | pmos w=2.35u l=0.5u | 25 uA |
+| NMOS local reference, its cascode | nmos w=10u l=0.5u ng=4, w=10u l=1u ng=4 | 25 uA |
+| NMOS copy into the PMOS local reference | the same pair of sizes | 25 uA |
+| PMOS local reference, its cascode | pmos w=20u l=0.5u ng=4, w=20u l=0.4u ng=4 | 25 uA |
+| down sink, its cascode | nmos w=80u l=0.5u ng=32, w=80u l=1u ng=32 | 200 uA |
+| up source, its cascode | pmos w=160u l=0.5u ng=32, w=160u l=0.4u ng=32 | 200 uA |
+| NMOS and PMOS cascode bias | replica diode over rppd (w=1u, l=22u and 24u) | 25 uA each |
+
+Every mirror uses the same finger (2.5 um NMOS, 5 um PMOS), so that edge effects cancel. The cascode
+gates come from replica diodes whose sources sit on an rppd resistor, so the source drain voltages are
+a fixed fraction of vdd as well.
+
+### Switches, enable and hold
+
+PMOS switches (w=24u l=0.13u ng=6) steer the up source and NMOS switches (w=8u l=0.13u ng=2) steer the
+down sink, each between vctrl and the dump node. up = 1 sources current into vctrl and dn = 1 sinks it.
+
+The pump is on when en is high and hold is low. Otherwise both output cascode gates are cut from their
+bias by transmission gates and pulled to their off rail, while the local references keep running so
+that the pump restarts without a settling transient. With en low and 1 ns up pulses applied, the pump
+moves 6.8 fC in 40 ns against 1085 fC when enabled (tb_enhold.cir, tt, schematic). Hold high closes a
+transmission gate (nmos w=4u, pmos w=8u, l=0.13u) from vhold to vctrl.
+
+### Bootstrap follower
+
+The follower holds the dump node at vctrl so that the cascode drains don't jump when the switches flip.
+Its input covers 0.35 to 0.85 V with two input halves whose outputs share one high-impedance node: an
+NMOS pair (w=2u l=0.5u, 20 uA tail from vbn) with a PMOS mirror (w=4u l=0.5u) and a PMOS pair (w=16u
+l=0.5u, 20 uA tail from vbp) with an NMOS mirror (w=1u l=2u). The output stage is a PMOS (w=40u l=0.5u)
+against a 100 uA sink from vbn, with 0.34 pF and 1 kohm of Miller compensation and 0.6 pF on the dump
+node. The output can source several hundred microamperes but sink only 100 uA, so a dn pulse much longer
+than a nanosecond lets the dump node rise. In lock the follower carries only the up and down mismatch.
+
+### Measured figures
+
+Icp is measured with the real bias cell, vctrl held by a source, one switch pair on at a time
+(tb_icp.cir, schematic). Mismatch is (up - down) over their mean. icp_r_v is the mean of up and down
+times the loop resistor measured at the same corner (9.00, 10.04 and 8.03 kohm).
+
+| vctrl (V) | tt up, down (uA) | ss up, down (uA) | ff up, down (uA) |
+|---|---|---|---|
+| 0.35 | 199.6, 196.0 | 162.9, 158.9 | 247.9, 243.6 |
+| 0.60 | 199.4, 197.6 | 162.6, 160.8 | 247.7, 245.4 |
+| 0.85 | 197.9, 197.9 | 160.2, 161.1 | 246.6, 245.8 |
+| largest mismatch | 1.8 % | 2.5 % | 1.7 % |
+| icp_r_v at 0.6 V (V) | 1.786 | 1.624 | 1.980 |
+
+Scaled with vdd alone, icp_r_v would be 1.697 V at ss and 1.875 V at ff. It is 4.3 % lower at ss and
+5.6 % higher at ff, mostly from the vbp copy in the bias cell and the vbp copy in the pump.
+
+The follower's offset (dump minus vctrl, both currents on the dump node) is from the same deck.
+
+| vctrl (V) | tt (mV) | ss (mV) | ff (mV) |
+|---|---|---|---|
+| 0.35 | 1.9 | -0.7 | 8.1 |
+| 0.60 | 0.7 | -0.4 | 2.3 |
+| 0.85 | -0.7 | -2.3 | 0.8 |
+
+With equal up and dn pulses from ideal sources (50 ps edges, 180 MHz), the real loop filter and the
+real bias cell, the net charge per cycle is averaged over six cycles (tb_cp_tran.cir, schematic). A
+pulse of 200 ps carries 40 fC at tt.
+
+| vctrl (V) | tt, 150/200/250 ps (fC) | ss (fC) | ff (fC) |
+|---|---|---|---|
+| 0.35 | 0.18, 0.68, 0.99 | 0.06, 0.63, 0.97 | 0.72, 1.24, 1.59 |
+| 0.60 | 0.37, 0.68, 0.84 | 0.14, 0.45, 0.63 | 0.81, 1.13, 1.34 |
+| 0.85 | 1.41, 1.41, 1.43 | 0.63, 0.53, 0.47 | 2.10, 2.19, 2.29 |
+
+The worst case, 2.3 fC at ff, is the charge of 9 ps of pump current (0.4 uA on average). The dump node stays within 30 mV of
+vctrl through every switching edge.
+
+The pump draws 424 uA at tt with both currents on the dump node, which is Icp plus 226 uA. The bias cell
+draws 300 uA. The pump holds 47 transistors and the bias cell 13.
+
+### Hold
+
+Closing hold from vctrl = 1.05 V moves vctrl to 0.637 V in 200 ns, 0.556 V in 1 us and 0.493 V in 3 us
+(tb_enhold.cir, tt, schematic). The loop filter's C1 discharges through R and the ladder's output
+resistance at vhold (about 7 kohm), a time constant near 0.9 us, and vhold itself is pulled 13 mV high
+at 3 us. vbn moves by less than 0.3 mV during this. A band search that starts right after a lost lock
+should allow for this settling.
+
+## Loop filter (cells/lf.spice)
+
+R is two rppd pieces in series (w=2u l=34.55u each), 9.00 kohm at tt. C1 is four cap_cmim plates of
+96 x 96 um (36,900 um2, 55.4 pF at tt). C2 is one cap_cmim of 25.8 x 25.8 um (1.0 pF). 30 fF of wire is
+placed on the node joining the plates. Measured with the same geometry (tb_pass.cir, schematic), R is
+8.99, 10.03 and 8.02 kohm and C1 is 55.4, 60.9 and 49.8 pF at tt, ss and ff.
+
+## Targets not met
+
+| Target | Result | Reason |
+|---|---|---|
+| Icp 200 uA within 10 % at every corner | 161 uA at ss (-19 %), 246 uA at ff (+23 %) | The current follows vdd over rppd by design, so it carries the rppd corner (+-10 %) and the supply (+-5 %). icp_r_v, which sets the loop, stays within 6 % of its vdd scaling. |
+| Icp R moving only with vdd | -4.3 % at ss, +5.6 % at ff beyond the vdd scaling | Drain-voltage error of the vbp copies. A long-channel mirror for vbp was tried and gave the same spread for 25 uA more, so it was dropped. |
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| First cut: up current fell from 201 to 189 uA across the window (tt) | Sources at the vbp density (10 uA/um) need 0.35 V to saturate and ran at 0.09 V | Local references cascoded to the source drain voltage, and sources at 1.25 uA/um (PMOS) and 2.5 uA/um (NMOS) |
+| Down current 267 uA where 200 was meant | A single 2.5 um reference against 10 um fingers, with a narrow-width shift near triode | One finger size in every mirror |
+| Up and down 6 % apart at ss, vctrl 0.85 V | Cascode DIBL moved the source drains, and the PMOS switch dropped 57 mV | Wider, lower-density sources, l=1u NMOS cascodes, PMOS switches widened to 24 um |
+| Dump node 0.12 to 0.36 V below vctrl with the up switch on vctrl | Follower output PMOS (10 um) could not source the sink current | Output PMOS widened to 40 um |
+| 5.9 fC net charge per cycle at vctrl 0.85 V, dump 20 mV off | The PMOS mirror of the NMOS input half was dense enough to push the input pair out of saturation at the top of the window | 4 um mirror, 2 um input pair, l=2u NMOS mirror in the PMOS half |
+| vbn rose 33 mV (6.5 %) when hold closed from a high vctrl | The set point shared the tap ladder, and the hold switch loads vhold | Separate divider for the set point, vbn now moves less than 0.3 mV |
