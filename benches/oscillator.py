@@ -25,7 +25,7 @@ def divider_preset(prefix, vdd):
     """
     tipped = [f"v({prefix}.{stage}_ip)={vdd} v({prefix}.{stage}_in)={vdd - 0.3:.3f}"
               for stage in ("d1", "d2", "d3")]
-    stored = [f"v({prefix}.{stage}.d)=0" for stage in ("xt1", "xt2", "xt3")]
+    stored = [f"v({prefix}.{stage}.d)=0 v({prefix}.{stage}.s1)={vdd}" for stage in ("xt1", "xt2", "xt3")]
     return " ".join(tipped + stored)
 
 

@@ -1,8 +1,8 @@
 * nelquad analog top
 
-* clock generator: core, coils, buffers, dividers and sequence flop
-.subckt nelquad_clock vctrl fb seq ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn
-+ b0 b1 b2 b3 core_en full_en half_en seq_en vbn vdd vss
+* quadrature core, its coils and the four buffers on the tanks
+.subckt nelquad_core vctrl ti_p ti_n tq_p tq_n ii_p ii_n iq_p iq_n ck_ip ck_in ck_qp ck_qn
++ b0 b1 b2 b3 core_en full_en vbn vdd vss
 
 * quadrature core and its coils
 xcore ti_p ti_n tq_p tq_n vctrl b0 b1 b2 b3 core_en vbn vdd vss qvco
@@ -16,6 +16,21 @@ xout_q tq_p tq_n ck_qp ck_qn full_en vbn vdd vss cmlbuf
 * internal buffers, on with the core
 xint_i ti_p ti_n ii_p ii_n core_en vbn vdd vss cmlbuf
 xint_q tq_p tq_n iq_p iq_n core_en vbn vdd vss cmlbuf
+
+* estimated wire loads, 0.1 fF/um
+cw_ii_p ii_p vss 15f
+cw_ii_n ii_n vss 15f
+cw_iq_p iq_p vss 15f
+cw_iq_n iq_n vss 15f
+.ends nelquad_core
+
+* clock generator: core, dividers and sequence flop
+.subckt nelquad_clock vctrl fb seq ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn
++ b0 b1 b2 b3 core_en full_en half_en seq_en vbn vdd vss
+
+* core and tank buffers
+xtank vctrl ti_p ti_n tq_p tq_n ii_p ii_n iq_p iq_n ck_ip ck_in ck_qp ck_qn
++ b0 b1 b2 b3 core_en full_en vbn vdd vss nelquad_core
 
 * feedback divider by 32
 xd1 ii_p ii_n d1_ip d1_in d1_qp d1_qn core_en vbn vdd vss cmldiv2
@@ -34,10 +49,6 @@ xhout_q d3_qp d3_qn hck_qp hck_qn half_en vbn vdd vss cmlbuf
 xseq ii_p ii_n iq_p iq_n seq_en seq vbn vdd vss seqflop
 
 * estimated wire loads, 0.1 fF/um
-cw_ii_p ii_p vss 15f
-cw_ii_n ii_n vss 15f
-cw_iq_p iq_p vss 15f
-cw_iq_n iq_n vss 15f
 cw_d1_ip d1_ip vss 8f
 cw_d1_in d1_in vss 8f
 cw_d3_ip d3_ip vss 8f

@@ -60,7 +60,7 @@ XMbn3 bb3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ logic only
 * the resistors, so the switch junctions stay reverse biased and the off capacitance stays small.
 XCbI0p ip xI0p cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
 XCbI0n in xI0n cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
-XMswI0 xI0p b0 xI0n vss sg13_lv_nmos w=4u l=0.13u ng=2 $ Q of the LSB above 15
+XMswI0 xI0p b0 xI0n vss sg13_lv_nmos w=4u l=0.13u ng=2 $ on-resistance far below the LSB reactance
 XMpdI0p xI0p b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdI0n xI0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbI0p xI0p bb0 vss rppd w=0.5u l=40u $ 20 kohm, far above the cap reactance
@@ -90,7 +90,7 @@ XRbI3n xI3n bb3 vss rppd w=0.5u l=40u $ 20 kohm
 * switch the Q tank bank
 XCbQ0p qp xQ0p cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
 XCbQ0n qn xQ0n cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
-XMswQ0 xQ0p b0 xQ0n vss sg13_lv_nmos w=4u l=0.13u ng=2 $ Q of the LSB above 15
+XMswQ0 xQ0p b0 xQ0n vss sg13_lv_nmos w=4u l=0.13u ng=2 $ on-resistance far below the LSB reactance
 XMpdQ0p xQ0p b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdQ0n xQ0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbQ0p xQ0p bb0 vss rppd w=0.5u l=40u $ 20 kohm

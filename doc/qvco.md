@@ -1,0 +1,206 @@
+# Quadrature core (qvco)
+
+The core is a series-coupled LC quadrature oscillator (S-QOSC) as described in Bagheri, "Design
+Techniques in CMOS LC Quadrature Oscillators for Broadband Applications", sections 4.1 and 4.4. It has two
+identical tanks, I (ip, in) and Q (qp, qn), and each tank is one coil model (cells/coil.spice) with its
+centre tap on vdd. In each tank an NMOS cross-coupled pair restores the tank loss. The source of each
+pair device goes through a series coupling NMOS to the tank's tail, and the coupling devices are driven
+by the other tank: the I coupling gates by Q in phase (qp, qn), and the Q coupling gates by I inverted
+(in, ip). A cap_cmim mode-select capacitor C_sel sits at each of the four series nodes (source of a pair
+device, drain of its coupling device). With this gate map and C_sel, I leads Q by 90 deg at the ports.
+
+Each tail mirrors vbn at 30 units (3.0 mA) and is switched at its gate by en. With en low the tails carry
+no current, and the core draws about 60 uA, mostly in the varactor bias ladder.
+
+| Port | Function |
+|---|---|
+| ip, in | I tank, to the I coil and the I buffers |
+| qp, qn | Q tank, to the Q coil and the Q buffers |
+| vctrl | tuning voltage, 0.35 to 0.85 V, higher is faster |
+| b0 to b3 | band, binary, a bit high switches its capacitor in (band 0 fastest, band 15 slowest) |
+| en | core enable, CMOS level, active high |
+| vbn | bias from the bias cell |
+| vdd, vss | supply |
+
+| Device | Size (sg13_lv_nmos unless noted) | Reason |
+|---|---|---|
+| cross-coupled pair | 64/0.13 um, 32 fingers | start-up margin at band 15, ss |
+| coupling devices | 96/0.13 um, 48 fingers | coupling strength, 1.5 times the pair |
+| tail | 150/0.5 um, 30 fingers | 3.0 mA a tank from vbn |
+| C_sel | cap_cmim 12 x 12 um (0.22 pF), four | balances the two mode margins (below) |
+| fixed tank capacitor | cap_cmim 14.3 x 14.3 um across each tank | places band 0 near 6.2 GHz |
+| bank LSB | cap_cmim 4.5 x 4.5 um a side, switch 4/0.13 um | 30 fF a side, switch scaled with each bit |
+| varactor slice A | 28/0.25 um, 28 fingers, rfmode=1, gate on the tank | upper half of the vctrl window |
+| varactor slice B | 20/0.25 um, 20 fingers, rfmode=1, gate through a 13 x 13 um cap_cmim, biased at 0.73 vdd | lower half of the window |
+
+Every bank bit is a capacitor from each tank node to a switch node, with a differential NMOS switch between
+the two switch nodes and weights 1, 2, 4 and 8. A bit low lets the switch nodes rise to vdd through 20 kohm
+rppd resistors from the inverted bit, which keeps the switch junctions reverse biased.
+
+## Tuning
+
+The table gives the tank frequency in GHz at tt (schematic, each tank loaded by two cmlbuf instances, the
+out buffer driving a serload; scratch decks sw_fin_tt_b0, sw_fin_tt_b7, sw_fin_tt_b8 and sw_fin_tt_b15).
+
+| Band | vctrl 0.35 V | vctrl 0.85 V | mean KVCO, MHz/V |
+|---|---|---|---|
+| 0 | 6.082 | 6.271 | 378 |
+| 7 | 5.647 | 5.805 | 315 |
+| 8 | 5.588 | 5.741 | 307 |
+| 15 | 5.256 | 5.379 | 247 |
+
+Coverage over all 16 bands (schematic, scratch decks sw_fin_<corner>_b0 to b15) is shown below. Overlap is
+the part of a band step that two adjacent bands share over 0.35 to 0.85 V.
+
+| Corner | f_min (band 15, 0.35 V) | f_max (band 0, 0.85 V) | worst overlap |
+|---|---|---|---|
+| tt | 5.256 GHz | 6.271 GHz | 152 % (bands 7 and 8) |
+| ss | 5.138 GHz | 6.141 GHz | 109 % (bands 7 and 8) |
+| ff | 5.378 GHz | 6.374 GHz | 191 % (bands 7 and 8) |
+
+At tt, KVCO in 0.1 V steps stays within -28 % and +25 % of each band's mean. Note that it does not hold at
+the other corners. The varactor transition moves about 0.08 V down at ss and up at ff, so KVCO falls to 38
+to 55 % of the mean in the top step (0.75 to 0.85 V) at ss and to 56 to 69 % in the bottom step at ff.
+The slice on the tank cannot be moved higher, because its gate already sits at vdd.
+
+## Mode selection
+
+### Which capacitor and where
+
+C_sel is the capacitor from each series node to vss, 0.22 pF (cap_cmim 12 x 12 um), one per pair device.
+It is placed where the reference places C_4 (section 4.1, node 1). A large C_sel bypasses the coupling device,
+and a C_sel of zero leaves the selection to the device capacitances at that node.
+
+### The admittance argument
+
+Section 4.1.1 of the reference writes the real part of the admittance at the drain of a pair device in
+the two quadrature modes (equation 4.4). The coupling device's transconductance and the series-node
+capacitance enter with a sign that depends on the mode, so the term in omega C_4 adds negative
+conductance in one mode and removes it in the other. The start-up condition (equation 4.5) is this
+negative conductance exceeding the tank loss 1/R_tank. With C_4 = 0 both modes have the same condition and
+either can start. Above a minimum C_4 only one mode meets it. Above a maximum value neither quadrature
+mode is favoured any longer, and the core moves toward a differential mode.
+
+Section 4.4.1 gives the same result in a fuller form (equations 4.10 to 4.12). The real admittance at a
+tank node is the sum of a mode-independent part f and a part h that changes sign with the mode. h holds
+the added series-node capacitance together with the intrinsic capacitances of the devices, so h is not
+zero without C_sel, and its sign decides which mode has the more negative conductance. The wanted mode
+must have a conductance more negative than the tank loss, and the other mode must not.
+
+The simulation below does exactly this. Each tank node is driven with a 1 V differential AC source and
+the other tank with the same amplitude at -90 deg (I leads Q) or +90 deg (Q leads I). Coil and buffers are
+included. The frequency where the susceptance is zero is that mode's start-up frequency, and a negative
+conductance G there means the mode can start. "Uncoupled" drives the other tank with zero.
+
+### Simulation evidence
+
+Small-signal result at tt, band 8, vctrl 0.6 V (schematic, scratch decks ma_tt_b8_cs<size>):
+
+| C_sel | I leads Q: f, G | Q leads I: f, G | uncoupled f |
+|---|---|---|---|
+| none | 5.685 GHz, -1.74 mS | 5.191 GHz, +1.65 mS | 5.435 GHz |
+| 0.06 pF (6 um) | 5.692 GHz, -1.89 mS | 5.219 GHz, +1.70 mS | 5.454 GHz |
+| 0.22 pF (12 um) | 5.702 GHz, -2.32 mS | 5.302 GHz, +1.68 mS | 5.504 GHz |
+| 0.49 pF (18 um) | 5.688 GHz, -2.92 mS | 5.424 GHz, +1.25 mS | 5.560 GHz |
+| 0.73 pF (22 um) | 5.661 GHz, -3.27 mS | 5.496 GHz, +0.68 mS | 5.581 GHz |
+| 1.09 pF (27 um) | 5.617 GHz, -3.54 mS | 5.548 GHz, -0.17 mS | 5.584 GHz |
+| 1.54 pF (32 um) | 5.575 GHz, -3.66 mS | 5.563 GHz, -0.91 mS | 5.569 GHz |
+
+The margins are tightest at band 15 at ss (weakest start of the wanted mode) and at band 0 (smallest
+margin of the unwanted mode). Schematic, scratch decks ma_<corner>_b<band>_cs<size>:
+
+| Case | C_sel none | C_sel 0.22 pF | C_sel 0.49 pF | C_sel 0.73 pF |
+|---|---|---|---|---|
+| ss, band 15: G of I leads Q | -0.28 mS | -0.86 mS | -1.44 mS | -1.74 mS |
+| tt, band 0: G of Q leads I | +1.11 mS | +1.10 mS | +0.55 mS | -0.12 mS |
+| ss, band 0: G of Q leads I | +1.36 mS | +1.27 mS | +0.56 mS | -0.15 mS |
+| ff, band 0: G of Q leads I | +0.84 mS | +0.87 mS | +0.45 mS | -0.13 mS |
+
+Transient result, started from a state that favours Q leading I (schematic, scratch decks ph_<corner>_b<band>
+and ph_<corner>_b<band>_cs<size>). For 1.5 ns each tank is driven by a 3 mA differential current at the
+band's frequency with Q leading I by 90 deg, which builds a full-amplitude oscillation in the wrong
+sequence. The drive is an ideal source of the scratch testbench only, and it is then released.
+
+| Run | C_sel | Final phase, I leads Q | Phase within 1 deg after release |
+|---|---|---|---|
+| ph_tt_b0_csnone | none | 90.00 deg | 2.3 ns |
+| ph_tt_b0 | 0.22 pF | 90.00 deg | 2.8 ns |
+| ph_tt_b0_cs22 | 0.73 pF | 90.01 deg | 7.2 ns |
+| ph_tt_b0_cs32 | 1.54 pF | 97.2 deg, beating by 1.6 deg | never |
+| ph_ss_b15_csnone | none | 90.00 deg, 0.19 Vppd at 14 ns and still growing | 4.2 ns |
+| ph_ss_b15 | 0.22 pF | 90.00 deg, 0.70 Vppd settled by 10 ns | 4.0 ns |
+
+In every run except the one with 1.54 pF the core ends with I leading Q. After release the Q-leading
+oscillation decays and the wanted mode grows out of what is left.
+
+### What was found
+
+In this core the wanted mode is already selected without C_sel, because the intrinsic device
+capacitances, which enter h as C_sel does, already give h the right sign. C_sel adds negative
+conductance to the wanted mode. At ss, band 15, it raises the start-up margin from -0.28 to -0.86 mS, and
+without it the amplitude grows by only about 13 % a nanosecond. Too much C_sel lets the unwanted mode
+start as well, at band 0 first. The working range is from 0 to about 0.5 pF, where every corner still
+holds the unwanted mode at +0.45 mS or more. At 0.73 pF the unwanted mode can start at band 0, although
+the transient still settles to I leading Q, and at 1.54 pF the core no longer settles to quadrature.
+0.22 pF leaves both margins at about 0.86 mS across corners and end bands.
+
+The selected mode lies above the uncoupled tank resonance: 5.702 GHz against 5.504 GHz at tt, band 8,
+with the rejected mode at 5.302 GHz below it. This matches the statement in the plan. It does not match
+the reference. Section 4.4.2 (equation 4.16) puts mode 1 (-j coupling) above the tank resonance and
+mode 2 (+j coupling) below it, and sections 4.1, 4.3.1 and 5.2 say that the series-node capacitance C_4
+favours mode 2, that is the mode below resonance. In this core the series-node capacitance favours the
+mode above resonance. We did not find the cause of the difference, and the simulation governs here. Note
+that the mode split is large (about +-3.6 % around the uncoupled resonance) because the coupling devices
+are 1.5 times the pair.
+
+## Start-up, amplitude and presetting
+
+From the Q-leading state described above, the phase is within 1 deg of its final value 2.5 to 4.0 ns
+after release at every corner and end band. The worst case is ss, band 15. The amplitude takes longer,
+up to about 8 ns after release at ss, band 15. A bench that starts the core without a preset should
+therefore run at least 10 ns before it measures. All runs are at vctrl 0.6 V. Schematic, scratch decks
+ph_<corner>_b<band>:
+
+| Corner, band | f | I leads Q | Phase within 1 deg | Tank swing | Tank common mode | Core current |
+|---|---|---|---|---|---|---|
+| tt, 0 | 6.188 GHz | 90.00 deg | 2.8 ns | 1.38 Vppd | 1.197 V | 6.17 mA |
+| tt, 7 | 5.732 GHz | 90.00 deg | 2.7 ns | 1.08 Vppd | 1.197 V | 6.08 mA |
+| tt, 15 | 5.317 GHz | 90.00 deg | 3.4 ns | 0.87 Vppd | 1.197 V | 6.02 mA |
+| ss, 0 | 6.077 GHz | 90.01 deg | 3.3 ns | 1.31 Vppd | 1.137 V | 5.96 mA |
+| ss, 7 | 5.613 GHz | 90.00 deg | 3.1 ns | 0.94 Vppd | 1.137 V | 5.83 mA |
+| ss, 15 | 5.201 GHz | 90.00 deg | 4.0 ns | 0.70 Vppd | 1.137 V | 5.76 mA |
+| ff, 0 | 6.272 GHz | 90.00 deg | 2.5 ns | 1.45 Vppd | 1.256 V | 6.43 mA |
+| ff, 15 | 5.439 GHz | 90.00 deg | 3.0 ns | 1.01 Vppd | 1.256 V | 6.30 mA |
+
+The tank common mode is the mean of a tank node, vdd less the coil's DC drop (3 mV). The node waveform
+is not symmetric about it: at tt a node runs from 0.744 to 1.491 V at band 0 and from 0.927 to 1.419 V at
+band 15, so the downswing is the larger. Q follows I by a quarter period. To preset the core, set these
+node voltages and their matching coil currents. The core current includes the 50 uA of the bias ladder.
+The coupling devices stay in triode for most of the cycle (drain-source 0.04 to 0.26 V at ss), as the
+reference expects, and the tail keeps at least 0.38 V across it at ss, band 15, so nothing is crushed.
+
+A transient of the core with its four buffers and two serloads takes 4.4 to 6.6 s of wall-clock time a
+simulated nanosecond at 250 steps a cycle (trap, one thread).
+
+## Mismatch
+
+With the kit's mos_tt_mismatch section the phase stays within 1 deg of 90 deg. Schematic, scratch decks
+ph_tt_b<band>_s<seed>:
+
+| Seed | Band 0 | Band 15 |
+|---|---|---|
+| 1 | 90.72 deg | 90.60 deg |
+| 2 | 90.64 deg | 90.17 deg |
+| 3 | 90.35 deg | 90.17 deg |
+
+## Design failures
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The varactor C-V was flat at 6 fF | drain and gate swapped on the instance line | terminal order d g s b |
+| The first core ran at 13 GHz | device and buffer capacitance was only 0.24 pF a side, not 0.45 pF | a fixed differential cap_cmim across each tank |
+| The core drew 1.5 mA a tank in the first transients | the tail gate had a 0.34 pF bypass cap and was charged from the 100 uA reference through the enable switch, which took more than 10 ns | bypass cap removed, and the scratch benches enable the core from the operating point |
+| Band 15 did not start, band 0 grew by 25 % a nanosecond | pair 16 um and coupling 32 um gave too little negative conductance for a tank Q of 6.2 to 7.4 with the bank and varactors | pair 64 um, coupling 96 um, the coupling devices being the more effective |
+| One varactor slice gave KVCO from 73 to 375 MHz/V across the window | the MOS varactor changes over about 0.35 V | a second slice with its gates 0.3 V lower through coupling caps |
+| KVCO misses +-30 % at ss and ff | the varactor transition moves by about 0.08 V with the corner, and the top slice cannot be biased above vdd | open; a source-follower shift of one slice's source and drain would be the next step |
+| C_sel of 1.54 pF left the core at 97 to 102 deg | the unwanted mode also starts and the two beat | C_sel kept below 0.5 pF |
