@@ -47,35 +47,47 @@ def settle_deck(here, fit):
 # Ten reference cycles on transistors, from lock, with and without a phase step
 
 def tran_deck(here, band, fit, half, step):
+    """Every block as transistors, with the pump enabled half a cycle after the anchor edge.
+
+    Until then the reference runs on the fb edges of the fit and the pump is off, so the detector's
+    state is settled, and vctrl and the oscillator sit at the lock point when the pump comes on.
+    """
     tank = ("xpll.xclock.ti_p", "xpll.xclock.ti_n"), ("xpll.xclock.tq_p", "xpll.xclock.tq_n")
-    edges = fixtures.reference_edges(fit["first_edge"], TRAN_CYCLES + 1, step=step)
-    stop = edges[-1] + 0.5 / fixtures.F_REF
-    preset = oscillator.divider_preset("xpll.xclock", here.vdd)
+    period = 1 / fixtures.F_REF
+    first = fit["anchor"] - period if fit["anchor"] - period > 0.3e-9 else fit["anchor"]
+    enable = fit["anchor"] + period / 2
+    edges = fixtures.reference_edges(first, TRAN_CYCLES + 3)
+    edges[edges > enable + period] += step
+    stop = enable + TRAN_CYCLES * period
+    controls = oscillator.enables(band, half)
     body = "\n".join([
         fixtures.supplies(here),
-        fixtures.levels(here, cp_en=1, hold=0, **oscillator.enables(band, half)),
+        fixtures.levels(here, hold=0, **controls),
+        f"vctl_cp_en cp_en 0 pwl(0 0 {enable - 50e-12:.6e} 0 {enable:.6e} {here.vdd})",
         "xpll ref fb fb2 clk90 seq lo hi ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn",
         "+ b0 b1 b2 b3 core_en cp_en hold full_en half_en seq_en vdd vss nelquad",
         *fixtures.serializer_loads(),
         fixtures.reference(here, edges, stop=stop),
         fixtures.kick(*tank, fixtures.F_TARGET, lead="i"),
-        f".ic v(xpll.vctrl)={fit['v_lock']:.5f} {preset}",
+        f".ic v(xpll.vctrl)={fit['v_lock']:.5f} {oscillator.divider_preset('xpll.xclock', here.vdd)}",
     ])
     vectors = {"tank_i": "v(xpll.xclock.ti_p)-v(xpll.xclock.ti_n)", "ref_in": "v(ref)",
                "fb_in": "v(fb)", "control": "v(xpll.vctrl)", "supply": "-i(vsupply)"}
     step_time = 1 / (fixtures.F_TARGET * STEPS_PER_VCO_CYCLE)
-    return simulate.deck(here, f"ten-cycle run, step {step * 1e12:.0f} ps", body, vectors, stop,
+    deck = simulate.deck(here, f"ten-cycle run, step {step * 1e12:.0f} ps", body, vectors, stop,
                          step_time)
+    return deck, enable
 
 
-def tran_figures(here, waves):
+def tran_figures(here, waves, enable):
     time = waves["time"]
     ref_edges = measure.crossings(time, waves["ref_in"], here.vdd / 2)
     fb_edges = measure.crossings(time, waves["fb_in"], here.vdd / 2)
+    ref_edges, fb_edges = ref_edges[ref_edges > enable], fb_edges[fb_edges > enable - 0.2e-9]
     vco_edges = measure.crossings(time, waves["tank_i"], 0.0)
     counts = measure.cycle_counts(vco_edges, fb_edges)
     errors = measure.phase_errors(ref_edges, fb_edges)
-    power = measure.average_power(time, waves["supply"], here.vdd, fb_edges[0], fb_edges[-1])
+    power = measure.average_power(time, waves["supply"], here.vdd, enable, time[-1])
     return dict(counts=counts, errors=errors, power=power, vctrl=float(waves["control"][-1]))
 
 
@@ -90,12 +102,12 @@ def main():
     fit, used = oscillator.fit(here, band, half)
     cpu += used
     progress(f"lock point {fit['v_lock']:.4f} V, gain {fit['gain'] / 1e6:.0f} MHz/V, "
-             f"first fb edge {fit['first_edge'] * 1e9:.3f} ns")
+             f"anchor fb edge {fit['anchor'] * 1e9:.3f} ns")
 
     progress("settling run and the two ten-cycle runs, side by side")
-    decks = {"settle": settle_deck(here, fit),
-             "tran_step": tran_deck(here, band, fit, half, STEP),
-             "tran_twin": tran_deck(here, band, fit, half, 0.0)}
+    step_deck, enable = tran_deck(here, band, fit, half, STEP)
+    twin_deck, _ = tran_deck(here, band, fit, half, 0.0)
+    decks = {"settle": settle_deck(here, fit), "tran_step": step_deck, "tran_twin": twin_deck}
     runs = simulate.run_all(here, decks)
     cpu += sum(run[1] for run in runs.values())
     for name, (_, seconds) in runs.items():
@@ -107,8 +119,8 @@ def main():
     settle_errors = measure.phase_errors(ref_edges, fb_edges)
     settle_locked, settle_mean, settle_spread = measure.lock_decision(settle_errors)
 
-    stepped = tran_figures(here, runs["tran_step"][0])
-    twin = tran_figures(here, runs["tran_twin"][0])
+    stepped = tran_figures(here, runs["tran_step"][0], enable)
+    twin = tran_figures(here, runs["tran_twin"][0], enable)
     cycles = min(stepped["errors"].size, twin["errors"].size)
     difference, correction = measure.step_response(stepped["errors"][:cycles],
                                                    twin["errors"][:cycles], STEP)

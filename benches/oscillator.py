@@ -11,6 +11,9 @@ FIT_VCTRL = (0.40, 0.60, 0.80)
 WINDOW = (0.35, 0.85)
 FB_EDGE_GAIN = 20
 FB_SOURCE_OHMS = 200
+FIT_STOP = 6e-9
+ANCHOR_STOP = 11e-9
+ANCHOR_AFTER = 4e-9
 
 
 def enables(band, half):
@@ -19,14 +22,13 @@ def enables(band, half):
 
 
 def divider_preset(prefix, vdd):
-    """A definite divider state: the CML stages tipped one way, TSPC outputs high (state nodes low).
+    """The CML dividers tipped one way, because a symmetric divider can stay balanced in a transient.
 
-    The CML dividers are symmetric and can otherwise stay balanced in a transient.
+    The tip is small, so the level converter's coupling capacitor starts near its running charge.
     """
-    tipped = [f"v({prefix}.{stage}_ip)={vdd} v({prefix}.{stage}_in)={vdd - 0.3:.3f}"
+    tipped = [f"v({prefix}.{stage}_ip)={vdd} v({prefix}.{stage}_in)={vdd - 0.05:.3f}"
               for stage in ("d1", "d2", "d3")]
-    stored = [f"v({prefix}.{stage}.d)=0 v({prefix}.{stage}.s1)={vdd}" for stage in ("xt1", "xt2", "xt3")]
-    return " ".join(tipped + stored)
+    return " ".join(tipped)
 
 
 # Fits of the oscillator and dividers
@@ -67,32 +69,37 @@ def choose_band(here, half):
 
 
 def fit(here, band, half):
-    """Frequency against vctrl and the first fb edge from the preset, at this corner."""
-    decks = {f"fit{index}": clock_deck(here, band, vctrl, 10e-9, half)
+    """Frequency against vctrl, the lock point, and the anchor fb edge there, at this corner.
+
+    The anchor is the first fb rise after ANCHOR_AFTER in a run at the lock point. A transistor run
+    started from the same preset puts its reference edges on it.
+    """
+    decks = {f"fit{index}": clock_deck(here, band, vctrl, FIT_STOP, half, False)
              for index, vctrl in enumerate(FIT_VCTRL)}
     runs = simulate.run_all(here, decks)
-    frequencies, first_edges = [], []
-    for index in range(len(FIT_VCTRL)):
-        waves = runs[f"fit{index}"][0]
-        frequencies.append(measure.frequency(waves["time"], waves["tank_i"], cycles=32))
-        edges = measure.crossings(waves["time"], waves["fb_out"], here.vdd / 2)
-        if edges.size < 2:
-            raise simulate.SimulationError(f"fit{index}: fb has {edges.size} rising edges")
-        first_edges.append(edges[0])
+    frequencies = [measure.frequency(runs[f"fit{index}"][0]["time"], runs[f"fit{index}"][0]["tank_i"],
+                                     cycles=16)
+                   for index in range(len(FIT_VCTRL))]
+    for vctrl, frequency in zip(FIT_VCTRL, frequencies):
+        progress(f"fit: {vctrl:.2f} V gives {frequency / 1e9:.4f} GHz")
     coefficients = np.polyfit(FIT_VCTRL, frequencies, 2)
     roots = [root.real for root in np.roots(coefficients - [0, 0, fixtures.F_TARGET])
              if abs(root.imag) < 1e-9 and WINDOW[0] - 0.2 <= root.real <= WINDOW[1] + 0.2]
     if not roots:
         raise simulate.SimulationError(
             f"band {band}: the target is not reached, f = {np.round(np.array(frequencies) / 1e9, 4)} GHz")
-    v_lock = min(roots, key=lambda root: abs(root - 0.6))
-    gain = np.polyval(np.polyder(coefficients), v_lock)
-    first_edge = float(np.interp(v_lock, FIT_VCTRL, first_edges))
-    cpu = sum(run[1] for run in runs.values())
-    for vctrl, frequency in zip(FIT_VCTRL, frequencies):
-        progress(f"fit: {vctrl:.2f} V gives {frequency / 1e9:.4f} GHz")
-    return dict(coefficients=coefficients, v_lock=v_lock, gain=gain, first_edge=first_edge), cpu
+    v_lock = float(min(roots, key=lambda root: abs(root - 0.6)))
+    gain = float(np.polyval(np.polyder(coefficients), v_lock))
 
+    waves, anchor_cpu = simulate.run(here, "anchor", clock_deck(here, band, v_lock, ANCHOR_STOP, half))
+    edges = measure.crossings(waves["time"], waves["fb_out"], here.vdd / 2)
+    edges = edges[edges > ANCHOR_AFTER]
+    if edges.size < 1:
+        raise simulate.SimulationError(f"anchor run: fb does not rise after {ANCHOR_AFTER * 1e9} ns")
+    at_lock = measure.frequency(waves["time"], waves["tank_i"], cycles=16)
+    progress(f"lock point {v_lock:.4f} V gives {at_lock / 1e9:.4f} GHz")
+    cpu = sum(run[1] for run in runs.values()) + anchor_cpu
+    return dict(coefficients=coefficients, v_lock=v_lock, gain=gain, anchor=float(edges[0])), cpu
 
 
 def behavioural(here, fit, first_fb):

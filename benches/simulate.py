@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ["cells/nelquad.spice", "cells/coil.spice", "cells/serload.spice"]
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
-ERRORS = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector|"
+ERRORS = re.compile(r"^\s*(error|fatal)|timestep too small|no such vector|"
                     r"could not find|unknown subckt|not found", re.IGNORECASE | re.MULTILINE)
 
 

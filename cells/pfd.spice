@@ -73,23 +73,37 @@ XM56 rst r2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives four reset gates
 XM57 rstb rst vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the master resets
 XM58 rstb rst vss vss sg13_lv_nmos w=1u l=0.13u $ drives the master resets
 
-* up and upb drivers, the always-on gate matches the second inverter
-XM59 ua uq vdd vdd sg13_lv_pmos w=1u l=0.13u $ first stage of up
-XM60 ua uq vss vss sg13_lv_nmos w=0.5u l=0.13u $ first stage of up
-XM61 up ua vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the pump switch
-XM62 up ua vss vss sg13_lv_nmos w=1u l=0.13u $ drives the pump switch
-XM63 ub uq vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ sized with the gate to match the up delay
-XM64 ub uq vss vss sg13_lv_nmos w=0.75u l=0.13u $ sized with the gate to match the up delay
-XM65 upb vdd ub vss sg13_lv_nmos w=2u l=0.13u $ matches the second inverter of up
-XM66 upb vss ub vdd sg13_lv_pmos w=2u l=0.13u $ matches the second inverter of up
+* split of the up flop output, the pass gate matches the inverter
+XM59 ut vdd uq vss sg13_lv_nmos w=1u l=0.13u $ always on, delay of uc
+XM60 ut vss uq vdd sg13_lv_pmos w=1u l=0.13u $ always on, delay of uc
+XM61 uc uq vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ strong, sets the complement lead
+XM62 uc uq vss vss sg13_lv_nmos w=1u l=0.13u $ matches the pass gate
 
-* dn and dnb drivers
-XM67 da dq vdd vdd sg13_lv_pmos w=1u l=0.13u $ as on the up side
-XM68 da dq vss vss sg13_lv_nmos w=0.5u l=0.13u $ as on the up side
-XM69 dn da vdd vdd sg13_lv_pmos w=2u l=0.13u $ as on the up side
-XM70 dn da vss vss sg13_lv_nmos w=1u l=0.13u $ as on the up side
-XM71 db dq vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as on the up side
-XM72 db dq vss vss sg13_lv_nmos w=0.75u l=0.13u $ as on the up side
-XM73 dnb vdd db vss sg13_lv_nmos w=2u l=0.13u $ as on the up side
-XM74 dnb vss db vdd sg13_lv_pmos w=2u l=0.13u $ as on the up side
+* up and upb, equal tapers into the pump switches
+* The inverted copy leads by about 30 ps at the start of a pulse. The pump charge at zero
+* phase error (under 1.2 fC a cycle at every corner) depends on this lead, so keep it.
+XM63 ua ut vdd vdd sg13_lv_pmos w=3u l=0.13u $ taper stage
+XM64 ua ut vss vss sg13_lv_nmos w=1.5u l=0.13u $ taper stage
+XM65 up ua vdd vdd sg13_lv_pmos w=8u l=0.13u $ drives the 24 um pump switch
+XM66 up ua vss vss sg13_lv_nmos w=4u l=0.13u $ drives the 24 um pump switch
+XM67 ub uc vdd vdd sg13_lv_pmos w=3u l=0.13u $ as ua
+XM68 ub uc vss vss sg13_lv_nmos w=1.5u l=0.13u $ as ua
+XM69 upb ub vdd vdd sg13_lv_pmos w=8u l=0.13u $ as up
+XM70 upb ub vss vss sg13_lv_nmos w=4u l=0.13u $ as up
+
+* split of the dn flop output
+XM71 dt vdd dq vss sg13_lv_nmos w=1u l=0.13u $ as on the up side
+XM72 dt vss dq vdd sg13_lv_pmos w=1u l=0.13u $ as on the up side
+XM73 dc dq vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ as on the up side
+XM74 dc dq vss vss sg13_lv_nmos w=1u l=0.13u $ as on the up side
+
+* dn and dnb, the same tapers as up so that the flops see equal loads
+XM75 da dt vdd vdd sg13_lv_pmos w=3u l=0.13u $ as on the up side
+XM76 da dt vss vss sg13_lv_nmos w=1.5u l=0.13u $ as on the up side
+XM77 dn da vdd vdd sg13_lv_pmos w=8u l=0.13u $ as on the up side
+XM78 dn da vss vss sg13_lv_nmos w=4u l=0.13u $ as on the up side
+XM79 db dc vdd vdd sg13_lv_pmos w=3u l=0.13u $ as on the up side
+XM80 db dc vss vss sg13_lv_nmos w=1.5u l=0.13u $ as on the up side
+XM81 dnb db vdd vdd sg13_lv_pmos w=8u l=0.13u $ as on the up side
+XM82 dnb db vss vss sg13_lv_nmos w=4u l=0.13u $ as on the up side
 .ends pfd

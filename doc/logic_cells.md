@@ -57,24 +57,32 @@ phases, so ref and fb see the same load and delay. The master is a NAND latch th
 the clock is low and is cleared through its NAND input, and the slave is a NOR latch that takes the
 master output while the clock is high and is cleared through its NOR input. Both outputs feed a NAND
 followed by three inverters, the middle two with l = 0.25 um, which make the reset signal `rst` (and
-`rstb` for the masters). That reset delay removes the dead zone. Each flop output drives `up` through
-two inverters and `upb` through one inverter and an always-on transmission gate, so the complement
-arrives with the true output. The cell has 74 transistors at l = 0.13 um except the two delay
-inverters. The output inverters are 2 um PMOS and 1 um NMOS and were sized for 10 fF of pump switch
-load on each output.
+`rstb` for the masters). That reset delay removes the dead zone. Each flop output
+is split into a true and an inverted copy, the true one through an always-on transmission gate that
+matches the delay of the inverter. Each copy then drives its output through two inverters (3 um and
+8 um PMOS, half that NMOS), sized for the pump switch gates (about 60 fF on `up` and `upb`, 20 fF on
+`dn` and `dnb`). The dn side repeats the up side exactly, so both flops see the same load. The
+splitting inverter has a 2.5 um PMOS against a 1 um NMOS, which makes the inverted copy lead by about
+30 ps at the start of a pulse and 5 ps at its end. That lead sets the charge balance of the pump (see
+doc/pump.md), so keep it when you resize the cell. The cell has 82 transistors at l = 0.13 um except
+the two delay inverters.
 
 | Figure | tt | ss | ff | Deck |
 |---|---|---|---|---|
-| Reset delay, later flop output to `rst` | 234 ps | 326 ps | 170 ps | pfd_ph_*_5556.cir (schematic) |
-| Reset pulse (up and dn width at lock) | 287 ps | 399 ps | 211 ps | pfd_ph_*_+0_5556.cir, matched edges (schematic) |
+| Reset delay, later flop output to `rst` | 269 ps | 374 ps | 194 ps | diag_lock2.py, pump run folder (schematic) |
+| Reset pulse (up and dn width at lock) | 281 to 284 ps | 394 to 396 ps | 208 to 213 ps | diag_lock2.py, pump run folder (schematic) |
 | up minus dn at zero error, matched input edges | -0.1 ps | -0.1 ps | 0.0 ps | pfd_ph_*_+0_5556.cir (schematic) |
 | up minus dn at zero error, fb with 50 ps edges | -14 ps | -14 ps | -14 ps | pfd_ph_*_+0_5556.cir (schematic) |
-| Complement skew, upb against up and dnb against dn | -2.5 to +4.4 ps | -1.8 to +7.6 ps | -3.6 to +3.3 ps | pfd_ph_*_5556.cir (schematic) |
+| Complement skew at vdd/2, upb against up and dnb against dn | -31 to -5 ps | -43 to -6 ps | -20 to -5 ps | openq.py, pump run folder (schematic) |
 | up minus dn at +1 ns error | 995 ps | 998 ps | 993 ps | pfd_ph_*_+1000_5556.cir (schematic) |
 | up minus dn at -2 ns error | -2017 ps | -2018 ps | -2015 ps | pfd_ph_*_-2000_5556.cir (schematic) |
 | up and dn duty, fb 10 % slow | 48 % and 5 % | 43 % and 7 % | 47 % and 3 % | pfd_fq_*.cir (schematic) |
 | up and dn duty, fb 10 % fast | 5 % and 50 % | 7 % and 43 % | 4 % and 48 % | pfd_fq_*.cir (schematic) |
 | Supply current in lock | 60 uA | 56 uA | 65 uA | chain_tt.cir, chain_ss.cir, chain_ff.cir (schematic) |
+
+The reset delay, reset pulse and complement skew rows were measured with the real pump and loop
+filter as loads. The other rows were measured with 10 fF loads and the earlier output stage, and must be
+repeated for the present cell.
 
 In the bench, ref comes from a source with 100 ps edges through 100 ohm and fb from a source with
 50 ps edges, with the phase error taken between the mid-rail crossings of the two sources. Over
@@ -124,4 +132,5 @@ arbitrary state, so `lo` and `hi` are valid only after the first falling edge of
 | vwin | The kickback at the reset edge reached -0.93 mV at ff. | The high comparator was clocked one inverter later than the low one, so their opposite kicks did not overlap. | The low comparator is clocked through an always-on transmission gate that matches the inverter delay, which brought the worst peak to 0.97 mV at the evaluation edge. |
 | pfd | The reset delay was 242 ps at ff and 465 ps at ss. | The delay inverters had l = 0.4 um, which gave more delay than the 150 ps needed at ff and widened every pump pulse. | The delay inverters were shortened to l = 0.25 um (170 ps at ff, 326 ps at ss). |
 | pfd | `upb` lagged `up` by up to 48 ps at ss. | The single inverter in front of the transmission gate was too small to match the two-inverter path. | The inverter was widened to 1.5 um PMOS and 0.75 um NMOS, which left at most 7.6 ps at ss. |
+| pfd | The closed loop settled with fb 55 ps behind ref at tt, beyond the 50 ps lock limit. | The output inverters were sized for 10 fF but drove about 60 fF of pump switch gate, and `upb` and `dnb` fell over 200 ps from one inverter on the slow flop output. The pump switches turn over far from mid-rail, so the slow complements gave 13 fC of net down charge a cycle. | Each flop output is split by a pass gate and an inverter into two equal two-stage tapers ending at 8 um PMOS. The static error is now -3.3 ps at tt and ss and -4.4 ps at ff. |
 | pfd bench | The run at exactly +2.000 ns of error stopped with "timestep too small" at an fb source edge. | This is a numerical failure of the fixture, and +1.999 ns and +2.001 ns run normally. | The run was repeated with a 1 ps maximum step, which gave 2267 ps up and 273 ps dn at tt. |

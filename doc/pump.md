@@ -129,6 +129,26 @@ pulse of 200 ps carries 40 fC at tt.
 The worst case, 2.3 fC at ff, is the charge of 9 ps of pump current (0.4 uA on average). The dump node stays within 30 mV of
 vctrl through every switching edge.
 
+### Static phase error in lock
+
+The switch pairs turn over away from mid-rail. Both NMOS switches are off while dn and dnb cross
+near vdd/2, so the down current leaves the dump side when dnb falls through about 0.95 V and leaves
+vctrl when dn falls through the same level. The PMOS pair turns over near 0.4 V. The charge per cycle
+therefore depends on the shape of the four pfd edges as much as on their mid-rail widths, and the pfd
+drives every switch gate through its own two-stage taper ending in an 8u/4u inverter.
+
+The loop settles where the net pump charge per cycle is zero. With the fitted oscillator at 322 MHz/V,
+vctrl near 0.69 V and both inputs with about 100 ps edges (diag_lock2.py, 120 ns from a start near the
+settled value, schematic), the static phase error is:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Phase error, fb minus ref at vdd/2 (ps) | -3.3 | -3.3 | -4.4 |
+| up, dn width in lock (ps) | 281, 284 | 394, 396 | 208, 213 |
+
+With the loop open and the error held at zero, the net charge is 0.9 fC (tt), 0.7 fC (ss) and 1.1 fC
+(ff) at 0.69 V, and 0.9 fC and 2.3 fC at 0.40 and 0.85 V at tt (openq.py, schematic).
+
 The pump draws 424 uA at tt with both currents on the dump node, which is Icp plus 226 uA. The bias cell
 draws 300 uA. The pump holds 47 transistors and the bias cell 13.
 
@@ -164,3 +184,4 @@ placed on the node joining the plates. Measured with the same geometry (tb_pass.
 | Dump node 0.12 to 0.36 V below vctrl with the up switch on vctrl | Follower output PMOS (10 um) could not source the sink current | Output PMOS widened to 40 um |
 | 5.9 fC net charge per cycle at vctrl 0.85 V, dump 20 mV off | The PMOS mirror of the NMOS input half was dense enough to push the input pair out of saturation at the top of the window | 4 um mirror, 2 um input pair, l=2u NMOS mirror in the PMOS half |
 | vbn rose 33 mV (6.5 %) when hold closed from a high vctrl | The set point shared the tap ladder, and the hold switch loads vhold | Separate divider for the set point, vbn now moves less than 0.3 mV |
+| Static phase error of +55 ps in the closed loop at tt, where 50 ps is the lock limit | The pfd output inverters (2u/1u) were sized for 10 fF and drove about 60 fF of PMOS switch gate. upb and dnb came from a single inverter on the slow flop output and fell over 200 ps, so the dump NMOS cut off early in the dnb fall and the vctrl PMOS opened late in the upb fall. Net down charge was 13 fC a cycle at zero error (up 48 fC and dn 62 fC for equal 288 ps widths). | The pfd splits each flop output through a pass gate and an inverter into two equal tapers (3u/1.5u, then 8u/4u). The error is now -3.3 ps (tt, ss) and -4.4 ps (ff), with the pump unchanged |
