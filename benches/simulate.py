@@ -79,7 +79,7 @@ def deck(here, title, body, vectors, stop, step, start=0.0, options=""):
     return "\n".join([
         f"* {title}",
         *includes,
-        ".option method=trap reltol=1e-4 " + options,
+        ".option method=trap reltol=1e-4 rshunt=1e12 " + options,
         body,
         ".control",
         "set wr_singlescale",

@@ -76,3 +76,30 @@ listed in ``signoff/pending``.
      - ``half_iq`` takes 6 mismatch seeds at every corner, and D3 is driven through an internal
        buffer as in the product.
      - ``halfrate`` bench, 6 seeds a corner.
+
+A second reading of the plan found two more cases. Both concern parts that are not built yet, so
+each rule is written into the part's entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - S1
+     - One bw_mhz figure serves both bandwidth rows. A corner with 1.9 and 3.9 MHz at the two KVCO
+       ends passes both rows if the highest is printed, and one with 2.5 and 4.7 MHz passes if the
+       lowest is printed.
+     - high
+     - The model bench prints the value with the smaller signed margin to its own limit.
+     - Pending: the model bench, with a unit test that misses at each end.
+   * - S2
+     - After a tie-picked band is stepped, relock needs about 2 us to settle and 2.84 us of lock
+       detection, so a 4 us no-lock timeout flags a valid target as out of band.
+     - high
+     - The timeout after a band step is at least 6 us, and the model's lock run fails if error is
+       raised for any target from 5.62 to 5.90 GHz.
+     - Pending: the controller and the model's lock run.

@@ -1,0 +1,58 @@
+# Closed loop
+
+The loop is a type-II charge-pump PLL: the tri-state pfd (`cells/pfd.spice`) drives a cascoded pump
+with a bootstrapped dump node (`cells/cp.spice`), which charges a second-order passive filter
+(`cells/lf.spice`, 9 kohm, 55 pF and 1 pF) on vctrl. The quadrature core tunes upward with vctrl, and the
+feedback divides by 32 through two CML stages, a CML-to-CMOS converter and three TSPC stages. The
+analog top is `cells/nelquad.spice`, which holds three levels: `nelquad_core` (core, coils and the four
+tank buffers), `nelquad_clock` (that, the dividers, the half-rate path and the sequence flop) and
+`nelquad` (that, the bias, pfd, pump, filter, T4, T5 and the window comparators).
+
+## How lock is shown
+
+A transistor loop settling from a phase error would take hours a corner in ngspice, so the loop bench
+(`benches/loop.py`) shows lock with two runs, each named in its figures.
+
+1. Fits. Two short runs at bands 7 and 8 give the band step, and the band nearest 5.76 GHz at 0.6 V is
+   taken. Three runs at vctrl 0.40, 0.60 and 0.80 V give a quadratic fit of the frequency, its root at
+   5.76 GHz is the lock point, and its slope there is the oscillator gain. One more run at the lock
+   point gives the anchor, the first fb rise after 4 ns. Every fit run is the whole clock generator on
+   transistors, with the serializer loads, at the bench's own corner.
+2. Settling run (`settle_...`). Bias, pfd, pump and filter are transistors. The oscillator is a phase
+   integrator driven by the fitted frequency curve, and the divider a tanh of the phase over 32 with
+   edges of about 100 ps, through 200 ohm. The run starts at the lock point with the reference 1 ns late
+   and runs 3 us.
+3. Ten-cycle runs (`tran_...`). Every block is a transistor, with vctrl preset to the lock point. The
+   reference runs on the anchor edges with the pump off (cp_en low), so the detector and the dividers
+   settle, and the pump comes on half a reference cycle after the anchor. Ten reference cycles follow.
+   The step run delays the reference by 100 ps from the second cycle, and its twin has no step.
+
+`lock` is 1 when all of these hold:
+
+- the settling run's phase error (fb less ref at the pfd pins, at vdd/2) stays within 10 ps of its
+  mean over the last 32 cycles, and the mean is within 50 ps,
+- every feedback cycle of both ten-cycle runs holds exactly 32 rising zero crossings of the I tank,
+- the step run ends with a correction of the right sign against its twin (the loop has removed part
+  of the step) and with vctrl below the twin's.
+
+The twin run removes what the preset gets wrong: the fit runs hold vctrl with a source, while in the
+loop the oscillator's start-up moves vctrl by about 10 mV through the varactors, so fb starts about
+20 ps off the anchor. That offset, and any drift from the time step, is common to both runs.
+
+## Results
+
+RESULTS
+
+## CPU time
+
+TIMES
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The settling run settled with fb 55 ps behind ref, outside the 50 ps lock window (tt). | The pfd's output inverters were sized for 10 fF but drove about 60 fF of pump switch gate, and upb and dnb fell slowly from a single inverter, so the pump took 13 fC net down charge a cycle at zero error. | The pfd splits each flop output into two matched tapers (`doc/pump.md`, static phase error). The error is now about -3 ps. |
+| The first ten-cycle run pushed vctrl from 0.69 to 0.93 V before the first reference edge and counted 31 in its first feedback cycle. | The pfd's operating point is not a defined state. Its up flop resolved high 1.3 ns into the run and the pump ran for 2.5 ns, and the oscillator then sped up under the count. | The ten-cycle run keeps the pump off while the reference runs on the anchor edges and enables it half a cycle after the anchor. |
+| The TSPC presets flipped at the first time step. | A TSPC state is consistent only with the clock level, and the converter's output level at the operating point is not known in advance. | The TSPC stages start from their operating point, and the anchor comes from a fit run at the lock point instead. |
+| The level converter gave no edges for the first 2.4 ns. | The CML dividers were tipped by 0.3 V to break their symmetry, which charged the converter's coupling capacitor far from its running point. | The tip is 50 mV. |
+| A fit run at ff (band 9, 0.40 V) found no operating point. | Newton and gmin stepping failed on the whole clock generator at -40 C. | Every deck sets rshunt = 1e12 (1 Tohm from each node to ground). |
