@@ -205,15 +205,3 @@ def fm_spur_dbc(time, control, gain, frequency, cycles=64):
     beta = abs(gain) * amplitude / frequency
     return float(20 * np.log10(max(beta / 2, 1e-15))), float(amplitude)
 
-
-def ramp_step(time, control, window, edge, start):
-    """Slope of a pump ramp and the step it makes at edge, from a line fitted over window.
-
-    A constant current into the loop filter jumps vctrl by I R and then ramps at I / C.
-    """
-    time, control = _check(time, control, "ramp")
-    inside = (time >= window[0]) & (time <= window[1])
-    if np.count_nonzero(inside) < 3 or window[1] > time[-1]:
-        raise MeasureError("ramp: the fit window is outside the run")
-    slope, intercept = np.polyfit(time[inside], control[inside], 1)
-    return float(slope), float(intercept + slope * edge - start)

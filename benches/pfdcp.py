@@ -11,10 +11,11 @@ from simulate import progress, report
 
 LOCK_STOP = 0.8e-6
 SPUR_CYCLES = 64
-RAMP_STOP = 120e-9
-RAMP_FIT = (40e-9, 120e-9)
-RAMP_EDGE = 5e-9
-RAMP_START = {"up": 0.35, "down": 0.85}
+PUMP_STOP = 60e-9
+PUMP_EDGE = 5e-9
+PUMP_WINDOW = (20e-9, 60e-9)
+PUMP_VCTRL = 0.6
+PROBE_DROP = 0.1
 
 def locked_deck(here, fit):
     first_fb = 2e-9
@@ -29,13 +30,17 @@ def locked_deck(here, fit):
     return simulate.deck(here, "pump in lock", body, {"control": "v(vctrl)", "ref_in": "v(ref)"},
                          LOCK_STOP, 20e-12)
 
-def ramp_deck(here, direction):
-    """One detector input clocks, the other stays low, so one pump current flows all the time."""
-    cycles = int(RAMP_STOP * fixtures.F_REF) + 2
+def current_deck(here, direction):
+    """One detector input clocks, the other stays low, so one pump current flows into vctrl.
+
+    vctrl is held at mid window by a source, whose current is the pump's. A second filter instance
+    between two sources gives its resistance.
+    """
+    cycles = int(PUMP_STOP * fixtures.F_REF) + 2
     clock = "ref" if direction == "up" else "fb"
     quiet = "fb" if direction == "up" else "ref"
-    source = fixtures.reference(here, fixtures.reference_edges(RAMP_EDGE, cycles), node=clock,
-                                stop=RAMP_STOP)
+    source = fixtures.reference(here, fixtures.reference_edges(PUMP_EDGE, cycles), node=clock,
+                                stop=PUMP_STOP)
     source = source.replace("ref_pad", f"{clock}_pad").replace("vref_source", f"v{clock}_source")
     source = source.replace("rref_source", f"r{clock}_source")
     body = "\n".join([
@@ -44,10 +49,14 @@ def ramp_deck(here, direction):
         fixtures.pump_path(),
         source,
         f"r{quiet}_source {quiet} 0 {fixtures.REF_SOURCE_OHMS}",
-        f".ic v(vctrl)={RAMP_START[direction]}",
+        f"vhold_vctrl vctrl 0 {PUMP_VCTRL}",
+        "xlf_probe probe_top vss lf",
+        f"vprobe_top probe_top 0 {PUMP_VCTRL}",
+        f"vprobe_zero xlf_probe.zn 0 {PUMP_VCTRL - PROBE_DROP}",
     ])
-    return simulate.deck(here, f"pump ramp {direction}", body, {"control": "v(vctrl)"},
-                         RAMP_STOP, 50e-12)
+    vectors = {"pump": "i(vhold_vctrl)", "probe": "-i(vprobe_top)"}
+    return simulate.deck(here, f"pump current {direction}", body, vectors, PUMP_STOP, 50e-12)
+
 
 def main():
     here = simulate.corner()
@@ -59,27 +68,32 @@ def main():
     cpu += used
     progress(f"band {band}, gain {fit['gain'] / 1e6:.0f} MHz/V at {fit['v_lock']:.3f} V")
 
-    decks = {"locked": locked_deck(here, fit), "ramp_up": ramp_deck(here, "up"),
-             "ramp_down": ramp_deck(here, "down")}
+    decks = {"locked": locked_deck(here, fit), "pump_up": current_deck(here, "up"),
+             "pump_down": current_deck(here, "down")}
     runs = simulate.run_all(here, decks)
     cpu += sum(run[1] for run in runs.values())
 
     waves = runs["locked"][0]
     spur, ripple = measure.fm_spur_dbc(waves["time"], waves["control"], fit["gain"],
                                        fixtures.F_REF, SPUR_CYCLES)
-    up_slope, up_step = measure.ramp_step(runs["ramp_up"][0]["time"], runs["ramp_up"][0]["control"],
-                                          RAMP_FIT, RAMP_EDGE, RAMP_START["up"])
-    down_slope, down_step = measure.ramp_step(runs["ramp_down"][0]["time"],
-                                              runs["ramp_down"][0]["control"],
-                                              RAMP_FIT, RAMP_EDGE, RAMP_START["down"])
-    if up_slope <= 0 or down_slope >= 0:
-        raise simulate.SimulationError(f"pump ramps the wrong way: {up_slope:.3g}, {down_slope:.3g} V/s")
-    mismatch = (up_slope + down_slope) / ((up_slope - down_slope) / 2)
-    progress(f"ripple {ripple * 1e6:.1f} uV at 180 MHz, up step {up_step * 1e3:.1f} mV, "
-             f"down step {down_step * 1e3:.1f} mV")
+    currents = {}
+    for direction in ("up", "down"):
+        waves = runs[f"pump_{direction}"][0]
+        # current into the holding source: positive while the pump sources
+        currents[direction] = measure.average_power(waves["time"], waves["pump"], 1.0, *PUMP_WINDOW)
+    waves = runs["pump_up"][0]
+    resistance = PROBE_DROP / measure.average_power(waves["time"], waves["probe"], 1.0, *PUMP_WINDOW)
+    up, down = currents["up"], -currents["down"]
+    if up <= 0 or down <= 0 or resistance <= 0:
+        raise simulate.SimulationError(f"pump currents {up:.3g}, {down:.3g} A or R {resistance:.3g} ohm")
+    mismatch = (up - down) / ((up + down) / 2)
+    progress(f"ripple {ripple * 1e6:.1f} uV at 180 MHz, up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, "
+             f"R {resistance / 1e3:.2f} kohm")
 
     report("spur_dbc", spur)
-    report("icp_r_v", (up_step - down_step) / 2)
+    report("icp_up_ua", up * 1e6)
+    report("icp_down_ua", down * 1e6)
+    report("icp_r_v", (up + down) / 2 * resistance)
     report("icp_mismatch_pct", 100 * mismatch)
     report("cpu_s", cpu)
     return 0

@@ -124,9 +124,13 @@ def read(path):
     with path.open() as handle:
         names = handle.readline().split()
     values = np.loadtxt(path, skiprows=1, ndmin=2)
-    if values.shape[0] < 3 or values.shape[1] != len(names):
+    if values.shape[0] < 3 or values.shape[1] != len(names) or names[0] != "time":
         raise SimulationError(f"{path.name}: {values.shape} values for {len(names)} names")
-    return {key: values[:, column] for column, key in enumerate(names)}
+    # drop the repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate([[True], np.diff(values[:, 0]) > 0])
+    if np.any(np.diff(values[keep, 0]) <= 0):
+        raise SimulationError(f"{path.name}: time runs backwards")
+    return {key: values[keep, column] for column, key in enumerate(names)}
 
 
 def run_all(here, decks):

@@ -204,7 +204,7 @@ def test_step_response_garbled_input_fails():
         measure.ten_cycle_checks([], [], 0.0, 100e-12)
 
 
-# reference spur and pump ramp
+# reference spur
 
 def test_spur_known_answer_and_factor_of_two():
     time = np.linspace(0, 64 / 180e6, 64 * 400 + 1)
@@ -229,20 +229,3 @@ def test_spur_short_run_fails():
     with pytest.raises(MeasureError):
         measure.fm_spur_dbc(time, np.zeros_like(time), 270e6, 180e6)
 
-
-def test_ramp_step_known_answer_both_ways():
-    time = np.linspace(0, 120e-9, 2401)
-    current, resistance, capacitance = 200e-6, 9e3, 56e-12
-    rising = 0.35 + np.where(time > 5e-9, current * resistance + current * (time - 5e-9) / capacitance, 0)
-    slope, step = measure.ramp_step(time, rising, (40e-9, 120e-9), 5e-9, 0.35)
-    assert step == pytest.approx(1.8, rel=1e-6)
-    assert slope == pytest.approx(current / capacitance, rel=1e-6)
-    falling = 0.85 - (rising - 0.35)
-    slope, step = measure.ramp_step(time, falling, (40e-9, 120e-9), 5e-9, 0.85)
-    assert step == pytest.approx(-1.8, rel=1e-6) and slope < 0
-
-
-def test_ramp_window_outside_run_fails():
-    time = np.linspace(0, 50e-9, 101)
-    with pytest.raises(MeasureError):
-        measure.ramp_step(time, np.zeros_like(time), (40e-9, 120e-9), 5e-9, 0.35)
