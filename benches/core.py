@@ -13,37 +13,22 @@ VCTRL = 0.60
 KICK = 1e-9
 STOP = 8e-9
 CYCLES = 12
+# 100 steps a cycle gave the same phase as 200 to 0.001 deg (band 15, tt)
+STEPS_PER_CYCLE = 100
 
 
 def core_deck(here, band):
-    """The core and its four buffers, with the stages the internal buffers drive.
-
-    D2 and the stages after it load D1 rather than the tanks, so they are left out to keep the
-    run short.
-    """
     tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
-    controls = dict(fixtures.band_bits(band), core_en=1, full_en=1, half_en=0, seq_en=1)
     body = "\n".join([
-        fixtures.supplies(here),
-        fixtures.levels(here, **controls),
-        f"vfix vctrl 0 {VCTRL}",
-        "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
-        "xtank vctrl ti_p ti_n tq_p tq_n ii_p ii_n iq_p iq_n ck_ip ck_in ck_qp ck_qn",
-        "+ b0 b1 b2 b3 core_en full_en vbn vdd vss nelquad_core",
-        "xser_i ck_ip ck_in sbn vdd_ser vss serload",
-        "xser_q ck_qp ck_qn sbn vdd_ser vss serload",
-        "xd1 ii_p ii_n d1_ip d1_in d1_qp d1_qn core_en vbn vdd vss cmldiv2",
-        "xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2",
-        "xseq ii_p ii_n iq_p iq_n seq_en seq vbn vdd vss seqflop",
+        fixtures.loaded_core(here, band, VCTRL, seq_en=True),
         "* second flop with clock and data swapped: reads Q leading I",
         "xseq_swap iq_p iq_n ii_p ii_n seq_en seq_swap vbn vdd vss seqflop",
         "* drive the tanks in the wrong order, Q ahead of I, then release",
         fixtures.kick(*tank, fixtures.F_TARGET, lead="q", amplitude=3e-3, stop=KICK),
-        f".ic v(d1_ip)={here.vdd} v(d1_in)={here.vdd - 0.3:.3f}",
     ])
     vectors = {"out_i": "v(ck_ip)-v(ck_in)", "out_q": "v(ck_qp)-v(ck_qn)",
                "seq_right": "v(seq)", "seq_swapped": "v(seq_swap)"}
-    step = 1 / (fixtures.F_TARGET * 200)
+    step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
     return simulate.deck(here, f"core from Q-leads-I start, band {band}", body, vectors, STOP, step)
 
 

@@ -95,3 +95,28 @@ def pump_path():
         "xlf vctrl vss lf",
         "cw_vctrl vctrl vss 20f",
     ])
+
+
+def loaded_core(here, band, vctrl, seq_en):
+    """The core and its four tank buffers with every stage the buffers drive, but nothing further.
+
+    D2 and the stages after it load D1 rather than the tanks, so they are left out to keep the runs
+    short. vctrl is a fixed level or a pwl text. D1 is tipped so it cannot stay balanced.
+    """
+    controls = dict(band_bits(band), core_en=1, full_en=1, half_en=0, seq_en=int(seq_en))
+    return "\n".join([
+        supplies(here),
+        levels(here, **controls),
+        f"vfix vctrl 0 {vctrl}",
+        "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
+        "xtank vctrl ti_p ti_n tq_p tq_n ii_p ii_n iq_p iq_n ck_ip ck_in ck_qp ck_qn",
+        "+ b0 b1 b2 b3 core_en full_en vbn vdd vss nelquad_core",
+        "xser_i ck_ip ck_in sbn vdd_ser vss serload",
+        "xser_q ck_qp ck_qn sbn vdd_ser vss serload",
+        "xd1 ii_p ii_n d1_ip d1_in d1_qp d1_qn core_en vbn vdd vss cmldiv2",
+        "xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2",
+        "xseq ii_p ii_n iq_p iq_n seq_en seq vbn vdd vss seqflop",
+        "cw_d1_ip d1_ip vss 8f",
+        "cw_d1_in d1_in vss 8f",
+        f".ic v(d1_ip)={here.vdd} v(d1_in)={here.vdd - 0.05:.3f}",
+    ])

@@ -68,7 +68,7 @@ def choose_band(here, half):
     return band, sum(run[1] for run in runs.values())
 
 
-def fit(here, band, half):
+def fit(here, band, half, anchor=True):
     """Frequency against vctrl, the lock point, and the anchor fb edge there, at this corner.
 
     The anchor is the first fb rise after ANCHOR_AFTER in a run at the lock point. A transistor run
@@ -91,6 +91,10 @@ def fit(here, band, half):
     v_lock = float(min(roots, key=lambda root: abs(root - 0.6)))
     gain = float(np.polyval(np.polyder(coefficients), v_lock))
 
+    cpu = sum(run[1] for run in runs.values())
+    result = dict(coefficients=coefficients, v_lock=v_lock, gain=gain)
+    if not anchor:
+        return result, cpu
     waves, anchor_cpu = simulate.run(here, "anchor", clock_deck(here, band, v_lock, ANCHOR_STOP, half))
     edges = measure.crossings(waves["time"], waves["fb_out"], here.vdd / 2)
     edges = edges[edges > ANCHOR_AFTER]
@@ -98,8 +102,7 @@ def fit(here, band, half):
         raise simulate.SimulationError(f"anchor run: fb does not rise after {ANCHOR_AFTER * 1e9} ns")
     at_lock = measure.frequency(waves["time"], waves["tank_i"], cycles=16)
     progress(f"lock point {v_lock:.4f} V gives {at_lock / 1e9:.4f} GHz")
-    cpu = sum(run[1] for run in runs.values()) + anchor_cpu
-    return dict(coefficients=coefficients, v_lock=v_lock, gain=gain, anchor=float(edges[0])), cpu
+    return dict(result, anchor=float(edges[0])), cpu + anchor_cpu
 
 
 def behavioural(here, fit, first_fb):

@@ -64,7 +64,7 @@ def main():
     cpu = 0.0
     band, used = oscillator.choose_band(here, False)
     cpu += used
-    fit, used = oscillator.fit(here, band, False)
+    fit, used = oscillator.fit(here, band, False, anchor=False)
     cpu += used
     progress(f"band {band}, gain {fit['gain'] / 1e6:.0f} MHz/V at {fit['v_lock']:.3f} V")
 

@@ -3,8 +3,8 @@
 
 import sys
 
+import fixtures
 import measure
-import oscillator
 import simulate
 from simulate import progress, report
 
@@ -15,13 +15,22 @@ STOP = 2 * SETTLED + SWITCH
 CYCLES = 6
 
 
+def tuning_deck(here, band, sweep):
+    tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
+    body = "\n".join([
+        fixtures.loaded_core(here, band, sweep, seq_en=False),
+        fixtures.kick(*tank, fixtures.F_TARGET, lead="i"),
+    ])
+    step = 1 / (fixtures.F_TARGET * 50)
+    return simulate.deck(here, f"tuning, band {band}", body, {"tank_i": "v(ti_p)-v(ti_n)"}, STOP, step)
+
+
 def main():
     here = simulate.corner()
     progress(f"tuning bench at {here.name}: 16 bands, vctrl {WINDOW_ENDS[0]} V then {WINDOW_ENDS[1]} V")
     low, high = WINDOW_ENDS
     sweep = f"pwl(0 {low} {SETTLED} {low} {SETTLED + SWITCH} {high})"
-    decks = {f"band{band:02d}": oscillator.clock_deck(here, band, sweep, STOP, False, False)
-             for band in range(16)}
+    decks = {f"band{band:02d}": tuning_deck(here, band, sweep) for band in range(16)}
     runs = simulate.run_all(here, decks)
 
     bands = []
