@@ -11,7 +11,9 @@ from simulate import progress, report
 BANDS = (0, 15)
 VCTRL = 0.60
 KICK = 1e-9
-STOP = 8e-9
+# At ss, band 15, the right mode regrows at about 27 % a ns from the wrong-order drive, so the
+# run must be long enough for the swing to settle.
+STOP = 14e-9
 CYCLES = 12
 # 100 steps a cycle gave the same phase as 200 to 0.001 deg (band 15, tt)
 STEPS_PER_CYCLE = 100

@@ -75,7 +75,8 @@ listed in ``signoff/pending``.
      - medium
      - ``half_iq`` takes 6 mismatch seeds at every corner, and D3 is driven through an internal
        buffer as in the product.
-     - ``halfrate`` bench, 6 seeds a corner.
+     - ``halfrate`` bench, 6 seeds a corner. It misses at ss, seed 3 (86.6 deg), and is listed in
+       ``signoff/pending``.
 
 A second reading of the plan found two more cases. Both concern parts that are not built yet, so
 each rule is written into the part's entry in ``signoff/pending``.

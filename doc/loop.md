@@ -41,11 +41,47 @@ loop the oscillator's start-up moves vctrl by about 10 mV through the varactors,
 
 ## Results
 
-RESULTS
+Figures from the loop bench, full mode, schematic, nominal corners. The tt column is from
+`signoff sim signoff/nelquad.toml loop --corner tt`, and the ss and ff columns from the same bench
+script run under the same corner settings outside signoff, before the sign-off run whose table is in
+the README.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock | 1 | 1 | 1 |
+| band (settle_band) | 7 | 4 | 9 |
+| lock point (V) | 0.691 | 0.539 | 0.644 |
+| oscillator gain there (MHz/V) | 322 | 350 | 339 |
+| settling run, mean error over the last 32 cycles (ps) | -3.3 | -1.7 | -2.6 |
+| settling run, largest deviation from that mean (ps) | 0.59 | 0.59 | 0.49 |
+| ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
+| correction of the 100 ps step after nine cycles (ps) | 57.6 | 54.8 | 66.1 |
+| vctrl, step run less twin, at the end (mV) | -23.5 | -22.7 | -18.9 |
+| twin drift (ps a cycle) | -5.2 | -3.9 | -5.0 |
+| power, twin run after the pump is on (mW) | 26.0 | 19.9 | 33.5 |
+
+In half mode (`make loop CORNER=tt MODE=half`) the loop locks at tt as well, with a settling error of
+-1.6 ps, a correction of 61.3 ps and 28.2 mW, because the half-rate divider and its two buffers replace
+the two full-rate output buffers. Note that `make loop` exits non-zero while the row step_agree has no
+figure, because `signoff sim` reports that row as not measured.
 
 ## CPU time
 
-TIMES
+The plan estimated each ten-cycle run at 32,000 steps and about 6 minutes. Measured at tt, one
+ten-cycle run (about 62 ns) takes about 38,500 time points and 900 to 1,160 s of CPU (15 to 19 minutes),
+about 28 ms a point for some 450 devices. The time step is held near 1.7 ps (about 100 a VCO cycle) by
+ngspice's truncation-error control, whether the maximum step is set to 1/100 or 1/50 of a cycle, so
+the runs cost the same at either setting. Loosening reltol from 1e-4 to 1e-3 halved the time but moved
+the phase errors by up to 17 ps in three cycles, so the benches keep 1e-4.
+
+| Run (tt) | CPU seconds |
+|---|---|
+| band estimate and oscillator fits (seven clock-generator runs) | about 330 |
+| settling run, 3 us | 670 to 780 |
+| ten-cycle run, each of two | 900 to 1,160 |
+| whole loop bench | 3,200 to 3,500 |
+
+The CPU time of every bench in the sign-off run is printed by `make cpu` at the end of `make test`.
 
 ## Design failures
 

@@ -145,11 +145,11 @@ the transient still settles to I leading Q, and at 1.54 pF the core no longer se
 0.22 pF leaves both margins at about 0.86 mS across corners and end bands.
 
 The selected mode lies above the uncoupled tank resonance: 5.702 GHz against 5.504 GHz at tt, band 8,
-with the rejected mode at 5.302 GHz below it. This matches the statement in the plan. It does not match
+with the rejected mode at 5.302 GHz below it. This does not match
 the reference. Section 4.4.2 (equation 4.16) puts mode 1 (-j coupling) above the tank resonance and
 mode 2 (+j coupling) below it, and sections 4.1, 4.3.1 and 5.2 say that the series-node capacitance C_4
 favours mode 2, that is the mode below resonance. In this core the series-node capacitance favours the
-mode above resonance. We did not find the cause of the difference, and the simulation governs here. Note
+mode above resonance. The cause of the difference was not found, and the simulation governs here. Note
 that the mode split is large (about +-3.6 % around the uncoupled resonance) because the coupling devices
 are 1.5 times the pair.
 
