@@ -22,6 +22,36 @@ ref 180M -> pfd -up/dn-> cp -> lf --vctrl--> qvco + 2 coils --I--> cmlbuf out I 
 fb -> T4 -> fb2 90M      ref -> T5 -> clk90 90M -> vwin (vctrl against 0.40 and 0.80 V) -> lo, hi
 ```
 
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run
+signoff/nelquad.toml` as `make test` runs it in CI, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
+passives) and ff (1.26 V, -40 C, bcs passives). A row with mismatch seeds gives the worst of six seeds
+at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and this release reads
+SIGNOFF OPEN: every row that fails is listed in `signoff/pending` with its reason.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| lowest band frequency | at most 5.62 GHz | 5.404 GHz | ff | met |
+| highest band frequency | at least 5.90 GHz | 6.144 GHz | ss | met |
+| overlap of adjacent bands | at least 30 % of a step | 107 % | ss | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 87.8 deg | ss, seed 2 | met |
+| sequence flop reads right in both orders | 1 | 1 | every corner | met |
+| full-rate swing into the serializer input | at least 400 mVppd | 488 mVppd | ss | met |
+| 2.88 GHz I leads Q | 87 to 93 deg | 86.6 deg | ss, seed 3 | missed, pending |
+| 2.88 GHz swing | at least 400 mVppd | 585 mVppd | ss | met |
+| reference spur | at most -42 dBc | -60.9 dBc | ss | met |
+| lock on transistors at tt | 1 | 1 | tt | met |
+| lock on transistors at every corner | 1 | 1 | tt, ss, ff | met |
+| power at tt, buffers included | at most 45 mW (stretch 30) | 26.0 mW | tt | met |
+| model against transistors, phase step | at most 20 % | none | | pending, needs the model |
+| bandwidth, peaking, lock time | 2.0 to 4.5 MHz, 1.5 dB, 20 us | none | | pending, needs the model |
+| integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | pending, needs the noise bench |
+| logic bench, reset test, flow | | none | | pending, needs the controller |
+
+The loop's own figures (lock point, settling error, step correction, power in half mode) and the CPU
+time of its runs are in `doc/loop.md`.
+
 ## Getting started
 
 On a fresh machine, run one closed loop at the typical corner, then the whole test:
@@ -45,7 +75,9 @@ open items of `signoff/pending`.
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make test` | unit tests, sign-off and the open items |
 
-An unknown CORNER, MODE or BLOCK stops with a list of the valid ones. Each bench works in its own folder
+An unknown CORNER, MODE or BLOCK stops with a list of the valid ones. `make loop` and `make bench`
+run `signoff sim`, which exits non-zero while a row of that bench is unmet or has no figure (at present
+step_agree on the loop bench), so read the lock figure in its output. Each bench works in its own folder
 under `build/signoff/`, runs one ngspice thread a simulation and up to four simulations side by side
 (`NQ_JOBS`).
 

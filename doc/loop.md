@@ -41,23 +41,20 @@ loop the oscillator's start-up moves vctrl by about 10 mV through the varactors,
 
 ## Results
 
-Figures from the loop bench, full mode, schematic, nominal corners. The tt column is from
-`signoff sim signoff/nelquad.toml loop --corner tt`, and the ss and ff columns from the same bench
-script run under the same corner settings outside signoff, before the sign-off run whose table is in
-the README.
+Figures from the loop bench in the sign-off run of `make test` (full mode, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock | 1 | 1 | 1 |
 | band (settle_band) | 7 | 4 | 9 |
 | lock point (V) | 0.691 | 0.539 | 0.644 |
-| oscillator gain there (MHz/V) | 322 | 350 | 339 |
-| settling run, mean error over the last 32 cycles (ps) | -3.3 | -1.7 | -2.6 |
-| settling run, largest deviation from that mean (ps) | 0.59 | 0.59 | 0.49 |
+| oscillator gain there (MHz/V) | 322 | 351 | 339 |
+| settling run, mean error over the last 32 cycles (ps) | -3.4 | -1.7 | -2.6 |
+| settling run, largest deviation from that mean (ps) | 0.53 | 0.57 | 0.49 |
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
-| correction of the 100 ps step after nine cycles (ps) | 57.6 | 54.8 | 66.1 |
-| vctrl, step run less twin, at the end (mV) | -23.5 | -22.7 | -18.9 |
-| twin drift (ps a cycle) | -5.2 | -3.9 | -5.0 |
+| correction of the 100 ps step after nine cycles (ps) | 57.2 | 54.9 | 66.1 |
+| vctrl, step run less twin, at the end (mV) | -22.7 | -20.4 | -19.4 |
+| twin drift (ps a cycle) | -4.8 | -2.8 | -5.0 |
 | power, twin run after the pump is on (mW) | 26.0 | 19.9 | 33.5 |
 
 In half mode (`make loop CORNER=tt MODE=half`) the loop locks at tt as well, with a settling error of
@@ -74,14 +71,16 @@ ngspice's truncation-error control, whether the maximum step is set to 1/100 or 
 the runs cost the same at either setting. Loosening reltol from 1e-4 to 1e-3 halved the time but moved
 the phase errors by up to 17 ps in three cycles, so the benches keep 1e-4.
 
-| Run (tt) | CPU seconds |
-|---|---|
-| band estimate and oscillator fits (seven clock-generator runs) | about 330 |
-| settling run, 3 us | 670 to 780 |
-| ten-cycle run, each of two | 900 to 1,160 |
-| whole loop bench | 3,200 to 3,500 |
+| Run (sign-off run of `make test`) | tt | ss | ff |
+|---|---|---|---|
+| settling run, 3 us | 634 | 632 | 627 |
+| ten-cycle run with the step | 893 | 711 | 1,176 |
+| ten-cycle twin run | 870 | 698 | 1,161 |
+| whole loop bench, fits included | 2,814 | 2,335 | 3,476 |
 
-The CPU time of every bench in the sign-off run is printed by `make cpu` at the end of `make test`.
+The CPU time of every bench is printed by `make cpu` at the end of `make test`. In that run the benches
+took 17,746 CPU seconds (4.9 CPU-hours) and the run 44 minutes on 8 cores, over the plan's 4 CPU-hours
+and 30 minutes, which is listed in `signoff/pending`.
 
 ## Design failures
 
