@@ -204,3 +204,4 @@ ph_tt_b<band>_s<seed>:
 | One varactor slice gave KVCO from 73 to 375 MHz/V across the window | the MOS varactor changes over about 0.35 V | a second slice with its gates 0.3 V lower through coupling caps |
 | KVCO misses +-30 % at ss and ff | the varactor transition moves by about 0.08 V with the corner, and the top slice cannot be biased above vdd | open; a source-follower shift of one slice's source and drain would be the next step |
 | C_sel of 1.54 pF left the core at 97 to 102 deg | the unwanted mode also starts and the two beat | C_sel kept below 0.5 pF |
+| In the first sign-off run the core bench missed out_swing (259 mV) and iq_lead (84.7 deg) at ss, and read the flop wrong in one seed | at ss, band 15, the right mode regrows at only about 27 % a ns after the wrong-order drive is released, so an 8 ns run measured the core before it settled | the core bench runs 14 ns; at ss the worst figures are then 488 mV and 87.8 deg (sign-off run of `make test`, schematic) |
