@@ -8,13 +8,17 @@ CORNERS := tt ss ff
 MODES := full half
 BLOCKS := qvco halfrate pfdcp loop
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+export TIMEFORMAT := %R s elapsed, %U s user CPU, %S s system CPU
 
 bench_qvco := tuning core
 bench_halfrate := halfrate
 bench_pfdcp := pfdcp
 bench_loop := loop
 
-.PHONY: help loop bench test unit signoff pending cpu check-corner check-mode check-block
+.PHONY: help loop bench test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
@@ -43,20 +47,35 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		{ time signoff run $$config 2>&1 | tee build/$$name.signoff.log; } 2> build/$$name.time \
+			|| status=1; \
 	done; exit $$status
 
 cpu:
-	@$(PYTHON) benches/cpu.py build/signoff
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(PYTHON) benches/cpu.py build/signoff/$$name || status=1; \
+		echo "signoff run $$config, whole process: $$(cat build/$$name.time 2>/dev/null || echo 'no time recorded')"; \
+	done; exit $$status
 
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
+# repeat each configuration's last line, so the log ends in the verdicts
+verdicts:
+	@echo "== verdicts"
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config:"; \
+		tail -n 1 build/$$name.signoff.log 2>/dev/null || echo "no verdict: build/$$name.signoff.log is missing"; \
+	done
+
 test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory cpu || status=1; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory verdicts; exit $$status

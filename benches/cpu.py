@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# CPU seconds of each bench run
+# CPU seconds of a sign-off run
 
 import re
 import sys
@@ -9,25 +9,51 @@ from pathlib import Path
 FIGURE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
-def main(folder):
-    totals = defaultdict(float)
+class CpuError(ValueError):
+    pass
+
+
+def totals(folder):
+    """CPU seconds and run count by bench and corner, from each run's cpu_s figure.
+
+    Every run's log must carry exactly one cpu_s figure, since a bench that stopped early has none.
+    """
+    logs = sorted(Path(folder).glob("spec/*/*/command.log"))
+    if not logs:
+        raise CpuError(f"no bench runs under {folder}")
+    seconds = defaultdict(float)
     runs = defaultdict(int)
-    logs = sorted(Path(folder).glob("*/spec/*/*/command.log"))
     for log in logs:
-        found = FIGURE.search(log.read_text(errors="replace"))
-        if found:
-            bench = log.parent.parent.name
-            totals[bench] += float(found.group(1))
-            runs[bench] += 1
-    if not totals:
-        print(f"no bench reported its CPU time under {folder}")
+        found = FIGURE.findall(log.read_text(errors="replace"))
+        if len(found) != 1:
+            raise CpuError(f"{log}: {len(found)} cpu_s figures")
+        bench, run = log.parent.parent.name, log.parent.name
+        corner = run.split("_sample_")[0]
+        seconds[bench, corner] += float(found[0])
+        runs[bench, corner] += 1
+    return seconds, runs
+
+
+def main(folder):
+    try:
+        seconds, runs = totals(folder)
+    except CpuError as error:
+        print(f"CPU seconds: {error}")
         return 1
-    print("== CPU seconds of the benches (ngspice, summed over runs)")
-    for bench in sorted(totals):
-        print(f"{bench:10s} {runs[bench]:3d} runs {totals[bench]:9.0f} s")
-    print(f"{'total':10s} {sum(runs.values()):3d} runs {sum(totals.values()):9.0f} s")
+
+    # print one row a bench, corners side by side
+    corners = sorted({corner for _, corner in seconds})
+    print(f"== CPU seconds of the benches in {folder} (summed over runs)")
+    print(f"{'bench':10s} {'runs':>5s} " + " ".join(f"{corner:>8s}" for corner in corners) + f" {'all':>9s}")
+    for bench in sorted({bench for bench, _ in seconds}):
+        row = [seconds.get((bench, corner), 0.0) for corner in corners]
+        count = sum(runs.get((bench, corner), 0) for corner in corners)
+        print(f"{bench:10s} {count:5d} " + " ".join(f"{value:8.0f}" for value in row) + f" {sum(row):9.0f}")
+    print(f"{'total':10s} {sum(runs.values()):5d} " + " ".join(
+        f"{sum(value for (_, corner), value in seconds.items() if corner == each):8.0f}" for each in corners)
+        + f" {sum(seconds.values()):9.0f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/nelquad"))
