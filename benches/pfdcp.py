@@ -9,7 +9,10 @@ import oscillator
 import simulate
 from simulate import progress, report
 
-LOCK_STOP = 0.8e-6
+# The stop leaves 8 cycles to settle ahead of the 64 measured. It must stay a whole number of
+# 100 ns from 0.8 us, because the spur estimate moves by up to 0.4 dB with the window's phase.
+LOCK_STOP = 0.4e-6
+LOCK_STEP = 50e-12
 SPUR_CYCLES = 64
 PUMP_STOP = 60e-9
 PUMP_EDGE = 5e-9
@@ -28,7 +31,7 @@ def locked_deck(here, fit):
         oscillator.behavioural(here, fit, first_fb),
     ])
     return simulate.deck(here, "pump in lock", body, {"control": "v(vctrl)", "ref_in": "v(ref)"},
-                         LOCK_STOP, 20e-12)
+                         LOCK_STOP, LOCK_STEP)
 
 def current_deck(here, direction):
     """One detector input clocks, the other stays low, so one pump current flows into vctrl.
