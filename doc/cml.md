@@ -174,6 +174,45 @@ With ideal quadrature clocks at the int buffer level (460 mVppd), the seqflop re
 anything from 30 to 150 deg, and 0 with clock and data swapped, at tt, ss and ff (scratch deck
 seqph_<corner>, schematic).
 
+## Half-rate bench
+
+The sign-off bench `halfrate` drives the int Q buffer from a 5.76 GHz sine of 0.7 Vppd around
+vdd - 0.15 V through 50 ohm a side, with D3, both hout buffers and two serloads behind it. It runs 8 ns and
+takes the I lead over Q from the rising crossings of the last 8 cycles at 2.88 GHz and the swing from the
+last 4 cycles. It runs at every corner with six mismatch seeds, 21 runs in all.
+
+The time step is at most 1/50 of a 5.76 GHz cycle (3.5 ps). The lead is the delay between two driven
+edges, so the step error does not build up over the run as an oscillator's phase error does. At ss seed
+3, where the row misses, the step was checked against 400 steps a cycle (scratch decks r400_12, s200_12,
+s100_12 and s50_12, 12 ns each, figures over the window that ends at 8 ns, schematic). The CPU times are
+from a loaded machine, with the 100 and 50 step runs side by side.
+
+| Steps a 5.76 GHz cycle | I lead (deg) | Swing (mVppd) | CPU, 12 ns (s) |
+|---|---|---|---|
+| 400 | 86.5825 | 585.96 | 74.4 |
+| 200 | 86.5826 | 585.92 | 41.0 |
+| 100 | 86.5810 | 585.87 | 20.8 |
+| 50 | 86.5777 | 585.60 | 11.1 |
+
+The stop time stays at 8 ns. In the 400-step run the lead reads 86.605, 86.591, 86.584, 86.583 and
+86.597 deg with the window ending at 4, 5, 6, 8 and 12 ns, and the swing grows by about 1 mV a ns up to
+589 mVppd at 12 ns. A shorter run would move the swing by more than the coarser step does.
+
+### CPU time
+
+The table gives the lowest and highest lead of the nominal run and the six seeds, the nominal swing and
+the CPU time of all seven runs, from `signoff sim` at each corner (runs base_halfrate_<corner> at 200 steps
+a cycle and new_halfrate_<corner> at 50, schematic).
+
+| Corner | Lead at 200 steps (deg) | Lead at 50 steps (deg) | Swing at 200 and 50 steps (mVppd) | CPU at 200 and 50 steps (s) |
+|---|---|---|---|---|
+| tt | 88.950 to 91.737 | 88.951 to 91.740 | 800.9, 800.8 | 191, 52 |
+| ss | 86.583 to 90.977 | 86.578 to 90.971 | 584.7, 584.4 | 214, 48 |
+| ff | 89.157 to 91.823 | 89.160 to 91.827 | 927.8, 927.9 | 177, 47 |
+
+No run moves by more than 0.007 deg, and the bench takes about 150 CPU seconds over the three corners
+instead of 580.
+
 ## Design failures
 
 | Failure | Cause | Fix |

@@ -167,6 +167,55 @@ R is two rppd pieces in series (w=2u l=34.55u each), 9.00 kohm at tt. C1 is four
 placed on the node joining the plates. Measured with the same geometry (tb_pass.cir, schematic), R is
 8.99, 10.03 and 8.02 kohm and C1 is 55.4, 60.9 and 49.8 pF at tt, ss and ff.
 
+## Pump bench
+
+The sign-off bench `pfdcp` keeps the pfd, pump, filter and bias as transistors. It first fits the
+oscillator at the corner (two band runs and three fit runs of the clock generator) and then runs three
+decks.
+
+| Run | Length | Maximum step | Prints |
+|---|---|---|---|
+| locked, with the fitted oscillator and divider by 32 | 0.4 us | 50 ps | spur_dbc |
+| pump up, vctrl held at 0.6 V | 60 ns | 50 ps | icp_up_ua, icp_r_v |
+| pump down, vctrl held at 0.6 V | 60 ns | 50 ps | icp_down_ua |
+
+icp_mismatch_pct comes from both pump runs. The spur is taken from the vctrl ripple at 180 MHz over the
+last 64 reference cycles. The locked run starts at the fitted lock point with fb on a reference edge, so
+8 cycles are enough to settle it. In the former 0.8 us run at ss (run base_pfdcp_ss, schematic),
+windows ending at 0.4, 0.5, 0.6 and 0.7 us give -61.083, -61.076, -61.077 and -61.078 dBc.
+
+Note that the estimate also depends on where the window ends against the reference edges, by up to
+0.4 dB over one 100 ns pattern, because the ripple is resampled at 64 points a cycle. Any new stop time
+must therefore differ from 0.8 us by a whole number of 100 ns (18 reference cycles), which keeps the
+window in the same place.
+
+The maximum step of the locked run was checked at ss against 10 ps (scratch decks t10_04, c20_04, c40_04
+and c50_04, 0.4 us each, and chk_20_08 with the former 0.8 us and 20 ps, schematic).
+
+| Maximum step | Stop | spur_dbc | CPU (s) |
+|---|---|---|---|
+| 10 ps | 0.4 us | -60.947 | 191 |
+| 20 ps | 0.4 us | -60.933 | 118 |
+| 40 ps | 0.4 us | -60.941 | 111 |
+| 50 ps | 0.4 us | -60.914 | 92 |
+| 20 ps | 0.8 us | -60.931 | 199 |
+
+The CPU times are from runs made two at a time on a loaded machine (20 and 50 ps side by side, 10 and
+40 ps side by side, and the 0.8 us run beside a second 50 ps run that took 84 s). The 50 ps run
+stays within 0.04 dB of the 10 ps run.
+
+### CPU time
+
+The table gives the bench's figures and CPU time, fits included, from `signoff sim` at each corner
+(runs base_pfdcp_<corner> with the former 0.8 us locked run at 20 ps and new_pfdcp_<corner>, schematic).
+The pump runs are unchanged, so icp_r_v and icp_mismatch_pct are the same in both.
+
+| Corner | spur_dbc, former and new | icp_r_v (V) | icp_mismatch_pct | CPU, former and new (s) |
+|---|---|---|---|---|
+| tt | -63.866, -63.892 | 1.787 | 0.87 | 490, 342 |
+| ss | -60.931, -60.914 | 1.624 | 1.12 | 448, 292 |
+| ff | -65.840, -65.816 | 1.981 | 0.93 | 607, 384 |
+
 ## Targets not met
 
 | Target | Result | Reason |
