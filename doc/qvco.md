@@ -71,7 +71,7 @@ step (scratch decks l50_b0, l50_b7, l50_b8 and l50_b15, schematic) put the 0.35 
 amplitude is still growing at the readings. f_min and f_max are within 0.3 MHz of the settled runs,
 and bands 7 and 8 overlap by 117 % there against 107 % in the bench, so the overlap row reads on the safe
 side. A shorter settling time adds to these errors (band 7 reads 11.5 MHz high at 1.8 ns). A 3 mA kick
-settles bands 7 and 8 within 1 MHz by 1.8 ns, but band 15 at ss then overshoots and reads 2.1 MHz low,
+settles band 7 within 1 MHz by 1.8 ns (scratch deck k3_b7), but band 15 at ss then overshoots and reads 2.1 MHz low (k3_b15),
 which would move f_min. Against 100 steps a cycle (scratch decks ref_b0, ref_b7, ref_b8 and ref_b15) the
 50-step runs read 0.6 to 4.5 MHz low from the frequency error of the trapezoidal rule, nearly equally in
 adjacent bands.
