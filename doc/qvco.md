@@ -64,17 +64,17 @@ to 55 % of the mean in the top step (0.75 to 0.85 V) at ss and to 56 to 69 % in 
 The slice on the tank cannot be moved higher, because its gate already sits at vdd.
 
 The tuning bench settles 2.2 ns before each of its two frequency readings, at 50 steps a cycle, and it
-takes 317 CPU seconds at ss (run base_tuning_ss, schematic). The settling time was kept,
-because the readings are not settled to 0.5 MHz even at 2.2 ns. At ss, runs that settle 6 ns at the same
-step (scratch decks l50_b0, l50_b7, l50_b8 and l50_b15, schematic) put the 0.35 V end of bands 0, 7 and 8
-3.0, 7.1 and 7.4 MHz below the bench, and the 0.85 V end of band 15 5.8 MHz below it, because the tank
-amplitude is still growing at the readings. f_min and f_max are within 0.3 MHz of the settled runs,
-and bands 7 and 8 overlap by 117 % there against 107 % in the bench, so the overlap row reads on the safe
+takes 317 CPU seconds at ss (run base_tuning_ss, schematic). The settling time was kept, because the
+readings are not settled to 0.5 MHz even at 2.2 ns. At ss, runs that settle 6 ns at the same step
+(scratch decks l50_b0, l50_b7, l50_b8 and l50_b15, schematic) put the 0.35 V end of bands 0, 7 and 8 3.0,
+7.1 and 7.4 MHz below the bench, and the 0.85 V end of band 15 5.8 MHz below it, because the tank
+amplitude is still growing at the readings. f_min and f_max are within 0.3 MHz of the settled runs, and
+bands 7 and 8 overlap by 117 % there against 107 % in the bench, so the overlap row reads on the safe
 side. A shorter settling time adds to these errors (band 7 reads 11.5 MHz high at 1.8 ns). A 3 mA kick
-settles band 7 within 1 MHz by 1.8 ns (scratch deck k3_b7), but band 15 at ss then overshoots and reads 2.1 MHz low (k3_b15),
-which would move f_min. Against 100 steps a cycle (scratch decks ref_b0, ref_b7, ref_b8 and ref_b15) the
-50-step runs read 0.6 to 4.5 MHz low from the frequency error of the trapezoidal rule, nearly equally in
-adjacent bands.
+settles band 7 within 1 MHz by 1.8 ns (scratch deck k3_b7), but band 15 at ss then overshoots and reads
+2.1 MHz low (k3_b15), which would move f_min. Against 100 steps a cycle (scratch decks ref_b0, ref_b7,
+ref_b8 and ref_b15) the 50-step runs read 0.6 to 4.5 MHz low from the frequency error of the trapezoidal
+rule, nearly equally in adjacent bands.
 
 ## Mode selection
 
