@@ -191,17 +191,25 @@ def fm_spur_dbc(time, control, gain, frequency, cycles=64):
     """Sideband of a control voltage ripple at frequency, through an oscillator gain in Hz/V.
 
     Narrowband FM: the sideband is beta / 2 below the carrier, with beta = gain * ripple / frequency.
-    The last cycles are used, with the mean and any slope removed.
+    The last cycles are used, with the mean and any slope removed. The ripple is integrated on the
+    simulator's own points, because the pump's reset pulse is far shorter than a resampling grid.
     """
     time, control = _check(time, control, "spur")
     period = 1 / frequency
     start = time[-1] - cycles * period
     if start < time[0]:
         raise MeasureError(f"spur: the run is shorter than {cycles} cycles")
-    grid = np.linspace(start, time[-1], cycles * 64, endpoint=False)
-    ripple = np.interp(grid, time, control)
-    ripple = ripple - np.polyval(np.polyfit(grid, ripple, 1), grid)
-    amplitude = 2 * abs(np.mean(ripple * np.exp(-2j * np.pi * frequency * grid)))
+    inside = time > start
+    grid = np.concatenate([[start], time[inside]])
+    ripple = np.concatenate([[np.interp(start, time, control)], control[inside]])
+
+    # remove mean and slope, weighting each point by the time it stands for
+    weights = np.zeros_like(grid)
+    weights[:-1] += np.diff(grid) / 2
+    weights[1:] += np.diff(grid) / 2
+    ripple = ripple - np.polyval(np.polyfit(grid, ripple, 1, w=np.sqrt(weights)), grid)
+
+    phasor = np.trapezoid(ripple * np.exp(-2j * np.pi * frequency * grid), grid)
+    amplitude = 2 * abs(phasor) / (grid[-1] - grid[0])
     beta = abs(gain) * amplitude / frequency
     return float(20 * np.log10(max(beta / 2, 1e-15))), float(amplitude)
-

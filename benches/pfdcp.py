@@ -9,8 +9,7 @@ import oscillator
 import simulate
 from simulate import progress, report
 
-# The stop leaves 8 cycles to settle ahead of the 64 measured. It must stay a whole number of
-# 100 ns from 0.8 us, because the spur estimate moves by up to 0.4 dB with the window's phase.
+# The stop leaves 8 cycles to settle ahead of the 64 measured.
 LOCK_STOP = 0.4e-6
 LOCK_STEP = 50e-12
 SPUR_CYCLES = 64

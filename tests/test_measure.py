@@ -224,6 +224,31 @@ def test_spur_ignores_a_slope_and_another_frequency():
     assert spur < -100
 
 
+def pulse_train(shift, width=150e-12, height=2e-3, period=1 / 180e6, cycles=72):
+    """Ripple pulses with dense points on each pulse and coarse points between, as ngspice writes."""
+    coarse = np.arange(0, cycles * period, period / 100)
+    starts = shift + np.arange(cycles) * period
+    dense = (starts[:, None] + np.linspace(0, width - 1e-13, 16)[None, :]).ravel()
+    time = np.unique(np.concatenate([coarse, dense, starts - 1e-13, starts + width + 1e-13]))
+    time = time[time < cycles * period]
+    offset = (time - shift) % period
+    offset[offset > period - 1e-12] -= period
+    inside = (offset > -1e-15) & (offset < width)
+    return time, 0.6 + height * inside
+
+
+def test_spur_of_a_short_pulse_known_answer_at_any_window_phase():
+    period, width, height = 1 / 180e6, 150e-12, 2e-3
+    expected = 2 * height / np.pi * np.sin(np.pi * width / period)
+    readings = []
+    for shift in (0.3e-9, 1.7e-9, 4.1e-9):
+        time, control = pulse_train(shift)
+        spur, amplitude = measure.fm_spur_dbc(time, control, 300e6, 180e6)
+        assert amplitude == pytest.approx(expected, rel=0.005)
+        readings.append(spur)
+    assert max(readings) - min(readings) < 0.02
+
+
 def test_spur_short_run_fails():
     time = np.linspace(0, 10 / 180e6, 1001)
     with pytest.raises(MeasureError):

@@ -184,10 +184,12 @@ last 64 reference cycles. The locked run starts at the fitted lock point with fb
 8 cycles are enough to settle it. In the former 0.8 us run at ss (run base_pfdcp_ss, schematic),
 windows ending at 0.4, 0.5, 0.6 and 0.7 us give -61.083, -61.076, -61.077 and -61.078 dBc.
 
-Note that the estimate also depends on where the window ends against the reference edges, by up to
-0.4 dB over one 100 ns pattern, because the ripple is resampled at 64 points a cycle. Any new stop time
-must therefore differ from 0.8 us by a whole number of 100 ns (18 reference cycles), which keeps the
-window in the same place.
+The ripple is integrated on the simulator's own time points. An earlier version resampled it at 64
+points a cycle, which is coarser than the reset pulse, so the estimate moved by up to 0.4 dB with the
+position of the window against the reference edges. With the integration on the simulator's points,
+windows ending anywhere from 0.37 to 0.40 us give -61.320 to -61.336 dBc at ss (run
+nelquad.sim.pfdcp at ss, schematic, which reports -61.332 dBc), so the stop time is free. The tables
+below were made with the resampling version.
 
 The maximum step of the locked run was checked at ss against 10 ps (scratch decks t10_04, c20_04, c40_04
 and c50_04, 0.4 us each, and chk_20_08 with the former 0.8 us and 20 ps, schematic).
