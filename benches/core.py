@@ -11,17 +11,22 @@ from simulate import progress, report
 BANDS = (0, 15)
 VCTRL = 0.60
 KICK = 1e-9
-# At ss, band 15, the right mode regrows at about 27 % a ns from the wrong-order drive, so the
-# run must be long enough for the swing to settle.
-STOP = 14e-9
+# Band 15 at ss regrows slowly after the wrong-order drive, and band 0 keeps a slow swing drift,
+# so each band stops where every corner and seed has settled to 0.1 deg and 1 %.
+STOP = {0: 12e-9, 15: 20e-9}
 CYCLES = 12
-# 100 steps a cycle gave the same phase as 200 to 0.001 deg (band 15, tt)
-STEPS_PER_CYCLE = 100
+SWING_CYCLES = 4
+SETTLE_CHECK = 1e-9
+# 50 steps a cycle at reltol 1e-3 matched 200 steps at reltol 1e-4 to 0.02 deg and 0.1 % of swing
+STEPS_PER_CYCLE = 50
+# ngspice keeps the first of two values on one option line, so the looser reltol gets a line of its own.
+OPTIONS = ".option reltol=1e-3"
 
 
 def core_deck(here, band):
     tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
     body = "\n".join([
+        OPTIONS,
         fixtures.loaded_core(here, band, VCTRL, seq_en=True),
         "* second flop with clock and data swapped: reads Q leading I",
         "xseq_swap iq_p iq_n ii_p ii_n seq_en seq_swap vbn vdd vss seqflop",
@@ -31,7 +36,19 @@ def core_deck(here, band):
     vectors = {"out_i": "v(ck_ip)-v(ck_in)", "out_q": "v(ck_qp)-v(ck_qn)",
                "seq_right": "v(seq)", "seq_swapped": "v(seq_swap)"}
     step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
-    return simulate.deck(here, f"core from Q-leads-I start, band {band}", body, vectors, STOP, step)
+    return simulate.deck(here, f"core from Q-leads-I start, band {band}", body, vectors, STOP[band], step)
+
+
+def window_figures(waves, end):
+    """Phase and the smaller output swing in the windows that close at end."""
+    keep = waves["time"] <= end
+    time = waves["time"][keep]
+    outputs = waves["out_i"][keep], waves["out_q"][keep]
+    lead = measure.lead_deg(time, *outputs, cycles=CYCLES)
+    period = 1 / measure.frequency(time, outputs[0], cycles=CYCLES)
+    swing = min(measure.swing_ppd(time, wave, start=time[-1] - SWING_CYCLES * period)
+                for wave in outputs)
+    return lead, swing
 
 
 def main():
@@ -43,15 +60,18 @@ def main():
     leads, swings = [], []
     for band in BANDS:
         waves = runs[f"band{band:02d}"][0]
-        time = waves["time"]
-        lead = measure.lead_deg(time, waves["out_i"], waves["out_q"], cycles=CYCLES)
-        period = 1 / measure.frequency(time, waves["out_i"], cycles=CYCLES)
-        swing = min(measure.swing_ppd(time, waves[name], start=time[-1] - 4 * period)
-                    for name in ("out_i", "out_q"))
+        end = waves["time"][-1]
+        lead, swing = window_figures(waves, end)
         right = waves["seq_right"][-1] > here.vdd / 2
         swapped = waves["seq_swapped"][-1] > here.vdd / 2
         progress(f"band {band}: I leads Q by {lead:.2f} deg, {swing * 1e3:.0f} mVppd, "
                  f"flop reads {int(right)} and swapped {int(swapped)}")
+
+        # show how far the figures still move
+        earlier_lead, earlier_swing = window_figures(waves, end - SETTLE_CHECK)
+        progress(f"band {band}: over the last {SETTLE_CHECK * 1e9:.0f} ns the phase moved "
+                 f"{lead - earlier_lead:+.3f} deg and the swing {100 * (swing / earlier_swing - 1):+.2f} %")
+
         sequence_right = sequence_right and right and not swapped
         leads.append(lead)
         swings.append(swing)
