@@ -158,8 +158,9 @@ are 1.5 times the pair.
 From the Q-leading state described above, the phase is within 1 deg of its final value 2.5 to 4.0 ns
 after release at every corner and end band. The worst case is ss, band 15. The amplitude takes longer,
 up to about 8 ns after release at ss, band 15. A bench that starts the core without a preset should
-therefore run at least 10 ns before it measures. All runs are at vctrl 0.6 V. Schematic, scratch decks
-ph_<corner>_b<band>:
+therefore run at least 10 ns before it measures. The core bench starts from a shorter drive and with
+mismatch, and there band 15 at ss needs up to 18 ns (see Core bench below). All runs are at vctrl 0.6 V.
+Schematic, scratch decks ph_<corner>_b<band>:
 
 | Corner, band | f | I leads Q | Phase within 1 deg | Tank swing | Tank common mode | Core current |
 |---|---|---|---|---|---|---|
@@ -193,6 +194,119 @@ ph_tt_b<band>_s<seed>:
 | 2 | 90.64 deg | 90.17 deg |
 | 3 | 90.35 deg | 90.17 deg |
 
+## Core bench
+
+The core bench (`benches/core.py`) shows that the core settles with I leading Q after a start in the
+wrong order. Each run has two decks, band 0 and band 15, at vctrl 0.6 V. A deck holds the core with its
+coils, the four tank buffers, D1, D3, the sequence flop, a second flop with clock and data swapped, and
+the serializer loads, so every block drives its real next stage. For the first 1 ns each tank is driven
+by 3 mA at 5.76 GHz with Q leading I by 90 deg, and the drive then ramps down to zero.
+
+| Setting | Value |
+|---|---|
+| Integration | trap, reltol 1e-3 |
+| Largest step | 1/50 of a 5.76 GHz cycle (3.47 ps) |
+| Stop | 12 ns at band 0, 20 ns at band 15 |
+| i_lead_deg | mean phase of the outputs over the last 12 cycles |
+| swing_mvppd | smaller of the two output swings over the last 4 cycles |
+| seq_ok | 1 when, at the stop, the sequence flop reads 1 and the swapped flop reads 0 |
+
+For each band the bench also prints how far the phase and the swing moved between the windows that
+close 1 ns before the stop and at the stop. A figure counts as settled when it moves by less than
+0.1 deg and 1 %. In the runs below, at every corner and seed, the largest moves were 0.020 deg and
+0.25 %.
+
+### Settling
+
+At ss, band 15, the wanted mode regrows slowly once the drive is released (design review, R12). How
+long it takes depends on the seed, because each seed leaves a different residue of the wanted mode
+when the drive ends. The slowest seeds at ss set the stop of band 15. The phase of band 0 moves by less
+than 0.1 deg after 8 ns at every corner and seed, but its swing keeps drifting down by about 0.1 % a ns
+and still moves at 30 ns. Band 0 therefore stops at 12 ns, where the swing is within 0.8 % of its value at 30 ns.
+
+The table gives the figures at the old stop of 14 ns, at the new stop and at the end of a long run
+(schematic, 50 steps a cycle at reltol 1e-3, scratch decks ss_b15_<seed>_s50r3, tt_b0_s1_long and
+ff_b0_s1_long).
+
+| Case | Figure | At 14 ns | At the stop | End of a long run |
+|---|---|---|---|---|
+| ss, band 15, nominal | swing | 487.5 mV | 499.6 mV (20 ns) | 499.6 mV (28 ns) |
+| ss, band 15, seed 2 | I leads Q | 87.80 deg | 87.92 deg (20 ns) | 87.92 deg (24 ns) |
+| ss, band 15, seed 3 | swing | 432.4 mV | 485.5 mV (20 ns) | 486.6 mV (28 ns) |
+| ss, band 15, seed 6 | swing | 423.3 mV | 464.5 mV (20 ns) | 465.8 mV (28 ns) |
+| tt, band 0, seed 1 | swing | 911.4 mV | 913.0 mV (12 ns) | 905.8 mV (30 ns) |
+| ff, band 0, seed 1 | swing | 1013.4 mV | 1015.2 mV (12 ns) | 1008.5 mV (30 ns) |
+
+At 18 ns seeds 3 and 6 are still 0.9 % below their final swing, which leaves no margin, so band 15
+keeps its 20 ns until the start-up margin at ss is raised.
+
+### Time step
+
+The reference is 200 steps a cycle at reltol 1e-4. With reltol 1e-4 the truncation-error control, and
+not the largest step, sets the step at band 0. There it takes about 125 points a cycle at tt whatever
+the largest step, so 50 steps a cycle alone save nothing. reltol 1e-3 hands the step back to the
+largest step. In the table the runs of a case at 200, 50 and 20 steps ran beside each other, and the
+runs at 40 steps ran later in pairs (schematic, scratch decks <corner>_b<band>_s<seed>_<setting>).
+
+| Case | Steps a cycle, reltol | Points | CPU s | I leads Q | Swing |
+|---|---|---|---|---|---|
+| ss, band 15, seed 2, 24 ns | 200, 1e-4 (reference) | 27,678 | 261 | 87.920 deg | 506.2 mV |
+| | 50, 1e-4 | 7,139 | 80 | 87.912 deg | 505.9 mV |
+| | 50, 1e-3 (used) | 6,931 | 73 | 87.917 deg | 505.8 mV |
+| | 40, 1e-3 | 5,549 | 44 | 87.915 deg | 505.6 mV |
+| | 20, 1e-3 | 3,309 | 44 | 87.896 deg | 504.1 mV |
+| tt, band 0, seed 1, 14 ns | 200, 1e-4 (reference) | 16,160 | 154 | 90.957 deg | 911.9 mV |
+| | 50, 1e-4 | 10,801 | 142 | 90.958 deg | 911.9 mV |
+| | 50, 1e-3 (used) | 4,151 | 52 | 90.955 deg | 911.4 mV |
+| | 40, 1e-3 | 3,673 | 46 | 90.970 deg | 910.2 mV |
+| | 20, 1e-3 | 3,582 | 49 | 91.021 deg | 910.1 mV |
+| ff, band 0, seed 1, 14 ns | 200, 1e-4 (reference) | 16,725 | 168 | 90.930 deg | 1013.9 mV |
+| | 50, 1e-4 | 13,370 | 172 | 90.938 deg | 1013.9 mV |
+| | 50, 1e-3 (used) | 4,342 | 49 | 90.913 deg | 1013.4 mV |
+| | 40, 1e-3 | 4,089 | 52 | 90.929 deg | 1012.7 mV |
+| | 20, 1e-3 | 4,011 | 63 | 90.898 deg | 1012.9 mV |
+
+50 steps a cycle at reltol 1e-3 stays within 0.02 deg and 0.1 % of the reference in every case. At
+band 0, fewer steps save little, because the truncation control then takes 40 to 45 points a cycle
+anyway, and 20 steps move the phase by up to 0.06 deg. Note that trap at 50 steps a cycle reads the
+frequency about 0.1 % low (5.183 against 5.188 GHz at ss, band 15), which the core bench does not use.
+
+### CPU time
+
+Each `signoff sim signoff/nelquad.toml core --corner <corner>` run below covers the nominal run and the six
+seeds of one corner (schematic). The tt run before the change is the sign-off baseline. The other runs
+were made one after the other while the machine carried other work, so compare CPU seconds across them
+with care. The last row is the fairer measure, because scratch decks pair_old_b<band> and pair_new_b<band>
+ran the old and the new settings side by side at tt, seed 1.
+
+| Corner | CPU s a run, before | 7 runs, before | CPU s a run, after | 7 runs, after |
+|---|---|---|---|---|
+| tt | 250 to 257 | 1,773 | 84 to 111 | 694 |
+| ss | 153 to 189 | 1,158 | 84 to 118 | 711 |
+| ff | 173 to 219 | 1,371 | 87 to 99 | 650 |
+| all three | | 4,302 | | 2,055 |
+| side by side, tt seed 1 | 175 (94 band 0, 81 band 15) | | 90 (30 band 0, 60 band 15) | |
+
+The figures move by more than 0.02 deg or 0.3 % only at ss, band 15, where the old stop read the core
+before it had settled.
+
+| Corner | Row | Before | After |
+|---|---|---|---|
+| tt | iq_lead, worst seed | 88.91 deg (seed 2, band 15) | 88.91 deg (seed 2, band 15) |
+| tt | out_swing | 796 mV | 795 mV |
+| tt | smallest swing of any seed | 768 mV (seed 6) | 767 mV (seed 6) |
+| ss | iq_lead, worst seed | 87.80 deg (seed 2, band 15) | 87.92 deg (seed 2, band 15) |
+| ss | out_swing | 488 mV | 500 mV |
+| ss | smallest swing of any seed | 423 mV (seed 6) | 465 mV (seed 6) |
+| ff | iq_lead, worst seed | 90.93 deg (seed 1, band 0) | 90.92 deg (seed 1, band 0) |
+| ff | out_swing | 971 mV | 969 mV |
+| ff | smallest swing of any seed | 940 mV (seed 6) | 938 mV (seed 6) |
+
+seq_ok reads 1 at every corner before and after. Band 15 takes about two thirds of the bench's time, and
+it runs 20 ns only because ss starts slowly. Once the start-up margin at ss is raised and band 15
+settles there by 10 ns, as it does at tt and ff, band 15 can stop at 12 ns and the bench will take
+about a quarter less.
+
 ## Design failures
 
 | What failed | Cause | Fix |
@@ -205,3 +319,4 @@ ph_tt_b<band>_s<seed>:
 | KVCO misses +-30 % at ss and ff | the varactor transition moves by about 0.08 V with the corner, and the top slice cannot be biased above vdd | open; a source-follower shift of one slice's source and drain would be the next step |
 | C_sel of 1.54 pF left the core at 97 to 102 deg | the unwanted mode also starts and the two beat | C_sel kept below 0.5 pF |
 | In the first sign-off run the core bench missed out_swing (259 mV) and iq_lead (84.7 deg) at ss, and read the flop wrong in one seed | at ss, band 15, the right mode regrows at only about 27 % a ns after the wrong-order drive is released, so an 8 ns run measured the core before it settled | the core bench runs 14 ns; at ss the worst figures are then 488 mV and 87.8 deg (sign-off run of `make test`, schematic) |
+| At 14 ns the core bench still read band 15 at ss while it settled: the swing grew by 2 to 8 % a ns and the phase of seed 2 moved by 0.15 deg a ns | the wanted mode regrows slowly at ss, and seeds 3 and 6 keep only a small residue of it when the drive ends | band 15 runs 20 ns and band 0 12 ns, and the bench prints how far each figure moved in the last nanosecond; at ss the worst figures are then 500 mV and 87.9 deg (`signoff sim` run at ss, schematic) |
