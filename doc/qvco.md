@@ -319,4 +319,4 @@ about a quarter less.
 | KVCO misses +-30 % at ss and ff | the varactor transition moves by about 0.08 V with the corner, and the top slice cannot be biased above vdd | open; a source-follower shift of one slice's source and drain would be the next step |
 | C_sel of 1.54 pF left the core at 97 to 102 deg | the unwanted mode also starts and the two beat | C_sel kept below 0.5 pF |
 | In the first sign-off run the core bench missed out_swing (259 mV) and iq_lead (84.7 deg) at ss, and read the flop wrong in one seed | at ss, band 15, the right mode regrows at only about 27 % a ns after the wrong-order drive is released, so an 8 ns run measured the core before it settled | the core bench runs 14 ns; at ss the worst figures are then 488 mV and 87.8 deg (sign-off run of `make test`, schematic) |
-| At 14 ns the core bench still read band 15 at ss while it settled: the swing grew by 2 to 8 % a ns and the phase of seed 2 moved by 0.15 deg a ns | the wanted mode regrows slowly at ss, and seeds 3 and 6 keep only a small residue of it when the drive ends | band 15 runs 20 ns and band 0 12 ns, and the bench prints how far each figure moved in the last nanosecond; at ss the worst figures are then 500 mV and 87.9 deg (`signoff sim` run at ss, schematic) |
+| At 14 ns the core bench still read band 15 at ss while the core was settling, with the swing growing by 2 to 8 % a ns and the phase of seed 2 moving by 0.15 deg a ns | the wanted mode regrows slowly at ss, and seeds 3 and 6 keep only a small residue of it when the drive ends | band 15 runs 20 ns and band 0 12 ns, and the bench prints how far each figure moved in the last nanosecond. At ss the worst figures are then 500 mV and 87.9 deg (`signoff sim` run at ss, schematic) |
