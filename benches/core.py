@@ -19,14 +19,12 @@ SWING_CYCLES = 4
 SETTLE_CHECK = 1e-9
 # 50 steps a cycle at reltol 1e-3 matched 200 steps at reltol 1e-4 to 0.02 deg and 0.1 % of swing
 STEPS_PER_CYCLE = 50
-# ngspice keeps the first of two values on one option line, so the looser reltol gets a line of its own.
-OPTIONS = ".option reltol=1e-3"
+OPTIONS = "reltol=1e-3"
 
 
 def core_deck(here, band):
     tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
     body = "\n".join([
-        OPTIONS,
         fixtures.loaded_core(here, band, VCTRL, seq_en=True),
         "* second flop with clock and data swapped: reads Q leading I",
         "xseq_swap iq_p iq_n ii_p ii_n seq_en seq_swap vbn vdd vss seqflop",
@@ -36,7 +34,8 @@ def core_deck(here, band):
     vectors = {"out_i": "v(ck_ip)-v(ck_in)", "out_q": "v(ck_qp)-v(ck_qn)",
                "seq_right": "v(seq)", "seq_swapped": "v(seq_swap)"}
     step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
-    return simulate.deck(here, f"core from Q-leads-I start, band {band}", body, vectors, STOP[band], step)
+    return simulate.deck(here, f"core from Q-leads-I start, band {band}", body, vectors, STOP[band], step,
+                          options=OPTIONS)
 
 
 def window_figures(waves, end):

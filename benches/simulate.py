@@ -79,7 +79,9 @@ def deck(here, title, body, vectors, stop, step, start=0.0, options=""):
     return "\n".join([
         f"* {title}",
         *includes,
-        ".option method=trap reltol=1e-4 rshunt=1e12 " + options,
+        ".option method=trap reltol=1e-4 rshunt=1e12",
+        # a value repeated on one line keeps its first, so a bench's own options get their own line
+        *([".option " + options] if options else []),
         body,
         ".control",
         "set wr_singlescale",

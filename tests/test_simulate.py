@@ -41,3 +41,15 @@ def test_report_refuses_a_missing_value(capsys):
     assert capsys.readouterr().out == "lock = 1\n"
     with pytest.raises(simulate.SimulationError):
         simulate.report("lock", float("nan"))
+
+
+def test_deck_puts_bench_options_on_their_own_line(tmp_path):
+    here = simulate.Corner(name="tt", vdd=1.2, temp=27, seed=0, header=tmp_path / "header.spice",
+                           netlist=tmp_path / "cells.spice", folder=tmp_path)
+    text = simulate.deck(here, "options", "r1 a 0 1k", {"out": "v(a)"}, 1e-9, 1e-12,
+                         options="reltol=1e-3")
+    lines = text.splitlines()
+    base = lines.index(".option method=trap reltol=1e-4 rshunt=1e12")
+    assert lines[base + 1] == ".option reltol=1e-3"
+    plain = simulate.deck(here, "options", "r1 a 0 1k", {"out": "v(a)"}, 1e-9, 1e-12)
+    assert sum(line.startswith(".option") for line in plain.splitlines()) == 1
