@@ -15,9 +15,12 @@ from simulate import progress, report
 MODES = ("full", "half")
 SETTLE_STOP = 3e-6
 SETTLE_ERROR = 1e-9
+SETTLE_MAX_STEP = 500e-12
 STEP = 100e-12
 TRAN_CYCLES = 10
 STEPS_PER_VCO_CYCLE = 50
+SETTLE_OPTIONS = ""
+TRAN_OPTIONS = "trtol=15 gminsteps=0 noopiter"
 
 
 def mode():
@@ -33,15 +36,18 @@ def settle_deck(here, fit):
     first_fb = 2e-9
     cycles = int(SETTLE_STOP * fixtures.F_REF) + 1
     edges = fixtures.reference_edges(first_fb + SETTLE_ERROR, cycles)
+    # leave out the serializer's supply and bias, since this run has no serializer loads
+    supplies = [line for line in fixtures.supplies(here).splitlines() if "vdd_ser" not in line]
     body = "\n".join([
-        fixtures.supplies(here),
+        *supplies,
         fixtures.levels(here, cp_en=1, hold=0),
         fixtures.pump_path(),
         fixtures.reference(here, edges, stop=SETTLE_STOP),
         oscillator.behavioural(here, fit, first_fb),
     ])
     vectors = {"ref_in": "v(ref)", "fb_in": "v(fb)", "control": "v(vctrl)"}
-    return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, 50e-12)
+    return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, SETTLE_MAX_STEP,
+                         options=SETTLE_OPTIONS)
 
 
 # Ten reference cycles on transistors, from lock, with and without a phase step
@@ -75,7 +81,7 @@ def tran_deck(here, band, fit, half, step):
                "fb_in": "v(fb)", "control": "v(xpll.vctrl)", "supply": "-i(vsupply)"}
     step_time = 1 / (fixtures.F_TARGET * STEPS_PER_VCO_CYCLE)
     deck = simulate.deck(here, f"ten-cycle run, step {step * 1e12:.0f} ps", body, vectors, stop,
-                         step_time)
+                         step_time, options=TRAN_OPTIONS)
     return deck, enable
 
 
