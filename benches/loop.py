@@ -15,11 +15,10 @@ from simulate import progress, report
 MODES = ("full", "half")
 SETTLE_STOP = 3e-6
 SETTLE_ERROR = 1e-9
-SETTLE_MAX_STEP = 500e-12
+SETTLE_MAX_STEP = 50e-12
 STEP = 100e-12
 TRAN_CYCLES = 10
 STEPS_PER_VCO_CYCLE = 50
-SETTLE_OPTIONS = ""
 TRAN_OPTIONS = "trtol=15 gminsteps=0 noopiter"
 
 
@@ -46,8 +45,7 @@ def settle_deck(here, fit):
         oscillator.behavioural(here, fit, first_fb),
     ])
     vectors = {"ref_in": "v(ref)", "fb_in": "v(fb)", "control": "v(vctrl)"}
-    return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, SETTLE_MAX_STEP,
-                         options=SETTLE_OPTIONS)
+    return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, SETTLE_MAX_STEP)
 
 
 # Ten reference cycles on transistors, from lock, with and without a phase step

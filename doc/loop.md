@@ -64,23 +64,119 @@ figure, because `signoff sim` reports that row as not measured.
 
 ## CPU time
 
-The plan estimated each ten-cycle run at 32,000 steps and about 6 minutes. Measured at tt, one
-ten-cycle run (about 62 ns) takes about 38,500 time points and 900 to 1,160 s of CPU (15 to 19 minutes),
-about 28 ms a point for some 450 devices. The time step is held near 1.7 ps (about 100 a VCO cycle) by
-ngspice's truncation-error control, whether the maximum step is set to 1/100 or 1/50 of a cycle, so
-the runs cost the same at either setting. Loosening reltol from 1e-4 to 1e-3 halved the time but moved
-the phase errors by up to 17 ps in three cycles, so the benches keep 1e-4.
+A ten-cycle run holds about 450 devices on the kit's OSDI models, and every time point costs about
+30 ms of CPU, nearly all of it in evaluating those models. The cost of a run is therefore its number
+of time points, and ngspice's truncation-error control sets that number, not the maximum step. At
+the default trtol of 7 the step stays between 1.2 and 2.6 ps (median 1.6 ps, about 110 a VCO cycle),
+so a maximum step of 1/100 or 1/50 of a VCO cycle costs the same. The settling run holds about 230
+devices (bias, pfd and pump with their rppd resistors). With its 50 ps maximum step it takes about
+100,000 points, of which the edges at the pfd take about 40,000.
 
-| Run (sign-off run of `make test`) | tt | ss | ff |
-|---|---|---|---|
-| settling run, 3 us | 634 | 632 | 627 |
-| ten-cycle run with the step | 893 | 711 | 1,176 |
-| ten-cycle twin run | 870 | 698 | 1,161 |
-| whole loop bench, fits included | 2,814 | 2,335 | 3,476 |
+The bench sets the following, as constants in `benches/loop.py`.
 
-The CPU time of every bench is printed by `make cpu` at the end of `make test`. In that run the benches
-took 17,746 CPU seconds (4.9 CPU-hours) and the run 44 minutes on 8 cores, over the plan's 4 CPU-hours
-and 30 minutes, which is listed in `signoff/pending`.
+| Run | Setting | Effect at tt |
+|---|---|---|
+| ten-cycle runs | trtol=15 | the median step grows from 1.6 to 2.2 ps and the points fall by 27 % |
+| ten-cycle runs | gminsteps=0 noopiter | the operating point is found by source stepping at once, in 9 s instead of 35 s |
+| settling run | no serializer supply or bias | the 50 devices of a bias cell that only fed the serializer loads are gone |
+
+The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
+stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point
+(the supply current at time zero differs by 0.13 %), and the ten-cycle figures below show no change
+from it. The fits and the settling run keep ngspice's default search, because dynamic gmin stepping
+succeeds there.
+
+reltol stays 1e-4. Loosening it to 1e-3 halved the time of a ten-cycle run but moved the phase errors
+by up to 17 ps in three cycles, as a larger truncation tolerance does (trtol 50 moves the twin's
+errors by up to 31 ps, though its difference from the step run by only 1.6 ps). The Newton
+tolerance alone is not worth loosening: reltol 1e-3 with trtol 5 keeps the truncation tolerance of
+trtol 50 at reltol 1e-4, gave the same 3,570 points in the first 12 ns and saved only 6 % of the CPU.
+chgtol 1e-13 left every point in place, so the charge tolerance does not limit the step.
+
+### How each setting was measured
+
+All figures are schematic figures at tt. The reference is the loop bench at tt with the former
+settings, and each candidate is one of that bench's decks with one setting changed, run on its own.
+
+First 12 ns of the ten-cycle step run (pump enabled at 8.4 ns), two runs side by side:
+
+| Setting | Time points | CPU (s) |
+|---|---|---|
+| trtol 7 (reference) | 6,939 | 242 |
+| chgtol 1e-13 | 6,939 | 222 |
+| trtol 20 | 4,539 | 195 |
+| trtol 50 | 3,570 | 148 |
+| reltol 1e-3, trtol 5 | 3,570 | 139 |
+
+Whole ten-cycle runs. The difference is the step run's phase error less the twin's at the ninth cycle
+after the enable, and its change is the largest change in any cycle against the reference.
+
+| Setting | Time points (step, twin) | CPU (s) | Difference (ps) | Change (ps) | Correction (ps) | vctrl step (mV) | Twin drift (ps a cycle) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| trtol 7 (reference) | 37,718, 37,651 | 1,126, 1,118 | -42.77 | | 57.23 | -22.69 | -4.82 | 25.988 |
+| trtol 15, source stepping | 27,709, 27,639 | 864, 846 | -42.78 | 0.04 | 57.22 | -20.94 | -3.92 | 25.988 |
+| trtol 50 | 18,966, 19,029 | 602, 567 | -41.21 | 1.56 | 58.79 | -23.80 | -2.30 | 25.990 |
+
+The reference ran while the machine was loaded more heavily (load average about 8 against 4 to 5), so
+its CPU seconds read up to about 20 % high. The time points are the fair comparison. trtol 50 moves
+the difference by 1.56 ps, more than the 1 ps that the comparison with the model can take, so trtol
+stays at 15, where the difference holds to 0.04 ps. Every VCO count stays 32.
+
+Settling run, whole 3 us:
+
+| Setting | Time points | CPU (s) | Mean error (ps) | Spread (ps) |
+|---|---|---|---|---|
+| maximum step 50 ps (reference) | 100,558 | 784 | -3.366 | 0.527 |
+| maximum step 500 ps | 61,145 | 595 | -3.107 | 0.519 |
+| maximum step 500 ps, trtol 15 | stopped at 58 ns | | | |
+| maximum step 500 ps, at ff | stopped at 0.93 us | | | |
+
+A 500 ps maximum step saves 39 % of the points at tt and moves the mean error by only 0.26 ps, but
+the same run at ff stopped (see the design failures below), so the settling run keeps its 50 ps step.
+It also keeps its 3 us. At tt the error is within 10 ps of its final value from 1.13 us on,
+but it still moves slowly: the error was about -1.7 ps at 2 us and -3.3 ps at 3 us, so a shorter run
+would move the mean error by more than the 0.5 ps it must hold.
+
+### CPU time and figures a corner
+
+Schematic figures of the loop bench run alone with `signoff sim` and NQ_JOBS=2 (after), against the
+sign-off run of `make test` (before), in CPU seconds. CPU seconds move by up to about 20 % with the
+load from other runs on the machine, so the time points above are the firmer comparison.
+
+| Run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| fits (six runs) | 417 | about 415 | 294 | SS_FITS | 512 | unchanged |
+| settling run, 3 us | 634 | TT_SETTLE | 632 | SS_SETTLE | 627 | FF_SETTLE |
+| ten-cycle run with the step | 893 | about 630 | 711 | SS_STEP | 1,176 | 1,091 |
+| ten-cycle twin run | 870 | about 630 | 698 | SS_TWIN | 1,161 | 1,063 |
+| whole loop bench | 2,814 | TT_TOTAL | 2,335 | SS_TOTAL | 3,476 | FF_TOTAL |
+
+At tt the ten-cycle runs come from the bench run with the 500 ps settling step (2,044 s in all), and
+their split is read from the process times. At ff that bench stopped in its settling run, so the
+ten-cycle runs' CPU seconds are their process times (load average below 2.5), and the settling run
+was run again alone from the bench's own deck with the 50 ps step.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| settling run, mean error (ps) | -3.37 | TT_MEAN | -1.7 | SS_MEAN | -2.6 | FF_MEAN |
+| settling run, spread (ps) | 0.53 | TT_SPREAD | 0.57 | SS_SPREAD | 0.49 | FF_SPREAD |
+| VCO cycles in every fb cycle | 32 | 32 | 32 | SS_COUNT | 32 | 32 |
+| correction after nine cycles (ps) | 57.23 | 57.22 | 54.9 | SS_CORR | 66.1 | 67.0 |
+| vctrl, step run less twin (mV) | -22.7 | -20.9 | -20.4 | SS_VSTEP | -19.4 | -22.9 |
+| twin drift (ps a cycle) | -4.8 | -3.9 | -2.8 | SS_DRIFT | -5.0 | -4.6 |
+| power (mW) | 25.99 | 25.99 | 19.9 | SS_POWER | 33.5 | 33.50 |
+
+The correction moves by 0.9 ps at ff, close to the 1 ps that the comparison with the model can take,
+while at tt it holds to 0.01 ps. The ff figure before is the sign-off run's rounded value, and no
+trtol 7 run at ff was kept to compare cycle by cycle, so that comparison is still to be made.
+
+The loop bench does not reach 1,300 CPU seconds a corner. The two ten-cycle runs alone take about
+1,250 s at tt, and trtol 50 already moves the step-minus-twin difference by 1.6 ps.
+Two levers are left. The step and twin runs are equal up to the first delayed reference edge at
+about 16.7 ns, which holds about a quarter of each run's points because the oscillator starts up
+there. One run to that time could serve both if the state were saved and continued twice (ngspice 45
+has snsave and snload, not yet tried on these decks). A trtol between 15 and 50 may also hold the
+difference within 1 ps at every corner, but that needs its own comparison.
 
 ## Design failures
 
@@ -92,3 +188,5 @@ and 30 minutes, which is listed in `signoff/pending`.
 | The level converter gave no edges for the first 2.4 ns. | The CML dividers were tipped by 0.3 V to break their symmetry, which charged the converter's coupling capacitor far from its running point. | The tip is 50 mV. |
 | A fit run at ff (band 9, 0.40 V) found no operating point. | Newton and gmin stepping failed on the whole clock generator at -40 C. | Every deck sets rshunt = 1e12 (1 Tohm from each node to ground). |
 | The first ss loop bench stopped with "time does not increase" after its runs had finished. | ngspice writes repeated time points at breakpoints, and wrdata prints seven significant digits, so two rows carried the same time. | `benches/simulate.py` drops a row whose time does not increase on the previous one, and still fails a file whose time runs backwards. |
+| The settling run stopped with "timestep too small" at node xmain_bias.l1, at tt with trtol 15 (58 ns) and at ff with a 500 ps maximum step (0.93 us). | Newton failed to converge until the step fell to 6.25e-22 s, below ngspice's least step of 1e-11 times the maximum step (5e-21 s at 500 ps). Why it does not converge there was not found. | The settling run keeps its 50 ps maximum step and the default trtol. |
+| tran_vctrl_step_mv read -20.9 mV at tt with trtol=15, against -22.7 mV at trtol 7 and -23.8 mV at trtol 50, while the phase difference held to 0.04 ps. | vctrl is read at the last time point, which carries the ripple of the filter's 9 kohm and 1 pF branch. The twin's own path moves with the oscillator's numerical frequency error (its final vctrl read 0.7027, 0.7053 and 0.7137 V), and the vctrl difference follows it by up to 3.5 mV (ff). | None needed for lock, because only the sign of this figure is checked. Read it to about 4 mV, and take the phase difference for the comparison with the model. |
