@@ -82,8 +82,8 @@ The bench sets the following, as constants in `benches/loop.py`.
 
 The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
 stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point
-(the supply current at time zero differs by 0.13 %), and the ten-cycle figures below show no change
-from it. The fits and the settling run keep ngspice's default search, because dynamic gmin stepping
+(the supply current at time zero differs by 0.13 %), and the ten-cycle runs with both settings hold
+the step-minus-twin difference to 0.04 ps. The fits and the settling run keep ngspice's default search, because dynamic gmin stepping
 succeeds there.
 
 reltol stays 1e-4. Loosening it to 1e-3 halved the time of a ten-cycle run but moved the phase errors
@@ -145,11 +145,11 @@ load from other runs on the machine, so the time points above are the firmer com
 
 | Run | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| fits (six runs) | 417 | about 415 | 294 | SS_FITS | 512 | unchanged |
-| settling run, 3 us | 634 | TT_SETTLE | 632 | SS_SETTLE | 627 | FF_SETTLE |
-| ten-cycle run with the step | 893 | about 630 | 711 | SS_STEP | 1,176 | 1,091 |
-| ten-cycle twin run | 870 | about 630 | 698 | SS_TWIN | 1,161 | 1,063 |
-| whole loop bench | 2,814 | TT_TOTAL | 2,335 | SS_TOTAL | 3,476 | FF_TOTAL |
+| fits (six runs) | 417 | about 415 | 294 | 226 | 512 | unchanged |
+| settling run, 3 us | 634 | 606 | 632 | 446 | 627 | 608 |
+| ten-cycle run with the step | 893 | about 630 | 711 | 433 | 1,176 | 1,091 |
+| ten-cycle twin run | 870 | about 630 | 698 | 472 | 1,161 | 1,063 |
+| whole loop bench | 2,814 | about 2,281 | 2,335 | 1,577 | 3,476 | about 3,274 |
 
 At tt the ten-cycle runs come from the bench run with the 500 ps settling step (2,044 s in all), and
 their split is read from the process times. At ff that bench stopped in its settling run, so the
@@ -158,17 +158,19 @@ was run again alone from the bench's own deck with the 50 ps step.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| settling run, mean error (ps) | -3.37 | TT_MEAN | -1.7 | SS_MEAN | -2.6 | FF_MEAN |
-| settling run, spread (ps) | 0.53 | TT_SPREAD | 0.57 | SS_SPREAD | 0.49 | FF_SPREAD |
-| VCO cycles in every fb cycle | 32 | 32 | 32 | SS_COUNT | 32 | 32 |
-| correction after nine cycles (ps) | 57.23 | 57.22 | 54.9 | SS_CORR | 66.1 | 67.0 |
-| vctrl, step run less twin (mV) | -22.7 | -20.9 | -20.4 | SS_VSTEP | -19.4 | -22.9 |
-| twin drift (ps a cycle) | -4.8 | -3.9 | -2.8 | SS_DRIFT | -5.0 | -4.6 |
-| power (mW) | 25.99 | 25.99 | 19.9 | SS_POWER | 33.5 | 33.50 |
+| settling run, mean error (ps) | -3.37 | -3.33 | -1.7 | -1.71 | -2.6 | -2.57 |
+| settling run, spread (ps) | 0.53 | 0.72 | 0.57 | 0.82 | 0.49 | 0.49 |
+| VCO cycles in every fb cycle | 32 | 32 | 32 | 32 | 32 | 32 |
+| correction after nine cycles (ps) | 57.23 | 57.22 | 54.9 | 54.44 | 66.1 | 67.0 |
+| vctrl, step run less twin (mV) | -22.7 | -20.9 | -20.4 | -22.3 | -19.4 | -22.9 |
+| twin drift (ps a cycle) | -4.8 | -3.9 | -2.8 | -1.3 | -5.0 | -4.6 |
+| power (mW) | 25.99 | 25.99 | 19.9 | 19.86 | 33.5 | 33.50 |
 
-The correction moves by 0.9 ps at ff, close to the 1 ps that the comparison with the model can take,
-while at tt it holds to 0.01 ps. The ff figure before is the sign-off run's rounded value, and no
-trtol 7 run at ff was kept to compare cycle by cycle, so that comparison is still to be made.
+The correction holds to 0.01 ps at tt and moves by 0.46 ps at ss and 0.9 ps at ff, the last close to
+the 1 ps that the comparison with the model can take. The ss and ff figures before are the sign-off
+run's rounded values, and no trtol 7 run at ss or ff was kept to compare cycle by cycle, so that
+comparison is still to be made. The settling run changes only by leaving out the serializer's bias,
+which moves its time points, and its spread by up to 0.25 ps (ss). It saves only 3 to 4 % of that run.
 
 The loop bench does not reach 1,300 CPU seconds a corner. The two ten-cycle runs alone take about
 1,250 s at tt, and trtol 50 already moves the step-minus-twin difference by 1.6 ps.
