@@ -153,8 +153,9 @@ load from other runs on the machine, so the time points above are the firmer com
 
 At tt the ten-cycle runs come from the bench run with the 500 ps settling step (2,044 s in all), and
 their split is read from the process times. At ff that bench stopped in its settling run, so the
-ten-cycle runs' CPU seconds are their process times (load average below 2.5), and the settling run
-was run again alone from the bench's own deck with the 50 ps step.
+ten-cycle runs' CPU seconds are their process times (load average below 2.5). At tt and ff the
+settling run was run again alone from the bench's own deck with the 50 ps step, and the totals there
+add up the runs.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
