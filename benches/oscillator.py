@@ -14,6 +14,10 @@ FB_SOURCE_OHMS = 200
 FIT_STOP = 6e-9
 ANCHOR_STOP = 11e-9
 ANCHOR_AFTER = 4e-9
+# At reltol 1e-4 truncation control takes about 125 points a cycle. reltol 1e-3 with 100 steps a
+# cycle reads the same frequency to 0.6 MHz and the anchor edge to 0.2 ps at a third less CPU.
+FIT_STEPS_PER_CYCLE = 100
+FIT_OPTIONS = "reltol=1e-3"
 
 
 def enables(band, half):
@@ -47,9 +51,9 @@ def clock_deck(here, band, vctrl, stop, half, with_divider=True):
     vectors = {"tank_i": "v(xclock.ti_p)-v(xclock.ti_n)"}
     if with_divider:
         vectors["fb_out"] = "v(fb)"
-    step = 1 / (fixtures.F_TARGET * 50)
+    step = 1 / (fixtures.F_TARGET * FIT_STEPS_PER_CYCLE)
     return simulate.deck(here, f"oscillator fit, band {band}, vctrl {vctrl}", body, vectors,
-                         stop, step)
+                         stop, step, options=FIT_OPTIONS)
 
 
 def choose_band(here, half):

@@ -88,7 +88,7 @@ under `build/signoff/`, runs one ngspice thread a simulation and up to four simu
 | tuning | qvco, buffers, dividers, seqflop, bias | f_min_ghz, f_max_ghz, overlap_pct | 16 bands at vctrl 0.35 and 0.85 V |
 | core | the same | i_lead_deg and swing_mvppd for bands 0 and 15, seq_ok | started with Q ahead of I, 6 mismatch seeds a corner, a second flop with swapped inputs |
 | halfrate | cmlbuf, cmldiv2, bias | i_lead_deg, swing_mvppd | int buffer, D3 and two hout buffers from a 5.76 GHz source, 6 seeds a corner |
-| pfdcp | pfd, cp, lf, bias and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 1.5 us in lock, two pump ramps |
+| pfdcp | pfd, cp, lf, bias and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
 | loop | every cell | lock, power_mw, settle_..., tran_... | the oscillator fit, a 3 us settling run, two ten-cycle runs on transistors |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would

@@ -72,13 +72,15 @@ so a maximum step of 1/100 or 1/50 of a VCO cycle costs the same. The settling r
 devices (bias, pfd and pump with their rppd resistors). With its 50 ps maximum step it takes about
 100,000 points, of which the edges at the pfd take about 40,000.
 
-The bench sets the following, as constants in `benches/loop.py`.
+The bench sets the following, as constants in `benches/loop.py` and, for the fits, in
+`benches/oscillator.py`.
 
 | Run | Setting | Effect at tt |
 |---|---|---|
 | ten-cycle runs | trtol=15 | the median step grows from 1.6 to 2.2 ps and the points fall by 27 % |
 | ten-cycle runs | gminsteps=0 noopiter | the operating point is found by source stepping at once, in 9 s instead of 35 s |
 | settling run | no serializer supply or bias | the 50 devices of a bias cell that only fed the serializer loads are gone |
+| fits | reltol=1e-3, 100 steps a VCO cycle | a third fewer points and CPU seconds for the same frequencies (ff, below) |
 
 The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
 stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point
@@ -137,6 +139,22 @@ It also keeps its 3 us. At tt the error is within 10 ps of its final value from 
 but it still moves slowly: the error was about -1.7 ps at 2 us and -3.3 ps at 3 us, so a shorter run
 would move the mean error by more than the 0.5 ps it must hold.
 
+The fit runs (band estimate, three fit runs and the anchor run) take about 125 points a cycle at
+reltol 1e-4, set by the truncation control. At reltol 1e-3 with the step held to 100 a cycle they
+read the same frequencies. The table compares the decks of the ff bench (scratch runs fit1 and anchor
+with variants v0, v1 and v2, schematic, run four at a time).
+
+| Setting | fit run at 0.60 V | anchor run at the lock point | anchor fb edge | CPU, fit and anchor (s) |
+|---|---|---|---|---|
+| reltol 1e-4, at most 50 steps a cycle (former) | 5.74529 GHz | 5.76214 GHz | 5.3343 ns | 71, 132 |
+| reltol 1e-3, 100 steps a cycle (used) | 5.74487 GHz | 5.76159 GHz | 5.3345 ns | 47, 88 |
+| reltol 1e-3, 50 steps a cycle | 5.73971 GHz | 5.75650 GHz | 5.3390 ns | 29, 62 |
+
+At 50 steps a cycle the trapezoidal rule reads about 5 MHz low and moves the anchor by 4.7 ps, so the
+fits take 100 steps a cycle. At tt the pfdcp bench's fits then read 5.6618, 5.7306 and 5.7946 GHz at
+0.40, 0.60 and 0.80 V against 5.6605, 5.7303 and 5.7944 GHz before, and the gain 321 against
+322 MHz/V (run nelquad.sim.pfdcp at tt, schematic).
+
 ### CPU time and figures a corner
 
 Schematic figures of the loop bench run alone with `signoff sim` and NQ_JOBS=2 (after), against the
@@ -167,10 +185,13 @@ add up the runs.
 | twin drift (ps a cycle) | -4.8 | -3.9 | -2.8 | -1.3 | -5.0 | -4.6 |
 | power (mW) | 25.99 | 25.99 | 19.9 | 19.86 | 33.5 | 33.50 |
 
-The correction holds to 0.01 ps at tt and moves by 0.46 ps at ss and 0.9 ps at ff, the last close to
-the 1 ps that the comparison with the model can take. The ss and ff figures before are the sign-off
-run's rounded values, and no trtol 7 run at ss or ff was kept to compare cycle by cycle, so that
-comparison is still to be made. The settling run changes only by leaving out the serializer's bias,
+The correction holds to 0.01 ps at tt and moves by 0.46 ps at ss and 0.9 ps at ff. At ff, the worst
+corner, a step and twin pair at trtol 7 was run beside the bench's trtol 15 pair from the same decks
+(scratch decks tran_step_t7 and tran_twin_t7, schematic). The step-minus-twin difference moves by
+0.07 ps in the first cycle after the step and grows to 0.87 ps at the ninth, and the correction reads
+66.13 ps at trtol 7 against 67.00 ps at trtol 15. That is within the 1 ps that the comparison with the
+model can take, so trtol 15 stays. Every count is 32 in both pairs. trtol 15 takes 36,223 points
+against 49,583 at trtol 7, and 1,091 and 1,063 CPU seconds against 1,284 and 1,248. The settling run changes only by leaving out the serializer's bias,
 which moves its time points, and its spread by up to 0.25 ps (ss). It saves only 3 to 4 % of that run.
 
 The loop bench does not reach 1,300 CPU seconds a corner. The two ten-cycle runs alone take about
