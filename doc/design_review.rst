@@ -104,3 +104,61 @@ each rule is written into the part's entry in ``signoff/pending``.
      - The timeout after a band step is at least 6 us, and the model's lock run fails if error is
        raised for any target from 5.62 to 5.90 GHz.
      - Pending: the controller and the model's lock run.
+
+The first loop on transistors was reviewed in the same way, from its netlists, bench scripts and the
+waveforms of a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - R10
+     - The oscillator gain at the lock points is 322 to 351 MHz/V, not 270, and grows toward the
+       bands that reach 5.90 GHz, so at ff a local gain of 400 MHz/V puts the loop at 5.0 MHz.
+     - high
+     - None yet. The choice among a loop gain centred on the measured KVCO, a flatter KVCO, a
+       narrower vwin and a calibrated pump current comes with the model bench.
+     - Pending: the model bench's bandwidth and peaking rows, and the pump-mirror fault.
+   * - R11
+     - Icp R reads 1.79, 1.62 and 1.98 V at tt, ss and ff, -9 % and +11 % where the plan expected
+       only the supply's +-5 %.
+     - medium
+     - None yet. It is taken into the bandwidth margin or mended with R10.
+     - ``pfdcp`` prints ``icp_r_v`` at every corner. Pending: the model's bandwidth rows.
+   * - R12
+     - At ss, band 15, the wanted mode regrows slowly after a wrong-order start, and the core bench
+       read it at 14 ns while the swing still grew by 2 to 8 % a ns.
+     - medium
+     - The core bench runs band 15 for 20 ns and band 0 for 12 ns, where every corner and seed has
+       settled to 0.02 deg and 0.3 %, and prints how far each figure moved in the last ns. More
+       start-up margin in the core at ss is still to come.
+     - ``core`` bench at every corner and seed. Pending: the circuit fix.
+   * - R13
+     - The first sign-off run took 17,746 CPU seconds and 44 minutes on 8 cores before any fault,
+       which would not finish within CI's 120 minutes on a 2-core machine.
+     - high
+     - The ten-cycle runs take trtol 15 and go straight to source stepping for their operating
+       point, the fits run at reltol 1e-3 and 100 steps a cycle, the core bench at reltol 1e-3 and
+       50 steps a cycle with a stop for each band, the half-rate bench at 50 steps a cycle and the
+       pump bench's locked run 0.4 us at a 50 ps step. Each was measured against a tighter run
+       (``doc/loop.md``, ``doc/qvco.md``, ``doc/cml.md``, ``doc/pump.md``). The clean-clone run
+       now takes 12,559 CPU seconds and 31 minutes before any fault.
+     - ``make test`` prints every bench's CPU seconds by corner and the whole run's CPU time.
+       Pending: the faults and the benches still to come must fit within 12,600 CPU seconds
+       (``ci_budget``).
+   * - R14
+     - Once the core is drawn, a slip planted in the schematic alone no longer reaches a simulation.
+     - medium
+     - fault_mode_select will carry the same slip in the schematic and the layout script.
+     - Pending: the drawn core and its faults.
+   * - R15
+     - The ten-cycle runs enable the pump half a reference cycle after the anchor, and the pump takes
+       about four reference cycles to settle, so the step lands in its start-up transient.
+     - medium
+     - None yet. The runs are to start with the pump settled.
+     - Pending: the loop bench's per-cycle check of the twin's vctrl steps against its phase errors.

@@ -25,22 +25,23 @@ fb -> T4 -> fb2 90M      ref -> T5 -> clk90 90M -> vwin (vctrl against 0.40 and 
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from `signoff run
-signoff/nelquad.toml` as `make test` runs it in CI, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
-passives) and ff (1.26 V, -40 C, bcs passives). A row with mismatch seeds gives the worst of six seeds
-at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and this release reads
-SIGNOFF OPEN: every row that fails is listed in `signoff/pending` with its reason.
+signoff/nelquad.toml` as `make test` runs it in `.ci/run` on a clean clone, at tt (1.2 V, 27 C), ss
+(1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs passives). A row with mismatch seeds gives the
+worst of six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and
+this release reads SIGNOFF OPEN: every row that fails is listed in `signoff/pending` with its reason.
+That run took 31 minutes on 8 cores and 12,559 CPU seconds (table below).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | lowest band frequency | at most 5.62 GHz | 5.404 GHz | ff | met |
 | highest band frequency | at least 5.90 GHz | 6.144 GHz | ss | met |
 | overlap of adjacent bands | at least 30 % of a step | 107 % | ss | met |
-| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 87.8 deg | ss, seed 2 | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 87.9 deg | ss, seed 2 | met |
 | sequence flop reads right in both orders | 1 | 1 | every corner | met |
-| full-rate swing into the serializer input | at least 400 mVppd | 488 mVppd | ss | met |
+| full-rate swing into the serializer input | at least 400 mVppd | 500 mVppd | ss | met |
 | 2.88 GHz I leads Q | 87 to 93 deg | 86.6 deg | ss, seed 3 | missed, pending |
-| 2.88 GHz swing | at least 400 mVppd | 585 mVppd | ss | met |
-| reference spur | at most -42 dBc | -60.9 dBc | ss | met |
+| 2.88 GHz swing | at least 400 mVppd | 584 mVppd | ss | met |
+| reference spur | at most -42 dBc | -62.1 dBc | ss | met |
 | lock on transistors at tt | 1 | 1 | tt | met |
 | lock on transistors at every corner | 1 | 1 | tt, ss, ff | met |
 | power at tt, buffers included | at most 45 mW (stretch 30) | 26.0 mW | tt | met |
@@ -50,7 +51,21 @@ SIGNOFF OPEN: every row that fails is listed in `signoff/pending` with its reaso
 | logic bench, reset test, flow | | none | | pending, needs the controller |
 
 The loop's own figures (lock point, settling error, step correction, power in half mode) and the CPU
-time of its runs are in `doc/loop.md`.
+time of its runs are in `doc/loop.md`. The CPU seconds of each bench in that run, summed over its runs
+as `make cpu` prints them, are as follows.
+
+| Bench | Runs | tt | ss | ff | All |
+|---|---|---|---|---|---|
+| loop | 3 | 2,384 | 2,039 | 2,861 | 7,284 |
+| core | 21 | 877 | 742 | 829 | 2,448 |
+| tuning | 3 | 492 | 363 | 628 | 1,482 |
+| pfdcp | 3 | 415 | 348 | 402 | 1,165 |
+| halfrate | 21 | 46 | 46 | 47 | 139 |
+| total | 51 | 4,214 | 3,538 | 4,767 | 12,519 |
+
+The whole `signoff run` took 12,513 s of user and 46 s of system CPU. Eight benches run at once and each
+runs up to three simulations, so the machine is loaded beyond its cores for most of the run, and a bench
+costs up to about 30 % more CPU seconds there than alone.
 
 ## Getting started
 
@@ -62,8 +77,8 @@ make test
 ```
 
 `make test` is what CI runs (`.ci/run` installs the packages first). It runs the unit tests, then
-`signoff run` on every configuration in `signoff/`, prints the CPU time of each bench and prints the
-open items of `signoff/pending`.
+`signoff run` on every configuration in `signoff/`, prints the CPU time of each bench and of the whole
+run, prints the open items of `signoff/pending`, and ends with each configuration's verdict line again.
 
 ## Make targets
 
@@ -72,8 +87,9 @@ open items of `signoff/pending`.
 | `make loop CORNER=tt MODE=full` | the loop bench at one corner (tt, ss or ff) in full or half mode |
 | `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop |
 | `make unit` | the unit tests of the measurements (pytest) |
-| `make signoff` | `signoff run` on every configuration in `signoff/` |
-| `make test` | unit tests, sign-off and the open items |
+| `make signoff` | `signoff run` on every configuration in `signoff/`, timed, its output kept in `build/` |
+| `make cpu` | the CPU seconds of each bench by corner, and of the whole run, from the last `make signoff` |
+| `make test` | unit tests, sign-off, CPU time, the open items and the verdicts |
 
 An unknown CORNER, MODE or BLOCK stops with a list of the valid ones. `make loop` and `make bench`
 run `signoff sim`, which exits non-zero while a row of that bench is unmet or has no figure (at present

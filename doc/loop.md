@@ -41,21 +41,29 @@ loop the oscillator's start-up moves vctrl by about 10 mV through the varactors,
 
 ## Results
 
-Figures from the loop bench in the sign-off run of `make test` (full mode, schematic).
+Figures from the loop bench in the sign-off run of `.ci/run` on a clean clone (full mode, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock | 1 | 1 | 1 |
-| band (settle_band) | 7 | 4 | 9 |
-| lock point (V) | 0.691 | 0.539 | 0.644 |
-| oscillator gain there (MHz/V) | 322 | 351 | 339 |
-| settling run, mean error over the last 32 cycles (ps) | -3.4 | -1.7 | -2.6 |
-| settling run, largest deviation from that mean (ps) | 0.53 | 0.57 | 0.49 |
+| band (settle_band) | 7 | 5 | 9 |
+| lock point (V) | 0.690 | 0.733 | 0.645 |
+| oscillator gain there (MHz/V) | 321 | 279 | 337 |
+| settling run, mean error over the last 32 cycles (ps) | -3.3 | -4.7 | -2.6 |
+| settling run, largest deviation from that mean (ps) | 0.56 | 0.87 | 0.50 |
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
-| correction of the 100 ps step after nine cycles (ps) | 57.2 | 54.9 | 66.1 |
-| vctrl, step run less twin, at the end (mV) | -22.7 | -20.4 | -19.4 |
-| twin drift (ps a cycle) | -4.8 | -2.8 | -5.0 |
+| correction of the 100 ps step after nine cycles (ps) | 57.4 | 39.8 | 66.2 |
+| vctrl, step run less twin, at the end (mV) | -20.9 | -24.7 | -19.9 |
+| twin drift (ps a cycle) | -3.8 | -3.7 | -4.9 |
 | power, twin run after the pump is on (mW) | 26.0 | 19.9 | 33.5 |
+| CPU: settling run, step run, twin run (s) | 550, 726, 708 | 565, 586, 567 | 563, 968, 968 |
+| CPU: whole bench, fits included (s) | 2,384 | 2,039 | 2,861 |
+
+At ss the target lies halfway between two bands at 0.6 V: the band estimate reads 4.51 bands below
+band 8, against 4.47 in the earlier sign-off run, so the bench now takes band 5 instead of band 4. The
+lock point then sits at 0.733 V, near the top of the window where KVCO at ss is lowest (279 against
+351 MHz/V at band 4), and the loop corrects less of the step in nine cycles (39.8 against 54.9 ps).
+Both bands lock.
 
 In half mode (`make loop CORNER=tt MODE=half`) the loop locks at tt as well, with a settling error of
 -1.6 ps, a correction of 61.3 ps and 28.2 mW, because the half-rate divider and its two buffers replace
@@ -64,8 +72,10 @@ figure, because `signoff sim` reports that row as not measured.
 
 ## CPU time
 
-A ten-cycle run holds about 450 devices on the kit's OSDI models, and every time point costs about
-30 ms of CPU, nearly all of it in evaluating those models. The cost of a run is therefore its number
+The plan estimated a ten-cycle run at 32,000 steps and about 6 minutes of CPU. With the settings below
+it takes about 27,700 time points at tt, 21,400 at ss and 36,400 at ff, and 567 to 968 CPU seconds (9 to 16
+minutes) in the sign-off run above. A ten-cycle run holds about 450 devices on the kit's OSDI models,
+and every time point costs about 30 ms of CPU, nearly all of it in evaluating those models. The cost of a run is therefore its number
 of time points, and ngspice's truncation-error control sets that number, not the maximum step. At
 the default trtol of 7 the step stays between 1.2 and 2.6 ps (median 1.6 ps, about 110 a VCO cycle),
 so a maximum step of 1/100 or 1/50 of a VCO cycle costs the same. The settling run holds about 230
