@@ -9,14 +9,13 @@ REF_EDGE = 100e-12
 REF_SOURCE_OHMS = 100
 
 
-def supplies(here):
+def supplies(here, serializer=True):
     """Supplies of the IP (vdd) and of the serializer loads (vdd_ser), and the serializer's bias."""
-    return "\n".join([
-        f"vsupply vdd 0 {here.vdd}",
-        f"vserial vdd_ser 0 {here.vdd}",
-        "vground vss 0 0",
-        "xserial_bias sbn sbp shold slo shi vdd_ser vss bias",
-    ])
+    lines = [f"vsupply vdd 0 {here.vdd}", f"vserial vdd_ser 0 {here.vdd}", "vground vss 0 0",
+             "xserial_bias sbn sbp shold slo shi vdd_ser vss bias"]
+    if not serializer:
+        lines = [line for line in lines if "vdd_ser" not in line]
+    return "\n".join(lines)
 
 
 def levels(here, **bits):

@@ -35,10 +35,8 @@ def settle_deck(here, fit):
     first_fb = 2e-9
     cycles = int(SETTLE_STOP * fixtures.F_REF) + 1
     edges = fixtures.reference_edges(first_fb + SETTLE_ERROR, cycles)
-    # leave out the serializer's supply and bias, since this run has no serializer loads
-    supplies = [line for line in fixtures.supplies(here).splitlines() if "vdd_ser" not in line]
     body = "\n".join([
-        *supplies,
+        fixtures.supplies(here, serializer=False),
         fixtures.levels(here, cp_en=1, hold=0),
         fixtures.pump_path(),
         fixtures.reference(here, edges, stop=SETTLE_STOP),
