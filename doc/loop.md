@@ -65,10 +65,11 @@ lock point then sits at 0.733 V, near the top of the window where KVCO at ss is 
 351 MHz/V at band 4), and the loop corrects less of the step in nine cycles (39.8 against 54.9 ps).
 Both bands lock.
 
-In half mode (`make loop CORNER=tt MODE=half`) the loop locks at tt as well, with a settling error of
--1.6 ps, a correction of 61.3 ps and 28.2 mW, because the half-rate divider and its two buffers replace
-the two full-rate output buffers. Note that `make loop` exits non-zero while the row step_agree has no
-figure, because `signoff sim` reports that row as not measured.
+In half mode (`make loop CORNER=tt MODE=half`, run with the settings of this release) the loop locks
+at tt as well, with a settling error of -1.6 ps, a correction of 61.5 ps, 28.2 mW and 2,222 CPU
+seconds, because the half-rate divider and its two buffers replace the two full-rate output buffers.
+Note that `make loop` exits non-zero while the row step_agree has no figure, because `signoff sim`
+reports that row as not measured.
 
 ## CPU time
 
