@@ -43,15 +43,16 @@ def main(folder):
 
     # print one row a bench, corners side by side
     corners = sorted({corner for _, corner in seconds})
+    benches = sorted({bench for bench, _ in seconds})
+    rows = {bench: [seconds.get((bench, corner), 0.0) for corner in corners] for bench in benches}
+    rows["total"] = [sum(row[index] for row in rows.values()) for index in range(len(corners))]
+    counts = {bench: sum(runs.get((bench, corner), 0) for corner in corners) for bench in benches}
+    counts["total"] = sum(runs.values())
     print(f"== CPU seconds of the benches in {folder} (summed over runs)")
     print(f"{'bench':10s} {'runs':>5s} " + " ".join(f"{corner:>8s}" for corner in corners) + f" {'all':>9s}")
-    for bench in sorted({bench for bench, _ in seconds}):
-        row = [seconds.get((bench, corner), 0.0) for corner in corners]
-        count = sum(runs.get((bench, corner), 0) for corner in corners)
-        print(f"{bench:10s} {count:5d} " + " ".join(f"{value:8.0f}" for value in row) + f" {sum(row):9.0f}")
-    print(f"{'total':10s} {sum(runs.values()):5d} " + " ".join(
-        f"{sum(value for (_, corner), value in seconds.items() if corner == each):8.0f}" for each in corners)
-        + f" {sum(seconds.values()):9.0f}")
+    for bench, row in rows.items():
+        print(f"{bench:10s} {counts[bench]:5d} " + " ".join(f"{value:8.0f}" for value in row)
+              + f" {sum(row):9.0f}")
     return 0
 
 

@@ -65,7 +65,9 @@ as `make cpu` prints them, are as follows.
 
 The whole `signoff run` took 12,513 s of user and 46 s of system CPU. Eight benches run at once and each
 runs up to three simulations, so the machine is loaded beyond its cores for most of the run, and a bench
-costs up to about 30 % more CPU seconds there than alone.
+costs about 20 to 30 % more CPU seconds there than alone. The core bench took 2,055 s and the loop bench
+at ss 1,577 s in `signoff sim` runs at a load of about 4 to 5 (schematic, `doc/qvco.md` and
+`doc/loop.md`), against 2,448 s and 2,039 s in the sign-off run.
 
 ## Getting started
 

@@ -225,3 +225,4 @@ difference within 1 ps at every corner, but that needs its own comparison.
 | The first ss loop bench stopped with "time does not increase" after its runs had finished. | ngspice writes repeated time points at breakpoints, and wrdata prints seven significant digits, so two rows carried the same time. | `benches/simulate.py` drops a row whose time does not increase on the previous one, and still fails a file whose time runs backwards. |
 | The settling run stopped with "timestep too small" at node xmain_bias.l1, at tt with trtol 15 (58 ns) and at ff with a 500 ps maximum step (0.93 us). | Newton failed to converge until the step fell to 6.25e-22 s, below ngspice's least step of 1e-11 times the maximum step (5e-21 s at 500 ps). Why it does not converge there was not found. | The settling run keeps its 50 ps maximum step and the default trtol. |
 | tran_vctrl_step_mv read -20.9 mV at tt with trtol=15, against -22.7 mV at trtol 7 and -23.8 mV at trtol 50, while the phase difference held to 0.04 ps. | vctrl is read at the last time point, which carries the ripple of the filter's 9 kohm and 1 pF branch. The twin's own path moves with the oscillator's numerical frequency error (its final vctrl read 0.7027, 0.7053 and 0.7137 V), and the vctrl difference follows it by up to 3.5 mV (ff). | None needed for lock, because only the sign of this figure is checked. Read it to about 4 mV, and take the phase difference for the comparison with the model. |
+| A bench's looser reltol, passed to `simulate.deck` as an option, changed nothing in the core decks. | `simulate.deck` appended a bench's options to its own `.option` line, and ngspice keeps the first of two values given on one line, so reltol stayed 1e-4. | `simulate.deck` puts a bench's options on a line of their own, which overrides the defaults, and a unit test checks the line. |
