@@ -18,11 +18,13 @@ bench_halfrate := halfrate
 bench_pfdcp := pfdcp
 bench_loop := loop
 
-.PHONY: help loop bench test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench logic logic-sweep test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
 	@echo "make bench BLOCK=qvco|halfrate|pfdcp|loop [CORNER=...]"
+	@echo "make logic     controller logic bench on the model and its reset test"
+	@echo "make logic-sweep  lock from reset over 5.62 to 5.90 GHz and the bands' hold points"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
 
 check-corner:
@@ -42,6 +44,12 @@ bench: check-block check-corner
 		echo "== bench $$name at $(CORNER)"; \
 		signoff sim $(CONFIG) $$name --corner $(CORNER) || exit 1; \
 	done
+
+logic:
+	$(PYTHON) benches/logic.py
+
+logic-sweep:
+	$(PYTHON) benches/logic.py --sweep
 
 unit:
 	$(PYTHON) -m pytest -q tests

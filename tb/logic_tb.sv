@@ -1,0 +1,477 @@
+// Controller logic testbench around the model
+
+`timescale 1ns/1fs
+
+module logic_tb;
+
+  localparam real LOCK_LIMIT_US = 20.0;
+  localparam real SEARCH_MARGIN = 0.006;
+
+  // STATUS bits
+  localparam int LOCKED    = 0;
+  localparam int SEQ_OK    = 1;
+  localparam int SEARCHING = 2;
+  localparam int ERROR_OOB = 3;
+  localparam int ERROR_SEQ = 4;
+  localparam int REF_LOST  = 5;
+
+  // sequencer codes watched by the monitor
+  localparam int STATE_SEARCH = 6;
+  localparam int TRIAL_LONG   = 2;
+
+  logic       ref_clock = 1'b0;
+  logic       ref_on = 1'b0;
+  real        ref_half_ns = 2.7778;
+  logic       rst_n;
+  logic [2:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic       reg_we = 1'b0;
+
+  logic [7:0] reg_rdata;
+  logic       locked, error, core_en, cp_en, hold, full_en, half_en, seq_en;
+  logic [3:0] band;
+  logic [1:0] icp_trim, tail_trim;
+  logic       fb, fb2, clk90, seq, vwin_lo, vwin_hi;
+  real        vctrl, f_vco;
+
+  nelquad_ctrl dut (
+    .clk90, .rst_n, .fb2, .seq, .vwin_lo, .vwin_hi, .reg_addr, .reg_wdata, .reg_we,
+    .reg_rdata, .locked, .error, .core_en, .cp_en, .hold, .full_en, .half_en, .seq_en,
+    .band, .icp_trim, .tail_trim
+  );
+
+  nelquad_model model (
+    .\ref (ref_clock), .core_en, .cp_en, .hold, .full_en, .half_en, .seq_en, .band,
+    .fb, .fb2, .clk90, .seq, .vwin_lo, .vwin_hi, .vctrl, .f_vco
+  );
+
+  // reference source
+  always begin
+    if (!ref_on) wait (ref_on);
+    #(ref_half_ns) ref_clock = ~ref_clock;
+  end
+
+  // results
+  int  failures = 0;
+  int  checks = 0;
+  bit  oob_flagged = 1'b0;
+  bit  oob_all = 1'b1;
+  real t_release = 0.0;
+
+  // search monitor
+  int  search_band = -1;
+  int  long_trials = 0;
+  int  long_fast = 0;
+  int  long_slow = 0;
+  int  core_starts = 0;
+  int  band_steps_locked = 0;
+  bit  lost_lock = 1'b0;
+
+  always @(negedge hold)
+    if (search_band < 0) begin
+      search_band = band;
+      long_trials = dut.sequencer.long_trials;
+    end
+
+  always @(posedge clk90)
+    if (dut.sequencer.state == STATE_SEARCH && dut.sequencer.trial == TRIAL_LONG && dut.sequencer.long_done) begin
+      if (dut.sequencer.long_fast)
+        long_fast++;
+      else
+        long_slow++;
+    end
+
+  always @(posedge core_en) core_starts++;
+
+  always @(band) if (locked === 1'b1) band_steps_locked++;
+
+  always @(negedge locked) lost_lock = 1'b1;
+
+  // ---------------------------------------------------------------- helpers
+
+  function automatic real cpu_seconds();
+    int fd, count, user_ticks, system_ticks, skip;
+    string pid, name, state;
+    fd = $fopen("/proc/self/stat", "r");
+    if (fd == 0) $fatal(1, "cannot read the process CPU time");
+    count = $fscanf(fd, "%s %s %s %d %d %d %d %d %d %d %d %d %d %d", pid, name, state,
+                    skip, skip, skip, skip, skip, skip, skip, skip, skip, user_ticks, system_ticks);
+    $fclose(fd);
+    if (count != 14) $fatal(1, "cannot parse the process CPU time");
+    // Linux gives these in ticks of 10 ms
+    return (user_ticks + system_ticks) / 100.0;
+  endfunction
+
+  function automatic real hold_point(input int b);
+    return model.curve(b, model.v_hold);
+  endfunction
+
+  function automatic real now_us();
+    return ($realtime - t_release) / 1000.0;
+  endfunction
+
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (!ok) failures++;
+    $display("case %-22s %s  %s", name, ok ? "pass" : "FAIL", detail);
+  endtask
+
+  task automatic set_target(input real target_hz);
+    ref_half_ns = 0.5e9 * model.n_div / target_hz;
+    ref_on = 1'b1;
+  endtask
+
+  // Reset the controller with the reference running and clear the monitor.
+  task automatic start_run(input real target_hz);
+    set_target(target_hz);
+    rst_n = 1'b0;
+    #100;
+    search_band = -1;
+    long_trials = 0;
+    core_starts = 0;
+    band_steps_locked = 0;
+    lost_lock = 1'b0;
+    rst_n = 1'b1;
+    t_release = $realtime;
+  endtask
+
+  task automatic wait_for(input int what, input real limit_us, output real at_us);
+    real t_end;
+    t_end = $realtime + limit_us * 1000.0;
+    while ($realtime < t_end) begin
+      #10;
+      if ((what == 0 && locked === 1'b1) || (what == 1 && error === 1'b1) ||
+          (what == 2 && (locked === 1'b1 || error === 1'b1)) || (what == 3 && locked !== 1'b1))
+        break;
+    end
+    at_us = now_us();
+  endtask
+
+  task automatic reg_write(input logic [2:0] address, input logic [7:0] data);
+    @(negedge clk90);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge clk90);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [2:0] address, output logic [7:0] data);
+    @(negedge clk90);
+    reg_addr = address;
+    @(negedge clk90);
+    data = reg_rdata;
+  endtask
+
+  // Bands the search may pick: the fastest band slow at v_hold, or its neighbour where the
+  // target lies within the long count's resolution of a hold point.
+  function automatic bit search_ok(input real target_hz, input int picked);
+    int best;
+    best = 15;
+    for (int b = 15; b >= 0; b--)
+      if (hold_point(b) <= target_hz) best = b;
+    if (picked == best) return 1'b1;
+    if (picked == best + 1 && (target_hz - hold_point(best)) / target_hz < SEARCH_MARGIN) return 1'b1;
+    if (picked == best - 1 && (hold_point(best - 1) - target_hz) / target_hz < SEARCH_MARGIN)
+      return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // A lock judged on time from t_release, error, the band searched and the long trials.
+  task automatic judge_lock(input string name, input real target_hz, input real lock_us);
+    bit ok;
+    ok = locked === 1'b1 && error === 1'b0 && lock_us <= LOCK_LIMIT_US &&
+         search_ok(target_hz, search_band) && long_trials <= 3;
+    check(name, ok, $sformatf("target %.4f GHz, lock %.2f us, band %0d searched %0d, long trials %0d, error %b",
+                              target_hz * 1e-9, lock_us, band, search_band, long_trials, error));
+  endtask
+
+  task automatic lock_case(input string name, input real target_hz, output real lock_us);
+    start_run(target_hz);
+    wait_for(2, LOCK_LIMIT_US + 5.0, lock_us);
+    judge_lock(name, target_hz, lock_us);
+  endtask
+
+  // ---------------------------------------------------------------- cases
+
+  // Target 5.76 GHz: reset in mid-search, then registers, reference stop, drift, override,
+  // restart and enable, each from the state the one before left.
+  task automatic chain_576();
+    real at_us, t_stop, fall_us;
+    logic [7:0] value, status;
+    int band_locked, steps_seen;
+    bit ok, in_search, reset_values, hold_closed;
+
+    // reset in mid-search
+    start_run(5.76e9);
+    #5000;
+    in_search = dut.searching === 1'b1;
+    rst_n = 1'b0;
+    #50;
+    reset_values = core_en === 1'b0 && cp_en === 1'b0 && hold === 1'b1 && seq_en === 1'b0 &&
+                   band === 4'd8 && locked === 1'b0 && error === 1'b0 && full_en === 1'b0 &&
+                   half_en === 1'b0 && reg_rdata === 8'd0 && icp_trim === 2'd0 && tail_trim === 2'd0;
+    #150;
+    search_band = -1;
+    long_trials = 0;
+    rst_n = 1'b1;
+    t_release = $realtime;
+    wait_for(2, LOCK_LIMIT_US + 5.0, at_us);
+    check("reset_mid_search", in_search && reset_values,
+          $sformatf("searching when reset %0d, outputs at reset values %0d", in_search, reset_values));
+    judge_lock("lock_5.76GHz", 5.76e9, at_us);
+    band_locked = band;
+
+    // read back after lock
+    reg_read(3'd0, value);
+    check("reg_ctrl", value == 8'h01, $sformatf("CTRL 0x%02h", value));
+    reg_read(3'd2, status);
+    check("reg_status", status == 8'h03, $sformatf("STATUS 0x%02h", status));
+    reg_read(3'd1, value);
+    check("reg_band", value == 8'(band), $sformatf("BAND 0x%02h, band %0d", value, band));
+    reg_read(3'd6, value);
+    reg_read(3'd7, status);
+    check("reg_unused", value == 8'h00 && status == 8'h00, $sformatf("6: 0x%02h, 7: 0x%02h", value, status));
+
+    // trims
+    reg_write(3'd3, 8'h09);
+    reg_read(3'd3, value);
+    check("reg_trim", value == 8'h09 && icp_trim == 2'd1 && tail_trim == 2'd2,
+          $sformatf("TRIM 0x%02h, icp_trim %0d, tail_trim %0d", value, icp_trim, tail_trim));
+    reg_write(3'd3, 8'h00);
+
+    // half mode
+    reg_write(3'd0, 8'h03);
+    reg_read(3'd0, value);
+    ok = value == 8'h03 && half_en === 1'b1 && full_en === 1'b0 && locked === 1'b1;
+    reg_write(3'd0, 8'h01);
+    @(negedge clk90);
+    check("reg_half_mode", ok && half_en === 1'b0 && full_en === 1'b1 && locked === 1'b1,
+          $sformatf("CTRL 0x%02h in half mode, then full_en %0d half_en %0d", value, full_en, half_en));
+
+    // reference stopped for 5 us
+    #1000;
+    t_stop = $realtime;
+    ref_on = 1'b0;
+    while (locked === 1'b1 && $realtime < t_stop + 1000.0) #1;
+    fall_us = ($realtime - t_stop) / 1000.0;
+    #(5000.0 - ($realtime - t_stop));
+    hold_closed = hold === 1'b1 && cp_en === 1'b0;
+    t_release = $realtime;
+    ref_on = 1'b1;
+    #1000;
+    reg_read(3'd2, status);
+    search_band = -1;
+    long_trials = 0;
+    wait_for(2, LOCK_LIMIT_US, at_us);
+    check("ref_stop", fall_us <= 0.2 && hold_closed && status[REF_LOST],
+          $sformatf("locked fell %.3f us after the stop, hold closed %0d, STATUS 0x%02h 1 us after the return",
+                    fall_us, hold_closed, status));
+    judge_lock("ref_return_lock", 5.76e9, at_us);
+
+    // oscillator drifts 150 MHz slow and back, so vctrl crosses v_hi and then v_lo
+    #500;
+    band_steps_locked = 0;
+    lost_lock = 1'b0;
+    for (int i = 1; i <= 150; i++) begin
+      model.f_shift = -1.0e6 * i;
+      #50;
+    end
+    for (int i = 149; i >= 0; i--) begin
+      model.f_shift = -1.0e6 * i;
+      #50;
+    end
+    #1000;
+    steps_seen = band_steps_locked;
+    reg_read(3'd5, value);
+    check("drift", !lost_lock && locked === 1'b1 && error === 1'b0 && steps_seen >= 2 && value == steps_seen,
+          $sformatf("150 MHz down and back over 15 us, %0d band steps while locked, DRIFT %0d, lock lost %0d",
+                    steps_seen, value, lost_lock));
+    reg_read(3'd4, value);
+    check("reg_count", value >= 8'd254 || value <= 8'd2, $sformatf("COUNT 0x%02h", value));
+
+    // override to a band three steps fast: held against vwin, then out of band
+    reg_write(3'd1, 8'(band_locked - 3));
+    reg_write(3'd0, 8'h09);
+    @(negedge clk90);
+    @(negedge clk90);
+    ok = band === 4'(band_locked - 3);
+    t_release = $realtime;
+    wait_for(1, 10.0, at_us);
+    reg_read(3'd1, value);
+    reg_read(3'd2, status);
+    check("reg_band_override", ok && band === 4'(band_locked - 3) && value == 8'(band_locked - 3) &&
+          error === 1'b1 && status[ERROR_OOB],
+          $sformatf("band %0d held, BAND 0x%02h, error_oob %.2f us after the override", band, value, at_us));
+
+    // restart clears the error and searches again
+    reg_write(3'd0, 8'h05);
+    @(negedge clk90);
+    ok = core_en === 1'b0 && error === 1'b0;
+    reg_read(3'd0, value);
+    #2000;
+    reg_read(3'd2, status);
+    check("reg_restart", ok && value == 8'h01 && core_en === 1'b1 && status == 8'h06,
+          $sformatf("core off and error clear %0d, CTRL 0x%02h, STATUS 0x%02h 2 us later", ok, value, status));
+
+
+    // disable and enable
+    reg_write(3'd0, 8'h00);
+    #500;
+    ok = core_en === 1'b0 && hold === 1'b1 && locked === 1'b0 && cp_en === 1'b0 && error === 1'b0;
+    reg_write(3'd0, 8'h01);
+    #2000;
+    reg_read(3'd2, status);
+    check("reg_enable", ok && core_en === 1'b1 && status[SEQ_OK],
+          $sformatf("core off while disabled %0d, core on and STATUS 0x%02h 2 us after enable", ok, status));
+  endtask
+
+  // Lock at 5.90 and 5.62 GHz from reset, then a jump of 8 percent, which no band can follow.
+  task automatic chain_jump();
+    real at_us, fall_us;
+    int band_before;
+    bit searched;
+    lock_case("lock_5.90GHz", 5.90e9, at_us);
+    lock_case("lock_5.62GHz", 5.62e9, at_us);
+    #300;
+    band_before = band;
+    t_release = $realtime;
+    search_band = -1;
+    long_trials = 0;
+    set_target(6.07e9);
+    wait_for(3, 10.0, fall_us);
+    searched = 1'b0;
+    fork : watch
+      begin wait (dut.searching === 1'b1); searched = 1'b1; end
+      begin #3000; end
+    join_any
+    disable watch;
+    wait_for(2, LOCK_LIMIT_US, at_us);
+    check("frequency_jump", searched && fall_us < 10.0 && band != band_before,
+          $sformatf("5.62 to 6.07 GHz, lock lost %.2f us after the jump, new search %0d, band %0d (was %0d)",
+                    fall_us, searched, band, band_before));
+    judge_lock("jump_lock", 6.07e9, at_us);
+  endtask
+
+  // Targets 0.3 step either side of band 7's hold point give count ties at band 7.
+  task automatic case_ties();
+    real lock_us, step;
+    int  most_long;
+    long_fast = 0;
+    long_slow = 0;
+    most_long = 0;
+    step = hold_point(6) - hold_point(7);
+    lock_case("tie_band7_-0.3step", hold_point(7) - 0.3 * step, lock_us);
+    most_long = long_trials;
+    lock_case("tie_band7_+0.3step", hold_point(7) + 0.3 * step, lock_us);
+    if (long_trials > most_long) most_long = long_trials;
+    check("tie_outcomes", long_fast > 0 && long_slow > 0 && most_long <= 3,
+          $sformatf("long counts read fast %0d and slow %0d times, at most %0d long trials in a search",
+                    long_fast, long_slow, most_long));
+  endtask
+
+  // Every target outside the bands must raise error_oob.
+  task automatic oob_case(input string name, input real target_hz);
+    real at_us;
+    logic [7:0] status;
+    bit ok;
+    start_run(target_hz);
+    wait_for(2, 40.0, at_us);
+    reg_read(3'd2, status);
+    ok = error === 1'b1 && status[ERROR_OOB] && !status[ERROR_SEQ] && !lost_lock;
+    if (!ok) oob_all = 1'b0;
+    check(name, ok, $sformatf("target %.4f GHz, error at %.2f us, STATUS 0x%02h, band %0d",
+                              target_hz * 1e-9, at_us, status, band));
+  endtask
+
+  task automatic case_out_of_band();
+    real step_low, step_high;
+    step_low = model.curve(14, model.v_lo) - model.curve(15, model.v_lo);
+    step_high = model.curve(0, model.v_hi) - model.curve(1, model.v_hi);
+    oob_case("oob_below_band15", model.curve(15, model.v_lo) - 0.75 * step_low);
+    oob_case("oob_above_band0", model.curve(0, model.v_hi) + 0.75 * step_high);
+    oob_flagged = oob_all;
+  endtask
+
+  task automatic case_sequence();
+    real at_us;
+    logic [7:0] status;
+
+    // core that never starts
+    model.core_dead = 1'b1;
+    start_run(5.76e9);
+    wait_for(1, 5.0, at_us);
+    reg_read(3'd2, status);
+    check("dead_core", error === 1'b1 && status[ERROR_SEQ] && !status[SEQ_OK] && !status[ERROR_OOB],
+          $sformatf("error at %.2f us, STATUS 0x%02h", at_us, status));
+    model.core_dead = 1'b0;
+
+    // two starts Q-leads-I, then a good one
+    model.start_q_leads_i = model.starts + 2;
+    start_run(5.76e9);
+    while (dut.seq_ok !== 1'b1 && error !== 1'b1 && now_us() < 5.0) #10;
+    at_us = now_us();
+    check("q_leads_i_twice", dut.seq_ok === 1'b1 && error === 1'b0 && core_starts == 3,
+          $sformatf("seq_ok at %.2f us after %0d core starts", at_us, core_starts));
+
+    // three starts Q-leads-I
+    model.start_q_leads_i = model.starts + 3;
+    start_run(5.76e9);
+    wait_for(2, 5.0, at_us);
+    reg_read(3'd2, status);
+    check("q_leads_i_thrice", error === 1'b1 && status[ERROR_SEQ] && !status[SEQ_OK] && core_starts == 3
+          && core_en === 1'b0, $sformatf("error at %.2f us after %0d core starts, STATUS 0x%02h",
+          at_us, core_starts, status));
+    model.start_q_leads_i = 0;
+  endtask
+
+  // Lock time over the range, the hold points of the bands in range among the targets.
+  task automatic case_sweep();
+    real lock_us, worst, worst_target, target;
+    int  runs;
+    worst = 0.0;
+    runs = 0;
+    for (int i = 0; i <= 7; i++) begin
+      target = 5.62e9 + i * 0.04e9;
+      lock_case($sformatf("sweep_%.2fGHz", target * 1e-9), target, lock_us);
+      runs++;
+      if (lock_us > worst) begin worst = lock_us; worst_target = target; end
+    end
+    for (int b = 0; b < 16; b++) begin
+      target = hold_point(b);
+      if (target >= 5.62e9 && target <= 5.90e9) begin
+        lock_case($sformatf("sweep_hold_band%0d", b), target, lock_us);
+        runs++;
+        if (lock_us > worst) begin worst = lock_us; worst_target = target; end
+      end
+    end
+    $display("sweep: worst lock %.2f us at %.4f GHz over %0d targets", worst, worst_target * 1e-9, runs);
+  endtask
+
+  // ---------------------------------------------------------------- run
+
+  initial begin
+    string only;
+    wait (model.fit_ready === 1'b1);
+    $display("logic bench: fit corner %s, band 7 hold point %.4f GHz, band step there %.1f MHz",
+             model.corner, hold_point(7) * 1e-9, (hold_point(6) - hold_point(7)) * 1e-6);
+    if (!$value$plusargs("only=%s", only)) only = "";
+
+    if (only == "sweep")
+      case_sweep();
+    else begin
+      if (only == "" || only == "576") chain_576();
+      if (only == "" || only == "jump") chain_jump();
+      if (only == "" || only == "ties") case_ties();
+      if (only == "" || only == "oob") case_out_of_band();
+      if (only == "" || only == "seq") case_sequence();
+    end
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("oob_flagged = %0d", oob_flagged);
+    $display("cpu_s = %.2f", cpu_seconds());
+    $finish;
+  end
+
+endmodule
