@@ -102,6 +102,14 @@ module logic_tb;
     return (user_ticks + system_ticks) / 100.0;
   endfunction
 
+  task automatic finish();
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("oob_flagged = %0d", oob_flagged);
+    $display("cpu_s = %.2f", cpu_seconds());
+    $finish;
+  endtask
+
   function automatic real hold_point(input int b);
     return model.curve(b, model.v_hold);
   endfunction
@@ -110,10 +118,14 @@ module logic_tb;
     return ($realtime - t_release) / 1000.0;
   endfunction
 
+  // Stop at the first failure, because every later case starts from the state this one left.
   task automatic check(input string name, input bit ok, input string detail);
     checks++;
-    if (!ok) failures++;
     $display("case %-22s %s  %s", name, ok ? "pass" : "FAIL", detail);
+    if (!ok) begin
+      failures++;
+      finish();
+    end
   endtask
 
   task automatic set_target(input real target_hz);
@@ -467,11 +479,7 @@ module logic_tb;
       if (only == "" || only == "seq") case_sequence();
     end
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("oob_flagged = %0d", oob_flagged);
-    $display("cpu_s = %.2f", cpu_seconds());
-    $finish;
+    finish();
   end
 
 endmodule

@@ -1,0 +1,207 @@
+# Controller
+
+The controller (rtl/, top module nelquad_ctrl) starts the quadrature core, checks its sequence,
+searches the 4-bit band, hands vctrl to the pump, declares lock and tracks drift. It runs on clk90
+(the reference divided by 2, 90 MHz) and counts fb2 (the feedback divided by 2) in its own clock
+domain. Every flop has an asynchronous reset on rst_n, and reset is released in each clock domain
+through its own two-flop synchroniser. The IP starts by itself, because CTRL.enable resets to 1.
+
+The RTL is synthesisable SystemVerilog, one module a file. You can check synthesis with
+`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,340
+generic cells with 250 flops and reports no latch and no warning.
+
+| File | Module |
+|---|---|
+| rtl/nelquad_ctrl.sv | top, output gating by the watchdog |
+| rtl/nelquad_sequencer.sv | start-up, sequence check, band search, lock, tracking |
+| rtl/nelquad_counter.sv | gated fb2 counter and its Gray-code crossing |
+| rtl/nelquad_watchdog.sv | reference watchdog in the fb2 domain |
+| rtl/nelquad_regs.sv | register block |
+| rtl/nelquad_sync.sv, rtl/nelquad_reset_sync.sv | synchronisers |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk90 | in | 90 MHz register and controller clock |
+| rst_n | in | asynchronous reset, active low |
+| fb2 | in | feedback divided by 2, about 90 MHz, from the VCO |
+| seq | in | sequence flop, 1 when I leads Q, cleared while core_en is low |
+| vwin_lo, vwin_hi | in | vctrl below v_lo, above v_hi, sampled on the falling clk90 edge |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | register port, synchronous to clk90 |
+| reg_rdata[7:0] | out | register read data, one cycle after reg_addr |
+| locked, error | out | lock, and error_oob or error_seq |
+| core_en, cp_en, hold | out | core enable, pump enable, hold switch (1 holds vctrl at v_hold, pump off) |
+| full_en, half_en | out | full-rate and half-rate outputs, with the core, chosen by CTRL.mode |
+| seq_en | out | sequence flop enable, on only during the check |
+| band[3:0] | out | band, 0 fastest, 15 slowest |
+| icp_trim[1:0], tail_trim[1:0] | out | trims from TRIM |
+
+## Registers
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 mode (0 full, 1 half), 2 restart (self-clearing, reads 0), 3 band_override | 0x01 |
+| 1 | BAND | write: [3:0] band used with band_override; read: [3:0] band in use | 8 |
+| 2 | STATUS | 0 locked, 1 seq_ok, 2 searching, 3 error_oob, 4 error_seq, 5 ref_lost (read only) | 0x00 |
+| 3 | TRIM | [1:0] icp_trim, [3:2] tail_trim | 0x00 |
+| 4 | COUNT | low byte of the last fb2 count (read only) | 0x00 |
+| 5 | DRIFT | band steps since lock, saturating at 255 (read only) | 0x00 |
+
+Reads of addresses 6 and 7 return 0. Writing CTRL.restart clears both errors and ref_lost, turns
+the core off and runs the whole start-up again. Writing CTRL.enable low parks the controller with the
+core off and hold closed until enable is set again, which also starts from the bias wait. Errors are
+held until one of these two.
+
+## Start-up
+
+The times below are in clk90 cycles of 11.1 ns.
+
+1. From reset the core is off, hold is closed, the band is 8, and the controller waits 64 cycles
+   for bias.
+2. The core is enabled. After 32 cycles fb2 is counted for 16 cycles, and fewer than 12 edges raise
+   error_seq with seq_ok low and turn the core off, so a dead core is never read as a good one.
+3. seq_en is set and the sequence flop is read four times, 8, 10, 12 and 14 cycles later. A read of
+   Q-leads-I turns the core off for 16 cycles and starts it again from step 2. The third wrong read
+   raises error_seq and leaves the core off.
+4. After four good reads seq_ok is set, seq_en is cleared and the band search starts.
+
+## Band search
+
+The search is a successive approximation over the four band bits with vctrl held at v_hold. Each
+trial sets the band, waits 16 cycles and counts fb2 for 64 cycles against a target of 64. A count
+above 64 means the band is fast at v_hold and the next trials go to slower bands; below 64 it is
+slow. A gated count is the floor or the ceiling of the true value, so only a count of exactly 64 is
+a tie, and only then does the trial go on counting to 256 cycles against 256. At most three trials
+go long in one search. A long count of exactly 256, or a fourth short tie, is taken as slow.
+
+The search ends on the fastest band that is slow at v_hold, so vctrl settles between v_hold and one
+band step above it, where the window has most room (v_hold lies 25 % into vwin). At the ends the
+search raises error_oob when the last band misses by more than one band step: band 15 still fast
+with a count of 66 or more, or band 1 slow with 60 or less and band 0 unmeasured.
+
+The hold switch settles vctrl with a time constant of about 0.9 us. The first trial therefore starts
+no earlier than 192 cycles (2.1 us) after hold closed, whether from reset, after a loss of lock or
+after the reference returns. A vctrl that starts at the 1.05 V rail is then within about 0.05 V of
+v_hold at the first trial and within 0.02 V one trial later, both less than the long count's
+resolution of a third of a band step.
+
+## Acquisition, lock and tracking
+
+When the search ends, hold opens and the pump takes over. From 96 cycles (1.07 us) after that, and
+after every band step, vwin_lo or vwin_hi read in 8 cycles in a row steps the band by one: up
+(slower) below v_lo, down (faster) above v_hi. This rule acts while acquiring, where a band picked on
+a count tie can settle outside vwin, and while locked, where it tracks drift. Each step while locked
+is counted in DRIFT.
+
+Lock is declared when four windows of 64 cycles in a row each count 64 +-1 with vwin inside for the
+whole window. The windows follow each other every 73 cycles, so lock detection takes at least
+3.24 us. If no lock is declared within 640 cycles (7.1 us) of the pump taking over or of the last
+band step, error_oob is raised. Relock after a step takes about 2 us to settle and 3.24 us to detect,
+so a valid target is not flagged.
+
+While locked, fb2 is counted over windows of 256 cycles, every 265 cycles. A count off by more than 2
+is a loss of lock, which clears locked, closes hold and starts a new search.
+
+## Errors
+
+| Error | Raised when | Then |
+|---|---|---|
+| error_seq | fewer than 12 fb2 edges in 16 cycles, or the third Q-leads-I read | core off, hold closed |
+| error_oob | the search's last band misses by more than a band step, a step is asked past band 0 or 15, a step is asked while band_override is set, or no lock within 7.1 us of the pump taking over or of a band step | hold closed, pump off, core on |
+
+The output error is error_oob or error_seq. With band_override set the search is skipped and the band
+from BAND is used, so a target that this band cannot hold inside vwin raises error_oob at the first
+step the vwin rule asks for.
+
+## Reference watchdog
+
+If the reference stops, clk90 stops with it and the clk90 domain freezes. A watchdog in the fb2
+domain, which runs from the VCO, counts fb2 cycles without a toggle of a clk90 toggle flop. After 8
+such cycles its flag clears locked, closes hold and turns the pump off at the outputs directly,
+because the clk90 domain cannot act. When the reference returns, the flag is synchronised into clk90,
+sets ref_lost and starts a new search, and an acknowledge back into the fb2 domain clears the flag.
+The flag is set in preference to the acknowledge, so a reference that stops again at once is still
+caught.
+
+## Clock-domain crossing
+
+Two fb2 counters are used, one for windows of 16 or 64 cycles and one for 256 cycles, so that a trial
+can go long without a gap. Each gate is a clk90 flop that enters the fb2 domain through a two-flop
+synchroniser, and the counter counts fb2 edges while the synchronised gate is high. The number of
+edges counted equals the number of fb2 edges inside the clk90 window, because the start and the stop
+are delayed by the same synchroniser. The count is never cleared, so no clear crosses domains. It is
+kept in Gray code in an fb2 flop, crosses into clk90 through a two-flop synchroniser and is read as
+the difference from its value at the gate's rise. A count is read 8 cycles after the gate falls,
+after the stop has reached the counter and the Gray code has crossed.
+
+The count's error across the crossing is below one count: a sampled Gray code is the old or the new
+value, never a mixture, and a start or stop edge resolved either way moves the window by one fb2 edge
+at most, which gives the floor or the ceiling of the true count. Note that in lock fb2 and clk90
+edges coincide, so a synchroniser can resolve either way at both ends. The lock window's 64 +-1 and
+the loss window's 256 +-2 leave room for this.
+
+A window that is restarted while a gate is high drops the gate for 8 cycles first, so the fb2 domain
+sees the gate fall before the base of the next count is taken.
+
+## Testbench
+
+The logic testbench (tb/logic_tb.sv) closes the loop around the real-number model (module
+nelquad_model) in Icarus and checks itself. The model reads the tt fit file in tests/cases/. The
+testbench drives the reference and the register port, sets the model's knobs at run time (core_dead,
+start_q_leads_i, f_shift) and takes the hold-point frequencies from the model's own curve. It stops
+at the first failing case, because the later cases start from the state the earlier ones left. It
+prints each case as it runs, then failures, oob_flagged and cpu_s.
+
+`make logic` runs it with the reset test (tb/reset_tb.sv) through benches/logic.py, which is also the
+command bench `logic` of the sign-off. `make logic-sweep` runs the lock-time sweep below.
+
+| Case | Checks |
+|---|---|
+| reset_mid_search | reset 5 us after release, during the search: every output at its reset value |
+| lock_5.76GHz, lock_5.90GHz, lock_5.62GHz | lock within 20 us, no error, the band searched is the fastest band slow at v_hold (or its neighbour within 0.6 % of a hold point), at most three long trials |
+| reg_ctrl, reg_status, reg_band, reg_unused | CTRL 0x01, STATUS 0x03 after lock, BAND reads the band in use, addresses 6 and 7 read 0 |
+| reg_trim, reg_half_mode | TRIM written and read back and on the trim outputs; mode 1 sets half_en and clears full_en without losing lock |
+| ref_stop, ref_return_lock | reference stopped for 5 us: locked falls within 0.2 us, hold closed and pump off during the stop, ref_lost read after the return, lock again within 20 us |
+| drift | the model's oscillator drifts 150 MHz slow and back over 15 us: lock held, no error, at least two band steps, DRIFT equal to the steps seen |
+| reg_count | COUNT reads the low byte of 256 +-2 while locked |
+| reg_band_override | band 3 steps fast forced through BAND and CTRL: the band is held against vwin and error_oob is raised |
+| reg_restart, reg_enable | restart and enable clear the error, turn the core off and back on, and pass the sequence check |
+| frequency_jump, jump_lock | target 5.62 to 6.07 GHz while locked: lock lost within 10 us, new search, lock within 20 us on another band |
+| tie_band7_-0.3step, tie_band7_+0.3step, tie_outcomes | targets 0.3 band step either side of band 7's hold point lock within 20 us, and between them long counts resolve both fast and slow |
+| oob_below_band15, oob_above_band0 | targets 0.75 band step beyond the reach of band 15 at v_lo and of band 0 at v_hi raise error_oob, not error_seq, with no lock; oob_flagged is 1 when both do |
+| dead_core | a core that never starts raises error_seq with seq_ok low |
+| q_leads_i_twice, q_leads_i_thrice | two Q-leads-I starts: two restarts, then seq_ok; three: error_seq at the third, core off |
+
+The reset test (tb/reset_tb.sv) holds rst_n low with clk90 stopped and every other input unknown,
+then with clk90 and fb2 running, then releases reset with vwin and seq still unknown for 60 cycles. It
+counts the outputs that show an X or Z bit at any of these points and prints unknown_outputs.
+
+## Results
+
+Every figure here comes from the model (the real-number model with the controller RTL in Icarus),
+fit file tests/cases/fit_tt.txt (tt), run with `make logic` or `make logic-sweep`.
+
+| Figure | Value | Run |
+|---|---|---|
+| failures | 0 of 27 checks | make logic |
+| oob_flagged | 1 | make logic |
+| unknown_outputs | 0 | make logic (reset test) |
+| lock from reset, 5.62 / 5.76 / 5.90 GHz | 13.79 / 12.22 / 9.85 us | make logic |
+| locked falling after the reference stops | 0.134 us | make logic |
+| lock after the reference returns | 11.42 us | make logic |
+| worst lock from reset over the sweep | see below | make logic-sweep |
+| CPU, logic bench and reset test | 56.7 s, of which the model takes nearly all | make logic |
+
+The model costs about 0.42 CPU seconds for each microsecond simulated with the core running (a 10 us
+run of the model alone with fixed inputs), and the controller alone about 0.008. The bench simulates
+142 us in all, so its CPU time is set by the model.
+
+## Design notes
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Lock was lost about 2.9 us after every lock | The long gate stayed high through the 64-cycle lock windows, so it never fell and the long count kept an old base | Windows raise only the gates they use, and a window restarted with a gate high drops it for 8 cycles first |
+| With band_override the loop stayed locked with vctrl far outside vwin | The vwin rule was switched off by the override | A step asked while the band is overridden raises error_oob |
+| A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries the band's slope on below v_lo, and a count 1.7 % low over one 256-cycle window is still within 2 | Not a fault of the controller; the jump case uses 8 %, which no band follows |
+| The fb2 domain stayed unknown in the first bench runs | rst_n started low at time 0, so no reset edge reached flops whose clock was not running | The bench starts rst_n unknown, so the first reset is an edge; the reset test covers the stopped clock |
