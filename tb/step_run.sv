@@ -1,0 +1,87 @@
+// Phase-step run of the model
+
+`timescale 1ns/1fs
+
+module step_run;
+
+  localparam real FIRST_EDGE = 2e-9;
+  localparam int STEPPED_FROM = 3;
+
+  logic ref_clock = 1'b0;
+  logic core_en = 1'b1, cp_en = 1'b0, hold = 1'b0;
+  logic full_en = 1'b1, half_en = 1'b0, seq_en = 1'b0;
+  logic [3:0] band = 4'd0;
+  logic fb, fb2, clk90, seq, vwin_lo, vwin_hi;
+  real vctrl, f_vco;
+
+  nelquad_model model (
+    .\ref (ref_clock), .core_en, .cp_en, .hold, .full_en, .half_en, .seq_en, .band,
+    .fb, .fb2, .clk90, .seq, .vwin_lo, .vwin_hi, .vctrl, .f_vco
+  );
+
+  real fb_edges [$];
+  real ref_edges [$];
+  real control [$];
+
+  always @(posedge fb) fb_edges.push_back($realtime * 1e-9);
+
+  function automatic real cpu_seconds();
+    int fd, count, ticks_user, ticks_system, skip;
+    string pid, name, state;
+    fd = $fopen("/proc/self/stat", "r");
+    if (fd == 0) $fatal(1, "cannot read the process CPU time");
+    count = $fscanf(fd, "%s %s %s %d %d %d %d %d %d %d %d %d %d %d", pid, name, state,
+                    skip, skip, skip, skip, skip, skip, skip, skip, skip, ticks_user, ticks_system);
+    $fclose(fd);
+    if (count != 14) $fatal(1, "cannot parse the process CPU time");
+    // Linux counts these fields in ticks of 1/100 s
+    return (ticks_user + ticks_system) / 100.0;
+  endfunction
+
+  initial begin
+    int band_code, cycles;
+    real v_start, step_ps, period, edge_time, error, nearest;
+
+    // Read the run settings
+    cycles = 10;
+    if (!$value$plusargs("band=%d", band_code) || band_code < 0 || band_code > 15)
+      $fatal(1, "give +band=N with N from 0 to 15");
+    if (!$value$plusargs("v_start=%g", v_start)) $fatal(1, "give +v_start=V");
+    if (!$value$plusargs("step_ps=%g", step_ps)) $fatal(1, "give +step_ps=P");
+    void'($value$plusargs("cycles=%d", cycles));
+    if (cycles < 1) $fatal(1, "cycles must be at least 1");
+
+    // Start the core in lock
+    wait (model.fit_ready);
+    band = band_code;
+    period = 1.0 / model.f_ref;
+    #0.1;
+    model.preset(v_start, FIRST_EDGE);
+
+    // Drive the reference, sample vctrl half a cycle after each edge, start the pump after the second
+    for (int k = 0; k < cycles + 2; k++) begin
+      edge_time = FIRST_EDGE + k * period + (k >= STEPPED_FROM ? step_ps * 1e-12 : 0.0);
+      #(edge_time * 1e9 - $realtime);
+      ref_edges.push_back($realtime * 1e-9);
+      ref_clock = 1'b1;
+      #(period * 0.5e9);
+      control.push_back(model.vctrl_now());
+      ref_clock = 1'b0;
+      if (k == 1) cp_en = 1'b1;
+    end
+
+    // Report the phase error at every edge from the pump's start on
+    if (fb_edges.size() == 0) $fatal(1, "fb never rose");
+    for (int k = 2; k < cycles + 2; k++) begin
+      nearest = fb_edges[0];
+      foreach (fb_edges[i])
+        if ((fb_edges[i] - ref_edges[k]) ** 2 < (nearest - ref_edges[k]) ** 2) nearest = fb_edges[i];
+      error = nearest - ref_edges[k];
+      if (error > period / 2 || error < -period / 2) $fatal(1, "no fb edge near reference edge %0d", k);
+      $display("cycle %0d error_ps %.4f vctrl_v %.6f", k - 1, error * 1e12, control[k]);
+    end
+    $display("cpu_s = %.2f", cpu_seconds());
+    $finish;
+  end
+
+endmodule
