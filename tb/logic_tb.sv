@@ -437,24 +437,28 @@ module logic_tb;
     model.start_q_leads_i = 0;
   endtask
 
-  // Lock time over the range, the hold points of the bands in range among the targets.
+  // Lock time over the range in 20 MHz steps, and at and 0.3 step either side of every hold
+  // point in range.
   task automatic case_sweep();
-    real lock_us, worst, worst_target, target;
+    real lock_us, worst, worst_target, target, step;
     int  runs;
     worst = 0.0;
     runs = 0;
-    for (int i = 0; i <= 7; i++) begin
-      target = 5.62e9 + i * 0.04e9;
+    for (int i = 0; i <= 14; i++) begin
+      target = 5.62e9 + i * 0.02e9;
       lock_case($sformatf("sweep_%.2fGHz", target * 1e-9), target, lock_us);
       runs++;
       if (lock_us > worst) begin worst = lock_us; worst_target = target; end
     end
-    for (int b = 0; b < 16; b++) begin
-      target = hold_point(b);
-      if (target >= 5.62e9 && target <= 5.90e9) begin
-        lock_case($sformatf("sweep_hold_band%0d", b), target, lock_us);
-        runs++;
-        if (lock_us > worst) begin worst = lock_us; worst_target = target; end
+    for (int b = 1; b < 16; b++) begin
+      step = hold_point(b - 1) - hold_point(b);
+      for (int k = -1; k <= 1; k++) begin
+        target = hold_point(b) + 0.3 * k * step;
+        if (target >= 5.62e9 && target <= 5.90e9) begin
+          lock_case($sformatf("sweep_band%0d_%+0.1fstep", b, 0.3 * k), target, lock_us);
+          runs++;
+          if (lock_us > worst) begin worst = lock_us; worst_target = target; end
+        end
       end
     end
     $display("sweep: worst lock %.2f us at %.4f GHz over %0d targets", worst, worst_target * 1e-9, runs);

@@ -179,23 +179,41 @@ counts the outputs that show an X or Z bit at any of these points and prints unk
 
 ## Results
 
-Every figure here comes from the model (the real-number model with the controller RTL in Icarus),
-fit file tests/cases/fit_tt.txt (tt), run with `make logic` or `make logic-sweep`.
+Every figure here comes from the model (the real-number model with the controller RTL in Icarus) with
+the fit file tests/cases/fit_tt.txt (tt). The first table is from
+`signoff sim signoff/nelquad.toml logic --corner tt`, which runs the same script as `make logic`.
 
-| Figure | Value | Run |
-|---|---|---|
-| failures | 0 of 27 checks | make logic |
-| oob_flagged | 1 | make logic |
-| unknown_outputs | 0 | make logic (reset test) |
-| lock from reset, 5.62 / 5.76 / 5.90 GHz | 13.79 / 12.22 / 9.85 us | make logic |
-| locked falling after the reference stops | 0.134 us | make logic |
-| lock after the reference returns | 11.42 us | make logic |
-| worst lock from reset over the sweep | see below | make logic-sweep |
-| CPU, logic bench and reset test | 56.7 s, of which the model takes nearly all | make logic |
+| Figure | Value |
+|---|---|
+| failures | 0 (27 checks) |
+| oob_flagged | 1 |
+| unknown_outputs | 0 |
+| lock from reset at 5.76 GHz, after reset in mid-search | 9.27 us |
+| lock at 5.90 GHz from reset, 5.62 GHz from reset | 11.14 us, 12.53 us |
+| locked falling after the reference stops | 0.130 us |
+| lock after the reference returns | 12.23 us |
+| lock after the jump to 6.07 GHz | 14.09 us from the jump |
+| ties 0.3 step either side of band 7's hold point | 11.45 us and 14.33 us, long counts resolved fast twice and slow once |
+| error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
+| error_seq, dead core and three Q-leads-I starts | 1.37 us and 3.28 us after reset |
+| CPU, both benches with their compiles | 13.2 s |
 
-The model costs about 0.42 CPU seconds for each microsecond simulated with the core running (a 10 us
-run of the model alone with fixed inputs), and the controller alone about 0.008. The bench simulates
-142 us in all, so its CPU time is set by the model.
+`make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
+targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
+Only the controller is reset between runs, so each run starts with vctrl where the run before left it.
+Every run locked with no error on the band the search rule predicts, with at most two long trials.
+The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 40.2 CPU seconds.
+No target at tt needed a band step during acquisition, because the search leaves vctrl between
+v_hold less a third of a step and v_hold plus one step, inside vwin at this fit.
+
+The model costs about 0.1 CPU seconds for each microsecond simulated with the core running (10 us of
+the model alone, locked, 0.96 s), and the controller alone about 0.006 (40 us, 0.23 s). A version of
+the model before its first commit cost 0.42 s a microsecond and brought the same bench to 56.7 s.
+
+A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
+the planted fault (tests/faults/search_compare.patch, applied to a copy outside the repository) the
+bench stops at lock_5.76GHz, where the search picks band 15 instead of band 7, with failures = 1 in
+2.8 CPU seconds.
 
 ## Design notes
 
