@@ -405,6 +405,26 @@ module logic_tb;
     oob_flagged = oob_all;
   endtask
 
+  // With the pump dead and the oscillator moved 4 percent once the pump takes over, vctrl stays
+  // inside vwin and no window counts 64 +-1, so only the timeout can end the acquisition.
+  task automatic case_timeout();
+    real at_us, t_pump;
+    logic [7:0] status;
+    model.icp_scale = 0.0;
+    start_run(5.76e9);
+    while (hold !== 1'b0 && now_us() < 20.0) #10;
+    t_pump = $realtime;
+    model.f_shift = 0.04 * 5.76e9;
+    wait_for(1, 30.0, at_us);
+    at_us = ($realtime - t_pump) / 1000.0;
+    reg_read(3'd2, status);
+    check("no_lock_timeout", error === 1'b1 && status[ERROR_OOB] && !lost_lock && at_us >= 6.0 && at_us <= 7.5,
+          $sformatf("error_oob %.2f us after the pump took over, STATUS 0x%02h, lock lost %0d",
+                    at_us, status, lost_lock));
+    model.icp_scale = 1.0;
+    model.f_shift = 0.0;
+  endtask
+
   task automatic case_sequence();
     real at_us;
     logic [7:0] status;
@@ -480,6 +500,7 @@ module logic_tb;
       if (only == "" || only == "jump") chain_jump();
       if (only == "" || only == "ties") case_ties();
       if (only == "" || only == "oob") case_out_of_band();
+      if (only == "" || only == "oob") case_timeout();
       if (only == "" || only == "seq") case_sequence();
     end
 

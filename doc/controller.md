@@ -101,7 +101,10 @@ band step, error_oob is raised. Relock after a step takes about 2 us to settle a
 so a valid target is not flagged.
 
 While locked, fb2 is counted over windows of 256 cycles, every 265 cycles. A count off by more than 2
-is a loss of lock, which clears locked, closes hold and starts a new search.
+is a loss of lock, which clears locked, closes hold and starts a new search. Note that the lock
+windows pass a frequency error of up to 1.6 % and the loss windows one of up to 0.8 %, so locked
+confirms the frequency only. A pump that has failed with vctrl near v_hold can therefore read as
+locked at a target half a band step from a hold point.
 
 ## Errors
 
@@ -169,6 +172,7 @@ command bench `logic` of the sign-off. `make logic-sweep` runs the lock-time swe
 | reg_restart, reg_enable | restart and enable clear the error, turn the core off and back on, and pass the sequence check |
 | frequency_jump, jump_lock | target 5.62 to 6.07 GHz while locked: lock lost within 10 us, new search, lock within 20 us on another band |
 | tie_band7_-0.3step, tie_band7_+0.3step, tie_outcomes | targets 0.3 band step either side of band 7's hold point lock within 20 us, and between them long counts resolve both fast and slow |
+| no_lock_timeout | pump dead and the oscillator moved 4 % once the pump takes over: error_oob from the timeout, 7.1 us after the pump took over |
 | oob_below_band15, oob_above_band0 | targets 0.75 band step beyond the reach of band 15 at v_lo and of band 0 at v_hi raise error_oob, not error_seq, with no lock; oob_flagged is 1 when both do |
 | dead_core | a core that never starts raises error_seq with seq_ok low |
 | q_leads_i_twice, q_leads_i_thrice | two Q-leads-I starts: two restarts, then seq_ok; three: error_seq at the third, core off |
@@ -185,7 +189,7 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 
 | Figure | Value |
 |---|---|
-| failures | 0 (27 checks) |
+| failures | 0 (28 checks) |
 | oob_flagged | 1 |
 | unknown_outputs | 0 |
 | lock from reset at 5.76 GHz, after reset in mid-search | 9.27 us |
@@ -195,8 +199,9 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 | lock after the jump to 6.07 GHz | 14.09 us from the jump |
 | ties 0.3 step either side of band 7's hold point | 11.45 us and 14.33 us, long counts resolved fast twice and slow once |
 | error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
+| error_oob from the no-lock timeout | 7.11 us after the pump took over |
 | error_seq, dead core and three Q-leads-I starts | 1.37 us and 3.28 us after reset |
-| CPU, both benches with their compiles | 13.2 s |
+| CPU, both benches with their compiles | 17.8 s |
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
 targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
@@ -207,8 +212,7 @@ No target at tt needed a band step during acquisition, because the search leaves
 v_hold less a third of a step and v_hold plus one step, inside vwin at this fit.
 
 The model costs about 0.1 CPU seconds for each microsecond simulated with the core running (10 us of
-the model alone, locked, 0.96 s), and the controller alone about 0.006 (40 us, 0.23 s). A version of
-the model before its first commit cost 0.42 s a microsecond and brought the same bench to 56.7 s.
+the model alone, locked, 0.96 s), and the controller alone about 0.006 (40 us, 0.23 s).
 
 A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
 the planted fault (tests/faults/search_compare.patch, applied to a copy outside the repository) the
