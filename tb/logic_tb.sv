@@ -340,7 +340,7 @@ module logic_tb;
 
   // Lock at 5.90 and 5.62 GHz from reset, then a jump of 8 percent, which no band can follow.
   task automatic chain_jump();
-    real at_us, fall_us;
+    real at_us, fall_us, railed;
     int band_before;
     bit searched;
     lock_case("lock_5.90GHz", 5.90e9, at_us);
@@ -352,6 +352,7 @@ module logic_tb;
     long_trials = 0;
     set_target(6.07e9);
     wait_for(3, 10.0, fall_us);
+    railed = vctrl;
     searched = 1'b0;
     fork : watch
       begin wait (dut.searching === 1'b1); searched = 1'b1; end
@@ -360,8 +361,8 @@ module logic_tb;
     disable watch;
     wait_for(2, LOCK_LIMIT_US, at_us);
     check("frequency_jump", searched && fall_us < 10.0 && band != band_before,
-          $sformatf("5.62 to 6.07 GHz, lock lost %.2f us after the jump, new search %0d, band %0d (was %0d)",
-                    fall_us, searched, band, band_before));
+          $sformatf("5.62 to 6.07 GHz, lock lost %.2f us after the jump with vctrl at %.2f V, new search %0d, band %0d (was %0d)",
+                    fall_us, railed, searched, band, band_before));
     judge_lock("jump_lock", 6.07e9, at_us);
   endtask
 

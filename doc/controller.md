@@ -196,7 +196,7 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 | lock at 5.90 GHz from reset, 5.62 GHz from reset | 11.14 us, 12.53 us |
 | locked falling after the reference stops | 0.130 us |
 | lock after the reference returns | 12.23 us |
-| lock after the jump to 6.07 GHz | 14.09 us from the jump |
+| lock after the jump to 6.07 GHz, hold closing on vctrl at 1.20 V | 14.09 us from the jump, on band 2 as the search rule predicts |
 | ties 0.3 step either side of band 7's hold point | 11.45 us and 14.33 us, long counts resolved fast twice and slow once |
 | error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
 | error_oob from the no-lock timeout | 7.11 us after the pump took over |
