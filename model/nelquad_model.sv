@@ -57,6 +57,8 @@ module nelquad_model #(
   real seg_t0 = 0.0, lam_fast, lam_slow;
   real k0 [2], k1 [2], kf [2], ks [2];
   real seg_current = 0.0;
+  real quiet_amplitude;
+  real f_state = 0.0;
 
   // Last Simpson substep of the segment: phase = pa + fa s + c1s s^2 / 2 + c2s s^3 / 3
   bit  last_valid = 1'b0;
@@ -278,7 +280,7 @@ module nelquad_model #(
 
   // Modes of the filter with the hold switch open (0) and closed (1): the rates and the
   // projector of the fast mode, rows C2 and C1
-  real mode_fast [2], mode_slow [2];
+  real mode_fast [2], mode_slow [2], mode_quiet [2];
   real projector [2][2][2];
 
   task automatic filter_modes();
@@ -293,6 +295,7 @@ module nelquad_model #(
       det = g_hold / (r_filter * c1 * c2);
       mode_fast[h] = (trace - $sqrt(trace * trace - 4 * det)) / 2;
       mode_slow[h] = det / mode_fast[h];
+      mode_quiet[h] = 2880 * STEP_TOLERANCE / (GAIN_BOUND * mode_fast[h] ** 4 * STEP_MAX ** 5);
       scale = 1.0 / (mode_fast[h] - mode_slow[h]);
       projector[h][0][0] = (a11 - mode_slow[h]) * scale;
       projector[h][0][1] = a12 * scale;
@@ -301,9 +304,24 @@ module nelquad_model #(
     end
   endtask
 
+  // Node i as k0 + k1 tau + kf e^(lam_fast tau) + ks e^(lam_slow tau), from its value x, the
+  // fast part uf of x, and the fast part wf of its input b
+  task automatic split_node(input int i, input real x, input real uf, input real wf, input real b);
+    kf[i] = uf + wf / lam_fast;
+    if (lam_slow != 0.0) begin
+      ks[i] = x - uf + (b - wf) / lam_slow;
+      k0[i] = -wf / lam_fast - (b - wf) / lam_slow;
+      k1[i] = 0.0;
+    end else begin
+      ks[i] = 0.0;
+      k0[i] = x - uf - wf / lam_fast;
+      k1[i] = b - wf;
+    end
+  endtask
+
   // Start a segment at t_state with the present pump current, hold switch and band
   task automatic begin_segment();
-    real b1, uf, us, wf, ws;
+    real b1;
     real x [2];
     int h;
 
@@ -313,7 +331,7 @@ module nelquad_model #(
     if (v_c1 < 0) v_c1 = 0;
     x[0] = v_c2;
     x[1] = v_c1;
-    select_curve();
+    if (band != curve_band) select_curve();
 
     seg_current = 0.0;
     if (cp_en === 1'b1 && hold !== 1'b1)
@@ -322,25 +340,16 @@ module nelquad_model #(
     b1 = (seg_current + (h ? v_hold / r_hold : 0.0)) / c2;
     lam_fast = mode_fast[h];
     lam_slow = mode_slow[h];
+    quiet_amplitude = mode_quiet[h];
 
-    for (int i = 0; i < 2; i++) begin
-      uf = projector[h][i][0] * x[0] + projector[h][i][1] * x[1];
-      us = x[i] - uf;
-      wf = projector[h][i][0] * b1;
-      ws = (i == 0 ? b1 : 0.0) - wf;
-      kf[i] = uf + wf / lam_fast;
-      if (lam_slow != 0.0) begin
-        ks[i] = us + ws / lam_slow;
-        k0[i] = -wf / lam_fast - ws / lam_slow;
-        k1[i] = 0.0;
-      end else begin
-        ks[i] = 0.0;
-        k0[i] = us - wf / lam_fast;
-        k1[i] = ws;
-      end
-    end
+    split_node(0, x[0], projector[h][0][0] * x[0] + projector[h][0][1] * x[1],
+               projector[h][0][0] * b1, b1);
+    split_node(1, x[1], projector[h][1][0] * x[0] + projector[h][1][1] * x[1],
+               projector[h][1][0] * b1, 0.0);
     seg_t0 = t_state;
     last_valid = 1'b0;
+    f_state = oscillator(v_c2);
+    f_vco = f_state;
   endtask
 
   function automatic real node_at(input int i, input real t);
@@ -367,11 +376,13 @@ module nelquad_model #(
   // frequency, which the fast filter mode sets, so the step grows as that mode decays.
   function automatic real substep(input real t);
     real amplitude, rate;
-    amplitude = kf[0] * $exp(lam_fast * (t - seg_t0));
+    amplitude = kf[0];
     if (amplitude < 0) amplitude = -amplitude;
+    if (amplitude < quiet_amplitude) return STEP_MAX;
+    amplitude = amplitude * $exp(lam_fast * (t - seg_t0));
+    if (amplitude < quiet_amplitude) return STEP_MAX;
     rate = lam_fast * lam_fast;
     rate = GAIN_BOUND * amplitude * rate * rate;
-    if (rate * STEP_MAX ** 5 < 2880 * STEP_TOLERANCE) return STEP_MAX;
     if (rate * STEP_MIN ** 5 > 2880 * STEP_TOLERANCE) return STEP_MIN;
     return $pow(2880 * STEP_TOLERANCE / rate, 0.2);
   endfunction
@@ -392,7 +403,7 @@ module nelquad_model #(
       t_hit = ta;
       return;
     end
-    fa = oscillator(node_at(0, ta));
+    fa = f_state;
     while (ta < t_limit) begin
       h = substep(ta);
       tb = ta + h < t_limit ? ta + h : t_limit;
@@ -417,6 +428,7 @@ module nelquad_model #(
           s = s - g / (fa + c1s * s + c2s * s * s);
           if (s < 0) s = 0;
           if (s > h) s = h;
+          if (g < 1e-9 && g > -1e-9) break;
         end
         hit = 1'b1;
         t_hit = ta + s;
@@ -435,7 +447,6 @@ module nelquad_model #(
     v_c1 = node_at(1, t);
     t_state = t;
     vctrl = v_c2;
-    f_vco = oscillator(v_c2);
   endtask
 
   // Move the state to time t, which no fb rise may precede

@@ -39,8 +39,8 @@ module step_run;
   endfunction
 
   initial begin
-    int band_code, cycles;
-    real v_start, step_ps, period, edge_time, error, nearest;
+    int band_code, cycles, j;
+    real v_start, step_ps, period, edge_time, error;
 
     // Read the run settings
     cycles = 10;
@@ -72,11 +72,11 @@ module step_run;
 
     // Report the phase error at every edge from the pump's start on
     if (fb_edges.size() == 0) $fatal(1, "fb never rose");
+    j = 0;
     for (int k = 2; k < cycles + 2; k++) begin
-      nearest = fb_edges[0];
-      foreach (fb_edges[i])
-        if ((fb_edges[i] - ref_edges[k]) ** 2 < (nearest - ref_edges[k]) ** 2) nearest = fb_edges[i];
-      error = nearest - ref_edges[k];
+      while (j + 1 < fb_edges.size() &&
+             (fb_edges[j + 1] - ref_edges[k]) ** 2 < (fb_edges[j] - ref_edges[k]) ** 2) j++;
+      error = fb_edges[j] - ref_edges[k];
       if (error > period / 2 || error < -period / 2) $fatal(1, "no fb edge near reference edge %0d", k);
       $display("cycle %0d error_ps %.4f vctrl_v %.6f", k - 1, error * 1e12, control[k]);
     end
