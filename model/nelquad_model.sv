@@ -261,7 +261,7 @@ module nelquad_model #(
     slope_at_vmax = slope_inside(b, osc_vmax);
   endtask
 
-  function automatic real oscillator(input real v);
+  function real oscillator(input real v);
     real f;
     if (!running) return 0.0;
     if (v < osc_vmin) begin
@@ -306,7 +306,7 @@ module nelquad_model #(
 
   // Node i as k0 + k1 tau + kf e^(lam_fast tau) + ks e^(lam_slow tau), from its value x, the
   // fast part uf of x, and the fast part wf of its input b
-  task automatic split_node(input int i, input real x, input real uf, input real wf, input real b);
+  task split_node(input int i, input real x, input real uf, input real wf, input real b);
     kf[i] = uf + wf / lam_fast;
     if (lam_slow != 0.0) begin
       ks[i] = x - uf + (b - wf) / lam_slow;
@@ -320,7 +320,7 @@ module nelquad_model #(
   endtask
 
   // Start a segment at t_state with the present pump current, hold switch and band
-  task automatic begin_segment();
+  task begin_segment();
     real b1;
     real x [2];
     int h;
@@ -352,7 +352,7 @@ module nelquad_model #(
     f_vco = f_state;
   endtask
 
-  function automatic real node_at(input int i, input real t);
+  function real node_at(input int i, input real t);
     real tau;
     tau = t - seg_t0;
     if (lam_slow == 0.0) return k0[i] + k1[i] * tau + kf[i] * $exp(lam_fast * tau);
@@ -368,13 +368,13 @@ module nelquad_model #(
 
   // ---------------------------------------------------------------- phase
 
-  function automatic real last_phase(input real s);
+  function real last_phase(input real s);
     return last_pa + s * (last_fa + s * (last_c1s / 2 + s * last_c2s / 3));
   endfunction
 
   // Substep for Simpson's rule. Its error is about h^5 / 2880 times the fourth derivative of the
   // frequency, which the fast filter mode sets, so the step grows as that mode decays.
-  function automatic real substep(input real t);
+  function real substep(input real t);
     real amplitude, rate;
     amplitude = kf[0];
     if (amplitude < 0) amplitude = -amplitude;
@@ -389,7 +389,7 @@ module nelquad_model #(
 
   // Integrate the phase from t_state toward t_limit. Stops at the next fb rise (phase reaching
   // n_div) if it comes first, with hit set and t_hit at its time.
-  task automatic integrate(input real t_limit, output bit hit, output real t_hit,
+  task integrate(input real t_limit, output bit hit, output real t_hit,
                            output real phase_end);
     real ta, pa, fa, fm, f_end, h, tb, pb, s, c1s, c2s, g;
     ta = t_state;
@@ -442,7 +442,7 @@ module nelquad_model #(
     phase_end = pa;
   endtask
 
-  task automatic move_to(input real t);
+  task move_to(input real t);
     v_c2 = node_at(0, t);
     v_c1 = node_at(1, t);
     t_state = t;
@@ -450,7 +450,7 @@ module nelquad_model #(
   endtask
 
   // Move the state to time t, which no fb rise may precede
-  task automatic advance(input real t);
+  task advance(input real t);
     real t_hit, phase_end;
     bit hit;
     if (t <= t_state) return;
@@ -465,7 +465,7 @@ module nelquad_model #(
 
   // ---------------------------------------------------------------- events
 
-  task automatic schedule();
+  task schedule();
     real horizon, t_next, t_hit, phase_end, delay;
     bit rise;
     horizon = (seg_current != 0.0 || hold === 1'b1) ? ACTIVE_HORIZON : IDLE_HORIZON;
@@ -482,21 +482,21 @@ module nelquad_model #(
     wake <= #(delay) generation;
   endtask
 
-  task automatic pfd_check(input real t);
+  task pfd_check(input real t);
     if (up && dn && !reset_pending) begin
       reset_pending = 1'b1;
       t_reset_end = t + pfd_reset;
     end
   endtask
 
-  task automatic update_seq();
+  task update_seq();
     if (core_en !== 1'b1) seq = 1'b0;
     else if (running && seq_en === 1'b1) seq = i_leads_q;
   endtask
 
   // fb rise at t_state: T4 and the pfd. The fall is placed half a divider cycle later at the
   // present frequency, which saves an event a cycle and changes nothing the model computes.
-  task automatic fb_rise();
+  task fb_rise();
     phase = phase - n_div;
     if (phase < 0) phase = 0;
     fb = 1'b1;
