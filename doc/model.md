@@ -1,0 +1,198 @@
+# Real-number model
+
+The real-number model (model/nelquad_model.sv, module nelquad_model) stands in for every analog block
+of nelquad in the runs that are too long for transistors: lock from reset with the controller, the
+logic testbench, and the comparison with the transistor loop on a phase step. It is written in
+SystemVerilog for Icarus and reads its parameters from a fit file, which the model bench writes from
+block simulations at each corner.
+
+The model is event driven. Between two events (a reference edge, an fb rise, the end of the pfd reset
+pulse, or a change of an input or a knob) the pump current and the hold switch are constant, so the
+loop filter is solved exactly, and the oscillator phase is integrated along that exact vctrl path. fb
+edges are placed within about 1 fs of their true time, which the phase-step comparison needs.
+
+## Equations
+
+| Block | Model |
+|---|---|
+| T5 | clk90 toggles on every rising reference edge (clk90 = ref / 2) |
+| Oscillator | phase in VCO cycles, d(phase)/dt = f(band, vctrl) + f_shift, floored at 100 MHz |
+| Dividers | fb rises each time the phase gains n_div cycles and falls n_div / 2 cycles later, at the frequency of the rise; fb2 toggles on every fb rise (T4) |
+| pfd | up is set by a rising reference edge and dn by a rising fb edge; when both are set at t2, both clear at t2 + pfd_reset, and edges during that pulse are lost |
+| Pump | i = icp_scale (icp_up up - icp_dn dn) into vctrl while cp_en is 1 and hold is 0, else 0 |
+| Filter | C2 dv/dt = i - (v - v1) / R + (v_hold - v) / R_hold while hold is 1, and C1 dv1/dt = (v - v1) / R, with vctrl = v on C2 and R in series with C1 |
+| Hold switch | R_hold = hold_tau / C1 - R, so that the slow time constant (R + R_hold) C1 equals hold_tau |
+| vwin | at every falling clk90 edge, vwin_lo = (vctrl < v_lo) and vwin_hi = (vctrl > v_hi); both are unknown until the first falling edge |
+| Sequence flop | seq is 0 while core_en is low; while the core runs and seq_en is 1 it reads 1 for an I-leads-Q start and 0 for a Q-leads-I start; it holds its value while seq_en is 0 |
+| Core start | the core starts 3 ns after core_en rises (START_DELAY_NS), from phase 0, and stops at once when core_en falls; fb and fb2 then hold their levels |
+
+The oscillator curve of a band comes from its osc_band record, f = C0 + C1 v + C2 v^2 + C3 v^3, or
+from the osc_global record, 1/f^2 = A + B band + G1 v + G2 v^2 + G3 v^3. Outside osc_range the curve
+is carried on as a straight line with its slope at the edge. vctrl and C1 are clamped to 0 and vdd at
+every event, which stands in for the pump running out of headroom at the rails.
+
+## Fit file
+
+The fit file is text with one record a line, fields separated by spaces, SI units, and lines that
+begin with # ignored. Every record except osc_band must appear exactly once. An unknown key, a record
+with a missing, extra or non-numeric field, a value outside its range, or an oscillator curve that is
+not a positive frequency at every band ends the run with a non-zero exit and the line number.
+
+| Record | Meaning | tt test input |
+|---|---|---|
+| corner NAME | corner of the fit | tt |
+| vdd V | supply, and the clamp of vctrl | 1.2 |
+| f_ref HZ | reference of the fitted corner, used by the step run | 180e6 |
+| n_div N | feedback division, even | 32 |
+| icp_up A, icp_dn A | pump currents | 200e-6, 200e-6 |
+| pfd_reset S | time both currents are on every cycle | 150e-12 |
+| r_filter OHM, c1 F, c2 F | loop filter | 9e3, 55e-12, 1.0e-12 |
+| v_lo V, v_hi V | vwin thresholds | 0.40, 0.80 |
+| v_hold V, hold_tau S | hold level and its settling time constant | 0.475, 0.9e-6 |
+| osc_range VMIN VMAX | span of the measured curves | 0.40 0.80 |
+| osc_global A B G1 G2 G3 | curve of every band without its own record | see the file |
+| osc_band BAND C0 C1 C2 C3 | curve of one measured band | band 7 |
+
+The tt test input (tests/cases/fit_tt.txt) is made from the loop values of the plan (nelquad
+architecture, Loop) and an oscillator
+fitted to the first loop's figures: band 8 gives 5.69 GHz at 0.60 V, the band step is 65 MHz there,
+bands 0 to 15 span 6.28 to 5.29 GHz at 0.60 V, and band 7 reaches 5.76 GHz at 0.6154 V with
+316 MHz/V. tests/cases/fit_garbled.txt is the same file with a unit after the C2 value.
+
+## Ports and knobs
+
+The ports follow the controller's interface. `ref` is a keyword of SystemVerilog, so the reference
+port is the escaped name `\ref `, and you connect it as `.\ref (ref_clock)`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| \ref | in | reference clock from the testbench |
+| core_en, cp_en, hold, full_en, half_en, seq_en, band[3:0] | in | controls from the controller; full_en and half_en do not change the model |
+| fb, fb2, clk90 | out | feedback, feedback / 2, reference / 2 |
+| seq, vwin_lo, vwin_hi | out | sequence flop and window comparators |
+| vctrl, f_vco | out (real) | vctrl and the oscillator frequency, updated at every event |
+
+| Knob | Parameter | Plusarg | Meaning |
+|---|---|---|---|
+| core_dead | CORE_DEAD | +core_dead=1 | the core never starts |
+| start_q_leads_i | START_Q_LEADS_I | +start_q_leads_i=N | the first N starts come up Q-leads-I |
+| icp_scale | ICP_SCALE | +icp_scale=X | pump currents times X |
+| f_shift | | | Hz added to the oscillator |
+
+The fit path is the parameter FIT or the plusarg +fit=PATH. Every knob is a variable that a testbench
+can also write at run time (for example `model.f_shift = -1e6`), and the model takes the change at
+once. The start counter `starts` counts every start since time 0. The model also offers the function
+`curve(band, v)`, the task `preset(v_start, t_fb)`, which starts the core in lock with vctrl and C1 at
+v_start and fb rising at t_fb (seconds), and the function `vctrl_now()`, which gives vctrl at the
+present time between events. The signal fit_ready rises once the fit has been read.
+
+## Running the benches
+
+Both benches are compiled with Icarus and run with vvp. The lock run needs the controller's RTL.
+
+```
+iverilog -g2012 -o build/step_run model/nelquad_model.sv tb/step_run.sv
+vvp -n build/step_run +fit=tests/cases/fit_tt.txt +band=7 +v_start=0.6154165258 +step_ps=100 +cycles=10
+iverilog -g2012 -o build/lock_run rtl/*.sv model/nelquad_model.sv tb/lock_run.sv
+vvp -n build/lock_run +fit=tests/cases/fit_tt.txt +target=5.76e9 +stop_us=40
+```
+
+The step run follows the transistor ten-cycle runs. The core is preset in lock at v_start on the given
+band, and reference edges come every 1 / f_ref from 2 ns on. The pump is enabled half a cycle after
+the second edge, and every edge from the fourth on is delayed by step_ps. One line is printed for each
+edge from the third on, `cycle K error_ps E vctrl_v V`, with K from 1, so cycle 1 is the last edge
+before the step. E is the fb rise nearest the edge less the edge (positive when fb lags), and V is
+vctrl half a reference cycle after the edge. The last line is `cpu_s = X`.
+
+The lock run drives the reference at target / n_div, releases reset 210 ns after time 0 and runs for
+stop_us after the release. It then prints `lock_us` (reset release to the first rise of locked),
+`band` (the band in use at the end) and `drift` (the DRIFT register at the end). It exits non-zero if
+error rises at any time after the release or locked never rises.
+
+tests/test_model_runs.py compiles both benches and checks them in about 3 s: a run without a step
+holds the error within 0.1 ps, a step of +100 ps and one of -100 ps are corrected the right way, the
+response follows a linear model of the same loop within 1 ps in every cycle, twice the pump current
+leaves less than half the error after nine cycles, a garbled, missing or incomplete fit file
+fails, the lock run locks at 5.76 GHz on band 7, and a target of 6.5 GHz fails with error raised.
+
+## Results
+
+Every figure below is from the model with the tt test input, run with vvp on this machine. They
+are model figures, not corner figures, because the test input is not made by the model bench.
+
+### Phase step
+
+The linear reference puts the pump's charge Icp E on C2 at each reference edge, solves the filter
+exactly between edges, and moves fb by the gain at the lock point (316.3 MHz/V). The continuous
+third-order loop with the same values has a bandwidth of 3.62 MHz and 0.73 dB of peaking, and
+3.07 MHz and 0.83 dB at 270 MHz/V, the gain of the plan (nelquad architecture, Loop). The table
+gives the error left from a 100 ps step (step run above, cycle 10).
+
+| Model | Error after nine cycles (ps) |
+|---|---|
+| step run, icp_scale 1 | -44.42 |
+| linear reference with charge pulses, icp_scale 1 | -44.73 |
+| continuous third-order loop, 316 MHz/V | -41.9 |
+| continuous third-order loop, 270 MHz/V | -48.5 |
+| step run, icp_scale 2 | -11.60 |
+| linear reference with charge pulses, icp_scale 2 | -12.13 |
+
+Without a step the error stays within 0.001 ps for 1,000 cycles (0.4 CPU seconds), and the ten-cycle
+step run takes 0.03 CPU seconds.
+
+### Lock from reset
+
+| Target | lock_us | band | drift | CPU (s) |
+|---|---|---|---|---|
+| 5.62 GHz | 12.431 | 9 | 0 | 3.9 |
+| 5.76 GHz | 9.268 | 7 | 0 | 3.9 |
+| 5.90 GHz | 13.924 | 5 | 0 | 3.5 |
+
+Each run is 40 us with the default stop_us. The CPU seconds were taken with a load average of 5 to 7
+on the machine, and they move by about 20 % between repeated runs.
+
+### Hold switch
+
+With hold closed from vctrl = 1.05 V the model gives 0.684 V at 200 ns, 0.561 V at 1 us and 0.484 V
+at 3 us (a scratch testbench around the model). The pump's transistor run from the same start gives
+0.637 V, 0.556 V and 0.493 V (Bias generator, charge pump and loop filter, Hold; tt, schematic),
+where v_hold is 0.480 V and is pulled 13 mV high.
+
+### Accuracy and CPU time
+
+The Simpson substep grows to 8 ns as the fast filter mode decays, and is bounded by an error of
+1e-6 VCO cycles a substep for a gain up to 1 GHz/V. A tight reference with the substep held to at
+most 0.2 ns (and a tolerance of 1e-12 cycles) was run against it.
+
+| Run | Model | Result | CPU (s) |
+|---|---|---|---|
+| step run, 1,000 cycles, 100 ps step | tight | cycle 10: -44.425 ps | 1.1 |
+| the same | used | cycle 10: -44.420 ps, largest difference in any cycle 0.006 ps | 0.4 |
+| lock run at 5.76 GHz, 40 us | tight | 9.268 us | 13.3 |
+| the same | used | 9.268 us | 3.9 |
+| step run, 7,200 cycles (40 us) | first version, fixed 0.5 ns substep | cycle 10: -44.801 ps | 19.6 |
+| the same | used | cycle 10: -44.796 ps | 2.8 to 3.0 |
+
+The first version's run was preset at 0.6155830 V, so its errors differ from the others.
+
+## What the model leaves out
+
+- The pump is ideal: its currents do not depend on vctrl, and switch charge, the follower's offset and
+  the static phase offset of the transistor loop (about -3 ps at tt) are absent. With equal currents
+  the model locks at zero error.
+- The dividers, the pfd and T5 have no delay, so fb rises exactly n_div VCO cycles apart and the pfd
+  sees the reference edge at the testbench's time.
+- There is no noise, no start-up transient of the core amplitude and no pulling of the oscillator by
+  the serializer load or the output mode.
+- The core oscillates on the same curve after a Q-leads-I start as after a good one.
+- vctrl is clamped at the rails only at events, so between two events it can pass a rail by the
+  charge of one event interval.
+
+## Design notes
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A 40 us run of the model alone took 19.6 CPU seconds | Simpson's rule at a fixed 0.5 ns substep, Newton through repeated Simpson integrals for each fb rise, and an event at every fb fall | The substep grows as the fast filter mode decays, the fb rise is solved on the cubic phase of the last substep, which also serves the next event, the fb fall is scheduled without an event, and the filter modes are computed once per hold state (2.8 to 3.0 s) |
+| The first fit file was rejected at its osc_range line | A case statement on a string key mismatched in Icarus (vvp reported an operand width mismatch) | The keys are compared with if and == |
+| A 7,200-cycle step run took 290 s | The testbench searched every fb edge for each reference edge | One pass over both sorted lists |
+| The preset step run started at v_hold | The preset moved the state along the old filter segment after setting vctrl | The preset starts a new segment before any move |
