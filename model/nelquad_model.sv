@@ -53,9 +53,10 @@ module nelquad_model #(
   bit  up = 1'b0, dn = 1'b0, reset_pending = 1'b0;
   real t_reset_end = 0.0;
 
-  // Filter segment since seg_t0: v = k0 + k1 tau + kf e^(lam_fast tau) + ks e^(lam_slow tau)
+  // Filter segment since seg_t0, for vctrl (2) and C1 (1):
+  // v = k0 + k1 tau + kf e^(lam_fast tau) + ks e^(lam_slow tau)
   real seg_t0 = 0.0, lam_fast, lam_slow;
-  real k0 [2], k1 [2], kf [2], ks [2];
+  real k0_2, k1_2, kf_2, ks_2, k0_1, k1_1, kf_1, ks_1;
   real seg_current = 0.0;
   real quiet_amplitude;
   real f_state = 0.0;
@@ -281,7 +282,7 @@ module nelquad_model #(
   // Modes of the filter with the hold switch open (0) and closed (1): the rates and the
   // projector of the fast mode, rows C2 and C1
   real mode_fast [2], mode_slow [2], mode_quiet [2];
-  real projector [2][2][2];
+  real project_22 [2], project_21 [2], project_12 [2], project_11 [2];
 
   task automatic filter_modes();
     real g_hold, a11, a12, a21, a22, trace, det, scale;
@@ -297,73 +298,84 @@ module nelquad_model #(
       mode_slow[h] = det / mode_fast[h];
       mode_quiet[h] = 2880 * STEP_TOLERANCE / (GAIN_BOUND * mode_fast[h] ** 4 * STEP_MAX ** 5);
       scale = 1.0 / (mode_fast[h] - mode_slow[h]);
-      projector[h][0][0] = (a11 - mode_slow[h]) * scale;
-      projector[h][0][1] = a12 * scale;
-      projector[h][1][0] = a21 * scale;
-      projector[h][1][1] = (a22 - mode_slow[h]) * scale;
+      project_22[h] = (a11 - mode_slow[h]) * scale;
+      project_21[h] = a12 * scale;
+      project_12[h] = a21 * scale;
+      project_11[h] = (a22 - mode_slow[h]) * scale;
     end
   endtask
 
-  // Node i as k0 + k1 tau + kf e^(lam_fast tau) + ks e^(lam_slow tau), from its value x, the
-  // fast part uf of x, and the fast part wf of its input b
-  task split_node(input int i, input real x, input real uf, input real wf, input real b);
-    kf[i] = uf + wf / lam_fast;
-    if (lam_slow != 0.0) begin
-      ks[i] = x - uf + (b - wf) / lam_slow;
-      k0[i] = -wf / lam_fast - (b - wf) / lam_slow;
-      k1[i] = 0.0;
-    end else begin
-      ks[i] = 0.0;
-      k0[i] = x - uf - wf / lam_fast;
-      k1[i] = b - wf;
-    end
-  endtask
-
-  // Start a segment at t_state with the present pump current, hold switch and band
-  task begin_segment();
-    real b1;
-    real x [2];
-    int h;
-
+  task automatic clamp_rails();
     if (v_c2 > vdd) v_c2 = vdd;
     if (v_c2 < 0) v_c2 = 0;
     if (v_c1 > vdd) v_c1 = vdd;
     if (v_c1 < 0) v_c1 = 0;
-    x[0] = v_c2;
-    x[1] = v_c1;
+  endtask
+
+  // Start a segment at t_state with the present pump current, hold switch and band. Each node
+  // splits into its fast part (uf from the state, wf from the input b) and the rest.
+  task begin_segment();
+    real b, uf_2, wf_2, uf_1, wf_1;
+    int h;
+
+    if (v_c2 > vdd || v_c2 < 0 || v_c1 > vdd || v_c1 < 0) clamp_rails();
     if (band != curve_band) select_curve();
 
     seg_current = 0.0;
     if (cp_en === 1'b1 && hold !== 1'b1)
       seg_current = icp_scale * ((up ? icp_up : 0.0) - (dn ? icp_dn : 0.0));
     h = hold === 1'b1;
-    b1 = (seg_current + (h ? v_hold / r_hold : 0.0)) / c2;
+    b = (seg_current + (h ? v_hold / r_hold : 0.0)) / c2;
     lam_fast = mode_fast[h];
     lam_slow = mode_slow[h];
     quiet_amplitude = mode_quiet[h];
 
-    split_node(0, x[0], projector[h][0][0] * x[0] + projector[h][0][1] * x[1],
-               projector[h][0][0] * b1, b1);
-    split_node(1, x[1], projector[h][1][0] * x[0] + projector[h][1][1] * x[1],
-               projector[h][1][0] * b1, 0.0);
+    uf_2 = project_22[h] * v_c2 + project_21[h] * v_c1;
+    wf_2 = project_22[h] * b;
+    uf_1 = project_12[h] * v_c2 + project_11[h] * v_c1;
+    wf_1 = project_12[h] * b;
+    kf_2 = uf_2 + wf_2 / lam_fast;
+    kf_1 = uf_1 + wf_1 / lam_fast;
+    if (h) begin
+      ks_2 = v_c2 - uf_2 + (b - wf_2) / lam_slow;
+      k0_2 = -wf_2 / lam_fast - (b - wf_2) / lam_slow;
+      ks_1 = v_c1 - uf_1 - wf_1 / lam_slow;
+      k0_1 = -wf_1 / lam_fast + wf_1 / lam_slow;
+      k1_2 = 0.0;
+      k1_1 = 0.0;
+    end else begin
+      ks_2 = 0.0;
+      k0_2 = v_c2 - uf_2 - wf_2 / lam_fast;
+      k1_2 = b - wf_2;
+      ks_1 = 0.0;
+      k0_1 = v_c1 - uf_1 - wf_1 / lam_fast;
+      k1_1 = -wf_1;
+    end
     seg_t0 = t_state;
     last_valid = 1'b0;
     f_state = oscillator(v_c2);
     f_vco = f_state;
   endtask
 
-  function real node_at(input int i, input real t);
+  function real control_at(input real t);
     real tau;
     tau = t - seg_t0;
-    if (lam_slow == 0.0) return k0[i] + k1[i] * tau + kf[i] * $exp(lam_fast * tau);
-    return k0[i] + kf[i] * $exp(lam_fast * tau) + ks[i] * $exp(lam_slow * tau);
+    if (lam_slow == 0.0) return k0_2 + k1_2 * tau + kf_2 * $exp(lam_fast * tau);
+    return k0_2 + kf_2 * $exp(lam_fast * tau) + ks_2 * $exp(lam_slow * tau);
+  endfunction
+
+  function real c1_at(input real t);
+    real tau;
+    tau = t - seg_t0;
+    if (lam_slow == 0.0) return k0_1 + k1_1 * tau + kf_1 * $exp(lam_fast * tau);
+    return k0_1 + kf_1 * $exp(lam_fast * tau) + ks_1 * $exp(lam_slow * tau);
   endfunction
 
   // vctrl at the present simulation time, for a bench that samples it between events
   function automatic real vctrl_now();
     real t;
     t = $realtime * 1e-9;
-    return node_at(0, t > seg_t0 ? t : seg_t0);
+    return control_at(t > seg_t0 ? t : seg_t0);
   endfunction
 
   // ---------------------------------------------------------------- phase
@@ -376,7 +388,7 @@ module nelquad_model #(
   // frequency, which the fast filter mode sets, so the step grows as that mode decays.
   function real substep(input real t);
     real amplitude, rate;
-    amplitude = kf[0];
+    amplitude = kf_2;
     if (amplitude < 0) amplitude = -amplitude;
     if (amplitude < quiet_amplitude) return STEP_MAX;
     amplitude = amplitude * $exp(lam_fast * (t - seg_t0));
@@ -408,8 +420,8 @@ module nelquad_model #(
       h = substep(ta);
       tb = ta + h < t_limit ? ta + h : t_limit;
       h = tb - ta;
-      fm = oscillator(node_at(0, ta + h / 2));
-      f_end = oscillator(node_at(0, tb));
+      fm = oscillator(control_at(ta + h / 2));
+      f_end = oscillator(control_at(tb));
       c1s = (4 * fm - 3 * fa - f_end) / h;
       c2s = 2 * (fa + f_end - 2 * fm) / (h * h);
       last_valid = 1'b1;
@@ -443,8 +455,8 @@ module nelquad_model #(
   endtask
 
   task move_to(input real t);
-    v_c2 = node_at(0, t);
-    v_c1 = node_at(1, t);
+    v_c2 = control_at(t);
+    v_c1 = c1_at(t);
     t_state = t;
     vctrl = v_c2;
   endtask

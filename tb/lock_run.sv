@@ -30,7 +30,7 @@ module lock_run;
     .fb, .fb2, .clk90, .seq, .vwin_lo, .vwin_hi, .vctrl, .f_vco
   );
 
-  real target, stop_us, period, t_release, t_lock;
+  real target, stop_us, after_lock_us, period, t_release, t_lock;
   bit  reference_on = 1'b0, lock_seen = 1'b0, error_seen = 1'b0;
   real t_error;
 
@@ -61,8 +61,10 @@ module lock_run;
   initial begin
     // Read the run settings
     stop_us = 40.0;
+    after_lock_us = -1.0;
     if (!$value$plusargs("target=%g", target) || !(target > 0)) $fatal(1, "give +target=HZ");
     void'($value$plusargs("stop_us=%g", stop_us));
+    void'($value$plusargs("after_lock_us=%g", after_lock_us));
 
     // Start the reference, then reset with it running
     rst_n = 1'bx;
@@ -73,8 +75,15 @@ module lock_run;
     #200 rst_n = 1'b1;
     t_release = $realtime;
 
-    // Run, then read DRIFT through the register port
-    #(stop_us * 1e3);
+    // Run to stop_us, or to after_lock_us past the lock if that comes first, then read DRIFT
+    fork
+      #(stop_us * 1e3);
+      begin
+        wait (lock_seen && after_lock_us >= 0);
+        #(t_lock + after_lock_us * 1e3 - $realtime);
+      end
+    join_any
+    disable fork;
     reg_addr = DRIFT;
     repeat (3) @(posedge clk90);
 

@@ -170,7 +170,7 @@ def test_fit_without_a_record_fails(benches, tmp_path):
 # Lock run with the controller
 
 def test_lock_from_reset(benches):
-    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=5.76e9", "+stop_us=12"]
+    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=5.76e9", "+stop_us=12", "+after_lock_us=1"]
     print(" ".join(command[2:]))
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -105,7 +105,8 @@ before the step. E is the fb rise nearest the edge less the edge (positive when 
 vctrl half a reference cycle after the edge. The last line is `cpu_s = X`.
 
 The lock run drives the reference at target / n_div, releases reset 210 ns after time 0 and runs for
-stop_us after the release. It then prints `lock_us` (reset release to the first rise of locked),
+stop_us after the release (40 by default). With +after_lock_us=X it stops X us after the lock instead,
+if that comes first, which saves most of the CPU time of a sweep over targets. It then prints `lock_us` (reset release to the first rise of locked),
 `band` (the band in use at the end) and `drift` (the DRIFT register at the end). It exits non-zero if
 error rises at any time after the release or locked never rises.
 
@@ -148,7 +149,8 @@ step run takes 0.03 CPU seconds.
 | 5.76 GHz | 9.268 | 7 | 0 | 3.9 |
 | 5.90 GHz | 13.924 | 5 | 0 | 3.5 |
 
-Each run is 40 us with the default stop_us. The CPU seconds were taken with a load average of 5 to 7
+Each run is 40 us with the default stop_us. With +after_lock_us=2 the run at 5.76 GHz ends at
+11.5 us and takes 0.6 CPU seconds. The CPU seconds were taken with a load average of 5 to 7
 on the machine, and they move by about 20 % between repeated runs.
 
 ### Hold switch
