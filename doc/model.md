@@ -79,6 +79,12 @@ port is the escaped name `\ref `, and you connect it as `.\ref (ref_clock)`.
 | icp_scale | ICP_SCALE | +icp_scale=X | pump currents times X |
 | f_shift | | | Hz added to the oscillator |
 
+The knobs serve the cases of the design review (Design review of the plan). A dead core (R5) gives
+no fb or fb2 edges, so the controller's start check sees none, and seq stays 0. A step run with
+step_ps=0 is the twin of a stepped run (R6), and icp_scale scales the loop gain for the step
+comparison (R7). When the reference stops (R8), the pfd keeps dn on from the next fb rise, so the
+pump pulls vctrl down while cp_en is high, and fb2 keeps running from the oscillator.
+
 The fit path is the parameter FIT or the plusarg +fit=PATH. Every knob is a variable that a testbench
 can also write at run time (for example `model.f_shift = -1e6`), and the model takes the change at
 once. The start counter `starts` counts every start since time 0. The model also offers the function
@@ -145,12 +151,12 @@ step run takes 0.03 CPU seconds.
 
 | Target | lock_us | band | drift | CPU (s) |
 |---|---|---|---|---|
-| 5.62 GHz | 12.431 | 9 | 0 | 3.9 |
-| 5.76 GHz | 9.268 | 7 | 0 | 3.9 |
-| 5.90 GHz | 13.924 | 5 | 0 | 3.5 |
+| 5.62 GHz | 12.431 | 9 | 0 | 2.8 |
+| 5.76 GHz | 9.268 | 7 | 0 | 2.9 |
+| 5.90 GHz | 13.924 | 5 | 0 | 2.9 |
 
 Each run is 40 us with the default stop_us. With +after_lock_us=2 the run at 5.76 GHz ends at
-11.5 us and takes 0.6 CPU seconds. The CPU seconds were taken with a load average of 5 to 7
+11.5 us and takes 0.6 CPU seconds. The CPU seconds were taken with a load average of 7 to 9
 on the machine, and they move by about 20 % between repeated runs.
 
 ### Hold switch
@@ -168,14 +174,15 @@ most 0.2 ns (and a tolerance of 1e-12 cycles) was run against it.
 
 | Run | Model | Result | CPU (s) |
 |---|---|---|---|
-| step run, 1,000 cycles, 100 ps step | tight | cycle 10: -44.425 ps | 1.1 |
+| step run, 1,000 cycles, 100 ps step | tight | cycle 10: -44.425 ps | 1.5 |
 | the same | used | cycle 10: -44.420 ps, largest difference in any cycle 0.006 ps | 0.4 |
-| lock run at 5.76 GHz, 40 us | tight | 9.268 us | 13.3 |
-| the same | used | 9.268 us | 3.9 |
+| lock run at 5.76 GHz, 40 us | tight | 9.268 us | 13.0 |
+| the same | used | 9.268 us | 2.9 |
 | step run, 7,200 cycles (40 us) | first version, fixed 0.5 ns substep | cycle 10: -44.801 ps | 19.6 |
-| the same | used | cycle 10: -44.796 ps | 2.8 to 3.0 |
+| the same | used | cycle 10: -44.420 ps | 3.1 |
 
-The first version's run was preset at 0.6155830 V, so its errors differ from the others.
+The first version's run was preset at 0.6155830 V, so its errors differ from the others, and its
+CPU time excludes the testbench's report.
 
 ## What the model leaves out
 
