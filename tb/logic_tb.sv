@@ -67,10 +67,13 @@ module logic_tb;
   int  band_steps_locked = 0;
   bit  lost_lock = 1'b0;
 
+  real pump_us = 0.0;
+
   always @(negedge hold)
     if (search_band < 0) begin
       search_band = band;
       long_trials = dut.sequencer.long_trials;
+      pump_us = ($realtime - t_release) / 1000.0;
     end
 
   always @(posedge clk90)
@@ -194,8 +197,8 @@ module logic_tb;
     bit ok;
     ok = locked === 1'b1 && error === 1'b0 && lock_us <= LOCK_LIMIT_US &&
          search_ok(target_hz, search_band) && long_trials <= 3;
-    check(name, ok, $sformatf("target %.4f GHz, lock %.2f us, band %0d searched %0d, long trials %0d, error %b",
-                              target_hz * 1e-9, lock_us, band, search_band, long_trials, error));
+    check(name, ok, $sformatf("target %.4f GHz, lock %.2f us, band %0d searched %0d, pump from %.2f us, long trials %0d, error %b",
+                              target_hz * 1e-9, lock_us, band, search_band, pump_us, long_trials, error));
   endtask
 
   task automatic lock_case(input string name, input real target_hz, output real lock_us);

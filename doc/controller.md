@@ -106,6 +106,24 @@ windows pass a frequency error of up to 1.6 % and the loss windows one of up to 
 confirms the frequency only. A pump that has failed with vctrl near v_hold can therefore read as
 locked at a target half a band step from a hold point.
 
+## Lock time
+
+Lock from reset is the search time plus the acquisition and lock detection. The table gives the
+parts as timed and as measured in the lock-time sweep (model, `make logic-sweep`, tt).
+
+| Part | Cycles | Time (us) |
+|---|---|---|
+| bias, start, edge count and sequence reads | 137 | 1.52 |
+| wait for hold settling, until 192 cycles after reset | 55 | 0.61 |
+| four trials of 16 settling, 64 counting and 8 reading cycles | 352 | 3.91 |
+| each long trial, 192 more cycles | 192 | 2.13 |
+| pump takeover to lock (four windows of 73 cycles and the loop's settling), measured | | 4.1 to 4.2 |
+
+The pump takes over 5.80 to 5.94 us after reset with no long trial, 7.9 to 8.3 us with one and 10.0
+to 10.4 us with two. Three long trials, which need three trials to read exactly 64, give about
+12.5 us and a lock at about 16.7 us. A tie that settles outside vwin adds the 1.16 us before its band
+step, which gives about 17.9 us. No target of the sweep needed such a step at tt.
+
 ## Errors
 
 | Error | Raised when | Then |
