@@ -45,6 +45,30 @@ module logic_tb;
     .fb, .fb2, .clk90, .seq, .vwin_lo, .vwin_hi, .vctrl, .f_vco
   );
 
+  // counter under test on its own clocks
+  logic       unit_clk90 = 1'b0;
+  logic       unit_fb2 = 1'b0;
+  logic       unit_rst_n = 1'b0;
+  logic       unit_gate = 1'b0;
+  logic       unit_on = 1'b0;
+  logic [7:0] unit_count;
+  real        unit_fb2_half = 5.5556;
+
+  nelquad_counter #(.WIDTH(8)) unit_counter (
+    .clk90(unit_clk90), .rst90_n(unit_rst_n), .fb2(unit_fb2), .rstfb_n(unit_rst_n),
+    .gate(unit_gate), .count(unit_count)
+  );
+
+  always begin
+    if (!unit_on) wait (unit_on);
+    #5.5556 unit_clk90 = ~unit_clk90;
+  end
+
+  always begin
+    if (!unit_on) wait (unit_on);
+    #(unit_fb2_half) unit_fb2 = ~unit_fb2;
+  end
+
   // reference source
   always begin
     if (!ref_on) wait (ref_on);
@@ -208,6 +232,34 @@ module logic_tb;
   endtask
 
   // ---------------------------------------------------------------- cases
+
+  // Windows of 64 clk90 cycles at fb2 from 0.9 to 1.1 times clk90, each at a new phase, must
+  // read the floor or the ceiling of the true count.
+  task automatic case_counter();
+    int bad, low, high;
+    real ratio;
+    bad = 0;
+    unit_on = 1'b1;
+    repeat (4) @(posedge unit_clk90);
+    unit_rst_n = 1'b1;
+    for (int i = 0; i <= 40; i++) begin
+      ratio = 0.9 + 0.005 * i;
+      unit_fb2_half = 5.5556 / ratio;
+      #(1.37 * i);
+      @(posedge unit_clk90) unit_gate <= 1'b1;
+      repeat (64) @(posedge unit_clk90);
+      unit_gate <= 1'b0;
+      repeat (8) @(posedge unit_clk90);
+      low = $rtoi($floor(64.0 * ratio + 1e-9));
+      high = $rtoi($ceil(64.0 * ratio - 1e-9));
+      if (unit_count < low || unit_count > high) begin
+        bad++;
+        $display("  count %0d at fb2 / clk90 = %.3f, expected %0d to %0d", unit_count, ratio, low, high);
+      end
+    end
+    unit_on = 1'b0;
+    check("count_crossing", bad == 0, $sformatf("41 windows at fb2 / clk90 from 0.900 to 1.100, %0d outside the floor and ceiling", bad));
+  endtask
 
   // Target 5.76 GHz: reset in mid-search, then registers, reference stop, drift, override,
   // restart and enable, each from the state the one before left.
@@ -500,6 +552,7 @@ module logic_tb;
     if (only == "sweep")
       case_sweep();
     else begin
+      if (only == "" || only == "counter") case_counter();
       if (only == "" || only == "576") chain_576();
       if (only == "" || only == "jump") chain_jump();
       if (only == "" || only == "ties") case_ties();

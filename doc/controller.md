@@ -179,6 +179,7 @@ command bench `logic` of the sign-off. `make logic-sweep` runs the lock-time swe
 
 | Case | Checks |
 |---|---|
+| count_crossing | a counter on the testbench's own clocks, 41 windows of 64 cycles at fb2 from 0.9 to 1.1 times clk90, each at a new phase: every count is the floor or the ceiling of the true value |
 | reset_mid_search | reset 5 us after release, during the search: every output at its reset value |
 | lock_5.76GHz, lock_5.90GHz, lock_5.62GHz | lock within 20 us, no error, the band searched is the fastest band slow at v_hold (or its neighbour within 0.6 % of a hold point), at most three long trials |
 | reg_ctrl, reg_status, reg_band, reg_unused | CTRL 0x01, STATUS 0x03 after lock, BAND reads the band in use, addresses 6 and 7 read 0 |
@@ -207,7 +208,7 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 
 | Figure | Value |
 |---|---|
-| failures | 0 (28 checks) |
+| failures | 0 (29 checks) |
 | oob_flagged | 1 |
 | unknown_outputs | 0 |
 | lock from reset at 5.76 GHz, after reset in mid-search | 9.27 us |
@@ -219,20 +220,21 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 | error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
 | error_oob from the no-lock timeout | 7.11 us after the pump took over |
 | error_seq, dead core and three Q-leads-I starts | 1.37 us and 3.28 us after reset |
-| CPU, both benches with their compiles | 17.8 s |
+| CPU, both benches with their compiles | 20.2 s (machine load about 6) |
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
 targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
 Only the controller is reset between runs, so each run starts with vctrl where the run before left it.
 Every run locked with no error on the band the search rule predicts, with at most two long trials.
-The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 40.2 CPU seconds.
+The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 34.8 CPU seconds.
 No target at tt needed a band step during acquisition, because the search leaves vctrl between
 v_hold less a third of a step and v_hold plus one step, inside vwin at this fit.
 
 The model costs about 0.1 CPU seconds for each microsecond simulated with the core running (10 us of
 the model alone, locked, 0.96 s), and the controller alone about 0.006 (40 us, 0.23 s).
 
-A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
+A copy of the counter whose gate is one clk90 cycle short fails count_crossing in 22 of its 41
+windows. A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
 the planted fault (tests/faults/search_compare.patch, applied to a copy outside the repository) the
 bench stops at lock_5.76GHz, where the search picks band 15 instead of band 7, with failures = 1 in
 2.8 CPU seconds.
