@@ -220,18 +220,19 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 | error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
 | error_oob from the no-lock timeout | 7.11 us after the pump took over |
 | error_seq, dead core and three Q-leads-I starts | 1.37 us and 3.28 us after reset |
-| CPU, both benches with their compiles | 20.2 s (machine load about 6) |
+| CPU, both benches with their compiles | 15.0 s |
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
 targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
 Only the controller is reset between runs, so each run starts with vctrl where the run before left it.
 Every run locked with no error on the band the search rule predicts, with at most two long trials.
-The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 34.8 CPU seconds.
+The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 29.8 CPU seconds.
 No target at tt needed a band step during acquisition, because the search leaves vctrl between
 v_hold less a third of a step and v_hold plus one step, inside vwin at this fit.
 
-The model costs about 0.1 CPU seconds for each microsecond simulated with the core running (10 us of
-the model alone, locked, 0.96 s), and the controller alone about 0.006 (40 us, 0.23 s).
+The model costs about 0.08 CPU seconds for each microsecond simulated with the core running (10 us of
+the model alone, locked, 0.83 s), and the controller alone about 0.006 (40 us, 0.23 s), so the
+model sets the bench's CPU time. The CPU figures vary by about a third with the load of the machine.
 
 A copy of the counter whose gate is one clk90 cycle short fails count_crossing in 22 of its 41
 windows. A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
