@@ -37,30 +37,30 @@ module nelquad_sequencer (
   output logic [7:0] drift
 );
   // cycle counts at 90 MHz
-  localparam int BIAS_WAIT   = 64;
-  localparam int START_WAIT  = 32;
-  localparam int EDGE_WINDOW = 16;
-  localparam int EDGE_MIN    = 12;
-  localparam int SEQ_SETTLE  = 8;
-  localparam int SEQ_READS   = 4;
-  localparam int CORE_OFF    = 16;
-  localparam int RESTARTS    = 3;
-  localparam int TRIAL_WAIT  = 16;
-  localparam int SHORT       = 64;
-  localparam int LONG        = 256;
-  localparam int READ_WAIT   = 8;
-  localparam int LONG_TRIALS = 3;
-  localparam int VWIN_RUN    = 8;
+  localparam int BIAS_WAIT    = 64;
+  localparam int START_WAIT   = 32;
+  localparam int EDGE_WINDOW  = 16;
+  localparam int EDGE_MIN     = 12;
+  localparam int SEQ_SETTLE   = 8;
+  localparam int SEQ_READS    = 4;
+  localparam int CORE_OFF     = 16;
+  localparam int RESTARTS     = 3;
+  localparam int TRIAL_WAIT   = 16;
+  localparam int SHORT        = 64;
+  localparam int LONG         = 256;
+  localparam int READ_WAIT    = 8;
+  localparam int LONG_TRIALS  = 3;
+  localparam int VWIN_RUN     = 8;
   localparam int LOCK_WINDOWS = 4;
 
   // Hold settles vctrl with a time constant of about 0.9 us, so the first trial waits 2.1 us
   // after hold closes. A later trial is at least 1 us later again.
-  localparam int HOLD_WAIT   = 192;
+  localparam int HOLD_WAIT    = 192;
 
   // The band rule starts 1.07 us after the pump takes over and after every step. A relock
   // after a step needs about 2 us to settle and 3.2 us to detect, so the timeout is 7.1 us.
-  localparam int HOLDOFF     = 96;
-  localparam int TIMEOUT     = 640;
+  localparam int HOLDOFF      = 96;
+  localparam int TIMEOUT      = 640;
 
   typedef enum logic [3:0] {
     IDLE, BIAS, START, EDGES, CHECK, CORE_RESTART, SEARCH, ACQUIRE, LOCK, FAULT
