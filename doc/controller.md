@@ -8,7 +8,7 @@ through its own two-flop synchroniser. The IP starts by itself, because CTRL.ena
 
 The RTL is synthesisable SystemVerilog, one module a file. You can check synthesis with
 `yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,340
-generic cells with 250 flops and reports no latch and no warning.
+generic cells with 250 flops and no latch. The SystemVerilog front end reports no warning.
 
 | File | Module |
 |---|---|
