@@ -76,15 +76,15 @@ a tie, and only then does the trial go on counting to 256 cycles against 256. At
 go long in one search. A long count of exactly 256, or a fourth short tie, is taken as slow.
 
 The search ends on the fastest band that is slow at v_hold, so vctrl settles between v_hold and one
-band step above it, where the window has most room (v_hold lies 25 % into vwin). At the ends the
+band step above it, where the window has most room (v_hold lies near the bottom of vwin). At the ends the
 search raises error_oob when the last band misses by more than one band step: band 15 still fast
 with a count of 66 or more, or band 1 slow with 60 or less and band 0 unmeasured.
 
 The hold switch settles vctrl with a time constant of about 0.9 us. The first trial therefore starts
 no earlier than 192 cycles (2.1 us) after hold closed, whether from reset, after a loss of lock or
-after the reference returns. A vctrl that starts at the 1.05 V rail is then within about 0.05 V of
-v_hold at the first trial and within 0.02 V one trial later, both less than the long count's
-resolution of a third of a band step.
+after the reference returns. A vctrl that starts at the 1.2 V rail is then within about 0.07 V of
+v_hold at the first trial and within 0.03 V one trial later, which is about a third and a seventh
+of a band step at tt.
 
 ## Acquisition, lock and tracking
 
@@ -246,5 +246,5 @@ bench stops at lock_5.76GHz, where the search picks band 15 instead of band 7, w
 |---|---|---|
 | Lock was lost about 2.9 us after every lock | The long gate stayed high through the 64-cycle lock windows, so it never fell and the long count kept an old base | Windows raise only the gates they use, and a window restarted with a gate high drops it for 8 cycles first |
 | With band_override the loop stayed locked with vctrl far outside vwin | The vwin rule was switched off by the override | A step asked while the band is overridden raises error_oob |
-| A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries the band's slope on below v_lo, and a count 1.7 % low over one 256-cycle window is still within 2 | Not a fault of the controller; the jump case uses 8 %, which no band follows |
+| A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries each band's slope on below v_lo, so with vctrl near 0 V the band came within 0.8 % of the target, the 256-cycle count stayed within 2 and the vwin rule stepped the band while lock held | Not a fault of the controller; the jump case uses 8 %, which no band follows |
 | The fb2 domain stayed unknown in the first bench runs | rst_n started low at time 0, so no reset edge reached flops whose clock was not running | The bench starts rst_n unknown, so the first reset is an edge; the reset test covers the stopped clock |
