@@ -220,7 +220,7 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 | error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
 | error_oob from the no-lock timeout | 7.11 us after the pump took over |
 | error_seq, dead core and three Q-leads-I starts | 1.37 us and 3.28 us after reset |
-| CPU, both benches with their compiles | 15.0 s |
+| CPU, both benches with their compiles | 15.2 s |
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
 targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
