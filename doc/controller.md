@@ -8,7 +8,7 @@ through its own two-flop synchroniser. The IP starts by itself, because CTRL.ena
 
 The RTL is synthesisable SystemVerilog, one module a file. You can check synthesis with
 `yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,340
-generic cells with 250 flops and reports no latch and no warning.
+generic cells with 250 flops and no latch. The SystemVerilog front end reports no warning.
 
 | File | Module |
 |---|---|
@@ -76,15 +76,15 @@ a tie, and only then does the trial go on counting to 256 cycles against 256. At
 go long in one search. A long count of exactly 256, or a fourth short tie, is taken as slow.
 
 The search ends on the fastest band that is slow at v_hold, so vctrl settles between v_hold and one
-band step above it, where the window has most room (v_hold lies 25 % into vwin). At the ends the
+band step above it, where the window has most room (v_hold lies near the bottom of vwin). At the ends the
 search raises error_oob when the last band misses by more than one band step: band 15 still fast
 with a count of 66 or more, or band 1 slow with 60 or less and band 0 unmeasured.
 
 The hold switch settles vctrl with a time constant of about 0.9 us. The first trial therefore starts
 no earlier than 192 cycles (2.1 us) after hold closed, whether from reset, after a loss of lock or
-after the reference returns. A vctrl that starts at the 1.05 V rail is then within about 0.05 V of
-v_hold at the first trial and within 0.02 V one trial later, both less than the long count's
-resolution of a third of a band step.
+after the reference returns. A vctrl that starts at the 1.2 V rail is then within about 0.07 V of
+v_hold at the first trial and within 0.03 V one trial later, which is about a third and a seventh
+of a band step at tt.
 
 ## Acquisition, lock and tracking
 
@@ -105,6 +105,24 @@ is a loss of lock, which clears locked, closes hold and starts a new search. Not
 windows pass a frequency error of up to 1.6 % and the loss windows one of up to 0.8 %, so locked
 confirms the frequency only. A pump that has failed with vctrl near v_hold can therefore read as
 locked at a target half a band step from a hold point.
+
+## Lock time
+
+Lock from reset is the search time plus the acquisition and lock detection. The table gives the
+parts as timed and as measured in the lock-time sweep (model, `make logic-sweep`, tt).
+
+| Part | Cycles | Time (us) |
+|---|---|---|
+| bias, start, edge count and sequence reads | 137 | 1.52 |
+| wait for hold settling, until 192 cycles after reset | 55 | 0.61 |
+| four trials of 16 settling, 64 counting and 8 reading cycles | 352 | 3.91 |
+| each long trial, 192 more cycles | 192 | 2.13 |
+| pump takeover to lock (four windows of 73 cycles and the loop's settling), measured | | 4.1 to 4.2 |
+
+The pump takes over 5.80 to 5.94 us after reset with no long trial, 7.9 to 8.3 us with one and 10.0
+to 10.4 us with two. Three long trials, which need three trials to read exactly 64, give about
+12.5 us and a lock at about 16.7 us. A tie that settles outside vwin adds the 1.16 us before its band
+step, which gives about 17.9 us. No target of the sweep needed such a step at tt.
 
 ## Errors
 
@@ -161,6 +179,7 @@ command bench `logic` of the sign-off. `make logic-sweep` runs the lock-time swe
 
 | Case | Checks |
 |---|---|
+| count_crossing | a counter on the testbench's own clocks, 41 windows of 64 cycles at fb2 from 0.9 to 1.1 times clk90, each at a new phase: every count is the floor or the ceiling of the true value |
 | reset_mid_search | reset 5 us after release, during the search: every output at its reset value |
 | lock_5.76GHz, lock_5.90GHz, lock_5.62GHz | lock within 20 us, no error, the band searched is the fastest band slow at v_hold (or its neighbour within 0.6 % of a hold point), at most three long trials |
 | reg_ctrl, reg_status, reg_band, reg_unused | CTRL 0x01, STATUS 0x03 after lock, BAND reads the band in use, addresses 6 and 7 read 0 |
@@ -189,7 +208,7 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 
 | Figure | Value |
 |---|---|
-| failures | 0 (28 checks) |
+| failures | 0 (29 checks) |
 | oob_flagged | 1 |
 | unknown_outputs | 0 |
 | lock from reset at 5.76 GHz, after reset in mid-search | 9.27 us |
@@ -201,20 +220,22 @@ the fit file tests/cases/fit_tt.txt (tt). The first table is from
 | error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
 | error_oob from the no-lock timeout | 7.11 us after the pump took over |
 | error_seq, dead core and three Q-leads-I starts | 1.37 us and 3.28 us after reset |
-| CPU, both benches with their compiles | 17.8 s |
+| CPU, both benches with their compiles | 15.2 s |
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
 targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
 Only the controller is reset between runs, so each run starts with vctrl where the run before left it.
 Every run locked with no error on the band the search rule predicts, with at most two long trials.
-The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 40.2 CPU seconds.
+The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 29.8 CPU seconds.
 No target at tt needed a band step during acquisition, because the search leaves vctrl between
 v_hold less a third of a step and v_hold plus one step, inside vwin at this fit.
 
-The model costs about 0.1 CPU seconds for each microsecond simulated with the core running (10 us of
-the model alone, locked, 0.96 s), and the controller alone about 0.006 (40 us, 0.23 s).
+The model costs about 0.08 CPU seconds for each microsecond simulated with the core running (10 us of
+the model alone, locked, 0.83 s), and the controller alone about 0.006 (40 us, 0.23 s), so the
+model sets the bench's CPU time. The CPU figures vary by about a third with the load of the machine.
 
-A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
+A copy of the counter whose gate is one clk90 cycle short fails count_crossing in 22 of its 41
+windows. A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
 the planted fault (tests/faults/search_compare.patch, applied to a copy outside the repository) the
 bench stops at lock_5.76GHz, where the search picks band 15 instead of band 7, with failures = 1 in
 2.8 CPU seconds.
@@ -225,5 +246,5 @@ bench stops at lock_5.76GHz, where the search picks band 15 instead of band 7, w
 |---|---|---|
 | Lock was lost about 2.9 us after every lock | The long gate stayed high through the 64-cycle lock windows, so it never fell and the long count kept an old base | Windows raise only the gates they use, and a window restarted with a gate high drops it for 8 cycles first |
 | With band_override the loop stayed locked with vctrl far outside vwin | The vwin rule was switched off by the override | A step asked while the band is overridden raises error_oob |
-| A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries the band's slope on below v_lo, and a count 1.7 % low over one 256-cycle window is still within 2 | Not a fault of the controller; the jump case uses 8 %, which no band follows |
+| A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries each band's slope on below v_lo, so with vctrl near 0 V the band came within 0.8 % of the target, the 256-cycle count stayed within 2 and the vwin rule stepped the band while lock held | Not a fault of the controller; the jump case uses 8 %, which no band follows |
 | The fb2 domain stayed unknown in the first bench runs | rst_n started low at time 0, so no reset edge reached flops whose clock was not running | The bench starts rst_n unknown, so the first reset is an edge; the reset test covers the stopped clock |
