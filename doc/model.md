@@ -17,14 +17,14 @@ edges are placed within about 1 fs of their true time, which the phase-step comp
 |---|---|
 | T5 | clk90 toggles on every rising reference edge (clk90 = ref / 2) |
 | Oscillator | phase in VCO cycles, d(phase)/dt = f(band, vctrl) + f_shift, floored at 100 MHz |
-| Dividers | fb rises each time the phase gains n_div cycles and falls n_div / 2 cycles later, at the frequency of the rise; fb2 toggles on every fb rise (T4) |
-| pfd | up is set by a rising reference edge and dn by a rising fb edge; when both are set at t2, both clear at t2 + pfd_reset, and edges during that pulse are lost |
+| Dividers | fb rises each time the phase gains n_div cycles and falls n_div / 2 cycles later at the frequency of the rise. fb2 toggles on every fb rise (T4). |
+| pfd | up is set by a rising reference edge and dn by a rising fb edge. Once both are set, both clear pfd_reset after the later edge, and edges during that pulse are lost. |
 | Pump | i = icp_scale (icp_up up - icp_dn dn) into vctrl while cp_en is 1 and hold is 0, else 0 |
 | Filter | C2 dv/dt = i - (v - v1) / R + (v_hold - v) / R_hold while hold is 1, and C1 dv1/dt = (v - v1) / R, with vctrl = v on C2 and R in series with C1 |
-| Hold switch | R_hold = hold_tau / C1 - R, so that the slow time constant (R + R_hold) C1 equals hold_tau |
-| vwin | at every falling clk90 edge, vwin_lo = (vctrl < v_lo) and vwin_hi = (vctrl > v_hi); both are unknown until the first falling edge |
-| Sequence flop | seq is 0 while core_en is low; while the core runs and seq_en is 1 it reads 1 for an I-leads-Q start and 0 for a Q-leads-I start; it holds its value while seq_en is 0 |
-| Core start | the core starts 3 ns after core_en rises (START_DELAY_NS), from phase 0, and stops at once when core_en falls; fb and fb2 then hold their levels |
+| Hold switch | R_hold = hold_tau / C1 - R, so that the slow time constant (R + R_hold) C1 equals hold_tau. A hold_tau below R C1 gives 100 ohm and a printed note. |
+| vwin | At every falling clk90 edge, vwin_lo = (vctrl < v_lo) and vwin_hi = (vctrl > v_hi). Both are unknown until the first falling edge. |
+| Sequence flop | seq is 0 while core_en is low. While the core runs and seq_en is 1, it reads 1 for an I-leads-Q start and 0 for a Q-leads-I start, and it holds its value while seq_en is 0. |
+| Core start | The core starts 3 ns after core_en rises (START_DELAY_NS) from phase 0 and stops at once when core_en falls. fb and fb2 then hold their levels. |
 
 The oscillator curve of a band comes from its osc_band record, f = C0 + C1 v + C2 v^2 + C3 v^3, or
 from the osc_global record, 1/f^2 = A + B band + G1 v + G2 v^2 + G3 v^3. Outside osc_range the curve
@@ -54,8 +54,7 @@ not a positive frequency at every band ends the run with a non-zero exit and the
 | osc_band BAND C0 C1 C2 C3 | curve of one measured band | band 7 |
 
 The tt test input (tests/cases/fit_tt.txt) is made from the loop values of the plan (nelquad
-architecture, Loop) and an oscillator
-fitted to the first loop's figures: band 8 gives 5.69 GHz at 0.60 V, the band step is 65 MHz there,
+architecture, Loop) and an oscillator fitted to the first loop's figures: band 8 gives 5.69 GHz at 0.60 V, the band step is 65 MHz there,
 bands 0 to 15 span 6.28 to 5.29 GHz at 0.60 V, and band 7 reaches 5.76 GHz at 0.6154 V with
 316 MHz/V. tests/cases/fit_garbled.txt is the same file with a unit after the C2 value.
 
@@ -67,7 +66,7 @@ port is the escaped name `\ref `, and you connect it as `.\ref (ref_clock)`.
 | Port | Direction | Meaning |
 |---|---|---|
 | \ref | in | reference clock from the testbench |
-| core_en, cp_en, hold, full_en, half_en, seq_en, band[3:0] | in | controls from the controller; full_en and half_en do not change the model |
+| core_en, cp_en, hold, full_en, half_en, seq_en, band[3:0] | in | controls from the controller (full_en and half_en do not change the model) |
 | fb, fb2, clk90 | out | feedback, feedback / 2, reference / 2 |
 | seq, vwin_lo, vwin_hi | out | sequence flop and window comparators |
 | vctrl, f_vco | out (real) | vctrl and the oscillator frequency, updated at every event |
@@ -112,9 +111,10 @@ vctrl half a reference cycle after the edge. The last line is `cpu_s = X`.
 
 The lock run drives the reference at target / n_div, releases reset 210 ns after time 0 and runs for
 stop_us after the release (40 by default). With +after_lock_us=X it stops X us after the lock instead,
-if that comes first, which saves most of the CPU time of a sweep over targets. It then prints `lock_us` (reset release to the first rise of locked),
-`band` (the band in use at the end) and `drift` (the DRIFT register at the end). It exits non-zero if
-error rises at any time after the release or locked never rises.
+if that comes first, which saves most of the CPU time of a sweep over targets. It then prints
+`lock_us` (reset release to the first rise of locked), `band` (the band in use at the end) and
+`drift` (the DRIFT register at the end). It exits non-zero if error rises at any time after the
+release or locked never rises.
 
 tests/test_model_runs.py compiles both benches and checks them in about 3 s: a run without a step
 holds the error within 0.1 ps, a step of +100 ps and one of -100 ps are corrected the right way, the
