@@ -58,6 +58,7 @@ module nelquad_model #(
   real seg_t0 = 0.0, lam_fast, lam_slow;
   real k0_2, k1_2, kf_2, ks_2, k0_1, k1_1, kf_1, ks_1;
   real seg_current = 0.0;
+  real seg_f_shift = 0.0;
   real quiet_amplitude;
   real f_state = 0.0;
 
@@ -273,7 +274,7 @@ module nelquad_model #(
       f = curve_c[0] + v * (curve_c[1] + v * (curve_c[2] + v * curve_c[3]));
       if (!curve_measured) f = f > 0 ? 1.0 / $sqrt(f) : 0.0;
     end
-    f = f + f_shift;
+    f = f + seg_f_shift;
     return f > F_FLOOR ? f : F_FLOOR;
   endfunction
 
@@ -320,6 +321,7 @@ module nelquad_model #(
 
     if (v_c2 > vdd || v_c2 < 0 || v_c1 > vdd || v_c1 < 0) clamp_rails();
     if (band != curve_band) select_curve();
+    seg_f_shift = f_shift;
 
     seg_current = 0.0;
     if (cp_en === 1'b1 && hold !== 1'b1)
@@ -584,7 +586,6 @@ module nelquad_model #(
   always @(cp_en or hold or band or seq_en or f_shift or icp_scale) if (fit_ready) begin
     advance($realtime * 1e-9);
     update_seq();
-    f_vco = oscillator(v_c2);
     begin_segment();
     schedule();
   end

@@ -205,3 +205,4 @@ CPU time excludes the testbench's report.
 | The first fit file was rejected at its osc_range line | A case statement on a string key mismatched in Icarus (vvp reported an operand width mismatch) | The keys are compared with if and == |
 | A 7,200-cycle step run took 290 s | The testbench searched every fb edge for each reference edge | One pass over both sorted lists |
 | The preset step run started at v_hold | The preset moved the state along the old filter segment after setting vctrl | The preset starts a new segment before any move |
+| A change of f_shift reached back to the previous event, up to one reference cycle early | The oscillator read the knob directly, so the integral up to the change already used its new value | The segment takes a copy of f_shift when it starts |
