@@ -622,6 +622,7 @@ module nelquad_model #(
     void'($value$plusargs("core_dead=%d", core_dead));
     void'($value$plusargs("start_q_leads_i=%d", start_q_leads_i));
     void'($value$plusargs("icp_scale=%g", icp_scale));
+    void'($value$plusargs("f_shift=%g", f_shift));
     read_fit(path);
     filter_modes();
     v_c2 = v_hold;

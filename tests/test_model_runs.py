@@ -81,7 +81,7 @@ def benches(tmp_path_factory):
     return {"step": step_run, "lock": lock_run}
 
 
-def step_run(benches, fit=FIT, step=STEP, v_start=None, scale=None, cycles=10):
+def step_run(benches, fit=FIT, step=STEP, v_start=None, scale=None, cycles=10, shift=None):
     records = fit_records(FIT)
     if v_start is None:
         v_start, _ = lock_point(records, BAND)
@@ -89,6 +89,8 @@ def step_run(benches, fit=FIT, step=STEP, v_start=None, scale=None, cycles=10):
                f"+step_ps={step * 1e12:g}", f"+cycles={cycles}"]
     if scale is not None:
         command.append(f"+icp_scale={scale}")
+    if shift is not None:
+        command.append(f"+f_shift={shift}")
     print(" ".join(command[2:]))
     return subprocess.run(command, capture_output=True, text=True)
 
@@ -144,6 +146,17 @@ def test_twice_the_pump_corrects_faster(benches):
     double, _ = errors_of(step_run(benches, scale=2.0))
     assert -double[-1] < 0.5 * -single[-1]
     assert np.max(np.abs(double - linear_errors(records, gain, STEP, scale=2.0))) < 1e-12
+
+
+def test_frequency_shift_moves_fb_early(benches):
+    records = fit_records(FIT)
+    shift = 1e6
+    errors, control = errors_of(step_run(benches, step=0.0, shift=shift))
+    # two reference cycles at f + shift before the pump has acted on any error
+    f_vco = scalar(records, "f_ref") * scalar(records, "n_div")
+    expected = -2 * shift / f_vco / scalar(records, "f_ref")
+    assert errors[0] == pytest.approx(expected, abs=0.05e-12)
+    assert control[-1] < control[0]
 
 
 def test_garbled_fit_fails(benches):

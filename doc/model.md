@@ -76,7 +76,7 @@ port is the escaped name `\ref `, and you connect it as `.\ref (ref_clock)`.
 | core_dead | CORE_DEAD | +core_dead=1 | the core never starts |
 | start_q_leads_i | START_Q_LEADS_I | +start_q_leads_i=N | the first N starts come up Q-leads-I |
 | icp_scale | ICP_SCALE | +icp_scale=X | pump currents times X |
-| f_shift | | | Hz added to the oscillator |
+| f_shift | | +f_shift=HZ | Hz added to the oscillator |
 
 The knobs serve the cases of the design review (Design review of the plan). A dead core (R5) gives
 no fb or fb2 edges, so the controller's start check sees none, and seq stays 0. A step run with
@@ -116,10 +116,11 @@ if that comes first, which saves most of the CPU time of a sweep over targets. I
 `drift` (the DRIFT register at the end). It exits non-zero if error rises at any time after the
 release or locked never rises.
 
-tests/test_model_runs.py compiles both benches and checks them in about 3 s: a run without a step
+tests/test_model_runs.py compiles both benches and checks them in about 3 s (11 tests): a run without a step
 holds the error within 0.1 ps, a step of +100 ps and one of -100 ps are corrected the right way, the
 response follows a linear model of the same loop within 1 ps in every cycle, twice the pump current
-leaves less than half the error after nine cycles, a garbled, missing or incomplete fit file
+leaves less than half the error after nine cycles, an f_shift of +1 MHz moves fb 1.929 ps early in
+the two cycles before the pump acts, a garbled, missing or incomplete fit file
 fails, the lock run locks at 5.76 GHz on band 7, and a target of 6.5 GHz fails with error raised.
 
 ## Results
