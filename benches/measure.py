@@ -213,3 +213,41 @@ def fm_spur_dbc(time, control, gain, frequency, cycles=64):
     amplitude = 2 * abs(phasor) / (grid[-1] - grid[0])
     beta = abs(gain) * amplitude / frequency
     return float(20 * np.log10(max(beta / 2, 1e-15))), float(amplitude)
+
+
+def step_agree_pct(transistor, model, step, cycles=4):
+    """Largest per-cycle gap between two step responses, as a share of the transistors' correction.
+
+    transistor and model are the stepped run less its twin, one value a reference cycle from the
+    first stepped cycle on, in seconds. Over the last cycles each gap is divided by the transistors'
+    correction in that cycle (step less error), and the largest share is returned in percent.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        raise MeasureError("step agreement: the two responses differ in cycles")
+    if transistor.size < cycles or cycles < 1:
+        raise MeasureError(f"step agreement: {transistor.size} cycles, need {cycles}")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("step agreement: not a number in the responses")
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError("step agreement: no step")
+    correction = np.sign(step) * (transistor[-cycles:] + step)
+    if np.any(correction <= 0):
+        raise MeasureError("step agreement: the transistors do not correct the step")
+    gap = np.abs(transistor[-cycles:] - model[-cycles:])
+    return float(100 * np.max(gap / correction))
+
+
+def stepped_cycles(stepped, twin, step):
+    """The stepped run less its twin, from the first cycle that carries the step."""
+    stepped = np.asarray(stepped, dtype=float)
+    twin = np.asarray(twin, dtype=float)
+    cycles = min(stepped.size, twin.size)
+    if cycles == 0 or step == 0:
+        raise MeasureError("stepped cycles: no cycles or no step")
+    difference = stepped[:cycles] - twin[:cycles]
+    carrying = np.nonzero(np.sign(step) * difference < -abs(step) / 2)[0]
+    if carrying.size == 0:
+        raise MeasureError("stepped cycles: no cycle carries the step")
+    return difference[carrying[0]:]

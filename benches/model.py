@@ -1,0 +1,528 @@
+#!/usr/bin/env python3
+# Model bench
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import fixtures
+import measure
+import simulate
+from simulate import progress, report
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGETS = (5.62e9, 5.90e9)
+OSC_RANGE = (0.35, 0.85)
+REFERENCE_BAND = 7
+REFERENCE_VCTRL = (0.35, 0.475, 0.60, 0.725, 0.85)
+FIRST_ANCHORS = (5, 9)
+OSC_STOP = 4.5e-9
+OSC_STEPS_PER_CYCLE = 50
+OSC_OPTIONS = "reltol=1e-3"
+PUMP_RAMP = (0.30, 0.90)
+PUMP_STOP = 300e-9
+LF_LEVEL = 0.60
+LF_DROP = 0.10
+LF_RAMP = (2e-9, 12e-9)
+HOLD_START = 0.85
+HOLD_STOP = 400e-9
+HOLD_FIT = (60e-9, 400e-9)
+RESET_CYCLES = 4
+LOCK_TIES = 1
+FIT_NAME = "nelquad.fit"
+
+
+def linear_model():
+    """The linear loop model in model/loop.py, loaded by path because benches/loop.py shares its name."""
+    spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# Block decks
+
+def pump_deck(here, direction):
+    """Pump and bias alone, one current on, vctrl swept slowly across the window by a source."""
+    on = dict(up=1, upb=0, dn=0, dnb=1) if direction == "up" else dict(up=0, upb=1, dn=1, dnb=0)
+    low, high = PUMP_RAMP
+    body = "\n".join([
+        fixtures.supplies(here, serializer=False),
+        fixtures.levels(here, cp_en=1, hold=0, **on),
+        "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
+        "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
+        f"vsweep vctrl 0 pwl(0 {low} {PUMP_STOP} {high})",
+    ])
+    vectors = {"control": "v(vctrl)", "pump": "i(vsweep)", "low": "v(vlo)", "high": "v(vhi)",
+               "level": "v(vhold)"}
+    return simulate.deck(here, f"pump {direction} current", body, vectors, PUMP_STOP, 5e-9)
+
+
+def filter_deck(here):
+    """Two filter instances: one with its zero node held 0.1 V below the top, one ramped as a whole.
+
+    Ramping both nodes of the second together keeps R out of its currents, so the top takes C2 and
+    the zero node C1. The swing is 0.1 V around mid window.
+    """
+    start, stop = LF_RAMP
+    ramp = f"pwl(0 {LF_LEVEL - LF_DROP / 2} {start} {LF_LEVEL - LF_DROP / 2} {stop} {LF_LEVEL + LF_DROP / 2})"
+    body = "\n".join([
+        "vground vss 0 0",
+        "xlf_r top_r vss lf",
+        f"vtop_r top_r 0 {LF_LEVEL}",
+        f"vzero_r xlf_r.zn 0 {LF_LEVEL - LF_DROP}",
+        "xlf_c top_c vss lf",
+        f"vtop_c top_c 0 {ramp}",
+        f"vzero_c xlf_c.zn 0 {ramp}",
+    ])
+    vectors = {"resistor": "-i(vtop_r)", "top": "-i(vtop_c)", "zero": "-i(vzero_c)"}
+    return simulate.deck(here, "loop filter", body, vectors, stop + 1e-9, 0.1e-9)
+
+
+def hold_deck(here):
+    """Pump, bias and filter with hold closed, from vctrl and C1 at the top of the window."""
+    body = "\n".join([
+        fixtures.supplies(here, serializer=False),
+        fixtures.levels(here, cp_en=1, hold=1, up=0, upb=1, dn=0, dnb=1),
+        "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
+        "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
+        "xlf vctrl vss lf",
+        "cw_vctrl vctrl vss 20f",
+        f".ic v(vctrl)={HOLD_START} v(xlf.zn)={HOLD_START} v(xlf.r1)={HOLD_START}",
+    ])
+    return simulate.deck(here, "hold settling", body, {"control": "v(vctrl)"}, HOLD_STOP, 2e-9)
+
+
+def reset_deck(here):
+    """Detector driven on both inputs by the same clock, loaded by the pump, vctrl held mid window."""
+    edges = fixtures.reference_edges(2e-9, RESET_CYCLES)
+    stop = edges[-1] + 1 / fixtures.F_REF
+    feedback = fixtures.reference(here, edges, node="fb", stop=stop)
+    feedback = feedback.replace("ref_pad", "fb_pad").replace("vref_source", "vfb_source")
+    feedback = feedback.replace("rref_source", "rfb_source")
+    body = "\n".join([
+        fixtures.supplies(here, serializer=False),
+        fixtures.levels(here, cp_en=1, hold=0),
+        "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
+        "xpfd ref fb up upb dn dnb vdd vss pfd",
+        "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
+        f"vmid vctrl 0 {LF_LEVEL}",
+        fixtures.reference(here, edges, stop=stop),
+        feedback,
+    ])
+    return simulate.deck(here, "detector reset", body, {"up_out": "v(up)", "dn_out": "v(dn)"},
+                         stop, 10e-12)
+
+
+def oscillator_deck(here, band, vctrl):
+    """The loaded core at a fixed vctrl.
+
+    The serializer loads take their bias from the IP's own bias cell instead of a second one, which
+    saves about 12 % of the run and moves the frequency by 0.1 MHz.
+    """
+    tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
+    core = fixtures.loaded_core(here, band, vctrl, seq_en=False)
+    separate = "xserial_bias sbn sbp shold slo shi vdd_ser vss bias"
+    if core.count(separate) != 1 or core.count(" sbn vdd_ser vss serload") != 2:
+        raise simulate.SimulationError("the loaded core no longer has the serializer bias this deck replaces")
+    core = core.replace(separate + "\n", "").replace(" sbn vdd_ser vss serload", " vbn vdd_ser vss serload")
+    body = "\n".join([core, fixtures.kick(*tank, fixtures.F_TARGET, lead="i")])
+    step = 1 / (fixtures.F_TARGET * OSC_STEPS_PER_CYCLE)
+    return simulate.deck(here, f"oscillator, band {band}, vctrl {vctrl:.3f} V", body,
+                         {"tank_i": "v(ti_p)-v(ti_n)"}, OSC_STOP, step, options=OSC_OPTIONS)
+
+
+# Block figures
+
+def pump_figures(up_waves, down_waves):
+    """Pump currents over the window and the bias taps at the operating point."""
+    taps = {name: float(up_waves[key][0]) for name, key in
+            (("v_lo", "low"), ("v_hi", "high"), ("v_hold", "level"))}
+    if not 0 < taps["v_lo"] < taps["v_hold"] < taps["v_hi"]:
+        raise measure.MeasureError(f"bias taps out of order: {taps}")
+    currents = {}
+    for name, waves, sign in (("icp_up", up_waves, 1), ("icp_dn", down_waves, -1)):
+        inside = (waves["control"] >= taps["v_lo"]) & (waves["control"] <= taps["v_hi"])
+        if np.count_nonzero(inside) < 3:
+            raise measure.MeasureError(f"{name}: fewer than 3 points inside the window")
+        currents[name] = float(np.mean(sign * waves["pump"][inside]))
+        if currents[name] <= 0:
+            raise measure.MeasureError(f"{name} is {currents[name]:.3g} A")
+    return dict(taps, **currents)
+
+
+def filter_figures(waves):
+    start, stop = LF_RAMP
+    time = waves["time"]
+    middle = (time > start + 0.2 * (stop - start)) & (time < stop - 0.2 * (stop - start))
+    slope = LF_DROP / (stop - start)
+    resistance = LF_DROP / float(np.mean(waves["resistor"]))
+    c2 = float(np.mean(waves["top"][middle])) / slope
+    c1 = float(np.mean(waves["zero"][middle])) / slope
+    if not (resistance > 0 and c1 > 0 and c2 > 0):
+        raise measure.MeasureError(f"filter: R {resistance:.3g}, C1 {c1:.3g}, C2 {c2:.3g}")
+    return dict(r_filter=resistance, c1=c1, c2=c2)
+
+
+def hold_tau(waves, level):
+    """Time constant of vctrl settling to the hold level, from the slope of its log distance."""
+    time, control = waves["time"], waves["control"]
+    inside = (time >= HOLD_FIT[0]) & (time <= HOLD_FIT[1])
+    distance = control[inside] - level
+    if np.count_nonzero(inside) < 3 or np.any(distance <= 0):
+        raise measure.MeasureError("hold: vctrl does not stay above the hold level")
+    slope = np.polyfit(time[inside], np.log(distance), 1)[0]
+    if slope >= 0:
+        raise measure.MeasureError("hold: vctrl does not settle")
+    return float(-1 / slope)
+
+
+def reset_pulse(waves, vdd):
+    """Mean time a cycle that up and dn are both high, over the last two cycles."""
+    time = waves["time"]
+    both = np.minimum(waves["up_out"], waves["dn_out"])
+    rises = measure.crossings(time, both, vdd / 2, "rise")
+    falls = measure.crossings(time, both, vdd / 2, "fall")
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(widths) < 2:
+        raise measure.MeasureError(f"reset pulse: {len(widths)} pulses")
+    return float(np.mean(widths[-2:]))
+
+
+# Oscillator fit
+
+class Oscillator:
+    """1/f^2 = a_band + G(v): the varactor's share G is a cubic taken on the reference band, and each
+    measured band gets its own offset from one run at the hold level."""
+
+    def __init__(self, reference_band, reference_points):
+        volts = np.array([v for v, _ in reference_points])
+        inverse = np.array([1 / f ** 2 for _, f in reference_points])
+        if volts.size < 5:
+            raise measure.MeasureError("oscillator: fewer than 5 reference points")
+        coefficients = np.polyfit(volts, inverse, 3)
+        self.g = np.array([coefficients[2], coefficients[1], coefficients[0]])
+        self.offsets = {reference_band: float(coefficients[3])}
+        self.residual = float(np.max(np.abs(self.frequency(reference_band, volts)
+                                            - np.array([f for _, f in reference_points]))))
+
+    def varactor(self, v):
+        v = np.asarray(v, dtype=float)
+        return self.g[0] * v + self.g[1] * v ** 2 + self.g[2] * v ** 3
+
+    def anchor(self, band, v, frequency):
+        self.offsets[band] = float(1 / frequency ** 2 - self.varactor(v))
+
+    def global_fit(self):
+        bands = np.array(sorted(self.offsets), dtype=float)
+        offsets = np.array([self.offsets[int(band)] for band in bands])
+        if bands.size < 2:
+            raise measure.MeasureError("oscillator: fewer than two measured bands")
+        slope, intercept = np.polyfit(bands, offsets, 1)
+        return float(intercept), float(slope)
+
+    def frequency(self, band, v):
+        if band in self.offsets:
+            offset = self.offsets[band]
+        else:
+            intercept, slope = self.global_fit()
+            offset = intercept + slope * band
+        return (offset + self.varactor(v)) ** -0.5
+
+    def gain(self, band, v):
+        """Local KVCO (Hz/V): df/dv = -f^3 / 2 * dG/dv."""
+        v = np.asarray(v, dtype=float)
+        slope = self.g[0] + 2 * self.g[1] * v + 3 * self.g[2] * v ** 2
+        return -0.5 * self.frequency(band, v) ** 3 * slope
+
+    def band_cubic(self, band):
+        grid = np.linspace(*OSC_RANGE, 51)
+        coefficients = np.polyfit(grid, self.frequency(band, grid), 3)
+        error = np.max(np.abs(np.polyval(coefficients, grid) - self.frequency(band, grid)))
+        if error > 0.5e6:
+            raise measure.MeasureError(f"band {band}: cubic misses the curve by {error / 1e6:.2f} MHz")
+        return coefficients[::-1]
+
+    def pickable(self, v_lo, v_hi):
+        """Bands whose window range meets the target range, so a search can end on them."""
+        bands = []
+        for band in range(16):
+            low, high = sorted(self.frequency(band, np.array([v_lo, v_hi])))
+            if low <= TARGETS[1] and high >= TARGETS[0]:
+                bands.append(band)
+        if not bands:
+            raise measure.MeasureError("no band reaches the target range inside the window")
+        return bands
+
+
+def measure_oscillator(here, v_hold):
+    """Reference band across the window, then every band the search can pick at the hold level."""
+    cpu = 0.0
+    decks = {f"osc_b{REFERENCE_BAND}_{index}": oscillator_deck(here, REFERENCE_BAND, v)
+             for index, v in enumerate(REFERENCE_VCTRL)}
+    decks.update({f"osc_b{band}_hold": oscillator_deck(here, band, v_hold) for band in FIRST_ANCHORS})
+    progress(f"oscillator: band {REFERENCE_BAND} at {len(REFERENCE_VCTRL)} levels, "
+             f"bands {FIRST_ANCHORS} at {v_hold:.3f} V")
+    runs = simulate.run_all(here, decks)
+    cpu += sum(seconds for _, seconds in runs.values())
+    progress("CPU: " + ", ".join(f"{name} {seconds:.1f} s" for name, (_, seconds) in runs.items()))
+
+    def read(name):
+        waves = runs[name][0]
+        return measure.frequency(waves["time"], waves["tank_i"], cycles=8)
+
+    points = [(v, read(f"osc_b{REFERENCE_BAND}_{index}")) for index, v in enumerate(REFERENCE_VCTRL)]
+    for v, frequency in points:
+        progress(f"band {REFERENCE_BAND} at {v:.3f} V: {frequency / 1e9:.4f} GHz")
+    oscillator = Oscillator(REFERENCE_BAND, points)
+    for band in FIRST_ANCHORS:
+        oscillator.anchor(band, v_hold, read(f"osc_b{band}_hold"))
+    return oscillator, cpu
+
+
+def complete_bands(here, oscillator, taps):
+    """Measure any band the search can pick that has no run yet, until none is left."""
+    cpu = 0.0
+    for _ in range(3):
+        missing = [band for band in oscillator.pickable(taps["v_lo"], taps["v_hi"])
+                   if band not in oscillator.offsets]
+        if not missing:
+            return cpu
+        progress(f"oscillator: bands {missing} at {taps['v_hold']:.3f} V")
+        runs = simulate.run_all(here, {f"osc_b{band}_hold": oscillator_deck(here, band, taps["v_hold"])
+                                       for band in missing})
+        for band in missing:
+            waves, seconds = runs[f"osc_b{band}_hold"]
+            cpu += seconds
+            oscillator.anchor(band, taps["v_hold"], measure.frequency(waves["time"], waves["tank_i"], cycles=8))
+    raise measure.MeasureError("the set of bands the search can pick does not settle")
+
+
+# Fit file
+
+def write_fit(path, fit):
+    lines = [
+        "# nelquad fit, written by benches/model.py from the block runs in this folder",
+        f"corner {fit['corner']}",
+    ]
+    for key in ("vdd", "f_ref", "n_div", "icp_up", "icp_dn", "pfd_reset", "r_filter", "c1", "c2",
+                "v_lo", "v_hi", "v_hold", "hold_tau"):
+        lines.append(f"{key} {fit[key]:.9g}")
+    lines.append("osc_range " + " ".join(f"{v:.6g}" for v in fit["osc_range"]))
+    lines.append("osc_global " + " ".join(f"{v:.9g}" for v in fit["osc_global"]))
+    for band, coefficients in sorted(fit["osc_band"].items()):
+        lines.append(f"osc_band {band} " + " ".join(f"{v:.9g}" for v in coefficients))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+SCALARS = ("vdd", "f_ref", "n_div", "icp_up", "icp_dn", "pfd_reset", "r_filter", "c1", "c2",
+           "v_lo", "v_hi", "v_hold", "hold_tau")
+
+
+def read_fit(path):
+    """Parse a fit file strictly: every key once, numbers where numbers belong."""
+    fit = {"osc_band": {}}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        key, values = fields[0], fields[1:]
+        try:
+            if key == "corner" and len(values) == 1:
+                parsed = values[0]
+            elif key in SCALARS and len(values) == 1:
+                parsed = float(values[0])
+            elif key == "osc_range" and len(values) == 2:
+                parsed = tuple(float(v) for v in values)
+            elif key == "osc_global" and len(values) == 5:
+                parsed = tuple(float(v) for v in values)
+            elif key == "osc_band" and len(values) == 5:
+                band = int(values[0])
+                if not 0 <= band <= 15 or band in fit["osc_band"]:
+                    raise ValueError(f"band {band}")
+                fit["osc_band"][band] = tuple(float(v) for v in values[1:])
+                continue
+            else:
+                raise ValueError(f"{len(values)} values")
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}, line {number}: {key}: {error}") from None
+        if key in fit:
+            raise measure.MeasureError(f"{path}, line {number}: {key} given twice")
+        numbers = parsed if isinstance(parsed, tuple) else (parsed,)
+        if key != "corner" and not all(np.isfinite(v) for v in numbers):
+            raise measure.MeasureError(f"{path}, line {number}: {key} is not finite")
+        fit[key] = parsed
+    missing = [key for key in ("corner", *SCALARS, "osc_range", "osc_global") if key not in fit]
+    if missing:
+        raise measure.MeasureError(f"{path}: missing {', '.join(missing)}")
+    return fit
+
+
+# Shared by the model and loop benches
+
+def measure_blocks(here):
+    """Pump currents, bias taps, filter, hold settling and detector reset pulse at this corner."""
+    decks = {"pump_up": pump_deck(here, "up"), "pump_down": pump_deck(here, "down"),
+             "filter": filter_deck(here), "hold": hold_deck(here), "reset": reset_deck(here)}
+    progress("blocks: pump currents, filter, hold and reset pulse")
+    runs = simulate.run_all(here, decks)
+    cpu = sum(seconds for _, seconds in runs.values())
+    progress("CPU: " + ", ".join(f"{name} {seconds:.1f} s" for name, (_, seconds) in runs.items()))
+    blocks = pump_figures(runs["pump_up"][0], runs["pump_down"][0])
+    blocks.update(filter_figures(runs["filter"][0]))
+    blocks["hold_tau"] = hold_tau(runs["hold"][0], blocks["v_hold"])
+    blocks["pfd_reset"] = reset_pulse(runs["reset"][0], here.vdd)
+    progress(f"up {blocks['icp_up'] * 1e6:.1f} uA, down {blocks['icp_dn'] * 1e6:.1f} uA, "
+             f"R {blocks['r_filter'] / 1e3:.2f} kohm, C1 {blocks['c1'] * 1e12:.2f} pF, "
+             f"C2 {blocks['c2'] * 1e12:.3f} pF, window {blocks['v_lo']:.3f} to {blocks['v_hi']:.3f} V, "
+             f"hold {blocks['v_hold']:.3f} V, tau {blocks['hold_tau'] * 1e9:.0f} ns, "
+             f"reset {blocks['pfd_reset'] * 1e12:.0f} ps")
+    return blocks, cpu
+
+
+def fit_record(here, blocks, osc_global, osc_band):
+    return dict(blocks, corner=here.name, vdd=here.vdd, f_ref=fixtures.F_REF, n_div=fixtures.N_DIV,
+                osc_range=OSC_RANGE, osc_global=osc_global, osc_band=osc_band)
+
+
+def compile_bench(here, bench):
+    """Compile the controller, the model and one of its benches with Icarus in the run folder."""
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "model" / "nelquad_model.sv",
+                                                      ROOT / "tb" / f"{bench}.sv"]
+    missing = [str(path.relative_to(ROOT)) for path in sources[-2:] if not path.is_file()]
+    if missing or not sources[:-2]:
+        raise simulate.SimulationError(f"{bench}: missing {', '.join(missing) or 'rtl/*.sv'}")
+    binary = here.folder / f"{bench}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise simulate.SimulationError(f"{bench}: iverilog failed\n{result.stderr}")
+    return binary
+
+
+def run_vvp(binary, arguments, log):
+    """Run a compiled bench; returns its output, exit code and CPU seconds."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["vvp", "-n", str(binary), *arguments], cwd=binary.parent,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return Path(log).read_text(errors="replace"), os.waitstatus_to_exitcode(status), \
+        usage.ru_utime + usage.ru_stime
+
+
+def figure(text, name):
+    """The one value printed as 'name = X' by a model bench."""
+    values = [line.split("=", 1)[1].split()[0] for line in text.splitlines()
+              if line.strip().startswith(f"{name} =")]
+    if len(values) != 1:
+        raise measure.MeasureError(f"{len(values)} values of {name}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise measure.MeasureError(f"{name}: {values[0]!r} is not a number") from None
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    return value
+
+
+def lock_targets(oscillator, taps):
+    """Targets across the range, and a tie: a middle band's frequency at the hold level."""
+    targets = list(np.linspace(*TARGETS, 5))
+    bands = oscillator.pickable(taps["v_lo"], taps["v_hi"])
+    tie_band = bands[len(bands) // 2]
+    targets.append(float(oscillator.frequency(tie_band, taps["v_hold"])))
+    return targets, tie_band
+
+
+def lock_times(here, fit_path, targets):
+    binary = compile_bench(here, "lock_run")
+    times, cpu = [], 0.0
+    for index, target in enumerate(targets):
+        text, status, seconds = run_vvp(binary, [f"+fit={fit_path}", f"+target={target:.6e}"],
+                                        here.folder / f"lock_run_{index}.log")
+        cpu += seconds
+        if status != 0:
+            raise simulate.SimulationError(f"lock run at {target / 1e9:.4f} GHz failed (exit {status}); "
+                                           f"see lock_run_{index}.log")
+        value = figure(text, "lock_us")
+        progress(f"target {target / 1e9:.4f} GHz: lock in {value:.2f} us, band {figure(text, 'band'):.0f}")
+        times.append(value)
+    return times, cpu
+
+
+def main():
+    here = simulate.corner()
+    linear = linear_model()
+    progress(f"model bench at {here.name}")
+    cpu = 0.0
+
+    blocks, used = measure_blocks(here)
+    cpu += used
+    oscillator, used = measure_oscillator(here, blocks["v_hold"])
+    cpu += used
+    cpu += complete_bands(here, oscillator, blocks)
+    progress(f"reference band cubic within {oscillator.residual / 1e6:.2f} MHz of its runs")
+
+    # local gain inside the window on every band the search can pick
+    bands = oscillator.pickable(blocks["v_lo"], blocks["v_hi"])
+    window = np.linspace(blocks["v_lo"], blocks["v_hi"], 41)
+    gains = {band: oscillator.gain(band, window) for band in bands}
+    low_band = min(bands, key=lambda band: gains[band].min())
+    high_band = max(bands, key=lambda band: gains[band].max())
+    kvco_low, kvco_high = gains[low_band].min(), gains[high_band].max()
+    if kvco_low <= 0:
+        raise measure.MeasureError(f"band {low_band}: KVCO {kvco_low / 1e6:.0f} MHz/V inside the window")
+    progress(f"bands {bands}: KVCO {kvco_low / 1e6:.0f} MHz/V (band {low_band}) to "
+             f"{kvco_high / 1e6:.0f} MHz/V (band {high_band})")
+
+    # closed loop at both ends
+    icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
+    loops = {end: linear.Loop(icp=icp, kvco=float(kvco), n_div=fixtures.N_DIV, r=blocks["r_filter"],
+                              c1=blocks["c1"], c2=blocks["c2"])
+             for end, kvco in (("low", kvco_low), ("high", kvco_high))}
+    widths = {end: linear.bandwidth(loop) for end, loop in loops.items()}
+    peaks = {end: linear.peaking_db(loop) for end, loop in loops.items()}
+    judged, margin = linear.judged_bandwidth([(kvco_low, widths["low"]), (kvco_high, widths["high"])])
+
+    # fit file
+    osc_band = {band: oscillator.band_cubic(band) for band in sorted(oscillator.offsets)}
+    intercept, slope = oscillator.global_fit()
+    fit = fit_record(here, blocks, (intercept, slope, *oscillator.g), osc_band)
+    fit_path = here.folder / FIT_NAME
+    write_fit(fit_path, fit)
+    read_fit(fit_path)
+    progress(f"fit written to {fit_path}")
+
+    report("bw_mhz", judged / 1e6)
+    report("bw_low_kvco_mhz", widths["low"] / 1e6)
+    report("bw_high_kvco_mhz", widths["high"] / 1e6)
+    report("bw_margin_mhz", margin / 1e6)
+    report("peaking_db", max(peaks.values()))
+    report("kvco_min_mhz_per_v", kvco_low / 1e6)
+    report("kvco_max_mhz_per_v", kvco_high / 1e6)
+    report("icp_r_v", icp * blocks["r_filter"])
+    report("bands_pickable", len(bands))
+
+    # lock from reset on the model
+    targets, tie_band = lock_targets(oscillator, blocks)
+    progress(f"lock runs: {len(targets)} targets, the last a tie at band {tie_band}'s hold point")
+    try:
+        times, used = lock_times(here, fit_path, targets)
+        cpu += used
+        report("lock_us", max(times))
+        report("lock_cpu_s", used)
+    finally:
+        report("cpu_s", cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (simulate.SimulationError, measure.MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
