@@ -8,6 +8,7 @@ import numpy as np
 
 import fixtures
 import measure
+import model
 import oscillator
 import simulate
 from simulate import progress, report
@@ -20,6 +21,7 @@ STEP = 100e-12
 TRAN_CYCLES = 10
 STEPS_PER_VCO_CYCLE = 50
 TRAN_OPTIONS = "trtol=15 gminsteps=0 noopiter"
+AGREE_CYCLES = 4
 
 
 def mode():
@@ -93,18 +95,66 @@ def tran_figures(here, waves, enable):
     return dict(counts=counts, errors=errors, power=power, vctrl=float(waves["control"][-1]))
 
 
+# Model comparison
+
+def model_errors(text):
+    """Phase error a reference cycle from the lines 'cycle K error_ps E vctrl_v V' of step_run."""
+    cycles = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["cycle"]:
+            continue
+        if len(fields) != 6 or fields[2] != "error_ps" or fields[4] != "vctrl_v":
+            raise measure.MeasureError(f"step run: garbled line {line!r}")
+        try:
+            cycles.append((int(fields[1]), float(fields[3]) * 1e-12))
+        except ValueError:
+            raise measure.MeasureError(f"step run: garbled line {line!r}") from None
+    numbers = [number for number, _ in cycles]
+    if not cycles or numbers != list(range(numbers[0], numbers[0] + len(numbers))):
+        raise measure.MeasureError(f"step run: cycles {numbers} are not in sequence")
+    errors = np.array([error for _, error in cycles])
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("step run: an error is not finite")
+    return errors
+
+
+def model_step(here, band, v_start, fit_path, cycles):
+    """The model's stepped less twin response, from the same band and preset as the transistors."""
+    binary = model.compile_bench(here, "step_run")
+    errors, cpu = {}, 0.0
+    for name, step in (("model_step", STEP), ("model_twin", 0.0)):
+        arguments = [f"+fit={fit_path}", f"+band={band}", f"+v_start={v_start:.6f}",
+                     f"+step_ps={step * 1e12:.3f}", f"+cycles={cycles}"]
+        text, status, seconds = model.run_vvp(binary, arguments, here.folder / f"{name}.log")
+        cpu += seconds
+        if status != 0:
+            raise simulate.SimulationError(f"{name}: step run failed (exit {status}); see {name}.log")
+        errors[name] = model_errors(text)
+    return measure.stepped_cycles(errors["model_step"], errors["model_twin"], STEP), cpu
+
+
 def main():
     here = simulate.corner()
     half = mode() == "half"
     progress(f"loop bench at {here.name}, {mode()} mode")
     cpu = 0.0
 
-    band, used = oscillator.choose_band(here, half)
+    band, frequency, used = oscillator.band_estimate(here, half)
     cpu += used
     fit, used = oscillator.fit(here, band, half)
     cpu += used
     progress(f"lock point {fit['v_lock']:.4f} V, gain {fit['gain'] / 1e6:.0f} MHz/V, "
              f"anchor fb edge {fit['anchor'] * 1e9:.3f} ns")
+
+    blocks, used = model.measure_blocks(here)
+    cpu += used
+    osc_global, osc_band = oscillator.fit_curves(band, fit, frequency)
+    record = model.fit_record(here, blocks, osc_global, osc_band)
+    record["osc_range"] = (oscillator.FIT_VCTRL[0], oscillator.FIT_VCTRL[-1])
+    fit_path = here.folder / model.FIT_NAME
+    model.write_fit(fit_path, record)
+    model.read_fit(fit_path)
 
     progress("settling run and the two ten-cycle runs, side by side")
     step_deck, enable = tran_deck(here, band, fit, half, STEP)
@@ -146,7 +196,22 @@ def main():
     report("tran_vctrl_step_mv", (stepped["vctrl"] - twin["vctrl"]) * 1e3)
     report("tran_twin_drift_ps", drift * 1e12)
     report("power_mw", twin["power"] * 1e3)
-    report("cpu_s", cpu)
+
+    # the model from the same band and preset
+    transistor = measure.stepped_cycles(stepped["errors"][:cycles], twin["errors"][:cycles], STEP)
+    try:
+        response, used = model_step(here, band, fit["v_lock"], fit_path, TRAN_CYCLES + 2)
+        cpu += used
+        if response.size < transistor.size:
+            raise measure.MeasureError(f"the model gives {response.size} stepped cycles, "
+                                       f"the transistors {transistor.size}")
+        response = response[:transistor.size]
+        for index, (ours, theirs) in enumerate(zip(transistor, response)):
+            progress(f"stepped cycle {index}: transistors {ours * 1e12:.2f} ps, model {theirs * 1e12:.2f} ps")
+        report("step_agree_pct", measure.step_agree_pct(transistor, response, STEP, AGREE_CYCLES))
+        report("step_model_correction_ps", float(response[-1] + STEP) * 1e12)
+    finally:
+        report("cpu_s", cpu)
     return 0
 
 

@@ -56,8 +56,11 @@ def clock_deck(here, band, vctrl, stop, half, with_divider=True):
                          stop, step, options=FIT_OPTIONS)
 
 
-def choose_band(here, half):
-    """Two short runs at mid window give the band step; the band nearest the target is taken."""
+def band_estimate(here, half):
+    """Two short runs at mid window give the band step; the band nearest the target is taken.
+
+    Returns the band, the frequencies of bands 7 and 8 at 0.60 V and the CPU seconds.
+    """
     progress("band estimate: bands 7 and 8 at 0.60 V")
     runs = simulate.run_all(here, {f"band{band}": clock_deck(here, band, 0.6, 4e-9, half, False)
                                    for band in (7, 8)})
@@ -69,7 +72,26 @@ def choose_band(here, half):
         raise simulate.SimulationError(f"band 7 is not above band 8: {frequency}")
     band = int(np.clip(np.rint(8 + (frequency[8] - fixtures.F_TARGET) / step), 0, 15))
     progress(f"band {band} (band 8 at {frequency[8] / 1e9:.4f} GHz, step {step / 1e6:.1f} MHz)")
-    return band, sum(run[1] for run in runs.values())
+    return band, frequency, sum(run[1] for run in runs.values())
+
+
+def choose_band(here, half):
+    band, _, cpu = band_estimate(here, half)
+    return band, cpu
+
+
+def fit_curves(band, fit, frequency):
+    """The lock band's curve and a global curve for the fit file, from the loop bench's own fits.
+
+    The lock band's quadratic becomes its osc_band cubic. The global curve takes the varactor's
+    share from the lock band and the band step from bands 7 and 8 at 0.60 V.
+    """
+    a2, a1, a0 = fit["coefficients"]
+    grid = np.linspace(FIT_VCTRL[0], FIT_VCTRL[-1], 21)
+    inverse = np.polyfit(grid, np.polyval(fit["coefficients"], grid) ** -2.0, 3)
+    step = frequency[8] ** -2.0 - frequency[7] ** -2.0
+    intercept = inverse[3] - step * band
+    return (intercept, step, inverse[2], inverse[1], inverse[0]), {band: (a0, a1, a2, 0.0)}
 
 
 def fit(here, band, half, anchor=True):

@@ -1,0 +1,209 @@
+# Model bench measurement tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop as loop_bench  # noqa: E402
+import model  # noqa: E402
+import oscillator  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def synthetic_oscillator(measured, g=(-2.0e-21, 1.0e-21, -0.3e-21)):
+    """Reference band 7 from a known 1/f^2 curve, the measured bands anchored at 0.48 V."""
+    def frequency(band, v):
+        return (OFFSETS[band] + g[0] * v + g[1] * v ** 2 + g[2] * v ** 3) ** -0.5
+    points = [(v, frequency(7, v)) for v in model.REFERENCE_VCTRL]
+    built = model.Oscillator(7, points)
+    for band in measured:
+        if band != 7:
+            built.anchor(band, 0.48, frequency(band, 0.48))
+    return built, frequency
+
+
+OFFSETS = {band: 3.05e-20 + 0.067e-20 * (band - 7) for band in range(16)}
+
+
+# oscillator curves
+
+def test_oscillator_gain_known_answer():
+    built, frequency = synthetic_oscillator((5, 7, 9))
+    v = 0.6
+    numeric = (frequency(9, v + 1e-4) - frequency(9, v - 1e-4)) / 2e-4
+    assert built.gain(9, v) == pytest.approx(numeric, rel=1e-5)
+    assert built.frequency(5, 0.7) == pytest.approx(frequency(5, 0.7), rel=1e-9)
+
+
+def test_oscillator_global_curve_reaches_unmeasured_bands():
+    built, frequency = synthetic_oscillator((5, 7, 9))
+    assert built.frequency(2, 0.5) == pytest.approx(frequency(2, 0.5), rel=1e-9)
+    intercept, slope = built.global_fit()
+    assert slope == pytest.approx(0.067e-20, rel=1e-6)
+
+
+def test_band_cubic_follows_the_curve():
+    built, frequency = synthetic_oscillator((5, 7, 9))
+    c0, c1, c2, c3 = built.band_cubic(5)
+    v = np.linspace(*model.OSC_RANGE, 7)
+    assert c0 + c1 * v + c2 * v ** 2 + c3 * v ** 3 == pytest.approx(frequency(5, v), abs=0.2e6)
+
+
+def test_pickable_bands_are_those_reaching_the_targets():
+    built, frequency = synthetic_oscillator((5, 7, 9))
+    bands = built.pickable(0.40, 0.80)
+    for band in range(16):
+        low, high = sorted((frequency(band, 0.40), frequency(band, 0.80)))
+        assert (band in bands) == (low <= 5.90e9 and high >= 5.62e9)
+    assert bands == sorted(bands) and 2 <= len(bands) <= 12
+
+
+def test_oscillator_needs_five_reference_points():
+    with pytest.raises(MeasureError):
+        model.Oscillator(7, [(0.4, 5.7e9), (0.6, 5.75e9), (0.8, 5.8e9), (0.5, 5.72e9)])
+
+
+# block figures
+
+def test_hold_tau_known_answer():
+    time = np.linspace(0, 400e-9, 401)
+    waves = {"time": time, "control": 0.48 + 0.37 * np.exp(-time / 900e-9)}
+    assert model.hold_tau(waves, 0.48) == pytest.approx(900e-9, rel=1e-6)
+    assert model.hold_tau(waves, 0.48) != pytest.approx(450e-9, rel=0.2)
+
+
+def test_hold_tau_fails_when_vctrl_crosses_the_level():
+    time = np.linspace(0, 400e-9, 401)
+    with pytest.raises(MeasureError):
+        model.hold_tau({"time": time, "control": 0.48 - 0.1 * np.exp(-time / 900e-9)}, 0.48)
+
+
+def pulses(width, vdd=1.2, lag=0.0):
+    time = np.arange(0, 30e-9, 1e-12)
+    phase = (time - 2e-9) % (1 / 180e6)
+    up = np.where((phase > 0) & (phase < width), vdd, 0.0)
+    dn = np.where((phase > lag) & (phase < width), vdd, 0.0)
+    return {"time": time, "up_out": up, "dn_out": dn}
+
+
+def test_reset_pulse_known_answer():
+    assert model.reset_pulse(pulses(280e-12), 1.2) == pytest.approx(280e-12, abs=2e-12)
+    # with dn late the overlap is the reset pulse alone
+    assert model.reset_pulse(pulses(280e-12, lag=100e-12), 1.2) == pytest.approx(180e-12, abs=2e-12)
+
+
+def test_reset_pulse_needs_pulses():
+    waves = pulses(280e-12)
+    waves["dn_out"] = np.zeros_like(waves["dn_out"])
+    with pytest.raises(MeasureError):
+        model.reset_pulse(waves, 1.2)
+
+
+def test_filter_figures_known_answer():
+    start, stop = model.LF_RAMP
+    time = np.linspace(0, stop + 1e-9, 1301)
+    slope = model.LF_DROP / (stop - start)
+    ramping = (time > start) & (time < stop)
+    waves = {"time": time, "resistor": np.full_like(time, model.LF_DROP / 9e3),
+             "top": np.where(ramping, 1e-12 * slope, 0.0), "zero": np.where(ramping, 55e-12 * slope, 0.0)}
+    figures = model.filter_figures(waves)
+    assert figures["r_filter"] == pytest.approx(9e3)
+    assert figures["c1"] == pytest.approx(55e-12)
+    assert figures["c2"] == pytest.approx(1e-12)
+
+
+def sweep(current, sign):
+    control = np.linspace(0.3, 0.9, 61)
+    return {"control": control, "pump": sign * current * (1 + 0.01 * (control - 0.6)),
+            "low": np.full(61, 0.40), "high": np.full(61, 0.80), "level": np.full(61, 0.48)}
+
+
+def test_pump_figures_take_the_window_mean_and_signs():
+    figures = model.pump_figures(sweep(200e-6, 1), sweep(190e-6, -1))
+    assert figures["icp_up"] == pytest.approx(200e-6, rel=1e-6)
+    assert figures["icp_dn"] == pytest.approx(190e-6, rel=1e-6)
+    assert (figures["v_lo"], figures["v_hold"], figures["v_hi"]) == (0.40, 0.48, 0.80)
+
+
+def test_pump_figures_fail_on_a_swapped_current():
+    with pytest.raises(MeasureError):
+        model.pump_figures(sweep(200e-6, -1), sweep(190e-6, -1))
+
+
+# fit file
+
+FIT = dict(corner="tt", vdd=1.2, f_ref=180e6, n_div=32, icp_up=198.9e-6, icp_dn=197.9e-6,
+           pfd_reset=272e-12, r_filter=9.0e3, c1=55.38e-12, c2=1.011e-12, v_lo=0.4, v_hi=0.8,
+           v_hold=0.48, hold_tau=1.1e-6, osc_range=(0.35, 0.85),
+           osc_global=(3.05e-20, 1.26e-22, -2e-21, 1e-21, -3e-22),
+           osc_band={7: (5.6e9, 3.2e8, 1e7, -1e6)})
+
+
+def test_fit_file_round_trip(tmp_path):
+    path = tmp_path / "nelquad.fit"
+    model.write_fit(path, FIT)
+    back = model.read_fit(path)
+    for key, value in FIT.items():
+        if key == "osc_band":
+            assert back[key][7] == pytest.approx(value[7], rel=1e-8)
+        elif key == "corner":
+            assert back[key] == value
+        else:
+            assert back[key] == pytest.approx(value, rel=1e-8)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("icp_up", "icp_upp"),
+    lambda text: text.replace("c1 5.538e-11", "c1 fifty"),
+    lambda text: text + "c2 1e-12\n",
+    lambda text: text.replace("osc_band 7", "osc_band 16"),
+    lambda text: text.replace("v_hold 0.48", "v_hold nan"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("osc_global")),
+])
+def test_garbled_fit_file_fails(tmp_path, edit):
+    path = tmp_path / "nelquad.fit"
+    model.write_fit(path, FIT)
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(MeasureError):
+        model.read_fit(path)
+
+
+def test_loop_fit_curves_keep_the_lock_band():
+    fit = {"coefficients": np.array([-2e7, 3.4e8, 5.55e9])}
+    osc_global, osc_band = oscillator.fit_curves(7, fit, {7: 5.75e9, 8: 5.69e9})
+    c0, c1, c2, c3 = osc_band[7]
+    assert (c0, c1, c2, c3) == (5.55e9, 3.4e8, -2e7, 0.0)
+    a, b, g1, g2, g3 = osc_global
+    for v in (0.4, 0.6, 0.8):
+        assert (a + 7 * b + g1 * v + g2 * v ** 2 + g3 * v ** 3) ** -0.5 == pytest.approx(
+            np.polyval(fit["coefficients"], v), rel=1e-6)
+    assert (a + 8 * b + g1 * 0.6 + g2 * 0.36 + g3 * 0.216) ** -0.5 < np.polyval(fit["coefficients"], 0.6)
+
+
+# model bench output
+
+def test_model_figure_is_read_once():
+    assert model.figure("band = 7\nlock_us = 15.25\n", "lock_us") == 15.25
+    for text in ("lock_us = 15\nlock_us = 16\n", "band = 7\n", "lock_us = soon\n"):
+        with pytest.raises(MeasureError):
+            model.figure(text, "lock_us")
+
+
+def test_step_run_lines_are_parsed():
+    text = "cycle 0 error_ps 1.5 vctrl_v 0.62\ncycle 1 error_ps -98.5 vctrl_v 0.61\ncpu_s = 0.2\n"
+    assert loop_bench.model_errors(text) == pytest.approx([1.5e-12, -98.5e-12])
+
+
+@pytest.mark.parametrize("text", ["", "cycle 0 error_ps x vctrl_v 0.6\n",
+                                  "cycle 0 error_ps 1 vctrl_v 0.6\ncycle 2 error_ps 1 vctrl_v 0.6\n",
+                                  "cycle 0 err 1 vctrl_v 0.6\n"])
+def test_garbled_step_run_fails(text):
+    with pytest.raises(MeasureError):
+        loop_bench.model_errors(text)
