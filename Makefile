@@ -18,11 +18,12 @@ bench_halfrate := halfrate
 bench_pfdcp := pfdcp
 bench_loop := loop
 
-.PHONY: help loop bench test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
 	@echo "make bench BLOCK=qvco|halfrate|pfdcp|loop [CORNER=...]"
+	@echo "make model [CORNER=tt|ss|ff]   fits, linear loop, lock on the model, then the logic bench"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
 
 check-corner:
@@ -36,6 +37,13 @@ check-block:
 
 loop: check-corner check-mode
 	NQ_MODE=$(MODE) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the model bench writes its fit file in its run folder, then the logic bench runs around the model
+model: check-corner
+	@echo "== bench model at $(CORNER)"
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@echo "== logic bench"
+	$(MAKE) --no-print-directory logic
 
 bench: check-block check-corner
 	@for name in $(bench_$(BLOCK)); do \
