@@ -20,7 +20,7 @@ OSC_RANGE = (0.35, 0.85)
 REFERENCE_BAND = 7
 REFERENCE_VCTRL = (0.35, 0.475, 0.60, 0.725, 0.85)
 FIRST_ANCHORS = (5, 9)
-OSC_STOP = 4.5e-9
+OSC_STOP = 4.0e-9
 OSC_STEPS_PER_CYCLE = 50
 OSC_OPTIONS = "reltol=1e-3"
 PUMP_RAMP = (0.30, 0.90)
@@ -31,7 +31,7 @@ LF_RAMP = (2e-9, 12e-9)
 HOLD_START = 0.85
 HOLD_STOP = 400e-9
 HOLD_FIT = (60e-9, 400e-9)
-RESET_CYCLES = 4
+RESET_CYCLES = 3
 LOCK_TIES = 1
 FIT_NAME = "nelquad.fit"
 
@@ -115,7 +115,7 @@ def reset_deck(here):
         feedback,
     ])
     return simulate.deck(here, "detector reset", body, {"up_out": "v(up)", "dn_out": "v(dn)"},
-                         stop, 10e-12)
+                         stop, 20e-12)
 
 
 def oscillator_deck(here, band, vctrl):
@@ -479,6 +479,11 @@ def main():
     progress(f"bands {bands}: KVCO {kvco_low / 1e6:.0f} MHz/V (band {low_band}) to "
              f"{kvco_high / 1e6:.0f} MHz/V (band {high_band})")
 
+    # the same where a target can settle: inside the window and the target range
+    settling = np.concatenate([gains[band][(oscillator.frequency(band, window) >= TARGETS[0])
+                                           & (oscillator.frequency(band, window) <= TARGETS[1])]
+                               for band in bands])
+
     # closed loop at both ends
     icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
     loops = {end: linear.Loop(icp=icp, kvco=float(kvco), n_div=fixtures.N_DIV, r=blocks["r_filter"],
@@ -504,6 +509,9 @@ def main():
     report("peaking_db", max(peaks.values()))
     report("kvco_min_mhz_per_v", kvco_low / 1e6)
     report("kvco_max_mhz_per_v", kvco_high / 1e6)
+    report("kvco_target_min_mhz_per_v", settling.min() / 1e6)
+    report("kvco_target_max_mhz_per_v", settling.max() / 1e6)
+    report("bw_target_high_kvco_mhz", linear.bandwidth(loops["high"].scaled(kvco=settling.max() / kvco_high)) / 1e6)
     report("icp_r_v", icp * blocks["r_filter"])
     report("bands_pickable", len(bands))
 
