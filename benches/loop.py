@@ -121,7 +121,7 @@ def model_errors(text):
 
 def model_step(here, band, v_start, fit_path, cycles):
     """The model's stepped less twin response, from the same band and preset as the transistors."""
-    binary = model.compile_bench(here, "step_run")
+    binary = model.compile_bench(here, "step_run", controller=False)
     errors, cpu = {}, 0.0
     for name, step in (("model_step", STEP), ("model_twin", 0.0)):
         arguments = [f"+fit={fit_path}", f"+band={band}", f"+v_start={v_start:.6f}",

@@ -389,13 +389,15 @@ def fit_record(here, blocks, osc_global, osc_band):
                 osc_range=OSC_RANGE, osc_global=osc_global, osc_band=osc_band)
 
 
-def compile_bench(here, bench):
-    """Compile the controller, the model and one of its benches with Icarus in the run folder."""
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "model" / "nelquad_model.sv",
-                                                      ROOT / "tb" / f"{bench}.sv"]
+def compile_bench(here, bench, controller=True):
+    """Compile the model and one of its benches, with the controller's RTL, by Icarus in the run folder."""
+    rtl = sorted((ROOT / "rtl").glob("*.sv")) if controller else []
+    sources = rtl + [ROOT / "model" / "nelquad_model.sv", ROOT / "tb" / f"{bench}.sv"]
     missing = [str(path.relative_to(ROOT)) for path in sources[-2:] if not path.is_file()]
-    if missing or not sources[:-2]:
-        raise simulate.SimulationError(f"{bench}: missing {', '.join(missing) or 'rtl/*.sv'}")
+    if controller and not rtl:
+        missing.append("rtl/*.sv")
+    if missing:
+        raise simulate.SimulationError(f"{bench}: missing {', '.join(missing)}")
     binary = here.folder / f"{bench}.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
                             capture_output=True, text=True)

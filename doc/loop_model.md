@@ -1,0 +1,143 @@
+# Loop model
+
+The model bench (`benches/model.py`) measures the loop's blocks as transistors at one corner, writes
+the fit file that the real-number model reads, evaluates the linear loop model (`model/loop.py`) at
+the extremes of the oscillator gain, and runs lock from reset on the SystemVerilog model with the
+controller. It prints `bw_mhz`, `peaking_db` and `lock_us` for the rows bandwidth_low, bandwidth_high,
+peaking and lock_time. The loop bench uses the same block measurements to compare the model's
+response to a phase step with the transistors' (`step_agree_pct`).
+
+Run it at one corner with `make model CORNER=ss`, which then runs the logic bench around the model.
+
+## Block measurements
+
+Every measurement is a transistor run on the corner's header and cells, made through
+`benches/simulate.py` with one ngspice thread.
+
+| Figure in the fit file | Run | How it is read |
+|---|---|---|
+| icp_up, icp_dn | bias and pump alone, one current switched on by static levels, vctrl held by a source that sweeps 0.30 to 0.90 V in 300 ns | mean of the source current over v_lo to v_hi |
+| v_lo, v_hi, v_hold | the same run | bias taps at the operating point |
+| r_filter, c1, c2 | two lf instances: one with its zero node held 0.1 V below its top, one with both nodes ramped together by 0.1 V around 0.60 V in 10 ns | R from the held current, C2 from the top current and C1 from the zero-node current during the ramp |
+| hold_tau | bias, pump and filter with hold closed, vctrl and C1 started at 0.85 V, 400 ns | slope of log(vctrl - v_hold) from 60 to 400 ns |
+| pfd_reset | pfd loaded by the pump, both inputs on the same reference through 100 ohm, three cycles | time a cycle with up and dn both above vdd/2 |
+| osc_band, osc_global | the core with its coils, four tank buffers, D1, D3, the sequence flop and the serializer loads, at a fixed vctrl, 4 ns at 50 steps a cycle and reltol 1e-3 | frequency of the I tank over the last 8 cycles |
+
+The ramped filter run is a small-signal measurement in all but name: the 0.1 V swing leaves the rppd
+and cmim values where they are at 0.60 V.
+
+### Oscillator
+
+The tuning curve of a band is written as 1/f^2 = a_band + G(v). The varactor part G(v) is the same on
+every band, and a band only moves a_band. The bench therefore runs the reference band (band 7) at
+0.350, 0.475, 0.600, 0.725 and 0.850 V and fits G as a cubic, then runs every other band once at
+v_hold. Each of those runs gives that band's a_band. A straight line through the a_band values gives
+osc_global, and every measured band gets its own osc_band cubic in f. The local gain follows as
+df/dv = -f^3 / 2 dG/dv, so the bands that reach 5.90 GHz have the larger gain, as seen on the
+transistors.
+
+The bands that the search can pick are those whose range over v_lo to v_hi meets 5.62 to 5.90 GHz,
+because only there can a target settle with vwin inside. Bands 5 and 9 are run with the reference
+band, and the set is then completed with one run a band until every band in it has been measured.
+
+This form was checked against fixed-vctrl runs at six levels on bands 4, 7 and 10 at tt (scratch
+runs g_b4, g_b7 and g_b10, schematic, 4.5 ns each). With G taken from band 7 and one anchor at
+0.45 V, band 4 is predicted within 2.7 MHz and band 10 within 1.1 MHz. The gain over each 0.1 V step
+is predicted within 8 % on band 4 (403 against 376 MHz/V over 0.45 to 0.55 V is the worst) and 4 % on
+band 10. The cubic of band 7 itself stays within 1.3 MHz of its runs.
+
+#### Why fixed levels and not a vctrl ramp
+
+One transient a band with vctrl ramped across the window would be cheaper, but the slice-B varactor
+gates sit behind 0.26 pF and 20 kohm, a time constant of about 6 ns, so their bias does not follow a
+ramp of a few nanoseconds. Averaging a down and an up sweep does not cancel it, because at this speed
+the gates follow vctrl through the capacitive divider on both sweeps and the error has the same sign.
+The table compares band 7 at tt (schematic, scratch runs ramp_b7 and rampup_b7, 2.5 ns of start-up,
+then 4 ns down and 4 ns up between 0.32 and 0.88 V, or up first) with fixed-vctrl runs of 9 ns.
+
+| Run | Error at 0.35, 0.50, 0.65, 0.80 V (MHz) | Gain over 0.35-0.50, 0.50-0.65, 0.65-0.80 V (MHz/V) | CPU (s) |
+|---|---|---|---|
+| fixed vctrl, four runs | 0 (reference) | 290, 367, 309 | 22 to 30 each |
+| ramp, down then up, sweeps averaged | +8.1, +4.0, -0.4, -0.3 | 263, 338, 310 | 32 |
+| ramp, up then down, sweeps averaged | +1.6, -2.5, -2.4, +0.6 | 263, 368, 329 | 36 |
+
+A ramp slow enough to settle the gates (about 20 ns a sweep) would cost about 50 s a band, more than
+the five fixed levels and one anchor a band that the bench now takes.
+
+#### Run length and deck
+
+The runs stop at 4 ns. Cutting the tt runs above at 4.0 ns reads every frequency 0.10 to 0.29 MHz above
+the 4.5 ns value, nearly the same at every level, so the gain moves by less than 0.5 MHz/V. At
+3.5 ns the offset grows to 0.45 to 0.84 MHz. The serializer loads take their bias from the IP's own
+bias cell instead of a second one: band 7 at 0.60 V then reads 5.72699 against 5.72687 GHz, and the run
+takes 15.9 against 18.1 s (scratch runs light_b7 and full_b7, tt, side by side). Trapezoidal
+integration at 50 steps a cycle reads every frequency about 0.1 % low (`doc/qvco.md`), which leaves
+the gain alone and moves a band by about a tenth of a band step.
+
+## Linear model
+
+`model/loop.py` gives the pump's impedance, the open loop, the jitter transfer and its figures:
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2 + s R C1 C2))
+    G(s) = Icp KVCO Z(s) / (N s)        (Icp in A, KVCO in Hz/V; the two factors of 2 pi cancel)
+    H(s) = G(s) / (1 + G(s))            (phi_out / (N phi_ref))
+
+The bandwidth is the highest frequency where |H| falls through 1/sqrt(2), found on a grid and refined
+by bisection, and the peaking is the largest |H| above 0 dB. The tests hold the bandwidth to the
+second-order closed form with C2 = 0 within 1e-6, the peaking likewise, and the plan's 3.07 MHz and
+0.83 dB. Icp is the mean of icp_up and icp_dn.
+
+### Which bandwidth is printed
+
+One figure serves both bandwidth rows, so the bench evaluates the loop at the lowest and the highest
+local KVCO inside vwin on every band that the search can pick, and prints as `bw_mhz` the end with the
+smaller signed margin: the bandwidth less 2.0 MHz at the lowest KVCO, or 4.5 MHz less the bandwidth at
+the highest. A miss at either end then shows in its own row. Both ends are printed as well
+(`bw_low_kvco_mhz`, `bw_high_kvco_mhz`), and `peaking_db` is the larger of the two peakings.
+`kvco_target_min_mhz_per_v` and `kvco_target_max_mhz_per_v` give the gain where the band's frequency
+is also inside 5.62 to 5.90 GHz, the points where a target can really settle, and
+`bw_target_high_kvco_mhz` the bandwidth at the highest of them. They gate nothing.
+
+## Lock from reset
+
+`lock_us` is the worst lock time of the controller's RTL around the real-number model
+(`tb/lock_run.sv`, compiled with Icarus in the run folder) over six targets: 5.62, 5.69, 5.76, 5.83
+and 5.90 GHz, and a count tie at the hold point of the middle band that the search can pick. The
+bench fails when any of these runs raises error or does not lock.
+
+## Step comparison
+
+The loop bench writes a fit file of its own in its run folder from the lock band's curve (its three
+fit runs), the band step of its band estimate and the same block runs as above, which adds about
+20 CPU seconds to a bench of 2,000 to 2,900. It then runs `tb/step_run.sv` on the lock band and the
+lock point, with and without the 100 ps step, for twelve reference cycles. Both the transistors' and
+the model's responses are taken as the stepped run less its twin from the first cycle that carries
+the step, so that a preset off frequency drifts out. step_agree_pct is the largest gap between the
+two over the last four cycles, each as a share of the transistors' own correction in that cycle (the
+step less the error). The measure fails when the transistors do not correct the step.
+
+The unit tests in `tests/test_step_agree.py` take both responses from the continuous-time linear
+model. Equal models read 0 %, a drift common to the step run and its twin reads 0 %, a model whose
+error grows the wrong way reads above 20 %, and models at 1.3 and 1/1.3 times the pump current read
+25 % and 30 %. One test compares the recorded ten-cycle runs of the loop bench at tt, half mode
+(`tests/cases/step_tt_half.txt`), with the linear model at the measured Icp, R, C1, C2 and the lock
+band's gain. They agree to 12.7 %, but the record matches the continuous-time model best at about
+1.15 times its pump current, so the model at 1.3 times reads only 12.4 % against it. That case is
+kept as a listed miss, and the real comparison is with the sampled real-number model.
+
+## Results
+
+Model figures from `signoff sim signoff/nelquad.toml model --corner CORNER` (schematic blocks, linear
+model). `lock_us` is not measured yet, because the real-number model and its lock run are not built.
+
+RESULTS_TABLE
+
+The loop misses bandwidth_high at tt and ff. Its bandwidth reaches 4.8 and 5.3 MHz at the highest
+local KVCO, which lies on the fastest band that the search can pick (band 3 at tt, band 5 at ff), as
+the design review found on the lock bands. Where a target can settle the gain is a little lower, and
+the bandwidth there is still above 4.5 MHz at ff. This is the open choice of a loop gain centred on
+the measured KVCO, a flatter KVCO or a calibrated pump current.
+
+## CPU time
+
+CPU_TABLE
