@@ -207,3 +207,11 @@ def test_step_run_lines_are_parsed():
 def test_garbled_step_run_fails(text):
     with pytest.raises(MeasureError):
         loop_bench.model_errors(text)
+
+
+def test_fit_file_of_the_model_reads_here():
+    # the real-number model's own test inputs read the same way
+    fit = model.read_fit(CASES / "fit_tt.txt")
+    assert fit["n_div"] == 32 and fit["c2"] == pytest.approx(1e-12)
+    with pytest.raises(MeasureError):
+        model.read_fit(CASES / "fit_garbled.txt")
