@@ -215,3 +215,12 @@ def test_fit_file_of_the_model_reads_here():
     assert fit["n_div"] == 32 and fit["c2"] == pytest.approx(1e-12)
     with pytest.raises(MeasureError):
         model.read_fit(CASES / "fit_garbled.txt")
+
+
+def test_lock_targets_span_the_range_with_a_tie():
+    built, frequency = synthetic_oscillator((5, 7, 9))
+    taps = {"v_lo": 0.40, "v_hi": 0.80, "v_hold": 0.48}
+    targets, tie_band = model.lock_targets(built, taps)
+    assert targets[0] == pytest.approx(5.62e9) and targets[4] == pytest.approx(5.90e9)
+    assert tie_band in built.pickable(0.40, 0.80)
+    assert targets[-1] == pytest.approx(frequency(tie_band, 0.48), rel=1e-9)
