@@ -32,7 +32,6 @@ HOLD_START = 0.85
 HOLD_STOP = 400e-9
 HOLD_FIT = (60e-9, 400e-9)
 RESET_CYCLES = 3
-LOCK_TIES = 1
 FIT_NAME = "nelquad.fit"
 
 
