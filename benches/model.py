@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model bench
 
+import concurrent.futures
 import importlib.util
 import os
 import subprocess
@@ -440,10 +441,13 @@ def lock_targets(oscillator, taps):
 
 def lock_times(here, fit_path, targets):
     binary = compile_bench(here, "lock_run")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=simulate.jobs()) as pool:
+        futures = [pool.submit(run_vvp, binary, [f"+fit={fit_path}", f"+target={target:.6e}"],
+                               here.folder / f"lock_run_{index}.log")
+                   for index, target in enumerate(targets)]
+        results = [future.result() for future in futures]
     times, cpu = [], 0.0
-    for index, target in enumerate(targets):
-        text, status, seconds = run_vvp(binary, [f"+fit={fit_path}", f"+target={target:.6e}"],
-                                        here.folder / f"lock_run_{index}.log")
+    for index, (target, (text, status, seconds)) in enumerate(zip(targets, results)):
         cpu += seconds
         if status != 0:
             raise simulate.SimulationError(f"lock run at {target / 1e9:.4f} GHz failed (exit {status}); "
