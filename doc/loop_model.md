@@ -101,9 +101,10 @@ is also inside 5.62 to 5.90 GHz, the points where a target can really settle, an
 ## Lock from reset
 
 `lock_us` is the worst lock time of the controller's RTL around the real-number model
-(`tb/lock_run.sv`, compiled with Icarus in the run folder) over six targets: 5.62, 5.69, 5.76, 5.83
-and 5.90 GHz, and a count tie at the hold point of the middle band that the search can pick. The
-bench fails when any of these runs raises error or does not lock.
+(`tb/lock_run.sv`, compiled with Icarus in the run folder, `doc/model.md`) over six targets: 5.62,
+5.69, 5.76, 5.83 and 5.90 GHz, and a count tie at the hold point of the middle band that the search
+can pick. The runs read the fit file that the bench has just written, two at a time. The bench fails
+when any of these runs raises error or does not lock.
 
 ## Step comparison
 
@@ -127,8 +128,8 @@ kept as a listed miss, and the real comparison is with the sampled real-number m
 
 ## Results
 
-Model figures from `signoff sim signoff/nelquad.toml model --corner CORNER` (schematic blocks, linear
-model). `lock_us` is not measured yet, because the real-number model and its lock run are not built.
+Model figures from `signoff sim signoff/nelquad.toml model --corner CORNER` (schematic blocks, the
+linear model for bandwidth and peaking, the real-number model with the controller's RTL for lock).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
