@@ -23,8 +23,8 @@ Every measurement is a transistor run on the corner's header and cells, made thr
 | pfd_reset | pfd loaded by the pump, both inputs on the same reference through 100 ohm, three cycles | time a cycle with up and dn both above vdd/2 |
 | osc_band, osc_global | the core with its coils, four tank buffers, D1, D3, the sequence flop and the serializer loads, at a fixed vctrl, 4 ns at 50 steps a cycle and reltol 1e-3 | frequency of the I tank over the last 8 cycles |
 
-The ramped filter run is a small-signal measurement in all but name: the 0.1 V swing leaves the rppd
-and cmim values where they are at 0.60 V.
+The ramped filter run stands for a small-signal run, because its 0.1 V swing leaves the rppd and cmim
+values at those of 0.60 V.
 
 ### Oscillator
 
