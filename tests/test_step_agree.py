@@ -1,6 +1,7 @@
 # Step agreement tests
 
 import importlib.util
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop as loop_bench  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -122,3 +124,42 @@ def test_twin_without_step_fails():
     errors = np.linspace(0, 10e-12, 10)
     with pytest.raises(MeasureError):
         measure.stepped_cycles(errors, errors, STEP)
+
+
+# the recorded transistor response against the real-number model's step run
+
+@pytest.fixture(scope="module")
+def step_run_image(tmp_path_factory):
+    image = tmp_path_factory.mktemp("step_agree") / "step_run.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "nelquad_model.sv"),
+                    str(ROOT / "tb" / "step_run.sv")], check=True)
+    return image
+
+
+def real_model(image, scale):
+    """The model's stepped less twin response on the recorded run's band, lock point and fit."""
+    errors = {}
+    for step_ps in (100, 0):
+        text = subprocess.run(["vvp", "-n", str(image), f"+fit={CASES / 'fit_loop_tt.txt'}", "+band=7",
+                               "+v_start=0.6900", f"+step_ps={step_ps}", "+cycles=12",
+                               f"+icp_scale={scale}"], capture_output=True, text=True, check=True).stdout
+        errors[step_ps] = loop_bench.model_errors(text)
+    return measure.stepped_cycles(errors[100], errors[0], STEP)
+
+
+def recorded_full():
+    table = np.loadtxt(CASES / "step_tt_full.txt", comments="#")
+    return table[:, 1] * 1e-12
+
+
+def test_real_model_agrees_with_the_recorded_transistors(step_run_image):
+    transistor = recorded_full()
+    response = real_model(step_run_image, 1.0)[:transistor.size]
+    assert measure.step_agree_pct(transistor, response, STEP) < 10
+
+
+@pytest.mark.parametrize("scale", [1.3, 1 / 1.3])
+def test_real_model_off_by_thirty_percent_fails(step_run_image, scale):
+    transistor = recorded_full()
+    response = real_model(step_run_image, scale)[:transistor.size]
+    assert measure.step_agree_pct(transistor, response, STEP) > 20
