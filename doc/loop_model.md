@@ -109,22 +109,37 @@ when any of these runs raises error or does not lock.
 ## Step comparison
 
 The loop bench writes a fit file of its own in its run folder from the lock band's curve (its three
-fit runs), the band step of its band estimate and the same block runs as above, which adds about
-20 CPU seconds to a bench of 2,000 to 2,900. It then runs `tb/step_run.sv` on the lock band and the
-lock point, with and without the 100 ps step, for twelve reference cycles. Both the transistors' and
-the model's responses are taken as the stepped run less its twin from the first cycle that carries
-the step, so that a preset off frequency drifts out. step_agree_pct is the largest gap between the
-two over the last four cycles, each as a share of the transistors' own correction in that cycle (the
-step less the error). The measure fails when the transistors do not correct the step.
+fit runs), the band step of its band estimate and the same block runs as above. These add about 12 CPU
+seconds to a bench of 2,000 to 3,400. It then runs `tb/step_run.sv` on the lock band and the lock
+point, with and without the 100 ps step, for twelve reference cycles. Both the transistors' and the
+model's responses are taken as the stepped run less its twin from the first cycle that carries the
+step, so that a preset off frequency drifts out. step_agree_pct is the largest gap between the two
+over the last four cycles, each as a share of the transistors' own correction in that cycle (the step
+less the error). The measure fails when the transistors do not correct the step.
 
-The unit tests in `tests/test_step_agree.py` take both responses from the continuous-time linear
-model. Equal models read 0 %, a drift common to the step run and its twin reads 0 %, a model whose
-error grows the wrong way reads above 20 %, and models at 1.3 and 1/1.3 times the pump current read
-25 % and 30 %. One test compares the recorded ten-cycle runs of the loop bench at tt, half mode
-(`tests/cases/step_tt_half.txt`), with the linear model at the measured Icp, R, C1, C2 and the lock
-band's gain. They agree to 12.7 %, but the record matches the continuous-time model best at about
-1.15 times its pump current, so the model at 1.3 times reads only 12.4 % against it. That case is
-kept as a listed miss, and the real comparison is with the sampled real-number model.
+The loop bench at tt (`signoff sim signoff/nelquad.toml loop --corner tt`, full mode, schematic)
+gives the following, in ps, with step_agree_pct = 4.9 %.
+
+| Cycle after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| transistors | -100.0 | -97.3 | -91.6 | -83.9 | -75.3 | -66.6 | -58.1 | -50.1 | -42.6 |
+| model | -100.0 | -95.5 | -88.6 | -80.8 | -72.7 | -64.9 | -57.5 | -50.7 | -44.4 |
+
+The same run reads lock = 1, a correction of 57.4 ps, a twin drift of -3.8 ps a cycle and 26.0 mW, as
+before, and took 3,379 CPU seconds under a load of about 7 (settling run 837 s, ten-cycle runs 1,055
+and 1,018 s). Its block runs took 11.8 s and the two model runs 0.1 s.
+
+Against that record, the model at 1.3 times its pump current (`+icp_scale=1.3`) reads 32.1 %, at
+1/1.3 times 21.5 % and at 1.25 times 27.7 %, so a loop gain 25 % off fails the row.
+`tests/test_step_agree.py` keeps this as a test on the recorded response and its fit file
+(`tests/cases/step_tt_full.txt`, `tests/cases/fit_loop_tt.txt`). Its other tests take both responses
+from the continuous-time linear model: equal models read 0 %, a drift common to the step run and its
+twin reads 0 %, a model whose error grows the wrong way reads above 20 %, and models at 1.3 and 1/1.3
+times the pump current read 25 % and 30 %. One more test compares the recorded half-mode runs of the
+loop bench at tt (`tests/cases/step_tt_half.txt`) with the linear model. They agree to 12.7 %, but the
+record matches the continuous-time model best at about 1.15 times its pump current, so the linear
+model at 1.3 times reads only 12.4 % against it. That case is kept as a listed miss, and the row is
+judged against the sampled real-number model.
 
 ## Results
 
