@@ -21,7 +21,7 @@ Every measurement is a transistor run on the corner's header and cells, made thr
 | r_filter, c1, c2 | two lf instances: one with its zero node held 0.1 V below its top, one with both nodes ramped together by 0.1 V around 0.60 V in 10 ns | R from the held current, C2 from the top current and C1 from the zero-node current during the ramp |
 | hold_tau | bias, pump and filter with hold closed, vctrl and C1 started at 0.85 V, 400 ns | slope of log(vctrl - v_hold) from 60 to 400 ns |
 | pfd_reset | pfd loaded by the pump, both inputs on the same reference through 100 ohm, three cycles | time a cycle with up and dn both above vdd/2 |
-| osc_band, osc_global | the core with its coils, four tank buffers, D1, D3, the sequence flop and the serializer loads, at a fixed vctrl, 4 ns at 50 steps a cycle and reltol 1e-3 | frequency of the I tank over the last 8 cycles |
+| osc_band, osc_global | the core with its coils, four tank buffers, D1, D3, the sequence flop and the serializer loads, at a fixed vctrl, 3.5 ns at 50 steps a cycle and reltol 1e-3 | frequency of the I tank over the last 8 cycles |
 
 The ramped filter run stands for a small-signal run, because its 0.1 V swing leaves the rppd and cmim
 values at those of 0.60 V.
@@ -155,16 +155,17 @@ linear model for bandwidth and peaking, the real-number model with the controlle
 | hold_tau (ns) | 1,100 | 1,422 | 863 |
 | pfd_reset (ps) | 273 | 381 | 203 |
 | bands the search can pick | 3 to 9 | 2 to 7 | 5 to 12 |
-| lowest local KVCO inside vwin (MHz/V) | 230 (band 9) | 206 (band 7) | 184 (band 12) |
-| highest local KVCO inside vwin (MHz/V) | 415 (band 3) | 409 (band 2) | 418 (band 5) |
-| bandwidth at the lowest KVCO (MHz) | 2.59 | 2.11 | 2.34 |
-| bandwidth at the highest KVCO (MHz) | 4.81 | 4.36 | 5.33 |
-| bw_mhz (the end with the smaller margin) | 4.81 | 2.11 | 5.33 |
-| peaking_db | 0.94 | 0.94 | 1.22 |
-| highest KVCO where a target can settle (MHz/V), bandwidth there (MHz) | 400, 4.63 | 409, 4.36 | 404, 5.13 |
-| cpu_s | 170 | 186 | 184 |
+| lowest local KVCO inside vwin (MHz/V) | 230 (band 9) | 206 (band 7) | 185 (band 12) |
+| highest local KVCO inside vwin (MHz/V) | 413 (band 3) | 409 (band 2) | 417 (band 5) |
+| bandwidth at the lowest KVCO (MHz) | 2.60 | 2.12 | 2.35 |
+| bandwidth at the highest KVCO (MHz) | 4.80 | 4.36 | 5.32 |
+| bw_mhz (the end with the smaller margin) | 4.80 | 2.12 | 5.32 |
+| peaking_db | 0.94 | 0.94 | 1.21 |
+| highest KVCO where a target can settle (MHz/V), bandwidth there (MHz) | 399, 4.61 | 409, 4.35 | 403, 5.12 |
+| lock_us, and its target | 14.62 (5.62 GHz) | 15.84 (tie at band 5, 5.6658 GHz) | 15.97 (5.62 GHz) |
+| cpu_s, of which the lock runs | 166, 25 | 172, 23 | 195, 25 |
 
-The loop misses bandwidth_high at tt and ff. Its bandwidth reaches 4.8 and 5.3 MHz at the highest
+The loop misses bandwidth_high at tt and ff. Its bandwidth reaches 4.80 and 5.32 MHz at the highest
 local KVCO, which lies on the fastest band that the search can pick (band 3 at tt, band 5 at ff), as
 the design review found on the lock bands. Where a target can settle the gain is a little lower, and
 the bandwidth there is still above 4.5 MHz at ff. This is the open choice of a loop gain centred on
@@ -172,23 +173,23 @@ the measured KVCO, a flatter KVCO or a calibrated pump current.
 
 ## CPU time
 
-The bench takes 170 to 186 CPU seconds a corner, above the 150 it aims at. Nearly all of it is the
-oscillator runs, 12 to 17 s each (11 at tt, 12 at ss and ff). The block runs take about 11 s in all,
-7 s of it the reset run. At ss two of the runs (bands 1 and 9) fall outside the final set of bands.
-The figures come from the runs above, made with two runs side by side while the machine carried a
-load of about 7, which raises CPU seconds by up to about 20 % (`doc/loop.md`).
+The bench takes 166 to 195 CPU seconds a corner, above the 150 it aims at. The oscillator runs take
+130 to 158 s of it (11 or 12 runs of 11 to 14 s), the block runs about 12 s (7 s of that the reset
+run) and the six lock runs 23 to 25 s. At ss two of the oscillator runs (bands 1 and 9) fall outside
+the final set of bands. The figures come from the runs above, made two runs side by side while the
+machine carried a load of about 7, which raises CPU seconds by up to about 20 % (`doc/loop.md`).
 
 | Change | Measured against | CPU | Figures |
 |---|---|---|---|
 | fixed levels instead of a ramp a band | ramp runs of band 7, tt | 12 to 17 s a level and band, against 32 to 36 s a ramp | the ramp misses the gain by up to 9 % (table above) |
 | serializer loads on the IP's bias | the loaded core of the tuning bench, band 7, 0.60 V, tt | 15.9 against 18.1 s | +0.12 MHz |
 | oscillator runs 4.0 instead of 4.5 ns | the same tt runs cut at 4.0 ns | about 11 % less | +0.10 to +0.29 MHz, gain within 0.5 MHz/V |
+| oscillator runs 3.5 instead of 4.0 ns | the bench's runs at tt and ss cut at 3.5 ns | about 12 % less | same bands, KVCO ends within 1.1 MHz/V, bandwidth ends within 0.012 MHz |
 | reset run of 3 cycles at 20 ps instead of 4 at 10 ps | the first tt run of the bench | 7.2 against 15.6 s | 273 against 272 ps |
 
-Two levers remain. Stopping the oscillator runs at 3.5 ns would save about 12 % more for an offset
-of 0.45 to 0.84 MHz, which was not checked at ss, where the core starts the slowest. The first
-anchors (bands 5 and 9) could follow the band step of the reference corner instead of being fixed,
-which would have saved two runs at ss.
+The first anchors (bands 5 and 9) could follow the band step of the reference corner instead of
+being fixed, which would have saved two runs at ss. Stopping at 3.0 ns moves the frequencies by
+about 1.5 MHz at tt and drops band 3 from the set, so 3.5 ns is kept.
 
 The pump-mirror fault reruns this bench at every corner, so the bench and its fault add about
 1,100 CPU seconds to a sign-off run.
@@ -198,6 +199,6 @@ The pump-mirror fault reruns this bench at every corner, so the bench and its fa
 | Failure | Cause | Fix or status |
 |---|---|---|
 | A ramp of 4 ns a sweep read band 7 up to 8 MHz high at 0.35 V and its gain up to 9 % low (tt, scratch runs ramp_b7 and rampup_b7) | the slice-B varactor gates settle through 20 kohm and 0.26 pF in about 6 ns | fixed-vctrl runs on one band and one run a band at v_hold, with the 1/f^2 form |
-| bandwidth_high missed at tt (4.81 MHz) and ff (5.33 MHz), attempt 1, this release's loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 415 and 418 MHz/V inside vwin, against 230 and 184 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | open: a loop gain centred on the measured KVCO, a flatter KVCO, a narrower vwin or a calibrated pump current |
+| bandwidth_high missed at tt (4.80 MHz) and ff (5.32 MHz), attempt 1, this release's loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 413 and 417 MHz/V inside vwin, against 230 and 185 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | open: a loop gain centred on the measured KVCO, a flatter KVCO, a narrower vwin or a calibrated pump current |
 | A unit test held the third-order loop below the second-order one | C2 costs phase margin, so the loop peaks more and its -3 dB point moves up (3.07 against 2.73 MHz for the plan's values) | the test now holds the opposite, as the plan's own figures show |
 | The recorded transistor response does not reject the continuous-time model at 1.3 times the pump current (12.4 %) | the continuous-time model corrects more slowly than the sampled loop | listed miss in `tests/test_step_agree.py`; the loop bench compares with the sampled real-number model |
