@@ -66,9 +66,10 @@ the five fixed levels and one anchor a band that the bench now takes.
 
 #### Run length and deck
 
-The runs stop at 4 ns. Cutting the tt runs above at 4.0 ns reads every frequency 0.10 to 0.29 MHz above
-the 4.5 ns value, nearly the same at every level, so the gain moves by less than 0.5 MHz/V. At
-3.5 ns the offset grows to 0.45 to 0.84 MHz. The serializer loads take their bias from the IP's own
+The runs stop at 3.5 ns, while the amplitude is still settling. Cutting the 4.5 ns scratch runs above
+at 3.5 ns reads every frequency 0.45 to 0.84 MHz higher, nearly the same at every level, so the gain
+moves by about 1 MHz/V. The bench's own runs at tt and ss, cut from 4.0 to 3.5 ns, give the same bands,
+KVCO ends within 1.1 MHz/V and bandwidth ends within 0.012 MHz. The serializer loads take their bias from the IP's own
 bias cell instead of a second one: band 7 at 0.60 V then reads 5.72699 against 5.72687 GHz, and the run
 takes 15.9 against 18.1 s (scratch runs light_b7 and full_b7, tt, side by side). Trapezoidal
 integration at 50 steps a cycle reads every frequency about 0.1 % low (`doc/qvco.md`), which leaves
