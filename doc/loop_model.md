@@ -172,6 +172,18 @@ the design review found on the lock bands. Where a target can settle the gain is
 the bandwidth there is still above 4.5 MHz at ff. This is the open choice of a loop gain centred on
 the measured KVCO, a flatter KVCO or a calibrated pump current.
 
+## Pump-mirror fault
+
+The fault `fault_pump_mirror` (`tests/faults/pump_mirror.patch`) doubles the widths and fingers of the
+pump's up source and down sink (XM27 and XM29 in `cells/cp.spice`) and leaves their cascodes alone. It
+reruns this bench at every corner and must fail bandwidth_high. At ss, the one corner where that row
+passes without it, the bench on the patched netlist (scratch run fault_ss, `benches/model.py` run by
+hand on the sign-off netlist with the two lines changed, schematic) reads icp_up 269.2 uA and icp_dn
+277.0 uA, not twice the current, because the unchanged cascodes leave the doubled sources close to
+triode. The bandwidth at the highest KVCO then reads 7.83 MHz against 4.36 MHz, so the row fails. At
+tt and ff the row already fails without the fault, so the fault cannot be shown there until the
+loop's bandwidth is mended.
+
 ## CPU time
 
 The bench takes 166 to 195 CPU seconds a corner, above the 150 it aims at. The oscillator runs take
