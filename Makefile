@@ -18,11 +18,12 @@ bench_halfrate := halfrate
 bench_pfdcp := pfdcp
 bench_loop := loop
 
-.PHONY: help loop bench logic logic-sweep test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model logic logic-sweep test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
 	@echo "make bench BLOCK=qvco|halfrate|pfdcp|loop [CORNER=...]"
+	@echo "make model [CORNER=tt|ss|ff]   fits, linear loop, lock on the model, then the logic bench"
 	@echo "make logic     controller logic bench on the model and its reset test"
 	@echo "make logic-sweep  lock from reset over 5.62 to 5.90 GHz and the bands' hold points"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
@@ -38,6 +39,13 @@ check-block:
 
 loop: check-corner check-mode
 	NQ_MODE=$(MODE) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the model bench writes its fit file in its run folder; the logic bench runs even when a row misses
+model: check-corner
+	@status=0; echo "== bench model at $(CORNER)"; \
+	signoff sim $(CONFIG) model --corner $(CORNER) || status=1; \
+	echo "== logic bench"; \
+	$(MAKE) --no-print-directory logic || status=1; exit $$status
 
 bench: check-block check-corner
 	@for name in $(bench_$(BLOCK)); do \
