@@ -11,9 +11,9 @@ from simulate import progress, report
 BANDS = (0, 15)
 VCTRL = 0.60
 KICK = 1e-9
-# Band 15 at ss regrows slowly after the wrong-order drive, and band 0 keeps a slow swing drift,
-# so each band stops where every corner and seed has settled to 0.1 deg and 1 %.
-STOP = {0: 12e-9, 15: 20e-9}
+# Band 0 keeps a slow swing drift of about 0.1 % a ns. At 12 ns every corner and seed reads within
+# 0.1 deg and 1 % of a 20 ns run.
+STOP = {0: 12e-9, 15: 12e-9}
 CYCLES = 12
 SWING_CYCLES = 4
 SETTLE_CHECK = 1e-9
@@ -22,20 +22,34 @@ STEPS_PER_CYCLE = 50
 OPTIONS = "reltol=1e-3"
 
 
-def core_deck(here, band):
+def core_deck(here, band, stop=None, swapped_flop=True, includes=()):
+    """The loaded core at a band, started Q ahead of I.
+
+    includes are cell files that the corner's netlist does not hold.
+    """
     tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
-    body = "\n".join([
-        fixtures.loaded_core(here, band, VCTRL, seq_en=True),
-        "* second flop with clock and data swapped: reads Q leading I",
-        "xseq_swap iq_p iq_n ii_p ii_n seq_en seq_swap vbn vdd vss seqflop",
-        "* drive the tanks in the wrong order, Q ahead of I, then release",
-        fixtures.kick(*tank, fixtures.F_TARGET, lead="q", amplitude=3e-3, stop=KICK),
-    ])
-    vectors = {"out_i": "v(ck_ip)-v(ck_in)", "out_q": "v(ck_qp)-v(ck_qn)",
-               "seq_right": "v(seq)", "seq_swapped": "v(seq_swap)"}
+    lines = [f".include {simulate.ROOT / name}" for name in includes]
+    lines.append(fixtures.loaded_core(here, band, VCTRL, seq_en=True))
+    vectors = {"out_i": "v(ck_ip)-v(ck_in)", "out_q": "v(ck_qp)-v(ck_qn)", "seq_right": "v(seq)"}
+    if swapped_flop:
+        lines += ["* second flop with clock and data swapped: reads Q leading I",
+                  "xseq_swap iq_p iq_n ii_p ii_n seq_en seq_swap vbn vdd vss seqflop"]
+        vectors["seq_swapped"] = "v(seq_swap)"
+    lines += ["* drive the tanks in the wrong order, Q ahead of I, then release",
+              fixtures.kick(*tank, fixtures.F_TARGET, lead="q", amplitude=3e-3, stop=KICK)]
     step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
-    return simulate.deck(here, f"core from Q-leads-I start, band {band}", body, vectors, STOP[band], step,
-                          options=OPTIONS)
+    return simulate.deck(here, f"core from Q-leads-I start, band {band}", "\n".join(lines), vectors,
+                         stop or STOP[band], step, options=OPTIONS)
+
+
+def settled_figures(waves, band):
+    """Phase and swing at the end of a run, after printing how far they moved in its last ns."""
+    end = waves["time"][-1]
+    lead, swing = window_figures(waves, end)
+    earlier_lead, earlier_swing = window_figures(waves, end - SETTLE_CHECK)
+    progress(f"band {band}: over the last {SETTLE_CHECK * 1e9:.0f} ns the phase moved "
+             f"{lead - earlier_lead:+.3f} deg and the swing {100 * (swing / earlier_swing - 1):+.2f} %")
+    return lead, swing
 
 
 def window_figures(waves, end):
@@ -59,17 +73,12 @@ def main():
     leads, swings = [], []
     for band in BANDS:
         waves = runs[f"band{band:02d}"][0]
-        end = waves["time"][-1]
-        lead, swing = window_figures(waves, end)
+        lead, swing = settled_figures(waves, band)
         right = waves["seq_right"][-1] > here.vdd / 2
         swapped = waves["seq_swapped"][-1] > here.vdd / 2
-        progress(f"band {band}: I leads Q by {lead:.2f} deg, {swing * 1e3:.0f} mVppd, "
-                 f"flop reads {int(right)} and swapped {int(swapped)}")
-
-        # show how far the figures still move
-        earlier_lead, earlier_swing = window_figures(waves, end - SETTLE_CHECK)
-        progress(f"band {band}: over the last {SETTLE_CHECK * 1e9:.0f} ns the phase moved "
-                 f"{lead - earlier_lead:+.3f} deg and the swing {100 * (swing / earlier_swing - 1):+.2f} %")
+        frequency = measure.frequency(waves["time"], waves["out_i"], cycles=CYCLES)
+        progress(f"band {band}: {frequency / 1e9:.4f} GHz, I leads Q by {lead:.2f} deg, "
+                 f"{swing * 1e3:.0f} mVppd, flop reads {int(right)} and swapped {int(swapped)}")
 
         sequence_right = sequence_right and right and not swapped
         leads.append(lead)

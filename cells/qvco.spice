@@ -12,8 +12,9 @@ XMpassQ tgQ en vbn vss sg13_lv_nmos w=2u l=0.13u $ passes vbn, carries no DC
 XMoffQ tgQ enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the tail off
 
 * mirror the tails from vbn
-XMtI tailI tgI vss vss sg13_lv_nmos w=150u l=0.5u ng=30 $ 30 mirror units, 3.0 mA
-XMtQ tailQ tgQ vss vss sg13_lv_nmos w=150u l=0.5u ng=30 $ 30 mirror units, 3.0 mA
+* vbn runs about 16 % low at ss, so 36 units there still give the 3.0 mA that start-up at band 15 needs.
+XMtI tailI tgI vss vss sg13_lv_nmos w=180u l=0.5u ng=36 $ 36 mirror units, 3.6 mA at tt
+XMtQ tailQ tgQ vss vss sg13_lv_nmos w=180u l=0.5u ng=36 $ 36 mirror units, 3.6 mA at tt
 
 * cross-couple the I tank, coupled to Q in phase
 XMxIp ip in sIp vss sg13_lv_nmos w=64u l=0.13u ng=32 $ start-up gain at band 15, ss
@@ -36,8 +37,8 @@ XCsQp sQp vss cap_cmim w=12u l=12u $ 0.22 pF, middle of the working range
 XCsQn sQn vss cap_cmim w=12u l=12u $ 0.22 pF, middle of the working range
 
 * set the fixed tank capacitance
-XCfI ip in cap_cmim w=14.3u l=14.3u $ sets band 0 near 6.2 GHz
-XCfQ qp qn cap_cmim w=14.3u l=14.3u $ sets band 0 near 6.2 GHz
+XCfI ip in cap_cmim w=14.35u l=14.35u $ centres the bands on 5.76 GHz at tt
+XCfQ qp qn cap_cmim w=14.35u l=14.35u $ centres the bands on 5.76 GHz at tt
 
 * load the tank nodes with about 100 um of wire
 CwIp ip vss 10f
