@@ -32,7 +32,7 @@ def halfrate_deck(here):
         f"rtank_n tank_n_source tank_n {SOURCE_OHMS}",
         "* int Q buffer, D3 and the two half-rate output buffers",
         "xint tank_p tank_n iq_p iq_n half_en vbn vdd vss cmlbuf",
-        "xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2",
+        "xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=2",
         "xhout_i d3_ip d3_in hck_ip hck_in half_en vbn vdd vss cmlbuf",
         "xhout_q d3_qp d3_qn hck_qp hck_qn half_en vbn vdd vss cmlbuf",
         "xser_hi hck_ip hck_in sbn vdd_ser vss serload",

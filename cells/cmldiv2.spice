@@ -1,27 +1,29 @@
 * CML divide-by-2 with quadrature outputs
-.subckt cmldiv2 ckp ckn ip in qp qn en vbn vdd vss
+* D3 takes scale=2, two latches in parallel in all but the clock pair, because its latch offset
+* sets the half-rate I/Q error. D1 and D2 keep scale=1.
+.subckt cmldiv2 ckp ckn ip in qp qn en vbn vdd vss scale=1
 
 * master latch, tracks while ckp is high
-XM1 ma ckp tm vss sg13_lv_nmos w=12u l=0.13u ng=6 $ steers the tail with 0.3 Vppd of clock
-XM2 mb ckn tm vss sg13_lv_nmos w=12u l=0.13u ng=6 $ steers the tail with 0.3 Vppd of clock
-XM3 in qn ma vss sg13_lv_nmos w=10u l=0.13u ng=5 $ tracking pair, small to keep the self-resonance near 3 GHz
-XM4 ip qp ma vss sg13_lv_nmos w=10u l=0.13u ng=5 $ tracking pair, small to keep the self-resonance near 3 GHz
-XM5 in ip mb vss sg13_lv_nmos w=20u l=0.13u ng=10 $ latch pair, twice the tracking pair for hold gain at ss
-XM6 ip in mb vss sg13_lv_nmos w=20u l=0.13u ng=10 $ latch pair, twice the tracking pair for hold gain at ss
-XR1 vdd ip vss rppd w=2u l=3.5u $ about 490 ohm, loop gain near 3
-XR2 vdd in vss rppd w=2u l=3.5u $ about 490 ohm, loop gain near 3
-XM7 tm tg vss vss sg13_lv_nmos w=75u l=0.5u ng=15 $ 1.5 mA nominal, about 1.2 mA at the tail's own drain voltage
+XM1 ma ckp tm vss sg13_lv_nmos w=12u l=0.13u ng=6 $ steers the tail with 0.3 Vppd of clock, kept at any scale for the buffer's load
+XM2 mb ckn tm vss sg13_lv_nmos w=12u l=0.13u ng=6 $ steers the tail with 0.3 Vppd of clock, kept at any scale for the buffer's load
+XM3 in qn ma vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ tracking pair, small to keep the self-resonance near 3 GHz
+XM4 ip qp ma vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ tracking pair, small to keep the self-resonance near 3 GHz
+XM5 in ip mb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ latch pair, twice the tracking pair for hold gain at ss
+XM6 ip in mb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ latch pair, twice the tracking pair for hold gain at ss
+XR1 vdd ip vss rppd w={2u*scale} l=3.5u $ about 490 ohm over scale, loop gain near 3
+XR2 vdd in vss rppd w={2u*scale} l=3.5u $ about 490 ohm over scale, loop gain near 3
+XM7 tm tg vss vss sg13_lv_nmos w={75u*scale} l=0.5u ng={15*scale} $ 1.5 mA nominal times scale, about 1.2 mA at the tail's own drain voltage
 
 * slave latch, tracks while ckn is high
 XM8 sa ckn ts vss sg13_lv_nmos w=12u l=0.13u ng=6 $ as the master
 XM9 sb ckp ts vss sg13_lv_nmos w=12u l=0.13u ng=6 $ as the master
-XM10 qn ip sa vss sg13_lv_nmos w=10u l=0.13u ng=5 $ as the master
-XM11 qp in sa vss sg13_lv_nmos w=10u l=0.13u ng=5 $ as the master
-XM12 qn qp sb vss sg13_lv_nmos w=20u l=0.13u ng=10 $ as the master
-XM13 qp qn sb vss sg13_lv_nmos w=20u l=0.13u ng=10 $ as the master
-XR3 vdd qp vss rppd w=2u l=3.5u $ as the master
-XR4 vdd qn vss rppd w=2u l=3.5u $ as the master
-XM14 ts tg vss vss sg13_lv_nmos w=75u l=0.5u ng=15 $ as the master
+XM10 qn ip sa vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ as the master
+XM11 qp in sa vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ as the master
+XM12 qn qp sb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ as the master
+XM13 qp qn sb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ as the master
+XR3 vdd qp vss rppd w={2u*scale} l=3.5u $ as the master
+XR4 vdd qn vss rppd w={2u*scale} l=3.5u $ as the master
+XM14 ts tg vss vss sg13_lv_nmos w={75u*scale} l=0.5u ng={15*scale} $ as the master
 
 * tail enable
 XM15 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
