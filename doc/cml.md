@@ -9,7 +9,7 @@ gate at vss when it is low. A disabled stage draws no current and its outputs re
 | Cell | Instances | Tail current, nominal |
 |---|---|---|
 | cmlbuf | out I, out Q, int I, int Q, hout I, hout Q | 2.5 mA |
-| cmldiv2 | D1, D2, D3 | 2 x 1.5 mA |
+| cmldiv2 | D1, D2 (scale=1), D3 (scale=2) | 2 x 1.5 mA times scale |
 | seqflop | one, on during the sequence check | 2 x 0.5 mA + 50 uA |
 | cml2cmos | one, behind D2 | 0.3 mA |
 | serload | model of the serializer clock input, one per output buffer | 1 mA |
@@ -40,6 +40,12 @@ clock period later, so I leads Q by 90 deg at the output.
 The latch pair is twice the tracking pair so that a latch still holds its state at ss when the clock
 only partly steers the tail. The loop then self-oscillates near 3 GHz, which puts the bottom of the
 sensitivity curve between 5.76 and 6.5 GHz.
+
+The parameter scale (default 1) widens the tracking and latch pairs, the loads and the tail by that
+factor, which puts scale latches in parallel at the same current density and the same speed. The clock
+pair stays at 12 um, so the buffer that drives the divider sees the same load at any scale. D1 and D2
+take scale=1. D3 takes scale=2, because its latch offset sets the half-rate I/Q error (see I/Q error
+of D3 below). D3 then draws twice the current of D1 while the half-rate path is on.
 
 When you simulate the divider, start it from an initial condition on one output (for example
 `.ic v(d1ip)={vdd-0.2}`). The circuit is exactly symmetric, so the operating point is the balanced
@@ -96,7 +102,8 @@ four serloads and the reference) and runs at about 8.5 s of one thread per simul
 
 ## Measured figures
 
-All figures are schematic, from the scratch decks named in each table (chain_<corner>_5.76_0.15_0 with
+The figures in this section were taken with the first-cut D3 (scale=1) and were not run again. All
+figures are schematic, from the scratch decks named in each table (chain_<corner>_5.76_0.15_0 with
 tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low end of the tank swing.
 
 | Figure | tt | ss | ff |
@@ -213,6 +220,51 @@ a cycle and new_halfrate_<corner> at 50, schematic).
 No run moves by more than 0.007 deg, and the bench takes about 150 CPU seconds over the three corners
 instead of 580.
 
+### I/Q error of D3 (half_iq)
+
+Without mismatch D3 gives exactly 90 deg, so half_iq is set by the offsets of D3, the int Q buffer and
+the hout buffers. The first-cut D3 missed the row at ss, seed 3 (attempt 1, 86.58 deg, runs
+new_halfrate_<corner> above). The candidates below were run on the halfrate bench's own decks at all
+18 seeds, with only D3's devices changed (schematic, scratch decks hs_<variant>_<corner><seed>). Because
+every candidate keeps the number and order of the devices, each seed draws the same normalised
+mismatch, scaled to the new sizes, so the columns compare like with like.
+
+| Variant | tt (deg) | ss (deg) | ff (deg) |
+|---|---|---|---|
+| first cut | 88.95 to 91.74 | 86.58 to 90.97 | 89.16 to 91.83 |
+| loads 4/7 um, same resistance | 89.00 to 91.45 | 86.81 to 90.66 | 89.12 to 91.57 |
+| tracking and latch pairs doubled, same tail | 87.30 to 92.11 | no division at any seed | 87.85 to 92.42 |
+| as above, with 4/7 um loads | 87.53 to 91.91 | no division at any seed | 87.96 to 92.02 |
+| scale=2, clock pair kept (attempt 2) | 88.39 to 91.63 | 87.47 to 91.87 | 88.73 to 91.76 |
+| scale=2 with the clock pair doubled too | 88.31 to 91.88 | 87.74 to 91.84 | 88.63 to 92.06 |
+
+Doubling the pairs at the same tail current, as first planned, lowers D3's self-oscillation so far
+that at ss it no longer follows the 5.76 GHz clock and runs near 1.95 GHz. Larger loads of the same
+resistance barely help, so the resistors are not the main source. Two latches in parallel keep the
+speed and should lower every offset of D3 by the square root of 2. They bring ss, seed 3, from 86.58 to
+88.80 deg. Doubling the clock pair as well gains 0.27 deg at the worst seed, but it adds about 15 fF a
+side to the int Q buffer's load and so to the core, and it was not taken.
+
+Note that the spread at tt did not shrink. Seed 6 reads 91.6 to 92.1 deg in every variant and seed 4
+moved down, so the int Q and hout buffers now carry a large part of the error. If half_iq misses again,
+attempt 3 is to lower the offset of the int Q and hout buffers (larger input pairs and loads at the
+same current density, checked against the int buffer's load on the tank).
+
+Attempt 2 (scale=2 for D3, clock pair kept) meets half_iq at every corner and seed. The table gives the
+halfrate bench's figures (`signoff sim signoff/nelquad.toml halfrate --corner <corner> --samples 6`,
+runs half_scale2_<corner>, schematic). CPU is the sum over the nominal run and the six seeds.
+
+| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 90.00 | 90.01 | 89.66 | 89.79 | 88.38 | 90.43 | 91.63 | 764 mVppd | 59 |
+| ss | 90.00 | 88.98 | 88.99 | 88.80 | 87.47 | 90.39 | 91.87 | 533 mVppd | 58 |
+| ff | 90.00 | 90.45 | 89.66 | 90.02 | 88.73 | 90.62 | 91.76 | 911 mVppd | 57 |
+
+The worst seed is ss, seed 4, at 87.47 deg, 0.47 deg inside the limit. The half-rate swing fell from
+584 to 533 mVppd at ss (801 to 764 at tt, 928 to 911 at ff), still well above the 400 mV of
+half_swing. Note that cells/nelquad.spice must instance D3 with scale=2 for the product to match this
+bench.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -225,3 +277,5 @@ instead of 580.
 | seqflop read 1 in both orders at ss | the 1/0.5 um PMOS mirror could not lift the amplifier output above the inverter threshold | 4/0.25 um mirror and an inverter threshold near 0.7 V |
 | Divider outputs stayed at zero in the first chain runs | the symmetric circuit starts on its balanced operating point | an initial condition on one output in every deck |
 | A plain zero-crossing count reported wrong division ratios below 4 GHz | clock feedthrough makes small glitches on the divider output at every clock edge | crossings are counted with 50 mV of hysteresis |
+| Doubling D3's tracking and latch pairs at the same tail stopped division at ss, where D3 ran near 1.95 GHz | the larger pairs' capacitance pulled the self-oscillation far below 2.88 GHz | D3 takes scale=2, two latches in parallel with twice the tail and half the load resistance, which keeps the speed |
+| Turning mismatch off for one group of D3's devices at a time (instance parameter mm_ok=0) could not apportion the offset | the leads did not add up (each group alone moved ss, seed 3, by 1.5 to 4.3 deg, against 3.4 deg in all), which shows that the other devices' draws changed | candidates were compared with the same device count and order, which keeps each seed's draws |

@@ -9,7 +9,7 @@ by the other tank: the I coupling gates by Q in phase (qp, qn), and the Q coupli
 (in, ip). A cap_cmim mode-select capacitor C_sel sits at each of the four series nodes (source of a pair
 device, drain of its coupling device). With this gate map and C_sel, I leads Q by 90 deg at the ports.
 
-Each tail mirrors vbn at 30 units (3.0 mA) and is switched at its gate by en. With en low the tails carry
+Each tail mirrors vbn at 36 units (3.6 mA at tt) and is switched at its gate by en. With en low the tails carry
 no current, and the core draws about 60 uA, mostly in the varactor bias ladder.
 
 | Port | Function |
@@ -26,9 +26,9 @@ no current, and the core draws about 60 uA, mostly in the varactor bias ladder.
 |---|---|---|
 | cross-coupled pair | 64/0.13 um, 32 fingers | start-up margin at band 15, ss |
 | coupling devices | 96/0.13 um, 48 fingers | coupling strength, 1.5 times the pair |
-| tail | 150/0.5 um, 30 fingers | 3.0 mA a tank from vbn |
+| tail | 180/0.5 um, 36 fingers | 3.6 mA a tank from vbn at tt, and 3.0 mA at ss, where vbn runs 16 % low |
 | C_sel | cap_cmim 12 x 12 um (0.22 pF), four | balances the two mode margins (below) |
-| fixed tank capacitor | cap_cmim 14.3 x 14.3 um across each tank | places band 0 near 6.2 GHz |
+| fixed tank capacitor | cap_cmim 14.35 x 14.35 um across each tank | centres the bands on 5.76 GHz at tt |
 | bank LSB | cap_cmim 4.5 x 4.5 um a side, switch 4/0.13 um | 30 fF a side, switch scaled with each bit |
 | varactor slice A | 28/0.25 um, 28 fingers, rfmode=1, gate on the tank | upper half of the vctrl window |
 | varactor slice B | 20/0.25 um, 20 fingers, rfmode=1, gate through a 13 x 13 um cap_cmim, biased at 0.73 vdd | lower half of the window |
@@ -38,6 +38,10 @@ the two switch nodes and weights 1, 2, 4 and 8. A bit low lets the switch nodes 
 rppd resistors from the inverted bit, which keeps the switch junctions reverse biased.
 
 ## Tuning
+
+The figures in this section, under Mode selection and in the first table under Start-up were taken with
+3.0 mA tails and 14.3 um fixed capacitors, before the change described under Start-up margin at ss,
+and were not run again.
 
 The table gives the tank frequency in GHz at tt (schematic, each tank loaded by two cmlbuf instances, the
 out buffer driving a serload; scratch decks sw_fin_tt_b0, sw_fin_tt_b7, sw_fin_tt_b8 and sw_fin_tt_b15).
@@ -193,6 +197,43 @@ node voltages and their matching coil currents. The core current includes the 50
 The coupling devices stay in triode for most of the cycle (drain-source 0.04 to 0.26 V at ss), as the
 reference expects, and the tail keeps at least 0.38 V across it at ss, band 15, so nothing is crushed.
 
+### Start-up margin at ss
+
+The tails mirror vbn, and vbn follows vdd over an rppd resistor, so at ss (1.14 V, wcs rppd, 105 C)
+each tail carries about 16 % less than at tt, just where the devices are weakest. With 30 mirror units
+the wanted mode at ss, band 15, regrew by only about 25 % a ns after the core bench's wrong-order drive,
+and the bench read it while it was still settling (design review, R12). The tails now have 36 units,
+which gives about 3.0 mA a tank at ss, the current that tt had before. The supply current of the core
+bench's deck at tt, band 0, rose from 20.69 to 22.03 mA over 6 to 8 ns (scratch decks p30 and p36,
+schematic), so the IP should draw about 27.6 mW at tt against the 26.0 mW of the loop bench. The loop
+bench was not run again.
+
+The table gives the phase and the smaller output swing of the core bench's deck at ss, band 15, in the
+window that ends at each time (schematic; 30 units from the core bench of the clean-clone sign-off
+run, 36 units from scratch decks t36, t36s3 and t36s6, which are the same decks with only the tails
+changed, 14.3 um fixed capacitors).
+
+| Seed, tail units | 6 ns | 8 ns | 10 ns | 12 ns | 20 ns |
+|---|---|---|---|---|---|
+| 2, 30 | 81.55 deg, 188 mV | 84.74 deg, 292 mV | 86.52 deg, 405 mV | 87.42 deg, 473 mV | 87.92 deg, 506 mV |
+| 2, 36 | 86.95 deg, 561 mV | 88.28 deg, 626 mV | 88.43 deg, 630 mV | 88.44 deg, 630 mV | 88.43 deg, 629 mV |
+| 3, 30 | 90.47 deg, 110 mV | 89.93 deg, 171 mV | 90.00 deg, 256 mV | 90.01 deg, 352 mV | 89.89 deg, 485 mV |
+| 3, 36 | 90.24 deg, 421 mV | 89.96 deg, 594 mV | 89.84 deg, 615 mV | 89.83 deg, 616 mV | 89.83 deg, 616 mV |
+| 6, 30 | 90.12 deg, 134 mV | 89.70 deg, 199 mV | 89.75 deg, 277 mV | 89.80 deg, 362 mV | 89.94 deg, 465 mV |
+| 6, 36 | 89.90 deg, 463 mV | 89.94 deg, 586 mV | 90.05 deg, 598 mV | 90.07 deg, 598 mV | 90.07 deg, 598 mV |
+
+With 36 units every seed at ss, band 15, is within 0.02 deg and 0.5 % of its final value by 10 ns,
+as tt and ff are. 42 units (scratch deck t42_s2) settle seed 2 by 7 ns at 88.68 deg and 710 mV, but
+they cost another 1.4 mW at tt and were not needed. The larger swing also lowers the phase error from
+mismatch at ss (seed 2 from 87.92 to 88.43 deg).
+
+The larger swing raises the frequency, most at band 15, where the swing grows the most. In the core
+bench's decks at vctrl 0.6 V the 36-unit tails moved band 0 and band 15 at tt by +3.7 and +20.6 MHz
+and at ss by +12.1 and +14.8 MHz (runs core_long_<corner> against the clean-clone sign-off run). The fixed
+tank capacitors were widened from 14.3 to 14.35 um to take about 10 MHz back. In runs core_final_<corner>, band 0 and band 15 at
+vctrl 0.6 V read 6.1777 and 5.3278 GHz at tt, against 6.1853 and 5.3146 GHz before the change, so their
+midpoint moved by +2.8 MHz. At ss they read 6.0662 and 5.1943 GHz (6.0665 and 5.1869 before). {TUNING}
+
 A transient of the core with its four buffers and two serloads takes 4.4 to 6.6 s of wall-clock time a
 simulated nanosecond at 250 steps a cycle (trap, one thread).
 
@@ -219,39 +260,42 @@ by 3 mA at 5.76 GHz with Q leading I by 90 deg, and the drive then ramps down to
 |---|---|
 | Integration | trap, reltol 1e-3 |
 | Largest step | 1/50 of a 5.76 GHz cycle (3.47 ps) |
-| Stop | 12 ns at band 0, 20 ns at band 15 |
+| Stop | 12 ns |
 | i_lead_deg | mean phase of the outputs over the last 12 cycles |
 | swing_mvppd | smaller of the two output swings over the last 4 cycles |
 | seq_ok | 1 when, at the stop, the sequence flop reads 1 and the swapped flop reads 0 |
 
 For each band the bench also prints how far the phase and the swing moved between the windows that
 close 1 ns before the stop and at the stop. A figure counts as settled when it moves by less than
-0.1 deg and 1 %. In the runs below, at every corner and seed, the largest moves were 0.020 deg and
-0.25 %.
+0.1 deg and 1 %. In the runs under After the start-up change, at every corner and seed, the largest
+moves were 0.012 deg and 0.15 %.
 
 ### Settling
 
-At ss, band 15, the wanted mode regrows slowly once the drive is released (design review, R12). How
-long it takes depends on the seed, because each seed leaves a different residue of the wanted mode
-when the drive ends. The slowest seeds at ss set the stop of band 15. The phase of band 0 moves by less
-than 0.1 deg after 8 ns at every corner and seed, but its swing keeps drifting down by about 0.1 % a ns
-and still moves at 30 ns. Band 0 therefore stops at 12 ns, where the swing is within 0.8 % of its value at 30 ns.
+Band 15 settles by 10 ns at every corner and seed since the tails were raised (see Start-up margin
+at ss). The phase of band 0 moves by less than 0.1 deg after 8 ns, but its swing keeps drifting down
+by about 0.13 % a ns, and band 15 at tt and ff drifts the same way at about 0.09 % a ns. Both bands
+therefore stop at 12 ns, where every swing lies within 0.8 % of its value at 20 ns.
 
-The table gives the figures at the old stop of 14 ns, at the new stop and at the end of a long run
-(schematic, 50 steps a cycle at reltol 1e-3, scratch decks ss_b15_<seed>_s50r3, tt_b0_s1_long and
-ff_b0_s1_long).
+To choose the stop, the bench was run with both bands to 20 ns at every corner and seed (runs
+core_long_<corner>, `signoff sim signoff/nelquad.toml core --corner <corner> --samples 6` with the
+stop raised for the run, schematic, 14.3 um fixed capacitors), and the figures in the windows that end
+at 10 and 12 ns were taken from the same waveforms. The table gives the largest change over the last
+ns before that time and the largest difference from the 20 ns figure, over the nominal run and six
+seeds.
 
-| Case | Figure | At 14 ns | At the stop | End of a long run |
+| Corner, band | Move in the ns before 12 ns | 12 ns against 20 ns | Move in the ns before 10 ns | 10 ns against 20 ns |
 |---|---|---|---|---|
-| ss, band 15, nominal | swing | 487.5 mV | 499.6 mV (20 ns) | 499.6 mV (28 ns) |
-| ss, band 15, seed 2 | I leads Q | 87.80 deg | 87.92 deg (20 ns) | 87.92 deg (24 ns) |
-| ss, band 15, seed 3 | swing | 432.4 mV | 485.5 mV (20 ns) | 486.6 mV (28 ns) |
-| ss, band 15, seed 6 | swing | 423.3 mV | 464.5 mV (20 ns) | 465.8 mV (28 ns) |
-| tt, band 0, seed 1 | swing | 911.4 mV | 913.0 mV (12 ns) | 905.8 mV (30 ns) |
-| ff, band 0, seed 1 | swing | 1013.4 mV | 1015.2 mV (12 ns) | 1008.5 mV (30 ns) |
+| tt, 0 | 0.010 deg, 0.15 % | 0.070 deg, 0.73 % | 0.012 deg, 0.19 % | 0.061 deg, 1.04 % |
+| tt, 15 | 0.015 deg, 0.09 % | 0.035 deg, 0.35 % | 0.016 deg, 0.12 % | 0.036 deg, 0.49 % |
+| ss, 0 | 0.009 deg, 0.15 % | 0.058 deg, 0.73 % | 0.014 deg, 0.17 % | 0.073 deg, 1.04 % |
+| ss, 15 | 0.003 deg, 0.03 % | 0.004 deg, 0.11 % | 0.037 deg, 0.59 % | 0.017 deg, 0.10 % |
+| ff, 0 | 0.005 deg, 0.14 % | 0.009 deg, 0.61 % | 0.005 deg, 0.19 % | 0.010 deg, 0.92 % |
+| ff, 15 | 0.017 deg, 0.08 % | 0.009 deg, 0.34 % | 0.014 deg, 0.12 % | 0.029 deg, 0.51 % |
 
-At 18 ns seeds 3 and 6 are still 0.9 % below their final swing, which leaves no margin, so band 15
-keeps its 20 ns until the start-up margin at ss is raised.
+At 10 ns band 0 reads its swing up to 1.04 % high, and band 15 at ss is still growing by up to 0.6 %
+a ns, so neither band stops earlier than 12 ns. The swing at 12 ns reads on the high side of the
+settled value by less than 0.8 %, far from the 400 mV limit.
 
 ### Time step
 
@@ -315,10 +359,68 @@ before it had settled.
 | ff | out_swing | 971 mV | 969 mV |
 | ff | smallest swing of any seed | 940 mV (seed 6) | 938 mV (seed 6) |
 
-seq_ok reads 1 at every corner before and after. Band 15 takes about two thirds of the bench's time, and
-it runs 20 ns only because ss starts slowly. Once the start-up margin at ss is raised and band 15
-settles there by 10 ns, as it does at tt and ff, band 15 can stop at 12 ns and the bench will take
-about a quarter less.
+seq_ok reads 1 at every corner before and after.
+
+### After the start-up change
+
+With 36 tail units band 15 stops at 12 ns instead of 20 ns. The table compares the bench before the
+change (the After column above) with runs core_final_<corner> (`signoff sim signoff/nelquad.toml core
+--corner <corner> --samples 6`, schematic, 36 units, 14.35 um fixed capacitors, 12 ns stops).
+
+| Corner | Row | Before | After |
+|---|---|---|---|
+| tt | iq_lead, farthest from 90 deg | 88.91 deg (seed 2, band 15) | 90.97 deg (seed 4, band 0) |
+| tt | out_swing | 795 mV | 867 mV |
+| tt | smallest swing of any seed | 767 mV (seed 6) | 841 mV (seed 6) |
+| ss | iq_lead, farthest from 90 deg | 87.92 deg (seed 2, band 15) | 88.43 deg (seed 2, band 15) |
+| ss | out_swing | 500 mV | 623 mV |
+| ss | smallest swing of any seed | 465 mV (seed 6) | 597 mV (seed 6) |
+| ff | iq_lead, farthest from 90 deg | 90.92 deg (seed 1, band 0) | 90.90 deg (seed 4, band 0) |
+| ff | out_swing | 969 mV | 1010 mV |
+| ff | smallest swing of any seed | 938 mV (seed 6) | 979 mV (seed 6) |
+
+seq_ok reads 1 at every corner and seed. Over the last ns of every run the phase moved by at most
+0.012 deg and the swing by at most 0.15 %.
+
+The seven runs of a corner took 720, 753 and 812 CPU seconds at tt, ss and ff (2,285 in all), and the
+20 ns runs of the same design took 1,049, 859 and 1,249. These runs shared the machine with other
+work, so they read higher than the 2,055 seconds above. For a fair measure the band 15 deck of tt, seed 1, ran to 12 ns and to
+20 ns side by side (scratch decks pair12 and pair20): 45.7 against 78.6 CPU seconds, so each run of
+the bench saves about 33 seconds, some 690 over the bench's 21 runs.
+
+## Drawn core configuration
+
+The drawn core has its own sign-off configuration, signoff/qvco.toml. It includes the locked limits of
+the drawn core (one row, drawn_iq, 87 to 93 deg) and lists qvco with an empty layout until the layout
+script exists. Until then signoff only notes drc, lvs and pex, judges the row on the schematic as the
+item drawn_iq/schematic, and leaves drawn_iq itself open. The coil model is in the configuration's
+spice includes, because the kit has no inductor.
+
+The bench `drawn` (`benches/drawn.py`) runs the core bench's deck without the swapped flop: the core
+with its coils, the out buffers into serloads, the int buffers into D1, D3 and the sequence flop, and
+the bias cell. It starts Q ahead of I at band 0 and band 15, stops at 10 ns, and prints i_lead_deg for
+each band, so the worse band sets the row, as in the core bench. It runs without mismatch. The
+configuration holds only qvco, so the bench includes the schematics of the other cells itself. At
+10 ns the nominal phase lies within 0.03 deg of its value at 20 ns at every corner (runs
+core_long_<corner>), and only the swing, which this bench does not judge, needs the core bench's
+12 ns. Check the stop again on the extracted core.
+
+The table gives the figures of `signoff run signoff/qvco.toml` (schematic, the clean runs of its
+faults group, build/signoff/qvco/faults/clean-spec). The whole run takes about 450 CPU seconds, 219 for
+the three clean runs and 233 for the three runs with the fault.
+
+| Corner | i_lead_deg, band 0 | i_lead_deg, band 15 | cpu_s | With the fault: band 0, band 15 | cpu_s |
+|---|---|---|---|---|---|
+| tt | 90.41 | 90.21 | 71.9 | 270.41, 270.21 | 75.3 |
+| ss | 90.44 | 90.22 | 65.0 | 270.41, 270.21 | 69.3 |
+| ff | 90.37 | 90.21 | 82.5 | 270.37, 270.21 | 88.5 |
+
+The fault mode_select (tests/faults/mode_select.patch) puts the inverted coupling on the I tank
+instead of the Q tank, so that I couples to Q inverted and Q couples to I in phase. This mirrors the
+gate map, and only Q leading I can then start. The core then settles with Q leading I by 90 deg at
+every corner and band, and drawn_iq/schematic fails (`signoff run signoff/qvco.toml --only faults
+-j 2`). Once the layout exists, the same slip must be carried in the layout script as well, so
+that LVS matches and only the simulation of the extracted core catches it (design review, R14).
 
 ## Design failures
 
@@ -333,3 +435,5 @@ about a quarter less.
 | C_sel of 1.54 pF left the core at 97 to 102 deg | the unwanted mode also starts and the two beat | C_sel kept below 0.5 pF |
 | In the first sign-off run the core bench missed out_swing (259 mV) and iq_lead (84.7 deg) at ss, and read the flop wrong in one seed | at ss, band 15, the right mode regrows at only about 27 % a ns after the wrong-order drive is released, so an 8 ns run measured the core before it settled | the core bench runs 14 ns; at ss the worst figures are then 488 mV and 87.8 deg (sign-off run of `make test`, schematic) |
 | At 14 ns the core bench still read band 15 at ss while the core was settling, with the swing growing by 2 to 8 % a ns and the phase of seed 2 moving by 0.15 deg a ns | the wanted mode regrows slowly at ss, and seeds 3 and 6 keep only a small residue of it when the drive ends | band 15 runs 20 ns and band 0 12 ns, and the bench prints how far each figure moved in the last nanosecond. At ss the worst figures are then 500 mV and 87.9 deg (`signoff sim` run at ss, schematic) |
+| At ss, band 15, the wanted mode regrew by only about 25 % a ns after the wrong-order drive, so band 15 of the core bench needed 20 ns (design review, R12) | the tails mirror vbn, which follows vdd over rppd and runs about 16 % low at ss, where the devices are also weakest | 36 tail units, 3.0 mA a tank at ss. Band 15 settles by 10 ns at every corner and seed, and both bands stop at 12 ns |
+| The first mode_select fault crossed only the Q tank's coupling gates, and the core settled with I leading Q by 180 to 189 deg instead of Q leading I | with both couplings in phase the loop through the two tanks has no inversion, so the tanks lock in or out of phase and not in quadrature | the fault mirrors the gate map instead, putting the inversion on the I tank |
