@@ -232,7 +232,20 @@ bench's decks at vctrl 0.6 V the 36-unit tails moved band 0 and band 15 at tt by
 and at ss by +12.1 and +14.8 MHz (runs core_long_<corner> against the clean-clone sign-off run). The fixed
 tank capacitors were widened from 14.3 to 14.35 um to take about 10 MHz back. In runs core_final_<corner>, band 0 and band 15 at
 vctrl 0.6 V read 6.1777 and 5.3278 GHz at tt, against 6.1853 and 5.3146 GHz before the change, so their
-midpoint moved by +2.8 MHz. At ss they read 6.0662 and 5.1943 GHz (6.0665 and 5.1869 before). {TUNING}
+midpoint moved by +2.8 MHz. At ss they read 6.0662 and 5.1943 GHz (6.0665 and 5.1869 before). The tuning bench was run
+again at ss and ff (`signoff sim signoff/nelquad.toml tuning --corner <corner>`, runs tuning_<corner>,
+schematic), against the clean-clone sign-off run. tt was not run again.
+
+| Corner | f_min (GHz) | f_max (GHz) | overlap (%) | CPU (s) |
+|---|---|---|---|---|
+| ss, before | 5.1204 | 6.1445 | 107.3 | 363 |
+| ss, after | 5.1387 | 6.1334 | 94.0 | 400 |
+| ff, before | 5.4037 | 6.3631 | 181.1 | 628 |
+| ff, after | 5.4190 | 6.3408 | 178.6 | 696 |
+
+The range narrows by about 30 MHz at ss and 38 MHz at ff, because the bottom of band 15 rises with
+its swing, and the worst overlap at ss falls from 107 to 94 %. band_low, band_high and band_overlap
+keep more than 4 % and 60 points of margin.
 
 A transient of the core with its four buffers and two serloads takes 4.4 to 6.6 s of wall-clock time a
 simulated nanosecond at 250 steps a cycle (trap, one thread).
