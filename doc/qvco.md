@@ -245,7 +245,7 @@ schematic), against the clean-clone sign-off run. tt was not run again.
 
 The range narrows by about 30 MHz at ss and 38 MHz at ff, because the bottom of band 15 rises with
 its swing, and the worst overlap at ss falls from 107 to 94 %. band_low, band_high and band_overlap
-keep more than 4 % and 60 points of margin.
+keep more than 3.5 % and 60 points of margin.
 
 A transient of the core with its four buffers and two serloads takes 4.4 to 6.6 s of wall-clock time a
 simulated nanosecond at 250 steps a cycle (trap, one thread).
