@@ -176,7 +176,8 @@ From the Q-leading state described above, the phase is within 1 deg of its final
 after release at every corner and end band. The worst case is ss, band 15. The amplitude takes longer,
 up to about 8 ns after release at ss, band 15. A bench that starts the core without a preset should
 therefore run at least 10 ns before it measures. The core bench starts from a shorter drive and with
-mismatch, and there band 15 at ss needs up to 18 ns (see Core bench below). All runs are at vctrl 0.6 V.
+mismatch. With 3.0 mA tails band 15 at ss needed up to 18 ns there, and with the present tails it
+settles by 10 ns (see Start-up margin at ss). All runs are at vctrl 0.6 V.
 Schematic, scratch decks ph_<corner>_b<band>:
 
 | Corner, band | f | I leads Q | Phase within 1 deg | Tank swing | Tank common mode | Core current |
