@@ -40,8 +40,8 @@ xt1 c1440 c720 c720_b vdd vss tspcdiv2
 xt2 c720 c360 c360_b vdd vss tspcdiv2
 xt3 c360 fb fb_b vdd vss tspcdiv2
 
-* half-rate path
-xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2
+* half-rate path, D3 at twice the size for its offset
+xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=2
 xhout_i d3_ip d3_in hck_ip hck_in half_en vbn vdd vss cmlbuf
 xhout_q d3_qp d3_qn hck_qp hck_qn half_en vbn vdd vss cmlbuf
 
