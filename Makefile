@@ -17,6 +17,14 @@ bench_qvco := tuning core
 bench_halfrate := halfrate
 bench_pfdcp := pfdcp
 bench_loop := loop
+PROGRESS := $(CURDIR)/build/progress.log
+
+# Follow the benches' progress file while a command runs, and keep the command's status.
+define watched
+	@mkdir -p build; : > $(PROGRESS); tail -n +1 -f $(PROGRESS) & follower=$$!; \
+	export NQ_PROGRESS=$(PROGRESS); ( $(1) ); status=$$?; \
+	sleep 1; kill $$follower; exit $$status
+endef
 
 .PHONY: help loop bench test unit signoff pending cpu verdicts check-corner check-mode check-block
 
@@ -35,13 +43,13 @@ check-block:
 	@$(if $(filter $(BLOCK),$(BLOCKS)),true,echo "unknown BLOCK '$(BLOCK)': valid blocks are $(BLOCKS)"; exit 2)
 
 loop: check-corner check-mode
-	NQ_MODE=$(MODE) signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(call watched,NQ_MODE=$(MODE) signoff sim $(CONFIG) loop --corner $(CORNER))
 
 bench: check-block check-corner
-	@for name in $(bench_$(BLOCK)); do \
+	$(call watched,for name in $(bench_$(BLOCK)); do \
 		echo "== bench $$name at $(CORNER)"; \
 		signoff sim $(CONFIG) $$name --corner $(CORNER) || exit 1; \
-	done
+	done)
 
 unit:
 	$(PYTHON) -m pytest -q tests

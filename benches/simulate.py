@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -104,12 +105,15 @@ def run(here, name, text):
     if data.exists():
         data.unlink()
     source.write_text(text.replace("{data}", data.name))
+    progress(f"{name}: started")
+    began = time.monotonic()
     with log.open("w") as handle:
         process = subprocess.Popen(["ngspice", "-b", source.name], cwd=here.folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    progress(f"{name}: ended after {time.monotonic() - began:.0f} s ({cpu:.0f} s of CPU)")
     output = log.read_text(errors="replace")
     found = ERRORS.search(output)
     if process.returncode != 0 or found:
@@ -150,4 +154,17 @@ def report(name, value, digits=6):
 
 
 def progress(text):
+    """A progress line on stderr, and in the file named by NQ_PROGRESS when make watches the run.
+
+    signoff writes a bench's output to its run log alone, so make follows this file instead.
+    """
     print(f"# {text}", file=sys.stderr, flush=True)
+    watched = os.environ.get("NQ_PROGRESS")
+    if watched:
+        bench = Path(sys.argv[0]).stem or "bench"
+        where = os.environ.get("SIGNOFF_CORNER", "")
+        if os.environ.get("SIGNOFF_SEED"):
+            where += f" seed {os.environ['SIGNOFF_SEED']}"
+        stamp = time.strftime("%H:%M:%S")
+        with open(watched, "a") as handle:
+            handle.write(f"{stamp} {bench} {where}: {text}\n")

@@ -53,3 +53,22 @@ def test_deck_puts_bench_options_on_their_own_line(tmp_path):
     assert lines[base + 1] == ".option reltol=1e-3"
     plain = simulate.deck(here, "options", "r1 a 0 1k", {"out": "v(a)"}, 1e-9, 1e-12)
     assert sum(line.startswith(".option") for line in plain.splitlines()) == 1
+
+
+def test_progress_goes_to_the_watched_file(tmp_path, monkeypatch, capsys):
+    watched = tmp_path / "progress.log"
+    monkeypatch.setenv("NQ_PROGRESS", str(watched))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    simulate.progress("fit0: started")
+    simulate.progress("fit0: ended")
+    lines = watched.read_text().splitlines()
+    assert len(lines) == 2
+    assert lines[0].endswith("ss seed 3: fit0: started")
+    assert capsys.readouterr().err == "# fit0: started\n# fit0: ended\n"
+
+
+def test_progress_without_a_watched_file(monkeypatch, capsys):
+    monkeypatch.delenv("NQ_PROGRESS", raising=False)
+    simulate.progress("band7: started")
+    assert capsys.readouterr().err == "# band7: started\n"
