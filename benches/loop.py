@@ -29,6 +29,18 @@ def mode():
     return name
 
 
+# Detector flops and reset chain idle, neither output high
+# dm1 low and dm2 high match fb high, as in the ten-cycle runs. Where fb starts low, the master's
+# precharge overrides them at the first step and dq stays low.
+PFD_IDLE = {"us1": 1, "uq": 0, "um1": 1, "um2": 0, "ds1": 1, "dq": 0, "dm1": 0, "dm2": 1,
+            "r0": 1, "rst": 0, "rstb": 1}
+
+
+def pfd_idle(here, instance):
+    """Node presets that start the detector idle, where its operating point could hold either flop set."""
+    return " ".join(f"v({instance}.{node})={here.vdd * level:.3f}" for node, level in PFD_IDLE.items())
+
+
 # Settling run: transistor pfd, cp, lf and bias, fitted oscillator and dividers
 
 def settle_deck(here, fit):
@@ -41,6 +53,7 @@ def settle_deck(here, fit):
         fixtures.pump_path(),
         fixtures.reference(here, edges, stop=SETTLE_STOP),
         oscillator.behavioural(here, fit, first_fb),
+        ".ic " + pfd_idle(here, "xpfd"),
     ])
     vectors = {"ref_in": "v(ref)", "fb_in": "v(fb)", "control": "v(vctrl)"}
     return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, SETTLE_MAX_STEP)
@@ -48,49 +61,104 @@ def settle_deck(here, fit):
 
 # Ten reference cycles on transistors, from lock, with and without a phase step
 
-def tran_deck(here, band, fit, half, step):
-    """Every block as transistors, with the pump enabled half a cycle after the anchor edge.
+CAPACITANCE = {"zn": 55.4e-12, "vctrl": 1.02e-12}
+ICP = 156e-6
+AGREE_CHARGE = 3e-15
 
-    Until then the reference runs on the fb edges of the fit and the pump is off, so the detector's
-    state is settled, and vctrl and the oscillator sit at the lock point when the pump comes on.
+
+def tran_deck(here, band, fit, half, step):
+    """Every block as transistors, with the pump enabled and the detector idle from the operating point.
+
+    The first reference edge is the anchor fb edge of the fit, and fb has no rising edge before it,
+    so the detector's first event is a locked one. The cycles are counted from half a cycle after
+    the anchor, and the step delays the reference from the second of them.
     """
     tank = ("xpll.xclock.ti_p", "xpll.xclock.ti_n"), ("xpll.xclock.tq_p", "xpll.xclock.tq_n")
     period = 1 / fixtures.F_REF
-    first = fit["anchor"] - period if fit["anchor"] - period > 0.3e-9 else fit["anchor"]
-    enable = fit["anchor"] + period / 2
-    edges = fixtures.reference_edges(first, TRAN_CYCLES + 3)
-    edges[edges > enable + period] += step
-    stop = enable + TRAN_CYCLES * period
+    start = fit["anchor"] + period / 2
+    edges = fixtures.reference_edges(fit["anchor"], TRAN_CYCLES + 2)
+    edges[edges > start + period] += step
+    stop = start + TRAN_CYCLES * period
     controls = oscillator.enables(band, half)
     body = "\n".join([
         fixtures.supplies(here),
-        fixtures.levels(here, hold=0, **controls),
-        f"vctl_cp_en cp_en 0 pwl(0 0 {enable - 50e-12:.6e} 0 {enable:.6e} {here.vdd})",
+        fixtures.levels(here, hold=0, cp_en=1, **controls),
         "xpll ref fb fb2 clk90 seq lo hi ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn",
         "+ b0 b1 b2 b3 core_en cp_en hold full_en half_en seq_en vdd vss nelquad",
         *fixtures.serializer_loads(),
         fixtures.reference(here, edges, stop=stop),
         fixtures.kick(*tank, fixtures.F_TARGET, lead="i"),
         f".ic v(xpll.vctrl)={fit['v_lock']:.5f} {oscillator.divider_preset('xpll.xclock', here.vdd)}",
+        ".ic " + pfd_idle(here, "xpll.xpfd"),
     ])
     vectors = {"tank_i": "v(xpll.xclock.ti_p)-v(xpll.xclock.ti_n)", "ref_in": "v(ref)",
-               "fb_in": "v(fb)", "control": "v(xpll.vctrl)", "supply": "-i(vsupply)"}
+               "fb_in": "v(fb)", "control": "v(xpll.vctrl)", "integral": "v(xpll.xlf.zn)",
+               "supply": "-i(vsupply)"}
     step_time = 1 / (fixtures.F_TARGET * STEPS_PER_VCO_CYCLE)
     deck = simulate.deck(here, f"ten-cycle run, step {step * 1e12:.0f} ps", body, vectors, stop,
                          step_time, options=TRAN_OPTIONS)
-    return deck, enable
+    return deck, start
 
 
-def tran_figures(here, waves, enable):
+def filter_charges(time, control, integral, ref_edges):
+    """Charge that the pump leaves on the filter in each reference cycle.
+
+    The filter is read half a cycle after each reference edge, when the pump is idle, and the
+    charge is C1 times the change on its plate plus C2 times the change on vctrl, so the
+    sharing through R does not move it.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise measure.MeasureError("filter charge: fewer than two reference edges")
+    reads = ref_edges + 0.5 / fixtures.F_REF
+    reads = np.concatenate([ref_edges[:1] - 0.5 / fixtures.F_REF, reads])
+    if reads[0] < time[0] or reads[-1] > time[-1]:
+        reads = reads[(reads >= time[0]) & (reads <= time[-1])]
+    if reads.size < 2:
+        raise measure.MeasureError("filter charge: the run holds no whole cycle")
+    stored = (CAPACITANCE["zn"] * np.interp(reads, time, integral)
+              + CAPACITANCE["vctrl"] * np.interp(reads, time, control))
+    return np.diff(stored)
+
+
+def tran_figures(here, waves, start):
     time = waves["time"]
-    ref_edges = measure.crossings(time, waves["ref_in"], here.vdd / 2)
+    all_ref = measure.crossings(time, waves["ref_in"], here.vdd / 2)
+    ref_edges = all_ref[all_ref > start]
     fb_edges = measure.crossings(time, waves["fb_in"], here.vdd / 2)
-    ref_edges, fb_edges = ref_edges[ref_edges > enable], fb_edges[fb_edges > enable - 0.2e-9]
+    fb_edges = fb_edges[fb_edges > start - 0.2e-9]
     vco_edges = measure.crossings(time, waves["tank_i"], 0.0)
     counts = measure.cycle_counts(vco_edges, fb_edges)
     errors = measure.phase_errors(ref_edges, fb_edges)
-    power = measure.average_power(time, waves["supply"], here.vdd, enable, time[-1])
-    return dict(counts=counts, errors=errors, power=power, vctrl=float(waves["control"][-1]))
+
+    # charge each cycle against what its phase error asks, from the anchor edge on
+    all_fb = measure.crossings(time, waves["fb_in"], here.vdd / 2)
+    charged = filter_charges(time, waves["control"], waves["integral"], all_ref)
+    asked = ICP * measure.phase_errors(all_ref, all_fb)[:charged.size]
+    power = measure.average_power(time, waves["supply"], here.vdd, start, time[-1])
+    return dict(counts=counts, errors=errors, power=power, vctrl=float(waves["control"][-1]),
+                charged=charged, asked=asked, edges=all_ref[:charged.size])
+
+
+def pump_start(twin, start):
+    """Largest departure, before the step, of the twin's charge gap from its steady value after it.
+
+    The gap is the filter's charge less the charge that the phase error asks for. A steady gap is a
+    current into vctrl that the pump does not carry, and a settled pump keeps it the same every cycle.
+    """
+    before = twin["edges"] <= start + 1 / fixtures.F_REF
+    if not np.any(before) or np.all(before):
+        raise measure.MeasureError("pump start: the twin needs cycles before and after the step")
+    gaps = twin["charged"] - twin["asked"]
+    steady = float(np.median(gaps[~before]))
+    for edge, charged, asked, early in zip(twin["edges"], twin["charged"], twin["asked"], before):
+        progress(f"twin edge at {edge * 1e9:.3f} ns: filter took {charged * 1e15:+.2f} fC, "
+                 f"its error asks {asked * 1e15:+.2f} fC" + (", before the step" if early else ""))
+    departure = float(np.max(np.abs(gaps[before] - steady)))
+    verdict = "settled" if departure <= AGREE_CHARGE else "not settled"
+    progress(f"steady gap {steady * 1e15:+.2f} fC a cycle ({steady * fixtures.F_REF * 1e6:+.2f} uA "
+             f"into vctrl), pump {verdict} before the step, largest departure {departure * 1e15:.2f} fC")
+    return departure
 
 
 def main():
@@ -133,6 +201,8 @@ def main():
                                                  fixtures.N_DIV)
     locked = settle_locked and count_ok and sign_ok
 
+    start_gap = pump_start(twin, enable)
+
     report("lock", float(locked))
     report("settle_band", band)
     report("settle_gain_mhz_per_v", fit["gain"] / 1e6)
@@ -145,6 +215,7 @@ def main():
     report("tran_correction_ps", float(correction[-1]) * 1e12)
     report("tran_vctrl_step_mv", (stepped["vctrl"] - twin["vctrl"]) * 1e3)
     report("tran_twin_drift_ps", drift * 1e12)
+    report("tran_twin_start_gap_fc", start_gap * 1e15)
     report("power_mw", twin["power"] * 1e3)
     report("cpu_s", cpu)
     return 0

@@ -1,0 +1,89 @@
+# Ten-cycle run start tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import fixtures  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+PERIOD = 1 / fixtures.F_REF
+
+
+def staircase(edges, steps, stop):
+    """A plate voltage that moves by steps[k] 200 ps after edge k and holds between."""
+    time = np.linspace(0.0, stop, 20001)
+    level = np.zeros_like(time)
+    for edge, step in zip(edges, steps):
+        level += step * (time > edge + 200e-12)
+    return time, level
+
+
+def test_filter_charge_reads_each_cycle():
+    edges = 10e-9 + PERIOD * np.arange(4)
+    steps = [1e-3, -2e-3, 0.5e-3, 0.0]
+    time, plate = staircase(edges, steps, edges[-1] + PERIOD)
+    control = np.full_like(time, 0.6)
+    charges = loop.filter_charges(time, control, plate, edges)
+    expected = loop.CAPACITANCE["zn"] * np.array(steps)
+    assert charges == pytest.approx(expected, abs=1e-18)
+
+
+def test_filter_charge_counts_c2():
+    edges = 10e-9 + PERIOD * np.arange(3)
+    time, control = staircase(edges, [10e-3, 0.0, 0.0], edges[-1] + PERIOD)
+    plate = np.zeros_like(time)
+    charges = loop.filter_charges(time, control, plate, edges)
+    assert charges[0] == pytest.approx(loop.CAPACITANCE["vctrl"] * 10e-3)
+    assert charges[1:] == pytest.approx([0.0, 0.0])
+
+
+def test_filter_charge_needs_edges():
+    time = np.linspace(0.0, 50e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        loop.filter_charges(time, time, time, [10e-9])
+
+
+def test_pump_start_takes_the_worst_departure_before_the_step():
+    start = 10e-9
+    edges = start + PERIOD * np.array([-0.5, 0.5, 1.5, 2.5, 3.5])
+    asked = np.array([2e-15, -3e-15, 20e-15, 0.0, 1e-15])
+    for gaps in ([7e-15, 10e-15, 6e-15, 6e-15, 6e-15], [10e-15, 7e-15, 6e-15, 6e-15, 6e-15]):
+        twin = dict(edges=edges, asked=asked, charged=asked + np.array(gaps))
+        assert loop.pump_start(twin, start) == pytest.approx(4e-15)
+
+
+def test_pump_start_catches_a_departure_of_either_sign():
+    start = 10e-9
+    edges = start + PERIOD * np.array([-0.5, 0.5, 1.5, 2.5])
+    twin = dict(edges=edges, asked=np.zeros(4), charged=np.array([-5e-15, 1e-15, 1e-15, 1e-15]))
+    assert loop.pump_start(twin, start) == pytest.approx(6e-15)
+
+
+def test_pump_start_ignores_a_steady_leak():
+    start = 10e-9
+    edges = start + PERIOD * np.array([-0.5, 0.5, 1.5, 2.5])
+    twin = dict(edges=edges, asked=np.array([4e-15, 3e-15, 2e-15, 1e-15]),
+                charged=np.array([4e-15, 3e-15, 2e-15, 1e-15]) + 6.5e-15)
+    assert loop.pump_start(twin, start) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_pump_start_without_a_cycle_before_the_step_fails():
+    start = 10e-9
+    edges = start + PERIOD * np.array([1.5, 2.5])
+    twin = dict(edges=edges, asked=np.zeros(2), charged=np.zeros(2))
+    with pytest.raises(measure.MeasureError):
+        loop.pump_start(twin, start)
+
+
+def test_pump_start_without_a_cycle_after_the_step_fails():
+    start = 10e-9
+    edges = start + PERIOD * np.array([-0.5, 0.5])
+    twin = dict(edges=edges, asked=np.zeros(2), charged=np.zeros(2))
+    with pytest.raises(measure.MeasureError):
+        loop.pump_start(twin, start)

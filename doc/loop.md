@@ -23,9 +23,11 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
    edges of about 100 ps, through 200 ohm. The run starts at the lock point with the reference 1 ns late
    and runs 3 us.
 3. Ten-cycle runs (`tran_...`). Every block is a transistor, with vctrl preset to the lock point. The
-   reference runs on the anchor edges with the pump off (cp_en low), so the detector and the dividers
-   settle, and the pump comes on half a reference cycle after the anchor. Ten reference cycles follow.
-   The step run delays the reference by 100 ps from the second cycle, and its twin has no step.
+   pump is enabled from the operating point, so its internal nodes start at their running values,
+   and the detector's flops are preset idle (neither output high). fb sits high at the operating
+   point and first rises at the anchor, where the first reference edge is placed, so the detector's
+   first event is a locked one. The ten cycles are counted from half a cycle after the anchor. The
+   step run delays the reference by 100 ps from the second of them, and its twin has no step.
 
 `lock` is 1 when all of these hold:
 
@@ -34,6 +36,12 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
 - every feedback cycle of both ten-cycle runs holds exactly 32 rising zero crossings of the I tank,
 - the step run ends with a correction of the right sign against its twin (the loop has removed part
   of the step) and with vctrl below the twin's.
+
+The bench prints, for every reference edge of the twin run, the charge that the pump left on the
+filter (C1 times the change on its plate plus C2 times the change on vctrl, read half a cycle after
+each edge) against the charge that the edge's phase error asks for (156 uA times the error). Their
+largest gap over the edges before the step is printed as `tran_twin_start_gap_fc`. A gap within 3 fC
+(about 20 ps of pump current) means the pump has settled before the step lands.
 
 The twin run removes what the preset gets wrong: the fit runs hold vctrl with a source, while in the
 loop the oscillator's start-up moves vctrl by about 10 mV through the varactors, so fb starts about
@@ -69,7 +77,20 @@ In half mode (`make loop CORNER=tt MODE=half`, run with the settings of this rel
 at tt as well, with a settling error of -1.6 ps, a correction of 61.5 ps, 28.2 mW and 2,222 CPU
 seconds, because the half-rate divider and its two buffers replace the two full-rate output buffers.
 Note that `make loop` exits non-zero while the row step_agree has no figure, because `signoff sim`
-reports that row as not measured.
+reports that row as not measured. Once the model comparison prints step_agree_pct, a loop that meets
+its rows exits with status 0.
+
+## Running the bench
+
+`make loop` and `make bench` print each simulation's start and end as the benches run, with the wall
+time and CPU seconds it took, because a loop bench takes many minutes. `signoff sim` keeps a bench's
+own output in the run's command.log, so the benches also append these lines to the file named by
+`NQ_PROGRESS`, which make sets to build/progress.log and follows. For example:
+
+```
+02:01:10 loop tt: tran_step: started
+02:13:52 loop tt: tran_step: ended after 762 s (744 s of CPU)
+```
 
 ## CPU time
 
@@ -219,6 +240,7 @@ difference within 1 ps at every corner, but that needs its own comparison.
 |---|---|---|
 | The settling run settled with fb 55 ps behind ref, outside the 50 ps lock window (tt). | The pfd's output inverters were sized for 10 fF but drove about 60 fF of pump switch gate, and upb and dnb fell slowly from a single inverter, so the pump took 13 fC net down charge a cycle at zero error. | The pfd splits each flop output into two matched tapers (`doc/pump.md`, static phase error). The error is now about -3 ps. |
 | The first ten-cycle run pushed vctrl from 0.69 to 0.93 V before the first reference edge and counted 31 in its first feedback cycle. | The pfd's operating point is not a defined state. Its up flop resolved high 1.3 ns into the run and the pump ran for 2.5 ns, and the oscillator then sped up under the count. | The ten-cycle run keeps the pump off while the reference runs on the anchor edges and enables it half a cycle after the anchor. |
+| The step and its twin began while the pump was still starting. In the tt twin run vctrl fell by about 18 mV at edges where fb was 18 and 21 ps late, which asks for about +4 mV. | The pump was enabled half a cycle after the anchor. With en low its cascode gates are cut and pulled to the rails, and after en rises the pump takes about four reference cycles to settle (one pfd, pump, filter and bias with a fixed phase error gave vctrl steps of -24, -5, +56 and +46 mV, then a steady +20 mV a cycle). | The pump is enabled from the operating point and the detector's flops are preset idle, with the first reference edge on the anchor. The bench prints each twin cycle's filter charge against the charge its error asks for. |
 | The TSPC presets flipped at the first time step. | A TSPC state is consistent only with the clock level, and the converter's output level at the operating point is not known in advance. | The TSPC stages start from their operating point, and the anchor comes from a fit run at the lock point instead. |
 | The level converter gave no edges for the first 2.4 ns. | The CML dividers were tipped by 0.3 V to break their symmetry, which charged the converter's coupling capacitor far from its running point. | The tip is 50 mV. |
 | A fit run at ff (band 9, 0.40 V) found no operating point. | Newton and gmin stepping failed on the whole clock generator at -40 C. | Every deck sets rshunt = 1e12 (1 Tohm from each node to ground). |

@@ -3,7 +3,9 @@
 The bias generator, the charge pump and the loop filter set the loop gain of nelquad. The bias current
 is a fixed fraction of vdd over an rppd resistor, and the loop resistor is rppd too, so the product Icp R
 moves with vdd and not with the resistor corner. The pump is cascoded and steers its currents between
-vctrl and a dump node that a unity-gain follower holds at vctrl.
+vctrl and a dump node that a unity-gain follower holds at vctrl. The pump current is 156 uA, which
+centres the loop bandwidth on the oscillator gain measured inside the window (see Loop gain over the
+operating range).
 
 Every figure below is from a schematic simulation (ngspice 45, kit models, no extraction, no mismatch
 seeds) in the pump's scratch run folder. Each table names its deck. The corners are tt (1.2 V, 27 C),
@@ -11,8 +13,11 @@ ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs passives).
 
 ## Bias generator (cells/bias.spice)
 
-A 15-unit rppd ladder (w=1u l=10u units, 40 kohm, 30 uA) gives vlo at 5/15, vhold at 6/15 and vhi at
-10/15 of vdd, and each tap has a 0.6 pF cmim decoupling capacitor against comparator kickback. A second
+A 30-unit rppd ladder (w=1u l=5u units, 40 kohm, 30 uA) gives vlo at 11/30, vhold at 13/30 and vhi at
+19/30 of vdd, and each tap has a 0.6 pF cmim decoupling capacitor against comparator kickback. The
+window vlo to vhi is 0.44 to 0.76 V at tt, 0.418 to 0.722 V at ss and 0.462 to 0.798 V at ff, and
+vhold lies a quarter into it. The first ladder had 15 units with the taps at 5/15, 6/15 and 10/15
+(0.40, 0.48 and 0.80 V at tt). A second
 15-unit divider (w=1u l=20u units) gives the set point at 7/15 of vdd. It is kept apart from the tap
 ladder because the hold switch loads vhold while C1 charges, and a shared ladder would pass that load
 into the bias current.
@@ -33,7 +38,7 @@ its threshold, and then releases it.
 | vbp reference current (uA) | 97.6 | 80.1 | 119.5 |
 | vbn (V) | 0.516 | 0.537 | 0.492 |
 | vbp (V) | 0.485 | 0.419 | 0.567 |
-| vlo, vhold, vhi (V) | 0.400, 0.480, 0.800 | 0.380, 0.456, 0.760 | 0.420, 0.504, 0.840 |
+| vlo, vhold, vhi (V), 15-unit ladder | 0.400, 0.480, 0.800 | 0.380, 0.456, 0.760 | 0.420, 0.504, 0.840 |
 | cell supply current (uA) | 300 | 251 | 359 |
 
 The reference current follows 7/15 vdd over the set resistor, so it moves by -16 % at ss and +18 % at
@@ -62,11 +67,13 @@ voltage, so the ratio holds even where the sources are close to triode.
 | NMOS local reference, its cascode | nmos w=10u l=0.5u ng=4, w=10u l=1u ng=4 | 25 uA |
 | NMOS copy into the PMOS local reference | the same pair of sizes | 25 uA |
 | PMOS local reference, its cascode | pmos w=20u l=0.5u ng=4, w=20u l=0.4u ng=4 | 25 uA |
-| down sink, its cascode | nmos w=80u l=0.5u ng=32, w=80u l=1u ng=32 | 200 uA |
-| up source, its cascode | pmos w=160u l=0.5u ng=32, w=160u l=0.4u ng=32 | 200 uA |
+| down sink, its cascode | nmos w=62.5u l=0.5u ng=25, w=62.5u l=1u ng=25 | 156 uA |
+| up source, its cascode | pmos w=125u l=0.5u ng=25, w=125u l=0.4u ng=25 | 156 uA |
 | NMOS and PMOS cascode bias | replica diode over rppd (w=1u, l=22u and 24u) | 25 uA each |
 
-Every mirror uses the same finger (2.5 um NMOS, 5 um PMOS), so that edge effects cancel. The cascode
+Every mirror uses the same finger (2.5 um NMOS, 5 um PMOS), so that edge effects cancel. The first
+pump had 32 output fingers (200 uA). The outputs now have 25, so the pump current moved without
+changing any device's current density or drain voltage. The cascode
 gates come from replica diodes whose sources sit on an rppd resistor, so the source drain voltages are
 a fixed fraction of vdd as well.
 
@@ -92,6 +99,9 @@ node. The output can source several hundred microamperes but sink only 100 uA, s
 than a nanosecond lets the dump node rise. In lock the follower carries only the up and down mismatch.
 
 ### Measured figures
+
+The tables in this section up to the static phase error are from the first pump (200 uA, 32 output
+fingers). The figures of the present pump are in the pump bench's table below.
 
 Icp is measured with the real bias cell, vctrl held by a source, one switch pair on at a time
 (tb_icp.cir, schematic). Mismatch is (up - down) over their mean. icp_r_v is the mean of up and down
@@ -217,6 +227,56 @@ The pump runs are unchanged, so icp_r_v and icp_mismatch_pct are the same in bot
 | tt | -63.866, -63.892 | 1.787 | 0.87 | 490, 342 |
 | ss | -60.931, -60.914 | 1.624 | 1.12 | 448, 292 |
 | ff | -65.840, -65.816 | 1.981 | 0.93 | 607, 384 |
+
+## Loop gain over the operating range
+
+The bandwidth rows of the specification hold at every corner and are judged at the lowest and the
+highest local oscillator gain (KVCO) inside the vctrl window, on every band that can lock a target from
+5.62 to 5.90 GHz. Three things spread the loop gain Icp R KVCO / N over that range:
+
+- KVCO peaks near the middle of the window, where both varactor slices move, and falls toward both
+  ends (at tt on the fastest candidate band, 272 MHz/V at 0.40 V, 419 MHz/V at 0.56 V and 280 MHz/V at
+  0.80 V). The peak moves down at ss and up at ff.
+- KVCO grows roughly as the cube of the frequency, so the bands for 5.90 GHz run about 16 % above
+  those for 5.62 GHz.
+- Icp R follows vdd and a further -4 % at ss and +6 % at ff (see Targets not met).
+
+KVCO was measured on the loaded core (core, tank buffers, D1, D3 and the serializer loads, schematic)
+with vctrl ramped from 0.32 to 0.90 V and back over 18 ns each way after 2 ns at 0.32 V (scratch decks
+ramp_b<band> at each corner, reltol 1e-3, 100 steps a VCO cycle). The local gain is the slope of a
+quadratic through the cycle frequencies within 40 mV, averaged over the two directions, which differ
+by up to 8 % because slice B's 20 kohm gate bias lags the ramp. Two bands were run at each corner
+(tt 4 and 9, ss 2 and 7, ff 6 and 11, 122 to 190 CPU seconds each) and the bands between and beside
+them were interpolated, with KVCO scaled as the cube of the frequency. A band counts when its
+frequency inside the window reaches into 5.62 to 5.90 GHz. The bandwidth and peaking come from the
+third-order loop with the corner's R, C1 and C2 (see Loop filter) and icp_r_v from the pump bench. This
+is a design estimate, not the model bench's figure.
+
+| Corner | Window (V) | Candidate bands | KVCO, lowest and highest (MHz/V) |
+|---|---|---|---|
+| tt | 0.40 to 0.80 (first ladder) | 3 to 9 | 226, 434 |
+| ss | 0.38 to 0.76 (first ladder) | 1 to 7 | 205, 426 |
+| ff | 0.42 to 0.84 (first ladder) | 5 to 12 | 198, 429 |
+| tt | 0.440 to 0.760 | 4 to 9 | 260, 421 |
+| ss | 0.418 to 0.722 | 2 to 7 | 270, 413 |
+| ff | 0.462 to 0.798 | 6 to 12 | 248, 418 |
+
+Each attempt below is judged over tt, ss and ff together (estimates from the scratch runs above).
+
+| Attempt | Bandwidth (MHz), tt, ss, ff | Largest peaking (dB) | Result |
+|---|---|---|---|
+| 1. First loop: 200 uA, window 1/3 to 2/3 of vdd | 2.56 to 5.06, 2.11 to 4.56, 2.50 to 5.47 | 1.15 | misses 4.5 MHz at tt, ss and ff |
+| 2. Pump current alone, 156 uA | 2.02 to 3.86, 1.66 to 3.47, 2.00 to 4.20 | 1.39 | misses 2.0 MHz at ss |
+| 3. Pump current alone, with Icp R following vdd only (best scale, 0.90 of 200 uA) | 2.31 to 4.50, 1.98 to 4.26, 2.16 to 4.61 | 1.30 | the spread (2.6 to 1 at the extremes) is wider than the rows allow (2.25 to 1) at any current |
+| 4. Window 11/30 to 19/30 of vdd alone, 200 uA | 2.93 to 4.89, 2.78 to 4.40, 3.10 to 5.32 | 0.97 | misses 4.5 MHz at tt and ff |
+| 5. Window 11/30 to 19/30 of vdd and 156 uA (taken) | 2.30 to 3.74, 2.16 to 3.35, 2.45 to 4.08 | 1.17 | met, with 8 % to spare at the low end (ss) and 9 % at the high end (ff) |
+
+The narrower window trims the low-gain ends of the varactor curve. It must still be wider than a
+band step, or vwin stepping would hunt between two bands. From the same scratch data, after a band
+step out of the window at either edge vctrl lands at least 130 mV (tt), 95 mV (ss) and 170 mV (ff)
+inside the far edge, and adjacent bands overlap by at least 70 %, 47 % and 107 % of a step inside the
+window. A flatter varactor curve would have kept the wider window, but it needs a second slice bias
+or a level shift of slice A's source and drain, which was not tried.
 
 ## Targets not met
 
