@@ -67,6 +67,52 @@ Figures from the loop bench in the sign-off run of `.ci/run` on a clean clone (f
 | CPU: settling run, step run, twin run (s) | 550, 726, 708 | 565, 586, 567 | 563, 968, 968 |
 | CPU: whole bench, fits included (s) | 2,384 | 2,039 | 2,861 |
 
+### With the 156 uA pump and the narrower window
+
+The loop bench at tt after the loop-gain change (see the pump document, Loop gain over the operating
+range) gives the figures below (`make loop CORNER=tt` with NQ_JOBS=2, schematic). The settling run of
+that bench still started from an unset detector, and its up flop came up set: vctrl rose to 1.10 V
+within 20 ns and the loop slipped a cycle before it settled. The bench now presets the detector idle
+in the settling run too, and that run was repeated alone from the same fit (scratch deck settle at tt,
+schematic).
+
+| Figure | 200 uA (sign-off run above) | 156 uA, bench run | 156 uA, settling run with the preset |
+|---|---|---|---|
+| lock | 1 | 1 | |
+| lock point (V), gain (MHz/V) | 0.690, 321 | 0.690, 321 | 0.690, 321 |
+| settling run, mean error over the last 32 cycles (ps) | -3.3 | -7.54 | -6.32 |
+| settling run, largest deviation from that mean (ps) | 0.56 | 0.89 | 0.44 |
+| settling run, within 10 ps of its final value from (us) | 1.13 | 2.04 | 1.24 |
+| VCO cycles in every fb cycle | 32 | 32 | |
+| correction of the 100 ps step after nine cycles (ps) | 57.4 | 43.2 | |
+| vctrl, step run less twin, at the end (mV) | -20.9 | -20.5 | |
+| twin drift (ps a cycle) | -3.8 | -3.6 | |
+| twin, largest departure of the charge gap before the step (fC) | | 1.45 | |
+| power, twin run (mW) | 26.0 | 25.94 | |
+| CPU: settling run, step run, twin run (s) | 550, 726, 708 | 716, 906, 989 | 801 |
+| time points: settling run, step run, twin run | 100,739, 27,818, 27,964 | 104,323, 27,713, 27,682 | |
+
+The CPU seconds of the new runs were taken with a load average near 7, against 4 to 5 before. The
+time points, which set the cost, are within 1 % of the former runs. The lower loop gain settles
+0.1 us later, as the linear loop predicts (1.22 against 1.34 us for a 1 ns step at 321 MHz/V). The
+correction after nine cycles falls with the pump current (57.4 times 0.78 is 44.8 ps).
+
+The twin run's per-edge lines show a steady gap of +6.9 fC a cycle between the filter's charge and the
+charge that 156 uA times the phase error asks for, from the anchor edge on. vctrl sits 13 mV above
+the C1 plate through the whole run, so about 1.25 uA flows into vctrl on average. The loaded core
+with vctrl held at 0.69 V delivers 0.15 uA into vctrl (scratch deck leak_b7 at tt, band 7, 8 ns,
+schematic), most likely the gate current of the varactor slices, and the window comparators clocked
+at 90 MHz draw 18 pA (scratch deck vwin_leak at tt, schematic). The rest comes from the detector and
+pump at the edges of the transistor divider, which the settling run and the pump bench, with their
+behavioural divider, do not have (there the loop settles at -6.3 ps, or about +1 fC a cycle at zero
+error). Its cause was not found. If it holds in lock, the pump must cancel it with about -44 ps of
+static phase error (6.9 fC over 156 uA), and the ripple it leaves on vctrl (twice 1.25 uA at
+180 MHz into about 880 ohm of filter, 2.2 mV) gives a reference spur near -54 dBc at 321 MHz/V by
+hand, against the -64 dBc that the pump bench reports at tt.
+
+The gap departs from its steady value by at most 1.45 fC (9 ps of pump current) on the two edges
+before the step, so the step lands on a settled pump.
+
 At ss the target lies halfway between two bands at 0.6 V: the band estimate reads 4.51 bands below
 band 8, against 4.47 in the earlier sign-off run, so the bench now takes band 5 instead of band 4. The
 lock point then sits at 0.733 V, near the top of the window where KVCO at ss is lowest (279 against
@@ -88,8 +134,8 @@ own output in the run's command.log, so the benches also append these lines to t
 `NQ_PROGRESS`, which make sets to build/progress.log and follows. For example:
 
 ```
-02:01:10 loop tt: tran_step: started
-02:13:52 loop tt: tran_step: ended after 762 s (744 s of CPU)
+01:55:05 loop tt: tran_step: started
+02:10:51 loop tt: tran_step: ended after 947 s (906 s of CPU)
 ```
 
 ## CPU time

@@ -39,6 +39,7 @@ its threshold, and then releases it.
 | vbn (V) | 0.516 | 0.537 | 0.492 |
 | vbp (V) | 0.485 | 0.419 | 0.567 |
 | vlo, vhold, vhi (V), 15-unit ladder | 0.400, 0.480, 0.800 | 0.380, 0.456, 0.760 | 0.420, 0.504, 0.840 |
+| vlo, vhold, vhi (V), 30-unit ladder (scratch deck bias_dc, operating point) | 0.440, 0.520, 0.760 | 0.418, 0.494, 0.722 | 0.462, 0.546, 0.798 |
 | cell supply current (uA) | 300 | 251 | 359 |
 
 The reference current follows 7/15 vdd over the set resistor, so it moves by -16 % at ss and +18 % at
@@ -228,6 +229,21 @@ The pump runs are unchanged, so icp_r_v and icp_mismatch_pct are the same in bot
 | ss | -60.931, -60.914 | 1.624 | 1.12 | 448, 292 |
 | ff | -65.840, -65.816 | 1.981 | 0.93 | 607, 384 |
 
+### Present pump
+
+The pump bench with the 156 uA pump and the 30-unit ladder (`make bench BLOCK=pfdcp`, one corner at
+a time, schematic) gives the figures below. At tt the bench ran with NQ_JOBS=1 beside a scratch
+settling run, and at ss and ff with NQ_JOBS=2 alone.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| spur_dbc, 200 uA pump (table above) | -63.892 | -60.914 | -65.816 |
+| spur_dbc | -63.178 | -62.156 | -64.564 |
+| icp_up_ua, icp_down_ua | 155.84, 154.53 | 127.14, 125.81 | 193.56, 191.81 |
+| icp_r_v (V) | 1.3966 | 1.2700 | 1.5480 |
+| icp_mismatch_pct | 0.84 | 1.05 | 0.91 |
+| CPU (s) | 448 | 466 | 518 |
+
 ## Loop gain over the operating range
 
 The bandwidth rows of the specification hold at every corner and are judged at the lowest and the
@@ -270,6 +286,10 @@ Each attempt below is judged over tt, ss and ff together (estimates from the scr
 | 3. Pump current alone, with Icp R following vdd only (best scale, 0.90 of 200 uA) | 2.31 to 4.50, 1.98 to 4.26, 2.16 to 4.61 | 1.30 | the spread (2.6 to 1 at the extremes) is wider than the rows allow (2.25 to 1) at any current |
 | 4. Window 11/30 to 19/30 of vdd alone, 200 uA | 2.93 to 4.89, 2.78 to 4.40, 3.10 to 5.32 | 0.97 | misses 4.5 MHz at tt and ff |
 | 5. Window 11/30 to 19/30 of vdd and 156 uA (taken) | 2.30 to 3.74, 2.16 to 3.35, 2.45 to 4.08 | 1.17 | met, with 8 % to spare at the low end (ss) and 9 % at the high end (ff) |
+| 5, with icp_r_v from the pump bench of the present pump (1.3966, 1.2700 and 1.5480 V) | 2.30 to 3.75, 2.17 to 3.36, 2.46 to 4.10 | 1.17 | met, as above |
+
+Attempts 1 to 4 scale icp_r_v of the first pump (1.786, 1.624 and 1.980 V) with the current. At the
+lock points of the loop bench (321, 279 and 337 MHz/V) the present loop gives 2.83, 2.24 and 3.30 MHz.
 
 The narrower window trims the low-gain ends of the varactor curve. It must still be wider than a
 band step, or vwin stepping would hunt between two bands. From the same scratch data, after a band
@@ -282,13 +302,14 @@ or a level shift of slice A's source and drain, which was not tried.
 
 | Target | Result | Reason |
 |---|---|---|
-| Icp 200 uA within 10 % at every corner | 161 uA at ss (-19 %), 246 uA at ff (+23 %) | The current follows vdd over rppd by design, so it carries the rppd corner (+-10 %) and the supply (+-5 %). icp_r_v, which sets the loop, stays within 6 % of its vdd scaling. |
-| Icp R moving only with vdd | -4.3 % at ss, +5.6 % at ff beyond the vdd scaling | Drain-voltage error of the vbp copies. A long-channel mirror for vbp was tried and gave the same spread for 25 uA more, so it was dropped. |
+| Icp within 10 % of its typical value at every corner | first pump, 200 uA at tt: 161 uA at ss (-19 %), 246 uA at ff (+23 %) | The current follows vdd over rppd by design, so it carries the rppd corner (+-10 %) and the supply (+-5 %). icp_r_v, which sets the loop, stays within 6 % of its vdd scaling. |
+| Icp R moving only with vdd | -4.3 % at ss, +5.6 % at ff beyond the vdd scaling (first pump) | Drain-voltage error of the vbp copies. A long-channel mirror for vbp was tried and gave the same spread for 25 uA more, so it was dropped. The bandwidth estimate of the present loop carries this spread and keeps 8 % and 9 % to its limits. |
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
+| Loop bandwidth of the first loop 2.1 to 5.5 MHz over the bands and the window at tt, ss and ff (estimate), where the rows allow 2.0 to 4.5 MHz | KVCO at the lock points ran 20 to 30 % above the plan's 270 MHz/V, it peaks in the middle of the window and falls by a third toward both ends, and the bands for 5.90 GHz run 16 % above those for 5.62 GHz | 156 uA pump and a window of 11/30 to 19/30 of vdd (see Loop gain over the operating range) |
 | First cut: up current fell from 201 to 189 uA across the window (tt) | Sources at the vbp density (10 uA/um) need 0.35 V to saturate and ran at 0.09 V | Local references cascoded to the source drain voltage, and sources at 1.25 uA/um (PMOS) and 2.5 uA/um (NMOS) |
 | Down current 267 uA where 200 was meant | A single 2.5 um reference against 10 um fingers, with a narrow-width shift near triode | One finger size in every mirror |
 | Up and down 6 % apart at ss, vctrl 0.85 V | Cascode DIBL moved the source drains, and the PMOS switch dropped 57 mV | Wider, lower-density sources, l=1u NMOS cascodes, PMOS switches widened to 24 um |
