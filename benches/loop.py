@@ -61,6 +61,7 @@ def settle_deck(here, fit):
 
 # Ten reference cycles on transistors, from lock, with and without a phase step
 
+# Filter and pump at tt, which the start check reads to about 20 % at ss and ff
 CAPACITANCE = {"zn": 55.4e-12, "vctrl": 1.02e-12}
 ICP = 156e-6
 AGREE_CHARGE = 3e-15
@@ -110,10 +111,10 @@ def filter_charges(time, control, integral, ref_edges):
     ref_edges = np.asarray(ref_edges, dtype=float)
     if ref_edges.size < 2:
         raise measure.MeasureError("filter charge: fewer than two reference edges")
-    reads = ref_edges + 0.5 / fixtures.F_REF
-    reads = np.concatenate([ref_edges[:1] - 0.5 / fixtures.F_REF, reads])
-    if reads[0] < time[0] or reads[-1] > time[-1]:
-        reads = reads[(reads >= time[0]) & (reads <= time[-1])]
+    reads = np.concatenate([ref_edges[:1] - 0.5 / fixtures.F_REF, ref_edges + 0.5 / fixtures.F_REF])
+    if reads[0] < time[0]:
+        raise measure.MeasureError("filter charge: the first edge comes within half a cycle of the start")
+    reads = reads[reads <= time[-1]]
     if reads.size < 2:
         raise measure.MeasureError("filter charge: the run holds no whole cycle")
     stored = (CAPACITANCE["zn"] * np.interp(reads, time, integral)

@@ -49,6 +49,12 @@ def test_filter_charge_needs_edges():
         loop.filter_charges(time, time, time, [10e-9])
 
 
+def test_filter_charge_refuses_an_edge_near_the_start():
+    time = np.linspace(0.0, 50e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        loop.filter_charges(time, time, time, [1e-9, 1e-9 + PERIOD])
+
+
 def test_pump_start_takes_the_worst_departure_before_the_step():
     start = 10e-9
     edges = start + PERIOD * np.array([-0.5, 0.5, 1.5, 2.5, 3.5])
