@@ -92,6 +92,21 @@ schematic).
 | CPU: settling run, step run, twin run (s) | 550, 726, 708 | 716, 906, 989 | 801 |
 | time points: settling run, step run, twin run | 100,739, 27,818, 27,964 | 104,323, 27,713, 27,682 | |
 
+The settling run with the preset was also run at ss and ff, each from the fit of the pump bench at
+that corner (scratch decks settle at ss and ff, run side by side, schematic). Both lock.
+
+| Figure | ss | ff |
+|---|---|---|
+| band, lock point (V), gain (MHz/V) | 5, 0.733, 279 | 9, 0.645, 337 |
+| mean error over the last 32 cycles (ps) | -9.30 | -4.87 |
+| largest deviation from that mean (ps) | 0.84 | 0.47 |
+| within 10 ps of its final value from (us) | 1.50 | 1.05 |
+| CPU (s) | 762 | 816 |
+
+Note that at ss the bench's band 5 locks at 0.733 V, above the new window's top at ss (0.722 V). The
+bench picks the band nearest the target at 0.6 V and does not model vwin stepping, which would move
+the loop to band 4.
+
 The CPU seconds of the new runs were taken with a load average near 7, against 4 to 5 before. The
 time points, which set the cost, are within 1 % of the former runs. The lower loop gain settles
 0.1 us later, as the linear loop predicts (1.22 against 1.34 us for a 1 ns step at 321 MHz/V). The
