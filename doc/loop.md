@@ -302,6 +302,7 @@ difference within 1 ps at every corner, but that needs its own comparison.
 | The settling run settled with fb 55 ps behind ref, outside the 50 ps lock window (tt). | The pfd's output inverters were sized for 10 fF but drove about 60 fF of pump switch gate, and upb and dnb fell slowly from a single inverter, so the pump took 13 fC net down charge a cycle at zero error. | The pfd splits each flop output into two matched tapers (`doc/pump.md`, static phase error). The error is now about -3 ps. |
 | The first ten-cycle run pushed vctrl from 0.69 to 0.93 V before the first reference edge and counted 31 in its first feedback cycle. | The pfd's operating point is not a defined state. Its up flop resolved high 1.3 ns into the run and the pump ran for 2.5 ns, and the oscillator then sped up under the count. | The ten-cycle run keeps the pump off while the reference runs on the anchor edges and enables it half a cycle after the anchor. |
 | The step and its twin began while the pump was still starting. In the tt twin run vctrl fell by about 18 mV at edges where fb was 18 and 21 ps late, which asks for about +4 mV. | The pump was enabled half a cycle after the anchor. With en low its cascode gates are cut and pulled to the rails, and after en rises the pump takes about four reference cycles to settle (one pfd, pump, filter and bias with a fixed phase error gave vctrl steps of -24, -5, +56 and +46 mV, then a steady +20 mV a cycle). | The pump is enabled from the operating point and the detector's flops are preset idle, with the first reference edge on the anchor. The bench prints each twin cycle's filter charge against the charge its error asks for. |
+| The settling run at tt with the 156 uA pump pushed vctrl to 1.10 V within 20 ns, slipped a cycle and came within 10 ps of its final error only at 2.04 us. | The detector's operating point is not a defined state, and after the netlist change its up flop came up set, so the pump ran until the first fb edge. | The settling run presets the detector idle, as the ten-cycle runs do. It then settles from 1.24 us. |
 | The TSPC presets flipped at the first time step. | A TSPC state is consistent only with the clock level, and the converter's output level at the operating point is not known in advance. | The TSPC stages start from their operating point, and the anchor comes from a fit run at the lock point instead. |
 | The level converter gave no edges for the first 2.4 ns. | The CML dividers were tipped by 0.3 V to break their symmetry, which charged the converter's coupling capacitor far from its running point. | The tip is 50 mV. |
 | A fit run at ff (band 9, 0.40 V) found no operating point. | Newton and gmin stepping failed on the whole clock generator at -40 C. | Every deck sets rshunt = 1e12 (1 Tohm from each node to ground). |

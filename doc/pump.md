@@ -283,7 +283,7 @@ Each attempt below is judged over tt, ss and ff together (estimates from the scr
 |---|---|---|---|
 | 1. First loop: 200 uA, window 1/3 to 2/3 of vdd | 2.56 to 5.06, 2.11 to 4.56, 2.50 to 5.47 | 1.15 | misses 4.5 MHz at tt, ss and ff |
 | 2. Pump current alone, 156 uA | 2.02 to 3.86, 1.66 to 3.47, 2.00 to 4.20 | 1.39 | misses 2.0 MHz at ss |
-| 3. Pump current alone, with Icp R following vdd only (best scale, 0.90 of 200 uA) | 2.31 to 4.50, 1.98 to 4.26, 2.16 to 4.61 | 1.30 | the spread (2.6 to 1 at the extremes) is wider than the rows allow (2.25 to 1) at any current |
+| 3. Pump current alone, with Icp R following vdd only (best scale, 0.90 of 200 uA) | 2.31 to 4.50, 1.98 to 4.26, 2.16 to 4.61 | 1.30 | the spread (2.33 to 1 between the extremes) is wider than the rows allow (2.25 to 1) at any current |
 | 4. Window 11/30 to 19/30 of vdd alone, 200 uA | 2.93 to 4.89, 2.78 to 4.40, 3.10 to 5.32 | 0.97 | misses 4.5 MHz at tt and ff |
 | 5. Window 11/30 to 19/30 of vdd and 156 uA (taken) | 2.30 to 3.74, 2.16 to 3.35, 2.45 to 4.08 | 1.17 | met, with 8 % to spare at the low end (ss) and 9 % at the high end (ff) |
 | 5, with icp_r_v from the pump bench of the present pump (1.3966, 1.2700 and 1.5480 V) | 2.30 to 3.75, 2.17 to 3.36, 2.46 to 4.10 | 1.17 | met, as above |
