@@ -165,11 +165,12 @@ draws 300 uA. The pump holds 47 transistors and the bias cell 13.
 
 ### Hold
 
-Closing hold from vctrl = 1.05 V moves vctrl to 0.637 V in 200 ns, 0.556 V in 1 us and 0.493 V in 3 us
-(tb_enhold.cir, tt, schematic). The loop filter's C1 discharges through R and the ladder's output
-resistance at vhold (about 7 kohm), a time constant near 0.9 us, and vhold itself is pulled 13 mV high
+With the first ladder (vhold 0.48 V), closing hold from vctrl = 1.05 V moves vctrl to 0.637 V in
+200 ns, 0.556 V in 1 us and 0.493 V in 3 us (tb_enhold.cir, tt, schematic). The loop filter's C1
+discharges through R and the ladder's output resistance at vhold (about 7 kohm), a time constant near 0.9 us, and vhold itself is pulled 13 mV high
 at 3 us. vbn moves by less than 0.3 mV during this. A band search that starts right after a lost lock
-should allow for this settling.
+should allow for this settling. The 30-unit ladder's resistance at vhold is 2 % above the first
+ladder's, but the hold run was not repeated with it.
 
 ## Loop filter (cells/lf.spice)
 
