@@ -23,9 +23,11 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
    edges of about 100 ps, through 200 ohm. The run starts at the lock point with the reference 1 ns late
    and runs 3 us.
 3. Ten-cycle runs (`tran_...`). Every block is a transistor, with vctrl preset to the lock point. The
-   reference runs on the anchor edges with the pump off (cp_en low), so the detector and the dividers
-   settle, and the pump comes on half a reference cycle after the anchor. Ten reference cycles follow.
-   The step run delays the reference by 100 ps from the second cycle, and its twin has no step.
+   pump is enabled from the operating point, so its internal nodes start at their running values,
+   and the detector's flops are preset idle (neither output high). fb sits high at the operating
+   point and first rises at the anchor, where the first reference edge is placed, so the detector's
+   first event is a locked one. The ten cycles are counted from half a cycle after the anchor. The
+   step run delays the reference by 100 ps from the second of them, and its twin has no step.
 
 `lock` is 1 when all of these hold:
 
@@ -34,6 +36,12 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
 - every feedback cycle of both ten-cycle runs holds exactly 32 rising zero crossings of the I tank,
 - the step run ends with a correction of the right sign against its twin (the loop has removed part
   of the step) and with vctrl below the twin's.
+
+The bench prints, for every reference edge of the twin run, the charge that the pump left on the
+filter (C1 times the change on its plate plus C2 times the change on vctrl, read half a cycle after
+each edge) against the charge that the edge's phase error asks for (156 uA times the error). Their
+largest gap over the edges before the step is printed as `tran_twin_start_gap_fc`. A gap within 3 fC
+(about 20 ps of pump current) means the pump has settled before the step lands.
 
 The twin run removes what the preset gets wrong: the fit runs hold vctrl with a source, while in the
 loop the oscillator's start-up moves vctrl by about 10 mV through the varactors, so fb starts about
@@ -59,6 +67,67 @@ Figures from the loop bench in the sign-off run of `.ci/run` on a clean clone (f
 | CPU: settling run, step run, twin run (s) | 550, 726, 708 | 565, 586, 567 | 563, 968, 968 |
 | CPU: whole bench, fits included (s) | 2,384 | 2,039 | 2,861 |
 
+### With the 156 uA pump and the narrower window
+
+The loop bench at tt after the loop-gain change (see the pump document, Loop gain over the operating
+range) gives the figures below (`make loop CORNER=tt` with NQ_JOBS=2, schematic). The settling run of
+that bench still started from an unset detector, and its up flop came up set: vctrl rose to 1.10 V
+within 20 ns and the loop slipped a cycle before it settled. The bench now presets the detector idle
+in the settling run too, and that run was repeated alone from the same fit (scratch deck settle at tt,
+schematic).
+
+| Figure | 200 uA (sign-off run above) | 156 uA, bench run | 156 uA, settling run with the preset |
+|---|---|---|---|
+| lock | 1 | 1 | |
+| lock point (V), gain (MHz/V) | 0.690, 321 | 0.690, 321 | 0.690, 321 |
+| settling run, mean error over the last 32 cycles (ps) | -3.3 | -7.54 | -6.32 |
+| settling run, largest deviation from that mean (ps) | 0.56 | 0.89 | 0.44 |
+| settling run, within 10 ps of its final value from (us) | 1.13 | 2.04 | 1.24 |
+| VCO cycles in every fb cycle | 32 | 32 | |
+| correction of the 100 ps step after nine cycles (ps) | 57.4 | 43.2 | |
+| vctrl, step run less twin, at the end (mV) | -20.9 | -20.5 | |
+| twin drift (ps a cycle) | -3.8 | -3.6 | |
+| twin, largest departure of the charge gap before the step (fC) | | 1.45 | |
+| power, twin run (mW) | 26.0 | 25.94 | |
+| CPU: settling run, step run, twin run (s) | 550, 726, 708 | 716, 906, 989 | 801 |
+| time points: settling run, step run, twin run | 100,739, 27,818, 27,964 | 104,323, 27,713, 27,682 | |
+
+The settling run with the preset was also run at ss and ff, each from the fit of the pump bench at
+that corner (scratch decks settle at ss and ff, run side by side, schematic). Both lock.
+
+| Figure | ss | ff |
+|---|---|---|
+| band, lock point (V), gain (MHz/V) | 5, 0.733, 279 | 9, 0.645, 337 |
+| mean error over the last 32 cycles (ps) | -9.30 | -4.87 |
+| largest deviation from that mean (ps) | 0.84 | 0.47 |
+| within 10 ps of its final value from (us) | 1.50 | 1.05 |
+| CPU (s) | 762 | 816 |
+
+Note that at ss the bench's band 5 locks at 0.733 V, above the new window's top at ss (0.722 V). The
+bench picks the band nearest the target at 0.6 V and does not model vwin stepping, which would move
+the loop to band 4.
+
+The CPU seconds of the new runs were taken with a load average near 7, against 4 to 5 before. The
+time points, which set the cost, are within 1 % of the former runs. The lower loop gain settles
+0.1 us later, as the linear loop predicts (1.22 against 1.34 us for a 1 ns step at 321 MHz/V). The
+correction after nine cycles falls with the pump current (57.4 times 0.78 is 44.8 ps).
+
+The twin run's per-edge lines show a steady gap of +6.9 fC a cycle between the filter's charge and the
+charge that 156 uA times the phase error asks for, from the anchor edge on. vctrl sits 13 mV above
+the C1 plate through the whole run, so about 1.25 uA flows into vctrl on average. The loaded core
+with vctrl held at 0.69 V delivers 0.15 uA into vctrl (scratch deck leak_b7 at tt, band 7, 8 ns,
+schematic), most likely the gate current of the varactor slices, and the window comparators clocked
+at 90 MHz draw 18 pA (scratch deck vwin_leak at tt, schematic). The rest comes from the detector and
+pump at the edges of the transistor divider, which the settling run and the pump bench, with their
+behavioural divider, do not have (there the loop settles at -6.3 ps, or about +1 fC a cycle at zero
+error). Its cause was not found. If it holds in lock, the pump must cancel it with about -44 ps of
+static phase error (6.9 fC over 156 uA), and the ripple it leaves on vctrl (twice 1.25 uA at
+180 MHz into about 880 ohm of filter, 2.2 mV) gives a reference spur near -54 dBc at 321 MHz/V by
+hand, against the -64 dBc that the pump bench reports at tt.
+
+The gap departs from its steady value by at most 1.45 fC (9 ps of pump current) on the two edges
+before the step, so the step lands on a settled pump.
+
 At ss the target lies halfway between two bands at 0.6 V: the band estimate reads 4.51 bands below
 band 8, against 4.47 in the earlier sign-off run, so the bench now takes band 5 instead of band 4. The
 lock point then sits at 0.733 V, near the top of the window where KVCO at ss is lowest (279 against
@@ -69,7 +138,20 @@ In half mode (`make loop CORNER=tt MODE=half`, run with the settings of this rel
 at tt as well, with a settling error of -1.6 ps, a correction of 61.5 ps, 28.2 mW and 2,222 CPU
 seconds, because the half-rate divider and its two buffers replace the two full-rate output buffers.
 Note that `make loop` exits non-zero while the row step_agree has no figure, because `signoff sim`
-reports that row as not measured.
+reports that row as not measured. Once the model comparison prints step_agree_pct, a loop that meets
+its rows exits with status 0.
+
+## Running the bench
+
+`make loop` and `make bench` print each simulation's start and end as the benches run, with the wall
+time and CPU seconds it took, because a loop bench takes many minutes. `signoff sim` keeps a bench's
+own output in the run's command.log, so the benches also append these lines to the file named by
+`NQ_PROGRESS`, which make sets to build/progress.log and follows. For example:
+
+```
+01:55:05 loop tt: tran_step: started
+02:10:51 loop tt: tran_step: ended after 947 s (906 s of CPU)
+```
 
 ## CPU time
 
@@ -219,6 +301,8 @@ difference within 1 ps at every corner, but that needs its own comparison.
 |---|---|---|
 | The settling run settled with fb 55 ps behind ref, outside the 50 ps lock window (tt). | The pfd's output inverters were sized for 10 fF but drove about 60 fF of pump switch gate, and upb and dnb fell slowly from a single inverter, so the pump took 13 fC net down charge a cycle at zero error. | The pfd splits each flop output into two matched tapers (`doc/pump.md`, static phase error). The error is now about -3 ps. |
 | The first ten-cycle run pushed vctrl from 0.69 to 0.93 V before the first reference edge and counted 31 in its first feedback cycle. | The pfd's operating point is not a defined state. Its up flop resolved high 1.3 ns into the run and the pump ran for 2.5 ns, and the oscillator then sped up under the count. | The ten-cycle run keeps the pump off while the reference runs on the anchor edges and enables it half a cycle after the anchor. |
+| The step and its twin began while the pump was still starting. In the tt twin run vctrl fell by about 18 mV at edges where fb was 18 and 21 ps late, which asks for about +4 mV. | The pump was enabled half a cycle after the anchor. With en low its cascode gates are cut and pulled to the rails, and after en rises the pump takes about four reference cycles to settle (one pfd, pump, filter and bias with a fixed phase error gave vctrl steps of -24, -5, +56 and +46 mV, then a steady +20 mV a cycle). | The pump is enabled from the operating point and the detector's flops are preset idle, with the first reference edge on the anchor. The bench prints each twin cycle's filter charge against the charge its error asks for. |
+| The settling run at tt with the 156 uA pump pushed vctrl to 1.10 V within 20 ns, slipped a cycle and came within 10 ps of its final error only at 2.04 us. | The detector's operating point is not a defined state, and after the netlist change its up flop came up set, so the pump ran until the first fb edge. | The settling run presets the detector idle, as the ten-cycle runs do. It then settles from 1.24 us. |
 | The TSPC presets flipped at the first time step. | A TSPC state is consistent only with the clock level, and the converter's output level at the operating point is not known in advance. | The TSPC stages start from their operating point, and the anchor comes from a fit run at the lock point instead. |
 | The level converter gave no edges for the first 2.4 ns. | The CML dividers were tipped by 0.3 V to break their symmetry, which charged the converter's coupling capacitor far from its running point. | The tip is 50 mV. |
 | A fit run at ff (band 9, 0.40 V) found no operating point. | Newton and gmin stepping failed on the whole clock generator at -40 C. | Every deck sets rshunt = 1e12 (1 Tohm from each node to ground). |
