@@ -63,9 +63,8 @@ def settle_deck(here, fit):
 
 # Ten reference cycles on transistors, from lock, with and without a phase step
 
-# Filter and pump at tt, which the start check reads to about 20 % at ss and ff
+# Filter at tt, for a check without the corner's own figures
 CAPACITANCE = {"zn": 55.4e-12, "vctrl": 1.02e-12}
-ICP = 156e-6
 AGREE_CHARGE = 3e-15
 
 
@@ -103,7 +102,7 @@ def tran_deck(here, band, fit, half, step):
     return deck, start
 
 
-def filter_charges(time, control, integral, ref_edges):
+def filter_charges(time, control, integral, ref_edges, capacitance=CAPACITANCE):
     """Charge that the pump leaves on the filter in each reference cycle.
 
     The filter is read half a cycle after each reference edge, when the pump is idle, and the
@@ -119,12 +118,12 @@ def filter_charges(time, control, integral, ref_edges):
     reads = reads[reads <= time[-1]]
     if reads.size < 2:
         raise measure.MeasureError("filter charge: the run holds no whole cycle")
-    stored = (CAPACITANCE["zn"] * np.interp(reads, time, integral)
-              + CAPACITANCE["vctrl"] * np.interp(reads, time, control))
+    stored = (capacitance["zn"] * np.interp(reads, time, integral)
+              + capacitance["vctrl"] * np.interp(reads, time, control))
     return np.diff(stored)
 
 
-def tran_figures(here, waves, start):
+def tran_figures(here, waves, start, blocks):
     time = waves["time"]
     all_ref = measure.crossings(time, waves["ref_in"], here.vdd / 2)
     ref_edges = all_ref[all_ref > start]
@@ -136,8 +135,9 @@ def tran_figures(here, waves, start):
 
     # charge each cycle against what its phase error asks, from the anchor edge on
     all_fb = measure.crossings(time, waves["fb_in"], here.vdd / 2)
-    charged = filter_charges(time, waves["control"], waves["integral"], all_ref)
-    asked = ICP * measure.phase_errors(all_ref, all_fb)[:charged.size]
+    capacitance = {"zn": blocks["c1"], "vctrl": blocks["c2"]}
+    charged = filter_charges(time, waves["control"], waves["integral"], all_ref, capacitance)
+    asked = (blocks["icp_up"] + blocks["icp_dn"]) / 2 * measure.phase_errors(all_ref, all_fb)[:charged.size]
     power = measure.average_power(time, waves["supply"], here.vdd, start, time[-1])
     return dict(counts=counts, errors=errors, power=power, vctrl=float(waves["control"][-1]),
                 charged=charged, asked=asked, edges=all_ref[:charged.size])
@@ -240,8 +240,8 @@ def main():
     settle_errors = measure.phase_errors(ref_edges, fb_edges)
     settle_locked, settle_mean, settle_spread = measure.lock_decision(settle_errors)
 
-    stepped = tran_figures(here, runs["tran_step"][0], enable)
-    twin = tran_figures(here, runs["tran_twin"][0], enable)
+    stepped = tran_figures(here, runs["tran_step"][0], enable, blocks)
+    twin = tran_figures(here, runs["tran_twin"][0], enable, blocks)
     cycles = min(stepped["errors"].size, twin["errors"].size)
     difference, correction = measure.step_response(stepped["errors"][:cycles],
                                                    twin["errors"][:cycles], STEP)

@@ -21,20 +21,26 @@ listed in ``signoff/pending``.
      - high
      - The bias forces a fixed fraction of vdd across an rppd resistor (``cells/bias.spice``), and
        the pump and every tail mirror it. Loop R 9 kohm, C1 55 pF, C2 1 pF, Icp 200 uA.
-     - ``pfdcp`` prints ``icp_r_v`` at every corner. The model bench (bandwidth at the lowest and
-       highest local KVCO) and the unit test of the bandwidth measurement are pending.
+     - ``pfdcp`` prints ``icp_r_v`` at every corner. The ``model`` bench prints the bandwidth and
+       peaking at the lowest and highest local KVCO inside vwin on every band the search can pick,
+       at every corner. ``tests/test_loop_model.py`` checks the linear model against the
+       second-order closed form and the plan's 3.07 MHz and 0.83 dB.
    * - R2
      - A band picked on a count tie settles vctrl outside vwin and the controller never locks or
        flags an error.
      - high
      - The vwin band-step rule acts from 1 us after the pump takes over, also while acquiring. A
-       step past band 0 or 15, or no lock 4 us after a step, raises error_oob.
-     - Pending: the controller and its logic bench (tie cases at tt, ss and ff step sizes).
+       step past band 0 or 15, or no lock 7.1 us after a step (S2), raises error_oob.
+     - ``logic`` bench: ties 0.3 step either side of band 7's hold point lock with both long-count
+       outcomes, and targets 0.75 step beyond band 15 and band 0 raise error_oob (tt step size).
+       The ``model`` bench's lock_us includes a tie at a middle band's hold point at every
+       corner, and fails if error is raised.
    * - R3
      - A search whose long-count test admits 63 to 65 takes four long counts (12.1 us).
      - medium
      - Only a short count of exactly 64 goes long, so at most three trials go long.
-     - Pending: logic-bench case at a middle band's hold point.
+     - ``logic`` bench: the tie cases count their long trials (at most two seen, in the bench
+       and in ``make logic-sweep`` over 28 targets).
    * - R4
      - A StrongARM sequence sampler clocked by a CML buffer never resets at ss and reads the same
        with its inputs swapped.
@@ -48,7 +54,7 @@ listed in ``signoff/pending``.
      - medium
      - The flop output is cleared while its enable is low. The controller needs 12 fb2 edges in 16
        cycles before it reads the flop.
-     - Pending: logic-bench case with the oscillator held off.
+     - ``logic`` bench, case dead_core: error_seq is raised with seq_ok low.
    * - R6
      - The ten-cycle run's preset is a little off frequency and drifts about 55 ps over the eight
        cycles after the step.
@@ -62,24 +68,27 @@ listed in ``signoff/pending``.
      - medium
      - step_agree_pct is taken over the last four cycles as a share of the transistors' own
        correction.
-     - Pending: the model comparison in the loop bench, with a case that must fail at 1.3 times
-       the model's Icp.
+     - ``loop`` bench prints step_agree_pct at every corner. ``tests/test_step_agree.py`` holds
+       the real-number model to a recorded transistor run at tt: it passes at 1.0 and fails at
+       1.3 times the pump current (32.1 %). The same test against the linear model reads only
+       12.4 % at 1.3 times and stays in as a listed miss.
    * - R8
      - A stopped reference leaves locked high while the pump pulls vctrl to ground.
      - high
      - A watchdog in the fb2 domain clears locked, sets ref_lost and closes the hold switch after
        8 fb2 cycles without a clk90 toggle.
-     - Pending: logic-bench case with the reference stopped for 5 us.
+     - ``logic`` bench, case ref_stop: locked falls 0.13 us after the reference stops, and lock
+       returns 12.2 us after it comes back (model, tt fit).
    * - R9
      - D3's quadrature is exactly 90 deg without mismatch, so a nominal run cannot see its error.
      - medium
      - ``half_iq`` takes 6 mismatch seeds at every corner, and D3 is driven through an internal
        buffer as in the product.
-     - ``halfrate`` bench, 6 seeds a corner. It misses at ss, seed 3 (86.6 deg), and is listed in
-       ``signoff/pending``.
+     - ``halfrate`` bench, 6 seeds a corner. The first D3 missed at ss, seed 3 (86.6 deg). D3 at
+       twice the size meets it at every seed (worst 87.5 deg at ss, seed 4).
 
-A second reading of the plan found two more cases. Both concern parts that are not built yet, so
-each rule is written into the part's entry in ``signoff/pending``.
+A second reading of the plan found two more cases. Both rules are now built into the model bench and
+the controller.
 
 .. list-table::
    :header-rows: 1
@@ -96,14 +105,16 @@ each rule is written into the part's entry in ``signoff/pending``.
        lowest is printed.
      - high
      - The model bench prints the value with the smaller signed margin to its own limit.
-     - Pending: the model bench, with a unit test that misses at each end.
+     - ``model`` bench; ``tests/test_loop_model.py`` misses at each end, in both orders.
    * - S2
      - After a tie-picked band is stepped, relock needs about 2 us to settle and 2.84 us of lock
        detection, so a 4 us no-lock timeout flags a valid target as out of band.
      - high
-     - The timeout after a band step is at least 6 us, and the model's lock run fails if error is
-       raised for any target from 5.62 to 5.90 GHz.
-     - Pending: the controller and the model's lock run.
+     - The timeout after a band step is 640 cycles (7.1 us), from the pump's takeover and from
+       each band step, and the model's lock run fails if error is raised for any target from 5.62
+       to 5.90 GHz.
+     - ``logic`` bench, case no_lock_timeout (7.11 us). ``model`` bench's lock runs at every
+       corner.
 
 The first loop on transistors was reviewed in the same way, from its netlists, bench scripts and the
 waveforms of a sign-off run.
@@ -121,23 +132,31 @@ waveforms of a sign-off run.
      - The oscillator gain at the lock points is 322 to 351 MHz/V, not 270, and grows toward the
        bands that reach 5.90 GHz, so at ff a local gain of 400 MHz/V puts the loop at 5.0 MHz.
      - high
-     - None yet. The choice among a loop gain centred on the measured KVCO, a flatter KVCO, a
-       narrower vwin and a calibrated pump current comes with the model bench.
-     - Pending: the model bench's bandwidth and peaking rows, and the pump-mirror fault.
+     - The pump current falls to 156 uA and vwin narrows to 11/30 to 19/30 of vdd (0.44 to
+       0.76 V at tt), which trims the low-gain ends of the varactor curve. A loop gain centred
+       alone could not hold the rows, because KVCO spans 2.6 to 1 over the bands and the old
+       window (``doc/pump.md``, Loop gain over the operating range). This changes the
+       architecture and was reviewed again (below).
+     - ``model`` bench rows bandwidth_low, bandwidth_high and peaking at every corner, and the
+       pump-mirror fault.
    * - R11
      - Icp R reads 1.79, 1.62 and 1.98 V at tt, ss and ff, -9 % and +11 % where the plan expected
        only the supply's +-5 %.
      - medium
-     - None yet. It is taken into the bandwidth margin or mended with R10.
-     - ``pfdcp`` prints ``icp_r_v`` at every corner. Pending: the model's bandwidth rows.
+     - The remaining spread comes from the drain voltages of the vbp copies, and a long-channel
+       mirror did not reduce it. It is taken into the bandwidth margin of R10.
+     - ``pfdcp`` and ``model`` print ``icp_r_v`` at every corner, and the model's bandwidth rows
+       carry it.
    * - R12
      - At ss, band 15, the wanted mode regrows slowly after a wrong-order start, and the core bench
        read it at 14 ns while the swing still grew by 2 to 8 % a ns.
      - medium
-     - The core bench runs band 15 for 20 ns and band 0 for 12 ns, where every corner and seed has
-       settled to 0.02 deg and 0.3 %, and prints how far each figure moved in the last ns. More
-       start-up margin in the core at ss is still to come.
-     - ``core`` bench at every corner and seed. Pending: the circuit fix.
+     - The tails grow from 30 to 36 mirror units (3.0 mA a tank at ss, the current tt had
+       before), and the fixed tank capacitors are re-centred. Band 15 at ss now settles by 10 ns
+       at every seed, so both bands stop at 12 ns, within 0.07 deg and 0.73 % of a 20 ns run at
+       every corner and seed.
+     - ``core`` bench at every corner and seed, which prints how far each figure moved in its
+       last ns.
    * - R13
      - The first sign-off run took 17,746 CPU seconds and 44 minutes on 8 cores before any fault,
        which would not finish within CI's 120 minutes on a 2-core machine.
@@ -154,11 +173,16 @@ waveforms of a sign-off run.
    * - R14
      - Once the core is drawn, a slip planted in the schematic alone no longer reaches a simulation.
      - medium
-     - fault_mode_select will carry the same slip in the schematic and the layout script.
-     - Pending: the drawn core and its faults.
+     - fault_mode_select puts the inverted coupling on the I tank. It is caught by drawn_iq's
+       schematic item at tt, ss and ff (270 deg). The same slip goes into the layout script when
+       the core is drawn.
+     - Faults group of ``signoff/qvco.toml``. Pending: the layout half.
    * - R15
      - The ten-cycle runs enable the pump half a reference cycle after the anchor, and the pump takes
        about four reference cycles to settle, so the step lands in its start-up transient.
      - medium
-     - None yet. The runs are to start with the pump settled.
-     - Pending: the loop bench's per-cycle check of the twin's vctrl steps against its phase errors.
+     - The pump is enabled from the operating point, the detector's flops are preset idle, and
+       the first reference edge falls on the anchor. The settling run presets the detector too.
+     - ``loop`` bench prints each twin cycle's filter charge against the charge its phase error
+       asks for, and tran_twin_start_gap_fc, the largest departure of that gap before the step
+       (1.45 fC at tt, against 3 fC allowed).
