@@ -14,9 +14,9 @@ import simulate
 from simulate import progress, report
 
 MODES = ("full", "half")
-SETTLE_STOP = 3e-6
+SETTLE_STOP = 2e-6
 SETTLE_ERROR = 1e-9
-SETTLE_MAX_STEP = 50e-12
+SETTLE_MAX_STEP = 100e-12
 STEP = 100e-12
 TRAN_CYCLES = 10
 STEPS_PER_VCO_CYCLE = 50
