@@ -132,7 +132,7 @@ waveforms of a sign-off run.
      - The oscillator gain at the lock points is 322 to 351 MHz/V, not 270, and grows toward the
        bands that reach 5.90 GHz, so at ff a local gain of 400 MHz/V puts the loop at 5.0 MHz.
      - high
-     - The pump current falls to 156 uA and vwin narrows to 11/30 to 19/30 of vdd (0.44 to
+     - The pump current falls to 181 uA and vwin narrows to 11/30 to 19/30 of vdd (0.44 to
        0.76 V at tt), which trims the low-gain ends of the varactor curve. A loop gain centred
        alone could not hold the rows, because KVCO spans 2.6 to 1 over the bands and the old
        window (``doc/pump.md``, Loop gain over the operating range). This changes the
@@ -186,3 +186,48 @@ waveforms of a sign-off run.
      - ``loop`` bench prints each twin cycle's filter charge against the charge its phase error
        asks for, and tran_twin_start_gap_fc, the largest departure of that gap before the step
        (1.45 fC at tt, against 3 fC allowed).
+
+The loop-gain change of R10 (vwin at 11/30 to 19/30 of vdd, vhold at 13/30 of vdd, and the pump at
+156 uA, later 181 uA) changes the architecture, so it was read again against the specification by a
+reviewer who had no part in it, from the netlists, the documents and two scratch ramp runs at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - W1
+     - With the core at 36 tail units, KVCO at the top of the new window at ss is about 234 MHz/V
+       (237 MHz/V at 0.722 V on band 7), so the 156 uA loop reads 1.85 MHz at ss against the
+       2.0 MHz row.
+     - high
+     - The pump rises to 181 uA (29 output fingers), which centres the spread (2.14 to 4.31 MHz
+       over tt, ss and ff in the model bench).
+     - ``model`` bench, bandwidth_low and bandwidth_high at every corner.
+   * - W2
+     - The pump-mirror fault's patch no longer applied once the output fingers changed, so the
+       fault could not be planted.
+     - high
+     - The patch was rebuilt on the present lines and checked with ``patch --dry-run``.
+     - Faults group of ``signoff/nelquad.toml``.
+   * - W3
+     - The tt twin run carries a steady 6.9 fC a cycle (about 1.25 uA) into vctrl that its phase
+       error does not ask for. In lock the pump must cancel it with about 38 ps of static error at
+       181 uA, on top of the detector's -6 ps. The settling run and the pump bench use a
+       behavioural divider and cannot see it.
+     - medium
+     - None yet. The varactors give 0.15 uA and the window comparators 18 pA, so the rest comes
+       with the transistor divider. Its source is still to be found.
+     - Pending (``loop_leak``): the twin's steady gap printed and bounded at every corner.
+   * - W4
+     - At ss the loop bench takes band 5, whose lock point (0.72 V) sits at the top edge of the
+       new window, where the controller would step to band 4.
+     - low
+     - None yet. The bench picks the band nearest the target at 0.6 V and does not model vwin
+       stepping.
+     - Pending (``loop_band_pick``): the loop bench to pick its band by the window.
+

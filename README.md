@@ -9,7 +9,10 @@ Applications, sections 4.1 and 4.4.1). A further CML divide-by-2 gives 2.88 GHz 
 11.5 Gb/s lanes (half mode).
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cmim
-capacitors, one block a file in `cells/`. The controller (SystemVerilog) is not built yet.
+capacitors, one block a file in `cells/`. A small SystemVerilog controller in `rtl/` starts the core,
+checks its sequence, searches the band and tracks drift. A real-number SystemVerilog model of the analog
+part (`model/`), fitted at each corner from transistor runs, closes the loop around the controller for
+lock time and for the comparison with the transistor loop.
 
 ## Block diagram
 
@@ -19,7 +22,9 @@ ref 180M -> pfd -up/dn-> cp -> lf --vctrl--> qvco + 2 coils --I--> cmlbuf out I 
                         bias -> every tail                  +-Q--> cmlbuf out Q -> ck_q 5.76G
                                                             |   +-> cmlbuf int Q -> D3 -> cmlbuf hout I, Q -> hck_i, hck_q 2.88G
                                                          seqflop (clock int I, data int Q) -> seq
-fb -> T4 -> fb2 90M      ref -> T5 -> clk90 90M -> vwin (vctrl against 0.40 and 0.80 V) -> lo, hi
+fb -> T4 -> fb2 90M      ref -> T5 -> clk90 90M -> vwin (vctrl against 11/30 and 19/30 of vdd) -> lo, hi
+ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift tracking, watchdog, registers
+     -> band[3:0], core_en, cp_en, hold, full_en, half_en, seq_en, locked, error
 ```
 
 ## Results
@@ -88,16 +93,19 @@ run, prints the open items of `signoff/pending`, and ends with each configuratio
 |---|---|
 | `make loop CORNER=tt MODE=full` | the loop bench at one corner (tt, ss or ff) in full or half mode |
 | `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop |
-| `make unit` | the unit tests of the measurements (pytest) |
+| `make model CORNER=tt` | the model bench at one corner (block fits, bandwidth, peaking, lock time), then the logic bench |
+| `make logic` | the controller's self-checking testbench and reset test in Icarus, around the model |
+| `make logic-sweep` | lock from reset over 5.62 to 5.90 GHz and each band's hold point, model at tt |
+| `make unit` | the unit tests of the measurements, the loop model and the model's runs (pytest) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, timed, its output kept in `build/` |
 | `make cpu` | the CPU seconds of each bench by corner, and of the whole run, from the last `make signoff` |
 | `make test` | unit tests, sign-off, CPU time, the open items and the verdicts |
 
-An unknown CORNER, MODE or BLOCK stops with a list of the valid ones. `make loop` and `make bench`
-run `signoff sim`, which exits non-zero while a row of that bench is unmet or has no figure (at present
-step_agree on the loop bench), so read the lock figure in its output. Each bench works in its own folder
-under `build/signoff/`, runs one ngspice thread a simulation and up to four simulations side by side
-(`NQ_JOBS`).
+An unknown CORNER, MODE or BLOCK stops with a list of the valid ones. `make loop`, `make bench` and
+`make model` run `signoff sim`, which exits non-zero while a row of that bench is unmet or has no
+figure. They print each simulation's start and end with its elapsed and CPU time as they go, because a
+loop bench takes 20 to 30 minutes. Each bench works in its own folder under `build/signoff/`, runs one
+ngspice thread a simulation and up to four simulations side by side (`NQ_JOBS`).
 
 ## Benches
 
@@ -107,12 +115,15 @@ under `build/signoff/`, runs one ngspice thread a simulation and up to four simu
 | core | the same | i_lead_deg and swing_mvppd for bands 0 and 15, seq_ok | started with Q ahead of I, 6 mismatch seeds a corner, a second flop with swapped inputs |
 | halfrate | cmlbuf, cmldiv2, bias | i_lead_deg, swing_mvppd | int buffer, D3 and two hout buffers from a 5.76 GHz source, 6 seeds a corner |
 | pfdcp | pfd, cp, lf, bias and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
-| loop | every cell | lock, power_mw, settle_..., tran_... | the oscillator fit, a 3 us settling run, two ten-cycle runs on transistors |
+| model | every cell | bw_mhz, peaking_db, lock_us | pump, filter, bias, hold and detector runs, the oscillator on every band the search can pick, the linear loop at the lowest and highest KVCO inside vwin, the controller's RTL around the model from reset over 5.62 to 5.90 GHz and a tie |
+| loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 2 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
+| logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
+| drawn | qvco, its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
 take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors and
 replaces the oscillator and dividers with a behavioural phase integrator and divider fitted at that
-corner. It starts from the preset band and vctrl with 1 ns of phase error and runs 3 us. The ten-cycle
+corner. It starts from the preset band and vctrl with 1 ns of phase error and runs 2 us. The ten-cycle
 run has every block as transistors and starts in lock, with a 100 ps reference step at the second
 cycle, beside a twin run without the step. `lock` is 1 when the settling run's phase error stays within
 10 ps of its mean over the last 32 cycles with the mean within 50 ps, every feedback cycle of both
@@ -130,21 +141,23 @@ correction of the right sign.
 | clk90 | out | 90 MHz register clock (ref / 2) |
 | fb, fb2 | out | feedback clock (180 MHz) and its half (90 MHz) for the band counter |
 | seq | out | sequence flop, 1 when I leads Q |
-| lo, hi | out | vctrl below 0.40 V, above 0.80 V (clocked by clk90) |
+| lo, hi | out | vctrl below 11/30 of vdd, above 19/30 of vdd (clocked by clk90) |
 | b0 to b3 | in | band, 0 the highest frequency |
 | core_en, cp_en, hold, full_en, half_en, seq_en | in | controls from the controller |
 
-The controller's register port (reg_addr, reg_wdata, reg_we, reg_rdata), rst_n, locked and error come
-with the controller, which is not built yet. Its registers are planned as follows.
+The controller (`rtl/nelquad_ctrl.sv`) drives the controls above from clk90, fb2, seq, lo and hi, and
+adds rst_n (asynchronous, active low), locked, error and a register port (reg_addr[2:0],
+reg_wdata[7:0], reg_we, reg_rdata[7:0], synchronous to clk90). `doc/controller.md` has its ports,
+sequence and timing. Its registers are as follows.
 
-| Register | Bits |
-|---|---|
-| 0 CTRL | enable, mode (0 full, 1 half), restart (self-clearing), band_override |
-| 1 BAND | band value for override, reads the band in use |
-| 2 STATUS | locked, seq_ok, searching, error_oob, error_seq, ref_lost |
-| 3 TRIM | icp_trim[1:0], tail_trim[1:0] |
-| 4 COUNT | last fb2 count, low byte |
-| 5 DRIFT | drift steps since lock, saturating |
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 mode (0 full, 1 half), 2 restart (self-clearing), 3 band_override | 0x01 |
+| 1 | BAND | write: [3:0] band used with band_override; read: [3:0] band in use | 8 |
+| 2 | STATUS | 0 locked, 1 seq_ok, 2 searching, 3 error_oob, 4 error_seq, 5 ref_lost | 0x00 |
+| 3 | TRIM | [1:0] icp_trim, [3:2] tail_trim (stored, no analog trim yet) | 0x00 |
+| 4 | COUNT | low byte of the last fb2 count | 0x00 |
+| 5 | DRIFT | band steps since lock, saturating at 255 | 0x00 |
 
 ## Tools
 
@@ -154,6 +167,7 @@ with the controller, which is not built yet. Its registers are planned as follow
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices and corners |
 | Python 3 with numpy, pytest | bench scripts, measurements and their tests (`requirements.txt`) |
+| Icarus Verilog | the logic bench, the reset test and the model's lock and step runs |
 | GNU make | the targets above |
 
 ## Documents
@@ -162,4 +176,7 @@ with the controller, which is not built yet. Its registers are planned as follow
 - `doc/qvco.md`, `doc/cml.md`, `doc/logic_cells.md`, `doc/pump.md`: design notes of the blocks, each with
   its design failures, their causes and fixes.
 - `doc/loop.md`: the closed loop, its runs and CPU times.
+- `doc/controller.md`: the controller, its registers, sequence and testbench.
+- `doc/model.md`: the real-number model and its fit file. `doc/loop_model.md`: the model bench, the
+  linear loop model and the step comparison.
 - `signoff/pending`: every row and part that is not met or not built yet, with its reason.
