@@ -13,13 +13,13 @@ class CpuError(ValueError):
     pass
 
 
-def totals(folder):
+def totals(folder, required=True):
     """CPU seconds and run count by bench and corner, from each run's cpu_s figure.
 
     Every run's log must carry exactly one cpu_s figure, since a bench that stopped early has none.
     """
     logs = sorted(Path(folder).glob("spec/*/*/command.log"))
-    if not logs:
+    if not logs and required:
         raise CpuError(f"no bench runs under {folder}")
     seconds = defaultdict(float)
     runs = defaultdict(int)
@@ -34,9 +34,20 @@ def totals(folder):
     return seconds, runs
 
 
+def fault_totals(folder):
+    """CPU seconds and run count of each fault's own runs, and of a clean rerun where there was one."""
+    seconds, runs = {}, {}
+    for run in sorted(Path(folder).glob("faults/*/run")):
+        fault_seconds, fault_runs = totals(run, required=False)
+        seconds[run.parent.name] = sum(fault_seconds.values())
+        runs[run.parent.name] = sum(fault_runs.values())
+    return seconds, runs
+
+
 def main(folder):
     try:
         seconds, runs = totals(folder)
+        fault_seconds, fault_runs = fault_totals(folder)
     except CpuError as error:
         print(f"CPU seconds: {error}")
         return 1
@@ -53,6 +64,12 @@ def main(folder):
     for bench, row in rows.items():
         print(f"{bench:10s} {counts[bench]:5d} " + " ".join(f"{value:8.0f}" for value in row)
               + f" {sum(row):9.0f}")
+
+    # print the faults' own runs and the sum of everything
+    for fault, value in fault_seconds.items():
+        print(f"fault {fault}: {fault_runs[fault]} runs, {value:.0f} s")
+    whole = sum(rows["total"]) + sum(fault_seconds.values())
+    print(f"benches and faults of {folder}: {whole:.0f} s")
     return 0
 
 
