@@ -429,7 +429,7 @@ the three clean runs and 233 for the three runs with the fault.
 | ss | 90.44 | 90.22 | 65.0 | 270.41, 270.21 | 69.3 |
 | ff | 90.37 | 90.21 | 82.5 | 270.37, 270.21 | 88.5 |
 
-The fault mode_select (tests/faults/mode_select.patch) puts the inverted coupling on the I tank
+The fault fault_mode_select (tests/faults/mode_select.patch) puts the inverted coupling on the I tank
 instead of the Q tank, so that I couples to Q inverted and Q couples to I in phase. This mirrors the
 gate map, and only Q leading I can then start. The core then settles with Q leading I by 90 deg at
 every corner and band, and drawn_iq/schematic fails (`signoff run signoff/qvco.toml --only faults
@@ -450,4 +450,4 @@ that LVS matches and only the simulation of the extracted core catches it (desig
 | In the first sign-off run the core bench missed out_swing (259 mV) and iq_lead (84.7 deg) at ss, and read the flop wrong in one seed | at ss, band 15, the right mode regrows at only about 27 % a ns after the wrong-order drive is released, so an 8 ns run measured the core before it settled | the core bench runs 14 ns; at ss the worst figures are then 488 mV and 87.8 deg (sign-off run of `make test`, schematic) |
 | At 14 ns the core bench still read band 15 at ss while the core was settling, with the swing growing by 2 to 8 % a ns and the phase of seed 2 moving by 0.15 deg a ns | the wanted mode regrows slowly at ss, and seeds 3 and 6 keep only a small residue of it when the drive ends | band 15 runs 20 ns and band 0 12 ns, and the bench prints how far each figure moved in the last nanosecond. At ss the worst figures are then 500 mV and 87.9 deg (`signoff sim` run at ss, schematic) |
 | At ss, band 15, the wanted mode regrew by only about 25 % a ns after the wrong-order drive, so band 15 of the core bench needed 20 ns (design review, R12) | the tails mirror vbn, which follows vdd over rppd and runs about 16 % low at ss, where the devices are also weakest | 36 tail units, 3.0 mA a tank at ss. Band 15 settles by 10 ns at every corner and seed, and both bands stop at 12 ns |
-| The first mode_select fault crossed only the Q tank's coupling gates, and the core settled with I leading Q by 180 to 189 deg instead of Q leading I | with both couplings in phase the loop through the two tanks has no inversion, so the tanks lock in or out of phase and not in quadrature | the fault mirrors the gate map instead, putting the inversion on the I tank |
+| The first fault_mode_select patch crossed only the Q tank's coupling gates, and the core settled with I leading Q by 180 to 189 deg instead of Q leading I | with both couplings in phase the loop through the two tanks has no inversion, so the tanks lock in or out of phase and not in quadrature | the fault mirrors the gate map instead, putting the inversion on the I tank |
