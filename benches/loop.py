@@ -218,6 +218,9 @@ def main():
 
     blocks, used = model.measure_blocks(here)
     cpu += used
+    load, used = model.vctrl_load(here, band, fit["v_lock"])
+    cpu += used
+    blocks["c2"] += load
     osc_global, osc_band = oscillator.fit_curves(band, fit, frequency)
     record = model.fit_record(here, blocks, osc_global, osc_band)
     record["osc_range"] = (oscillator.FIT_VCTRL[0], oscillator.FIT_VCTRL[-1])

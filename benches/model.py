@@ -33,6 +33,7 @@ HOLD_START = 0.85
 HOLD_STOP = 400e-9
 HOLD_FIT = (60e-9, 400e-9)
 RESET_CYCLES = 3
+LOAD_FREQUENCY = 1e6
 FIT_NAME = "nelquad.fit"
 
 
@@ -134,6 +135,44 @@ def oscillator_deck(here, band, vctrl):
     step = 1 / (fixtures.F_TARGET * OSC_STEPS_PER_CYCLE)
     return simulate.deck(here, f"oscillator, band {band}, vctrl {vctrl:.3f} V", body,
                          {"tank_i": "v(ti_p)-v(ti_n)"}, OSC_STOP, step, options=OSC_OPTIONS)
+
+
+def load_deck(here, band, vctrl):
+    """Small-signal capacitance that the loaded core, the idle pump and the comparators put on vctrl."""
+    core = fixtures.loaded_core(here, band, vctrl, seq_en=False)
+    source = f"vfix vctrl 0 {vctrl}"
+    if core.count(source) != 1:
+        raise simulate.SimulationError("the loaded core no longer holds vctrl with vfix")
+    core = core.replace(source, f"vfix vctrl 0 dc {vctrl} ac 1")
+    core = "\n".join(line for line in core.split("\n") if not line.startswith(".ic"))
+    includes = [f".include {here.header}", f".include {here.netlist}"]
+    includes += [f".include {simulate.ROOT / name}" for name in simulate.MODELS]
+    return "\n".join([
+        f"* vctrl load, band {band}, vctrl {vctrl:.3f} V",
+        *includes,
+        ".option reltol=1e-4 rshunt=1e12",
+        core,
+        fixtures.levels(here, cp_en=1, hold=0, up=0, upb=1, dn=0, dnb=1, clk90=0),
+        "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
+        "xwin vctrl vlo vhi clk90 lo hi vdd vss vwin",
+        ".control",
+        f"ac lin 1 {LOAD_FREQUENCY:.6g} {LOAD_FREQUENCY:.6g}",
+        f"let c_load = abs(imag(i(vfix))) / (2 * pi * {LOAD_FREQUENCY:.6g})",
+        "print c_load",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def vctrl_load(here, band, vctrl):
+    """Capacitance on vctrl beside the filter's C2, at one band and level."""
+    values, cpu = simulate.run_scalars(here, "load", load_deck(here, band, vctrl), ["c_load"])
+    load = values["c_load"]
+    if not 0 < load < 10e-12:
+        raise measure.MeasureError(f"vctrl load {load:.3g} F")
+    progress(f"vctrl load {load * 1e12:.3f} pF at band {band}, {vctrl:.3f} V")
+    return load, cpu
 
 
 # Block figures
@@ -471,6 +510,11 @@ def main():
     cpu += complete_bands(here, oscillator, blocks)
     progress(f"reference band cubic within {oscillator.residual / 1e6:.2f} MHz of its runs")
 
+    # varactors, pump and comparators load vctrl beside C2
+    load, used = vctrl_load(here, REFERENCE_BAND, (blocks["v_lo"] + blocks["v_hi"]) / 2)
+    cpu += used
+    blocks["c2"] += load
+
     # local gain inside the window on every band the search can pick
     bands = oscillator.pickable(blocks["v_lo"], blocks["v_hi"])
     window = np.linspace(blocks["v_lo"], blocks["v_hi"], 41)
@@ -517,6 +561,7 @@ def main():
     report("kvco_target_max_mhz_per_v", settling.max() / 1e6)
     report("bw_target_high_kvco_mhz", linear.bandwidth(loops["high"].scaled(kvco=settling.max() / kvco_high)) / 1e6)
     report("icp_r_v", icp * blocks["r_filter"])
+    report("vctrl_load_pf", load * 1e12)
     report("bands_pickable", len(bands))
 
     # lock from reset on the model

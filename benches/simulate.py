@@ -100,11 +100,34 @@ def deck(here, title, body, vectors, stop, step, start=0.0, options=""):
 def run(here, name, text):
     """Run one deck in the corner's folder; returns the waveforms by vector name and CPU seconds."""
     data = here.folder / f"{name}.dat"
-    log = here.folder / f"{name}.log"
-    source = here.folder / f"{name}.cir"
     if data.exists():
         data.unlink()
-    source.write_text(text.replace("{data}", data.name))
+    _, cpu = _ngspice(here, name, text.replace("{data}", data.name))
+    return read(data), cpu
+
+
+def run_scalars(here, name, text, names):
+    """Run a deck that prints 'name = value' lines; returns those values and CPU seconds."""
+    output, cpu = _ngspice(here, name, text)
+    values = {}
+    for key in names:
+        found = re.findall(rf"^{re.escape(key)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+        if len(found) != 1:
+            raise SimulationError(f"{name}: {len(found)} values of {key}; see {name}.log")
+        try:
+            values[key] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{name}: {key} = {found[0]!r} is not a number") from None
+        if not np.isfinite(values[key]):
+            raise SimulationError(f"{name}: {key} is not finite")
+    return values, cpu
+
+
+def _ngspice(here, name, text):
+    """Run ngspice on a deck in the corner's folder; returns its output and CPU seconds."""
+    log = here.folder / f"{name}.log"
+    source = here.folder / f"{name}.cir"
+    source.write_text(text)
     progress(f"{name}: started")
     began = time.monotonic()
     with log.open("w") as handle:
@@ -119,7 +142,7 @@ def run(here, name, text):
     if process.returncode != 0 or found:
         where = found.group(0) if found else f"exit {process.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
-    return read(data), cpu
+    return output, cpu
 
 
 def read(path):
