@@ -132,7 +132,7 @@ waveforms of a sign-off run.
      - The oscillator gain at the lock points is 322 to 351 MHz/V, not 270, and grows toward the
        bands that reach 5.90 GHz, so at ff a local gain of 400 MHz/V puts the loop at 5.0 MHz.
      - high
-     - The pump current falls to 181 uA and vwin narrows to 11/30 to 19/30 of vdd (0.44 to
+     - The pump current falls to 169 uA and vwin narrows to 11/30 to 19/30 of vdd (0.44 to
        0.76 V at tt), which trims the low-gain ends of the varactor curve. A loop gain centred
        alone could not hold the rows, because KVCO spans 2.6 to 1 over the bands and the old
        window (``doc/pump.md``, Loop gain over the operating range). This changes the
@@ -188,7 +188,7 @@ waveforms of a sign-off run.
        (1.45 fC at tt, against 3 fC allowed).
 
 The loop-gain change of R10 (vwin at 11/30 to 19/30 of vdd, vhold at 13/30 of vdd, and the pump at
-156 uA, later 181 uA) changes the architecture, so it was read again against the specification by a
+156 uA, later 169 uA) changes the architecture, so it was read again against the specification by a
 reviewer who had no part in it, from the netlists, the documents and two scratch ramp runs at ss.
 
 .. list-table::
@@ -205,8 +205,9 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
        (237 MHz/V at 0.722 V on band 7), so the 156 uA loop reads 1.85 MHz at ss against the
        2.0 MHz row.
      - high
-     - The pump rises to 181 uA (29 output fingers), which centres the spread (2.14 to 4.31 MHz
-       over tt, ss and ff in the model bench).
+     - The pump rises to 169 uA (27 output fingers), with the vctrl load of the varactors, pump and
+       comparators (about 0.64 pF) counted in C2, which centres the spread (2.09 to 4.31 MHz over
+       tt, ss and ff in the model bench).
      - ``model`` bench, bandwidth_low and bandwidth_high at every corner.
    * - W2
      - The pump-mirror fault's patch no longer applied once the output fingers changed, so the
@@ -216,8 +217,8 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
      - Faults group of ``signoff/nelquad.toml``.
    * - W3
      - The tt twin run carries a steady 6.9 fC a cycle (about 1.25 uA) into vctrl that its phase
-       error does not ask for. In lock the pump must cancel it with about 38 ps of static error at
-       181 uA, on top of the detector's -6 ps. The settling run and the pump bench use a
+       error does not ask for. In lock the pump must cancel it with about 41 ps of static error at
+       169 uA, on top of the detector's -6 ps. The settling run and the pump bench use a
        behavioural divider and cannot see it.
      - medium
      - None yet. The varactors give 0.15 uA and the window comparators 18 pA, so the rest comes

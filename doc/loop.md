@@ -209,7 +209,7 @@ machine load about 7). The tt pair shares one fit and ran on the 200 uA pump. Th
 At tt the two runs differ by at most 1.36 ps in any cycle (at 0.78 us) and by 0.12 ps over the last
 32 cycles. Every run is within 10 ps of its final error by 1.41 us, so 2 us leaves at least 0.59 us of
 settled cycles, three times the 32 cycles that the lock figure reads. A 500 ps step failed at ff (see
-the table below), and 100 ps did not. The 181 uA pump settles faster than the 156 uA one.
+the table below), and 100 ps did not. The present 169 uA pump settles faster than the 156 uA one.
 
 All figures are schematic figures at tt. The reference is the loop bench at tt with the former
 settings, and each candidate is one of that bench's decks with one setting changed, run on its own.

@@ -19,12 +19,17 @@ Every measurement is a transistor run on the corner's header and cells, made thr
 | icp_up, icp_dn | bias and pump alone, one current switched on by static levels, vctrl held by a source that sweeps 0.30 to 0.90 V in 300 ns | mean of the source current over v_lo to v_hi |
 | v_lo, v_hi, v_hold | the same run | bias taps at the operating point |
 | r_filter, c1, c2 | two lf instances: one with its zero node held 0.1 V below its top, one with both nodes ramped together by 0.1 V around 0.60 V in 10 ns | R from the held current, C2 from the top current and C1 from the zero-node current during the ramp |
+| c2, its share beside the filter | the loaded core (reference band, or the lock band in the loop bench), the idle pump and the window comparators, vctrl driven by a source, one small-signal point at 1 MHz | imaginary part of the source current over 2 pi f, added to C2 |
 | hold_tau | bias, pump and filter with hold closed, vctrl and C1 started at 0.85 V, 400 ns | slope of log(vctrl - v_hold) from 60 to 400 ns |
 | pfd_reset | pfd loaded by the pump, both inputs on the same reference through 100 ohm, three cycles | time a cycle with up and dn both above vdd/2 |
 | osc_band, osc_global | the core with its coils, four tank buffers, D1, D3, the sequence flop and the serializer loads, at a fixed vctrl, 3.5 ns at 50 steps a cycle and reltol 1e-3 | frequency of the I tank over the last 8 cycles |
 
 The ramped filter run stands for a small-signal run, because its 0.1 V swing leaves the rppd and cmim
-values at those of 0.60 V.
+values at those of 0.60 V. vctrl also carries the varactors' channel capacitance (their gates sit on
+the tanks, which the coils hold at vdd at loop frequencies), the pump's output switches and the
+comparator inputs. At tt this load is 0.64 pF at the lock point of band 7 (0.45 to 0.77 pF over the
+window), so C2 in the loop is about 1.65 pF, not the filter's 1.0 pF. The load is a small-signal
+value at the operating point, with the core not oscillating.
 
 ### Oscillator
 
@@ -213,5 +218,6 @@ The pump-mirror fault reruns this bench at every corner, so the bench and its fa
 |---|---|---|
 | A ramp of 4 ns a sweep read band 7 up to 8 MHz high at 0.35 V and its gain up to 9 % low (tt, scratch runs ramp_b7 and rampup_b7) | the slice-B varactor gates settle through 20 kohm and 0.26 pF in about 6 ns | fixed-vctrl runs on one band and one run a band at v_hold, with the 1/f^2 form |
 | bandwidth_high missed at tt (4.80 MHz) and ff (5.32 MHz), attempt 1, this release's loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 413 and 417 MHz/V inside vwin, against 230 and 185 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | open: a loop gain centred on the measured KVCO, a flatter KVCO, a narrower vwin or a calibrated pump current |
+| step_agree missed at tt (22.6 %) and ss (20.9 %), met at ff (7.1 %), with the 181 uA pump (`signoff sim signoff/nelquad.toml loop` at each corner, schematic, runs loop181_tt, loop181_ss and loop181_ff). The model corrected the step about 10 % faster than the transistors at tt | the model's C2 was the filter's 1.0 pF alone, and the varactors, pump and comparators add about 0.64 pF on vctrl | the bench adds the measured vctrl load to C2. Replayed on the recorded tt run, the model with 1.6 pF reads 3.0 % at tt, and with 1.55 pF 11.4 % at ff (step runs on those runs' fit files). Adding the load also raised the bandwidth at the high end, so the pump was re-centred at 169 uA |
 | A unit test held the third-order loop below the second-order one | C2 costs phase margin, so the loop peaks more and its -3 dB point moves up (3.07 against 2.73 MHz for the plan's values) | the test now holds the opposite, as the plan's own figures show |
 | The recorded transistor response does not reject the continuous-time model at 1.3 times the pump current (12.4 %) | the continuous-time model corrects more slowly than the sampled loop | listed miss in `tests/test_step_agree.py`; the loop bench compares with the sampled real-number model |

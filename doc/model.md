@@ -46,7 +46,7 @@ not a positive frequency at every band ends the run with a non-zero exit and the
 | n_div N | feedback division, even | 32 |
 | icp_up A, icp_dn A | pump currents | 200e-6, 200e-6 |
 | pfd_reset S | time both currents are on every cycle | 150e-12 |
-| r_filter OHM, c1 F, c2 F | loop filter | 9e3, 55e-12, 1.0e-12 |
+| r_filter OHM, c1 F, c2 F | loop filter; c2 includes the load of the core, pump and comparators on vctrl | 9e3, 55e-12, 1.0e-12 |
 | v_lo V, v_hi V | vwin thresholds | 0.40, 0.80 |
 | v_hold V, hold_tau S | hold level and its settling time constant | 0.475, 0.9e-6 |
 | osc_range VMIN VMAX | span of the measured curves | 0.40 0.80 |
