@@ -70,30 +70,33 @@ Figures from the loop bench in the sign-off run of `.ci/run` on a clean clone (f
 ### With the 156 uA pump and the narrower window
 
 The loop bench at tt after the loop-gain change (see the pump document, Loop gain over the operating
-range) gives the figures below (`make loop CORNER=tt` with NQ_JOBS=2, schematic). The settling run of
-that bench still started from an unset detector, and its up flop came up set: vctrl rose to 1.10 V
-within 20 ns and the loop slipped a cycle before it settled. The bench now presets the detector idle
-in the settling run too, and that run was repeated alone from the same fit (scratch deck settle at tt,
-schematic).
+range) gives the figures below (`make loop CORNER=tt` with NQ_JOBS=2, run twice, schematic). In the
+first run the settling run still started from an unset detector, and its up flop came up set: vctrl
+rose to 1.10 V within 20 ns and the loop slipped a cycle before it settled. The bench now presets the
+detector idle in the settling run too, and the second run is the bench as committed. The ten-cycle
+decks are the same in both runs, and so are their figures.
 
-| Figure | 200 uA (sign-off run above) | 156 uA, bench run | 156 uA, settling run with the preset |
+| Figure | 200 uA (sign-off run above) | 156 uA, first run | 156 uA, second run |
 |---|---|---|---|
-| lock | 1 | 1 | |
+| lock | 1 | 1 | 1 |
 | lock point (V), gain (MHz/V) | 0.690, 321 | 0.690, 321 | 0.690, 321 |
-| settling run, mean error over the last 32 cycles (ps) | -3.3 | -7.54 | -6.32 |
-| settling run, largest deviation from that mean (ps) | 0.56 | 0.89 | 0.44 |
+| settling run, mean error over the last 32 cycles (ps) | -3.3 | -7.54 | -6.35 |
+| settling run, largest deviation from that mean (ps) | 0.56 | 0.89 | 0.56 |
 | settling run, within 10 ps of its final value from (us) | 1.13 | 2.04 | 1.24 |
-| VCO cycles in every fb cycle | 32 | 32 | |
-| correction of the 100 ps step after nine cycles (ps) | 57.4 | 43.2 | |
-| vctrl, step run less twin, at the end (mV) | -20.9 | -20.5 | |
-| twin drift (ps a cycle) | -3.8 | -3.6 | |
-| twin, largest departure of the charge gap before the step (fC) | | 1.45 | |
-| power, twin run (mW) | 26.0 | 25.94 | |
-| CPU: settling run, step run, twin run (s) | 550, 726, 708 | 716, 906, 989 | 801 |
-| time points: settling run, step run, twin run | 100,739, 27,818, 27,964 | 104,323, 27,713, 27,682 | |
+| VCO cycles in every fb cycle | 32 | 32 | 32 |
+| correction of the 100 ps step after nine cycles (ps) | 57.4 | 43.2 | 43.2 |
+| vctrl, step run less twin, at the end (mV) | -20.9 | -20.5 | -20.5 |
+| twin drift (ps a cycle) | -3.8 | -3.6 | -3.6 |
+| twin, largest departure of the charge gap before the step (fC) | | 1.45 | 1.45 |
+| power, twin run (mW) | 26.0 | 25.94 | 25.94 |
+| CPU: settling run, step run, twin run (s) | 550, 726, 708 | 716, 906, 989 | 753, 986, 873 |
+| CPU: whole bench, fits included (s) | 2,384 | 2,946 | 2,986 |
+| time points: settling run, step run, twin run | 100,739, 27,818, 27,964 | 104,323, 27,713, 27,682 | 100,687, 27,713, 27,682 |
 
-The settling run with the preset was also run at ss and ff, each from the fit of the pump bench at
-that corner (scratch decks settle at ss and ff, run side by side, schematic). Both lock.
+The settling run with the preset was also run alone from the bench's own deck function, at tt from
+the fit of the first bench run and at ss and ff from the fit of the pump bench at that corner
+(scratch decks settle, schematic). At tt it gave -6.32 ps with a deviation of 0.44 ps, settled from
+1.24 us, and took 801 CPU seconds. ss and ff lock as well.
 
 | Figure | ss | ff |
 |---|---|---|
@@ -109,7 +112,8 @@ the loop to band 4.
 
 The CPU seconds of the new runs were taken with a load average near 7, against 4 to 5 before. The
 time points, which set the cost, are within 1 % of the former runs. The lower loop gain settles
-0.1 us later, as the linear loop predicts (1.22 against 1.34 us for a 1 ns step at 321 MHz/V). The
+0.1 us later, as a linear model of the loop predicts (1.22 us at 200 uA and 1.34 us at 156 uA for
+a 1 ns step at 321 MHz/V, scratch script). The
 correction after nine cycles falls with the pump current (57.4 times 0.78 is 44.8 ps).
 
 The twin run's per-edge lines show a steady gap of +6.9 fC a cycle between the filter's charge and the
