@@ -165,11 +165,12 @@ waveforms of a sign-off run.
        point, the fits run at reltol 1e-3 and 100 steps a cycle, the core bench at reltol 1e-3 and
        50 steps a cycle with a stop for each band, the half-rate bench at 50 steps a cycle and the
        pump bench's locked run 0.4 us at a 50 ps step. Each was measured against a tighter run
-       (``doc/loop.md``, ``doc/qvco.md``, ``doc/cml.md``, ``doc/pump.md``). The clean-clone run
-       now takes 12,559 CPU seconds and 31 minutes before any fault.
-     - ``make test`` prints every bench's CPU seconds by corner and the whole run's CPU time.
-       Pending: the faults and the benches still to come must fit within 12,600 CPU seconds
-       (``ci_budget``).
+       (``doc/loop.md``, ``doc/qvco.md``, ``doc/cml.md``, ``doc/pump.md``). Later the settling
+       run went to 2 us at a 100 ps step and the core bench's band 15 to 12 ns. With the model,
+       logic and drawn benches and the three faults, the clean-clone run of both configurations
+       takes 12,835 CPU seconds and 38 minutes, still 235 s over.
+     - ``make test`` prints every bench's and every fault's CPU seconds and the whole run's CPU
+       time. Pending: the run must fit within 12,600 CPU seconds (``ci_budget``).
    * - R14
      - Once the core is drawn, a slip planted in the schematic alone no longer reaches a simulation.
      - medium

@@ -29,50 +29,61 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run
-signoff/nelquad.toml` as `make test` runs it in `.ci/run` on a clean clone, at tt (1.2 V, 27 C), ss
-(1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs passives). A row with mismatch seeds gives the
-worst of six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and
-this release reads SIGNOFF OPEN: every row that fails is listed in `signoff/pending` with its reason.
-That run took 31 minutes on 8 cores and 12,559 CPU seconds (table below).
+Every figure below is from the schematic (no layout is drawn yet), or from the real-number model where
+the row says so, from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a
+clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
+passives). A row with mismatch seeds gives the worst of six seeds at every corner. Only the last line
+of `signoff`, SIGNOFF PASS, is a sign-off, and this release reads SIGNOFF OPEN for both
+configurations: every row that fails is listed in `signoff/pending` with its reason. That run took
+38 minutes on 8 cores and 12,835 CPU seconds with its faults (table below), over the 12,600 that CI
+allows, which `signoff/pending` lists as ci_budget.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lowest band frequency | at most 5.62 GHz | 5.404 GHz | ff | met |
-| highest band frequency | at least 5.90 GHz | 6.144 GHz | ss | met |
-| overlap of adjacent bands | at least 30 % of a step | 107 % | ss | met |
-| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 87.9 deg | ss, seed 2 | met |
+| lowest band frequency | at most 5.62 GHz | 5.419 GHz | ff | met |
+| highest band frequency | at least 5.90 GHz | 6.133 GHz | ss | met |
+| overlap of adjacent bands | at least 30 % of a step | 94 % | ss | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 91.2 deg (88.9 to 91.2) | ss, seed 6 | met |
 | sequence flop reads right in both orders | 1 | 1 | every corner | met |
-| full-rate swing into the serializer input | at least 400 mVppd | 500 mVppd | ss | met |
-| 2.88 GHz I leads Q | 87 to 93 deg | 86.6 deg | ss, seed 3 | missed, pending |
-| 2.88 GHz swing | at least 400 mVppd | 584 mVppd | ss | met |
-| reference spur | at most -42 dBc | -62.1 dBc | ss | met |
+| full-rate swing into the serializer input | at least 400 mVppd | 623 mVppd | ss | met |
+| 2.88 GHz I leads Q | 87 to 93 deg | 91.2 deg (89.2 to 91.2) | ss, seed 3 | met |
+| 2.88 GHz swing | at least 400 mVppd | 533 mVppd | ss | met |
+| reference spur | at most -42 dBc | -60.9 dBc | tt | met |
 | lock on transistors at tt | 1 | 1 | tt | met |
 | lock on transistors at every corner | 1 | 1 | tt, ss, ff | met |
-| power at tt, buffers included | at most 45 mW (stretch 30) | 26.0 mW | tt | met |
-| model against transistors, phase step | at most 20 % | none | | pending, needs the model |
-| bandwidth, peaking, lock time | 2.0 to 4.5 MHz, 1.5 dB, 20 us | none | | pending, needs the model |
+| power at tt, buffers included | at most 45 mW (stretch 30) | 27.4 mW | tt | met |
+| model against transistors, phase step | at most 20 % | 12.7 % | ff | met |
+| bandwidth (model) | 2.0 to 4.5 MHz | 2.09 MHz, 4.31 MHz | ss, ff | met |
+| jitter-transfer peaking (model) | at most 1.5 dB | 1.38 dB | ff | met |
+| lock from reset, band search included (model) | at most 20 us | 16.5 us | tt | met |
+| logic bench failures, out-of-band flag, unknown outputs after reset (model, Icarus) | 0, 1, 0 | 0, 1, 0 | tt | met |
+| I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 90.2 deg on the schematic | every corner | open, needs the layout |
 | integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | pending, needs the noise bench |
-| logic bench, reset test, flow | | none | | pending, needs the controller |
+| logic flow slack and violations | | none | | pending, needs the OpenROAD flow |
 
-The loop's own figures (lock point, settling error, step correction, power in half mode) and the CPU
-time of its runs are in `doc/loop.md`. The CPU seconds of each bench in that run, summed over its runs
-as `make cpu` prints them, are as follows.
+The loop's own figures (lock point, settling error, step correction, twin drift) are in `doc/loop.md`,
+the model bench's (KVCO over the pickable bands, vctrl load, hold settling) in `doc/loop_model.md`, and
+the controller's cases in `doc/controller.md`. The CPU seconds of each bench in that run, summed over
+its runs as `make cpu` prints them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|
-| loop | 3 | 2,384 | 2,039 | 2,861 | 7,284 |
-| core | 21 | 877 | 742 | 829 | 2,448 |
-| tuning | 3 | 492 | 363 | 628 | 1,482 |
-| pfdcp | 3 | 415 | 348 | 402 | 1,165 |
-| halfrate | 21 | 46 | 46 | 47 | 139 |
-| total | 51 | 4,214 | 3,538 | 4,767 | 12,519 |
+| loop | 3 | 2,348 | 1,711 | 3,282 | 7,341 |
+| core | 21 | 535 | 505 | 665 | 1,705 |
+| tuning | 3 | 445 | 306 | 554 | 1,305 |
+| pfdcp | 3 | 313 | 307 | 319 | 939 |
+| model | 3 | 117 | 119 | 144 | 380 |
+| halfrate | 21 | 49 | 50 | 54 | 153 |
+| logic | 1 | 7 | | | 7 |
+| drawn (`signoff/qvco.toml`) | 3 | 71 | 66 | 75 | 212 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | 512 |
+| fault_search_compare (logic bench) | 1 | | | | 2 |
+| fault_mode_select (drawn bench at three corners) | 3 | | | | 226 |
+| total | 65 | | | | 12,782 |
 
-The whole `signoff run` took 12,513 s of user and 46 s of system CPU. Eight benches run at once and each
-runs up to three simulations, so the machine is loaded beyond its cores for most of the run, and a bench
-costs about 20 to 30 % more CPU seconds there than alone. The core bench took 2,055 s and the loop bench
-at ss 1,577 s in `signoff sim` runs at a load of about 4 to 5 (schematic, `doc/qvco.md` and
-`doc/loop.md`), against 2,448 s and 2,039 s in the sign-off run.
+The whole `signoff run` processes took 12,785 s of user and 50 s of system CPU. Eight benches run at
+once and each runs up to three simulations, so the machine is loaded beyond its cores for most of the
+run, and a bench costs about 20 to 30 % more CPU seconds there than alone.
 
 ## Getting started
 

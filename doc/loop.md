@@ -67,6 +67,28 @@ Figures from the loop bench in the sign-off run of `.ci/run` on a clean clone (f
 | CPU: settling run, step run, twin run (s) | 550, 726, 708 | 565, 586, 567 | 563, 968, 968 |
 | CPU: whole bench, fits included (s) | 2,384 | 2,039 | 2,861 |
 
+### Sign-off run with the 169 uA pump
+
+Figures of the loop bench in the clean-clone sign-off run of `.ci/run` (schematic for the loop, model
+for the step comparison), with the 169 uA pump, the window of 11/30 to 19/30 of vdd and the vctrl load
+counted in the model's C2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock | 1 | 1 | 1 |
+| band, gain at the lock point (MHz/V) | 7, 295 | 5, 249 | 9, 319 |
+| settling run, mean error and spread over the last 32 cycles (ps) | -2.32, 0.76 | -2.96, 1.29 | -2.92, 0.55 |
+| correction of the 100 ps step after nine cycles (ps) | 41.8 | 32.5 | 56.7 |
+| twin, steady charge gap (fC a cycle) and largest departure before the step (fC) | 6.39, 1.69 | 9.58, 1.55 | 4.54, 1.88 |
+| step_agree_pct | 1.72 | 3.15 | 12.74 |
+| power, twin run (mW) | 27.41 | 20.96 | 35.29 |
+| CPU: settling run, step run, twin run (s) | 290, 898, 862 | 277, 574, 562 | 310, 1,300, 1,361 |
+| time points: step run, twin run | 31,971, 31,643 | 23,931, 23,965 | 40,198, 41,038 |
+
+The ten-cycle runs now take about 10 % more time points than before, since the pump and the detector
+are active from the operating point on. The steady charge gap is the unexplained current into vctrl of
+design review W3 (`signoff/pending`, loop_leak).
+
 ### With the 156 uA pump and the narrower window
 
 The loop bench at tt after the loop-gain change (see the pump document, Loop gain over the operating
