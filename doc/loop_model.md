@@ -149,49 +149,46 @@ judged against the sampled real-number model.
 
 ## Results
 
-Model figures from `signoff sim signoff/nelquad.toml model --corner CORNER` (schematic blocks, the
-linear model for bandwidth and peaking, the real-number model with the controller's RTL for lock).
+Model figures of the model bench in the clean-clone sign-off run of `.ci/run` (schematic blocks, the
+linear model for bandwidth and peaking, the real-number model with the controller's RTL for lock),
+with the 169 uA pump, the window of 11/30 to 19/30 of vdd, and the vctrl load in C2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| icp_up, icp_dn (uA) | 198.9, 197.9 | 162.1, 160.9 | 247.1, 245.7 |
-| R (kohm), C1 (pF), C2 (pF) | 9.00, 55.38, 1.011 | 10.04, 60.93, 1.111 | 8.03, 49.84, 0.911 |
-| Icp R (V) | 1.785 | 1.622 | 1.980 |
-| v_lo, v_hold, v_hi (V) | 0.400, 0.480, 0.800 | 0.380, 0.456, 0.760 | 0.420, 0.504, 0.840 |
-| hold_tau (ns) | 1,100 | 1,422 | 863 |
+| icp_up, icp_dn (uA) | 167.9, 167.1 | 136.9, 136.0 | 208.6, 207.5 |
+| R (kohm), C1 (pF), filter C2 (pF) | 9.00, 55.38, 1.011 | 10.04, 60.93, 1.111 | 8.03, 49.84, 0.911 |
+| vctrl load beside C2 (pF) | 0.677 | 0.636 | 0.722 |
+| Icp R (V) | 1.507 | 1.370 | 1.671 |
+| v_lo, v_hold, v_hi (V) | 0.440, 0.520, 0.760 | 0.418, 0.494, 0.722 | 0.462, 0.546, 0.798 |
+| hold_tau (ns) | 1,134 | 1,444 | 891 |
 | pfd_reset (ps) | 273 | 381 | 203 |
-| bands the search can pick | 3 to 9 | 2 to 7 | 5 to 12 |
-| lowest local KVCO inside vwin (MHz/V) | 230 (band 9) | 206 (band 7) | 185 (band 12) |
-| highest local KVCO inside vwin (MHz/V) | 413 (band 3) | 409 (band 2) | 417 (band 5) |
-| bandwidth at the lowest KVCO (MHz) | 2.60 | 2.12 | 2.35 |
-| bandwidth at the highest KVCO (MHz) | 4.80 | 4.36 | 5.32 |
-| bw_mhz (the end with the smaller margin) | 4.80 | 2.12 | 5.32 |
-| peaking_db | 0.94 | 0.94 | 1.21 |
-| highest KVCO where a target can settle (MHz/V), bandwidth there (MHz) | 399, 4.61 | 409, 4.35 | 403, 5.12 |
-| lock_us, and its target | 14.62 (5.62 GHz) | 15.84 (tie at band 5, 5.6658 GHz) | 15.97 (5.62 GHz) |
-| cpu_s, of which the lock runs | 166, 25 | 172, 23 | 195, 25 |
+| bands the search can pick | 4 to 9 | 2 to 7 | 6 to 12 |
+| lowest local KVCO inside vwin (MHz/V) | 233 (band 9) | 230 (band 7) | 198 (band 12) |
+| highest local KVCO inside vwin (MHz/V) | 378 (band 4) | 391 (band 2) | 378 (band 6) |
+| bandwidth at the lowest and highest KVCO (MHz) | 2.34, 3.89 | 2.09, 3.67 | 2.24, 4.31 |
+| bw_mhz (the end with the smaller margin) | 2.34 | 2.09 | 4.31 |
+| peaking_db | 1.12 | 1.03 | 1.38 |
+| lock_us, and its target | 16.54 (tie at band 7, 5.7096 GHz) | 16.20 (5.83 GHz) | 14.62 (5.62 GHz) |
+| cpu_s, of which the lock runs | 117, 11 | 119, 11 | 144, 11 |
 
-The loop misses bandwidth_high at tt and ff. Its bandwidth reaches 4.80 and 5.32 MHz at the highest
-local KVCO, which lies on the fastest band that the search can pick (band 3 at tt, band 5 at ff), as
-the design review found on the lock bands. Where a target can settle the gain is a little lower, and
-the bandwidth there is still above 4.5 MHz at ff. This is the open choice of a loop gain centred on
-the measured KVCO, a flatter KVCO or a calibrated pump current.
+The first version of this loop (200 uA, window 1/3 to 2/3 of vdd, C2 alone) read 2.60 to 4.80, 2.12 to
+4.36 and 2.35 to 5.32 MHz and missed bandwidth_high at tt and ff. The repair is recorded in the pump
+document (Loop gain over the operating range).
 
 ## Pump-mirror fault
 
 The fault `fault_pump_mirror` (`tests/faults/pump_mirror.patch`) doubles the widths and fingers of the
 pump's up source and down sink (XM27 and XM29 in `cells/cp.spice`) and leaves their cascodes alone. It
-reruns this bench at every corner and must fail bandwidth_high. At ss, the one corner where that row
-passes without it, the bench on the patched netlist (scratch run fault_ss, `benches/model.py` run by
-hand on the sign-off netlist with the two lines changed, schematic) reads icp_up 269.2 uA and icp_dn
-277.0 uA, not twice the current, because the unchanged cascodes leave the doubled sources close to
-triode. The bandwidth at the highest KVCO then reads 7.83 MHz against 4.36 MHz, so the row fails. At
-tt and ff the row already fails without the fault, so the fault cannot be shown there until the
-loop's bandwidth is mended.
+reruns this bench at every corner and must fail bandwidth_high. In the clean-clone sign-off run it
+read bw_mhz 8.30, 6.38 and 7.21 MHz and icp_r_v 3.12, 2.32 and 2.71 V at tt, ss and ff, so the row
+fails at every corner and the faults group passes. Icp does not quite double, because the unchanged
+cascodes leave the doubled sources closer to triode.
 
 ## CPU time
 
-The bench takes 166 to 195 CPU seconds a corner, above the 150 it aims at. The oscillator runs take
+In the sign-off run the bench took 117 to 144 CPU seconds a corner, and its fault 512 s over three
+corners. The earlier runs of the first loop, below, took 166 to 195 CPU seconds a corner at a machine
+load of about 7. The oscillator runs take
 130 to 158 s of it (11 or 12 runs of 11 to 14 s), the block runs about 12 s (7 s of that the reset
 run) and the six lock runs 23 to 25 s. At ss two of the oscillator runs (bands 1 and 9) fall outside
 the final set of bands. The figures come from the runs above, made two runs side by side while the
@@ -209,15 +206,15 @@ The first anchors (bands 5 and 9) could follow the band step of the reference co
 being fixed, which would have saved two runs at ss. Stopping at 3.0 ns moves the frequencies by
 about 1.5 MHz at tt and drops band 3 from the set, so 3.5 ns is kept.
 
-The pump-mirror fault reruns this bench at every corner, so the bench and its fault add about
-1,100 CPU seconds to a sign-off run.
+The pump-mirror fault reruns this bench at every corner, so the bench and its fault added 892 CPU
+seconds to the sign-off run.
 
 ## Design failures and misses
 
 | Failure | Cause | Fix or status |
 |---|---|---|
 | A ramp of 4 ns a sweep read band 7 up to 8 MHz high at 0.35 V and its gain up to 9 % low (tt, scratch runs ramp_b7 and rampup_b7) | the slice-B varactor gates settle through 20 kohm and 0.26 pF in about 6 ns | fixed-vctrl runs on one band and one run a band at v_hold, with the 1/f^2 form |
-| bandwidth_high missed at tt (4.80 MHz) and ff (5.32 MHz), attempt 1, this release's loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 413 and 417 MHz/V inside vwin, against 230 and 185 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | open: a loop gain centred on the measured KVCO, a flatter KVCO, a narrower vwin or a calibrated pump current |
+| bandwidth_high missed at tt (4.80 MHz) and ff (5.32 MHz) with the first loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 413 and 417 MHz/V inside vwin, against 230 and 185 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | a narrower window and a pump current centred on the measured gain (pump document, Loop gain over the operating range); met in the sign-off run |
 | step_agree missed at tt (22.6 %) and ss (20.9 %), met at ff (7.1 %), with the 181 uA pump (`signoff sim signoff/nelquad.toml loop` at each corner, schematic, runs loop181_tt, loop181_ss and loop181_ff). The model corrected the step about 10 % faster than the transistors at tt | the model's C2 was the filter's 1.0 pF alone, and the varactors, pump and comparators add about 0.64 pF on vctrl | the bench adds the measured vctrl load to C2. Replayed on the recorded tt run, the model with 1.6 pF reads 3.0 % at tt, and with 1.55 pF 11.4 % at ff (step runs on those runs' fit files). Adding the load also raised the bandwidth at the high end, so the pump was re-centred at 169 uA |
 | A unit test held the third-order loop below the second-order one | C2 costs phase margin, so the loop peaks more and its -3 dB point moves up (3.07 against 2.73 MHz for the plan's values) | the test now holds the opposite, as the plan's own figures show |
 | The recorded transistor response does not reject the continuous-time model at 1.3 times the pump current (12.4 %) | the continuous-time model corrects more slowly than the sampled loop | listed miss in `tests/test_step_agree.py`; the loop bench compares with the sampled real-number model |

@@ -245,6 +245,11 @@ settling run, and at ss and ff with NQ_JOBS=2 alone.
 | icp_mismatch_pct | 0.84 | 1.05 | 0.91 |
 | CPU (s) | 448 | 466 | 518 |
 
+### Pump at 169 uA
+
+The pump bench in the clean-clone sign-off run of `.ci/run` (schematic) gives spur_dbc -60.93, -63.29
+and -65.20 dBc and icp_r_v 1.508, 1.371 and 1.672 V at tt, ss and ff.
+
 ## Loop gain over the operating range
 
 The bandwidth rows of the specification hold at every corner and are judged at the lowest and the
