@@ -81,9 +81,9 @@ its runs as `make cpu` prints them, are as follows.
 | fault_mode_select (drawn bench at three corners) | 3 | | | | 226 |
 | total | 65 | | | | 12,782 |
 
-The whole `signoff run` processes took 12,785 s of user and 50 s of system CPU. Eight benches run at
-once and each runs up to three simulations, so the machine is loaded beyond its cores for most of the
-run, and a bench costs about 20 to 30 % more CPU seconds there than alone.
+The whole `signoff run` processes took 12,785 s of user and 50 s of system CPU. The CPU seconds of
+one bench vary between runs on this machine: the loop bench at ss took 1,711 s in that run and
+2,305 s in `make loop CORNER=ss` alone on the same clone afterwards, with the same figures.
 
 ## Getting started
 
