@@ -9,12 +9,17 @@ REF_EDGE = 100e-12
 REF_SOURCE_OHMS = 100
 
 
-def supplies(here, serializer=True):
-    """Supplies of the IP (vdd) and of the serializer loads (vdd_ser), and the serializer's bias."""
-    lines = [f"vsupply vdd 0 {here.vdd}", f"vserial vdd_ser 0 {here.vdd}", "vground vss 0 0",
-             "xserial_bias sbn sbp shold slo shi vdd_ser vss bias"]
-    if not serializer:
-        lines = [line for line in lines if "vdd_ser" not in line]
+def supplies(here, serializer=True, bias="vbn"):
+    """Supplies of the IP (vdd) and of the serializer loads (vdd_ser), and the serializer's bias.
+
+    The serializer loads' tail bias sbn is the IP's vbn (the node named by bias) through an ideal
+    buffer. The serializer's own copy of the bias cell sat at the same level (0.5156 V at tt against
+    the IP's 0.5156 V) and moved no tuning frequency by 0.01 MHz, but its 65 devices took about a
+    third of the CPU of a loaded-core run. The buffer keeps the loads off the IP's vbn.
+    """
+    lines = [f"vsupply vdd 0 {here.vdd}", "vground vss 0 0"]
+    if serializer:
+        lines += [f"vserial vdd_ser 0 {here.vdd}", f"eserial_bias sbn 0 {bias} 0 1"]
     return "\n".join(lines)
 
 

@@ -83,7 +83,7 @@ def tran_deck(here, band, fit, half, step):
     stop = start + TRAN_CYCLES * period
     controls = oscillator.enables(band, half)
     body = "\n".join([
-        fixtures.supplies(here),
+        fixtures.supplies(here, bias="xpll.vbn"),
         fixtures.levels(here, hold=0, cp_en=1, **controls),
         "xpll ref fb fb2 clk90 seq lo hi ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn",
         "+ b0 b1 b2 b3 core_en cp_en hold full_en half_en seq_en vdd vss nelquad",

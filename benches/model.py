@@ -120,18 +120,10 @@ def reset_deck(here):
 
 
 def oscillator_deck(here, band, vctrl):
-    """The loaded core at a fixed vctrl.
-
-    The serializer loads take their bias from the IP's own bias cell instead of a second one, which
-    saves about 12 % of the run and moves the frequency by 0.1 MHz.
-    """
+    """The loaded core at a fixed vctrl."""
     tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
-    core = fixtures.loaded_core(here, band, vctrl, seq_en=False)
-    separate = "xserial_bias sbn sbp shold slo shi vdd_ser vss bias"
-    if core.count(separate) != 1 or core.count(" sbn vdd_ser vss serload") != 2:
-        raise simulate.SimulationError("the loaded core no longer has the serializer bias this deck replaces")
-    core = core.replace(separate + "\n", "").replace(" sbn vdd_ser vss serload", " vbn vdd_ser vss serload")
-    body = "\n".join([core, fixtures.kick(*tank, fixtures.F_TARGET, lead="i")])
+    body = "\n".join([fixtures.loaded_core(here, band, vctrl, seq_en=False),
+                      fixtures.kick(*tank, fixtures.F_TARGET, lead="i")])
     step = 1 / (fixtures.F_TARGET * OSC_STEPS_PER_CYCLE)
     return simulate.deck(here, f"oscillator, band {band}, vctrl {vctrl:.3f} V", body,
                          {"tank_i": "v(ti_p)-v(ti_n)"}, OSC_STOP, step, options=OSC_OPTIONS)

@@ -18,6 +18,10 @@ ANCHOR_AFTER = 4e-9
 # cycle reads the same frequency to 0.6 MHz and the anchor edge to 0.2 ps at a third less CPU.
 FIT_STEPS_PER_CYCLE = 100
 FIT_OPTIONS = "reltol=1e-3"
+# The core with its tank buffers alone, for a bench that needs the gain but no fb edge: at tt, band 7,
+# it read 1.5 to 2.1 MHz above the whole clock generator at 0.40, 0.60 and 0.80 V, and the gain
+# over the window within 0.5 %, in about a third of the CPU.
+ALONE_STOP = 4.5e-9
 
 
 def enables(band, half):
@@ -56,13 +60,32 @@ def clock_deck(here, band, vctrl, stop, half, with_divider=True):
                          stop, step, options=FIT_OPTIONS)
 
 
-def band_estimate(here, half):
+def alone_deck(here, band, vctrl):
+    """The core, its tank buffers and the stages they drive, at a band and a fixed vctrl (full mode)."""
+    tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
+    body = "\n".join([fixtures.loaded_core(here, band, vctrl, seq_en=False),
+                      fixtures.kick(*tank, fixtures.F_TARGET, lead="i")])
+    step = 1 / (fixtures.F_TARGET * FIT_STEPS_PER_CYCLE)
+    return simulate.deck(here, f"oscillator alone, band {band}, vctrl {vctrl}", body,
+                         {"tank_i": "v(ti_p)-v(ti_n)"}, ALONE_STOP, step, options=FIT_OPTIONS)
+
+
+def fit_deck(here, band, vctrl, stop, half, alone):
+    if alone:
+        if half:
+            raise simulate.SimulationError("the core alone runs in full mode only")
+        return alone_deck(here, band, vctrl)
+    return clock_deck(here, band, vctrl, stop, half, False)
+
+
+def band_estimate(here, half, alone=False):
     """Two short runs at mid window give the band step; the band nearest the target is taken.
 
-    Returns the band, the frequencies of bands 7 and 8 at 0.60 V and the CPU seconds.
+    alone runs the core without its dividers. Returns the band, the frequencies of bands 7 and 8 at
+    0.60 V and the CPU seconds.
     """
     progress("band estimate: bands 7 and 8 at 0.60 V")
-    runs = simulate.run_all(here, {f"band{band}": clock_deck(here, band, 0.6, 4e-9, half, False)
+    runs = simulate.run_all(here, {f"band{band}": fit_deck(here, band, 0.6, 4e-9, half, alone)
                                    for band in (7, 8)})
     frequency = {band: measure.frequency(runs[f"band{band}"][0]["time"],
                                          runs[f"band{band}"][0]["tank_i"], cycles=8)
@@ -75,8 +98,8 @@ def band_estimate(here, half):
     return band, frequency, sum(run[1] for run in runs.values())
 
 
-def choose_band(here, half):
-    band, _, cpu = band_estimate(here, half)
+def choose_band(here, half, alone=False):
+    band, _, cpu = band_estimate(here, half, alone)
     return band, cpu
 
 
@@ -94,13 +117,16 @@ def fit_curves(band, fit, frequency):
     return (intercept, step, inverse[2], inverse[1], inverse[0]), {band: (a0, a1, a2, 0.0)}
 
 
-def fit(here, band, half, anchor=True):
+def fit(here, band, half, anchor=True, alone=False):
     """Frequency against vctrl, the lock point, and the anchor fb edge there, at this corner.
 
     The anchor is the first fb rise after ANCHOR_AFTER in a run at the lock point. A transistor run
-    started from the same preset puts its reference edges on it.
+    started from the same preset puts its reference edges on it. alone fits the core without its
+    dividers, which gives no anchor.
     """
-    decks = {f"fit{index}": clock_deck(here, band, vctrl, FIT_STOP, half, False)
+    if alone and anchor:
+        raise simulate.SimulationError("the core alone has no fb edge to anchor on")
+    decks = {f"fit{index}": fit_deck(here, band, vctrl, FIT_STOP, half, alone)
              for index, vctrl in enumerate(FIT_VCTRL)}
     runs = simulate.run_all(here, decks)
     frequencies = [measure.frequency(runs[f"fit{index}"][0]["time"], runs[f"fit{index}"][0]["tank_i"],

@@ -23,7 +23,7 @@ def locked_deck(here, fit):
     first_fb = 2e-9
     cycles = int(LOCK_STOP * fixtures.F_REF) + 1
     body = "\n".join([
-        fixtures.supplies(here),
+        fixtures.supplies(here, serializer=False),
         fixtures.levels(here, cp_en=1, hold=0),
         fixtures.pump_path(),
         fixtures.reference(here, fixtures.reference_edges(first_fb, cycles), stop=LOCK_STOP),
@@ -46,7 +46,7 @@ def current_deck(here, direction):
     source = source.replace("ref_pad", f"{clock}_pad").replace("vref_source", f"v{clock}_source")
     source = source.replace("rref_source", f"r{clock}_source")
     body = "\n".join([
-        fixtures.supplies(here),
+        fixtures.supplies(here, serializer=False),
         fixtures.levels(here, cp_en=1, hold=0),
         fixtures.pump_path(),
         source,
@@ -64,9 +64,9 @@ def main():
     here = simulate.corner()
     progress(f"pfdcp bench at {here.name}")
     cpu = 0.0
-    band, used = oscillator.choose_band(here, False)
+    band, used = oscillator.choose_band(here, False, alone=True)
     cpu += used
-    fit, used = oscillator.fit(here, band, False, anchor=False)
+    fit, used = oscillator.fit(here, band, False, anchor=False, alone=True)
     cpu += used
     progress(f"band {band}, gain {fit['gain'] / 1e6:.0f} MHz/V at {fit['v_lock']:.3f} V")
 

@@ -13,6 +13,10 @@ SETTLED = 2.2e-9
 SWITCH = 0.1e-9
 STOP = 2 * SETTLED + SWITCH
 CYCLES = 6
+# Held to 100 steps a VCO cycle at reltol 1e-3, as the fits are: at ff every band read within 1.3 MHz
+# of reltol 1e-4, whose truncation control took up to 145 points a cycle.
+STEPS_PER_CYCLE = 100
+OPTIONS = "reltol=1e-3"
 
 
 def tuning_deck(here, band, sweep):
@@ -21,8 +25,9 @@ def tuning_deck(here, band, sweep):
         fixtures.loaded_core(here, band, sweep, seq_en=False),
         fixtures.kick(*tank, fixtures.F_TARGET, lead="i"),
     ])
-    step = 1 / (fixtures.F_TARGET * 50)
-    return simulate.deck(here, f"tuning, band {band}", body, {"tank_i": "v(ti_p)-v(ti_n)"}, STOP, step)
+    step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
+    return simulate.deck(here, f"tuning, band {band}", body, {"tank_i": "v(ti_p)-v(ti_n)"}, STOP, step,
+                         options=OPTIONS)
 
 
 def main():

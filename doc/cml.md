@@ -265,6 +265,23 @@ The worst seed is ss, seed 4, at 87.47 deg, 0.47 deg inside the limit. The half-
 half_swing. Note that cells/nelquad.spice must instance D3 with scale=2 for the product to match this
 bench.
 
+The kit draws each device's mismatch in the order in which the netlist expands, so a fixed seed gives
+other draws once a deck gains or loses devices. When the serializer's own bias cell left the bench's
+deck (its loads now take the IP's vbn through an ideal buffer, for CPU), every seed drew anew. With
+those draws half_iq still holds at every corner and seed, but by as little as 0.31 deg (runs
+lev_half_<corner>, `signoff sim signoff/nelquad.toml halfrate --corner <corner>`, schematic):
+
+| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing |
+|---|---|---|---|---|---|---|---|---|
+| tt | 90.00 | 92.52 | 90.61 | 88.61 | 89.93 | 89.04 | 87.66 | 763 mVppd |
+| ss | 90.00 | 92.69 | 89.17 | 88.62 | 88.68 | 88.83 | 87.67 | 533 mVppd |
+| ff | 90.00 | 92.48 | 90.71 | 88.61 | 90.20 | 89.16 | 87.68 | 911 mVppd |
+
+The spread across seeds (sigma about 1.7 deg) is about the same at every corner, so the error comes
+from device offsets that scale little with the corner. Two sets of six draws put the worst seed 0.47
+and 0.31 deg inside the limit, so the row has little margin for a third set. Attempt 3, to lower the
+offsets of the int Q and hout buffers, stays the next step (signoff/pending, half_iq_margin).
+
 ## Design failures
 
 | Failure | Cause | Fix |

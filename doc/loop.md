@@ -336,12 +336,20 @@ against 49,583 at trtol 7, and 1,091 and 1,063 CPU seconds against 1,284 and 1,2
 which moves its time points, and its spread by up to 0.25 ps (ss). It saves only 3 to 4 % of that run.
 
 The loop bench does not reach 1,300 CPU seconds a corner. The two ten-cycle runs alone take about
-1,250 s at tt, and trtol 50 already moves the step-minus-twin difference by 1.6 ps.
-Two levers are left. The step and twin runs are equal up to the first delayed reference edge at
-about 16.7 ns, which holds about a quarter of each run's points because the oscillator starts up
-there. One run to that time could serve both if the state were saved and continued twice (ngspice 45
-has snsave and snload, not yet tried on these decks). A trtol between 15 and 50 may also hold the
-difference within 1 ps at every corner, but that needs its own comparison.
+1,250 s at tt, and trtol 50 already moves the step-minus-twin difference by 1.6 ps. Three more levers
+were tried on the ten-cycle decks of the sign-off run at tt and ff (scratch folders v_, t25_ and the
+snapshot decks, schematic, run four at a time):
+
+| Lever | Time points, step and twin (tt; ff) | Largest change of the step-minus-twin difference | Taken |
+|---|---|---|---|
+| serializer loads biased from the IP's vbn through an ideal buffer, without their own bias cell | 31,968 and 31,641 against 31,971 and 31,643; 40,202 and 41,041 against 40,198 and 41,038 | 0.016 ps at tt, 0.012 ps at ff; power and the vctrl step unchanged to 0.01 mW and 4 uV | yes |
+| trtol 25 instead of 15 | 25,168 and 25,156; 31,728 and 32,282 (21 % fewer) | 1.12 ps at tt (the tenth cycle), 0.64 ps at ff | no |
+| one run up to the step, saved with snsave and continued twice with snload and resume | | resume crashed (signal 11) on the ten-cycle deck with the kit's OSDI models; on a small RC deck it continued exactly | no |
+
+The buffered bias leaves the points unchanged and saves about 5 % of a whole clock generator run
+(band 7 at tt side by side: 31.3 against 33.1 CPU seconds), and more in the benches that run the core
+alone (28 % in a tuning deck). trtol 25 moves the difference by more than the 1 ps that the comparison
+with the model can take at tt, so trtol stays at 15.
 
 ## Design failures
 

@@ -182,8 +182,8 @@ placed on the node joining the plates. Measured with the same geometry (tb_pass.
 ## Pump bench
 
 The sign-off bench `pfdcp` keeps the pfd, pump, filter and bias as transistors. It first fits the
-oscillator at the corner (two band runs and three fit runs of the clock generator) and then runs three
-decks.
+oscillator at the corner (two band runs and three fit runs of the core with its tank buffers, without
+the dividers) and then runs three decks, which carry no serializer loads and so no serializer bias.
 
 | Run | Length | Maximum step | Prints |
 |---|---|---|---|
@@ -229,6 +229,14 @@ The pump runs are unchanged, so icp_r_v and icp_mismatch_pct are the same in bot
 | tt | -63.866, -63.892 | 1.787 | 0.87 | 490, 342 |
 | ss | -60.931, -60.914 | 1.624 | 1.12 | 448, 292 |
 | ff | -65.840, -65.816 | 1.981 | 0.93 | 607, 384 |
+
+The bench first fitted the whole clock generator, as the loop bench does, for the lock point, the gain
+and an anchor fb edge. The pump bench needs only the gain and the lock point, so it now fits the core
+alone at 100 steps a cycle over 4.5 ns. At tt that read 5.6742, 5.7434 and 5.7994 GHz at 0.40, 0.60 and
+0.80 V against 5.6721, 5.7414 and 5.7979 GHz, the same band (7) and gain (295 MHz/V), the lock point at
+0.655 against 0.661 V, and spur_dbc -60.964 against -60.929 dBc, in 169 CPU seconds against 312 (runs
+lev_pfdcp_tt2 and lev_pfdcp_tt, schematic, with the locked and pump runs also free of the serializer's
+bias cell in both).
 
 ### Pump at 156 uA
 

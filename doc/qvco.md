@@ -80,6 +80,15 @@ settles band 7 within 1 MHz by 1.8 ns (scratch deck k3_b7), but band 15 at ss th
 ref_b8 and ref_b15) the 50-step runs read 0.6 to 4.5 MHz low from the frequency error of the trapezoidal
 rule, nearly equally in adjacent bands.
 
+The bench now holds the step to 100 a cycle at reltol 1e-3, as the loop's fits do, and biases the
+serializer loads from the IP's vbn through an ideal buffer instead of a second bias cell. Against the
+former setting (reltol 1e-4 at 50 steps a cycle, where the truncation control took up to 145 points a
+cycle at band 0) all 16 bands of the ff deck read within 1.3 MHz at both ends (scratch decks a00 to a15
+beside the sign-off run's own band decks, schematic). With the buffered bias, bands 0 and 15 read the
+same frequencies to 0.01 MHz in 28 % less CPU (scratch decks b00 and b15, run beside a00 and a15). At tt
+the bench then read f_min 5.2808 against 5.2785 GHz, f_max 6.2502 against 6.2510 GHz and the overlap
+135.3 against 136.8 % (run lev_tuning_tt, schematic).
+
 ## Mode selection
 
 ### Which capacitor and where
@@ -267,14 +276,15 @@ ph_tt_b<band>_s<seed>:
 The core bench (`benches/core.py`) shows that the core settles with I leading Q after a start in the
 wrong order. Each run has two decks, band 0 and band 15, at vctrl 0.6 V. A deck holds the core with its
 coils, the four tank buffers, D1, D3, the sequence flop, a second flop with clock and data swapped, and
-the serializer loads, so every block drives its real next stage. For the first 1 ns each tank is driven
-by 3 mA at 5.76 GHz with Q leading I by 90 deg, and the drive then ramps down to zero.
+the serializer loads, so every block drives its real next stage. The loads' tail bias is the IP's vbn
+through an ideal buffer (see CPU below). For the first 1 ns each tank is driven by 3 mA at 5.76 GHz with
+Q leading I by 90 deg, and the drive then ramps down to zero.
 
 | Setting | Value |
 |---|---|
 | Integration | trap, reltol 1e-3 |
 | Largest step | 1/50 of a 5.76 GHz cycle (3.47 ps) |
-| Stop | 12 ns |
+| Stop | 10 ns |
 | i_lead_deg | mean phase of the outputs over the last 12 cycles |
 | swing_mvppd | smaller of the two output swings over the last 4 cycles |
 | seq_ok | 1 when, at the stop, the sequence flop reads 1 and the swapped flop reads 0 |
@@ -308,8 +318,9 @@ seeds.
 | ff, 15 | 0.017 deg, 0.08 % | 0.009 deg, 0.34 % | 0.014 deg, 0.12 % | 0.029 deg, 0.51 % |
 
 At 10 ns band 0 reads its swing up to 1.04 % high, and band 15 at ss is still growing by up to 0.6 %
-a ns, so neither band stops earlier than 12 ns. The swing at 12 ns reads on the high side of the
-settled value by less than 0.8 %, far from the 400 mV limit.
+a ns, so the bench first stopped at 12 ns. It now stops at 10 ns (see CPU below): against the 20 ns
+runs the phase then reads within 0.073 deg and the swing at most 1.04 % high, which is about 6 mV on
+the smallest swing of any seed (590 mV at ss) against the 400 mV limit.
 
 ### Time step
 
