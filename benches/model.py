@@ -12,6 +12,7 @@ import numpy as np
 
 import fixtures
 import measure
+import oscillator
 import simulate
 from simulate import progress, report
 
@@ -23,7 +24,6 @@ REFERENCE_VCTRL = (0.35, 0.475, 0.60, 0.725, 0.85)
 FIRST_ANCHORS = (5, 9)
 OSC_STOP = 3.5e-9
 OSC_STEPS_PER_CYCLE = 50
-OSC_OPTIONS = "reltol=1e-3"
 PUMP_RAMP = (0.30, 0.90)
 PUMP_STOP = 300e-9
 LF_LEVEL = 0.60
@@ -120,13 +120,8 @@ def reset_deck(here):
 
 
 def oscillator_deck(here, band, vctrl):
-    """The loaded core at a fixed vctrl."""
-    tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
-    body = "\n".join([fixtures.loaded_core(here, band, vctrl, seq_en=False),
-                      fixtures.kick(*tank, fixtures.F_TARGET, lead="i")])
-    step = 1 / (fixtures.F_TARGET * OSC_STEPS_PER_CYCLE)
-    return simulate.deck(here, f"oscillator, band {band}, vctrl {vctrl:.3f} V", body,
-                         {"tank_i": "v(ti_p)-v(ti_n)"}, OSC_STOP, step, options=OSC_OPTIONS)
+    """The loaded core at a fixed vctrl, shorter and coarser than the loop's fits."""
+    return oscillator.alone_deck(here, band, vctrl, OSC_STOP, OSC_STEPS_PER_CYCLE)
 
 
 def load_deck(here, band, vctrl):

@@ -60,14 +60,14 @@ def clock_deck(here, band, vctrl, stop, half, with_divider=True):
                          stop, step, options=FIT_OPTIONS)
 
 
-def alone_deck(here, band, vctrl):
+def alone_deck(here, band, vctrl, stop=ALONE_STOP, steps_per_cycle=FIT_STEPS_PER_CYCLE):
     """The core, its tank buffers and the stages they drive, at a band and a fixed vctrl (full mode)."""
     tank = ("ti_p", "ti_n"), ("tq_p", "tq_n")
     body = "\n".join([fixtures.loaded_core(here, band, vctrl, seq_en=False),
                       fixtures.kick(*tank, fixtures.F_TARGET, lead="i")])
-    step = 1 / (fixtures.F_TARGET * FIT_STEPS_PER_CYCLE)
-    return simulate.deck(here, f"oscillator alone, band {band}, vctrl {vctrl}", body,
-                         {"tank_i": "v(ti_p)-v(ti_n)"}, ALONE_STOP, step, options=FIT_OPTIONS)
+    step = 1 / (fixtures.F_TARGET * steps_per_cycle)
+    return simulate.deck(here, f"oscillator alone, band {band}, vctrl {vctrl:.3f} V", body,
+                         {"tank_i": "v(ti_p)-v(ti_n)"}, stop, step, options=FIT_OPTIONS)
 
 
 def fit_deck(here, band, vctrl, stop, half, alone):
