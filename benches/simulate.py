@@ -1,10 +1,13 @@
 # ngspice runs for the benches
 
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -68,6 +71,50 @@ def jobs():
     return max(1, int(os.environ.get("NQ_JOBS", "4")))
 
 
+# Machine-wide limit on ngspice runs, shared by every bench that signoff starts side by side.
+# signoff runs as many benches at once as there are cores, and each bench runs up to NQ_JOBS decks,
+# so without it about three ngspice runs shared each core. The same tuning deck took 16.1 CPU seconds
+# a run with eight copies at once on the eight cores and 17.9 s with 24, and 13.9 s with four.
+
+def slot_count():
+    return max(1, int(os.environ.get("NQ_SLOTS") or os.cpu_count() or 1))
+
+
+def slot_folder():
+    return Path(tempfile.gettempdir()) / f"nelquad-slots-{os.getuid()}"
+
+
+def try_slot(folder, count):
+    """An open, locked slot file, or None when all count slots are held.
+
+    The lock goes with the file, so a run that dies frees its slot.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of the machine's ngspice slots, waiting until one is free."""
+    folder, count = slot_folder(), slot_count()
+    handle = try_slot(folder, count)
+    while handle is None:
+        time.sleep(0.5)
+        handle = try_slot(folder, count)
+    try:
+        yield
+    finally:
+        handle.close()
+
+
 def deck(here, title, body, vectors, stop, step, start=0.0, options=""):
     """A transient deck on the corner's header and cells.
 
@@ -128,12 +175,13 @@ def _ngspice(here, name, text):
     log = here.folder / f"{name}.log"
     source = here.folder / f"{name}.cir"
     source.write_text(text)
-    progress(f"{name}: started")
-    began = time.monotonic()
-    with log.open("w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", source.name], cwd=here.folder,
-                                   stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
+    with slot():
+        progress(f"{name}: started")
+        began = time.monotonic()
+        with log.open("w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", source.name], cwd=here.folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     progress(f"{name}: ended after {time.monotonic() - began:.0f} s ({cpu:.0f} s of CPU)")

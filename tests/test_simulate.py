@@ -72,3 +72,23 @@ def test_progress_without_a_watched_file(monkeypatch, capsys):
     monkeypatch.delenv("NQ_PROGRESS", raising=False)
     simulate.progress("band7: started")
     assert capsys.readouterr().err == "# band7: started\n"
+
+
+def test_slots_are_counted(tmp_path):
+    held = [simulate.try_slot(tmp_path, 2), simulate.try_slot(tmp_path, 2)]
+    assert all(held)
+    assert simulate.try_slot(tmp_path, 2) is None
+    held[0].close()
+    again = simulate.try_slot(tmp_path, 2)
+    assert again is not None
+    again.close()
+    held[1].close()
+
+
+def test_slot_count_reads_the_environment(monkeypatch):
+    monkeypatch.setenv("NQ_SLOTS", "3")
+    assert simulate.slot_count() == 3
+    monkeypatch.setenv("NQ_SLOTS", "0")
+    assert simulate.slot_count() == 1
+    monkeypatch.delenv("NQ_SLOTS")
+    assert simulate.slot_count() >= 1
