@@ -12,9 +12,9 @@ BANDS = (0, 15)
 VCTRL = 0.60
 KICK = 1e-9
 # Band 0 keeps a slow swing drift of about 0.1 % a ns. At 12 ns every corner and seed read within
-# 0.1 deg and 1 % of a 20 ns run, and at 10 ns within 0.03 deg and 0.31 % of 12 ns (all 42 runs of
-# the sign-off run).
-STOP = {0: 10e-9, 15: 10e-9}
+# 0.1 deg and 1 % of a 20 ns run, and band 0 at 10 ns within 0.03 deg and 0.31 % of 12 ns. Band 15
+# at ss still moved 0.14 deg in the ns before 10 ns at one seed, so it keeps 12 ns.
+STOP = {0: 10e-9, 15: 12e-9}
 CYCLES = 12
 SWING_CYCLES = 4
 SETTLE_CHECK = 1e-9

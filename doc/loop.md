@@ -351,6 +351,20 @@ The buffered bias leaves the points unchanged and saves about 5 % of a whole clo
 alone (28 % in a tuning deck). trtol 25 moves the difference by more than the 1 ps that the comparison
 with the model can take at tt, so trtol stays at 15.
 
+### Runs at once
+
+signoff starts as many bench runs at once as the machine has cores, and each bench runs up to NQ_JOBS
+decks side by side, so in the sign-off run about three ngspice runs shared each core while the core,
+tuning and halfrate benches ran (a core-bench run took 59 s for 35 CPU seconds). The CPU seconds of a
+run grow with the number of runs on the machine. The tt tuning deck of band 0, run in batches of copies
+started together (scratch folder ovs, schematic), took a mean 13.9 CPU seconds with 4 copies, 16.1 s
+with 8 and 17.9 s with 24 on the 8 cores. The benches therefore take a slot before each ngspice run
+(`benches/simulate.py`): one lock file for each core in the system's temporary folder, shared by every
+bench on the machine and freed when a run ends or dies. NQ_SLOTS sets another count. The whole tt
+tuning bench with 4 slots and NQ_JOBS=16 never had more than 4 ngspice runs at once and took 230 CPU
+seconds, against 365 s in the sign-off run with three runs a core (run slot_tuning_tt, schematic, the
+same figures to the last digit).
+
 ## Design failures
 
 | Failure | Cause | Fix |
