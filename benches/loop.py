@@ -14,13 +14,17 @@ import simulate
 from simulate import progress, report
 
 MODES = ("full", "half")
-SETTLE_STOP = 2e-6
+# Every corner is within 10 ps of its final error by 1.41 us, so 1.6 us leaves the 32 cycles that the
+# lock figure reads settled (doc/loop.md)
+SETTLE_STOP = 1.6e-6
 SETTLE_ERROR = 1e-9
 SETTLE_MAX_STEP = 100e-12
 STEP = 100e-12
 TRAN_CYCLES = 10
 STEPS_PER_VCO_CYCLE = 50
-TRAN_OPTIONS = "trtol=15 gminsteps=0 noopiter"
+# trtol 20 moved the step-minus-twin difference by at most 0.53 ps against trtol 15 at tt and ff
+# (doc/loop.md), inside the 1 ps that the comparison with the model can take, for 12 % fewer points
+TRAN_OPTIONS = "trtol=20 gminsteps=0 noopiter"
 AGREE_CYCLES = 4
 
 
@@ -209,7 +213,7 @@ def main():
     progress(f"loop bench at {here.name}, {mode()} mode")
     cpu = 0.0
 
-    band, frequency, used = oscillator.band_estimate(here, half)
+    band, frequency, used = oscillator.band_estimate(here, half, alone=not half)
     cpu += used
     fit, used = oscillator.fit(here, band, half)
     cpu += used

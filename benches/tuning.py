@@ -13,9 +13,9 @@ SETTLED = 2.2e-9
 SWITCH = 0.1e-9
 STOP = 2 * SETTLED + SWITCH
 CYCLES = 6
-# Held to 100 steps a VCO cycle at reltol 1e-3, as the fits are: at ff every band read within 1.3 MHz
-# of reltol 1e-4, whose truncation control took up to 145 points a cycle.
-STEPS_PER_CYCLE = 100
+# 50 steps a VCO cycle at reltol 1e-3. The trapezoidal rule then reads a few MHz low in every band
+# alike, which moves neither the overlap nor the band ends by a share of their margins (doc/qvco.md).
+STEPS_PER_CYCLE = 50
 OPTIONS = "reltol=1e-3"
 
 

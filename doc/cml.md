@@ -280,7 +280,7 @@ lev_half_<corner>, `signoff sim signoff/nelquad.toml halfrate --corner <corner>`
 The spread across seeds (sigma about 1.7 deg) is about the same at every corner, so the error comes
 from device offsets that scale little with the corner. Two sets of six draws put the worst seed 0.47
 and 0.31 deg inside the limit, so the row has little margin for a third set. Attempt 3, to lower the
-offsets of the int Q and hout buffers, stays the next step (signoff/pending, half_iq_margin).
+offsets of the int Q and hout buffers, stays the next step should the row miss.
 
 ## Design failures
 

@@ -80,14 +80,21 @@ settles band 7 within 1 MHz by 1.8 ns (scratch deck k3_b7), but band 15 at ss th
 ref_b8 and ref_b15) the 50-step runs read 0.6 to 4.5 MHz low from the frequency error of the trapezoidal
 rule, nearly equally in adjacent bands.
 
-The bench now holds the step to 100 a cycle at reltol 1e-3, as the loop's fits do, and biases the
-serializer loads from the IP's vbn through an ideal buffer instead of a second bias cell. Against the
-former setting (reltol 1e-4 at 50 steps a cycle, where the truncation control took up to 145 points a
-cycle at band 0) all 16 bands of the ff deck read within 1.3 MHz at both ends (scratch decks a00 to a15
-beside the sign-off run's own band decks, schematic). With the buffered bias, bands 0 and 15 read the
-same frequencies to 0.01 MHz in 28 % less CPU (scratch decks b00 and b15, run beside a00 and a15). At tt
-the bench then read f_min 5.2808 against 5.2785 GHz, f_max 6.2502 against 6.2510 GHz and the overlap
-135.3 against 136.8 % (run lev_tuning_tt, schematic).
+The bench now runs at reltol 1e-3 with the step held to 50 a cycle, and biases the serializer loads
+from the IP's vbn through an ideal buffer instead of a second bias cell. Three comparisons, all on the
+bench's own decks (schematic):
+
+- At ff, reltol 1e-3 with 100 steps a cycle read all 16 bands within 1.3 MHz of the former reltol 1e-4
+  with at most 50 steps (where the truncation control took up to 145 points a cycle at band 0), in up
+  to 30 % less CPU (scratch decks a00 to a15 beside the sign-off run's band decks).
+- With the buffered bias, bands 0 and 15 read the same frequencies to 0.01 MHz in 28 % less CPU
+  (scratch decks b00 and b15, run beside a00 and a15).
+- At tt, 50 steps a cycle read every band 4.0 to 6.4 MHz below 100 steps, nearly alike in adjacent
+  bands: f_min 5.2768 against 5.2808 GHz, f_max 6.2438 against 6.2502 GHz and the overlap 136.0
+  against 135.3 % (runs t50_tuning_tt and slot_tuning_tt). Band 0 took 1,357 points and 12.0 CPU
+  seconds against 2,622 and 19.2 s, the two decks side by side (scratch folder ab50). The margins of
+  the three rows are 140 MHz and more, and 60 points of overlap, so a few MHz of common error is far
+  inside them.
 
 ## Mode selection
 
