@@ -14,8 +14,8 @@ def supplies(here, serializer=True, bias="vbn"):
 
     The serializer loads' tail bias sbn is the IP's vbn (the node named by bias) through an ideal
     buffer. The serializer's own copy of the bias cell sat at the same level (0.5156 V at tt against
-    the IP's 0.5156 V) and moved no tuning frequency by 0.01 MHz, but its 65 devices took about a
-    third of the CPU of a loaded-core run. The buffer keeps the loads off the IP's vbn.
+    the IP's 0.5156 V) and moved no tuning frequency by more than 0.01 MHz, but its 65 devices took
+    about 28 % of the CPU of a loaded-core run. The buffer keeps the loads off the IP's vbn.
     """
     lines = [f"vsupply vdd 0 {here.vdd}", "vground vss 0 0"]
     if serializer:

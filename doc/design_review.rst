@@ -168,9 +168,15 @@ waveforms of a sign-off run.
        (``doc/loop.md``, ``doc/qvco.md``, ``doc/cml.md``, ``doc/pump.md``). Later the settling
        run went to 2 us at a 100 ps step and the core bench's band 15 to 12 ns. With the model,
        logic and drawn benches and the three faults, the clean-clone run of both configurations
-       takes 12,835 CPU seconds and 38 minutes, still 235 s over.
+       took 12,835 CPU seconds and 38 minutes, still 235 s over. Then: the serializer loads take a
+       buffered copy of vbn instead of their own bias cell, the pump bench fits the core alone,
+       the tuning bench runs at reltol 1e-3 and 50 steps a cycle, the core bench's band 0 stops at
+       10 ns, the ten-cycle runs take trtol 20, the settling run stops at 1.6 us, and no more
+       ngspice runs go at once than the machine has cores. The clean-clone run started at 09:02 on
+       21 December 2026 took 11,345 CPU seconds and 30 minutes; the machine's speed moves the
+       figure by up to about 40 % from hour to hour (``doc/loop.md``, Runs at once).
      - ``make test`` prints every bench's and every fault's CPU seconds and the whole run's CPU
-       time. Pending: the run must fit within 12,600 CPU seconds (``ci_budget``).
+       time.
    * - R14
      - Once the core is drawn, a slip planted in the schematic alone no longer reaches a simulation.
      - medium

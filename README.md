@@ -32,27 +32,27 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 Every figure below is from the schematic (no layout is drawn yet), or from the real-number model where
 the row says so, from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a
 clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
-passives). A row with mismatch seeds gives the worst of six seeds at every corner. Only the last line
-of `signoff`, SIGNOFF PASS, is a sign-off, and this release reads SIGNOFF OPEN for both
-configurations: every row that fails is listed in `signoff/pending` with its reason. That run took
-38 minutes on 8 cores and 12,835 CPU seconds with its faults (table below), over the 12,600 that CI
-allows, which `signoff/pending` lists as ci_budget.
+passives); the run started at 09:02 on 21 December 2026. A row with mismatch seeds gives the worst of
+six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and this
+release reads SIGNOFF OPEN for both configurations: every row that fails is listed in
+`signoff/pending` with its reason. That run took 30 minutes on 8 cores and 11,345 CPU seconds with
+its faults (table below), within the 12,600 that CI allows.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lowest band frequency | at most 5.62 GHz | 5.419 GHz | ff | met |
-| highest band frequency | at least 5.90 GHz | 6.133 GHz | ss | met |
-| overlap of adjacent bands | at least 30 % of a step | 94 % | ss | met |
-| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 91.2 deg (88.9 to 91.2) | ss, seed 6 | met |
+| lowest band frequency | at most 5.62 GHz | 5.416 GHz | ff | met |
+| highest band frequency | at least 5.90 GHz | 6.128 GHz | ss | met |
+| overlap of adjacent bands | at least 30 % of a step | 93 % | ss | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 92.2 deg (88.8 to 92.2) | ss, seed 4 | met |
 | sequence flop reads right in both orders | 1 | 1 | every corner | met |
 | full-rate swing into the serializer input | at least 400 mVppd | 623 mVppd | ss | met |
-| 2.88 GHz I leads Q | 87 to 93 deg | 91.2 deg (89.2 to 91.2) | ss, seed 3 | met |
+| 2.88 GHz I leads Q | 87 to 93 deg | 92.7 deg (87.7 to 92.7) | ss, seed 1 | met |
 | 2.88 GHz swing | at least 400 mVppd | 533 mVppd | ss | met |
 | reference spur | at most -42 dBc | -60.9 dBc | tt | met |
 | lock on transistors at tt | 1 | 1 | tt | met |
 | lock on transistors at every corner | 1 | 1 | tt, ss, ff | met |
 | power at tt, buffers included | at most 45 mW (stretch 30) | 27.4 mW | tt | met |
-| model against transistors, phase step | at most 20 % | 12.7 % | ff | met |
+| model against transistors, phase step | at most 20 % | 12.0 % | ff | met |
 | bandwidth (model) | 2.0 to 4.5 MHz | 2.09 MHz, 4.31 MHz | ss, ff | met |
 | jitter-transfer peaking (model) | at most 1.5 dB | 1.38 dB | ff | met |
 | lock from reset, band search included (model) | at most 20 us | 16.5 us | tt | met |
@@ -68,22 +68,24 @@ its runs as `make cpu` prints them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|
-| loop | 3 | 2,348 | 1,711 | 3,282 | 7,341 |
-| core | 21 | 535 | 505 | 665 | 1,705 |
-| tuning | 3 | 445 | 306 | 554 | 1,305 |
-| pfdcp | 3 | 313 | 307 | 319 | 939 |
-| model | 3 | 117 | 119 | 144 | 380 |
-| halfrate | 21 | 49 | 50 | 54 | 153 |
-| logic | 1 | 7 | | | 7 |
-| drawn (`signoff/qvco.toml`) | 3 | 71 | 66 | 75 | 212 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | 512 |
+| loop | 3 | 2,295 | 1,712 | 2,754 | 6,762 |
+| core | 21 | 567 | 513 | 621 | 1,701 |
+| tuning | 3 | 238 | 226 | 260 | 724 |
+| pfdcp | 3 | 231 | 227 | 234 | 692 |
+| model | 3 | 150 | 153 | 184 | 487 |
+| halfrate | 21 | 47 | 44 | 48 | 138 |
+| logic | 1 | 11 | | | 11 |
+| drawn (`signoff/qvco.toml`) | 3 | 53 | 48 | 58 | 158 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | 440 |
 | fault_search_compare (logic bench) | 1 | | | | 2 |
-| fault_mode_select (drawn bench at three corners) | 3 | | | | 226 |
-| total | 65 | | | | 12,782 |
+| fault_mode_select (drawn bench at three corners) | 3 | | | | 166 |
+| total | 65 | | | | 11,282 |
 
-The whole `signoff run` processes took 12,785 s of user and 50 s of system CPU. The CPU seconds of
-one bench vary between runs on this machine: the loop bench at ss took 1,711 s in that run and
-2,305 s in `make loop CORNER=ss` alone on the same clone afterwards, with the same figures.
+The whole `signoff run` processes took 11,294 s of user and 52 s of system CPU. The CPU seconds of the
+same decks vary by up to about 40 % between runs an hour apart on this machine: two earlier clean-clone
+runs the same day, with most of these cuts, took 9,386 and 13,900 CPU seconds
+(`doc/loop.md`, Runs at once). The benches hold ngspice to one run a core across every bench that
+signoff runs at once; NQ_SLOTS sets another count.
 
 ## Getting started
 
@@ -116,7 +118,8 @@ An unknown CORNER, MODE or BLOCK stops with a list of the valid ones. `make loop
 `make model` run `signoff sim`, which exits non-zero while a row of that bench is unmet or has no
 figure. They print each simulation's start and end with its elapsed and CPU time as they go, because a
 loop bench takes 20 to 30 minutes. Each bench works in its own folder under `build/signoff/`, runs one
-ngspice thread a simulation and up to four simulations side by side (`NQ_JOBS`).
+ngspice thread a simulation and up to four simulations side by side (`NQ_JOBS`), and no more
+simulations at once on the machine than it has cores, whatever runs them (`NQ_SLOTS`).
 
 ## Benches
 
@@ -127,7 +130,7 @@ ngspice thread a simulation and up to four simulations side by side (`NQ_JOBS`).
 | halfrate | cmlbuf, cmldiv2, bias | i_lead_deg, swing_mvppd | int buffer, D3 and two hout buffers from a 5.76 GHz source, 6 seeds a corner |
 | pfdcp | pfd, cp, lf, bias and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
 | model | every cell | bw_mhz, peaking_db, lock_us | pump, filter, bias, hold and detector runs, the oscillator on every band the search can pick, the linear loop at the lowest and highest KVCO inside vwin, the controller's RTL around the model from reset over 5.62 to 5.90 GHz and a tie |
-| loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 2 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
+| loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
 | drawn | qvco, its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 

@@ -89,6 +89,29 @@ The ten-cycle runs now take about 10 % more time points than before, since the p
 are active from the operating point on. The steady charge gap is the unexplained current into vctrl of
 design review W3 (`signoff/pending`, loop_leak).
 
+### Sign-off run with the CPU cuts
+
+Figures of the loop bench in the clean-clone run of `.ci/run` started at 09:02 on 21 December 2026
+(schematic for the loop, model for the step comparison), after the CPU cuts of this document: trtol
+20 in the ten-cycle runs, a 1.6 us settling run, the band estimate on the core alone and the
+serializer loads on a buffered copy of vbn.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock | 1 | 1 | 1 |
+| band, gain at the lock point (MHz/V) | 7, 295 | 5, 249 | 9, 319 |
+| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 0.93, 1.46 | 3.44, 2.48 | -1.10, 0.98 |
+| correction of the 100 ps step after nine cycles (ps) | 42.3 | 32.7 | 56.3 |
+| twin, steady charge gap (fC a cycle) and largest departure before the step (fC) | 6.64, 1.33 | 9.55, 1.53 | 4.89, 2.17 |
+| step_agree_pct | 2.94 | 2.60 | 12.03 |
+| power, twin run (mW) | 27.41 | 20.96 | 35.29 |
+| CPU: settling run, step run, twin run (s) | 288, 823, 854 | 267, 558, 554 | 280, 1,084, 1,070 |
+| time points: settling run, step run, twin run | 42,807, 28,200, 28,055 | 40,785, 21,965, 22,108 | 44,465, 35,475, 35,891 |
+| CPU: whole bench (s) | 2,295 | 1,712 | 2,754 |
+
+step_agree_pct moved from 1.72, 3.15 and 12.74 % in the run above by up to 1.2 points, as the 0.5 ps
+that trtol 20 moves the difference by leads one to expect.
+
 ### With the 156 uA pump and the narrower window
 
 The loop bench at tt after the loop-gain change (see the pump document, Loop gain over the operating
@@ -383,6 +406,14 @@ bench on the machine and freed when a run ends or dies. NQ_SLOTS sets another co
 tuning bench with 4 slots and NQ_JOBS=16 never had more than 4 ngspice runs at once and took 230 CPU
 seconds, against 365 s in the sign-off run with three runs a core (run slot_tuning_tt, schematic, the
 same figures to the last digit).
+
+The machine itself runs at different speeds from hour to hour, which no setting of the project
+changes. The same batch of 8 copies took a mean 16.1 CPU seconds at about 07:20 and 22.4 s at 08:43.
+Two clean-clone runs of `.ci/run` with the same decks but for the core bench's band 15 (10 and 12 ns),
+started at 07:29 and 08:04 on 21 December 2026, took 9,386 and 13,900 CPU seconds in all: the tt tuning decks took 13 to 14 s against 18 to 26 s
+each, and the tt settling run 310 against 470 s, with the same time points. A budget figure from one
+run therefore carries that spread, and the cuts above leave room for it: the run started at 09:02, with
+the cuts, took 11,345 CPU seconds while the tuning decks ran 15 to 17 s each.
 
 ## Design failures
 

@@ -187,7 +187,9 @@ cascodes leave the doubled sources closer to triode.
 ## CPU time
 
 In the sign-off run the bench took 117 to 144 CPU seconds a corner, and its fault 512 s over three
-corners. The earlier runs of the first loop, below, took 166 to 195 CPU seconds a corner at a machine
+corners. In the clean-clone run of `.ci/run` started at 09:02 on 21 December 2026 it took 150 to 184
+s a corner and its fault 440 s, with bw_mhz 2.339, 2.090 and 4.312 MHz at tt, ss and ff; CPU seconds of the same
+deck vary by up to about 40 % between runs an hour apart on this machine (`doc/loop.md`, Runs at once). The earlier runs of the first loop, below, took 166 to 195 CPU seconds a corner at a machine
 load of about 7. The oscillator runs take
 130 to 158 s of it (11 or 12 runs of 11 to 14 s), the block runs about 12 s (7 s of that the reset
 run) and the six lock runs 23 to 25 s. At ss two of the oscillator runs (bands 1 and 9) fall outside
@@ -198,6 +200,7 @@ machine carried a load of about 7, which raises CPU seconds by up to about 20 % 
 |---|---|---|---|
 | fixed levels instead of a ramp a band | ramp runs of band 7, tt | 12 to 17 s a level and band, against 32 to 36 s a ramp | the ramp misses the gain by up to 9 % (table above) |
 | serializer loads on the IP's bias | the loaded core of the tuning bench, band 7, 0.60 V, tt | 15.9 against 18.1 s | +0.12 MHz |
+| serializer loads on a buffered copy of the IP's vbn, the deck shared with the pump bench's fits | the bench at tt before (run lev_model_tt against the sign-off run) | 109 against 117 s for the whole bench | bw_mhz 2.3388 against 2.3365 MHz, peaking 1.1216 against 1.1224 dB, lock_us unchanged at 16.537 |
 | oscillator runs 4.0 instead of 4.5 ns | the same tt runs cut at 4.0 ns | about 11 % less | +0.10 to +0.29 MHz, gain within 0.5 MHz/V |
 | oscillator runs 3.5 instead of 4.0 ns | the bench's runs at tt and ss cut at 3.5 ns | about 12 % less | same bands, KVCO ends within 1.1 MHz/V, bandwidth ends within 0.012 MHz |
 | reset run of 3 cycles at 20 ps instead of 4 at 10 ps | the first tt run of the bench | 7.2 against 15.6 s | 273 against 272 ps |

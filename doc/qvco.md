@@ -420,6 +420,37 @@ work, so they read higher than the 2,055 seconds above. For a fair measure the b
 20 ns side by side (scratch decks pair12 and pair20): 45.7 against 78.6 CPU seconds, so each run of
 the bench saves about 33 seconds, some 690 over the bench's 21 runs.
 
+### Buffered serializer bias and shorter band 0
+
+The serializer loads now take their tail bias from the IP's vbn through an ideal buffer
+(`benches/fixtures.py`, supplies) instead of a second bias cell. The cell sat at the same level
+(0.5156 V at tt) and its 65 devices took about 28 % of the CPU of a loaded-core run (tuning deck,
+band 0, ff, side by side), while the frequency moved by less than 0.01 MHz. Band 0 stops at 10 ns:
+in the 42 runs of the earlier sign-off run its figures at 10 ns lay within 0.03 deg and 0.31 % of
+those at 12 ns, read from the same waveforms. Band 15 first stopped at 10 ns as well, but in the
+clean-clone run of `.ci/run` started at 07:29 on 21 December 2026 it still moved at ss by 0.136 deg
+and 1.01 % (seed 1) and 0.120 deg (seed 4) in the last ns, so it keeps 12 ns (design failures below).
+At 12 ns every ss run moved by at most 0.009 deg (run core_ss_b15, schematic), and seed 4 read 92.22
+against 92.25 deg at 10 ns.
+
+The kit draws each device's mismatch in the order in which the netlist expands, so a fixed seed gives
+other draws once a deck loses devices: without the second bias cell every seed drew anew. The table
+gives the core bench in the clean-clone run of `.ci/run` started at 09:02 on 21 December 2026
+(schematic; i_lead_deg of band 0 and band 15, out_swing of the nominal run, CPU of the seven runs).
+Over the last ns of every run the phase moved by at most 0.015 deg and the swing by at most 0.2 %.
+
+| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Swing (mVppd) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 90.18, 90.09 | 89.17, 90.07 | 89.23, 88.95 | 90.48, 90.40 | 90.23, 91.28 | 90.05, 90.17 | 90.13, 89.78 | 940, 867 | 567 |
+| ss | 90.21, 90.09 | 89.19, 90.44 | 89.28, 88.76 | 90.62, 90.63 | 90.67, 92.22 | 90.10, 90.42 | 90.30, 89.91 | 828, 623 | 513 |
+| ff | 90.17, 90.10 | 89.14, 89.90 | 89.14, 89.05 | 90.38, 90.27 | 89.94, 90.71 | 89.97, 90.06 | 90.00, 89.72 | 1034, 1009 | 621 |
+
+iq_lead holds at every corner and seed, with the worst seed at 92.22 deg (ss, seed 4, band 15),
+0.78 deg inside the limit, against 91.2 deg with the former draws. The nominal runs read the same as
+before to 0.02 deg. The bench took 1,701 CPU seconds in that run and 930 s in the run started at 07:29 (band 15 at 10 ns),
+against 1,705 s in the sign-off run before these changes; the machine's own speed changed between
+these runs (`doc/loop.md`, Runs at once).
+
 ## Drawn core configuration
 
 The drawn core has its own sign-off configuration, signoff/qvco.toml. It includes the locked limits of
@@ -469,3 +500,4 @@ that LVS matches and only the simulation of the extracted core catches it (desig
 | At 14 ns the core bench still read band 15 at ss while the core was settling, with the swing growing by 2 to 8 % a ns and the phase of seed 2 moving by 0.15 deg a ns | the wanted mode regrows slowly at ss, and seeds 3 and 6 keep only a small residue of it when the drive ends | band 15 runs 20 ns and band 0 12 ns, and the bench prints how far each figure moved in the last nanosecond. At ss the worst figures are then 500 mV and 87.9 deg (`signoff sim` run at ss, schematic) |
 | At ss, band 15, the wanted mode regrew by only about 25 % a ns after the wrong-order drive, so band 15 of the core bench needed 20 ns (design review, R12) | the tails mirror vbn, which follows vdd over rppd and runs about 16 % low at ss, where the devices are also weakest | 36 tail units, 3.0 mA a tank at ss. Band 15 settles by 10 ns at every corner and seed, and both bands stop at 12 ns |
 | The first fault_mode_select patch crossed only the Q tank's coupling gates, and the core settled with I leading Q by 180 to 189 deg instead of Q leading I | with both couplings in phase the loop through the two tanks has no inversion, so the tanks lock in or out of phase and not in quadrature | the fault mirrors the gate map instead, putting the inversion on the I tank |
+| With band 15 stopped at 10 ns, ss seeds 1 and 4 still moved by 0.136 and 0.120 deg in the last ns (clean-clone run started at 07:29, 21 December 2026) | the new mismatch draws, after the serializer's bias cell left the deck, slow the regrowth of the wanted mode at ss for those seeds | band 15 keeps 12 ns, where every ss run moves by at most 0.009 deg; band 0 stops at 10 ns |
