@@ -262,8 +262,8 @@ At tt the two runs differ by at most 1.36 ps in any cycle (at 0.78 us) and by 0.
 settled cycles, three times the 32 cycles that the lock figure reads. A 500 ps step failed at ff (see
 the table below), and 100 ps did not. The present 169 uA pump settles faster than the 156 uA one.
 
-The settling waveforms of a sign-off run at 2 us (run ci-try2 of 21 December 2026, schematic),
-read up to an earlier stop, give these lock figures over the last 32 cycles. The run is causal, so a
+The settling waveforms of the clean-clone run of `.ci/run` started at 07:29 on 21 December 2026, at 2 us
+(schematic), read up to an earlier stop, give these lock figures over the last 32 cycles. The run is causal, so a
 shorter run gives the same figures up to its stop. The run now stops at 1.6 us.
 
 | Stop | tt: mean, spread (ps) | ss | ff | Points, tt |
@@ -373,8 +373,8 @@ against 49,583 at trtol 7, and 1,091 and 1,063 CPU seconds against 1,284 and 1,2
 which moves its time points, and its spread by up to 0.25 ps (ss). It saves only 3 to 4 % of that run.
 
 The loop bench does not reach 1,300 CPU seconds a corner. The two ten-cycle runs alone take about
-1,250 s at tt, and trtol 50 already moves the step-minus-twin difference by 1.6 ps. Three more levers
-were tried on the ten-cycle decks of the sign-off run at tt and ff (scratch folders v_, t25_ and the
+1,250 s at tt, and trtol 50 already moves the step-minus-twin difference by 1.6 ps. Four more levers
+were tried on the ten-cycle decks of the sign-off run at tt and ff (scratch decks v_, t20_, t25_ and the
 snapshot decks, schematic, run four at a time):
 
 | Lever | Time points, step and twin (tt; ff) | Largest change of the step-minus-twin difference | Taken |
