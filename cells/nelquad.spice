@@ -38,7 +38,10 @@ xd2 d1_ip d1_in d2_ip d2_in d2_qp d2_qn core_en vbn vdd vss cmldiv2
 xlevel d2_ip d2_in c1440 core_en vbn vdd vss cml2cmos
 xt1 c1440 c720 c720_b vdd vss tspcdiv2
 xt2 c720 c360 c360_b vdd vss tspcdiv2
-xt3 c360 fb fb_b vdd vss tspcdiv2
+xt3 c360 fb_div fb_div_b vdd vss tspcdiv2
+
+* detector input, matched by the reference's buffer
+xfbbuf fb_div fb vdd vss clkbuf
 
 * half-rate path, D3 at twice the size for its offset
 xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=2
@@ -70,21 +73,26 @@ xbias vbn vbp vhold vlo vhi vdd vss bias
 xclock vctrl fb seq ck_ip ck_in ck_qp ck_qn hck_ip hck_in hck_qp hck_qn
 + b0 b1 b2 b3 core_en full_en half_en seq_en vbn vdd vss nelquad_clock
 
+* reference into the detector and clk90, through the fb buffer's twin
+xrefbuf ref ref_buf vdd vss clkbuf
+
 * loop
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref_buf fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp
 xlf vctrl vss lf
 
 * counter and register clocks
 xt4 fb fb2 fb2_b vdd vss tspcdiv2
-xt5 ref clk90 clk90_b vdd vss tspcdiv2
+xt5 ref_buf clk90 clk90_b vdd vss tspcdiv2
 
 * control window
-xwin vctrl vlo vhi clk90 lo hi vdd vss vwin
+* The comparators decide on the reference's falling edge, half a cycle away from the pump pulse,
+* and the controller reads them half a cycle later on clk90.
+xwin vctrl vlo vhi ref lo hi vdd vss vwin
 
 * estimated wire loads, 0.1 fF/um
 cw_vctrl vctrl vss 20f
-cw_ref ref vss 10f
+cw_ref ref_buf vss 10f
 cw_clk90 clk90 vss 10f
 cw_vbn vbn vss 30f
 .ends nelquad
