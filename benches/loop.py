@@ -264,6 +264,7 @@ def main():
     report("lock", float(locked))
     report("settle_band", band)
     report("settle_gain_mhz_per_v", fit["gain"] / 1e6)
+    report("settle_wide_gain_mhz_per_v", fit["wide_gain"] / 1e6)
     report("settle_vctrl_v", float(waves["control"][-1]))
     report("settle_error_mean_ps", settle_mean * 1e12)
     report("settle_error_spread_ps", settle_spread * 1e12)

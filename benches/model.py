@@ -221,17 +221,57 @@ def reset_pulse(waves, vdd):
 
 # Oscillator fit
 
+def spline_slope(x, y):
+    """Slope of the not-a-knot cubic spline through the points, as a function of x.
+
+    It is exact for a cubic, and follows a peaked curve that a single cubic flattens.
+    """
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.size < 4 or x.size != y.size:
+        raise measure.MeasureError(f"spline: {x.size} abscissas for {y.size} values, at least 4 needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(np.diff(x) <= 0):
+        raise measure.MeasureError("spline: abscissas must be finite and rising")
+    h = np.diff(x)
+    slopes = np.diff(y) / h
+
+    # second-derivative halves c at every point, third-derivative continuity at both ends
+    system = np.zeros((x.size, x.size))
+    right = np.zeros(x.size)
+    for index in range(1, x.size - 1):
+        system[index, index - 1:index + 2] = h[index - 1], 2 * (h[index - 1] + h[index]), h[index]
+        right[index] = 3 * (slopes[index] - slopes[index - 1])
+    system[0, :3] = h[1], -(h[0] + h[1]), h[0]
+    system[-1, -3:] = h[-1], -(h[-2] + h[-1]), h[-2]
+    c = np.linalg.solve(system, right)
+    b = slopes - h * (2 * c[:-1] + c[1:]) / 3
+    d = np.diff(c) / (3 * h)
+
+    def slope(v):
+        v = np.asarray(v, dtype=float)
+        index = np.clip(np.searchsorted(x, v) - 1, 0, x.size - 2)
+        offset = v - x[index]
+        return b[index] + 2 * c[index] * offset + 3 * d[index] * offset ** 2
+    return slope
+
+
 class Oscillator:
-    """1/f^2 = a_band + G(v): the varactor's share G is a cubic taken on the reference band, and each
-    measured band gets its own offset from one run at the hold level."""
+    """1/f^2 = a_band + G(v): the varactor's share G is taken on the reference band, and each measured
+    band gets its own offset from one run at the hold level.
+
+    Frequencies and the fit file use a cubic G, which holds every run to about a MHz. The gain uses the
+    slope of a spline through the reference runs instead, because the cubic's slope flattens the
+    varactor's peak: at ff it read 378 MHz/V on band 6 where runs every 25 mV read 384.
+    """
 
     def __init__(self, reference_band, reference_points):
         volts = np.array([v for v, _ in reference_points])
         inverse = np.array([1 / f ** 2 for _, f in reference_points])
         if volts.size < 5:
             raise measure.MeasureError("oscillator: fewer than 5 reference points")
+        order = np.argsort(volts)
         coefficients = np.polyfit(volts, inverse, 3)
         self.g = np.array([coefficients[2], coefficients[1], coefficients[0]])
+        self.slope = spline_slope(volts[order], inverse[order])
         self.offsets = {reference_band: float(coefficients[3])}
         self.residual = float(np.max(np.abs(self.frequency(reference_band, volts)
                                             - np.array([f for _, f in reference_points]))))
@@ -261,9 +301,7 @@ class Oscillator:
 
     def gain(self, band, v):
         """Local KVCO (Hz/V): df/dv = -f^3 / 2 * dG/dv."""
-        v = np.asarray(v, dtype=float)
-        slope = self.g[0] + 2 * self.g[1] * v + 3 * self.g[2] * v ** 2
-        return -0.5 * self.frequency(band, v) ** 3 * slope
+        return -0.5 * self.frequency(band, v) ** 3 * self.slope(v)
 
     def band_cubic(self, band):
         grid = np.linspace(*OSC_RANGE, 51)

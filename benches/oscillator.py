@@ -8,6 +8,9 @@ import simulate
 from simulate import progress
 
 FIT_VCTRL = (0.40, 0.60, 0.80)
+# The quadratic through the three wide runs read the gain at the ff lock point 12 % low, against runs
+# 25 mV either side, so the gain and the lock point come from two such runs.
+CLOSE_VCTRL = 0.025
 WINDOW = (0.35, 0.85)
 FB_EDGE_GAIN = 20
 FB_SOURCE_OHMS = 200
@@ -117,34 +120,75 @@ def fit_curves(band, fit, frequency):
     return (intercept, step, inverse[2], inverse[1], inverse[0]), {band: (a0, a1, a2, 0.0)}
 
 
-def fit(here, band, half, anchor=True, alone=False):
-    """Frequency against vctrl, the lock point, and the anchor fb edge there, at this corner.
+def local_curve(wide, v_wide, low, high, step=CLOSE_VCTRL, target=fixtures.F_TARGET):
+    """The lock point and a quadratic about it from two runs at v_wide -+ step.
 
-    The anchor is the first fb rise after ANCHOR_AFTER in a run at the lock point. A transistor run
-    started from the same preset puts its reference edges on it. alone fits the core without its
-    dividers, which gives no anchor.
+    wide is the quadratic through the wide runs, which gives the curvature alone. The two runs give
+    the slope at v_wide (their secant, for any quadratic) and the frequency there, and the lock point
+    is where the local curve meets the target.
+    """
+    if not (low > 0 and high > 0 and step > 0):
+        raise measure.MeasureError(f"close runs: {low:.6g} and {high:.6g} Hz, {step:.3g} V apart")
+    curvature = float(wide[0])
+    secant = (high - low) / (2 * step)
+    if secant <= 0:
+        raise measure.MeasureError(f"close runs: the frequency falls from {low / 1e9:.4f} to "
+                                   f"{high / 1e9:.4f} GHz as vctrl rises")
+    middle = (high + low) / 2 - curvature * step ** 2
+    coefficients = np.array([curvature, secant - 2 * curvature * v_wide,
+                             middle - secant * v_wide + curvature * v_wide ** 2])
+    roots = [root.real for root in np.roots(coefficients - [0, 0, target]) if abs(root.imag) < 1e-12]
+    if not roots:
+        raise measure.MeasureError("close runs: the local curve never meets the target")
+    v_lock = min(roots, key=lambda root: abs(root - v_wide))
+    if abs(v_lock - v_wide) > 2 * step:
+        raise measure.MeasureError(f"close runs put the lock point at {v_lock:.4f} V, "
+                                   f"{abs(v_lock - v_wide) * 1e3:.0f} mV from the wide fit's")
+    gain = float(np.polyval(np.polyder(coefficients), v_lock))
+    return coefficients, float(v_lock), gain
+
+
+def fit(here, band, half, anchor=True, alone=False):
+    """Frequency against vctrl, the lock point and its gain, and the anchor fb edge there.
+
+    Three wide runs find the lock point, two runs close to it give the gain there, and the anchor
+    is the first fb rise after ANCHOR_AFTER in a run at the lock point. A transistor run started from
+    the same preset puts its reference edges on it. alone fits the core without its dividers, which
+    gives no anchor.
     """
     if alone and anchor:
         raise simulate.SimulationError("the core alone has no fb edge to anchor on")
-    decks = {f"fit{index}": fit_deck(here, band, vctrl, FIT_STOP, half, alone)
-             for index, vctrl in enumerate(FIT_VCTRL)}
-    runs = simulate.run_all(here, decks)
-    frequencies = [measure.frequency(runs[f"fit{index}"][0]["time"], runs[f"fit{index}"][0]["tank_i"],
-                                     cycles=16)
-                   for index in range(len(FIT_VCTRL))]
-    for vctrl, frequency in zip(FIT_VCTRL, frequencies):
-        progress(f"fit: {vctrl:.2f} V gives {frequency / 1e9:.4f} GHz")
-    coefficients = np.polyfit(FIT_VCTRL, frequencies, 2)
-    roots = [root.real for root in np.roots(coefficients - [0, 0, fixtures.F_TARGET])
+
+    def frequencies(levels, prefix):
+        decks = {f"{prefix}{index}": fit_deck(here, band, vctrl, FIT_STOP, half, alone)
+                 for index, vctrl in enumerate(levels)}
+        runs = simulate.run_all(here, decks)
+        found = [measure.frequency(runs[f"{prefix}{index}"][0]["time"], runs[f"{prefix}{index}"][0]["tank_i"],
+                                   cycles=16)
+                 for index in range(len(levels))]
+        for vctrl, frequency in zip(levels, found):
+            progress(f"fit: {vctrl:.3f} V gives {frequency / 1e9:.4f} GHz")
+        return found, sum(run[1] for run in runs.values())
+
+    # wide runs for the lock point
+    wide_frequencies, cpu = frequencies(FIT_VCTRL, "fit")
+    wide = np.polyfit(FIT_VCTRL, wide_frequencies, 2)
+    roots = [root.real for root in np.roots(wide - [0, 0, fixtures.F_TARGET])
              if abs(root.imag) < 1e-9 and WINDOW[0] - 0.2 <= root.real <= WINDOW[1] + 0.2]
     if not roots:
         raise simulate.SimulationError(
-            f"band {band}: the target is not reached, f = {np.round(np.array(frequencies) / 1e9, 4)} GHz")
-    v_lock = float(min(roots, key=lambda root: abs(root - 0.6)))
-    gain = float(np.polyval(np.polyder(coefficients), v_lock))
+            f"band {band}: the target is not reached, f = {np.round(np.array(wide_frequencies) / 1e9, 4)} GHz")
+    v_wide = float(min(roots, key=lambda root: abs(root - 0.6)))
 
-    cpu = sum(run[1] for run in runs.values())
-    result = dict(coefficients=coefficients, v_lock=v_lock, gain=gain)
+    # close runs for the gain
+    (low, high), used = frequencies((v_wide - CLOSE_VCTRL, v_wide + CLOSE_VCTRL), "close")
+    cpu += used
+    coefficients, v_lock, gain = local_curve(wide, v_wide, low, high)
+    wide_gain = float(np.polyval(np.polyder(wide), v_lock))
+    progress(f"lock point {v_lock:.4f} V (wide fit {v_wide:.4f} V), gain {gain / 1e6:.0f} MHz/V "
+             f"(wide fit {wide_gain / 1e6:.0f} MHz/V)")
+
+    result = dict(coefficients=coefficients, v_lock=v_lock, gain=gain, wide_gain=wide_gain)
     if not anchor:
         return result, cpu
     waves, anchor_cpu = simulate.run(here, "anchor", clock_deck(here, band, v_lock, ANCHOR_STOP, half))

@@ -224,3 +224,48 @@ def test_lock_targets_span_the_range_with_a_tie():
     assert targets[0] == pytest.approx(5.62e9) and targets[4] == pytest.approx(5.90e9)
     assert tie_band in built.pickable(0.40, 0.80)
     assert targets[-1] == pytest.approx(frequency(tie_band, 0.48), rel=1e-9)
+
+
+# gain of the varactor curve
+
+def test_spline_slope_is_exact_on_a_cubic():
+    x = np.array([0.35, 0.475, 0.6, 0.725, 0.85])
+    slope = model.spline_slope(x, 2 - 3 * x + 5 * x ** 2 - 7 * x ** 3)
+    v = np.linspace(0.35, 0.85, 11)
+    assert slope(v) == pytest.approx(-3 + 10 * v - 21 * v ** 2, abs=1e-9)
+
+
+def test_spline_slope_follows_a_peak():
+    x = np.linspace(0, 1, 9)
+    y = np.tanh(4 * (x - 0.5))
+    slope = model.spline_slope(x, y)
+    assert slope(0.5) == pytest.approx(4, rel=0.02)
+    assert slope(0.25) == pytest.approx(4 / np.cosh(1) ** 2, rel=0.05)
+    # a cubic through the same points reads the peak 15 % low
+    assert np.polyder(np.poly1d(np.polyfit(x, y, 3)))(0.5) < 0.9 * 4
+
+
+def test_spline_slope_refuses_bad_points():
+    with pytest.raises(MeasureError):
+        model.spline_slope([0.4, 0.5, 0.6], [1, 2, 3])
+    with pytest.raises(MeasureError):
+        model.spline_slope([0.4, 0.6, 0.5, 0.7], [1, 2, 3, 4])
+    with pytest.raises(MeasureError):
+        model.spline_slope([0.4, 0.5, 0.6, 0.7], [1, 2, np.nan, 4])
+
+
+def test_highest_gain_matches_close_runs_at_ff():
+    scan = np.loadtxt(CASES / "gain_scan_ff.txt")
+    volts, band6, band7 = scan.T
+    points = [(v, band7[np.argmin(abs(volts - v))]) for v in model.REFERENCE_VCTRL]
+    built = model.Oscillator(7, points)
+    hold = int(np.argmin(abs(volts - 0.55)))
+    built.anchor(6, volts[hold], band6[hold])
+    window = np.linspace(0.462, 0.798, 121)
+    highest = built.gain(6, window).max()
+    measured = np.max(np.diff(band6) / np.diff(volts))
+    assert highest == pytest.approx(measured, rel=0.01)
+    # the slope of the cubic alone reads about 1.6 % low
+    cubic = -0.5 * built.frequency(6, window) ** 3 * (built.g[0] + 2 * built.g[1] * window
+                                                      + 3 * built.g[2] * window ** 2)
+    assert cubic.max() < 0.99 * measured
