@@ -14,10 +14,12 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
 (`benches/loop.py`) shows lock with two runs, each named in its figures.
 
 1. Fits. Two short runs at bands 7 and 8 give the band step, and the band nearest 5.76 GHz at 0.6 V is
-   taken. Three runs at vctrl 0.40, 0.60 and 0.80 V give a quadratic fit of the frequency, its root at
-   5.76 GHz is the lock point, and its slope there is the oscillator gain. One more run at the lock
-   point gives the anchor, the first fb rise after 4 ns. Every fit run is the whole clock generator on
-   transistors, with the serializer loads, at the bench's own corner.
+   taken. Three runs at vctrl 0.40, 0.60 and 0.80 V give a quadratic fit of the frequency and its root
+   at 5.76 GHz. Two runs 25 mV either side of that root then give the slope and level there, and the
+   quadratic about them (with the wide fit's curvature) sets the lock point and the oscillator gain
+   (`settle_gain_mhz_per_v`, printed beside the wide fit's own slope, `settle_wide_gain_mhz_per_v`).
+   One more run at the lock point gives the anchor, the first fb rise after 4 ns. Every fit run is
+   the whole clock generator on transistors, with the serializer loads, at the bench's own corner.
 2. Settling run (`settle_...`). Bias, pfd, pump and filter are transistors. The oscillator is a phase
    integrator driven by the fitted frequency curve, and the divider a tanh of the phase over 32 with
    edges of about 100 ps, through 200 ohm. The run starts at the lock point with the reference 1 ns late
@@ -429,4 +431,5 @@ the cuts, took 11,345 CPU seconds while the tuning decks ran 15 to 17 s each.
 | The first ss loop bench stopped with "time does not increase" after its runs had finished. | ngspice writes repeated time points at breakpoints, and wrdata prints seven significant digits, so two rows carried the same time. | `benches/simulate.py` drops a row whose time does not increase on the previous one, and still fails a file whose time runs backwards. |
 | The settling run stopped with "timestep too small" at node xmain_bias.l1, at tt with trtol 15 (58 ns) and at ff with a 500 ps maximum step (0.93 us). | Newton failed to converge until the step fell to 6.25e-22 s, below ngspice's least step of 1e-11 times the maximum step (5e-21 s at 500 ps). Why it does not converge there was not found. | The settling run keeps its 50 ps maximum step and the default trtol. |
 | tran_vctrl_step_mv read -20.9 mV at tt with trtol=15, against -22.7 mV at trtol 7 and -23.8 mV at trtol 50, while the phase difference held to 0.04 ps. | vctrl is read at the last time point, which carries the ripple of the filter's 9 kohm and 1 pF branch. The twin's own path moves with the oscillator's numerical frequency error (its final vctrl read 0.7027, 0.7053 and 0.7137 V), and the vctrl difference follows it by up to 3.5 mV (ff). | None needed for lock, because only the sign of this figure is checked. Read it to about 4 mV, and take the phase difference for the comparison with the model. |
+| step_agree read 12.0 % at ff in the clean-clone run of 09:02 on 21 December 2026, and the transistors corrected the step about 14 % more than the model after eight cycles. | The gain at the lock point came from the quadratic through 0.40, 0.60 and 0.80 V, which read 320 MHz/V at ff (band 9, 0.614 V), while runs 25 mV either side read 365 MHz/V. The settling run's behavioural oscillator carried the same low gain (design review R20). | The gain and the lock point come from the two close runs. The loop bench at ff then read step_agree 5.9 %, with the model correcting 55.2 ps against the transistors' 54.5 ps (`signoff sim signoff/nelquad.toml loop --corner ff`, schematic, before the detector buffers were sized). |
 | A bench's looser reltol, passed to `simulate.deck` as an option, changed nothing in the core decks. | `simulate.deck` appended a bench's options to its own `.option` line, and ngspice keeps the first of two values given on one line, so reltol stayed 1e-4. | `simulate.deck` puts a bench's options on a line of their own, which overrides the defaults, and a unit test checks the line. |

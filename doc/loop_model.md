@@ -39,7 +39,23 @@ every band, and a band only moves a_band. The bench therefore runs the reference
 v_hold. Each of those runs gives that band's a_band. A straight line through the a_band values gives
 osc_global, and every measured band gets its own osc_band cubic in f. The local gain follows as
 df/dv = -f^3 / 2 dG/dv, so the bands that reach 5.90 GHz have the larger gain, as seen on the
-transistors.
+transistors. dG/dv is the slope of a not-a-knot cubic spline through the five reference runs, not of
+the cubic. The cubic holds every run to about a MHz, but its slope is a parabola that flattens the
+varactor's peak (design review R20).
+
+| Band 6 at ff, gain (MHz/V) | 0.45 V | 0.50 V | 0.55 V | 0.80 V | Highest, 0.462 to 0.798 V |
+|---|---|---|---|---|---|
+| runs every 25 mV (central difference; highest 25 mV secant) | 347.0 | 373.9 | 383.1 | 231.4 | 383.8 |
+| spline of band 7's five runs, band 6 anchored at 0.55 V | 340.9 | 374.0 | 386.2 | 237.6 | 386.2 |
+| cubic of band 7's five runs, band 6 anchored at 0.55 V | 334.3 | 361.8 | 376.1 | 230.7 | 378.2 |
+
+The runs are the model bench's oscillator deck at ff (scratch runs scan_b6 and scan_b7, schematic,
+bands 6 and 7 every 25 mV from 0.35 to 0.85 V), and `tests/cases/gain_scan_ff.txt` keeps them. A unit
+test holds the bench's highest gain on band 6 within 1 % of the highest 25 mV secant and shows the
+cubic's slope below it. The spline moves the highest gain at ff from 378 to 386 MHz/V, and so
+bandwidth_high from 4.31 to 4.41 MHz, still within its 4.5 MHz. The remaining error at 0.80 V (238
+against 231 MHz/V) comes from the form itself, because band 6's curve near the top of the window is
+not exactly band 7's.
 
 The bands that the search can pick are those whose range over v_lo to v_hi meets 5.62 to 5.90 GHz,
 because only there can a target settle with vwin inside. Bands 5 and 9 are run with the reference
@@ -221,3 +237,4 @@ seconds to the sign-off run.
 | step_agree missed at tt (22.6 %) and ss (20.9 %), met at ff (7.1 %), with the 181 uA pump (`signoff sim signoff/nelquad.toml loop` at each corner, schematic, runs loop181_tt, loop181_ss and loop181_ff). The model corrected the step about 10 % faster than the transistors at tt | the model's C2 was the filter's 1.0 pF alone, and the varactors, pump and comparators add about 0.64 pF on vctrl | the bench adds the measured vctrl load to C2. Replayed on the recorded tt run, the model with 1.6 pF reads 3.0 % at tt, and with 1.55 pF 11.4 % at ff (step runs on those runs' fit files). Adding the load also raised the bandwidth at the high end, so the pump was re-centred at 169 uA |
 | A unit test held the third-order loop below the second-order one | C2 costs phase margin, so the loop peaks more and its -3 dB point moves up (3.07 against 2.73 MHz for the plan's values) | the test now holds the opposite, as the plan's own figures show |
 | The recorded transistor response does not reject the continuous-time model at 1.3 times the pump current (12.4 %) | the continuous-time model corrects more slowly than the sampled loop | listed miss in `tests/test_step_agree.py`; the loop bench compares with the sampled real-number model |
+| The model bench read the highest gain inside the window at ff as 378 MHz/V (band 6), where runs every 25 mV read 384 MHz/V near 0.54 V, so bandwidth_high read 4.31 instead of about 4.41 MHz (design review R20) | the slope of a cubic in 1/f^2 is a parabola, which flattens the varactor's peak | the gain takes the slope of a spline through the same five reference runs; a unit test holds it to the scan |
