@@ -9,7 +9,10 @@ from simulate import progress
 
 FIT_VCTRL = (0.40, 0.60, 0.80)
 # The quadratic through the three wide runs read the gain at the ff lock point 12 % low, against runs
-# 25 mV either side, so the gain and the lock point come from two such runs.
+# 25 mV either side, so the gain and the lock point come from two such runs. The wide runs then only
+# find the region, and the core alone does that in full mode: at ff, band 9, the close runs then put
+# the lock point at 0.6142 against 0.6143 V and the gain at 366 against 365 MHz/V, for 73 instead of
+# 214 CPU seconds of wide runs.
 CLOSE_VCTRL = 0.025
 WINDOW = (0.35, 0.85)
 FB_EDGE_GAIN = 20
@@ -151,7 +154,7 @@ def local_curve(wide, v_wide, low, high, step=CLOSE_VCTRL, target=fixtures.F_TAR
 def fit(here, band, half, anchor=True, alone=False):
     """Frequency against vctrl, the lock point and its gain, and the anchor fb edge there.
 
-    Three wide runs find the lock point, two runs close to it give the gain there, and the anchor
+    Three wide runs find the region, two runs close to it give the lock point and its gain, and the anchor
     is the first fb rise after ANCHOR_AFTER in a run at the lock point. A transistor run started from
     the same preset puts its reference edges on it. alone fits the core without its dividers, which
     gives no anchor.
@@ -159,7 +162,7 @@ def fit(here, band, half, anchor=True, alone=False):
     if alone and anchor:
         raise simulate.SimulationError("the core alone has no fb edge to anchor on")
 
-    def frequencies(levels, prefix):
+    def frequencies(levels, prefix, alone):
         decks = {f"{prefix}{index}": fit_deck(here, band, vctrl, FIT_STOP, half, alone)
                  for index, vctrl in enumerate(levels)}
         runs = simulate.run_all(here, decks)
@@ -170,8 +173,8 @@ def fit(here, band, half, anchor=True, alone=False):
             progress(f"fit: {vctrl:.3f} V gives {frequency / 1e9:.4f} GHz")
         return found, sum(run[1] for run in runs.values())
 
-    # wide runs for the lock point
-    wide_frequencies, cpu = frequencies(FIT_VCTRL, "fit")
+    # wide runs for the lock point, on the core alone in full mode
+    wide_frequencies, cpu = frequencies(FIT_VCTRL, "fit", alone or not half)
     wide = np.polyfit(FIT_VCTRL, wide_frequencies, 2)
     roots = [root.real for root in np.roots(wide - [0, 0, fixtures.F_TARGET])
              if abs(root.imag) < 1e-9 and WINDOW[0] - 0.2 <= root.real <= WINDOW[1] + 0.2]
@@ -181,7 +184,7 @@ def fit(here, band, half, anchor=True, alone=False):
     v_wide = float(min(roots, key=lambda root: abs(root - 0.6)))
 
     # close runs for the gain
-    (low, high), used = frequencies((v_wide - CLOSE_VCTRL, v_wide + CLOSE_VCTRL), "close")
+    (low, high), used = frequencies((v_wide - CLOSE_VCTRL, v_wide + CLOSE_VCTRL), "close", alone)
     cpu += used
     coefficients, v_lock, gain = local_curve(wide, v_wide, low, high)
     wide_gain = float(np.polyval(np.polyder(wide), v_lock))
