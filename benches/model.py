@@ -139,9 +139,10 @@ def load_deck(here, band, vctrl):
         *includes,
         ".option reltol=1e-4 rshunt=1e12",
         core,
-        fixtures.levels(here, cp_en=1, hold=0, up=0, upb=1, dn=0, dnb=1, clk90=0),
+        fixtures.levels(here, cp_en=1, hold=0, up=0, upb=1, dn=0, dnb=1, ref=0),
         "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
-        "xwin vctrl vlo vhi clk90 lo hi vdd vss vwin",
+        # clocked from the reference as the top clocks it, held low (deciding) for the small-signal point
+        "xwin vctrl vlo vhi ref lo hi vdd vss vwin",
         ".control",
         f"ac lin 1 {LOAD_FREQUENCY:.6g} {LOAD_FREQUENCY:.6g}",
         f"let c_load = abs(imag(i(vfix))) / (2 * pi * {LOAD_FREQUENCY:.6g})",
@@ -502,9 +503,20 @@ def main():
     cpu += used
     blocks["c2"] += load
 
-    # local gain inside the window on every band the search can pick
+    # the comparators' offset allowance, stated once in the vwin_offset row of the configuration
+    import tomllib
+    with open(ROOT / "signoff" / "nelquad.toml", "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "vwin_offset"]
+    if len(rows) != 1 or "max" not in rows[0] or rows[0].get("unit") != "mV":
+        raise measure.MeasureError("signoff/nelquad.toml: no single vwin_offset row with a max in mV")
+    allowance = float(rows[0]["max"]) * 1e-3
+    progress(f"comparator allowance {allowance * 1e3:.1f} mV: the loop can settle from "
+             f"{blocks['v_lo'] - allowance:.4f} to {blocks['v_hi'] + allowance:.4f} V")
+
+    # local gain where the loop can settle, the taps widened by the allowance, on every band the
+    # search can pick
     bands = oscillator.pickable(blocks["v_lo"], blocks["v_hi"])
-    window = np.linspace(blocks["v_lo"], blocks["v_hi"], 41)
+    window = np.linspace(blocks["v_lo"] - allowance, blocks["v_hi"] + allowance, 41)
     gains = {band: oscillator.gain(band, window) for band in bands}
     low_band = min(bands, key=lambda band: gains[band].min())
     high_band = max(bands, key=lambda band: gains[band].max())
@@ -550,6 +562,12 @@ def main():
     report("icp_r_v", icp * blocks["r_filter"])
     report("vctrl_load_pf", load * 1e12)
     report("bands_pickable", len(bands))
+    report("vwin_allowance_mv", allowance * 1e3)
+    # adjacent bands' overlap inside the window narrowed by the allowance, as comparators that trip
+    # early leave it
+    narrow = np.array([blocks["v_lo"] + allowance, blocks["v_hi"] - allowance])
+    report("window_overlap_pct", measure.overlap_pct(
+        [sorted(oscillator.frequency(band, narrow)) for band in bands]))
 
     # lock from reset on the model
     targets, tie_band = lock_targets(oscillator, blocks)

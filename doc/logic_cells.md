@@ -1,8 +1,10 @@
 # Clocked CMOS cells
 
 The three clocked CMOS cells of nelquad are the TSPC divider (tspcdiv2), the phase-frequency
-detector (pfd) and the vctrl window comparator (vwin). All three use sg13_lv devices only and
-contain no resistor, capacitor or bias input, so their figures follow the MOS corner and the supply.
+detector (pfd) and the vctrl window comparator (vwin). The divider and the detector use sg13_lv
+devices only and contain no resistor, capacitor or bias input, so their figures follow the MOS corner
+and the supply. The window comparator has its own resistor-set bias and cmim capacitors, so its
+figures also follow the passive corner.
 
 Every figure below is from a schematic transient run with trap integration and one ngspice thread.
 Each figure names the scratch deck or bench script that produced it, in the logic designer's run
@@ -94,39 +96,115 @@ equal edges on both inputs up and dn match to 0.1 ps.
 
 ## vwin
 
-The window detector contains two StrongARM comparators, both evaluating while clk90 is low and
-resetting while it is high, so `lo` and `hi` change early in the low half and are stable at the next
-rising edge, where the logic samples them. The high comparator has an NMOS input pair (vctrl against
-vhi near 0.8 V) and is clocked by an inverted clk90. The low comparator has a PMOS input pair (vctrl
-against vlo near 0.4 V), which keeps enough gate drive at that common mode at ss, and is clocked
-through an always-on transmission gate with the inverter's delay. Each comparator output passes
-through two equal minimum inverters into an SR latch (NOR for `hi`, NAND for `lo`), which holds the
-result while the comparator resets. `lo` is high when vctrl is below vlo, and `hi` is high when vctrl
-is above vhi. The input pairs are 1 um by 0.13 um and the tails 1 um. The cell has 50 transistors.
+The window detector has two comparators, `lo` (vctrl below vlo) and `hi` (vctrl above vhi), each a
+matched pair of source followers, a resistor-loaded preamplifier, a StrongARM latch and an SR latch
+(cells/vwin.spice, 81 transistors, 9 rppd resistors and 4 cmim capacitors). Both latches evaluate
+while clk is low, so they decide on the falling edge of the reference, half a cycle from the pump
+pulse, and hold their result while they reset; the controller reads them at the next clk90 rising
+edge. The followers and preamplifiers are never switched, so nothing is sampled from vctrl, and
+nothing but follower gates touches it. The SR latches power up in an arbitrary state: `lo` and `hi`
+are valid after the first falling edge of ref.
 
-| Figure | tt | ss | ff | Deck |
-|---|---|---|---|---|
-| Correct and held decisions at 10 mV overdrive | 32 of 32 | 32 of 32 | 32 of 32 | vwin_res_*_10mV.cir (schematic) |
-| Correct and held decisions at 1 mV overdrive | 32 of 32 | 32 of 32 | 32 of 32 | vwin_res_*_1mV.cir (schematic) |
-| Decision delay after the clk90 falling edge, 1 mV | 0.64 ns | 0.96 ns | 0.44 ns | vwin_res_*_1mV.cir (schematic) |
-| Kickback peak on 1 pF, vctrl at 0.40 V | +0.53 / -0.16 mV | +0.41 / -0.20 mV | +0.68 / -0.17 mV | vwin_kick_*_400mV.cir (schematic) |
-| Kickback peak on 1 pF, vctrl at 0.60 V | +0.10 / -0.48 mV | +0.08 / -0.61 mV | +0.11 / -0.43 mV | vwin_kick_*_600mV.cir (schematic) |
-| Kickback peak on 1 pF, vctrl at 0.80 V | +0.10 / -0.97 mV | +0.08 / -0.94 mV | +0.11 / -0.97 mV | vwin_kick_*_800mV.cir (schematic) |
-| Average supply current | 3.3 uA | 3.1 uA | 3.6 uA | chain_tt.cir, chain_ss.cir, chain_ff.cir (schematic) |
+Why this design and these sizes:
 
-The resolution bench steps vctrl each cycle through a sequence of signs around vlo and then around
-vhi, so a comparator with memory or a systematic offset would miss. The decisions also hold with
-vctrl at 0 V, 0.3 V, 0.6 V, 0.9 V and vdd (vwin_rail.py). In the kickback bench vctrl is 1 pF fed
-through 100 Mohm, which is the worst case because the pump is a current source. The kickback returns
-to zero when the comparators reset, so it leaves no net charge on the filter (under 0.001 mV a cycle).
-Note that the random offset of the 1 um input pairs is not covered by these schematic runs and must
-come from a mismatch run. The SR latches power up in an
-arbitrary state, so `lo` and `hi` are valid only after the first falling edge of clk90.
+- Offset. The kit's mismatch is delvto = A / sqrt(W L) one sigma a device, A = 3.9 mV um for
+  sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The old 1 um x 0.13 um pairs had about 15 mV a pair;
+  a 1.5 mV pair needs about 14 um2 of nmos or 4 um2 of pmos a device.
+- vctrl load. Large pairs straight on vctrl cost too much capacitance: a 16 um2 nmos pair and a
+  9.6 um2 pmos pair loaded vctrl with 99 fF at mid window, because the pair device on the far side
+  of its tap is off there and its gate sees the depleted channel (3.6 to 5 fF a um2 of gate). A
+  source follower with a current-source load keeps its gate charge still: a pmos follower with its
+  n-well on its source left 4 fF for 16 um2, an nmos follower, whose body is the substrate, leaves
+  about (1 - 1/n) of its gate, 25 fF for 16 um2. So vctrl sees only follower gates.
+- Low side (vlo near 0.42 V). Pmos followers, 32 um x 1 um in 4 fingers (0.39 mV a device), shift
+  vctrl and vlo up by about 0.4 V on 5 uA sources; 1 um has the lowest Vsg of the lengths tried
+  (0.38 V at 2.5 uA against 0.45 V at 2 um), which keeps the sources out of triode up to mid window.
+  An nmos pair of 20 um x 3 um (0.50 mV a device) on a 10 uA tail with 80 kohm loads follows, with a
+  gain of about 6, and an nmos StrongARM (inputs 2 um x 0.5 um, latch devices 1 um x 0.26 um) at
+  about 0.75 V.
+- High side (vhi near 0.76 V). A pmos follower would need vhi + 0.4 V, above vdd at ss, so nmos
+  followers of 12 um x 1 um (1.13 mV a device, 22 fF on vctrl) shift vctrl and vhi down by about
+  0.28 V on 5 uA sinks of 8 um x 4 um. A pmos pair of 20 um x 1 um with its n-well on the tail,
+  10 uA and 80 kohm loads (gain about 6) follows, and a pmos StrongARM (inputs 2 um x 0.25 um) at
+  about 0.42 V.
+- Kickback. Each StrongARM swings its preamplifier's outputs by some 0.6 V at each clock edge; the
+  preamplifier pair's drain capacitance carries part of that back onto the follower outputs and so
+  through the follower gates onto vctrl. A 0.5 pF cmim on each follower output holds them, which
+  brought the kick on 1 pF from 2.7 mV to under 0.85 mV.
+- Memory. What is left of that kick on the follower outputs decays through the follower's output
+  resistance, and the part that depends on the last decision acts as hysteresis. 5 uA followers on
+  the low side halved it against 2.5 uA.
+- Bias. One 140 kohm rppd sets about 5 uA through a 16 um x 2 um pmos diode; every mirror uses the
+  same finger width as its diode (8 um pmos, 4 um nmos fingers), because the kit's pmos model loses
+  current per um beyond about 16 um a finger (0.085 against 0.345 uA/um at 32 um against 8 um).
+
+The vwin bench (`signoff sim signoff/nelquad.toml vwin`, benches/vwin.py) runs the comparators with
+the bias cell's ladder and tap capacitors alone (taken from the bias cell in the netlist), clocked by
+the 180 MHz reference through 100 ohm with 100 ps edges. vctrl is a 1 pF capacitor (the filter's C2)
+fed through 20 kohm from a source that leads the ramp by its lag, softer than the filter's own
+9 kohm to 55 pF, so the kickback and any charge left show on it. vctrl rests 10 cycles at vhi - 6 mV,
+ramps at 0.3 mV a decision to vhi + 6 mV and back, moves down in 120 ns, rests, and ramps through vlo
+the same way. Each decision is read 2 ns after ref falls. A trip is the midpoint between the last
+decision that still reads the start side and the next one, less the tap as simulated there (so the
+ladder's own mismatch is not counted): `lo_trip_rising_minus_vlo_mv` is positive when lo lets go
+above vlo, `hi_trip_rising_minus_vhi_mv` positive when hi sets above vhi. `trip_mv` is the largest
+of the four distances, the figure the row vwin_offset holds to its max of 5 mV, which the model bench
+reads as its allowance. The measurement code has unit tests with known answers (tests/test_vwin.py).
+
+Results of the last runs (schematic, 21 December 2026): `signoff sim signoff/nelquad.toml vwin
+--samples 6` for the seeds and `--samples 0` for the nominal parts, and the scratch deck capt.py (the
+cell alone, clk held low, ac at 1 MHz) for the load. The seeds are the same draws at each corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Largest trip distance, six seeds (row vwin_offset, at most 5 mV) | 3.86 mV (seed 1, lo falling) | 5.37 mV (seed 1, lo falling), missed | 3.67 mV (seed 4, hi falling) |
+| Trip distances, six seeds: lo rising, lo falling | -2.73 to +3.46, -3.86 to +2.31 mV | -3.71 to +4.03, -5.37 to +2.59 mV | -2.08 to +3.21, -2.92 to +2.36 mV |
+| Trip distances, six seeds: hi rising, hi falling | -3.15 to +3.79, -3.67 to +2.98 mV | -3.20 to +4.12, -4.01 to +3.32 mV | -3.12 to +3.46, -3.67 to +2.92 mV |
+| Nominal part: lo rising, lo falling, hi rising, hi falling | +0.72, -0.43, +0.39, -0.13 mV | +0.71, -0.74, +0.70, -0.42 mV | +0.46, -0.39, +0.38, -0.18 mV |
+| Hysteresis (rising less falling), worst comparator | 1.15 mV | 1.45 to 1.66 mV | 0.57 to 0.85 mV |
+| Kickback on 1 pF, peak within a cycle | 0.61 to 0.63 mV | 0.48 to 0.50 mV | 0.80 to 0.84 mV |
+| Net charge left on vctrl a cycle, over a ramp up and down | +0.009 fC | +0.007 fC | +0.012 fC |
+| Supply current of the cell | 98 to 100 uA | 75 to 76 uA | 132 to 133 uA, over 0.1 mA |
+| Slowest output edge after ref falls | 0.72 ns | 0.99 ns | 0.56 ns |
+| vctrl load at vlo, mid window, vhi (capt.py) | 34.3, 34.9, 73.3 fF | 34.6, 36.0, 75.4 fF | 34.6, 34.5, 56.7 fF |
+| The old cell's load at the same points | 3.2, 3.6, 3.3 fF | 3.0, 3.1, 3.1 fF | 3.5, 3.6, 3.6 fF |
+| CPU seconds, 7 runs | 338 | 324 | 368 |
+
+The load rises above mid window because the low side's pmos followers run out of headroom under vdd
+there (their sources leave triode), which only happens where the low comparator's answer is not in
+doubt. The model bench takes its vctrl load at mid window with the cell clocked from a held ref: it
+read 0.708, 0.668 and 0.753 pF at tt, ss and ff, 31 fF more than with the old cell. With the 5 mV
+allowance the model bench meets bandwidth_low (2.043 MHz at ss), bandwidth_high (4.322 MHz at ff) and
+peaking (1.417 dB at ff); its figures are in doc/loop_model.md's terms: KVCO 228 to 378 MHz/V at tt,
+225 to 391 at ss and 193 to 378 at ff over v_lo - 5 mV to v_hi + 5 mV, and the band overlap inside
+the window narrowed by 5 mV at each end 64, 45 and 100 % of a step (`signoff sim
+signoff/nelquad.toml model --corner tt,ss,ff`, run model_3).
+
+What is still open: ss seed 1 trips 5.37 mV below vlo going down, over the 5 mV allowance, because
+the low side's spread (latch offset after a gain of 6, and 1.4 to 1.7 mV of hysteresis at ss from the
+latch's kick) adds to a 4.5 mV draw of that seed; the cell draws 132 uA at ff, where the resistor-set
+bias and the latches' switching both rise; and the 21 runs take about 1,030 CPU seconds against the
+300 planned. The low side's offset would shrink with a second preamplifier stage or a latch that
+kicks less (inputs isolated from the preamplifier), not with larger followers, which only the high
+side's vctrl load limits.
 
 ## Design failures
 
 | Block | Failure | Cause | Fix |
 |---|---|---|---|
+| vwin | The 1 um x 0.13 um input pairs tripped -27.7 to +21.3 mV from vhi and -13.0 to +16.7 mV from vlo at ss over six mismatch seeds (design review R16). | About 15 mV of pair offset at one sigma, and the latch's own. | Followers and preamplifiers with pairs of 12 to 60 um2 in front of the latches (this section). |
+| vwin | Large pairs straight on vctrl (a 16 um2 nmos pair for hi, a 9.6 um2 pmos pair for lo, resistor tails) loaded vctrl with 99 fF at mid window at tt (scratch deck cap.cir). | The pair device on the far side of its tap is off at mid window, and its gate sees the depleted channel, 3.6 to 5 fF a um2. | vctrl drives source followers only: a pmos follower with its n-well on its source (4 fF for 16 um2) and an nmos follower (25 fF for 16 um2). |
+| vwin | The low side's pmos followers (32 um x 0.5 um at 5 uA) loaded vctrl with 42 to 54 fF at mid window. | Their Vsg of 0.49 V put their sources within 0.1 V of vdd there, out of saturation, so the follower stopped holding its gate charge. | 1 um long followers, which have the lowest Vsg of the lengths tried (0.38 V at 2.5 uA), and wide sources: 29 to 31 fF. |
+| vwin | The high preamplifier's gain was 1.3, and the high trips spread as the latch's offset. | Its 32 um single-finger pmos tail gave 2.7 uA, not 10.6: the kit's pmos model loses current per um beyond about 16 um a finger (0.085 against 0.345 uA/um at 32 um against 8 um, l = 2 um). | Every mirror device is built of the same finger width as its diode (8 um pmos, 4 um nmos fingers); gain 6.2. |
+| vwin | The kickback on 1 pF reached 2.7 mV at tt, following the clock, and the bench read 0.84 fC a cycle. | Each StrongARM swung its preamplifier's outputs by 0.5 to 0.6 V; through the preamplifier pairs' drain capacitance the follower outputs moved 44 to 73 mV, and vctrl with them through the follower gates. | 0.5 pF on each follower output: 0.48 to 0.84 mV over the corners. The 0.84 fC was the move's settling, not charge left: the bench now takes the net charge over a ramp up and back down (+0.007 to +0.012 fC). |
+| vwin | 0.2 pF on each preamplifier output raised the low hysteresis from 1.4 to 2.4 mV at tt. | The preamplifier outputs recovered from the latch's kick more slowly, so more of the last decision was left at the next. | Removed. |
+| vwin | The low trips spread far wider than the preamplifier chain's offset: tt seed 1 sat at -0.93 mV in a dc sweep of its preamplifier and beyond -6 mV in the bench. | The nmos StrongARM with 0.25 um inputs and minimum latch devices, at 0.85 to 1.0 V of input common mode, had some 30 mV of offset at its inputs, 5 mV after the gain of 6. | 80 kohm loads (inputs near 0.75 V), latch devices of 1 um x 0.26 um, inputs of 2 um x 0.5 um: the worst tt trip came to 5.2 mV, and 4.2 mV with larger pmos followers. |
+| vwin | A narrower low pair (10 um x 6 um, to halve its drain capacitance) raised the low hysteresis to 2.6 to 3.0 mV and put ss seed 1 beyond -6 mV. | Lower gm over I: less gain in front of the latch. | Back to 20 um x 3 um. |
+| vwin | The low hysteresis was 2.2 to 2.4 mV at ss with 2.5 uA followers. | What the kick leaves on the follower outputs decays through the followers' output resistance, and its part that follows the last decision acts as memory. | 5 uA followers on the low side: 1.4 to 1.7 mV. |
+| vwin | Still open: ss seed 1 trips 5.37 mV below vlo going down, over the 5 mV allowance; the cell draws 132 uA at ff. | A 4.5 mV draw of the low side's followers, preamplifier and latch, with 1.7 mV of hysteresis; the resistor-set bias and the latches' switching both rise at ff. | Not repaired (see the end of the section above). |
+| vwin bench | With vctrl fed by a current into 1 pF, the 0.3 V move between the taps ended 16 mV short at tt, so hi never tripped; counting the comparators' 40 fF in the current still left some seeds' ramps starting past their tap. | The comparators' load, 30 to 75 fF and not constant, took its share of the charge, and the low side's followers slew at 2.5 uA into 0.5 pF after a move up. | vctrl is fed through 20 kohm from a source that leads the ramp by its lag, and the high tap comes first, so the move goes down. |
+| vwin bench | One seed (tt, seed 4) stopped with a time step too small where the move begins, at trtol 20. | Numerical, at the source's slope change. | trtol 10 and 4 ns source edges; trtol 10, a 100 ps step and gear each ran the seed with the same trips to 0.01 mV. |
+| vwin bench | A run took 158 CPU seconds with the whole bias cell and a 50 ps step, against about 14 s planned for 21 runs in 300 s. | 80 PSP devices at about 57 time points a reference cycle over 200 cycles. | The ladder and tap capacitors alone, a 200 ps step, trtol 10 and ramps of +-6 mV: 45 to 53 s a run, 1,030 s for 21 runs, still over the 300 s (open). |
 | vwin | `hi` stayed low with vctrl 10 mV above vhi at tt. | The NAND latch loaded the StrongARM outputs directly, and its input capacitance depended on the state it held, so the comparator favoured its previous decision. | Two equal inverters were placed between each comparator and its latch, so the comparator sees the same load whatever the latch holds. |
 | vwin | The kickback reached +1.86 mV at ff with vctrl at 0.4 V. | The PMOS input pair was 2 um wide. | The pair was reduced to 1 um. |
 | vwin | The kickback at the reset edge reached -0.93 mV at ff. | The high comparator was clocked one inverter later than the low one, so their opposite kicks did not overlap. | The low comparator is clocked through an always-on transmission gate that matches the inverter delay, which brought the worst peak to 0.97 mV at the evaluation edge. |
