@@ -2,6 +2,7 @@
 # Window comparator bench: trip points of vwin against its ladder taps
 
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -30,7 +31,8 @@ SAMPLE_DELAY = 2.0e-9  # lo and hi are read this long after ref falls: the decis
 # 200 ps and trtol 20 read every trip within 0.3 mV of a 50 ps run at tt (67 against 133 CPU s,
 # the first cell on the whole bias cell); 500 ps, or reltol 1e-3, moved the high trips by up to
 # 3 mV. trtol 20 stopped one seed (tt, seed 4) with a time step too small where the move begins;
-# trtol 10, 100 ps or gear each ran it, with the same trips to 0.01 mV.
+# trtol 10, 100 ps or gear each ran it, with the same trips to 0.01 mV. A trap run that still
+# stops so is repeated with gear (about 40 % more CPU).
 MAX_STEP = 200e-12
 OPTIONS = "trtol=10"
 TAPS = {"lo": 11 / 30, "hi": 19 / 30}
@@ -115,7 +117,7 @@ def ladder(netlist):
     return "\n".join([".subckt nelquad_ladder vlo vhi vdd vss", *lines, ".ends nelquad_ladder"])
 
 
-def vwin_deck(here, segments):
+def vwin_deck(here, segments, options=OPTIONS):
     stop = segments[-1][3]
     cycles = int(np.ceil((stop - FIRST_EDGE) * fixtures.F_REF)) + 1
     edges = fixtures.reference_edges(FIRST_EDGE, cycles)
@@ -133,7 +135,7 @@ def vwin_deck(here, segments):
     ])
     vectors = {"control": "v(vctrl)", "fed": "v(vctrl_source)", "low": "v(vlo)", "high": "v(vhi)", "clock": "v(ref)",
                "lo": "v(lo)", "hi": "v(hi)", "supply": "-i(vwin_supply)"}
-    return simulate.deck(here, "window comparators", body, vectors, stop, MAX_STEP, options=OPTIONS)
+    return simulate.deck(here, "window comparators", body, vectors, stop, MAX_STEP, options=options)
 
 
 # Measurements
@@ -224,7 +226,18 @@ def main():
     here = simulate.corner()
     progress(f"vwin bench at {here.name}, seed {here.seed}")
     segments = schedule(here.vdd)
-    waves, cpu = simulate.run(here, "vwin", vwin_deck(here, segments))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        waves, _ = simulate.run(here, "vwin", vwin_deck(here, segments))
+    except simulate.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # trap stops now and then at the ladder's foot; gear ran such a seed with the same trips
+        progress("time step too small with trap: the run is repeated with gear")
+        waves, _ = simulate.run(here, "vwin_gear", vwin_deck(here, segments, OPTIONS + " method=gear"))
+    # every ngspice run of this bench, a stopped one included
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     time = waves["time"]
     found = decisions(time, waves["clock"], {"lo": waves["lo"], "hi": waves["hi"]}, waves["control"],
                       {"lo": waves["low"], "hi": waves["high"]}, here.vdd)

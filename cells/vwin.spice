@@ -3,7 +3,8 @@
 
 * Each comparator sees vctrl and its tap through a matched pair of source followers, then a
 * resistor-loaded preamplifier (gain about 6), then a StrongARM latch clocked by clk (the
-* reference, deciding on its falling edge) and an SR latch. The followers and the preamplifier
+* reference, deciding on its falling edge) and an SR latch. The low side has a second small stage
+* between its preamplifier and its latch, which keeps the latch's kick off the preamplifier. The followers and the preamplifier
 * pairs are large against the kit's mismatch (A = 3.9 mV um nmos, 2.2 mV um pmos), and the latch's
 * own offset is divided by the preamplifier's gain. vctrl sees follower gates only: the pmos
 * follower has its n-well on its source and a current-source load, so its gate charge hardly moves
@@ -48,6 +49,14 @@ XML7 lpb flt lpt vss sg13_lv_nmos w=20u l=3u ng=2 $ matches XML6
 XRL1 vdd lpa vss rppd w=0.5u l=150u $ 80 kohm load, 0.44 V at 5 uA, the latch's inputs near 0.75 V
 XRL2 vdd lpb vss rppd w=0.5u l=150u $ matches XRL1
 
+* low second stage: a small nmos pair between the preamplifier and the latch, which keeps the latch's
+* kick off the preamplifier and the followers, and divides the latch's offset once more
+XML8 lqt nb vss vss sg13_lv_nmos w=8u l=4u ng=2 $ 5 uA tail
+XML9 lqa lpa lqt vss sg13_lv_nmos w=4u l=1u $ 4 um2, its offset divided by the preamplifier's gain
+XML10 lqb lpb lqt vss sg13_lv_nmos w=4u l=1u $ matches XML9
+XRL3 vdd lqa vss rppd w=0.5u l=150u $ 80 kohm load, 0.21 V at 2.5 uA
+XRL4 vdd lqb vss rppd w=0.5u l=150u $ matches XRL3
+
 * split clk into aligned phases
 XM1 ckn clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the low latch clock
 XM2 ckn clk vss vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos
@@ -55,10 +64,10 @@ XM3 ckp vdd clk vss sg13_lv_nmos w=0.5u l=0.13u $ always on, delay matches the i
 XM4 ckp vss clk vdd sg13_lv_pmos w=0.5u l=0.13u $ always on, delay matches the inverter
 
 * low latch: nmos StrongARM on the low preamplifier, evaluating while clk is low
-* lpa rises above lpb when vctrl falls below vlo.
+* lqb rises above lqa when vctrl falls below vlo.
 XM5 lt ckn vss vss sg13_lv_nmos w=1u l=0.13u $ small tail, the decision has 2 ns
-XM6 lx1 lpa lt vss sg13_lv_nmos w=2u l=0.5u $ 1 um2, its offset divided by the preamplifier's gain
-XM7 lx2 lpb lt vss sg13_lv_nmos w=2u l=0.5u $ matches XM6
+XM6 lx1 lqb lt vss sg13_lv_nmos w=1u l=0.26u $ small: little kick, its offset divided by both gains
+XM7 lx2 lqa lt vss sg13_lv_nmos w=1u l=0.26u $ matches XM6
 XM8 lo1 lo2 lx1 vss sg13_lv_nmos w=1u l=0.26u $ latch nmos, 0.26 um2 against its offset
 XM9 lo2 lo1 lx2 vss sg13_lv_nmos w=1u l=0.26u $ matches XM8
 XM10 lo1 lo2 vdd vdd sg13_lv_pmos w=1u l=0.26u $ latch pmos, 0.26 um2

@@ -98,8 +98,8 @@ equal edges on both inputs up and dn match to 0.1 ps.
 
 The window detector has two comparators, `lo` (vctrl below vlo) and `hi` (vctrl above vhi), each a
 matched pair of source followers, a resistor-loaded preamplifier, a StrongARM latch and an SR latch
-(cells/vwin.spice, 81 transistors, 9 rppd resistors and 4 cmim capacitors). Both latches evaluate
-while clk is low, so they decide on the falling edge of the reference, half a cycle from the pump
+(cells/vwin.spice, 70 transistors, 8 rppd resistors and 4 cmim capacitors). The low comparator has a
+second, small stage between its preamplifier and its latch. Both latches evaluate while clk is low, so they decide on the falling edge of the reference, half a cycle from the pump
 pulse, and hold their result while they reset; the controller reads them at the next clk90 rising
 edge. The followers and preamplifiers are never switched, so nothing is sampled from vctrl, and
 nothing but follower gates touches it. The SR latches power up in an arbitrary state: `lo` and `hi`
@@ -120,20 +120,23 @@ Why this design and these sizes:
   vctrl and vlo up by about 0.4 V on 5 uA sources; 1 um has the lowest Vsg of the lengths tried
   (0.38 V at 2.5 uA against 0.45 V at 2 um), which keeps the sources out of triode up to mid window.
   An nmos pair of 20 um x 3 um (0.50 mV a device) on a 10 uA tail with 80 kohm loads follows, with a
-  gain of about 6, and an nmos StrongARM (inputs 2 um x 0.5 um, latch devices 1 um x 0.26 um) at
-  about 0.75 V.
+  gain of about 6, then a second nmos pair of 4 um x 1 um on 5 uA with 80 kohm loads (gain about 3),
+  and an nmos StrongARM (inputs 1 um x 0.26 um, latch devices 1 um x 0.26 um) at about 1 V. The
+  second stage takes the latch's kick, so the first stage and the followers hardly see it, and the
+  latch's offset is divided by both gains.
 - High side (vhi near 0.76 V). A pmos follower would need vhi + 0.4 V, above vdd at ss, so nmos
   followers of 12 um x 1 um (1.13 mV a device, 22 fF on vctrl) shift vctrl and vhi down by about
   0.28 V on 5 uA sinks of 8 um x 4 um. A pmos pair of 20 um x 1 um with its n-well on the tail,
   10 uA and 80 kohm loads (gain about 6) follows, and a pmos StrongARM (inputs 2 um x 0.25 um) at
   about 0.42 V.
-- Kickback. Each StrongARM swings its preamplifier's outputs by some 0.6 V at each clock edge; the
-  preamplifier pair's drain capacitance carries part of that back onto the follower outputs and so
-  through the follower gates onto vctrl. A 0.5 pF cmim on each follower output holds them, which
-  brought the kick on 1 pF from 2.7 mV to under 0.85 mV.
+- Kickback. Each StrongARM swings the node that drives it by some 0.6 V at each clock edge; the
+  pair's drain capacitance carries part of that back onto the follower outputs and so through the
+  follower gates onto vctrl. A 0.5 pF cmim on each follower output holds them, which brought the kick
+  on 1 pF from 2.7 mV to under 0.85 mV, and the low side's second stage to under 0.36 mV.
 - Memory. What is left of that kick on the follower outputs decays through the follower's output
   resistance, and the part that depends on the last decision acts as hysteresis. 5 uA followers on
-  the low side halved it against 2.5 uA.
+  the low side cut it from 2.2 to 1.5 mV at ss against 2.5 uA. The high side keeps one stage: a second stage there raised
+  its hysteresis (see the failures).
 - Bias. One 140 kohm rppd sets about 5 uA through a 16 um x 2 um pmos diode; every mirror uses the
   same finger width as its diode (8 um pmos, 4 um nmos fingers), because the kit's pmos model loses
   current per um beyond about 16 um a finger (0.085 against 0.345 uA/um at 32 um against 8 um).
@@ -151,42 +154,39 @@ above vlo, `hi_trip_rising_minus_vhi_mv` positive when hi sets above vhi. `trip_
 of the four distances, the figure the row vwin_offset holds to its max of 5 mV, which the model bench
 reads as its allowance. The measurement code has unit tests with known answers (tests/test_vwin.py).
 
-Results of the last runs (schematic, 21 December 2026): `signoff sim signoff/nelquad.toml vwin
---samples 6` for the seeds and `--samples 0` for the nominal parts, and the scratch deck capt.py (the
-cell alone, clk held low, ac at 1 MHz) for the load. The seeds are the same draws at each corner.
+Results of the last runs (schematic, 21 December 2026, runs G_s and G_n): `signoff sim
+signoff/nelquad.toml vwin --samples 6` for the seeds and `--samples 0` for the nominal parts, and
+the scratch deck capt.py (the cell alone, clk held low, ac at 1 MHz) for the load. The seeds are the same draws at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Largest trip distance, six seeds (row vwin_offset, at most 5 mV) | 3.86 mV (seed 1, lo falling) | 5.37 mV (seed 1, lo falling), missed | 3.67 mV (seed 4, hi falling) |
-| Trip distances, six seeds: lo rising, lo falling | -2.73 to +3.46, -3.86 to +2.31 mV | -3.71 to +4.03, -5.37 to +2.59 mV | -2.08 to +3.21, -2.92 to +2.36 mV |
-| Trip distances, six seeds: hi rising, hi falling | -3.15 to +3.79, -3.67 to +2.98 mV | -3.20 to +4.12, -4.01 to +3.32 mV | -3.12 to +3.46, -3.67 to +2.92 mV |
-| Nominal part: lo rising, lo falling, hi rising, hi falling | +0.72, -0.43, +0.39, -0.13 mV | +0.71, -0.74, +0.70, -0.42 mV | +0.46, -0.39, +0.38, -0.18 mV |
-| Hysteresis (rising less falling), worst comparator | 1.15 mV | 1.45 to 1.66 mV | 0.57 to 0.85 mV |
-| Kickback on 1 pF, peak within a cycle | 0.61 to 0.63 mV | 0.48 to 0.50 mV | 0.80 to 0.84 mV |
-| Net charge left on vctrl a cycle, over a ramp up and down | +0.009 fC | +0.007 fC | +0.012 fC |
-| Supply current of the cell | 98 to 100 uA | 75 to 76 uA | 132 to 133 uA, over 0.1 mA |
-| Slowest output edge after ref falls | 0.72 ns | 0.99 ns | 0.56 ns |
-| vctrl load at vlo, mid window, vhi (capt.py) | 34.3, 34.9, 73.3 fF | 34.6, 36.0, 75.4 fF | 34.6, 34.5, 56.7 fF |
+| Largest trip distance, six seeds (row vwin_offset, at most 5 mV) | 3.82 mV (seed 4, hi falling) | 4.22 mV (seed 5, hi falling) | 3.50 mV (seed 4, hi falling) |
+| Trip distances, six seeds: lo rising, lo falling | -0.90 to +1.61, -2.05 to +0.46 mV | -0.90 to +2.20, -2.65 to +0.45 mV | -0.60 to +1.98, -1.75 to +0.83 mV |
+| Trip distances, six seeds: hi rising, hi falling | -3.07 to +2.74, -3.82 to +1.93 mV | -3.11 to +3.07, -4.22 to +1.97 mV | -2.95 to +2.43, -3.50 to +2.18 mV |
+| Nominal part: lo rising, lo falling, hi rising, hi falling | +0.72, -0.73, +0.25, -0.28 mV | +1.02, -1.03, +0.56, -0.57 mV | +0.44, -0.42, +0.25, -0.31 mV |
+| Hysteresis (rising less falling), worst comparator (the low one), six seeds | 1.15 to 1.45 mV | 1.75 to 2.05 mV | 1.15 mV |
+| Kickback on 1 pF, peak within a cycle | 0.33 to 0.34 mV | 0.30 to 0.32 mV | 0.35 to 0.36 mV |
+| Net charge left on vctrl a cycle, over a ramp up and down | +0.002 fC | +0.002 fC | +0.002 fC |
+| Supply current of the cell | 100 to 102 uA | 78 to 79 uA | 132 to 135 uA, over 0.1 mA |
+| Slowest output edge after ref falls | 0.69 ns | 0.92 ns | 0.48 ns |
+| vctrl load at vlo, mid window, vhi (capt.py) | 34.3, 34.9, 73.3 fF | 34.6, 36.0, 75.3 fF | 34.6, 34.5, 56.7 fF |
 | The old cell's load at the same points | 3.2, 3.6, 3.3 fF | 3.0, 3.1, 3.1 fF | 3.5, 3.6, 3.6 fF |
-| CPU seconds, 7 runs | 338 | 324 | 368 |
+| CPU seconds, 7 runs | 333 | 326 | 363 |
 
 The load rises above mid window because the low side's pmos followers run out of headroom under vdd
-there (their sources leave triode), which only happens where the low comparator's answer is not in
+there (their current sources leave saturation), which only happens where the low comparator's answer is not in
 doubt. The model bench takes its vctrl load at mid window with the cell clocked from a held ref: it
 read 0.708, 0.668 and 0.753 pF at tt, ss and ff, 31 fF more than with the old cell. With the 5 mV
 allowance the model bench meets bandwidth_low (2.043 MHz at ss), bandwidth_high (4.322 MHz at ff) and
 peaking (1.417 dB at ff); its figures are in doc/loop_model.md's terms: KVCO 228 to 378 MHz/V at tt,
 225 to 391 at ss and 193 to 378 at ff over v_lo - 5 mV to v_hi + 5 mV, and the band overlap inside
 the window narrowed by 5 mV at each end 64, 45 and 100 % of a step (`signoff sim
-signoff/nelquad.toml model --corner tt,ss,ff`, run model_3).
+signoff/nelquad.toml model --corner tt,ss,ff`, run model_4).
 
-What is still open: ss seed 1 trips 5.37 mV below vlo going down, over the 5 mV allowance, because
-the low side's spread (latch offset after a gain of 6, and 1.4 to 1.7 mV of hysteresis at ss from the
-latch's kick) adds to a 4.5 mV draw of that seed; the cell draws 132 uA at ff, where the resistor-set
-bias and the latches' switching both rise; and the 21 runs take about 1,030 CPU seconds against the
-300 planned. The low side's offset would shrink with a second preamplifier stage or a latch that
-kicks less (inputs isolated from the preamplifier), not with larger followers, which only the high
-side's vctrl load limits.
+What is still open: the cell draws 132 to 135 uA at ff, over the planned 0.1 mA, where the
+resistor-set bias and the latches' switching both rise; and the 21 runs take about 1,020 CPU seconds
+against the 300 planned. The high side now sets the largest trips (its nmos followers, 1.6 mV a pair
+at one sigma, which only the vctrl load limits, and up to 1.1 mV of hysteresis at ss).
 
 ## Design failures
 
@@ -201,10 +201,12 @@ side's vctrl load limits.
 | vwin | The low trips spread far wider than the preamplifier chain's offset: tt seed 1 sat at -0.93 mV in a dc sweep of its preamplifier and beyond -6 mV in the bench. | The nmos StrongARM with 0.25 um inputs and minimum latch devices, at 0.85 to 1.0 V of input common mode, had some 30 mV of offset at its inputs, 5 mV after the gain of 6. | 80 kohm loads (inputs near 0.75 V), latch devices of 1 um x 0.26 um, inputs of 2 um x 0.5 um: the worst tt trip came to 5.2 mV, and 4.2 mV with larger pmos followers. |
 | vwin | A narrower low pair (10 um x 6 um, to halve its drain capacitance) raised the low hysteresis to 2.6 to 3.0 mV and put ss seed 1 beyond -6 mV. | Lower gm over I: less gain in front of the latch. | Back to 20 um x 3 um. |
 | vwin | The low hysteresis was 2.2 to 2.4 mV at ss with 2.5 uA followers. | What the kick leaves on the follower outputs decays through the followers' output resistance, and its part that follows the last decision acts as memory. | 5 uA followers on the low side: 1.4 to 1.7 mV. |
-| vwin | Still open: ss seed 1 trips 5.37 mV below vlo going down, over the 5 mV allowance; the cell draws 132 uA at ff. | A 4.5 mV draw of the low side's followers, preamplifier and latch, with 1.7 mV of hysteresis; the resistor-set bias and the latches' switching both rise at ff. | Not repaired (see the end of the section above). |
+| vwin | With one stage on each side, ss seed 1 tripped 5.37 mV below vlo going down, over the 5 mV allowance (tt 3.86, ff 3.67 mV; commit c4edbe6). | A 4.5 mV draw of the low side's followers, preamplifier and latch (its offset after a gain of 6), with 1.7 mV of hysteresis. | A second small stage on the low side (4 um x 1 um nmos pair, 5 uA, 80 kohm) and 1 um x 0.26 um latch inputs: low trips within 2.7 mV at every corner and seed, kickback under 0.36 mV. |
+| vwin | Larger low latch inputs (4 um x 0.5 um) brought ss within 4.8 mV, but the kickback reached 1.05 mV at ss and 1.6 mV at ff; a 1 pF follower capacitor took it to 0.68 mV at ss but left 1.03 mV at ff and 2.3 mV of hysteresis. | More gate charge switched at each edge. | Not kept; the second stage instead. |
+| vwin | A second stage on both sides, with the first stages at half current and 160 kohm, raised the hysteresis of both sides to about 2.3 mV; with the first stages as before, the high side's hysteresis rose to 1.4 mV at ss and seed 4 tripped beyond -4.6 mV falling. | The slower first-stage outputs, and on the high side a second stage at 0.42 V of common mode with 0.21 V outputs. | The high side keeps one stage. |
 | vwin bench | With vctrl fed by a current into 1 pF, the 0.3 V move between the taps ended 16 mV short at tt, so hi never tripped; counting the comparators' 40 fF in the current still left some seeds' ramps starting past their tap. | The comparators' load, 30 to 75 fF and not constant, took its share of the charge, and the low side's followers slew at 2.5 uA into 0.5 pF after a move up. | vctrl is fed through 20 kohm from a source that leads the ramp by its lag, and the high tap comes first, so the move goes down. |
 | vwin bench | One seed (tt, seed 4) stopped with a time step too small where the move begins, at trtol 20. | Numerical, at the source's slope change. | trtol 10 and 4 ns source edges; trtol 10, a 100 ps step and gear each ran the seed with the same trips to 0.01 mV. |
-| vwin bench | A run took 158 CPU seconds with the whole bias cell and a 50 ps step, against about 14 s planned for 21 runs in 300 s. | 80 PSP devices at about 57 time points a reference cycle over 200 cycles. | The ladder and tap capacitors alone, a 200 ps step, trtol 10 and ramps of +-6 mV: 45 to 53 s a run, 1,030 s for 21 runs, still over the 300 s (open). |
+| vwin bench | A run took 158 CPU seconds with the whole bias cell and a 50 ps step, against about 14 s planned for 21 runs in 300 s. | The cell's PSP devices at about 57 time points a reference cycle over some 230 cycles. | The ladder and tap capacitors alone, a 200 ps step, trtol 10 and ramps of +-6 mV: 45 to 53 s a run, 1,020 s for 21 runs, still over the 300 s (open). |
 | vwin | `hi` stayed low with vctrl 10 mV above vhi at tt. | The NAND latch loaded the StrongARM outputs directly, and its input capacitance depended on the state it held, so the comparator favoured its previous decision. | Two equal inverters were placed between each comparator and its latch, so the comparator sees the same load whatever the latch holds. |
 | vwin | The kickback reached +1.86 mV at ff with vctrl at 0.4 V. | The PMOS input pair was 2 um wide. | The pair was reduced to 1 um. |
 | vwin | The kickback at the reset edge reached -0.93 mV at ff. | The high comparator was clocked one inverter later than the low one, so their opposite kicks did not overlap. | The low comparator is clocked through an always-on transmission gate that matches the inverter delay, which brought the worst peak to 0.97 mV at the evaluation edge. |

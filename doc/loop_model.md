@@ -104,6 +104,26 @@ the highest. A miss at either end then shows in its own row. Both ends are print
 is also inside 5.62 to 5.90 GHz, the points where a target can really settle, and
 `bw_target_high_kvco_mhz` the bandwidth at the highest of them. They gate nothing.
 
+The window comparators trip within an allowance of their taps, not on them, so the KVCO ends are
+taken over v_lo - A to v_hi + A, where the loop can really settle. A is stated once, as the max of the
+row vwin_offset in signoff/nelquad.toml (5 mV), which the vwin bench holds every corner and seed to;
+the model bench reads it from there and prints it as `vwin_allowance_mv`. `window_overlap_pct` is the
+worst overlap of adjacent pickable bands inside the window narrowed by A at each end, where
+comparators that trip early leave the least of it (as a share of the step, like the tuning bench's
+overlap_pct). The load on vctrl is taken with the comparators clocked from the reference as the top
+clocks them, ref held low. With the new comparators (doc/logic_cells.md, vwin) and A = 5 mV, run
+model_4 (`signoff sim signoff/nelquad.toml model --corner tt,ss,ff`, schematic) read:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bw_mhz (judged end) | 2.298 | 2.043 | 4.322 |
+| bw_low_kvco_mhz, bw_high_kvco_mhz | 2.298, 3.901 | 2.043, 3.678 | 2.183, 4.322 |
+| peaking_db | 1.141 | 1.056 | 1.417 |
+| KVCO over v_lo - A to v_hi + A (MHz/V) | 228.5 to 378.5 | 224.8 to 390.7 | 192.7 to 378.1 |
+| window_overlap_pct | 64.0 | 45.5 | 100.3 |
+| vctrl_load_pf | 0.708 | 0.668 | 0.753 |
+| lock_us | 16.54 | 16.20 | 14.62 |
+
 ## Lock from reset
 
 `lock_us` is the worst lock time of the controller's RTL around the real-number model
