@@ -20,11 +20,11 @@ C_VCTRL = 1.0e-12
 R_VCTRL = 20e3
 SPAN = 6e-3            # each slow ramp runs from the nominal tap - SPAN to + SPAN (beyond the allowance)
 STEP = 0.3e-3          # vctrl moves this much a decision (a reference cycle)
-# The source leads the ramp by its lag through R, counting the comparators' 30 to 50 fF on vctrl;
+# The source leads the ramp by its lag through R, counting the comparators' 30 to 75 fF on vctrl;
 # what is left of the lag is a few percent of 1 mV. The trips use vctrl as simulated.
 C_LOAD = 40e-15
 EDGE = 4e-9
-SETTLE_CYCLES = 10     # cycles at rest before each tap's ramps: power-up and the net-charge check
+SETTLE_CYCLES = 10     # cycles at rest before each tap's ramps, after power-up and after the move
 MOVE = 120e-9          # the move from the high tap's region to the low tap's, 2.7 mV/ns
 FIRST_EDGE = 2e-9      # first rising edge of the reference
 SAMPLE_DELAY = 2.0e-9  # lo and hi are read this long after ref falls: the decision must be latched
@@ -44,7 +44,7 @@ def schedule(vdd):
 
     kind is 'rest', 'up', 'down' or 'move'; up and down are the slow ramps that the trips come from.
     The high tap comes first: the move down to the low tap is then driven by the pmos followers
-    themselves, where a move up would wait on their 2.5 uA sources.
+    themselves, where a move up would wait on their 5 uA sources.
     """
     period = 1 / fixtures.F_REF
     ramp = 2 * SPAN / STEP * period
