@@ -90,11 +90,45 @@ def reference(here, edges, node="ref", stop=None):
     return f"vref_source ref_pad 0 pwl({text})\nrref_source ref_pad {node} {REF_SOURCE_OHMS}"
 
 
+def detector_inputs():
+    """The reference's buffer, the detector and the TSPC stages on its inputs, as the top has them.
+
+    The reference enters at ref and fb comes from the fb buffer, so both detector inputs carry the
+    same buffer and the same load.
+    """
+    return ["xrefbuf ref ref_buf vdd vss clkbuf",
+            "xpfd ref_buf fb up upb dn dnb vdd vss pfd",
+            "xt4 fb fb2 fb2_b vdd vss tspcdiv2",
+            "xt5 ref_buf clk90 clk90_b vdd vss tspcdiv2",
+            "cw_ref ref_buf vss 10f"]
+
+
+def feedback_buffer():
+    """The fb buffer and its wire, as the clock generator has them, driven from fb_div."""
+    return ["xfbbuf fb_div fb vdd vss clkbuf", "cw_fb fb vss 10f"]
+
+
+def divider_output(state):
+    """T3's output stage, q and qb, driven from a divider state node (low while fb_div is high).
+
+    It stands for the divider's last stage where a bench replaces the dividers, so that the fb
+    buffer sees the product's drive and T3 keeps its qb load.
+    """
+    return [f"xdiv_qp fb_div {state} vdd vdd sg13_lv_pmos w=1u l=0.13u",
+            f"xdiv_qn fb_div {state} vss vss sg13_lv_nmos w=0.5u l=0.13u",
+            "xdiv_qbp fb_div_b fb_div vdd vdd sg13_lv_pmos w=1u l=0.13u",
+            "xdiv_qbn fb_div_b fb_div vss vss sg13_lv_nmos w=0.5u l=0.13u"]
+
+
 def pump_path():
-    """Bias, pfd, pump and filter as the IP connects them."""
+    """Bias, detector with its input buffers and loads, pump and filter as the IP connects them.
+
+    The reference enters at ref and the divider at fb_div.
+    """
     return "\n".join([
         "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
-        "xpfd ref fb up upb dn dnb vdd vss pfd",
+        *feedback_buffer(),
+        *detector_inputs(),
         "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
         "xlf vctrl vss lf",
         "cw_vctrl vctrl vss 20f",

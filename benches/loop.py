@@ -61,7 +61,7 @@ def settle_deck(here, fit):
         oscillator.behavioural(here, fit, first_fb),
         ".ic " + pfd_idle(here, "xpfd"),
     ])
-    vectors = {"ref_in": "v(ref)", "fb_in": "v(fb)", "control": "v(vctrl)"}
+    vectors = {"ref_in": "v(ref_buf)", "fb_in": "v(fb)", "control": "v(vctrl)"}
     return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, SETTLE_MAX_STEP)
 
 
@@ -70,19 +70,21 @@ def settle_deck(here, fit):
 # Filter at tt, for a check without the corner's own figures
 CAPACITANCE = {"zn": 55.4e-12, "vctrl": 1.02e-12}
 AGREE_CHARGE = 3e-15
+# the lock row's limit on the mean phase error, held by the twin's static error as well
+STATIC_LIMIT = 50e-12
 
 
 def tran_deck(here, band, fit, half, step):
     """Every block as transistors, with the pump enabled and the detector idle from the operating point.
 
-    The first reference edge is the anchor fb edge of the fit, and fb has no rising edge before it,
-    so the detector's first event is a locked one. The cycles are counted from half a cycle after
-    the anchor, and the step delays the reference from the second of them.
+    The first reference edge reaches ref_buf at the anchor fb edge of the fit, and fb has no rising
+    edge before it, so the detector's first event is a locked one. The cycles are counted from half
+    a cycle after the anchor, and the step delays the reference from the second of them.
     """
     tank = ("xpll.xclock.ti_p", "xpll.xclock.ti_n"), ("xpll.xclock.tq_p", "xpll.xclock.tq_n")
     period = 1 / fixtures.F_REF
     start = fit["anchor"] + period / 2
-    edges = fixtures.reference_edges(fit["anchor"], TRAN_CYCLES + 2)
+    edges = fixtures.reference_edges(fit["anchor"] - fit["ref_delay"], TRAN_CYCLES + 2)
     edges[edges > start + period] += step
     stop = start + TRAN_CYCLES * period
     controls = oscillator.enables(band, half)
@@ -97,7 +99,7 @@ def tran_deck(here, band, fit, half, step):
         f".ic v(xpll.vctrl)={fit['v_lock']:.5f} {oscillator.divider_preset('xpll.xclock', here.vdd)}",
         ".ic " + pfd_idle(here, "xpll.xpfd"),
     ])
-    vectors = {"tank_i": "v(xpll.xclock.ti_p)-v(xpll.xclock.ti_n)", "ref_in": "v(ref)",
+    vectors = {"tank_i": "v(xpll.xclock.ti_p)-v(xpll.xclock.ti_n)", "ref_in": "v(xpll.ref_buf)",
                "fb_in": "v(fb)", "control": "v(xpll.vctrl)", "integral": "v(xpll.xlf.zn)",
                "supply": "-i(vsupply)"}
     step_time = 1 / (fixtures.F_TARGET * STEPS_PER_VCO_CYCLE)
@@ -143,21 +145,63 @@ def tran_figures(here, waves, start, blocks):
     charged = filter_charges(time, waves["control"], waves["integral"], all_ref, capacitance)
     asked = (blocks["icp_up"] + blocks["icp_dn"]) / 2 * measure.phase_errors(all_ref, all_fb)[:charged.size]
     power = measure.average_power(time, waves["supply"], here.vdd, start, time[-1])
+
+    # rising edges at the detector, 20 to 80 %
+    after = time > start
+    rises = {name: measure.transition_times(time[after], waves[name][after], 0.2 * here.vdd,
+                                            0.8 * here.vdd)
+             for name in ("ref_in", "fb_in")}
     return dict(counts=counts, errors=errors, power=power, vctrl=float(waves["control"][-1]),
-                charged=charged, asked=asked, edges=all_ref[:charged.size])
+                charged=charged, asked=asked, edges=all_ref[:charged.size],
+                ref_rise=float(np.max(rises["ref_in"])), fb_rise=float(np.max(rises["fb_in"])))
+
+
+def _before_step(twin, start):
+    before = twin["edges"] <= start + 1 / fixtures.F_REF
+    if not np.any(before) or np.all(before):
+        raise measure.MeasureError("pump start: the twin needs cycles before and after the step")
+    return before
+
+
+def steady_gap(twin, start):
+    """The twin's charge gap a cycle from the step's time on (median).
+
+    The gap is the filter's charge less the charge that the phase error asks for.
+    """
+    before = _before_step(twin, start)
+    gaps = np.asarray(twin["charged"]) - np.asarray(twin["asked"])
+    if not np.all(np.isfinite(gaps)):
+        raise measure.MeasureError("charge gap: not a number in the charges")
+    return float(np.median(gaps[~before]))
+
+
+def static_error(gap, current):
+    """Phase error (fb less ref) at which the pump leaves no charge, from the steady gap a cycle.
+
+    A gap into vctrl that the error does not ask for must be cancelled in lock by fb leading ref,
+    so a positive gap gives a negative error.
+    """
+    if not np.isfinite(gap) or not np.isfinite(current) or current <= 0:
+        raise measure.MeasureError(f"static error: gap {gap!r} C, pump current {current!r} A")
+    return -gap / current
+
+
+def lock_verdict(settle_locked, count_ok, sign_ok, static):
+    """lock: the settling run locked, the ten-cycle checks hold and the static error is in bounds."""
+    if not np.isfinite(static):
+        raise measure.MeasureError("lock: the static error is not a number")
+    return bool(settle_locked and count_ok and sign_ok and abs(static) <= STATIC_LIMIT)
 
 
 def pump_start(twin, start):
     """Largest departure, before the step, of the twin's charge gap from its steady value after it.
 
-    The gap is the filter's charge less the charge that the phase error asks for. A steady gap is a
-    current into vctrl that the pump does not carry, and a settled pump keeps it the same every cycle.
+    A steady gap is a current into vctrl that the pump does not carry, or a detection offset, and a
+    settled pump keeps it the same every cycle.
     """
-    before = twin["edges"] <= start + 1 / fixtures.F_REF
-    if not np.any(before) or np.all(before):
-        raise measure.MeasureError("pump start: the twin needs cycles before and after the step")
+    before = _before_step(twin, start)
     gaps = twin["charged"] - twin["asked"]
-    steady = float(np.median(gaps[~before]))
+    steady = steady_gap(twin, start)
     for edge, charged, asked, early in zip(twin["edges"], twin["charged"], twin["asked"], before):
         progress(f"twin edge at {edge * 1e9:.3f} ns: filter took {charged * 1e15:+.2f} fC, "
                  f"its error asks {asked * 1e15:+.2f} fC" + (", before the step" if early else ""))
@@ -257,9 +301,12 @@ def main():
     count_ok, sign_ok = measure.ten_cycle_checks(counts, correction,
                                                  stepped["vctrl"] - twin["vctrl"], STEP,
                                                  fixtures.N_DIV)
-    locked = settle_locked and count_ok and sign_ok
-
     start_gap = pump_start(twin, enable)
+    gap = steady_gap(twin, enable)
+    static = static_error(gap, (blocks["icp_up"] + blocks["icp_dn"]) / 2)
+    progress(f"twin: static phase error {static * 1e12:+.1f} ps, rising edges at the detector "
+             f"ref_buf {twin['ref_rise'] * 1e12:.0f} ps, fb {twin['fb_rise'] * 1e12:.0f} ps (20 to 80 %)")
+    locked = lock_verdict(settle_locked, count_ok, sign_ok, static)
 
     report("lock", float(locked))
     report("settle_band", band)
@@ -274,6 +321,10 @@ def main():
     report("tran_vctrl_step_mv", (stepped["vctrl"] - twin["vctrl"]) * 1e3)
     report("tran_twin_drift_ps", drift * 1e12)
     report("tran_twin_start_gap_fc", start_gap * 1e15)
+    report("tran_twin_gap_fc", gap * 1e15)
+    report("tran_static_error_ps", static * 1e12)
+    report("tran_ref_rise_ps", twin["ref_rise"] * 1e12)
+    report("tran_fb_rise_ps", twin["fb_rise"] * 1e12)
     report("power_mw", twin["power"] * 1e3)
 
     # the model from the same band and preset

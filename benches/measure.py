@@ -36,6 +36,43 @@ def crossings(time, value, level=0.0, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def transition_times(time, value, low, high, edge="rise"):
+    """Time from low to high on each rising edge (high to low on a falling one), for 20 to 80 %."""
+    if not low < high:
+        raise MeasureError("transition: low must lie below high")
+    if edge == "rise":
+        starts, ends = crossings(time, value, low, "rise"), crossings(time, value, high, "rise")
+    elif edge == "fall":
+        starts, ends = crossings(time, value, high, "fall"), crossings(time, value, low, "fall")
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    times = []
+    for index, start in enumerate(starts):
+        following = ends[ends > start]
+        limit = starts[index + 1] if index + 1 < starts.size else np.inf
+        if following.size and following[0] < limit:
+            times.append(following[0] - start)
+    if not times:
+        raise MeasureError("transition: no whole edge")
+    return np.asarray(times)
+
+
+def edge_delays(edges, later):
+    """Delay from each edge to the first of the later crossings after it, before the next edge."""
+    edges = np.asarray(edges, dtype=float)
+    later = np.asarray(later, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)) or not np.all(np.isfinite(later)):
+        raise MeasureError("delay: no edges, or not a number in them")
+    delays = []
+    for index, edge in enumerate(edges):
+        following = later[later > edge]
+        limit = edges[index + 1] if index + 1 < edges.size else np.inf
+        if following.size == 0 or following[0] >= limit:
+            raise MeasureError(f"delay: nothing follows the edge at {edge * 1e9:.3f} ns")
+        delays.append(following[0] - edge)
+    return np.asarray(delays)
+
+
 def _last(edges, count, name):
     if edges.size < count + 1:
         raise MeasureError(f"{name}: {edges.size} edges, need {count + 1}")

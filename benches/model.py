@@ -99,17 +99,19 @@ def hold_deck(here):
 
 
 def reset_deck(here):
-    """Detector driven on both inputs by the same clock, loaded by the pump, vctrl held mid window."""
+    """Detector driven on both inputs by the same clock through their buffers, loaded by the pump,
+    vctrl held mid window."""
     edges = fixtures.reference_edges(2e-9, RESET_CYCLES)
     stop = edges[-1] + 1 / fixtures.F_REF
-    feedback = fixtures.reference(here, edges, node="fb", stop=stop)
+    feedback = fixtures.reference(here, edges, node="fb_div", stop=stop)
     feedback = feedback.replace("ref_pad", "fb_pad").replace("vref_source", "vfb_source")
     feedback = feedback.replace("rref_source", "rfb_source")
     body = "\n".join([
         fixtures.supplies(here, serializer=False),
         fixtures.levels(here, cp_en=1, hold=0),
         "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
-        "xpfd ref fb up upb dn dnb vdd vss pfd",
+        *fixtures.feedback_buffer(),
+        *fixtures.detector_inputs(),
         "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
         f"vmid vctrl 0 {LF_LEVEL}",
         fixtures.reference(here, edges, stop=stop),

@@ -41,18 +41,26 @@ def divider_preset(prefix, vdd):
 
 # Fits of the oscillator and dividers
 
-def clock_deck(here, band, vctrl, stop, half, with_divider=True):
-    """The clock generator at a band, with vctrl a fixed level or a pwl text."""
+def clock_deck(here, band, vctrl, stop, half, with_divider=True, reference=None):
+    """The clock generator at a band, with vctrl a fixed level or a pwl text.
+
+    reference gives rising edges of a reference through its buffer into the detector, which with
+    T4 and T5 then loads fb and ref_buf as in the top.
+    """
     tank = ("xclock.ti_p", "xclock.ti_n"), ("xclock.tq_p", "xclock.tq_n")
-    body = "\n".join([
+    lines = [
         fixtures.supplies(here),
         fixtures.levels(here, **enables(band, half)),
         f"vfix vctrl 0 {vctrl}",
         fixtures.clock_generator(),
         fixtures.kick(*tank, fixtures.F_TARGET, lead="i"),
         f".ic {divider_preset('xclock', here.vdd)}",
-    ])
+    ]
     vectors = {"tank_i": "v(xclock.ti_p)-v(xclock.ti_n)"}
+    if reference is not None:
+        lines += [*fixtures.detector_inputs(), fixtures.reference(here, reference, stop=stop)]
+        vectors["ref_out"] = "v(ref_buf)"
+    body = "\n".join(lines)
     if with_divider:
         vectors["fb_out"] = "v(fb)"
     step = 1 / (fixtures.F_TARGET * FIT_STEPS_PER_CYCLE)
@@ -120,9 +128,10 @@ def fit_curves(band, fit, frequency):
 def fit(here, band, half, anchor=True, alone=False):
     """Frequency against vctrl, the lock point, and the anchor fb edge there, at this corner.
 
-    The anchor is the first fb rise after ANCHOR_AFTER in a run at the lock point. A transistor run
-    started from the same preset puts its reference edges on it. alone fits the core without its
-    dividers, which gives no anchor.
+    The anchor is the first fb rise after ANCHOR_AFTER in a run at the lock point, at the detector's
+    input with the top's loads. The same run gives the delay from a reference edge to ref_buf, so a
+    transistor run started from the same preset puts its reference edges that much ahead of the
+    anchor. alone fits the core without its dividers, which gives no anchor.
     """
     if alone and anchor:
         raise simulate.SimulationError("the core alone has no fb edge to anchor on")
@@ -147,18 +156,26 @@ def fit(here, band, half, anchor=True, alone=False):
     result = dict(coefficients=coefficients, v_lock=v_lock, gain=gain)
     if not anchor:
         return result, cpu
-    waves, anchor_cpu = simulate.run(here, "anchor", clock_deck(here, band, v_lock, ANCHOR_STOP, half))
+    reference = fixtures.reference_edges(ANCHOR_AFTER, 2)
+    waves, anchor_cpu = simulate.run(here, "anchor", clock_deck(here, band, v_lock, ANCHOR_STOP, half,
+                                                                reference=reference))
     edges = measure.crossings(waves["time"], waves["fb_out"], here.vdd / 2)
     edges = edges[edges > ANCHOR_AFTER]
     if edges.size < 1:
         raise simulate.SimulationError(f"anchor run: fb does not rise after {ANCHOR_AFTER * 1e9} ns")
+    delay = measure.edge_delays(reference, measure.crossings(waves["time"], waves["ref_out"], here.vdd / 2))
     at_lock = measure.frequency(waves["time"], waves["tank_i"], cycles=16)
-    progress(f"lock point {v_lock:.4f} V gives {at_lock / 1e9:.4f} GHz")
-    return dict(result, anchor=float(edges[0])), cpu + anchor_cpu
+    progress(f"lock point {v_lock:.4f} V gives {at_lock / 1e9:.4f} GHz, "
+             f"reference to ref_buf {np.mean(delay) * 1e12:.1f} ps")
+    return dict(result, anchor=float(edges[0]), ref_delay=float(np.mean(delay))), cpu + anchor_cpu
 
 
 def behavioural(here, fit, first_fb):
-    """Fitted oscillator and divider by 32: fb rises at first_fb and every 32 VCO cycles after."""
+    """Fitted oscillator and divider by 32 into T3's output stage, which drives fb_div.
+
+    The divider's state falls at first_fb and every 32 VCO cycles after, so fb_div rises one
+    inverter later, and fb after the fb buffer.
+    """
     a2, a1, a0 = fit["coefficients"]
     f0 = fixtures.F_TARGET
     offset = f0 * first_fb
@@ -166,9 +183,10 @@ def behavioural(here, fit, first_fb):
         "* fitted oscillator: phase in VCO cycles, relative to the target frequency",
         f"bphase 0 phase i=({a2}*v(vctrl)*v(vctrl)+{a1}*v(vctrl)+{a0})-{f0}",
         "cphase phase 0 1",
-        "* fitted divider by 32 with real edges",
-        f"bdivider fb_drive 0 v={here.vdd}/2*(1+tanh({FB_EDGE_GAIN}*"
+        "* fitted divider by 32 with real edges, inverted like T3's state node",
+        f"bdivider fb_drive 0 v={here.vdd}/2*(1-tanh({FB_EDGE_GAIN}*"
         f"sin(2*pi*({f0}*time+v(phase)-{offset})/{fixtures.N_DIV})))",
-        f"rdivider fb_drive fb {FB_SOURCE_OHMS}",
+        f"rdivider fb_drive fb_state {FB_SOURCE_OHMS}",
+        *fixtures.divider_output("fb_state"),
         f".ic v(phase)=0 v(vctrl)={fit['v_lock']:.5f}",
     ])

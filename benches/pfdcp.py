@@ -29,18 +29,18 @@ def locked_deck(here, fit):
         fixtures.reference(here, fixtures.reference_edges(first_fb, cycles), stop=LOCK_STOP),
         oscillator.behavioural(here, fit, first_fb),
     ])
-    return simulate.deck(here, "pump in lock", body, {"control": "v(vctrl)", "ref_in": "v(ref)"},
+    return simulate.deck(here, "pump in lock", body, {"control": "v(vctrl)", "ref_in": "v(ref_buf)"},
                          LOCK_STOP, LOCK_STEP)
 
 def current_deck(here, direction):
     """One detector input clocks, the other stays low, so one pump current flows into vctrl.
 
-    vctrl is held at mid window by a source, whose current is the pump's. A second filter instance
-    between two sources gives its resistance.
+    Both inputs pass through their buffers. vctrl is held at mid window by a source, whose current
+    is the pump's. A second filter instance between two sources gives its resistance.
     """
     cycles = int(PUMP_STOP * fixtures.F_REF) + 2
-    clock = "ref" if direction == "up" else "fb"
-    quiet = "fb" if direction == "up" else "ref"
+    clock = "ref" if direction == "up" else "fb_div"
+    quiet = "fb_div" if direction == "up" else "ref"
     source = fixtures.reference(here, fixtures.reference_edges(PUMP_EDGE, cycles), node=clock,
                                 stop=PUMP_STOP)
     source = source.replace("ref_pad", f"{clock}_pad").replace("vref_source", f"v{clock}_source")

@@ -1,13 +1,13 @@
 * Detector input buffer
 .subckt clkbuf in out vdd vss
 
-* light input stage
-* The divider's last inverter and the reference pad see only this gate, so both reach it with
-* sharp edges.
-XM1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u $ about 2 fF on the driving stage
+* input stage
+* T3's output inverter and the reference pad see only this gate, no more than a TSPC clock input,
+* so fb_div keeps its 27 to 46 ps edge and the reference's delay hardly moves with its own edge.
+XM1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u $ 1.5 um of gate on the driving stage
 XM2 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos
 
-* output stage, about 20 fF of detector, divider clock and wire
-XM3 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u $ fanout of four
+* output stage, about 25 fF of detector input, T4 or T5 clock and wire
+XM3 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u $ fanout of four, 62 ps 20 to 80 % at ss
 XM4 out mid vss vss sg13_lv_nmos w=2u l=0.13u $ half the pmos
 .ends clkbuf

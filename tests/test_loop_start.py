@@ -93,3 +93,42 @@ def test_pump_start_without_a_cycle_after_the_step_fails():
     twin = dict(edges=edges, asked=np.zeros(2), charged=np.zeros(2))
     with pytest.raises(measure.MeasureError):
         loop.pump_start(twin, start)
+
+
+def test_steady_gap_and_static_error_known_answer():
+    start = 10e-9
+    edges = start + PERIOD * np.array([-0.5, 0.5, 1.5, 2.5, 3.5])
+    asked = np.array([2e-15, -3e-15, 20e-15, 0.0, 1e-15])
+    twin = dict(edges=edges, asked=asked, charged=asked + np.array([9e-15, 3e-15, 6.6e-15, 6.6e-15, 7e-15]))
+    gap = loop.steady_gap(twin, start)
+    assert gap == pytest.approx(6.6e-15)
+    # a steady gap into vctrl is cancelled in lock by fb leading ref
+    assert loop.static_error(gap, 165e-6) == pytest.approx(-40e-12)
+    assert loop.static_error(-gap, 165e-6) == pytest.approx(40e-12)
+    assert loop.static_error(gap, 82.5e-6) == pytest.approx(-80e-12)
+
+
+def test_static_error_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.static_error(6e-15, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.static_error(np.nan, 165e-6)
+    start = 10e-9
+    twin = dict(edges=start + PERIOD * np.array([1.5, 2.5]), asked=np.zeros(2), charged=np.zeros(2))
+    with pytest.raises(measure.MeasureError):
+        loop.steady_gap(twin, start)
+    twin = dict(edges=start + PERIOD * np.array([-0.5, 1.5]), asked=np.zeros(2),
+                charged=np.array([0.0, np.nan]))
+    with pytest.raises(measure.MeasureError):
+        loop.steady_gap(twin, start)
+
+
+def test_lock_holds_the_static_error_of_either_sign():
+    assert loop.lock_verdict(True, True, True, -40e-12)
+    assert loop.lock_verdict(True, True, True, 40e-12)
+    assert not loop.lock_verdict(True, True, True, -70e-12)
+    assert not loop.lock_verdict(True, True, True, 70e-12)
+    assert not loop.lock_verdict(False, True, True, 0.0)
+    assert not loop.lock_verdict(True, True, False, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_verdict(True, True, True, np.nan)

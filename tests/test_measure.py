@@ -254,3 +254,60 @@ def test_spur_short_run_fails():
     with pytest.raises(MeasureError):
         measure.fm_spur_dbc(time, np.zeros_like(time), 270e6, 180e6)
 
+
+
+# detector input edges
+
+def trapezoid_clock(rise, fall, period=1 / 180e6, cycles=4, vdd=1.2, points=40001):
+    """A clock with linear edges of the given 0 to 100 % times, rising at a quarter period."""
+    time = np.linspace(0, cycles * period, points)
+    phase = (time % period) / period * period
+    up = np.clip((phase - period / 4) / rise, 0, 1)
+    down = np.clip((phase - 3 * period / 4) / fall, 0, 1)
+    return time, vdd * (up - down)
+
+
+def test_transition_known_answer_for_each_edge():
+    time, value = trapezoid_clock(rise=100e-12, fall=50e-12)
+    rises = measure.transition_times(time, value, 0.24, 0.96)
+    falls = measure.transition_times(time, value, 0.24, 0.96, edge="fall")
+    assert rises == pytest.approx(np.full(rises.size, 60e-12), abs=0.5e-12)
+    assert falls == pytest.approx(np.full(falls.size, 30e-12), abs=0.5e-12)
+    assert rises.size == 4 and falls.size == 4
+
+
+def test_transition_sees_twice_the_edge():
+    slow = measure.transition_times(*trapezoid_clock(rise=200e-12, fall=50e-12), 0.24, 0.96)
+    fast = measure.transition_times(*trapezoid_clock(rise=100e-12, fall=50e-12), 0.24, 0.96)
+    assert np.max(slow) == pytest.approx(2 * np.max(fast), rel=0.02)
+
+
+def test_transition_bad_input_fails():
+    time, value = trapezoid_clock(rise=100e-12, fall=50e-12)
+    with pytest.raises(MeasureError):
+        measure.transition_times(time, value, 0.96, 0.24)
+    with pytest.raises(MeasureError):
+        measure.transition_times(time, np.full_like(time, 0.5), 0.24, 0.96)
+    with pytest.raises(MeasureError):
+        measure.transition_times(time, value, 0.24, 0.96, edge="both")
+    garbled = value.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.transition_times(time, garbled, 0.24, 0.96)
+
+
+def test_edge_delays_known_answer():
+    edges = np.array([4e-9, 9e-9])
+    later = np.array([1e-9, 4.115e-9, 9.12e-9, 12e-9])
+    assert measure.edge_delays(edges, later) == pytest.approx([115e-12, 120e-12])
+
+
+def test_edge_delays_miss_fails():
+    with pytest.raises(MeasureError):
+        measure.edge_delays([4e-9, 9e-9], [4.1e-9, 4.2e-9])
+    with pytest.raises(MeasureError):
+        measure.edge_delays([4e-9, 9e-9], [9.1e-9])
+    with pytest.raises(MeasureError):
+        measure.edge_delays([], [1e-9])
+    with pytest.raises(MeasureError):
+        measure.edge_delays([4e-9], [np.nan])

@@ -1,8 +1,9 @@
 # Clocked CMOS cells
 
-The three clocked CMOS cells of nelquad are the TSPC divider (tspcdiv2), the phase-frequency
-detector (pfd) and the vctrl window comparator (vwin). All three use sg13_lv devices only and
-contain no resistor, capacitor or bias input, so their figures follow the MOS corner and the supply.
+The CMOS clock cells of nelquad are the TSPC divider (tspcdiv2), the phase-frequency detector
+(pfd), the buffer on each detector input (clkbuf) and the vctrl window comparator (vwin). All of them
+use sg13_lv devices only and contain no resistor, capacitor or bias input, so their figures follow
+the MOS corner and the supply.
 
 Every figure below is from a schematic transient run with trap integration and one ngspice thread.
 Each figure names the scratch deck or bench script that produced it, in the logic designer's run
@@ -25,7 +26,7 @@ rising edge of `clk`. The cell has 13 transistors, all at l = 0.13 um, with 1 um
 | Supply current of T1 to T5 in the chain | 58 uA | 54 uA | 62 uA | chain_tt.cir, chain_ss.cir, chain_ff.cir (schematic) |
 
 The range was checked with each divider driving a second tspcdiv2, and the chain decks run T1 to T5
-as in the loop, with T3 driving the pfd and T5 clocked by the reference through 100 ohm with
+as in the loop, with T3 driving the pfd (T3 now drives the fb buffer, see clkbuf) and T5 clocked by the reference through 100 ohm with
 100 ps edges. The current excludes the drive of the T1 clock input, which comes from cml2cmos.
 Because the sampled and precharged nodes are dynamic, the low end was checked down to 10 MHz at
 ss (105 C), where the divider still counts correctly.
@@ -91,6 +92,54 @@ lagging output stays at the reset pulse. The gain stays linear through zero (the
 52 and 55 ps of change at tt), so there is no dead zone. The -14 ps at zero error comes from the
 slower ref edge through the input inverters, which the loop takes up as a static phase offset. With
 equal edges on both inputs up and dn match to 0.1 ps.
+
+In the IP both inputs now arrive through clkbuf (below) with like edges, so the detector works at
+the matched-edge figure.
+
+## clkbuf
+
+The detector input buffer is two inverters at l = 0.13 um, 1u/0.5u and then 4u/2u. One instance
+(xfbbuf in nelquad_clock) takes T3's output fb_div and drives fb, and its twin (xrefbuf in the top)
+takes the reference from its pad and drives ref_buf. Each output carries the same load: one pfd input
+(a 2u/1u inverter), the clock input of one TSPC stage (T4 on fb, T5 on ref_buf) and 10 fF of wire,
+about 25 fF in all. Both detector inputs therefore come from the same output stage into the same
+load, and their edges match whatever drives the buffers. The first stage has 1.5 um of gate, no
+more than a TSPC clock input, so T3's output inverter keeps an edge of 27 to 46 ps on fb_div, and the
+output stage is a fanout of about four from it. The window comparators take their clock from the
+reference pad, not from ref_buf.
+
+The table gives the 20 to 80 % times at the detector in the scratch deck edges: T2 and T3 clocked
+from a 720 MHz source, the reference from its 100 ohm source with 100 ps edges, each buffer loaded as
+in the top (schematic). The first row is the former netlist, where T3 drove the pfd, T4 and 10 fF
+directly.
+
+| Figure (ps) | tt | ss | ff |
+|---|---|---|---|
+| fb rise, T3 driving the detector directly | 128 to 135 | 172 to 183 | 90 to 96 |
+| fb rise through clkbuf | 44 to 46 | 61 to 63 | 33 to 34 |
+| ref_buf rise | 43 to 45 | 60 to 62 | 32 to 34 |
+| fb fall, ref_buf fall | 40 to 41, 40 to 41 | 55 to 57, 55 to 56 | 30 to 31, 29 to 30 |
+| fb_div rise (T3's output into clkbuf) | 36 | 46 | 27 |
+| reference at the pad node, rise | 60 | 60 | 60 |
+| delay, fb_div to fb | 115 | 162 | 83 |
+| delay, reference pad node to ref_buf | 115 | 154 | 91 |
+
+The two delays differ because the first stage sees a 100 ps reference edge against T3's 27 to 46 ps.
+That difference only moves the output clock against the reference pad, and the detector never sees
+it. Other sizes were run in the same deck:
+
+| First stage, output stage (PMOS, NMOS half) | fb rise tt, ss, ff (ps) | fb_div rise at ss (ps) | fb less ref_buf rise (ps) |
+|---|---|---|---|
+| 1u, 2u | 60, 81, 43 | 47 | 1 to 2 |
+| 1u, 4u (used) | 44, 61, 33 | 46 | 1 to 2 |
+| 1u, 6u | 46, 63, 34 | 46 | 1 to 2 |
+| 1.5u, 6u | 37, 51, 27 | 54 | 1 to 2 |
+| 2u, 8u | 33, 46, 25 | 62 | 1 to 2 |
+
+Every size gives like edges, since both paths carry the same buffer and load. A 6u output stage
+behind the 1u input gains nothing, and the larger input stages buy faster edges with more load on
+T3 and more supply current, which the detector does not need, because with matched input edges its
+up and dn agree to 0.1 ps at zero error (pfd table above).
 
 ## vwin
 

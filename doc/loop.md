@@ -6,7 +6,9 @@ with a bootstrapped dump node (`cells/cp.spice`), which charges a second-order p
 feedback divides by 32 through two CML stages, a CML-to-CMOS converter and three TSPC stages. The
 analog top is `cells/nelquad.spice`, which holds three levels: `nelquad_core` (core, coils and the four
 tank buffers), `nelquad_clock` (that, the dividers, the half-rate path and the sequence flop) and
-`nelquad` (that, the bias, pfd, pump, filter, T4, T5 and the window comparators).
+`nelquad` (that, the bias, pfd, pump, filter, T4, T5 and the window comparators). T3 drives fb
+through a buffer (clkbuf), and the reference passes through a twin of it to ref_buf, so both detector
+inputs come from the same output stage into the same load (the pfd, T4 or T5, and 10 fF of wire).
 
 ## How lock is shown
 
@@ -16,32 +18,42 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
 1. Fits. Two short runs at bands 7 and 8 give the band step, and the band nearest 5.76 GHz at 0.6 V is
    taken. Three runs at vctrl 0.40, 0.60 and 0.80 V give a quadratic fit of the frequency, its root at
    5.76 GHz is the lock point, and its slope there is the oscillator gain. One more run at the lock
-   point gives the anchor, the first fb rise after 4 ns. Every fit run is the whole clock generator on
-   transistors, with the serializer loads, at the bench's own corner.
-2. Settling run (`settle_...`). Bias, pfd, pump and filter are transistors. The oscillator is a phase
-   integrator driven by the fitted frequency curve, and the divider a tanh of the phase over 32 with
-   edges of about 100 ps, through 200 ohm. The run starts at the lock point with the reference 1 ns late
-   and runs 2 us at a maximum step of 100 ps.
+   point gives the anchor, the first fb rise after 4 ns at the detector's input. That run also holds
+   the reference's buffer, the pfd, T4 and T5, so fb carries the top's load, and it gives the delay
+   from a reference edge to ref_buf. Every fit run is the whole clock generator on transistors, with
+   the serializer loads, at the bench's own corner.
+2. Settling run (`settle_...`). Bias, pfd, pump and filter are transistors, with both detector
+   buffers, T4 and T5 as the top has them. The oscillator is a phase integrator driven by the fitted
+   frequency curve, and the divider a tanh of the phase over 32 with edges of about 60 ps, through
+   200 ohm into a copy of T3's output stage, which drives fb_div. The run starts at the lock point
+   with the reference 1 ns late and runs 1.6 us at a maximum step of 100 ps.
 3. Ten-cycle runs (`tran_...`). Every block is a transistor, with vctrl preset to the lock point. The
    pump is enabled from the operating point, so its internal nodes start at their running values,
    and the detector's flops are preset idle (neither output high). fb sits high at the operating
-   point and first rises at the anchor, where the first reference edge is placed, so the detector's
-   first event is a locked one. The ten cycles are counted from half a cycle after the anchor. The
+   point and first rises at the anchor. The first reference edge is placed the reference buffer's
+   delay ahead of it, so that ref_buf rises on the anchor and the detector's first event is a locked
+   one. The ten cycles are counted from half a cycle after the anchor. The
    step run delays the reference by 100 ps from the second of them, and its twin has no step.
 
 `lock` is 1 when all of these hold:
 
-- the settling run's phase error (fb less ref at the pfd pins, at vdd/2) stays within 10 ps of its
-  mean over the last 32 cycles, and the mean is within 50 ps,
+- the settling run's phase error (fb less ref_buf at the pfd pins, at vdd/2) stays within 10 ps of
+  its mean over the last 32 cycles, and the mean is within 50 ps,
+- the twin run's static phase error (below) is within 50 ps,
 - every feedback cycle of both ten-cycle runs holds exactly 32 rising zero crossings of the I tank,
 - the step run ends with a correction of the right sign against its twin (the loop has removed part
   of the step) and with vctrl below the twin's.
 
 The bench prints, for every reference edge of the twin run, the charge that the pump left on the
 filter (C1 times the change on its plate plus C2 times the change on vctrl, read half a cycle after
-each edge) against the charge that the edge's phase error asks for (156 uA times the error). Their
-largest gap over the edges before the step is printed as `tran_twin_start_gap_fc`. A gap within 3 fC
-(about 20 ps of pump current) means the pump has settled before the step lands.
+each edge) against the charge that the edge's phase error asks for (the corner's mean pump current
+times the error, read between ref_buf and fb). Their largest gap over the edges before the step is
+printed as `tran_twin_start_gap_fc`. A gap within 3 fC (about 20 ps of pump current) means the pump
+has settled before the step lands. The median gap from the step's cycle on is `tran_twin_gap_fc`,
+charge that the pump delivers at zero phase error. In lock the loop cancels it with a static phase
+error of minus that gap over the mean pump current, printed as `tran_static_error_ps` (fb less
+ref_buf, negative when fb leads). The bench also prints the largest 20 to 80 % rise time of ref_buf
+and of fb in the twin run (`tran_ref_rise_ps`, `tran_fb_rise_ps`).
 
 The twin run removes what the preset gets wrong: the fit runs hold vctrl with a source, while in the
 loop the oscillator's start-up moves vctrl by about 10 mV through the varactors, so fb starts about
