@@ -228,9 +228,10 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
        169 uA, on top of the detector's -6 ps. The settling run and the pump bench use a
        behavioural divider and cannot see it.
      - medium
-     - None yet. The varactors give 0.15 uA and the window comparators 18 pA, so the rest comes
-       with the transistor divider. Its source is still to be found.
-     - Pending (``loop_leak``): the twin's steady gap printed and bounded at every corner.
+     - The gap was a detection offset from the slow fb edge, not a current (R18). With the
+       detector buffers it is -0.47 and 0.04 fC at tt and ss, FF_GAP fC at ff.
+     - ``loop`` bench prints the twin's steady gap (``tran_twin_gap_fc``) and the static phase
+       error (``tran_static_error_ps``), which ``lock`` holds within 50 ps, at every corner.
    * - W4
      - At ss the loop bench takes band 5, whose lock point (0.72 V) sits at the top edge of the
        new window, where the controller would step to band 4.
@@ -239,3 +240,30 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
        stepping.
      - Pending (``loop_band_pick``): the loop bench to pick its band by the window.
 
+The review of the controller and model brought R16 to R20. R18 is covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - R18
+     - In the ss ten-cycle twin run fb's edge took 173 to 183 ps from 20 to 80 % of vdd against
+       ref's 60 ps, because T3's 1u/0.5u output inverter drove the pfd, T4 and 10 fF. The twin
+       runs carried 6.6, 9.6 and 4.9 fC a cycle at tt, ss and ff, about -40, -70 and -24 ps of
+       static phase error, beyond the lock row's 50 ps at ss. The settling run and the pump bench
+       drove fb from a tanh source through 200 ohm and could not see it.
+     - high
+     - A buffer (``cells/clkbuf.spice``, 1u/0.5u then 4u/2u) after T3 and its twin on the
+       reference, each loaded by the pfd, one TSPC clock input and 10 fF, so both detector inputs
+       rise in 45, 62 and 33 ps at tt, ss and ff, within 1 ps of each other. The pump bench and
+       the settling run drive fb_div through a copy of T3's output stage, with both buffers, T4
+       and T5, and the ten-cycle runs put ref_buf's first edge on the anchor.
+     - ``loop`` bench: ``tran_static_error_ps`` (+2.80, -0.27 and FF_STATIC ps at tt, ss and ff)
+       held within 50 ps by ``lock``, and the rise times at the detector (``tran_ref_rise_ps``,
+       ``tran_fb_rise_ps``). ``pfdcp``: spur_dbc with the real fb edge (-64.1, -63.3 and -65.2
+       dBc). ``tests/test_loop_start.py`` (sign and factor of the static error).

@@ -17,12 +17,12 @@ lock time and for the comparison with the transistor loop.
 ## Block diagram
 
 ```
-ref 180M -> pfd -up/dn-> cp -> lf --vctrl--> qvco + 2 coils --I--> cmlbuf out I -> ck_i 5.76G
-                          ^ hold              ^ band[3:0]   |   +-> cmlbuf int I -> D1 -> D2 -> cml2cmos -> T1 -> T2 -> T3 -> fb
-                        bias -> every tail                  +-Q--> cmlbuf out Q -> ck_q 5.76G
-                                                            |   +-> cmlbuf int Q -> D3 -> cmlbuf hout I, Q -> hck_i, hck_q 2.88G
-                                                         seqflop (clock int I, data int Q) -> seq
-fb -> T4 -> fb2 90M      ref -> T5 -> clk90 90M -> vwin (vctrl against 11/30 and 19/30 of vdd) -> lo, hi
+ref 180M -> clkbuf -> ref_buf -> pfd -up/dn-> cp -> lf --vctrl--> qvco + 2 coils --I--> cmlbuf out I -> ck_i 5.76G
+                                                ^ hold              ^ band[3:0]   |   +-> cmlbuf int I -> D1 -> D2 -> cml2cmos -> T1 -> T2 -> T3 -> clkbuf -> fb
+                                              bias -> every tail                  +-Q--> cmlbuf out Q -> ck_q 5.76G
+                                                                                  |   +-> cmlbuf int Q -> D3 -> cmlbuf hout I, Q -> hck_i, hck_q 2.88G
+                                                                               seqflop (clock int I, data int Q) -> seq
+fb -> T4 -> fb2 90M      ref_buf -> T5 -> clk90 90M      ref -> vwin (vctrl against 11/30 and 19/30 of vdd) -> lo, hi
 ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift tracking, watchdog, registers
      -> band[3:0], core_en, cp_en, hold, full_en, half_en, seq_en, locked, error
 ```
@@ -128,7 +128,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | tuning | qvco, buffers, dividers, seqflop, bias | f_min_ghz, f_max_ghz, overlap_pct | 16 bands at vctrl 0.35 and 0.85 V |
 | core | the same | i_lead_deg and swing_mvppd for bands 0 and 15, seq_ok | started with Q ahead of I, 6 mismatch seeds a corner, a second flop with swapped inputs |
 | halfrate | cmlbuf, cmldiv2, bias | i_lead_deg, swing_mvppd | int buffer, D3 and two hout buffers from a 5.76 GHz source, 6 seeds a corner |
-| pfdcp | pfd, cp, lf, bias and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
+| pfdcp | pfd, cp, lf, bias, both clkbuf, T4, T5 and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
 | model | every cell | bw_mhz, peaking_db, lock_us | pump, filter, bias, hold and detector runs, the oscillator on every band the search can pick, the linear loop at the lowest and highest KVCO inside vwin, the controller's RTL around the model from reset over 5.62 to 5.90 GHz and a tie |
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |

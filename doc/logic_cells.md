@@ -123,6 +123,7 @@ directly.
 | reference at the pad node, rise | 60 | 60 | 60 |
 | delay, fb_div to fb | 115 | 162 | 83 |
 | delay, reference pad node to ref_buf | 115 | 154 | 91 |
+| largest rise of ref_buf and fb in the ten-cycle twin run (loop bench) | 45.6, 46.1 | 62.3, 63.0 | FF_RISE |
 
 The two delays differ because the first stage sees a 100 ps reference edge against T3's 27 to 46 ps.
 That difference only moves the output clock against the reference pad, and the detector never sees
@@ -140,6 +141,28 @@ Every size gives like edges, since both paths carry the same buffer and load. A 
 behind the 1u input gains nothing, and the larger input stages buy faster edges with more load on
 T3 and more supply current, which the detector does not need, because with matched input edges its
 up and dn agree to 0.1 ps at zero error (pfd table above).
+
+The slow edge was the cause of the steady charge that the ten-cycle twin runs carried at zero
+phase error (see the loop document, Loop with the detector buffers). The scratch deck offset runs
+the bias, pfd and pump open loop with vctrl held at the corner's lock point by a source, the
+reference from its pad source, and fb from a copy of T3's output stage driven by a source with 60 ps
+edges. fb slides through the reference by 5 ps a cycle over 32 cycles, and a line through the pump's
+charge a cycle against the error between the detector inputs (within 60 ps) gives the charge at zero
+error and the error where the charge is zero. "Direct" is the former netlist, with T3's output
+driving the pfd, T4 and 10 fF, and "buffered" the present one (schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fb, ref rise at the detector, direct (ps) | 125, 60 | 169, 60 | 89, 61 |
+| charge a cycle at zero error, direct (fC) | +6.66 | +9.37 | +3.77 |
+| error at zero charge, direct (ps) | -36.8 | -65.9 | -16.4 |
+| fb, ref_buf rise at the detector, buffered (ps) | 45, 44 | 62, 61 | 34, 33 |
+| charge a cycle at zero error, buffered (fC) | -0.34 | -0.43 | -0.09 |
+| error at zero charge, buffered (ps) | +1.8 | +2.8 | +0.4 |
+
+The direct charge matches the twin runs' steady gap of the sign-off run (6.64, 9.55 and 4.89 fC)
+within 1.1 fC, and the buffered one the gap of the loop bench with the buffers (-0.47, 0.04 and
+FF_GAP fC).
 
 ## vwin
 
@@ -182,4 +205,5 @@ arbitrary state, so `lo` and `hi` are valid only after the first falling edge of
 | pfd | The reset delay was 242 ps at ff and 465 ps at ss. | The delay inverters had l = 0.4 um, which gave more delay than the 150 ps needed at ff and widened every pump pulse. | The delay inverters were shortened to l = 0.25 um (170 ps at ff, 326 ps at ss). |
 | pfd | `upb` lagged `up` by up to 48 ps at ss. | The single inverter in front of the transmission gate was too small to match the two-inverter path. | The inverter was widened to 1.5 um PMOS and 0.75 um NMOS, which left at most 7.6 ps at ss. |
 | pfd | The closed loop settled with fb 55 ps behind ref at tt, beyond the 50 ps lock limit. | The output inverters were sized for 10 fF but drove about 60 fF of pump switch gate, and `upb` and `dnb` fell over 200 ps from one inverter on the slow flop output. The pump switches turn over far from mid-rail, so the slow complements gave 13 fC of net down charge a cycle. | Each flop output is split by a pass gate and an inverter into two equal two-stage tapers ending at 8 um PMOS. The static error is now -3.3 ps at tt and ss and -4.4 ps at ff. |
+| clkbuf | In the ss ten-cycle twin run of the sign-off run fb took 173 to 183 ps from 20 to 80 % of vdd against ref's 60 ps, and the twin runs carried 6.6, 9.6 and 4.9 fC a cycle at tt, ss and ff that their phase error did not ask for, about -40, -70 and -24 ps of static phase error at each corner's pump current. | T3's 1u/0.5u output inverter drove the pfd, T4 and 10 fF directly. The pfd's input inverters turn the slow fb edge later than the reference's, so the detector saw a lagging fb at zero error (+9.37 fC a cycle at ss in the scratch deck offset). The settling run and the pump bench drove fb from a tanh source through 200 ohm and could not see it. | A buffer (clkbuf) after T3 and its twin on the reference, each with the pfd, one TSPC clock input and 10 fF as its load. The pump bench and the settling run drive fb_div through a copy of T3's output stage. The open-loop charge at zero error is now within 0.43 fC at every corner. |
 | pfd bench | The run at exactly +2.000 ns of error stopped with "timestep too small" at an fb source edge. | This is a numerical failure of the fixture, and +1.999 ns and +2.001 ns run normally. | The run was repeated with a 1 ps maximum step, which gave 2267 ps up and 273 ps dn at tt. |

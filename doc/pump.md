@@ -181,9 +181,14 @@ placed on the node joining the plates. Measured with the same geometry (tb_pass.
 
 ## Pump bench
 
-The sign-off bench `pfdcp` keeps the pfd, pump, filter and bias as transistors. It first fits the
-oscillator at the corner (two band runs and three fit runs of the core with its tank buffers, without
-the dividers) and then runs three decks, which carry no serializer loads and so no serializer bias.
+The sign-off bench `pfdcp` keeps the pfd, pump, filter and bias as transistors, with both detector
+input buffers (clkbuf), T4 and T5 as the top has them, so the detector sees the product's edges and
+loads. It first fits the oscillator at the corner (two band runs and three fit runs of the core with
+its tank buffers, without the dividers) and then runs three decks, which carry no serializer loads
+and so no serializer bias. In the locked run the fitted divider drives a copy of T3's output stage
+through 200 ohm, and that stage drives fb_div, the fb buffer's input. The reference enters at the
+pad through 100 ohm with 100 ps edges and its own buffer. The pump runs clock one buffer input and
+tie the other to ground through 100 ohm.
 
 | Run | Length | Maximum step | Prints |
 |---|---|---|---|
@@ -253,10 +258,23 @@ settling run, and at ss and ff with NQ_JOBS=2 alone.
 | icp_mismatch_pct | 0.84 | 1.05 | 0.91 |
 | CPU (s) | 448 | 466 | 518 |
 
-### Pump at 169 uA
+### Pump with the detector buffers
 
-The pump bench in the clean-clone sign-off run of `.ci/run` (schematic) gives spur_dbc -60.93, -63.29
-and -65.20 dBc and icp_r_v 1.508, 1.371 and 1.672 V at tt, ss and ff.
+The table compares the pump bench in the clean-clone sign-off run of `.ci/run` started at 09:02 on
+21 December 2026 (before, fb from a tanh source through 200 ohm straight into the pfd) with the bench
+driving both detector inputs through their buffers (after, `signoff sim` runs nelquad.sim.pfdcp at
+each corner, the ss and ff runs with NQ_JOBS=1 beside a loop bench). Both are schematic.
+
+| Figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| spur_dbc | -60.93, -64.09 | -63.29, -63.30 | -65.20, -65.15 |
+| icp_up_ua, icp_down_ua (after) | 168.28, 166.86 | 137.28, 135.82 | 209.02, 207.12 |
+| icp_r_v (V) | 1.508, 1.508 | 1.371, 1.371 | 1.672, 1.672 |
+| icp_mismatch_pct (after) | 0.85 | 1.07 | 0.91 |
+| CPU, whole bench (s) | 231, 280 | 227, 211 | 234, 274 |
+
+The pump currents do not change, since the pump runs hold vctrl with a source. The spur stays
+more than 21 dB inside its limit at every corner.
 
 ## Loop gain over the operating range
 
