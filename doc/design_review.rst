@@ -229,7 +229,7 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
        behavioural divider and cannot see it.
      - medium
      - The gap was a detection offset from the slow fb edge, not a current (R18). With the
-       detector buffers it is -0.47 and 0.04 fC at tt and ss, FF_GAP fC at ff.
+       detector buffers it is -0.47 and 0.04 fC at tt and ss, -0.09 fC at ff.
      - ``loop`` bench prints the twin's steady gap (``tran_twin_gap_fc``) and the static phase
        error (``tran_static_error_ps``), which ``lock`` holds within 50 ps, at every corner.
    * - W4
@@ -263,7 +263,7 @@ The review of the controller and model brought R16 to R20. R18 is covered here.
        rise in 45, 62 and 33 ps at tt, ss and ff, within 1 ps of each other. The pump bench and
        the settling run drive fb_div through a copy of T3's output stage, with both buffers, T4
        and T5, and the ten-cycle runs put ref_buf's first edge on the anchor.
-     - ``loop`` bench: ``tran_static_error_ps`` (+2.80, -0.27 and FF_STATIC ps at tt, ss and ff)
+     - ``loop`` bench: ``tran_static_error_ps`` (+2.80, -0.27 and +0.41 ps at tt, ss and ff)
        held within 50 ps by ``lock``, and the rise times at the detector (``tran_ref_rise_ps``,
        ``tran_fb_rise_ps``). ``pfdcp``: spur_dbc with the real fb edge (-64.1, -63.3 and -65.2
        dBc). ``tests/test_loop_start.py`` (sign and factor of the static error).

@@ -135,12 +135,14 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | drawn | qvco, its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
-take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors and
-replaces the oscillator and dividers with a behavioural phase integrator and divider fitted at that
-corner. It starts from the preset band and vctrl with 1 ns of phase error and runs 2 us. The ten-cycle
+take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors,
+with both detector buffers, T4 and T5, and replaces the oscillator and dividers with a behavioural
+phase integrator and divider fitted at that corner, which drives fb_div through a copy of T3's output
+stage. It starts from the preset band and vctrl with 1 ns of phase error and runs 1.6 us. The ten-cycle
 run has every block as transistors and starts in lock, with a 100 ps reference step at the second
 cycle, beside a twin run without the step. `lock` is 1 when the settling run's phase error stays within
-10 ps of its mean over the last 32 cycles with the mean within 50 ps, every feedback cycle of both
+10 ps of its mean over the last 32 cycles with the mean within 50 ps, the twin run's static phase
+error (its steady charge a cycle over the pump current) is within 50 ps, every feedback cycle of both
 ten-cycle runs counts 32 oscillator cycles, and the step run ends with vctrl below the twin's and a
 correction of the right sign.
 

@@ -123,7 +123,7 @@ directly.
 | reference at the pad node, rise | 60 | 60 | 60 |
 | delay, fb_div to fb | 115 | 162 | 83 |
 | delay, reference pad node to ref_buf | 115 | 154 | 91 |
-| largest rise of ref_buf and fb in the ten-cycle twin run (loop bench) | 45.6, 46.1 | 62.3, 63.0 | FF_RISE |
+| largest rise of ref_buf and fb in the ten-cycle twin run (loop bench) | 45.6, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
 
 The two delays differ because the first stage sees a 100 ps reference edge against T3's 27 to 46 ps.
 That difference only moves the output clock against the reference pad, and the detector never sees
@@ -162,7 +162,7 @@ driving the pfd, T4 and 10 fF, and "buffered" the present one (schematic).
 
 The direct charge matches the twin runs' steady gap of the sign-off run (6.64, 9.55 and 4.89 fC)
 within 1.1 fC, and the buffered one the gap of the loop bench with the buffers (-0.47, 0.04 and
-FF_GAP fC).
+-0.09 fC).
 
 ## vwin
 

@@ -134,32 +134,46 @@ mean pump current of the model bench's fit (167.5, 136.5 and 208 uA).
 
 | Figure | tt before, after | ss before, after | ff before, after |
 |---|---|---|---|
-| lock | 1, 1 | 1, 1 | 1, FF_LOCK |
-| band, gain at the lock point (MHz/V) | 7, 295; 7, 295 | 5, 249; 5, 249 | 9, 319; FF_BAND |
-| settling run, mean error and spread (ps) | 0.93, 1.46; 4.32, 1.78 | 3.44, 2.48; 7.99, 4.30 | -1.10, 0.98; FF_SETTLE |
-| twin, steady charge gap (fC a cycle) | 6.64; -0.47 | 9.55; 0.04 | 4.89; FF_GAP |
-| twin, static phase error (ps) | -39.6; +2.80 | -70.0; -0.27 | -23.5; FF_STATIC |
-| twin, largest departure of the gap before the step (fC) | 1.33; 0.86 | 1.53; 0.09 | 2.17; FF_START |
-| twin, largest rise of ref_buf and fb, 20 to 80 % (ps) | ; 45.6, 46.1 | 60, 173 to 183 (pins); 62.3, 63.0 | ; FF_RISE |
-| correction of the 100 ps step after nine cycles (ps) | 42.3; 40.1 | 32.7; 31.9 | 56.3; FF_CORR |
-| step_agree_pct | 2.94; 6.92 | 2.60; 5.86 | 12.03; FF_AGREE |
-| power, twin run (mW) | 27.41; 27.42 | 20.96; 20.97 | 35.29; FF_POWER |
-| time points: settling run, step run, twin run | 42,807, 28,200, 28,055; 47,159, 28,280, 28,116 | 40,785, 21,965, 22,108; 44,876, 21,818, 21,971 | 44,465, 35,475, 35,891; FF_POINTS |
-| CPU: settling run, step run, twin run (s) | 288, 823, 854; 482, 893, 896 | 267, 558, 554; 509, 707, 726 | 280, 1,084, 1,070; FF_CPU |
-| CPU: whole bench (s) | 2,295; 2,554 | 1,712; 2,318 | 2,754; FF_WHOLE |
+| lock | 1, 1 | 1, 1 | 1, 1 |
+| band, gain at the lock point (MHz/V) | 7, 295; 7, 295 | 5, 249; 5, 249 | 9, 319; 9, 319 |
+| settling run, mean error and spread (ps) | 0.93, 1.46; 4.32, 1.78 | 3.44, 2.48; 7.99, 4.30 | -1.10, 0.98; 0.44, 1.21 |
+| twin, steady charge gap (fC a cycle) | 6.64; -0.47 | 9.55; 0.04 | 4.89; -0.09 |
+| twin, static phase error (ps) | -39.6; +2.80 | -70.0; -0.27 | -23.5; +0.41 |
+| twin, largest departure of the gap before the step (fC) | 1.33; 0.86 | 1.53; 0.09 | 2.17; 3.43 |
+| twin, largest rise of the detector's reference and fb inputs, 20 to 80 % (ps) | not read; 45.6, 46.1 | 60, 173 to 183; 62.3, 63.0 | not read; 33.9, 34.2 |
+| correction of the 100 ps step after nine cycles (ps) | 42.3; 40.1 | 32.7; 31.9 | 56.3; 54.8 |
+| step_agree_pct | 2.94; 6.92 | 2.60; 5.86 | 12.03; 9.68 |
+| power, twin run (mW) | 27.41; 27.42 | 20.96; 20.97 | 35.29; 35.31 |
+| time points: settling run, step run, twin run | 42,807, 28,200, 28,055; 47,159, 28,280, 28,116 | 40,785, 21,965, 22,108; 44,876, 21,818, 21,971 | 44,465, 35,475, 35,891; 49,422, 35,168, 35,636 |
+| CPU: settling run, step run, twin run (s) | 288, 823, 854; 482, 893, 896 | 267, 558, 554; 509, 707, 726 | 280, 1,084, 1,070; 539, 1,220, 1,271 |
+| CPU: whole bench (s) | 2,295; 2,554 | 1,712; 2,318 | 2,754; 3,450 |
 
 The steady gap that the twin runs carried was a detection offset. The detector's own
 charge at zero error in the open-loop scratch deck offset, 6.66, 9.37 and 3.77 fC with T3 driving the
 pfd directly (clocked cells document, clkbuf), is the twin's gap within 1.1 fC, and with the
 buffers both fall below 0.5 fC. The preset still starts the detector in lock: the first twin edge
-asks -0.28 fC at tt (-1.7 ps between ref_buf and fb) and +0.13 fC at ss (+1 ps). The settling run's
-mean error at 1.6 us moves by about 4 ps toward fb late, which is where the behavioural divider's
-edge, now through T3's stage and the buffer, leaves the detector.
+asks -0.28, +0.13 and -0.88 fC at tt, ss and ff (-1.7, +1.0 and -4.2 ps between ref_buf and fb).
+The settling run's mean error at 1.6 us moves by 1.5 to 4.5 ps toward fb late, where the behavioural
+divider's edge, now through T3's stage and the buffer, leaves the detector.
 
-The ten-cycle runs take the same time points as before. The settling run takes about 10 % more
-points, for the edges of T4 and T5, and its devices grew from about 230 to 268, so it costs about
-half as much again. The CPU seconds of these runs were made while the machine ran about a third
-slower than in the sign-off run (the ten-cycle runs took 28 % more CPU for the same points at ss).
+At ff the twin's gap departs by 3.43 fC on the anchor edge, the detector's first event, against
+2.17 fC before and the 3 fC that marks a settled pump. The edge before the step departs by 0.74 fC.
+In the first 10 ns of the ff twin run the filter's charge also climbs between detector events (about
+7.5 fC from 5.6 to 10 ns), where no pump pulse falls. The step therefore lands on a settled pump, but
+the first cycle carries a start-up transient whose source was not traced.
+
+The ten-cycle runs take the same time points as before. The CPU seconds above were made while the
+machine ran slower than in the sign-off run (the ten-cycle runs took 7 % more CPU for the same points
+at tt, 28 % at ss and 15 % at ff). The settling run holds 38 more devices (both buffers, T3's output
+stage, T4 and T5) and takes about 10 % more points. The tt settling deck before and after, run side
+by side on the same fit (scratch decks cpucmp, schematic), took 42,853 points and 363 CPU seconds
+against 47,225 points and 514 s, so it costs about 40 % more, or about 120 s a corner at the sign-off
+run's speed. Without T4 and T5 the same deck took 47,034 points, so the extra points come with the
+buffers and T3's stage. The anchor run now holds the reference buffer, the pfd, T4 and T5 as well:
+side by side at tt it took 6,371 points and 131 CPU seconds against 6,353 points and 89 s (scratch
+decks anchorcmp, schematic). With the pump bench's locked run (about 25 s more a corner), the benches
+of the sign-off run grow by about 180 CPU seconds a corner, about 540 s in all, which would bring the
+last run's 11,345 s to about 11,900 of the 12,600 allowed.
 
 ### With the 156 uA pump and the narrower window
 

@@ -160,6 +160,11 @@ settled value, schematic), the static phase error is:
 With the loop open and the error held at zero, the net charge is 0.9 fC (tt), 0.7 fC (ss) and 1.1 fC
 (ff) at 0.69 V, and 0.9 fC and 2.3 fC at 0.40 and 0.85 V at tt (openq.py, schematic).
 
+In the IP both detector inputs come through clkbuf with like edges (45, 62 and 33 ps from 20 to
+80 % at tt, ss and ff). The ten-cycle twin runs then read a static phase error of +2.80, -0.27 and
++0.41 ps at each corner's own pump current (loop bench, see the loop document), where T3's slow
+edge into the pfd had given about -40, -70 and -24 ps.
+
 The pump draws 424 uA at tt with both currents on the dump node, which is Icp plus 226 uA. The bias cell
 draws 300 uA. The pump holds 47 transistors and the bias cell 13.
 
@@ -274,7 +279,10 @@ each corner, the ss and ff runs with NQ_JOBS=1 beside a loop bench). Both are sc
 | CPU, whole bench (s) | 231, 280 | 227, 211 | 234, 274 |
 
 The pump currents do not change, since the pump runs hold vctrl with a source. The spur stays
-more than 21 dB inside its limit at every corner.
+more than 21 dB inside its limit at every corner. The locked run holds 38 more devices and took
+14,225 points against 13,456 at tt (scratch decks cpucmp from the bench's own deck functions,
+schematic), and 132 CPU seconds against 102 s, which were not run at the same moment. The machine's
+load moved through these runs, so the bench's CPU seconds above compare only roughly.
 
 ## Loop gain over the operating range
 
