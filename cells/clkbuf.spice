@@ -2,8 +2,8 @@
 .subckt clkbuf in out vdd vss
 
 * input stage
-* T3's output inverter and the reference pad see only this gate, no more than a TSPC clock input,
-* so fb_div keeps its 27 to 46 ps edge and the reference's delay hardly moves with its own edge.
+* T3's output inverter sees only this gate, no more than a TSPC clock input, so fb_div keeps a
+* 27 to 46 ps edge over the corners.
 XM1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u $ 1.5 um of gate on the driving stage
 XM2 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos
 
