@@ -159,8 +159,10 @@ divider's edge, now through T3's stage and the buffer, leaves the detector.
 At ff the twin's gap departs by 3.43 fC on the anchor edge, the detector's first event, against
 2.17 fC before and the 3 fC that marks a settled pump. The edge before the step departs by 0.74 fC.
 In the first 10 ns of the ff twin run the filter's charge also climbs between detector events (about
-7.5 fC from 5.6 to 10 ns), where no pump pulse falls. The step therefore lands on a settled pump, but
-the first cycle carries a start-up transient whose source was not traced.
+7.5 fC from 5.6 to 10 ns), where no pump pulse falls. The first 12 ns of the same deck with the
+pump held off from the operating point (scratch deck ffstart, schematic) climb the same way, 5.5 fC
+from 6 to 11 ns against 5.1 fC with the pump on. The step therefore lands on a settled pump, and the
+first cycle carries a start-up charge from another load on vctrl, which was not traced.
 
 The ten-cycle runs take the same time points as before. The CPU seconds above were made while the
 machine ran slower than in the sign-off run (the ten-cycle runs took 7 % more CPU for the same points
