@@ -17,12 +17,12 @@ lock time and for the comparison with the transistor loop.
 ## Block diagram
 
 ```
-ref 180M -> pfd -up/dn-> cp -> lf --vctrl--> qvco + 2 coils --I--> cmlbuf out I -> ck_i 5.76G
-                          ^ hold              ^ band[3:0]   |   +-> cmlbuf int I -> D1 -> D2 -> cml2cmos -> T1 -> T2 -> T3 -> fb
-                        bias -> every tail                  +-Q--> cmlbuf out Q -> ck_q 5.76G
-                                                            |   +-> cmlbuf int Q -> D3 -> cmlbuf hout I, Q -> hck_i, hck_q 2.88G
-                                                         seqflop (clock int I, data int Q) -> seq
-fb -> T4 -> fb2 90M      ref -> T5 -> clk90 90M -> vwin (vctrl against 11/30 and 19/30 of vdd) -> lo, hi
+ref 180M -> clkbuf -> ref_buf -> pfd -up/dn-> cp -> lf --vctrl--> qvco + 2 coils --I--> cmlbuf out I -> ck_i 5.76G
+                                                ^ hold              ^ band[3:0]   |   +-> cmlbuf int I -> D1 -> D2 -> cml2cmos -> T1 -> T2 -> T3 -> clkbuf -> fb
+                                              bias -> every tail                  +-Q--> cmlbuf out Q -> ck_q 5.76G
+                                                                                  |   +-> cmlbuf int Q -> D3 -> cmlbuf hout I, Q -> hck_i, hck_q 2.88G
+                                                                               seqflop (clock int I, data int Q) -> seq
+fb -> T4 -> fb2 90M      ref_buf -> T5 -> clk90 90M      ref -> vwin (vctrl against 11/30 and 19/30 of vdd) -> lo, hi
 ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift tracking, watchdog, registers
      -> band[3:0], core_en, cp_en, hold, full_en, half_en, seq_en, locked, error
 ```
@@ -128,7 +128,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | tuning | qvco, buffers, dividers, seqflop, bias | f_min_ghz, f_max_ghz, overlap_pct | 16 bands at vctrl 0.35 and 0.85 V |
 | core | the same | i_lead_deg and swing_mvppd for bands 0 and 15, seq_ok | started with Q ahead of I, 6 mismatch seeds a corner, a second flop with swapped inputs |
 | halfrate | cmlbuf, cmldiv2, bias | i_lead_deg, swing_mvppd | int buffer, D3 and two hout buffers from a 5.76 GHz source, 6 seeds a corner |
-| pfdcp | pfd, cp, lf, bias and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
+| pfdcp | pfd, cp, lf, bias, both clkbuf, T4, T5 and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
 | model | every cell | bw_mhz, peaking_db, lock_us | pump, filter, bias, hold and detector runs, the oscillator on every band the search can pick, the linear loop at the lowest and highest KVCO inside vwin, the controller's RTL around the model from reset over 5.62 to 5.90 GHz and a tie |
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
@@ -136,12 +136,14 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | drawn | qvco, its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
-take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors and
-replaces the oscillator and dividers with a behavioural phase integrator and divider fitted at that
-corner. It starts from the preset band and vctrl with 1 ns of phase error and runs 2 us. The ten-cycle
+take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors,
+with both detector buffers, T4 and T5, and replaces the oscillator and dividers with a behavioural
+phase integrator and divider fitted at that corner, which drives fb_div through a copy of T3's output
+stage. It starts from the preset band and vctrl with 1 ns of phase error and runs 1.6 us. The ten-cycle
 run has every block as transistors and starts in lock, with a 100 ps reference step at the second
 cycle, beside a twin run without the step. `lock` is 1 when the settling run's phase error stays within
-10 ps of its mean over the last 32 cycles with the mean within 50 ps, every feedback cycle of both
+10 ps of its mean over the last 32 cycles with the mean within 50 ps, the twin run's static phase
+error (its steady charge a cycle over the pump current) is within 50 ps, every feedback cycle of both
 ten-cycle runs counts 32 oscillator cycles, and the step run ends with vctrl below the twin's and a
 correction of the right sign.
 

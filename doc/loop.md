@@ -6,7 +6,9 @@ with a bootstrapped dump node (`cells/cp.spice`), which charges a second-order p
 feedback divides by 32 through two CML stages, a CML-to-CMOS converter and three TSPC stages. The
 analog top is `cells/nelquad.spice`, which holds three levels: `nelquad_core` (core, coils and the four
 tank buffers), `nelquad_clock` (that, the dividers, the half-rate path and the sequence flop) and
-`nelquad` (that, the bias, pfd, pump, filter, T4, T5 and the window comparators).
+`nelquad` (that, the bias, pfd, pump, filter, T4, T5 and the window comparators). T3 drives fb
+through a buffer (clkbuf), and the reference passes through a twin of it to ref_buf, so both detector
+inputs come from the same output stage into the same load (the pfd, T4 or T5, and 10 fF of wire).
 
 ## How lock is shown
 
@@ -15,35 +17,46 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
 
 1. Fits. Two short runs at bands 7 and 8 give the band step, and the band nearest 5.76 GHz at 0.6 V is
    taken. Three runs at vctrl 0.40, 0.60 and 0.80 V give a quadratic fit of the frequency and its root
-   at 5.76 GHz. Two runs 25 mV either side of that root then give the slope and level there, and the
-   quadratic about them (with the wide fit's curvature) sets the lock point and the oscillator gain
-   (`settle_gain_mhz_per_v`, printed beside the wide fit's own slope, `settle_wide_gain_mhz_per_v`).
-   One more run at the lock point gives the anchor, the first fb rise after 4 ns. Every fit run is
-   the whole clock generator on transistors, with the serializer loads, at the bench's own corner.
-2. Settling run (`settle_...`). Bias, pfd, pump and filter are transistors. The oscillator is a phase
-   integrator driven by the fitted frequency curve, and the divider a tanh of the phase over 32 with
-   edges of about 100 ps, through 200 ohm. The run starts at the lock point with the reference 1 ns late
-   and runs 2 us at a maximum step of 100 ps.
+   at 5.76 GHz. In full mode these runs are the core alone with its tank buffers, because they only
+   find the region. Two runs of the whole clock generator 25 mV either side of that root then give
+   the slope and level there, and the quadratic about them (with the wide fit's curvature) sets the
+   lock point and the oscillator gain (`settle_gain_mhz_per_v`, printed beside the wide fit's own
+   slope, `settle_wide_gain_mhz_per_v`). One more run at the lock point gives the anchor, the first
+   fb rise after 4 ns at the detector's input. That run also holds the reference's buffer, the pfd,
+   T4 and T5, so fb carries the top's load, and it gives the delay from a reference edge to ref_buf.
+   Every fit run is on transistors, with the serializer loads, at the bench's own corner.
+2. Settling run (`settle_...`). Bias, pfd, pump and filter are transistors, with both detector
+   buffers, T4 and T5 as the top has them. The oscillator is a phase integrator driven by the fitted
+   frequency curve, and the divider a tanh of the phase over 32 with edges of about 60 ps, through
+   200 ohm into a copy of T3's output stage, which drives fb_div. The run starts at the lock point
+   with the reference 1 ns late and runs 1.6 us at a maximum step of 100 ps.
 3. Ten-cycle runs (`tran_...`). Every block is a transistor, with vctrl preset to the lock point. The
    pump is enabled from the operating point, so its internal nodes start at their running values,
    and the detector's flops are preset idle (neither output high). fb sits high at the operating
-   point and first rises at the anchor, where the first reference edge is placed, so the detector's
-   first event is a locked one. The ten cycles are counted from half a cycle after the anchor. The
+   point and first rises at the anchor. The first reference edge is placed the reference buffer's
+   delay ahead of it, so that ref_buf rises on the anchor and the detector's first event is a locked
+   one. The ten cycles are counted from half a cycle after the anchor. The
    step run delays the reference by 100 ps from the second of them, and its twin has no step.
 
 `lock` is 1 when all of these hold:
 
-- the settling run's phase error (fb less ref at the pfd pins, at vdd/2) stays within 10 ps of its
-  mean over the last 32 cycles, and the mean is within 50 ps,
+- the settling run's phase error (fb less ref_buf at the pfd pins, at vdd/2) stays within 10 ps of
+  its mean over the last 32 cycles, and the mean is within 50 ps,
+- the twin run's static phase error (below) is within 50 ps,
 - every feedback cycle of both ten-cycle runs holds exactly 32 rising zero crossings of the I tank,
 - the step run ends with a correction of the right sign against its twin (the loop has removed part
   of the step) and with vctrl below the twin's.
 
 The bench prints, for every reference edge of the twin run, the charge that the pump left on the
 filter (C1 times the change on its plate plus C2 times the change on vctrl, read half a cycle after
-each edge) against the charge that the edge's phase error asks for (156 uA times the error). Their
-largest gap over the edges before the step is printed as `tran_twin_start_gap_fc`. A gap within 3 fC
-(about 20 ps of pump current) means the pump has settled before the step lands.
+each edge) against the charge that the edge's phase error asks for (the corner's mean pump current
+times the error, read between ref_buf and fb). Their largest gap over the edges before the step is
+printed as `tran_twin_start_gap_fc`. A gap within 3 fC (about 20 ps of pump current) means the pump
+has settled before the step lands. The median gap from the step's cycle on is `tran_twin_gap_fc`,
+charge that the pump delivers at zero phase error. In lock the loop cancels it with a static phase
+error of minus that gap over the mean pump current, printed as `tran_static_error_ps` (fb less
+ref_buf, negative when fb leads). The bench also prints the largest 20 to 80 % rise time of ref_buf
+and of fb in the twin run (`tran_ref_rise_ps`, `tran_fb_rise_ps`).
 
 The twin run removes what the preset gets wrong: the fit runs hold vctrl with a source, while in the
 loop the oscillator's start-up moves vctrl by about 10 mV through the varactors, so fb starts about
@@ -88,8 +101,8 @@ counted in the model's C2.
 | time points: step run, twin run | 31,971, 31,643 | 23,931, 23,965 | 40,198, 41,038 |
 
 The ten-cycle runs now take about 10 % more time points than before, since the pump and the detector
-are active from the operating point on. The steady charge gap is the unexplained current into vctrl of
-design review W3 (`signoff/pending`, loop_leak).
+are active from the operating point on. The steady charge gap of design review W3 was a detection
+offset from the slow fb edge (see Loop with the detector buffers below).
 
 ### Sign-off run with the CPU cuts
 
@@ -113,6 +126,59 @@ serializer loads on a buffered copy of vbn.
 
 step_agree_pct moved from 1.72, 3.15 and 12.74 % in the run above by up to 1.2 points, as the 0.5 ps
 that trtol 20 moves the difference by leads one to expect.
+
+### Loop with the detector buffers
+
+The loop bench with clkbuf on fb and on the reference (`signoff sim` runs nelquad.sim.loop at each
+corner with NQ_JOBS=3, schematic for the loop and model for the step comparison) against the
+sign-off run above (before). Before, the phase errors were read at ref and fb, which were then the
+pfd pins. After, they are read at ref_buf and fb. The static error before is minus the gap over the
+mean pump current of the model bench's fit (167.5, 136.5 and 208 uA).
+
+| Figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| lock | 1, 1 | 1, 1 | 1, 1 |
+| band, gain at the lock point (MHz/V) | 7, 295; 7, 295 | 5, 249; 5, 249 | 9, 319; 9, 319 |
+| settling run, mean error and spread (ps) | 0.93, 1.46; 4.32, 1.78 | 3.44, 2.48; 7.99, 4.30 | -1.10, 0.98; 0.44, 1.21 |
+| twin, steady charge gap (fC a cycle) | 6.64; -0.47 | 9.55; 0.04 | 4.89; -0.09 |
+| twin, static phase error (ps) | -39.6; +2.80 | -70.0; -0.27 | -23.5; +0.41 |
+| twin, largest departure of the gap before the step (fC) | 1.33; 0.86 | 1.53; 0.09 | 2.17; 3.43 |
+| twin, largest rise of the detector's reference and fb inputs, 20 to 80 % (ps) | not read; 45.6, 46.1 | 60, 173 to 183; 62.3, 63.0 | not read; 33.9, 34.2 |
+| correction of the 100 ps step after nine cycles (ps) | 42.3; 40.1 | 32.7; 31.9 | 56.3; 54.8 |
+| step_agree_pct | 2.94; 6.92 | 2.60; 5.86 | 12.03; 9.68 |
+| power, twin run (mW) | 27.41; 27.42 | 20.96; 20.97 | 35.29; 35.31 |
+| time points: settling run, step run, twin run | 42,807, 28,200, 28,055; 47,159, 28,280, 28,116 | 40,785, 21,965, 22,108; 44,876, 21,818, 21,971 | 44,465, 35,475, 35,891; 49,422, 35,168, 35,636 |
+| CPU: settling run, step run, twin run (s) | 288, 823, 854; 482, 893, 896 | 267, 558, 554; 509, 707, 726 | 280, 1,084, 1,070; 539, 1,220, 1,271 |
+| CPU: whole bench (s) | 2,295; 2,554 | 1,712; 2,318 | 2,754; 3,450 |
+
+The steady gap that the twin runs carried was a detection offset. The detector's own
+charge at zero error in the open-loop scratch deck offset, 6.66, 9.37 and 3.77 fC with T3 driving the
+pfd directly (clocked cells document, clkbuf), is the twin's gap within 1.1 fC, and with the
+buffers both fall below 0.5 fC. The preset still starts the detector in lock: the first twin edge
+asks -0.28, +0.13 and -0.88 fC at tt, ss and ff (-1.7, +1.0 and -4.2 ps between ref_buf and fb).
+The settling run's mean error at 1.6 us moves by 1.5 to 4.5 ps toward fb late, where the behavioural
+divider's edge, now through T3's stage and the buffer, leaves the detector.
+
+At ff the twin's gap departs by 3.43 fC on the anchor edge, the detector's first event, against
+2.17 fC before and the 3 fC that marks a settled pump. The edge before the step departs by 0.74 fC.
+In the first 10 ns of the ff twin run the filter's charge also climbs between detector events (about
+7.5 fC from 5.6 to 10 ns), where no pump pulse falls. The first 12 ns of the same deck with the
+pump held off from the operating point (scratch deck ffstart, schematic) climb the same way, 5.5 fC
+from 6 to 11 ns against 5.1 fC with the pump on. The step therefore lands on a settled pump, and the
+first cycle carries a start-up charge from another load on vctrl, which was not traced.
+
+The ten-cycle runs take the same time points as before. The CPU seconds above were made while the
+machine ran slower than in the sign-off run (the ten-cycle runs took 7 % more CPU for the same points
+at tt, 28 % at ss and 15 % at ff). The settling run holds 38 more devices (both buffers, T3's output
+stage, T4 and T5) and takes about 10 % more points. The tt settling deck before and after, run side
+by side on the same fit (scratch decks cpucmp, schematic), took 42,853 points and 363 CPU seconds
+against 47,225 points and 514 s, so it costs about 40 % more, or about 120 s a corner at the sign-off
+run's speed. Without T4 and T5 the same deck took 47,034 points, so the extra points come with the
+buffers and T3's stage. The anchor run now holds the reference buffer, the pfd, T4 and T5 as well:
+side by side at tt it took 6,371 points and 131 CPU seconds against 6,353 points and 89 s (scratch
+decks anchorcmp, schematic). With the pump bench's locked run (about 25 s more a corner), the benches
+of the sign-off run grow by about 180 CPU seconds a corner, about 540 s in all, which would bring the
+last run's 11,345 s to about 11,900 of the 12,600 allowed.
 
 ### With the 156 uA pump and the narrower window
 
@@ -171,7 +237,8 @@ schematic), most likely the gate current of the varactor slices, and the window 
 at 90 MHz draw 18 pA (scratch deck vwin_leak at tt, schematic). The rest comes from the detector and
 pump at the edges of the transistor divider, which the settling run and the pump bench, with their
 behavioural divider, do not have (there the loop settles at -6.3 ps, or about +1 fC a cycle at zero
-error). Its cause was not found. If it holds in lock, the pump must cancel it with about -44 ps of
+error). That gap was the slow fb edge at the detector, not a current (see Loop with the detector
+buffers). If it holds in lock, the pump must cancel it with about -44 ps of
 static phase error (6.9 fC over 156 uA), and the ripple it leaves on vctrl (twice 1.25 uA at
 180 MHz into about 880 ohm of filter, 2.2 mV) gives a reference spur near -54 dBc at 321 MHz/V by
 hand, against the -64 dBc that the pump bench reports at tt.
