@@ -240,7 +240,10 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
        stepping.
      - Pending (``loop_band_pick``): the loop bench to pick its band by the window.
 
-The review of the controller and model brought R16 to R20. R18 is covered here.
+A review of the loop with its controller and model read the netlists, RTL, benches and documents
+and the waveforms of a clean-clone sign-off run, and found faults between the parts that the rows
+could not see yet (R16 to R20). R17 (enable and mode changes while the clock runs) and R19 (the
+controller's own band and mode changes) are not repaired yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +254,28 @@ The review of the controller and model brought R16 to R20. R18 is covered here.
      - Severity
      - Fix
      - Covering test
+   * - R16
+     - The window comparators decided on 1 um x 0.13 um input pairs, about 15 mV of offset at one
+       sigma. At ss six seeds tripped -27.7 to +21.3 mV from v_hi and -13.0 to +16.7 mV from v_lo.
+       Above v_hi the gain falls by about 1 MHz/V a mV, so a late trip lets the loop settle below
+       the 2.0 MHz of bandwidth_low, and the model bench judged the loop at the taps alone. The
+       comparators also sampled vctrl while the pump pulse was on it.
+     - high
+     - vctrl drives only source-follower gates, behind which resistor-loaded preamplifiers on
+       large pairs feed StrongARM latches (``cells/vwin.spice``). The cell decides on the falling
+       edge of ref, half a reference cycle from the pump pulse. The model bench takes its KVCO
+       extremes over the taps widened by the comparators' 5 mV allowance, which it reads from the
+       vwin_offset row, and prints the band overlap in the window narrowed by it.
+     - ``vwin`` bench (vwin_offset, every corner and six seeds, trip within 5 mV of its tap, vctrl
+       ramped up and down through each tap). ``model`` bench: bandwidth_low, bandwidth_high and
+       peaking with the allowance. ``tests/test_vwin.py``.
+   * - R17
+     - Every CML block is enabled by switching its tail gate from 0 V onto vbn through a pass
+       device, and vbn has no decoupling. A full-to-half change while locked pulled vbn from 0.538
+       to 0.312 V at ss and fb stopped for four reference cycles.
+     - high
+     - Not repaired yet.
+     - Pending (``enable_bias``).
    * - R18
      - In the ss ten-cycle twin run fb's edge took 173 to 183 ps from 20 to 80 % of vdd against
        ref's 60 ps, because T3's 1u/0.5u output inverter drove the pfd, T4 and 10 fF. The twin
@@ -267,3 +292,24 @@ The review of the controller and model brought R16 to R20. R18 is covered here.
        held within 50 ps by ``lock``, and the rise times at the detector (``tran_ref_rise_ps``,
        ``tran_fb_rise_ps``). ``pfdcp``: spur_dbc with the real fb edge (-64.1, -63.3 and -65.2
        dBc). ``tests/test_loop_start.py`` (sign and factor of the static error).
+   * - R19
+     - A band override, a new override value or a mode change takes effect in ACQUIRE and LOCK
+       without restarting the holdoff, timeout or lock windows, so a valid override to the next
+       band can raise error_oob. The hold wait is sized on 0.9 us against a measured 1.44 us at ss.
+     - medium
+     - Not repaired yet.
+     - Pending (``controller_relock``, ``hold_settling``).
+   * - R20
+     - The loop bench took the gain at the lock point from a quadratic through 0.40, 0.60 and
+       0.80 V: 319 MHz/V at ff (band 9, 0.616 V) against 367 and 356 MHz/V from runs 25 mV either
+       side, which is the 12 % step_agree at ff. The model bench's cubic read the highest gain
+       inside the window at ff as 378 MHz/V against 386 MHz/V from runs every 25 mV.
+     - medium
+     - The loop bench finds the region with the wide runs and takes the lock point and its gain
+       from two runs of the clock generator 25 mV either side, and prints the wide fit's gain
+       beside it. The model bench takes the gain from the slope of a spline through its reference
+       runs, while its fit file keeps the cubic.
+     - ``loop`` bench: settle_gain_mhz_per_v and settle_wide_gain_mhz_per_v at every corner, and
+       step_agree on the measured gain. ``tests/test_model_bench.py`` holds the model bench's
+       highest gain on band 6 at ff to runs every 25 mV (``tests/cases/gain_scan_ff.txt``).
+       ``tests/test_oscillator_fit.py`` (lock point and gain from the close runs).
