@@ -32,11 +32,12 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 Every figure below is from the schematic (no layout is drawn yet), or from the real-number model where
 the row says so, from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a
 clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
-passives); the run started at 09:02 on 21 December 2026. A row with mismatch seeds gives the worst of
+passives); the run started at 13:59 on 21 December 2026. A row with mismatch seeds gives the worst of
 six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and this
 release reads SIGNOFF OPEN for both configurations: every row that fails is listed in
-`signoff/pending` with its reason. That run took 30 minutes on 8 cores and 11,345 CPU seconds with
-its faults (table below), within the 12,600 that CI allows.
+`signoff/pending` with its reason. That run took 37 minutes on 8 cores and 14,070 CPU seconds with
+its faults (table below), over the 12,600 that CI allows, which stands in `signoff/pending`
+(ci_budget).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,44 +49,48 @@ its faults (table below), within the 12,600 that CI allows.
 | full-rate swing into the serializer input | at least 400 mVppd | 623 mVppd | ss | met |
 | 2.88 GHz I leads Q | 87 to 93 deg | 92.7 deg (87.7 to 92.7) | ss, seed 1 | met |
 | 2.88 GHz swing | at least 400 mVppd | 533 mVppd | ss | met |
-| reference spur | at most -42 dBc | -60.9 dBc | tt | met |
+| reference spur, fb through the product's own output stage | at most -42 dBc | -63.0 dBc | ss | met |
 | lock on transistors at tt | 1 | 1 | tt | met |
-| lock on transistors at every corner | 1 | 1 | tt, ss, ff | met |
-| power at tt, buffers included | at most 45 mW (stretch 30) | 27.4 mW | tt | met |
-| model against transistors, phase step | at most 20 % | 12.0 % | ff | met |
-| bandwidth (model) | 2.0 to 4.5 MHz | 2.09 MHz, 4.31 MHz | ss, ff | met |
+| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +1.9 to +3.2 ps) | tt, ss, ff | met |
+| power at tt, buffers included | at most 45 mW (stretch 30) | 27.5 mW | tt | met |
+| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 8.9 % | tt | met |
+| bandwidth (model), KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.06 MHz, 4.42 MHz | ss, ff | met |
 | jitter-transfer peaking (model) | at most 1.5 dB | 1.38 dB | ff | met |
 | lock from reset, band search included (model) | at most 20 us | 16.5 us | tt | met |
+| window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | met |
 | logic bench failures, out-of-band flag, unknown outputs after reset (model, Icarus) | 0, 1, 0 | 0, 1, 0 | tt | met |
-| I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 90.2 deg on the schematic | every corner | open, needs the layout |
+| I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 90.4 deg on the schematic | ss | open, needs the layout |
 | integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | pending, needs the noise bench |
 | logic flow slack and violations | | none | | pending, needs the OpenROAD flow |
 
-The loop's own figures (lock point, settling error, step correction, twin drift) are in `doc/loop.md`,
-the model bench's (KVCO over the pickable bands, vctrl load, hold settling) in `doc/loop_model.md`, and
-the controller's cases in `doc/controller.md`. The CPU seconds of each bench in that run, summed over
-its runs as `make cpu` prints them, are as follows.
+The loop's own figures (lock point, gain, settling error, step correction, static phase error) are in
+`doc/loop.md`, the model bench's (KVCO over the pickable bands, the comparators' allowance, vctrl
+load, hold settling) in `doc/loop_model.md`, the window comparators and the detector buffers in
+`doc/logic_cells.md`, and the controller's cases in `doc/controller.md`. The CPU seconds of each bench
+in that run, summed over its runs as `make cpu` prints them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|
-| loop | 3 | 2,295 | 1,712 | 2,754 | 6,762 |
-| core | 21 | 567 | 513 | 621 | 1,701 |
-| tuning | 3 | 238 | 226 | 260 | 724 |
-| pfdcp | 3 | 231 | 227 | 234 | 692 |
-| model | 3 | 150 | 153 | 184 | 487 |
-| halfrate | 21 | 47 | 44 | 48 | 138 |
-| logic | 1 | 11 | | | 11 |
-| drawn (`signoff/qvco.toml`) | 3 | 53 | 48 | 58 | 158 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | 440 |
+| loop | 3 | 2,871 | 2,337 | 3,414 | 8,622 |
+| core | 21 | 525 | 450 | 565 | 1,540 |
+| pfdcp | 3 | 320 | 302 | 322 | 945 |
+| vwin | 18 | 272 | 249 | 293 | 814 |
+| tuning | 3 | 226 | 217 | 234 | 677 |
+| model | 3 | 143 | 153 | 178 | 474 |
+| halfrate | 21 | 43 | 40 | 42 | 125 |
+| logic | 1 | 10 | | | 10 |
+| drawn (`signoff/qvco.toml`) | 3 | 60 | 57 | 63 | 179 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | 493 |
 | fault_search_compare (logic bench) | 1 | | | | 2 |
-| fault_mode_select (drawn bench at three corners) | 3 | | | | 166 |
-| total | 65 | | | | 11,282 |
+| fault_mode_select (drawn bench at three corners) | 3 | | | | 189 |
+| total | 76 | | | | 14,070 |
 
-The whole `signoff run` processes took 11,294 s of user and 52 s of system CPU. The CPU seconds of the
-same decks vary by up to about 40 % between runs an hour apart on this machine: two earlier clean-clone
-runs the same day, with most of these cuts, took 9,386 and 13,900 CPU seconds
-(`doc/loop.md`, Runs at once). The benches hold ngspice to one run a core across every bench that
-signoff runs at once; NQ_SLOTS sets another count.
+The whole `signoff run` processes took 14,082 s of user and 64 s of system CPU. The loop bench grew
+by about 1,860 s against the run started at 09:02 the same day, mostly in the settling and ten-cycle
+runs, which now carry the detector buffers, T4 and T5 and the new window comparators (`doc/loop.md`,
+Results), and the vwin bench is new. The CPU seconds of the same decks vary by up to about 40 %
+between runs an hour apart on this machine (`doc/loop.md`, Runs at once). The benches hold ngspice to
+one run a core across every bench that signoff runs at once; NQ_SLOTS sets another count.
 
 ## Getting started
 

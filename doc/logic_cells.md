@@ -237,11 +237,17 @@ the scratch deck capt.py (the cell alone, clk held low, ac at 1 MHz) for the loa
 | Hysteresis (rising less falling), worst comparator (the low one), six seeds | 1.15 to 1.45 mV | 1.75 to 2.05 mV | 1.15 mV |
 | Kickback on 1 pF, peak within a cycle | 0.33 to 0.34 mV | 0.30 to 0.32 mV | 0.35 to 0.36 mV |
 | Net charge left on vctrl a cycle, over a ramp up and down | +0.002 fC | +0.002 fC | +0.002 fC |
-| Supply current of the cell | 100 to 102 uA | 78 to 79 uA | 132 to 135 uA, over 0.1 mA |
+| Supply current of the cell | 100 to 102 uA | 78 to 79 uA | 132 to 135 uA |
 | Slowest output edge after ref falls | 0.69 ns | 0.92 ns | 0.48 ns |
 | vctrl load at vlo, mid window, vhi (capt.py) | 34.3, 34.9, 73.3 fF | 34.6, 36.0, 75.3 fF | 34.6, 34.5, 56.7 fF |
 | The old cell's load at the same points | 3.2, 3.6, 3.3 fF | 3.0, 3.1, 3.1 fF | 3.5, 3.6, 3.6 fF |
 | CPU seconds, 7 runs | 333 | 326 | 363 |
+
+The clean-clone run of `.ci/run` started at 13:59 on 21 December 2026 read the same worst trips
+(3.82, 4.22 and 3.50 mV at tt, ss and ff) and took 814 CPU seconds for the bench. signoff runs only
+the six seeds a corner there, because the bench's one row has samples. At 0.1 to 0.135 mA the cell
+takes about 0.15 mW, inside the 2.0 mW that the plan's power budget gives the pfd, pump, bias, window
+comparators and logic together.
 
 The load rises above mid window because the low side's pmos followers run out of headroom under vdd
 there (their current sources leave saturation), which only happens where the low comparator's answer is not in

@@ -64,200 +64,55 @@ loop the oscillator's start-up moves vctrl by about 10 mV through the varactors,
 
 ## Results
 
-Figures from the loop bench in the sign-off run of `.ci/run` on a clean clone (full mode, schematic).
+Figures of the loop bench in the clean-clone run of `.ci/run` started at 13:59 on 21 December 2026
+(full mode, schematic for the loop, model for the step comparison), with both detector inputs
+buffered (clkbuf), the window comparators behind source followers and preamplifiers, and the gain at
+the lock point from the close runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock | 1 | 1 | 1 |
-| band (settle_band) | 7 | 5 | 9 |
-| lock point (V) | 0.690 | 0.733 | 0.645 |
-| oscillator gain there (MHz/V) | 321 | 279 | 337 |
-| settling run, mean error over the last 32 cycles (ps) | -3.3 | -4.7 | -2.6 |
-| settling run, largest deviation from that mean (ps) | 0.56 | 0.87 | 0.50 |
+| band, lock point (V) | 7, 0.6585 | 5, 0.7114 | 9, 0.6142 |
+| gain at the lock point from the close runs, and from the wide fit (MHz/V) | 301, 294 | 260, 251 | 366, 317 |
+| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 4.26, 1.25 | 7.96, 3.86 | 0.26, 1.09 |
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
-| correction of the 100 ps step after nine cycles (ps) | 57.4 | 39.8 | 66.2 |
-| vctrl, step run less twin, at the end (mV) | -20.9 | -24.7 | -19.9 |
-| twin drift (ps a cycle) | -3.8 | -3.7 | -4.9 |
-| power, twin run after the pump is on (mW) | 26.0 | 19.9 | 33.5 |
-| CPU: settling run, step run, twin run (s) | 550, 726, 708 | 565, 586, 567 | 563, 968, 968 |
-| CPU: whole bench, fits included (s) | 2,384 | 2,039 | 2,861 |
+| correction of the 100 ps step after nine cycles, transistors and model (ps) | 40.5, 41.5 | 32.2, 32.5 | 55.1, 55.2 |
+| step_agree_pct | 8.89 | 8.20 | 5.68 |
+| vctrl, step run less twin, at the end (mV) | -21.0 | -20.5 | -18.8 |
+| twin, steady charge gap (fC a cycle) and static phase error (ps) | -0.54, +3.2 | -0.25, +1.9 | -0.45, +2.1 |
+| twin, largest departure of the gap before the step (fC) | 1.69 | 0.87 | 4.39 |
+| twin, 20 to 80 % rise of ref_buf and fb at the detector (ps) | 45.6, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
+| power, twin run (mW) | 27.50 | 21.03 | 35.41 |
+| CPU: settling run, step run, twin run (s) | 509, 991, 1,005 | 502, 752, 742 | 516, 1,256, 1,262 |
+| CPU: whole bench (s) | 2,871 | 2,337 | 3,414 |
 
-### Sign-off run with the 169 uA pump
+The twin runs of the run started at 09:02 the same day carried a steady 6.64, 9.55 and 4.89 fC a
+cycle at tt, ss and ff, which in lock asks for -40, -70 and -24 ps of static phase error. It was a
+detection offset, not a leak. T3's output inverter drove the pfd, T4 and 10 fF with 173 to 183 ps
+edges at ss, against 60 ps on the reference. The pfd and pump alone, open loop at zero error (scratch
+deck offset, schematic), took 6.66, 9.37 and 3.77 fC a cycle with T3 driving the pfd, within 1.1 fC
+of those gaps, and -0.34, -0.43 and -0.09 fC with the buffers. The errors are now read at ref_buf and
+fb, the detector's inputs, and the ten-cycle runs place the reference that much ahead of the anchor
+that its buffer's delay (115.6, 154.4 and 90.9 ps) puts ref_buf's first edge on it.
 
-Figures of the loop bench in the clean-clone sign-off run of `.ci/run` (schematic for the loop, model
-for the step comparison), with the 169 uA pump, the window of 11/30 to 19/30 of vdd and the vctrl load
-counted in the model's C2.
+The close runs moved the gain at the ff lock point from 317 to 366 MHz/V, and step_agree at ff from
+12.0 % to 5.7 %. At tt and ss step_agree rose from 2.9 and 2.6 % in the 09:02 run to 8.9 and 8.2 %,
+with the transistors now correcting the step about 2.5 % and 1 % less than the model at the last
+cycle. That rise came with the detector buffers (6.9 and 5.9 % at tt and ss in loop bench runs with
+the buffers and the former comparators, before the close runs) and was not traced further.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock | 1 | 1 | 1 |
-| band, gain at the lock point (MHz/V) | 7, 295 | 5, 249 | 9, 319 |
-| settling run, mean error and spread over the last 32 cycles (ps) | -2.32, 0.76 | -2.96, 1.29 | -2.92, 0.55 |
-| correction of the 100 ps step after nine cycles (ps) | 41.8 | 32.5 | 56.7 |
-| twin, steady charge gap (fC a cycle) and largest departure before the step (fC) | 6.39, 1.69 | 9.58, 1.55 | 4.54, 1.88 |
-| step_agree_pct | 1.72 | 3.15 | 12.74 |
-| power, twin run (mW) | 27.41 | 20.96 | 35.29 |
-| CPU: settling run, step run, twin run (s) | 290, 898, 862 | 277, 574, 562 | 310, 1,300, 1,361 |
-| time points: step run, twin run | 31,971, 31,643 | 23,931, 23,965 | 40,198, 41,038 |
+At ff the twin's gap departs by 4.39 fC on the anchor edge, the detector's first event, against the
+3 fC that marks a settled pump, while the edge before the step departs by less than 1 fC. The first
+12 ns of the same deck with the pump held off from the operating point (scratch deck ffstart,
+schematic) show the filter's charge climbing the same way (5.5 fC from 6 to 11 ns against 5.1 fC
+with the pump on), so it is a start-up charge from another load on vctrl, which was not traced
+(pending, twin_start_ff). The step lands on a settled pump.
 
-The ten-cycle runs now take about 10 % more time points than before, since the pump and the detector
-are active from the operating point on. The steady charge gap of design review W3 was a detection
-offset from the slow fb edge (see Loop with the detector buffers below).
-
-### Sign-off run with the CPU cuts
-
-Figures of the loop bench in the clean-clone run of `.ci/run` started at 09:02 on 21 December 2026
-(schematic for the loop, model for the step comparison), after the CPU cuts of this document: trtol
-20 in the ten-cycle runs, a 1.6 us settling run, the band estimate on the core alone and the
-serializer loads on a buffered copy of vbn.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock | 1 | 1 | 1 |
-| band, gain at the lock point (MHz/V) | 7, 295 | 5, 249 | 9, 319 |
-| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 0.93, 1.46 | 3.44, 2.48 | -1.10, 0.98 |
-| correction of the 100 ps step after nine cycles (ps) | 42.3 | 32.7 | 56.3 |
-| twin, steady charge gap (fC a cycle) and largest departure before the step (fC) | 6.64, 1.33 | 9.55, 1.53 | 4.89, 2.17 |
-| step_agree_pct | 2.94 | 2.60 | 12.03 |
-| power, twin run (mW) | 27.41 | 20.96 | 35.29 |
-| CPU: settling run, step run, twin run (s) | 288, 823, 854 | 267, 558, 554 | 280, 1,084, 1,070 |
-| time points: settling run, step run, twin run | 42,807, 28,200, 28,055 | 40,785, 21,965, 22,108 | 44,465, 35,475, 35,891 |
-| CPU: whole bench (s) | 2,295 | 1,712 | 2,754 |
-
-step_agree_pct moved from 1.72, 3.15 and 12.74 % in the run above by up to 1.2 points, as the 0.5 ps
-that trtol 20 moves the difference by leads one to expect.
-
-### Loop with the detector buffers
-
-The loop bench with clkbuf on fb and on the reference (`signoff sim` runs nelquad.sim.loop at each
-corner with NQ_JOBS=3, schematic for the loop and model for the step comparison) against the
-sign-off run above (before). Before, the phase errors were read at ref and fb, which were then the
-pfd pins. After, they are read at ref_buf and fb. The static error before is minus the gap over the
-mean pump current of the model bench's fit (167.5, 136.5 and 208 uA).
-
-| Figure | tt before, after | ss before, after | ff before, after |
-|---|---|---|---|
-| lock | 1, 1 | 1, 1 | 1, 1 |
-| band, gain at the lock point (MHz/V) | 7, 295; 7, 295 | 5, 249; 5, 249 | 9, 319; 9, 319 |
-| settling run, mean error and spread (ps) | 0.93, 1.46; 4.32, 1.78 | 3.44, 2.48; 7.99, 4.30 | -1.10, 0.98; 0.44, 1.21 |
-| twin, steady charge gap (fC a cycle) | 6.64; -0.47 | 9.55; 0.04 | 4.89; -0.09 |
-| twin, static phase error (ps) | -39.6; +2.80 | -70.0; -0.27 | -23.5; +0.41 |
-| twin, largest departure of the gap before the step (fC) | 1.33; 0.86 | 1.53; 0.09 | 2.17; 3.43 |
-| twin, largest rise of the detector's reference and fb inputs, 20 to 80 % (ps) | not read; 45.6, 46.1 | 60, 173 to 183; 62.3, 63.0 | not read; 33.9, 34.2 |
-| correction of the 100 ps step after nine cycles (ps) | 42.3; 40.1 | 32.7; 31.9 | 56.3; 54.8 |
-| step_agree_pct | 2.94; 6.92 | 2.60; 5.86 | 12.03; 9.68 |
-| power, twin run (mW) | 27.41; 27.42 | 20.96; 20.97 | 35.29; 35.31 |
-| time points: settling run, step run, twin run | 42,807, 28,200, 28,055; 47,159, 28,280, 28,116 | 40,785, 21,965, 22,108; 44,876, 21,818, 21,971 | 44,465, 35,475, 35,891; 49,422, 35,168, 35,636 |
-| CPU: settling run, step run, twin run (s) | 288, 823, 854; 482, 893, 896 | 267, 558, 554; 509, 707, 726 | 280, 1,084, 1,070; 539, 1,220, 1,271 |
-| CPU: whole bench (s) | 2,295; 2,554 | 1,712; 2,318 | 2,754; 3,450 |
-
-The steady gap that the twin runs carried was a detection offset. The detector's own
-charge at zero error in the open-loop scratch deck offset, 6.66, 9.37 and 3.77 fC with T3 driving the
-pfd directly (clocked cells document, clkbuf), is the twin's gap within 1.1 fC, and with the
-buffers both fall below 0.5 fC. The preset still starts the detector in lock: the first twin edge
-asks -0.28, +0.13 and -0.88 fC at tt, ss and ff (-1.7, +1.0 and -4.2 ps between ref_buf and fb).
-The settling run's mean error at 1.6 us moves by 1.5 to 4.5 ps toward fb late, where the behavioural
-divider's edge, now through T3's stage and the buffer, leaves the detector.
-
-At ff the twin's gap departs by 3.43 fC on the anchor edge, the detector's first event, against
-2.17 fC before and the 3 fC that marks a settled pump. The edge before the step departs by 0.74 fC.
-In the first 10 ns of the ff twin run the filter's charge also climbs between detector events (about
-7.5 fC from 5.6 to 10 ns), where no pump pulse falls. The first 12 ns of the same deck with the
-pump held off from the operating point (scratch deck ffstart, schematic) climb the same way, 5.5 fC
-from 6 to 11 ns against 5.1 fC with the pump on. The step therefore lands on a settled pump, and the
-first cycle carries a start-up charge from another load on vctrl, which was not traced.
-
-The ten-cycle runs take the same time points as before. The CPU seconds above were made while the
-machine ran slower than in the sign-off run (the ten-cycle runs took 7 % more CPU for the same points
-at tt, 28 % at ss and 15 % at ff). The settling run holds 38 more devices (both buffers, T3's output
-stage, T4 and T5) and takes about 10 % more points. The tt settling deck before and after, run side
-by side on the same fit (scratch decks cpucmp, schematic), took 42,853 points and 363 CPU seconds
-against 47,225 points and 514 s, so it costs about 40 % more, or about 120 s a corner at the sign-off
-run's speed. Without T4 and T5 the same deck took 47,034 points, so the extra points come with the
-buffers and T3's stage. The anchor run now holds the reference buffer, the pfd, T4 and T5 as well:
-side by side at tt it took 6,371 points and 131 CPU seconds against 6,353 points and 89 s (scratch
-decks anchorcmp, schematic). With the pump bench's locked run (about 25 s more a corner), the benches
-of the sign-off run grow by about 180 CPU seconds a corner, about 540 s in all, which would bring the
-last run's 11,345 s to about 11,900 of the 12,600 allowed.
-
-### With the 156 uA pump and the narrower window
-
-The loop bench at tt after the loop-gain change (see the pump document, Loop gain over the operating
-range) gives the figures below (`make loop CORNER=tt` with NQ_JOBS=2, run twice, schematic). In the
-first run the settling run still started from an unset detector, and its up flop came up set: vctrl
-rose to 1.10 V within 20 ns and the loop slipped a cycle before it settled. The bench now presets the
-detector idle in the settling run too, and the second run is the bench as committed. The ten-cycle
-decks are the same in both runs, and so are their figures.
-
-| Figure | 200 uA (sign-off run above) | 156 uA, first run | 156 uA, second run |
-|---|---|---|---|
-| lock | 1 | 1 | 1 |
-| lock point (V), gain (MHz/V) | 0.690, 321 | 0.690, 321 | 0.690, 321 |
-| settling run, mean error over the last 32 cycles (ps) | -3.3 | -7.54 | -6.35 |
-| settling run, largest deviation from that mean (ps) | 0.56 | 0.89 | 0.56 |
-| settling run, within 10 ps of its final value from (us) | 1.13 | 2.04 | 1.24 |
-| VCO cycles in every fb cycle | 32 | 32 | 32 |
-| correction of the 100 ps step after nine cycles (ps) | 57.4 | 43.2 | 43.2 |
-| vctrl, step run less twin, at the end (mV) | -20.9 | -20.5 | -20.5 |
-| twin drift (ps a cycle) | -3.8 | -3.6 | -3.6 |
-| twin, largest departure of the charge gap before the step (fC) | | 1.45 | 1.45 |
-| power, twin run (mW) | 26.0 | 25.94 | 25.94 |
-| CPU: settling run, step run, twin run (s) | 550, 726, 708 | 716, 906, 989 | 753, 986, 873 |
-| CPU: whole bench, fits included (s) | 2,384 | 2,946 | 2,986 |
-| time points: settling run, step run, twin run | 100,739, 27,818, 27,964 | 104,323, 27,713, 27,682 | 100,687, 27,713, 27,682 |
-
-The settling run with the preset was also run alone from the bench's own deck function, at tt from
-the fit of the first bench run and at ss and ff from the fit of the pump bench at that corner
-(scratch decks settle, schematic). At tt it gave -6.32 ps with a deviation of 0.44 ps, settled from
-1.24 us, and took 801 CPU seconds. ss and ff lock as well.
-
-| Figure | ss | ff |
-|---|---|---|
-| band, lock point (V), gain (MHz/V) | 5, 0.733, 279 | 9, 0.645, 337 |
-| mean error over the last 32 cycles (ps) | -9.30 | -4.87 |
-| largest deviation from that mean (ps) | 0.84 | 0.47 |
-| within 10 ps of its final value from (us) | 1.50 | 1.05 |
-| CPU (s) | 762 | 816 |
-
-Note that at ss the bench's band 5 locks at 0.733 V, above the new window's top at ss (0.722 V). The
-bench picks the band nearest the target at 0.6 V and does not model vwin stepping, which would move
-the loop to band 4.
-
-The CPU seconds of the new runs were taken with a load average near 7, against 4 to 5 before. The
-time points, which set the cost, are within 1 % of the former runs. The lower loop gain settles
-0.1 us later, as a linear model of the loop predicts (1.22 us at 200 uA and 1.34 us at 156 uA for
-a 1 ns step at 321 MHz/V, scratch script). The
-correction after nine cycles falls with the pump current (57.4 times 0.78 is 44.8 ps).
-
-The twin run's per-edge lines show a steady gap of +6.9 fC a cycle between the filter's charge and the
-charge that 156 uA times the phase error asks for, from the anchor edge on. vctrl sits 13 mV above
-the C1 plate through the whole run, so about 1.25 uA flows into vctrl on average. The loaded core
-with vctrl held at 0.69 V delivers 0.15 uA into vctrl (scratch deck leak_b7 at tt, band 7, 8 ns,
-schematic), most likely the gate current of the varactor slices, and the window comparators clocked
-at 90 MHz draw 18 pA (scratch deck vwin_leak at tt, schematic). The rest comes from the detector and
-pump at the edges of the transistor divider, which the settling run and the pump bench, with their
-behavioural divider, do not have (there the loop settles at -6.3 ps, or about +1 fC a cycle at zero
-error). That gap was the slow fb edge at the detector, not a current (see Loop with the detector
-buffers). If it holds in lock, the pump must cancel it with about -44 ps of
-static phase error (6.9 fC over 156 uA), and the ripple it leaves on vctrl (twice 1.25 uA at
-180 MHz into about 880 ohm of filter, 2.2 mV) gives a reference spur near -54 dBc at 321 MHz/V by
-hand, against the -64 dBc that the pump bench reports at tt.
-
-The gap departs from its steady value by at most 1.45 fC (9 ps of pump current) on the two edges
-before the step, so the step lands on a settled pump.
-
-At ss the target lies halfway between two bands at 0.6 V: the band estimate reads 4.51 bands below
-band 8, against 4.47 in the earlier sign-off run, so the bench now takes band 5 instead of band 4. The
-lock point then sits at 0.733 V, near the top of the window where KVCO at ss is lowest (279 against
-351 MHz/V at band 4), and the loop corrects less of the step in nine cycles (39.8 against 54.9 ps).
-Both bands lock.
-
-In half mode (`make loop CORNER=tt MODE=half`, run with the settings of this release) the loop locks
-at tt as well, with a settling error of -1.6 ps, a correction of 61.5 ps, 28.2 mW and 2,222 CPU
-seconds, because the half-rate divider and its two buffers replace the two full-rate output buffers.
-Note that `make loop` exits non-zero while the row step_agree has no figure, because `signoff sim`
-reports that row as not measured. Once the model comparison prints step_agree_pct, a loop that meets
-its rows exits with status 0.
+Half mode (`make loop MODE=half`) was not run with this version. The ten-cycle runs take about 10 to
+18 % more CPU than in the 09:02 run, and the settling run about 75 % more. The settling run holds 38
+more devices (both buffers, T3's output stage, T4 and T5) and about 10 % more points (side by side at
+tt, scratch decks cpucmp: 42,853 points and 363 s before, 47,225 points and 514 s after). The
+top's window comparators now decide on every reference cycle and have 70 devices against 50.
 
 ## Running the bench
 

@@ -53,9 +53,15 @@ The runs are the model bench's oscillator deck at ff (scratch runs scan_b6 and s
 bands 6 and 7 every 25 mV from 0.35 to 0.85 V), and `tests/cases/gain_scan_ff.txt` keeps them. A unit
 test holds the bench's highest gain on band 6 within 1 % of the highest 25 mV secant and shows the
 cubic's slope below it. The spline moves the highest gain at ff from 378 to 386 MHz/V, and so
-bandwidth_high from 4.31 to 4.41 MHz, still within its 4.5 MHz. The remaining error at 0.80 V (238
+bandwidth_high from 4.31 to 4.41 MHz in a model bench run at ff on the former comparators
+(`signoff sim`, schematic), still within its 4.5 MHz. The remaining error at 0.80 V (238
 against 231 MHz/V) comes from the form itself, because band 6's curve near the top of the window is
 not exactly band 7's.
+
+At tt the cubic was further off. The model bench at tt (`signoff sim` on this version, schematic)
+reads the highest gain on band 4 as 403 MHz/V with the spline, where the cubic had read 378 MHz/V, and
+runs of band 4 every 25 mV from 0.45 to 0.65 V (scratch runs scan_b4 at tt, schematic) read a
+highest 25 mV secant of 399 MHz/V at 0.51 V.
 
 The bands that the search can pick are those whose range over v_lo to v_hi meets 5.62 to 5.90 GHz,
 because only there can a target settle with vwin inside. Bands 5 and 9 are run with the reference
@@ -127,18 +133,7 @@ the model bench reads it from there and prints it as `vwin_allowance_mv`. `windo
 worst overlap of adjacent pickable bands inside the window narrowed by A at each end, where
 comparators that trip early leave the least of it (as a share of the step, like the tuning bench's
 overlap_pct). The load on vctrl is taken with the comparators clocked from the reference as the top
-clocks them, ref held low. With the new comparators (doc/logic_cells.md, vwin) and A = 5 mV, run
-model_4 (`signoff sim signoff/nelquad.toml model --corner tt,ss,ff`, schematic) read:
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bw_mhz (judged end) | 2.298 | 2.043 | 4.322 |
-| bw_low_kvco_mhz, bw_high_kvco_mhz | 2.298, 3.901 | 2.043, 3.678 | 2.183, 4.322 |
-| peaking_db | 1.141 | 1.056 | 1.417 |
-| KVCO over v_lo - A to v_hi + A (MHz/V) | 228.5 to 378.5 | 224.8 to 390.7 | 192.7 to 378.1 |
-| window_overlap_pct | 64.0 | 45.5 | 100.3 |
-| vctrl_load_pf | 0.708 | 0.668 | 0.753 |
-| lock_us | 16.54 | 16.20 | 14.62 |
+clocks them, ref held low. The results of the model bench are in the table under Results below.
 
 ## Lock from reset
 
@@ -185,31 +180,30 @@ judged against the sampled real-number model.
 
 ## Results
 
-Model figures of the model bench in the clean-clone sign-off run of `.ci/run` (schematic blocks, the
-linear model for bandwidth and peaking, the real-number model with the controller's RTL for lock),
-with the 169 uA pump, the window of 11/30 to 19/30 of vdd, and the vctrl load in C2.
+Model figures of the model bench in the clean-clone run of `.ci/run` started at 13:59 on 21 December
+2026 (schematic blocks, the linear model for bandwidth and peaking, the real-number model with the
+controller's RTL for lock), with the 169 uA pump, the window of 11/30 to 19/30 of vdd widened by the
+comparators' 5 mV allowance, the gain from the spline through the reference runs, and the vctrl load
+in C2. The pump, filter, hold and reset figures are the blocks' and did not change with this version.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| icp_up, icp_dn (uA) | 167.9, 167.1 | 136.9, 136.0 | 208.6, 207.5 |
-| R (kohm), C1 (pF), filter C2 (pF) | 9.00, 55.38, 1.011 | 10.04, 60.93, 1.111 | 8.03, 49.84, 0.911 |
-| vctrl load beside C2 (pF) | 0.677 | 0.636 | 0.722 |
 | Icp R (V) | 1.507 | 1.370 | 1.671 |
-| v_lo, v_hold, v_hi (V) | 0.440, 0.520, 0.760 | 0.418, 0.494, 0.722 | 0.462, 0.546, 0.798 |
-| hold_tau (ns) | 1,134 | 1,444 | 891 |
-| pfd_reset (ps) | 273 | 381 | 203 |
+| vctrl load beside C2 (pF) | 0.708 | 0.668 | 0.753 |
 | bands the search can pick | 4 to 9 | 2 to 7 | 6 to 12 |
-| lowest local KVCO inside vwin (MHz/V) | 233 (band 9) | 230 (band 7) | 198 (band 12) |
-| highest local KVCO inside vwin (MHz/V) | 378 (band 4) | 391 (band 2) | 378 (band 6) |
-| bandwidth at the lowest and highest KVCO (MHz) | 2.34, 3.89 | 2.09, 3.67 | 2.24, 4.31 |
-| bw_mhz (the end with the smaller margin) | 2.34 | 2.09 | 4.31 |
-| peaking_db | 1.12 | 1.03 | 1.38 |
-| lock_us, and its target | 16.54 (tie at band 7, 5.7096 GHz) | 16.20 (5.83 GHz) | 14.62 (5.62 GHz) |
-| cpu_s, of which the lock runs | 117, 11 | 119, 11 | 144, 11 |
+| lowest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 222 (band 9) | 226 (band 7) | 200 (band 12) |
+| highest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 403 (band 4) | 389 (band 2) | 386 (band 6) |
+| bandwidth at the lowest and highest KVCO (MHz) | 2.23, 4.18 | 2.06, 3.66 | 2.26, 4.42 |
+| bw_mhz (the end with the smaller margin) | 2.23 | 2.06 | 4.42 |
+| peaking_db | 1.17 | 1.05 | 1.38 |
+| window_overlap_pct (window narrowed by 5 mV at each end) | 64.0 | 45.5 | 100.3 |
+| lock_us | 16.54 | 16.20 | 14.62 |
+| cpu_s, of which the lock runs | 143, 18 | 153, 19 | 178, 19 |
 
 The first version of this loop (200 uA, window 1/3 to 2/3 of vdd, C2 alone) read 2.60 to 4.80, 2.12 to
 4.36 and 2.35 to 5.32 MHz and missed bandwidth_high at tt and ff. The repair is recorded in the pump
-document (Loop gain over the operating range).
+document (Loop gain over the operating range). The run started at 09:02 the same day, with the cubic's
+gain, the window at the taps and the former comparators, read 2.34, 2.09 and 4.31 MHz.
 
 ## Pump-mirror fault
 
