@@ -188,8 +188,9 @@ placed on the node joining the plates. Measured with the same geometry (tb_pass.
 
 The sign-off bench `pfdcp` keeps the pfd, pump, filter and bias as transistors, with both detector
 input buffers (clkbuf), T4 and T5 as the top has them, so the detector sees the product's edges and
-loads. It first fits the oscillator at the corner (two band runs and three fit runs of the core with
-its tank buffers, without the dividers) and then runs three decks, which carry no serializer loads
+loads. It first fits the oscillator at the corner (two band runs, three wide fit runs and two runs
+25 mV either side of the lock point, each the core with its tank buffers, without the dividers), so
+the spur takes the gain measured at the lock point, and then runs three decks, which carry no serializer loads
 and so no serializer bias. In the locked run the fitted divider drives a copy of T3's output stage
 through 200 ohm, and that stage drives fb_div, the fb buffer's input. The reference enters at the
 pad through 100 ohm with 100 ps edges and its own buffer. The pump runs clock one buffer input and
@@ -265,24 +266,26 @@ settling run, and at ss and ff with NQ_JOBS=2 alone.
 
 ### Pump with the detector buffers
 
-The table compares the pump bench in the clean-clone sign-off run of `.ci/run` started at 09:02 on
-21 December 2026 (before, fb from a tanh source through 200 ohm straight into the pfd) with the bench
-driving both detector inputs through their buffers (after, `signoff sim` runs nelquad.sim.pfdcp at
-each corner, the ss and ff runs with NQ_JOBS=1 beside a loop bench). Both are schematic.
+The table compares the pump bench in the clean-clone run of `.ci/run` started at 09:02 on 21 December
+2026 (before, fb from a tanh source through 200 ohm straight into the pfd, gain from the wide fit)
+with the clean-clone run started at 13:59 the same day (after, both detector inputs through their
+buffers, gain from the close runs). Both are schematic.
 
 | Figure | tt before, after | ss before, after | ff before, after |
 |---|---|---|---|
-| spur_dbc | -60.93, -64.09 | -63.29, -63.30 | -65.20, -65.15 |
+| spur_dbc | -60.93, -63.90 | -63.29, -63.02 | -65.20, -63.93 |
+| gain at the lock point, after (MHz/V) | 301 | 261 | 363 |
 | icp_up_ua, icp_down_ua (after) | 168.28, 166.86 | 137.28, 135.82 | 209.02, 207.12 |
 | icp_r_v (V) | 1.508, 1.508 | 1.371, 1.371 | 1.672, 1.672 |
 | icp_mismatch_pct (after) | 0.85 | 1.07 | 0.91 |
-| CPU, whole bench (s) | 231, 280 | 227, 211 | 234, 274 |
+| CPU, whole bench (s) | 231, 320 | 227, 302 | 234, 322 |
 
-The pump currents do not change, since the pump runs hold vctrl with a source. The spur stays
-more than 21 dB inside its limit at every corner. The locked run holds 38 more devices and took
-14,225 points against 13,456 at tt (scratch decks cpucmp from the bench's own deck functions,
-schematic), and 132 CPU seconds against 102 s, which were not run at the same moment. The machine's
-load moved through these runs, so the bench's CPU seconds above compare only roughly.
+The pump currents do not change, since the pump runs hold vctrl with a source. The spur stays more
+than 21 dB inside its limit at every corner. At ff it rises by 1.3 dB, about what a gain 14 % above
+the wide fit's gives (1.1 dB). The locked run holds 38 more devices and took 14,225
+points against 13,456 at tt (scratch decks cpucmp from the bench's own deck functions, schematic),
+and 132 CPU seconds against 102 s, which were not run at the same moment. The two close runs add
+about 50 CPU seconds a corner.
 
 ## Loop gain over the operating range
 
