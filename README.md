@@ -163,7 +163,7 @@ correction of the right sign.
 | clk90 | out | 90 MHz register clock (ref / 2) |
 | fb, fb2 | out | feedback clock (180 MHz) and its half (90 MHz) for the band counter |
 | seq | out | sequence flop, 1 when I leads Q |
-| lo, hi | out | vctrl below 11/30 of vdd, above 19/30 of vdd (clocked by clk90) |
+| lo, hi | out | vctrl below 11/30 of vdd, above 19/30 of vdd (decided on the falling edge of ref, read by the controller on clk90) |
 | b0 to b3 | in | band, 0 the highest frequency |
 | core_en, cp_en, hold, full_en, half_en, seq_en | in | controls from the controller |
 
