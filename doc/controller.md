@@ -27,7 +27,7 @@ generic cells with 250 flops and no latch. The SystemVerilog front end reports n
 | rst_n | in | asynchronous reset, active low |
 | fb2 | in | feedback divided by 2, about 90 MHz, from the VCO |
 | seq | in | sequence flop, 1 when I leads Q, cleared while core_en is low |
-| vwin_lo, vwin_hi | in | vctrl below v_lo, above v_hi, decided on the falling edge of ref, half a reference cycle before the clk90 edge that reads them |
+| vwin_lo, vwin_hi | in | vctrl below v_lo, above v_hi, decided on the falling edge of ref, at least half a reference cycle before the clk90 edge that reads them |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | register port, synchronous to clk90 |
 | reg_rdata[7:0] | out | register read data, one cycle after reg_addr |
 | locked, error | out | lock, and error_oob or error_seq |
