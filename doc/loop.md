@@ -151,6 +151,7 @@ The bench sets the following, as constants in `benches/loop.py` and, for the fit
 | settling run | 2 us at a 100 ps maximum step | 47 % fewer points and 42 % less CPU than 3 us at 50 ps, for lock figures within 1.4 ps (below) |
 | settling run | 1.6 us instead of 2 us | 19 % fewer points; the lock figures of the sign-off run's 2 us waveforms read at 1.6 us stay locked with the mean within 3.5 ps and the spread within 2.5 ps (below) |
 | fits | reltol=1e-3, 100 steps a VCO cycle | a third fewer points and CPU seconds for the same frequencies (ff, below) |
+| fits | wide runs on the core alone in full mode, the close runs and the anchor on the clock generator | at ff, band 9 (scratch runs widealone against the loop bench at ff, schematic): lock point 0.6142 against 0.6143 V, gain 366 against 365 MHz/V, 73 instead of 214 CPU seconds of wide runs |
 
 The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
 stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point
