@@ -6,6 +6,7 @@ import importlib.util
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,22 @@ HOLD_FIT = (60e-9, 400e-9)
 RESET_CYCLES = 3
 LOAD_FREQUENCY = 1e6
 FIT_NAME = "nelquad.fit"
+
+
+def comparator_allowance(path=ROOT / "signoff" / "nelquad.toml"):
+    """The window comparators' offset allowance (V), stated once as the max of the vwin_offset row."""
+    try:
+        with open(path, "rb") as handle:
+            specs = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    rows = [row for row in specs if row.get("name") == "vwin_offset"]
+    if len(rows) != 1 or rows[0].get("unit") != "mV" or not isinstance(rows[0].get("max"), (int, float)):
+        raise measure.MeasureError(f"{path}: no single vwin_offset row with a max in mV")
+    allowance = float(rows[0]["max"]) * 1e-3
+    if not 0 < allowance < 0.05:
+        raise measure.MeasureError(f"{path}: vwin_offset allowance {allowance * 1e3:g} mV")
+    return allowance
 
 
 def linear_model():
@@ -543,13 +560,7 @@ def main():
     cpu += used
     blocks["c2"] += load
 
-    # the comparators' offset allowance, stated once in the vwin_offset row of the configuration
-    import tomllib
-    with open(ROOT / "signoff" / "nelquad.toml", "rb") as handle:
-        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "vwin_offset"]
-    if len(rows) != 1 or "max" not in rows[0] or rows[0].get("unit") != "mV":
-        raise measure.MeasureError("signoff/nelquad.toml: no single vwin_offset row with a max in mV")
-    allowance = float(rows[0]["max"]) * 1e-3
+    allowance = comparator_allowance()
     progress(f"comparator allowance {allowance * 1e3:.1f} mV: the loop can settle from "
              f"{blocks['v_lo'] - allowance:.4f} to {blocks['v_hi'] + allowance:.4f} V")
 

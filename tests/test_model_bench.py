@@ -269,3 +269,23 @@ def test_highest_gain_matches_close_runs_at_ff():
     cubic = -0.5 * built.frequency(6, window) ** 3 * (built.g[0] + 2 * built.g[1] * window
                                                       + 3 * built.g[2] * window ** 2)
     assert cubic.max() < 0.99 * measured
+
+
+# comparator allowance
+
+def test_allowance_is_the_vwin_row_in_volts():
+    assert model.comparator_allowance() == pytest.approx(5e-3)
+
+
+def test_allowance_fails_without_its_row(tmp_path):
+    missing = tmp_path / "none.toml"
+    with pytest.raises(MeasureError):
+        model.comparator_allowance(missing)
+    other = tmp_path / "other.toml"
+    other.write_text('[[spec]]\nname = "vwin_offset"\nfigure = "vwin.trip_mv"\nmax = 5\nunit = "V"\n')
+    with pytest.raises(MeasureError):
+        model.comparator_allowance(other)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[spec]\nname = "vwin_offset"\n')
+    with pytest.raises(MeasureError):
+        model.comparator_allowance(garbled)

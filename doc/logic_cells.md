@@ -253,16 +253,13 @@ The load rises above mid window because the low side's pmos followers run out of
 there (their current sources leave saturation), which only happens where the low comparator's answer is not in
 doubt. The model bench takes its vctrl load at mid window with the cell clocked from a held ref: it
 read 0.708, 0.668 and 0.753 pF at tt, ss and ff, 31 fF more than with the old cell. With the 5 mV
-allowance the model bench meets bandwidth_low (2.043 MHz at ss), bandwidth_high (4.322 MHz at ff) and
-peaking (1.417 dB at ff); its figures are in doc/loop_model.md's terms: KVCO 228 to 378 MHz/V at tt,
-225 to 391 at ss and 193 to 378 at ff over v_lo - 5 mV to v_hi + 5 mV, and the band overlap inside
-the window narrowed by 5 mV at each end 64, 45 and 100 % of a step (`signoff sim
-signoff/nelquad.toml model --corner tt,ss,ff`, run model_4).
+allowance the model bench meets bandwidth_low (2.057 MHz at ss), bandwidth_high (4.421 MHz at ff) and
+peaking (1.38 dB at ff) in the clean-clone run started at 13:59 on 21 December 2026 (model figures on
+schematic blocks, doc/loop_model.md, Results).
 
-What is still open: the cell draws 132 to 135 uA at ff, over the planned 0.1 mA, where the
-resistor-set bias and the latches' switching both rise; and the 21 runs take about 1,020 CPU seconds
-against the 300 planned. The high side now sets the largest trips (its nmos followers, 1.6 mV a pair
-at one sigma, which only the vctrl load limits, and up to 1.1 mV of hysteresis at ss).
+What is still open: the bench's 18 runs take 814 CPU seconds in that run, part of the CI budget that
+stands in `signoff/pending` (ci_budget). The high side sets the largest trips (its nmos followers, 1.6
+mV a pair at one sigma, which only the vctrl load limits, and up to 1.1 mV of hysteresis at ss).
 
 ## Design failures
 
