@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIT = ROOT / "tests" / "cases" / "fit_tt.txt"
+# band and mode changes while locked, on the slow corner's band step and mode shift
+RELOCK_FIT = ROOT / "tests" / "cases" / "fit_ss.txt"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -68,8 +70,9 @@ def main():
     model = ROOT / "model" / "nelquad_model.sv"
     if not rtl:
         raise BenchError("no controller sources in rtl/")
-    if not FIT.is_file():
-        raise BenchError(f"no fit file {FIT}")
+    for fit in (FIT, RELOCK_FIT):
+        if not fit.is_file():
+            raise BenchError(f"no fit file {fit}")
     if sys.argv[1:] == ["--sweep"]:
         return 0 if sweep(workdir, rtl, model) else 1
     if sys.argv[1:]:
@@ -81,13 +84,15 @@ def main():
     run(["iverilog", "-g2012", "-o", logic_image, *rtl, model, ROOT / "tb" / "logic_tb.sv"], workdir)
     run(["iverilog", "-g2012", "-o", reset_image, *rtl, ROOT / "tb" / "reset_tb.sv"], workdir)
 
-    # run the cases, then the reset test
+    # run the cases, the relock cases on the ss fit, then the reset test
     logic = figures(run(["vvp", "-n", logic_image, f"+fit={FIT}"], workdir),
                     ["failures", "oob_flagged"])
+    relock = figures(run(["vvp", "-n", logic_image, f"+fit={RELOCK_FIT}", "+only=relock"], workdir),
+                     ["failures"])
     reset = figures(run(["vvp", "-n", reset_image], workdir), ["unknown_outputs"])
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"failures = {logic['failures']}")
+    print(f"failures = {logic['failures'] + relock['failures']}")
     print(f"oob_flagged = {logic['oob_flagged']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

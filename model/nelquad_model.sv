@@ -21,11 +21,12 @@ module nelquad_model #(
   int  start_q_leads_i = START_Q_LEADS_I;
   real icp_scale = ICP_SCALE;
   real f_shift = 0.0;
+  real start_delay_ns = START_DELAY_NS;
 
   // Fit parameters
   string corner = "";
   real vdd, f_ref, icp_up, icp_dn, pfd_reset, r_filter, c1, c2;
-  real v_lo, v_hi, v_hold, hold_tau, osc_vmin, osc_vmax;
+  real v_lo, v_hi, v_hold, hold_tau, mode_shift, osc_vmin, osc_vmax;
   int  n_div;
   real osc_global [5];
   real osc_band [16][4];
@@ -95,11 +96,11 @@ module nelquad_model #(
       $fatal(1, "fit file %s: %s", path, why);
   endtask
 
-  localparam int KEYS = 16;
-  localparam int SCALARS = 12;
+  localparam int KEYS = 17;
+  localparam int SCALARS = 13;
   string keys [KEYS] = '{"vdd", "f_ref", "icp_up", "icp_dn", "pfd_reset", "r_filter", "c1", "c2",
-                         "v_lo", "v_hi", "v_hold", "hold_tau", "corner", "n_div", "osc_range",
-                         "osc_global"};
+                         "v_lo", "v_hi", "v_hold", "hold_tau", "mode_shift_hz", "corner", "n_div",
+                         "osc_range", "osc_global"};
 
   function automatic int key_index(input string key);
     for (int i = 0; i < KEYS; i++)
@@ -184,12 +185,15 @@ module nelquad_model #(
     v_hi = scalar[9];
     v_hold = scalar[10];
     hold_tau = scalar[11];
+    mode_shift = scalar[12];
     if (vdd <= 0 || f_ref <= 0) fail_fit(path, 0, "vdd and f_ref must be positive");
     if (icp_up <= 0 || icp_dn <= 0) fail_fit(path, 0, "pump currents must be positive");
     if (pfd_reset < 0 || pfd_reset > 0.5 / f_ref) fail_fit(path, 0, "pfd_reset outside 0 to half a reference cycle");
     if (r_filter <= 0 || c1 <= 0 || c2 <= 0 || hold_tau <= 0) fail_fit(path, 0, "filter values must be positive");
     if (!(0 < v_lo && v_lo < v_hi && v_hi < vdd)) fail_fit(path, 0, "v_lo and v_hi must lie in order inside the supply");
     if (!(0 < v_hold && v_hold < vdd)) fail_fit(path, 0, "v_hold outside the supply");
+    if (mode_shift > 0.05 * f_ref * n_div || mode_shift < -0.05 * f_ref * n_div)
+      fail_fit(path, 0, "mode_shift_hz beyond 5 % of the output frequency");
     for (int b = 0; b < 16; b++)
       for (int i = 0; i <= 4; i++) begin
         real f;
@@ -322,6 +326,7 @@ module nelquad_model #(
     if (v_c2 > vdd || v_c2 < 0 || v_c1 > vdd || v_c1 < 0) clamp_rails();
     if (band != curve_band) select_curve();
     seg_f_shift = f_shift;
+    if (half_en === 1'b1 && full_en !== 1'b1) seg_f_shift += mode_shift;
 
     seg_current = 0.0;
     if (cp_en === 1'b1 && hold !== 1'b1)
@@ -568,7 +573,7 @@ module nelquad_model #(
     if (core_en === 1'b1) begin
       if (!core_dead && !running && !start_pending) begin
         start_pending = 1'b1;
-        t_start = t_state + START_DELAY_NS * 1e-9;
+        t_start = t_state + start_delay_ns * 1e-9;
         i_leads_q = starts >= start_q_leads_i;
         starts++;
       end
@@ -583,7 +588,7 @@ module nelquad_model #(
   end
 
   // Other inputs and knobs that change the loop
-  always @(cp_en or hold or band or seq_en or f_shift or icp_scale) if (fit_ready) begin
+  always @(cp_en or hold or band or seq_en or full_en or half_en or f_shift or icp_scale) if (fit_ready) begin
     advance($realtime * 1e-9);
     update_seq();
     begin_segment();

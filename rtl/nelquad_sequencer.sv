@@ -53,9 +53,10 @@ module nelquad_sequencer (
   localparam int VWIN_RUN     = 8;
   localparam int LOCK_WINDOWS = 4;
 
-  // Hold settles vctrl with a time constant of about 0.9 us, so the first trial waits 2.1 us
-  // after hold closes. A later trial is at least 1 us later again.
-  localparam int HOLD_WAIT    = 192;
+  // Hold settles vctrl with a time constant of up to 1.44 us (ss), so the first trial waits
+  // 3.56 us after hold closes. From a rail that leaves at most 33 mV at ss, a fifth of a band
+  // step, and 17 mV at tt.
+  localparam int HOLD_WAIT    = 320;
 
   // The band rule starts 1.07 us after the pump takes over and after every step. A relock
   // after a step needs about 2 us to settle and 3.2 us to detect, so the timeout is 7.1 us.
@@ -75,7 +76,7 @@ module nelquad_sequencer (
   logic [9:0] timer;
   logic [9:0] timeout;
   logic [6:0] holdoff;
-  logic [7:0] hold_age;
+  logic [8:0] hold_age;
   logic [3:0] step_run;
   logic [1:0] restarts;
   logic [2:0] reads;
@@ -115,6 +116,16 @@ module nelquad_sequencer (
 
   assign band_stuck = (step_up && (band == 4'd15 || band_override)) ||
                       (step_down && (band == 4'd0 || band_override));
+
+  // A change of the override, of the overridden band or of the mode moves vctrl by up to a band
+  // step, so it is handled like a band step with the lock windows started again.
+  logic       override_last;
+  logic [3:0] value_last;
+  logic       mode_last;
+  logic       relock;
+
+  assign relock = band_override != override_last || mode != mode_last ||
+                  (band_override && band_value != value_last);
 
   // search decision
   logic       short_fast;
@@ -184,7 +195,14 @@ module nelquad_sequencer (
       ref_lost     <= 1'b0;
       count_last   <= '0;
       drift        <= '0;
+      override_last <= 1'b0;
+      value_last    <= 4'd8;
+      mode_last     <= 1'b0;
     end else begin
+      override_last <= band_override;
+      value_last    <= band_value;
+      mode_last     <= mode;
+
       // run the window gates
       if (window_run) begin
         window_time <= window_time + 1'b1;
@@ -201,7 +219,7 @@ module nelquad_sequencer (
       // age of the hold
       if (!hold)
         hold_age <= '0;
-      else if (hold_age != 8'hff)
+      else if (hold_age != 9'h1ff)
         hold_age <= hold_age + 1'b1;
 
       // vwin run and holdoff while the pump runs
@@ -295,7 +313,7 @@ module nelquad_sequencer (
               if (band_override) begin
                 band       <= band_value;
                 pump_start = 1'b1;
-              end else if (timer >= 10'(TRIAL_WAIT - 1) && hold_age >= 8'(HOLD_WAIT)) begin
+              end else if (timer >= 10'(TRIAL_WAIT - 1) && hold_age >= 9'(HOLD_WAIT)) begin
                 trial            <= COUNT_SHORT;
                 window_start     = 1'b1;
                 window_long_next = 1'b1;
@@ -426,6 +444,28 @@ module nelquad_sequencer (
         window_start = 1'b1;
       end
 
+      // restart the trial, or the acquisition, after a band or mode change
+      if (relock && state == SEARCH) begin
+        trial      <= SETTLE;
+        timer      <= '0;
+        window_run <= 1'b0;
+        gate_short <= 1'b0;
+        gate_long  <= 1'b0;
+      end
+      if (relock && (state == ACQUIRE || state == LOCK)) begin
+        fault_oob = 1'b0;
+        state        <= ACQUIRE;
+        locked       <= 1'b0;
+        holdoff      <= '0;
+        step_run     <= '0;
+        timeout      <= '0;
+        good_windows <= '0;
+        window_start     = 1'b1;
+        window_long_next = 1'b0;
+        if (band_override)
+          band <= band_value;
+      end
+
       // start a window
       if (window_start) begin
         window_run   <= 1'b1;
@@ -446,9 +486,20 @@ module nelquad_sequencer (
       end
 
       // search again after a loss of lock or of the reference
-      if (lost_90 && (state == SEARCH || state == ACQUIRE || state == LOCK)) begin
-        search_start = 1'b1;
+      // During start-up a stopped reference starts the core check again, because an edge count
+      // taken while clk90 stood still holds every fb2 edge of the stop.
+      if (lost_90) begin
         ref_lost <= 1'b1;
+        if (state == SEARCH || state == ACQUIRE || state == LOCK)
+          search_start = 1'b1;
+        else if (state == START || state == EDGES || state == CHECK) begin
+          state      <= START;
+          timer      <= '0;
+          seq_en     <= 1'b0;
+          window_run <= 1'b0;
+          gate_short <= 1'b0;
+          gate_long  <= 1'b0;
+        end
       end
 
       if (search_start) begin

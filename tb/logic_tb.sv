@@ -16,6 +16,7 @@ module logic_tb;
   localparam int REF_LOST  = 5;
 
   // sequencer codes watched by the monitor
+  localparam int STATE_EDGES  = 3;
   localparam int STATE_SEARCH = 6;
   localparam int TRIAL_LONG   = 2;
 
@@ -202,6 +203,27 @@ module logic_tb;
     data = reg_rdata;
   endtask
 
+  // Write a register that moves the band or the mode, then wait for locked to fall and for the
+  // relock or an error. vctrl's lowest and highest values on the way are kept.
+  task automatic relock_after(input logic [2:0] address, input logic [7:0] data, output real fall_us,
+                              output real lock_us, output real v_low, output real v_high);
+    real t_write, v;
+    reg_write(address, data);
+    t_write = $realtime;
+    fall_us = -1.0;
+    v_low = model.vctrl_now();
+    v_high = v_low;
+    while ($realtime < t_write + 12000.0) begin
+      #10;
+      v = model.vctrl_now();
+      if (v < v_low) v_low = v;
+      if (v > v_high) v_high = v;
+      if (fall_us < 0.0 && locked !== 1'b1) fall_us = ($realtime - t_write) / 1000.0;
+      if (error === 1'b1 || (fall_us >= 0.0 && locked === 1'b1)) break;
+    end
+    lock_us = ($realtime - t_write) / 1000.0;
+  endtask
+
   // Bands the search may pick: the fastest band slow at v_hold, or its neighbour where the
   // target lies within the long count's resolution of a hold point.
   function automatic bit search_ok(input real target_hz, input int picked);
@@ -264,7 +286,7 @@ module logic_tb;
   // Target 5.76 GHz: reset in mid-search, then registers, reference stop, drift, override,
   // restart and enable, each from the state the one before left.
   task automatic chain_576();
-    real at_us, t_stop, fall_us;
+    real at_us, t_stop, fall_us, relock_us, v_low, v_high;
     logic [7:0] value, status;
     int band_locked, steps_seen;
     bit ok, in_search, reset_values, hold_closed;
@@ -307,14 +329,16 @@ module logic_tb;
           $sformatf("TRIM 0x%02h, icp_trim %0d, tail_trim %0d", value, icp_trim, tail_trim));
     reg_write(3'd3, 8'h00);
 
-    // half mode
-    reg_write(3'd0, 8'h03);
+    // half mode and back, each change a relock
+    relock_after(3'd0, 8'h03, fall_us, at_us, v_low, v_high);
     reg_read(3'd0, value);
-    ok = value == 8'h03 && half_en === 1'b1 && full_en === 1'b0 && locked === 1'b1;
-    reg_write(3'd0, 8'h01);
-    @(negedge clk90);
-    check("reg_half_mode", ok && half_en === 1'b0 && full_en === 1'b1 && locked === 1'b1,
-          $sformatf("CTRL 0x%02h in half mode, then full_en %0d half_en %0d", value, full_en, half_en));
+    ok = value == 8'h03 && half_en === 1'b1 && full_en === 1'b0 && fall_us >= 0.0 && fall_us < 0.1 &&
+         locked === 1'b1 && error === 1'b0;
+    relock_after(3'd0, 8'h01, fall_us, relock_us, v_low, v_high);
+    check("reg_half_mode", ok && half_en === 1'b0 && full_en === 1'b1 && fall_us >= 0.0 && fall_us < 0.1 &&
+          locked === 1'b1 && error === 1'b0,
+          $sformatf("CTRL 0x%02h in half mode, relock %.2f us, back in full mode (full_en %0d half_en %0d) relock %.2f us",
+                    value, at_us, full_en, half_en, relock_us));
 
     // reference stopped for 5 us
     #1000;
@@ -357,21 +381,7 @@ module logic_tb;
     reg_read(3'd4, value);
     check("reg_count", value >= 8'd254 || value <= 8'd2, $sformatf("COUNT 0x%02h", value));
 
-    // override to a band three steps fast: held against vwin, then out of band
-    reg_write(3'd1, 8'(band_locked - 3));
-    reg_write(3'd0, 8'h09);
-    @(negedge clk90);
-    @(negedge clk90);
-    ok = band === 4'(band_locked - 3);
-    t_release = $realtime;
-    wait_for(1, 10.0, at_us);
-    reg_read(3'd1, value);
-    reg_read(3'd2, status);
-    check("reg_band_override", ok && band === 4'(band_locked - 3) && value == 8'(band_locked - 3) &&
-          error === 1'b1 && status[ERROR_OOB],
-          $sformatf("band %0d held, BAND 0x%02h, error_oob %.2f us after the override", band, value, at_us));
-
-    // restart clears the error and searches again
+    // restart turns the core off and searches again
     reg_write(3'd0, 8'h05);
     @(negedge clk90);
     ok = core_en === 1'b0 && error === 1'b0;
@@ -421,18 +431,29 @@ module logic_tb;
     judge_lock("jump_lock", 6.07e9, at_us);
   endtask
 
-  // Targets 0.3 step either side of band 7's hold point give count ties at band 7.
+  // Targets 0.3 step either side of band 7's hold point give count ties at band 7. Whether the
+  // short count there reads exactly 64 depends on the phase of fb2 against the window, which the
+  // controller's cycle counts set. A target whose search did not go long is therefore run again
+  // with the core started a quarter of an fb2 cycle later, up to three times.
   task automatic case_ties();
-    real lock_us, step;
+    real lock_us, step, quarter_ns;
     int  most_long;
     long_fast = 0;
     long_slow = 0;
     most_long = 0;
     step = hold_point(6) - hold_point(7);
-    lock_case("tie_band7_-0.3step", hold_point(7) - 0.3 * step, lock_us);
-    most_long = long_trials;
-    lock_case("tie_band7_+0.3step", hold_point(7) + 0.3 * step, lock_us);
-    if (long_trials > most_long) most_long = long_trials;
+    quarter_ns = 0.5e9 * model.n_div / hold_point(7);
+    for (int side = -1; side <= 1; side += 2) begin
+      for (int phase = 0; phase < 4; phase++) begin
+        model.start_delay_ns = model.START_DELAY_NS + phase * quarter_ns;
+        if (phase > 0)
+          $display("  no long count, core start moved by %.2f ns", phase * quarter_ns);
+        lock_case($sformatf("tie_band7_%+.1fstep", 0.3 * side), hold_point(7) + 0.3 * side * step, lock_us);
+        if (long_trials > most_long) most_long = long_trials;
+        if (long_trials > 0) break;
+      end
+    end
+    model.start_delay_ns = model.START_DELAY_NS;
     check("tie_outcomes", long_fast > 0 && long_slow > 0 && most_long <= 3,
           $sformatf("long counts read fast %0d and slow %0d times, at most %0d long trials in a search",
                     long_fast, long_slow, most_long));
@@ -513,6 +534,83 @@ module logic_tb;
     model.start_q_leads_i = 0;
   endtask
 
+  // Band and mode changes while locked, and a reference stop during the core check, on the fit
+  // given (the ss fit in the bench). The target puts the lock point of the next faster band 30 mV
+  // above v_lo, so that the override's overshoot takes vctrl below v_lo.
+  task automatic chain_relock();
+    real target, f, at_us, fall_us, lock_us, v_low, v_high, stop_ns;
+    int  home, faster, far;
+    logic [7:0] status;
+
+    // band pair nearest 5.76 GHz
+    home = -1;
+    for (int b = 1; b < 16; b++) begin
+      f = model.curve(b - 1, model.v_lo + 0.030);
+      if (home < 0 || (f - 5.76e9) ** 2 < (target - 5.76e9) ** 2) begin
+        home = b;
+        target = f;
+      end
+    end
+    faster = home - 1;
+    far = home >= 3 ? home - 3 : home + 2;
+    $display("relock: target %.4f GHz, band %0d at v_lo + 30 mV, v_lo %.3f V, v_hi %.3f V, mode shift %.1f MHz",
+             target * 1e-9, faster, model.v_lo, model.v_hi, model.mode_shift * 1e-6);
+    lock_case("relock_lock", target, at_us);
+    check("relock_band", band === 4'(home), $sformatf("band %0d, expected %0d, vctrl %.3f V", band, home, vctrl));
+    #1000;
+
+    // half mode and back with the measured shift
+    relock_after(3'd0, 8'h03, fall_us, lock_us, v_low, v_high);
+    check("mode_half_relock", fall_us >= 0.0 && fall_us < 0.1 && locked === 1'b1 && error === 1'b0 &&
+          half_en === 1'b1 && full_en === 1'b0,
+          $sformatf("locked fell %.2f us after the change, relock %.2f us, band %0d, vctrl %.3f to %.3f V, error %b",
+                    fall_us, lock_us, band, v_low, v_high, error));
+    #1000;
+    relock_after(3'd0, 8'h01, fall_us, lock_us, v_low, v_high);
+    check("mode_full_relock", fall_us >= 0.0 && fall_us < 0.1 && locked === 1'b1 && error === 1'b0 &&
+          half_en === 1'b0 && full_en === 1'b1,
+          $sformatf("locked fell %.2f us after the change, relock %.2f us, band %0d, vctrl %.3f to %.3f V, error %b",
+                    fall_us, lock_us, band, v_low, v_high, error));
+    #1000;
+
+    // override to the next faster band
+    reg_write(3'd1, 8'(faster));
+    relock_after(3'd0, 8'h09, fall_us, lock_us, v_low, v_high);
+    check("override_next_band", fall_us >= 0.0 && fall_us < 0.1 && locked === 1'b1 && error === 1'b0 &&
+          band === 4'(faster),
+          $sformatf("band %0d to %0d, relock %.2f us, vctrl down to %.3f V (v_lo %.3f V), error %b",
+                    home, band, lock_us, v_low, model.v_lo, error));
+    #1000;
+
+    // override to a band that cannot hold the target
+    t_release = $realtime;
+    reg_write(3'd1, 8'(far));
+    wait_for(1, 12.0, at_us);
+    reg_read(3'd2, status);
+    check("override_out_of_reach", error === 1'b1 && status[ERROR_OOB] && !status[ERROR_SEQ] && band === 4'(far),
+          $sformatf("band %0d, error_oob %.2f us after the override, STATUS 0x%02h, vctrl %.3f V",
+                    band, at_us, status, vctrl));
+
+    // reference stopped while the core's fb2 edges are counted, long enough that the count wraps
+    // to a few edges
+    reg_write(3'd0, 8'h05);
+    while (!(dut.sequencer.state == STATE_EDGES && dut.sequencer.gate_short === 1'b1)) @(posedge clk90);
+    repeat (4) @(posedge clk90);
+    stop_ns = 250.0 * 2 * model.n_div / f_vco * 1e9;
+    ref_on = 1'b0;
+    #(stop_ns);
+    t_release = $realtime;
+    ref_on = 1'b1;
+    #1000;
+    reg_read(3'd2, status);
+    search_band = -1;
+    long_trials = 0;
+    wait_for(2, LOCK_LIMIT_US, at_us);
+    check("ref_stop_core_check", locked === 1'b1 && error === 1'b0 && status[REF_LOST] && !status[ERROR_SEQ],
+          $sformatf("stop of %.2f us (250 fb2 edges) with the edge count open, STATUS 0x%02h after the return, lock %.2f us after it, error %b",
+                    stop_ns * 1e-3, status, at_us, error));
+  endtask
+
   // Lock time over the range in 20 MHz steps, and at and 0.3 step either side of every hold
   // point in range.
   task automatic case_sweep();
@@ -551,6 +649,8 @@ module logic_tb;
 
     if (only == "sweep")
       case_sweep();
+    else if (only == "relock")
+      chain_relock();
     else begin
       if (only == "" || only == "counter") case_counter();
       if (only == "" || only == "576") chain_576();

@@ -39,7 +39,7 @@ module step_run;
   endfunction
 
   initial begin
-    int band_code, cycles, j;
+    int band_code, cycles, j, half_code;
     real v_start, step_ps, period, edge_time, error;
 
     // Read the run settings
@@ -50,6 +50,10 @@ module step_run;
     if (!$value$plusargs("step_ps=%g", step_ps)) $fatal(1, "give +step_ps=P");
     void'($value$plusargs("cycles=%d", cycles));
     if (cycles < 1) $fatal(1, "cycles must be at least 1");
+    half_code = 0;
+    void'($value$plusargs("half=%d", half_code));
+    full_en = half_code == 0;
+    half_en = half_code != 0;
 
     // Start the core in lock
     wait (model.fit_ready);

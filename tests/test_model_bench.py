@@ -141,7 +141,7 @@ def test_pump_figures_fail_on_a_swapped_current():
 
 FIT = dict(corner="tt", vdd=1.2, f_ref=180e6, n_div=32, icp_up=198.9e-6, icp_dn=197.9e-6,
            pfd_reset=272e-12, r_filter=9.0e3, c1=55.38e-12, c2=1.011e-12, v_lo=0.4, v_hi=0.8,
-           v_hold=0.48, hold_tau=1.1e-6, osc_range=(0.35, 0.85),
+           v_hold=0.48, hold_tau=1.1e-6, mode_shift_hz=19.7e6, osc_range=(0.35, 0.85),
            osc_global=(3.05e-20, 1.26e-22, -2e-21, 1e-21, -3e-22),
            osc_band={7: (5.6e9, 3.2e8, 1e7, -1e6)})
 
@@ -173,6 +173,55 @@ def test_garbled_fit_file_fails(tmp_path, edit):
     path.write_text(edit(path.read_text()))
     with pytest.raises(MeasureError):
         model.read_fit(path)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("mode_shift_hz")),
+    lambda text: text.replace("mode_shift_hz 19700000", "mode_shift_hz 19.7 MHz"),
+    lambda text: text.replace("mode_shift_hz 19700000", "mode_shift_hz 19700000 20100000"),
+    lambda text: text.replace("mode_shift_hz 19700000", "mode_shift_hz"),
+    lambda text: text.replace("mode_shift_hz 19700000", "mode_shift_hz fast"),
+    lambda text: text + "mode_shift_hz 19700000\n",
+])
+def test_bad_mode_shift_line_fails(tmp_path, edit):
+    path = tmp_path / "nelquad.fit"
+    model.write_fit(path, FIT)
+    assert "mode_shift_hz 19700000\n" in path.read_text()
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(MeasureError, match="mode_shift_hz"):
+        model.read_fit(path)
+
+
+def test_fit_without_a_measured_shift_says_so(tmp_path):
+    here = type("Here", (), {"name": "tt", "vdd": 1.2})()
+    blocks = {key: FIT[key] for key in ("icp_up", "icp_dn", "pfd_reset", "r_filter", "c1", "c2", "v_lo",
+                                        "v_hi", "v_hold", "hold_tau")}
+    path = tmp_path / "nelquad.fit"
+    model.write_fit(path, model.fit_record(here, blocks, FIT["osc_global"], FIT["osc_band"]))
+    assert "mode_shift_hz 0 is not measured" in path.read_text().splitlines()[0]
+    assert model.read_fit(path)["mode_shift_hz"] == 0.0
+    model.write_fit(path, model.fit_record(here, blocks, FIT["osc_global"], FIT["osc_band"], 19.7e6))
+    assert "not measured" not in path.read_text()
+    assert model.read_fit(path)["mode_shift_hz"] == pytest.approx(19.7e6)
+
+
+def tank(frequency, stop=3.5e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    return {"time": time, "tank_i": np.sin(2 * np.pi * frequency * time + 0.3)}
+
+
+def test_mode_shift_known_answer():
+    full, half = tank(5.70e9), tank(5.72e9)
+    assert model.mode_shift(full, half) == pytest.approx(20e6, abs=0.2e6)
+    assert model.mode_shift(half, full) == pytest.approx(-20e6, abs=0.2e6)
+
+
+def test_mode_shift_refuses_a_dead_or_far_run():
+    flat = {"time": np.arange(0, 3.5e-9, 2e-12), "tank_i": np.zeros(1750)}
+    with pytest.raises(MeasureError):
+        model.mode_shift(tank(5.70e9), flat)
+    with pytest.raises(MeasureError):
+        model.mode_shift(tank(5.70e9), tank(6.2e9))
 
 
 def test_loop_fit_curves_keep_the_lock_band():

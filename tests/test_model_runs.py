@@ -81,7 +81,7 @@ def benches(tmp_path_factory):
     return {"step": step_run, "lock": lock_run}
 
 
-def step_run(benches, fit=FIT, step=STEP, v_start=None, scale=None, cycles=10, shift=None):
+def step_run(benches, fit=FIT, step=STEP, v_start=None, scale=None, cycles=10, shift=None, half=False):
     records = fit_records(FIT)
     if v_start is None:
         v_start, _ = lock_point(records, BAND)
@@ -91,6 +91,8 @@ def step_run(benches, fit=FIT, step=STEP, v_start=None, scale=None, cycles=10, s
         command.append(f"+icp_scale={scale}")
     if shift is not None:
         command.append(f"+f_shift={shift}")
+    if half:
+        command.append("+half=1")
     print(" ".join(command[2:]))
     return subprocess.run(command, capture_output=True, text=True)
 
@@ -159,6 +161,43 @@ def test_frequency_shift_moves_fb_early(benches):
     assert control[-1] < control[0]
 
 
+def fit_with_shift(tmp_path, line):
+    """The tt fit with its mode_shift_hz record replaced by line, or dropped for None."""
+    lines = [text for text in FIT.read_text().splitlines() if not text.startswith("mode_shift_hz")]
+    if line is not None:
+        lines.append(line)
+    fit = tmp_path / "fit_shift.txt"
+    fit.write_text("\n".join(lines) + "\n")
+    return fit
+
+
+def test_half_mode_takes_the_fit_shift(benches, tmp_path):
+    records = fit_records(FIT)
+    shift = 1e6
+    fit = fit_with_shift(tmp_path, f"mode_shift_hz {shift:g}")
+    half, _ = errors_of(step_run(benches, fit=fit, step=0.0, half=True))
+    full, _ = errors_of(step_run(benches, fit=fit, step=0.0))
+    # the same as f_shift, in half mode only
+    f_vco = scalar(records, "f_ref") * scalar(records, "n_div")
+    assert half[0] == pytest.approx(-2 * shift / f_vco / scalar(records, "f_ref"), abs=0.05e-12)
+    assert abs(full[0]) < 0.05e-12
+    lower, _ = errors_of(step_run(benches, fit=fit_with_shift(tmp_path, "mode_shift_hz -1e6"), step=0.0,
+                                  half=True))
+    assert lower[0] == pytest.approx(-half[0], abs=0.05e-12)
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "no mode_shift_hz record"),
+    ("mode_shift_hz 19.7 MHz", "mode_shift_hz needs one number"),
+    ("mode_shift_hz", "mode_shift_hz needs one number"),
+    ("mode_shift_hz 1e9", "mode_shift_hz beyond 5 %"),
+])
+def test_bad_mode_shift_fails(benches, tmp_path, line, message):
+    result = step_run(benches, fit=fit_with_shift(tmp_path, line), step=0.0)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
 def test_garbled_fit_fails(benches):
     result = step_run(benches, fit=CASES / "fit_garbled.txt")
     assert result.returncode != 0
@@ -183,12 +222,12 @@ def test_fit_without_a_record_fails(benches, tmp_path):
 # Lock run with the controller
 
 def test_lock_from_reset(benches):
-    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=5.76e9", "+stop_us=12", "+after_lock_us=1"]
+    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=5.76e9", "+stop_us=16", "+after_lock_us=1"]
     print(" ".join(command[2:]))
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert 5.0 < float(figures["lock_us"]) < 12.0
+    assert 5.0 < float(figures["lock_us"]) < 16.0
     assert figures["band"] == str(BAND)
     assert figures["drift"] == "0"
 
