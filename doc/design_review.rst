@@ -242,8 +242,8 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
 
 A review of the loop with its controller and model read the netlists, RTL, benches and documents
 and the waveforms of a clean-clone sign-off run, and found faults between the parts that the rows
-could not see yet (R16 to R20). R17 (enable and mode changes while the clock runs) and R19 (the
-controller's own band and mode changes) are not repaired yet and stand in ``signoff/pending``.
+could not see yet (R16 to R20). R17 (enable and mode changes while the clock runs) is not repaired
+yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -293,12 +293,25 @@ controller's own band and mode changes) are not repaired yet and stand in ``sign
        ``tran_fb_rise_ps``). ``pfdcp``: spur_dbc with the real fb edge (-64.1, -63.3 and -65.2
        dBc). ``tests/test_loop_start.py`` (sign and factor of the static error).
    * - R19
-     - A band override, a new override value or a mode change takes effect in ACQUIRE and LOCK
-       without restarting the holdoff, timeout or lock windows, so a valid override to the next
-       band can raise error_oob. The hold wait is sized on 0.9 us against a measured 1.44 us at ss.
+     - A band override, a new override value or a mode change took effect in ACQUIRE and LOCK
+       without restarting the holdoff, timeout or lock windows. At ss an override to the next
+       faster band, with its lock point 30 mV above v_lo, overshoots to 2 mV below v_lo, and the
+       vwin rule then raised error_oob 0.27 us after the override (model). The model ignored
+       full_en and half_en, so the mode case passed by construction. The hold wait was sized on
+       0.9 us against a measured 1.44 us at ss, and the watchdog was ignored during start-up, so a
+       reference stop during the core's edge count wrapped the count and raised error_seq.
      - medium
-     - Not repaired yet.
-     - Pending (``controller_relock``, ``hold_settling``).
+     - A change of band_override, of BAND under the override or of the mode restarts the holdoff,
+       timeout and lock windows and clears locked until four clean windows, and restarts a trial
+       during the search. The first trial waits 3.56 us after hold closes (2.5 times the ss time
+       constant, at most 33 mV left from a rail). The watchdog restarts the core check during
+       start-up. The model bench measures the mode shift on transistors (about +20 MHz at tt and
+       ss) and the model applies it in half mode.
+     - ``logic`` bench on the ss fit: override_next_band, override_out_of_reach,
+       mode_half_relock, mode_full_relock and ref_stop_core_check; reg_half_mode on the tt fit.
+       Fault ``fault_override_holdoff`` fails logic_bench. ``model`` bench prints mode_shift_mhz,
+       and lock_time holds with the longer hold wait. ``tests/test_model_bench.py`` and
+       ``tests/test_model_runs.py`` (the mode_shift_hz record and its effect).
    * - R20
      - The loop bench took the gain at the lock point from a quadratic through 0.40, 0.60 and
        0.80 V: 319 MHz/V at ff (band 9, 0.616 V) against 367 and 356 MHz/V from runs 25 mV either

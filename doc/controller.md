@@ -7,8 +7,8 @@ domain. Every flop has an asynchronous reset on rst_n, and reset is released in 
 through its own two-flop synchroniser. The IP starts by itself, because CTRL.enable resets to 1.
 
 The RTL is synthesisable SystemVerilog, one module a file. You can check synthesis with
-`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,340
-generic cells with 250 flops and no latch. The SystemVerilog front end reports no warning.
+`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,421
+generic cells with 257 flops and no latch. The SystemVerilog front end reports no warning.
 
 | File | Module |
 |---|---|
@@ -80,11 +80,14 @@ band step above it, where the window has most room (v_hold lies near the bottom 
 search raises error_oob when the last band misses by more than one band step: band 15 still fast
 with a count of 66 or more, or band 1 slow with 60 or less and band 0 unmeasured.
 
-The hold switch settles vctrl with a time constant of about 0.9 us. The first trial therefore starts
-no earlier than 192 cycles (2.1 us) after hold closed, whether from reset, after a loss of lock or
-after the reference returns. A vctrl that starts at the 1.2 V rail is then within about 0.07 V of
-v_hold at the first trial and within 0.03 V one trial later, which is about a third and a seventh
-of a band step at tt.
+The hold switch settles vctrl with a time constant that the model bench measures as 1.13, 1.44 and
+0.86 us at tt, ss and ff. The first trial therefore starts no earlier than 320 cycles (3.56 us, 2.5
+times the ss time constant) after hold closed, whether from reset, after a loss of lock or after the
+reference returns. A vctrl that starts at a rail is then within 33 mV of v_hold at ss and 17 mV at tt
+when the first count opens. That is about a fifth of a band step at ss (0.17 V there) and 10 MHz,
+well inside the short count's resolution of 1.6 %. The figures come from the filter of each corner's
+fit file (R, C1, C2 with its load, and the hold time constant), with vctrl and C1 started together at
+vdd or at 0 V.
 
 ## Acquisition, lock and tracking
 
@@ -93,6 +96,15 @@ after every band step, vwin_lo or vwin_hi read in 8 cycles in a row steps the ba
 (slower) below v_lo, down (faster) above v_hi. This rule acts while acquiring, where a band picked on
 a count tie can settle outside vwin, and while locked, where it tracks drift. Each step while locked
 is counted in DRIFT.
+
+A change of CTRL.band_override, of BAND while the override is set, or of CTRL.mode is handled like a
+band step during acquisition. The holdoff, the timeout and the lock windows start again, locked
+clears, and lock returns only after four clean windows. A band change moves vctrl by about a band
+step (0.17 to 0.25 V) and overshoots the new point by about 30 mV for about a microsecond, and a mode
+change moves the frequency by about a third of a band step, so neither may be read by the vwin rule or
+the lock windows while it settles. During the search such a change starts the trial in progress
+again. With the override set the band is taken from BAND, and a step that the vwin rule asks for
+raises error_oob.
 
 Lock is declared when four windows of 64 cycles in a row each count 64 +-1 with vwin inside for the
 whole window. The windows follow each other every 73 cycles, so lock detection takes at least
@@ -114,26 +126,28 @@ parts as timed and as measured in the lock-time sweep (model, `make logic-sweep`
 | Part | Cycles | Time (us) |
 |---|---|---|
 | bias, start, edge count and sequence reads | 137 | 1.52 |
-| wait for hold settling, until 192 cycles after reset | 55 | 0.61 |
+| wait for hold settling, until 320 cycles after reset | 183 | 2.03 |
 | four trials of 16 settling, 64 counting and 8 reading cycles | 352 | 3.91 |
 | each long trial, 192 more cycles | 192 | 2.13 |
-| pump takeover to lock (four windows of 73 cycles and the loop's settling), measured | | 4.1 to 4.2 |
+| pump takeover to lock (four windows of 73 cycles and the loop's settling), measured | | 3.2 to 4.3 |
 
-The pump takes over 5.80 to 5.94 us after reset with no long trial, 7.9 to 8.3 us with one and 10.0
-to 10.4 us with two. Three long trials, which need three trials to read exactly 64, give about
-12.5 us and a lock at about 16.7 us. A tie that settles outside vwin adds the 1.16 us before its band
-step, which gives about 17.9 us. No target of the sweep needed such a step at tt.
+In the sweep the pump takes over 9.27 to 9.73 us after reset with one long trial and 11.36 to
+11.89 us with two. Every target of the sweep went long at least once. Three long trials, which need
+three trials to read exactly 64, give the worst search. The model bench meets it at 5.62 GHz at tt
+and at ff, where the pump takes over at 14.1 us and lock follows at 18.26 us. A tie that settles
+outside vwin adds about 1.16 us before its band step, which would give about 19.4 us. No target of the
+sweep or of the model bench needed such a step.
 
 ## Errors
 
 | Error | Raised when | Then |
 |---|---|---|
 | error_seq | fewer than 12 fb2 edges in 16 cycles, or the third Q-leads-I read | core off, hold closed |
-| error_oob | the search's last band misses by more than a band step, a step is asked past band 0 or 15, a step is asked while band_override is set, or no lock within 7.1 us of the pump taking over or of a band step | hold closed, pump off, core on |
+| error_oob | the search's last band misses by more than a band step, a step is asked past band 0 or 15, a step is asked while band_override is set, or no lock within 7.1 us of the pump taking over, of a band step or of a band or mode change | hold closed, pump off, core on |
 
 The output error is error_oob or error_seq. With band_override set the search is skipped and the band
 from BAND is used, so a target that this band cannot hold inside vwin raises error_oob at the first
-step the vwin rule asks for.
+step that the vwin rule asks for, 1.07 us after the override at the earliest.
 
 ## Reference watchdog
 
@@ -144,6 +158,13 @@ because the clk90 domain cannot act. When the reference returns, the flag is syn
 sets ref_lost and starts a new search, and an acknowledge back into the fb2 domain clears the flag.
 The flag is set in preference to the acknowledge, so a reference that stops again at once is still
 caught.
+
+The watchdog acts in every state. In START, EDGES and CHECK the core check starts again from the
+32-cycle wait, because an edge count that was open while clk90 stood still holds every fb2 edge of
+the stop and can wrap to fewer than 12 (a false error_seq) or pass a count that was never taken. The
+flag reaches clk90 two cycles after the reference returns, and at least the 8 reading cycles of a
+count are still to run then. While the core is off (BIAS, CORE_RESTART) fb2 stands still and no flag
+can be raised. In FAULT and IDLE the flag only sets ref_lost.
 
 ## Clock-domain crossing
 
@@ -168,14 +189,20 @@ sees the gate fall before the base of the next count is taken.
 ## Testbench
 
 The logic testbench (tb/logic_tb.sv) closes the loop around the real-number model (module
-nelquad_model) in Icarus and checks itself. The model reads the tt fit file in tests/cases/. The
-testbench drives the reference and the register port, sets the model's knobs at run time (core_dead,
-start_q_leads_i, f_shift) and takes the hold-point frequencies from the model's own curve. It stops
-at the first failing case, because the later cases start from the state the earlier ones left. It
-prints each case as it runs, then failures, oob_flagged and cpu_s.
+nelquad_model) in Icarus and checks itself. The testbench drives the reference and the register port,
+sets the model's knobs at run time (core_dead, start_q_leads_i, f_shift, start_delay_ns) and takes
+the hold-point frequencies from the model's own curve. It stops at the first failing case, because
+the later cases start from the state the earlier ones left. It prints each case as it runs, then
+failures, oob_flagged and cpu_s.
 
-`make logic` runs it with the reset test (tb/reset_tb.sv) through benches/logic.py, which is also the
-command bench `logic` of the sign-off. `make logic-sweep` runs the lock-time sweep below.
+`make logic` runs it twice through benches/logic.py, which is also the command bench `logic` of the
+sign-off. The first run takes every case but the relock cases on the tt test fit
+(tests/cases/fit_tt.txt). The second takes the relock cases alone (`+only=relock`) on the ss fit that
+the model bench wrote (tests/cases/fit_ss.txt), because ss has the smallest window (0.418 to
+0.722 V), the largest hold time constant and a band step of 0.17 V in vctrl. The reset test
+(tb/reset_tb.sv) follows. The bench prints the sum of both runs' failures, the first run's
+oob_flagged, the reset test's unknown_outputs and cpu_s. `make logic-sweep` runs the lock-time sweep
+below on the tt fit.
 
 | Case | Checks |
 |---|---|
@@ -183,18 +210,29 @@ command bench `logic` of the sign-off. `make logic-sweep` runs the lock-time swe
 | reset_mid_search | reset 5 us after release, during the search: every output at its reset value |
 | lock_5.76GHz, lock_5.90GHz, lock_5.62GHz | lock within 20 us, no error, the band searched is the fastest band slow at v_hold (or its neighbour within 0.6 % of a hold point), at most three long trials |
 | reg_ctrl, reg_status, reg_band, reg_unused | CTRL 0x01, STATUS 0x03 after lock, BAND reads the band in use, addresses 6 and 7 read 0 |
-| reg_trim, reg_half_mode | TRIM written and read back and on the trim outputs; mode 1 sets half_en and clears full_en without losing lock |
+| reg_trim, reg_half_mode | TRIM written and read back and on the trim outputs; mode 1 sets half_en and clears full_en, and each mode change clears locked within 0.1 us and locks again with no error |
 | ref_stop, ref_return_lock | reference stopped for 5 us: locked falls within 0.2 us, hold closed and pump off during the stop, ref_lost read after the return, lock again within 20 us |
 | drift | the model's oscillator drifts 150 MHz slow and back over 15 us: lock held, no error, at least two band steps, DRIFT equal to the steps seen |
 | reg_count | COUNT reads the low byte of 256 +-2 while locked |
-| reg_band_override | band 3 steps fast forced through BAND and CTRL: the band is held against vwin and error_oob is raised |
 | reg_restart, reg_enable | restart and enable clear the error, turn the core off and back on, and pass the sequence check |
 | frequency_jump, jump_lock | target 5.62 to 6.07 GHz while locked: lock lost within 10 us, new search, lock within 20 us on another band |
-| tie_band7_-0.3step, tie_band7_+0.3step, tie_outcomes | targets 0.3 band step either side of band 7's hold point lock within 20 us, and between them long counts resolve both fast and slow |
+| tie_band7_-0.3step, tie_band7_+0.3step, tie_outcomes | targets 0.3 band step either side of band 7's hold point lock within 20 us, and between them long counts resolve both fast and slow; a target whose search does not go long is run again with the core started a quarter of an fb2 cycle later, up to three times |
 | no_lock_timeout | pump dead and the oscillator moved 4 % once the pump takes over: error_oob from the timeout, 7.1 us after the pump took over |
 | oob_below_band15, oob_above_band0 | targets 0.75 band step beyond the reach of band 15 at v_lo and of band 0 at v_hi raise error_oob, not error_seq, with no lock; oob_flagged is 1 when both do |
 | dead_core | a core that never starts raises error_seq with seq_ok low |
 | q_leads_i_twice, q_leads_i_thrice | two Q-leads-I starts: two restarts, then seq_ok; three: error_seq at the third, core off |
+
+The relock cases run on the ss fit. Their target puts the lock point of one band 30 mV above v_lo,
+and the search picks the next slower band (the home band), whose lock point is a band step higher.
+The band pair is the one whose target lies nearest 5.76 GHz.
+
+| Case | Checks |
+|---|---|
+| relock_lock, relock_band | lock from reset within 20 us on the home band |
+| mode_half_relock, mode_full_relock | full to half mode with the fit's mode shift, then back: locked clears within 0.1 us, lock returns with no error |
+| override_next_band | BAND set to the next faster band, then CTRL.band_override: locked clears, lock returns on that band with no error, although vctrl overshoots below v_lo on the way |
+| override_out_of_reach | BAND changed to three bands faster than home with the override still set: error_oob, not error_seq, on the overridden band |
+| ref_stop_core_check | after a restart, the reference stops 4 cycles into the core's 16-cycle edge count for 250 fb2 cycles, which would wrap the count to about 10: no error_seq, ref_lost read 1 us after the return, lock within 20 us of the return |
 
 The reset test (tb/reset_tb.sv) holds rst_n low with clk90 stopped and every other input unknown,
 then with clk90 and fb2 running, then releases reset with vwin and seq still unknown for 60 cycles. It
@@ -202,43 +240,57 @@ counts the outputs that show an X or Z bit at any of these points and prints unk
 
 ## Results
 
-Every figure here comes from the model (the real-number model with the controller RTL in Icarus) with
-the fit file tests/cases/fit_tt.txt (tt). The first table is from
-`signoff sim signoff/nelquad.toml logic --corner tt`, which runs the same script as `make logic`.
+Every figure here comes from the model (the real-number model with the controller RTL in Icarus),
+with the fit file tests/cases/fit_tt.txt (tt) or, for the relock cases, tests/cases/fit_ss.txt (ss).
+The table is from `make logic`, which runs the same script as
+`signoff sim signoff/nelquad.toml logic --corner tt`. That sign-off run read the same figures
+(failures 0, oob_flagged 1, unknown_outputs 0, 15.7 CPU seconds).
 
-| Figure | Value |
-|---|---|
-| failures | 0 (29 checks) |
-| oob_flagged | 1 |
-| unknown_outputs | 0 |
-| lock from reset at 5.76 GHz, after reset in mid-search | 9.27 us |
-| lock at 5.90 GHz from reset, 5.62 GHz from reset | 11.14 us, 12.53 us |
-| locked falling after the reference stops | 0.130 us |
-| lock after the reference returns | 12.23 us |
-| lock after the jump to 6.07 GHz, hold closing on vctrl at 1.20 V | 14.09 us from the jump, on band 2 as the search rule predicts |
-| ties 0.3 step either side of band 7's hold point | 11.45 us and 14.33 us, long counts resolved fast twice and slow once |
-| error_oob, 0.75 step beyond band 15 and beyond band 0 | 7.86 us and 6.36 us after reset |
-| error_oob from the no-lock timeout | 7.11 us after the pump took over |
-| error_seq, dead core and three Q-leads-I starts | 1.37 us and 3.28 us after reset |
-| CPU, both benches with their compiles | 15.2 s |
+| Figure | Fit | Value |
+|---|---|---|
+| failures | tt, ss | 0 (29 checks on tt, 7 on ss) |
+| oob_flagged | tt | 1 |
+| unknown_outputs | | 0 |
+| lock from reset at 5.76 GHz, after reset in mid-search | tt | 10.70 us |
+| lock at 5.90 GHz from reset, 5.62 GHz from reset | tt | 13.32 us, 10.97 us |
+| half mode and back, each a relock (mode shift 20.2 MHz) | tt | 3.34 us and 3.34 us after the write |
+| locked falling after the reference stops | tt | 0.135 us |
+| lock after the reference returns | tt | 10.71 us |
+| lock after the jump to 6.07 GHz, hold closing on vctrl at 1.20 V | tt | 15.44 us from the jump, on band 2 as the search rule predicts |
+| ties 0.3 step either side of band 7's hold point | tt | 12.89 us, and 14.94 us at the second core start, long counts resolved fast twice and slow once |
+| error_oob, 0.75 step beyond band 15 and beyond band 0 | tt | 9.45 us and 7.64 us after reset |
+| error_oob from the no-lock timeout | tt | 7.11 us after the pump took over |
+| error_seq, dead core and three Q-leads-I starts | tt | 1.37 us and 3.28 us after reset |
+| relock target, lock from reset on band 5 | ss | 5.7311 GHz, 14.95 us, vctrl 0.622 V |
+| half mode and back (mode shift 19.7 MHz) | ss | relock 3.36 us each, vctrl 0.553 to 0.632 V on the way |
+| override from band 5 to band 4 (lock point 0.448 V) | ss | relock 4.18 us, vctrl down to 0.416 V against v_lo 0.418 V, no error |
+| override on to band 2 | ss | error_oob 1.18 us after the write, vctrl 0.103 V |
+| reference stopped 2.92 us inside the core's edge count | ss | no error_seq, ref_lost set, lock 10.38 us after the return |
+| CPU, both runs and the reset test with their compiles | | 15.1 s |
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
 targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
 Only the controller is reset between runs, so each run starts with vctrl where the run before left it.
-Every run locked with no error on the band the search rule predicts, with at most two long trials.
-The worst lock was 14.49 us (band 8's hold point plus 0.3 step), and the sweep took 29.8 CPU seconds.
-No target at tt needed a band step during acquisition, because the search leaves vctrl between
-v_hold less a third of a step and v_hold plus one step, inside vwin at this fit.
+Every run locked with no error on the band the search rule predicts, with one or two long trials.
+The worst lock was 15.91 us (5.68 GHz), and the sweep took 26.7 CPU seconds. No target at tt needed a
+band step during acquisition, because the search leaves vctrl between v_hold less a third of a step
+and v_hold plus one step, inside vwin at this fit.
 
 The model costs about 0.08 CPU seconds for each microsecond simulated with the core running (10 us of
 the model alone, locked, 0.83 s), and the controller alone about 0.006 (40 us, 0.23 s), so the
 model sets the bench's CPU time. The CPU figures vary by about a third with the load of the machine.
 
 A copy of the counter whose gate is one clk90 cycle short fails count_crossing in 22 of its 41
-windows. A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset test. With
-the planted fault (tests/faults/search_compare.patch, applied to a copy outside the repository) the
-bench stops at lock_5.76GHz, where the search picks band 15 instead of band 7, with failures = 1 in
-2.8 CPU seconds.
+windows. A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset
+test. The planted faults were applied to a copy of this version (`git archive`) and run with
+`python3 benches/logic.py`. With tests/faults/search_compare.patch both runs stop at their first lock
+(lock_5.76GHz and relock_lock), where the search picks band 15, with failures = 2 in 2.7 CPU seconds.
+With tests/faults/override_holdoff.patch the ss run stops at override_next_band, where error_oob
+rises 0.27 us after the override, with failures = 1 in 11.5 CPU seconds. The relock cases on the
+former RTL (a scratch copy that carries on past a failure) fail mode_half_relock and
+mode_full_relock (locked never falls), override_next_band (error_oob after 0.27 us),
+override_out_of_reach (which starts from the error that the case before left) and
+ref_stop_core_check (error_seq, the count wrapped).
 
 ## Design notes
 
@@ -248,3 +300,10 @@ bench stops at lock_5.76GHz, where the search picks band 15 instead of band 7, w
 | With band_override the loop stayed locked with vctrl far outside vwin | The vwin rule was switched off by the override | A step asked while the band is overridden raises error_oob |
 | A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries each band's slope on below v_lo, so with vctrl near 0 V the band came within 0.8 % of the target, the 256-cycle count stayed within 2 and the vwin rule stepped the band while lock held | Not a fault of the controller; the jump case uses 8 %, which no band follows |
 | The fb2 domain stayed unknown in the first bench runs | rst_n started low at time 0, so no reset edge reached flops whose clock was not running | The bench starts rst_n unknown, so the first reset is an edge; the reset test covers the stopped clock |
+| At ss an override to the next faster band, with its lock point 30 mV above v_lo, raised error_oob 0.27 us after the write (design review R19) | The override took effect without restarting the holdoff, so the vwin rule read the overshoot below v_lo (0.416 V against 0.418 V), and any step with the override set is out of band | A change of the override, of BAND under it or of the mode restarts the holdoff, timeout and lock windows and clears locked |
+| The former override case jumped three bands and was built to end in error_oob, so it could not show that a valid override works | The case predates the relock | Replaced by override_next_band and override_out_of_reach on the ss fit, where the band step and the hold time constant are largest |
+| The mode case passed by construction, and its check that locked stays high no longer holds | The model ignored full_en and half_en, and a mode change now relocks by design | The model adds the measured mode shift in half mode, and reg_half_mode checks the relock after each change |
+| A reference stop during the core's edge count raised error_seq | The watchdog acted only in the search and later, so the count kept the 250 fb2 edges of the stop and wrapped to about 10 | The watchdog restarts the core check in START, EDGES and CHECK |
+| The first trial after a loss of lock could see up to 87 mV of hold error at ss | The hold wait of 192 cycles was sized on 0.9 us, where the model bench measures 1.44 us at ss | The wait is 320 cycles (3.56 us), which leaves at most 33 mV |
+| With the 320-cycle wait tie_band7_+0.3step read no tie, so tie_outcomes saw no slow long count | Whether a count reads exactly 64 depends on the phase of fb2 at the window, which the controller's cycle counts set | The tie cases run a target again with the core started a quarter of an fb2 cycle later until its search goes long (once at +0.3 step) |
+| tests/test_model_runs.py's lock from reset at 5.76 GHz missed its 12 us bound (13.63 us) | The longer hold wait and one long trial | The bound is 16 us, inside the 20 us row |

@@ -16,7 +16,7 @@ edges are placed within about 1 fs of their true time, which the phase-step comp
 | Block | Model |
 |---|---|
 | T5 | clk90 toggles on every rising reference edge (clk90 = ref / 2) |
-| Oscillator | phase in VCO cycles, d(phase)/dt = f(band, vctrl) + f_shift, floored at 100 MHz |
+| Oscillator | phase in VCO cycles, d(phase)/dt = f(band, vctrl) + f_shift, plus mode_shift_hz while half_en is 1 and full_en is not, floored at 100 MHz |
 | Dividers | fb rises each time the phase gains n_div cycles and falls n_div / 2 cycles later at the frequency of the rise. fb2 toggles on every fb rise (T4). |
 | pfd | up is set by a rising reference edge and dn by a rising fb edge. Once both are set, both clear pfd_reset after the later edge, and edges during that pulse are lost. |
 | Pump | i = icp_scale (icp_up up - icp_dn dn) into vctrl while cp_en is 1 and hold is 0, else 0 |
@@ -24,12 +24,18 @@ edges are placed within about 1 fs of their true time, which the phase-step comp
 | Hold switch | R_hold = hold_tau / C1 - R, so that the slow time constant (R + R_hold) C1 equals hold_tau. A hold_tau below R C1 gives 100 ohm and a printed note. |
 | vwin | At every falling clk90 edge, vwin_lo = (vctrl < v_lo) and vwin_hi = (vctrl > v_hi). Both are unknown until the first falling edge. |
 | Sequence flop | seq is 0 while core_en is low. While the core runs and seq_en is 1, it reads 1 for an I-leads-Q start and 0 for a Q-leads-I start, and it holds its value while seq_en is 0. |
-| Core start | The core starts 3 ns after core_en rises (START_DELAY_NS) from phase 0 and stops at once when core_en falls. fb and fb2 then hold their levels. |
+| Core start | The core starts 3 ns after core_en rises (start_delay_ns) from phase 0 and stops at once when core_en falls. fb and fb2 then hold their levels. |
 
 The oscillator curve of a band comes from its osc_band record, f = C0 + C1 v + C2 v^2 + C3 v^3, or
 from the osc_global record, 1/f^2 = A + B band + G1 v + G2 v^2 + G3 v^3. Outside osc_range the curve
 is carried on as a straight line with its slope at the edge. vctrl and C1 are clamped to 0 and vdd at
 every event, which stands in for the pump running out of headroom at the rails.
+
+The mode shift is the frequency in half mode less that in full mode at the same band and vctrl. In
+half mode the out buffers are off and no longer load the tanks, and D3 and the half-rate buffers run
+behind the int Q buffer. The model bench measures it on one band and level (band 7 at 0.60 V) and the
+model adds it as a constant on every band and level. It takes effect at the next event after full_en
+or half_en changes, as a change of f_shift does.
 
 ## Fit file
 
@@ -49,6 +55,7 @@ not a positive frequency at every band ends the run with a non-zero exit and the
 | r_filter OHM, c1 F, c2 F | loop filter; c2 includes the load of the core, pump and comparators on vctrl | 9e3, 55e-12, 1.0e-12 |
 | v_lo V, v_hi V | vwin thresholds | 0.40, 0.80 |
 | v_hold V, hold_tau S | hold level and its settling time constant | 0.475, 0.9e-6 |
+| mode_shift_hz HZ | frequency in half mode less that in full mode, within 5 % of n_div f_ref | 20.2e6 |
 | osc_range VMIN VMAX | span of the measured curves | 0.40 0.80 |
 | osc_global A B G1 G2 G3 | curve of every band without its own record | see the file |
 | osc_band BAND C0 C1 C2 C3 | curve of one measured band | band 7 |
@@ -56,7 +63,15 @@ not a positive frequency at every band ends the run with a non-zero exit and the
 The tt test input (tests/cases/fit_tt.txt) is made from the loop values of the plan (nelquad
 architecture, Loop) and an oscillator fitted to the first loop's figures: band 8 gives 5.69 GHz at 0.60 V, the band step is 65 MHz there,
 bands 0 to 15 span 6.28 to 5.29 GHz at 0.60 V, and band 7 reaches 5.76 GHz at 0.6154 V with
-316 MHz/V. tests/cases/fit_garbled.txt is the same file with a unit after the C2 value.
+316 MHz/V. Its mode shift is the 20.17 MHz that the model bench measured at tt (`signoff sim
+signoff/nelquad.toml model --corner tt`, schematic), because the plan gives none.
+tests/cases/fit_garbled.txt is the same file with a unit after the C2 value. tests/cases/fit_ss.txt
+is the fit file of the model bench at ss, copied unchanged under a first line that names its run, and
+the logic bench's relock cases read it.
+
+The loop bench writes its fit file through the same functions and never changes mode, so it calls
+`fit_record` without a mode shift. The record then holds 0 and the file's first line says that the
+value is not measured.
 
 ## Ports and knobs
 
@@ -66,7 +81,7 @@ port is the escaped name `\ref `, and you connect it as `.\ref (ref_clock)`.
 | Port | Direction | Meaning |
 |---|---|---|
 | \ref | in | reference clock from the testbench |
-| core_en, cp_en, hold, full_en, half_en, seq_en, band[3:0] | in | controls from the controller (full_en and half_en do not change the model) |
+| core_en, cp_en, hold, full_en, half_en, seq_en, band[3:0] | in | controls from the controller (full_en and half_en select the mode shift) |
 | fb, fb2, clk90 | out | feedback, feedback / 2, reference / 2 |
 | seq, vwin_lo, vwin_hi | out | sequence flop and window comparators |
 | vctrl, f_vco | out (real) | vctrl and the oscillator frequency, updated at every event |
@@ -77,12 +92,15 @@ port is the escaped name `\ref `, and you connect it as `.\ref (ref_clock)`.
 | start_q_leads_i | START_Q_LEADS_I | +start_q_leads_i=N | the first N starts come up Q-leads-I |
 | icp_scale | ICP_SCALE | +icp_scale=X | pump currents times X |
 | f_shift | | +f_shift=HZ | Hz added to the oscillator |
+| start_delay_ns | START_DELAY_NS | | delay from core_en to the core's first cycle (3 ns) |
 
 The knobs serve the cases of the design review (Design review of the plan). A dead core (R5) gives
 no fb or fb2 edges, so the controller's start check sees none, and seq stays 0. A step run with
 step_ps=0 is the twin of a stepped run (R6), and icp_scale scales the loop gain for the step
 comparison (R7). When the reference stops (R8), the pfd keeps dn on from the next fb rise, so the
-pump pulls vctrl down while cp_en is high, and fb2 keeps running from the oscillator.
+pump pulls vctrl down while cp_en is high, and fb2 keeps running from the oscillator. start_delay_ns
+moves the phase of fb2 against the controller's count windows, which the logic bench's tie cases use
+to force a count of exactly 64.
 
 The fit path is the parameter FIT or the plusarg +fit=PATH. Every knob is a variable that a testbench
 can also write at run time (for example `model.f_shift = -1e6`), and the model takes the change at
@@ -107,7 +125,8 @@ band, and reference edges come every 1 / f_ref from 2 ns on. The pump is enabled
 the second edge, and every edge from the fourth on is delayed by step_ps. One line is printed for each
 edge from the third on, `cycle K error_ps E vctrl_v V`, with K from 1, so cycle 1 is the last edge
 before the step. E is the fb rise nearest the edge less the edge (positive when fb lags), and V is
-vctrl half a reference cycle after the edge. The last line is `cpu_s = X`.
+vctrl half a reference cycle after the edge. The last line is `cpu_s = X`. With +half=1 the run holds
+half_en high and full_en low, so the fit's mode shift applies.
 
 The lock run drives the reference at target / n_div, releases reset 210 ns after time 0 and runs for
 stop_us after the release (40 by default). With +after_lock_us=X it stops X us after the lock instead,
@@ -116,12 +135,14 @@ if that comes first, which saves most of the CPU time of a sweep over targets. I
 `drift` (the DRIFT register at the end). It exits non-zero if error rises at any time after the
 release or locked never rises.
 
-tests/test_model_runs.py compiles both benches and checks them in about 3 s (11 tests): a run without a step
+tests/test_model_runs.py compiles both benches and checks them in about 3 s (16 tests): a run without a step
 holds the error within 0.1 ps, a step of +100 ps and one of -100 ps are corrected the right way, the
 response follows a linear model of the same loop within 1 ps in every cycle, twice the pump current
 leaves less than half the error after nine cycles, an f_shift of +1 MHz moves fb 1.929 ps early in
-the two cycles before the pump acts, a garbled, missing or incomplete fit file
-fails, the lock run locks at 5.76 GHz on band 7, and a target of 6.5 GHz fails with error raised.
+the two cycles before the pump acts, a mode shift of +1 MHz does the same in half mode alone and
+one of -1 MHz the opposite, a garbled, missing or incomplete fit file fails, a missing, garbled,
+empty or out-of-range mode_shift_hz record fails, the lock run locks at 5.76 GHz on band 7 within
+16 us, and a target of 6.5 GHz fails with error raised.
 
 ## Results
 
@@ -152,13 +173,13 @@ step run takes 0.03 CPU seconds.
 
 | Target | lock_us | band | drift | CPU (s) |
 |---|---|---|---|---|
-| 5.62 GHz | 12.431 | 9 | 0 | 2.8 |
-| 5.76 GHz | 9.268 | 7 | 0 | 2.9 |
-| 5.90 GHz | 13.924 | 5 | 0 | 2.9 |
+| 5.62 GHz | 13.979 | 9 | 0 | 2.7 |
+| 5.76 GHz | 13.634 | 7 | 0 | 2.8 |
+| 5.90 GHz | 13.317 | 5 | 0 | 2.4 |
 
-Each run is 40 us with the default stop_us. With +after_lock_us=2 the run at 5.76 GHz ends at
-11.5 us and takes 0.6 CPU seconds. The CPU seconds were taken with a load average of 7 to 9
-on the machine, and they move by about 20 % between repeated runs.
+Each run is 40 us with the default stop_us, on the controller with its 320-cycle hold wait. With
++after_lock_us=2 the run at 5.76 GHz ends at 15.6 us and takes 1.2 CPU seconds. CPU seconds on this
+machine move by about 20 % between repeated runs.
 
 ### Hold switch
 
@@ -171,7 +192,9 @@ where v_hold is 0.480 V and is pulled 13 mV high.
 
 The Simpson substep grows to 8 ns as the fast filter mode decays, and is bounded by an error of
 1e-6 VCO cycles a substep for a gain up to 1 GHz/V. A tight reference with the substep held to at
-most 0.2 ns (and a tolerance of 1e-12 cycles) was run against it.
+most 0.2 ns (and a tolerance of 1e-12 cycles) was run against it. The lock runs in this table were
+made on the controller's former 192-cycle hold wait, so their lock times differ from the table
+above. They compare the two integrations on the same controller.
 
 | Run | Model | Result | CPU (s) |
 |---|---|---|---|
@@ -193,7 +216,8 @@ CPU time excludes the testbench's report.
 - The dividers, the pfd and T5 have no delay, so fb rises exactly n_div VCO cycles apart and the pfd
   sees the reference edge at the testbench's time.
 - There is no noise, no start-up transient of the core amplitude and no pulling of the oscillator by
-  the serializer load or the output mode.
+  the serializer load. The mode shift is one constant, taken on band 7 at 0.60 V, and the change of
+  mode is a step of frequency, with no dip of vbn (design review R17).
 - The core oscillates on the same curve after a Q-leads-I start as after a good one.
 - vctrl is clamped at the rails only at events, so between two events it can pass a rail by the
   charge of one event interval.
@@ -207,3 +231,4 @@ CPU time excludes the testbench's report.
 | A 7,200-cycle step run took 290 s | The testbench searched every fb edge for each reference edge | One pass over both sorted lists |
 | The preset step run started at v_hold | The preset moved the state along the old filter segment after setting vctrl | The preset starts a new segment before any move |
 | A change of f_shift reached back to the previous event, up to one reference cycle early | The oscillator read the knob directly, so the integral up to the change already used its new value | The segment takes a copy of f_shift when it starts |
+| The logic bench's mode case passed by construction | full_en and half_en did not change the model | The fit file carries the measured mode shift, which the model adds in half mode; a fit without it fails to read |
