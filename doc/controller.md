@@ -81,13 +81,14 @@ search raises error_oob when the last band misses by more than one band step: ba
 with a count of 66 or more, or band 1 slow with 60 or less and band 0 unmeasured.
 
 The hold switch settles vctrl with a time constant that the model bench measures as 1.13, 1.44 and
-0.86 us at tt, ss and ff. The first trial therefore starts no earlier than 320 cycles (3.56 us, 2.5
-times the ss time constant) after hold closed, whether from reset, after a loss of lock or after the
-reference returns. A vctrl that starts at a rail is then within 33 mV of v_hold at ss and 17 mV at tt
-when the first count opens. That is about a fifth of a band step at ss (0.17 V there) and 10 MHz,
-well inside the short count's resolution of 1.6 %. The figures come from the filter of each corner's
-fit file (R, C1, C2 with its load, and the hold time constant), with vctrl and C1 started together at
-vdd or at 0 V.
+0.89 us at tt, ss and ff (Loop model, Results). The first trial therefore starts no earlier than
+320 cycles (3.56 us, 2.5 times the ss time constant) after hold closed, whether from reset, after a
+loss of lock or after the reference returns. A vctrl that starts at a rail is then within 33 mV of
+v_hold at ss and 17 mV at tt when the first count opens. At ss that is a fifth of a band step
+(0.17 V there) and about 11 MHz, well inside the short count's resolution of 1.6 %. These residuals
+were computed from the two-node hold circuit of each corner's fit file (R, C1, C2 with its load and
+the hold time constant), with vctrl and C1 starting together at vdd or at 0 V, and vdd is the worse
+start at both corners.
 
 ## Acquisition, lock and tracking
 

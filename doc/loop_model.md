@@ -23,6 +23,7 @@ Every measurement is a transistor run on the corner's header and cells, made thr
 | hold_tau | bias, pump and filter with hold closed, vctrl and C1 started at 0.85 V, 400 ns | slope of log(vctrl - v_hold) from 60 to 400 ns |
 | pfd_reset | pfd loaded by the pump, both inputs on the same reference through 100 ohm, three cycles | time a cycle with up and dn both above vdd/2 |
 | osc_band, osc_global | the core with its coils, four tank buffers, D1, D3, the sequence flop and the serializer loads, at a fixed vctrl, 3.5 ns at 50 steps a cycle and reltol 1e-3 | frequency of the I tank over the last 8 cycles |
+| mode_shift_hz | the same deck on the reference band at 0.60 V in half mode (full_en low, half_en high), against the full-mode run of the reference band at 0.60 V | half-mode frequency less full-mode frequency, each over the last 8 cycles |
 
 The ramped filter run stands for a small-signal run, because its 0.1 V swing leaves the rppd and cmim
 values at those of 0.60 V. vctrl also carries the varactors' channel capacitance (their gates sit on
@@ -30,6 +31,20 @@ the tanks, which the coils hold at vdd at loop frequencies), the pump's output s
 comparator inputs. At tt this load is 0.64 pF at the lock point of band 7 (0.45 to 0.77 pF over the
 window), so C2 in the loop is about 1.65 pF, not the filter's 1.0 pF. The load is a small-signal
 value at the operating point, with the core not oscillating.
+
+### Mode shift
+
+In half mode the out buffers are off and D3 runs. The out buffers' input pairs then no longer load
+the tanks as running devices, so the oscillator runs faster at the same band and vctrl. The bench
+takes this from one extra run of its oscillator deck in half mode, on the reference band at 0.60 V,
+which lies inside the window at every corner, and the full-mode run at the same level that the
+reference band needs anyway. Both runs are the same deck but for the two enables, so the trapezoidal
+period error and the unsettled amplitude at 3.5 ns fall out of the difference. The deck holds the
+stages that the tank buffers drive (D1, D3 and the sequence flop) but not D2, the level converter, the
+TSPC dividers or the half-rate output buffers, which load D1 and D3 rather than the tanks. The model
+adds the shift as one constant on every band and level, and the logic bench's mode cases use it. The
+bench prints it as `mode_shift_mhz`, which gates nothing. The extra run costs 9 to 13 CPU seconds a
+corner.
 
 ### Oscillator
 
@@ -180,16 +195,18 @@ judged against the sampled real-number model.
 
 ## Results
 
-Model figures of the model bench in the clean-clone run of `.ci/run` started at 13:59 on 21 December
-2026 (schematic blocks, the linear model for bandwidth and peaking, the real-number model with the
-controller's RTL for lock), with the 169 uA pump, the window of 11/30 to 19/30 of vdd widened by the
-comparators' 5 mV allowance, the gain from the spline through the reference runs, and the vctrl load
-in C2. The pump, filter, hold and reset figures are the blocks' and did not change with this version.
+Model figures of the model bench in `signoff sim signoff/nelquad.toml model --corner tt` (and ss, ff)
+on this version, run on 21 December 2026 after the relock repair (schematic blocks, the linear model
+for bandwidth and peaking, the real-number model with the controller's RTL for lock), with the 169 uA
+pump, the window of 11/30 to 19/30 of vdd widened by the comparators' 5 mV allowance, the gain from
+the spline through the reference runs, and the vctrl load in C2. Every figure but the mode shift,
+lock_us and the CPU equals that of the clean-clone run started at 13:59 the same day.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Icp R (V) | 1.507 | 1.370 | 1.671 |
 | vctrl load beside C2 (pF) | 0.708 | 0.668 | 0.753 |
+| hold time constant (us) | 1.134 | 1.444 | 0.891 |
 | bands the search can pick | 4 to 9 | 2 to 7 | 6 to 12 |
 | lowest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 222 (band 9) | 226 (band 7) | 200 (band 12) |
 | highest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 403 (band 4) | 389 (band 2) | 386 (band 6) |
@@ -197,8 +214,15 @@ in C2. The pump, filter, hold and reset figures are the blocks' and did not chan
 | bw_mhz (the end with the smaller margin) | 2.23 | 2.06 | 4.42 |
 | peaking_db | 1.17 | 1.05 | 1.38 |
 | window_overlap_pct (window narrowed by 5 mV at each end) | 64.0 | 45.5 | 100.3 |
-| lock_us | 16.54 | 16.20 | 14.62 |
-| cpu_s, of which the lock runs | 143, 18 | 153, 19 | 178, 19 |
+| mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +20.17 | +19.67 | +19.89 |
+| lock_us (worst target) | 18.26 (5.62 GHz) | 17.61 | 18.26 (5.62 GHz) |
+| cpu_s, of which the lock runs | 146, 21 | 161, 19 | 199, 20 |
+
+lock_us grew from 16.54, 16.20 and 14.62 us with the controller's longer hold wait (320 instead of
+192 cycles, Controller, Band search). At tt and ff the worst target, 5.62 GHz, took three
+long trials, the most that the search allows, and the pump took over at 14.1 us. The half-mode run
+took 10.1, 9.3 and 12.9 CPU seconds at tt, ss and ff. The CPU seconds of a deck move by up to about
+40 % between runs on this machine, so the totals do not show the extra run by themselves.
 
 The first version of this loop (200 uA, window 1/3 to 2/3 of vdd, C2 alone) read 2.60 to 4.80, 2.12 to
 4.36 and 2.35 to 5.32 MHz and missed bandwidth_high at tt and ff. The repair is recorded in the pump
