@@ -283,12 +283,12 @@ module logic_tb;
     check("count_crossing", bad == 0, $sformatf("41 windows at fb2 / clk90 from 0.900 to 1.100, %0d outside the floor and ceiling", bad));
   endtask
 
-  // Target 5.76 GHz: reset in mid-search, then registers, reference stop, drift, override,
+  // Target 5.76 GHz: reset in mid-search, then registers, mode changes, reference stop, drift,
   // restart and enable, each from the state the one before left.
   task automatic chain_576();
     real at_us, t_stop, fall_us, relock_us, v_low, v_high;
     logic [7:0] value, status;
-    int band_locked, steps_seen;
+    int steps_seen;
     bit ok, in_search, reset_values, hold_closed;
 
     // reset in mid-search
@@ -309,7 +309,6 @@ module logic_tb;
     check("reset_mid_search", in_search && reset_values,
           $sformatf("searching when reset %0d, outputs at reset values %0d", in_search, reset_values));
     judge_lock("lock_5.76GHz", 5.76e9, at_us);
-    band_locked = band;
 
     // read back after lock
     reg_read(3'd0, value);
