@@ -245,7 +245,7 @@ Every figure here comes from the model (the real-number model with the controlle
 with the fit file tests/cases/fit_tt.txt (tt) or, for the relock cases, tests/cases/fit_ss.txt (ss).
 The table is from `make logic`, which runs the same script as
 `signoff sim signoff/nelquad.toml logic --corner tt`. That sign-off run read the same figures
-(failures 0, oob_flagged 1, unknown_outputs 0, 15.7 CPU seconds).
+(failures 0, oob_flagged 1, unknown_outputs 0, 15.5 CPU seconds).
 
 | Figure | Fit | Value |
 |---|---|---|
