@@ -6,7 +6,7 @@ XM1 an inp src vss sg13_lv_nmos w=4u l=0.13u ng=2 $ switches the divider's 0.6 V
 XM2 ap inn src vss sg13_lv_nmos w=4u l=0.13u ng=2 $ switches the divider's 0.6 Vppd
 XR1 vdd an vss rppd w=1u l=5u $ about 1.4 kohm, 0.4 V swing
 XR2 vdd ap vss rppd w=1u l=5u $ balances the divider's load
-XM3 src tg vss vss sg13_lv_nmos w=15u l=0.5u ng=3 $ 0.3 mA from the 100 uA reference
+XM3 td vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=3 $ 0.3 mA from the 100 uA reference
 
 * coupling into an inverter biased at its own threshold
 XC1 an x cap_cmim w=5u l=5u $ about 40 fF, ten times the inverter input
@@ -33,6 +33,5 @@ XM16 out z vss vss sg13_lv_nmos w=2u l=0.13u $ drives the TSPC clock
 * tail enable
 XM17 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
 XM18 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter
-XM19 vbn en tg vss sg13_lv_nmos w=2u l=0.13u $ passes vbn, carries no DC current
-XM20 tg enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the tail off
+XM19 src en td vss sg13_lv_nmos w=20u l=0.13u ng=2 $ switches the tail's drain as in the buffer, 15 mV at 0.25 mA, ss
 .ends cml2cmos

@@ -12,7 +12,7 @@ XM5 in ip mb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ latch pair, 
 XM6 ip in mb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ latch pair, twice the tracking pair for hold gain at ss
 XR1 vdd ip vss rppd w={2u*scale} l=3.5u $ about 490 ohm over scale, loop gain near 3
 XR2 vdd in vss rppd w={2u*scale} l=3.5u $ about 490 ohm over scale, loop gain near 3
-XM7 tm tg vss vss sg13_lv_nmos w={75u*scale} l=0.5u ng={15*scale} $ 1.5 mA nominal times scale, about 1.2 mA at the tail's own drain voltage
+XM7 tmd vbn vss vss sg13_lv_nmos w={75u*scale} l=0.5u ng={15*scale} $ 1.5 mA nominal times scale, about 1.2 mA at the tail's own drain voltage
 
 * slave latch, tracks while ckn is high
 XM8 sa ckn ts vss sg13_lv_nmos w=12u l=0.13u ng=6 $ as the master
@@ -23,11 +23,10 @@ XM12 qn qp sb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ as the mast
 XM13 qp qn sb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ as the master
 XR3 vdd qp vss rppd w={2u*scale} l=3.5u $ as the master
 XR4 vdd qn vss rppd w={2u*scale} l=3.5u $ as the master
-XM14 ts tg vss vss sg13_lv_nmos w={75u*scale} l=0.5u ng={15*scale} $ as the master
+XM14 tsd vbn vss vss sg13_lv_nmos w={75u*scale} l=0.5u ng={15*scale} $ as the master
 
 * tail enable
-XM15 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
-XM16 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter
-XM17 vbn en tg vss sg13_lv_nmos w=2u l=0.13u $ passes vbn, carries no DC current
-XM18 tg enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the tails off
+* Switch the tails' drains and leave their gates on vbn, as in the buffer.
+XM15 tm en tmd vss sg13_lv_nmos w={160u*scale} l=0.13u ng={16*scale} $ about 5 mV at 1.2 mA times scale, ss, where the tail has only 0.1 V
+XM16 ts en tsd vss sg13_lv_nmos w={160u*scale} l=0.13u ng={16*scale} $ as XM15
 .ends cmldiv2

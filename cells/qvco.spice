@@ -1,20 +1,16 @@
 * series-coupled LC quadrature core
 .subckt qvco ip in qp qn vctrl b0 b1 b2 b3 en vbn vdd vss
 
-* invert the enable
-XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ logic only
-XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ logic only
-
-* gate the tail bias
-XMpassI tgI en vbn vss sg13_lv_nmos w=2u l=0.13u $ passes vbn, carries no DC
-XMoffI tgI enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the tail off
-XMpassQ tgQ en vbn vss sg13_lv_nmos w=2u l=0.13u $ passes vbn, carries no DC
-XMoffQ tgQ enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the tail off
+* switch the tails
+* The tail gates stay on vbn and switches in the tails' drains start and stop the core, so that
+* core_en moves no gate charge off the bias.
+XMsI tailI en tdI vss sg13_lv_nmos w=240u l=0.13u ng=24 $ about 15 mV at 3.0 mA, ss
+XMsQ tailQ en tdQ vss sg13_lv_nmos w=240u l=0.13u ng=24 $ about 15 mV at 3.0 mA, ss
 
 * mirror the tails from vbn
 * vbn runs about 16 % low at ss, so 36 units there still give the 3.0 mA that start-up at band 15 needs.
-XMtI tailI tgI vss vss sg13_lv_nmos w=180u l=0.5u ng=36 $ 36 mirror units, 3.6 mA at tt
-XMtQ tailQ tgQ vss vss sg13_lv_nmos w=180u l=0.5u ng=36 $ 36 mirror units, 3.6 mA at tt
+XMtI tdI vbn vss vss sg13_lv_nmos w=180u l=0.5u ng=36 $ 36 mirror units, 3.6 mA at tt
+XMtQ tdQ vbn vss vss sg13_lv_nmos w=180u l=0.5u ng=36 $ 36 mirror units, 3.6 mA at tt
 
 * cross-couple the I tank, coupled to Q in phase
 XMxIp ip in sIp vss sg13_lv_nmos w=64u l=0.13u ng=32 $ start-up gain at band 15, ss

@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+# Enable and mode-change bench
+
+import sys
+
+import numpy as np
+
+import fixtures
+import measure
+import simulate
+from simulate import progress, report
+
+# The loop bench's lock band and lock point at each corner (doc/loop.md). They are fixed here so that
+# the bench needs no fit runs: the counts and dips do not hang on the exact lock point, and the mode
+# shift moves little over a few mV of vctrl.
+LOCK_POINT = {"tt": (7, 0.6585), "ss": (5, 0.7114), "ff": (9, 0.6142)}
+
+# Controller steps, in the sequencer's order and compressed in time. The bias starts settled at its
+# operating point with the core off. full_en and half_en follow core_en and mode through gates, so
+# they change on the same clock edge as core_en or mode.
+START = 1e-9
+SEQUENCE = [
+    (START, {"core_en": 1, "full_en": 1}, "core_en in full mode"),
+    (9e-9, {"seq_en": 1}, "sequence check"),
+    (11e-9, {"seq_en": 0}, "check done"),
+    (30e-9, {"full_en": 0, "half_en": 1}, "full to half"),
+    (44e-9, {"full_en": 1, "half_en": 0}, "half to full"),
+]
+# The controller reads the flop only in its check. The bench reads it again after each mode
+# change, so that the sequence is shown to hold through the change.
+READS = [
+    (40e-9, {"seq_en": 1}, "read after full to half"),
+    (42e-9, {"seq_en": 0}, "read done"),
+    (54e-9, {"seq_en": 1}, "read after half to full"),
+    (56e-9, {"seq_en": 0}, "read done"),
+]
+STOP = 58e-9
+CONTROLS = ("core_en", "full_en", "half_en", "seq_en")
+MODE_CHANGES = ("full to half", "half to full")
+KICK_AFTER = 0.5e-9
+# fb cycles are counted once the divider chain runs: both edges after this time from core_en. The
+# level converter's coupling node starts parked low and settles with about 9 ns, so fb's first edges
+# come about 20 ns after core_en.
+COUNT_AFTER = 19e-9
+# windows for the settled tank amplitude and frequency, ending at a mode change
+SETTLED_WINDOW = 3e-9
+FREQUENCY_CYCLES = 16
+# window of a control change's own step on vbn
+STEP_BEFORE = 0.5e-9
+STEP_AFTER = 3e-9
+ENABLE_EDGE = 100e-12
+ENABLE_OHMS = 100
+STEPS_PER_CYCLE = 50
+OPTIONS = "reltol=1e-3"
+
+
+class ModesError(measure.MeasureError):
+    pass
+
+
+# Deck
+
+def schedule():
+    """Every control change in time order, with its name."""
+    steps = sorted(SEQUENCE + READS, key=lambda step: step[0])
+    times = [step[0] for step in steps]
+    if len(set(times)) != len(times):
+        raise ModesError("two control steps at the same time")
+    return steps
+
+
+def control_sources(here, steps, names=CONTROLS, edge=ENABLE_EDGE, ohms=ENABLE_OHMS):
+    """Each control as a CMOS level through a driver's resistance, with real edges, low at first."""
+    lines = []
+    for name in names:
+        level = 0
+        points = [(0.0, 0.0)]
+        for time, changes, _ in steps:
+            if name not in changes or changes[name] == level:
+                continue
+            points += [(time - edge / 2, level * here.vdd), (time + edge / 2, changes[name] * here.vdd)]
+            level = changes[name]
+        text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+        lines += [f"vdrive_{name} {name}_drive 0 pwl({text})", f"rdrive_{name} {name}_drive {name} {ohms}"]
+    return "\n".join(lines)
+
+
+def tip(node_p, node_n, at, name, charge=5e-15, length=0.2e-9):
+    """A small differential charge into a latch pair at a time, because a symmetric divider enabled
+    with a running clock can stay balanced in a transient."""
+    current = charge / length
+    shape = f"pwl(0 0 {at:.6e} 0 {at + length / 4:.6e} {current:.4g} {at + length:.6e} {current:.4g} " \
+            f"{at + 1.25 * length:.6e} 0)"
+    return f"itip_{name} {node_n} {node_p} {shape}"
+
+
+def kick_at(tank_i, tank_q, frequency, start, lead, amplitude=2e-3, length=0.3e-9):
+    """fixtures.kick moved to start: a quadrature current into both tanks that fades over length."""
+    shift = -np.pi / 2 if lead == "i" else np.pi / 2
+    envelope = f"{amplitude}*(time>{start})*max(0,1-(time-{start})/{length})"
+    omega = 2 * np.pi * frequency
+    return "\n".join([
+        f"bkick_i {tank_i[0]} {tank_i[1]} i={envelope}*cos({omega}*(time-{start}))",
+        f"bkick_q {tank_q[0]} {tank_q[1]} i={envelope}*cos({omega}*(time-{start})+({shift}))",
+    ])
+
+
+def modes_deck(here, band, vctrl, stop=STOP):
+    steps = schedule()
+    tank = ("xclock.ti_p", "xclock.ti_n"), ("xclock.tq_p", "xclock.tq_n")
+    half_start = next(time for time, _, name in steps if name == "full to half")
+    body = "\n".join([
+        fixtures.supplies(here),
+        fixtures.levels(here, cp_en=0, hold=0, up=0, dn=0, upb=1, dnb=1, **fixtures.band_bits(band)),
+        control_sources(here, steps),
+        f"vfix vctrl 0 {vctrl}",
+        fixtures.clock_generator(),
+        "* idle pump and its filter, on vbn and vbp as in the top",
+        "xcp up upb dn dnb vctrl cp_en hold vhold vbn vbp vdd vss cp",
+        "xlf vctrl vss lf",
+        "* estimated wire loads, as in the top netlist",
+        "cw_vctrl vctrl vss 20f",
+        "cw_vbn vbn vss 30f",
+        "* start the core with Q ahead of I once its tails are up",
+        kick_at(*tank, fixtures.F_TARGET, START + KICK_AFTER, lead="q"),
+        "* tip the dividers as they are enabled",
+        tip("xclock.d1_ip", "xclock.d1_in", START + KICK_AFTER, "d1"),
+        tip("xclock.d2_ip", "xclock.d2_in", START + KICK_AFTER, "d2"),
+        tip("xclock.d3_ip", "xclock.d3_in", half_start + KICK_AFTER, "d3"),
+    ])
+    vectors = {"tank_i": "v(xclock.ti_p)-v(xclock.ti_n)", "tank_q": "v(xclock.tq_p)-v(xclock.tq_n)",
+               "fb": "v(fb)", "seq": "v(seq)", "vbn": "v(vbn)", "vbp": "v(vbp)",
+               "half_i": "v(hck_ip)-v(hck_in)"}
+    step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
+    return simulate.deck(here, f"enables and mode changes, band {band}, vctrl {vctrl} V", body, vectors,
+                         stop, step, options=OPTIONS)
+
+
+# Measurements
+
+def _window(time, value, start, stop, name):
+    time, value = measure._check(time, value, name)
+    if not start < stop:
+        raise ModesError(f"{name}: empty window")
+    if start < time[0] or stop > time[-1]:
+        raise ModesError(f"{name}: window {start * 1e9:.2f} to {stop * 1e9:.2f} ns outside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ModesError(f"{name}: fewer than 3 points in the window")
+    return time[inside], value[inside]
+
+
+def settled_level(time, value, start, stop, name="vbn"):
+    """Mean of a bias from start to stop, which must be positive."""
+    _, inside = _window(time, value, start, stop, name)
+    level = float(np.mean(inside))
+    if level <= 0:
+        raise ModesError(f"{name}: settled level {level:.4g} V is not positive")
+    return level
+
+
+def excursion(time, value, settled, start, stop, name="vbn"):
+    """The deepest fall below the settled level and the highest rise above it, from start to stop.
+
+    Both are in volts, and one that does not happen reads zero or less.
+    """
+    _, inside = _window(time, value, start, stop, name)
+    return settled - float(inside.min()), float(inside.max()) - settled
+
+
+def peaks(time, value):
+    """Peak of |value| in each half cycle between zero crossings, with the time of the peak."""
+    time, value = measure._check(time, value, "peaks")
+    sign = value > 0
+    edges = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    if edges.size < 3:
+        raise ModesError("peaks: fewer than two whole half cycles")
+    found = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        index = first + int(np.argmax(np.abs(value[first:last])))
+        found.append((time[index], abs(value[index])))
+    return np.asarray(found)
+
+
+def smallest_amplitude_pct(time, value, change, stop, settled=SETTLED_WINDOW):
+    """The smallest half-cycle peak after a change, as a share of the mean peak before it."""
+    before = peaks(*_window(time, value, change - settled, change, "amplitude"))
+    after = peaks(*_window(time, value, change, stop, "amplitude"))
+    level = float(np.mean(before[:, 1]))
+    if level <= 0:
+        raise ModesError("amplitude: no settled swing before the change")
+    return 100.0 * float(after[:, 1].min()) / level
+
+
+def read_bit(time, value, at, vdd):
+    """A CMOS output read at a time: 1 above half the supply, 0 below it."""
+    time, value = measure._check(time, value, "read")
+    if not time[0] <= at <= time[-1]:
+        raise ModesError(f"read: {at * 1e9:.2f} ns is outside the run")
+    level = float(np.interp(at, time, value))
+    if not -0.1 * vdd <= level <= 1.1 * vdd:
+        raise ModesError(f"read: {level:.3f} V is no CMOS level on {vdd} V")
+    return int(level > vdd / 2)
+
+
+def centred_edges(fast, slow):
+    """The fast edges moved by one fixed time so that the slow edges fall, on average, midway between them.
+
+    Counted against these, a slow edge that drifts against the fast clock (a divider delay that settles
+    or follows the bias) moves a count only when it has drifted by half a fast cycle, where a divider
+    that drops or adds a cycle moves it by a whole one.
+    """
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    if fast.size < 3 or np.any(np.diff(fast) <= 0):
+        raise ModesError("count: fewer than three fast edges, or edges out of order")
+    inside = slow[(slow > fast[0]) & (slow < fast[-1])]
+    if inside.size == 0:
+        raise ModesError("count: no slow edge among the fast ones")
+    index = np.searchsorted(fast, inside, side="right") - 1
+    phase = (inside - fast[index]) / (fast[index + 1] - fast[index])
+    mean = (np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)) % 1.0
+    return fast + (mean - 0.5) * float(np.median(np.diff(fast)))
+
+
+def fb_counts(time, tank, fb, start, vdd):
+    """VCO cycles in each fb cycle whose both rising edges come after start.
+
+    The stretches from start to the first fb edge and from the last one to the end of the run are
+    counted too where they already hold more than a whole fb cycle, so that an fb that starts late
+    or stops before the end reads as a long cycle.
+    """
+    vco = measure.crossings(time, tank, 0.0)
+    edges = measure.crossings(time, fb, vdd / 2)
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise ModesError(f"count: {edges.size} fb edges after {start * 1e9:.1f} ns")
+    vco = centred_edges(vco, edges)
+    counts = list(measure.cycle_counts(vco, edges))
+    divide = np.median(counts)
+    for first, last in ((start, edges[0]), (edges[-1], time[-1])):
+        partial = int(np.count_nonzero((vco >= first) & (vco < last)))
+        if partial > divide:
+            counts.append(partial)
+    return edges, np.asarray(counts)
+
+
+def count_range(counts):
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise ModesError("count: no fb cycles")
+    return int(counts.min()), int(counts.max())
+
+
+def worst(entries, column):
+    """The entry with the largest value in a column, from (name, ...) entries."""
+    if not entries:
+        raise ModesError("worst: no entries")
+    return max(entries, key=lambda entry: entry[column])
+
+
+def worst_amplitude(amplitudes):
+    """The smallest of (name, pct) entries."""
+    if not amplitudes:
+        raise ModesError("amplitude: no changes")
+    return min(amplitudes, key=lambda entry: entry[1])
+
+
+def mode_shift(full_before, half, full_after):
+    """Half-mode frequency less the mean of the full-mode ones on either side, which cancels a
+    slow drift of the core over the run."""
+    values = np.array([full_before, half, full_after], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ModesError("shift: a frequency is missing")
+    return half - (full_before + full_after) / 2
+
+
+def frequency_before(time, value, at, cycles=FREQUENCY_CYCLES):
+    keep = time <= at
+    return measure.frequency(time[keep], value[keep], cycles=cycles)
+
+
+def main():
+    here = simulate.corner()
+    if here.name not in LOCK_POINT:
+        raise simulate.SimulationError(f"no lock point for corner {here.name}")
+    band, vctrl = LOCK_POINT[here.name]
+    progress(f"modes bench at {here.name}: band {band}, vctrl held at {vctrl} V")
+    waves, cpu = simulate.run(here, "modes", modes_deck(here, band, vctrl))
+    time = waves["time"]
+    steps = schedule()
+
+    # vbn and vbp against their operating point, and the step of every control change against the
+    # level just before it, which leaves out the slow return from core_en's step
+    settled = settled_level(time, waves["vbn"], time[0], START - ENABLE_EDGE)
+    settled_vbp = settled_level(time, waves["vbp"], time[0], START - ENABLE_EDGE, "vbp")
+    swings, steps_mv = [], []
+    for index, (at, _, name) in enumerate(steps):
+        until = steps[index + 1][0] if index + 1 < len(steps) else time[-1]
+        fall, rise = excursion(time, waves["vbn"], settled, at - ENABLE_EDGE, until)
+        swings.append((name, fall, rise))
+        local = settled_level(time, waves["vbn"], at - ENABLE_EDGE - STEP_BEFORE, at - ENABLE_EDGE)
+        local_fall, local_rise = excursion(time, waves["vbn"], local, at - ENABLE_EDGE,
+                                           min(until, at + STEP_AFTER))
+        vbp_fall, vbp_rise = excursion(time, waves["vbp"], settled_vbp, at - ENABLE_EDGE, until, "vbp")
+        progress(f"{name} at {at * 1e9:.0f} ns: vbn steps {-local_fall * 1e3:+.1f} to {local_rise * 1e3:+.1f} mV "
+                 f"from {local:.4f} V; against the operating point vbn {-fall * 1e3:+.1f} to {rise * 1e3:+.1f} mV, "
+                 f"vbp {-vbp_fall * 1e3:+.1f} to {vbp_rise * 1e3:+.1f} mV")
+        if index > 0:
+            steps_mv.append((name, 1e3 * max(local_fall, local_rise)))
+    progress(f"vbn {settled:.4f} V and vbp {settled_vbp:.4f} V at the operating point, core off")
+
+    # tanks through the mode changes
+    change_times = {name: at for at, _, name in steps}
+    amplitudes = []
+    for index, name in enumerate(MODE_CHANGES):
+        at = change_times[name]
+        following = [time_ for time_, _, _ in steps if time_ > at]
+        until = following[0] if following else time[-1]
+        for tank in ("tank_i", "tank_q"):
+            pct = smallest_amplitude_pct(time, waves[tank], at, until)
+            progress(f"{name}: {tank} falls to {pct:.1f} % of its settled amplitude")
+            amplitudes.append((f"{name}, {tank}", pct))
+
+    # fb cycles once the core runs
+    edges, counts = fb_counts(time, waves["tank_i"], waves["fb"], START + COUNT_AFTER, here.vdd)
+    for edge, count in zip(edges[1:], counts):
+        progress(f"fb cycle ending at {edge * 1e9:.2f} ns: {count} VCO cycles")
+    for count in counts[edges.size - 1:]:
+        progress(f"fb missing for {count} VCO cycles at the start or the end of the count")
+    lowest, highest = count_range(counts)
+
+    # the flop after the start and after each change
+    reads = [(at, name) for at, changes, name in steps if changes.get("seq_en") == 0]
+    bits = []
+    for at, name in reads:
+        bit = read_bit(time, waves["seq"], at - ENABLE_EDGE, here.vdd)
+        progress(f"seq reads {bit} at {at * 1e9:.1f} ns ({name})")
+        bits.append(bit)
+
+    # frequency in each mode at the held vctrl
+    full_before = frequency_before(time, waves["tank_i"], change_times["full to half"])
+    half = frequency_before(time, waves["tank_i"], change_times["half to full"])
+    full_after = frequency_before(time, waves["tank_i"], time[-1])
+    lead = measure.lead_deg(time, waves["tank_i"], waves["tank_q"], cycles=FREQUENCY_CYCLES)
+    progress(f"full {full_before / 1e9:.5f} and {full_after / 1e9:.5f} GHz, half {half / 1e9:.5f} GHz, "
+             f"tanks I leading Q by {lead:.2f} deg at the end")
+
+    name, fall, _ = worst(swings, 1)
+    progress(f"deepest vbn dip at {name}")
+    report("vbn_dip_mv", fall * 1e3)
+    report("vbn_dip_pct", 100 * fall / settled)
+    name, _, rise = worst(swings, 2)
+    progress(f"highest vbn rise at {name}")
+    report("vbn_rise_mv", rise * 1e3)
+    report("vbn_rise_pct", 100 * rise / settled)
+    name, step_mv = worst(steps_mv, 1)
+    progress(f"largest vbn step after the start at {name}")
+    report("vbn_step_mv", step_mv)
+    name, pct = worst_amplitude(amplitudes)
+    progress(f"smallest tank amplitude at {name}")
+    report("tank_min_pct", pct)
+    report("fb_cycles_min", lowest)
+    report("fb_cycles_max", highest)
+    for bit in bits:
+        report("seq", bit)
+    report("f_full_mhz", full_before / 1e6)
+    report("f_half_mhz", half / 1e6)
+    report("mode_shift_mhz", mode_shift(full_before, half, full_after) / 1e6)
+    report("cpu_s", cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (simulate.SimulationError, measure.MeasureError) as error:
+        print(f"modes bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

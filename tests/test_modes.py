@@ -1,0 +1,281 @@
+# Enable and mode-change bench: its measurements and its control plan
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import modes  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_VCO = 5.76e9
+VDD = 1.2
+
+
+def steps_of(level_before, level_after, change=10e-9, stop=20e-9, points=2001):
+    time = np.linspace(0, stop, points)
+    return time, np.where(time < change, level_before, level_after)
+
+
+def tank(amplitude, frequency=F_VCO, stop=20.5e-9, points_per_cycle=100):
+    """A sine whose amplitude is a function of time."""
+    time = np.arange(0, stop, 1 / (frequency * points_per_cycle))
+    return time, amplitude(time) * np.sin(2 * np.pi * frequency * time)
+
+
+# settled level and excursions of a bias
+
+def test_settled_level_known_answer():
+    time, value = steps_of(0.540, 0.600)
+    assert modes.settled_level(time, value, 0, 9e-9) == pytest.approx(0.540)
+    assert modes.settled_level(time, value, 11e-9, 20e-9) == pytest.approx(0.600)
+
+
+def test_excursion_known_answer():
+    time = np.linspace(0, 20e-9, 2001)
+    value = np.full(time.size, 0.540)
+    value[(time > 11e-9) & (time < 12e-9)] = 0.486      # 54 mV dip
+    value[(time > 15e-9) & (time < 16e-9)] = 0.567      # 27 mV rise
+    fall, rise = modes.excursion(time, value, 0.540, 10e-9, 20e-9)
+    assert fall == pytest.approx(0.054)
+    assert rise == pytest.approx(0.027)
+    # outside the window neither counts
+    fall, rise = modes.excursion(time, value, 0.540, 0, 10e-9)
+    assert fall == pytest.approx(0) and rise == pytest.approx(0)
+
+
+def test_excursion_tells_a_fall_from_a_rise():
+    time, value = steps_of(0.54, 0.50)
+    fall, rise = modes.excursion(time, value, 0.54, 10e-9, 20e-9)
+    assert fall == pytest.approx(0.04)
+    assert rise == pytest.approx(-0.04)                 # the level only falls
+    time, value = steps_of(0.54, 0.58)
+    fall, rise = modes.excursion(time, value, 0.54, 10e-9, 20e-9)
+    assert rise == pytest.approx(0.04)
+    assert fall == pytest.approx(-0.04)
+
+
+def test_excursion_window_outside_the_run_fails():
+    time, value = steps_of(0.54, 0.50)
+    with pytest.raises(MeasureError):
+        modes.excursion(time, value, 0.54, 9e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        modes.excursion(time, value, 0.54, 9e-9, 9e-9)
+
+
+def test_garbled_or_missing_bias_fails():
+    time, value = steps_of(0.54, 0.50)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        modes.excursion(time, value, 0.54, 9e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        modes.settled_level(time, np.zeros(time.size), 0, 9e-9)   # no bias at all
+
+
+# tank amplitude
+
+def test_peaks_known_answer():
+    time, value = tank(lambda time: 0.4 + 0 * time)
+    found = modes.peaks(time, value)
+    assert found[:, 1] == pytest.approx(0.4, rel=1e-3)
+    # two peaks a cycle, half a cycle apart
+    assert np.median(np.diff(found[:, 0])) == pytest.approx(0.5 / F_VCO, rel=1e-2)
+
+
+def test_peaks_need_whole_half_cycles():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        modes.peaks(time, 0.4 + 0 * time)
+
+
+def test_smallest_amplitude_known_answer():
+    # 0.5 V settled, halved for 2 ns after the change at 10 ns
+    time, value = tank(lambda time: np.where((time > 11e-9) & (time < 13e-9), 0.25, 0.5))
+    assert modes.smallest_amplitude_pct(time, value, 10e-9, 20e-9) == pytest.approx(50, abs=0.5)
+
+
+def test_smallest_amplitude_reads_a_growth_above_100():
+    time, value = tank(lambda time: np.where(time > 10e-9, 0.6, 0.5))
+    assert modes.smallest_amplitude_pct(time, value, 10e-9, 20e-9) == pytest.approx(120, abs=0.5)
+    time, value = tank(lambda time: np.where(time > 10e-9, 0.25, 0.5))
+    assert modes.smallest_amplitude_pct(time, value, 10e-9, 20e-9) == pytest.approx(50, abs=0.5)
+
+
+def test_smallest_amplitude_without_swing_before_fails():
+    time, value = tank(lambda time: np.where(time > 10e-9, 0.5, 0.0))
+    with pytest.raises(MeasureError):
+        modes.smallest_amplitude_pct(time, value, 10e-9, 20e-9)
+
+
+# sequence flop read
+
+def test_read_bit_known_answer():
+    time, value = steps_of(0.0, VDD)
+    assert modes.read_bit(time, value, 5e-9, VDD) == 0
+    assert modes.read_bit(time, value, 15e-9, VDD) == 1
+
+
+def test_read_bit_outside_the_run_or_off_the_rails_fails():
+    time, value = steps_of(0.0, VDD)
+    with pytest.raises(MeasureError):
+        modes.read_bit(time, value, 25e-9, VDD)
+    with pytest.raises(MeasureError):
+        modes.read_bit(time, 3 * value, 15e-9, VDD)
+
+
+# VCO cycles in each fb cycle
+
+def edges(first, period, count):
+    return first + period * np.arange(count)
+
+
+def test_centred_edges_put_slow_edges_midway():
+    fast = edges(0.0, 1.0, 200)
+    slow = edges(0.1, 32.0, 6)                          # just after a fast edge
+    moved = modes.centred_edges(fast, slow)
+    # the slow edges now sit half a fast cycle from the moved fast edges
+    assert (moved[0] - 0.1) % 1.0 == pytest.approx(0.5)
+
+
+def test_counts_hold_32_through_a_delay_drift():
+    fast = edges(0.0, 1.0, 200)
+    # fb edges right at a VCO crossing that drift by -0.1 and +0.1 of a cycle
+    slow = np.array([0.02, 32.0 - 0.08, 64.0 + 0.1, 96.0, 128.0 - 0.05])
+    assert list(measure.cycle_counts(fast, slow)) != [32, 32, 32, 32]
+    assert list(measure.cycle_counts(modes.centred_edges(fast, slow), slow)) == [32, 32, 32, 32]
+
+
+def test_counts_catch_a_dropped_and_an_added_cycle():
+    fast = edges(0.0, 1.0, 200)
+    slow = np.array([0.3, 32.3, 65.3, 97.3, 128.3])   # one cycle of 33, then one of 31
+    counts = measure.cycle_counts(modes.centred_edges(fast, slow), slow)
+    assert list(counts) == [32, 33, 32, 31]
+    assert modes.count_range(counts) == (31, 33)
+
+
+def test_counts_of_a_recorded_drift():
+    # fb from a bench run while the divider delay settles: counted against the raw crossings, the
+    # second cycle reads 33, against the centred ones 32
+    rows = dict(line.split(None, 1) for line in (CASES / "modes_fb_drift_ss.txt").read_text().splitlines()
+                if line and not line.startswith("#"))
+    fb = np.array(rows["fb"].split(), dtype=float) * 1e-9
+    vco = np.array(rows["vco"].split(), dtype=float) * 1e-9
+    assert list(measure.cycle_counts(vco, fb)) == [32, 33, 32, 32]
+    assert list(measure.cycle_counts(modes.centred_edges(vco, fb), fb)) == [32, 32, 32, 32]
+
+
+def test_fb_counts_from_waveforms():
+    time = np.arange(0, 40e-9, 1 / (F_VCO * 50))
+    vco = np.sin(2 * np.pi * F_VCO * time)
+    fb = np.where((time * F_VCO / 32) % 1.0 < 0.5, VDD, 0.0)   # divide by 32, rising on a VCO crossing
+    found, counts = modes.fb_counts(time, vco, fb, 1e-9, VDD)
+    assert found.size == counts.size + 1
+    assert list(counts) == [32] * counts.size
+    # half the rate reads 64
+    fb = np.where((time * F_VCO / 64) % 1.0 < 0.5, VDD, 0.0)
+    _, counts = modes.fb_counts(time, vco, fb, 1e-9, VDD)
+    assert list(counts) == [64] * counts.size
+
+
+def test_fb_counts_catch_an_fb_that_stops_or_starts_late():
+    time = np.arange(0, 40e-9, 1 / (F_VCO * 50))
+    vco = np.sin(2 * np.pi * F_VCO * time)
+    fb = np.where((time * F_VCO / 32) % 1.0 < 0.5, VDD, 0.0)
+    stopped = np.where(time < 25e-9, fb, 0.0)           # no edge for the last 15 ns
+    _, counts = modes.fb_counts(time, vco, stopped, 1e-9, VDD)
+    assert max(counts) > 64                             # about 18 ns without an edge
+    assert min(counts) == 32
+    late = np.where(time > 15e-9, fb, 0.0)               # the first edge 14 ns after start
+    _, counts = modes.fb_counts(time, vco, late, 1e-9, VDD)
+    assert max(counts) > 64 and min(counts) == 32
+
+
+def test_fb_counts_without_fb_edges_fails():
+    time = np.arange(0, 20e-9, 1 / (F_VCO * 50))
+    with pytest.raises(MeasureError):
+        modes.fb_counts(time, np.sin(2 * np.pi * F_VCO * time), np.zeros(time.size), 1e-9, VDD)
+    with pytest.raises(MeasureError):
+        modes.centred_edges(edges(0.0, 1.0, 10), np.array([20.0]))
+    with pytest.raises(MeasureError):
+        modes.count_range([])
+
+
+# worst of several
+
+def test_worst_excursion_in_both_orders():
+    small = ("seq_en", 0.002, 0.010)
+    large = ("full to half", 0.020, 0.001)
+    assert modes.worst([small, large], 1) is large
+    assert modes.worst([large, small], 1) is large
+    assert modes.worst([small, large], 2) is small
+    assert modes.worst([large, small], 2) is small
+    with pytest.raises(MeasureError):
+        modes.worst([], 2)
+
+
+def test_worst_amplitude_in_both_orders():
+    assert modes.worst_amplitude([("a", 97.0), ("b", 91.0)]) == ("b", 91.0)
+    assert modes.worst_amplitude([("b", 91.0), ("a", 97.0)]) == ("b", 91.0)
+    with pytest.raises(MeasureError):
+        modes.worst_amplitude([])
+
+
+def test_count_range_in_both_orders():
+    assert modes.count_range([32, 33, 32]) == (32, 33)
+    assert modes.count_range([31, 32, 32]) == (31, 32)
+
+
+# mode shift
+
+def test_mode_shift_known_answer_and_sign():
+    # half less the mean of the two full-mode readings
+    assert modes.mode_shift(5760e6, 5776e6, 5764e6) == pytest.approx(14e6)
+    assert modes.mode_shift(5776e6, 5760e6, 5772e6) == pytest.approx(-14e6)
+
+
+def test_mode_shift_missing_frequency_fails():
+    with pytest.raises(MeasureError):
+        modes.mode_shift(5760e6, np.nan, 5764e6)
+    with pytest.raises(MeasureError):
+        modes.mode_shift(5760e6, 0.0, 5764e6)
+
+
+def test_frequency_before_reads_the_mode_before_a_change():
+    time = np.arange(0, 20e-9, 1 / (F_VCO * 100))
+    frequency = np.where(time < 10e-9, F_VCO, F_VCO * 1.01)
+    phase = 2 * np.pi * np.cumsum(frequency) * (time[1] - time[0])
+    value = np.sin(phase)
+    assert modes.frequency_before(time, value, 10e-9) == pytest.approx(F_VCO, rel=2e-4)
+    assert modes.frequency_before(time, value, 20e-9) == pytest.approx(1.01 * F_VCO, rel=2e-4)
+
+
+# control plan
+
+def test_schedule_follows_the_sequencer():
+    names = [name for _, _, name in modes.schedule()]
+    times = [time for time, _, _ in modes.schedule()]
+    assert times == sorted(times)
+    # core_en first, then the check opens and closes, then the mode changes
+    assert names.index("core_en in full mode") < names.index("sequence check") < names.index("check done")
+    assert names.index("check done") < names.index("full to half") < names.index("half to full")
+    first = modes.schedule()[0][1]
+    assert first["core_en"] == 1 and first["full_en"] == 1
+
+
+def test_control_sources_edges():
+    class Corner:
+        vdd = 1.2
+
+    steps = [(1e-9, {"core_en": 1, "full_en": 1}, "start"), (5e-9, {"full_en": 0}, "change")]
+    text = modes.control_sources(Corner(), steps, names=("core_en", "full_en"), edge=100e-12, ohms=100)
+    lines = text.splitlines()
+    assert lines[0] == "vdrive_core_en core_en_drive 0 pwl(0.000000e+00 0 9.500000e-10 0 1.050000e-09 1.2)"
+    assert lines[1] == "rdrive_core_en core_en_drive core_en 100"
+    # full_en rises at 1 ns and falls at 5 ns
+    assert "4.950000e-09 1.2 5.050000e-09 0)" in lines[2]
