@@ -45,12 +45,17 @@ COUNT_AFTER = 19e-9
 # windows for the settled tank amplitude and frequency, ending at a mode change
 SETTLED_WINDOW = 3e-9
 FREQUENCY_CYCLES = 16
+# the half-rate row's swing, for the time the outputs take to appear
+HALF_SWING = 0.4
 # window of a control change's own step on vbn
 STEP_BEFORE = 0.5e-9
 STEP_AFTER = 3e-9
 ENABLE_EDGE = 100e-12
 ENABLE_OHMS = 100
-STEPS_PER_CYCLE = 50
+# 40 steps a VCO cycle at reltol 1e-3 read every figure of a run at 100 steps and reltol 1e-4 within
+# 0.1 % and the mode shift within 0.07 MHz, for 17 % fewer points than 50 steps (doc/bias.md). The
+# frequencies themselves read about 9 MHz low, alike in both modes.
+STEPS_PER_CYCLE = 40
 OPTIONS = "reltol=1e-3"
 
 
@@ -96,6 +101,8 @@ def tip(node_p, node_n, at, name, charge=5e-15, length=0.2e-9):
 
 def kick_at(tank_i, tank_q, frequency, start, lead, amplitude=2e-3, length=0.3e-9):
     """fixtures.kick moved to start: a quadrature current into both tanks that fades over length."""
+    if lead not in ("i", "q"):
+        raise ValueError("lead is i or q")
     shift = -np.pi / 2 if lead == "i" else np.pi / 2
     envelope = f"{amplitude}*(time>{start})*max(0,1-(time-{start})/{length})"
     omega = 2 * np.pi * frequency
@@ -190,6 +197,15 @@ def smallest_amplitude_pct(time, value, change, stop, settled=SETTLED_WINDOW):
     if level <= 0:
         raise ModesError("amplitude: no settled swing before the change")
     return 100.0 * float(after[:, 1].min()) / level
+
+
+def first_swing(time, value, start, level):
+    """The first time after start at which |value| reaches level."""
+    time, value = measure._check(time, value, "swing")
+    found = np.nonzero((time >= start) & (np.abs(value) >= level))[0]
+    if found.size == 0:
+        raise ModesError(f"swing: never reaches {level:.3g} V after {start * 1e9:.2f} ns")
+    return float(time[found[0]])
 
 
 def read_bit(time, value, at, vdd):
@@ -321,6 +337,11 @@ def main():
             pct = smallest_amplitude_pct(time, waves[tank], at, until)
             progress(f"{name}: {tank} falls to {pct:.1f} % of its settled amplitude")
             amplitudes.append((f"{name}, {tank}", pct))
+
+    # half-rate outputs after full to half
+    appears = first_swing(time, waves["half_i"], change_times["full to half"], HALF_SWING / 2)
+    progress(f"half-rate output reaches {HALF_SWING * 1e3:.0f} mVppd {(appears - change_times['full to half']) * 1e9:.2f} "
+             f"ns after full to half")
 
     # fb cycles once the core runs
     edges, counts = fb_counts(time, waves["tank_i"], waves["fb"], START + COUNT_AFTER, here.vdd)

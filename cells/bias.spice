@@ -84,7 +84,7 @@ XM8 vbn vbn vss vss sg13_lv_nmos w=5u l=0.5u $ 100 uA diode, the tails' density
 
 * vbn decoupling
 * The tails' gates stay on vbn and their drains are switched, so an enable only moves the charge of
-* a tail's channel passing from triode into saturation, about 0.6 fF a um2 of gate. A plate near the
+* a tail's channel passing from triode into saturation, about 1 fC a um2 of gate. A plate near the
 * 10 pF of tail gates on vbn halves the step that core_en gives and filters the reference's noise.
 XC6 vbn vss cap_cmim w=80u l=80u $ 9.5 pF, about the tail gates' own capacitance
 

@@ -242,8 +242,8 @@ reviewer who had no part in it, from the netlists, the documents and two scratch
 
 A review of the loop with its controller and model read the netlists, RTL, benches and documents
 and the waveforms of a clean-clone sign-off run, and found faults between the parts that the rows
-could not see yet (R16 to R20). R17 (enable and mode changes while the clock runs) and R19 (the
-controller's own band and mode changes) are not repaired yet and stand in ``signoff/pending``.
+could not see yet (R16 to R20). R19 (the controller's own band and mode changes) is not repaired yet
+and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,10 +272,17 @@ controller's own band and mode changes) are not repaired yet and stand in ``sign
    * - R17
      - Every CML block is enabled by switching its tail gate from 0 V onto vbn through a pass
        device, and vbn has no decoupling. A full-to-half change while locked pulled vbn from 0.538
-       to 0.312 V at ss and fb stopped for four reference cycles.
+       to 0.312 V at ss and fb stopped for four reference cycles. The first core_en pulled vbn from
+       0.537 to 0.055 V, and that start had never been shown on transistors.
      - high
-     - Not repaired yet.
-     - Pending (``enable_bias``).
+     - Every tail's gate stays on vbn and a switch in its drain starts and stops the block, so an
+       enable moves only the charge of a channel passing from triode into saturation. A 9.5 pF
+       cap_cmim on vbn halves what is left. At ss core_en now lifts vbn by 26 mV and a mode change
+       steps it by 4.5 mV (``doc/bias.md``).
+     - ``modes`` bench at tt, ss and ff: bias, clock generator and idle pump, vctrl held at the
+       lock point, core_en with a Q-leads-I kick, the sequence check, full to half and half to full.
+       modes_count_min and modes_count_max hold every fb cycle at 32 VCO cycles, modes_seq every
+       read at 1. It prints mode_shift_mhz for the model. ``tests/test_modes.py``.
    * - R18
      - In the ss ten-cycle twin run fb's edge took 173 to 183 ps from 20 to 80 % of vdd against
        ref's 60 ps, because T3's 1u/0.5u output inverter drove the pfd, T4 and 10 fF. The twin

@@ -113,6 +113,17 @@ def test_smallest_amplitude_without_swing_before_fails():
         modes.smallest_amplitude_pct(time, value, 10e-9, 20e-9)
 
 
+# half-rate output start
+
+def test_first_swing_known_answer():
+    time, value = tank(lambda time: np.where(time > 12e-9, 0.3, 0.0))
+    found = modes.first_swing(time, value, 10e-9, 0.2)
+    # the first peak above 0.2 V comes within a quarter cycle after 12 ns
+    assert 12e-9 < found < 12e-9 + 0.25 / F_VCO + 1e-12
+    with pytest.raises(MeasureError):
+        modes.first_swing(time, value, 10e-9, 0.4)
+
+
 # sequence flop read
 
 def test_read_bit_known_answer():

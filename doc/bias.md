@@ -1,0 +1,177 @@
+# Bias and enables
+
+Every NMOS tail in nelquad, the core's included, mirrors vbn, the gate of a 100 uA diode (5 um x
+0.5 um) in the bias cell, and the pump takes its references from vbn and vbp. How the bias current is
+set is described in the pump's design note (Bias generator). This note covers how a block is switched
+on and off while the others run, and what that does to vbn.
+
+## How an enable works
+
+A tail's gate is tied to vbn at all times. An NMOS switch in the tail's drain, between the tail and
+the pair that it feeds, starts and stops the block. With the enable low, the switch is open, the tail's
+drain rests at vss with no current, and the block's outputs rest at vdd. With the enable high, the
+tail takes its current within a few hundred picoseconds. The enables are driven straight onto the
+switch gates, so core_en, full_en and half_en each carry about 0.3 to 0.6 pF of gate and need a
+buffer cell at the controller's output. The bench drives them through 100 ohm with 100 ps edges.
+
+| Block | Enable | Tail gate on vbn (um2) | Drain switch (sg13_lv_nmos, l = 0.13 um) | Drop at ss (mV) | Tail drain at ss (V) |
+|---|---|---|---|---|---|
+| qvco | core_en | 2 x 90 | 2 x 240 um, 24 fingers | 33 | 0.41 |
+| cmlbuf out I, Q | full_en | 2 x 62.5 | 200 um, 20 fingers, each | 20 | 0.36 |
+| cmlbuf int I, Q | core_en | 2 x 62.5 | as above | 20 | 0.36 |
+| cmlbuf hout I, Q | half_en | 2 x 62.5 | as above | 10 | 0.19 |
+| cmldiv2 D1, D2 | core_en | 2 x 37.5 each | 2 x 160 um, 16 fingers, each | 6 | 0.14 to 0.16 |
+| cmldiv2 D3 (scale=2) | half_en | 2 x 75 | 2 x 320 um, 32 fingers | 5 | 0.11 |
+| cml2cmos | core_en | 7.5 | 20 um, 2 fingers | 16 | 0.27 |
+| seqflop | seq_en | 2 x 12.5 and 1.25 | 2 x 30 um and 2 um | 16 and 25 | 0.23 |
+
+The drops and drain voltages are means over the last 2 ns of a run with every block on from the
+operating point (scratch deck steady_ss, schematic, band 5, vctrl 0.7114 V). Each switch is sized so
+that its drop is small against the drain voltage that its tail already had. The tails of the
+dividers and the hout buffers sit at 0.1 to 0.2 V of drain voltage, so their switches are the widest
+for their current. A drop on the drain side costs the tail only drain voltage, not gate voltage, so the
+tail currents and swings stay as they were (core, tuning and halfrate benches below).
+
+When a tail's switch closes, its channel passes from triode at zero drain voltage into saturation and
+gives about a third of its charge back to vbn, about 1 fC per um2 of gate. vbn therefore rises a little
+when blocks are switched on and falls a little when they are switched off. The former enable switched
+each tail's gate from 0 V onto vbn and took about 4 fC per um2 from vbn. A 9.5 pF cap_cmim plate
+(80 um x 80 um, in the bias cell) on vbn, about the tail gates' own 10 pF, halves the step that
+remains. cap_cmim was chosen over MOS gate capacitance because its value does not depend on vbn, which
+sits near threshold (0.49 to 0.54 V), and because it adds no PSP device to the runs. vbp has no
+decoupling of its own. It follows vbn through the NMOS copy and the PMOS diode, and a plate on it would
+only slow that.
+
+| Change | Gate switched from 0 V before (um2) | Before (scratch runs, schematic) | Now (modes bench, ss) |
+|---|---|---|---|
+| core_en in full mode | 587.5 (core, int and out buffers, D1, D2, cml2cmos) | vbn 0.537 V falls to 0.055 V, no fb edge by 11 ns (base_ss) | vbn rises 26 mV, then returns over about 40 ns |
+| full to half | 275 on (D3, hout buffers), 125 off (out buffers) | vbn 0.538 V falls to 0.312 V, fb stops for 24 ns (design review) | vbn steps +4.5 mV |
+| half to full | 125 on, 275 off | vbn falls 136 mV (base_ss) | vbn steps -3.2 mV |
+| seq_en on or off | 26 | | vbn steps 1 to 3 mV |
+
+Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
+enable are gone, so the clock generator has 30 fewer PSP devices. cml2cmos keeps its inverter, which
+drives the coupling node's bias switches.
+
+The bias cell starts with the extra load. With the supply stepped to its value in 1 ns, vbn is within
+1 % of its final value after 182, 251 and 130 ns at tt, ss and ff, against the controller's bias wait
+of 64 cycles (711 ns). That run carries 900 um2 of NMOS gate on vbn in place of the tails, the plate
+and the pump (scratch deck bias_start/start_CORNER, schematic).
+
+## Testbench modes
+
+`benches/modes.py` runs the bias cell, the clock generator with a serializer load on each output
+(`nelquad_clock`), and the pump idle on its filter (cp_en and hold low), with the top's 30 fF of wire on
+vbn. vctrl is held by a source at the loop bench's lock point of each corner (band 7 at 0.6585 V, band
+5 at 0.7114 V and band 9 at 0.6142 V at tt, ss and ff), fixed in the bench so that it needs no fit runs.
+The counts and steps do not depend on the exact lock point, and the mode shift changes little over a
+few mV of vctrl. The run starts from the operating point with every enable low, so the bias is
+settled and the core is off. The controls follow the sequencer's order, compressed in time.
+
+| Time (ns) | Step |
+|---|---|
+| 1 | core_en and full_en rise (full mode), and a 2 mA quadrature kick favouring Q-leads-I fades over 0.3 ns from 1.5 ns |
+| 9 to 11 | seq_en high, the sequence check, read at 11 ns |
+| 30 | full to half: full_en falls and half_en rises on the same edge |
+| 40 to 42 | seq_en high, a read that the controller does not make |
+| 44 | half to full |
+| 54 to 56 | seq_en high, a read |
+| 58 | end |
+
+The level converter's coupling node starts parked low and settles through about 200 kohm, so fb's
+first edge comes 20 to 24 ns after core_en (the sequencer waits 32 cycles, 356 ns, before it counts).
+The bench counts VCO cycles in every fb cycle whose both edges come after 20 ns, and also the
+stretches before the first and after the last fb edge when they already exceed a cycle, so an fb
+that starts late or stops reads as a long cycle. The VCO crossings are moved by one fixed time so that
+the fb edges fall midway between them. Without that, one fb cycle at ss read 33 while the divider's
+delay was still settling by 25 ps a cycle (tests/cases/modes_fb_drift_ss.txt).
+
+It prints the following.
+
+| Figure | Meaning |
+|---|---|
+| vbn_dip_mv, vbn_dip_pct | deepest fall of vbn below its operating point after core_en |
+| vbn_rise_mv, vbn_rise_pct | highest rise of vbn above its operating point |
+| vbn_step_mv | largest step of vbn in the 3 ns after any change after the start, against its level just before |
+| tank_min_pct | smallest half-cycle peak of either tank after a mode change, as a share of the mean over the 3 ns before it |
+| fb_cycles_min, fb_cycles_max | fewest and most VCO cycles in an fb cycle |
+| seq | the sequence flop at the end of each read (three values) |
+| f_full_mhz, f_half_mhz | VCO frequency over 16 cycles before the full-to-half change and before the half-to-full change |
+| mode_shift_mhz | half-mode frequency less the mean of the full-mode ones before and after it |
+
+The rows modes_count_min and modes_count_max hold every fb cycle at exactly 32 VCO cycles, and
+modes_seq holds every read at 1, at tt, ss and ff.
+
+The time step is at most 1/40 of a 5.76 GHz cycle at reltol 1e-3. At ss, on the same controls with a
+64 ns run, 40 and 50 steps a cycle were checked against 100 steps at reltol 1e-4 (scratch runs s40_ss,
+b_ss and tight_ss, schematic).
+
+| Setting | vbn_rise_mv | vbn_step_mv | tank_min_pct | counts, seq | f_full_mhz | mode_shift_mhz | points |
+|---|---|---|---|---|---|---|---|
+| 100 steps, reltol 1e-4 | 26.223 | 4.431 | 95.43 | 32, 32, 1 | 5764.76 | 17.066 | |
+| 50 steps, reltol 1e-3 | 26.223 | 4.404 | 95.49 | 32, 32, 1 | 5759.49 | 17.063 | 18,531 |
+| 40 steps, reltol 1e-3 | 26.223 | 4.459 | 95.39 | 32, 32, 1 | 5756.12 | 17.136 | 15,317 |
+
+The frequencies read about 9 MHz low at 40 steps, alike in both modes, and the shift moves by
+0.07 MHz. The tight run took 687 CPU seconds.
+
+## Results
+
+`signoff sim signoff/nelquad.toml modes --corner CORNER`, schematic, runs build/signoff/modes_tt,
+nelquad.sim.modes (ss) and modes_ff, three runs side by side on a loaded machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vbn at the operating point (V) | 0.5156 | 0.5371 | 0.4919 |
+| vbn_dip_mv | 0.00 | 0.00 | 0.07 |
+| vbn_rise_mv (at core_en) | 27.6 | 26.2 | 29.4 |
+| vbn_rise_pct | 5.4 | 4.9 | 6.0 |
+| vbp fall at core_en (mV) | 34.8 | 29.2 | 40.9 |
+| vbn_step_mv (full to half) | 4.4 | 4.5 | 4.7 |
+| tank_min_pct (half to full) | 94.4 | 94.8 | 94.9 |
+| fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
+| seq after the start, after full to half, after half to full | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| tanks, I leading Q at the end (deg) | 90.34 | 90.36 | 90.31 |
+| f_full_mhz, f_half_mhz | 5753.8, 5770.0 | 5756.1, 5772.4 | 5749.6, 5766.6 |
+| mode_shift_mhz | +17.6 | +17.3 | +18.3 |
+| cpu_s | 314 | 267 | 376 |
+
+The tanks lose no swing at full to half (99.7 % or more). At half to full they settle about 5 % lower,
+which is the out buffers' load coming back rather than a dip: the full-mode swing after the change stays
+at that level. The half-rate outputs reach 400 mVppd 0.73, 0.92 and 0.71 ns after half_en rises at tt, ss and ff. The mode shift is about a quarter
+of a band step (68 MHz), upward in half mode, where the out buffers' input capacitance leaves the
+tanks. It is the figure for the real-number model.
+
+The bench takes 267 to 376 CPU seconds a corner, about 960 s over the three corners, above the 300 s a
+corner it aims at. fb's late start (20 to 24 ns) and one whole full-mode fb cycle before the change set
+most of the run's length.
+
+## Effect on the other rows
+
+The cell changes alter the number of devices in every deck, so each mismatch seed draws anew (the
+kit draws in the order in which the netlist expands). `signoff sim` was run for tuning at tt and ss,
+core at tt and ss, halfrate at tt, ss and ff and pfdcp at tt (schematic). The loop bench was not run.
+
+| Bench, corner | Before (design notes) | After |
+|---|---|---|
+| tuning, tt | see below | f_min 5.2663, f_max 6.2468 GHz, overlap 150.9 % |
+| core, ss | nominal 90.21, 90.09 deg; seeds 88.76 to 92.22 deg; swing 623 mVppd | nominal 90.18, 90.09 deg; seeds 88.38 to 92.14 deg; swing 629 mVppd |
+| halfrate, tt | 90.00 deg; seeds 87.66 to 92.52 deg; 763 mVppd | 90.00 deg; seeds 88.88 to 92.83 deg; 787 mVppd |
+| halfrate, ss | 90.00 deg; seeds 87.67 to 92.69 deg; 533 mVppd | 90.00 deg; seeds 88.65 to 93.54 deg; 536 mVppd |
+
+half_iq misses at ss, seed 3 (93.54 deg). The miss comes from the new draws, not from the cells. With
+the device count and order of the former cells restored by placeholder devices in a scratch copy (no
+plate, three unused devices in each cmlbuf, two in each cmldiv2), the new cells read 88.64 deg at that
+seed against 88.62 deg for the former cells (scratch decks same/h_same and same/h_old, schematic). Two
+earlier sets of draws had left the row 0.47 and 0.31 deg inside its limit. The row stands in
+`signoff/pending` (half_iq) until the int Q and hout buffers' offsets are lowered.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| core_en pulled vbn from 0.537 to 0.055 V at ss and fb had no edge 10 ns later (modes bench on the former cells, scratch run base_ss); a full-to-half change pulled vbn from 0.538 to 0.312 V and fb stopped for 24 ns (design review) | every tail gate was switched from 0 V onto vbn, 588 um2 at core_en and 275 um2 at full to half, against a 100 uA diode with 30 fF of wire | tail gates kept on vbn, a switch in each tail's drain |
+| With drain switches alone core_en raised vbn by 55 mV and lowered vbp by 60 mV at ss (scratch run a_ss) | a tail's channel passing from triode into saturation gives about 1 fC per um2 back to vbn | 9.5 pF cap_cmim on vbn, 26 mV |
+| The bench read 33 VCO cycles in one fb cycle while the divider divided right (scratch run new1_ss) | fb's edge sat near a VCO crossing while the divider's delay settled by 25 ps a cycle | VCO crossings moved to fall midway between the fb edges before counting |
+| fb's first edge came about 21 ns after core_en, so the first bench plan counted the start-up | the level converter's coupling node settles through about 200 kohm from parked low | the count starts 19 ns after core_en, and the first mode change comes at 30 ns |
+| half_iq read 93.54 deg at ss, seed 3, after the cell change | every seed drew anew, and the row has about 1.7 sigma of margin per seed | open (`signoff/pending`, half_iq) |
