@@ -51,7 +51,10 @@ only slow that.
 
 Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
 enable are gone, so the clock generator has 30 fewer PSP devices. cml2cmos keeps its inverter, which
-drives the coupling node's bias switches.
+drives the coupling node's bias switches. The loop bench's 6 ns clock-generator fit deck (band 7,
+0.6585 V) took 57.9 and 59.6 CPU seconds on the new cells against 84.2 and 69.6 s on the former ones at
+tt, and 62.7 against 64.3 s at ff, each pair side by side with the same number of points (scratch runs
+cpupair, cpupair2 and cpupair_ff). The saving lies between 2 and 31 %, inside the machine's own spread.
 
 The bias cell starts with the extra load. With the supply stepped to its value in 1 ns, vbn is within
 1 % of its final value after 182, 251 and 130 ns at tt, ss and ff, against the controller's bias wait
@@ -149,22 +152,34 @@ most of the run's length.
 ## Effect on the other rows
 
 The cell changes alter the number of devices in every deck, so each mismatch seed draws anew (the
-kit draws in the order in which the netlist expands). `signoff sim` was run for tuning at tt and ss,
-core at tt and ss, halfrate at tt, ss and ff and pfdcp at tt (schematic). The loop bench was not run.
+kit draws in the order in which the netlist expands). `signoff sim signoff/nelquad.toml BENCH --corner
+CORNER` was run for tuning and core at tt and ss, halfrate at tt, ss and ff and pfdcp at tt, and
+`signoff sim signoff/qvco.toml drawn` at ss, all schematic. The loop and model benches were not run.
+The figures before are the last ones in the design notes of the core, the CML blocks and the pump.
 
-| Bench, corner | Before (design notes) | After |
+| Bench, corner | Before | After |
 |---|---|---|
-| tuning, tt | see below | f_min 5.2663, f_max 6.2468 GHz, overlap 150.9 % |
-| core, ss | nominal 90.21, 90.09 deg; seeds 88.76 to 92.22 deg; swing 623 mVppd | nominal 90.18, 90.09 deg; seeds 88.38 to 92.14 deg; swing 629 mVppd |
-| halfrate, tt | 90.00 deg; seeds 87.66 to 92.52 deg; 763 mVppd | 90.00 deg; seeds 88.88 to 92.83 deg; 787 mVppd |
-| halfrate, ss | 90.00 deg; seeds 87.67 to 92.69 deg; 533 mVppd | 90.00 deg; seeds 88.65 to 93.54 deg; 536 mVppd |
+| tuning, ss | f_min 5.1387, f_max 6.1334 GHz, overlap 94.0 % | f_min 5.1358, f_max 6.1323 GHz, overlap 109.4 % |
+| tuning, tt | not run since the fixed tank capacitors were widened | f_min 5.2663, f_max 6.2468 GHz, overlap 150.9 % |
+| core, tt, nominal band 0 and band 15 | 90.18 and 90.09 deg, 940 and 867 mVppd, 6.1777 and 5.3278 GHz | 90.20 and 90.10 deg, 961 and 899 mVppd, 6.1756 and 5.3228 GHz |
+| core, tt, six seeds | 88.95 to 91.28 deg | 88.83 to 92.14 deg |
+| core, ss, nominal | 90.21 and 90.09 deg, 828 and 623 mVppd | 90.18 and 90.09 deg, 822 and 629 mVppd |
+| core, ss, six seeds | 88.76 to 92.22 deg | 88.38 to 92.14 deg |
+| halfrate, tt | 90.00 deg, seeds 87.66 to 92.52 deg, 763 mVppd | 90.00 deg, seeds 88.88 to 92.83 deg, 787 mVppd |
+| halfrate, ss | 90.00 deg, seeds 87.67 to 92.69 deg, 533 mVppd | 90.00 deg, seeds 88.65 to 93.54 deg, 536 mVppd |
+| halfrate, ff | 90.00 deg, seeds 87.68 to 92.48 deg, 911 mVppd | 90.00 deg, seeds 88.96 to 92.59 deg, 963 mVppd |
+| drawn (qvco configuration), ss | 90.44 and 90.22 deg | 90.38 and 90.18 deg |
+| pfdcp, tt | spur -63.90 dBc, Icp 168.28 and 166.86 uA, icp_r_v 1.508 V, mismatch 0.85 %, gain 301 MHz/V | spur -63.75 dBc, Icp 168.29 and 166.88 uA, icp_r_v 1.508 V, mismatch 0.84 %, gain 304 MHz/V |
 
-half_iq misses at ss, seed 3 (93.54 deg). The miss comes from the new draws, not from the cells. With
-the device count and order of the former cells restored by placeholder devices in a scratch copy (no
-plate, three unused devices in each cmlbuf, two in each cmldiv2), the new cells read 88.64 deg at that
-seed against 88.62 deg for the former cells (scratch decks same/h_same and same/h_old, schematic). Two
-earlier sets of draws had left the row 0.47 and 0.31 deg inside its limit. The row stands in
-`signoff/pending` (half_iq) until the int Q and hout buffers' offsets are lowered.
+Every row holds except half_iq at ss, seed 3 (93.54 deg). The nominal runs move by at most 0.12 deg
+and 5 MHz. The half-rate swing grew by 3 to 6 %, and the core's by 2 to 4 % at tt.
+
+The miss comes from the new draws, not from the cells. With the device count and order of the former
+cells restored by placeholder devices in a scratch copy (no plate, three unused devices in each
+cmlbuf, two in each cmldiv2), the new cells read 88.64 deg at that seed against 88.62 deg for the
+former cells (scratch decks same/h_same and same/h_old, schematic). Two earlier sets of draws had left
+the row 0.47 and 0.31 deg inside its limit, about 1.7 sigma a seed. The row stands in `signoff/pending`
+(half_iq) until the int Q and hout buffers' offsets are lowered.
 
 ## Design failures
 
