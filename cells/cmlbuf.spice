@@ -15,6 +15,6 @@ XM3 tail vbn vss vss sg13_lv_nmos w=125u l=0.5u ng=25 $ 2.5 mA from the 100 uA r
 * tail enable
 * Switch the tail's drain and leave its gate on vbn. A tail gate switched from 0 V onto vbn takes
 * its charge from the bias and dips every tail on it, and a switch in the source would take its
-* drop off the tail's Vgs. The tail has about 0.3 V of drain headroom to give, also behind D3.
-XM4 src en tail vss sg13_lv_nmos w=200u l=0.13u ng=20 $ about 10 mV at 2.1 mA, ss
+* drop off the tail's Vgs. Behind D3 the tail has only about 0.2 V, so the switch is wide.
+XM4 src en tail vss sg13_lv_nmos w=200u l=0.13u ng=20 $ 10 mV behind D3 and 20 mV on the tanks, ss
 .ends cmlbuf

@@ -4,8 +4,8 @@
 * switch the tails
 * The tail gates stay on vbn and switches in the tails' drains start and stop the core, so that
 * core_en moves no gate charge off the bias.
-XMsI tailI en tdI vss sg13_lv_nmos w=240u l=0.13u ng=24 $ about 15 mV at 3.0 mA, ss
-XMsQ tailQ en tdQ vss sg13_lv_nmos w=240u l=0.13u ng=24 $ about 15 mV at 3.0 mA, ss
+XMsI tailI en tdI vss sg13_lv_nmos w=240u l=0.13u ng=24 $ 33 mV at ss, where the tail keeps 0.4 V
+XMsQ tailQ en tdQ vss sg13_lv_nmos w=240u l=0.13u ng=24 $ as XMsI
 
 * mirror the tails from vbn
 * vbn runs about 16 % low at ss, so 36 units there still give the 3.0 mA that start-up at band 15 needs.

@@ -41,5 +41,5 @@ XM22 q out vss vss sg13_lv_nmos w=0.3u l=0.25u $ weak pull-down
 * Switch the tails' drains and leave their gates on vbn, as in the buffer.
 XM23 tm en tmd vss sg13_lv_nmos w=30u l=0.13u ng=3 $ about 15 mV at 0.45 mA, ss
 XM24 ts en tsd vss sg13_lv_nmos w=30u l=0.13u ng=3 $ as XM23
-XM25 ta en tad vss sg13_lv_nmos w=2u l=0.13u $ about 20 mV at 45 uA, ss
+XM25 ta en tad vss sg13_lv_nmos w=2u l=0.13u $ about 25 mV at 45 uA, ss
 .ends seqflop

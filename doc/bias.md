@@ -10,9 +10,11 @@ on and off while the others run, and what that does to vbn.
 A tail's gate is tied to vbn at all times. An NMOS switch in the tail's drain, between the tail and
 the pair that it feeds, starts and stops the block. With the enable low, the switch is open, the tail's
 drain rests at vss with no current, and the block's outputs rest at vdd. With the enable high, the
-tail takes its current within a few hundred picoseconds. The enables are driven straight onto the
-switch gates, so core_en, full_en and half_en each carry about 0.3 to 0.6 pF of gate and need a
-buffer cell at the controller's output. The bench drives them through 100 ohm with 100 ps edges.
+tail takes its current at once: at core_en the supply current reaches 90 % of its step 0.19 ns
+after core_en crosses half the supply (ss, scratch run tailup_ss), so the bench's start kick, 0.5 ns
+after core_en, finds the tails up. The enables are driven straight onto the
+switch gates, so core_en carries about 200 um2 of gate (about 2 pF), half_en 135 um2 and full_en
+52 um2, and each needs a buffer cell at the controller's output. The bench drives them through 100 ohm with 100 ps edges.
 
 | Block | Enable | Tail gate on vbn (um2) | Drain switch (sg13_lv_nmos, l = 0.13 um) | Drop at ss (mV) | Tail drain at ss (V) |
 |---|---|---|---|---|---|
