@@ -244,13 +244,14 @@ def fb_counts(time, tank, fb, start, vdd):
 
     The stretches from start to the first fb edge and from the last one to the end of the run are
     counted too where they already hold more than a whole fb cycle, so that an fb that starts late
-    or stops before the end reads as a long cycle.
+    or stops before the end reads as a long cycle, and one without two edges reads as one cycle.
     """
     vco = measure.crossings(time, tank, 0.0)
     edges = measure.crossings(time, fb, vdd / 2)
     edges = edges[edges > start]
     if edges.size < 2:
-        raise ModesError(f"count: {edges.size} fb edges after {start * 1e9:.1f} ns")
+        # no whole fb cycle: the stretch from start to the end reads as one
+        return edges, np.array([np.count_nonzero(vco >= start)])
     vco = centred_edges(vco, edges)
     counts = list(measure.cycle_counts(vco, edges))
     divide = np.median(counts)
@@ -338,16 +339,19 @@ def main():
             progress(f"{name}: {tank} falls to {pct:.1f} % of its settled amplitude")
             amplitudes.append((f"{name}, {tank}", pct))
 
-    # half-rate outputs after full to half
-    appears = first_swing(time, waves["half_i"], change_times["full to half"], HALF_SWING / 2)
-    progress(f"half-rate output reaches {HALF_SWING * 1e3:.0f} mVppd {(appears - change_times['full to half']) * 1e9:.2f} "
-             f"ns after full to half")
+    # half-rate outputs after full to half, reported but not judged
+    try:
+        appears = first_swing(time, waves["half_i"], change_times["full to half"], HALF_SWING / 2)
+        progress(f"half-rate output reaches {HALF_SWING * 1e3:.0f} mVppd "
+                 f"{(appears - change_times['full to half']) * 1e9:.2f} ns after full to half")
+    except ModesError as error:
+        progress(f"half-rate output: {error}")
 
     # fb cycles once the core runs
     edges, counts = fb_counts(time, waves["tank_i"], waves["fb"], START + COUNT_AFTER, here.vdd)
     for edge, count in zip(edges[1:], counts):
         progress(f"fb cycle ending at {edge * 1e9:.2f} ns: {count} VCO cycles")
-    for count in counts[edges.size - 1:]:
+    for count in counts[max(edges.size - 1, 0):]:
         progress(f"fb missing for {count} VCO cycles at the start or the end of the count")
     lowest, highest = count_range(counts)
 

@@ -207,10 +207,26 @@ def test_fb_counts_catch_an_fb_that_stops_or_starts_late():
     assert max(counts) > 64 and min(counts) == 32
 
 
-def test_fb_counts_without_fb_edges_fails():
+def test_fb_counts_without_fb_edges_read_one_long_cycle():
     time = np.arange(0, 20e-9, 1 / (F_VCO * 50))
+    vco = np.sin(2 * np.pi * F_VCO * time)
+    _, counts = modes.fb_counts(time, vco, np.zeros(time.size), 1e-9, VDD)
+    assert list(counts) == [pytest.approx(F_VCO * 19e-9, abs=1)]
+    # neither the tank nor fb runs: a count of zero
+    _, counts = modes.fb_counts(time, 0 * vco + 1e-3, np.zeros(time.size), 1e-9, VDD)
+    assert list(counts) == [0]
+    assert modes.count_range(counts) == (0, 0)
+
+
+def test_fb_counts_garbled_input_fails():
+    time = np.arange(0, 20e-9, 1 / (F_VCO * 50))
+    vco = np.sin(2 * np.pi * F_VCO * time)
+    fb = np.where((time * F_VCO / 32) % 1.0 < 0.5, VDD, 0.0)
+    fb[50] = np.nan
     with pytest.raises(MeasureError):
-        modes.fb_counts(time, np.sin(2 * np.pi * F_VCO * time), np.zeros(time.size), 1e-9, VDD)
+        modes.fb_counts(time, vco, fb, 1e-9, VDD)
+    with pytest.raises(MeasureError):
+        modes.fb_counts(time[:-1], vco, fb, 1e-9, VDD)
     with pytest.raises(MeasureError):
         modes.centred_edges(edges(0.0, 1.0, 10), np.array([20.0]))
     with pytest.raises(MeasureError):

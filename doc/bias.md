@@ -44,12 +44,12 @@ sits near threshold (0.49 to 0.54 V), and because it adds no PSP device to the r
 decoupling of its own. It follows vbn through the NMOS copy and the PMOS diode, and a plate on it would
 only slow that.
 
-| Change | Gate switched from 0 V before (um2) | Before (scratch runs, schematic) | Now (modes bench, ss) |
+| Change | Gate switched from 0 V before (um2) | Former cells (modes bench at ss, scratch run oldcells_ss) | Now (modes bench, ss) |
 |---|---|---|---|
-| core_en in full mode | 587.5 (core, int and out buffers, D1, D2, cml2cmos) | vbn 0.537 V falls to 0.055 V, no fb edge by 11 ns (base_ss) | vbn rises 26 mV, then returns over about 40 ns |
-| full to half | 275 on (D3, hout buffers), 125 off (out buffers) | vbn 0.538 V falls to 0.312 V, fb stops for 24 ns (design review) | vbn steps +4.5 mV |
-| half to full | 125 on, 275 off | vbn falls 136 mV (base_ss) | vbn steps -3.2 mV |
-| seq_en on or off | 26 | | vbn steps 1 to 3 mV |
+| core_en in full mode | 587.5 (core, int and out buffers, D1, D2, cml2cmos) | vbn falls from 0.537 to 0.055 V | vbn rises 26 mV, then returns over about 40 ns |
+| full to half | 275 on (D3, hout buffers), 125 off (out buffers) | vbn falls from 0.501 to 0.308 V | vbn steps +4.5 mV |
+| half to full | 125 on, 275 off | vbn falls from 0.473 to 0.348 V | vbn steps -3.2 mV |
+| seq_en on or off | 26 | vbn steps 15 to 55 mV while it recovers | vbn steps 1 to 3 mV |
 
 Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
 enable are gone, so the clock generator has 30 fewer PSP devices. cml2cmos keeps its inverter, which
@@ -69,8 +69,8 @@ and the pump (scratch deck bias_start/start_CORNER, schematic).
 (`nelquad_clock`), and the pump idle on its filter (cp_en and hold low), with the top's 30 fF of wire on
 vbn. vctrl is held by a source at the loop bench's lock point of each corner (band 7 at 0.6585 V, band
 5 at 0.7114 V and band 9 at 0.6142 V at tt, ss and ff), fixed in the bench so that it needs no fit runs.
-The counts and steps do not depend on the exact lock point, and the mode shift changes little over a
-few mV of vctrl. The run starts from the operating point with every enable low, so the bias is
+The pump bench's fit of the core alone put the tt lock point at 0.6644 V in the run below, 6 mV from
+the value held here, which is about 2 MHz of frequency. The run starts from the operating point with every enable low, so the bias is
 settled and the core is off. The controls follow the sequencer's order, compressed in time.
 
 | Time (ns) | Step |
@@ -142,10 +142,16 @@ nelquad.sim.modes (ss) and modes_ff, three runs side by side on a loaded machine
 | cpu_s | 314 | 267 | 376 |
 
 The tanks lose no swing at full to half (99.7 % or more). At half to full they settle about 5 % lower,
-which is the out buffers' load coming back rather than a dip: the full-mode swing after the change stays
-at that level. The half-rate outputs reach 400 mVppd 0.73, 0.92 and 0.71 ns after half_en rises at tt, ss and ff. The mode shift is about a quarter
-of a band step (68 MHz), upward in half mode, where the out buffers' input capacitance leaves the
-tanks. It is the figure for the real-number model.
+which is the out buffers' load coming back rather than a dip: in a run without the plate the I tank's
+peak went from 0.544 V before the change to 0.517, 0.515 and 0.517 V at 1, 5 and 15 ns after it
+(scratch run new1_ss). The half-rate outputs reach 400 mVppd 0.73, 0.92 and 0.71 ns after half_en rises at tt, ss and ff. The mode shift is about a quarter
+of a band step (68 MHz), upward in half mode, where the out buffers, with their tails off, load the
+tanks less. It is the figure for the real-number model.
+
+On the former cells the same bench at ss (scratch run oldcells_ss, schematic) reads vbn_dip_mv 482
+(90 %), no fb edge from 20 to 58 ns (fb_cycles_min and fb_cycles_max 219), seq 0 after the start and
+after full to half, and half-rate outputs that never reach 400 mVppd, so modes_count_max and
+modes_seq fail there.
 
 The bench takes 267 to 376 CPU seconds a corner, about 960 s over the three corners, above the 300 s a
 corner it aims at. fb's late start (20 to 24 ns) and one whole full-mode fb cycle before the change set
@@ -187,7 +193,7 @@ the row 0.47 and 0.31 deg inside its limit, about 1.7 sigma a seed. The row stan
 
 | Failure | Cause | Fix |
 |---|---|---|
-| core_en pulled vbn from 0.537 to 0.055 V at ss and fb had no edge 10 ns later (modes bench on the former cells, scratch run base_ss); a full-to-half change pulled vbn from 0.538 to 0.312 V and fb stopped for 24 ns (design review) | every tail gate was switched from 0 V onto vbn, 588 um2 at core_en and 275 um2 at full to half, against a 100 uA diode with 30 fF of wire | tail gates kept on vbn, a switch in each tail's drain |
+| core_en pulled vbn from 0.537 to 0.055 V at ss and fb had no edge from 20 to 58 ns (modes bench on the former cells, scratch run oldcells_ss); a full-to-half change pulled vbn from 0.538 to 0.312 V and fb stopped for 24 ns (design review) | every tail gate was switched from 0 V onto vbn, 588 um2 at core_en and 275 um2 at full to half, against a 100 uA diode with 30 fF of wire | tail gates kept on vbn, a switch in each tail's drain |
 | With drain switches alone core_en raised vbn by 55 mV and lowered vbp by 60 mV at ss (scratch run a_ss) | a tail's channel passing from triode into saturation gives about 1 fC per um2 back to vbn | 9.5 pF cap_cmim on vbn, 26 mV |
 | The bench read 33 VCO cycles in one fb cycle while the divider divided right (scratch run new1_ss) | fb's edge sat near a VCO crossing while the divider's delay settled by 25 ps a cycle | VCO crossings moved to fall midway between the fb edges before counting |
 | fb's first edge came about 21 ns after core_en, so the first bench plan counted the start-up | the level converter's coupling node settles through about 200 kohm from parked low | the count starts 19 ns after core_en, and the first mode change comes at 30 ns |
