@@ -49,7 +49,7 @@ only slow that.
 | core_en in full mode | 587.5 (core, int and out buffers, D1, D2, cml2cmos) | vbn falls from 0.537 to 0.055 V | vbn rises 26 mV, then returns over about 40 ns |
 | full to half | 275 on (D3, hout buffers), 125 off (out buffers) | vbn falls from 0.501 to 0.308 V | vbn steps +4.5 mV |
 | half to full | 125 on, 275 off | vbn falls from 0.473 to 0.348 V | vbn steps -3.2 mV |
-| seq_en on or off | 26 | vbn steps 15 to 55 mV while it recovers | vbn steps 1 to 3 mV |
+| seq_en on or off | 26 | vbn steps by up to 41 mV | vbn steps 1 to 3 mV |
 
 Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
 enable are gone, so the clock generator has 30 fewer PSP devices. cml2cmos keeps its inverter, which
