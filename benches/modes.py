@@ -382,9 +382,10 @@ def main():
     name, step_mv = worst(steps_mv, 1)
     progress(f"largest vbn step after the start at {name}")
     report("vbn_step_mv", step_mv)
-    name, pct = worst_amplitude(amplitudes)
-    progress(f"smallest tank amplitude at {name}")
-    report("tank_min_pct", pct)
+    for change in MODE_CHANGES:
+        name, pct = worst_amplitude([entry for entry in amplitudes if entry[0].startswith(change)])
+        progress(f"smallest tank amplitude at {name}")
+        report("tank_min_pct", pct)
     report("fb_cycles_min", lowest)
     report("fb_cycles_max", highest)
     for bit in bits:

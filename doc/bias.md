@@ -98,7 +98,7 @@ It prints the following.
 | vbn_dip_mv, vbn_dip_pct | deepest fall of vbn below its operating point after core_en |
 | vbn_rise_mv, vbn_rise_pct | highest rise of vbn above its operating point |
 | vbn_step_mv | largest step of vbn in the 3 ns after any change after the start, against its level just before |
-| tank_min_pct | smallest half-cycle peak of either tank after a mode change, as a share of the mean over the 3 ns before it |
+| tank_min_pct | smallest half-cycle peak of either tank after each mode change, as a share of the mean over the 3 ns before it (two values) |
 | fb_cycles_min, fb_cycles_max | fewest and most VCO cycles in an fb cycle |
 | seq | the sequence flop at the end of each read (three values) |
 | f_full_mhz, f_half_mhz | VCO frequency over 16 cycles before the full-to-half change and before the half-to-full change |
@@ -133,7 +133,7 @@ nelquad.sim.modes (ss) and modes_ff, three runs side by side on a loaded machine
 | vbn_rise_pct | 5.4 | 4.9 | 6.0 |
 | vbp fall at core_en (mV) | 34.8 | 29.2 | 40.9 |
 | vbn_step_mv (full to half) | 4.4 | 4.5 | 4.7 |
-| tank_min_pct (half to full) | 94.4 | 94.8 | 94.9 |
+| tank_min_pct (full to half, half to full) | 99.8, 94.4 | 99.7, 94.8 | 99.9, 94.9 |
 | fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
 | seq after the start, after full to half, after half to full | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | tanks, I leading Q at the end (deg) | 90.34 | 90.36 | 90.31 |
