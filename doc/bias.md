@@ -122,8 +122,9 @@ The frequencies read about 9 MHz low at 40 steps, alike in both modes, and the s
 
 ## Results
 
-`signoff sim signoff/nelquad.toml modes --corner CORNER`, schematic, runs build/signoff/modes_tt,
-nelquad.sim.modes (ss) and modes_ff, three runs side by side on a loaded machine.
+`signoff sim signoff/nelquad.toml modes --corner CORNER`, schematic, runs build/signoff/last_modes_CORNER,
+three runs side by side. The two tank_min_pct values were read from the same waveforms by the bench's
+present version, which prints one for each mode change.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -139,7 +140,7 @@ nelquad.sim.modes (ss) and modes_ff, three runs side by side on a loaded machine
 | tanks, I leading Q at the end (deg) | 90.34 | 90.36 | 90.31 |
 | f_full_mhz, f_half_mhz | 5753.8, 5770.0 | 5756.1, 5772.4 | 5749.6, 5766.6 |
 | mode_shift_mhz | +17.6 | +17.3 | +18.3 |
-| cpu_s | 314 | 267 | 376 |
+| cpu_s | 267 | 229 | 305 |
 
 The tanks lose no swing at full to half (99.7 % or more). At half to full they settle about 5 % lower,
 which is the out buffers' load coming back rather than a dip: in a run without the plate the I tank's
@@ -153,9 +154,9 @@ On the former cells the same bench at ss (scratch run oldcells_ss, schematic) re
 after full to half, and half-rate outputs that never reach 400 mVppd, so modes_count_max and
 modes_seq fail there.
 
-The bench takes 267 to 376 CPU seconds a corner, about 960 s over the three corners, above the 300 s a
-corner it aims at. fb's late start (20 to 24 ns) and one whole full-mode fb cycle before the change set
-most of the run's length.
+The bench takes 229 to 305 CPU seconds a corner, about 800 s over the three corners. An earlier set of
+the same runs on a busier machine took 314, 267 and 376 s. fb's late start (20 to 24 ns) and one whole
+full-mode fb cycle before the change set most of the run's length.
 
 ## Effect on the other rows
 
