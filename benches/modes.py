@@ -330,9 +330,9 @@ def main():
     # tanks through the mode changes
     change_times = {name: at for at, _, name in steps}
     amplitudes = []
-    for index, name in enumerate(MODE_CHANGES):
+    for name in MODE_CHANGES:
         at = change_times[name]
-        following = [time_ for time_, _, _ in steps if time_ > at]
+        following = [later for later, _, _ in steps if later > at]
         until = following[0] if following else time[-1]
         for tank in ("tank_i", "tank_q"):
             pct = smallest_amplitude_pct(time, waves[tank], at, until)

@@ -14,7 +14,9 @@ tail takes its current at once: at core_en the supply current reaches 90 % of it
 after core_en crosses half the supply (ss, scratch run tailup_ss), so the bench's start kick, 0.5 ns
 after core_en, finds the tails up. The enables are driven straight onto the
 switch gates, so core_en carries about 200 um2 of gate (about 2 pF), half_en 135 um2 and full_en
-52 um2, and each needs a buffer cell at the controller's output. The bench drives them through 100 ohm with 100 ps edges.
+52 um2, and each needs a buffer cell at the controller's output. The bench drives them through 100 ohm with 100 ps edges. When you add a CML block, tie its tail
+gate to vbn and put its enable switch in the tail's drain, sized for a drop that is small against the
+drain voltage the tail has without it.
 
 | Block | Enable | Tail gate on vbn (um2) | Drain switch (sg13_lv_nmos, l = 0.13 um) | Drop at ss (mV) | Tail drain at ss (V) |
 |---|---|---|---|---|---|
