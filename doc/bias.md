@@ -164,7 +164,7 @@ full-mode fb cycle before the change set most of the run's length.
 
 The cell changes alter the number of devices in every deck, so each mismatch seed draws anew (the
 kit draws in the order in which the netlist expands). `signoff sim signoff/nelquad.toml BENCH --corner
-CORNER` was run for tuning and core at tt and ss, halfrate at tt, ss and ff and pfdcp at tt, and
+CORNER` was run for tuning, core and halfrate at tt, ss and ff and pfdcp at tt, and
 `signoff sim signoff/qvco.toml drawn` at ss, all schematic. The loop and model benches were not run.
 The figures before are the last ones in the design notes of the core, the CML blocks and the pump.
 
@@ -172,10 +172,13 @@ The figures before are the last ones in the design notes of the core, the CML bl
 |---|---|---|
 | tuning, ss | f_min 5.1387, f_max 6.1334 GHz, overlap 94.0 % | f_min 5.1358, f_max 6.1323 GHz, overlap 109.4 % |
 | tuning, tt | not run since the fixed tank capacitors were widened | f_min 5.2663, f_max 6.2468 GHz, overlap 150.9 % |
+| tuning, ff | f_min 5.4190, f_max 6.3408 GHz, overlap 178.6 % | f_min 5.4017, f_max 6.3331 GHz, overlap 183.0 % |
 | core, tt, nominal band 0 and band 15 | 90.18 and 90.09 deg, 940 and 867 mVppd, 6.1777 and 5.3278 GHz | 90.20 and 90.10 deg, 961 and 899 mVppd, 6.1756 and 5.3228 GHz |
 | core, tt, six seeds | 88.95 to 91.28 deg | 88.83 to 92.14 deg |
 | core, ss, nominal | 90.21 and 90.09 deg, 828 and 623 mVppd | 90.18 and 90.09 deg, 822 and 629 mVppd |
 | core, ss, six seeds | 88.76 to 92.22 deg | 88.38 to 92.14 deg |
+| core, ff, nominal | 90.17 and 90.10 deg, 1034 and 1009 mVppd | 90.20 and 90.11 deg, 1056 and 1055 mVppd |
+| core, ff, six seeds | 89.05 to 90.71 deg | 88.71 to 92.09 deg |
 | halfrate, tt | 90.00 deg, seeds 87.66 to 92.52 deg, 763 mVppd | 90.00 deg, seeds 88.88 to 92.83 deg, 787 mVppd |
 | halfrate, ss | 90.00 deg, seeds 87.67 to 92.69 deg, 533 mVppd | 90.00 deg, seeds 88.65 to 93.54 deg, 536 mVppd |
 | halfrate, ff | 90.00 deg, seeds 87.68 to 92.48 deg, 911 mVppd | 90.00 deg, seeds 88.96 to 92.59 deg, 963 mVppd |
@@ -183,7 +186,7 @@ The figures before are the last ones in the design notes of the core, the CML bl
 | pfdcp, tt | spur -63.90 dBc, Icp 168.28 and 166.86 uA, icp_r_v 1.508 V, mismatch 0.85 %, gain 301 MHz/V | spur -63.75 dBc, Icp 168.29 and 166.88 uA, icp_r_v 1.508 V, mismatch 0.84 %, gain 304 MHz/V |
 
 Every row holds except half_iq at ss, seed 3 (93.54 deg). The nominal runs move by at most 0.12 deg
-and 5 MHz. The half-rate swing grew by 3 to 6 %, and the core's by 2 to 4 % at tt.
+and 5 MHz at 0.6 V, and the band ends by up to 17 MHz (f_min at ff). The half-rate swing grew by 3 to 6 %, and the core's by 2 to 4 % at tt.
 
 The miss comes from the new draws, not from the cells. With the device count and order of the former
 cells restored by placeholder devices in a scratch copy (no plate, three unused devices in each
