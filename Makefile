@@ -6,7 +6,7 @@ BLOCK ?= qvco
 CONFIG := signoff/nelquad.toml
 CORNERS := tt ss ff
 MODES := full half
-BLOCKS := qvco halfrate pfdcp loop
+BLOCKS := qvco halfrate pfdcp loop modes
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHELL := /bin/bash
@@ -17,6 +17,7 @@ bench_qvco := tuning core
 bench_halfrate := halfrate
 bench_pfdcp := pfdcp
 bench_loop := loop
+bench_modes := modes
 PROGRESS := $(CURDIR)/build/progress.log
 
 # Follow the benches' progress file while a command runs, and keep the command's status.
@@ -30,7 +31,7 @@ endef
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
-	@echo "make bench BLOCK=qvco|halfrate|pfdcp|loop [CORNER=...]"
+	@echo "make bench BLOCK=qvco|halfrate|pfdcp|loop|modes [CORNER=...]"
 	@echo "make model [CORNER=tt|ss|ff]   fits, linear loop, lock on the model, then the logic bench"
 	@echo "make logic     controller logic bench on the model and its reset test"
 	@echo "make logic-sweep  lock from reset over 5.62 to 5.90 GHz and the bands' hold points"

@@ -110,7 +110,7 @@ run, prints the open items of `signoff/pending`, and ends with each configuratio
 | Target | What it does |
 |---|---|
 | `make loop CORNER=tt MODE=full` | the loop bench at one corner (tt, ss or ff) in full or half mode |
-| `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop |
+| `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop, modes (enables and mode changes while the clock runs) |
 | `make model CORNER=tt` | the model bench at one corner (block fits, bandwidth, peaking, lock time), then the logic bench |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus, around the model |
 | `make logic-sweep` | lock from reset over 5.62 to 5.90 GHz and each band's hold point, model at tt |
