@@ -18,9 +18,11 @@ STOP = {0: 10e-9, 15: 12e-9}
 CYCLES = 12
 SWING_CYCLES = 4
 SETTLE_CHECK = 1e-9
-# 50 steps a cycle at reltol 1e-3 matched 200 steps at reltol 1e-4 to 0.02 deg and 0.1 % of swing
-STEPS_PER_CYCLE = 50
-OPTIONS = "reltol=1e-3"
+# 50 steps a cycle at reltol 1e-3 matched 200 steps at reltol 1e-4 to 0.02 deg and 0.1 % of swing.
+# 35 steps a cycle with trtol 20 then read within 0.016 deg and 0.18 % of that, for 30 % fewer
+# points (doc/qvco.md).
+STEPS_PER_CYCLE = 35
+OPTIONS = "reltol=1e-3 trtol=20"
 
 
 def core_deck(here, band, stop=None, swapped_flop=True, includes=()):

@@ -18,8 +18,11 @@ WINDOW = (0.35, 0.85)
 FB_EDGE_GAIN = 20
 FB_SOURCE_OHMS = 200
 FIT_STOP = 6e-9
-ANCHOR_STOP = 11e-9
+# The anchor run's two reference edges come at 2 ns and one period later, so the run stops at 8 ns
+# instead of 11 ns. The anchor and the reference's delay read the same to 0.002 ps (doc/loop.md).
+ANCHOR_STOP = 8e-9
 ANCHOR_AFTER = 4e-9
+ANCHOR_REFERENCE = 2e-9
 # At reltol 1e-4 truncation control takes about 125 points a cycle. reltol 1e-3 with 100 steps a
 # cycle reads the same frequency to 0.6 MHz and the anchor edge to 0.2 ps at a third less CPU.
 FIT_STEPS_PER_CYCLE = 100
@@ -203,7 +206,7 @@ def fit(here, band, half, anchor=True, alone=False):
     result = dict(coefficients=coefficients, v_lock=v_lock, gain=gain, wide_gain=wide_gain)
     if not anchor:
         return result, cpu
-    reference = fixtures.reference_edges(ANCHOR_AFTER, 2)
+    reference = fixtures.reference_edges(ANCHOR_REFERENCE, 2)
     waves, anchor_cpu = simulate.run(here, "anchor", clock_deck(here, band, v_lock, ANCHOR_STOP, half,
                                                                 reference=reference))
     edges = measure.crossings(waves["time"], waves["fb_out"], here.vdd / 2)
