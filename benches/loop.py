@@ -18,9 +18,14 @@ MODES = ("full", "half")
 # lock figure reads settled (doc/loop.md)
 SETTLE_STOP = 1.6e-6
 SETTLE_ERROR = 1e-9
-SETTLE_MAX_STEP = 100e-12
+# A 200 ps step held the lock figures within 0.15 ps (mean) and 0.85 ps (spread) of 100 ps at every
+# corner, on 10 to 12 % fewer points. trtol 20 moved the spread by up to 2 ps (doc/loop.md).
+SETTLE_MAX_STEP = 200e-12
 STEP = 100e-12
 TRAN_CYCLES = 10
+# The run stops this long after the tenth counted reference edge, once fb's edge and the pump pulse
+# are past. The half cycle after it that the run used to hold was read only by the final vctrl.
+TRAN_TAIL = 0.5e-9
 STEPS_PER_VCO_CYCLE = 50
 # trtol 20 moved the step-minus-twin difference by at most 0.53 ps against trtol 15 at tt and ff
 # (doc/loop.md), inside the 1 ps that the comparison with the model can take, for 12 % fewer points
@@ -86,7 +91,7 @@ def tran_deck(here, band, fit, half, step):
     start = fit["anchor"] + period / 2
     edges = fixtures.reference_edges(fit["anchor"] - fit["ref_delay"], TRAN_CYCLES + 2)
     edges[edges > start + period] += step
-    stop = start + TRAN_CYCLES * period
+    stop = fit["anchor"] + TRAN_CYCLES * period + TRAN_TAIL
     controls = oscillator.enables(band, half)
     body = "\n".join([
         fixtures.supplies(here, bias="xpll.vbn"),

@@ -9,9 +9,11 @@ import oscillator
 import simulate
 from simulate import progress, report
 
-# The stop leaves 8 cycles to settle ahead of the 64 measured.
+# The stop leaves 8 cycles to settle ahead of the 64 measured. A 100 ps step with trtol 20 read the
+# spur within 0.15 dB of a 50 ps step at the default trtol, on 41 % fewer points (doc/pump.md).
 LOCK_STOP = 0.4e-6
-LOCK_STEP = 50e-12
+LOCK_STEP = 100e-12
+LOCK_OPTIONS = "trtol=20"
 SPUR_CYCLES = 64
 PUMP_STOP = 60e-9
 PUMP_EDGE = 5e-9
@@ -30,7 +32,7 @@ def locked_deck(here, fit):
         oscillator.behavioural(here, fit, first_fb),
     ])
     return simulate.deck(here, "pump in lock", body, {"control": "v(vctrl)", "ref_in": "v(ref_buf)"},
-                         LOCK_STOP, LOCK_STEP)
+                         LOCK_STOP, LOCK_STEP, options=LOCK_OPTIONS)
 
 def current_deck(here, direction):
     """One detector input clocks, the other stays low, so one pump current flows into vctrl.
