@@ -30,11 +30,12 @@ FIRST_EDGE = 2e-9      # first rising edge of the reference
 SAMPLE_DELAY = 2.0e-9  # lo and hi are read this long after ref falls: the decision must be latched
 # 200 ps and trtol 20 read every trip within 0.3 mV of a 50 ps run at tt (67 against 133 CPU s,
 # the first cell on the whole bias cell); 500 ps, or reltol 1e-3, moved the high trips by up to
-# 3 mV. trtol 20 stopped one seed (tt, seed 4) with a time step too small where the move begins;
-# trtol 10, 100 ps or gear each ran it, with the same trips to 0.01 mV. A trap run that still
-# stops so is repeated with gear (about 40 % more CPU).
+# 3 mV. trtol 20 once stopped one seed (tt, seed 4) with a time step too small where the move began,
+# before the source's slope changes took 4 ns. Now every tt seed runs at trtol 20 on 12 % fewer
+# points, with every trip within one decision (0.3 mV) of trtol 10. A trap run that still stops so
+# is repeated with gear (about 40 % more CPU).
 MAX_STEP = 200e-12
-OPTIONS = "trtol=10"
+OPTIONS = "trtol=20"
 TAPS = {"lo": 11 / 30, "hi": 19 / 30}
 ORDER = ("hi", "lo")
 

@@ -29,14 +29,15 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
    buffers, T4 and T5 as the top has them. The oscillator is a phase integrator driven by the fitted
    frequency curve, and the divider a tanh of the phase over 32 with edges of about 60 ps, through
    200 ohm into a copy of T3's output stage, which drives fb_div. The run starts at the lock point
-   with the reference 1 ns late and runs 1.6 us at a maximum step of 100 ps.
+   with the reference 1 ns late and runs 1.6 us at a maximum step of 200 ps.
 3. Ten-cycle runs (`tran_...`). Every block is a transistor, with vctrl preset to the lock point. The
    pump is enabled from the operating point, so its internal nodes start at their running values,
    and the detector's flops are preset idle (neither output high). fb sits high at the operating
    point and first rises at the anchor. The first reference edge is placed the reference buffer's
    delay ahead of it, so that ref_buf rises on the anchor and the detector's first event is a locked
-   one. The ten cycles are counted from half a cycle after the anchor. The
-   step run delays the reference by 100 ps from the second of them, and its twin has no step.
+   one. The ten cycles are counted from half a cycle after the anchor, and the runs stop 0.5 ns
+   after the tenth counted edge. The step run delays the reference by 100 ps from the second of them,
+   and its twin has no step.
 
 `lock` is 1 when all of these hold:
 
@@ -137,7 +138,8 @@ the default trtol of 7 the step stays between 1.2 and 2.6 ps (median 1.6 ps, abo
 so a maximum step of 1/100 or 1/50 of a VCO cycle costs the same. The settling run holds about 230
 devices (bias, pfd and pump with their rppd resistors). With a 50 ps maximum step it took about
 100,000 points over 3 us, of which the edges at the pfd take about 40,000. It ran 2 us at a
-100 ps maximum step, about 52,000 points, and now 1.6 us, about 43,000.
+100 ps maximum step, about 52,000 points, then 1.6 us, about 47,000, and now 1.6 us at a 200 ps
+maximum step, about 41,600.
 
 The bench sets the following, as constants in `benches/loop.py` and, for the fits, in
 `benches/oscillator.py`.
@@ -152,6 +154,9 @@ The bench sets the following, as constants in `benches/loop.py` and, for the fit
 | settling run | 1.6 us instead of 2 us | 19 % fewer points; the lock figures of the sign-off run's 2 us waveforms read at 1.6 us stay locked with the mean within 3.5 ps and the spread within 2.5 ps (below) |
 | fits | reltol=1e-3, 100 steps a VCO cycle | a third fewer points and CPU seconds for the same frequencies (ff, below) |
 | fits | wide runs on the core alone in full mode, the close runs and the anchor on the clock generator | at ff, band 9 (scratch runs widealone against the loop bench at ff, schematic): lock point 0.6142 against 0.6143 V, gain 366 against 365 MHz/V, 73 instead of 214 CPU seconds of wide runs |
+| settling run | 200 ps maximum step instead of 100 ps | 10 to 12 % fewer points, lock figures within 0.15 ps (mean) and 0.85 ps (spread) at every corner (Levers for the CPU budget, below) |
+| ten-cycle runs | stop 0.5 ns after the tenth counted edge instead of half a cycle | 3.6 % fewer points, every figure unchanged but the final vctrl (below) |
+| anchor run | reference edges at 2 ns and one period later, stop 8 ns instead of 11 ns | 27 % fewer points, the anchor and the reference's delay unchanged to 0.002 ps (below) |
 
 The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
 stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point

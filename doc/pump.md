@@ -198,7 +198,7 @@ tie the other to ground through 100 ohm.
 
 | Run | Length | Maximum step | Prints |
 |---|---|---|---|
-| locked, with the fitted oscillator and divider by 32 | 0.4 us | 50 ps | spur_dbc |
+| locked, with the fitted oscillator and divider by 32 | 0.4 us | 100 ps, trtol 20 | spur_dbc |
 | pump up, vctrl held at 0.6 V | 60 ns | 50 ps | icp_up_ua, icp_r_v |
 | pump down, vctrl held at 0.6 V | 60 ns | 50 ps | icp_down_ua |
 
@@ -228,6 +228,22 @@ and c50_04, 0.4 us each, and chk_20_08 with the former 0.8 us and 20 ps, schemat
 The CPU times are from runs made two at a time on a loaded machine (20 and 50 ps side by side, 10 and
 40 ps side by side, and the 0.8 us run beside a second 50 ps run that took 84 s). The 50 ps run
 stays within 0.04 dB of the 10 ps run.
+
+The locked run now takes a 100 ps step with trtol 20. The reference is the locked run of the
+clean-clone run of `.ci/run` started at 13:59 on 21 December 2026 (50 ps, default trtol), and each
+candidate is its deck with the step or trtol changed (scratch folder pfd, schematic). The spur is
+read with the bench's gain at each corner.
+
+| Corner, setting | Points | spur_dbc | Ripple at 180 MHz (uV) |
+|---|---|---|---|
+| tt, 50 ps (reference) | 14,234 | -63.911 | 762.4 |
+| tt, 100 ps | 11,333 | -63.982 | 756.2 |
+| tt, 50 ps, trtol 20 | 11,418 | -63.714 | 779.9 |
+| tt, 100 ps, trtol 20 (used) | 8,380 | -63.758 | 776.0 |
+PFD_SS_FF
+
+At 50 ps the quiet 3.6 ns of a cycle take 72 points, and at 100 ps 36. The setting used moves the
+spur by at most 0.2 dB, against the 21 dB between the spur and its limit.
 
 ### CPU time
 

@@ -96,6 +96,14 @@ bench's own decks (schematic):
   the three rows are 140 MHz and more, and 60 points of overlap, so a few MHz of common error is far
   inside them.
 
+Two more levers were measured against the tuning bench of the clean-clone run of `.ci/run` started at
+13:59 on 21 December 2026 (schematic) and not taken. At tt, 35 steps a cycle on all 16 band decks
+(scratch folder tune) read f_min 5.2713 against 5.2768 GHz, f_max 6.2421 against 6.2438 GHz and the
+overlap 139.9 against 136.0 %, with band ends moved by up to 5.6 MHz, for only 11 % fewer points
+(1,204 against 1,357 at band 0), because the truncation control then sets the step. A shorter settling
+time is ruled out by the same run's waveforms: at tt, ss and ff the low readings still move by 8.3,
+6.3 and 11.0 MHz between windows that end at 2.0 and 2.2 ns.
+
 ## Mode selection
 
 ### Which capacitor and where
@@ -289,9 +297,9 @@ Q leading I by 90 deg, and the drive then ramps down to zero.
 
 | Setting | Value |
 |---|---|
-| Integration | trap, reltol 1e-3 |
-| Largest step | 1/50 of a 5.76 GHz cycle (3.47 ps) |
-| Stop | 10 ns |
+| Integration | trap, reltol 1e-3, trtol 20 |
+| Largest step | 1/35 of a 5.76 GHz cycle (4.96 ps) |
+| Stop | 10 ns for band 0, 12 ns for band 15 |
 | i_lead_deg | mean phase of the outputs over the last 12 cycles |
 | swing_mvppd | smaller of the two output swings over the last 4 cycles |
 | seq_ok | 1 when, at the stop, the sequence flop reads 1 and the swapped flop reads 0 |
@@ -359,6 +367,32 @@ runs at 40 steps ran later in pairs (schematic, scratch decks <corner>_b<band>_s
 band 0, fewer steps save little, because the truncation control then takes 40 to 45 points a cycle
 anyway, and 20 steps move the phase by up to 0.06 deg. Note that trap at 50 steps a cycle reads the
 frequency about 0.1 % low (5.183 against 5.188 GHz at ss, band 15), which the core bench does not use.
+
+The bench now takes 35 steps a cycle with trtol 20. The reference is the core bench of the clean-clone
+run of `.ci/run` started at 13:59 on 21 December 2026 (50 steps a cycle, default trtol), and each
+candidate is that run's deck with the step or trtol changed (scratch folder core, schematic).
+
+| Case | Setting | Points | I leads Q | Swing | seq_ok |
+|---|---|---|---|---|---|
+| tt, band 0, nominal | reference | 3,030 | 90.176 deg | 939.9 mV | 1 |
+| | 35 steps | 2,746 | 90.182 deg | 939.6 mV | 1 |
+| | 50 steps, trtol 20 | 2,895 | 90.180 deg | 939.9 mV | 1 |
+| | 35 steps, trtol 20 (used) | 2,150 | 90.176 deg | 939.4 mV | 1 |
+| ff, band 0, nominal | reference | 3,195 | 90.171 deg | 1033.7 mV | 1 |
+| | 35 steps | 3,051 | 90.175 deg | 1033.8 mV | 1 |
+| | 50 steps, trtol 20 | 2,897 | 90.168 deg | 1033.5 mV | 1 |
+| | 35 steps, trtol 20 (used) | 2,223 | 90.187 deg | 1031.8 mV | 1 |
+| ss, band 15, seed 4 | reference | 3,475 | 92.218 deg | 642.1 mV | 1 |
+| | 35 steps | 2,439 | 92.223 deg | 641.5 mV | 1 |
+| | 35 steps, trtol 20 (used) | 2,434 | 92.222 deg | 641.7 mV | 1 |
+| ss, band 15, seed 1 | 35 steps | 3,475 against 2,439 | 90.437 against 90.439 deg | 600.4 against 599.7 mV | 1 |
+| ss, band 15, nominal | 35 steps | 3,475 against 2,439 | 90.094 against 90.097 deg | 623.1 against 622.5 mV | 1 |
+
+At band 15 the largest step sets the step and 35 steps alone save 30 % of the points. At band 0 the
+truncation control sets it, and only trtol 20 with 35 steps saves as much. The used setting stays
+within 0.016 deg and 0.18 % of the reference, which itself stays within 0.02 deg and 0.1 % of 200
+steps at reltol 1e-4 (table above). The drawn bench runs the core bench's deck, so it takes the same
+setting.
 
 ### CPU time
 
