@@ -10,7 +10,7 @@ import simulate
 from simulate import progress, report
 
 # The stop leaves 8 cycles to settle ahead of the 64 measured. A 100 ps step with trtol 20 read the
-# spur within 0.15 dB of a 50 ps step at the default trtol, on 41 % fewer points (doc/pump.md).
+# spur within 0.35 dB of a 50 ps step at the default trtol, on 40 % fewer points (doc/pump.md).
 LOCK_STOP = 0.4e-6
 LOCK_STEP = 100e-12
 LOCK_OPTIONS = "trtol=20"

@@ -257,6 +257,14 @@ allowance the model bench meets bandwidth_low (2.057 MHz at ss), bandwidth_high 
 peaking (1.38 dB at ff) in the clean-clone run started at 13:59 on 21 December 2026 (model figures on
 schematic blocks, doc/loop_model.md, Results).
 
+The bench now runs at trtol 20 instead of 10. The six tt seeds of the clean-clone run, each run from
+its kept deck with trtol 20 (scratch folder vwin, schematic), took 11,049 to 11,072 points against
+12,453 to 12,645. Every trip read the same to 0.001 mV except one in each of seeds 5 and 6, which
+moved by one decision (0.3 mV), so trip_mv at tt stays 3.82 mV (seed 4), and the hysteresis, net
+charge and kickback move by at most 0.3 mV, 0.00002 fC and 0.011 mV. The slowest output edge reads up
+to 0.07 ns earlier, because its crossing is read between coarser points. Seed 4, which stopped at
+trtol 20 before the source's edges took 4 ns, ran.
+
 What is still open: the bench's 18 runs take 814 CPU seconds in that run, part of the CI budget that
 stands in `signoff/pending` (ci_budget). The high side sets the largest trips (its nmos followers, 1.6
 mV a pair at one sigma, which only the vctrl load limits, and up to 1.1 mV of hysteresis at ss).

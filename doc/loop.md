@@ -323,6 +323,89 @@ and trtol 20 moves it back by 0.33 ps at that cycle, so it stays within 1 ps of 
 alone moves more (5.4 ps over ten cycles at tt), because the step size changes the oscillator's
 numerical frequency, which the twin then cancels.
 
+### Levers for the CPU budget
+
+The clean-clone run of `.ci/run` started at 13:59 on 21 December 2026 took 14,070 CPU seconds, against
+the 12,600 that CI allows, and its loop bench took 8,622 of them. The levers below were measured on
+that run's own decks, which its run folder keeps, with one setting changed, and each is compared with
+that run's figures (the reference). The scratch decks ran through `benches/simulate.py`, at most three
+at a time, while the machine carried a load of 4 to 7, so their CPU seconds read up to 20 % high, and
+the points are the fair comparison. Where a lever only ends a run earlier, the reference waveforms were
+read up to the new stop, which gives exactly what the shorter run gives, because a transient is causal.
+All figures are schematic figures.
+
+The points of the ten-cycle runs (step run of the reference):
+
+| Corner | Points | Before the first counted cycle | Before the anchor | Median step | Steps at the 3.47 ps maximum |
+|---|---|---|---|---|---|
+| tt | 28,264 | 3,462 (12 %) | 2,227 | 2.13 ps | 3 % |
+| ss | 21,742 | 2,724 (13 %) | 1,771 | 2.98 ps | 40 % |
+| ff | 35,092 | 4,489 (13 %) | 2,876 | 1.64 ps | 3 % |
+
+fb first falls 16 VCO cycles into the run (2.7 to 3.7 ns) and first rises on the anchor, a whole fb
+cycle after the start, so the time before the anchor is the divider's own start. It could only be
+shortened by presetting the TSPC stages, which failed before (design failures). The half cycle from
+the anchor to the first counted cycle holds the detector's first event, which the pump-start check
+reads. Neither was cut. The last half cycle was read by nothing but the final vctrl, because the filter
+read after the tenth counted edge falls about 1 ps after the stop, so the runs now stop 0.5 ns after
+that edge. In the first 2 ns at ff (`rusage`), ngspice took 4.6 Newton iterations an accepted point and
+rejected 20 % of its points, and loading the device models took 84 % of the analysis time. KLU in
+place of the default sparse solver took the same CPU (60.3 against 60.6 s for the first 3 ns at ff),
+and the same 3 ns with the window comparators left out took 58.1 against 66.2 s, 12 % for 70 of the
+495 MOS devices.
+
+Ten-cycle runs, the reference waveforms read up to a stop after the tenth counted edge:
+
+| Stop after the tenth edge | tt: vctrl step (mV) | ss | ff | Every other figure |
+|---|---|---|---|---|
+| half a cycle (reference) | -21.05 | -20.54 | -18.81 | |
+| 1.0 ns | -23.47 | -24.22 | -23.31 | unchanged |
+| 0.5 ns (taken) | -25.58 | -14.59 | -24.68 | unchanged |
+
+The step-minus-twin difference, the correction, every count, the twin's gaps, static error, drift and
+rise times read the same to the last digit, and the power within 0.006 mW. Only the final vctrl moves,
+whose sign alone enters the lock figure. 0.5 ns saves 2.28 ns of about 64 ns, 3.6 % of the points.
+
+Reading the filter a quarter cycle after each edge, so that the runs could stop earlier still, was
+tried on the same waveforms and not taken. The reading carries a ripple with a period of 0.69 ns (1.44 GHz, the level converter's output)
+of about 0.5 fC either way. As the read moves from 0.2 to 0.5 of a cycle after the edge, the twin's
+steady gap at tt swings between -0.60 and +0.14 fC and its largest departure before the step between
+0.29 and 3.08 fC, and at ff the departure between 1.58 and 4.77 fC. Note that tran_twin_start_gap_fc
+and the 3 fC that marks a settled pump are read on this ripple.
+
+Settling run, the reference's deck at each corner with its maximum step or trtol changed (scratch
+folder settle):
+
+| Setting | tt: points, CPU (s) | mean, spread (ps) | ss: points, CPU | mean, spread | ff: points, CPU | mean, spread |
+|---|---|---|---|---|---|---|
+| 100 ps, default trtol (reference) | 47,179, 509 | 4.26, 1.25 | 44,916, 502 | 7.96, 3.86 | 49,026, 516 | 0.26, 1.09 |
+| 200 ps (taken) | 41,607, 475 | 4.37, 1.35 | 40,231, 518 | 7.82, 4.71 | 43,018, 542 | 0.26, 1.02 |
+| 100 ps, trtol 20 | 34,522, 381 | 4.42, 1.49 | 32,560, 344 | 7.90, 1.86 | 36,230, 384 | 0.49, 2.69 |
+| 200 ps, trtol 20 | 29,379, 345 | 4.55, 1.19 | 27,889, 291 | 7.99, 2.55 | 30,521, 316 | 0.41, 1.90 |
+
+Over the last 60 cycles at tt the run takes 157 points a cycle. About 36 of them fall in the 3.6 ns
+between the rising and the falling group of edges, where the maximum step sets the step, about 80
+within 1 ns of the rising edges of ref_buf and fb (detector, pump pulse, T4 and T5) and about 30 at the
+falling edges. A 200 ps step halves the first group, and trtol 20 thins the edges. The spread is the
+largest departure over 32 cycles whose errors alternate by about 1.5 ps from cycle to cycle (T4 and T5
+divide by two) and still creep, so it moves with small changes in the path. With trtol 20 it moved by
+up to 2.0 ps (ss, 100 ps) and 1.6 ps (ff), beyond the 1 ps allowed, so the run keeps the default trtol.
+An earlier stop moves the mean too far: the reference read at 1.55 us gives means 0.62, 1.45 and 0.39
+ps higher at tt, ss and ff, and at 1.5 us 1.45, 2.76 and 0.84 ps higher.
+
+Anchor run, the reference's deck with its two reference edges at 2 ns and one period later instead of
+4 ns, stopped at 8 ns instead of 11 ns:
+
+| Corner | Anchor fb edge (ns) | Reference to ref_buf (ps) | Points |
+|---|---|---|---|
+| tt, reference and 8 ns | 5.7457, 5.7457 | 115.6444, 115.6444 | 6,371, 4,643 |
+| ss | 6.3664, 6.3664 | 154.3851, 154.3867 | 6,370, 4,642 |
+| ff | 5.3975, 5.3975 | 90.9301, 90.9301 | 6,373, 4,645 |
+
+The close runs were read up to an earlier stop as well. At 5.5 ns instead of 6 ns the lock point moves
+by 0.22 to 0.31 mV and at 5 ns by 0.75 to 1.04 mV, because the frequency still creeps (the ten-cycle
+runs' VCO period grows by about 0.06 % over their first 20 ns), so the close runs keep 6 ns.
+
 ### Runs at once
 
 signoff starts as many bench runs at once as the machine has cores, and each bench runs up to NQ_JOBS

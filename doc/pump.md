@@ -240,10 +240,14 @@ read with the bench's gain at each corner.
 | tt, 100 ps | 11,333 | -63.982 | 756.2 |
 | tt, 50 ps, trtol 20 | 11,418 | -63.714 | 779.9 |
 | tt, 100 ps, trtol 20 (used) | 8,380 | -63.758 | 776.0 |
-PFD_SS_FF
+| ss, 50 ps (reference) | 13,398 | -63.004 | 976.0 |
+| ss, 100 ps, trtol 20 (used) | 8,015 | -62.652 | 1016.4 |
+| ff, 50 ps (reference) | 14,721 | -63.946 | 629.6 |
+| ff, 100 ps, trtol 20 (used) | 8,863 | -63.996 | 626.1 |
 
-At 50 ps the quiet 3.6 ns of a cycle take 72 points, and at 100 ps 36. The setting used moves the
-spur by at most 0.2 dB, against the 21 dB between the spur and its limit.
+At 50 ps the quiet 3.6 ns of a cycle take 72 points, and at 100 ps 36, and trtol 20 thins the
+points at the edges. The setting used saves 40 % of the points and moves the spur by at most 0.35 dB
+(ss, toward the limit), against the 21 dB between the spur and its limit.
 
 ### CPU time
 
