@@ -1,5 +1,6 @@
 # Ten-cycle run start tests
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import fixtures  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import oscillator  # noqa: E402
+import simulate  # noqa: E402
 
 PERIOD = 1 / fixtures.F_REF
 
@@ -132,3 +135,36 @@ def test_lock_holds_the_static_error_of_either_sign():
     assert not loop.lock_verdict(True, True, False, 0.0)
     with pytest.raises(measure.MeasureError):
         loop.lock_verdict(True, True, True, np.nan)
+
+
+def corner(tmp_path):
+    return simulate.Corner(name="tt", vdd=1.2, temp=27, seed=0, header=tmp_path / "header.spice",
+                           netlist=tmp_path / "cells.spice", folder=tmp_path)
+
+
+def tran_line(deck):
+    found = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", deck, re.MULTILINE)
+    assert found, "no tran line"
+    return float(found.group(2))
+
+
+def test_ten_cycle_run_stops_just_after_its_tenth_counted_edge(tmp_path):
+    fit = dict(anchor=5.7457e-9, ref_delay=115.6e-12, v_lock=0.6585)
+    deck, start = loop.tran_deck(corner(tmp_path), 7, fit, False, loop.STEP)
+    # the deck prints the stop to six digits
+    stop = tran_line(deck)
+    assert start == pytest.approx(fit["anchor"] + PERIOD / 2)
+    assert stop == pytest.approx(fit["anchor"] + 10 * PERIOD + 0.5e-9, abs=1e-12)
+    # the delayed tenth edge and its fb edge fit inside, the read half a cycle later does not
+    assert stop > fit["anchor"] + 10 * PERIOD + loop.STEP + 0.2e-9
+    assert stop < fit["anchor"] + 10.5 * PERIOD
+
+
+def test_anchor_run_holds_both_reference_edges_and_the_anchor():
+    edges = fixtures.reference_edges(oscillator.ANCHOR_REFERENCE, 2)
+    latest_anchor = 6.37e-9
+    assert edges[0] < oscillator.ANCHOR_AFTER < latest_anchor
+    assert edges[1] == pytest.approx(oscillator.ANCHOR_REFERENCE + PERIOD)
+    # the slowest reference buffer (155 ps at ss) crosses before the stop
+    assert edges[1] + 0.2e-9 < oscillator.ANCHOR_STOP
+    assert latest_anchor + 0.5e-9 < oscillator.ANCHOR_STOP

@@ -366,6 +366,14 @@ The step-minus-twin difference, the correction, every count, the twin's gaps, st
 rise times read the same to the last digit, and the power within 0.006 mW. Only the final vctrl moves,
 whose sign alone enters the lock figure. 0.5 ns saves 2.28 ns of about 64 ns, 3.6 % of the points.
 
+At ss 40 % of the steps sit at the maximum step, so the ss pair was run again at 40 steps a VCO cycle
+(4.34 ps) with the new stop (scratch folder tenss). It took 20,361 and 20,565 points against 20,979
+and 21,119 for the reference up to the same stop, 3 % fewer, because the truncation control then
+sets the step. The step-minus-twin difference moved by up to 0.32 ps (the tenth cycle), the twin's
+errors by up to 4.9 ps, its static error from +1.85 to +0.70 ps and the correction from 32.19 to
+32.50 ps, with every count 32. That is too little saving for the change, so the ten-cycle runs keep
+50 steps a cycle.
+
 Reading the filter a quarter cycle after each edge, so that the runs could stop earlier still, was
 tried on the same waveforms and not taken. The reading carries a ripple with a period of 0.69 ns (1.44 GHz, the level converter's output)
 of about 0.5 fC either way. As the read moves from 0.2 to 0.5 of a cycle after the edge, the twin's
