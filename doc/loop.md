@@ -375,8 +375,8 @@ errors by up to 4.9 ps, its static error from +1.85 to +0.70 ps and the correcti
 50 steps a cycle.
 
 Reading the filter a quarter cycle after each edge, so that the runs could stop earlier still, was
-tried on the same waveforms and not taken. The reading carries a ripple with a period of 0.69 ns (1.44 GHz, the level converter's output)
-of about 0.5 fC either way. As the read moves from 0.2 to 0.5 of a cycle after the edge, the twin's
+tried on the same waveforms and not taken. The reading carries a ripple of about 0.5 fC either way
+with a period of 0.69 ns (1.44 GHz, the level converter's output). As the read moves from 0.2 to 0.5 of a cycle after the edge, the twin's
 steady gap at tt swings between -0.60 and +0.14 fC and its largest departure before the step between
 0.29 and 3.08 fC, and at ff the departure between 1.58 and 4.77 fC. Note that tran_twin_start_gap_fc
 and the 3 fC that marks a settled pump are read on this ripple.
@@ -391,7 +391,7 @@ folder settle):
 | 100 ps, trtol 20 | 34,522, 381 | 4.42, 1.49 | 32,560, 344 | 7.90, 1.86 | 36,230, 384 | 0.49, 2.69 |
 | 200 ps, trtol 20 | 29,379, 345 | 4.55, 1.19 | 27,889, 291 | 7.99, 2.55 | 30,521, 316 | 0.41, 1.90 |
 
-Over the last 60 cycles at tt the run takes 157 points a cycle. About 36 of them fall in the 3.6 ns
+Over the last 60 cycles at tt the run takes 157 points a cycle. About 37 of them fall in the 3.6 ns
 between the rising and the falling group of edges, where the maximum step sets the step, about 80
 within 1 ns of the rising edges of ref_buf and fb (detector, pump pulse, T4 and T5) and about 30 at the
 falling edges. A 200 ps step halves the first group, and trtol 20 thins the edges. The spread is the
@@ -412,7 +412,7 @@ Anchor run, the reference's deck with its two reference edges at 2 ns and one pe
 
 The close runs were read up to an earlier stop as well. At 5.5 ns instead of 6 ns the lock point moves
 by 0.22 to 0.31 mV and at 5 ns by 0.75 to 1.04 mV, because the frequency still creeps (the ten-cycle
-runs' VCO period grows by about 0.06 % over their first 20 ns), so the close runs keep 6 ns.
+runs' VCO period grows by about 0.05 % from 3 to 20 ns), so the close runs keep 6 ns.
 
 ### Runs at once
 
