@@ -374,7 +374,8 @@ candidate is that run's deck with the step or trtol changed (scratch folder core
 
 | Case | Setting | Points | I leads Q | Swing | seq_ok |
 |---|---|---|---|---|---|
-| tt, band 0, nominal | reference | 3,030 | 90.176 deg | 939.9 mV | 1 |
+| tt, band 0, nominal | 200 steps, reltol 1e-4 | 11,660 | 90.177 deg | 940.6 mV | 1 |
+| | reference | 3,030 | 90.176 deg | 939.9 mV | 1 |
 | | 35 steps | 2,746 | 90.182 deg | 939.6 mV | 1 |
 | | 50 steps, trtol 20 | 2,895 | 90.180 deg | 939.9 mV | 1 |
 | | 35 steps, trtol 20 (used) | 2,150 | 90.176 deg | 939.4 mV | 1 |
@@ -382,7 +383,8 @@ candidate is that run's deck with the step or trtol changed (scratch folder core
 | | 35 steps | 3,051 | 90.175 deg | 1033.8 mV | 1 |
 | | 50 steps, trtol 20 | 2,897 | 90.168 deg | 1033.5 mV | 1 |
 | | 35 steps, trtol 20 (used) | 2,223 | 90.187 deg | 1031.8 mV | 1 |
-| ss, band 15, seed 4 | reference | 3,475 | 92.218 deg | 642.1 mV | 1 |
+| ss, band 15, seed 4 | 200 steps, reltol 1e-4 | 13,857 | 92.214 deg | 642.6 mV | 1 |
+| | reference | 3,475 | 92.218 deg | 642.1 mV | 1 |
 | | 35 steps | 2,439 | 92.223 deg | 641.5 mV | 1 |
 | | 35 steps, trtol 20 (used) | 2,434 | 92.222 deg | 641.7 mV | 1 |
 | ss, band 15, seed 1 | 35 steps | 3,475 against 2,439 | 90.437 against 90.439 deg | 600.4 against 599.7 mV | 1 |
@@ -390,8 +392,8 @@ candidate is that run's deck with the step or trtol changed (scratch folder core
 
 At band 15 the largest step sets the step and 35 steps alone save 30 % of the points. At band 0 the
 truncation control sets it, and only trtol 20 with 35 steps saves as much. The used setting stays
-within 0.016 deg and 0.18 % of the reference, which itself stays within 0.02 deg and 0.1 % of 200
-steps at reltol 1e-4 (table above). The drawn bench runs the core bench's deck, so it takes the same
+within 0.016 deg and 0.18 % of the reference, and within 0.008 deg and 0.14 % of the tight runs at
+200 steps a cycle and reltol 1e-4. The drawn bench runs the core bench's deck, so it takes the same
 setting.
 
 ### CPU time
