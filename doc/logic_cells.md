@@ -263,7 +263,12 @@ its kept deck with trtol 20 (scratch folder vwin, schematic), took 11,049 to 11,
 moved by one decision (0.3 mV), so trip_mv at tt stays 3.82 mV (seed 4), and the hysteresis, net
 charge and kickback move by at most 0.3 mV, 0.00002 fC and 0.011 mV. The slowest output edge reads up
 to 0.07 ns earlier, because its crossing is read between coarser points. Seed 4, which stopped at
-trtol 20 before the source's edges took 4 ns, ran.
+trtol 20 before the source's edges took 4 ns, ran. At ss the bench itself was run with its six seeds
+(`signoff sim signoff/nelquad.toml vwin --corner ss --samples 6`, schematic): every trip_mv reads as
+in the clean-clone run to 0.0002 mV (worst 4.224 mV, seed 5), the hysteresis of seed 5 moves by one
+decision (2.05 to 1.75 mV), no run needed gear, and the runs took 10,674 to 10,707 points against
+12,031 to 12,137 and 219 CPU seconds against 249. Seed 1 at tt run side by side with the former
+setting (scratch folder pair) took 39.1 against 45.1 CPU seconds, 13 % less.
 
 What is still open: the bench's 18 runs take 814 CPU seconds in that run, part of the CI budget that
 stands in `signoff/pending` (ci_budget). The high side sets the largest trips (its nmos followers, 1.6

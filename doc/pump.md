@@ -247,7 +247,11 @@ read with the bench's gain at each corner.
 
 At 50 ps the quiet 3.6 ns of a cycle take 72 points, and at 100 ps 36, and trtol 20 thins the
 points at the edges. The setting used saves 40 % of the points and moves the spur by at most 0.35 dB
-(ss, toward the limit), against the 21 dB between the spur and its limit.
+(ss, toward the limit), against the 21 dB between the spur and its limit. The whole bench at tt
+(`signoff sim signoff/nelquad.toml pfdcp --corner tt`, schematic) reads spur_dbc -63.745 against
+-63.898 dBc in the clean-clone run, with the pump figures unchanged, in 268 CPU seconds against 320
+(the locked run 93 against 137 s). The tt locked deck run side by side with the former setting
+(scratch folder pair) took 98.2 against 140.9 CPU seconds, 30 % less for 41 % fewer points.
 
 ### CPU time
 

@@ -396,6 +396,16 @@ within 0.016 deg and 0.18 % of the reference, and within 0.008 deg and 0.14 % of
 200 steps a cycle and reltol 1e-4. The drawn bench runs the core bench's deck, so it takes the same
 setting.
 
+With the new setting the core bench at tt (`signoff sim signoff/nelquad.toml core --corner tt`, the
+nominal part and six seeds, schematic) reads iq_lead from 88.945 to 91.261 deg against 88.953 to
+91.277 deg in the clean-clone run, out_swing 866.7 and 939.4 mV against 867.3 and 939.9 mV, and
+seq_ok 1. Its 14 decks took 32,096 points against 45,537 and 446 CPU seconds against 525, because a
+larger step takes more Newton iterations a point. Run side by side with the former setting (scratch
+folder pair), band 0 at tt took 34.3 against 40.8 CPU seconds and band 15 at ss, seed 4, 23.5 against
+31.4 s, so the bench saves about 20 % of its CPU, not the 30 % of its points. The drawn bench at tt (`signoff sim
+signoff/qvco.toml drawn --corner tt`, schematic) reads 90.204 and 90.388 deg against 90.201 and
+90.405 deg, in 48 CPU seconds against 60.
+
 ### CPU time
 
 Each `signoff sim signoff/nelquad.toml core --corner <corner>` run below covers the nominal run and the six
