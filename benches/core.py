@@ -18,9 +18,8 @@ STOP = {0: 10e-9, 15: 12e-9}
 CYCLES = 12
 SWING_CYCLES = 4
 SETTLE_CHECK = 1e-9
-# 50 steps a cycle at reltol 1e-3 matched 200 steps at reltol 1e-4 to 0.02 deg and 0.1 % of swing.
-# 35 steps a cycle with trtol 20 then read within 0.016 deg and 0.18 % of that, for 30 % fewer
-# points (doc/qvco.md).
+# 35 steps a cycle at reltol 1e-3 and trtol 20 read within 0.008 deg and 0.14 % of swing of 200 steps
+# at reltol 1e-4, on 30 % fewer points than 50 steps at the default trtol (doc/qvco.md)
 STEPS_PER_CYCLE = 35
 OPTIONS = "reltol=1e-3 trtol=20"
 
