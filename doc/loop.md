@@ -400,7 +400,10 @@ largest departure over 32 cycles whose errors alternate by about 1.5 ps from cyc
 divide by two) and still creep, so it moves with small changes in the path. With trtol 20 it moved by
 up to 2.0 ps (ss, 100 ps) and 1.6 ps (ff), beyond the 1 ps allowed, so the run keeps the default trtol.
 An earlier stop moves the mean too far: the reference read at 1.55 us gives means 0.62, 1.45 and 0.39
-ps higher at tt, ss and ff, and at 1.5 us 1.45, 2.76 and 0.84 ps higher.
+ps higher at tt, ss and ff, and at 1.5 us 1.45, 2.76 and 0.84 ps higher. The tt deck without T4 and T5 (scratch
+folder settle_t45) took 47,012 points and 381 CPU seconds and read 4.27 and 1.56 ps. Their 26 devices
+cost CPU at every point but add no points, and they stay, because they are the loads that the top
+puts on the detector's inputs.
 
 Anchor run, the reference's deck with its two reference edges at 2 ns and one period later instead of
 4 ns, stopped at 8 ns instead of 11 ns:
