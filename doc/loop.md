@@ -158,6 +158,7 @@ The bench sets the following, as constants in `benches/loop.py` and, for the fit
 | settling run | 200 ps maximum step instead of 100 ps | 10 to 12 % fewer points, lock figures within 0.15 ps (mean) and 0.85 ps (spread) at every corner (Levers for the CPU budget, below) |
 | ten-cycle runs | stop 0.5 ns after the tenth counted edge instead of half a cycle | 3.6 % fewer points, every figure unchanged but the final vctrl (below) |
 | anchor run | reference edges at 2 ns and one period later, stop 8 ns instead of 11 ns | 27 % fewer points, the anchor and the reference's delay unchanged to 0.002 ps (below) |
+| ten-cycle runs | reltol=1e-3 trtol=2 instead of trtol=20 | the same truncation tolerance and points, Newton's tolerance loosened, the step-minus-twin difference within 0.14 ps at tt for about 6 % less CPU (below) |
 
 The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
 stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point
@@ -165,12 +166,14 @@ stepping and true gmin stepping fail first. Going straight to source stepping re
 the step-minus-twin difference to 0.04 ps. The fits and the settling run keep ngspice's default search, because dynamic gmin stepping
 succeeds there.
 
-reltol stays 1e-4. Loosening it to 1e-3 halved the time of a ten-cycle run but moved the phase errors
-by up to 17 ps in three cycles, as a larger truncation tolerance does (trtol 50 moves the twin's
-errors by up to 31 ps, though its difference from the step run by only 1.6 ps). The Newton
-tolerance alone is not worth loosening: reltol 1e-3 with trtol 5 keeps the truncation tolerance of
-trtol 50 at reltol 1e-4, gave the same 3,570 points in the first 12 ns and saved only 6 % of the CPU.
-chgtol 1e-13 left every point in place, so the charge tolerance does not limit the step.
+The truncation tolerance stays that of reltol 1e-4. Loosening reltol to 1e-3 at the same trtol halved
+the time of a ten-cycle run but moved the phase errors by up to 17 ps in three cycles, as a larger
+truncation tolerance does (trtol 50 moves the twin's errors by up to 31 ps, though its difference
+from the step run by only 1.6 ps). reltol 1e-3 with trtol 5 keeps the truncation tolerance of trtol
+50 at reltol 1e-4 and gave the same 3,570 points in the first 12 ns, for 6 % less CPU. That lever,
+Newton's tolerance alone, was first left, and is now taken as reltol 1e-3 with trtol 2 (Levers for
+the CPU budget). chgtol 1e-13 left every point in place, so the charge tolerance does not limit the
+step.
 
 ### How each setting was measured
 
@@ -374,6 +377,24 @@ sets the step. The step-minus-twin difference moved by up to 0.32 ps (the tenth 
 errors by up to 4.9 ps, its static error from +1.85 to +0.70 ps and the correction from 32.19 to
 32.50 ps, with every count 32. That is too little saving for the change, so the ten-cycle runs keep
 50 steps a cycle.
+
+Newton's tolerance was then loosened alone. reltol 1e-3 with trtol 2 keeps the truncation tolerance
+of reltol 1e-4 with trtol 20. The tt pair of the loop bench run with the new stop (`signoff sim`,
+below) was run again with that option (scratch folder newton):
+
+| Figure at tt | trtol 20, reltol 1e-4 (reference) | trtol 2, reltol 1e-3 |
+|---|---|---|
+| points, step and twin runs | 27,265, 27,187 | 27,264, 27,221 |
+| CPU, step and twin runs (s), not side by side | 903, 880 | 837, 833 |
+| largest change of the step-minus-twin difference (ps) | | 0.135 (the tenth cycle) |
+| largest change of the twin's errors (ps) | | 0.04 |
+| correction (ps) | 40.49 | 40.63 |
+| twin: steady gap (fC), static error (ps), largest departure (fC) | -0.536, +3.20, 1.69 | -0.568, +3.39, 1.70 |
+| power (mW), VCO cycles a fb cycle | 27.500, 32 | 27.500, 32 |
+
+The points do not move, so the CPU falls only by the Newton iterations saved, about 6 %, and the
+difference stays well inside the 1 ps. The ten-cycle runs now take this option. It was measured at tt
+alone, and the loop bench was run again with it at tt (below).
 
 Reading the filter a quarter cycle after each edge, so that the runs could stop earlier still, was
 tried on the same waveforms and not taken. The reading carries a ripple of about 0.5 fC either way
