@@ -439,43 +439,44 @@ The close runs were read up to an earlier stop as well. At 5.5 ns instead of 6 n
 by 0.22 to 0.31 mV and at 5 ns by 0.75 to 1.04 mV, because the frequency still creeps (the ten-cycle
 runs' VCO period grows by about 0.05 % from 3 to 20 ns), so the close runs keep 6 ns.
 
-The loop bench with every lever taken was run whole at tt (`signoff sim signoff/nelquad.toml loop
---corner tt`, NQ_JOBS=3, schematic for the loop and model for the step comparison, machine load
-about 6). ss and ff were not run again with the levers.
+The loop bench was run whole at tt with the levers (`signoff sim signoff/nelquad.toml loop --corner
+tt`, NQ_JOBS=3, schematic for the loop and model for the step comparison, machine load about 4 to 6),
+once before Newton's tolerance was loosened and once with every lever taken. ss and ff were not run
+again with the levers.
 
-| Figure at tt | Clean-clone run | With the levers |
-|---|---|---|
-| lock, settle_lock | 1, 1 | 1, 1 |
-| settling run, mean error and spread (ps) | 4.26, 1.25 | 4.37, 1.35 |
-| VCO cycles in every fb cycle | 32 | 32 |
-| correction after nine cycles, transistors and model (ps) | 40.497, 41.544 | 40.492, 41.544 |
-| step_agree_pct | 8.886 | 8.869 |
-| vctrl, step run less twin (mV) | -21.05 | -25.54 |
-| twin: steady gap (fC), static error (ps), largest departure before the step (fC) | -0.536, +3.198, 1.689 | -0.536, +3.200, 1.690 |
-| twin drift (ps a cycle) | 1.543 | 1.542 |
-| power (mW) | 27.500 | 27.500 |
-| points: settling, step, twin and anchor runs | 47,179, 28,264, 28,189, 6,371 | 41,607, 27,265, 27,187, 4,643 |
-| CPU: settling, step, twin and anchor runs (s) | 509, 991, 1,005, 119 | 460, 903, 880, 110 |
-| CPU: whole bench (s) | 2,871 | 2,616 |
+| Figure at tt | Clean-clone run | Levers but Newton's tolerance | Every lever |
+|---|---|---|---|
+| lock, settle_lock | 1, 1 | 1, 1 | 1, 1 |
+| settling run, mean error and spread (ps) | 4.26, 1.25 | 4.37, 1.35 | 4.37, 1.35 |
+| VCO cycles in every fb cycle | 32 | 32 | 32 |
+| correction after nine cycles, transistors and model (ps) | 40.497, 41.544 | 40.492, 41.544 | 40.627, 41.544 |
+| step_agree_pct | 8.886 | 8.869 | 8.364 |
+| vctrl, step run less twin (mV) | -21.05 | -25.54 | -25.51 |
+| twin: steady gap (fC), static error (ps), largest departure before the step (fC) | -0.536, +3.198, 1.689 | -0.536, +3.200, 1.690 | -0.568, +3.391, 1.697 |
+| twin drift (ps a cycle) | 1.543 | 1.542 | 1.538 |
+| power (mW) | 27.500 | 27.500 | 27.500 |
+| points: settling, step, twin and anchor runs | 47,179, 28,264, 28,189, 6,371 | 41,607, 27,265, 27,187, 4,643 | 41,607, 27,264, 27,221, 4,643 |
+| CPU: settling, step, twin and anchor runs (s) | 509, 991, 1,005, 119 | 460, 903, 880, 110 | 465, 822, 836, 96 |
+| CPU: whole bench (s) | 2,871 | 2,616 | 2,471 |
 
-The step-minus-twin difference moves by at most 0.017 ps in any cycle and the twin's errors by 0.012
-ps, because the shorter stop changes ngspice's first steps. The bench took 9 % less CPU at tt, more
-than its points alone give, because the machine carried less load than in the clean-clone run.
-Taking each lever's share of points at each corner as its share of CPU (the settling run's CPU fell
-10 % for 12 % of its points in this run), the loop bench is expected at about 2,730, 2,210 and 3,250 s
-at tt, ss and ff, 8,180 in all against 8,622.
+With every lever the step-minus-twin difference moves by at most 0.13 ps in any cycle against the
+clean-clone run and the twin's errors by 0.04 ps. The bench took 14 % less CPU at tt, more than its
+points give, because the machine carried less load than in the clean-clone run. Taking each lever's
+share of points at each corner as its share of CPU (the settling run's CPU fell 10 % for 12 % of its
+points), and 6 % off the ten-cycle runs for Newton's tolerance, the loop bench is expected at about
+2,610, 2,120 and 3,100 s at tt, ss and ff, 7,830 in all against 8,622.
 
-The whole CI run is expected at about 13,000 CPU seconds with its faults. The loop bench is taken as
-above, the core bench and the drawn bench with the fault that runs it at 20 % less, the pump bench's
-locked runs at 30 % less and the vwin bench at 13 % less (side-by-side runs in doc/qvco.md, doc/pump.md
-and doc/logic_cells.md), and the rest as in the clean-clone run. With this run's 9 % at tt in place of
-the points, the figure is about 12,700. Both are over the 12,600 that CI allows, and about 2,000 over
-the 11,000 that the modes bench and the model bench's two new oscillator runs leave. The ten-cycle
-runs, some 6,000 CPU seconds, hold the rest: their trtol is bound by the 1 ps on the step-minus-twin
-difference, their maximum step saves nothing (above), and their points before the first counted cycle
-serve the divider's start and the detector's first event. What is left are fewer devices in the
-window comparators (70 MOS devices, 12 % of a ten-cycle run) or in the detector (82), which were not
-attempted.
+The whole CI run is then expected at about 12,700 CPU seconds with its faults. The loop bench is taken
+as above, the core bench and the drawn bench with the fault that runs it at 20 % less, the pump
+bench's locked runs at 30 % less and the vwin bench at 13 % less (side-by-side runs in doc/qvco.md,
+doc/pump.md and doc/logic_cells.md), and the rest as in the clean-clone run. With this run's 14 % at
+tt in place of the points for the loop, the figure is about 12,300. That is about 1,500 over the
+11,000 that the modes bench and the model bench's two new oscillator runs leave. The ten-cycle runs,
+some 5,600 CPU seconds, hold the rest: their truncation tolerance is bound by the 1 ps on the
+step-minus-twin difference, their maximum step saves nothing (above), and their points before the
+first counted cycle serve the divider's start and the detector's first event. What is left are fewer
+devices in the window comparators (70 MOS devices, 12 % of a ten-cycle run) or in the detector (82),
+which were not attempted.
 
 ### Runs at once
 
