@@ -29,14 +29,15 @@ A transistor loop settling from a phase error would take hours a corner in ngspi
    buffers, T4 and T5 as the top has them. The oscillator is a phase integrator driven by the fitted
    frequency curve, and the divider a tanh of the phase over 32 with edges of about 60 ps, through
    200 ohm into a copy of T3's output stage, which drives fb_div. The run starts at the lock point
-   with the reference 1 ns late and runs 1.6 us at a maximum step of 100 ps.
+   with the reference 1 ns late and runs 1.6 us at a maximum step of 200 ps.
 3. Ten-cycle runs (`tran_...`). Every block is a transistor, with vctrl preset to the lock point. The
    pump is enabled from the operating point, so its internal nodes start at their running values,
    and the detector's flops are preset idle (neither output high). fb sits high at the operating
    point and first rises at the anchor. The first reference edge is placed the reference buffer's
    delay ahead of it, so that ref_buf rises on the anchor and the detector's first event is a locked
-   one. The ten cycles are counted from half a cycle after the anchor. The
-   step run delays the reference by 100 ps from the second of them, and its twin has no step.
+   one. The ten cycles are counted from half a cycle after the anchor, and the runs stop 0.5 ns
+   after the tenth counted edge. The step run delays the reference by 100 ps from the second of them,
+   and its twin has no step.
 
 `lock` is 1 when all of these hold:
 
@@ -129,15 +130,17 @@ own output in the run's command.log, so the benches also append these lines to t
 ## CPU time
 
 The plan estimated a ten-cycle run at 32,000 steps and about 6 minutes of CPU. With the settings below
-it takes about 27,700 time points at tt, 21,400 at ss and 36,400 at ff, and 567 to 968 CPU seconds (9 to 16
-minutes) in the sign-off run above. A ten-cycle run holds about 450 devices on the kit's OSDI models,
+it takes about 27,200 time points at tt, 21,000 at ss and 33,900 at ff (the clean-clone run's
+points up to the present stop), and took 742 to 1,262 CPU seconds (12 to 21 minutes) in that run. A
+ten-cycle run holds 495 MOS devices and 120 rppd resistors on the kit's OSDI models,
 and every time point costs about 30 ms of CPU, nearly all of it in evaluating those models. The cost of a run is therefore its number
 of time points, and ngspice's truncation-error control sets that number, not the maximum step. At
 the default trtol of 7 the step stays between 1.2 and 2.6 ps (median 1.6 ps, about 110 a VCO cycle),
 so a maximum step of 1/100 or 1/50 of a VCO cycle costs the same. The settling run holds about 230
 devices (bias, pfd and pump with their rppd resistors). With a 50 ps maximum step it took about
 100,000 points over 3 us, of which the edges at the pfd take about 40,000. It ran 2 us at a
-100 ps maximum step, about 52,000 points, and now 1.6 us, about 43,000.
+100 ps maximum step, about 52,000 points, then 1.6 us, about 47,000, and now 1.6 us at a 200 ps
+maximum step, about 41,600.
 
 The bench sets the following, as constants in `benches/loop.py` and, for the fits, in
 `benches/oscillator.py`.
@@ -152,6 +155,10 @@ The bench sets the following, as constants in `benches/loop.py` and, for the fit
 | settling run | 1.6 us instead of 2 us | 19 % fewer points; the lock figures of the sign-off run's 2 us waveforms read at 1.6 us stay locked with the mean within 3.5 ps and the spread within 2.5 ps (below) |
 | fits | reltol=1e-3, 100 steps a VCO cycle | a third fewer points and CPU seconds for the same frequencies (ff, below) |
 | fits | wide runs on the core alone in full mode, the close runs and the anchor on the clock generator | at ff, band 9 (scratch runs widealone against the loop bench at ff, schematic): lock point 0.6142 against 0.6143 V, gain 366 against 365 MHz/V, 73 instead of 214 CPU seconds of wide runs |
+| settling run | 200 ps maximum step instead of 100 ps | 10 to 12 % fewer points, lock figures within 0.15 ps (mean) and 0.85 ps (spread) at every corner (Levers for the CPU budget, below) |
+| ten-cycle runs | stop 0.5 ns after the tenth counted edge instead of half a cycle | 3.6 % fewer points, every figure unchanged but the final vctrl (below) |
+| anchor run | reference edges at 2 ns and one period later, stop 8 ns instead of 11 ns | 27 % fewer points, the anchor and the reference's delay unchanged to 0.002 ps (below) |
+| ten-cycle runs | reltol=1e-3 trtol=2 instead of trtol=20 | the same truncation tolerance and points, Newton's tolerance loosened, the step-minus-twin difference within 0.14 ps at tt for about 6 % less CPU (below) |
 
 The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
 stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point
@@ -159,12 +166,14 @@ stepping and true gmin stepping fail first. Going straight to source stepping re
 the step-minus-twin difference to 0.04 ps. The fits and the settling run keep ngspice's default search, because dynamic gmin stepping
 succeeds there.
 
-reltol stays 1e-4. Loosening it to 1e-3 halved the time of a ten-cycle run but moved the phase errors
-by up to 17 ps in three cycles, as a larger truncation tolerance does (trtol 50 moves the twin's
-errors by up to 31 ps, though its difference from the step run by only 1.6 ps). The Newton
-tolerance alone is not worth loosening: reltol 1e-3 with trtol 5 keeps the truncation tolerance of
-trtol 50 at reltol 1e-4, gave the same 3,570 points in the first 12 ns and saved only 6 % of the CPU.
-chgtol 1e-13 left every point in place, so the charge tolerance does not limit the step.
+The truncation tolerance stays that of reltol 1e-4. Loosening reltol to 1e-3 at the same trtol halved
+the time of a ten-cycle run but moved the phase errors by up to 17 ps in three cycles, as a larger
+truncation tolerance does (trtol 50 moves the twin's errors by up to 31 ps, though its difference
+from the step run by only 1.6 ps). reltol 1e-3 with trtol 5 keeps the truncation tolerance of trtol
+50 at reltol 1e-4 and gave the same 3,570 points in the first 12 ns, for 6 % less CPU. That lever,
+Newton's tolerance alone, was first left, and is now taken as reltol 1e-3 with trtol 2 (Levers for
+the CPU budget). chgtol 1e-13 left every point in place, so the charge tolerance does not limit the
+step.
 
 ### How each setting was measured
 
@@ -317,6 +326,157 @@ Against trtol 7 at ff the difference at trtol 15 was 0.87 ps less negative at th
 and trtol 20 moves it back by 0.33 ps at that cycle, so it stays within 1 ps of the tighter run there too. The twin
 alone moves more (5.4 ps over ten cycles at tt), because the step size changes the oscillator's
 numerical frequency, which the twin then cancels.
+
+### Levers for the CPU budget
+
+The clean-clone run of `.ci/run` started at 13:59 on 21 December 2026 took 14,070 CPU seconds, against
+the 12,600 that CI allows, and its loop bench took 8,622 of them. The levers below were measured on
+that run's own decks, which its run folder keeps, with one setting changed, and each is compared with
+that run's figures (the reference). The scratch decks ran through `benches/simulate.py`, at most three
+at a time, while the machine carried a load of 4 to 7, so their CPU seconds read up to 20 % high, and
+the points are the fair comparison. Where a lever only ends a run earlier, the reference waveforms were
+read up to the new stop, which gives exactly what the shorter run gives, because a transient is causal.
+All figures are schematic figures.
+
+The points of the ten-cycle runs (step run of the reference):
+
+| Corner | Points | Before the first counted cycle | Before the anchor | Median step | Steps at the 3.47 ps maximum |
+|---|---|---|---|---|---|
+| tt | 28,264 | 3,462 (12 %) | 2,227 | 2.13 ps | 3 % |
+| ss | 21,742 | 2,724 (13 %) | 1,771 | 2.98 ps | 40 % |
+| ff | 35,092 | 4,489 (13 %) | 2,876 | 1.64 ps | 3 % |
+
+fb first falls 16 VCO cycles into the run (2.7 to 3.7 ns) and first rises on the anchor, a whole fb
+cycle after the start, so the time before the anchor is the divider's own start. It could only be
+shortened by presetting the TSPC stages, which failed before (design failures). The half cycle from
+the anchor to the first counted cycle holds the detector's first event, which the pump-start check
+reads. Neither was cut. The last half cycle was read by nothing but the final vctrl, because the filter
+read after the tenth counted edge falls about 1 ps after the stop, so the runs now stop 0.5 ns after
+that edge. In the first 2 ns at ff (`rusage`), ngspice took 4.6 Newton iterations an accepted point and
+rejected 20 % of its points, and loading the device models took 84 % of the analysis time. KLU in
+place of the default sparse solver took the same CPU (60.3 against 60.6 s for the first 3 ns at ff),
+and the same 3 ns with the window comparators left out took 58.1 against 66.2 s, 12 % for 70 of the
+495 MOS devices.
+
+Ten-cycle runs, the reference waveforms read up to a stop after the tenth counted edge:
+
+| Stop after the tenth edge | tt: vctrl step (mV) | ss | ff | Every other figure |
+|---|---|---|---|---|
+| half a cycle (reference) | -21.05 | -20.54 | -18.81 | |
+| 1.0 ns | -23.47 | -24.22 | -23.31 | unchanged |
+| 0.5 ns (taken) | -25.58 | -14.59 | -24.68 | unchanged |
+
+The step-minus-twin difference, the correction, every count, the twin's gaps, static error, drift and
+rise times read the same to the last digit, and the power within 0.006 mW. Only the final vctrl moves,
+whose sign alone enters the lock figure. 0.5 ns saves 2.28 ns of about 64 ns, 3.6 % of the points.
+
+At ss 40 % of the steps sit at the maximum step, so the ss pair was run again at 40 steps a VCO cycle
+(4.34 ps) with the new stop (scratch folder tenss). It took 20,361 and 20,565 points against 20,979
+and 21,119 for the reference up to the same stop, 3 % fewer, because the truncation control then
+sets the step. The step-minus-twin difference moved by up to 0.32 ps (the tenth cycle), the twin's
+errors by up to 4.9 ps, its static error from +1.85 to +0.70 ps and the correction from 32.19 to
+32.50 ps, with every count 32. That is too little saving for the change, so the ten-cycle runs keep
+50 steps a cycle.
+
+Newton's tolerance was then loosened alone. reltol 1e-3 with trtol 2 keeps the truncation tolerance
+of reltol 1e-4 with trtol 20. The tt pair of the loop bench run with the new stop (`signoff sim`,
+below) was run again with that option (scratch folder newton):
+
+| Figure at tt | trtol 20, reltol 1e-4 (reference) | trtol 2, reltol 1e-3 |
+|---|---|---|
+| points, step and twin runs | 27,265, 27,187 | 27,264, 27,221 |
+| CPU, step and twin runs (s), not side by side | 903, 880 | 837, 833 |
+| largest change of the step-minus-twin difference (ps) | | 0.135 (the tenth cycle) |
+| largest change of the twin's errors (ps) | | 0.04 |
+| correction (ps) | 40.49 | 40.63 |
+| twin: steady gap (fC), static error (ps), largest departure (fC) | -0.536, +3.20, 1.69 | -0.568, +3.39, 1.70 |
+| power (mW), VCO cycles a fb cycle | 27.500, 32 | 27.500, 32 |
+
+The points do not move, so the CPU falls only by the Newton iterations saved, about 6 %, and the
+difference stays well inside the 1 ps. The ten-cycle runs now take this option. It was measured at tt
+alone, and the loop bench was run again with it at tt (below).
+
+Reading the filter a quarter cycle after each edge, so that the runs could stop earlier still, was
+tried on the same waveforms and not taken. The reading carries a ripple of about 0.5 fC either way
+with a period of 0.69 ns (1.44 GHz, the level converter's output). As the read moves from 0.2 to 0.5 of a cycle after the edge, the twin's
+steady gap at tt swings between -0.60 and +0.14 fC and its largest departure before the step between
+0.29 and 3.08 fC, and at ff the departure between 1.58 and 4.77 fC. Note that tran_twin_start_gap_fc
+and the 3 fC that marks a settled pump are read on this ripple.
+
+Settling run, the reference's deck at each corner with its maximum step or trtol changed (scratch
+folder settle):
+
+| Setting | tt: points, CPU (s) | mean, spread (ps) | ss: points, CPU | mean, spread | ff: points, CPU | mean, spread |
+|---|---|---|---|---|---|---|
+| 100 ps, default trtol (reference) | 47,179, 509 | 4.26, 1.25 | 44,916, 502 | 7.96, 3.86 | 49,026, 516 | 0.26, 1.09 |
+| 200 ps (taken) | 41,607, 475 | 4.37, 1.35 | 40,231, 518 | 7.82, 4.71 | 43,018, 542 | 0.26, 1.02 |
+| 100 ps, trtol 20 | 34,522, 381 | 4.42, 1.49 | 32,560, 344 | 7.90, 1.86 | 36,230, 384 | 0.49, 2.69 |
+| 200 ps, trtol 20 | 29,379, 345 | 4.55, 1.19 | 27,889, 291 | 7.99, 2.55 | 30,521, 316 | 0.41, 1.90 |
+
+Over the last 60 cycles at tt the run takes 157 points a cycle. About 37 of them fall in the 3.6 ns
+between the rising and the falling group of edges, where the maximum step sets the step, about 80
+within 1 ns of the rising edges of ref_buf and fb (detector, pump pulse, T4 and T5) and about 30 at the
+falling edges. A 200 ps step halves the first group, and trtol 20 thins the edges. The spread is the
+largest departure over 32 cycles whose errors alternate by about 1.5 ps from cycle to cycle (T4 and T5
+divide by two) and still creep, so it moves with small changes in the path. With trtol 20 it moved by
+up to 2.0 ps (ss, 100 ps) and 1.6 ps (ff), beyond the 1 ps allowed, so the run keeps the default trtol.
+An earlier stop moves the mean too far: the reference read at 1.55 us gives means 0.62, 1.45 and 0.39
+ps higher at tt, ss and ff, and at 1.5 us 1.45, 2.76 and 0.84 ps higher. The tt deck without T4 and T5 (scratch
+folder settle_t45) took 47,012 points and 381 CPU seconds and read 4.27 and 1.56 ps. Their 26 devices
+cost CPU at every point but add no points, and they stay, because they are the loads that the top
+puts on the detector's inputs.
+
+Anchor run, the reference's deck with its two reference edges at 2 ns and one period later instead of
+4 ns, stopped at 8 ns instead of 11 ns:
+
+| Corner | Anchor fb edge (ns) | Reference to ref_buf (ps) | Points |
+|---|---|---|---|
+| tt, reference and 8 ns | 5.7457, 5.7457 | 115.6444, 115.6444 | 6,371, 4,643 |
+| ss | 6.3664, 6.3664 | 154.3851, 154.3867 | 6,370, 4,642 |
+| ff | 5.3975, 5.3975 | 90.9301, 90.9301 | 6,373, 4,645 |
+
+The close runs were read up to an earlier stop as well. At 5.5 ns instead of 6 ns the lock point moves
+by 0.22 to 0.31 mV and at 5 ns by 0.75 to 1.04 mV, because the frequency still creeps (the ten-cycle
+runs' VCO period grows by about 0.05 % from 3 to 20 ns), so the close runs keep 6 ns.
+
+The loop bench was run whole at tt with the levers (`signoff sim signoff/nelquad.toml loop --corner
+tt`, NQ_JOBS=3, schematic for the loop and model for the step comparison, machine load about 4 to 6),
+once before Newton's tolerance was loosened and once with every lever taken. ss and ff were not run
+again with the levers.
+
+| Figure at tt | Clean-clone run | Levers but Newton's tolerance | Every lever |
+|---|---|---|---|
+| lock, settle_lock | 1, 1 | 1, 1 | 1, 1 |
+| settling run, mean error and spread (ps) | 4.26, 1.25 | 4.37, 1.35 | 4.37, 1.35 |
+| VCO cycles in every fb cycle | 32 | 32 | 32 |
+| correction after nine cycles, transistors and model (ps) | 40.497, 41.544 | 40.492, 41.544 | 40.627, 41.544 |
+| step_agree_pct | 8.886 | 8.869 | 8.364 |
+| vctrl, step run less twin (mV) | -21.05 | -25.54 | -25.51 |
+| twin: steady gap (fC), static error (ps), largest departure before the step (fC) | -0.536, +3.198, 1.689 | -0.536, +3.200, 1.690 | -0.568, +3.391, 1.697 |
+| twin drift (ps a cycle) | 1.543 | 1.542 | 1.538 |
+| power (mW) | 27.500 | 27.500 | 27.500 |
+| points: settling, step, twin and anchor runs | 47,179, 28,264, 28,189, 6,371 | 41,607, 27,265, 27,187, 4,643 | 41,607, 27,264, 27,221, 4,643 |
+| CPU: settling, step, twin and anchor runs (s) | 509, 991, 1,005, 119 | 460, 903, 880, 110 | 465, 822, 836, 96 |
+| CPU: whole bench (s) | 2,871 | 2,616 | 2,471 |
+
+With every lever the step-minus-twin difference moves by at most 0.13 ps in any cycle against the
+clean-clone run and the twin's errors by 0.04 ps. The bench took 14 % less CPU at tt, more than its
+points give, because the machine carried less load than in the clean-clone run. Taking each lever's
+share of points at each corner as its share of CPU (the settling run's CPU fell 10 % for 12 % of its
+points), and 6 % off the ten-cycle runs for Newton's tolerance, the loop bench is expected at about
+2,610, 2,120 and 3,100 s at tt, ss and ff, 7,830 in all against 8,622.
+
+The whole CI run is then expected at about 12,700 CPU seconds with its faults. The loop bench is taken
+as above, the core bench and the drawn bench with the fault that runs it at 20 % less, the pump
+bench's locked runs at 30 % less and the vwin bench at 13 % less (side-by-side runs in doc/qvco.md,
+doc/pump.md and doc/logic_cells.md), and the rest as in the clean-clone run. With this run's 14 % at
+tt in place of the points for the loop, the figure is about 12,300. That is about 1,500 over the
+11,000 that the modes bench and the model bench's two new oscillator runs leave. The ten-cycle runs,
+some 5,600 CPU seconds, hold the rest: their truncation tolerance is bound by the 1 ps on the
+step-minus-twin difference, their maximum step saves nothing (above), and their points before the
+first counted cycle serve the divider's start and the detector's first event. What is left are fewer
+devices in the window comparators (70 MOS devices, 12 % of a ten-cycle run) or in the detector (82),
+which were not attempted.
 
 ### Runs at once
 
