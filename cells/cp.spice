@@ -43,15 +43,15 @@ XM24 vcasp off vcpo vdd sg13_lv_pmos w=1u l=0.13u $ passes a bias, carries no DC
 XM25 vcasp on vcpo vss sg13_lv_nmos w=1u l=0.13u $ passes a bias, carries no DC
 XM26 vcpo on vdd vdd sg13_lv_pmos w=1u l=0.13u $ pull-up when off
 
-* up source, 169 uA
-* 27 fingers against the reference's 4 set Icp R near 1.5 V, which centres the bandwidth
+* up source, 163 uA
+* 26 fingers against the reference's 4 set Icp R near 1.45 V, which centres the bandwidth
 * on the oscillator gain measured inside the window by the model bench.
-XM27 su gp vdd vdd sg13_lv_pmos w=135u l=0.5u ng=27 $ 27 fingers of the local reference's
-XM28 pu vcpo su vdd sg13_lv_pmos w=135u l=0.4u ng=27 $ as XM14, 27 fingers
+XM27 su gp vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26 $ 26 fingers of the local reference's
+XM28 pu vcpo su vdd sg13_lv_pmos w=130u l=0.4u ng=26 $ as XM14, 26 fingers
 
-* down sink, 169 uA
-XM29 sd gn vss vss sg13_lv_nmos w=67.5u l=0.5u ng=27 $ 27 fingers of the local reference's
-XM30 nd vcno sd vss sg13_lv_nmos w=67.5u l=1u ng=27 $ as XM10, 27 fingers
+* down sink, 163 uA
+XM29 sd gn vss vss sg13_lv_nmos w=65u l=0.5u ng=26 $ 26 fingers of the local reference's
+XM30 nd vcno sd vss sg13_lv_nmos w=65u l=1u ng=26 $ as XM10, 26 fingers
 
 * wire along the wide source and sink rows
 Cw1 pu vss 9f $ about 85 um of source row

@@ -196,33 +196,36 @@ judged against the sampled real-number model.
 ## Results
 
 Model figures of the model bench in `signoff sim signoff/nelquad.toml model --corner tt` (and ss, ff)
-on this version, run on 21 December 2026 after the relock repair (schematic blocks, the linear model
-for bandwidth and peaking, the real-number model with the controller's RTL for lock), with the 169 uA
-pump, the window of 11/30 to 19/30 of vdd widened by the comparators' 5 mV allowance, the gain from
-the spline through the reference runs, and the vctrl load in C2. Every figure but the mode shift,
-lock_us and the CPU equals that of the clean-clone run started at 13:59 the same day.
+on this version, run on 21 December 2026 after the relock repair, the drain-switched enables and the
+pump's re-centring at 163 uA (schematic blocks, the linear model for bandwidth and peaking, the
+real-number model with the controller's RTL for lock), with the window of 11/30 to 19/30 of vdd
+widened by the comparators' 5 mV allowance, the gain from the spline through the reference runs, and
+the vctrl load in C2. The ff run's log was not kept, so its band numbers are not given.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Icp R (V) | 1.507 | 1.370 | 1.671 |
+| Icp R (V) | 1.452 | 1.320 | 1.610 |
 | vctrl load beside C2 (pF) | 0.708 | 0.668 | 0.753 |
-| hold time constant (us) | 1.134 | 1.444 | 0.891 |
-| bands the search can pick | 4 to 9 | 2 to 7 | 6 to 12 |
-| lowest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 222 (band 9) | 226 (band 7) | 200 (band 12) |
-| highest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 403 (band 4) | 389 (band 2) | 386 (band 6) |
-| bandwidth at the lowest and highest KVCO (MHz) | 2.23, 4.18 | 2.06, 3.66 | 2.26, 4.42 |
-| bw_mhz (the end with the smaller margin) | 2.23 | 2.06 | 4.42 |
-| peaking_db | 1.17 | 1.05 | 1.38 |
-| window_overlap_pct (window narrowed by 5 mV at each end) | 64.0 | 45.5 | 100.3 |
-| mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +20.17 | +19.67 | +19.89 |
-| lock_us (worst target) | 18.26 (5.62 GHz) | 17.61 | 18.26 (5.62 GHz) |
-| cpu_s, of which the lock runs | 146, 21 | 161, 19 | 199, 20 |
+| hold time constant (us) | 1.134 | 1.444 | not kept |
+| bands the search can pick | 4 to 9 | 2 to 7 | 7 bands |
+| lowest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 235 (band 9) | 241 (band 7) | 209 |
+| highest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 417 (band 4) | 411 (band 2) | 391 |
+| bandwidth at the lowest and highest KVCO (MHz) | 2.27, 4.16 | 2.11, 3.73 | 2.28, 4.30 |
+| bw_mhz (the end with the smaller margin) | 2.27 | 2.11 | 4.30 |
+| peaking_db | 1.15 | 1.03 | 1.37 |
+| window_overlap_pct (window narrowed by 5 mV at each end) | 70.4 | 51.9 | 105.7 |
+| mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +17.59 | +16.82 | +18.18 |
+| lock_us (worst target) | 13.98 | 17.23 | 15.50 |
+| cpu_s, of which the lock runs | 149, 19 | 150, 18 | 163, 19 |
 
-lock_us grew from 16.54, 16.20 and 14.62 us with the controller's longer hold wait (320 instead of
-192 cycles, Controller, Band search). At tt and ff the worst target, 5.62 GHz, took three
-long trials, the most that the search allows, and the pump took over at 14.1 us. The half-mode run
-took 10.1, 9.3 and 12.9 CPU seconds at tt, ss and ff. The CPU seconds of a deck move by up to about
-40 % between runs on this machine, so the totals do not show the extra run by themselves.
+The bandwidth ends moved with the drain-switched enables (doc/bias.md), which raised the highest
+KVCO by 3 to 4 % at every corner: with the former 169 uA pump the same runs read 2.36 to 4.33, 2.19 to
+3.89 and 2.36 to 4.48 MHz, which left 0.5 % to bandwidth_high at ff. The pump's 26 output fingers
+(163 uA) centre the ends again, with 5.4 % to spare at the low end (ss) and 4.4 % at the high end
+(ff) (pump document, Loop gain over the operating range, attempt 10). lock_us is set by the
+controller's waits and the search, so the pump current does not move it. The half-mode run took 10.1,
+9.3 and 12.9 CPU seconds at tt, ss and ff in the runs on the former cells. The CPU seconds of a deck
+move by up to about 40 % between runs on this machine.
 
 The first version of this loop (200 uA, window 1/3 to 2/3 of vdd, C2 alone) read 2.60 to 4.80, 2.12 to
 4.36 and 2.35 to 5.32 MHz and missed bandwidth_high at tt and ff. The repair is recorded in the pump

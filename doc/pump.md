@@ -3,7 +3,7 @@
 The bias generator, the charge pump and the loop filter set the loop gain of nelquad. The bias current
 is a fixed fraction of vdd over an rppd resistor, and the loop resistor is rppd too, so the product Icp R
 moves with vdd and not with the resistor corner. The pump is cascoded and steers its currents between
-vctrl and a dump node that a unity-gain follower holds at vctrl. The pump current is 169 uA, which
+vctrl and a dump node that a unity-gain follower holds at vctrl. The pump current is 163 uA, which
 centres the loop bandwidth on the oscillator gain measured inside the window (see Loop gain over the
 operating range).
 
@@ -68,12 +68,12 @@ voltage, so the ratio holds even where the sources are close to triode.
 | NMOS local reference, its cascode | nmos w=10u l=0.5u ng=4, w=10u l=1u ng=4 | 25 uA |
 | NMOS copy into the PMOS local reference | the same pair of sizes | 25 uA |
 | PMOS local reference, its cascode | pmos w=20u l=0.5u ng=4, w=20u l=0.4u ng=4 | 25 uA |
-| down sink, its cascode | nmos w=67.5u l=0.5u ng=27, w=67.5u l=1u ng=27 | 169 uA |
-| up source, its cascode | pmos w=135u l=0.5u ng=27, w=135u l=0.4u ng=27 | 169 uA |
+| down sink, its cascode | nmos w=65u l=0.5u ng=26, w=65u l=1u ng=26 | 163 uA |
+| up source, its cascode | pmos w=130u l=0.5u ng=26, w=130u l=0.4u ng=26 | 163 uA |
 | NMOS and PMOS cascode bias | replica diode over rppd (w=1u, l=22u and 24u) | 25 uA each |
 
 Every mirror uses the same finger (2.5 um NMOS, 5 um PMOS), so that edge effects cancel. The first
-pump had 32 output fingers (200 uA). The outputs now have 27, so the pump current moved without
+pump had 32 output fingers (200 uA). The outputs now have 26, so the pump current moved without
 changing any device's current density or drain voltage. The cascode
 gates come from replica diodes whose sources sit on an rppd resistor, so the source drain voltages are
 a fixed fraction of vdd as well.
@@ -288,6 +288,12 @@ settling run, and at ss and ff with NQ_JOBS=2 alone.
 | icp_mismatch_pct | 0.84 | 1.05 | 0.91 |
 | CPU (s) | 448 | 466 | 518 |
 
+### Pump at 163 uA
+
+`signoff sim signoff/nelquad.toml pfdcp --corner tt` with 26 output fingers and the drain-switched
+enables (schematic) reads spur_dbc -63.78 dBc, icp_up_ua 162.06 and icp_down_ua 160.72 uA,
+icp_r_v 1.4525 V and icp_mismatch_pct 0.83, in 294 CPU seconds. ss and ff were not run on their own.
+
 ### Pump with the detector buffers
 
 The table compares the pump bench in the clean-clone run of `.ci/run` started at 09:02 on 21 December
@@ -357,7 +363,9 @@ Each attempt below is judged over tt, ss and ff together (estimates from the scr
 | 6. Attempt 5 judged by the model bench on the core with 36 tail units | 2.07 to 3.35, 1.85 to 3.17, 2.01 to 3.70 | 1.38 | misses 2.0 MHz at ss |
 | 7. Window 11/30 to 19/30 of vdd and 181 uA (29 output fingers), model bench | 2.39 to 3.91, 2.14 to 3.72, 2.29 to 4.31 | 1.24 | met, but with C2 alone on vctrl (see below) |
 | 8. The same with the vctrl load of the core, pump and comparators (about 0.64 pF) added to C2, 181 uA, third-order loop | 2.50 to 4.18, 2.24 to 3.96, 2.38 to 4.61 | 1.30 | misses 4.5 MHz at ff |
-| 9. Window 11/30 to 19/30 of vdd, 169 uA (27 output fingers, taken), vctrl load included, model bench | 2.34 to 3.89, 2.09 to 3.67, 2.24 to 4.31 | 1.38 | met, with 4.5 % to spare at the low end (ss) and 4.3 % at the high end (ff) |
+| 9. Window 11/30 to 19/30 of vdd, 169 uA (27 output fingers), vctrl load included, model bench | 2.34 to 3.89, 2.09 to 3.67, 2.24 to 4.31 | 1.38 | met, with 4.5 % to spare at the low end (ss) and 4.3 % at the high end (ff) |
+| 9, with the comparators' 5 mV allowance and the drain-switched enables, model bench | 2.36 to 4.33, 2.19 to 3.89, 2.36 to 4.48 | 1.34 | met, with 0.5 % to spare at the high end (ff) |
+| 10. 163 uA (26 output fingers, taken), model bench | 2.27 to 4.16, 2.11 to 3.73, 2.28 to 4.30 | 1.37 | met, with 5.4 % to spare at the low end (ss) and 4.4 % at the high end (ff) |
 
 Attempts 6, 7 and 9 are the model bench's own figures (`signoff sim signoff/nelquad.toml model --corner
 C` at tt, ss and ff, schematic, model). With the core's tails raised from 30 to 36 units, the top of
@@ -368,7 +376,10 @@ both rows. The third-order loop predicted the 181 uA figures from the 156 uA fit
 The loop bench then showed the model correcting a phase step about 10 % faster than the transistors,
 because vctrl carries about 0.64 pF of varactor, switch and comparator load beside the filter's 1 pF
 (doc/loop_model.md). With that load in C2 the third pole moves down and the high end rises, so the
-pump was re-centred at 169 uA (attempt 9, runs model169 at tt, ss and ff).
+pump was re-centred at 169 uA (attempt 9, runs model169 at tt, ss and ff). The drain-switched
+enables (bias note) raised the highest KVCO by 3 to 4 % at every corner, and the comparators'
+allowance widens the window by 5 mV at each end, so the pump was re-centred again at 163 uA
+(attempt 10, `signoff sim signoff/nelquad.toml model` at tt, ss and ff on the present cells).
 
 Attempts 1 to 4 scale icp_r_v of the first pump (1.786, 1.624 and 1.980 V) with the current. At the
 lock points of the loop bench (321, 279 and 337 MHz/V) the present loop gives 2.83, 2.24 and 3.30 MHz.
@@ -392,6 +403,7 @@ or a level shift of slice A's source and drain, which was not tried.
 | Failure | Cause | Fix |
 |---|---|---|
 | Loop bandwidth of the first loop 2.1 to 5.5 MHz over the bands and the window at tt, ss and ff (estimate), where the rows allow 2.0 to 4.5 MHz | KVCO at the lock points ran 20 to 30 % above the plan's 270 MHz/V, it peaks in the middle of the window and falls by a third toward both ends, and the bands for 5.90 GHz run 16 % above those for 5.62 GHz | 169 uA pump and a window of 11/30 to 19/30 of vdd, with the vctrl load counted in C2 (see Loop gain over the operating range) |
+| bandwidth_high at ff read 4.479 MHz, 0.5 % inside its limit, after the drain-switched enables (model bench) | the enables raised the highest KVCO by 3 to 4 % at every corner | 163 uA pump (26 output fingers), 4.30 MHz |
 | First cut: up current fell from 201 to 189 uA across the window (tt) | Sources at the vbp density (10 uA/um) need 0.35 V to saturate and ran at 0.09 V | Local references cascoded to the source drain voltage, and sources at 1.25 uA/um (PMOS) and 2.5 uA/um (NMOS) |
 | Down current 267 uA where 200 was meant | A single 2.5 um reference against 10 um fingers, with a narrow-width shift near triode | One finger size in every mirror |
 | Up and down 6 % apart at ss, vctrl 0.85 V | Cascode DIBL moved the source drains, and the PMOS switch dropped 57 mV | Wider, lower-density sources, l=1u NMOS cascodes, PMOS switches widened to 24 um |
