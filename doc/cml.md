@@ -222,65 +222,135 @@ instead of 580.
 
 ### I/Q error of D3 (half_iq)
 
-Without mismatch D3 gives exactly 90 deg, so half_iq is set by the offsets of D3, the int Q buffer and
-the hout buffers. The first-cut D3 missed the row at ss, seed 3 (attempt 1, 86.58 deg, runs
-new_halfrate_<corner> above). The candidates below were run on the halfrate bench's own decks at all
-18 seeds, with only D3's devices changed (schematic, scratch decks hs_<variant>_<corner><seed>). Because
-every candidate keeps the number and order of the devices, each seed draws the same normalised
-mismatch, scaled to the new sizes, so the columns compare like with like.
+Without mismatch D3 gives exactly 90 deg, so half_iq is set by the offsets of the int Q buffer, D3 and
+the hout buffers. The kit draws each device's mismatch in the order in which the netlist expands, so a
+fixed seed gives other draws once a deck gains or loses devices. The drain-switched enables (see the
+bias note, How an enable works) changed the device count of every block, so every seed drew anew, and
+the row now misses at ss, seed 3. With the former device count restored by placeholder devices in a
+scratch copy, the new cells read 88.64 deg at that seed against 88.62 deg for the former cells, so the
+cells themselves do not move the lead.
 
-| Variant | tt (deg) | ss (deg) | ff (deg) |
-|---|---|---|---|
-| first cut | 88.95 to 91.74 | 86.58 to 90.97 | 89.16 to 91.83 |
-| loads 4/7 um, same resistance | 89.00 to 91.45 | 86.81 to 90.66 | 89.12 to 91.57 |
-| tracking and latch pairs doubled, same tail | 87.30 to 92.11 | no division at any seed | 87.85 to 92.42 |
-| as above, with 4/7 um loads | 87.53 to 91.91 | no division at any seed | 87.96 to 92.02 |
-| scale=2, clock pair kept (attempt 2) | 88.39 to 91.63 | 87.47 to 91.87 | 88.73 to 91.76 |
-| scale=2 with the clock pair doubled too | 88.31 to 91.88 | 87.74 to 91.84 | 88.63 to 92.06 |
+The table gives the present design (`signoff sim signoff/nelquad.toml halfrate --corner <corner>`,
+schematic, run folder build/signoff/nelquad.sim.halfrate; the seed columns were read again from the same
+decks in scratch runs v/base). Each run takes 4.7 to 6.4 CPU seconds, about 40 s a corner.
 
-Doubling the pairs at the same tail current, as first planned, lowers D3's self-oscillation so far
-that at ss it no longer follows the 5.76 GHz clock and runs near 1.95 GHz. Larger loads of the same
-resistance barely help, so the resistors are not the main source. Two latches in parallel keep the
-speed and should lower every offset of D3 by the square root of 2. They bring ss, seed 3, from 86.58 to
-88.80 deg. Doubling the clock pair as well gains 0.27 deg at the worst seed, but it adds about 15 fF a
-side to the int Q buffer's load and so to the core, and it was not taken.
-
-Note that the spread at tt did not shrink. Seed 6 reads 91.6 to 92.1 deg in every variant and seed 4
-moved down, so the int Q and hout buffers now carry a large part of the error. If half_iq misses again,
-attempt 3 is to lower the offset of the int Q and hout buffers (larger input pairs and loads at the
-same current density, checked against the int buffer's load on the tank).
-
-Attempt 2 (scale=2 for D3, clock pair kept) meets half_iq at every corner and seed. The table gives the
-halfrate bench's figures (`signoff sim signoff/nelquad.toml halfrate --corner <corner> --samples 6`,
-runs half_scale2_<corner>, schematic). CPU is the sum over the nominal run and the six seeds.
-
-| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 90.00 | 90.01 | 89.66 | 89.79 | 88.38 | 90.43 | 91.63 | 764 mVppd | 59 |
-| ss | 90.00 | 88.98 | 88.99 | 88.80 | 87.47 | 90.39 | 91.87 | 533 mVppd | 58 |
-| ff | 90.00 | 90.45 | 89.66 | 90.02 | 88.73 | 90.62 | 91.76 | 911 mVppd | 57 |
-
-The worst seed is ss, seed 4, at 87.47 deg, 0.47 deg inside the limit. The half-rate swing fell from
-584 to 533 mVppd at ss (801 to 764 at tt, 928 to 911 at ff), still well above the 400 mV of
-half_swing. Note that cells/nelquad.spice must instance D3 with scale=2 for the product to match this
-bench.
-
-The kit draws each device's mismatch in the order in which the netlist expands, so a fixed seed gives
-other draws once a deck gains or loses devices. When the serializer's own bias cell left the bench's
-deck (its loads now take the IP's vbn through an ideal buffer, for CPU), every seed drew anew. With
-those draws half_iq still holds at every corner and seed, but by as little as 0.31 deg (runs
-lev_half_<corner>, `signoff sim signoff/nelquad.toml halfrate --corner <corner>`, schematic):
-
-| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing |
+| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing (mVppd) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 90.00 | 92.52 | 90.61 | 88.61 | 89.93 | 89.04 | 87.66 | 763 mVppd |
-| ss | 90.00 | 92.69 | 89.17 | 88.62 | 88.68 | 88.83 | 87.67 | 533 mVppd |
-| ff | 90.00 | 92.48 | 90.71 | 88.61 | 90.20 | 89.16 | 87.68 | 911 mVppd |
+| tt | 90.00 | 90.20 | 89.92 | 92.83 | 89.63 | 91.21 | 88.88 | 787 |
+| ss | 90.00 | 89.48 | 89.26 | 93.54 | 89.17 | 90.96 | 88.65 | 536 |
+| ff | 90.00 | 90.51 | 90.36 | 92.59 | 89.86 | 91.19 | 88.96 | 963 |
 
-The spread across seeds (sigma about 1.7 deg) is about the same at every corner, so the error comes
-from device offsets that scale little with the corner. Two sets of six draws put the worst seed 0.47
-and 0.31 deg inside the limit, so the row has little margin for a third set. Attempt 3, to lower the
-offsets of the int Q and hout buffers, stays the next step should the row miss.
+half_iq misses at ss, seed 3, by 0.54 deg. half_swing holds with 136 mV to spare at ss.
+
+#### Where the error comes from
+
+The drawn values can be read and set in a run. `print @n.xd3.xm5.nsg13_lv_nmos[delvto]` gives a device's
+threshold draw, and `alter` on delvto, factuo, w and l (for rppd, nsmm_rsh, nsmm_w and nsmm_l of its
+r3_cmc instance, which the kit draws around 1, not 0) before the transient puts one group of devices
+back to nominal while every other device keeps its draw. With every group but the bias cell put back,
+all 18 seeds read 90.00 deg, and the groups' shares add up to the total within 0.04 deg (ss, seeds 3 and
+5). The table gives each group's share, the lead with its draws less the lead without them, as the root
+mean square over the six seeds and at the missing seed (scratch runs v/z_<group>, schematic).
+
+| Group | tt (deg rms) | ss (deg rms) | ff (deg rms) | ss, seed 3 (deg) |
+|---|---|---|---|---|
+| int Q buffer, input pair | 0.77 | 0.55 | 0.85 | +1.09 |
+| int Q buffer, loads | 0.23 | 0.17 | 0.23 | -0.10 |
+| D3, clock pairs | 0.40 | 0.40 | 0.38 | +0.02 |
+| D3, tracking pairs | 0.12 | 0.31 | 0.11 | +0.60 |
+| D3, latch pairs | 0.43 | 0.77 | 0.36 | +1.32 |
+| D3, loads | 0.26 | 0.33 | 0.22 | +0.02 |
+| hout buffers, input pairs | 0.50 | 0.81 | 0.39 | +0.57 |
+| hout buffers, all devices | 0.58 | 0.94 | 0.44 | +0.59 |
+| tails and enable switches, serloads | 0.04 or less | 0.04 or less | 0.04 or less | +0.04 |
+| every device, threshold draws only | 1.33 | 1.74 | 1.20 | +2.45 |
+| every device, length draws only | 0.51 | 0.63 | 0.55 | +0.88 |
+| total, lead less 90 deg | 1.35 | 1.67 | 1.27 | +3.54 |
+
+No single group carries the error. At tt and ff the int Q pair leads, because its offset is taken
+against the slope of the tank swing, which only a larger pair lowers. At ss the hout pairs and D3's
+latch pairs lead, because D3's output edges are slowest there and every offset at D3's outputs turns
+into more delay.
+
+Part of each offset does not shrink with width. The kit draws the length of every device with 2 nm of
+absolute spread, whatever its size. In a scratch deck of 16 um wide diodes at 1.1 mA (dl/dl*.cir,
+schematic) 2 nm of extra length moves the gate voltage by the amounts below, against 2.7 mV for one
+sigma of delvto on the same device. The length draws alone give 0.5 to 0.6 deg rms (table above), so the
+pairs at 0.13 um lose part of what a wider pair gains.
+
+| Length (um) | 0.13 | 0.15 | 0.2 | 0.26 | 0.35 | 0.5 |
+|---|---|---|---|---|---|---|
+| tt, 27 C (mV) | -1.60 | -1.50 | -0.42 | +0.13 | +0.46 | +0.58 |
+| ss, 105 C (mV) | -1.06 | -0.97 | +0.05 | +0.51 | +0.78 | +0.85 |
+| ff, -40 C (mV) | -2.04 | -1.91 | -0.77 | -0.16 | +0.21 | +0.38 |
+
+#### Attempts
+
+1. First-cut D3 (scale=1): 86.58 deg at ss, seed 3 (runs new_halfrate_<corner>, schematic).
+2. D3 at scale=2, two latches in parallel with the clock pair kept at 12 um: met with two sets of draws,
+   0.47 and 0.31 deg inside the limit, and with the present draws 93.54 deg at ss, seed 3 (table above).
+   The D3 candidates of that attempt (loads of 4/7 um, doubled pairs at the same tail, scale=2 with and
+   without the clock pair doubled) gave 87.47 to 92.11 deg over the former draws, and doubled pairs at the
+   same tail stopped division at ss.
+3. Larger and longer pairs on the half-rate path, below.
+
+Every variant of attempt 3 keeps the number and order of the devices, so each seed draws the same
+normalised values scaled to the new sizes (halfrate decks of the run folder with the variant's cells,
+scratch runs v/<variant>, schematic). A finger count of odd parity takes the other branch of the kit's
+device model and draws anew, so it is not comparable: an 18 um clock pair in 9 fingers drew -4.0 mV for
+a device that draws +1.1 mV in 6 fingers (ss, seed 3), and its 92.37 deg there was not used. To judge a
+variant by more than six draws, ss was also run with seeds 7 to 18 (same decks with `.option seed`
+changed, scratch runs v/<variant>_ss18 and v/<variant>_x), and the last column gives the standard
+deviation of the lead over seeds 1 to 18. "cmlbuf pair" changes the int Q and hout buffers together,
+because the bench instances both from the same default.
+
+| Variant | tt (deg) | ss (deg) | ff (deg) | Lowest swing at ss (mVppd) | ss, 18 seeds (deg, sd) |
+|---|---|---|---|---|---|
+| present design | 88.88 to 92.83 | 88.65 to 93.54 | 88.96 to 92.59 | 525 | 1.59 |
+| D3 latch pairs 0.2 um | 88.86 to 92.46 | 88.23 to 93.06 | 88.90 to 92.33 | 445 | |
+| D3 latch and tracking pairs 0.2 um | 88.98 to 92.26 | 87.81 to 93.13 | 88.98 to 92.28 | 344 | |
+| D3 latch, tracking and clock pairs 0.2 um | 89.05 to 92.42 | no division at any seed | 89.10 to 92.41 | 213 | |
+| D3 latch pairs 30 um times scale | 88.80 to 92.55 | 87.80 to 92.94 | 88.88 to 92.38 | 485 | |
+| D3 tracking pairs 15 um times scale | 88.89 to 92.84 | 88.62 to 93.62 | 88.99 to 92.57 | 522 | |
+| cmlbuf pair 16/0.2 um | 88.73 to 92.59 | 88.28 to 93.45 | 88.85 to 92.30 | 454 | |
+| cmlbuf pair 24 um | 89.17 to 92.28 | 89.02 to 92.97 | 89.18 to 92.07 | 610 | 1.46 |
+| cmlbuf pair 32 um | 89.35 to 91.97 | 89.16 to 92.71 | 89.30 to 91.79 | 644 | 1.49 |
+| D3 clock pair 24 um (12 um times scale) | 88.90 to 92.86 | 88.71 to 93.25 | 88.99 to 92.69 | 617 | 1.38 |
+| clock pair 36 um | 88.82 to 93.04 | 88.58 to 93.31 | 88.91 to 92.92 | 635 | |
+| clock pair 24 um, D3 loads 4/7 um times scale in width | 88.98 to 92.88 | 88.89 to 93.28 | 89.03 to 92.71 | 606 | |
+| clock pair 24 um, latch pairs 0.2 um | 88.84 to 92.40 | 88.51 to 92.46 | 88.92 to 92.30 | 578 | |
+| clock pair 24 um, latch and tracking pairs 0.2 um | 88.99 to 92.29 | 88.59 to 92.07 | 89.05 to 92.26 | 544 | 1.58 |
+| as above, clock pair at 0.2 um too | 89.00 to 92.40 | no division at any seed | 89.10 to 92.42 | 550 | |
+| clock pair 24 um, latch and tracking pairs 0.2 um, cmlbuf pair 20 um | 89.15 to 92.04 | 88.72 to 91.84 | 89.17 to 92.01 | 576 | 1.60 |
+| as above, cmlbuf pair 24 um | 89.28 to 91.85 | 88.65 to 91.65 | 89.24 to 91.85 | 543 | 1.75, no division at seed 12 |
+| clock pair 24 um, cmlbuf pair 20 um | not run | 88.91 to 92.94 | not run | 669 | 1.30 |
+| clock pair 24 um, cmlbuf pair 24 um | 89.16 to 92.32 | 89.05 to 92.72 | 89.19 to 92.13 | 713 | 1.25 |
+| clock pair 24 um, cmlbuf pair 32 um | 89.30 to 92.04 | 89.23 to 92.43 | 89.29 to 91.85 | 757 | 1.21 |
+
+Four variants with D3's pairs at 0.2 um clear the row on the six seeds, the best 0.96 deg inside (the
+clock pair at 24 um, D3's latch and tracking pairs at 0.2 um and the cmlbuf pair at 20 um, which the
+halfrate bench confirmed at all three corners, scratch logs new_<corner>). Over 18 seeds at ss they
+spread as widely as the present design (1.60 against 1.59 deg) and still read 86.76 deg at seed 18, so
+they only move which seeds fail, and D3 at 0.2 um has so little speed left at ss that one of them lost
+division at seed 12. None of them was taken.
+
+The one change that narrows the spread at ss by itself is the wider clock pair. At 12 um the pair cannot
+steer D3's doubled tail fully, so D3's edges are slow, and scaling the pair with the tail raises the
+half-rate swing at ss from 525 to 617 mVppd and lowers the spread from 1.59 to 1.38 deg. It keeps the
+tanks' load but not its balance: int Q then drives a heavier load than int I, and its input capacitance
+at 5.76 GHz falls from 29.1 to 27.6 fF a side at tt while int I stays at 29.1 fF (AC at the balanced
+operating point, scratch decks cin/cin_base and cin/c24, schematic), so it needs the core bench before
+it can be taken. Together with a wider cmlbuf pair it reaches 1.21 deg, still 92.43 deg at ss, seed 3,
+and the int pairs then load each tank by about 7 fF a side more for every 4 um (scratch deck cin/n.cir
+with D1 as the load: 29.1, 36.5 and 43.9 fF a side at 16, 20 and 24 um, tt), against the 2.8 % of
+bandwidth margin at the low end.
+
+half_iq therefore stays open after three attempts. For six seeds a corner to hold with margin, the
+spread at ss must fall to about 1 deg. The levers left are the hout buffers at a larger size without the
+int buffers (the halfrate bench instances both from the same default, so the bench must first instance
+the product's own sizes), the D3 clock pair scaled with the tail once the core bench has shown the Q
+tank's lighter load to be harmless, and the int pairs at a larger size on both tanks with the tuning,
+core and model benches run again.
 
 ## Design failures
 
@@ -295,4 +365,5 @@ offsets of the int Q and hout buffers, stays the next step should the row miss.
 | Divider outputs stayed at zero in the first chain runs | the symmetric circuit starts on its balanced operating point | an initial condition on one output in every deck |
 | A plain zero-crossing count reported wrong division ratios below 4 GHz | clock feedthrough makes small glitches on the divider output at every clock edge | crossings are counted with 50 mV of hysteresis |
 | Doubling D3's tracking and latch pairs at the same tail stopped division at ss, where D3 ran near 1.95 GHz | the larger pairs' capacitance pulled the self-oscillation far below 2.88 GHz | D3 takes scale=2, two latches in parallel with twice the tail and half the load resistance, which keeps the speed |
-| Turning mismatch off for one group of D3's devices at a time (instance parameter mm_ok=0) could not apportion the offset | the leads did not add up (each group alone moved ss, seed 3, by 1.5 to 4.3 deg, against 3.4 deg in all), which shows that the other devices' draws changed | candidates were compared with the same device count and order, which keeps each seed's draws |
+| Turning mismatch off for one group of D3's devices at a time (instance parameter mm_ok=0) could not apportion the offset | the leads did not add up (each group alone moved ss, seed 3, by 1.5 to 4.3 deg, against 3.4 deg in all), which shows that the other devices' draws changed | candidates were compared with the same device count and order, which keeps each seed's draws, and `alter` on the drawn values before the transient puts one group back to nominal while the others keep theirs |
+| half_iq missed at ss, seed 3 (93.54 deg) once the drain-switched enables drew every seed anew | the lead spreads by about 1.6 deg a seed at ss: the int Q pair's offset against the tank's slope, and at ss the hout pairs' and D3 latch pairs' offsets against D3's slow output edges, with part of each offset from the kit's 2 nm length draw, which no width lowers | open after three attempts: sizes that pass the six seeds spread as widely over 18 seeds at ss; next the hout buffers sized apart from the int buffers and D3's clock pair scaled with its tail (I/Q error of D3) |
