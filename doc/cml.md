@@ -339,18 +339,30 @@ steer D3's doubled tail fully, so D3's edges are slow, and scaling the pair with
 half-rate swing at ss from 525 to 617 mVppd and lowers the spread from 1.59 to 1.38 deg. It keeps the
 tanks' load but not its balance: int Q then drives a heavier load than int I, and its input capacitance
 at 5.76 GHz falls from 29.1 to 27.6 fF a side at tt while int I stays at 29.1 fF (AC at the balanced
-operating point, scratch decks cin/cin_base and cin/c24, schematic), so it needs the core bench before
-it can be taken. Together with a wider cmlbuf pair it reaches 1.21 deg, still 92.43 deg at ss, seed 3,
-and the int pairs then load each tank by about 7 fF a side more for every 4 um (scratch deck cin/n.cir
-with D1 as the load: 29.1, 36.5 and 43.9 fF a side at 16, 20 and 24 um, tt), against the 2.8 % of
-bandwidth margin at the low end.
+operating point, scratch decks cin/cin_base and cin/c24, schematic), so the core bench was run on it.
+Its nominal runs (`signoff sim signoff/nelquad.toml core --corner <corner> --samples 0`, runs
+nelquad.sim.core at tt, core_base_<corner> at ss and ff and core_clk24_<corner>, schematic) read I's
+lead over Q at the out buffers as given below, with the frequencies 0.5 to 0.7 MHz higher. The lighter Q
+tank takes the core's own lead closer to 90 deg, so at the nominal part the change does the core no
+harm, but the seeds of the core bench were not run and it was not taken, because the row still misses
+with it.
+
+| Corner | Lead, band 0 and band 15, present design (deg) | With the clock pair at 24 um (deg) |
+|---|---|---|
+| tt | 90.20, 90.10 | 90.00, 90.01 |
+| ss | 90.18, 90.09 | 90.00, 90.00 |
+| ff | 90.20, 90.11 | 90.02, 90.01 |
+
+Together with a wider cmlbuf pair it reaches 1.21 deg, still 92.43 deg at ss, seed 3, and the int pairs
+then load each tank by about 7 fF a side more for every 4 um (scratch deck cin/n.cir with D1 as the
+load: 29.1, 36.5 and 43.9 fF a side at 16, 20 and 24 um, tt), against the 2.8 % of bandwidth margin at
+the low end.
 
 half_iq therefore stays open after three attempts. For six seeds a corner to hold with margin, the
 spread at ss must fall to about 1 deg. The levers left are the hout buffers at a larger size without the
 int buffers (the halfrate bench instances both from the same default, so the bench must first instance
-the product's own sizes), the D3 clock pair scaled with the tail once the core bench has shown the Q
-tank's lighter load to be harmless, and the int pairs at a larger size on both tanks with the tuning,
-core and model benches run again.
+the product's own sizes), the D3 clock pair scaled with the tail once the core bench's seeds hold with
+it, and the int pairs at a larger size on both tanks with the tuning, core and model benches run again.
 
 ## Design failures
 
