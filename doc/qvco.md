@@ -9,7 +9,8 @@ by the other tank: the I coupling gates by Q in phase (qp, qn), and the Q coupli
 (in, ip). A cap_cmim mode-select capacitor C_sel sits at each of the four series nodes (source of a pair
 device, drain of its coupling device). With this gate map and C_sel, I leads Q by 90 deg at the ports.
 
-Each tail mirrors vbn at 36 units (3.6 mA at tt) and is switched at its gate by en. With en low the tails carry
+Each tail mirrors vbn at 36 units (3.6 mA at tt), with its gate on vbn at all times, and a 240 um switch in
+its drain, driven by en, starts and stops the core (bias note). With en low the tails carry
 no current, and the core draws about 60 uA, mostly in the varactor bias ladder.
 
 | Port | Function |
