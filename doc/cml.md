@@ -372,7 +372,7 @@ it, and the int pairs at a larger size on both tanks with the tuning, core and m
 | The first divider (equal 16 um pairs, 1 mA a latch, 400 ohm) needed 0.6 Vppd at 5.76 GHz and stopped dividing at ss | sg13_lv_nmos at 35 uA/um gives a gm/Id of only about 9 /V, and a clock of 0.3 Vppd leaves part of the tail on the tracking pair, so the latch gain in hold fell below one and an initial imbalance decayed | latch pair twice the tracking pair, 490 ohm loads, 1.5 mA tails; the curve now bottoms at 0.04 to 0.08 Vppd |
 | A wider divider (24 um pairs) divided at low frequency but failed at 6.5 GHz at ss | its own capacitance pulled the self-oscillation down | kept the clock and tracking pairs at 12 and 10 um |
 | The buffer gave 388 to 436 mVppd at ss with 145 ohm loads | the 0.6 Vppd input only partly switches the pair; the swing was the same at 2.88 GHz, so bandwidth was not the limit | 190 ohm loads (4/2.6 um) |
-| A series enable switch under the buffer's input pair left 0.29 V on the tail | the switch took 70 mV, and the hout buffers see an input common mode near vdd - 0.3 V | every tail was switched at its gate instead, which later pulled vbn down at each enable (bias note); the tails now have a drain switch again, about three times wider (200 um in the buffer), which drops 10 to 20 mV at ss |
+| A series enable switch under the buffer's input pair left 0.29 V on the tail | the switch took 70 mV, and the hout buffers see an input common mode near vdd - 0.3 V | every tail was switched at its gate instead, which later pulled vbn down at each enable (bias note); the tails now have a drain switch again, sized for its drop (200 um in the buffer, 10 to 20 mV at ss) |
 | cml2cmos gave a 60 % duty cycle | the inverter was self-biased by a MOS resistor from its own output, which sets the output's mean, not its crossing, to the threshold | bias from a replica inverter that carries no signal; 49 to 50 % at every corner |
 | seqflop read 1 in both orders at ss | the 1/0.5 um PMOS mirror could not lift the amplifier output above the inverter threshold | 4/0.25 um mirror and an inverter threshold near 0.7 V |
 | Divider outputs stayed at zero in the first chain runs | the symmetric circuit starts on its balanced operating point | an initial condition on one output in every deck |
