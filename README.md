@@ -32,32 +32,36 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 Every figure below is from the schematic (no layout is drawn yet), or from the real-number model where
 the row says so, from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a
 clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
-passives); the run started at 13:59 on 21 December 2026. A row with mismatch seeds gives the worst of
+passives); the run started at 17:37 on 21 December 2026. A row with mismatch seeds gives the worst of
 six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and this
 release reads SIGNOFF OPEN for both configurations: every row that fails is listed in
-`signoff/pending` with its reason. That run took 37 minutes on 8 cores and 14,070 CPU seconds with
-its faults (table below), over the 12,600 that CI allows, which stands in `signoff/pending`
+`signoff/pending` with its reason. The 2.88 GHz I/Q row, met in earlier runs, misses at one ss seed
+since the drain-switched enables changed every deck's device count and so every mismatch draw
+(`doc/cml.md`, I/Q error of D3). Its `signoff run` took 36 minutes on 8 cores and 13,124 CPU seconds in its
+benches and faults (table below), over the 12,600 that CI allows, which stands in `signoff/pending`
 (ci_budget).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lowest band frequency | at most 5.62 GHz | 5.416 GHz | ff | met |
-| highest band frequency | at least 5.90 GHz | 6.128 GHz | ss | met |
-| overlap of adjacent bands | at least 30 % of a step | 93 % | ss | met |
-| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 92.2 deg (88.8 to 92.2) | ss, seed 4 | met |
+| lowest band frequency | at most 5.62 GHz | 5.402 GHz | ff | met |
+| highest band frequency | at least 5.90 GHz | 6.132 GHz | ss | met |
+| overlap of adjacent bands | at least 30 % of a step | 109 % | ss | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 92.3 deg (88.4 to 92.3) | ss, seed 4 | met |
 | sequence flop reads right in both orders | 1 | 1 | every corner | met |
-| full-rate swing into the serializer input | at least 400 mVppd | 623 mVppd | ss | met |
-| 2.88 GHz I leads Q | 87 to 93 deg | 92.7 deg (87.7 to 92.7) | ss, seed 1 | met |
-| 2.88 GHz swing | at least 400 mVppd | 533 mVppd | ss | met |
-| reference spur, fb through the product's own output stage | at most -42 dBc | -63.0 dBc | ss | met |
+| full-rate swing into the serializer input | at least 400 mVppd | 628 mVppd | ss | met |
+| 2.88 GHz I leads Q | 87 to 93 deg | 93.5 deg (88.7 to 93.5) | ss, seed 3 | missed, open (half_iq) |
+| 2.88 GHz swing | at least 400 mVppd | 536 mVppd | ss | met |
+| reference spur, fb through the product's own output stage | at most -42 dBc | -62.1 dBc | ss | met |
 | lock on transistors at tt | 1 | 1 | tt | met |
-| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +1.9 to +3.2 ps) | tt, ss, ff | met |
-| power at tt, buffers included | at most 45 mW (stretch 30) | 27.5 mW | tt | met |
-| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 8.9 % | tt | met |
-| bandwidth (model), KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.06 MHz, 4.42 MHz | ss, ff | met |
-| jitter-transfer peaking (model) | at most 1.5 dB | 1.38 dB | ff | met |
-| lock from reset, band search included (model) | at most 20 us | 16.5 us | tt | met |
+| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +1.0 to +2.0 ps) | tt, ss, ff | met |
+| power at tt, buffers included | at most 45 mW (stretch 30) | 27.3 mW | tt | met |
+| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 9.8 % | ss | met |
+| bandwidth (model), KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.11 MHz, 4.30 MHz | ss, ff | met |
+| jitter-transfer peaking (model) | at most 1.5 dB | 1.37 dB | ff | met |
+| lock from reset, band search included (model) | at most 20 us | 17.2 us | ss | met |
 | window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | met |
+| VCO cycles in every fb cycle through core_en, the sequence check and both mode changes (own rows modes_count_min, modes_count_max) | exactly 32 | 32 | every corner | met |
+| sequence flop after the start and after each mode change (own row modes_seq) | 1 | 1 | every corner | met |
 | logic bench failures, out-of-band flag, unknown outputs after reset (model, Icarus) | 0, 1, 0 | 0, 1, 0 | tt | met |
 | I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 90.4 deg on the schematic | ss | open, needs the layout |
 | integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | pending, needs the noise bench |
@@ -65,32 +69,36 @@ its faults (table below), over the 12,600 that CI allows, which stands in `signo
 
 The loop's own figures (lock point, gain, settling error, step correction, static phase error) are in
 `doc/loop.md`, the model bench's (KVCO over the pickable bands, the comparators' allowance, vctrl
-load, hold settling) in `doc/loop_model.md`, the window comparators and the detector buffers in
-`doc/logic_cells.md`, and the controller's cases in `doc/controller.md`. The CPU seconds of each bench
+load, hold settling, the mode shift) in `doc/loop_model.md`, the window comparators and the detector
+buffers in `doc/logic_cells.md`, the enables and the modes bench in `doc/bias.md`, and the
+controller's cases in `doc/controller.md`. The CPU seconds of each bench
 in that run, summed over its runs as `make cpu` prints them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|
-| loop | 3 | 2,871 | 2,337 | 3,414 | 8,622 |
-| core | 21 | 525 | 450 | 565 | 1,540 |
-| pfdcp | 3 | 320 | 302 | 322 | 945 |
-| vwin | 18 | 272 | 249 | 293 | 814 |
-| tuning | 3 | 226 | 217 | 234 | 677 |
-| model | 3 | 143 | 153 | 178 | 474 |
-| halfrate | 21 | 43 | 40 | 42 | 125 |
-| logic | 1 | 10 | | | 10 |
-| drawn (`signoff/qvco.toml`) | 3 | 60 | 57 | 63 | 179 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | 493 |
-| fault_search_compare (logic bench) | 1 | | | | 2 |
-| fault_mode_select (drawn bench at three corners) | 3 | | | | 189 |
-| total | 76 | | | | 14,070 |
+| loop | 3 | 2,371 | 2,075 | 3,096 | 7,543 |
+| core | 21 | 347 | 325 | 425 | 1,097 |
+| modes | 3 | 325 | 254 | 380 | 958 |
+| pfdcp | 3 | 267 | 259 | 283 | 809 |
+| vwin | 18 | 266 | 261 | 253 | 780 |
+| tuning | 3 | 176 | 164 | 212 | 551 |
+| model | 3 | 147 | 155 | 193 | 495 |
+| halfrate | 21 | 37 | 37 | 37 | 111 |
+| logic | 1 | 15 | | | 15 |
+| drawn (`signoff/qvco.toml`) | 3 | 45 | 42 | 52 | 138 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | 467 |
+| fault_override_holdoff (logic bench) | 1 | | | | 13 |
+| fault_search_compare (logic bench) | 1 | | | | 5 |
+| fault_mode_select (drawn bench at three corners) | 3 | | | | 142 |
+| total | 87 | | | | 13,124 |
 
-The whole `signoff run` processes took 14,082 s of user and 64 s of system CPU. The loop bench grew
-by about 1,860 s against the run started at 09:02 the same day, mostly in the settling and ten-cycle
-runs, which now carry the detector buffers, T4 and T5 and the new window comparators (`doc/loop.md`,
-Results), and the vwin bench is new. The CPU seconds of the same decks vary by up to about 40 %
-between runs an hour apart on this machine (`doc/loop.md`, Runs at once). The benches hold ngspice to
-one run a core across every bench that signoff runs at once; NQ_SLOTS sets another count.
+The whole `signoff run` processes took 13,143 s of user and 66 s of system CPU. The levers taken since
+the run started at 13:59 (a longer maximum step in the settling run, earlier stops, fewer steps a
+cycle in the core bench, a looser Newton tolerance in the ten-cycle runs) and the 30 devices that the
+drain-switched enables removed from the clock generator took about 1,900 s off the benches that ran then, and the new modes bench added 958 s (`doc/loop.md`, Levers for the CPU budget).
+The CPU seconds of the same decks vary by up to about 40 % between runs an hour apart on this machine
+(`doc/loop.md`, Runs at once). The benches hold ngspice to one run a core across every bench that
+signoff runs at once; NQ_SLOTS sets another count.
 
 ## Getting started
 
@@ -138,6 +146,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
+| modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, full to half and half to full |
 | drawn | qvco, its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
@@ -195,7 +204,7 @@ sequence and timing. Its registers are as follows.
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test that covers each finding.
-- `doc/qvco.md`, `doc/cml.md`, `doc/logic_cells.md`, `doc/pump.md`: design notes of the blocks, each with
+- `doc/qvco.md`, `doc/cml.md`, `doc/logic_cells.md`, `doc/pump.md`, `doc/bias.md`: design notes of the blocks, each with
   its design failures, their causes and fixes.
 - `doc/loop.md`: the closed loop, its runs and CPU times.
 - `doc/controller.md`: the controller, its registers, sequence and testbench.
