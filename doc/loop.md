@@ -65,27 +65,32 @@ loop the oscillator's start-up moves vctrl by about 10 mV through the varactors,
 
 ## Results
 
-Figures of the loop bench in the clean-clone run of `.ci/run` started at 13:59 on 21 December 2026
+Figures of the loop bench in the clean-clone run of `.ci/run` started at 17:37 on 21 December 2026
 (full mode, schematic for the loop, model for the step comparison), with both detector inputs
-buffered (clkbuf), the window comparators behind source followers and preamplifiers, and the gain at
-the lock point from the close runs.
+buffered (clkbuf), the window comparators behind source followers and preamplifiers, the gain at the
+lock point from the close runs, the drain-switched enables, the 163 uA pump and the CPU levers below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock | 1 | 1 | 1 |
-| band, lock point (V) | 7, 0.6585 | 5, 0.7114 | 9, 0.6142 |
-| gain at the lock point from the close runs, and from the wide fit (MHz/V) | 301, 294 | 260, 251 | 366, 317 |
-| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 4.26, 1.25 | 7.96, 3.86 | 0.26, 1.09 |
+| band, lock point (V) | 7, 0.6670 | 5, 0.7093 | 9, 0.6326 |
+| gain at the lock point from the close runs, and from the wide fit (MHz/V) | 304, 302 | 277, 269 | 363, 323 |
+| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 3.58, 1.50 | 7.25, 4.94 | -0.38, 0.99 |
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
-| correction of the 100 ps step after nine cycles, transistors and model (ps) | 40.5, 41.5 | 32.2, 32.5 | 55.1, 55.2 |
-| step_agree_pct | 8.89 | 8.20 | 5.68 |
-| vctrl, step run less twin, at the end (mV) | -21.0 | -20.5 | -18.8 |
-| twin, steady charge gap (fC a cycle) and static phase error (ps) | -0.54, +3.2 | -0.25, +1.9 | -0.45, +2.1 |
-| twin, largest departure of the gap before the step (fC) | 1.69 | 0.87 | 4.39 |
+| correction of the 100 ps step after nine cycles, transistors and model (ps) | 39.7, 40.6 | 32.4, 33.3 | 53.0, 53.2 |
+| step_agree_pct | 8.25 | 9.85 | 5.66 |
+| vctrl, step run less twin, at the end (mV) | -24.6 | -14.1 | -23.6 |
+| twin, steady charge gap (fC a cycle) and static phase error (ps) | -0.19, +1.2 | -0.14, +1.0 | -0.41, +2.0 |
+| twin, largest departure of the gap before the step (fC) | 1.76 | 0.99 | 5.46 |
 | twin, 20 to 80 % rise of ref_buf and fb at the detector (ps) | 45.6, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
-| power, twin run (mW) | 27.50 | 21.03 | 35.41 |
-| CPU: settling run, step run, twin run (s) | 509, 991, 1,005 | 502, 752, 742 | 516, 1,256, 1,262 |
-| CPU: whole bench (s) | 2,871 | 2,337 | 3,414 |
+| power, twin run (mW) | 27.29 | 20.85 | 35.17 |
+| CPU: settling run, step run, twin run (s) | 489, 773, 794 | 481, 638, 633 | 505, 1,120, 1,122 |
+| CPU: whole bench (s) | 2,371 | 2,075 | 3,097 |
+
+The final vctrl difference is read 0.5 ns after the tenth counted edge now, where the runs used to
+stop later, so it differs from earlier runs while its sign, the part that lock uses, is unchanged.
+The lock points moved by +8.5, -2.1 and +18.4 mV against the run started at 13:59 the same day, with
+the drain-switched enables (doc/bias.md).
 
 The twin runs of the run started at 09:02 the same day carried a steady 6.64, 9.55 and 4.89 fC a
 cycle at tt, ss and ff, which in lock asks for -40, -70 and -24 ps of static phase error. It was a
@@ -96,24 +101,25 @@ of those gaps, and -0.34, -0.43 and -0.09 fC with the buffers. The errors are no
 fb, the detector's inputs, and the ten-cycle runs place the reference that much ahead of the anchor
 that its buffer's delay (115.6, 154.4 and 90.9 ps) puts ref_buf's first edge on it.
 
-The close runs moved the gain at the ff lock point from 317 to 366 MHz/V, and step_agree at ff from
-12.0 % to 5.7 %. At tt and ss step_agree rose from 2.9 and 2.6 % in the 09:02 run to 8.9 and 8.2 %,
-with the transistors now correcting the step about 2.5 % and 1 % less than the model at the last
-cycle. That rise came with the detector buffers (6.9 and 5.9 % at tt and ss in loop bench runs with
-the buffers and the former comparators, before the close runs) and was not traced further.
+The close runs moved the gain at the ff lock point from 317 to 366 MHz/V in the run started at 13:59,
+and step_agree at ff from 12.0 % to 5.7 %. At tt and ss step_agree rose from 2.9 and 2.6 % in the
+09:02 run to 8.9 and 8.2 % at 13:59, and 8.3 and 9.8 % now, with the transistors correcting the step
+about 2 to 3 % less than the model at the last cycle. That rise came with the detector buffers (6.9
+and 5.9 % at tt and ss in loop bench runs with the buffers and the former comparators, before the
+close runs) and was not traced further.
 
-At ff the twin's gap departs by 4.39 fC on the anchor edge, the detector's first event, against the
+At ff the twin's gap departs by 5.46 fC on the anchor edge (4.39 fC in the run started at 13:59), the detector's first event, against the
 3 fC that marks a settled pump, while the edge before the step departs by less than 1 fC. The first
 12 ns of the same deck with the pump held off from the operating point (scratch deck ffstart,
 schematic) show the filter's charge climbing the same way (5.5 fC from 6 to 11 ns against 5.1 fC
 with the pump on), so it is a start-up charge from another load on vctrl, which was not traced
 (pending, twin_start_ff). The step lands on a settled pump.
 
-Half mode (`make loop MODE=half`) was not run with this version. The ten-cycle runs take about 10 to
-18 % more CPU than in the 09:02 run, and the settling run about 75 % more. The settling run holds 38
-more devices (both buffers, T3's output stage, T4 and T5) and about 10 % more points (side by side at
-tt, scratch decks cpucmp: 42,853 points and 363 s before, 47,225 points and 514 s after). The
-top's window comparators now decide on every reference cycle and have 70 devices against 50.
+Half mode (`make loop MODE=half`) was not run with this version. The CPU of the ten-cycle runs fell
+by 11 to 23 % against the run started at 13:59, and that of the settling runs by 2 to 4 % (Levers for
+the CPU budget, below). The settling run holds 38 more devices than in the 09:02 run (both buffers,
+T3's output stage, T4 and T5), and the top's window comparators decide on every reference cycle with
+70 devices.
 
 ## Running the bench
 
