@@ -127,6 +127,11 @@ The frequencies read about 9 MHz low at 40 steps, alike in both modes, and the s
 `signoff sim signoff/nelquad.toml modes --corner CORNER`, schematic, runs build/signoff/last_modes_CORNER,
 three runs side by side. The two tank_min_pct values were read from the same waveforms by the bench's
 present version, which prints one for each mode change.
+The clean-clone run of `.ci/run` started at 17:37 on 21 December 2026 read the same figures in 325,
+254 and 380 CPU seconds. Its loop bench put the lock points at 0.6670, 0.7093 and 0.6326 V on the
+drain-switched cells, 8.5, -2.1 and 18.4 mV from the levels this bench holds, which are the former
+cells' lock points. At ff that is about 7 MHz of frequency, which moves neither the counts nor the
+sequence.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
