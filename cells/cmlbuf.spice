@@ -1,9 +1,9 @@
 * CML clock buffer
-.subckt cmlbuf inp inn outp outn en vbn vdd vss
+.subckt cmlbuf inp inn outp outn en vbn vdd vss pair=1
 
 * input pair
-XM1 outn inp src vss sg13_lv_nmos w=16u l=0.13u ng=8 $ about 30 fF a side on the tank
-XM2 outp inn src vss sg13_lv_nmos w=16u l=0.13u ng=8 $ about 30 fF a side on the tank
+XM1 outn inp src vss sg13_lv_nmos w={16u*pair} l=0.13u ng={8*pair} $ about 30 fF a side on the tank at pair=1, hout takes 3.5 for its offset
+XM2 outp inn src vss sg13_lv_nmos w={16u*pair} l=0.13u ng={8*pair} $ about 30 fF a side on the tank at pair=1, hout takes 3.5 for its offset
 
 * loads
 XR1 vdd outn vss rppd w=4u l=2.6u $ about 190 ohm, 0.5 Vppd into a serload at ss

@@ -1,11 +1,11 @@
 * CML divide-by-2 with quadrature outputs
-* D3 takes scale=2, two latches in parallel in all but the clock pair, because its latch offset
-* sets the half-rate I/Q error. D1 and D2 keep scale=1.
+* D3 takes scale=3, three latches in parallel, because its offsets and its edges into the wide hout
+* pairs set the half-rate I/Q error. D1 and D2 keep scale=1.
 .subckt cmldiv2 ckp ckn ip in qp qn en vbn vdd vss scale=1
 
 * master latch, tracks while ckp is high
-XM1 ma ckp tm vss sg13_lv_nmos w=12u l=0.13u ng=6 $ steers the tail with 0.3 Vppd of clock, kept at any scale for the buffer's load
-XM2 mb ckn tm vss sg13_lv_nmos w=12u l=0.13u ng=6 $ steers the tail with 0.3 Vppd of clock, kept at any scale for the buffer's load
+XM1 ma ckp tm vss sg13_lv_nmos w={12u*scale} l=0.13u ng={6*scale} $ steers the tail with 0.3 Vppd of clock, scaled so D3's edges stay fast into the hout pairs
+XM2 mb ckn tm vss sg13_lv_nmos w={12u*scale} l=0.13u ng={6*scale} $ steers the tail with 0.3 Vppd of clock, scaled so D3's edges stay fast into the hout pairs
 XM3 in qn ma vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ tracking pair, small to keep the self-resonance near 3 GHz
 XM4 ip qp ma vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ tracking pair, small to keep the self-resonance near 3 GHz
 XM5 in ip mb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ latch pair, twice the tracking pair for hold gain at ss
@@ -15,8 +15,8 @@ XR2 vdd in vss rppd w={2u*scale} l=3.5u $ about 490 ohm over scale, loop gain ne
 XM7 tmd vbn vss vss sg13_lv_nmos w={75u*scale} l=0.5u ng={15*scale} $ 1.5 mA nominal times scale, about 1.2 mA at the tail's own drain voltage
 
 * slave latch, tracks while ckn is high
-XM8 sa ckn ts vss sg13_lv_nmos w=12u l=0.13u ng=6 $ as the master
-XM9 sb ckp ts vss sg13_lv_nmos w=12u l=0.13u ng=6 $ as the master
+XM8 sa ckn ts vss sg13_lv_nmos w={12u*scale} l=0.13u ng={6*scale} $ as the master
+XM9 sb ckp ts vss sg13_lv_nmos w={12u*scale} l=0.13u ng={6*scale} $ as the master
 XM10 qn ip sa vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ as the master
 XM11 qp in sa vss sg13_lv_nmos w={10u*scale} l=0.13u ng={5*scale} $ as the master
 XM12 qn qp sb vss sg13_lv_nmos w={20u*scale} l=0.13u ng={10*scale} $ as the master

@@ -43,10 +43,10 @@ xt3 c360 fb_div fb_div_b vdd vss tspcdiv2
 * detector input, matched by the reference's buffer
 xfbbuf fb_div fb vdd vss clkbuf
 
-* half-rate path, D3 at twice the size for its offset
-xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=2
-xhout_i d3_ip d3_in hck_ip hck_in half_en vbn vdd vss cmlbuf
-xhout_q d3_qp d3_qn hck_qp hck_qn half_en vbn vdd vss cmlbuf
+* half-rate path, D3 and hout pairs widened for their offsets
+xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=3
+xhout_i d3_ip d3_in hck_ip hck_in half_en vbn vdd vss cmlbuf pair=3.5
+xhout_q d3_qp d3_qn hck_qp hck_qn half_en vbn vdd vss cmlbuf pair=3.5
 
 * sequence check
 xseq ii_p ii_n iq_p iq_n seq_en seq vbn vdd vss seqflop

@@ -10,7 +10,7 @@ stage draws no current and its outputs rest at vdd.
 | Cell | Instances | Tail current, nominal |
 |---|---|---|
 | cmlbuf | out I, out Q, int I, int Q, hout I, hout Q | 2.5 mA |
-| cmldiv2 | D1, D2 (scale=1), D3 (scale=2) | 2 x 1.5 mA times scale |
+| cmldiv2 | D1, D2 (scale=1), D3 (scale=3) | 2 x 1.5 mA times scale |
 | seqflop | one, on during the sequence check | 2 x 0.5 mA + 50 uA |
 | cml2cmos | one, behind D2 | 0.3 mA |
 | serload | model of the serializer clock input, one per output buffer | 1 mA |
@@ -30,10 +30,16 @@ input switches the pair, not by bandwidth: the output swing is the same at 5.76 
 The hout buffers are driven by D3, whose outputs sit near vdd - 0.3 V instead of at vdd. Their tails
 then run at a lower drain voltage and carry about 10 % less current than the out buffers.
 
+The parameter pair (default 1) widens the input pair by that factor at the same tail, loads and finger
+width. The out and int buffers take the default, so the tanks see the same load as before. The hout
+buffers take pair=3.5 (56/0.13 um, 28 fingers), because their offset against D3's output edges is a
+large part of the half-rate I/Q error at ss (see I/Q error of D3 below). They load only D3, and the
+wider pair also raises the half-rate swing into a serload from 536 to 807 mVppd at ss.
+
 ## cmldiv2
 
-Two CML latches in a loop. Each latch has a clock pair (12/0.13 um), a tracking pair (10/0.13 um), a
-latch pair (20/0.13 um), rppd loads of 2/3.5 um (about 490 ohm) and a 75/0.5 um tail. The master
+Two CML latches in a loop. At scale=1 each latch has a clock pair (12/0.13 um), a tracking pair
+(10/0.13 um), a latch pair (20/0.13 um), rppd loads of 2/3.5 um (about 490 ohm) and a 75/0.5 um tail. The master
 tracks while ckp is high and drives (ip, in). The slave tracks while ckn is high, copies the master into
 (qp, qn) and feeds it back inverted. I therefore changes at the rising edge of the clock and Q half a
 clock period later, so I leads Q by 90 deg at the output.
@@ -42,11 +48,12 @@ The latch pair is twice the tracking pair so that a latch still holds its state 
 only partly steers the tail. The loop then self-oscillates near 3 GHz, which puts the bottom of the
 sensitivity curve between 5.76 and 6.5 GHz.
 
-The parameter scale (default 1) widens the tracking and latch pairs, the loads and the tail by that
-factor, which puts scale latches in parallel at the same current density and the same speed. The clock
-pair stays at 12 um, so the buffer that drives the divider sees the same load at any scale. D1 and D2
-take scale=1. D3 takes scale=2, because its latch offset sets the half-rate I/Q error (see I/Q error
-of D3 below). D3 then draws twice the current of D1 while the half-rate path is on.
+The parameter scale (default 1) widens every pair, the loads and the tail by that factor, which puts
+scale latches in parallel at the same current density and the same speed. D1 and D2 take scale=1. D3
+takes scale=3, because its offsets set the half-rate I/Q error (see I/Q error of D3 below). D3 then
+draws three times the current of D1 while the half-rate path is on, and its 36 um clock pair loads the
+int Q buffer more than D1 loads int I. The core bench's seeds hold with that imbalance (I/Q error of D3,
+Attempts).
 
 When you simulate the divider, start it from an initial condition on one output (for example
 `.ic v(d1ip)={vdd-0.2}`). The circuit is exactly symmetric, so the operating point is the balanced
@@ -227,25 +234,30 @@ Without mismatch D3 gives exactly 90 deg, so half_iq is set by the offsets of th
 the hout buffers. The kit draws each device's mismatch in the order in which the netlist expands, so a
 fixed seed gives other draws once a deck gains or loses devices. The drain-switched enables (see the
 bias note, How an enable works) changed the device count of every block, so every seed drew anew, and
-the row now misses at ss, seed 3. With the former device count restored by placeholder devices in a
+the row then missed at ss, seed 3 (93.54 deg), with D3 at scale=2 and the hout buffers at the default
+pair. With the former device count restored by placeholder devices in a
 scratch copy, the new cells read 88.64 deg at that seed against 88.62 deg for the former cells, so the
 cells themselves do not move the lead.
 
-The table gives the present design (`signoff sim signoff/nelquad.toml halfrate --corner <corner>`,
-schematic, run folder build/signoff/nelquad.sim.halfrate; the seed columns were read again from the same
-decks in scratch runs v/base). Each run takes 4.7 to 6.4 CPU seconds, about 40 s a corner.
+The table gives the present design, D3 at scale=3 and the hout buffers at pair=3.5
+(`signoff sim signoff/nelquad.toml halfrate --corner <corner>` in run folders build/signoff/final_tt
+and final_ff, and with `--samples 18` in final_ss, schematic). Each run takes 3.2 to 5.4 CPU seconds.
 
-| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing (mVppd) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 90.00 | 90.20 | 89.92 | 92.83 | 89.63 | 91.21 | 88.88 | 787 |
-| ss | 90.00 | 89.48 | 89.26 | 93.54 | 89.17 | 90.96 | 88.65 | 536 |
-| ff | 90.00 | 90.51 | 90.36 | 92.59 | 89.86 | 91.19 | 88.96 | 963 |
+| Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing (mVppd) | Lowest swing (mVppd) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 90.00 | 89.43 | 90.61 | 92.33 | 90.31 | 90.72 | 89.28 | 993 | 972 |
+| ss | 90.00 | 88.11 | 91.00 | 92.38 | 90.39 | 90.61 | 88.97 | 807 | 780 |
+| ff | 90.00 | 89.83 | 90.77 | 92.22 | 90.28 | 90.72 | 89.31 | 1128 | 1098 |
 
-half_iq misses at ss, seed 3, by 0.54 deg. half_swing holds with 136 mV to spare at ss.
+half_iq holds at every corner with 0.62 deg to spare (ss, seed 3). At ss, seeds 7 to 18 read 87.36 to
+91.47 deg, so the lead spreads by 1.25 deg (standard deviation over seeds 1 to 18) against 1.59 deg
+before, and seed 18 at 87.36 deg is the closest of the 18 to a limit. The bench holds only six seeds, so
+a seventh draw can still land outside by that margin. half_swing holds with 380 mV to spare at ss.
 
 #### Where the error comes from
 
-The drawn values can be read and set in a run. `print @n.xd3.xm5.nsg13_lv_nmos[delvto]` gives a device's
+The group shares below were taken with D3 at scale=2 and the hout buffers at the default pair, and
+were not taken again for the present sizes. The drawn values can be read and set in a run. `print @n.xd3.xm5.nsg13_lv_nmos[delvto]` gives a device's
 threshold draw, and `alter` on delvto, factuo, w and l (for rppd, nsmm_rsh, nsmm_w and nsmm_l of its
 r3_cmc instance, which the kit draws around 1, not 0) before the transient puts one group of devices
 back to nominal while every other device keeps its draw. With every group but the bias cell put back,
@@ -289,11 +301,13 @@ pairs at 0.13 um lose part of what a wider pair gains.
 
 1. First-cut D3 (scale=1): 86.58 deg at ss, seed 3 (runs new_halfrate_<corner>, schematic).
 2. D3 at scale=2, two latches in parallel with the clock pair kept at 12 um: met with two sets of draws,
-   0.47 and 0.31 deg inside the limit, and with the present draws 93.54 deg at ss, seed 3 (table above).
+   0.47 and 0.31 deg inside the limit, and with the drain-switched enables' draws 93.54 deg at ss, seed 3.
    The D3 candidates of that attempt (loads of 4/7 um, doubled pairs at the same tail, scale=2 with and
    without the clock pair doubled) gave 87.47 to 92.11 deg over the former draws, and doubled pairs at the
    same tail stopped division at ss.
 3. Larger and longer pairs on the half-rate path, below.
+4. The hout buffers sized apart from the int buffers, with D3's clock pair scaled with its tail, below.
+   D3 at scale=3 with the hout buffers at pair=3.5 was taken.
 
 Every variant of attempt 3 keeps the number and order of the devices, so each seed draws the same
 normalised values scaled to the new sizes (halfrate decks of the run folder with the variant's cells,
@@ -307,7 +321,7 @@ because the bench instances both from the same default.
 
 | Variant | tt (deg) | ss (deg) | ff (deg) | Lowest swing at ss (mVppd) | ss, 18 seeds (deg, sd) |
 |---|---|---|---|---|---|
-| present design | 88.88 to 92.83 | 88.65 to 93.54 | 88.96 to 92.59 | 525 | 1.59 |
+| D3 at scale=2, default pairs | 88.88 to 92.83 | 88.65 to 93.54 | 88.96 to 92.59 | 525 | 1.59 |
 | D3 latch pairs 0.2 um | 88.86 to 92.46 | 88.23 to 93.06 | 88.90 to 92.33 | 445 | |
 | D3 latch and tracking pairs 0.2 um | 88.98 to 92.26 | 87.81 to 93.13 | 88.98 to 92.28 | 344 | |
 | D3 latch, tracking and clock pairs 0.2 um | 89.05 to 92.42 | no division at any seed | 89.10 to 92.41 | 213 | |
@@ -331,7 +345,7 @@ because the bench instances both from the same default.
 Four variants with D3's pairs at 0.2 um clear the row on the six seeds, the best 0.96 deg inside (the
 clock pair at 24 um, D3's latch and tracking pairs at 0.2 um and the cmlbuf pair at 20 um, which the
 halfrate bench confirmed at all three corners, scratch logs new_<corner>). Over 18 seeds at ss they
-spread as widely as the present design (1.60 against 1.59 deg) and still read 86.76 deg at seed 18, so
+spread as widely as D3 at scale=2 with the default pairs (1.60 against 1.59 deg) and still read 86.76 deg at seed 18, so
 they only move which seeds fail, and D3 at 0.2 um has so little speed left at ss that one of them lost
 division at seed 12. None of them was taken.
 
@@ -348,7 +362,7 @@ tank takes the core's own lead closer to 90 deg, so at the nominal part the chan
 harm, but the seeds of the core bench were not run and it was not taken, because the row still misses
 with it.
 
-| Corner | Lead, band 0 and band 15, present design (deg) | With the clock pair at 24 um (deg) |
+| Corner | Lead, band 0 and band 15, D3 at scale=2 (deg) | With the clock pair at 24 um (deg) |
 |---|---|---|
 | tt | 90.20, 90.10 | 90.00, 90.01 |
 | ss | 90.18, 90.09 | 90.00, 90.00 |
@@ -359,11 +373,66 @@ then load each tank by about 7 fF a side more for every 4 um (scratch deck cin/n
 load: 29.1, 36.5 and 43.9 fF a side at 16, 20 and 24 um, tt), against the 2.8 % of bandwidth margin at
 the low end.
 
-half_iq therefore stays open after three attempts. For six seeds a corner to hold with margin, the
-spread at ss must fall to about 1 deg. The levers left are the hout buffers at a larger size without the
-int buffers (the halfrate bench instances both from the same default, so the bench must first instance
-the product's own sizes), the D3 clock pair scaled with the tail once the core bench's seeds hold with
-it, and the int pairs at a larger size on both tanks with the tuning, core and model benches run again.
+Attempt 3 left half_iq open. For six seeds a corner to hold with margin, the spread at ss had to fall
+towards 1 deg.
+
+Attempt 4 sizes the hout buffers apart from the int buffers through the cmlbuf parameter pair and scales
+D3's clock pair with its tail, so the int buffers, and with them the tanks, stay as they were. The
+halfrate bench now instances the hout buffers and D3 with the sizes of the top netlist. Every variant
+keeps the device count and order (runs `signoff sim signoff/nelquad.toml halfrate` at tt and ff and with
+`--samples 18` at ss, run folders build/signoff/<variant>_<corner>, schematic). D3 at scale=3 has
+tracking pairs of 15 fingers, whose odd parity draws those devices anew, so its seeds are not the same
+draws as at scale=2. A variant was taken only if the six bench seeds sit at least 0.5 deg inside the
+limits at every corner and the 18 seeds at ss spread less than 1.59 deg.
+
+| Variant | tt (deg) | ss (deg) | ff (deg) | Lowest swing at ss (mVppd) | ss, 18 seeds (deg) | ss, 18 seeds (deg, sd) |
+|---|---|---|---|---|---|---|
+| D3 at scale=2, hout pair 16 um (former design) | 88.88 to 92.83 | 88.65 to 93.54 | 88.96 to 92.59 | 523 | 86.66 to 93.54 | 1.59 |
+| hout pair 32 um | 89.24 to 92.53 | 88.88 to 93.21 | 89.19 to 92.34 | 612 | 86.69 to 93.21 | 1.67 |
+| hout pair 48 um | 89.38 to 92.39 | 87.78 to 92.94 | 89.29 to 92.21 | 429 | 85.38 to 95.49 | 3.00 |
+| D3 clock pair 24 um, hout pair 16 um | 88.90 to 92.86 | 88.71 to 93.25 | 88.99 to 92.69 | 614 | 87.57 to 93.25 | 1.38 |
+| D3 clock pair 24 um, hout pair 24 um | 89.07 to 92.67 | 88.91 to 93.03 | 89.11 to 92.50 | 697 | 87.73 to 93.03 | 1.33 |
+| D3 clock pair 24 um, hout pair 32 um | 89.17 to 92.55 | 88.97 to 92.86 | 89.18 to 92.38 | 732 | 87.70 to 92.86 | 1.35 |
+| D3 clock pair 24 um, hout pair 32/0.2 um | 88.98 to 92.52 | 88.39 to 92.64 | 89.04 to 92.33 | 656 | 87.00 to 92.64 | 1.43 |
+| D3 clock pair 24 um, hout pair 48/0.2 um | 88.88 to 92.33 | no division at any seed | 89.04 to 92.25 | | | |
+| D3 clock pair 24 um, latch pairs 0.2 um, hout pair 32 um | 89.12 to 92.10 | 7 of 18 seeds do not divide | 89.11 to 92.09 | 502 | | |
+| as above, hout pair 32/0.2 um | 88.85 to 91.96 | no division at any seed | 88.95 to 92.06 | | | |
+| D3 at scale=3, hout pair 24 um | 89.07 to 92.77 | 88.82 to 93.01 | 89.12 to 92.68 | 697 | 87.63 to 93.01 | 1.24 |
+| D3 at scale=3, hout pair 32 um | 89.17 to 92.61 | 88.71 to 92.82 | 89.21 to 92.52 | 743 | 87.71 to 92.82 | 1.19 |
+| D3 at scale=3, hout pair 32/0.2 um | 89.01 to 92.52 | 88.62 to 92.71 | 89.10 to 92.41 | 700 | 87.27 to 92.71 | 1.20 |
+| D3 at scale=3, hout pair 48 um | 89.27 to 92.40 | 88.35 to 92.54 | 89.29 to 92.29 | 779 | 87.57 to 92.54 | 1.19 |
+| D3 at scale=3, hout pair 56 um (present design) | 89.28 to 92.33 | 88.11 to 92.38 | 89.31 to 92.22 | 780 | 87.36 to 92.38 | 1.25 |
+| D3 at scale=3, hout pair 64 um | 89.28 to 92.27 | 87.78 to 92.18 | 89.31 to 92.17 | 772 | 87.03 to 92.18 | 1.39 |
+| D3 at scale=4, hout pair 32 um | 89.09 to 93.01 | 88.99 to 93.18 | 89.10 to 92.94 | 739 | 87.96 to 93.18 | 1.33 |
+
+A wider hout pair alone does not help at ss, because it loads D3's outputs and slows the edges on which
+D3's own offsets act. With D3's clock pair scaled with its tail, D3 drives that load faster, and at
+scale=3 the spread at ss falls to 1.19 to 1.25 deg up to a 56 um hout pair. Beyond that the low seeds
+move down again (64 um), and D3 with longer latch pairs or a 48/0.2 um hout pair stops dividing at ss.
+The 48 um and 56 um hout pairs spread alike over 18 seeds, and only the 56 um pair keeps the six bench
+seeds 0.5 deg inside at ss, so the present design carries a margin of 0.62 deg at seed 3 and 0.36 deg
+at seed 18, not more.
+
+The 36 um clock pair loads int Q more than D1 loads int I. The core bench was run on the present design
+at every corner with its six seeds (`signoff sim signoff/nelquad.toml core --corner <corner>`, run
+folders build/signoff/core_<corner>, schematic), and the modes bench at ss (run folder
+build/signoff/modes_ss, schematic).
+
+| Corner | iq_lead, nominal, band 0 and band 15 (deg) | iq_lead, six seeds (deg) | out_swing, nominal (mV) | Lowest swing of any seed (mV) |
+|---|---|---|---|---|
+| tt | 89.99, 90.00 | 88.68 to 91.90 | 897 | 869 |
+| ss | 90.01, 90.00 | 88.28 to 92.11 | 627 | 604 |
+| ff | 90.01, 89.89 | 88.57 to 91.94 | 1052 | 1022 |
+
+The modes bench at ss reads 32 fb cycles at every count and seq 1 (modes_count_min, modes_count_max and
+modes_seq met). Against the figures of the bias note (Results, ss) vbn steps by 7.4 mV at full to half
+instead of 4.5 mV, the tanks keep 92.6 % of their swing after a mode change instead of 94.8 %, and the
+mode shift grows from 17.3 to 19.2 MHz, because the larger D3 tails and clock pairs come on with
+half_en. The modes bench was not run at tt and ff, and the bias note's tables and the real-number
+model's mode shift still give the former figures.
+
+While the half-rate path is on, D3 draws 3 mA more than at scale=2 by its nominal tails. The full-rate
+mode, in which the loop bench takes the power row, keeps D3 and the hout buffers off.
 
 ## Design failures
 
@@ -379,4 +448,4 @@ it, and the int pairs at a larger size on both tanks with the tuning, core and m
 | A plain zero-crossing count reported wrong division ratios below 4 GHz | clock feedthrough makes small glitches on the divider output at every clock edge | crossings are counted with 50 mV of hysteresis |
 | Doubling D3's tracking and latch pairs at the same tail stopped division at ss, where D3 ran near 1.95 GHz | the larger pairs' capacitance pulled the self-oscillation far below 2.88 GHz | D3 takes scale=2, two latches in parallel with twice the tail and half the load resistance, which keeps the speed |
 | Turning mismatch off for one group of D3's devices at a time (instance parameter mm_ok=0) could not apportion the offset | the leads did not add up (each group alone moved ss, seed 3, by 1.5 to 4.3 deg, against 3.4 deg in all), which shows that the other devices' draws changed | candidates were compared with the same device count and order, which keeps each seed's draws, and `alter` on the drawn values before the transient puts one group back to nominal while the others keep theirs |
-| half_iq missed at ss, seed 3 (93.54 deg) once the drain-switched enables drew every seed anew | the lead spreads by about 1.6 deg a seed at ss: the int Q pair's offset against the tank's slope, and at ss the hout pairs' and D3 latch pairs' offsets against D3's slow output edges, with part of each offset from the kit's 2 nm length draw, which no width lowers | open after three attempts: sizes that pass the six seeds spread as widely over 18 seeds at ss; next the hout buffers sized apart from the int buffers and D3's clock pair scaled with its tail (I/Q error of D3) |
+| half_iq missed at ss, seed 3 (93.54 deg) once the drain-switched enables drew every seed anew | the lead spreads by about 1.6 deg a seed at ss: the int Q pair's offset against the tank's slope, and at ss the hout pairs' and D3 latch pairs' offsets against D3's slow output edges, with part of each offset from the kit's 2 nm length draw, which no width lowers | D3 at scale=3 with its clock pair scaled with the tail, so it drives a larger load faster, and the hout buffers at a 56 um input pair (pair=3.5) behind it, with the int buffers unchanged. The six seeds read 88.11 to 92.38 deg at ss and the spread over 18 seeds at ss is 1.25 deg (I/Q error of D3) |
