@@ -424,12 +424,18 @@ build/signoff/modes_ss, schematic).
 | ss | 90.01, 90.00 | 88.28 to 92.11 | 627 | 604 |
 | ff | 90.01, 89.89 | 88.57 to 91.94 | 1052 | 1022 |
 
-The modes bench at ss reads 32 fb cycles at every count and seq 1 (modes_count_min, modes_count_max and
-modes_seq met). Against the figures of the bias note (Results, ss) vbn steps by 7.4 mV at full to half
-instead of 4.5 mV, the tanks keep 92.6 % of their swing after a mode change instead of 94.8 %, and the
-mode shift grows from 17.3 to 19.2 MHz, because the larger D3 tails and clock pairs come on with
-half_en. The modes bench was not run at tt and ff, and the bias note's tables and the real-number
-model's mode shift still give the former figures.
+The modes bench (`signoff sim signoff/nelquad.toml modes --corner <corner>`, run folders
+build/signoff/modes_<corner>, schematic) reads 32 fb cycles at every count and seq 1 at every corner, so
+modes_count_min, modes_count_max and modes_seq are met. The larger D3 tails and clock pairs that come on
+with half_en move its other figures against the bias note (Results), which still gives the former ones,
+as does the real-number model's mode shift.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vbn_step_mv (full to half), former and present | 4.4, 8.3 | 4.5, 7.4 | 4.7, 9.2 |
+| tank_min_pct, lowest, former and present | 94.4, 92.1 | 94.8, 92.6 | 94.9, 92.3 |
+| mode_shift_mhz, former and present | 17.6, 20.0 | 17.3, 19.2 | 18.3, 20.4 |
+| vbn_dip_mv, present | 0.00 | 0.00 | 2.22 |
 
 While the half-rate path is on, D3 draws 3 mA more than at scale=2 by its nominal tails. The full-rate
 mode, in which the loop bench takes the power row, keeps D3 and the hout buffers off.
