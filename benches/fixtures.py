@@ -152,7 +152,7 @@ def loaded_core(here, band, vctrl, seq_en):
         "xser_i ck_ip ck_in sbn vdd_ser vss serload",
         "xser_q ck_qp ck_qn sbn vdd_ser vss serload",
         "xd1 ii_p ii_n d1_ip d1_in d1_qp d1_qn core_en vbn vdd vss cmldiv2",
-        "xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=2",
+        "xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=3",
         "xseq ii_p ii_n iq_p iq_n seq_en seq vbn vdd vss seqflop",
         "cw_d1_ip d1_ip vss 8f",
         "cw_d1_in d1_in vss 8f",
