@@ -32,34 +32,36 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 Every figure below is from the schematic (no layout is drawn yet), or from the real-number model where
 the row says so, from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a
 clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
-passives); the run started at 17:37 on 21 December 2026. A row with mismatch seeds gives the worst of
-six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off, and this
-release reads SIGNOFF OPEN for both configurations: every row that fails is listed in
-`signoff/pending` with its reason. The 2.88 GHz I/Q row, met in earlier runs, misses at one ss seed
-since the drain-switched enables changed every deck's device count and so every mismatch draw
-(`doc/cml.md`, I/Q error of D3). Its `signoff run` took 36 minutes on 8 cores and 13,124 CPU seconds in its
-benches and faults (table below), over the 12,600 that CI allows, which stands in `signoff/pending`
-(ci_budget).
+passives); the run started at 18:46 on 21 December 2026. A row with mismatch seeds gives the worst of
+six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off. In that run
+one of the 18 runs of the vwin bench (ff, seed 4) waited nine minutes for a free simulation slot and
+was stopped at its 10-minute time-out, so `signoff/nelquad.toml` read SIGNOFF FAIL. Every other row
+that fails is listed in `signoff/pending` with its reason. The short benches now have 30 minutes, and
+the whole CI was not run again after that change. The run before it, started at 17:37 on the same
+code but for the half-rate path's sizes, read SIGNOFF OPEN for both configurations. Its `signoff run`
+took 13,124 CPU seconds in its benches and faults (table below), and the run started at 18:46 took
+14,963 s of user and system CPU in its `signoff run` processes, both over the 12,600 that CI allows,
+which stands in `signoff/pending` (ci_budget).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lowest band frequency | at most 5.62 GHz | 5.402 GHz | ff | met |
-| highest band frequency | at least 5.90 GHz | 6.132 GHz | ss | met |
+| lowest band frequency | at most 5.62 GHz | 5.403 GHz | ff | met |
+| highest band frequency | at least 5.90 GHz | 6.134 GHz | ss | met |
 | overlap of adjacent bands | at least 30 % of a step | 109 % | ss | met |
-| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 92.3 deg (88.4 to 92.3) | ss, seed 4 | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 91.9 deg (88.2 to 91.9) | ss, seed 4 | met |
 | sequence flop reads right in both orders | 1 | 1 | every corner | met |
 | full-rate swing into the serializer input | at least 400 mVppd | 628 mVppd | ss | met |
-| 2.88 GHz I leads Q | 87 to 93 deg | 93.5 deg (88.7 to 93.5) | ss, seed 3 | missed, open (half_iq) |
-| 2.88 GHz swing | at least 400 mVppd | 536 mVppd | ss | met |
+| 2.88 GHz I leads Q | 87 to 93 deg | 92.4 deg (88.1 to 92.4) | ss, seed 3 | met |
+| 2.88 GHz swing | at least 400 mVppd | 807 mVppd | ss | met |
 | reference spur, fb through the product's own output stage | at most -42 dBc | -62.1 dBc | ss | met |
 | lock on transistors at tt | 1 | 1 | tt | met |
-| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +1.0 to +2.0 ps) | tt, ss, ff | met |
+| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +1.5 to +2.4 ps) | tt, ss, ff | met |
 | power at tt, buffers included | at most 45 mW (stretch 30) | 27.3 mW | tt | met |
-| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 9.8 % | ss | met |
-| bandwidth (model), KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.11 MHz, 4.30 MHz | ss, ff | met |
+| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 11.5 % | ss | met |
+| bandwidth (model), KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.11 MHz, 4.31 MHz | ss, ff | met |
 | jitter-transfer peaking (model) | at most 1.5 dB | 1.37 dB | ff | met |
 | lock from reset, band search included (model) | at most 20 us | 17.2 us | ss | met |
-| window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | met |
+| window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | met on 17 of 18 runs (ff, seed 4 timed out) |
 | VCO cycles in every fb cycle through core_en, the sequence check and both mode changes (own rows modes_count_min, modes_count_max) | exactly 32 | 32 | every corner | met |
 | sequence flop after the start and after each mode change (own row modes_seq) | 1 | 1 | every corner | met |
 | logic bench failures, out-of-band flag, unknown outputs after reset (model, Icarus) | 0, 1, 0 | 0, 1, 0 | tt | met |
@@ -72,7 +74,7 @@ The loop's own figures (lock point, gain, settling error, step correction, stati
 load, hold settling, the mode shift) in `doc/loop_model.md`, the window comparators and the detector
 buffers in `doc/logic_cells.md`, the enables and the modes bench in `doc/bias.md`, and the
 controller's cases in `doc/controller.md`. The CPU seconds of each bench
-in that run, summed over its runs as `make cpu` prints them, are as follows.
+in the run started at 17:37, summed over its runs as `make cpu` prints them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|

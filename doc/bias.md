@@ -25,7 +25,7 @@ drain voltage the tail has without it.
 | cmlbuf int I, Q | core_en | 2 x 62.5 | as above | 20 | 0.36 |
 | cmlbuf hout I, Q | half_en | 2 x 62.5 | as above | 10 | 0.19 |
 | cmldiv2 D1, D2 | core_en | 2 x 37.5 each | 2 x 160 um, 16 fingers, each | 6 | 0.14 to 0.16 |
-| cmldiv2 D3 (scale=2) | half_en | 2 x 75 | 2 x 320 um, 32 fingers | 5 | 0.11 |
+| cmldiv2 D3 (scale=3) | half_en | 2 x 112.5 | 2 x 480 um, 48 fingers | 5 (at scale=2) | 0.11 (at scale=2) |
 | cml2cmos | core_en | 7.5 | 20 um, 2 fingers | 16 | 0.27 |
 | seqflop | seq_en | 2 x 12.5 and 1.25 | 2 x 30 um and 2 um | 16 and 25 | 0.23 |
 
@@ -124,35 +124,29 @@ The frequencies read about 9 MHz low at 40 steps, alike in both modes, and the s
 
 ## Results
 
-`signoff sim signoff/nelquad.toml modes --corner CORNER`, schematic, runs build/signoff/last_modes_CORNER,
-three runs side by side. The two tank_min_pct values were read from the same waveforms by the bench's
-present version, which prints one for each mode change.
-The clean-clone run of `.ci/run` started at 17:37 on 21 December 2026 read the same figures in 325,
-254 and 380 CPU seconds. Its loop bench put the lock points at 0.6670, 0.7093 and 0.6326 V on the
-drain-switched cells, 8.5, -2.1 and 18.4 mV from the levels this bench holds, which are the former
-cells' lock points. At ff that is about 7 MHz of frequency, which moves neither the counts nor the
-sequence.
+The table is from the clean-clone run of `.ci/run` started at 18:46 on 21 December 2026, schematic,
+with D3 at scale=3 and the hout buffers at pair=3.5 (CML note, I/Q error of D3). Half mode now
+switches more tail on and off, so vbn steps by 7 to 9 mV at full to half, against 4.4 to 4.7 mV with
+D3 at scale=2 and the default hout pair in the run started at 17:37. Its loop bench put the lock points
+at 0.6670, 0.7093 and 0.6326 V on the drain-switched cells, 8.5, -2.1 and 18.4 mV from the levels this
+bench holds, which are the former cells' lock points. At ff that is about 7 MHz of frequency, which
+moves neither the counts nor the sequence.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vbn at the operating point (V) | 0.5156 | 0.5371 | 0.4919 |
-| vbn_dip_mv | 0.00 | 0.00 | 0.07 |
-| vbn_rise_mv (at core_en) | 27.6 | 26.2 | 29.4 |
-| vbn_rise_pct | 5.4 | 4.9 | 6.0 |
-| vbp fall at core_en (mV) | 34.8 | 29.2 | 40.9 |
-| vbn_step_mv (full to half) | 4.4 | 4.5 | 4.7 |
-| tank_min_pct (full to half, half to full) | 99.8, 94.4 | 99.7, 94.8 | 99.9, 94.9 |
+| vbn_rise_mv (at core_en) | 26.5 | 25.2 | 28.1 |
+| vbn_step_mv (full to half) | 8.3 | 7.4 | 9.2 |
+| tank_min_pct (full to half, half to full) | 99.9, 92.1 | 99.9, 92.6 | 99.9, 92.3 |
 | fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
 | seq after the start, after full to half, after half to full | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| tanks, I leading Q at the end (deg) | 90.34 | 90.36 | 90.31 |
-| f_full_mhz, f_half_mhz | 5753.8, 5770.0 | 5756.1, 5772.4 | 5749.6, 5766.6 |
-| mode_shift_mhz | +17.6 | +17.3 | +18.3 |
-| cpu_s | 267 | 229 | 305 |
+| f_full_mhz, f_half_mhz | 5755.1, 5773.4 | 5757.3, 5775.3 | 5751.0, 5769.9 |
+| mode_shift_mhz | +20.0 | +19.2 | +20.4 |
+| cpu_s | 316 | 291 | 372 |
 
-The tanks lose no swing at full to half (99.7 % or more). At half to full they settle about 5 % lower,
+The tanks lose no swing at full to half (99.7 % or more). At half to full they settle about 8 % lower,
 which is the out buffers' load coming back rather than a dip: in a run without the plate the I tank's
 peak went from 0.544 V before the change to 0.517, 0.515 and 0.517 V at 1, 5 and 15 ns after it
-(scratch run new1_ss). The half-rate outputs reach 400 mVppd 0.73, 0.92 and 0.71 ns after half_en rises at tt, ss and ff. The mode shift is about a quarter
+(scratch run new1_ss). With D3 at scale=2 the half-rate outputs reached 400 mVppd 0.73, 0.92 and 0.71 ns after half_en rose at tt, ss and ff. The mode shift is about a quarter
 of a band step (68 MHz), upward in half mode, where the out buffers, with their tails off, load the
 tanks less. It is the figure for the real-number model.
 
@@ -161,8 +155,8 @@ On the former cells the same bench at ss (scratch run oldcells_ss, schematic) re
 after full to half, and half-rate outputs that never reach 400 mVppd, so modes_count_max and
 modes_seq fail there.
 
-The bench takes 229 to 305 CPU seconds a corner, about 800 s over the three corners. An earlier set of
-the same runs on a busier machine took 314, 267 and 376 s. fb's late start (20 to 24 ns) and one whole
+The bench took 291 to 372 CPU seconds a corner in the run started at 18:46, 979 s over the three
+corners, and 958 s in the run started at 17:37. fb's late start (20 to 24 ns) and one whole
 full-mode fb cycle before the change set most of the run's length.
 
 ## Effect on the other rows

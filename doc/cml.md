@@ -52,7 +52,7 @@ The parameter scale (default 1) widens every pair, the loads and the tail by tha
 scale latches in parallel at the same current density and the same speed. D1 and D2 take scale=1. D3
 takes scale=3, because its offsets set the half-rate I/Q error (see I/Q error of D3 below). D3 then
 draws three times the current of D1 while the half-rate path is on, and its 36 um clock pair loads the
-int Q buffer more than D1 loads int I. The core bench's seeds hold with that imbalance (I/Q error of D3,
+int Q buffer more than D1 loads int I. The core bench's seeds hold with that imbalance (88.2 to 91.9 deg in the clean-clone run started at 18:46; I/Q error of D3,
 Attempts).
 
 When you simulate the divider, start it from an initial condition on one output (for example
