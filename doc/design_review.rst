@@ -276,8 +276,8 @@ could not see yet (R16 to R20). Each is repaired, and the table below gives the 
      - high
      - Every tail's gate stays on vbn and a switch in its drain starts and stops the block, so an
        enable moves only the charge of a channel passing from triode into saturation. A 9.5 pF
-       cap_cmim on vbn halves what is left. At ss core_en now lifts vbn by 26 mV and a mode change
-       steps it by 4.5 mV (``doc/bias.md``).
+       cap_cmim on vbn halves what is left. At ss core_en now lifts vbn by 25 to 26 mV and a mode change
+       steps it by 7 to 9 mV with D3 at scale=3 (``doc/bias.md``).
      - ``modes`` bench at tt, ss and ff: bias, clock generator and idle pump, vctrl held at the
        lock point, core_en with a Q-leads-I kick, the sequence check, full to half and half to full.
        modes_count_min and modes_count_max hold every fb cycle at 32 VCO cycles, modes_seq every
