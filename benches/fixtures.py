@@ -51,20 +51,25 @@ def serializer_loads():
             "xser_hq hck_qp hck_qn sbn vdd_ser vss serload"]
 
 
-def kick(tank_i, tank_q, frequency, lead="i", amplitude=2e-3, stop=0.3e-9):
-    """Quadrature current kick into both tanks for the first stop seconds.
+def kick(tank_i, tank_q, frequency, lead="i", amplitude=2e-3, stop=0.3e-9, start=None):
+    """Quadrature current kick into both tanks, fading to zero over stop seconds.
 
-    lead names the tank that leads by 90 deg. The envelope falls to zero at stop, so the core then
-    runs on its own.
+    lead names the tank that leads by 90 deg. The kick begins at time 0, or at start when given, and
+    the core then runs on its own.
     """
     if lead not in ("i", "q"):
         raise ValueError("lead is i or q")
     shift = -np.pi / 2 if lead == "i" else np.pi / 2
-    envelope = f"{amplitude}*max(0,1-time/{stop})"
     omega = 2 * np.pi * frequency
+    if start is None:
+        envelope = f"{amplitude}*max(0,1-time/{stop})"
+        phase = f"{omega}*time"
+    else:
+        envelope = f"{amplitude}*(time>{start})*max(0,1-(time-{start})/{stop})"
+        phase = f"{omega}*(time-{start})"
     return "\n".join([
-        f"bkick_i {tank_i[0]} {tank_i[1]} i={envelope}*cos({omega}*time)",
-        f"bkick_q {tank_q[0]} {tank_q[1]} i={envelope}*cos({omega}*time+({shift}))",
+        f"bkick_i {tank_i[0]} {tank_i[1]} i={envelope}*cos({phase})",
+        f"bkick_q {tank_q[0]} {tank_q[1]} i={envelope}*cos({phase}+({shift}))",
     ])
 
 

@@ -99,19 +99,6 @@ def tip(node_p, node_n, at, name, charge=5e-15, length=0.2e-9):
     return f"itip_{name} {node_n} {node_p} {shape}"
 
 
-def kick_at(tank_i, tank_q, frequency, start, lead, amplitude=2e-3, length=0.3e-9):
-    """fixtures.kick moved to start: a quadrature current into both tanks that fades over length."""
-    if lead not in ("i", "q"):
-        raise ValueError("lead is i or q")
-    shift = -np.pi / 2 if lead == "i" else np.pi / 2
-    envelope = f"{amplitude}*(time>{start})*max(0,1-(time-{start})/{length})"
-    omega = 2 * np.pi * frequency
-    return "\n".join([
-        f"bkick_i {tank_i[0]} {tank_i[1]} i={envelope}*cos({omega}*(time-{start}))",
-        f"bkick_q {tank_q[0]} {tank_q[1]} i={envelope}*cos({omega}*(time-{start})+({shift}))",
-    ])
-
-
 def modes_deck(here, band, vctrl, stop=STOP):
     steps = schedule()
     tank = ("xclock.ti_p", "xclock.ti_n"), ("xclock.tq_p", "xclock.tq_n")
@@ -129,7 +116,7 @@ def modes_deck(here, band, vctrl, stop=STOP):
         "cw_vctrl vctrl vss 20f",
         "cw_vbn vbn vss 30f",
         "* start the core with Q ahead of I once its tails are up",
-        kick_at(*tank, fixtures.F_TARGET, START + KICK_AFTER, lead="q"),
+        fixtures.kick(*tank, fixtures.F_TARGET, lead="q", start=START + KICK_AFTER),
         "* tip the dividers as they are enabled",
         tip("xclock.d1_ip", "xclock.d1_in", START + KICK_AFTER, "d1"),
         tip("xclock.d2_ip", "xclock.d2_in", START + KICK_AFTER, "d2"),
