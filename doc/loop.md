@@ -506,6 +506,12 @@ each, and the tt settling run 310 against 470 s, with the same time points. A bu
 run therefore carries that spread, and the cuts above leave room for it: the run started at 09:02, with
 the cuts, took 11,345 CPU seconds while the tuning decks ran 15 to 17 s each.
 
+A bench's `minutes` in `signoff/nelquad.toml` include its wait for a slot. In the clean-clone run
+started at 18:46 on 21 December 2026 the vwin bench's run at ff, seed 4, waited nine minutes for a slot
+behind the loop's ten-cycle runs and was stopped at its 10-minute time-out, so the sign-off read FAIL
+with every row otherwise met or pending. The model, modes, halfrate and vwin benches now have 30
+minutes, which covers the longest ten-cycle run (about 20 minutes) and the bench's own runs.
+
 ## Design failures
 
 | Failure | Cause | Fix |
