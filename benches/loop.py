@@ -31,7 +31,9 @@ STEPS_PER_VCO_CYCLE = 50
 # (doc/loop.md), inside the 1 ps that the comparison with the model can take, for 12 % fewer points.
 # reltol 1e-3 with trtol 2 keeps that truncation tolerance, and so the points, and loosens only
 # Newton's tolerance: at tt the difference moved by at most 0.14 ps, for about 6 % less CPU.
-TRAN_OPTIONS = "reltol=1e-3 trtol=2 gminsteps=0 noopiter"
+# KLU takes about 10 % off a run of the whole loop with the same points, though it slows the small
+# decks of the fits.
+TRAN_OPTIONS = "klu reltol=1e-3 trtol=2 gminsteps=0 noopiter"
 AGREE_CYCLES = 4
 
 

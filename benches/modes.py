@@ -56,7 +56,8 @@ ENABLE_OHMS = 100
 # 0.1 % and the mode shift within 0.07 MHz, for 17 % fewer points than 50 steps (doc/bias.md). The
 # frequencies themselves read about 9 MHz low, alike in both modes.
 STEPS_PER_CYCLE = 40
-OPTIONS = "reltol=1e-3"
+# KLU takes about 12 % off this deck with the same points
+OPTIONS = "klu reltol=1e-3"
 
 
 class ModesError(measure.MeasureError):

@@ -122,6 +122,11 @@ b_ss and tight_ss, schematic).
 The frequencies read about 9 MHz low at 40 steps, alike in both modes, and the shift moves by
 0.07 MHz. The tight run took 687 CPU seconds.
 
+The deck uses the KLU solver. The first 20 ns of the tt deck of the clean-clone run started at 18:46,
+run side by side with each solver (scratch folder klu2, schematic), took 152 CPU seconds with KLU
+against 172 s with the default sparse solver, on the same 5,313 points, with every waveform within
+0.3 mV.
+
 ## Results
 
 The table is from the clean-clone run of `.ci/run` started at 18:46 on 21 December 2026, schematic,

@@ -165,6 +165,7 @@ The bench sets the following, as constants in `benches/loop.py` and, for the fit
 | ten-cycle runs | stop 0.5 ns after the tenth counted edge instead of half a cycle | 3.6 % fewer points, every figure unchanged but the final vctrl (below) |
 | anchor run | reference edges at 2 ns and one period later, stop 8 ns instead of 11 ns | 27 % fewer points, the anchor and the reference's delay unchanged to 0.002 ps (below) |
 | ten-cycle runs | reltol=1e-3 trtol=2 instead of trtol=20 | the same truncation tolerance and points, Newton's tolerance loosened, the step-minus-twin difference within 0.14 ps at tt for about 6 % less CPU (below) |
+| ten-cycle runs | the KLU solver instead of the default sparse solver | the same points (8,813 against 8,818 in the first 15 ns at ff), the waveforms within 10 nV at tt, 10.6 % less CPU at tt and 10.7 % at ff (below) |
 
 The operating point of the whole loop is found only by source stepping: direct Newton, dynamic gmin
 stepping and true gmin stepping fail first. Going straight to source stepping reaches the same point
@@ -360,8 +361,13 @@ reads. Neither was cut. The last half cycle was read by nothing but the final vc
 read after the tenth counted edge falls about 1 ps after the stop, so the runs now stop 0.5 ns after
 that edge. In the first 2 ns at ff (`rusage`), ngspice took 4.6 Newton iterations an accepted point and
 rejected 20 % of its points, and loading the device models took 84 % of the analysis time. KLU in
-place of the default sparse solver took the same CPU (60.3 against 60.6 s for the first 3 ns at ff),
-and the same 3 ns with the window comparators left out took 58.1 against 66.2 s, 12 % for 70 of the
+place of the default sparse solver took the same CPU in the first 3 ns at ff (60.3 against 60.6 s),
+which the operating point's source stepping fills, but over the first 15 ns it took 10.6 % less at tt
+(192 against 214 s) and 10.7 % less at ff (239 against 267 s), each pair side by side on the decks of
+the clean-clone run started at 18:46 (scratch folders klu and kluff), with the same points and the
+waveforms within 10 nV at tt. The ten-cycle runs now use KLU. It took 18 to 33 % more CPU on the small
+decks of the oscillator fits and the tuning and core benches, 3 % less on the anchor run and the pump
+bench's locked run, and nothing on the settling run, so those keep the sparse solver. The same 3 ns with the window comparators left out took 58.1 against 66.2 s, 12 % for 70 of the
 495 MOS devices.
 
 Ten-cycle runs, the reference waveforms read up to a stop after the tenth counted edge:
