@@ -14,6 +14,10 @@ from simulate import progress, report
 # the bench needs no fit runs: the counts and dips do not hang on the exact lock point, and the mode
 # shift moves little over a few mV of vctrl.
 LOCK_POINT = {"tt": (7, 0.6585), "ss": (5, 0.7114), "ff": (9, 0.6142)}
+# The band each corner switches to while the core runs, as a band step or an override does: 7 to 8
+# turns every bank bit over at once, 5 to 6 two bits, and 9 to 8 steps down by one bit.
+BAND_CHANGE = {"tt": 8, "ss": 6, "ff": 8}
+BAND_BITS = ("b0", "b1", "b2", "b3")
 
 # Controller steps, in the sequencer's order and compressed in time. The bias starts settled at its
 # operating point with the core off. full_en and half_en follow core_en and mode through gates, so
@@ -23,12 +27,15 @@ SEQUENCE = [
     (START, {"core_en": 1, "full_en": 1}, "core_en in full mode"),
     (9e-9, {"seq_en": 1}, "sequence check"),
     (11e-9, {"seq_en": 0}, "check done"),
+    (23e-9, "band", "band change"),
     (30e-9, {"full_en": 0, "half_en": 1}, "full to half"),
     (44e-9, {"full_en": 1, "half_en": 0}, "half to full"),
 ]
 # The controller reads the flop only in its check. The bench reads it again after each mode
 # change, so that the sequence is shown to hold through the change.
 READS = [
+    (26e-9, {"seq_en": 1}, "read after the band change"),
+    (28e-9, {"seq_en": 0}, "read done"),
     (40e-9, {"seq_en": 1}, "read after full to half"),
     (42e-9, {"seq_en": 0}, "read done"),
     (54e-9, {"seq_en": 1}, "read after half to full"),
@@ -37,6 +44,7 @@ READS = [
 STOP = 58e-9
 CONTROLS = ("core_en", "full_en", "half_en", "seq_en")
 MODE_CHANGES = ("full to half", "half to full")
+CHANGES = ("band change",) + MODE_CHANGES
 KICK_AFTER = 0.5e-9
 # fb cycles are counted once the divider chain runs: both edges after this time from core_en. The
 # level converter's coupling node starts parked low and settles with about 9 ns, so fb's first edges
@@ -66,21 +74,32 @@ class ModesError(measure.MeasureError):
 
 # Deck
 
-def schedule():
-    """Every control change in time order, with its name."""
-    steps = sorted(SEQUENCE + READS, key=lambda step: step[0])
+def schedule(band=None, new_band=None):
+    """Every control change in time order, with its name; the band change sets every bank bit."""
+    steps = []
+    for at, changes, name in SEQUENCE + READS:
+        if changes == "band":
+            if band is None or new_band is None:
+                changes = {}
+            else:
+                before, after = fixtures.band_bits(band), fixtures.band_bits(new_band)
+                changes = {bit: after[bit] for bit in BAND_BITS if after[bit] != before[bit]}
+        steps.append((at, changes, name))
+    steps = sorted(steps, key=lambda step: step[0])
     times = [step[0] for step in steps]
     if len(set(times)) != len(times):
         raise ModesError("two control steps at the same time")
     return steps
 
 
-def control_sources(here, steps, names=CONTROLS, edge=ENABLE_EDGE, ohms=ENABLE_OHMS):
-    """Each control as a CMOS level through a driver's resistance, with real edges, low at first."""
+def control_sources(here, steps, names=CONTROLS, edge=ENABLE_EDGE, ohms=ENABLE_OHMS, initial=None):
+    """Each control as a CMOS level through a driver's resistance, with real edges, low at first
+    unless initial gives its level."""
+    initial = initial or {}
     lines = []
     for name in names:
-        level = 0
-        points = [(0.0, 0.0)]
+        level = int(initial.get(name, 0))
+        points = [(0.0, level * here.vdd)]
         for time, changes, _ in steps:
             if name not in changes or changes[name] == level:
                 continue
@@ -100,14 +119,14 @@ def tip(node_p, node_n, at, name, charge=5e-15, length=0.2e-9):
     return f"itip_{name} {node_n} {node_p} {shape}"
 
 
-def modes_deck(here, band, vctrl, stop=STOP):
-    steps = schedule()
+def modes_deck(here, band, vctrl, new_band, stop=STOP):
+    steps = schedule(band, new_band)
     tank = ("xclock.ti_p", "xclock.ti_n"), ("xclock.tq_p", "xclock.tq_n")
     half_start = next(time for time, _, name in steps if name == "full to half")
     body = "\n".join([
         fixtures.supplies(here),
-        fixtures.levels(here, cp_en=0, hold=0, up=0, dn=0, upb=1, dnb=1, **fixtures.band_bits(band)),
-        control_sources(here, steps),
+        fixtures.levels(here, cp_en=0, hold=0, up=0, dn=0, upb=1, dnb=1),
+        control_sources(here, steps, names=CONTROLS + BAND_BITS, initial=fixtures.band_bits(band)),
         f"vfix vctrl 0 {vctrl}",
         fixtures.clock_generator(),
         "* idle pump and its filter, on vbn and vbp as in the top",
@@ -127,7 +146,8 @@ def modes_deck(here, band, vctrl, stop=STOP):
                "fb": "v(fb)", "seq": "v(seq)", "vbn": "v(vbn)", "vbp": "v(vbp)",
                "half_i": "v(hck_ip)-v(hck_in)"}
     step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
-    return simulate.deck(here, f"enables and mode changes, band {band}, vctrl {vctrl} V", body, vectors,
+    return simulate.deck(here, f"enables, band and mode changes, band {band} to {new_band}, vctrl {vctrl} V",
+                         body, vectors,
                          stop, step, options=OPTIONS)
 
 
@@ -290,10 +310,11 @@ def main():
     if here.name not in LOCK_POINT:
         raise simulate.SimulationError(f"no lock point for corner {here.name}")
     band, vctrl = LOCK_POINT[here.name]
-    progress(f"modes bench at {here.name}: band {band}, vctrl held at {vctrl} V")
-    waves, cpu = simulate.run(here, "modes", modes_deck(here, band, vctrl))
+    new_band = BAND_CHANGE[here.name]
+    progress(f"modes bench at {here.name}: band {band}, then {new_band}, vctrl held at {vctrl} V")
+    waves, cpu = simulate.run(here, "modes", modes_deck(here, band, vctrl, new_band))
     time = waves["time"]
-    steps = schedule()
+    steps = schedule(band, new_band)
 
     # vbn and vbp against their operating point, and the step of every control change against the
     # level just before it, which leaves out the slow return from core_en's step
@@ -315,10 +336,10 @@ def main():
             steps_mv.append((name, 1e3 * max(local_fall, local_rise)))
     progress(f"vbn {settled:.4f} V and vbp {settled_vbp:.4f} V at the operating point, core off")
 
-    # tanks through the mode changes
+    # tanks through the band and mode changes
     change_times = {name: at for at, _, name in steps}
     amplitudes = []
-    for name in MODE_CHANGES:
+    for name in CHANGES:
         at = change_times[name]
         following = [later for later, _, _ in steps if later > at]
         until = following[0] if following else time[-1]
@@ -351,11 +372,13 @@ def main():
         progress(f"seq reads {bit} at {at * 1e9:.1f} ns ({name})")
         bits.append(bit)
 
-    # frequency in each mode at the held vctrl
+    # frequency in each mode at the held vctrl, on the band the run switched to
+    old_band = frequency_before(time, waves["tank_i"], change_times["band change"])
     full_before = frequency_before(time, waves["tank_i"], change_times["full to half"])
     half = frequency_before(time, waves["tank_i"], change_times["half to full"])
     full_after = frequency_before(time, waves["tank_i"], time[-1])
     lead = measure.lead_deg(time, waves["tank_i"], waves["tank_q"], cycles=FREQUENCY_CYCLES)
+    progress(f"band {band} {old_band / 1e9:.5f} GHz, band {new_band} {full_before / 1e9:.5f} GHz")
     progress(f"full {full_before / 1e9:.5f} and {full_after / 1e9:.5f} GHz, half {half / 1e9:.5f} GHz, "
              f"tanks I leading Q by {lead:.2f} deg at the end")
 
@@ -370,6 +393,9 @@ def main():
     name, step_mv = worst(steps_mv, 1)
     progress(f"largest vbn step after the start at {name}")
     report("vbn_step_mv", step_mv)
+    name, pct = worst_amplitude([entry for entry in amplitudes if entry[0].startswith("band change")])
+    progress(f"smallest tank amplitude at {name}")
+    report("band_tank_min_pct", pct)
     for change in MODE_CHANGES:
         name, pct = worst_amplitude([entry for entry in amplitudes if entry[0].startswith(change)])
         progress(f"smallest tank amplitude at {name}")
@@ -378,6 +404,7 @@ def main():
     report("fb_cycles_max", highest)
     for bit in bits:
         report("seq", bit)
+    report("band_step_mhz", (full_before - old_band) / 1e6)
     report("f_full_mhz", full_before / 1e6)
     report("f_half_mhz", half / 1e6)
     report("mode_shift_mhz", mode_shift(full_before, half, full_after) / 1e6)

@@ -279,9 +279,10 @@ could not see yet (R16 to R20). Each is repaired, and the table below gives the 
        cap_cmim on vbn halves what is left. At ss core_en now lifts vbn by 25 to 26 mV and a mode change
        steps it by 7 to 9 mV with D3 at scale=3 (``doc/bias.md``).
      - ``modes`` bench at tt, ss and ff: bias, clock generator and idle pump, vctrl held at the
-       lock point, core_en with a Q-leads-I kick, the sequence check, full to half and half to full.
-       modes_count_min and modes_count_max hold every fb cycle at 32 VCO cycles, modes_seq every
-       read at 1. It prints mode_shift_mhz for the model. ``tests/test_modes.py``.
+       lock point, core_en with a Q-leads-I kick, the sequence check, a band change while the core
+       runs (7 to 8, every bank bit, at tt), full to half and half to full. modes_count_min and
+       modes_count_max hold every fb cycle at 32 VCO cycles, modes_seq every read at 1. It prints
+       mode_shift_mhz for the model. ``tests/test_modes.py``.
    * - R18
      - In the ss ten-cycle twin run fb's edge took 173 to 183 ps from 20 to 80 % of vdd against
        ref's 60 ps, because T3's 1u/0.5u output inverter drove the pfd, T4 and 10 fF. The twin

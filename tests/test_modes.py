@@ -306,3 +306,34 @@ def test_control_sources_edges():
     assert lines[1] == "rdrive_core_en core_en_drive core_en 100"
     # full_en rises at 1 ns and falls at 5 ns
     assert "4.950000e-09 1.2 5.050000e-09 0)" in lines[2]
+
+
+def test_band_change_sets_only_the_bits_that_turn():
+    steps = {name: changes for _, changes, name in modes.schedule(7, 8)}
+    assert steps["band change"] == {"b0": 0, "b1": 0, "b2": 0, "b3": 1}
+    steps = {name: changes for _, changes, name in modes.schedule(9, 8)}
+    assert steps["band change"] == {"b0": 0}
+    steps = {name: changes for _, changes, name in modes.schedule(5, 6)}
+    assert steps["band change"] == {"b0": 0, "b1": 1}
+
+
+def test_band_change_comes_after_the_count_starts_and_before_the_mode_changes():
+    names = [name for _, _, name in modes.schedule(7, 8)]
+    times = [time for time, _, _ in modes.schedule(7, 8)]
+    change = names.index("band change")
+    assert modes.START + modes.COUNT_AFTER < times[change]
+    # the flop is read and closed again before full to half
+    assert names[change + 1:change + 4] == ["read after the band change", "read done", "full to half"]
+
+
+def test_control_sources_start_from_the_initial_level():
+    class Corner:
+        vdd = 1.2
+
+    steps = modes.schedule(7, 8)
+    text = modes.control_sources(Corner(), steps, names=("b0", "b3"), edge=100e-12, ohms=100,
+                                 initial={"b0": 1, "b3": 0})
+    lines = text.splitlines()
+    # b0 starts high and falls at 23 ns, b3 starts low and rises then
+    assert lines[0] == "vdrive_b0 b0_drive 0 pwl(0.000000e+00 1.2 2.295000e-08 1.2 2.305000e-08 0)"
+    assert lines[2] == "vdrive_b3 b3_drive 0 pwl(0.000000e+00 0 2.295000e-08 0 2.305000e-08 1.2)"

@@ -67,7 +67,8 @@ and the pump (scratch deck bias_start/start_CORNER, schematic).
 
 ## Testbench modes
 
-`benches/modes.py` runs the bias cell, the clock generator with a serializer load on each output
+The bench also switches the band while the core runs, as a band step of the controller or a band
+override does. `benches/modes.py` runs the bias cell, the clock generator with a serializer load on each output
 (`nelquad_clock`), and the pump idle on its filter (cp_en and hold low), with the top's 30 fF of wire on
 vbn. vctrl is held by a source at the loop bench's lock point of each corner (band 7 at 0.6585 V, band
 5 at 0.7114 V and band 9 at 0.6142 V at tt, ss and ff), fixed in the bench so that it needs no fit runs.
@@ -79,6 +80,8 @@ settled and the core is off. The controls follow the sequencer's order, compress
 |---|---|
 | 1 | core_en and full_en rise (full mode), and a 2 mA quadrature kick favouring Q-leads-I fades over 0.3 ns from 1.5 ns |
 | 9 to 11 | seq_en high, the sequence check, read at 11 ns |
+| 23 | band change: 7 to 8 at tt (every bank bit turns), 5 to 6 at ss (two bits), 9 to 8 at ff (one bit down) |
+| 26 to 28 | seq_en high, a read |
 | 30 | full to half: full_en falls and half_en rises on the same edge |
 | 40 to 42 | seq_en high, a read that the controller does not make |
 | 44 | half to full |
@@ -100,10 +103,12 @@ It prints the following.
 | vbn_dip_mv, vbn_dip_pct | deepest fall of vbn below its operating point after core_en |
 | vbn_rise_mv, vbn_rise_pct | highest rise of vbn above its operating point |
 | vbn_step_mv | largest step of vbn in the 3 ns after any change after the start, against its level just before |
-| tank_min_pct | smallest half-cycle peak of either tank after each mode change, as a share of the mean over the 3 ns before it (two values) |
+| band_tank_min_pct | smallest half-cycle peak of either tank in the 3 ns after the band change, as a share of the mean over the 3 ns before it |
+| tank_min_pct | the same after each mode change (two values) |
 | fb_cycles_min, fb_cycles_max | fewest and most VCO cycles in an fb cycle |
-| seq | the sequence flop at the end of each read (three values) |
-| f_full_mhz, f_half_mhz | VCO frequency over 16 cycles before the full-to-half change and before the half-to-full change |
+| seq | the sequence flop at the end of each read (four values) |
+| band_step_mhz | VCO frequency over 16 cycles before full to half, on the new band, less that before the band change |
+| f_full_mhz, f_half_mhz | VCO frequency over 16 cycles before the full-to-half change and before the half-to-full change, on the new band |
 | mode_shift_mhz | half-mode frequency less the mean of the full-mode ones before and after it |
 
 The rows modes_count_min and modes_count_max hold every fb cycle at exactly 32 VCO cycles, and
@@ -129,40 +134,52 @@ against 172 s with the default sparse solver, on the same 5,313 points, with eve
 
 ## Results
 
-The table is from the clean-clone run of `.ci/run` started at 18:46 on 21 December 2026, schematic,
-with D3 at scale=3 and the hout buffers at pair=3.5 (CML note, I/Q error of D3). Half mode now
-switches more tail on and off, so vbn steps by 7 to 9 mV at full to half, against 4.4 to 4.7 mV with
-D3 at scale=2 and the default hout pair in the run started at 17:37. Its loop bench put the lock points
-at 0.6670, 0.7093 and 0.6326 V on the drain-switched cells, 8.5, -2.1 and 18.4 mV from the levels this
-bench holds, which are the former cells' lock points. At ff that is about 7 MHz of frequency, which
-moves neither the counts nor the sequence.
+The table is from `signoff sim signoff/nelquad.toml modes --corner CORNER` at tt, ss and ff on
+21 December 2026, schematic, with the band change and the KLU solver. Its lock points are the former
+cells' (Testbench modes). The clean-clone run of `.ci/run` started at 18:46 put the drain-switched
+cells' lock points at 0.6670, 0.7093 and 0.6326 V, 8.5, -2.1 and 18.4 mV from the held levels. At ff
+that is about 7 MHz of frequency, which moves neither the counts nor the sequence.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| band change | 7 to 8 | 5 to 6 | 9 to 8 |
 | vbn_rise_mv (at core_en) | 26.5 | 25.2 | 28.1 |
-| vbn_step_mv (full to half) | 8.3 | 7.4 | 9.2 |
-| tank_min_pct (full to half, half to full) | 99.9, 92.1 | 99.9, 92.6 | 99.9, 92.3 |
+| vbn_step_mv (half to full) | 8.4 | 7.6 | 9.2 |
+| band_tank_min_pct | 59.9 | 89.6 | 99.0 |
+| band_step_mhz | -61.0 | -63.5 | +49.9 |
+| tank_min_pct (full to half, half to full) | 99.5, 91.9 | 99.6, 92.5 | 99.4, 92.2 |
 | fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
-| seq after the start, after full to half, after half to full | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| f_full_mhz, f_half_mhz | 5755.1, 5773.4 | 5757.3, 5775.3 | 5751.0, 5769.9 |
-| mode_shift_mhz | +20.0 | +19.2 | +20.4 |
-| cpu_s | 316 | 291 | 372 |
+| seq after the start, the band change, full to half, half to full | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
+| f_full_mhz, f_half_mhz (new band) | 5695.2, 5714.4 | 5694.5, 5712.1 | 5802.1, 5821.1 |
+| mode_shift_mhz | +20.9 | +18.9 | +20.5 |
+| half-rate outputs at 400 mVppd after full to half (ns) | 0.73 | 0.97 | 0.68 |
+| cpu_s | 217 | 204 | 291 |
 
-The tanks lose no swing at full to half (99.7 % or more). At half to full they settle about 8 % lower,
+A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The change from 7 to 8, which
+turns every bank bit over at once, pulls the I tank's peak from 0.687 V to 0.412 V within 1.2 ns, and
+it recovers to 0.637 V, band 8's own level, about 3 ns later. The bank switches' gates couple their
+100 ps edges into the tanks, and the frequency steps by a whole band in less than a cycle. One or two
+bits give a dip of 1 to 10 %. Every band change restarts the controller's lock windows and clears
+locked until four clean windows pass (`doc/controller.md`), so the dip falls where locked is already
+low, and the loop itself moves vctrl by a whole band step after it.
+
+The tanks lose no swing at full to half (99.4 % or more). At half to full they settle about 8 % lower,
 which is the out buffers' load coming back rather than a dip: in a run without the plate the I tank's
 peak went from 0.544 V before the change to 0.517, 0.515 and 0.517 V at 1, 5 and 15 ns after it
-(scratch run new1_ss). With D3 at scale=2 the half-rate outputs reached 400 mVppd 0.73, 0.92 and 0.71 ns after half_en rose at tt, ss and ff. The mode shift is about a quarter
-of a band step (68 MHz), upward in half mode, where the out buffers, with their tails off, load the
-tanks less. It is the figure for the real-number model.
+(scratch run new1_ss). The mode shift is about a third of a band step, upward in half mode, where the
+out buffers, with their tails off, load the tanks less. The real-number model takes it from the model
+bench (`doc/model.md`).
 
 On the former cells the same bench at ss (scratch run oldcells_ss, schematic) reads vbn_dip_mv 482
 (90 %), no fb edge from 20 to 58 ns (fb_cycles_min and fb_cycles_max 219), seq 0 after the start and
 after full to half, and half-rate outputs that never reach 400 mVppd, so modes_count_max and
 modes_seq fail there.
 
-The bench took 291 to 372 CPU seconds a corner in the run started at 18:46, 979 s over the three
-corners, and 958 s in the run started at 17:37. fb's late start (20 to 24 ns) and one whole
-full-mode fb cycle before the change set most of the run's length.
+The bench took 204 to 291 CPU seconds a corner in these runs, with the tt and ss runs and then the ss
+and ff runs side by side while the machine carried a load of about 5, and 291 to 372 s a corner in the
+clean-clone run started at 18:46 with the sparse solver. fb's late start (20 to 24 ns) and one whole
+full-mode fb cycle before the change set most of the run's length. The band change and its read fill
+part of that wait, so they add no time.
 
 ## Effect on the other rows
 
