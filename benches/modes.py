@@ -15,7 +15,8 @@ from simulate import progress, report
 # shift moves little over a few mV of vctrl.
 LOCK_POINT = {"tt": (7, 0.6585), "ss": (5, 0.7114), "ff": (9, 0.6142)}
 # The band each corner switches to while the core runs, as a band step or an override does: 7 to 8
-# turns every bank bit over at once, 5 to 6 two bits, and 9 to 8 steps down by one bit.
+# turns every bank bit over at once, 5 to 6 two bits, and 9 to 8 steps down by one bit. Another
+# corner steps one band slower, or faster from band 15.
 BAND_CHANGE = {"tt": 8, "ss": 6, "ff": 8}
 BAND_BITS = ("b0", "b1", "b2", "b3")
 
@@ -310,7 +311,7 @@ def main():
     if here.name not in LOCK_POINT:
         raise simulate.SimulationError(f"no lock point for corner {here.name}")
     band, vctrl = LOCK_POINT[here.name]
-    new_band = BAND_CHANGE[here.name]
+    new_band = BAND_CHANGE.get(here.name, band + 1 if band < 15 else band - 1)
     progress(f"modes bench at {here.name}: band {band}, then {new_band}, vctrl held at {vctrl} V")
     waves, cpu = simulate.run(here, "modes", modes_deck(here, band, vctrl, new_band))
     time = waves["time"]
