@@ -27,7 +27,7 @@ define watched
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: help loop bench model logic logic-sweep test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model logic logic-sweep flow test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
@@ -35,6 +35,7 @@ help:
 	@echo "make model [CORNER=tt|ss|ff]   fits, linear loop, lock on the model, then the logic bench"
 	@echo "make logic     controller logic bench on the model and its reset test"
 	@echo "make logic-sweep  lock from reset over 5.62 to 5.90 GHz and the bands' hold points"
+	@echo "make flow      controller through the OpenROAD flow, slack at slow and fast, violations"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
 
 check-corner:
@@ -67,6 +68,9 @@ logic:
 
 logic-sweep:
 	$(PYTHON) benches/logic.py --sweep
+
+flow:
+	$(PYTHON) benches/flow.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

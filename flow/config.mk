@@ -1,0 +1,33 @@
+# nelquad controller, ORFS configuration
+
+export DESIGN_NAME     = nelquad_ctrl
+export DESIGN_NICKNAME = nelquad_ctrl
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(sort $(wildcard $(NELQUAD_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(NELQUAD_ROOT)/flow/nelquad_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ABC reads no period from an SDC that sets two clocks, so give it clk90's
+export ABC_CLOCK_PERIOD_IN_PS = 11111
+
+# repair and report at both corners
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
+
+# A free site beside each cell gives the router room to reach Metal1 pins on Metal2.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export MAKE_TRACKS      = $(NELQUAD_ROOT)/flow/tracks.tcl
+export FASTROUTE_TCL    = $(NELQUAD_ROOT)/flow/fastroute.tcl
+
+# Liberty's fanout limit of 8 holds on the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# fill, without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

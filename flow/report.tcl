@@ -1,0 +1,28 @@
+# Timing at slow and fast
+read_db $::env(FLOW_RESULTS)/6_final.odb
+define_corners slow fast
+read_liberty -corner slow $::env(SLOW_LIB)
+read_liberty -corner fast $::env(FAST_LIB)
+
+# The flow extracts one set of parasitics, which both corners take.
+read_spef -corner slow $::env(FLOW_RESULTS)/6_final.spef
+read_spef -corner fast $::env(FLOW_RESULTS)/6_final.spef
+read_sdc $::env(NELQUAD_ROOT)/flow/nelquad_ctrl.sdc
+set_propagated_clock [all_clocks]
+
+set report [open $::env(FLOW_REPORT) w]
+
+# worst slack of each corner
+foreach corner {slow fast} {
+  puts $report "setup_slack $corner [format %.4f [sta::worst_slack -max -scene $corner]]"
+  puts $report "hold_slack $corner [format %.4f [sta::worst_slack -min -scene $corner]]"
+}
+close $report
+
+# paths and constraint checks for the reader
+check_setup -verbose
+foreach corner {slow fast} {
+  report_checks -scenes $corner -path_delay min_max -format full_clock_expanded \
+    -fields {slew cap fanout}
+}
+report_check_types -max_slew -max_capacitance -max_fanout -violators

@@ -1,0 +1,112 @@
+# Flow bench report tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import flow  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# worst slack over both corners, with the worse corner in either place
+def test_slack_worst_setup_at_slow_hold_at_fast():
+    slack = flow.read_slack(read("flow_timing_slow_setup.rpt"))
+    assert slack == {"setup_slack": 0.6512, "hold_slack": 0.0831}
+
+
+def test_slack_worst_setup_at_fast_hold_at_slow():
+    slack = flow.read_slack(read("flow_timing_fast_setup.rpt"))
+    assert slack == {"setup_slack": -0.125, "hold_slack": 0.0412}
+
+
+def test_slack_missing_corner_fails():
+    with pytest.raises(flow.BenchError, match="hold_slack at fast"):
+        flow.read_slack(read("flow_timing_missing.rpt"))
+
+
+def test_slack_garbled_fails():
+    with pytest.raises(flow.BenchError, match="not a number"):
+        flow.read_slack(read("flow_timing_garbled.rpt"))
+
+
+def test_slack_without_timed_path_fails():
+    text = read("flow_timing_slow_setup.rpt").replace("0.0831", "1000000000000000019884624838656.0000")
+    with pytest.raises(flow.BenchError, match="timed path"):
+        flow.read_slack(text)
+
+
+def test_slack_empty_fails():
+    with pytest.raises(flow.BenchError, match="lacks"):
+        flow.read_slack("")
+
+
+# detailed routing and antenna counts from the routing log
+def test_route_reads_last_iteration():
+    text = read("flow_route.log")
+    assert flow.read_route_violations(text) == 0
+    assert flow.read_antennas(text) == 0
+
+
+def test_route_left_with_violations():
+    text = read("flow_route_left.log")
+    assert flow.read_route_violations(text) == 186
+    assert flow.read_antennas(text) == 5
+
+
+def test_route_cut_off_fails():
+    with pytest.raises(flow.BenchError, match="finished"):
+        flow.read_route_violations(read("flow_route_cut.log"))
+
+
+def test_route_without_antenna_check_fails():
+    with pytest.raises(flow.BenchError, match="antenna"):
+        flow.read_antennas(read("flow_route_cut.log"))
+
+
+def test_antenna_garbled_fails():
+    with pytest.raises(flow.BenchError, match="antenna"):
+        flow.read_antennas(read("flow_route_garbled.log"))
+
+
+# KLayout report database
+def test_drc_counts_markers():
+    assert flow.read_drc_count(read("flow_drc_markers.lyrdb")) == 4
+
+
+def test_drc_clean():
+    assert flow.read_drc_count(read("flow_drc_clean.lyrdb")) == 0
+
+
+def test_drc_cut_off_fails():
+    with pytest.raises(flow.BenchError, match="not readable"):
+        flow.read_drc_count(read("flow_drc_cut.lyrdb"))
+
+
+def test_drc_without_items_fails():
+    with pytest.raises(flow.BenchError, match="no list of items"):
+        flow.read_drc_count("<report-database><categories/></report-database>")
+
+
+# area and cells from the final report
+def test_area_and_cells():
+    text = read("flow_report.log")
+    assert flow.read_area(text) == 31380
+    assert flow.read_cells(text) == 1949
+
+
+def test_area_missing_fails():
+    with pytest.raises(flow.BenchError, match="design area"):
+        flow.read_area(read("flow_route.log"))
+
+
+def test_cells_missing_fails():
+    with pytest.raises(flow.BenchError, match="cell total"):
+        flow.read_cells(read("flow_route.log"))
