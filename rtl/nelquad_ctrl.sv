@@ -84,11 +84,13 @@ module nelquad_ctrl (
     .count_last(count_last), .drift(drift)
   );
 
+  // STATUS takes the watchdog flag through its synchroniser, because the register is a clk90 flop.
   nelquad_regs regs (
     .clk90(clk90), .rst90_n(rst90_n),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band),
-    .status({2'b00, ref_lost | lost_90, error_seq, error_oob, searching, seq_ok, locked}),
+    .status({2'b00, ref_lost | lost_90, error_seq, error_oob, searching, seq_ok,
+             locked_90 && !lost_90}),
     .count(count_last), .drift(drift),
     .enable(enable), .mode(mode), .restart(restart),
     .band_override(band_override), .band_value(band_value),
