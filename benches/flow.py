@@ -95,8 +95,19 @@ def read_drc_count(text):
     return markers
 
 
-def read_area(text):
-    """Return the routed design area in um2 from the flow's final report."""
+def read_die_area(text):
+    """Return the die area in um2 from the corners that flow/report.tcl writes."""
+    found = re.findall(r"^die (\S+) (\S+) (\S+) (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError("the die report does not give the die's corners once")
+    left, bottom, right, top = (number(value, "die corner") for value in found[0])
+    if right <= left or top <= bottom:
+        raise BenchError(f"the die's corners enclose no area: {found[0]}")
+    return (right - left) * (top - bottom)
+
+
+def read_cell_area(text):
+    """Return the standard cells' area in um2 from the flow's final report."""
     found = re.findall(r"^Design area (\S+) um\^2 (\S+)% utilization", text, re.MULTILINE)
     if not found:
         raise BenchError("the final report gives no design area")
@@ -155,7 +166,8 @@ def main():
     print(f"setup_slack_ns = {slack['setup_slack']:.4f}")
     print(f"hold_slack_ns = {slack['hold_slack']:.4f}")
     print(f"violations = {routing + antennas + drc}")
-    print(f"area_um2 = {read_area(final):.1f}")
+    print(f"area_um2 = {read_die_area(read_file(WORK / 'die.rpt')):.0f}")
+    print(f"cell_area_um2 = {read_cell_area(final):.0f}")
     print(f"cells = {read_cells(final)}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

@@ -16,8 +16,8 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.55
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.45
 
 # A free site beside each cell gives the router room to reach Metal1 pins on Metal2.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1

@@ -19,6 +19,12 @@ foreach corner {slow fast} {
 }
 close $report
 
+# die of the routed block
+set die [ord::get_die_area]
+set area [open $::env(FLOW_AREA) w]
+puts $area "die [lindex $die 0] [lindex $die 1] [lindex $die 2] [lindex $die 3]"
+close $area
+
 # paths and constraint checks for the reader
 check_setup -verbose
 foreach corner {slow fast} {

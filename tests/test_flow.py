@@ -98,13 +98,27 @@ def test_drc_without_items_fails():
 # area and cells from the final report
 def test_area_and_cells():
     text = read("flow_report.log")
-    assert flow.read_area(text) == 31380
+    assert flow.read_cell_area(text) == 31380
     assert flow.read_cells(text) == 1949
 
 
-def test_area_missing_fails():
+def test_die_area():
+    assert flow.read_die_area(read("flow_die.rpt")) == pytest.approx(300.0 * 150.0)
+
+
+def test_die_area_swapped_corners_fail():
+    with pytest.raises(flow.BenchError, match="no area"):
+        flow.read_die_area("die 300.0 150.0 0.0 0.0\n")
+
+
+def test_die_area_missing_fails():
+    with pytest.raises(flow.BenchError, match="once"):
+        flow.read_die_area("")
+
+
+def test_cell_area_missing_fails():
     with pytest.raises(flow.BenchError, match="design area"):
-        flow.read_area(read("flow_route.log"))
+        flow.read_cell_area(read("flow_route.log"))
 
 
 def test_cells_missing_fails():

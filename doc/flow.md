@@ -1,0 +1,132 @@
+# Controller flow
+
+The controller RTL (rtl/, top module nelquad_ctrl) is taken from SystemVerilog to a routed block by
+the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, installed under $FLOW_HOME. The script
+flow/run.sh runs the flow's `finish` target with the configuration flow/config.mk and the
+constraints flow/nelquad_ctrl.sdc, checks the GDS with the kit's KLayout DRC deck, and times the
+routed block at the slow and fast corners with flow/report.tcl. Synthesis uses the Yosys
+SystemVerilog reader read_slang. The flow writes into build/flow/, which is emptied at every run.
+
+You can run it with `make flow`, or as the sign-off's command bench with
+`signoff sim signoff/nelquad.toml flow`. Both run benches/flow.py, which starts flow/run.sh, reads
+the reports and prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup slack over the slow and fast corners, with recovery |
+| hold_slack_ns | worst hold slack over the slow and fast corners, with removal |
+| violations | detailed routing violations plus antenna violations plus KLayout DRC markers |
+| area_um2 | die area of the routed block, power ring included |
+| cell_area_um2 | area of the standard cells without fill |
+| cells | standard cells without fill |
+| cpu_s | CPU seconds of the flow's processes (user and system) |
+
+The bench fails with a message when a report is missing or a line it needs cannot be read.
+`python3 benches/flow.py --read` reads the last run in build/flow/ without running the flow again.
+The flow needs openroad, yosys and klayout on the path and nothing from HOME.
+
+## Files
+
+| File | Contents |
+|---|---|
+| flow/run.sh | the flow, the DRC run and the timing report, in this order |
+| flow/config.mk | the flow's design configuration |
+| flow/nelquad_ctrl.sdc | clocks, port delays, derates and exceptions |
+| flow/tracks.tcl | routing tracks on the cells' grid |
+| flow/fastroute.tcl | global routing layers and their adjustment |
+| flow/report.tcl | worst slack at each corner and the die, after the flow |
+
+## Constraints
+
+| Clock | Port | Period | Source |
+|---|---|---|---|
+| clk90 | clk90 | 11.111 ns | the 180 MHz reference divided by 2 |
+| fb2 | fb2 | 9.846 ns | the VCO divided by 64, taken at 6.5 GHz |
+
+fb2 runs at 90 MHz in lock but follows the VCO before it. It is constrained at 6.5 GHz, above the
+top of band 0 at ff (6.374 GHz at 0.85 V, quadrature core note, Tuning), so that a vctrl above the
+window is covered too. The clock uncertainty is 0.2 ns for setup and 0.05 ns for hold.
+
+Every cell and net delay is derated by 5 %, early by 0.95 and late by 1.05
+(set_timing_derate in the SDC), so the flow repairs and reports with the derate. The inputs are
+driven by sg13g2_buf_4 and the outputs carry 10 fF.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| reg_addr, reg_wdata, reg_we | input delay 0 to 2.22 ns on clk90 | the register port comes from clk90 logic outside, given 20 % of the cycle |
+| vwin_lo, vwin_hi | input delay 2.78 to 8.33 ns on clk90 | the window comparators decide on the falling edges of ref, a quarter and three quarters of a clk90 cycle after its edge |
+| every output | output delay 0 to 2.22 ns on clk90 | 20 % of the cycle for the analog blocks and the register port |
+| rst_n | false path | asserted asynchronously and released through a two-flop synchroniser in each domain |
+| seq | max delay 11.111 ns, no hold check | asynchronous to clk90 and read through a two-flop synchroniser |
+
+The clocks are asynchronous. Every clk90 to fb2 path ends on the first stage of a two-flop
+synchroniser (the two counter gates, the watchdog's toggle and its acknowledge). Every fb2 to clk90
+path starts at a Gray-coded counter bit or the watchdog flag, each into a two-flop synchroniser, or is
+the watchdog flag's path to the locked, hold and cp_en outputs, which it gates directly because it
+acts while clk90 is stopped. Both directions carry set_max_delay -ignore_clock_latency of one fb2
+period and no hold check. The bound keeps the Gray code's bits within one fb2 cycle of each other, so
+that a sampled count is the old or the new value.
+
+## Flow settings
+
+The flow runs with CORNERS = slow fast, so placement, clock tree and routing repair timing at both
+corners with a hold margin of 0.1 ns, and report.tcl reads the same two corners after routing. The
+slow corner is sg13g2_stdcell_slow_1p08V_125C and the fast corner sg13g2_stdcell_fast_1p32V_m40C.
+Both corners take the one set of parasitics that the flow extracts with its own rules.
+
+| Setting | Value | Reason |
+|---|---|---|
+| NUM_CORES | 2 | the share of the machine that the bench may take |
+| CORE_UTILIZATION, PLACE_DENSITY | 25 %, 0.45 | less detailed routing CPU, see Design failures |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1 | a free site beside each cell for Metal2 access to its Metal1 pins |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | tracks on the site width and on a ninth of the row, where the cells' pins lie |
+| FASTROUTE_TCL | layer adjustment 0.3 | leaves 30 % of each layer's tracks to the detailed router |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells in the fill |
+
+The KLayout DRC runs the kit's sg13g2_minimal deck with its density rules off. Those rules are the
+global densities of Activ, Metal1 to Metal5 and TopMetal1 and TopMetal2 and their coverage in 800 um
+windows, which are judged on the chip with its fill. The block has no fill of its own, and its Activ
+density is set by its cells. The flow's LVS target does not work as installed, so no LVS is run.
+
+## Results
+
+Every figure below is from one run of `signoff sim signoff/nelquad.toml flow` with HOME set to an
+empty folder, on the RTL as it is now (routed layout, extracted by the flow, both corners from one
+set of parasitics). The worst setup path at slow is vwin_lo into the sequencer's band register,
+whose input delay leaves 2.78 ns of the cycle. The worst hold path at fast is a register within
+clk90 after the flow's hold repair.
+
+| Figure | Slow | Fast | Run |
+|---|---|---|---|
+| setup slack, 5 % derate | 0.470 ns | 1.742 ns | bench flow |
+| hold slack, 5 % derate | 0.308 ns | 0.093 ns | bench flow |
+
+| Figure | Value | Run |
+|---|---|---|
+| setup_slack_ns, hold_slack_ns | 0.470 ns, 0.093 ns | bench flow |
+| detailed routing violations | 0 (429, 89 and 93 after the first three passes) | bench flow |
+| antenna violations | 0 | bench flow |
+| KLayout DRC markers, density rules off | 0 | bench flow |
+| violations | 0 | bench flow |
+| die area | 137,404 um2 (370.7 um square) | bench flow |
+| cell area | 31,779 um2, 29 % of the core | bench flow |
+| cells without fill | 1,948, of which 257 flops, 218 repair buffers (49 for hold) and 102 clock buffers and inverters | bench flow |
+| slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on the same run |
+| every crossing ends on a synchroniser's first stage or an output that the watchdog flag gates | 4 paths from clk90 to fb2, 22 from fb2 to clk90, slack above 6.8 ns | scratch deck cdc.tcl on the same run |
+| CPU | 456.1 s (detailed routing 260, global routing with its pin access 55, KLayout DRC 27, the rest 114), 5.0 minutes on 2 cores | bench flow |
+
+The synthesised netlist has 1,871 cells before placement, and the flow's repair adds the rest. Note
+that the CPU time of the detailed router varies with the placement, and placement moves with any
+change of the RTL.
+
+`make flow` runs the same bench script and was not run on its own. No LVS was run, the density
+rules were not checked, and the typical corner was not timed.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first DRC run reported 14 markers | all of them were the deck's global density rules over the whole block (Activ, Metal1 to Metal5, their fill coverage, TopMetal1 and TopMetal2), since the block has no fill | the DRC runs with the density rules off, which the chip's fill must meet (written down above) |
+| The first run to the routed block took about 1,030 CPU seconds, 736 of them in detailed routing and about 105 in each of the two pin access runs | with the cells abutted at 45 % utilization, pin access and the first routing pass (216 CPU seconds, 517 violations, mostly Metal2 spacing and shorts) were slow | a free site beside each cell cut pin access to about 29 CPU seconds and, at 35 % utilization, the whole flow to 507 CPU seconds, and 25 % gave 461 |
+| After routing, STA found a path from the fb2 watchdog flag into the clk90 register read data (reg_rdata[0]) | STATUS.locked was the output locked, which the fb2-domain flag gates with no synchroniser | STATUS.locked is taken from the clk90 lock flag and the synchronised watchdog flag, and the logic bench still passes (failures 0, oob_flagged 1, unknown_outputs 0) |
