@@ -50,7 +50,7 @@ def read_slack(text):
         value = number(value, f"{kind} at {corner}")
         # OpenSTA reports an infinite slack where a corner has no constrained path
         if not math.isfinite(value) or abs(value) > 1e6:
-            raise BenchError(f"{kind} at {corner} is not a number of a timed path: {value}")
+            raise BenchError(f"{kind} at {corner} is not the slack of a timed path: {value}")
         slack[kind, corner] = value
     missing = [f"{kind} at {corner}" for kind in ("setup_slack", "hold_slack")
                for corner in CORNERS if (kind, corner) not in slack]
@@ -58,6 +58,15 @@ def read_slack(text):
         raise BenchError("timing report lacks " + ", ".join(missing))
     return {kind: min(slack[kind, corner] for corner in CORNERS)
             for kind in ("setup_slack", "hold_slack")}
+
+
+def read_checks(text):
+    """Fail on any finding of check_setup, which leaves its report empty when the SDC covers every path."""
+    findings = [line.strip() for line in text.splitlines() if line.strip()]
+    if findings:
+        warnings = [line for line in findings if line.startswith(("Warning", "Error"))]
+        raise BenchError("check_setup reports incomplete constraints: "
+                         + "; ".join(warnings or findings[:3]))
 
 
 def read_route_violations(text):
@@ -135,15 +144,21 @@ def read_file(path):
 
 def run_flow():
     print("run: flow/run.sh", flush=True)
-    result = subprocess.run([ROOT / "flow" / "run.sh"], cwd=ROOT, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    (WORK / "flow.log").write_text(result.stdout)
-    for line in result.stdout.splitlines():
-        if line.startswith("== "):
-            print(line, flush=True)
-    if result.returncode != 0:
-        sys.stdout.write("\n".join(result.stdout.splitlines()[-40:]) + "\n")
-        raise BenchError(f"the flow exited with {result.returncode}, log in build/flow/flow.log")
+    WORK.parent.mkdir(parents=True, exist_ok=True)
+    tail = []
+    # keep the whole log beside the work folder, which run.sh empties first
+    with open(WORK.parent / "flow.log", "w") as log:
+        process = subprocess.Popen([ROOT / "flow" / "run.sh"], cwd=ROOT, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            log.write(line)
+            tail = (tail + [line])[-40:]
+            if line.startswith("== "):
+                print(line, end="", flush=True)
+        status = process.wait()
+    if status != 0:
+        sys.stdout.write("".join(tail))
+        raise BenchError(f"the flow exited with {status}, log in build/flow.log")
 
 
 def main():
@@ -154,6 +169,7 @@ def main():
 
     # read the reports
     logs = WORK / "logs" / DESIGN
+    read_checks(read_file(WORK / "checks.rpt"))
     slack = read_slack(read_file(WORK / "timing.rpt"))
     route_log = read_file(logs / "5_2_route.log")
     routing = read_route_violations(route_log)

@@ -25,8 +25,10 @@ set area [open $::env(FLOW_AREA) w]
 puts $area "die [lindex $die 0] [lindex $die 1] [lindex $die 2] [lindex $die 3]"
 close $area
 
-# paths and constraint checks for the reader
-check_setup -verbose
+# unconstrained endpoints, missing port delays, loops
+check_setup -verbose > $::env(FLOW_CHECKS)
+
+# paths and electrical limits for the reader
 foreach corner {slow fast} {
   report_checks -scenes $corner -path_delay min_max -format full_clock_expanded \
     -fields {slew cap fanout}

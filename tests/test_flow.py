@@ -48,6 +48,16 @@ def test_slack_empty_fails():
         flow.read_slack("")
 
 
+# constraint checks
+def test_checks_clean():
+    flow.read_checks(read("flow_checks_clean.rpt"))
+
+
+def test_checks_unconstrained_fail():
+    with pytest.raises(flow.BenchError, match="unconstrained endpoints"):
+        flow.read_checks(read("flow_checks_unconstrained.rpt"))
+
+
 # detailed routing and antenna counts from the routing log
 def test_route_reads_last_iteration():
     text = read("flow_route.log")
