@@ -24,9 +24,10 @@ set_input_delay -clock clk90 -max [expr 0.2 * $clk90_period] $register_inputs
 set_input_delay -clock clk90 -min 0.0 $register_inputs
 
 # The window comparators decide on the falling edges of ref, which fall a quarter
-# and three quarters of a clk90 cycle after each clk90 edge.
+# and three quarters of a clk90 cycle after each clk90 edge, and are taken as
+# settled 2 ns later.
 set window_inputs [get_ports {vwin_lo vwin_hi}]
-set_input_delay -clock clk90 -max [expr 0.75 * $clk90_period] $window_inputs
+set_input_delay -clock clk90 -max [expr 0.75 * $clk90_period + 2.0] $window_inputs
 set_input_delay -clock clk90 -min [expr 0.25 * $clk90_period] $window_inputs
 
 # outputs to the analog blocks and the register port

@@ -30,6 +30,8 @@ module nelquad_ctrl (
   logic       band_override;
   logic [3:0] band_value;
   logic       seq_90;
+  logic       vwin_lo_90;
+  logic       vwin_hi_90;
   logic       lost;
   logic       lost_90;
   logic       gate_short;
@@ -54,6 +56,19 @@ module nelquad_ctrl (
   // sequence flop, asynchronous to clk90
   nelquad_sync seq_sync (.clk(clk90), .rst_n(rst90_n), .d(seq), .q(seq_90));
 
+  // window comparators, registered
+  // The comparators decide when ref falls, a quarter cycle before the clk90 edge, and are taken
+  // as settled 2 ns later. That leaves too little for the sequencer's logic, so they go straight
+  // into flops.
+  always_ff @(posedge clk90 or negedge rst90_n)
+    if (!rst90_n) begin
+      vwin_lo_90 <= 1'b0;
+      vwin_hi_90 <= 1'b0;
+    end else begin
+      vwin_lo_90 <= vwin_lo;
+      vwin_hi_90 <= vwin_hi;
+    end
+
   // fb2 counters, 64 and 256 cycle windows
   nelquad_counter #(.WIDTH(8)) short_counter (
     .clk90(clk90), .rst90_n(rst90_n), .fb2(fb2), .rstfb_n(rstfb_n),
@@ -74,7 +89,7 @@ module nelquad_ctrl (
     .clk90(clk90), .rst90_n(rst90_n),
     .enable(enable), .mode(mode), .restart(restart),
     .band_override(band_override), .band_value(band_value),
-    .seq_90(seq_90), .vwin_lo(vwin_lo), .vwin_hi(vwin_hi), .lost_90(lost_90),
+    .seq_90(seq_90), .vwin_lo(vwin_lo_90), .vwin_hi(vwin_hi_90), .lost_90(lost_90),
     .short_count(short_count), .long_count(long_count),
     .gate_short(gate_short), .gate_long(gate_long),
     .core_en(core_en), .cp_en(cp_en_90), .hold(hold_90),
