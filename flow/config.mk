@@ -8,7 +8,8 @@ export VERILOG_FILES      = $(sort $(wildcard $(NELQUAD_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(NELQUAD_ROOT)/flow/nelquad_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# ABC reads no period from an SDC that sets two clocks, so give it clk90's
+# The platform looks for ABC's period as a number in the SDC, which uses variables, so clk90's
+# period is given here.
 export ABC_CLOCK_PERIOD_IN_PS = 11111
 
 # repair and report at both corners
@@ -22,8 +23,10 @@ export PLACE_DENSITY    = 0.45
 # A free site beside each cell gives the router room to reach Metal1 pins on Metal2.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-export MAKE_TRACKS      = $(NELQUAD_ROOT)/flow/tracks.tcl
-export FASTROUTE_TCL    = $(NELQUAD_ROOT)/flow/fastroute.tcl
+
+# routing on the cells' grid
+export MAKE_TRACKS   = $(NELQUAD_ROOT)/flow/tracks.tcl
+export FASTROUTE_TCL = $(NELQUAD_ROOT)/flow/fastroute.tcl
 
 # Liberty's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8

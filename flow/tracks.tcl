@@ -1,6 +1,6 @@
 # Routing tracks on the cells' grid
-# Tracks at 0.48 in x and 0.42 in y match the site and the pin grid, so the
-# router needs no off-grid access and routes in about a third of the time.
+# Tracks at 0.48 in x and 0.42 in y lie on the site width and on a ninth of the row,
+# where the cells' pins are. The platform's own pitches miss that grid.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

@@ -21,7 +21,8 @@ the reports and prints these figures:
 | cells | standard cells without fill |
 | cpu_s | CPU seconds of the flow's processes (user and system) |
 
-The bench fails with a message when a report is missing or a line it needs cannot be read.
+The bench fails with a message when a report is missing, a line it needs cannot be read, or
+check_setup finds an unconstrained endpoint, a port without a delay, an unclocked register or a loop.
 `python3 benches/flow.py --read` reads the last run in build/flow/ without running the flow again.
 The flow needs openroad, yosys and klayout on the path and nothing from HOME.
 
@@ -44,7 +45,7 @@ The flow needs openroad, yosys and klayout on the path and nothing from HOME.
 | fb2 | fb2 | 9.846 ns | the VCO divided by 64, taken at 6.5 GHz |
 
 fb2 runs at 90 MHz in lock but follows the VCO before it. It is constrained at 6.5 GHz, above the
-top of band 0 at ff (6.374 GHz at 0.85 V, quadrature core note, Tuning), so that a vctrl above the
+top of band 0 at ff (6.374 GHz at 0.85 V, Quadrature core, Tuning), so that a vctrl above the
 window is covered too. The clock uncertainty is 0.2 ns for setup and 0.05 ns for hold.
 
 Every cell and net delay is derated by 5 %, early by 0.95 and late by 1.05
@@ -54,7 +55,7 @@ driven by sg13g2_buf_4 and the outputs carry 10 fF.
 | Ports | Constraint | Reason |
 |---|---|---|
 | reg_addr, reg_wdata, reg_we | input delay 0 to 2.22 ns on clk90 | the register port comes from clk90 logic outside, given 20 % of the cycle |
-| vwin_lo, vwin_hi | input delay 2.78 to 8.33 ns on clk90 | the window comparators decide on the falling edges of ref, a quarter and three quarters of a clk90 cycle after its edge |
+| vwin_lo, vwin_hi | input delay 2.78 to 10.33 ns on clk90 | the window comparators decide on the falling edges of ref, a quarter and three quarters of a clk90 cycle after its edge, and are read 2 ns later in their own bench, so 2 ns is allowed for them to settle |
 | every output | output delay 0 to 2.22 ns on clk90 | 20 % of the cycle for the analog blocks and the register port |
 | rst_n | false path | asserted asynchronously and released through a two-flop synchroniser in each domain |
 | seq | max delay 11.111 ns, no hold check | asynchronous to clk90 and read through a two-flop synchroniser |
@@ -66,6 +67,19 @@ the watchdog flag's path to the locked, hold and cp_en outputs, which it gates d
 acts while clk90 is stopped. Both directions carry set_max_delay -ignore_clock_latency of one fb2
 period and no hold check. The bound keeps the Gray code's bits within one fb2 cycle of each other, so
 that a sampled count is the old or the new value.
+
+## Changes to the RTL
+
+Two changes were made in rtl/nelquad_ctrl.sv for the flow's timing:
+
+- vwin_lo and vwin_hi go into clk90 flops, and the sequencer reads them one cycle (11.1 ns) later.
+- STATUS.locked is taken from the clk90 lock flag and the synchronised watchdog flag, so no fb2
+  signal reaches a clk90 flop without a synchroniser. The locked output is still gated by the
+  watchdog flag directly.
+
+After both, `signoff sim signoff/nelquad.toml logic` read failures 0, oob_flagged 1 and
+unknown_outputs 0 (12.2 CPU seconds), and `make logic-sweep` passed every target with the worst lock
+at 15.91 us (5.68 GHz), as before.
 
 ## Flow settings
 
@@ -92,31 +106,33 @@ density is set by its cells. The flow's LVS target does not work as installed, s
 ## Results
 
 Every figure below is from one run of `signoff sim signoff/nelquad.toml flow` with HOME set to an
-empty folder, on the RTL as it is now (routed layout, extracted by the flow, both corners from one
-set of parasitics). The worst setup path at slow is vwin_lo into the sequencer's band register,
-whose input delay leaves 2.78 ns of the cycle. The worst hold path at fast is a register within
-clk90 after the flow's hold repair.
+empty folder, on the RTL as it is now (routed layout, parasitics extracted by the flow, both corners
+from that one set). The worst setup path is vwin_hi into its clk90 flop at fast, where the clock
+tree is quickest against the port's input delay. The worst hold path is regs.enable into the
+sequencer's state register at fast, after the flow's hold repair.
 
 | Figure | Slow | Fast | Run |
 |---|---|---|---|
-| setup slack, 5 % derate | 0.470 ns | 1.742 ns | bench flow |
-| hold slack, 5 % derate | 0.308 ns | 0.093 ns | bench flow |
+| setup slack, 5 % derate | 0.844 ns | 0.711 ns | bench flow |
+| hold slack, 5 % derate | 0.301 ns | 0.097 ns | bench flow |
+| setup at slow and hold at fast without the derate | 0.879 ns | 0.104 ns | scratch deck derate.tcl on the same run |
 
 | Figure | Value | Run |
 |---|---|---|
-| setup_slack_ns, hold_slack_ns | 0.470 ns, 0.093 ns | bench flow |
-| detailed routing violations | 0 (429, 89 and 93 after the first three passes) | bench flow |
+| setup_slack_ns, hold_slack_ns | 0.711 ns, 0.097 ns | bench flow |
+| detailed routing violations | 0 (408, 111 and 63 after the first three passes) | bench flow |
 | antenna violations | 0 | bench flow |
 | KLayout DRC markers, density rules off | 0 | bench flow |
 | violations | 0 | bench flow |
-| die area | 137,404 um2 (370.7 um square) | bench flow |
-| cell area | 31,779 um2, 29 % of the core | bench flow |
-| cells without fill | 1,948, of which 257 flops, 218 repair buffers (49 for hold) and 102 clock buffers and inverters | bench flow |
+| check_setup findings | none | bench flow |
+| die area | 142,287 um2 (377.2 um square) | bench flow |
+| cell area | 32,574 um2, 28 % of the core | bench flow |
+| cells without fill | 2,014, of which 259 flops, 196 repair buffers (44 of them for hold) and 117 clock buffers and inverters | bench flow |
 | slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on the same run |
-| every crossing ends on a synchroniser's first stage or an output that the watchdog flag gates | 4 paths from clk90 to fb2, 22 from fb2 to clk90, slack above 6.8 ns | scratch deck cdc.tcl on the same run |
-| CPU | 456.1 s (detailed routing 260, global routing with its pin access 55, KLayout DRC 27, the rest 114), 5.0 minutes on 2 cores | bench flow |
+| crossings | 4 paths from clk90 to fb2, each into a synchroniser, and 22 from fb2 to clk90 (18 Gray bits and the watchdog flag into synchronisers, the flag to locked, hold and cp_en), the least slack 6.86 ns | scratch deck cdc.tcl on the same run |
+| CPU | 467.6 s (detailed routing 255, global routing with its pin access 53, KLayout DRC 41, the rest 118), 5.3 minutes on 2 cores | bench flow |
 
-The synthesised netlist has 1,871 cells before placement, and the flow's repair adds the rest. Note
+The synthesised netlist has 1,950 cells, and the flow's repair and clock tree add the rest. Note
 that the CPU time of the detailed router varies with the placement, and placement moves with any
 change of the RTL.
 
@@ -130,3 +146,4 @@ rules were not checked, and the typical corner was not timed.
 | The first DRC run reported 14 markers | all of them were the deck's global density rules over the whole block (Activ, Metal1 to Metal5, their fill coverage, TopMetal1 and TopMetal2), since the block has no fill | the DRC runs with the density rules off, which the chip's fill must meet (written down above) |
 | The first run to the routed block took about 1,030 CPU seconds, 736 of them in detailed routing and about 105 in each of the two pin access runs | with the cells abutted at 45 % utilization, pin access and the first routing pass (216 CPU seconds, 517 violations, mostly Metal2 spacing and shorts) were slow | a free site beside each cell cut pin access to about 29 CPU seconds and, at 35 % utilization, the whole flow to 507 CPU seconds, and 25 % gave 461 |
 | After routing, STA found a path from the fb2 watchdog flag into the clk90 register read data (reg_rdata[0]) | STATUS.locked was the output locked, which the fb2-domain flag gates with no synchroniser | STATUS.locked is taken from the clk90 lock flag and the synchronised watchdog flag, and the logic bench still passes (failures 0, oob_flagged 1, unknown_outputs 0) |
+| With the window comparators taken as settled 2 ns after ref falls, vwin_lo into the sequencer's band register would have had a setup slack of about -1.53 ns at slow (0.47 ns on an earlier run that allowed the comparators no time) | vwin_lo and vwin_hi fed the sequencer's logic directly, and the comparators' decision leaves a quarter of the clk90 cycle less their settling | both go into a clk90 flop at the top level, and the sequencer reads them a cycle later. The logic bench still passes, and the lock-time sweep reads the same worst lock (15.91 us at 5.68 GHz) |
