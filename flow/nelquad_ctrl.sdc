@@ -2,7 +2,7 @@
 
 # clocks
 # fb2 is the VCO divided by 64. It is constrained at 6.5 GHz, above band 0's
-# 6.37 GHz at ff and the top of vwin, so that a vctrl beyond the window is covered.
+# 6.37 GHz at ff and 0.85 V, so that a vctrl beyond the window is covered.
 set clk90_period 11.111
 set fb2_period   9.846
 create_clock -name clk90 -period $clk90_period [get_ports clk90]

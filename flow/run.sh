@@ -4,7 +4,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-cores=${FLOW_CORES:-2}
+cores=2
 
 # start from an empty work folder, so that no report is left from an older run
 rm -rf "$work"
