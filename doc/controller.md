@@ -7,8 +7,9 @@ domain. Every flop has an asynchronous reset on rst_n, and reset is released in 
 through its own two-flop synchroniser. The IP starts by itself, because CTRL.enable resets to 1.
 
 The RTL is synthesisable SystemVerilog, one module a file. You can check synthesis with
-`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,421
-generic cells with 257 flops and no latch. The SystemVerilog front end reports no warning.
+`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,411
+generic cells with 259 flops and no latch. The SystemVerilog front end reports no warning. The kit's
+OpenROAD flow places and routes it (`make flow`, `doc/flow.md`).
 
 | File | Module |
 |---|---|
@@ -27,7 +28,7 @@ generic cells with 257 flops and no latch. The SystemVerilog front end reports n
 | rst_n | in | asynchronous reset, active low |
 | fb2 | in | feedback divided by 2, about 90 MHz, from the VCO |
 | seq | in | sequence flop, 1 when I leads Q, cleared while core_en is low |
-| vwin_lo, vwin_hi | in | vctrl below v_lo, above v_hi, decided on the falling edge of ref, at least half a reference cycle before the clk90 edge that reads them |
+| vwin_lo, vwin_hi | in | vctrl below v_lo, above v_hi, decided on the falling edge of ref and registered on the next clk90 edge, so the sequencer reads them one clk90 cycle later |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | register port, synchronous to clk90 |
 | reg_rdata[7:0] | out | register read data, one cycle after reg_addr |
 | locked, error | out | lock, and error_oob or error_seq |
@@ -43,7 +44,7 @@ generic cells with 257 flops and no latch. The SystemVerilog front end reports n
 |---|---|---|---|
 | 0 | CTRL | 0 enable, 1 mode (0 full, 1 half), 2 restart (self-clearing, reads 0), 3 band_override | 0x01 |
 | 1 | BAND | write: [3:0] band used with band_override; read: [3:0] band in use | 8 |
-| 2 | STATUS | 0 locked, 1 seq_ok, 2 searching, 3 error_oob, 4 error_seq, 5 ref_lost (read only) | 0x00 |
+| 2 | STATUS | 0 locked (cleared at once by the synchronised watchdog flag), 1 seq_ok, 2 searching, 3 error_oob, 4 error_seq, 5 ref_lost (read only) | 0x00 |
 | 3 | TRIM | [1:0] icp_trim, [3:2] tail_trim | 0x00 |
 | 4 | COUNT | low byte of the last fb2 count (read only) | 0x00 |
 | 5 | DRIFT | band steps since lock, saturating at 255 (read only) | 0x00 |
