@@ -367,7 +367,12 @@ which the operating point's source stepping fills, but over the first 15 ns it t
 the clean-clone run started at 18:46 (scratch folders klu and kluff), with the same points and the
 waveforms within 10 nV at tt. The ten-cycle runs now use KLU. It took 18 to 33 % more CPU on the small
 decks of the oscillator fits and the tuning and core benches, 3 % less on the anchor run and the pump
-bench's locked run, and nothing on the settling run, so those keep the sparse solver. The same 3 ns with the window comparators left out took 58.1 against 66.2 s, 12 % for 70 of the
+bench's locked run, and nothing on the settling run, so those keep the sparse solver. The whole loop
+bench at tt with KLU (`signoff sim signoff/nelquad.toml loop --corner tt` on 21 December 2026,
+schematic) read the correction as 40.12 against 40.11 ps, the static phase error as +1.53 against
++1.54 ps, the twin's start gap as 1.790 against 1.792 fC and the power as 27.294 mW in both, against
+the clean-clone run started at 18:46, and its ten-cycle runs took 681 and 669 CPU seconds against 892
+and 816, on a machine less loaded than in that run. The same 3 ns with the window comparators left out took 58.1 against 66.2 s, 12 % for 70 of the
 495 MOS devices.
 
 Ten-cycle runs, the reference waveforms read up to a stop after the tenth counted edge:
