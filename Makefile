@@ -19,6 +19,11 @@ bench_pfdcp := pfdcp
 bench_loop := loop
 bench_modes := modes
 PROGRESS := $(CURDIR)/build/progress.log
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSED_BENCHES := tuning core halfrate vwin pfdcp modes model
+# three bench runs side by side, one ngspice run each
+CROSSED_JOBS := 3
 
 # Follow the benches' progress file while a command runs, and keep the command's status.
 define watched
@@ -27,7 +32,7 @@ define watched
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: help loop bench model logic logic-sweep test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model logic logic-sweep crossed drift test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
@@ -35,6 +40,8 @@ help:
 	@echo "make model [CORNER=tt|ss|ff]   fits, linear loop, lock on the model, then the logic bench"
 	@echo "make logic     controller logic bench on the model and its reset test"
 	@echo "make logic-sweep  lock from reset over 5.62 to 5.90 GHz and the bands' hold points"
+	@echo "make crossed   the short benches at the crossed corners, summary in build/crossed/summary.md"
+	@echo "make drift     frequency drift over -40 to 105 C and supply pushing at the lock points"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
 
 check-corner:
@@ -67,6 +74,26 @@ logic:
 
 logic-sweep:
 	$(PYTHON) benches/logic.py --sweep
+
+# each corner in turn, so that every row line of a log belongs to that corner
+crossed:
+	@mkdir -p build/crossed; status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+		echo "== crossed corner $$corner"; \
+		NQ_JOBS=1 signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --samples 2 \
+			-j $(CROSSED_JOBS) --out build/crossed/$$corner 2>&1 | tee build/crossed/$$corner.log \
+			|| status=1; \
+	done; \
+	{ echo "# Crossed corners"; for corner in $(CROSSED_CORNERS); do \
+		echo; echo "## $$corner"; echo; \
+		grep -E "^[a-z]+ $$corner: |^row |failed" build/crossed/$$corner.log | sed 's/^/- /'; \
+	done; } > build/crossed/summary.md; \
+	echo "summary in build/crossed/summary.md"; exit $$status
+
+drift:
+	@mkdir -p build/drift; \
+	NQ_JOBS=1 signoff sim $(CROSSED) drift --corner tt,ss,ff -j $(CROSSED_JOBS) \
+		--out build/drift/signoff 2>&1 | tee build/drift/drift.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -124,6 +124,8 @@ run, prints the open items of `signoff/pending`, and ends with each configuratio
 | `make model CORNER=tt` | the model bench at one corner (block fits, bandwidth, peaking, lock time), then the logic bench |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus, around the model |
 | `make logic-sweep` | lock from reset over 5.62 to 5.90 GHz and each band's hold point, model at tt |
+| `make crossed` | the short benches at the crossed corners, outside CI, with a summary in `build/crossed/summary.md` (`doc/corners.md`) |
+| `make drift` | the oscillator's drift from -40 to 105 C and its supply pushing at each corner's lock point, outside CI (`doc/corners.md`) |
 | `make unit` | the unit tests of the measurements, the loop model and the model's runs (pytest) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, timed, its output kept in `build/` |
 | `make cpu` | the CPU seconds of each bench by corner, and of the whole run, from the last `make signoff` |
