@@ -21,7 +21,8 @@ bench_modes := modes
 PROGRESS := $(CURDIR)/build/progress.log
 CROSSED := benches/crossed.toml
 CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
-CROSSED_BENCHES := tuning core halfrate vwin pfdcp modes model
+CROSSED_SEEDED := core halfrate vwin
+CROSSED_NOMINAL := tuning pfdcp modes model
 # three bench runs side by side, one ngspice run each
 CROSSED_JOBS := 3
 
@@ -75,19 +76,24 @@ logic:
 logic-sweep:
 	$(PYTHON) benches/logic.py --sweep
 
-# each corner in turn, so that every row line of a log belongs to that corner
+# Only the benches with seeded rows get --samples, because signoff runs every bench it is given on
+# every seed. The summary keeps signoff's figure line for each bench and corner, and its row tables.
 crossed:
-	@mkdir -p build/crossed; status=0; \
-	for corner in $(CROSSED_CORNERS); do \
-		echo "== crossed corner $$corner"; \
-		NQ_JOBS=1 signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --samples 2 \
-			-j $(CROSSED_JOBS) --out build/crossed/$$corner 2>&1 | tee build/crossed/$$corner.log \
+	@mkdir -p build/crossed; status=0; corners=$$(echo $(CROSSED_CORNERS) | tr ' ' ','); \
+	for group in seeded nominal; do \
+		if [ $$group = seeded ]; then benches="$(CROSSED_SEEDED)"; samples=2; \
+		else benches="$(CROSSED_NOMINAL)"; samples=0; fi; \
+		echo "== crossed corners, $$benches"; \
+		NQ_JOBS=1 signoff sim $(CROSSED) $$benches --corner $$corners --samples $$samples \
+			-j $(CROSSED_JOBS) --out build/crossed/$$group 2>&1 | tee build/crossed/$$group.log \
 			|| status=1; \
 	done; \
-	{ echo "# Crossed corners"; for corner in $(CROSSED_CORNERS); do \
-		echo; echo "## $$corner"; echo; \
-		grep -E "^[a-z]+ $$corner: |^row |failed" build/crossed/$$corner.log | sed 's/^/- /'; \
-	done; } > build/crossed/summary.md; \
+	{ echo "# Crossed corners"; echo; echo "## Figures"; echo; \
+		grep -hE "^[a-z]+ [a-z_]+( mismatch)?: " build/crossed/seeded.log build/crossed/nominal.log \
+			| sort | sed 's/^/- /'; \
+		for group in seeded nominal; do echo; echo "## Rows, $$group benches"; echo; \
+			cat build/crossed/$$group/spec/table.md 2>/dev/null || echo "no table: see build/crossed/$$group.log"; \
+		done; } > build/crossed/summary.md; \
 	echo "summary in build/crossed/summary.md"; exit $$status
 
 drift:
