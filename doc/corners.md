@@ -4,8 +4,8 @@ The sign-off corners move the passives and the temperature with the transistors:
 and wcs, ff is fast, cold, high and bcs. The specification's ranges (1.2 V +-5 %, -40 to 105 C) also
 allow the crossings below, so each block's shortest bench is run once at them, outside CI. They are
 defined in `benches/crossed.toml`, which includes the locked limits and repeats the cells, the short
-benches and the project's own rows of `signoff/nelquad.toml`, so every figure is judged against the
-row that the sign-off corners use.
+benches and the project's own rows of `signoff/nelquad.toml`, so every figure is judged against the row
+that the sign-off corners use.
 
 | Corner | Transistors | vdd (V) | Temperature (C) | res, cap, hbt |
 |---|---|---|---|---|
@@ -20,19 +20,19 @@ row that the sign-off corners use.
 mismatch seeds, and the tuning, pump, modes and model benches on the nominal devices alone, at all four
 corners. It runs three benches side by side with one ngspice run each (`NQ_JOBS=1`) and writes
 `build/crossed/summary.md` with the figures of every bench and corner and signoff's row tables. The
-benches with seeded rows go in their own `signoff sim` call, because signoff runs every bench of a
-call on every seed it is given. `--samples 1` is refused, so the seeded rows see two seeds here
-against six at the sign-off corners.
+benches with seeded rows go in their own `signoff sim` call, because signoff runs every bench of a call
+on every seed it is given. `--samples 1` is refused, so the seeded rows see two seeds here against six
+at the sign-off corners.
 
-`make drift` runs the drift bench (`benches/drift.py`) at tt, ss and ff through the same
-configuration. It takes about 95 CPU seconds in all, so it stays outside CI.
+`make drift` runs the drift bench (`benches/drift.py`) at tt, ss and ff through the same configuration.
+It takes about 95 CPU seconds in all, so it stays outside CI.
 
 The loop bench is not run at the crossed corners, because its ten-cycle transistor runs take 600 to
 1,100 CPU seconds each. The logic bench bears on no corner. The modes bench keeps its lock points by
 corner name, so `benches/crossed.toml` hands it one for each crossed corner: the band nearest 5.76 GHz
-at 0.6 V, with vctrl on a straight line between that band's two tuning runs at that corner (ss_cold
-band 4 at 0.598 V, ff_hot band 9 at 0.549 V, ss_bcs band 11 at 0.616 V, ff_wcs band 3 at 0.685 V).
-The core there ran at 5,754 to 5,786 MHz in full mode, so these are close to the lock points.
+at 0.6 V, with vctrl on a straight line between that band's two tuning runs at that corner (ss_cold band
+4 at 0.598 V, ff_hot band 9 at 0.549 V, ss_bcs band 11 at 0.616 V, ff_wcs band 3 at 0.685 V). The core
+there ran at 5,754 to 5,786 MHz in full mode, so these are close to the lock points.
 
 ## Results at the crossed corners
 
@@ -45,6 +45,10 @@ model fitted to schematic runs at that corner), made on 21 December 2026 by thes
   had gone on to run tuning, pfdcp and model on seeds as well, so its figures are read from each run's
   log and judged here against the rows),
 - `signoff sim benches/crossed.toml modes --corner ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 3`.
+
+`make crossed CROSSED_SEEDED=halfrate CROSSED_NOMINAL=model` was then run to check the target, and read
+the same halfrate and model figures to the last printed digit. The whole `make crossed` was not run
+again.
 
 A range is the least and greatest over the nominal run and both seeds (core, halfrate, vwin) and, for
 the core, over bands 0 and 15.
@@ -69,9 +73,9 @@ the core, over bands 0 and 15.
 | peaking (model.peaking_db) | at most 1.5 dB | 1.33 | 1.25 | 1.60 | 0.80 | missed at ss_bcs |
 | lock_time (model.lock_us) | at most 20 us | 15.7 | 16.1 | 18.3 | 16.7 | met |
 
-The model bench judges the bandwidth at whichever end of the KVCO range lies nearer its limit. Its
-two ends read 1.53 and 3.80 MHz at ss_cold, 2.53 and 4.06 at ff_hot, 1.80 and 3.34 at ss_bcs, and 3.20
-and 4.98 at ff_wcs. The figures behind them are as follows.
+The model bench judges the bandwidth at whichever end of the KVCO range lies nearer its limit. Its two
+ends read 1.53 and 3.80 MHz at ss_cold, 2.53 and 4.06 at ff_hot, 1.80 and 3.34 at ss_bcs, and 3.20 and
+4.98 at ff_wcs. The figures behind them are as follows.
 
 | Figure (model and pfdcp benches) | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
@@ -80,43 +84,43 @@ and 4.98 at ff_wcs. The figures behind them are as follows.
 | Icp R (V) | 1.28 | 1.44 | 1.28 | 1.65 |
 
 The CPU seconds of each bench, summed over its runs at the four corners, were: tuning 1,149, core 477,
-halfrate 55, vwin 292, pfdcp 1,052, modes 1,019, model 566, 4,608 in all. The machine ran other work beside them,
-so they run up to about 80 % above what the same decks take alone.
+halfrate 55, vwin 292, pfdcp 1,052, modes 1,019, model 566, 4,608 in all. The machine ran other work
+beside them, so they run up to about 80 % above what the same decks take alone.
 
 ### The level converter at ss_cold
 
 At ss_cold the feedback clock stops 3 ns after the full-to-half change, at 33 ns, and the bench counts
 164 VCO cycles without an fb edge. D1 and D2 keep toggling. The level converter (`cells/cml2cmos.spice`)
-loses its output: its coupling node x settles at about 0.62 to 0.63 V, 40 to 50 mV above the
-replica's threshold vt (0.58 V), while swinging 0.36 V, and the first inverter's output no longer
-rises above 0.8 to 0.87 V, so T1 stops. The two long pass devices that bias x from vt carry the 0.36 V
-swing with unequal conduction in its two halves, so the mean of x is pumped away from vt. At 1.14 V
-and -40 C the pass devices and the inverter are all near their thresholds (scratch deck modes_sscold,
-the modes deck at ss_cold with the converter's nodes saved, schematic). With x centred on vt by a linear
-resistor the inverter still does not switch fully at 1.44 GHz there, so the converter has too little
-margin at this corner whatever biases x. The changes tried are in the design failures below. No change was taken, because a change to the converter moves the loop
-bench's fb edges and needs the loop bench again at tt, ss and ff, so it stands in `signoff/pending`
-(crossed_level_converter).
+loses its output: its coupling node x settles at about 0.62 to 0.63 V, 40 to 50 mV above the replica's
+threshold vt (0.58 V), while swinging 0.36 V, and the first inverter's output no longer rises above 0.8
+to 0.87 V, so T1 stops. The two long pass devices that bias x from vt carry the 0.36 V swing with
+unequal conduction in its two halves, so the mean of x is pumped away from vt. At 1.14 V and -40 C the
+pass devices and the inverter are all near their thresholds (scratch deck modes_sscold, the modes deck
+at ss_cold with the converter's nodes saved, schematic). With x centred on vt by a linear resistor the
+inverter still does not switch fully at 1.44 GHz there, so the converter has too little margin at this
+corner whatever biases x. The changes tried are in the design failures below. No change was taken,
+because a change to the converter moves the loop bench's fb edges and needs the loop bench again at tt,
+ss and ff, so it stands in `signoff/pending` (crossed_level_converter).
 
 ### Bandwidth and peaking
 
 The loop gain Icp R KVCO / N spreads 3.25 to 1 over the crossed corners (1.53 to 4.98 MHz), where the
-rows allow 2.25 to 1, so no pump current meets both ends. KVCO inside the window falls to 180 MHz/V
-at ss_cold, and Icp R reaches 1.65 V at ff_wcs against 1.28 V at both slow crossings. The peaking at
-ss_bcs comes from a low KVCO with the bcs filter's lower R and C (8.23 kohm, 49.9 pF), which both lower
-the damping. Both stand in `signoff/pending` (crossed_bandwidth, crossed_peaking). A flatter varactor
-curve or a pump current that follows the corner (the TRIM register's icp_trim has no analog trim yet)
-would serve both, and neither was tried.
+rows allow 2.25 to 1, so no pump current meets both ends. KVCO inside the window falls to 180 MHz/V at
+ss_cold, and Icp R reaches 1.65 V at ff_wcs against 1.28 V at both slow crossings. The peaking at ss_bcs
+comes from a low KVCO with the bcs filter's lower R and C (8.23 kohm, 49.9 pF), which both lower the
+damping. Both stand in `signoff/pending` (crossed_bandwidth, crossed_peaking). A flatter varactor curve
+or a pump current that follows the corner (the TRIM register's icp_trim has no analog trim yet) would
+serve both, and neither was tried.
 
 ## Drift and pushing
 
 The drift bench runs the loaded core (the core, its four tank buffers, D1, D3 and the sequence flop,
-with the serializer loads) at the loop bench's lock band and lock point of each corner, with vctrl
-held by a source. It runs each of the corner's models at -40 and 105 C at the corner's supply, and at
-1.14 and 1.26 V at the corner's temperature. Only the IP's supply moves, and the serializer loads stay
-at the corner's supply. The frequency is read from the last 16 cycles of a 5 ns run, at the tuning
-bench's 50 steps a cycle. Drift is the frequency at 105 C less that at -40 C, and pushing is the
-frequency change from 1.14 to 1.26 V over 0.12 V.
+with the serializer loads) at the loop bench's lock band and lock point of each corner, with vctrl held
+by a source. On the corner's device models it runs at -40 and 105 C at the corner's supply, and at 1.14
+and 1.26 V at the corner's temperature, which is three runs at ss and ff and four at tt. Only the IP's
+supply moves, and the serializer loads stay at the corner's supply. The frequency is read from the last
+16 cycles of a 5 ns run, at the tuning bench's 50 steps a cycle. Drift is the frequency at 105 C less
+that at -40 C, and pushing is the frequency change from 1.14 to 1.26 V over 0.12 V.
 
 | Corner | Band, vctrl (V) | -40 C (GHz) | 105 C (GHz) | Drift, -40 to 105 C (MHz) | 1.14 V (GHz) | 1.26 V (GHz) | Pushing (MHz/V) |
 |---|---|---|---|---|---|---|---|
@@ -127,14 +131,15 @@ frequency change from 1.14 to 1.26 V over 0.12 V.
 These figures are from `make drift` on 21 December 2026 (`signoff sim benches/crossed.toml drift
 --corner tt,ss,ff -j 3`, schematic), which took 38, 27 and 30 CPU seconds at tt, ss and ff. The
 frequencies read a few MHz low, alike at every condition, as in the tuning bench. A 15 ns run of the
-same decks at tt (scratch deck drift_long) read +2.02 MHz and -238.8 MHz/V, against +1.94 MHz and
--238.2 MHz/V at 5 ns.
+same decks at tt (scratch deck drift_long) read +2.02 MHz and -238.8 MHz/V, against +1.94 MHz and -238.2
+MHz/V at 5 ns.
 
 The drift is small: at most 4.6 MHz over the whole range, which the loop takes up with about 17 mV of
-vctrl at the ss gain. The pushing is close to KVCO itself with the opposite sign, because the
-varactors see vdd less vctrl, so a supply step moves the frequency as a vctrl step of the opposite
-sign would. The loop takes it up as well, and a supply ripple passes to the output as frequency
-modulation at about 240 MHz/V at tt.
+vctrl at the ss gain. The pushing is about 0.8 of KVCO at the lock point (304, 277 and 363 MHz/V at tt,
+ss and ff in the loop bench) with the opposite sign, because the varactors see vdd less vctrl, so a
+supply step moves the frequency much as a vctrl step of the opposite sign would. Inside the loop
+bandwidth the loop takes it up as well, and above it a supply ripple modulates the output frequency at
+about 240 MHz/V at tt.
 
 ## Design failures
 
@@ -143,6 +148,6 @@ modulation at about 240 MHz/V at tt.
 | fb stops at ss_cold 3 ns after the full-to-half change, and the modes bench counts 164 VCO cycles in an fb cycle | The level converter's coupling node settles 40 to 50 mV above its replica threshold at 1.14 V and -40 C, and the inverter behind it no longer reaches vdd | Not mended. Scratch deck modes_sscold at ss_cold, schematic, 40 ns: pass devices 0.3/1 um (four times the conductance) stopped fb at 8 ns, 0.3/0.5 um (eight times) at 7 ns, 0.3/1 um with the replica at twice its current at 8 ns; a first inverter and replica PMOS of 3 um kept fb running to 40 ns, but x still climbed (0.624 V at 38 ns) and the inverter's high level fell to 0.94 V; a 100 kohm rppd in place of the pass devices centred x on vt within 1 mV, but the inverter's output then swung only 0.32 to 1.13 V and fb never rose. Listed as crossed_level_converter. |
 | Bandwidth 1.53 MHz at ss_cold and 1.80 MHz at ss_bcs, 4.98 MHz at ff_wcs | KVCO and Icp R spread 3.25 to 1 over the crossings | Not mended, listed as crossed_bandwidth |
 | Peaking 1.60 dB at ss_bcs | Low KVCO with the bcs filter's lower R and C | Not mended, listed as crossed_peaking |
-| The modes bench stopped at every crossed corner with "no lock point" | Its lock points are kept by corner name | `benches/crossed.toml` runs it with a lock point for each crossed corner from its tuning runs |
+| The modes bench has no lock point at a crossed corner and stops there (found in its code before the runs) | Its lock points are kept by corner name | `benches/crossed.toml` runs it with a lock point for each crossed corner from its tuning runs |
 | The first crossed call ran tuning, pfdcp and model on mismatch seeds too | signoff runs every bench of a call on every seed it is given | `make crossed` runs the benches with seeded rows in a call of their own |
 | The drift bench's header copy joined the .temp and .param lines | The pattern's trailing `\s*` took the newline with it | Patterns match spaces and tabs only; the unit test that caught it stays |
