@@ -98,9 +98,12 @@ unequal conduction in its two halves, so the mean of x is pumped away from vt. A
 pass devices and the inverter are all near their thresholds (scratch deck modes_sscold, the modes deck
 at ss_cold with the converter's nodes saved, schematic). With x centred on vt by a linear resistor the
 inverter still does not switch fully at 1.44 GHz there, so the converter has too little margin at this
-corner whatever biases x. The changes tried are in the design failures below. No change was taken,
-because a change to the converter moves the loop bench's fb edges and needs the loop bench again at tt,
-ss and ff, so it stands in `signoff/pending` (crossed_level_converter).
+corner whatever biases x. The changes tried are in the design failures below. At tt and ss the same node
+also settles above vt, by 20 to 25 mV, but there it is still by about 50 ns and fb runs to the end of
+the modes deck stretched to 100 ns, with the first inverter's high level at 1.19 V of 1.2 V at tt and
+0.99 V of 1.14 V at ss (scratch deck converter_long, schematic). No change was taken, because a change
+to the converter moves the loop bench's fb edges and needs the loop bench again at tt, ss and ff, so it
+stands in `signoff/pending` (crossed_level_converter).
 
 ### Bandwidth and peaking
 
@@ -129,7 +132,7 @@ that at -40 C, and pushing is the frequency change from 1.14 to 1.26 V over 0.12
 | ff (1.26 V, -40 C) | 9, 0.6326 | 5.75681 | 5.75347 | -3.35 | 5.78985 | 5.75681 | -275 |
 
 These figures are from `make drift` on 21 December 2026 (`signoff sim benches/crossed.toml drift
---corner tt,ss,ff -j 3`, schematic), which took 38, 27 and 30 CPU seconds at tt, ss and ff. The
+--corner tt,ss,ff -j 3`, schematic), which took 39, 27 and 29 CPU seconds at tt, ss and ff. The
 frequencies read a few MHz low, alike at every condition, as in the tuning bench. A 15 ns run of the
 same decks at tt (scratch deck drift_long) read +2.02 MHz and -238.8 MHz/V, against +1.94 MHz and -238.2
 MHz/V at 5 ns.
