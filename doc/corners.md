@@ -97,13 +97,13 @@ to 0.87 V, so T1 stops. The two long pass devices that bias x from vt carry the 
 unequal conduction in its two halves, so the mean of x is pumped away from vt. At 1.14 V and -40 C the
 pass devices and the inverter are all near their thresholds (scratch deck modes_sscold, the modes deck
 at ss_cold with the converter's nodes saved, schematic). With x centred on vt by a linear resistor the
-inverter still does not switch fully at 1.44 GHz there, so the converter has too little margin at this
-corner whatever biases x. The changes tried are in the design failures below. At tt and ss the same node
-also settles above vt, by 20 to 25 mV, but there it is still by about 50 ns and fb runs to the end of
-the modes deck stretched to 100 ns, with the first inverter's high level at 1.19 V of 1.2 V at tt and
-0.99 V of 1.14 V at ss (scratch deck converter_long, schematic). No change was taken, because a change
-to the converter moves the loop bench's fb edges and needs the loop bench again at tt, ss and ff, so it
-stands in `signoff/pending` (crossed_level_converter).
+inverter still does not switch fully at 1.44 GHz there, so the converter needs more gain or swing at
+this corner, not only a better bias for x. The changes tried are in the design failures below. At tt and
+ss the same node also settles above vt, by 20 to 25 mV, but there it is still by about 50 ns and fb runs
+to the end of the modes deck stretched to 100 ns, with the first inverter's high level at 1.19 V of 1.2
+V at tt and 0.99 V of 1.14 V at ss (scratch deck converter_long, schematic). No change was taken,
+because a change to the converter moves the loop bench's fb edges and needs the loop bench again at tt,
+ss and ff, so it stands in `signoff/pending` (crossed_level_converter).
 
 ### Bandwidth and peaking
 
