@@ -19,6 +19,12 @@ bench_pfdcp := pfdcp
 bench_loop := loop
 bench_modes := modes
 PROGRESS := $(CURDIR)/build/progress.log
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSED_SEEDED := core halfrate vwin
+CROSSED_NOMINAL := tuning pfdcp modes model
+# three bench runs side by side, one ngspice run each
+CROSSED_JOBS := 3
 
 # Follow the benches' progress file while a command runs, and keep the command's status.
 define watched
@@ -27,7 +33,7 @@ define watched
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: help loop bench model logic logic-sweep flow test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model logic logic-sweep flow crossed drift test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
@@ -36,6 +42,8 @@ help:
 	@echo "make logic     controller logic bench on the model and its reset test"
 	@echo "make logic-sweep  lock from reset over 5.62 to 5.90 GHz and the bands' hold points"
 	@echo "make flow      controller through the OpenROAD flow, slack at slow and fast, violations"
+	@echo "make crossed   the short benches at the crossed corners, summary in build/crossed/summary.md"
+	@echo "make drift     frequency drift over -40 to 105 C and supply pushing at the lock points"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
 
 check-corner:
@@ -71,6 +79,31 @@ logic-sweep:
 
 flow:
 	$(PYTHON) benches/flow.py
+
+# Only the benches with seeded rows get --samples, because signoff runs every bench it is given on
+# every seed. The summary keeps signoff's figure line for each bench and corner, and its row tables.
+crossed:
+	@mkdir -p build/crossed; status=0; corners=$$(echo $(CROSSED_CORNERS) | tr ' ' ','); \
+	for group in seeded nominal; do \
+		if [ $$group = seeded ]; then benches="$(CROSSED_SEEDED)"; samples=2; \
+		else benches="$(CROSSED_NOMINAL)"; samples=0; fi; \
+		echo "== crossed corners, $$benches"; \
+		NQ_JOBS=1 signoff sim $(CROSSED) $$benches --corner $$corners --samples $$samples \
+			-j $(CROSSED_JOBS) --out build/crossed/$$group 2>&1 | tee build/crossed/$$group.log \
+			|| status=1; \
+	done; \
+	{ echo "# Crossed corners"; echo; echo "## Figures"; echo; \
+		grep -hE "^[a-z]+ [a-z_]+( mismatch)?: " build/crossed/seeded.log build/crossed/nominal.log \
+			| sort | sed 's/^/- /'; \
+		for group in seeded nominal; do echo; echo "## Rows, $$group benches"; echo; \
+			cat build/crossed/$$group/spec/table.md 2>/dev/null || echo "no table: see build/crossed/$$group.log"; \
+		done; } > build/crossed/summary.md; \
+	echo "summary in build/crossed/summary.md"; exit $$status
+
+drift:
+	@mkdir -p build/drift; \
+	NQ_JOBS=1 signoff sim $(CROSSED) drift --corner tt,ss,ff -j $(CROSSED_JOBS) \
+		--out build/drift/signoff 2>&1 | tee build/drift/drift.log
 
 unit:
 	$(PYTHON) -m pytest -q tests
