@@ -13,7 +13,7 @@ from simulate import progress, report
 # The loop bench's lock band and lock point at each corner (doc/loop.md). They are fixed here so that
 # the bench needs no fit runs: the counts and dips do not hang on the exact lock point, and the mode
 # shift moves little over a few mV of vctrl.
-LOCK_POINT = {"tt": (7, 0.6585), "ss": (5, 0.7114), "ff": (9, 0.6142)}
+LOCK_POINT = {"tt": (7, 0.6627), "ss": (5, 0.7050), "ff": (9, 0.6287)}
 # The band each corner switches to while the core runs, as a band step or an override does: 7 to 8
 # turns every bank bit over at once, 5 to 6 two bits, and 9 to 8 steps down by one bit. Another
 # corner steps one band slower, or faster from band 15.

@@ -70,11 +70,11 @@ and the pump (scratch deck bias_start/start_CORNER, schematic).
 The bench also switches the band while the core runs, as a band step of the controller or a band
 override does. `benches/modes.py` runs the bias cell, the clock generator with a serializer load on each output
 (`nelquad_clock`), and the pump idle on its filter (cp_en and hold low), with the top's 30 fF of wire on
-vbn. vctrl is held by a source at the loop bench's lock point of each corner (band 7 at 0.6585 V, band
-5 at 0.7114 V and band 9 at 0.6142 V at tt, ss and ff), fixed in the bench so that it needs no fit runs.
-The pump bench's fit of the core alone put the tt lock point at 0.6644 V in the run below, 6 mV from
-the value held here, which is about 2 MHz of frequency. The run starts from the operating point with every enable low, so the bias is
-settled and the core is off. The controls follow the sequencer's order, compressed in time.
+vbn. vctrl is held by a source at the loop bench's lock point of each corner (band 7 at 0.6627 V, band
+5 at 0.7050 V and band 9 at 0.6287 V at tt, ss and ff, from its fits in the clean-clone run started at
+18:46 on 21 December 2026), fixed in the bench so that it needs no fit runs. A lock point that moves by
+a few mV moves the frequency by about 1 MHz a mV and neither the counts nor the sequence. The run
+starts from the operating point with every enable low, so the bias is settled and the core is off. The controls follow the sequencer's order, compressed in time.
 
 | Time (ns) | Step |
 |---|---|
@@ -135,25 +135,23 @@ against 172 s with the default sparse solver, on the same 5,313 points, with eve
 ## Results
 
 The table is from `signoff sim signoff/nelquad.toml modes --corner CORNER` at tt, ss and ff on
-21 December 2026, schematic, with the band change and the KLU solver. Its lock points are the former
-cells' (Testbench modes). The clean-clone run of `.ci/run` started at 18:46 put the drain-switched
-cells' lock points at 0.6670, 0.7093 and 0.6326 V, 8.5, -2.1 and 18.4 mV from the held levels. At ff
-that is about 7 MHz of frequency, which moves neither the counts nor the sequence.
+21 December 2026, schematic, with the band change, the KLU solver and vctrl held at the lock points
+that the loop bench's fits gave in the clean-clone run started at 18:46.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band change | 7 to 8 | 5 to 6 | 9 to 8 |
 | vbn_rise_mv (at core_en) | 26.5 | 25.2 | 28.1 |
-| vbn_step_mv (half to full) | 8.4 | 7.6 | 9.2 |
-| band_tank_min_pct | 59.9 | 89.6 | 99.0 |
-| band_step_mhz | -61.0 | -63.5 | +49.9 |
-| tank_min_pct (full to half, half to full) | 99.5, 91.9 | 99.6, 92.5 | 99.4, 92.2 |
+| vbn_step_mv (half to full) | 8.4 | 7.6 | 9.3 |
+| band_tank_min_pct | 59.9 | 89.5 | 98.8 |
+| band_step_mhz | -60.9 | -63.5 | +50.0 |
+| tank_min_pct (full to half, half to full) | 99.4, 91.9 | 99.5, 92.6 | 99.6, 92.2 |
 | fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
 | seq after the start, the band change, full to half, half to full | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
-| f_full_mhz, f_half_mhz (new band) | 5695.2, 5714.4 | 5694.5, 5712.1 | 5802.1, 5821.1 |
-| mode_shift_mhz | +20.9 | +18.9 | +20.5 |
-| half-rate outputs at 400 mVppd after full to half (ns) | 0.73 | 0.97 | 0.68 |
-| cpu_s | 217 | 204 | 291 |
+| f_full_mhz, f_half_mhz (new band) | 5696.5, 5715.6 | 5692.9, 5710.5 | 5807.5, 5826.6 |
+| mode_shift_mhz | +20.9 | +18.9 | +20.4 |
+| half-rate outputs at 400 mVppd after full to half (ns) | 0.73 | 0.99 | 0.68 |
+| cpu_s | 274 | 215 | 329 |
 
 A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The change from 7 to 8, which
 turns every bank bit over at once, pulls the I tank's peak from 0.687 V to 0.412 V within 1.2 ns, and
@@ -175,11 +173,10 @@ On the former cells the same bench at ss (scratch run oldcells_ss, schematic) re
 after full to half, and half-rate outputs that never reach 400 mVppd, so modes_count_max and
 modes_seq fail there.
 
-The bench took 204 to 291 CPU seconds a corner in these runs, with the tt and ss runs and then the ss
-and ff runs side by side while the machine carried a load of about 5, and 291 to 372 s a corner in the
-clean-clone run started at 18:46 with the sparse solver. fb's late start (20 to 24 ns) and one whole
-full-mode fb cycle before the change set most of the run's length. The band change and its read fill
-part of that wait, so they add no time.
+The bench took 215 to 329 CPU seconds a corner in these runs, all three side by side, and 291 to
+372 s a corner in the clean-clone run started at 18:46 with the sparse solver. fb's late start (20 to
+24 ns) and one whole full-mode fb cycle before the change set most of the run's length. The band
+change and its read fill part of that wait, so they add no time.
 
 ## Effect on the other rows
 
