@@ -32,16 +32,12 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 Every figure below is from the schematic (no layout is drawn yet), or from the real-number model where
 the row says so, from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a
 clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
-passives); the run started at 18:46 on 21 December 2026. A row with mismatch seeds gives the worst of
-six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off. In that run
-one of the 18 runs of the vwin bench (ff, seed 4) waited nine minutes for a free simulation slot and
-was stopped at its 10-minute time-out, so `signoff/nelquad.toml` read SIGNOFF FAIL. Every other row
-that fails is listed in `signoff/pending` with its reason. The short benches now have 30 minutes, and
-the whole CI was not run again after that change. The run before it, started at 17:37 on the same
-code but for the half-rate path's sizes, read SIGNOFF OPEN for both configurations. Its `signoff run`
-took 13,124 CPU seconds in its benches and faults (table below), and the run started at 18:46 took
-14,963 s of user and system CPU in its `signoff run` processes, both over the 12,600 that CI allows,
-which stands in `signoff/pending` (ci_budget).
+passives); the run started at 21:56 on 21 December 2026 and ended with status 0. Both configurations
+read SIGNOFF OPEN, with every row met but the jitter row, whose bench is not built yet. A row with
+mismatch seeds gives the worst of six seeds at every corner. Only the last line of `signoff`, SIGNOFF
+PASS, is a sign-off. The `signoff run` processes took 12,451 s (nelquad) and 202 s (qvco) of user
+and system CPU, 12,653 s in all, 53 s over the 12,600 that CI allows, which stands in
+`signoff/pending` (ci_budget).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -61,46 +57,51 @@ which stands in `signoff/pending` (ci_budget).
 | bandwidth (model), KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.11 MHz, 4.31 MHz | ss, ff | met |
 | jitter-transfer peaking (model) | at most 1.5 dB | 1.37 dB | ff | met |
 | lock from reset, band search included (model) | at most 20 us | 17.2 us | ss | met |
-| window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | met on 17 of 18 runs (ff, seed 4 timed out) |
-| VCO cycles in every fb cycle through core_en, the sequence check and both mode changes (own rows modes_count_min, modes_count_max) | exactly 32 | 32 | every corner | met |
-| sequence flop after the start and after each mode change (own row modes_seq) | 1 | 1 | every corner | met |
+| window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | met |
+| VCO cycles in every fb cycle through core_en, the sequence check, a band change and both mode changes (own rows modes_count_min, modes_count_max) | exactly 32 | 32 | every corner | met |
+| sequence flop after the start, the band change and each mode change (own row modes_seq) | 1 | 1 | every corner | met |
 | logic bench failures, out-of-band flag, unknown outputs after reset (model, Icarus) | 0, 1, 0 | 0, 1, 0 | tt | met |
-| I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 90.4 deg on the schematic | ss | open, needs the layout |
+| controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.711 ns, 0.097 ns | fast | met |
+| routing, antenna and DRC violations of the routed controller | 0 | 0 | | met |
+| I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.9 deg on the schematic (89.9 to 90.0) | ff | open, needs the layout |
 | integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | pending, needs the noise bench |
-| logic flow slack and violations | | none | | pending, needs the OpenROAD flow |
 
 The loop's own figures (lock point, gain, settling error, step correction, static phase error) are in
 `doc/loop.md`, the model bench's (KVCO over the pickable bands, the comparators' allowance, vctrl
 load, hold settling, the mode shift) in `doc/loop_model.md`, the window comparators and the detector
 buffers in `doc/logic_cells.md`, the enables and the modes bench in `doc/bias.md`, and the
-controller's cases in `doc/controller.md`. The CPU seconds of each bench
-in the run started at 17:37, summed over its runs as `make cpu` prints them, are as follows.
+controller's cases in `doc/controller.md`, the controller's flow in `doc/flow.md`. The crossed
+corners (slow and cold, fast and hot at low supply, passives against transistors) and the oscillator's
+drift and supply pushing are run outside CI (`make crossed`, `make drift`) and recorded in
+`doc/corners.md`, with the failures found there listed in `signoff/pending`. The CPU seconds of each
+bench in the run started at 21:56, summed over its runs as `make cpu` prints them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|
-| loop | 3 | 2,371 | 2,075 | 3,096 | 7,543 |
-| core | 21 | 347 | 325 | 425 | 1,097 |
-| modes | 3 | 325 | 254 | 380 | 958 |
-| pfdcp | 3 | 267 | 259 | 283 | 809 |
-| vwin | 18 | 266 | 261 | 253 | 780 |
-| tuning | 3 | 176 | 164 | 212 | 551 |
-| model | 3 | 147 | 155 | 193 | 495 |
-| halfrate | 21 | 37 | 37 | 37 | 111 |
-| logic | 1 | 15 | | | 15 |
-| drawn (`signoff/qvco.toml`) | 3 | 45 | 42 | 52 | 138 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | 467 |
+| loop | 3 | 2,249 | 1,747 | 2,510 | 6,506 |
+| core | 21 | 417 | 372 | 482 | 1,271 |
+| pfdcp | 3 | 288 | 280 | 302 | 870 |
+| vwin | 18 | 273 | 220 | 240 | 734 |
+| modes | 3 | 243 | 196 | 287 | 726 |
+| tuning | 3 | 212 | 218 | 245 | 675 |
+| model | 3 | 170 | 164 | 191 | 524 |
+| flow | 1 | 511 | | | 511 |
+| halfrate | 21 | 41 | 41 | 45 | 126 |
+| logic | 1 | 16 | | | 16 |
+| drawn (`signoff/qvco.toml`) | 3 | 31 | 28 | 36 | 95 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | 397 |
 | fault_override_holdoff (logic bench) | 1 | | | | 13 |
-| fault_search_compare (logic bench) | 1 | | | | 5 |
-| fault_mode_select (drawn bench at three corners) | 3 | | | | 142 |
-| total | 87 | | | | 13,124 |
+| fault_search_compare (logic bench) | 1 | | | | 4 |
+| fault_mode_select (drawn bench at three corners) | 3 | | | | 100 |
+| total | 86 | | | | 12,567 |
 
-The whole `signoff run` processes took 13,143 s of user and 66 s of system CPU. The levers taken since
-the run started at 13:59 (a longer maximum step in the settling run, earlier stops, fewer steps a
-cycle in the core bench, a looser Newton tolerance in the ten-cycle runs) and the 30 devices that the
-drain-switched enables removed from the clock generator took about 1,900 s off the benches that ran then, and the new modes bench added 958 s (`doc/loop.md`, Levers for the CPU budget).
-The CPU seconds of the same decks vary by up to about 40 % between runs an hour apart on this machine
-(`doc/loop.md`, Runs at once). The benches hold ngspice to one run a core across every bench that
-signoff runs at once; NQ_SLOTS sets another count.
+The whole `signoff run` processes took 12,653 s of user and system CPU, 86 s more than the benches and
+faults themselves. The ten-cycle runs and the modes bench now use ngspice's KLU solver, which took 10
+to 12 % off them on the same points (`doc/loop.md`, Levers for the CPU budget), and the ten-cycle runs
+took 4,176 s against 5,552 s in the run started at 18:46; the new flow bench added 511 s. The CPU
+seconds of the same decks vary by up to about 40 % between runs an hour apart on this machine
+(`doc/loop.md`, Runs at once), so a run near the limit can fall on either side of it. The benches hold
+ngspice to one run a core across every bench that signoff runs at once; NQ_SLOTS sets another count.
 
 ## Getting started
 
@@ -120,7 +121,7 @@ run, prints the open items of `signoff/pending`, and ends with each configuratio
 | Target | What it does |
 |---|---|
 | `make loop CORNER=tt MODE=full` | the loop bench at one corner (tt, ss or ff) in full or half mode |
-| `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop, modes (enables and mode changes while the clock runs) |
+| `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop, modes (enables, a band change and mode changes while the clock runs) |
 | `make model CORNER=tt` | the model bench at one corner (block fits, bandwidth, peaking, lock time), then the logic bench |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus, around the model |
 | `make logic-sweep` | lock from reset over 5.62 to 5.90 GHz and each band's hold point, model at tt |
@@ -151,7 +152,8 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
-| modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, full to half and half to full |
+| modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt), full to half and half to full |
+| flow | none (RTL) | setup_slack_ns, hold_slack_ns, violations, area_um2, cells | the controller through the kit's OpenROAD flow, timed at slow and fast with a 5 % derate, KLayout DRC (`doc/flow.md`) |
 | drawn | qvco, its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
