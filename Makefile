@@ -33,7 +33,7 @@ define watched
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: help loop bench model logic logic-sweep flow crossed drift test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model logic logic-sweep flow crossed drift layout test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
@@ -44,6 +44,7 @@ help:
 	@echo "make flow      controller through the OpenROAD flow, slack at slow and fast, violations"
 	@echo "make crossed   the short benches at the crossed corners, summary in build/crossed/summary.md"
 	@echo "make drift     frequency drift over -40 to 105 C and supply pushing at the lock points"
+	@echo "make layout    draws the quadrature core in Magic into build/layout/qvco.gds and prints its area"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
 
 check-corner:
@@ -104,6 +105,20 @@ drift:
 	@mkdir -p build/drift; \
 	NQ_JOBS=1 signoff sim $(CROSSED) drift --corner tt,ss,ff -j $(CROSSED_JOBS) \
 		--out build/drift/signoff 2>&1 | tee build/drift/drift.log
+
+# The drawn core is checked against its schematic without the estimated wire loads, because the
+# layout carries its own wiring.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
+
+layout:
+	@rm -rf build/layout; mkdir -p build/layout
+	cd build/layout && QVCO_OUT=$(CURDIR)/build/layout/qvco.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/qvco.tcl > magic.log 2>&1 \
+		|| { tail -n 20 magic.log; exit 1; }
+	@grep "^qvco area" build/layout/magic.log
+	$(PYTHON_KLAYOUT) layout/extblock.py build/layout/qvco.gds
+	grep -v "^C" cells/qvco.spice > build/layout/qvco.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests
