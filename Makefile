@@ -107,18 +107,20 @@ drift:
 		--out build/drift/signoff 2>&1 | tee build/drift/drift.log
 
 # The drawn core is checked against its schematic without the estimated wire loads, because the
-# layout carries its own wiring.
+# layout carries its own wiring. The benches simulate Magic's extraction with each device's fingers
+# merged, as the schematic writes them.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
 
 layout:
 	@rm -rf build/layout; mkdir -p build/layout
-	cd build/layout && QVCO_OUT=$(CURDIR)/build/layout/qvco.gds \
+	cd build/layout && QVCO_OUT=$(CURDIR)/build/layout/qvco.gds QVCO_EXTRACT=magic.spice \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/qvco.tcl > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; exit 1; }
 	@grep "^qvco area" build/layout/magic.log
 	$(PYTHON_KLAYOUT) layout/extblock.py build/layout/qvco.gds
 	grep -v "^C" cells/qvco.spice > build/layout/qvco.spice
+	$(PYTHON) layout/merge.py build/layout/magic.spice build/layout/qvco_extracted.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests

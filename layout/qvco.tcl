@@ -201,7 +201,9 @@ set row_mos [concat [half_mos I 0] $centre_mos [reversed [half_mos Q 0]]]
 set row_passive [concat [half_passive I] $centre_passive [reversed [half_passive Q]]]
 
 # channel tracks, the mirrored nets side by side
-set nets {vss vdd en vbn tdI tdQ tailI tailQ sIp sQp sIn sQn ip qp in qn vctrl vgv gIbp gQbp gIbn gQbn}
+# A DC track lies between the I and Q tank tracks, so the tanks couple to each other only through
+# the devices.
+set nets {en vbn tdI tdQ tailI tailQ sIp sQp sIn sQn vss ip in vdd qp qn vctrl vgv gIbp gQbp gIbn gQbn}
 foreach bit {0 1 2 3} { lappend nets b$bit bb$bit }
 foreach bit {0 1 2 3} { lappend nets xI${bit}p xQ${bit}p xI${bit}n xQ${bit}n }
 set ychannel 0.0
@@ -277,13 +279,14 @@ foreach item $exits {
     }
 }
 
-# bring the coil ports out to the cell's edges
+# run the tank tracks from edge to edge
+# Every tank node then carries the same length of track, and the coil ports sit at the cell's edges,
+# the I coil on the left and the Q coil on the right.
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 set bx1 [expr {$bx1 - 1.0}]
 set bx2 [expr {$bx2 + 1.0}]
-foreach net {ip in} { dict set span $net [list $bx1 [lindex [dict get $span $net] 1]] }
-foreach net {qp qn} { dict set span $net [list [lindex [dict get $span $net] 0] $bx2] }
+foreach net {ip in qp qn} { dict set span $net [list $bx1 $bx2] }
 
 foreach net $nets {
     lassign [dict get $span $net] left right
@@ -311,10 +314,19 @@ foreach net $ports {
     incr number
 }
 
-# report the area and write the GDS
+# report the area
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "qvco area: %.1f um x %.1f um = %.0f um2" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] \
     [expr {($bx2 - $bx1) * ($by2 - $by1)}]]
+
+# extract the core for the netlist that the benches simulate
+# The extraction must come before the GDS, because Magic drops the rppd devices from an
+# extraction made after a GDS write.
+extract all
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o $::env(QVCO_EXTRACT)
 gds write $out
 quit -noprompt

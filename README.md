@@ -128,6 +128,7 @@ run, prints the open items of `signoff/pending`, and ends with each configuratio
 | `make flow` | the controller through the kit's OpenROAD flow into `build/flow/`: setup and hold slack at slow and fast with a 5 % derate, violations, area and cells |
 | `make crossed` | the short benches at the crossed corners, outside CI, with a summary in `build/crossed/summary.md` (`doc/corners.md`) |
 | `make drift` | the oscillator's drift from -40 to 105 C and its supply pushing at each corner's lock point, outside CI (`doc/corners.md`) |
+| `make layout` | the quadrature core drawn in Magic from `layout/qvco.tcl` into `build/layout/qvco.gds`, with its area (`doc/layout.md`) |
 | `make unit` | the unit tests of the measurements, the loop model and the model's runs (pytest) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, timed, its output kept in `build/` |
 | `make cpu` | the CPU seconds of each bench by corner, and of the whole run, from the last `make signoff` |
