@@ -201,9 +201,11 @@ set row_mos [concat [half_mos I 0] $centre_mos [reversed [half_mos Q 0]]]
 set row_passive [concat [half_passive I] $centre_passive [reversed [half_passive Q]]]
 
 # channel tracks, the mirrored nets side by side
-# A DC track lies between the I and Q tank tracks, so the tanks couple to each other only through
-# the devices.
-set nets {en vbn tdI tdQ tailI tailQ sIp sQp sIn sQn vss ip in vdd qp qn vctrl vgv gIbp gQbp gIbn gQbn}
+# The four tank nodes are equivalent in a quadrature oscillator, so each tank track has one tank
+# neighbour and one vss track, and all of them run from edge to edge. The vss track between the
+# tanks keeps them from coupling except through the devices, and the outer two (shields) keep the
+# tanks off vctrl and the bias.
+set nets {en tdI vbn tdQ tailI tailQ sIp sQp sIn sQn vdd shield1 ip in vss qn qp shield2 vctrl vgv gIbp gQbp gIbn gQbn}
 foreach bit {0 1 2 3} { lappend nets b$bit bb$bit }
 foreach bit {0 1 2 3} { lappend nets xI${bit}p xQ${bit}p xI${bit}n xQ${bit}n }
 set ychannel 0.0
@@ -253,14 +255,14 @@ foreach device $row_passive {
     }
 }
 
-# tie the substrate under the transistor row to vss at both ends
+# tie the substrate under the transistor row to vss at both ends, and the shields with it
 set ytap [expr {$ybottom - 0.4}]
 rect psd 0.0 [expr {$ytap - 0.27}] $xmos [expr {$ytap + 0.27}]
 rect psc 0.1 [expr {$ytap - 0.15}] [expr {$xmos - 0.1}] [expr {$ytap + 0.15}]
 rect metal1 0.0 [expr {$ytap - 0.25}] $xmos [expr {$ytap + 0.25}]
 foreach xend [list 0.5 [expr {$xmos - 0.5}]] {
     foreach layer {via1 via2 via3} { via $layer $xend $ytap }
-    exit_to vss $xend $ytap metal4
+    foreach net {vss shield1 shield2} { exit_to $net $xend $ytap metal4 }
 }
 
 # draw the verticals and the tracks
@@ -279,14 +281,14 @@ foreach item $exits {
     }
 }
 
-# run the tank tracks from edge to edge
+# run the tank tracks and the vss tracks from edge to edge
 # Every tank node then carries the same length of track, and the coil ports sit at the cell's edges,
 # the I coil on the left and the Q coil on the right.
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 set bx1 [expr {$bx1 - 1.0}]
 set bx2 [expr {$bx2 + 1.0}]
-foreach net {ip in qp qn} { dict set span $net [list $bx1 $bx2] }
+foreach net {ip in qp qn vss shield1 shield2} { dict set span $net [list $bx1 $bx2] }
 
 foreach net $nets {
     lassign [dict get $span $net] left right
