@@ -109,6 +109,7 @@ drift:
 # The drawn core is checked against its schematic without the estimated wire loads, because the
 # layout carries its own wiring. The benches simulate Magic's extraction with each device's fingers
 # merged, as the schematic writes them.
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
 
