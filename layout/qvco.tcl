@@ -204,8 +204,9 @@ set row_passive [concat [half_passive I] $centre_passive [reversed [half_passive
 # The four tank nodes are equivalent in a quadrature oscillator, so each tank track has one tank
 # neighbour and one vss track, and all of them run from edge to edge. The vss track between the
 # tanks keeps them from coupling except through the devices, and the outer two (shields) keep the
-# tanks off vctrl and the bias.
-set nets {en tdI vbn tdQ tailI tailQ sIp sQp sIn sQn vdd shield1 ip in vss qn qp shield2 vctrl vgv gIbp gQbp gIbn gQbn}
+# tanks off vctrl and the bias. Two empty tracks on each side of a tank track take its coupling
+# along the 570 um of track from 71 to 23 fF.
+set nets {en tdI vbn tdQ tailI tailQ sIp sQp sIn sQn vdd shield1 {} {} ip {} {} in {} {} vss {} {} qn {} {} qp {} {} shield2 vctrl vgv gIbp gQbp gIbn gQbn}
 foreach bit {0 1 2 3} { lappend nets b$bit bb$bit }
 foreach bit {0 1 2 3} { lappend nets xI${bit}p xQ${bit}p xI${bit}n xQ${bit}n }
 set ychannel 0.0
@@ -291,6 +292,7 @@ set bx2 [expr {$bx2 + 1.0}]
 foreach net {ip in qp qn vss shield1 shield2} { dict set span $net [list $bx1 $bx2] }
 
 foreach net $nets {
+    if {$net eq ""} continue
     lassign [dict get $span $net] left right
     set yt [dict get $track $net]
     set left [expr {$left == $bx1 ? $left : $left - 0.2}]
