@@ -2,8 +2,8 @@
 
 # The floorplan is two rows around one routing channel. Transistors sit below the channel with
 # their exits on Metal4, capacitors and resistors above it with their exits on Metal2, and every
-# net runs as one Metal3 track in the channel. The I half is on the left and the Q half is its
-# mirror image on the right, so both tanks see the same wiring and the same gradients.
+# net runs as one Metal3 track in the channel. The I half is on the left, and the Q half repeats
+# it in mirrored order on the right, so both tanks see the same devices at the same distances.
 
 set out $::env(QVCO_OUT)
 set grid 0.005
@@ -36,7 +36,8 @@ load qvco -silent
 box 0 0 0 0
 
 # draw one MOS with drain and source combs on Metal2 and exits on Metal4
-# Returns the footprint width. Fingers are the generator's; straps are drawn here.
+# The generator draws the fingers unconnected, so the combs join them. The footprint width is
+# returned.
 proc mos {name type x ytop wf l nf drain gate source} {
     set pmos [expr {$type eq "sg13_lv_pmos"}]
     set p [expr {0.38 + $l}]
@@ -94,9 +95,8 @@ proc mim {name x ybottom w l top bottom} {
     set y [expr {$ybottom + 4.0}]
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     magic::gencell sg13g2::cap_cmim $name w $w l $l lmax 40
-    set xt [expr {$x + 0.6 + $w / 2.0 + 0.3}]
+    set xt [expr {$x + [mim_top $w]}]
     set xb [expr {$x + 0.5}]
-    if {$xt < $xb + 1.9} { set xt [expr {$xb + 1.9}] }
 
     # top plate
     rect metal6 [expr {$xt - 0.82}] [expr {$y - 3.7}] [expr {$xt + 0.82}] [expr {$y + 1.0 + 1.64}]
@@ -108,8 +108,11 @@ proc mim {name x ybottom w l top bottom} {
     rect metal5 [expr {$xb - 0.3}] [expr {$y - 1.2}] [expr {$xb + 0.3}] [expr {$y + 0.1}]
     foreach layer {via4 via3 via2} { via $layer $xb [expr {$y - 0.8}] }
     exit_to $bottom $xb [expr {$y - 0.8}] metal2
-    return [expr {max($w + 1.2, $xt + 0.82 - $x) + 1.0}]
+    return [mim_width $w]
 }
+
+proc mim_top {w} { return [expr {max(0.9 + $w / 2.0, 2.4)}] }
+proc mim_width {w} { return [expr {max($w + 1.2, [mim_top $w] + 0.82) + 1.0}] }
 
 # draw one rppd bar above the channel with both ends brought down on Metal2
 proc res {name x ybottom l first second} {
@@ -125,9 +128,10 @@ proc res {name x ybottom l first second} {
 }
 
 # transistor row, I half from the left edge to the centre
-# Each pair and its coupling devices are split in two and placed ABBA, so the p and n sides of a
-# tank share one centroid.
-proc half_mos {t o} {
+# The tail devices, which carry no tank wiring, sit at the outer end, and the varactors sit next to
+# the bias ladder at the centre. Each pair and its coupling devices are split in two and placed
+# ABBA, so the p and n sides of a tank share one centroid.
+proc half_mos {t} {
     set q [expr {$t eq "Q"}]
     set cp [expr {$q ? "in" : "qp"}]
     set cn [expr {$q ? "ip" : "qn"}]
@@ -193,12 +197,9 @@ foreach bit {0 1 2 3} {
 }
 lappend centre_passive [list res Rl1 10 vdd vgv] [list res Rl2 27.5 vgv vss]
 
-# Mirror the Q half by reversing its order, so every Q device sits as far right of the centre
-# as its I device sits left of it.
-proc reversed {items} { return [lreverse $items] }
-
-set row_mos [concat [half_mos I 0] $centre_mos [reversed [half_mos Q 0]]]
-set row_passive [concat [half_passive I] $centre_passive [reversed [half_passive Q]]]
+# mirror the Q half by reversing its order
+set row_mos [concat [half_mos I] $centre_mos [lreverse [half_mos Q]]]
+set row_passive [concat [half_passive I] $centre_passive [lreverse [half_passive Q]]]
 
 # channel tracks, the mirrored nets side by side
 # The four tank nodes are equivalent in a quadrature oscillator, so each tank track has one tank
@@ -230,19 +231,10 @@ foreach device $row_mos {
 set xmos $x
 
 # place the passive row above the channel, centred on the transistor row
-set widths 0.0
-set x 0.0
-foreach device $row_passive { set widths [expr {$widths + 4.0}] }
-set x [expr {$xmos / 2.0}]
 set total 0.0
 foreach device $row_passive {
-    lassign $device kind name
-    if {$kind eq "mim"} {
-        lassign $device kind name w l top bottom
-        set total [expr {$total + max($w + 1.2, $w / 2.0 + 0.6 + 0.3 + 0.82) + 1.0}]
-    } else {
-        set total [expr {$total + 2.2}]
-    }
+    lassign $device kind name w
+    set total [expr {$total + ($kind eq "mim" ? [mim_width $w] : 2.2)}]
 }
 set x [expr {($xmos - $total) / 2.0}]
 foreach device $row_passive {
