@@ -2,8 +2,8 @@
 
 # The floorplan is two rows around one routing channel. Transistors sit below the channel with
 # their exits on Metal4, capacitors and resistors above it with their exits on Metal2, and every
-# net runs as one Metal3 track in the channel. The I half is on the left, and the Q half repeats
-# it in mirrored order on the right, so both tanks see the same devices at the same distances.
+# net runs as one Metal3 track in the channel. The I half is on the left and the Q half is its
+# mirror image on the right, so both tanks see the same devices at the same distances.
 
 set out $::env(QVCO_OUT)
 set grid 0.005
@@ -15,9 +15,29 @@ proc snap {value} {
     return [expr {round($value / $grid) * $grid}]
 }
 
+# Device procedures draw in their own frame: x from the device's origin, mirrored when the
+# direction is -1.
+set frame {0.0 1}
+proc fx {x} {
+    global frame
+    lassign $frame origin direction
+    return [expr {$origin + $direction * $x}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    set a [fx $x1]
+    set b [fx $x2]
+    box [snap [expr {min($a, $b)}]]um [snap $y1]um [snap [expr {max($a, $b)}]]um [snap $y2]um
     paint $layer
+}
+
+# place a generated device whose own cell is width wide at local x
+proc place {x y width} {
+    global frame
+    set a [fx $x]
+    set b [fx [expr {$x + $width}]]
+    set left [snap [expr {min($a, $b)}]]
+    box ${left}um [snap $y]um ${left}um [snap $y]um
 }
 
 proc via {layer x y} {
@@ -29,7 +49,7 @@ proc via {layer x y} {
 set exits {}
 proc exit_to {net x y layer} {
     global exits
-    lappend exits [list $net [snap $x] [snap $y] $layer]
+    lappend exits [list $net [snap [fx $x]] [snap $y] $layer]
 }
 
 load qvco -silent
@@ -38,12 +58,15 @@ box 0 0 0 0
 # draw one MOS with drain and source combs on Metal2 and exits on Metal4
 # The generator draws the fingers unconnected, so the combs join them. The footprint width is
 # returned.
-proc mos {name type x ytop wf l nf drain gate source} {
+proc mos {name type origin direction ytop wf l nf drain gate source} {
+    global frame
+    set frame [list $origin $direction]
+    set x 0.0
     set pmos [expr {$type eq "sg13_lv_pmos"}]
     set p [expr {0.38 + $l}]
     set height [expr {$wf + 1.05}]
     set y [expr {$ytop - $height}]
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    place $x $y [expr {$pmos ? 1.43 : $nf * $p + 0.3}]
     magic::gencell sg13g2::$type $name w $wf l $l nf $nf guard 0 conn_gates 1 \
         topc 1 botc 0 viagate 0 full_metal 1
     set ox [expr {$pmos ? $x + 0.31 : $x}]
@@ -86,14 +109,18 @@ proc mos {name type x ytop wf l nf drain gate source} {
         via via1 $xs [expr {$y - 1.05}]
         rect metal2 [expr {$xs - 0.1}] [expr {$y - 1.25}] [expr {$xs + 0.1}] [expr {$oy - 0.4}]
     }
+    set frame {0.0 1}
     return [expr {max($xd + 0.6, $xlast + 0.3) - $x + 1.4}]
 }
 
 # draw one MIM capacitor above the channel with both plates brought down to Metal2
 # The top plate leaves on TopMetal1 below the capacitor, because TopVia1 must not sit on the MIM.
-proc mim {name x ybottom w l top bottom} {
+proc mim {name origin direction ybottom w l top bottom} {
+    global frame
+    set frame [list $origin $direction]
+    set x 0.0
     set y [expr {$ybottom + 4.0}]
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    place $x $y [expr {$w + 1.2}]
     magic::gencell sg13g2::cap_cmim $name w $w l $l lmax 40
     set xt [expr {$x + [mim_top $w]}]
     set xb [expr {$x + 0.5}]
@@ -108,6 +135,7 @@ proc mim {name x ybottom w l top bottom} {
     rect metal5 [expr {$xb - 0.3}] [expr {$y - 1.2}] [expr {$xb + 0.3}] [expr {$y + 0.1}]
     foreach layer {via4 via3 via2} { via $layer $xb [expr {$y - 0.8}] }
     exit_to $bottom $xb [expr {$y - 0.8}] metal2
+    set frame {0.0 1}
     return [mim_width $w]
 }
 
@@ -115,15 +143,19 @@ proc mim_top {w} { return [expr {max(0.9 + $w / 2.0, 2.4)}] }
 proc mim_width {w} { return [expr {max($w + 1.2, [mim_top $w] + 0.82) + 1.0}] }
 
 # draw one rppd bar above the channel with both ends brought down on Metal2
-proc res {name x ybottom l first second} {
+proc res {name origin direction ybottom l first second} {
+    global frame
+    set frame [list $origin $direction]
+    set x 0.0
     set y [expr {$ybottom + 1.0}]
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    place $x $y 0.5
     magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
     exit_to $first [expr {$x + 0.25}] [expr {$y + 0.19}] metal2
     set xr [expr {$x + 1.25}]
     set yr [expr {$y + $l + 0.67}]
     rect metal2 [expr {$x + 0.07}] [expr {$y + $l + 0.485}] [expr {$xr + 0.2}] [expr {$y + $l + 0.855}]
     exit_to $second $xr $yr metal2
+    set frame {0.0 1}
     return 2.2
 }
 
@@ -197,10 +229,6 @@ foreach bit {0 1 2 3} {
 }
 lappend centre_passive [list res Rl1 10 vdd vgv] [list res Rl2 27.5 vgv vss]
 
-# mirror the Q half by reversing its order
-set row_mos [concat [half_mos I] $centre_mos [lreverse [half_mos Q]]]
-set row_passive [concat [half_passive I] $centre_passive [lreverse [half_passive Q]]]
-
 # channel tracks, the mirrored nets side by side
 # The four tank nodes are equivalent in a quadrature oscillator, so each tank track has one tank
 # neighbour and one vss track, and all of them run from edge to edge. The vss track between the
@@ -220,33 +248,56 @@ foreach net $nets {
 set ytop [expr {$ychannel + 0.6 + $index * $pitch + 0.2}]
 
 # place the transistor row, tops aligned below the channel
-set x 2.0
-set ybottom 0.0
-foreach device $row_mos {
-    lassign $device name type wf l nf drain gate source
-    set width [mos $name $type $x [expr {$ychannel - 0.3}] $wf $l $nf $drain $gate $source]
-    set ybottom [expr {min($ybottom, $ychannel - 0.3 - $wf - 2.0)}]
-    set x [expr {$x + $width}]
+# The Q half is drawn mirrored from the right edge, so that it is the I half's mirror image about
+# the centre.
+proc place_row {devices origin direction} {
+    global ychannel ybottom
+    set x $origin
+    foreach device $devices {
+        lassign $device name type wf l nf drain gate source
+        set width [mos $name $type $x $direction [expr {$ychannel - 0.3}] $wf $l $nf $drain $gate $source]
+        set ybottom [expr {min($ybottom, $ychannel - 0.3 - $wf - 2.0)}]
+        set x [expr {$x + $direction * $width}]
+    }
+    return [expr {abs($x - $origin)}]
 }
-set xmos $x
+set ybottom 0.0
+set half [place_row [half_mos I] 2.0 1]
+set centre [place_row $centre_mos [expr {3.0 + $half}] 1]
+place_row [half_mos Q] [expr {2.0 + 2 * $half + $centre}] -1
+set xmos [expr {4.0 + 2 * $half + $centre}]
 
 # place the passive row above the channel, centred on the transistor row
-set total 0.0
-foreach device $row_passive {
-    lassign $device kind name w
-    set total [expr {$total + ($kind eq "mim" ? [mim_width $w] : 2.2)}]
-}
-set x [expr {($xmos - $total) / 2.0}]
-foreach device $row_passive {
-    lassign $device kind name
-    if {$kind eq "mim"} {
-        lassign $device kind name w l top bottom
-        set x [expr {$x + [mim $name $x $ytop $w $l $top $bottom]}]
-    } else {
-        lassign $device kind name l first second
-        set x [expr {$x + [res $name $x $ytop $l $first $second]}]
+proc place_passive {devices origin direction} {
+    global ytop
+    set x $origin
+    foreach device $devices {
+        lassign $device kind name
+        if {$kind eq "mim"} {
+            lassign $device kind name w l top bottom
+            set width [mim $name $x $direction $ytop $w $l $top $bottom]
+        } else {
+            lassign $device kind name l first second
+            set width [res $name $x $direction $ytop $l $first $second]
+        }
+        set x [expr {$x + $direction * $width}]
     }
+    return [expr {abs($x - $origin)}]
 }
+proc passive_width {devices} {
+    set total 0.0
+    foreach device $devices {
+        lassign $device kind name w
+        set total [expr {$total + ($kind eq "mim" ? [mim_width $w] : 2.2)}]
+    }
+    return $total
+}
+set half [passive_width [half_passive I]]
+set centre [passive_width $centre_passive]
+set start [expr {($xmos - 2 * $half - $centre) / 2.0}]
+place_passive [half_passive I] $start 1
+place_passive $centre_passive [expr {$start + $half}] 1
+place_passive [half_passive Q] [expr {$start + 2 * $half + $centre}] -1
 
 # tie the substrate under the transistor row to vss at both ends, and the shields with it
 set ytap [expr {$ybottom - 0.4}]
