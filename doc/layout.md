@@ -27,9 +27,8 @@ the three leaves on Metal4 to its track. Capacitors and resistors leave on Metal
 never meet on one layer. A MIM top plate leaves on TopMetal1 below the capacitor, because TopVia1
 must not sit on the MIM.
 
-The I half is on the left and the Q half on the right, in mirrored order about the centre, where the
-bank inverters and the varactor bias ladder are placed. Each device keeps its own orientation, so the
-two halves differ by the device-internal offset of about 1 um. In each half the cross-coupled pair
+The I half is on the left and the Q half is its mirror image on the right, device by device and
+strap by strap. The bank inverters and the varactor bias ladder sit at the centre. In each half the cross-coupled pair
 and the coupling devices are split in two and placed ABBA (McIp, MxIp, MxIn, McIn, McIn, MxIn, MxIp,
 McIp), so that the p and n sides of a tank share one centroid and a linear gradient along the row
 cancels between them. A gradient along the row still shifts the I half against the Q half, because
@@ -58,8 +57,8 @@ these changes:
   resistor's two ends.
 
 Each tank node carries 142 to 144 fF of wiring capacitance in this extraction, of which 22.5 fF
-couples to the other node of its tank and about 61 fF to vss (the schematic estimates 10 fF). The
-coupling between the I and Q tank nodes is at most 1.7 fF a pair.
+couples to the other node of its tank and 59 to 63 fF to vss (the schematic estimates 10 fF). The
+coupling between the I and Q tank nodes is 1.5 to 1.7 fF a pair.
 
 ## Results
 
@@ -69,18 +68,18 @@ over eight cycles at the bench's vctrl of 0.60 V.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
-| drawn_iq, band 0 (deg) | 90.08 | 90.06 | 90.04 |
-| drawn_iq, band 15 (deg) | 89.70 | 89.71 | 89.68 |
-| frequency, band 0 (GHz) | 5.870 | 5.753 | 5.971 |
-| frequency, band 15 (GHz) | 5.268 | 5.126 | 5.413 |
-| drawn bench cpu_s | 55.1 | 52.5 | 65.6 |
+| drawn_iq, band 0 (deg) | 90.09 | 90.14 | 90.13 |
+| drawn_iq, band 15 (deg) | 90.07 | 90.06 | 90.09 |
+| frequency, band 0 (GHz) | 5.869 | 5.752 | 5.970 |
+| frequency, band 15 (GHz) | 5.267 | 5.125 | 5.411 |
+| drawn bench cpu_s | 56.9 | 52.0 | 66.8 |
 
 | Check | Result |
 |---|---|
-| area | 59,340 um2 (571.5 um x 103.6 um) |
+| area | 59,548 um2 (figure qvco.area_um2; Magic's bounding box is 573.5 um x 103.6 um) |
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (netgen) | match, 113 devices and 46 nets in each |
-| wiring capacitance | 1,844 fF (figure qvco.wiring_fF) |
+| wiring capacitance | 1,850 fF (figure qvco.wiring_fF) |
 | fault_mode_select | caught by LVS |
 
 The core bench's schematic figures are in the quadrature core note. The schematic's drawn_iq item read
@@ -90,7 +89,7 @@ The core bench's schematic figures are in the quadrature core note. The schemati
 Note that the extracted core runs lower than the schematic, because of its wiring capacitance. Its
 coverage of 5.62 to 5.90 GHz over the vctrl window was not checked, the bands were not re-centred on
 it, and the loop benches still simulate the schematic core (`signoff/nelquad.toml`). The drawn bench
-takes 173 CPU seconds over the three corners, against 95 on the schematic in the clean-clone run
+takes 176 CPU seconds over the three corners, against 95 on the schematic in the clean-clone run
 started at 21:56, and the fault, now an LVS run after `make layout`, about 26 (it ran the drawn bench
 before). `make layout` takes about 14 CPU seconds.
 
@@ -116,3 +115,4 @@ mismatch on the extracted core, and the loop benches with the extracted core.
 | Band 0 read 90.87 deg at tt (scratch `signoff sim` run of the drawn bench) | the tank tracks spanned only their own devices and in lay next to qp: 170 to 226 fF a tank node and 19 fF from in to qp | tank tracks from edge to edge with vss between the tanks: 90.61 deg |
 | Band 0 still read 90.56 deg at tt | the four tank nodes had different neighbours (vss, vctrl, vdd), and 22 rppd bodies were left as floating nodes | vss shields on both sides of the tank pairs, and the body capacitance split between the resistor's ends: 90.33 deg |
 | Band 0 ran at 5.61 GHz at tt (scratch `signoff sim` run and the sign-off run before the fix), under the 5.90 GHz that the range needs | 227 fF of wiring on each tank node, 71 fF of it to the other node of the tank over 570 um of adjacent tracks | two empty tracks on each side of a tank track: 143 fF a node, 5.87 GHz |
+| Band 15 read 89.70 deg and band 0 90.08 deg at tt, ss and ff within 0.03 deg (sign-off run before the fix) | the Q half repeated the I half in mirrored order, but every device kept its gate exit on its left, so the Q devices sat about 1 um off the mirror image of the I devices and their exits met the tracks in another order | the Q half drawn mirrored, strap by strap: 90.09 and 90.07 deg at tt (scratch `signoff sim` run of the drawn bench) |
