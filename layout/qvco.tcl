@@ -56,8 +56,8 @@ load qvco -silent
 box 0 0 0 0
 
 # draw one MOS with drain and source combs on Metal2 and exits on Metal4
-# The generator draws the fingers unconnected, so the combs join them. The footprint width is
-# returned.
+# The generator draws the fingers unconnected, so the combs join them. The gate leaves at the
+# frame's start, away from the centre. The footprint width is returned.
 proc mos {name type origin direction ytop wf l nf drain gate source} {
     global frame
     set frame [list $origin $direction]
@@ -89,7 +89,7 @@ proc mos {name type origin direction ytop wf l nf drain gate source} {
     rect metal2 [expr {$ox + 0.05}] [expr {$oy + $wf + 0.7}] [expr {$xd + 0.2}] [expr {$oy + $wf + 1.1}]
     rect metal2 [expr {$xs - 0.2}] [expr {$oy - 0.7}] [expr {max($xs + 0.2, $xlast - $p + 0.1)}] [expr {$oy - 0.3}]
 
-    # gate strip out to the left
+    # gate strip out to the frame's start
     set xg [expr {$ox - 0.8}]
     set yg [expr {$oy + $wf + 0.4}]
     rect metal1 [expr {$xg - 0.2}] [expr {$oy + $wf + 0.32}] [expr {$ox + 0.3}] [expr {$oy + $wf + 0.48}]

@@ -2,8 +2,8 @@
 
 The quadrature core is drawn by one Magic Tcl script, `layout/qvco.tcl`, from the kit's Magic device
 generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd). Every device of `cells/qvco.spice` is drawn at
-its schematic size, and the coils stay pi models outside the cell (`cells/coil.spice`). `make layout`
-runs the script in Magic in batch mode and writes `build/layout/`:
+its schematic size, and the coils stay pi models outside the cell (`cells/coil.spice`). You build it
+with `make layout`, which runs the script in Magic in batch mode and writes `build/layout/`:
 
 | File | Contents |
 |---|---|
@@ -22,15 +22,15 @@ runs the script in Magic in batch mode and writes `build/layout/`:
 The core is two rows around one routing channel. The transistors sit below the channel, the MIM
 capacitors and rppd resistors above it, and every net runs as one Metal3 track (0.4 um wide, 0.8 um
 pitch) in the channel. A transistor has its drain fingers strapped on Metal2 above the device, its
-source fingers on Metal2 below it and its gate strip brought out to the left on Metal1, and each of
-the three leaves on Metal4 to its track. Capacitors and resistors leave on Metal2, so the two rows
+source fingers on Metal2 below it and its gate strip brought out on Metal1 to the side away from the
+centre, and each of the three leaves on Metal4 to its track. Capacitors and resistors leave on Metal2, so the two rows
 never meet on one layer. A MIM top plate leaves on TopMetal1 below the capacitor, because TopVia1
 must not sit on the MIM.
 
 The I half is on the left and the Q half is its mirror image on the right, device by device and
-strap by strap. The bank inverters and the varactor bias ladder sit at the centre. In each half the cross-coupled pair
-and the coupling devices are split in two and placed ABBA (McIp, MxIp, MxIn, McIn, McIn, MxIn, MxIp,
-McIp), so that the p and n sides of a tank share one centroid and a linear gradient along the row
+strap by strap. The bank inverters and the varactor bias ladder sit at the centre. In each half the
+cross-coupled pair and the coupling devices are split in two and placed ABBA (McIp, MxIp, MxIn, McIn,
+McIn, MxIn, MxIp, McIp), so that the p and n sides of a tank share one centroid and a linear gradient along the row
 cancels between them. A gradient along the row still shifts the I half against the Q half, because
 the halves sit on opposite sides of the centre.
 
