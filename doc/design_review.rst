@@ -180,10 +180,11 @@ waveforms of a sign-off run.
    * - R14
      - Once the core is drawn, a slip planted in the schematic alone no longer reaches a simulation.
      - medium
-     - fault_mode_select puts the inverted coupling on the I tank. It is caught by drawn_iq's
-       schematic item at tt, ss and ff (270 deg). The same slip goes into the layout script when
-       the core is drawn.
-     - Faults group of ``signoff/qvco.toml``. Pending: the layout half.
+     - fault_mode_select puts the inverted coupling on the I tank in the schematic and in the
+       layout script alike, so LVS matches and drawn_iq on the extracted core catches it at tt, ss
+       and ff (270 deg). fault_coupling_wire leaves one coupling gate without its wire and fails
+       LVS.
+     - Faults group of ``signoff/qvco.toml``.
    * - R15
      - The ten-cycle runs enable the pump half a reference cycle after the anchor, and the pump takes
        about four reference cycles to settle, so the step lands in its start-up transient.

@@ -80,7 +80,8 @@ over eight cycles at the bench's vctrl of 0.60 V.
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (netgen) | match, 113 devices and 46 nets in each |
 | wiring capacitance | 1,850 fF (figure qvco.wiring_fF) |
-| fault_mode_select | caught by LVS |
+| fault_mode_select | caught by drawn_iq on the extracted core (270.11 to 270.25 deg), LVS matching |
+| fault_coupling_wire | caught by LVS (49 devices in the layout against 48) |
 
 The core bench's schematic figures are in the quadrature core note. The schematic's drawn_iq item read
 89.9 to 90.0 deg at tt, ss and ff in the clean-clone run of `.ci/run` started at 21:56 on 21 December
@@ -90,12 +91,13 @@ Note that the extracted core runs lower than the schematic, because of its wirin
 coverage of 5.62 to 5.90 GHz over the vctrl window was not checked, the bands were not re-centred on
 it, and the loop benches still simulate the schematic core (`signoff/nelquad.toml`). The drawn bench
 takes 176 CPU seconds over the three corners, against 95 on the schematic in the clean-clone run
-started at 21:56, and the fault, now an LVS run after `make layout`, about 26 (it ran the drawn bench
-before). `make layout` takes about 14 CPU seconds.
+started at 21:56. `make layout` takes about 14 CPU seconds.
 
-The planted fault fault_mode_select slips the coupling gates in the schematic alone. `make layout`
-in the fault's copy then gives LVS a schematic that no longer matches the drawn core, so LVS catches
-it. The layout script does not carry the slip, so the extracted core's simulation does not see it.
+The planted fault fault_mode_select makes the same slip of the coupling gates in the schematic and in
+the layout script, so LVS still matches and only the extracted core's simulation catches it, where
+the core starts with Q leading I (270 deg). fault_coupling_wire leaves the gate of one half of McIp
+without its wire to the qp track, which LVS catches. Both ran in `signoff run signoff/qvco.toml --only
+faults` on 21 December 2026 and were caught.
 
 Not run: DRC density and antenna rules (signoff runs neither on this cell), resistance extraction,
 mismatch on the extracted core, and the loop benches with the extracted core.

@@ -501,10 +501,9 @@ these runs (`doc/loop.md`, Runs at once).
 ## Drawn core configuration
 
 The drawn core has its own sign-off configuration, signoff/qvco.toml. It includes the locked limits of
-the drawn core (one row, drawn_iq, 87 to 93 deg) and lists qvco with an empty layout until the layout
-script exists. Until then signoff only notes drc, lvs and pex, judges the row on the schematic as the
-item drawn_iq/schematic, and leaves drawn_iq itself open. The coil model is in the configuration's
-spice includes, because the kit has no inductor.
+the drawn core (one row, drawn_iq, 87 to 93 deg). `make layout` draws qvco from layout/qvco.tcl,
+and signoff checks its DRC and LVS and judges drawn_iq on the extracted core (`doc/layout.md`). The
+coil model is in the configuration's spice includes, because the kit has no inductor.
 
 The bench `drawn` (`benches/drawn.py`) runs the core bench's deck without the swapped flop: the core
 with its coils, the out buffers into serloads, the int buffers into D1, D3 and the sequence flop, and
@@ -529,8 +528,8 @@ The fault fault_mode_select (tests/faults/mode_select.patch) puts the inverted c
 instead of the Q tank, so that I couples to Q inverted and Q couples to I in phase. This mirrors the
 gate map, and only Q leading I can then start. The core then settles with Q leading I by 90 deg at
 every corner and band, and drawn_iq/schematic fails (`signoff run signoff/qvco.toml --only faults
--j 2`). Once the layout exists, the same slip must be carried in the layout script as well, so
-that LVS matches and only the simulation of the extracted core catches it (design review, R14).
+-j 2`). The fault now carries the same slip in the layout script as well, so that LVS matches and
+only the simulation of the extracted core catches it (design review, R14, and `doc/layout.md`).
 
 ## Design failures
 
