@@ -10,22 +10,18 @@ XM3 td vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=3 $ 0.3 mA from the 100 uA refer
 
 * coupling into an inverter biased at its own threshold
 XC1 an x cap_cmim w=5u l=5u $ about 40 fF, ten times the inverter input
-XM4 y x vdd vdd sg13_lv_pmos w=4u l=0.13u $ first gain stage, reaches vdd at 1.44 GHz at ss, 1.14 V, -40 C
-XM5 y x ny vss sg13_lv_nmos w=2u l=0.13u $ first gain stage
-XM6 ny en vss vss sg13_lv_nmos w=4u l=0.13u $ matches the replica's switch
+XM4 y x vdd vdd sg13_lv_pmos w=2u l=0.13u $ first gain stage
+XM5 y x ny vss sg13_lv_nmos w=1u l=0.13u $ first gain stage
+XM6 ny en vss vss sg13_lv_nmos w=2u l=0.13u $ matches the replica's switch
 
 * threshold replica
 * Bias x from a replica that carries no signal. Feedback from y itself would set the
 * duty cycle to the threshold over vdd instead of 50 %.
-XM7 vt vt vdd vdd sg13_lv_pmos w=4u l=0.13u $ copy of XM4
-XM8 vt vt nt vss sg13_lv_nmos w=2u l=0.13u $ copy of XM5
-XM9 nt en vss vss sg13_lv_nmos w=4u l=0.13u $ copy of XM6, cuts the replica current
-* A long pass gate from vt to x conducted unequally over the 0.3 V swing and pumped x 50 mV
-* above vt at -40 C, where the inverter then stopped reaching vdd. A resistor now holds x's mean
-* on vt, and a short pass gate on the quiet side cuts its current while the converter is off.
-XR3 x xb vss rppd w=0.5u l=66u $ about 35 kohm, high-pass near 90 MHz, x settles within 10 ns of en
-XM10 xb en vt vss sg13_lv_nmos w=1u l=0.13u $ a few kohm, small against XR3
-XM11 xb enb vt vdd sg13_lv_pmos w=1u l=0.13u $ a few kohm, small against XR3
+XM7 vt vt vdd vdd sg13_lv_pmos w=2u l=0.13u $ copy of XM4
+XM8 vt vt nt vss sg13_lv_nmos w=1u l=0.13u $ copy of XM5
+XM9 nt en vss vss sg13_lv_nmos w=2u l=0.13u $ copy of XM6, cuts the replica current
+XM10 x en vt vss sg13_lv_nmos w=0.15u l=2u $ long, about 200 kohm, high-pass near 20 MHz
+XM11 x enb vt vdd sg13_lv_pmos w=0.15u l=2u $ long, about 200 kohm, high-pass near 20 MHz
 XM12 x enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks x low, out then rests high
 
 * output inverters

@@ -136,9 +136,7 @@ against 172 s with the default sparse solver, on the same 5,313 points, with eve
 
 The table is from `signoff sim signoff/nelquad.toml modes --corner CORNER` at tt, ss and ff on
 21 December 2026, schematic, with the band change, the KLU solver and vctrl held at the lock points
-that the loop bench's fits gave in the clean-clone run started at 18:46. They ran with the former level
-converter (`doc/cml.md`, cml2cmos). The same runs with the present one read the same counts and sequence
-and every other figure within 0.1 %.
+that the loop bench's fits gave in the clean-clone run started at 18:46.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -82,18 +82,11 @@ every tail is off and the block draws no current (0.000 mA measured).
 
 An NMOS pair (4/0.13 um, 0.3 mA) into rppd loads of 1/5 um (about 1.4 kohm) converts D2's output to a
 single-ended swing of about 0.4 V. That node is coupled through a 5 x 5 um cmim capacitor into an
-inverter (4/2 um). A replica of that inverter, shorted input to output, gives its threshold vt, and
-an rppd resistor of about 35 kohm (0.5/66 um) holds the inverter input's mean on vt, so the crossing
-sits at the inverter's own threshold at every corner. A short transmission gate (1/0.13 um) between
-vt and the resistor cuts the resistor's current while en is low. Two more inverters (2/1 um and
-4/2 um) drive the TSPC clock. While en is low the tail and the replica are off, the inverter input is
-held low and out rests high.
-
-The inverter input was first biased through a long transmission gate (0.15/2 um) alone. Its two
-devices conduct unequally over the 0.3 V swing, which pumped the input's mean 20 to 25 mV above vt at
-tt and ss and 40 to 50 mV at ss, 1.14 V, -40 C, where the 2/1 um inverter then stopped reaching vdd
-and fb stopped (`doc/corners.md`). The duty-cycle and level rows in the table below were measured on
-that former bias and have not been measured again.
+inverter. The inverter input is biased at the threshold of a replica inverter through a long
+transmission gate (0.15/2 um), so the crossing sits at the inverter's own threshold at every corner and
+the output duty cycle stays within 1 % of 50 %. Two more inverters (2/1 um and 4/2 um) drive the TSPC
+clock. While en is low the tail and the replica are off, the inverter input is held low and out rests
+high.
 
 ## serload
 
@@ -129,8 +122,8 @@ tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low
 | D1 output, 2.88 GHz (mVppd) | 795 | 623 | 923 |
 | D2 output, 1.44 GHz (mVppd) | 1032 | 793 | 1183 |
 | D3 and hout I lead over Q (deg, fundamental) | 90.0 | 90.0 | 90.1 |
-| cml2cmos duty cycle (%), former bias | 49.3 | 49.9 | 49.3 |
-| cml2cmos output levels (V), former bias | -0.03 to 1.25 | -0.03 to 1.18 | -0.03 to 1.31 |
+| cml2cmos duty cycle (%) | 49.3 | 49.9 | 49.3 |
+| cml2cmos output levels (V) | -0.03 to 1.25 | -0.03 to 1.18 | -0.03 to 1.31 |
 | seqflop, product order | 1 | 1 | 1 |
 | seqflop, swapped | 0 | 0 | 0 |
 | seqflop settling after en (5.76 GHz cycles) | 4.4 | 6.1 | 3.4 |
@@ -142,7 +135,7 @@ tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low
 | cmldiv2 D1, D2, D3 | 2.35, 2.25, 2.34 | 1.86, 1.73, 1.84 | 2.87, 2.80, 2.87 |
 | seqflop, enabled | 0.88 | 0.72 | 1.06 |
 | seqflop, en low | 0.000 | 0.000 | 0.000 |
-| cml2cmos, former inverter and replica (2/1 um) | 0.34 | 0.29 | 0.43 |
+| cml2cmos | 0.34 | 0.29 | 0.43 |
 | serload | 0.86 | 0.72 | 1.03 |
 
 ### Divider range
@@ -456,7 +449,6 @@ mode, in which the loop bench takes the power row, keeps D3 and the hout buffers
 | The buffer gave 388 to 436 mVppd at ss with 145 ohm loads | the 0.6 Vppd input only partly switches the pair; the swing was the same at 2.88 GHz, so bandwidth was not the limit | 190 ohm loads (4/2.6 um) |
 | A series enable switch under the buffer's input pair left 0.29 V on the tail | the switch took 70 mV, and the hout buffers see an input common mode near vdd - 0.3 V | every tail was switched at its gate instead, which later pulled vbn down at each enable (bias note); the tails now have a drain switch again, sized for its drop (200 um in the buffer, 10 to 20 mV at ss) |
 | cml2cmos gave a 60 % duty cycle | the inverter was self-biased by a MOS resistor from its own output, which sets the output's mean, not its crossing, to the threshold | bias from a replica inverter that carries no signal; 49 to 50 % at every corner |
-| fb stopped 3 ns after full to half at ss, 1.14 V, -40 C, with the inverter's high level at 0.8 to 0.87 V | the long pass gate from the replica pumped the inverter input 40 to 50 mV above vt, and the 2/1 um inverter could not reach vdd at 1.44 GHz there | a 35 kohm rppd holds the input on vt, a short pass gate cuts its current when off, and the inverter and its replica are 4/2 um; fb runs at that corner and at tt, ss and ff (`doc/corners.md`) |
 | seqflop read 1 in both orders at ss | the 1/0.5 um PMOS mirror could not lift the amplifier output above the inverter threshold | 4/0.25 um mirror and an inverter threshold near 0.7 V |
 | Divider outputs stayed at zero in the first chain runs | the symmetric circuit starts on its balanced operating point | an initial condition on one output in every deck |
 | A plain zero-crossing count reported wrong division ratios below 4 GHz | clock feedthrough makes small glitches on the divider output at every clock edge | crossings are counted with 50 mV of hysteresis |

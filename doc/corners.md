@@ -66,7 +66,7 @@ the core, over bands 0 and 15.
 | vwin_offset (vwin.trip_mv) | at most 5 mV | 2.13 | 3.38 | 2.75 | 2.17 | met |
 | ref_spur (pfdcp.spur_dbc) | at most -42 dBc | -63.3 | -61.0 | -59.4 | -66.7 | met |
 | modes_count_min (modes.fb_cycles_min) | at least 32 | 32 | 32 | 32 | 32 | met |
-| modes_count_max (modes.fb_cycles_max) | at most 32 | 32 (164 with the former converter) | 32 | 32 | 32 | met |
+| modes_count_max (modes.fb_cycles_max) | at most 32 | 164 | 32 | 32 | 32 | missed at ss_cold |
 | modes_seq (modes.seq) | 1 | 1 | 1 | 1 | 1 | met |
 | bandwidth_low (model.bw_mhz) | at least 2.0 MHz | 1.53 | 4.06 | 1.80 | 4.98 | missed at ss_cold, ss_bcs |
 | bandwidth_high (model.bw_mhz) | at most 4.5 MHz | 1.53 | 4.06 | 1.80 | 4.98 | missed at ff_wcs |
@@ -89,32 +89,21 @@ beside them, so they run up to about 80 % above what the same decks take alone.
 
 ### The level converter at ss_cold
 
-With the converter as first drawn, fb stopped at ss_cold 3 ns after the full-to-half change, at 33 ns,
-and the bench counted 164 VCO cycles without an fb edge. D1 and D2 kept toggling. The level converter
-(`cells/cml2cmos.spice`) lost its output: its coupling node x settled at about 0.62 to 0.63 V, 40 to
-50 mV above the replica's threshold vt (0.58 V), while swinging 0.36 V, and the first inverter's output
-no longer rose above 0.8 to 0.87 V, so T1 stopped. The two long pass devices that biased x from vt
-carried the 0.36 V swing with unequal conduction in its two halves, so the mean of x was pumped away
-from vt. At 1.14 V and -40 C the pass devices and the inverter are all near their thresholds (scratch
-deck modes_sscold, the modes deck at ss_cold with the converter's nodes saved, schematic).
-
-The converter now holds x on vt through a 35 kohm rppd, with a short pass gate on the vt side that
-cuts the resistor's current while en is low, and its first inverter and replica are twice as wide
-(4/2 um). In the modes deck at ss_cold, stopped at 45 ns (scratch decks v0 to v6 in the folder conv,
-schematic), the variants gave these results.
-
-| Variant | fb edges | x less vt at 41 ns (mV) | first inverter's output (V) |
-|---|---|---|---|
-| former converter | none after 29.8 ns | +50 | -0.03 to 0.84 |
-| 100 kohm rppd for the pass gate | first at 42.2 ns | +8 | 0.29 to 1.12 |
-| 100 kohm, inverter and replica 4/2 um | from 27.5 ns, every 5.6 ns | +5 | 0.12 to 1.14 |
-| pass gate, inverter and replica 4/2 um | from 17.7 to 40.1 ns, x still rising | +34 | -0.02 to 1.02 |
-| 50 kohm, 4/2 um | from 13.6 ns, every 5.6 ns | +8 | 0.07 to 1.14 |
-| 35 kohm, 4/2 um (taken, with the pass gate on the vt side) | from 10.8 ns, every 5.6 ns | +7 | 0.06 to 1.15 |
-
-A higher resistance starts fb later, because x starts parked at 0 V and settles through it. The whole
-modes bench with the converter as it is now (`signoff sim`, 21 December 2026, schematic) held every fb
-cycle at 32 VCO cycles and seq at 1 at tt, ss, ff, ss_cold, ff_hot, ss_bcs and ff_wcs.
+At ss_cold the feedback clock stops 3 ns after the full-to-half change, at 33 ns, and the bench counts
+164 VCO cycles without an fb edge. D1 and D2 keep toggling. The level converter (`cells/cml2cmos.spice`)
+loses its output: its coupling node x settles at about 0.62 to 0.63 V, 40 to 50 mV above the replica's
+threshold vt (0.58 V), while swinging 0.36 V, and the first inverter's output no longer rises above 0.8
+to 0.87 V, so T1 stops. The two long pass devices that bias x from vt carry the 0.36 V swing with
+unequal conduction in its two halves, so the mean of x is pumped away from vt. At 1.14 V and -40 C the
+pass devices and the inverter are all near their thresholds (scratch deck modes_sscold, the modes deck
+at ss_cold with the converter's nodes saved, schematic). With x centred on vt by a linear resistor the
+inverter still does not switch fully at 1.44 GHz there, so the converter needs more gain or swing at
+this corner, not only a better bias for x. The changes tried are in the design failures below. At tt and
+ss the same node also settles above vt, by 20 to 25 mV, but there it is still by about 50 ns and fb runs
+to the end of the modes deck stretched to 100 ns, with the first inverter's high level at 1.19 V of 1.2
+V at tt and 0.99 V of 1.14 V at ss (scratch deck converter_long, schematic). No change was taken,
+because a change to the converter moves the loop bench's fb edges and needs the loop bench again at tt,
+ss and ff, so it stands in `signoff/pending` (crossed_level_converter).
 
 ### Bandwidth and peaking
 
@@ -159,7 +148,7 @@ about 240 MHz/V at tt.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| fb stopped at ss_cold 3 ns after the full-to-half change, and the modes bench counted 164 VCO cycles in an fb cycle | The level converter's coupling node settled 40 to 50 mV above its replica threshold at 1.14 V and -40 C, pumped by the long pass gate that biased it, and the 2/1 um inverter behind it no longer reached vdd | A 35 kohm rppd holds the node on vt, a short pass gate cuts its current when off, and the inverter and replica are 4/2 um. Before that, in scratch deck modes_sscold: pass devices 0.3/1 um stopped fb at 8 ns, 0.3/0.5 um at 7 ns, 0.3/1 um with the replica at twice its current at 8 ns, a 3 um inverter and replica PMOS ran to 40 ns with the node still climbing, and a 100 kohm rppd alone left the inverter's output at 0.32 to 1.13 V |
+| fb stops at ss_cold 3 ns after the full-to-half change, and the modes bench counts 164 VCO cycles in an fb cycle | The level converter's coupling node settles 40 to 50 mV above its replica threshold at 1.14 V and -40 C, and the inverter behind it no longer reaches vdd | Not mended. Scratch deck modes_sscold at ss_cold, schematic, 40 ns: pass devices 0.3/1 um (four times the conductance) stopped fb at 8 ns, 0.3/0.5 um (eight times) at 7 ns, 0.3/1 um with the replica at twice its current at 8 ns; a first inverter and replica PMOS of 3 um kept fb running to 40 ns, but x still climbed (0.624 V at 38 ns) and the inverter's high level fell to 0.94 V; a 100 kohm rppd in place of the pass devices centred x on vt within 1 mV, but the inverter's output then swung only 0.32 to 1.13 V and fb never rose. Listed as crossed_level_converter. |
 | Bandwidth 1.53 MHz at ss_cold and 1.80 MHz at ss_bcs, 4.98 MHz at ff_wcs | KVCO and Icp R spread 3.25 to 1 over the crossings | Not mended, listed as crossed_bandwidth |
 | Peaking 1.60 dB at ss_bcs | Low KVCO with the bcs filter's lower R and C | Not mended, listed as crossed_peaking |
 | The modes bench has no lock point at a crossed corner and stops there (found in its code before the runs) | Its lock points are kept by corner name | `benches/crossed.toml` runs it with a lock point for each crossed corner from its tuning runs |
