@@ -105,6 +105,18 @@ V at tt and 0.99 V of 1.14 V at ss (scratch deck converter_long, schematic). No 
 because a change to the converter moves the loop bench's fb edges and needs the loop bench again at tt,
 ss and ff, so it stands in `signoff/pending` (crossed_level_converter).
 
+A sixth change held x on vt through a 35 kohm rppd (0.5/66 um), fed from vt through a 1/0.13 um pass
+gate that cuts its current while en is low, and made the first inverter and its replica 4/2 um. In the
+modes deck at ss_cold, stopped at 45 ns (scratch folder conv, schematic), fb then ran from 10.8 ns every
+5.6 ns, x stayed within 7 mV of vt, and the first inverter swung 0.06 to 1.15 V. The whole modes bench
+held every fb cycle at 32 VCO cycles and seq at 1 at tt, ss, ff and the four crossed corners. The loop
+bench's anchor deck at ss, which enables the clock generator from time zero with the CML dividers
+preset, then found no operating point: dynamic and true gmin stepping and source stepping failed, and
+the transient operating point ran for more than 10 minutes (scratch folder anchor, and a clean-clone
+run of `.ci/run` that was stopped for it). The same deck with the pass-gate bias finds its operating
+point in dynamic gmin stepping. The change was therefore taken out again, and the converter keeps its
+pass-gate bias.
+
 ### Bandwidth and peaking
 
 The loop gain Icp R KVCO / N spreads 3.25 to 1 over the crossed corners (1.53 to 4.98 MHz), where the
@@ -148,7 +160,7 @@ about 240 MHz/V at tt.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| fb stops at ss_cold 3 ns after the full-to-half change, and the modes bench counts 164 VCO cycles in an fb cycle | The level converter's coupling node settles 40 to 50 mV above its replica threshold at 1.14 V and -40 C, and the inverter behind it no longer reaches vdd | Not mended. Scratch deck modes_sscold at ss_cold, schematic, 40 ns: pass devices 0.3/1 um (four times the conductance) stopped fb at 8 ns, 0.3/0.5 um (eight times) at 7 ns, 0.3/1 um with the replica at twice its current at 8 ns; a first inverter and replica PMOS of 3 um kept fb running to 40 ns, but x still climbed (0.624 V at 38 ns) and the inverter's high level fell to 0.94 V; a 100 kohm rppd in place of the pass devices centred x on vt within 1 mV, but the inverter's output then swung only 0.32 to 1.13 V and fb never rose. Listed as crossed_level_converter. |
+| fb stops at ss_cold 3 ns after the full-to-half change, and the modes bench counts 164 VCO cycles in an fb cycle | The level converter's coupling node settles 40 to 50 mV above its replica threshold at 1.14 V and -40 C, and the inverter behind it no longer reaches vdd | Not mended. Scratch deck modes_sscold at ss_cold, schematic, 40 ns: pass devices 0.3/1 um (four times the conductance) stopped fb at 8 ns, 0.3/0.5 um (eight times) at 7 ns, 0.3/1 um with the replica at twice its current at 8 ns; a first inverter and replica PMOS of 3 um kept fb running to 40 ns, but x still climbed (0.624 V at 38 ns) and the inverter's high level fell to 0.94 V; a 100 kohm rppd in place of the pass devices centred x on vt within 1 mV, but the inverter's output then swung only 0.32 to 1.13 V and fb never rose; a 35 kohm rppd with the inverter and replica at 4/2 um kept fb running at every corner of the modes bench, but the ss anchor deck then found no operating point. Listed as crossed_level_converter. |
 | Bandwidth 1.53 MHz at ss_cold and 1.80 MHz at ss_bcs, 4.98 MHz at ff_wcs | KVCO and Icp R spread 3.25 to 1 over the crossings | Not mended, listed as crossed_bandwidth |
 | Peaking 1.60 dB at ss_bcs | Low KVCO with the bcs filter's lower R and C | Not mended, listed as crossed_peaking |
 | The modes bench has no lock point at a crossed corner and stops there (found in its code before the runs) | Its lock points are kept by corner name | `benches/crossed.toml` runs it with a lock point for each crossed corner from its tuning runs |
