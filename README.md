@@ -29,15 +29,15 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), or from the real-number model where
-the row says so, from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a
-clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
-passives); the run started at 21:56 on 21 December 2026 and ended with status 0. Both configurations
-read SIGNOFF OPEN, with every row met but the jitter row, whose bench is not built yet. A row with
-mismatch seeds gives the worst of six seeds at every corner. Only the last line of `signoff`, SIGNOFF
-PASS, is a sign-off. The `signoff run` processes took 12,451 s (nelquad) and 202 s (qvco) of user
-and system CPU, 12,653 s in all, 53 s over the 12,600 that CI allows, which stands in
-`signoff/pending` (ci_budget).
+Every figure below is from the schematic, from the extracted layout where the row says so (the drawn
+quadrature core, `signoff/qvco.toml`), or from the real-number model where the row says so. They come
+from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a clean clone, at tt
+(1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs passives); the run started
+at 23:47 on 21 December 2026 and ended with status 0. `signoff/qvco.toml` read SIGNOFF PASS and
+`signoff/nelquad.toml` SIGNOFF OPEN, with every row met but the jitter row, whose bench is not built
+yet. A row with mismatch seeds gives the worst of six seeds at every corner. Only the last line of
+`signoff`, SIGNOFF PASS, is a sign-off. The `signoff run` processes took 11,303 s (nelquad) and 356 s
+(qvco) of user and system CPU, 11,659 s in all, within the 12,600 that CI allows.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -63,7 +63,8 @@ and system CPU, 12,653 s in all, 53 s over the 12,600 that CI allows, which stan
 | logic bench failures, out-of-band flag, unknown outputs after reset (model, Icarus) | 0, 1, 0 | 0, 1, 0 | tt | met |
 | controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.711 ns, 0.097 ns | fast | met |
 | routing, antenna and DRC violations of the routed controller | 0 | 0 | | met |
-| I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.9 deg on the schematic (89.9 to 90.0) | ff | open, needs the layout |
+| I leads Q on the drawn core alone, extracted layout (`signoff/qvco.toml`) | 87 to 93 deg | 90.14 deg (90.06 to 90.14) | ss | met |
+| drawn core DRC errors and LVS (`signoff/qvco.toml`) | 0, match | 0, match | | met |
 | integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | pending, needs the noise bench |
 
 The loop's own figures (lock point, gain, settling error, step correction, static phase error) are in
@@ -73,35 +74,45 @@ buffers in `doc/logic_cells.md`, the enables and the modes bench in `doc/bias.md
 controller's cases in `doc/controller.md`, the controller's flow in `doc/flow.md`. The crossed
 corners (slow and cold, fast and hot at low supply, passives against transistors) and the oscillator's
 drift and supply pushing are run outside CI (`make crossed`, `make drift`) and recorded in
-`doc/corners.md`, with the failures found there listed in `signoff/pending`. The CPU seconds of each
-bench in the run started at 21:56, summed over its runs as `make cpu` prints them, are as follows.
+`doc/corners.md`, with the failures found there listed in `signoff/pending`.
+
+The quadrature core is drawn (`make layout`, `layout/qvco.tcl`, `doc/layout.md`) in 59,548 um2. It
+passes the kit's DRC and LVS, and drawn_iq is judged on its extraction, capacitance only. The loop's
+benches in `signoff/nelquad.toml` still simulate the schematic core, whose estimated wire loads are
+smaller than the drawn core's 143 fF a tank node, and stand in `signoff/pending` (extracted_core).
+
+![Drawn quadrature core: transistors below the routing channel, capacitors and resistors above it, the Q half mirroring the I half](doc/layout.png)
+
+The CPU seconds of each bench in the run started at 23:47, summed over its runs as `make cpu` prints
+them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|
-| loop | 3 | 2,249 | 1,747 | 2,510 | 6,506 |
-| core | 21 | 417 | 372 | 482 | 1,271 |
-| pfdcp | 3 | 288 | 280 | 302 | 870 |
-| vwin | 18 | 273 | 220 | 240 | 734 |
-| modes | 3 | 243 | 196 | 287 | 726 |
-| tuning | 3 | 212 | 218 | 245 | 675 |
-| model | 3 | 170 | 164 | 191 | 524 |
-| flow | 1 | 511 | | | 511 |
-| halfrate | 21 | 41 | 41 | 45 | 126 |
-| logic | 1 | 16 | | | 16 |
-| drawn (`signoff/qvco.toml`) | 3 | 31 | 28 | 36 | 95 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | 397 |
-| fault_override_holdoff (logic bench) | 1 | | | | 13 |
-| fault_search_compare (logic bench) | 1 | | | | 4 |
-| fault_mode_select (drawn bench at three corners) | 3 | | | | 100 |
-| total | 86 | | | | 12,567 |
+| loop | 3 | 2,105 | 1,712 | 2,515 | 6,332 |
+| core | 21 | 332 | 294 | 331 | 957 |
+| pfdcp | 3 | 228 | 206 | 241 | 675 |
+| modes | 3 | 217 | 178 | 274 | 669 |
+| vwin | 18 | 226 | 221 | 213 | 660 |
+| tuning | 3 | 190 | 178 | 192 | 560 |
+| flow | 1 | 476 | | | 476 |
+| model | 3 | 125 | 129 | 158 | 411 |
+| halfrate | 21 | 28 | 31 | 35 | 94 |
+| logic | 1 | 11 | | | 11 |
+| drawn, extracted core (`signoff/qvco.toml`) | 3 | 45 | 42 | 51 | 138 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | 375 |
+| fault_override_holdoff (logic bench) | 1 | | | | 12 |
+| fault_search_compare (logic bench) | 1 | | | | 3 |
+| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | 145 |
+| fault_coupling_wire (layout and LVS) | 0 | | | | |
+| total | 86 | | | | 11,518 |
 
-The whole `signoff run` processes took 12,653 s of user and system CPU, 86 s more than the benches and
-faults themselves. The ten-cycle runs and the modes bench now use ngspice's KLU solver, which took 10
-to 12 % off them on the same points (`doc/loop.md`, Levers for the CPU budget), and the ten-cycle runs
-took 4,176 s against 5,552 s in the run started at 18:46; the new flow bench added 511 s. The CPU
-seconds of the same decks vary by up to about 40 % between runs an hour apart on this machine
-(`doc/loop.md`, Runs at once), so a run near the limit can fall on either side of it. The benches hold
-ngspice to one run a core across every bench that signoff runs at once; NQ_SLOTS sets another count.
+The whole `signoff run` processes took 11,659 s of user and system CPU. The ten-cycle runs and the
+modes bench use ngspice's KLU solver, which took 10 to 12 % off them on the same points (`doc/loop.md`,
+Levers for the CPU budget). The same decks vary by up to about 40 % between runs an hour apart on this
+machine (`doc/loop.md`, Runs at once): the clean-clone run started at 21:56, on the same benches but
+for the layout and the drawn bench on the schematic, took 12,653 s, 53 s over the limit. The benches
+hold ngspice to one run a core across every bench that signoff runs at once; NQ_SLOTS sets another
+count.
 
 ## Getting started
 
@@ -155,7 +166,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
 | modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt), full to half and half to full |
 | flow | none (RTL) | setup_slack_ns, hold_slack_ns, violations, area_um2, cells | the controller through the kit's OpenROAD flow, timed at slow and fast with a 5 % derate, KLayout DRC (`doc/flow.md`) |
-| drawn | qvco, its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
+| drawn | qvco (extracted from the layout), its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
 take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors,
