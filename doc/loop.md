@@ -367,7 +367,12 @@ which the operating point's source stepping fills, but over the first 15 ns it t
 the clean-clone run started at 18:46 (scratch folders klu and kluff), with the same points and the
 waveforms within 10 nV at tt. The ten-cycle runs now use KLU. It took 18 to 33 % more CPU on the small
 decks of the oscillator fits and the tuning and core benches, 3 % less on the anchor run and the pump
-bench's locked run, and nothing on the settling run, so those keep the sparse solver. The whole loop
+bench's locked run, and nothing on the settling run, so those keep the sparse solver. Also measured on the 18:46 run's decks and not taken (scratch
+folders settle and klu, schematic): Gear integration in the settling run took 38 % more points and 46 % more CPU
+in its first 200 ns; reltol 1e-3 with trtol 0.7 there stopped with a time step too small at 78 ns; vntol 1e-5
+with abstol 1e-10 in a ten-cycle run saved 2 % of its Newton iterations; and eight copies of one deck run
+together took 23 % more CPU each than one alone, four copies 14 %, so six simulation slots in place of
+eight would save about 4 % for a longer run. The whole loop
 bench at tt with KLU (`signoff sim signoff/nelquad.toml loop --corner tt` on 21 December 2026,
 schematic) read the correction as 40.12 against 40.11 ps, the static phase error as +1.53 against
 +1.54 ps, the twin's start gap as 1.790 against 1.792 fC and the power as 27.294 mW in both, against
