@@ -62,8 +62,9 @@ coupling between the I and Q tank nodes is 1.5 to 1.7 fF a pair.
 
 ## Results
 
-The figures are from `signoff run signoff/qvco.toml` on the layout committed with this note
-(extracted core, capacitance only, no mismatch). The frequency is read from the same runs' I output
+The figures are from `signoff run signoff/qvco.toml` on 21 December 2026 on the layout committed with
+this note (extracted core, capacitance only, no mismatch). The clean-clone run of `.ci/run` started at
+23:47 the same day read the same drawn_iq, 90.06 to 90.14 deg. The frequency is read from the same runs' I output
 over eight cycles at the bench's vctrl of 0.60 V.
 
 | Item | tt | ss | ff |
