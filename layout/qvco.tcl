@@ -1,362 +1,467 @@
 # Quadrature core layout
 
-# The floorplan is two rows around one routing channel. Transistors sit below the channel with
-# their exits on Metal4, capacitors and resistors above it with their exits on Metal2, and every
-# net runs as one Metal3 track in the channel. The I half is on the left and the Q half is its
-# mirror image on the right, so both tanks see the same devices at the same distances.
+# Floorplan, I half on the left and Q half its mirror image on the right:
+#
+#   +--------------------------- DC channel: bank bits, bias, supplies ----------------------------+
+#   | ip plate (TopMetal1) over the p caps      |  Cs, tail  |  Cs, tail  | qp plate over the p caps |
+#   | CfI  bank 3..0  slice B  slice A  pairs   |  coupling  |  coupling  | pairs ...          CfI   |
+#   | in plate over the n caps                  |  Cs, bank inverters     | qn plate ...              |
+#   +---------------------------------------------------------------------------------------------+
+#
+# Every tank device straddles the row's centre line, with its p terminal stacked up into the plate
+# above the row and its n terminal into the plate below, so tank current never runs along thin
+# metal. The coil ports are the plates' outer edges, and the largest capacitors sit nearest to them.
+# The coupling devices sit between the halves, where the other tank's gate links are shortest.
 
-set out $::env(QVCO_OUT)
 set grid 0.005
-set pitch 0.8
-set pad 0.2
+set sx 1
+set sy 1
 
 proc snap {value} {
     global grid
     return [expr {round($value / $grid) * $grid}]
 }
 
-# Device procedures draw in their own frame: x from the device's origin, mirrored when the
-# direction is -1.
-set frame {0.0 1}
-proc fx {x} {
-    global frame
-    lassign $frame origin direction
-    return [expr {$origin + $direction * $x}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set a [fx $x1]
-    set b [fx $x2]
-    box [snap [expr {min($a, $b)}]]um [snap $y1]um [snap [expr {max($a, $b)}]]um [snap $y2]um
+# paint in the frame of one half and one side: u runs outward from the centre, v away from the row
+proc rect {layer u1 v1 u2 v2} {
+    global sx sy
+    set x1 [snap [expr {$sx * $u1}]]
+    set x2 [snap [expr {$sx * $u2}]]
+    set y1 [snap [expr {$sy * $v1}]]
+    set y2 [snap [expr {$sy * $v2}]]
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
-# place a generated device whose own cell is width wide at local x
-proc place {x y width} {
-    global frame
-    set a [fx $x]
-    set b [fx [expr {$x + $width}]]
-    set left [snap [expr {min($a, $b)}]]
-    box ${left}um [snap $y]um ${left}um [snap $y]um
+# stack metals from Metal(bottom) to Metal(top) over one area, with via arrays between them
+# A top of 6 adds the TopVia1 array for a plate above, which must clear the plate's edge by 0.32 um.
+proc stack {bottom top u1 v1 u2 v2} {
+    lassign [list [expr {min($v1, $v2)}] [expr {max($v1, $v2)}]] v1 v2
+    set metal [expr {min($top, 5)}]
+    for {set level $bottom} {$level <= $metal} {incr level} {
+        rect metal$level $u1 $v1 $u2 $v2
+    }
+    for {set level $bottom} {$level < $metal} {incr level} {
+        rect via$level [expr {$u1 + 0.06}] [expr {$v1 + 0.06}] [expr {$u2 - 0.06}] [expr {$v2 - 0.06}]
+    }
+    if {$top == 6 && $v1 > 0} {
+        rect via5 [expr {$u1 + 0.05}] [expr {max($v1, 1.3) + 0.05}] [expr {$u2 - 0.05}] [expr {$v2 - 0.05}]
+    } elseif {$top == 6} {
+        rect via5 [expr {$u1 + 0.05}] [expr {$v1 + 0.05}] [expr {$u2 - 0.05}] [expr {min($v2, -1.3) - 0.05}]
+    }
 }
 
-proc via {layer x y} {
-    global pad
-    rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+# place a generated cell centred on (u, v) of the frame
+proc place {u v width height} {
+    global sx sy
+    set x [snap [expr {$sx * $u - $width / 2.0}]]
+    set y [snap [expr {$sy * $v - $height / 2.0}]]
+    box ${x}um ${y}um ${x}um ${y}um
 }
 
-# record an exit: net, x, terminal y, layer of the vertical
-set exits {}
-proc exit_to {net x y layer} {
-    global exits
-    lappend exits [list $net [snap [fx $x]] [snap $y] $layer]
+# record a DC line from (u, v) to its channel track
+set drops {}
+proc drop {net u v layer} {
+    global sx sy drops
+    lappend drops [list $net [snap [expr {$sx * $u}]] [snap [expr {$sy * $v}]] $layer]
 }
 
 load qvco -silent
 box 0 0 0 0
 
-# draw one MOS with drain and source combs on Metal2 and exits on Metal4
-# The generator draws the fingers unconnected, so the combs join them. The gate leaves at the
-# frame's start, away from the centre. The footprint width is returned.
-proc mos {name type origin direction ytop wf l nf drain gate source} {
-    global frame
-    set frame [list $origin $direction]
-    set x 0.0
-    set pmos [expr {$type eq "sg13_lv_pmos"}]
-    set p [expr {0.38 + $l}]
-    set height [expr {$wf + 1.05}]
-    set y [expr {$ytop - $height}]
-    place $x $y [expr {$pmos ? 1.43 : $nf * $p + 0.3}]
+# draw one MOS whose fingers are centred on the row line at u
+# top and bottom say what leaves on each side of the fingers: {drain|source|gate LEVEL} stacks the
+# terminal up to Metal(LEVEL), 6 meaning into the plate; {drain|source 2} is a Metal2 collector only.
+# bands are Metal3/Metal4 straps over the fingers, {terminal vlow vhigh}, tapped by Via2 on every
+# column of that terminal. Returns the device's u extent.
+proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0}} {
+    global sx sy
+    set p [expr {$l + 0.38}]
+    set width [expr {$nf * $p + 0.3}]
+    set half [expr {$wf / 2.0}]
+    set side [expr {$sy * $gate}]
+    place $u [expr {$v + $gate * 0.095}] $width [expr {$wf + 0.55}]
     magic::gencell sg13g2::$type $name w $wf l $l nf $nf guard 0 conn_gates 1 \
-        topc 1 botc 0 viagate 0 full_metal 1
-    set ox [expr {$pmos ? $x + 0.31 : $x}]
-    set oy [expr {$pmos ? $y + 0.13 : $y}]
+        topc [expr {$side > 0}] botc [expr {$side < 0}] viagate 0 full_metal 1
+    set first [expr {$u - $nf * $p / 2.0}]
+    set last [expr {$u + $nf * $p / 2.0}]
 
-    set xs [expr {$ox + 0.15 + $p}]
-    set xlast [expr {$ox + 0.15 + $nf * $p}]
-    set xd [expr {$ox + 0.15 + 2 * ($nf / 2) * $p}]
-    if {$xd < $xs + 0.9} { set xd [expr {$xs + 0.9}] }
-
-    # drain comb above the fingers, source comb below
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xc [expr {$ox + 0.15 + $k * $p}]
-        if {$k % 2 == 0} {
-            rect metal2 [expr {$xc - 0.1}] [expr {$oy + $wf}] [expr {$xc + 0.1}] [expr {$oy + $wf + 1.05}]
+    foreach {direction spec} [list 1 $top -1 $bottom] {
+        if {$spec eq ""} continue
+        lassign $spec terminal level
+        set near [expr {$v + $direction * ($half + 0.25)}]
+        set far [expr {$v + $direction * ($half + 2.45)}]
+        if {$terminal eq "gate"} {
+            rect metal1 [expr {$first - 0.15}] [expr {$v + $direction * ($half + 0.14)}] \
+                [expr {$last + 0.15}] $far
+            rect via1 [expr {$first - 0.05}] [expr {$v + $direction * ($half + 0.4)}] \
+                [expr {$last + 0.05}] [expr {$far - $direction * 0.06}]
         } else {
-            rect metal2 [expr {$xc - 0.1}] [expr {$oy - 0.7}] [expr {$xc + 0.1}] [expr {$oy + 0.3}]
+            set parity [expr {$terminal eq "drain" ? 0 : 1}]
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                set uk [expr {$first + $k * $p}]
+                rect metal2 [expr {$uk - 0.1}] [expr {$v + $direction * ($half - 0.1)}] \
+                    [expr {$uk + 0.1}] [expr {$near + $direction * 0.05}]
+            }
+        }
+        stack 2 $level [expr {$first - 0.1}] $near [expr {$last + 0.1}] $far
+    }
+
+    # tie the substrate past the stacks, since LU.b wants a tie within 20 um of every NMOS
+    if {$v == 0.0} {
+        foreach direction {1 -1} {
+            set tie [expr {$direction * ($half + 2.95)}]
+            rect psd [expr {$first + 0.3}] [expr {$tie - 0.3}] [expr {$last - 0.3}] [expr {$tie + 0.3}]
+            rect psc [expr {$first + 0.45}] [expr {$tie - 0.15}] [expr {$last - 0.45}] [expr {$tie + 0.15}]
+            rect metal1 [expr {$first + 0.35}] [expr {$tie - 0.25}] [expr {$last - 0.35}] [expr {$tie + 0.25}]
         }
     }
-    rect metal2 [expr {$ox + 0.05}] [expr {$oy + $wf + 0.7}] [expr {$xd + 0.2}] [expr {$oy + $wf + 1.1}]
-    rect metal2 [expr {$xs - 0.2}] [expr {$oy - 0.7}] [expr {max($xs + 0.2, $xlast - $p + 0.1)}] [expr {$oy - 0.3}]
 
-    # gate strip out to the frame's start
-    set xg [expr {$ox - 0.8}]
-    set yg [expr {$oy + $wf + 0.4}]
-    rect metal1 [expr {$xg - 0.2}] [expr {$oy + $wf + 0.32}] [expr {$ox + 0.3}] [expr {$oy + $wf + 0.48}]
-    foreach layer {via1 via2 via3} { via $layer $xg $yg }
-    foreach layer {via2 via3} { via $layer $xd [expr {$oy + $wf + 0.9}] }
-    foreach layer {via2 via3} { via $layer $xs [expr {$oy - 0.5}] }
-    exit_to $gate $xg $yg metal4
-    exit_to $drain $xd [expr {$oy + $wf + 0.9}] metal4
-    exit_to $source $xs [expr {$oy - 0.5}] metal4
-
-    # tie the well of a PMOS to its source
-    if {$pmos} {
-        rect nwell [expr {$x}] [expr {$y - 1.6}] [expr {$x + 1.43}] [expr {$y + 0.5}]
-        rect nsd [expr {$xs - 0.22}] [expr {$y - 1.27}] [expr {$xs + 0.22}] [expr {$y - 0.83}]
-        rect nsc [expr {$xs - 0.15}] [expr {$y - 1.2}] [expr {$xs + 0.15}] [expr {$y - 0.9}]
-        rect metal1 [expr {$xs - 0.2}] [expr {$y - 1.25}] [expr {$xs + 0.2}] [expr {$y - 0.85}]
-        via via1 $xs [expr {$y - 1.05}]
-        rect metal2 [expr {$xs - 0.1}] [expr {$y - 1.25}] [expr {$xs + 0.1}] [expr {$oy - 0.4}]
+    foreach band $bands {
+        lassign $band terminal low high
+        rect metal3 [expr {$first - 0.1}] [expr {$v + $low}] [expr {$last + 0.1}] [expr {$v + $high}]
+        rect metal4 [expr {$first - 0.1}] [expr {$v + $low}] [expr {$last + 0.1}] [expr {$v + $high}]
+        rect via3 [expr {$first}] [expr {$v + $low + 0.06}] [expr {$last}] [expr {$v + $high - 0.06}]
+        set start [expr {$terminal eq "source" ? 1 : 0}]
+        set step [expr {$terminal eq "all" ? 1 : 2}]
+        for {set k $start} {$k <= $nf} {incr k $step} {
+            set uk [expr {$first + $k * $p}]
+            rect via2 [expr {$uk - 0.1}] [expr {$v + $low + 0.05}] [expr {$uk + 0.1}] [expr {$v + $high - 0.05}]
+        }
     }
-    set frame {0.0 1}
-    return [expr {max($xd + 0.6, $xlast + 0.3) - $x + 1.4}]
+    return [list [expr {$u - $width / 2.0}] [expr {$u + $width / 2.0}]]
 }
 
-# draw one MIM capacitor above the channel with both plates brought down to Metal2
-# The top plate leaves on TopMetal1 below the capacitor, because TopVia1 must not sit on the MIM.
-proc mim {name origin direction ybottom w l top bottom} {
-    global frame
-    set frame [list $origin $direction]
-    set x 0.0
-    set y [expr {$ybottom + 4.0}]
-    place $x $y [expr {$w + 1.2}]
+# bring a gate strip out past the device's end to a Via1 pad at u, returned for the caller's wire
+proc gate_out {first last wf u {v 0.0}} {
+    set strip [expr {$v + $wf / 2.0 + 0.22}]
+    rect metal1 [expr {min($first, $u) - 0.15}] [expr {$strip - 0.08}] [expr {max($last, $u) + 0.15}] [expr {$strip + 0.08}]
+    rect metal1 [expr {$u - 0.2}] [expr {$strip - 0.2}] [expr {$u + 0.2}] [expr {$strip + 0.2}]
+    rect via1 [expr {$u - 0.1}] [expr {$strip - 0.1}] [expr {$u + 0.1}] [expr {$strip + 0.1}]
+    rect metal2 [expr {$u - 0.2}] [expr {$strip - 0.2}] [expr {$u + 0.2}] [expr {$strip + 0.2}]
+    return $strip
+}
+
+# draw one MIM capacitor whose Metal5 plate starts at v and is centred on u
+# The generator's plate reaches 0.6 um past the MIM on every side.
+proc mim {name u v w l} {
+    place $u [expr {$v + $l / 2.0 + 0.6}] [expr {$w + 1.2}] [expr {$l + 1.2}]
     magic::gencell sg13g2::cap_cmim $name w $w l $l lmax 40
-    set xt [expr {$x + [mim_top $w]}]
-    set xb [expr {$x + 0.5}]
-
-    # top plate
-    rect metal6 [expr {$xt - 0.82}] [expr {$y - 3.7}] [expr {$xt + 0.82}] [expr {$y + 1.0 + 1.64}]
-    rect via5 [expr {$xt - 0.31}] [expr {$y - 3.19}] [expr {$xt + 0.31}] [expr {$y - 2.57}]
-    foreach layer {via4 via3 via2} { via $layer $xt [expr {$y - 2.88}] }
-    exit_to $top $xt [expr {$y - 2.88}] metal2
-
-    # bottom plate
-    rect metal5 [expr {$xb - 0.3}] [expr {$y - 1.2}] [expr {$xb + 0.3}] [expr {$y + 0.1}]
-    foreach layer {via4 via3 via2} { via $layer $xb [expr {$y - 0.8}] }
-    exit_to $bottom $xb [expr {$y - 0.8}] metal2
-    set frame {0.0 1}
-    return [mim_width $w]
 }
 
-proc mim_top {w} { return [expr {max(0.9 + $w / 2.0, 2.4)}] }
-proc mim_width {w} { return [expr {max($w + 1.2, [mim_top $w] + 0.82) + 1.0}] }
-
-# draw one rppd bar above the channel with both ends brought down on Metal2
-proc res {name origin direction ybottom l first second} {
-    global frame
-    set frame [list $origin $direction]
-    set x 0.0
-    set y [expr {$ybottom + 1.0}]
-    place $x $y 0.5
+# draw one rppd bar whose low end's pad is centred on (u, v); returns the other pad's v
+proc res {name u v l} {
+    place $u [expr {$v + $l / 2.0 + 0.28}] 0.5 [expr {$l + 0.86}]
     magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
-    exit_to $first [expr {$x + 0.25}] [expr {$y + 0.19}] metal2
-    set xr [expr {$x + 1.25}]
-    set yr [expr {$y + $l + 0.67}]
-    rect metal2 [expr {$x + 0.07}] [expr {$y + $l + 0.485}] [expr {$xr + 0.2}] [expr {$y + $l + 0.855}]
-    exit_to $second $xr $yr metal2
-    set frame {0.0 1}
-    return 2.2
+    return [expr {$v + $l + 0.56}]
 }
 
-# transistor row, I half from the left edge to the centre
-# The tail devices, which carry no tank wiring, sit at the outer end, and the varactors sit next to
-# the bias ladder at the centre. Each pair and its coupling devices are split in two and placed
-# ABBA, so the p and n sides of a tank share one centroid.
-proc half_mos {t} {
-    set q [expr {$t eq "Q"}]
-    set cp [expr {$q ? "in" : "qp"}]
-    set cn [expr {$q ? "ip" : "qn"}]
+# draw one bank bit of one tank: switch on the row, caps above and below, pull-downs beside them
+# The switch carries the capacitors' current, so both its sides are Metal2 to Metal5 collectors
+# that the capacitors' bottom plates overlap. Returns the column's outer u.
+proc bank {t bit start} {
+    global sy
+    set nf [expr {2 << $bit}]
+    set length [expr {4.5 * (1 << $bit)}]
+    set switch [expr {$nf * 0.51 + 0.3}]
+    set main [expr {max($switch, 5.7)}]
+    set u [expr {$start + $main / 2.0}]
     set tp [string tolower $t]p
     set tn [string tolower $t]n
-    return [list \
-        [list Ms$t sg13_lv_nmos 10 0.13 24 tail$t en td$t] \
-        [list Mt$t sg13_lv_nmos 5 0.5 36 td$t vbn vss] \
-        [list Mc${t}p_a sg13_lv_nmos 2 0.13 24 s${t}p $cp tail$t] \
-        [list Mx${t}p_a sg13_lv_nmos 2 0.13 16 $tp $tn s${t}p] \
-        [list Mx${t}n_a sg13_lv_nmos 2 0.13 16 $tn $tp s${t}n] \
-        [list Mc${t}n_a sg13_lv_nmos 2 0.13 24 s${t}n $cn tail$t] \
-        [list Mc${t}n_b sg13_lv_nmos 2 0.13 24 s${t}n $cn tail$t] \
-        [list Mx${t}n_b sg13_lv_nmos 2 0.13 16 $tn $tp s${t}n] \
-        [list Mx${t}p_b sg13_lv_nmos 2 0.13 16 $tp $tn s${t}p] \
-        [list Mc${t}p_b sg13_lv_nmos 2 0.13 24 s${t}p $cp tail$t] \
-        [list Msw${t}3 sg13_lv_nmos 2 0.13 16 x${t}3p b3 x${t}3n] \
-        [list Mpd${t}3p sg13_lv_nmos 0.5 0.13 1 x${t}3p b3 vss] \
-        [list Mpd${t}3n sg13_lv_nmos 0.5 0.13 1 x${t}3n b3 vss] \
-        [list Msw${t}2 sg13_lv_nmos 2 0.13 8 x${t}2p b2 x${t}2n] \
-        [list Mpd${t}2p sg13_lv_nmos 0.5 0.13 1 x${t}2p b2 vss] \
-        [list Mpd${t}2n sg13_lv_nmos 0.5 0.13 1 x${t}2n b2 vss] \
-        [list Msw${t}1 sg13_lv_nmos 2 0.13 4 x${t}1p b1 x${t}1n] \
-        [list Mpd${t}1p sg13_lv_nmos 0.5 0.13 1 x${t}1p b1 vss] \
-        [list Mpd${t}1n sg13_lv_nmos 0.5 0.13 1 x${t}1n b1 vss] \
-        [list Msw${t}0 sg13_lv_nmos 2 0.13 2 x${t}0p b0 x${t}0n] \
-        [list Mpd${t}0p sg13_lv_nmos 0.5 0.13 1 x${t}0p b0 vss] \
-        [list Mpd${t}0n sg13_lv_nmos 0.5 0.13 1 x${t}0n b0 vss] \
-        [list V${t}ap sg13_lv_nmos 1 0.25 28 vctrl $tp vctrl] \
-        [list V${t}an sg13_lv_nmos 1 0.25 28 vctrl $tn vctrl] \
-        [list V${t}bp sg13_lv_nmos 1 0.25 20 vctrl g${t}bp vctrl] \
-        [list V${t}bn sg13_lv_nmos 1 0.25 20 vctrl g${t}bn vctrl]]
+    lassign [mos Msw$t$bit sg13_lv_nmos $u 2 0.13 $nf 1 {drain 5} {source 5}] first last
+    set resistor [expr {$start + $main + 0.7}]
+    set pulldown [expr {$resistor + 1.2}]
+    set line [expr {$pulldown + 1.2}]
+    gate_out [expr {$first + 0.15}] [expr {$last - 0.15}] 2 $line
+
+    foreach {side sign} {p 1 n -1} {
+        set sy $sign
+
+        # capacitor on the collector
+        mim Cb$t$bit$side $u 3.2 4.5 $length
+
+        # reach the pull-down and the resistor on Metal2
+        rect metal2 [expr {$u + $switch / 2.0 - 0.3}] 2.3 [expr {$pulldown - 0.05}] 3.45
+
+        # resistor to the inverted bit
+        set top [res Rb$t$bit$side $resistor 4.4 40]
+        rect metal2 [expr {$resistor - 0.18}] 3.3 [expr {$resistor + 0.18}] 4.6
+        drop bb$bit $resistor $top metal2
+
+        # pull-down with its gate toward the row
+        place $pulldown [expr {5.0 - 0.095}] 0.81 1.05
+        set sy_gate [expr {$sign < 0}]
+        magic::gencell sg13g2::sg13_lv_nmos Mpd$t$bit$side w 0.5 l 0.13 nf 1 guard 0 \
+            topc $sy_gate botc [expr {!$sy_gate}] viagate 0 full_metal 1
+        rect metal2 [expr {$pulldown - 0.355}] 3.3 [expr {$pulldown - 0.155}] 5.0
+        rect metal2 [expr {$pulldown + 0.155}] 5.0 [expr {$pulldown + 0.355}] 5.6
+        drop vss [expr {$pulldown + 0.255}] 5.4 metal2
+        rect metal1 [expr {$pulldown - 0.25}] 4.45 [expr {$line + 0.2}] 4.61
+        rect metal1 [expr {$line - 0.2}] 4.33 [expr {$line + 0.2}] 4.73
+        rect via1 [expr {$line - 0.1}] 4.43 [expr {$line + 0.1}] 4.63
+        rect metal2 [expr {$line - 0.2}] 4.33 [expr {$line + 0.2}] 4.73
+        drop b$bit $line 4.53 metal2
+    }
+    set sy 1
+    rect metal2 [expr {$line - 0.2}] 1.02 [expr {$line + 0.2}] 4.73
+    return [expr {$line + 0.6}]
 }
 
-# capacitor and resistor row, I half from the left edge to the centre
-proc half_passive {t} {
+# draw one half: coupling devices at the centre, then the pairs, varactors, banks and CfI outward
+# Returns the u of the plate's inner edge and of the half's outer edge.
+proc half {t} {
+    global sx sy
     set tp [string tolower $t]p
     set tn [string tolower $t]n
-    set rows [list \
-        [list mim Cs${t}p 12 12 s${t}p vss] \
-        [list mim Cf$t 14.35 14.35 $tp $tn] \
-        [list mim Cs${t}n 12 12 s${t}n vss]]
-    foreach bit {3 2 1 0} {
-        set l [expr {4.5 * (1 << $bit)}]
-        lappend rows [list mim Cb${t}${bit}p 4.5 $l $tp x${t}${bit}p] \
-            [list res Rb${t}${bit}p 40 x${t}${bit}p bb$bit] \
-            [list res Rb${t}${bit}n 40 x${t}${bit}n bb$bit] \
-            [list mim Cb${t}${bit}n 4.5 $l $tn x${t}${bit}n]
+    set other [expr {$t eq "I" ? "Q" : "I"}]
+    set up 1
+    set down -1
+    set couple 24.78
+    set pair 8.46
+
+    # coupling devices, gates on pads for the other tank's links
+    # The n device's source leaves upward and the p device's downward, so each gate pad faces its
+    # link and the two sources meet through a Metal5 riser between them.
+    set ucn [expr {5.5 + $couple / 2.0}]
+    set ucp [expr {$ucn + $couple + 1.5}]
+    mos Mc${t}n sg13_lv_nmos $ucn 2 0.13 48 $down {source 2} {gate 6} {{drain -0.9 -0.12}}
+    mos Mc${t}p sg13_lv_nmos $ucp 2 0.13 48 $up {gate 6} {source 2} {{drain 0.12 0.9}}
+    foreach {center sign} [list $ucn -1 $ucp 1] {
+        set sy $sign
+        rect metal6 [expr {$center - $couple / 2.0}] 1.0 [expr {$center + $couple / 2.0}] 3.7
+        set sy 1
     }
-    lappend rows [list mim Cv${t}bp 13 13 $tp g${t}bp] \
-        [list res Rv${t}bp 38.5 g${t}bp vgv] \
-        [list res Rv${t}bn 38.5 g${t}bn vgv] \
-        [list mim Cv${t}bn 13 13 $tn g${t}bn]
-    return $rows
-}
+    set riser [expr {5.5 + $couple + 0.75}]
+    rect metal2 [expr {$riser - 0.8}] 1.25 [expr {$riser + 0.45}] 3.45
+    rect metal2 [expr {$riser - 0.45}] -3.45 [expr {$riser + 0.8}] -1.25
+    stack 2 5 [expr {$riser - 0.45}] 1.25 [expr {$riser + 0.45}] 3.45
+    stack 2 5 [expr {$riser - 0.45}] -3.45 [expr {$riser + 0.45}] -1.25
+    rect metal5 [expr {$riser - 0.45}] -3.45 [expr {$riser + 0.45}] 3.45
 
-# shared bank inverters and varactor bias at the centre
-set centre_mos {}
-set centre_passive {}
-foreach bit {0 1 2 3} {
-    lappend centre_mos [list Mbn$bit sg13_lv_nmos 0.5 0.13 1 bb$bit b$bit vss] \
-        [list Mbp$bit sg13_lv_pmos 1 0.13 1 bb$bit b$bit vdd]
-}
-lappend centre_passive [list res Rl1 10 vdd vgv] [list res Rl2 27.5 vgv vss]
+    # tail switch and mirror above the n coupling device
+    lassign [mos Ms$t sg13_lv_nmos $ucn 10 0.13 24 $up {source 2} {drain 2} {} 11.0] first last
+    rect metal2 [expr {$first + 0.05}] 3.3 [expr {$last - 0.05}] 3.7
+    set en [gate_out [expr {$first + 0.15}] [expr {$last - 0.15}] 10 [expr {$first - 0.6}] 11.0]
+    drop en [expr {$first - 0.6}] $en metal2
+    set umt [expr {$ucp - 8.0}]
+    lassign [mos Mt$t sg13_lv_nmos $umt 5 0.5 36 $up {source 2} {drain 2} {} 21.3] first last
+    rect metal2 [expr {$ucn - 6.2}] 16.25 [expr {$last - 0.2}] 18.55
+    set vbn [gate_out [expr {$first + 0.15}] [expr {$last - 0.15}] 5 [expr {$last + 0.6}] 21.3]
+    drop vbn [expr {$last + 0.6}] $vbn metal2
+    drop vss [expr {$first + 1.0}] 25.2 metal2
 
-# channel tracks, the mirrored nets side by side
-# The four tank nodes are equivalent in a quadrature oscillator, so each tank track has one tank
-# neighbour and one vss track, and all of them run from edge to edge. The vss track between the
-# tanks keeps them from coupling except through the devices, and the outer two (shields) keep the
-# tanks off vctrl and the bias. Two empty tracks on each side of a tank track take its coupling
-# along the 570 um of track from 71 to 23 fF.
-set nets {en tdI vbn tdQ tailI tailQ sIp sQp sIn sQn vdd shield1 {} {} ip {} {} in {} {} vss {} {} qn {} {} qp {} {} shield2 vctrl vgv gIbp gQbp gIbn gQbn}
-foreach bit {0 1 2 3} { lappend nets b$bit bb$bit }
-foreach bit {0 1 2 3} { lappend nets xI${bit}p xQ${bit}p xI${bit}n xQ${bit}n }
-set ychannel 0.0
-set track [dict create]
-set index 0
-foreach net $nets {
-    dict set track $net [expr {$ychannel + 0.6 + $index * $pitch}]
-    incr index
-}
-set ytop [expr {$ychannel + 0.6 + $index * $pitch + 0.2}]
+    # tie the substrate above the mirror
+    rect psd [expr {$first}] 26.6 [expr {$last}] 27.2
+    rect psc [expr {$first + 0.2}] 26.75 [expr {$last - 0.2}] 27.05
+    rect metal1 [expr {$first}] 26.65 [expr {$last}] 27.15
+    rect via1 [expr {$first + 2.0}] 26.7 [expr {$first + 4.0}] 27.1
+    rect metal2 [expr {$first + 1.9}] 24.5 [expr {$first + 4.1}] 27.2
 
-# place the transistor row, tops aligned below the channel
-# The Q half is drawn mirrored from the right edge, so that it is the I half's mirror image about
-# the centre.
-proc place_row {devices origin direction} {
-    global ychannel ybottom
-    set x $origin
-    foreach device $devices {
-        lassign $device name type wf l nf drain gate source
-        set width [mos $name $type $x $direction [expr {$ychannel - 0.3}] $wf $l $nf $drain $gate $source]
-        set ybottom [expr {min($ybottom, $ychannel - 0.3 - $wf - 2.0)}]
-        set x [expr {$x + $direction * $width}]
+    # series capacitors on islands of TopMetal1, reached by risers beside the p coupling device
+    # The islands sit beyond the other tank's link and the own plate's tongue, and TopVia1 stays
+    # off the MIM.
+    set uriser [expr {$ucp + $couple / 2.0 + 1.1}]
+    foreach {side sign} {p 1 n -1} {
+        set sy $sign
+        stack 3 5 [expr {$uriser - 0.8}] 0.2 [expr {$uriser + 0.8}] 19.0
+        rect via5 [expr {$uriser - 0.75}] 17.15 [expr {$uriser + 0.75}] 18.95
+        set ucs [expr {$uriser - 8.0}]
+        mim Cs$t$side $ucs 19.4 12 12
+        rect metal6 [expr {$ucs - 6.6}] 16.8 [expr {$uriser + 1.1}] 33.2
+        stack 3 5 [expr {$ucs - 6.55}] 19.45 [expr {$ucs - 6.05}] 25.5
+        rect metal2 [expr {$ucs - 6.55}] 24.0 [expr {$ucs - 6.05}] 25.5
+        rect via2 [expr {$ucs - 6.5}] 24.1 [expr {$ucs - 6.1}] 25.4
+        if {$sign < 0} { drop vss [expr {$ucs - 6.3}] 25.0 metal2 }
     }
-    return [expr {abs($x - $origin)}]
-}
-set ybottom 0.0
-set half [place_row [half_mos I] 2.0 1]
-set centre [place_row $centre_mos [expr {3.0 + $half}] 1]
-place_row [half_mos Q] [expr {2.0 + 2 * $half + $centre}] -1
-set xmos [expr {4.0 + 2 * $half + $centre}]
+    set sy 1
 
-# place the passive row above the channel, centred on the transistor row
-proc place_passive {devices origin direction} {
-    global ytop
-    set x $origin
-    foreach device $devices {
-        lassign $device kind name
-        if {$kind eq "mim"} {
-            lassign $device kind name w l top bottom
-            set width [mim $name $x $direction $ytop $w $l $top $bottom]
+    # cross-coupled pair, ABBA along the row
+    set plate [expr {$ucp + $couple / 2.0 + 4.0}]
+    set u [expr {$plate + 1.0}]
+    foreach {name sign} {a 1 a -1 b -1 b 1} {
+        set center [expr {$u + $pair / 2.0}]
+        if {$sign > 0} {
+            mos Mx${t}p_$name sg13_lv_nmos $center 2 0.13 16 $down {drain 6} {gate 6} {{source 0.12 0.9}}
         } else {
-            lassign $device kind name l first second
-            set width [res $name $x $direction $ytop $l $first $second]
+            mos Mx${t}n_$name sg13_lv_nmos $center 2 0.13 16 $up {gate 6} {drain 6} {{source -0.9 -0.12}}
         }
-        set x [expr {$x + $direction * $width}]
+        set u [expr {$u + $pair + 1.0}]
     }
-    return [expr {abs($x - $origin)}]
-}
-proc passive_width {devices} {
-    set total 0.0
-    foreach device $devices {
-        lassign $device kind name w
-        set total [expr {$total + ($kind eq "mim" ? [mim_width $w] : 2.2)}]
+    set end [expr {$u - 1.0}]
+    rect metal3 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.9
+    rect metal4 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.9
+    rect metal3 [expr {$ucn - $couple / 2.0}] -0.9 $end -0.12
+    rect metal4 [expr {$ucn - $couple / 2.0}] -0.9 $end -0.12
+
+    # varactors on one vctrl band, slice A gates into the plates, slice B gates onto their caps
+    set start $u
+    foreach {name length nf} {a 17.94 28 b 12.9 20} {
+        foreach {side sign} {p 1 n -1} {
+            set center [expr {$u + $length / 2.0}]
+            set level [expr {$name eq "a" ? 6 : 5}]
+            if {$sign > 0} {
+                mos V$t$name$side sg13_lv_nmos $center 1 0.25 $nf $up [list gate $level] {} {{all -0.35 0.35}}
+            } else {
+                mos V$t$name$side sg13_lv_nmos $center 1 0.25 $nf $down {} [list gate $level] {{all -0.35 0.35}}
+            }
+            if {$name eq "b"} {
+                set sy $sign
+                mim Cv$t$name$side $center 2.7 13 13
+                set resistor [expr {$center - 7.6}]
+                set top [res Rv$t$name$side $resistor 5.4 38.5]
+                stack 2 5 [expr {$resistor - 0.3}] 2.7 [expr {$resistor + 0.3}] 3.3
+                rect metal5 [expr {$resistor - 0.3}] 2.7 $center 3.3
+                rect metal2 [expr {$resistor - 0.18}] 3.2 [expr {$resistor + 0.18}] 5.6
+                drop vgv $resistor $top metal2
+                set sy 1
+            }
+            set u [expr {$u + $length + 1.0}]
+        }
     }
-    return $total
-}
-set half [passive_width [half_passive I]]
-set centre [passive_width $centre_passive]
-set start [expr {($xmos - 2 * $half - $centre) / 2.0}]
-place_passive [half_passive I] $start 1
-place_passive $centre_passive [expr {$start + $half}] 1
-place_passive [half_passive Q] [expr {$start + 2 * $half + $centre}] -1
+    rect metal3 $start -0.35 [expr {$u - 1.0}] 0.35
+    rect metal4 $start -0.35 [expr {$u - 1.0}] 0.35
+    set vctrl [expr {$start + 17.94 * 1.5 + 1.0}]
+    rect metal3 [expr {$vctrl - 0.2}] 0.0 [expr {$vctrl + 0.2}] 3.0
+    drop vctrl $vctrl 2.8 metal3
 
-# tie the substrate under the transistor row to vss at both ends, and the shields with it
-set ytap [expr {$ybottom - 0.4}]
-rect psd 0.0 [expr {$ytap - 0.27}] $xmos [expr {$ytap + 0.27}]
-rect psc 0.1 [expr {$ytap - 0.15}] [expr {$xmos - 0.1}] [expr {$ytap + 0.15}]
-rect metal1 0.0 [expr {$ytap - 0.25}] $xmos [expr {$ytap + 0.25}]
-foreach xend [list 0.5 [expr {$xmos - 0.5}]] {
-    foreach layer {via1 via2 via3} { via $layer $xend $ytap }
-    foreach net {vss shield1 shield2} { exit_to $net $xend $ytap metal4 }
-}
-
-# draw the verticals and the tracks
-set span [dict create]
-foreach item $exits {
-    lassign $item net xe ye layer
-    set yt [dict get $track $net]
-    set low [expr {min($ye, $yt)}]
-    set high [expr {max($ye, $yt)}]
-    rect $layer [expr {$xe - 0.15}] $low [expr {$xe + 0.15}] $high
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] left right
-        dict set span $net [list [expr {min($left, $xe)}] [expr {max($right, $xe)}]]
-    } else {
-        dict set span $net [list $xe $xe]
+    # banks, the largest nearest the port
+    foreach bit {0 1 2 3} {
+        set u [bank $t $bit [expr {$u + 0.4}]]
     }
+
+    # fixed capacitor, top plate on the p plate, bottom plate brought to the n plate
+    set center [expr {$u + 1.0 + 7.775}]
+    mim Cf$t $center 3.2 14.35 14.35
+    rect metal5 [expr {$center - 7.775}] -8.0 [expr {$center + 7.775}] 3.8
+    rect via5 [expr {$center - 7.5}] -7.7 [expr {$center + 7.5}] -1.4
+    set edge [expr {$center + 7.775 + 1.0}]
+
+    # plates, and the tongue of each plate that carries its node to the other half
+    foreach {side sign} {p 1 n -1} {
+        set sy $sign
+        rect metal6 $plate 1.0 $edge 29.0
+        set sy 1
+    }
+    return [list $plate $edge]
 }
 
-# run the tank tracks and the vss tracks from edge to edge
-# Every tank node then carries the same length of track, and the coil ports sit at the cell's edges,
-# the I coil on the left and the Q coil on the right.
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-set bx1 [expr {$bx1 - 1.0}]
-set bx2 [expr {$bx2 + 1.0}]
-foreach net {ip in qp qn vss shield1 shield2} { dict set span $net [list $bx1 $bx2] }
+# halves: I on the left, Q its mirror image on the right
+set sx -1
+lassign [half I] plate edge
+set sx 1
+half Q
+set sy 1
 
+# links from each tank to the other tank's coupling gates, on thick metal
+# The I nodes reach the Q coupling devices on tongues of their TopMetal1 plates and the Q nodes
+# reach the I coupling devices on TopMetal2, so no two links cross on one layer. The I and Q
+# links keep to different heights, so the tanks couple only through the devices.
+set couple 24.78
+set ucn [expr {5.5 + $couple / 2.0}]
+set ucp [expr {$ucn + $couple + 1.5}]
+foreach {sign tongue landing} [list 1 $ucn $ucp -1 $ucp $ucn] {
+    set sy $sign
+    rect metal6 [expr {-$plate}] 12.0 [expr {$tongue + 2.0}] 15.0
+    rect metal6 [expr {$tongue - 2.0}] -3.7 [expr {$tongue + 2.0}] 15.0
+    set outer [expr {$landing + $couple / 2.0}]
+    set inner [expr {$landing - $couple / 2.0}]
+    rect metal7 [expr {-$outer}] 5.6 [expr {$plate + 10.0}] 8.6
+    rect metal7 [expr {-$outer}] 1.0 [expr {-$inner}] 8.6
+    rect via6 [expr {-$outer + 0.1}] 1.05 [expr {-$inner - 0.1}] 3.65
+    rect via6 [expr {$plate + 0.5}] 5.65 [expr {$plate + 9.9}] 8.55
+}
+set sy 1
+
+# bank inverters below the I coupling devices, gates joined between the rows
+set sx 1
+set sy 1
+foreach bit {0 1 2 3} {
+    set u [expr {-9.0 - 4.0 * $bit}]
+    place $u [expr {-7.0 - 0.095}] 0.81 1.05
+    magic::gencell sg13g2::sg13_lv_nmos Mbn$bit w 0.5 l 0.13 nf 1 guard 0 conn_gates 1 topc 0 botc 1 viagate 0 full_metal 1
+    box [snap [expr {$u - 0.715}]]um [snap [expr {-10.0 + 0.095 - 0.905}]]um [snap [expr {$u - 0.715}]]um [snap [expr {-10.0 + 0.095 - 0.905}]]um
+    magic::gencell sg13g2::sg13_lv_pmos Mbp$bit w 1 l 0.13 nf 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0 full_metal 1
+    rect metal1 [expr {$u - 0.1}] -9.36 [expr {$u + 0.1}] -7.39
+    rect metal1 [expr {$u - 0.1}] -8.5 [expr {$u + 1.2}] -8.3
+    rect metal1 [expr {$u + 0.8}] -8.6 [expr {$u + 1.2}] -8.2
+    rect via1 [expr {$u + 0.9}] -8.5 [expr {$u + 1.1}] -8.3
+    rect metal2 [expr {$u + 0.8}] -8.6 [expr {$u + 1.2}] -8.2
+    rect via2 [expr {$u + 0.85}] -8.55 [expr {$u + 1.15}] -8.25
+    drop b$bit [expr {$u + 1.0}] -8.4 metal3
+    rect metal2 [expr {$u - 0.355}] -10.4 [expr {$u - 0.155}] -6.9
+    drop bb$bit [expr {$u - 0.255}] -10.3 metal2
+    rect metal2 [expr {$u + 0.155}] -7.1 [expr {$u + 0.355}] -6.2
+    rect metal3 [expr {$u + 0.105}] -6.65 [expr {$u + 0.405}] -6.25
+    rect via2 [expr {$u + 0.155}] -6.6 [expr {$u + 0.355}] -6.3
+    drop vss [expr {$u + 0.255}] -6.45 metal3
+    drop vdd [expr {$u + 0.255}] -10.0 metal2
+}
+rect nwell -23.5 -12.6 -7.0 -9.0
+rect nsd -23.2 -12.2 -7.3 -11.6
+rect nsc -23.0 -12.05 -7.5 -11.75
+rect metal1 -23.1 -12.15 -7.4 -11.65
+foreach bit {0 1 2 3} {
+    set u [expr {-9.0 - 4.0 * $bit + 0.255}]
+    rect via1 [expr {$u - 0.1}] -12.0 [expr {$u + 0.1}] -11.8
+}
+
+# varactor bias ladder below the Q coupling devices
+set top -6.0
+res Rl1 8.0 [expr {$top - 10.56}] 10
+res Rl2 9.5 [expr {$top - 28.06}] 27.5
+rect metal2 7.82 [expr {$top - 0.2}] 11.2 [expr {$top + 0.2}]
+drop vgv 11.0 $top metal2
+drop vdd 8.0 [expr {$top - 10.56}] metal2
+drop vss 9.5 [expr {$top - 28.06}] metal2
+
+# DC channels above and below, one Metal4 track a net, joined by a bundle at the centre
+set nets {vss vgv b0 b1 b2 b3 bb0 bb1 bb2 bb3 en vbn vdd vctrl}
+set span [expr {$edge + 0.5}]
+proc track {net side} {
+    global nets
+    return [expr {$side * (47.0 + 0.8 * [lsearch $nets $net])}]
+}
 foreach net $nets {
-    if {$net eq ""} continue
-    lassign [dict get $span $net] left right
-    set yt [dict get $track $net]
-    set left [expr {$left == $bx1 ? $left : $left - 0.2}]
-    set right [expr {$right == $bx2 ? $right : $right + 0.2}]
-    rect metal3 $left [expr {$yt - $pad}] $right [expr {$yt + $pad}]
+    set index [lsearch $nets $net]
+    set x [expr {($index - 6.5) * 0.7}]
+    foreach side {1 -1} {
+        set y [track $net $side]
+        box [snap -$span]um [snap [expr {$y - 0.2}]]um [snap $span]um [snap [expr {$y + 0.2}]]um
+        paint metal4
+        box [snap [expr {$x - 0.15}]]um [snap [expr {$y - 0.15}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$y + 0.15}]]um
+        paint via3
+    }
+    box [snap [expr {$x - 0.15}]]um [snap [track $net -1]]um [snap [expr {$x + 0.15}]]um [snap [track $net 1]]um
+    paint metal3
 }
-foreach item $exits {
-    lassign $item net xe ye layer
-    set yt [dict get $track $net]
-    via [expr {$layer eq "metal4" ? "via3" : "via2"}] $xe $yt
+foreach item $drops {
+    lassign $item net x y layer
+    set end [track $net [expr {$y > 0 ? 1 : -1}]]
+    box [snap [expr {$x - 0.15}]]um [snap [expr {min($y, $end)}]]um [snap [expr {$x + 0.15}]]um [snap [expr {max($y, $end)}]]um
+    paint $layer
+    box [snap [expr {$x - 0.15}]]um [snap [expr {$end - 0.15}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$end + 0.15}]]um
+    if {$layer eq "metal2"} {
+        paint via2
+        box [snap [expr {$x - 0.2}]]um [snap [expr {$end - 0.2}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$end + 0.2}]]um
+        paint metal3
+        box [snap [expr {$x - 0.15}]]um [snap [expr {$end - 0.15}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$end + 0.15}]]um
+    }
+    paint via3
 }
 
-# label the ports on their tracks
+# label the ports, the coil ports on the plates' outer edges
 set ports {ip in qp qn vctrl b0 b1 b2 b3 en vbn vdd vss}
 set number 1
 foreach net $ports {
-    lassign [dict get $span $net] left right
-    set yt [dict get $track $net]
-    set xl [expr {$net in {qp qn} ? $right - 0.3 : $left + 0.3}]
-    box [snap [expr {$xl - 0.1}]]um [snap [expr {$yt - 0.1}]]um [snap [expr {$xl + 0.1}]]um [snap [expr {$yt + 0.1}]]um
-    label $net c metal3
+    switch $net {
+        ip { set x [expr {-$edge + 1.0}]; set y 20.0; set layer metal6 }
+        in { set x [expr {-$edge + 1.0}]; set y -20.0; set layer metal6 }
+        qp { set x [expr {$edge - 1.0}]; set y 20.0; set layer metal6 }
+        qn { set x [expr {$edge - 1.0}]; set y -20.0; set layer metal6 }
+        default { set x [expr {-$edge + 0.5}]; set y [track $net 1]; set layer metal4 }
+    }
+    box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net c $layer
     port make $number
     incr number
 }
@@ -375,5 +480,5 @@ ext2spice hierarchy off
 ext2spice cthresh 0
 ext2spice format ngspice
 ext2spice -o $::env(QVCO_EXTRACT)
-gds write $out
+gds write $::env(QVCO_OUT)
 quit -noprompt

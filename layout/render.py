@@ -26,5 +26,5 @@ for (layer, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(target, 1400, 300)
+view.save_image(target, int(sys.argv[3]) if len(sys.argv) > 3 else 1400, int(sys.argv[4]) if len(sys.argv) > 4 else 360)
 print(f"render: {target}")
