@@ -33,7 +33,7 @@ define watched
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: help loop bench model logic logic-sweep flow crossed drift layout test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model logic logic-sweep flow crossed drift layout layout-build test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
@@ -44,7 +44,9 @@ help:
 	@echo "make flow      controller through the OpenROAD flow, slack at slow and fast, violations"
 	@echo "make crossed   the short benches at the crossed corners, summary in build/crossed/summary.md"
 	@echo "make drift     frequency drift over -40 to 105 C and supply pushing at the lock points"
-	@echo "make layout    draws the quadrature core in Magic into build/layout/qvco.gds and prints its area"
+	@echo "make layout    draws and extracts the quadrature core into build/layout/, runs DRC and LVS,"
+	@echo "               and prints its area and each tank node's wiring capacitance"
+	@echo "make layout-build  draws and extracts the quadrature core only"
 	@echo "make test      unit tests, signoff run on every configuration, open items"
 
 check-corner:
@@ -108,20 +110,40 @@ drift:
 
 # The drawn core is checked against its schematic without the estimated wire loads, because the
 # layout carries its own wiring. The benches simulate Magic's extraction with each device's fingers
-# merged, as the schematic writes them.
+# merged, as the schematic writes them, and the tank bench simulates signoff's resistance extraction.
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
+LAYOUT := build/layout
+TANK_NODES := ip in qp qn
 
-layout:
-	@rm -rf build/layout; mkdir -p build/layout
-	cd build/layout && QVCO_OUT=$(CURDIR)/build/layout/qvco.gds QVCO_EXTRACT=magic.spice \
+# signoff's resistance extraction refuses a layout that does not match its schematic. Such a layout
+# still builds without it, because signoff counts a fault whose build fails as not caught, and
+# make layout then stops on the missing netlist.
+layout-build:
+	@rm -rf $(LAYOUT); mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && QVCO_OUT=$(CURDIR)/$(LAYOUT)/qvco.gds QVCO_EXTRACT=magic.spice \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/qvco.tcl > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; exit 1; }
-	@grep "^qvco area" build/layout/magic.log
-	$(PYTHON_KLAYOUT) layout/extblock.py build/layout/qvco.gds
-	grep -v "^C" cells/qvco.spice > build/layout/qvco.spice
-	$(PYTHON) layout/merge.py build/layout/magic.spice build/layout/qvco_extracted.spice
+	@grep "^qvco area" $(LAYOUT)/magic.log
+	$(PYTHON_KLAYOUT) layout/extblock.py $(LAYOUT)/qvco.gds
+	grep -v "^C" cells/qvco.spice > $(LAYOUT)/qvco.spice
+	$(PYTHON) layout/merge.py $(LAYOUT)/magic.spice $(LAYOUT)/qvco_extracted.spice
+	sed 's/^extracted = .*/parasitics = "rc"/' signoff/qvco.toml > $(LAYOUT)/qvco_rc.toml
+	@grep -q '^parasitics = "rc"' $(LAYOUT)/qvco_rc.toml \
+		|| { echo "no extracted line to replace in signoff/qvco.toml"; exit 1; }
+	@if signoff extract $(LAYOUT)/qvco_rc.toml qvco --to $(LAYOUT)/rc --out $(LAYOUT)/rc/signoff \
+		> $(LAYOUT)/rc.log 2>&1; then \
+		$(PYTHON) layout/varactors.py $(LAYOUT)/rc/qvco.spice $(LAYOUT)/qvco_rc.spice; \
+	else \
+		cat $(LAYOUT)/rc.log; echo "no resistance extraction: $(LAYOUT)/qvco_rc.spice is not written"; \
+	fi
+
+layout: layout-build
+	signoff run signoff/qvco.toml --only drc,lvs --out $(LAYOUT)/signoff
+	@test -f $(LAYOUT)/qvco_rc.spice || { echo "$(LAYOUT)/qvco_rc.spice is missing"; exit 1; }
+	@grep "^qvco area" $(LAYOUT)/magic.log
+	$(PYTHON) layout/wiring.py $(LAYOUT)/qvco_extracted.spice $(TANK_NODES)
 
 unit:
 	$(PYTHON) -m pytest -q tests
