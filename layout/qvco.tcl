@@ -325,6 +325,7 @@ proc half {t} {
     drop vctrl $vctrl 2.8 metal3
 
     # banks, the largest nearest the port
+    set banks $u
     foreach bit {0 1 2 3} {
         set u [bank $t $bit [expr {$u + 0.4}]]
     }
@@ -336,10 +337,13 @@ proc half {t} {
     rect via5 [expr {$center - 7.5}] -7.7 [expr {$center + 7.5}] -1.4
     set edge [expr {$center + 7.775 + 1.0}]
 
-    # plates, and the tongue of each plate that carries its node to the other half
+    # plates, full height over the capacitors and lower over the varactors and pairs
+    # The plate's own capacitance is most of a tank node's wiring, so it covers only the TopVia1
+    # arrays, the link landing and the tongue where no capacitor needs it.
     foreach {side sign} {p 1 n -1} {
         set sy $sign
-        rect metal6 $plate 1.0 $edge 29.0
+        rect metal6 $banks 1.0 $edge 29.0
+        rect metal6 $plate 1.0 $banks 17.5
         set sy 1
     }
     return [list $plate $edge]
