@@ -8,7 +8,7 @@ import klayout.lay as lay
 # colours of the layers shown, bottom to top
 LAYERS = [((1, 0), "#2e8b57"), ((5, 0), "#d62728"), ((8, 0), "#1f77b4"), ((10, 0), "#9467bd"),
           ((30, 0), "#e377c2"), ((50, 0), "#ff7f0e"), ((67, 0), "#17becf"), ((36, 0), "#bcbd22"),
-          ((126, 0), "#7f7f7f")]
+          ((126, 0), "#7f7f7f"), ((134, 0), "#8c564b")]
 
 source, target = sys.argv[1], sys.argv[2]
 view = lay.LayoutView()
@@ -26,5 +26,5 @@ for (layer, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(target, int(sys.argv[3]) if len(sys.argv) > 3 else 1400, int(sys.argv[4]) if len(sys.argv) > 4 else 360)
+view.save_image(target, 1600, 410)
 print(f"render: {target}")

@@ -76,12 +76,13 @@ corners (slow and cold, fast and hot at low supply, passives against transistors
 drift and supply pushing are run outside CI (`make crossed`, `make drift`) and recorded in
 `doc/corners.md`, with the failures found there listed in `signoff/pending`.
 
-The quadrature core is drawn (`make layout`, `layout/qvco.tcl`, `doc/layout.md`) in 59,548 um2. It
-passes the kit's DRC and LVS, and drawn_iq is judged on its extraction, capacitance only. The loop's
-benches in `signoff/nelquad.toml` still simulate the schematic core, whose estimated wire loads are
-smaller than the drawn core's 143 fF a tank node, and stand in `signoff/pending` (extracted_core).
+The quadrature core is drawn (`make layout`, `layout/qvco.tcl`, `doc/layout.md`) in 51,861 um2. It
+passes the kit's DRC and LVS, drawn_iq is judged on its extraction, capacitance only, and the tank
+bench holds its tanks' Q on a resistance extraction. The loop's benches in `signoff/nelquad.toml`
+still simulate the schematic core, whose estimated wire loads are smaller than the drawn core's 172
+to 174 fF a tank node, and stand in `signoff/pending` (extracted_core).
 
-![Drawn quadrature core: transistors below the routing channel, capacitors and resistors above it, the Q half mirroring the I half](doc/layout.png)
+![Drawn quadrature core: each tank's devices on one row between its two TopMetal1 plates, the coupling devices at the centre, the Q half mirroring the I half](doc/layout.png)
 
 The CPU seconds of each bench in the run started at 23:47, summed over its runs as `make cpu` prints
 them, are as follows.
