@@ -2,11 +2,11 @@
 
 # Floorplan, I half on the left and Q half its mirror image on the right:
 #
-#   +--------------------------- DC channel: bank bits, bias, supplies ----------------------------+
+#   +------------------------ DC channel: bank bits, bias, supplies, vctrl ------------------------+
 #   | ip plate (TopMetal1) over the p caps      |  Cs, tail  |  Cs, tail  | qp plate over the p caps |
 #   | CfI  bank 3..0  slice B  slice A  pairs   |  coupling  |  coupling  | pairs ...          CfI   |
 #   | in plate over the n caps                  |  Cs, bank inverters     | qn plate ...              |
-#   +---------------------------------------------------------------------------------------------+
+#   +------------------------ DC channel, joined to the top one at the centre ---------------------+
 #
 # Every tank device straddles the row's centre line, with its p terminal stacked up into the plate
 # above the row and its n terminal into the plate below, so tank current never runs along thin
@@ -166,8 +166,6 @@ proc bank {t bit start} {
     set switch [expr {$nf * 0.51 + 0.3}]
     set main [expr {max($switch, 5.7)}]
     set u [expr {$start + $main / 2.0}]
-    set tp [string tolower $t]p
-    set tn [string tolower $t]n
     lassign [mos Msw$t$bit sg13_lv_nmos $u 2 0.13 $nf 1 {drain 5} {source 5}] first last
     set resistor [expr {$start + $main + 0.7}]
     set pulldown [expr {$resistor + 1.2}]
@@ -190,9 +188,9 @@ proc bank {t bit start} {
 
         # pull-down with its gate toward the row
         place $pulldown [expr {5.0 - 0.095}] 0.81 1.05
-        set sy_gate [expr {$sign < 0}]
+        set gate_top [expr {$sign < 0}]
         magic::gencell sg13g2::sg13_lv_nmos Mpd$t$bit$side w 0.5 l 0.13 nf 1 guard 0 \
-            topc $sy_gate botc [expr {!$sy_gate}] viagate 0 full_metal 1
+            topc $gate_top botc [expr {!$gate_top}] viagate 0 full_metal 1
         rect metal2 [expr {$pulldown - 0.355}] 3.3 [expr {$pulldown - 0.155}] 5.0
         rect metal2 [expr {$pulldown + 0.155}] 5.0 [expr {$pulldown + 0.355}] 5.6
         drop vss [expr {$pulldown + 0.255}] 5.4 metal2
@@ -211,9 +209,6 @@ proc bank {t bit start} {
 # Returns the u of the plate's inner edge and of the half's outer edge.
 proc half {t} {
     global sx sy
-    set tp [string tolower $t]p
-    set tn [string tolower $t]n
-    set other [expr {$t eq "I" ? "Q" : "I"}]
     set up 1
     set down -1
     set couple 24.78
