@@ -119,7 +119,7 @@ vctrl of 0.60 V.
 | drawn_iq, band 15 (deg) | 90.19 | 90.09 | 90.22 |
 | frequency, band 0 (GHz) | 5.890 | 5.777 | 5.983 |
 | frequency, band 15 (GHz) | 5.203 | 5.066 | 5.344 |
-| drawn bench cpu_s | 14.7 | 13.2 | 17.6 |
+| drawn bench cpu_s | 14.3 | 13.0 | 17.2 |
 
 The tank bench runs at tt only, on the resistance extraction:
 
@@ -130,7 +130,7 @@ The tank bench runs at tt only, on the resistance extraction:
 | Q, 0000 | 8.97 | 9.34 | 0.960 |
 | Q, 1111 | 7.76 | 8.27 | 0.939 |
 
-tank_q_ratio reads 0.939 against its limit of 0.9, and the tank bench takes 8.0 CPU seconds.
+tank_q_ratio reads 0.939 against its limit of 0.9, and the tank bench takes 7.2 CPU seconds.
 
 | Check | Result |
 |---|---|
