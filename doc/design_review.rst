@@ -334,3 +334,35 @@ could not see yet (R16 to R20). Each is repaired, and the table below gives the 
        step_agree on the measured gain. ``tests/test_model_bench.py`` holds the model bench's
        highest gain on band 6 at ff to runs every 25 mV (``tests/cases/gain_scan_ff.txt``).
        ``tests/test_oscillator_fit.py`` (lock point and gain from the close runs).
+
+A review of the drawn core measured its wiring's resistance, which the capacitance-only extraction
+that the benches simulate cannot see (R21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - R21
+     - The first drawing ran every tank net as one 0.4 um Metal3 track about 570 um long, with the
+       coil ports at the cell's short edges and every device and capacitor on its track through
+       stacks of single via cuts (9 ohm a cut). In a resistance extraction of that GDS the bank
+       capacitors' plates sat 84 to 106 ohm from the coil port and the pairs' drains 52 to 67 ohm,
+       and the tank's Q with the coil at 5.76 GHz fell to 0.106 to 0.115 of its Q with the wiring
+       shorted (tank bench at tt), so the drawn core could not oscillate. drawn_iq passed on the
+       capacitance-only extraction all the same.
+     - high
+     - Each tank is drawn around its own coil ports: one device row per tank between two
+       TopMetal1 plates that are the tank buses, MIM top plates under the plates, every tank
+       device stacked from Metal2 to Metal5 with a via array on every level and a TopVia1 array
+       into its plate, and the coupling gates fed from the other tank on TopMetal1 and TopMetal2
+       (``layout/qvco.tcl``, ``doc/layout.md``).
+     - ``tank`` bench in ``signoff/qvco.toml``: the resistance extraction that ``make layout``
+       writes, AC at 5.76 GHz from each coil port with the core off, codes 0000 and 1111, Q with
+       and without the wiring's resistance, held at a ratio of at least 0.9 by the own row
+       tank_q_ratio at tt. Fault ``fault_thin_tank`` (one coil port reaching its plate over a
+       minimum-width Metal3 track) fails it. ``tests/test_tank.py``.

@@ -124,7 +124,7 @@ make loop
 make test
 ```
 
-`make test` is what CI runs (`.ci/run` installs the packages first). It runs the unit tests, then
+`make test` is what CI runs (`.ci/run` installs the packages and draws the core with `make layout-build` first). It runs the unit tests, then
 `signoff run` on every configuration in `signoff/`, prints the CPU time of each bench and of the whole
 run, prints the open items of `signoff/pending`, and ends with each configuration's verdict line again.
 
@@ -140,7 +140,8 @@ run, prints the open items of `signoff/pending`, and ends with each configuratio
 | `make flow` | the controller through the kit's OpenROAD flow into `build/flow/`: setup and hold slack at slow and fast with a 5 % derate, violations, area and cells |
 | `make crossed` | the short benches at the crossed corners, outside CI, with a summary in `build/crossed/summary.md` (`doc/corners.md`) |
 | `make drift` | the oscillator's drift from -40 to 105 C and its supply pushing at each corner's lock point, outside CI (`doc/corners.md`) |
-| `make layout` | the quadrature core drawn in Magic from `layout/qvco.tcl` into `build/layout/qvco.gds`, with its area (`doc/layout.md`) |
+| `make layout` | the quadrature core drawn in Magic from `layout/qvco.tcl` into `build/layout/qvco.gds`, extracted with capacitance only and with resistance, checked by DRC and LVS (`signoff run signoff/qvco.toml --only drc,lvs`), with its area and each tank node's wiring capacitance (`doc/layout.md`) |
+| `make layout-build` | the drawing and both extractions alone, as CI and the layout faults build them |
 | `make unit` | the unit tests of the measurements, the loop model and the model's runs (pytest) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, timed, its output kept in `build/` |
 | `make cpu` | the CPU seconds of each bench by corner, and of the whole run, from the last `make signoff` |
@@ -168,6 +169,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt), full to half and half to full |
 | flow | none (RTL) | setup_slack_ns, hold_slack_ns, violations, area_um2, cells | the controller through the kit's OpenROAD flow, timed at slow and fast with a 5 % derate, KLayout DRC (`doc/flow.md`) |
 | drawn | qvco (extracted from the layout), its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
+| tank | qvco (resistance extraction of the layout) and its coils | q_ratio, q_rc_..., q_shorted_..., r_max_i_ohm, r_max_q_ohm | AC at 5.76 GHz from each coil port with the core off, codes 0000 and 1111, with the wiring's resistance and with it shorted, tt only, in `signoff/qvco.toml` |
 
 The loop is shown locked by two runs, because a whole transistor loop settling from a phase error would
 take hours a corner in ngspice. The settling run keeps the pfd, pump, filter and bias as transistors,
