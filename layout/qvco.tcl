@@ -81,8 +81,16 @@ proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0}} {
     set half [expr {$wf / 2.0}]
     set side [expr {$sy * $gate}]
     place $u [expr {$v + $gate * 0.095}] $width [expr {$wf + 0.55}]
+    set stacked [list [lindex $top 0] [lindex $bottom 0]]
+    set cover [dict create drain 100 source 100]
+    foreach terminal {drain source} {
+        if {$terminal ni $stacked && [lsearch -index 0 $bands $terminal] >= 0} {
+            dict set cover $terminal 30
+        }
+    }
     magic::gencell sg13g2::$type $name w $wf l $l nf $nf guard 0 conn_gates 1 \
-        topc [expr {$side > 0}] botc [expr {$side < 0}] viagate 0 full_metal 1
+        topc [expr {$side > 0}] botc [expr {$side < 0}] viagate 0 full_metal 1 \
+        viadrn [dict get $cover drain] viasrc [dict get $cover source]
     set first [expr {$u - $nf * $p / 2.0}]
     set last [expr {$u + $nf * $p / 2.0}]
 
@@ -104,7 +112,13 @@ proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0}} {
                     [expr {$uk + 0.1}] [expr {$near + $direction * 0.05}]
             }
         }
-        stack 2 $level [expr {$first - 0.1}] $near [expr {$last + 0.1}] $far
+        if {$bands eq "" || $level == 2} {
+            stack 2 $level [expr {$first - 0.1}] $near [expr {$last + 0.1}] $far
+        } else {
+            set step [expr {$near + $direction * 0.5}]
+            rect metal2 [expr {$first - 0.1}] $near [expr {$last + 0.1}] $step
+            stack 2 $level [expr {$first - 0.1}] $step [expr {$last + 0.1}] $far
+        }
     }
 
     # tie the substrate past the stacks, since LU.b wants a tie within 20 um of every NMOS
@@ -126,6 +140,7 @@ proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0}} {
         set step [expr {$terminal eq "all" ? 1 : 2}]
         for {set k $start} {$k <= $nf} {incr k $step} {
             set uk [expr {$first + $k * $p}]
+            rect metal2 [expr {$uk - 0.1}] [expr {$v + $low}] [expr {$uk + 0.1}] [expr {$v + $high}]
             rect via2 [expr {$uk - 0.1}] [expr {$v + $low + 0.05}] [expr {$uk + 0.1}] [expr {$v + $high - 0.05}]
         }
     }
@@ -219,11 +234,12 @@ proc half {t} {
     # link and the two sources meet through a Metal5 riser between them.
     set ucn [expr {5.5 + $couple / 2.0}]
     set ucp [expr {$ucn + $couple + 1.5}]
-    mos Mc${t}n sg13_lv_nmos $ucn 2 0.13 48 $down {source 2} {gate 6} {{drain -0.9 -0.12}}
-    mos Mc${t}p sg13_lv_nmos $ucp 2 0.13 48 $up {gate 6} {source 2} {{drain 0.12 0.9}}
+    mos Mc${t}n sg13_lv_nmos $ucn 2 0.13 48 $down {source 2} {gate 5} {{drain -0.5 -0.12}}
+    mos Mc${t}p sg13_lv_nmos $ucp 2 0.13 48 $up {gate 5} {source 2} {{drain 0.12 0.5}}
     foreach {center sign} [list $ucn -1 $ucp 1] {
         set sy $sign
-        rect metal6 [expr {$center - $couple / 2.0}] 1.0 [expr {$center + $couple / 2.0}] 3.7
+        rect metal6 [expr {$center - 2.0}] 1.0 [expr {$center + 2.0}] 3.7
+        rect via5 [expr {$center - 1.55}] 1.8 [expr {$center + 1.55}] 3.4
         set sy 1
     }
     set riser [expr {5.5 + $couple + 0.75}]
@@ -276,17 +292,17 @@ proc half {t} {
     foreach {name sign} {a 1 a -1 b -1 b 1} {
         set center [expr {$u + $pair / 2.0}]
         if {$sign > 0} {
-            mos Mx${t}p_$name sg13_lv_nmos $center 2 0.13 16 $down {drain 6} {gate 6} {{source 0.12 0.9}}
+            mos Mx${t}p_$name sg13_lv_nmos $center 2 0.13 16 $down {drain 6} {gate 6} {{source 0.12 0.5}}
         } else {
-            mos Mx${t}n_$name sg13_lv_nmos $center 2 0.13 16 $up {gate 6} {drain 6} {{source -0.9 -0.12}}
+            mos Mx${t}n_$name sg13_lv_nmos $center 2 0.13 16 $up {gate 6} {drain 6} {{source -0.5 -0.12}}
         }
         set u [expr {$u + $pair + 1.0}]
     }
     set end [expr {$u - 1.0}]
-    rect metal3 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.9
-    rect metal4 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.9
-    rect metal3 [expr {$ucn - $couple / 2.0}] -0.9 $end -0.12
-    rect metal4 [expr {$ucn - $couple / 2.0}] -0.9 $end -0.12
+    rect metal3 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.5
+    rect metal4 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.5
+    rect metal3 [expr {$ucn - $couple / 2.0}] -0.5 $end -0.12
+    rect metal4 [expr {$ucn - $couple / 2.0}] -0.5 $end -0.12
 
     # varactors on one vctrl band, slice A gates into the plates, slice B gates onto their caps
     set start $u
@@ -328,8 +344,8 @@ proc half {t} {
     # fixed capacitor, top plate on the p plate, bottom plate brought to the n plate
     set center [expr {$u + 1.0 + 7.775}]
     mim Cf$t $center 3.2 14.35 14.35
-    rect metal5 [expr {$center - 7.775}] -8.0 [expr {$center + 7.775}] 3.8
-    rect via5 [expr {$center - 7.5}] -7.7 [expr {$center + 7.5}] -1.4
+    rect metal5 [expr {$center - 7.775}] -11.65 [expr {$center + 7.775}] 3.8
+    rect via5 [expr {$center - 7.5}] -11.35 [expr {$center + 7.5}] -4.25
     set edge [expr {$center + 7.775 + 1.0}]
 
     # plates, full height over the capacitors and lower over the varactors and pairs
@@ -337,8 +353,8 @@ proc half {t} {
     # arrays, the link landing and the tongue where no capacitor needs it.
     foreach {side sign} {p 1 n -1} {
         set sy $sign
-        rect metal6 $banks 1.0 $edge 29.0
-        rect metal6 $plate 1.0 $banks 17.5
+        rect metal6 $plate 1.0 $banks 9.0
+        rect metal6 [expr {$banks - 27.8}] 3.3 $edge 11.8
         set sy 1
     }
     return [list $plate $edge]
@@ -360,13 +376,13 @@ set ucn [expr {5.5 + $couple / 2.0}]
 set ucp [expr {$ucn + $couple + 1.5}]
 foreach {sign tongue landing} [list 1 $ucn $ucp -1 $ucp $ucn] {
     set sy $sign
+    rect metal6 [expr {-$plate - 3.0}] 3.0 [expr {-$plate}] 15.0
     rect metal6 [expr {-$plate}] 12.0 [expr {$tongue + 2.0}] 15.0
+    rect metal6 $plate 3.0 [expr {$plate + 10.0}] 9.2
     rect metal6 [expr {$tongue - 2.0}] -3.7 [expr {$tongue + 2.0}] 15.0
-    set outer [expr {$landing + $couple / 2.0}]
-    set inner [expr {$landing - $couple / 2.0}]
-    rect metal7 [expr {-$outer}] 5.6 [expr {$plate + 10.0}] 8.6
-    rect metal7 [expr {-$outer}] 1.0 [expr {-$inner}] 8.6
-    rect via6 [expr {-$outer + 0.1}] 1.05 [expr {-$inner - 0.1}] 3.65
+    rect metal7 [expr {-$landing - 2.0}] 5.6 [expr {$plate + 10.0}] 8.6
+    rect metal7 [expr {-$landing - 2.0}] 1.0 [expr {-$landing + 2.0}] 8.6
+    rect via6 [expr {-$landing - 1.95}] 1.05 [expr {-$landing + 1.95}] 3.65
     rect via6 [expr {$plate + 0.5}] 5.65 [expr {$plate + 9.9}] 8.55
 }
 set sy 1
@@ -453,10 +469,10 @@ set ports {ip in qp qn vctrl b0 b1 b2 b3 en vbn vdd vss}
 set number 1
 foreach net $ports {
     switch $net {
-        ip { set x [expr {-$edge + 1.0}]; set y 20.0; set layer metal6 }
-        in { set x [expr {-$edge + 1.0}]; set y -20.0; set layer metal6 }
-        qp { set x [expr {$edge - 1.0}]; set y 20.0; set layer metal6 }
-        qn { set x [expr {$edge - 1.0}]; set y -20.0; set layer metal6 }
+        ip { set x [expr {-$edge + 1.0}]; set y 7.5; set layer metal6 }
+        in { set x [expr {-$edge + 1.0}]; set y -7.5; set layer metal6 }
+        qp { set x [expr {$edge - 1.0}]; set y 7.5; set layer metal6 }
+        qn { set x [expr {$edge - 1.0}]; set y -7.5; set layer metal6 }
         default { set x [expr {-$edge + 0.5}]; set y [track $net 1]; set layer metal4 }
     }
     box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
