@@ -344,8 +344,9 @@ proc half {t} {
     # fixed capacitor, top plate on the p plate, bottom plate brought to the n plate
     set center [expr {$u + 1.0 + 7.775}]
     mim Cf$t $center 3.2 14.35 14.35
-    rect metal5 [expr {$center - 7.775}] -11.65 [expr {$center + 7.775}] 3.8
-    rect via5 [expr {$center - 7.5}] -11.35 [expr {$center + 7.5}] -4.25
+    rect metal5 [expr {$center - 7.775}] -18.15 [expr {$center + 7.775}] 3.8
+    rect metal6 [expr {$center - 7.775}] -18.15 [expr {$center + 8.775}] 1.66
+    rect via5 [expr {$center - 7.5}] -17.7 [expr {$center + 7.5}] 1.25
     set edge [expr {$center + 7.775 + 1.0}]
 
     # plates, full height over the capacitors and lower over the varactors and pairs
@@ -354,7 +355,9 @@ proc half {t} {
     foreach {side sign} {p 1 n -1} {
         set sy $sign
         rect metal6 $plate 1.0 $banks 9.0
+        rect metal6 [expr {$plate + 38.84}] 1.0 $banks 13.0
         rect metal6 [expr {$banks - 27.8}] 3.3 $edge 11.8
+        rect metal6 [expr {$banks + 29.4}] 3.3 $edge 18.15
         set sy 1
     }
     return [list $plate $edge]
