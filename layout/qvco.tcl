@@ -74,7 +74,7 @@ box 0 0 0 0
 # terminal up to Metal(LEVEL), 6 meaning into the plate; {drain|source 2} is a Metal2 collector only.
 # bands are Metal3/Metal4 straps over the fingers, {terminal vlow vhigh}, tapped by Via2 on every
 # column of that terminal. Returns the device's u extent.
-proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0}} {
+proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0} {tie 2.95}} {
     global sx sy
     set p [expr {$l + 0.38}]
     set width [expr {$nf * $p + 0.3}]
@@ -124,10 +124,10 @@ proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0}} {
     # tie the substrate past the stacks, since LU.b wants a tie within 20 um of every NMOS
     if {$v == 0.0} {
         foreach direction {1 -1} {
-            set tie [expr {$direction * ($half + 2.95)}]
-            rect psd [expr {$first + 0.3}] [expr {$tie - 0.3}] [expr {$last - 0.3}] [expr {$tie + 0.3}]
-            rect psc [expr {$first + 0.45}] [expr {$tie - 0.15}] [expr {$last - 0.45}] [expr {$tie + 0.15}]
-            rect metal1 [expr {$first + 0.35}] [expr {$tie - 0.25}] [expr {$last - 0.35}] [expr {$tie + 0.25}]
+            set strip [expr {$direction * ($half + $tie)}]
+            rect psd [expr {$first + 0.3}] [expr {$strip - 0.3}] [expr {$last - 0.3}] [expr {$strip + 0.3}]
+            rect psc [expr {$first + 0.45}] [expr {$strip - 0.15}] [expr {$last - 0.45}] [expr {$strip + 0.15}]
+            rect metal1 [expr {$first + 0.35}] [expr {$strip - 0.25}] [expr {$last - 0.35}] [expr {$strip + 0.25}]
         }
     }
 
@@ -234,8 +234,8 @@ proc half {t} {
     # link and the two sources meet through a Metal5 riser between them.
     set ucn [expr {5.5 + $couple / 2.0}]
     set ucp [expr {$ucn + $couple + 1.5}]
-    mos Mc${t}n sg13_lv_nmos $ucn 2 0.13 48 $down {source 2} {gate 5} {{drain -0.5 -0.12}}
-    mos Mc${t}p sg13_lv_nmos $ucp 2 0.13 48 $up {gate 5} {source 2} {{drain 0.12 0.5}}
+    mos Mc${t}n sg13_lv_nmos $ucn 2 0.13 48 $down {source 2} {gate 5} {{drain -0.5 -0.12}} 0.0 3.6
+    mos Mc${t}p sg13_lv_nmos $ucp 2 0.13 48 $up {gate 5} {source 2} {{drain 0.12 0.5}} 0.0 3.6
     foreach {center sign} [list $ucn -1 $ucp 1] {
         set sy $sign
         rect metal6 [expr {$center - 2.0}] 1.0 [expr {$center + 2.0}] 3.7
@@ -292,9 +292,9 @@ proc half {t} {
     foreach {name sign} {a 1 a -1 b -1 b 1} {
         set center [expr {$u + $pair / 2.0}]
         if {$sign > 0} {
-            mos Mx${t}p_$name sg13_lv_nmos $center 2 0.13 16 $down {drain 6} {gate 6} {{source 0.12 0.5}}
+            mos Mx${t}p_$name sg13_lv_nmos $center 2 0.13 16 $down {drain 6} {gate 6} {{source 0.12 0.5}} 0.0 4.0
         } else {
-            mos Mx${t}n_$name sg13_lv_nmos $center 2 0.13 16 $up {gate 6} {drain 6} {{source -0.5 -0.12}}
+            mos Mx${t}n_$name sg13_lv_nmos $center 2 0.13 16 $up {gate 6} {drain 6} {{source -0.5 -0.12}} 0.0 4.0
         }
         set u [expr {$u + $pair + 1.0}]
     }
@@ -310,10 +310,11 @@ proc half {t} {
         foreach {side sign} {p 1 n -1} {
             set center [expr {$u + $length / 2.0}]
             set level [expr {$name eq "a" ? 6 : 5}]
+            set tie 3.6
             if {$sign > 0} {
-                mos V$t$name$side sg13_lv_nmos $center 1 0.25 $nf $up [list gate $level] {} {{all -0.35 0.35}}
+                mos V$t$name$side sg13_lv_nmos $center 1 0.25 $nf $up [list gate $level] {} {{all -0.35 0.35}} 0.0 $tie
             } else {
-                mos V$t$name$side sg13_lv_nmos $center 1 0.25 $nf $down {} [list gate $level] {{all -0.35 0.35}}
+                mos V$t$name$side sg13_lv_nmos $center 1 0.25 $nf $down {} [list gate $level] {{all -0.35 0.35}} 0.0 $tie
             }
             if {$name eq "b"} {
                 set sy $sign
@@ -344,9 +345,9 @@ proc half {t} {
     # fixed capacitor, top plate on the p plate, bottom plate brought to the n plate
     set center [expr {$u + 1.0 + 7.775}]
     mim Cf$t $center 3.2 14.35 14.35
-    rect metal5 [expr {$center - 7.775}] -18.15 [expr {$center + 7.775}] 3.8
-    rect metal6 [expr {$center - 7.775}] -18.15 [expr {$center + 8.775}] 1.66
-    rect via5 [expr {$center - 7.5}] -17.7 [expr {$center + 7.5}] 1.25
+    rect metal5 [expr {$center - 7.775}] -12.5 [expr {$center + 7.775}] 3.8
+    rect metal6 [expr {$center - 7.775}] -12.5 [expr {$center + 8.775}] 1.66
+    rect via5 [expr {$center - 7.5}] -12.05 [expr {$center + 7.5}] 1.25
     set edge [expr {$center + 7.775 + 1.0}]
 
     # plates, full height over the capacitors and lower over the varactors and pairs
