@@ -73,7 +73,8 @@ box 0 0 0 0
 # top and bottom say what leaves on each side of the fingers: {drain|source|gate LEVEL} stacks the
 # terminal up to Metal(LEVEL), 6 meaning into the plate; {drain|source 2} is a Metal2 collector only.
 # bands are Metal3/Metal4 straps over the fingers, {terminal vlow vhigh}, tapped by Via2 on every
-# column of that terminal. Returns the device's u extent.
+# column of that terminal. tie is the substrate tie's distance past the fingers. Returns the
+# device's u extent.
 proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0} {tie 2.95}} {
     global sx sy
     set p [expr {$l + 0.38}]
@@ -81,6 +82,8 @@ proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0} {tie 2.95}} {
     set half [expr {$wf / 2.0}]
     set side [expr {$sy * $gate}]
     place $u [expr {$v + $gate * 0.095}] $width [expr {$wf + 0.55}]
+
+    # keep a band-only terminal's Metal2 short, since it runs beside the tank terminal's fingers
     set stacked [list [lindex $top 0] [lindex $bottom 0]]
     set cover [dict create drain 100 source 100]
     foreach terminal {drain source} {
@@ -112,6 +115,7 @@ proc mos {name type u wf l nf gate top bottom {bands {}} {v 0.0} {tie 2.95}} {
                     [expr {$uk + 0.1}] [expr {$near + $direction * 0.05}]
             }
         }
+        # set the stack's upper metals back from any band, which they would face across 0.35 um
         if {$bands eq "" || $level == 2} {
             stack 2 $level [expr {$first - 0.1}] $near [expr {$last + 0.1}] $far
         } else {
@@ -343,6 +347,7 @@ proc half {t} {
     }
 
     # fixed capacitor, top plate on the p plate, bottom plate brought to the n plate
+    # The n plate reaches up under CfI so that the bottom plate's Metal5 path stays short.
     set center [expr {$u + 1.0 + 7.775}]
     mim Cf$t $center 3.2 14.35 14.35
     rect metal5 [expr {$center - 7.775}] -12.5 [expr {$center + 7.775}] 3.8
@@ -350,9 +355,9 @@ proc half {t} {
     rect via5 [expr {$center - 7.5}] -12.05 [expr {$center + 7.5}] 1.25
     set edge [expr {$center + 7.775 + 1.0}]
 
-    # plates, full height over the capacitors and lower over the varactors and pairs
-    # The plate's own capacitance is most of a tank node's wiring, so it covers only the TopVia1
-    # arrays, the link landing and the tongue where no capacitor needs it.
+    # plates, a strip over the pairs and varactors and a spine over the capacitors
+    # A TopMetal1 edge costs a tank node as much as 7 um2 of plate, so each plate is one solid
+    # shape sized to the current it carries: taller nearest the coil port, where all of it flows.
     foreach {side sign} {p 1 n -1} {
         set sy $sign
         rect metal6 $plate 1.0 $banks 9.0

@@ -40,28 +40,42 @@ therefore runs along thin metal or through a single via. From the port inward, t
 | slice B | VTbp, VTbn, CvTbp above, CvTbn below | gates stacked to Metal5 under their capacitors |
 | slice A | VTap, VTan | gates stacked into the plates |
 | pairs | MxTp and MxTn, each in two halves placed ABBA | drains stacked into the own plate, gates into the other plate |
-| centre | McTp, McTn | gates on TopMetal1 pads for the other tank's links |
+| centre | McTp, McTn | gates stacked to Metal5, TopMetal1 pads 4 um wide for the other tank's links |
 
 The bank pull-downs and resistors sit beside each capacitor, the slice B resistors beside theirs, and
 their DC nets run on Metal2 to two channels of Metal4 tracks above and below the cell, which a bundle
 of Metal3 lines at the centre joins. The tail switch and mirror of each half sit above its coupling
 devices, the series capacitors CsTp and CsTn on TopMetal1 islands above and below them, and the bank
 inverters and the varactor bias ladder below the centre. Substrate ties run beside every row device,
-so that every NMOS has a tie within 20 um (LU.b).
+so that every NMOS has a tie within 20 um (LU.b). They lie 4.0 um past the fingers' edge at the
+pairs, 3.6 um at the varactors and coupling devices and 2.95 um elsewhere, to keep their Metal1 away
+from the tank stacks.
 
 The coupling devices' gates are fed from the other tank on thick metal. The I nodes reach the Q
 coupling devices on tongues of their own TopMetal1 plates, and the Q nodes reach the I coupling
-devices on TopMetal2 straps, which land on the pads through TopVia2 arrays. In this way no two links
-cross on one layer. The four links are not mirror images of each other (one tank's on TopMetal1, the
-other's on TopMetal2), and they differ by a few fF. The source and drain bands of the coupling and
-pair devices (sTp above the centre line, sTn below it) are Metal3 and Metal4 straps over the fingers.
-The coupling devices are not split ABBA, because their halves' pads would put two links on one layer
-where they cross.
+devices on TopMetal2 straps, which drop onto the pads through TopVia2 arrays 4 um wide. In this way no
+two links cross on one layer. The four links are not mirror images of each other (one tank's on
+TopMetal1, the other's on TopMetal2). The pads cover only the link's landing, and each gate's Metal5
+carries the current along the device. The coupling devices are not split ABBA, because their halves'
+pads would put two links on one layer where they cross.
 
-The plates stop 1 um short of the row's centre line on either side, 2 um apart. They are 28 um tall
-over the capacitors, under TopMetal1's 30 um limit without slits, and 16.5 um tall over the
-varactors and pairs, where only the stacks, the link landing and the tongue need them. The 8-LSB bank
-capacitor (36 um long) reaches its plate through its own TopMetal1.
+The series node bands of the coupling and pair devices (sTp above the centre line, sTn below it) are
+Metal3 and Metal4 straps 0.38 um wide, from 0.12 um to 0.5 um off the centre line. The terminal that
+a band taps has Via1 over 30 % of each finger only, and where a band runs over a device the stacks'
+Metal3 to Metal5 start 0.5 um further out than their Metal2. A tank stack therefore faces a band
+across 1.25 um of space rather than 0.35 um.
+
+The plates are drawn to the current they carry, because each micrometre of TopMetal1 edge costs a
+tank node about as much capacitance as 7 um² of plate. Over the pairs a plate is a strip from 1 um
+to 9 um off the centre line, which holds the stacks' TopVia1 arrays, and over the varactors it
+reaches 13 um. Over
+slice B, the banks and CfI it is a spine from 3.3 um to 11.8 um, which joins the capacitors' own
+TopMetal1 top plates above the switches' Metal5 collectors. Over bit 3 and CfI, nearest the coil
+port, the spine reaches 18.15 um. The n plate also covers CfI from 1.66 um above the centre line to
+12.5 um below it, over a TopVia1 array onto CfI's Metal5 bottom plate, which keeps that plate's
+path to the capacitor short. The I plates rise at their inner edges to the tongues, and the Q plates
+carry the landings of the TopMetal2 links. The coil ports are labelled on the plates' outer edges
+7.5 um off the centre line.
 
 ## Resistance budget
 
@@ -72,13 +86,15 @@ R in a branch of susceptance B adds about B²R. One side's shared plate must sta
 and each branch (a bank capacitor with its switch, CfI, the slice B capacitors, the varactor fingers,
 the pairs' drains) within a few ohm round its loop.
 
-The plates are 0.005 to 0.054 ohm from the coil port to every tank capacitor's top plate in the
-resistance extraction. The largest resistance from a port to a device terminal is 6.04 ohm, to a
+The plates are 0.010 to 0.131 ohm from the coil port to every tank capacitor's terminal in the
+resistance extraction. The largest resistance from a port to a device terminal is 6.30 ohm, to a
 drain finger of MxTp, which is mostly the finger's own diffusion contacts and Via1 cuts. The rest of
 the loss comes from the devices' own contacts (17 ohm a diffusion contact and 15 ohm a gate contact,
 one gate contact a finger), which the generators draw. In scratch AC runs of the same extraction at
-code 1111 with one group of resistors at a time left in place, the tank nets gave 69 uS, the bank
-switch nodes 86 uS and vctrl with the slice B gates 8 uS of the 190 uS in all.
+code 1111 with one group of resistors at a time left in place, the tank nets gave 99 uS, the bank
+switch nodes 85 uS and vctrl with the slice B gates 8 uS of the 225 uS in all. The pairs' end of each
+plate carries several mS of load, so the strips over the pairs and varactors could not be cut
+below 8 um without losing the Q row.
 
 ## Extraction
 
@@ -99,48 +115,50 @@ The tank bench reads signoff's resistance extraction of the same GDS (`qvco_rc.s
 card on the varactor fingers only, and compares the tank's Q at 5.76 GHz from each coil port with the
 wiring's resistance against Q with it shorted.
 
-Each tank node carries 172 to 174 fF of wiring capacitance in the drawn bench's netlist, of which
-23.5 to 24.3 fF couples to the other node of its tank, 59 to 65 fF to vss, 33 to 35 fF to its own
-series node (the pair's drain and source metal and the series node's band beside the drain stacks),
-11 to 12 fF to the series node of the coupling device that it gates, and 10 fF to vctrl. The I and Q tank nodes couple by 0.75 to 2.0 fF a pair. This is more than the 143 fF of the
-previous drawing (a single Metal3 channel), and band 15 runs lower than there, while band 0 runs
-slightly higher.
+Each tank node carries 124.5 to 129.7 fF of wiring capacitance in the drawn bench's netlist, of
+which 19.5 to 19.8 fF couples to the other node of its tank, 46 to 51 fF to vss, 19.6 to 21.4 fF to
+its own series node (mostly the pair's interleaved drain and source fingers), 5.2 to 5.8 fF to the
+series node of the coupling device that it gates, and 7.6 to 8.2 fF to vctrl. The I and Q tank
+nodes couple by 0.4 to 1.6 fF a pair. The n nodes carry 3.4 to 4.2 fF more to vss than the p nodes,
+and the I nodes 1.8 fF more to their own series node than the Q nodes, so the four nodes lie 5.2 fF
+apart. With the previous plates (172 to 174 fF) both bands ran about 0.1 GHz lower at tt.
 
 ## Results
 
 The figures are from `signoff run signoff/qvco.toml` on 22 December 2026 on the layout committed with
-this note (extracted core, no mismatch). drawn_iq and the frequencies come from the drawn bench on
+this note (extracted core, no mismatch), which read SIGNOFF PASS. drawn_iq and the frequencies come from the drawn bench on
 the capacitance-only extraction, read from the same runs' I output over eight cycles at the bench's
 vctrl of 0.60 V.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
-| drawn_iq, band 0 (deg) | 90.42 | 90.63 | 90.38 |
-| drawn_iq, band 15 (deg) | 90.19 | 90.09 | 90.22 |
-| frequency, band 0 (GHz) | 5.890 | 5.777 | 5.983 |
-| frequency, band 15 (GHz) | 5.203 | 5.066 | 5.344 |
-| drawn bench cpu_s | 14.3 | 13.0 | 17.2 |
+| drawn_iq, band 0 (deg) | 88.73 | 88.86 | 88.86 |
+| drawn_iq, band 15 (deg) | 89.53 | 89.48 | 89.47 |
+| frequency, band 0 (GHz) | 5.998 | 5.881 | 6.095 |
+| frequency, band 15 (GHz) | 5.286 | 5.147 | 5.432 |
+| drawn bench cpu_s | 14.4 | 13.1 | 16.8 |
 
 The tank bench runs at tt only, on the resistance extraction:
 
 | Tank, code | Q with the wiring's resistance | Q with it shorted | Ratio |
 |---|---|---|---|
-| I, 0000 | 8.97 | 9.35 | 0.960 |
-| I, 1111 | 7.79 | 8.28 | 0.941 |
-| Q, 0000 | 8.97 | 9.34 | 0.960 |
-| Q, 1111 | 7.76 | 8.27 | 0.939 |
+| I, 0000 | 8.72 | 9.17 | 0.951 |
+| I, 1111 | 7.61 | 8.16 | 0.932 |
+| Q, 0000 | 8.71 | 9.15 | 0.952 |
+| Q, 1111 | 7.58 | 8.15 | 0.931 |
 
-tank_q_ratio reads 0.939 against its limit of 0.9, and the tank bench takes 7.2 CPU seconds.
+tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 8.0 CPU seconds. The
+whole run took 162 CPU seconds.
 
 | Check | Result |
 |---|---|
 | area | 51,861 um2 (figure qvco.area_um2; Magic's bounding box is 450.2 um x 115.2 um) |
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (netgen) | match, 100 devices and 13 ports |
-| wiring capacitance | 3,380 fF (figure qvco.wiring_fF), 172.1, 173.8, 172.9 and 174.2 fF on ip, in, qp and qn |
-| fault_mode_select | caught by drawn_iq on the extracted core (270.69 to 271.64 deg), LVS matching |
+| wiring capacitance | 3,148 fF (figure qvco.wiring_fF), 126.6, 129.7, 124.5 and 126.5 fF on ip, in, qp and qn |
+| fault_mode_select | caught by drawn_iq on the extracted core (269.75 to 270.12 deg), LVS matching |
 | fault_coupling_wire | caught by LVS (47 nets in the layout against 46, a floating McIp gate) |
-| fault_thin_tank | caught by tank_q_ratio (0.175 on the I tank), LVS matching |
+| fault_thin_tank | caught by tank_q_ratio (0.190 on the I tank), LVS matching |
 
 The planted fault fault_mode_select makes the same slip of the coupling gates in the schematic and in
 the layout script, where each coupling device takes the other series node's band, so LVS still
@@ -175,4 +193,10 @@ the loop benches with the extracted core (`signoff/pending`, extracted_core).
 | DRC Rppd.c, 166 errors | a substrate tie's pSD merged with a slice B resistor's pSD, so EXTBlock, added over pSD that touches the salicide block, covered the tie's contacts | the resistor's low pad 1 um higher |
 | Tank nodes carried 178 to 180 fF with full-height plates | plates over the varactors and pairs, where no capacitor needs them | plates 16.5 um tall there, 172 to 174 fF |
 | DRC TM1.b after lowering the plates | the lowered plate ended 0.1 um below the slice B capacitor's TopMetal1 | the lowered plate taken over the capacitor |
-| Tank nodes carry 172 to 174 fF, more than the previous 143 fF (open) | the pair's drain and source metal and the series node's band beside the drain stacks (33 to 35 fF to the series node), and the plates to vss (59 to 65 fF) | not fixed; narrower or lower series node bands and plates trimmed to the current they carry are the next steps |
+| Tank nodes carried 172 to 174 fF, more than the previous 143 fF | the series node bands beside the drain stacks (33 to 35 fF to the series node), full-width gate pads, ties beside the stacks, and the plates to vss (59 to 65 fF) | plates drawn to the current, bands narrowed with the stacks set back from them, 4 um pads and ties moved out, 124.5 to 129.7 fF |
+| tank_q_ratio fell to 0.911 with plates trimmed to 2.8 um strips over the pairs and varactors and an 8.5 um spine | the current of every inner device crossed about 27 squares of TopMetal1, and CfI's bottom plate reached the n plate 7 um below the capacitor (the tank nets' loss rose from 72 to 178 uS) | strips to 9 and 13 um, the spine to 18.15 um over bit 3 and CfI, and CfI's TopVia1 array up to 1.25 um above the centre line, 0.931 |
+| TopMetal2 laid over the plates raised every tank node by 11 fF for 26 uS less loss | TopMetal2's own fringe and its sidewall to the other plate's TopMetal2 across the row | dropped, the plates are TopMetal1 only |
+| DRC V2.c1, 164 errors | with Via1 over 30 % of a band terminal's fingers, the band's Via2 taps ended on bare Metal2 without endcap enclosure | Metal2 across the whole band at every tap |
+| DRC TV1.d, 36 errors at CfI | the n plate's TopVia1 array onto CfI's bottom plate came within 0.3 um of the plate's edge | the array ends 0.45 um inside the plate |
+| DRC Rppd.c, 98 to 235 errors | ties 4.0 um past the fingers of the varactors and coupling devices merged their pSD with that of the rppd resistors beside them | 3.6 um at those devices, 4.0 um at the pairs only |
+| The four tank nodes lie 5.2 fF apart (open) | the n nodes carry 3.4 to 4.2 fF more to vss than the p nodes, and the I nodes 1.8 fF more to their own series node than the Q nodes. Neither was traced to one shape. | not fixed |
