@@ -136,7 +136,7 @@ vctrl of 0.60 V.
 | drawn_iq, band 15 (deg) | 89.53 | 89.48 | 89.47 |
 | frequency, band 0 (GHz) | 5.998 | 5.881 | 6.095 |
 | frequency, band 15 (GHz) | 5.286 | 5.147 | 5.432 |
-| drawn bench cpu_s | 14.4 | 13.1 | 16.8 |
+| drawn bench cpu_s | 13.8 | 12.6 | 16.6 |
 
 The tank bench runs at tt only, on the resistance extraction:
 
@@ -147,8 +147,8 @@ The tank bench runs at tt only, on the resistance extraction:
 | Q, 0000 | 8.71 | 9.15 | 0.952 |
 | Q, 1111 | 7.58 | 8.15 | 0.931 |
 
-tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 8.0 CPU seconds. The
-whole run took 162 CPU seconds.
+tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 7.0 CPU seconds. The
+whole run took 159 CPU seconds.
 
 | Check | Result |
 |---|---|
@@ -158,7 +158,7 @@ whole run took 162 CPU seconds.
 | wiring capacitance | 3,148 fF (figure qvco.wiring_fF), 126.6, 129.7, 124.5 and 126.5 fF on ip, in, qp and qn |
 | fault_mode_select | caught by drawn_iq on the extracted core (269.75 to 270.12 deg), LVS matching |
 | fault_coupling_wire | caught by LVS (47 nets in the layout against 46, a floating McIp gate) |
-| fault_thin_tank | caught by tank_q_ratio (0.190 on the I tank), LVS matching |
+| fault_thin_tank | caught by tank_q_ratio (0.189 on the I tank), LVS matching |
 
 The planted fault fault_mode_select makes the same slip of the coupling gates in the schematic and in
 the layout script, where each coupling device takes the other series node's band, so LVS still
