@@ -126,9 +126,9 @@ apart. With the previous plates (172 to 174 fF) both bands ran about 0.1 GHz low
 ## Results
 
 The figures are from `signoff run signoff/qvco.toml` on 22 December 2026 on the layout committed with
-this note (extracted core, no mismatch), which read SIGNOFF PASS. drawn_iq and the frequencies come from the drawn bench on
-the capacitance-only extraction, read from the same runs' I output over eight cycles at the bench's
-vctrl of 0.60 V.
+this note (extracted core, no mismatch), which read SIGNOFF PASS. drawn_iq and the frequencies come
+from the drawn bench on the capacitance-only extraction, read from the same runs' I output over eight
+cycles at the bench's vctrl of 0.60 V.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
