@@ -303,8 +303,11 @@ proc half {t} {
         set u [expr {$u + $pair + 1.0}]
     }
     set end [expr {$u - 1.0}]
-    rect metal3 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.5
-    rect metal4 [expr {$ucp - $couple / 2.0}] 0.12 $end 0.5
+
+    # series node bands, both run over both coupling devices
+    # The sTp band reaches past McTp over McTn only so that it faces the tail as the sTn band does.
+    rect metal3 [expr {$ucn - $couple / 2.0}] 0.12 $end 0.5
+    rect metal4 [expr {$ucn - $couple / 2.0}] 0.12 $end 0.5
     rect metal3 [expr {$ucn - $couple / 2.0}] -0.5 $end -0.12
     rect metal4 [expr {$ucn - $couple / 2.0}] -0.5 $end -0.12
 
@@ -366,6 +369,14 @@ proc half {t} {
         rect metal6 [expr {$banks + 29.4}] 3.3 $edge 18.15
         set sy 1
     }
+
+    # add balancing fingers to the p plate over the pairs
+    # CfI's Metal5 bottom plate and the longer n links leave the n nodes heavier to vss. The Q
+    # fingers are longer because the I nodes carry the tongues' loads as well.
+    set reach [expr {$t eq "I" ? 21.0 : 27.0}]
+    foreach offset {10.0 26.0} {
+        rect metal6 [expr {$plate + $offset}] 8.0 [expr {$plate + $offset + 2.0}] $reach
+    }
     return [list $plate $edge]
 }
 
@@ -380,6 +391,9 @@ set sy 1
 # The I nodes reach the Q coupling devices on tongues of their TopMetal1 plates and the Q nodes
 # reach the I coupling devices on TopMetal2, so no two links cross on one layer. The I and Q
 # links keep to different heights, so the tanks couple only through the devices.
+# Every tongue runs on past its pad under the other tank's strap, so each tank node faces both
+# nodes of the other tank across one crossing. Each Q plate carries a dead stub that copies the
+# I tongue beside its own Cs island, so every tank node couples alike to its own series node.
 set couple 24.78
 set ucn [expr {5.5 + $couple / 2.0}]
 set ucp [expr {$ucn + $couple + 1.5}]
@@ -388,7 +402,9 @@ foreach {sign tongue landing} [list 1 $ucn $ucp -1 $ucp $ucn] {
     rect metal6 [expr {-$plate - 3.0}] 3.0 [expr {-$plate}] 15.0
     rect metal6 [expr {-$plate}] 12.0 [expr {$tongue + 2.0}] 15.0
     rect metal6 $plate 3.0 [expr {$plate + 10.0}] 9.2
-    rect metal6 [expr {$tongue - 2.0}] -3.7 [expr {$tongue + 2.0}] 15.0
+    rect metal6 [expr {$tongue - 2.0}] -8.6 [expr {$tongue + 2.0}] 15.0
+    rect metal6 $plate 3.0 [expr {$plate + 3.0}] 15.0
+    rect metal6 [expr {$tongue + 4.0}] 12.0 $plate 15.0
     rect metal7 [expr {-$landing - 2.0}] 5.6 [expr {$plate + 10.0}] 8.6
     rect metal7 [expr {-$landing - 2.0}] 1.0 [expr {-$landing + 2.0}] 8.6
     rect via6 [expr {-$landing - 1.95}] 1.05 [expr {-$landing + 1.95}] 3.65
