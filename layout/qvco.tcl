@@ -371,11 +371,9 @@ proc half {t} {
     }
 
     # add balancing fingers to the p plate over the pairs
-    # CfI's Metal5 bottom plate and the longer n links leave the n nodes heavier to vss. The Q
-    # fingers are longer because the I nodes carry the tongues' loads as well.
-    set reach [expr {$t eq "I" ? 21.0 : 27.0}]
+    # CfI's Metal5 bottom plate and the in tongue leave the n nodes heavier than the p nodes.
     foreach offset {10.0 26.0} {
-        rect metal6 [expr {$plate + $offset}] 8.0 [expr {$plate + $offset + 2.0}] $reach
+        rect metal6 [expr {$plate + $offset}] 8.0 [expr {$plate + $offset + 2.0}] 24.0
     }
     return [list $plate $edge]
 }
@@ -391,20 +389,25 @@ set sy 1
 # The I nodes reach the Q coupling devices on tongues of their TopMetal1 plates and the Q nodes
 # reach the I coupling devices on TopMetal2, so no two links cross on one layer. The I and Q
 # links keep to different heights, so the tanks couple only through the devices.
-# Every tongue runs on past its pad under the other tank's strap, so each tank node faces both
-# nodes of the other tank across one crossing. Each Q plate carries a dead stub that copies the
-# I tongue beside its own Cs island, so every tank node couples alike to its own series node.
+# Every tongue runs on past its pad to a 7 um pad under the other tank's strap, so each tank node
+# faces both nodes of the other tank across one crossing. Each Q plate carries a dead stub that
+# copies the I tongue beside its own Cs island, so every tank node couples alike to its own series
+# node. The in tongue is 1.7 um wide and the qp stub starts 6 um past the ip tongue, because in
+# runs 26 um further than ip and qp would otherwise face ip across 2 um.
 set couple 24.78
 set ucn [expr {5.5 + $couple / 2.0}]
 set ucp [expr {$ucn + $couple + 1.5}]
 foreach {sign tongue landing} [list 1 $ucn $ucp -1 $ucp $ucn] {
     set sy $sign
     rect metal6 [expr {-$plate - 3.0}] 3.0 [expr {-$plate}] 15.0
-    rect metal6 [expr {-$plate}] 12.0 [expr {$tongue + 2.0}] 15.0
+    set inner [expr {$sign > 0 ? 12.0 : 13.3}]
+    set stub [expr {$sign > 0 ? 8.0 : 4.0}]
+    rect metal6 [expr {-$plate}] $inner [expr {$tongue + 2.0}] 15.0
     rect metal6 $plate 3.0 [expr {$plate + 10.0}] 9.2
-    rect metal6 [expr {$tongue - 2.0}] -8.6 [expr {$tongue + 2.0}] 15.0
+    rect metal6 [expr {$tongue - 2.0}] -5.2 [expr {$tongue + 2.0}] 15.0
+    rect metal6 [expr {$tongue - 3.5}] -8.6 [expr {$tongue + 3.5}] -5.2
     rect metal6 $plate 3.0 [expr {$plate + 3.0}] 15.0
-    rect metal6 [expr {$tongue + 4.0}] 12.0 $plate 15.0
+    rect metal6 [expr {$tongue + $stub}] 12.0 $plate 15.0
     rect metal7 [expr {-$landing - 2.0}] 5.6 [expr {$plate + 10.0}] 8.6
     rect metal7 [expr {-$landing - 2.0}] 1.0 [expr {-$landing + 2.0}] 8.6
     rect via6 [expr {-$landing - 1.95}] 1.05 [expr {-$landing + 1.95}] 3.65
