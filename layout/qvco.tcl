@@ -304,7 +304,7 @@ proc half {t} {
     }
     set end [expr {$u - 1.0}]
 
-    # series node bands, both run over both coupling devices
+    # draw the series node bands over both coupling devices
     # The sTp band reaches past McTp over McTn only so that it faces the tail as the sTn band does.
     rect metal3 [expr {$ucn - $couple / 2.0}] 0.12 $end 0.5
     rect metal4 [expr {$ucn - $couple / 2.0}] 0.12 $end 0.5
@@ -386,14 +386,10 @@ half Q
 set sy 1
 
 # links from each tank to the other tank's coupling gates, on thick metal
-# The I nodes reach the Q coupling devices on tongues of their TopMetal1 plates and the Q nodes
-# reach the I coupling devices on TopMetal2, so no two links cross on one layer. The I and Q
-# links keep to different heights, so the tanks couple only through the devices.
-# Every tongue runs on past its pad to a 7 um pad under the other tank's strap, so each tank node
-# faces both nodes of the other tank across one crossing. Each Q plate carries a dead stub that
-# copies the I tongue beside its own Cs island, so every tank node couples alike to its own series
-# node. The in tongue is 1.7 um wide and the qp stub starts 6 um past the ip tongue, because in
-# runs 26 um further than ip and qp would otherwise face ip across 2 um.
+# The I nodes reach the Q coupling devices on TopMetal1 tongues and the Q nodes reach the I
+# coupling devices on TopMetal2, so no two links cross on one layer. The links are balanced by
+# load, not shape: each tongue ends in a pad under the other tank's strap, each Q plate copies
+# the I tongue beside its Cs island, and the in tongue, 26 um longer than ip's, is narrower.
 set couple 24.78
 set ucn [expr {5.5 + $couple / 2.0}]
 set ucp [expr {$ucn + $couple + 1.5}]
