@@ -79,8 +79,8 @@ drift and supply pushing are run outside CI (`make crossed`, `make drift`) and r
 The quadrature core is drawn (`make layout`, `layout/qvco.tcl`, `doc/layout.md`) in 51,861 um2. It
 passes the kit's DRC and LVS, drawn_iq is judged on its extraction, capacitance only, and the tank
 bench holds its tanks' Q on a resistance extraction. The loop's benches in `signoff/nelquad.toml`
-still simulate the schematic core, whose estimated wire loads are smaller than the drawn core's 124.5
-to 129.7 fF a tank node, and stand in `signoff/pending` (extracted_core).
+still simulate the schematic core, whose estimated wire loads are smaller than the drawn core's 129.6
+to 130.2 fF a tank node, and stand in `signoff/pending` (extracted_core).
 
 ![Drawn quadrature core: each tank's devices on one row between its two TopMetal1 plates, the coupling devices at the centre, the Q half mirroring the I half](doc/layout.png)
 

@@ -55,12 +55,19 @@ The coupling devices' gates are fed from the other tank on thick metal. The I no
 coupling devices on tongues of their own TopMetal1 plates, and the Q nodes reach the I coupling
 devices on TopMetal2 straps, which drop onto the pads through TopVia2 arrays 4 um wide. In this way no
 two links cross on one layer. The four links are not mirror images of each other (one tank's on
-TopMetal1, the other's on TopMetal2). The pads cover only the link's landing, and each gate's Metal5
-carries the current along the device. The coupling devices are not split ABBA, because their halves'
+TopMetal1, the other's on TopMetal2), but they are loaded alike. Each tongue runs on past its pad to
+a TopMetal1 pad 7 um wide under the other tank's strap, so that every tank node faces both nodes of
+the other tank across one crossing. Each Q plate carries a dead TopMetal1 stub that copies the I
+tongue beside its own Cs island, so that all four tank nodes couple alike to their own series
+nodes. The in tongue is 1.7 um wide where the ip tongue is 3 um, because it runs 26 um further, and
+the qp stub starts 6 um past the end of the ip tongue. The gate pads cover only the link's landing,
+and each gate's Metal5 carries the current along the device. The coupling devices are not split ABBA, because their halves'
 pads would put two links on one layer where they cross.
 
 The series node bands of the coupling and pair devices (sTp above the centre line, sTn below it) are
-Metal3 and Metal4 straps 0.38 um wide, from 0.12 um to 0.5 um off the centre line. The terminal that
+Metal3 and Metal4 straps 0.38 um wide, from 0.12 um to 0.5 um off the centre line. Both bands run
+over both coupling devices, although sTp only needs to reach the outer one, so that each band faces
+the tail's source collectors over the same length. The terminal that
 a band taps has Via1 over 30 % of each finger only, and where a band runs over a device the stacks'
 Metal3 to Metal5 start 0.5 um further out than their Metal2. A tank stack therefore faces a band
 across 1.25 um of space rather than 0.35 um.
@@ -74,8 +81,10 @@ TopMetal1 top plates above the switches' Metal5 collectors. Over bit 3 and CfI, 
 port, the spine reaches 18.15 um. The n plate also covers CfI from 1.66 um above the centre line to
 12.5 um below it, over a TopVia1 array onto CfI's Metal5 bottom plate, which keeps that plate's
 path to the capacitor short. The I plates rise at their inner edges to the tongues, and the Q plates
-carry the landings of the TopMetal2 links. The coil ports are labelled on the plates' outer edges
-7.5 um off the centre line.
+carry the landings of the TopMetal2 links. Each p plate has two balancing fingers of TopMetal1,
+2 um wide, which rise from the strip over the pairs to 24 um off the centre line. They make up for
+the load that the n nodes carry to vss from CfI's Metal5 bottom plate and from the in tongue. The
+coil ports are labelled on the plates' outer edges 7.5 um off the centre line.
 
 ## Resistance budget
 
@@ -115,50 +124,79 @@ The tank bench reads signoff's resistance extraction of the same GDS (`qvco_rc.s
 card on the varactor fingers only, and compares the tank's Q at 5.76 GHz from each coil port with the
 wiring's resistance against Q with it shorted.
 
-Each tank node carries 124.5 to 129.7 fF of wiring capacitance in the drawn bench's netlist, of
-which 19.5 to 19.8 fF couples to the other node of its tank, 46 to 51 fF to vss, 19.6 to 21.4 fF to
-its own series node (mostly the pair's interleaved drain and source fingers), 5.2 to 5.8 fF to the
+Each tank node carries 129.6 to 130.2 fF of wiring capacitance in the drawn bench's netlist, of
+which 19.7 fF couples to the other node of its tank, 48.6 to 52.0 fF to vss, 21.2 to 21.7 fF to
+its own series node (mostly the pair's interleaved drain and source fingers), 4.9 to 5.8 fF to the
 series node of the coupling device that it gates, and 7.6 to 8.2 fF to vctrl. The I and Q tank
-nodes couple by 0.4 to 1.6 fF a pair. The n nodes carry 3.4 to 4.2 fF more to vss than the p nodes,
-and the I nodes 1.8 fF more to their own series node than the Q nodes, so the four nodes lie 5.2 fF
-apart. With the previous plates (172 to 174 fF) both bands ran about 0.1 GHz lower at tt.
+nodes couple by 0.8 to 1.7 fF a pair. The series nodes carry 100.9 to 103.1 fF, of which 38.4 fF
+couples sTp to sTn.
+
+## Quadrature symmetry
+
+The core is symmetric under the rotation that takes I to Q and Q to inverted I (ip to qp, qp to
+in, in to qn, qn to ip, and the series nodes sIp, sQp, sIn, sQn in the same cycle). The drawing
+keeps the quadrature only if every capacitance of the extraction equals its rotated counterparts.
+The mirror image of the I half is the Q half, but the rotation also takes a p node to an n node,
+and the two sides of a row are not alike, so the links, stubs and fingers above balance them by
+load rather than by shape. The largest remaining spreads over the four rotated counterparts in
+`qvco_extracted.spice` are:
+
+| Capacitance (for ip, then qp, in, qn) | Values (fF) | Spread (fF) |
+|---|---|---|
+| total wiring of the tank node | 129.80, 130.21, 130.17, 129.60 | 0.61 |
+| to vss | 48.63, 49.84, 50.79, 51.97 | 3.34 |
+| to the series node of the coupling device it gates | 5.00, 5.81, 5.81, 4.91 | 0.90 |
+| to the other tank's node that it leads (ip to qp) | 1.66, 1.15, 1.32, 0.81 | 0.86 |
+| to the tail switch's source (tdI for ip) | 0.77, 0.42, 0, 0 | 0.77 |
+| to the other tank's tail (tailQ for ip) | 5.85, 5.33, 5.24, 5.11 | 0.75 |
+| to vctrl | 8.19, 8.02, 7.65, 7.62 | 0.57 |
+| to its own series node | 21.43, 21.69, 21.19, 21.28 | 0.49 |
+| series node (sIp, sQp, sIn, sQn) total | 102.52, 103.07, 101.22, 100.88 | 2.20 |
+
+The n nodes still carry up to 3.3 fF more to vss, which the fingers only offset in the total. The
+inner coupling devices (McIn, McQn) see 0.9 fF less from gate to drain band than the outer ones,
+and the ip tongue, which crosses both tail switches, carries about 1.5 fF to their nodes that the
+other three links do not. In scratch runs at tt, drawn_iq in band 0 rose about 0.22 deg for each
+fF added to qp and fell by 0.22 to 0.27 deg for each fF added to ip or in, while band 15 moved about
+a third as much. Balancing the crossings did not move it measurably.
 
 ## Results
 
-The figures are from `signoff run signoff/qvco.toml` on 22 December 2026 on the layout committed with
-this note (extracted core, no mismatch), which read SIGNOFF PASS. drawn_iq and the frequencies come
+The figures are from the `signoff run signoff/qvco.toml` run of 22 December 2026 (logs in
+`build/signoff/qvco`) on the layout committed with this note (extracted core, no mismatch), which
+read SIGNOFF PASS. drawn_iq and the frequencies come
 from the drawn bench on the capacitance-only extraction, read from the same runs' I output over eight
 cycles at the bench's vctrl of 0.60 V.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
-| drawn_iq, band 0 (deg) | 88.73 | 88.86 | 88.86 |
-| drawn_iq, band 15 (deg) | 89.53 | 89.48 | 89.47 |
-| frequency, band 0 (GHz) | 5.998 | 5.881 | 6.095 |
-| frequency, band 15 (GHz) | 5.286 | 5.147 | 5.432 |
-| drawn bench cpu_s | 13.8 | 12.6 | 16.6 |
+| drawn_iq, band 0 (deg) | 89.64 | 89.73 | 89.72 |
+| drawn_iq, band 15 (deg) | 89.84 | 89.83 | 89.85 |
+| frequency, band 0 (GHz) | 5.985 | 5.871 | 6.080 |
+| frequency, band 15 (GHz) | 5.275 | 5.137 | 5.420 |
+| drawn bench cpu_s | 13.9 | 12.7 | 16.2 |
 
 The tank bench runs at tt only, on the resistance extraction:
 
 | Tank, code | Q with the wiring's resistance | Q with it shorted | Ratio |
 |---|---|---|---|
-| I, 0000 | 8.72 | 9.17 | 0.951 |
-| I, 1111 | 7.61 | 8.16 | 0.932 |
-| Q, 0000 | 8.71 | 9.15 | 0.952 |
-| Q, 1111 | 7.58 | 8.15 | 0.931 |
+| I, 0000 | 8.72 | 9.18 | 0.950 |
+| I, 1111 | 7.61 | 8.17 | 0.932 |
+| Q, 0000 | 8.73 | 9.17 | 0.952 |
+| Q, 1111 | 7.60 | 8.16 | 0.931 |
 
-tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 7.0 CPU seconds. The
-whole run took 159 CPU seconds.
+tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 7.2 CPU seconds. The
+whole run took 160 CPU seconds (47 s of wall time).
 
 | Check | Result |
 |---|---|
 | area | 51,861 um2 (figure qvco.area_um2; Magic's bounding box is 450.2 um x 115.2 um) |
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (netgen) | match, 100 devices and 13 ports |
-| wiring capacitance | 3,148 fF (figure qvco.wiring_fF), 126.6, 129.7, 124.5 and 126.5 fF on ip, in, qp and qn |
-| fault_mode_select | caught by drawn_iq on the extracted core (269.75 to 270.12 deg), LVS matching |
+| wiring capacitance | 3,181 fF (figure qvco.wiring_fF), 129.8, 130.2, 130.2 and 129.6 fF on ip, in, qp and qn |
+| fault_mode_select | caught by drawn_iq on the extracted core (270.12 to 270.30 deg), LVS matching |
 | fault_coupling_wire | caught by LVS (47 nets in the layout against 46, a floating McIp gate) |
-| fault_thin_tank | caught by tank_q_ratio (0.189 on the I tank), LVS matching |
+| fault_thin_tank | caught by tank_q_ratio (0.188 on the I tank), LVS matching |
 
 The planted fault fault_mode_select makes the same slip of the coupling gates in the schematic and in
 the layout script, where each coupling device takes the other series node's band, so LVS still
@@ -199,4 +237,8 @@ the loop benches with the extracted core (`signoff/pending`, extracted_core).
 | DRC V2.c1, 164 errors | with Via1 over 30 % of a band terminal's fingers, the band's Via2 taps ended on bare Metal2 without endcap enclosure | Metal2 across the whole band at every tap |
 | DRC TV1.d, 36 errors at CfI | the n plate's TopVia1 array onto CfI's bottom plate came within 0.3 um of the plate's edge | the array ends 0.45 um inside the plate |
 | DRC Rppd.c, 98 to 235 errors | ties 4.0 um past the fingers of the varactors and coupling devices merged their pSD with that of the rppd resistors beside them | 3.6 um at those devices, 4.0 um at the pairs only |
-| The four tank nodes lie 5.2 fF apart (open) | the n nodes carry 3.4 to 4.2 fF more to vss than the p nodes, and the I nodes 1.8 fF more to their own series node than the Q nodes. Neither was traced to one shape. | not fixed |
+| The four tank nodes lay 5.2 fF apart (124.5 to 129.7 fF) and drawn_iq read 88.73 deg in band 0 at tt | CfI's Metal5 bottom plate on the n node (2.5 to 3.5 fF more to vss), the in tongue 26 um longer than the ip tongue, the I tongues beside the I Cs islands (1.8 fF more to the own series node), and each I tongue crossing only one Q strap (1.6 fF to one node of the other tank, 0.4 fF to the other) | Q stubs beside the Cs islands, tongues run on to pads under the other strap, the in tongue 1.7 um wide and two fingers on each p plate, 129.6 to 130.2 fF and 89.64 to 89.85 deg |
+| The series nodes sIn and sQn carried 2.9 fF more to the tail than sIp and sQp | the sTn band ran over both coupling devices and the sTp band over the outer one only | the sTp band over both, 24.8 and 24.9 fF |
+| Fingers sized to match each p node's load to vss (3.6 fF on ip, 1.5 fF on qp) pulled band 0 to 88.96 deg | the I tank became 2.4 fF heavier than the Q tank, and band 0 falls about 0.22 deg for each fF that ip gains on qp | equal fingers on both p plates, sized to the nodes' totals |
+| A dead end on the ip tongue to 41 um and on the qn strap to the outer coupling device, for links of equal length, left the vss spread at 4.1 fF | the ip tongue's extension ran over the Q tail switch and mirror, so it loaded their nodes rather than vss, and the qn strap added to the in to qn coupling | dropped |
+| Crossing pads 9 um wide under both straps pulled band 0 to 89.50 deg | the wider pads added 0.5 fF to ip | pads 7 um wide |
