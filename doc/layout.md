@@ -220,7 +220,7 @@ the loop benches with the extracted core (`signoff/pending`, extracted_core).
 | The own extraction held no rppd | Magic drops the rppd devices from an extraction made after a GDS write | extraction before the GDS write |
 | 22 rppd bodies were left as floating nodes in the extraction | Magic extracts a resistor body as a node of its own | the body's capacitance split between the resistor's ends (`layout/merge.py`) |
 | Band 15 read 89.70 deg at tt with the previous drawing | the Q half repeated the I half in mirrored order, but every device kept its own strap order | the Q half drawn in a mirrored frame, strap by strap |
-| R21: tank Q with the coil fell from 7.2 to 0.8 in the previous drawing | single Metal3 tracks 570 um long and stacks of single via cuts on the tank nets | the floorplan above, tank_q_ratio 0.939 |
+| R21: the tank's Q with the coil fell to 0.106 to 0.115 of its Q with the wiring shorted in the previous drawing (tank bench at tt) | single Metal3 tracks 570 um long and stacks of single via cuts on the tank nets | the floorplan above, tank_q_ratio 0.931 |
 | DRC M1.b and M1.d at the bank inverters | the NMOS was placed with the generator's 0.095 um gate-side offset of the wrong sign, so the gate wire missed its strip by 0.1 um | the offset taken toward the gate contact |
 | DRC M3.d, 71 errors | Metal2 lines ended on a Via2 and Via3 over a bare 0.3 um square of Metal3, under the 0.144 um² minimum area | a 0.4 um Metal3 pad at each such end |
 | DRC Slt.c.TM1, 4 errors | plates 41 um tall, over TopMetal1's 30 um limit without slits | plates 28 um tall, and the tall bank capacitors reach them with their own TopMetal1 |
