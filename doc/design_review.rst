@@ -350,17 +350,19 @@ that the benches simulate cannot see (R21).
    * - R21
      - The first drawing ran every tank net as one 0.4 um Metal3 track about 570 um long, with the
        coil ports at the cell's short edges and every device and capacitor on its track through
-       stacks of single via cuts (9 ohm a cut). In a resistance extraction of that GDS the bank
-       capacitors' plates sat 84 to 106 ohm from the coil port and the pairs' drains 52 to 67 ohm,
-       and the tank's Q with the coil at 5.76 GHz fell to 0.106 to 0.115 of its Q with the wiring
-       shorted (tank bench at tt), so the drawn core could not oscillate. drawn_iq passed on the
+       stacks of single via cuts (9 ohm a cut). In a resistance extraction of that GDS (tank bench
+       at tt) the capacitor plates on the tank nets sat 78 to 110 ohm from the coil ports and the
+       pairs' drains 65 to 70 ohm, and the tank's Q with the coil at 5.76 GHz fell to 0.106 to
+       0.115 of its Q with the wiring shorted, so the drawn core could not oscillate. drawn_iq passed on the
        capacitance-only extraction all the same.
      - high
      - Each tank is drawn around its own coil ports: one device row per tank between two
        TopMetal1 plates that are the tank buses, MIM top plates under the plates, every tank
        device stacked from Metal2 to Metal5 with a via array on every level and a TopVia1 array
        into its plate, and the coupling gates fed from the other tank on TopMetal1 and TopMetal2
-       (``layout/qvco.tcl``, ``doc/layout.md``).
+       (``layout/qvco.tcl``, ``doc/layout.md``). The ratio is now 0.931 to 0.952 and the largest
+       resistance from a coil port to a plate or drain 6.3 ohm (clean-clone run of 02:59 on 22
+       December 2026).
      - ``tank`` bench in ``signoff/qvco.toml``: the resistance extraction that ``make layout``
        writes, AC at 5.76 GHz from each coil port with the core off, codes 0000 and 1111, Q with
        and without the wiring's resistance, held at a ratio of at least 0.9 by the own row

@@ -162,11 +162,10 @@ a third as much. Balancing the crossings did not move it measurably.
 
 ## Results
 
-The figures are from the `signoff run signoff/qvco.toml` run of 22 December 2026 (logs in
-`build/signoff/qvco`) on the layout committed with this note (extracted core, no mismatch), which
-read SIGNOFF PASS. drawn_iq and the frequencies come
-from the drawn bench on the capacitance-only extraction, read from the same runs' I output over eight
-cycles at the bench's vctrl of 0.60 V.
+The figures are from `signoff run signoff/qvco.toml` in the clean-clone run of `.ci/run` started at
+02:59 on 22 December 2026 on the layout committed with this note (extracted core, no mismatch), which
+read SIGNOFF PASS. drawn_iq and the frequencies come from the drawn bench on the capacitance-only
+extraction, the frequencies read from its I output over the last eight cycles at its vctrl of 0.60 V.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
@@ -174,7 +173,7 @@ cycles at the bench's vctrl of 0.60 V.
 | drawn_iq, band 15 (deg) | 89.84 | 89.83 | 89.85 |
 | frequency, band 0 (GHz) | 5.985 | 5.871 | 6.080 |
 | frequency, band 15 (GHz) | 5.275 | 5.137 | 5.420 |
-| drawn bench cpu_s | 13.9 | 12.7 | 16.2 |
+| drawn bench cpu_s | 14.2 | 12.8 | 16.3 |
 
 The tank bench runs at tt only, on the resistance extraction:
 
@@ -185,8 +184,8 @@ The tank bench runs at tt only, on the resistance extraction:
 | Q, 0000 | 8.73 | 9.17 | 0.952 |
 | Q, 1111 | 7.60 | 8.16 | 0.931 |
 
-tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 7.2 CPU seconds. The
-whole run took 160 CPU seconds (47 s of wall time).
+tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 6.8 CPU seconds. The
+whole qvco run took 159 CPU seconds, faults included.
 
 | Check | Result |
 |---|---|
