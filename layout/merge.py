@@ -4,6 +4,11 @@
 import re
 import sys
 from collections import defaultdict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from tank import cards, number as value  # noqa: E402
 
 PORTS = "ip in qp qn vctrl b0 b1 b2 b3 en vbn vdd vss"
 MOS = re.compile(r"sg13_lv_[np]mos")
@@ -13,29 +18,10 @@ def node(name):
     return re.sub(r"\W", "_", name)
 
 
-def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
-
-
-def cards(path):
-    lines = []
-    for line in open(path):
-        line = line.rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def main(source, target):
     fingers = defaultdict(list)
     others, capacitors = [], []
-    for line in cards(source):
+    for line in cards(Path(source).read_text()):
         words = line.split()
         if words[0][0] in "Xx" and len(words) > 5 and MOS.fullmatch(words[5]):
             drain, gate, source_net, bulk = map(node, words[1:5])

@@ -124,7 +124,8 @@ The tank bench reads signoff's resistance extraction of the same GDS (`qvco_rc.s
 card on the varactor fingers only, and compares the tank's Q at 5.76 GHz from each coil port with the
 wiring's resistance against Q with it shorted.
 
-Each tank node carries 129.6 to 130.2 fF of wiring capacitance in the drawn bench's netlist, of
+Each tank node carries 129.6 to 130.2 fF of wiring capacitance in the drawn bench's netlist (`make
+layout` on the committed script, the same in the clean-clone run started at 02:59), of
 which 19.7 fF couples to the other node of its tank, 48.6 to 52.0 fF to vss, 21.2 to 21.7 fF to
 its own series node (mostly the pair's interleaved drain and source fingers), 4.9 to 5.8 fF to the
 series node of the coupling device that it gates, and 7.6 to 8.2 fF to vctrl. The I and Q tank
@@ -241,3 +242,6 @@ the loop benches with the extracted core (`signoff/pending`, extracted_core).
 | Fingers sized to match each p node's load to vss (3.6 fF on ip, 1.5 fF on qp) pulled band 0 to 88.96 deg | the I tank became 2.4 fF heavier than the Q tank, and band 0 falls about 0.22 deg for each fF that ip gains on qp | equal fingers on both p plates, sized to the nodes' totals |
 | A dead end on the ip tongue to 41 um and on the qn strap to the outer coupling device, for links of equal length, left the vss spread at 4.1 fF | the ip tongue's extension ran over the Q tail switch and mirror, so it loaded their nodes rather than vss, and the qn strap added to the in to qn coupling | dropped |
 | Crossing pads 9 um wide under both straps pulled band 0 to 89.50 deg | the wider pads added 0.5 fF to ip | pads 7 um wide |
+| fault_coupling_wire read "the fault's build failed, which is no catch" once the build made the resistance extraction | `signoff extract` refuses a layout that fails LVS, and the build stopped on it | `make layout-build` goes on without `qvco_rc.spice` and says so, and `make layout` and the tank bench fail on the missing file |
+| signoff refused the tank bench ("never read $SIGNOFF_NETLIST") | the bench simulated only the resistance extraction | the bench checks that the resistance extraction and the judged netlist give each tank node the same capacitance (20 % in all, 5 % between a tank's two nodes), which also catches a stale extraction |
+| One tank bench deck took 222 CPU seconds | signoff's resistance extraction gives rfmode=1 to all 512 fingers gated by a tank node | `layout/varactors.py` keeps the RF card on the varactor fingers only, as in the schematic, and the AC runs use KLU (same admittances to nine digits): about 2 s a deck |
