@@ -108,9 +108,8 @@ drift:
 	NQ_JOBS=1 signoff sim $(CROSSED) drift --corner tt,ss,ff -j $(CROSSED_JOBS) \
 		--out build/drift/signoff 2>&1 | tee build/drift/drift.log
 
-# The drawn core is checked against its schematic without the estimated wire loads, because the
-# layout carries its own wiring. The benches simulate Magic's extraction with each device's fingers
-# merged, as the schematic writes them, and the tank bench simulates signoff's resistance extraction.
+# The benches simulate Magic's extraction with each device's fingers merged, as the schematic
+# writes them, and the tank bench simulates signoff's resistance extraction.
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
@@ -127,7 +126,6 @@ layout-build:
 		|| { tail -n 20 magic.log; exit 1; }
 	@grep "^qvco area" $(LAYOUT)/magic.log
 	$(PYTHON_KLAYOUT) layout/extblock.py $(LAYOUT)/qvco.gds
-	grep -v "^C" cells/qvco.spice > $(LAYOUT)/qvco.spice
 	$(PYTHON) layout/merge.py $(LAYOUT)/magic.spice $(LAYOUT)/qvco_extracted.spice
 	sed 's/^extracted = .*/parasitics = "rc"/' signoff/qvco.toml > $(LAYOUT)/qvco_rc.toml
 	@grep -q '^parasitics = "rc"' $(LAYOUT)/qvco_rc.toml \

@@ -140,17 +140,32 @@ def pump_path():
     ])
 
 
+def window_ends(allowance, low_until, switch):
+    """vctrl at the window comparators' low tap plus allowance, then ramped to the high tap less it.
+
+    The taps are the bias cell's vlo and vhi in the same run, so they sit at the corner's supply and
+    ladder. The ramp starts at low_until and takes switch seconds.
+    """
+    if not (allowance >= 0 and low_until > 0 and switch > 0):
+        raise ValueError("window ends: allowance at least 0, low_until and switch above 0")
+    low = f"(v(vlo)+{allowance})"
+    high = f"(v(vhi)-{allowance})"
+    return f"bvctrl vctrl 0 v={low}+({high}-{low})*min(1,max(0,(time-{low_until})/{switch}))"
+
+
 def loaded_core(here, band, vctrl, seq_en):
     """The core and its four tank buffers with every stage the buffers drive, but nothing further.
 
     D2 and the stages after it load D1 rather than the tanks, so they are left out to keep the runs
-    short. vctrl is a fixed level or a pwl text. D1 is tipped so it cannot stay balanced.
+    short. vctrl is a fixed level, a pwl text, or a whole source line for node vctrl (as from
+    window_ends). D1 is tipped so it cannot stay balanced.
     """
     controls = dict(band_bits(band), core_en=1, full_en=1, half_en=0, seq_en=int(seq_en))
+    source = vctrl if str(vctrl).startswith("bvctrl ") else f"vfix vctrl 0 {vctrl}"
     return "\n".join([
         supplies(here),
         levels(here, **controls),
-        f"vfix vctrl 0 {vctrl}",
+        source,
         "xmain_bias vbn vbp vhold vlo vhi vdd vss bias",
         "xtank vctrl ti_p ti_n tq_p tq_n ii_p ii_n iq_p iq_n ck_ip ck_in ck_qp ck_qn",
         "+ b0 b1 b2 b3 core_en full_en vbn vdd vss nelquad_core",

@@ -33,14 +33,8 @@ XCsQp sQp vss cap_cmim w=12u l=12u $ 0.22 pF, middle of the working range
 XCsQn sQn vss cap_cmim w=12u l=12u $ 0.22 pF, middle of the working range
 
 * set the fixed tank capacitance
-XCfI ip in cap_cmim w=14.35u l=14.35u $ centres the bands on 5.76 GHz at tt
-XCfQ qp qn cap_cmim w=14.35u l=14.35u $ centres the bands on 5.76 GHz at tt
-
-* load the tank nodes with about 100 um of wire
-CwIp ip vss 10f
-CwIn in vss 10f
-CwQp qp vss 10f
-CwQn qn vss 10f
+XCfI ip in cap_cmim w=14.35u l=13.35u $ centres the extracted core's bands between 5.62 GHz at ff and 5.90 GHz at ss
+XCfQ qp qn cap_cmim w=14.35u l=13.35u $ as XCfI
 
 * invert the bank bits
 XMbp0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ logic only
@@ -55,29 +49,29 @@ XMbn3 bb3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ logic only
 * switch the I tank bank
 * A bit high closes the differential switch. A bit low lets the switch nodes rise to vdd through
 * the resistors, so the switch junctions stay reverse biased and the off capacitance stays small.
-XCbI0p ip xI0p cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
-XCbI0n in xI0n cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
+XCbI0p ip xI0p cap_cmim w=4.5u l=5u $ LSB, 34 fF: its switch side's fixed load takes 10 % of its step
+XCbI0n in xI0n cap_cmim w=4.5u l=5u $ LSB, 34 fF: its switch side's fixed load takes 10 % of its step
 XMswI0 xI0p b0 xI0n vss sg13_lv_nmos w=4u l=0.13u ng=2 $ on-resistance far below the LSB reactance
 XMpdI0p xI0p b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdI0n xI0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbI0p xI0p bb0 vss rppd w=0.5u l=40u $ 20 kohm, far above the cap reactance
 XRbI0n xI0n bb0 vss rppd w=0.5u l=40u $ 20 kohm, far above the cap reactance
-XCbI1p ip xI1p cap_cmim w=4.5u l=9u $ 2 LSB
-XCbI1n in xI1n cap_cmim w=4.5u l=9u $ 2 LSB
+XCbI1p ip xI1p cap_cmim w=4.5u l=9.45u $ 2 LSB, 5 % long for its switch side's load
+XCbI1n in xI1n cap_cmim w=4.5u l=9.45u $ 2 LSB, 5 % long for its switch side's load
 XMswI1 xI1p b1 xI1n vss sg13_lv_nmos w=8u l=0.13u ng=4 $ scaled with the cap
 XMpdI1p xI1p b1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdI1n xI1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbI1p xI1p bb1 vss rppd w=0.5u l=40u $ 20 kohm
 XRbI1n xI1n bb1 vss rppd w=0.5u l=40u $ 20 kohm
-XCbI2p ip xI2p cap_cmim w=4.5u l=18u $ 4 LSB
-XCbI2n in xI2n cap_cmim w=4.5u l=18u $ 4 LSB
+XCbI2p ip xI2p cap_cmim w=4.5u l=18.3u $ 4 LSB, 1.5 % long for its switch side's load
+XCbI2n in xI2n cap_cmim w=4.5u l=18.3u $ 4 LSB, 1.5 % long for its switch side's load
 XMswI2 xI2p b2 xI2n vss sg13_lv_nmos w=16u l=0.13u ng=8 $ scaled with the cap
 XMpdI2p xI2p b2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdI2n xI2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbI2p xI2p bb2 vss rppd w=0.5u l=40u $ 20 kohm
 XRbI2n xI2n bb2 vss rppd w=0.5u l=40u $ 20 kohm
-XCbI3p ip xI3p cap_cmim w=4.5u l=36u $ 8 LSB
-XCbI3n in xI3n cap_cmim w=4.5u l=36u $ 8 LSB
+XCbI3p ip xI3p cap_cmim w=4.5u l=36u $ 8 LSB, the reference of the bank's weights
+XCbI3n in xI3n cap_cmim w=4.5u l=36u $ 8 LSB, the reference of the bank's weights
 XMswI3 xI3p b3 xI3n vss sg13_lv_nmos w=32u l=0.13u ng=16 $ scaled with the cap
 XMpdI3p xI3p b3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdI3n xI3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
@@ -85,29 +79,29 @@ XRbI3p xI3p bb3 vss rppd w=0.5u l=40u $ 20 kohm
 XRbI3n xI3n bb3 vss rppd w=0.5u l=40u $ 20 kohm
 
 * switch the Q tank bank
-XCbQ0p qp xQ0p cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
-XCbQ0n qn xQ0n cap_cmim w=4.5u l=4.5u $ LSB, 30 fF
+XCbQ0p qp xQ0p cap_cmim w=4.5u l=5u $ LSB, 34 fF: its switch side's fixed load takes 10 % of its step
+XCbQ0n qn xQ0n cap_cmim w=4.5u l=5u $ LSB, 34 fF: its switch side's fixed load takes 10 % of its step
 XMswQ0 xQ0p b0 xQ0n vss sg13_lv_nmos w=4u l=0.13u ng=2 $ on-resistance far below the LSB reactance
 XMpdQ0p xQ0p b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdQ0n xQ0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbQ0p xQ0p bb0 vss rppd w=0.5u l=40u $ 20 kohm
 XRbQ0n xQ0n bb0 vss rppd w=0.5u l=40u $ 20 kohm
-XCbQ1p qp xQ1p cap_cmim w=4.5u l=9u $ 2 LSB
-XCbQ1n qn xQ1n cap_cmim w=4.5u l=9u $ 2 LSB
+XCbQ1p qp xQ1p cap_cmim w=4.5u l=9.45u $ 2 LSB, 5 % long for its switch side's load
+XCbQ1n qn xQ1n cap_cmim w=4.5u l=9.45u $ 2 LSB, 5 % long for its switch side's load
 XMswQ1 xQ1p b1 xQ1n vss sg13_lv_nmos w=8u l=0.13u ng=4 $ scaled with the cap
 XMpdQ1p xQ1p b1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdQ1n xQ1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbQ1p xQ1p bb1 vss rppd w=0.5u l=40u $ 20 kohm
 XRbQ1n xQ1n bb1 vss rppd w=0.5u l=40u $ 20 kohm
-XCbQ2p qp xQ2p cap_cmim w=4.5u l=18u $ 4 LSB
-XCbQ2n qn xQ2n cap_cmim w=4.5u l=18u $ 4 LSB
+XCbQ2p qp xQ2p cap_cmim w=4.5u l=18.3u $ 4 LSB, 1.5 % long for its switch side's load
+XCbQ2n qn xQ2n cap_cmim w=4.5u l=18.3u $ 4 LSB, 1.5 % long for its switch side's load
 XMswQ2 xQ2p b2 xQ2n vss sg13_lv_nmos w=16u l=0.13u ng=8 $ scaled with the cap
 XMpdQ2p xQ2p b2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdQ2n xQ2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XRbQ2p xQ2p bb2 vss rppd w=0.5u l=40u $ 20 kohm
 XRbQ2n xQ2n bb2 vss rppd w=0.5u l=40u $ 20 kohm
-XCbQ3p qp xQ3p cap_cmim w=4.5u l=36u $ 8 LSB
-XCbQ3n qn xQ3n cap_cmim w=4.5u l=36u $ 8 LSB
+XCbQ3p qp xQ3p cap_cmim w=4.5u l=36u $ 8 LSB, the reference of the bank's weights
+XCbQ3n qn xQ3n cap_cmim w=4.5u l=36u $ 8 LSB, the reference of the bank's weights
 XMswQ3 xQ3p b3 xQ3n vss sg13_lv_nmos w=32u l=0.13u ng=16 $ scaled with the cap
 XMpdQ3p xQ3p b3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only
 XMpdQ3n xQ3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC level only

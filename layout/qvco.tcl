@@ -181,7 +181,8 @@ proc res {name u v l} {
 proc bank {t bit start} {
     global sy
     set nf [expr {2 << $bit}]
-    set length [expr {4.5 * (1 << $bit)}]
+    # binary steps on the extraction: each smaller bit is drawn long for its switch side's load
+    set length [lindex {5.0 9.45 18.3 36.0} $bit]
     set switch [expr {$nf * 0.51 + 0.3}]
     set main [expr {max($switch, 5.7)}]
     set u [expr {$start + $main / 2.0}]
@@ -352,7 +353,7 @@ proc half {t} {
     # fixed capacitor, top plate on the p plate, bottom plate brought to the n plate
     # The n plate reaches up under CfI so that the bottom plate's Metal5 path stays short.
     set center [expr {$u + 1.0 + 7.775}]
-    mim Cf$t $center 3.2 14.35 14.35
+    mim Cf$t $center 3.2 14.35 13.35
     rect metal5 [expr {$center - 7.775}] -12.5 [expr {$center + 7.775}] 3.8
     rect metal6 [expr {$center - 7.775}] -12.5 [expr {$center + 8.775}] 1.66
     rect via5 [expr {$center - 7.5}] -12.05 [expr {$center + 7.5}] 1.25
