@@ -13,6 +13,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export TIMEFORMAT := %R s elapsed, %U s user CPU, %S s system CPU
 
+# the drawn core's extraction, which every bench of the quadrature core simulates
+DRAWN := build/layout/qvco_extracted.spice
+
 bench_qvco := tuning core
 bench_halfrate := halfrate
 bench_pfdcp := pfdcp
@@ -58,17 +61,17 @@ check-mode:
 check-block:
 	@$(if $(filter $(BLOCK),$(BLOCKS)),true,echo "unknown BLOCK '$(BLOCK)': valid blocks are $(BLOCKS)"; exit 2)
 
-loop: check-corner check-mode
+loop: check-corner check-mode $(DRAWN)
 	$(call watched,NQ_MODE=$(MODE) signoff sim $(CONFIG) loop --corner $(CORNER))
 
 # the model bench writes its fit file in its run folder; the logic bench runs even when a row misses
-model: check-corner
+model: check-corner $(DRAWN)
 	@status=0; echo "== bench model at $(CORNER)"; \
 	signoff sim $(CONFIG) model --corner $(CORNER) || status=1; \
 	echo "== logic bench"; \
 	$(MAKE) --no-print-directory logic || status=1; exit $$status
 
-bench: check-block check-corner
+bench: check-block check-corner $(DRAWN)
 	$(call watched,for name in $(bench_$(BLOCK)); do \
 		echo "== bench $$name at $(CORNER)"; \
 		signoff sim $(CONFIG) $$name --corner $(CORNER) || exit 1; \
@@ -85,7 +88,7 @@ flow:
 
 # Only the benches with seeded rows get --samples, because signoff runs every bench it is given on
 # every seed. The summary keeps signoff's figure line for each bench and corner, and its row tables.
-crossed:
+crossed: $(DRAWN)
 	@mkdir -p build/crossed; status=0; corners=$$(echo $(CROSSED_CORNERS) | tr ' ' ','); \
 	for group in seeded nominal; do \
 		if [ $$group = seeded ]; then benches="$(CROSSED_SEEDED)"; samples=2; \
@@ -103,7 +106,7 @@ crossed:
 		done; } > build/crossed/summary.md; \
 	echo "summary in build/crossed/summary.md"; exit $$status
 
-drift:
+drift: $(DRAWN)
 	@mkdir -p build/drift; \
 	NQ_JOBS=1 signoff sim $(CROSSED) drift --corner tt,ss,ff -j $(CROSSED_JOBS) \
 		--out build/drift/signoff 2>&1 | tee build/drift/drift.log
@@ -136,6 +139,9 @@ layout-build:
 	else \
 		cat $(LAYOUT)/rc.log; echo "no resistance extraction: $(LAYOUT)/qvco_rc.spice is not written"; \
 	fi
+
+$(DRAWN): layout/qvco.tcl layout/extblock.py layout/merge.py layout/varactors.py benches/tank.py cells/qvco.spice
+	$(MAKE) --no-print-directory layout-build
 
 layout: layout-build
 	signoff run signoff/qvco.toml --only drc,lvs --out $(LAYOUT)/signoff

@@ -13,11 +13,11 @@ from simulate import progress, report
 # The loop bench's lock band and lock point at each corner (doc/loop.md). They are fixed here so that
 # the bench needs no fit runs: the counts and dips do not hang on the exact lock point, and the mode
 # shift moves little over a few mV of vctrl.
-LOCK_POINT = {"tt": (7, 0.6627), "ss": (5, 0.7050), "ff": (9, 0.6287)}
-# The band each corner switches to while the core runs, as a band step or an override does: 7 to 8
-# turns every bank bit over at once, 5 to 6 two bits, and 9 to 8 steps down by one bit. Another
-# corner steps one band slower, or faster from band 15.
-BAND_CHANGE = {"tt": 8, "ss": 6, "ff": 8}
+LOCK_POINT = {"tt": (6, 0.5808), "ss": (3, 0.4624), "ff": (9, 0.6572)}
+# The band each corner switches to while the core runs, as an override or a band step does: 6 to 9
+# turns every bank bit over at once (an override), 3 to 4 three bits (a step to a slower band), and
+# 9 to 8 steps down by one bit. Another corner steps one band slower, or faster from band 15.
+BAND_CHANGE = {"tt": 9, "ss": 4, "ff": 8}
 BAND_BITS = ("b0", "b1", "b2", "b3")
 
 # Controller steps, in the sequencer's order and compressed in time. The bias starts settled at its
