@@ -368,3 +368,35 @@ that the benches simulate cannot see (R21).
        and without the wiring's resistance, held at a ratio of at least 0.9 by the own row
        tank_q_ratio at tt. Fault ``fault_thin_tank`` (one coil port reaching its plate over a
        minimum-width Metal3 track) fails it. ``tests/test_tank.py``.
+
+A review of the coverage rows against the window in which the controller lets the loop settle,
+with the drawn core extracted in every bench of the loop (R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - R22
+     - The tuning bench judged band_low, band_high and band_overlap at vctrl 0.35 and 0.85 V,
+       while the controller steps the band whenever vctrl leaves the comparators' window (0.418 to
+       0.722 V at ss, 0.462 to 0.798 V at ff). With the bench moved to the window's ends and the
+       drawn core extracted, the schematic's bank and fixed capacitor read an overlap of 22.3 % at
+       ss (bands 7 and 8) against at least 30 %, and band 0 at ss reached only 5.909 GHz at the
+       window's top against at least 5.90 GHz (`signoff sim signoff/nelquad.toml tuning` at ss, 22
+       December 2026, extracted core).
+     - high
+     - The bands are judged where the loop can settle, and re-centred on the extraction: the fixed
+       tank capacitor is drawn 14.35 x 13.35 um (was 14.35 um square), and the bank's smaller bits
+       are drawn long for their switch side's load (bit 0 4.5 x 5.0 um, bit 1 4.5 x 9.45 um, bit 2
+       4.5 x 18.3 um), so the steps are binary again. The rows now read band_low 5.455 GHz at ff, band_high
+       6.022 GHz at ss and band_overlap 43.6 % at ss (clean-clone run started at 04:31 on 22
+       December 2026, extracted core in every bench of the loop).
+     - ``tuning`` bench: every band at the bias cell's vlo plus and vhi less the comparators'
+       allowance (the max of the vwin_offset row), read in the same run, with band_low, band_high
+       and band_overlap judged there at tt, ss and ff; it prints the two levels (vctrl_low_v,
+       vctrl_high_v) and refuses taps that spread over the bands. ``tests/test_tuning.py``.

@@ -29,44 +29,47 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 
 ## Results
 
-Every figure below is from the schematic, from the extracted layout where the row says so (the drawn
-quadrature core, `signoff/qvco.toml`), or from the real-number model where the row says so. They come
-from `signoff run` on both configurations as `make test` runs it in `.ci/run` on a clean clone, at tt
-(1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs passives); the run started
-at 02:59 on 22 December 2026 and ended with status 0. `signoff/qvco.toml` read SIGNOFF PASS and
-`signoff/nelquad.toml` SIGNOFF OPEN, with every row met but the jitter row, whose bench is not built
-yet. A row with mismatch seeds gives the worst of six seeds at every corner. Only the last line of
-`signoff`, SIGNOFF PASS, is a sign-off. The `signoff run` processes took 4,135 s (nelquad) and 159 s
-(qvco) of user and system CPU, 4,294 s in all, within the 12,600 that CI allows.
+Every figure below comes from `signoff run` on both configurations as `make test` runs it in
+`.ci/run` on a clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V,
+-40 C, bcs passives); the run started at 04:31 on 22 December 2026 and ended with status 0.
+`signoff/qvco.toml` read SIGNOFF PASS and `signoff/nelquad.toml` SIGNOFF OPEN, with every row met but
+the jitter row, whose bench is not built yet. The Netlist column says what each row simulated:
+"extracted core" is the quadrature core's capacitance-only extraction of the drawn layout with every
+other cell from its schematic (signoff's own table calls these rows schematic, because the other cells
+have no layout), "schematic" has no quadrature core in its bench, and "model" is the real-number or
+linear model fitted from the extracted core's runs. A row with mismatch seeds gives the worst of six
+seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off. The `signoff
+run` processes took 4,475 s (nelquad) and 166 s (qvco) of user and system CPU, 4,641 s in all, within
+the 12,600 that CI allows.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| lowest band frequency | at most 5.62 GHz | 5.403 GHz | ff | met |
-| highest band frequency | at least 5.90 GHz | 6.134 GHz | ss | met |
-| overlap of adjacent bands | at least 30 % of a step | 109 % | ss | met |
-| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 91.9 deg (88.2 to 91.9) | ss, seed 4 | met |
-| sequence flop reads right in both orders | 1 | 1 | every corner | met |
-| full-rate swing into the serializer input | at least 400 mVppd | 628 mVppd | ss | met |
-| 2.88 GHz I leads Q | 87 to 93 deg | 92.4 deg (88.1 to 92.4) | ss, seed 3 | met |
-| 2.88 GHz swing | at least 400 mVppd | 807 mVppd | ss | met |
-| reference spur, fb through the product's own output stage | at most -42 dBc | -62.1 dBc | ss | met |
-| lock on transistors at tt | 1 | 1 | tt | met |
-| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +1.5 to +2.4 ps) | tt, ss, ff | met |
-| power at tt, buffers included | at most 45 mW (stretch 30) | 27.3 mW | tt | met |
-| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 11.5 % | ss | met |
-| bandwidth (model), KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.11 MHz, 4.31 MHz | ss, ff | met |
-| jitter-transfer peaking (model) | at most 1.5 dB | 1.37 dB | ff | met |
-| lock from reset, band search included (model) | at most 20 us | 17.2 us | ss | met |
-| window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | met |
-| VCO cycles in every fb cycle through core_en, the sequence check, a band change and both mode changes (own rows modes_count_min, modes_count_max) | exactly 32 | 32 | every corner | met |
-| sequence flop after the start, the band change and each mode change (own row modes_seq) | 1 | 1 | every corner | met |
-| logic bench failures, out-of-band flag, unknown outputs after reset (model, Icarus) | 0, 1, 0 | 0, 1, 0 | tt | met |
-| controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.711 ns, 0.097 ns | fast | met |
-| routing, antenna and DRC violations of the routed controller | 0 | 0 | | met |
-| I leads Q on the drawn core alone, extracted layout (`signoff/qvco.toml`) | 87 to 93 deg | 89.64 deg (89.64 to 89.85) | tt | met |
-| tank Q at 5.76 GHz with the wiring's resistance over Q with it shorted, resistance extraction of the drawn core, codes 0000 and 1111 (own row tank_q_ratio, `signoff/qvco.toml`, tt only) | at least 0.9 | 0.931 (0.931 to 0.952) | tt | met |
-| drawn core DRC errors and LVS (`signoff/qvco.toml`) | 0, match | 0, match | | met |
-| integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | pending, needs the noise bench |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| lowest band frequency, band 15 at the comparators' low tap plus their 5 mV allowance | at most 5.62 GHz | 5.455 GHz | ff | extracted core | met |
+| highest band frequency, band 0 at the high tap less the allowance | at least 5.90 GHz | 6.022 GHz | ss | extracted core | met |
+| overlap of adjacent bands inside the same window | at least 30 % of a step | 43.6 % | ss | extracted core | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 88.36 deg (88.36 to 91.54) | ss, seed 1 | extracted core | met |
+| sequence flop reads right in both orders | 1 | 1 | every corner | extracted core | met |
+| full-rate swing into the serializer input | at least 400 mVppd | 597 mVppd | ss | extracted core | met |
+| 2.88 GHz I leads Q | 87 to 93 deg | 92.4 deg (88.1 to 92.4) | ss, seed 3 | schematic | met |
+| 2.88 GHz swing | at least 400 mVppd | 807 mVppd | ss | schematic | met |
+| reference spur, fb through the product's own output stage | at most -42 dBc | -62.1 dBc | ss | extracted core | met |
+| lock on transistors at tt | 1 | 1 | tt | extracted core | met |
+| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +0.4 to +1.6 ps) | tt, ss, ff | extracted core | met |
+| power at tt, buffers included | at most 45 mW (stretch 30) | 27.3 mW | tt | extracted core | met |
+| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 11.1 % | ff | extracted core and model | met |
+| bandwidth, KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.10 MHz, 3.76 MHz | ss, ff | model | met |
+| jitter-transfer peaking | at most 1.5 dB | 1.46 dB | ff | model | met |
+| lock from reset, band search included | at most 20 us | 16.1 us | ff | model | met |
+| window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | schematic | met |
+| VCO cycles in every fb cycle through core_en, the sequence check, a band change and both mode changes (own rows modes_count_min, modes_count_max) | exactly 32 | 32 | every corner | extracted core | met |
+| sequence flop after the start, the band change and each mode change (own row modes_seq) | 1 | 1 | every corner | extracted core | met |
+| logic bench failures, out-of-band flag, unknown outputs after reset (Icarus) | 0, 1, 0 | 0, 1, 0 | tt | model | met |
+| controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.711 ns, 0.097 ns | fast | routed controller | met |
+| routing, antenna and DRC violations of the routed controller | 0 | 0 | | routed controller | met |
+| I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.60 deg (89.60 to 89.90) | tt | extracted core | met |
+| tank Q at 5.76 GHz with the wiring's resistance over Q with it shorted, codes 0000 and 1111 (own row tank_q_ratio, `signoff/qvco.toml`, tt only) | at least 0.9 | 0.931 (0.931 to 0.953) | tt | resistance extraction | met |
+| drawn core DRC errors and LVS (`signoff/qvco.toml`) | 0, match | 0, match | | layout | met |
+| integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | | pending, needs the noise bench |
 
 The loop's own figures (lock point, gain, settling error, step correction, static phase error) are in
 `doc/loop.md`, the model bench's (KVCO over the pickable bands, the comparators' allowance, vctrl
@@ -78,45 +81,48 @@ drift and supply pushing are run outside CI (`make crossed`, `make drift`) and r
 `doc/corners.md`, with the failures found there listed in `signoff/pending`.
 
 The quadrature core is drawn (`make layout`, `layout/qvco.tcl`, `doc/layout.md`) in 51,861 um2. It
-passes the kit's DRC and LVS, drawn_iq is judged on its extraction, capacitance only, and the tank
-bench holds its tanks' Q on a resistance extraction. The loop's benches in `signoff/nelquad.toml`
-still simulate the schematic core, whose estimated wire loads are smaller than the drawn core's 129.6
-to 130.2 fF a tank node, and stand in `signoff/pending` (extracted_core).
+passes the kit's DRC and LVS, and the tank bench holds its tanks' Q on a resistance extraction. Every
+bench that holds the core, in `signoff/nelquad.toml` and in `signoff/qvco.toml`, simulates its
+capacitance-only extraction, with 129.6 to 130.5 fF of wiring a tank node, and the loop is fitted from
+the extracted core's own runs. The bands are judged at the window comparators' taps, where the loop
+can settle (design review R22).
 
 ![Drawn quadrature core: each tank's devices on one row between its two TopMetal1 plates, the coupling devices at the centre, the Q half mirroring the I half](doc/layout.png)
 
-The CPU seconds of each bench in the run started at 02:59, summed over its runs as `make cpu` prints
+The CPU seconds of each bench in the run started at 04:31, summed over its runs as `make cpu` prints
 them, are as follows.
 
 | Bench | Runs | tt | ss | ff | All |
 |---|---|---|---|---|---|
-| loop | 3 | 741 | 611 | 902 | 2,255 |
-| core | 21 | 119 | 106 | 135 | 360 |
-| modes | 3 | 89 | 76 | 106 | 271 |
-| pfdcp | 3 | 85 | 81 | 88 | 254 |
-| vwin | 18 | 87 | 82 | 80 | 249 |
-| tuning | 3 | 64 | 61 | 70 | 194 |
-| flow | 1 | 178 | | | 178 |
-| model | 3 | 48 | 47 | 60 | 155 |
-| halfrate | 21 | 13 | 13 | 13 | 38 |
+| loop | 3 | 802 | 680 | 971 | 2,453 |
+| core | 21 | 126 | 115 | 149 | 390 |
+| modes | 3 | 98 | 83 | 118 | 300 |
+| pfdcp | 3 | 90 | 86 | 92 | 269 |
+| vwin | 18 | 88 | 84 | 82 | 254 |
+| tuning | 3 | 70 | 63 | 78 | 211 |
+| flow | 1 | 183 | | | 183 |
+| model | 3 | 55 | 54 | 64 | 174 |
+| halfrate | 21 | 13 | 13 | 13 | 39 |
 | logic | 1 | 5 | | | 5 |
-| drawn, extracted core (`signoff/qvco.toml`) | 3 | 14 | 13 | 16 | 43 |
+| drawn, extracted core (`signoff/qvco.toml`) | 3 | 15 | 13 | 17 | 45 |
 | tank, resistance extraction (`signoff/qvco.toml`) | 1 | 7 | | | 7 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | 151 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | 167 |
 | fault_override_holdoff (logic bench) | 1 | | | | 4 |
 | fault_search_compare (logic bench) | 1 | | | | 1 |
-| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | 47 |
+| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | 48 |
 | fault_thin_tank (layout and tank bench at tt) | 1 | | | | 7 |
 | fault_coupling_wire (layout and LVS) | 0 | | | | |
-| total | 90 | | | | 4,220 |
+| total | 90 | | | | 4,557 |
 
-The whole `signoff run` processes took 4,294 s of user and system CPU. In the clean-clone run started
-at 23:47 on 21 December 2026 the nelquad process took 11,303 s on the same benches, which read the
-same figures, so the difference is the machine's speed rather than the work (`doc/loop.md`, Runs at
-once), and a run on a slow or loaded machine can still come near the limit. The ten-cycle runs and the
-modes bench use ngspice's KLU solver, which took 10 to 12 % off them on the same points (`doc/loop.md`,
-Levers for the CPU budget). The benches hold ngspice to one run a core across every bench that signoff
-runs at once; NQ_SLOTS sets another count.
+The whole `signoff run` processes took 4,641 s of user and system CPU. The benches took 8 % more
+than in the run started at 02:59 on the schematic core with its four estimated wire loads (4,220 s),
+with the extracted core's 451 wiring capacitors, but that is within the machine's own spread. In the
+clean-clone run started at 23:47 on 21 December 2026 the nelquad process took 11,303 s on benches that read the same
+figures as the run started at 02:59, so the machine's speed can move the total by almost three times
+(`doc/loop.md`, Runs at once), and a run on a slow or loaded machine can still come near the limit.
+The ten-cycle runs and the modes bench use ngspice's KLU solver, which took 10 to 12 % off them on the
+same points (`doc/loop.md`, Levers for the CPU budget). The benches hold ngspice to one run a core
+across every bench that signoff runs at once; NQ_SLOTS sets another count.
 
 ## Getting started
 
@@ -161,7 +167,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 
 | Bench | Cells | Prints | Runs |
 |---|---|---|---|
-| tuning | qvco, buffers, dividers, seqflop, bias | f_min_ghz, f_max_ghz, overlap_pct | 16 bands at vctrl 0.35 and 0.85 V |
+| tuning | qvco (extracted from the layout), buffers, dividers, seqflop, bias | f_min_ghz, f_max_ghz, overlap_pct, vctrl_low_v, vctrl_high_v | 16 bands at the bias cell's vlo plus and vhi less the comparators' 5 mV allowance, in the same run |
 | core | the same | i_lead_deg and swing_mvppd for bands 0 and 15, seq_ok | started with Q ahead of I, 6 mismatch seeds a corner, a second flop with swapped inputs |
 | halfrate | cmlbuf, cmldiv2, bias | i_lead_deg, swing_mvppd | int buffer, D3 and two hout buffers from a 5.76 GHz source, 6 seeds a corner |
 | pfdcp | pfd, cp, lf, bias, both clkbuf, T4, T5 and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
@@ -169,7 +175,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
-| modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt), full to half and half to full |
+| modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt, an override), full to half and half to full |
 | flow | none (RTL) | setup_slack_ns, hold_slack_ns, violations, area_um2, cells | the controller through the kit's OpenROAD flow, timed at slow and fast with a 5 % derate, KLayout DRC (`doc/flow.md`) |
 | drawn | qvco (extracted from the layout), its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 | tank | qvco (resistance extraction of the layout) and its coils | q_ratio, q_rc_..., q_shorted_..., r_max_i_ohm, r_max_q_ohm | AC at 5.76 GHz from each coil port with the core off, codes 0000 and 1111, with the wiring's resistance and with it shorted, tt only, in `signoff/qvco.toml` |

@@ -9,12 +9,13 @@ with `make layout`, which runs the script in Magic in batch mode, checks DRC and
 | File | Contents |
 |---|---|
 | qvco.gds | the layout, with EXTBlock (111/0) added over the rppd resistors by `layout/extblock.py` |
-| qvco.spice | the schematic without its estimated wire loads, which LVS compares against |
 | magic.spice | Magic's capacitance-only extraction, finger by finger |
 | qvco_extracted.spice | the netlist that the drawn bench simulates, written by `layout/merge.py` |
 | qvco_rc.spice | signoff's resistance extraction, which the tank bench reads |
 
-`make layout` prints the core's area and each tank node's wiring capacitance. `doc/layout.png` is
+LVS compares the layout against `cells/qvco.spice`, which holds no wire loads of its own: every
+bench that holds the core, in `signoff/nelquad.toml` as in `signoff/qvco.toml`, simulates
+`qvco_extracted.spice`. `make layout` prints the core's area and each tank node's wiring capacitance. `doc/layout.png` is
 rendered from the GDS by `layout/render.py` (`$PYTHON_EXE layout/render.py build/layout/qvco.gds
 doc/layout.png`).
 
@@ -107,9 +108,10 @@ below 8 um without losing the Q row.
 
 ## Extraction
 
-LVS and DRC run on the GDS in `signoff run signoff/qvco.toml`. The drawn bench simulates the
-project's own extraction (`extracted` in `signoff/qvco.toml`), which signoff checks against the
-schematic and against Magic's own capacitance. It is Magic's capacitance-only extraction of the same
+LVS and DRC run on the GDS in `signoff run signoff/qvco.toml`. The drawn bench, and the tuning,
+core, modes, pfdcp, model and loop benches of `signoff/nelquad.toml`, simulate the project's own
+extraction (`extracted` in both configurations), which signoff checks against the schematic and
+against Magic's own capacitance. It is Magic's capacitance-only extraction of the same
 layout with these changes:
 
 - The fingers of every device are merged into one device with the summed width and ng fingers, as the
@@ -124,9 +126,9 @@ The tank bench reads signoff's resistance extraction of the same GDS (`qvco_rc.s
 card on the varactor fingers only, and compares the tank's Q at 5.76 GHz from each coil port with the
 wiring's resistance against Q with it shorted.
 
-Each tank node carries 129.6 to 130.2 fF of wiring capacitance in the drawn bench's netlist (`make
-layout` on the committed script, the same in the clean-clone run started at 02:59), of
-which 19.7 fF couples to the other node of its tank, 48.6 to 52.0 fF to vss, 21.2 to 21.7 fF to
+Each tank node carries 129.6 to 130.5 fF of wiring capacitance in the benches' netlist (the
+clean-clone run of `.ci/run` started at 04:31 on 22 December 2026), of which 19.9 fF couples to the
+other node of its tank, 48.7 to 51.6 fF to vss, 21.2 to 21.7 fF to
 its own series node (mostly the pair's interleaved drain and source fingers), 4.9 to 5.8 fF to the
 series node of the coupling device that it gates, and 7.6 to 8.2 fF to vctrl. The I and Q tank
 nodes couple by 0.8 to 1.7 fF a pair. The series nodes carry 100.9 to 103.1 fF, of which 38.4 fF
@@ -140,12 +142,12 @@ keeps the quadrature only if every capacitance of the extraction equals its rota
 The mirror image of the I half is the Q half, but the rotation also takes a p node to an n node,
 and the two sides of a row are not alike, so the links, stubs and fingers above balance them by
 load rather than by shape. The largest remaining spreads over the four rotated counterparts in
-`qvco_extracted.spice` are:
+`qvco_extracted.spice` of the clean-clone run started at 04:31 on 22 December 2026 are:
 
 | Capacitance (for ip, then qp, in, qn) | Values (fF) | Spread (fF) |
 |---|---|---|
-| total wiring of the tank node | 129.80, 130.21, 130.17, 129.60 | 0.61 |
-| to vss | 48.63, 49.84, 50.79, 51.97 | 3.34 |
+| total wiring of the tank node | 130.09, 130.50, 130.15, 129.56 | 0.93 |
+| to vss | 48.69, 49.90, 50.48, 51.64 | 2.95 |
 | to the series node of the coupling device it gates | 5.00, 5.81, 5.81, 4.91 | 0.90 |
 | to the other tank's node that it leads (ip to qp) | 1.66, 1.15, 1.32, 0.81 | 0.86 |
 | to the tail switch's source (tdI for ip) | 0.77, 0.42, 0, 0 | 0.77 |
@@ -154,7 +156,7 @@ load rather than by shape. The largest remaining spreads over the four rotated c
 | to its own series node | 21.43, 21.69, 21.19, 21.28 | 0.49 |
 | series node (sIp, sQp, sIn, sQn) total | 102.52, 103.07, 101.22, 100.88 | 2.20 |
 
-The n nodes still carry up to 3.3 fF more to vss, which the fingers only offset in the total. The
+The n nodes still carry up to 3.0 fF more to vss, which the fingers only offset in the total. The
 inner coupling devices (McIn, McQn) see 0.9 fF less from gate to drain band than the outer ones,
 and the ip tongue, which crosses both tail switches, carries about 1.5 fF to their nodes that the
 other three links do not. In scratch runs at tt, drawn_iq in band 0 rose about 0.22 deg for each
@@ -163,40 +165,44 @@ a third as much. Balancing the crossings did not move it measurably.
 
 ## Results
 
-The figures are from `signoff run signoff/qvco.toml` in the clean-clone run of `.ci/run` started at
-02:59 on 22 December 2026 on the layout committed with this note (extracted core, no mismatch), which
-read SIGNOFF PASS. drawn_iq and the frequencies come from the drawn bench on the capacitance-only
-extraction, the frequencies read from its I output over the last eight cycles at its vctrl of 0.60 V.
+The figures are from the clean-clone run of `.ci/run` started at 04:31 on 22 December 2026 on the
+layout committed with this note (extracted core, no mismatch). `signoff run signoff/qvco.toml` read
+SIGNOFF PASS, and `signoff run signoff/nelquad.toml` simulated the same extraction in all of its
+benches that hold the core. drawn_iq comes from the drawn bench, and the band ends from the tuning
+bench of `signoff/nelquad.toml`, which reads every band at the window comparators' taps narrowed by
+their 5 mV allowance (design review R22).
 
 | Item | tt | ss | ff |
 |---|---|---|---|
-| drawn_iq, band 0 (deg) | 89.64 | 89.73 | 89.72 |
-| drawn_iq, band 15 (deg) | 89.84 | 89.83 | 89.85 |
-| frequency, band 0 (GHz) | 5.985 | 5.871 | 6.080 |
-| frequency, band 15 (GHz) | 5.275 | 5.137 | 5.420 |
-| drawn bench cpu_s | 14.2 | 12.8 | 16.3 |
+| drawn_iq, band 0 (deg) | 89.60 | 89.69 | 89.68 |
+| drawn_iq, band 15 (deg) | 89.85 | 89.82 | 89.90 |
+| lowest band frequency, band 15 at the window's low end (GHz) | 5.309 | 5.172 | 5.455 |
+| highest band frequency, band 0 at the window's high end (GHz) | 6.141 | 6.022 | 6.241 |
+| worst overlap of adjacent bands (% of a step) | 58.9 | 43.6 | 76.8 |
+| drawn bench cpu_s | 14.6 | 13.1 | 17.1 |
 
 The tank bench runs at tt only, on the resistance extraction:
 
 | Tank, code | Q with the wiring's resistance | Q with it shorted | Ratio |
 |---|---|---|---|
-| I, 0000 | 8.72 | 9.18 | 0.950 |
-| I, 1111 | 7.61 | 8.17 | 0.932 |
-| Q, 0000 | 8.73 | 9.17 | 0.952 |
-| Q, 1111 | 7.60 | 8.16 | 0.931 |
+| I, 0000 | 8.58 | 9.02 | 0.951 |
+| I, 1111 | 7.46 | 8.00 | 0.932 |
+| Q, 0000 | 8.59 | 9.02 | 0.953 |
+| Q, 1111 | 7.44 | 7.99 | 0.931 |
 
-tank_q_ratio reads 0.931 against its limit of 0.9, and the tank bench takes 6.8 CPU seconds. The
-whole qvco run took 159 CPU seconds, faults included.
+tank_q_ratio reads 0.931 against its limit of 0.9, the largest resistance from a coil port to a
+plate or drain is 6.30 ohm, and the tank bench takes 7.3 CPU seconds. The whole qvco run took 166
+CPU seconds, faults included.
 
 | Check | Result |
 |---|---|
 | area | 51,861 um2 (figure qvco.area_um2; Magic's bounding box is 450.2 um x 115.2 um) |
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (netgen) | match, 100 devices and 13 ports |
-| wiring capacitance | 3,181 fF (figure qvco.wiring_fF), 129.8, 130.2, 130.2 and 129.6 fF on ip, in, qp and qn |
-| fault_mode_select | caught by drawn_iq on the extracted core (270.12 to 270.30 deg), LVS matching |
+| wiring capacitance | 3,182 fF (figure qvco.wiring_fF), 130.1, 130.2, 130.5 and 129.6 fF on ip, in, qp and qn |
+| fault_mode_select | caught by drawn_iq on the extracted core (270.11 to 270.34 deg), LVS matching |
 | fault_coupling_wire | caught by LVS (47 nets in the layout against 46, a floating McIp gate) |
-| fault_thin_tank | caught by tank_q_ratio (0.188 on the I tank), LVS matching |
+| fault_thin_tank | caught by tank_q_ratio (0.203 on the I tank), LVS matching |
 
 The planted fault fault_mode_select makes the same slip of the coupling gates in the schematic and in
 the layout script, where each coupling device takes the other series node's band, so LVS still
@@ -204,9 +210,9 @@ matches and the core starts with Q leading I (270 deg). fault_coupling_wire leav
 array that lands the qp link on McIp's gate pad, which LVS catches. fault_thin_tank brings the ip
 coil port to its plate over a 30 um Metal3 track of minimum width, which only the tank bench sees.
 
-Not run: DRC density and antenna rules (signoff runs neither on this cell), mismatch on the extracted
-core, the tank bench at ss and ff (the wiring's resistance does not follow the device corner), and
-the loop benches with the extracted core (`signoff/pending`, extracted_core).
+Not run: DRC density and antenna rules (signoff runs neither on this cell), mismatch on the drawn
+bench (the core bench of `signoff/nelquad.toml` runs six seeds on the same extraction), and the tank
+bench at ss and ff (the wiring's resistance does not follow the device corner).
 
 ## Design failures
 
@@ -215,7 +221,7 @@ the loop benches with the extracted core (`signoff/pending`, extracted_core).
 | Magic refused the 8-LSB bank capacitor (4.5 x 36 um) | the generator holds a capacitor's length to 30 um | the generator's lmax is raised to 40 um, and the kit's DRC passes it |
 | The GDS write failed ("Failure to read entire subtree") | a save of the top cell without its generated cells before the write | no save, and the GDS is written from memory |
 | DRC TV1.d | TopVia1 arrays with less than 0.42 um of TopMetal1 around their cuts | every TopVia1 array ends at least 0.32 um inside its plate or pad, and stacks below a plate start their TopVia1 0.35 um past the plate's edge |
-| LVS failed on CwIp, CwIn, CwQp and CwQn | the schematic holds ideal wire-load capacitors, which can't be drawn | LVS against the schematic without them, which `make layout` writes |
+| LVS failed on CwIp, CwIn, CwQp and CwQn | the schematic held ideal wire-load capacitors, which can't be drawn | the estimated wire loads left the schematic once every bench simulated the extraction |
 | The drawn bench on signoff's own extraction did not finish in 4 CPU minutes a run | 716 finger devices, with rfmode=1 on every transistor whose gate is on a tank node | the project's own extraction with merged fingers |
 | The own extraction held no rppd | Magic drops the rppd devices from an extraction made after a GDS write | extraction before the GDS write |
 | 22 rppd bodies were left as floating nodes in the extraction | Magic extracts a resistor body as a node of its own | the body's capacitance split between the resistor's ends (`layout/merge.py`) |
@@ -245,3 +251,4 @@ the loop benches with the extracted core (`signoff/pending`, extracted_core).
 | fault_coupling_wire read "the fault's build failed, which is no catch" once the build made the resistance extraction | `signoff extract` refuses a layout that fails LVS, and the build stopped on it | `make layout-build` goes on without `qvco_rc.spice` and says so, and `make layout` and the tank bench fail on the missing file |
 | signoff refused the tank bench ("never read $SIGNOFF_NETLIST") | the bench simulated only the resistance extraction | the bench checks that the resistance extraction and the judged netlist give each tank node the same capacitance (20 % in all, 5 % between a tank's two nodes), which also catches a stale extraction |
 | One tank bench deck took 222 CPU seconds | signoff's resistance extraction gives rfmode=1 to all 512 fingers gated by a tank node | `layout/varactors.py` keeps the RF card on the varactor fingers only, as in the schematic, and the AC runs use KLU (same admittances to nine digits): about 2 s a deck |
+| Band 0 reached only 5.909 GHz at ss at the window's top and the bands overlapped by 22.3 % at ss (tuning bench on the extraction, before the redraw) | about 130 fF of wiring a tank node against the schematic's 10 fF estimate, and bank bits 0 to 2 lighter than binary, because the fixed load on each bit's switch side takes a larger share of a small bit's step | CfI drawn 14.35 x 13.35 um, and bits 0 to 2 drawn 5.0, 9.45 and 18.3 um long; 6.022 GHz and 43.6 % at ss (design review R22) |
