@@ -13,7 +13,7 @@ import simulate
 from simulate import progress, report
 
 # The loop bench's lock band and lock point at each corner (doc/loop.md, Results).
-LOCK_POINT = {"tt": (7, 0.6670), "ss": (5, 0.7093), "ff": (9, 0.6326)}
+LOCK_POINT = {"tt": (6, 0.5801), "ss": (3, 0.4618), "ff": (9, 0.6566)}
 TEMPERATURES = (-40.0, 105.0)
 SUPPLIES = (1.14, 1.26)
 # The core settles within the tuning bench's 2.2 ns, and 16 cycles after it read the frequency.

@@ -11,12 +11,13 @@ A tail's gate is tied to vbn at all times. An NMOS switch in the tail's drain, b
 the pair that it feeds, starts and stops the block. With the enable low, the switch is open, the tail's
 drain rests at vss with no current, and the block's outputs rest at vdd. With the enable high, the
 tail takes its current at once: at core_en the supply current reaches 90 % of its step 0.19 ns
-after core_en crosses half the supply (ss, scratch run tailup_ss), so the bench's start kick, 0.5 ns
-after core_en, finds the tails up. The enables are driven straight onto the
-switch gates, so core_en carries about 200 um2 of gate (about 2 pF), half_en 135 um2 and full_en
-52 um2, and each needs a buffer cell at the controller's output. The bench drives them through 100 ohm with 100 ps edges. When you add a CML block, tie its tail
-gate to vbn and put its enable switch in the tail's drain, sized for a drop that is small against the
-drain voltage the tail has without it.
+after core_en crosses half the supply (ss, scratch run tailup_ss, made on the schematic core before
+the extraction entered the loop), so the bench's start kick, 0.5 ns after core_en, finds the tails up.
+The enables are driven straight onto the switch gates, so core_en carries about 200 um2 of gate
+(about 2 pF), half_en 135 um2 and full_en 52 um2, and each needs a buffer cell at the controller's
+output. The bench drives them through 100 ohm with 100 ps edges. When you add a CML block, tie its
+tail gate to vbn and put its enable switch in the tail's drain, sized for a drop that is small against
+the drain voltage the tail has without it.
 
 | Block | Enable | Tail gate on vbn (um2) | Drain switch (sg13_lv_nmos, l = 0.13 um) | Drop at ss (mV) | Tail drain at ss (V) |
 |---|---|---|---|---|---|
@@ -30,57 +31,56 @@ drain voltage the tail has without it.
 | seqflop | seq_en | 2 x 12.5 and 1.25 | 2 x 30 um and 2 um | 16 and 25 | 0.23 |
 
 The drops and drain voltages are means over the last 2 ns of a run with every block on from the
-operating point (scratch deck steady_ss, schematic, band 5, vctrl 0.7114 V). Each switch is sized so
-that its drop is small against the drain voltage that its tail already had. The tails of the
-dividers and the hout buffers sit at 0.1 to 0.2 V of drain voltage, so their switches are the widest
-for their current. A drop on the drain side costs the tail only drain voltage, not gate voltage, so the
-tail currents and swings stay as they were (core, tuning and halfrate benches below).
+operating point (scratch deck steady_ss, band 5, vctrl 0.7114 V, D3 at scale=2, made on the schematic
+core before the extraction entered the loop). Each switch is sized so that its drop is small against
+the drain voltage that its tail already had. The tails of the dividers and the hout buffers sit at 0.1
+to 0.2 V of drain voltage, so their switches are the widest for their current. A drop on the drain side
+costs the tail only drain voltage, not gate voltage, so the tail currents and swings stay as they were.
 
 When a tail's switch closes, its channel passes from triode at zero drain voltage into saturation and
 gives about a third of its charge back to vbn, about 1 fC per um2 of gate. vbn therefore rises a little
-when blocks are switched on and falls a little when they are switched off. The former enable switched
-each tail's gate from 0 V onto vbn and took about 4 fC per um2 from vbn. A 9.5 pF cap_cmim plate
-(80 um x 80 um, in the bias cell) on vbn, about the tail gates' own 10 pF, halves the step that
-remains. cap_cmim was chosen over MOS gate capacitance because its value does not depend on vbn, which
-sits near threshold (0.49 to 0.54 V), and because it adds no PSP device to the runs. vbp has no
-decoupling of its own. It follows vbn through the NMOS copy and the PMOS diode, and a plate on it would
-only slow that.
-
-| Change | Gate switched from 0 V before (um2) | Former cells (modes bench at ss, scratch run oldcells_ss) | Now (modes bench, ss) |
-|---|---|---|---|
-| core_en in full mode | 587.5 (core, int and out buffers, D1, D2, cml2cmos) | vbn falls from 0.537 to 0.055 V | vbn rises 26 mV, then returns over about 40 ns |
-| full to half | 275 on (D3, hout buffers), 125 off (out buffers) | vbn falls from 0.501 to 0.308 V | vbn steps +4.5 mV |
-| half to full | 125 on, 275 off | vbn falls from 0.473 to 0.348 V | vbn steps -3.2 mV |
-| seq_en on or off | 26 | vbn steps by up to 41 mV | vbn steps 1 to 3 mV |
+when blocks are switched on and falls a little when they are switched off (Results). The former enable
+switched each tail's gate from 0 V onto vbn and took about 4 fC per um2 from vbn, which pulled vbn
+down to 0.055 V at core_en (Design failures). A 9.5 pF cap_cmim plate (80 um x 80 um, in the bias cell)
+on vbn, about the tail gates' own 10 pF, halves the step that remains. cap_cmim was chosen over MOS
+gate capacitance because its value does not depend on vbn, which sits near threshold (0.49 to 0.54 V),
+and because it adds no PSP device to the runs. vbp has no decoupling of its own. It follows vbn through
+the NMOS copy and the PMOS diode, and a plate on it would only slow that.
 
 Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
-enable are gone, so the clock generator has 30 fewer PSP devices. cml2cmos keeps its inverter, which
-drives the coupling node's bias switches. The loop bench's 6 ns clock-generator fit deck (band 7,
-0.6585 V) took 57.9 and 59.6 CPU seconds on the new cells against 84.2 and 69.6 s on the former ones at
-tt, and 62.7 against 64.3 s at ff, each pair side by side with the same number of points (scratch runs
-cpupair, cpupair2 and cpupair_ff). The saving lies between 2 and 31 %, inside the machine's own spread.
+enable are gone, so the clock generator has 30 fewer PSP devices than before. cml2cmos keeps its
+inverter, which drives the coupling node's bias switches.
+
+The kit draws each device's mismatch in the order in which the netlist expands, so a change in the
+number of devices draws every seed anew. The drain-switched enables changed the count of every block,
+and half_iq then missed at ss, seed 3 (93.54 deg) until D3 and the hout buffers were resized (CML clock
+blocks, I/Q error of D3).
 
 The bias cell starts with the extra load. With the supply stepped to its value in 1 ns, vbn is within
 1 % of its final value after 182, 251 and 130 ns at tt, ss and ff, against the controller's bias wait
 of 64 cycles (711 ns). That run carries 900 um2 of NMOS gate on vbn in place of the tails, the plate
-and the pump (scratch deck bias_start/start_CORNER, schematic).
+and the pump (scratch deck bias_start/start_CORNER, schematic, no quadrature core in the deck).
 
 ## Testbench modes
 
-The bench also switches the band while the core runs, as a band step of the controller or a band
-override does. `benches/modes.py` runs the bias cell, the clock generator with a serializer load on each output
-(`nelquad_clock`), and the pump idle on its filter (cp_en and hold low), with the top's 30 fF of wire on
-vbn. vctrl is held by a source at the loop bench's lock point of each corner (band 7 at 0.6627 V, band
-5 at 0.7050 V and band 9 at 0.6287 V at tt, ss and ff, from its fits in the clean-clone run started at
-18:46 on 21 December 2026), fixed in the bench so that it needs no fit runs. A lock point that moves by
-a few mV moves the frequency by about 1 MHz a mV and neither the counts nor the sequence. The run
-starts from the operating point with every enable low, so the bias is settled and the core is off. The controls follow the sequencer's order, compressed in time.
+The modes bench (`benches/modes.py`) starts the core, runs the sequence check, switches the band
+while the core runs, as a band step of the controller or a band override does, and changes the mode
+both ways. It holds the bias cell, the clock generator with a serializer load on each output
+(`nelquad_clock`, with the quadrature core from its drawn layout's extraction), and the pump idle on
+its filter (cp_en and hold low), with the top's 30 fF of wire on vbn. vctrl is held by a source
+at the loop bench's lock point of each corner, band 6 at 0.5808 V at tt, band 3 at 0.4624 V at ss and
+band 9 at 0.6572 V at ff, which the loop bench's settling run read on the extracted core in the
+clean-clone run of `.ci/run` started at 04:31 on 22 December 2026. The points are fixed in the bench so
+that it needs no fit runs. A lock point that moves by a few mV moves the frequency by about 0.3 MHz a
+mV (331 MHz/V at tt in that run) and neither the counts nor the sequence. The run starts from the
+operating point with every enable low, so the bias is settled and the core is off. The controls follow
+the sequencer's order, compressed in time.
 
 | Time (ns) | Step |
 |---|---|
 | 1 | core_en and full_en rise (full mode), and a 2 mA quadrature kick favouring Q-leads-I fades over 0.3 ns from 1.5 ns |
 | 9 to 11 | seq_en high, the sequence check, read at 11 ns |
-| 23 | band change: 7 to 8 at tt (every bank bit turns), 5 to 6 at ss (two bits), 9 to 8 at ff (one bit down) |
+| 23 | band change: 6 to 9 at tt (an override that turns every bank bit over), 3 to 4 at ss (three bits, a step to a slower band), 9 to 8 at ff (one bit down) |
 | 26 to 28 | seq_en high, a read |
 | 30 | full to half: full_en falls and half_en rises on the same edge |
 | 40 to 42 | seq_en high, a read that the controller does not make |
@@ -116,7 +116,7 @@ modes_seq holds every read at 1, at tt, ss and ff.
 
 The time step is at most 1/40 of a 5.76 GHz cycle at reltol 1e-3. At ss, on the same controls with a
 64 ns run, 40 and 50 steps a cycle were checked against 100 steps at reltol 1e-4 (scratch runs s40_ss,
-b_ss and tight_ss, schematic).
+b_ss and tight_ss, made on the schematic core before the extraction entered the loop).
 
 | Setting | vbn_rise_mv | vbn_step_mv | tank_min_pct | counts, seq | f_full_mhz | mode_shift_mhz | points |
 |---|---|---|---|---|---|---|---|
@@ -127,98 +127,67 @@ b_ss and tight_ss, schematic).
 The frequencies read about 9 MHz low at 40 steps, alike in both modes, and the shift moves by
 0.07 MHz. The tight run took 687 CPU seconds.
 
-The deck uses the KLU solver. The first 20 ns of the tt deck of the clean-clone run started at 18:46,
-run side by side with each solver (scratch folder klu2, schematic), took 152 CPU seconds with KLU
-against 172 s with the default sparse solver, on the same 5,313 points, with every waveform within
-0.3 mV.
+The deck uses the KLU solver. The first 20 ns of the tt deck, run side by side with each solver
+(scratch folder klu2, made on the schematic core before the extraction entered the loop), took 152 CPU
+seconds with KLU against 172 s with the default sparse solver, on the same 5,313 points, with every
+waveform within 0.3 mV.
 
 ## Results
 
-The table is from `signoff sim signoff/nelquad.toml modes --corner CORNER` at tt, ss and ff on
-21 December 2026, schematic, with the band change, the KLU solver and vctrl held at the lock points
-that the loop bench's fits gave in the clean-clone run started at 18:46.
+The table is from the modes bench in the clean-clone run started at 04:31 on 22 December 2026
+(`signoff sim signoff/nelquad.toml modes` at tt, ss and ff, extracted quadrature core).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band change | 7 to 8 | 5 to 6 | 9 to 8 |
-| vbn_rise_mv (at core_en) | 26.5 | 25.2 | 28.1 |
-| vbn_step_mv (half to full) | 8.4 | 7.6 | 9.3 |
-| band_tank_min_pct | 59.9 | 89.5 | 98.8 |
-| band_step_mhz | -60.9 | -63.5 | +50.0 |
-| tank_min_pct (full to half, half to full) | 99.4, 91.9 | 99.5, 92.6 | 99.6, 92.2 |
+| lock point held | band 6, 0.5808 V | band 3, 0.4624 V | band 9, 0.6572 V |
+| band change | 6 to 9 | 3 to 4 | 9 to 8 |
+| vbn at the operating point, core off (V) | 0.5156 | 0.5371 | 0.4919 |
+| vbn_rise_mv at core_en (vbn_rise_pct) | 31.7 (6.1) | 29.9 (5.6) | 33.7 (6.8) |
+| vbn_dip_mv | 0.00 | 0.00 | 1.46 (half to full) |
+| vbn_step_mv (half to full) | 8.4 | 7.2 | 9.0 |
+| vbn step at full to half (mV) | +7.0 | +6.8 | +7.6 |
+| band_tank_min_pct | 59.7 | 78.0 | 99.2 |
+| band_step_mhz | -152.5 | -55.6 | +48.2 |
+| tank_min_pct (full to half, half to full) | 99.5, 92.0 | 99.4, 92.5 | 99.5, 92.7 |
 | fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
 | seq after the start, the band change, full to half, half to full | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
-| f_full_mhz, f_half_mhz (new band) | 5696.5, 5715.6 | 5692.9, 5710.5 | 5807.5, 5826.6 |
-| mode_shift_mhz | +20.9 | +18.9 | +20.4 |
-| half-rate outputs at 400 mVppd after full to half (ns) | 0.73 | 0.99 | 0.68 |
-| cpu_s | 274 | 215 | 329 |
+| f_full_mhz, f_half_mhz (new band) | 5605.8, 5626.8 | 5703.5, 5721.5 | 5805.2, 5823.4 |
+| mode_shift_mhz | +22.3 | +21.6 | +19.7 |
+| half-rate outputs at 400 mVppd after full to half (ns) | 0.81 | 0.82 | 0.68 |
+| I's lead over Q at the tanks at the end (deg) | 89.82 | 89.78 | 89.72 |
+| cpu_s | 98 | 83 | 118 |
 
-A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The change from 7 to 8, which
-turns every bank bit over at once, pulls the I tank's peak from 0.687 V to 0.412 V within 1.2 ns, and
-it recovers to 0.637 V, band 8's own level, about 3 ns later. The bank switches' gates couple their
-100 ps edges into the tanks, and the frequency steps by a whole band in less than a cycle. One or two
-bits give a dip of 1 to 10 %. Every band change restarts the controller's lock windows and clears
-locked until four clean windows pass (`doc/controller.md`), so the dip falls where locked is already
-low, and the loop itself moves vctrl by a whole band step after it.
+vbn rises by 30 to 34 mV at core_en and returns slowly. At ss it is still 15.3 mV above its operating
+point when the band changes, 22 ns later. The sequence flop's reads step vbn by 1.1 to 3.4 mV at ss,
+and the mode changes by 6.8 to 9.0 mV at every corner.
 
-The tanks lose no swing at full to half (99.4 % or more). At half to full they settle about 8 % lower,
-which is the out buffers' load coming back rather than a dip: in a run without the plate the I tank's
+A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The override from 6 to 9 at tt
+turns every bank bit over at once and moves the frequency by three bands (-152 MHz), and the smallest
+half-cycle peak of either tank in the 3 ns after it is 59.7 % of the amplitude before it. The bank
+switches' gates couple their 100 ps edges into the tanks. Three bits at ss take the peak to 78.0 %,
+and one bit at ff to 99.2 %. Every band change restarts the controller's lock windows and clears locked
+until four clean windows pass (Controller, Acquisition, lock and tracking), so the dip falls where
+locked is already low, and the loop itself moves vctrl by a whole band step after it.
+
+The tanks lose no swing at full to half (99.4 % or more). At half to full they settle 7 to 8 % lower,
+which is the out buffers' load coming back rather than a dip. In a run without the plate the I tank's
 peak went from 0.544 V before the change to 0.517, 0.515 and 0.517 V at 1, 5 and 15 ns after it
-(scratch run new1_ss). The mode shift is about a third of a band step, upward in half mode, where the
-out buffers, with their tails off, load the tanks less. The real-number model takes it from the model
-bench (`doc/model.md`).
+(scratch run new1_ss, made on the schematic core before the extraction entered the loop). The mode
+shift is between a third and a half of a band step at the new band (tuning bench, same run), upward
+in half mode, where the out buffers, with their tails off, load the tanks less. The real-number model
+takes its shift from the model bench, which read +19.2, +18.3 and +19.9 MHz on band 7 at 0.600 V in the
+same run (Loop model, Mode shift).
 
-On the former cells the same bench at ss (scratch run oldcells_ss, schematic) reads vbn_dip_mv 482
-(90 %), no fb edge from 20 to 58 ns (fb_cycles_min and fb_cycles_max 219), seq 0 after the start and
-after full to half, and half-rate outputs that never reach 400 mVppd, so modes_count_max and
-modes_seq fail there.
-
-The bench took 215 to 329 CPU seconds a corner in these runs, all three side by side, and 291 to
-372 s a corner in the clean-clone run started at 18:46 with the sparse solver. fb's late start (20 to
-24 ns) and one whole full-mode fb cycle before the change set most of the run's length. The band
-change and its read fill part of that wait, so they add no time.
-
-## Effect on the other rows
-
-The cell changes alter the number of devices in every deck, so each mismatch seed draws anew (the
-kit draws in the order in which the netlist expands). `signoff sim signoff/nelquad.toml BENCH --corner
-CORNER` was run for tuning, core and halfrate at tt, ss and ff and pfdcp at tt, and
-`signoff sim signoff/qvco.toml drawn` at ss, all schematic. The loop and model benches were not run.
-The figures before are the last ones in the design notes of the core, the CML blocks and the pump.
-
-| Bench, corner | Before | After |
-|---|---|---|
-| tuning, ss | f_min 5.1387, f_max 6.1334 GHz, overlap 94.0 % | f_min 5.1358, f_max 6.1323 GHz, overlap 109.4 % |
-| tuning, tt | not run since the fixed tank capacitors were widened | f_min 5.2663, f_max 6.2468 GHz, overlap 150.9 % |
-| tuning, ff | f_min 5.4190, f_max 6.3408 GHz, overlap 178.6 % | f_min 5.4017, f_max 6.3331 GHz, overlap 183.0 % |
-| core, tt, nominal band 0 and band 15 | 90.18 and 90.09 deg, 940 and 867 mVppd, 6.1777 and 5.3278 GHz | 90.20 and 90.10 deg, 961 and 899 mVppd, 6.1756 and 5.3228 GHz |
-| core, tt, six seeds | 88.95 to 91.28 deg | 88.83 to 92.14 deg |
-| core, ss, nominal | 90.21 and 90.09 deg, 828 and 623 mVppd | 90.18 and 90.09 deg, 822 and 629 mVppd |
-| core, ss, six seeds | 88.76 to 92.22 deg | 88.38 to 92.14 deg |
-| core, ff, nominal | 90.17 and 90.10 deg, 1034 and 1009 mVppd | 90.20 and 90.11 deg, 1056 and 1055 mVppd |
-| core, ff, six seeds | 89.05 to 90.71 deg | 88.71 to 92.09 deg |
-| halfrate, tt | 90.00 deg, seeds 87.66 to 92.52 deg, 763 mVppd | 90.00 deg, seeds 88.88 to 92.83 deg, 787 mVppd |
-| halfrate, ss | 90.00 deg, seeds 87.67 to 92.69 deg, 533 mVppd | 90.00 deg, seeds 88.65 to 93.54 deg, 536 mVppd |
-| halfrate, ff | 90.00 deg, seeds 87.68 to 92.48 deg, 911 mVppd | 90.00 deg, seeds 88.96 to 92.59 deg, 963 mVppd |
-| drawn (qvco configuration), ss | 90.44 and 90.22 deg | 90.38 and 90.18 deg |
-| pfdcp, tt | spur -63.90 dBc, Icp 168.28 and 166.86 uA, icp_r_v 1.508 V, mismatch 0.85 %, gain 301 MHz/V | spur -63.75 dBc, Icp 168.29 and 166.88 uA, icp_r_v 1.508 V, mismatch 0.84 %, gain 304 MHz/V |
-
-Every row holds except half_iq at ss, seed 3 (93.54 deg). The nominal runs move by at most 0.12 deg
-and 5 MHz at 0.6 V, and the band ends by up to 17 MHz (f_min at ff). The half-rate swing grew by 3 to 6 %, and the core's by 2 to 4 % at tt.
-
-The miss comes from the new draws, not from the cells. With the device count and order of the former
-cells restored by placeholder devices in a scratch copy (no plate, three unused devices in each
-cmlbuf, two in each cmldiv2), the new cells read 88.64 deg at that seed against 88.62 deg for the
-former cells (scratch decks same/h_same and same/h_old, schematic). Two earlier sets of draws had left
-the row 0.47 and 0.31 deg inside its limit, about 1.7 sigma a seed. The row stands in `signoff/pending`
-(half_iq) until the int Q and hout buffers' offsets are lowered.
+The bench took 98, 83 and 118 CPU seconds at tt, ss and ff in that run, 300 s in all. fb's late start
+(20 to 24 ns) and one whole full-mode fb cycle before the change set most of the run's length. The
+band change and its read fill part of that wait, so they add no time.
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
 | core_en pulled vbn from 0.537 to 0.055 V at ss and fb had no edge from 20 to 58 ns (modes bench on the former cells, scratch run oldcells_ss); a full-to-half change pulled vbn from 0.538 to 0.312 V and fb stopped for 24 ns (design review) | every tail gate was switched from 0 V onto vbn, 588 um2 at core_en and 275 um2 at full to half, against a 100 uA diode with 30 fF of wire | tail gates kept on vbn, a switch in each tail's drain |
-| With drain switches alone core_en raised vbn by 55 mV and lowered vbp by 60 mV at ss (scratch run a_ss) | a tail's channel passing from triode into saturation gives about 1 fC per um2 back to vbn | 9.5 pF cap_cmim on vbn, 26 mV |
+| With drain switches alone core_en raised vbn by 55 mV and lowered vbp by 60 mV at ss (scratch run a_ss) | a tail's channel passing from triode into saturation gives about 1 fC per um2 back to vbn | 9.5 pF cap_cmim on vbn, which halves the rise (29.9 mV at ss in the clean-clone run started at 04:31) |
 | The bench read 33 VCO cycles in one fb cycle while the divider divided right (scratch run new1_ss) | fb's edge sat near a VCO crossing while the divider's delay settled by 25 ps a cycle | VCO crossings moved to fall midway between the fb edges before counting |
 | fb's first edge came about 21 ns after core_en, so the first bench plan counted the start-up | the level converter's coupling node settles through about 200 kohm from parked low | the count starts 19 ns after core_en, and the first mode change comes at 30 ns |
-| half_iq read 93.54 deg at ss, seed 3, after the cell change | every seed drew anew, and the row has about 1.7 sigma of margin per seed | open (`signoff/pending`, half_iq) |
+| half_iq read 93.54 deg at ss, seed 3, after the cell change | every seed drew anew, and the row then had about 1.7 sigma of margin per seed | D3 at scale=3 with its clock pair scaled with the tail, and the hout buffers at a 56 um input pair (CML clock blocks, I/Q error of D3), which read 92.38 deg at that seed in the clean-clone run started at 04:31 |

@@ -4,8 +4,8 @@ The CML blocks carry the two oscillator tanks to the serializer, the feedback di
 check. Every stage has rppd loads and a tail mirrored from vbn. Because the bias cell makes the tail
 current go as vdd over an rppd resistance, every swing in this note moves only with vdd. Every tail's
 gate stays on vbn, and an NMOS switch in the tail's drain, driven by the enable, starts and stops the
-stage, so that an enable moves no gate charge off the bias (bias note, How an enable works). A disabled
-stage draws no current and its outputs rest at vdd.
+stage, so that an enable moves no gate charge off the bias (Bias and enables, How an enable works). A
+disabled stage draws no current and its outputs rest at vdd.
 
 | Cell | Instances | Tail current, nominal |
 |---|---|---|
@@ -22,10 +22,10 @@ they carry 75 to 90 % of their nominal current. The measured currents below incl
 
 One differential pair (sg13_lv_nmos 16/0.13 um, 8 fingers) switches the tail into two rppd loads of
 4/2.6 um (about 190 ohm). The input pair is the tank's load, so it is kept small: it adds about 29 fF a
-side at 5.76 GHz with a serload on the output (tt, 27 fF at ss, 32 fF at ff, AC analysis in scratch
-deck cin_<corner>, schematic), so two buffers take about
-60 fF of the tank's 0.45 pF parasitic budget. The swing into a serload is set by how fully a 0.6 Vppd
-input switches the pair, not by bandwidth: the output swing is the same at 5.76 and 2.88 GHz.
+side at 5.76 GHz with a serload on the output (tt, 27 fF at ss, 32 fF at ff, AC analysis in scratch deck
+cin_<corner>, schematic), so two buffers take about 60 fF of the tank's 0.45 pF parasitic budget. The
+swing into a serload is set by how fully a 0.6 Vppd input switches the pair, not by bandwidth: the
+output swing is the same at 5.76 and 2.88 GHz.
 
 The hout buffers are driven by D3, whose outputs sit near vdd - 0.3 V instead of at vdd. Their tails
 then run at a lower drain voltage and carry about 10 % less current than the out buffers.
@@ -34,15 +34,16 @@ The parameter pair (default 1) widens the input pair by that factor at the same 
 width. The out and int buffers take the default, so the tanks see the same load as before. The hout
 buffers take pair=3.5 (56/0.13 um, 28 fingers), because their offset against D3's output edges is a
 large part of the half-rate I/Q error at ss (see I/Q error of D3 below). They load only D3, and the
-wider pair also raises the half-rate swing into a serload from 536 to 807 mVppd at ss.
+wider pair also raises the half-rate swing into a serload from 536 to 807 mVppd at ss (halfrate
+bench, clean-clone run of `.ci/run` started at 04:31 on 22 December 2026).
 
 ## cmldiv2
 
 Two CML latches in a loop. At scale=1 each latch has a clock pair (12/0.13 um), a tracking pair
-(10/0.13 um), a latch pair (20/0.13 um), rppd loads of 2/3.5 um (about 490 ohm) and a 75/0.5 um tail. The master
-tracks while ckp is high and drives (ip, in). The slave tracks while ckn is high, copies the master into
-(qp, qn) and feeds it back inverted. I therefore changes at the rising edge of the clock and Q half a
-clock period later, so I leads Q by 90 deg at the output.
+(10/0.13 um), a latch pair (20/0.13 um), rppd loads of 2/3.5 um (about 490 ohm) and a 75/0.5 um tail.
+The master tracks while ckp is high and drives (ip, in). The slave tracks while ckn is high, copies the
+master into (qp, qn) and feeds it back inverted. I therefore changes at the rising edge of the clock and
+Q half a clock period later, so I leads Q by 90 deg at the output.
 
 The latch pair is twice the tracking pair so that a latch still holds its state at ss when the clock
 only partly steers the tail. The loop then self-oscillates near 3 GHz, which puts the bottom of the
@@ -52,8 +53,8 @@ The parameter scale (default 1) widens every pair, the loads and the tail by tha
 scale latches in parallel at the same current density and the same speed. D1 and D2 take scale=1. D3
 takes scale=3, because its offsets set the half-rate I/Q error (see I/Q error of D3 below). D3 then
 draws three times the current of D1 while the half-rate path is on, and its 36 um clock pair loads the
-int Q buffer more than D1 loads int I. The core bench's seeds hold with that imbalance (88.2 to 91.9 deg in the clean-clone run started at 18:46; I/Q error of D3,
-Attempts).
+int Q buffer more than D1 loads int I. The core bench's seeds hold with that imbalance, 88.36 to 91.54
+deg on the extracted core in the clean-clone run started at 04:31 (I/Q error of D3).
 
 When you simulate the divider, start it from an initial condition on one output (for example
 `.ic v(d1ip)={vdd-0.2}`). The circuit is exactly symmetric, so the operating point is the balanced
@@ -95,33 +96,32 @@ loads of 2/2 um (about 300 ohm), a 1 mA tail from vbn, and 40 fF of wire a side 
 
 ## Testbench
 
-Every figure below is from a schematic simulation in a scratch deck (run folder runs/cml, not in the
-repository). The source is an ideal 5.76 GHz differential sine standing in for the two tanks, 0.6 Vppd
-around vdd - 0.05 V, with Q lagging I by 90 deg. It drives the out buffers into serloads, the int
-buffers (15 fF of wire a side) into D1, D2, cml2cmos and a tspcdiv2, and int Q into D3, 10 fF of wire,
-two hout buffers and two serloads. Two seqflops sit on the int buffers, one in the product order and one
-with clock and data swapped, enabled 1 ns into the run. The bias cell is replaced by a 100 uA source
-scaled as vdd / 1.2 x 260 / R_sheet into the reference diode, as the bias cell scales it. Steps are
-at most 0.8 ps (217 a cycle at 5.76 GHz), trap integration. Figures are taken over the last 3 ns of an
-8 ns run.
+The chain, divider range and sequence margin figures below come from schematic simulations in scratch
+decks (run folder runs/cml, not in the repository) on the first-cut cells, and were not run again. The
+source is an ideal 5.76 GHz differential sine standing in for the two tanks, 0.6 Vppd around
+vdd - 0.05 V, with Q lagging I by 90 deg, so the decks hold no quadrature core. It drives the out
+buffers into serloads, the int buffers (15 fF of wire a side) into D1, D2, cml2cmos and a tspcdiv2, and
+int Q into D3, 10 fF of wire, two hout buffers and two serloads. Two seqflops sit on the int buffers,
+one in the product order and one with clock and data swapped, enabled 1 ns into the run. The bias cell
+is replaced by a 100 uA source scaled as vdd / 1.2 x 260 / R_sheet into the reference diode, as the bias
+cell scales it. Steps are at most 0.8 ps (217 a cycle at 5.76 GHz), trap integration. Figures are taken
+over the last 3 ns of an 8 ns run.
 
 The chain deck holds 194 MOSFETs (six buffers, three dividers, two seqflops, cml2cmos, one tspcdiv2,
 four serloads and the reference) and runs at about 8.5 s of one thread per simulated ns.
 
 ## Measured figures
 
-The figures in this section were taken with the first-cut D3 (scale=1) and were not run again. All
-figures are schematic, from the scratch decks named in each table (chain_<corner>_5.76_0.15_0 with
-tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low end of the tank swing.
+The figures are from the scratch decks named in each table (chain_<corner>_5.76_0.15_0 with tspcdiv2
+load, unless the table says otherwise), with a 0.6 Vppd source, the low end of the tank swing. D3 and
+the hout buffers have changed since, and the half-rate bench gives their figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | out buffer into serload, 5.76 GHz (mVppd) | 586 | 515 | 645 |
-| hout buffer into serload, 2.88 GHz (mVppd) | 740 | 527 | 857 |
 | int buffer at D1 and seqflops (mVppd) | 531 | 463 | 585 |
 | D1 output, 2.88 GHz (mVppd) | 795 | 623 | 923 |
 | D2 output, 1.44 GHz (mVppd) | 1032 | 793 | 1183 |
-| D3 and hout I lead over Q (deg, fundamental) | 90.0 | 90.0 | 90.1 |
 | cml2cmos duty cycle (%) | 49.3 | 49.9 | 49.3 |
 | cml2cmos output levels (V) | -0.03 to 1.25 | -0.03 to 1.18 | -0.03 to 1.31 |
 | seqflop, product order | 1 | 1 | 1 |
@@ -131,8 +131,7 @@ tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low
 | Current per instance (mA) | tt | ss | ff |
 |---|---|---|---|
 | cmlbuf, out and int | 2.17 | 1.81 | 2.61 |
-| cmlbuf, hout | 1.97 | 1.56 | 2.40 |
-| cmldiv2 D1, D2, D3 | 2.35, 2.25, 2.34 | 1.86, 1.73, 1.84 | 2.87, 2.80, 2.87 |
+| cmldiv2 D1, D2 | 2.35, 2.25 | 1.86, 1.73 | 2.87, 2.80 |
 | seqflop, enabled | 0.88 | 0.72 | 1.06 |
 | seqflop, en low | 0.000 | 0.000 | 0.000 |
 | cml2cmos | 0.34 | 0.29 | 0.43 |
@@ -156,51 +155,44 @@ at every corner (scratch decks chain_<corner>_5_0.15_0 and chain_<corner>_6.5_0.
 int buffer then gives 480 and 445 mVppd at ss and 599 and 569 mVppd at ff, so the smallest margin over
 the curve is 1.5 times, at ff and 5.0 GHz. The cml2cmos duty cycle over that range is 48.2 to 50.6 %.
 
-### Mismatch
-
-Six seeds a corner (mos_tt_mismatch, mos_ss_mismatch and mos_ff_mismatch with the corner's passives,
-`.option seed=1` to 6, scratch decks chain_mm<seed>_0.15_0, chain_mmss<seed>_5.76_0.15_0 and
-chain_mmff<seed>_5.76_0.15_0, schematic) give the following I lead over Q at 2.88 GHz, taken from the
-fundamentals of the hout buffer outputs. Resistor mismatch is not included.
-
-| Seed | 1 | 2 | 3 | 4 | 5 | 6 |
-|---|---|---|---|---|---|---|
-| tt (deg) | 90.77 | 90.02 | 90.65 | 90.15 | 90.71 | 90.83 |
-| ss (deg) | 90.48 | 90.11 | 90.39 | 90.02 | 90.68 | 90.55 |
-| ff (deg) | 91.08 | 89.90 | 90.79 | 90.30 | 90.70 | 91.01 |
-
-Rising and falling crossings taken apart spread further, because an output offset moves the two
-crossings of each output in opposite directions: 88.99 to 92.08 deg at tt, 89.21 to 91.91 deg at ff,
-and 87.97 to 93.50 deg at ss, where seed 6 puts the rising-edge lead 3.5 deg off. The offset is already
-at D3's outputs (about 10 mV), not added by the hout buffers. The seqflop read 1 in the product order
-and 0 swapped at all 18 seeds.
-
-### Behind the quadrature core
-
-With cells/qvco.spice and two coil models in place of the ideal source (nelquad_clock from
-cells/nelquad.spice, band 8, vctrl held at 0.475 V, serloads on all four outputs, tt, scratch deck
-vco_tt, schematic), the tanks swing 957 mVppd at 5.62 GHz around 1.197 V. The out buffers give
-817 mVppd and the hout buffers 800 mVppd, I leads Q by 90.14 deg at the out buffers and by 90.01 deg
-at the hout buffers, cml2cmos toggles at 1.41 GHz and the seqflop reads 1. The 12 ns run takes 160 s.
-
 ### Sequence margin
 
 With ideal quadrature clocks at the int buffer level (460 mVppd), the seqflop reads 1 for Q lagging I by
 anything from 30 to 150 deg, and 0 with clock and data swapped, at tt, ss and ff (scratch deck
 seqph_<corner>, schematic).
 
+### Behind the quadrature core
+
+The core bench runs the quadrature core from its drawn layout's extraction with its four tank buffers,
+a serload on each out buffer, D1, D3 and two sequence flops (one with clock and data swapped), started
+with Q ahead of I. The table is from the core bench in the clean-clone run started at 04:31 on
+22 December 2026 (`signoff sim signoff/nelquad.toml core` at tt, ss and ff, bands 0 and 15, six
+mismatch seeds a corner), with I's lead over Q and the swing read at the out buffers into their
+serloads.
+
+| Corner | I lead, nominal, band 0 and band 15 (deg) | I lead, six seeds (deg) | Swing, nominal, band 0 and band 15 (mVppd) | Lowest swing of any seed (mVppd) | Frequency, band 0 and band 15 (GHz) |
+|---|---|---|---|---|---|
+| tt | 89.39, 89.73 | 88.85 to 91.13 | 934, 859 | 831 | 6.0890, 5.3350 |
+| ss | 89.47, 89.74 | 88.36 to 91.54 | 801, 597 | 576 | 5.9825, 5.1982 |
+| ff | 89.45, 89.75 | 88.81 to 91.28 | 1036, 1021 | 992 | 6.1775, 5.4772 |
+
+iq_lead holds with 1.36 deg to spare (ss, seed 1) and out_swing with 197 mV (ss, band 15). The sequence
+flop read 1 in the product order and 0 with clock and data swapped in all 42 band runs. The bench took
+126, 115 and 149 CPU seconds at tt, ss and ff for its seven runs a corner.
+
 ## Half-rate bench
 
 The sign-off bench `halfrate` drives the int Q buffer from a 5.76 GHz sine of 0.7 Vppd around
-vdd - 0.15 V through 50 ohm a side, with D3, both hout buffers and two serloads behind it. It runs 8 ns and
-takes the I lead over Q from the rising crossings of the last 8 cycles at 2.88 GHz and the swing from the
-last 4 cycles. It runs at every corner with six mismatch seeds, 21 runs in all.
+vdd - 0.15 V through 50 ohm a side, with D3, both hout buffers and two serloads behind it. It holds no
+quadrature core, so the core's extraction does not enter it. It runs 8 ns and takes the I lead over Q
+from the rising crossings of the last 8 cycles at 2.88 GHz and the swing from the last 4 cycles. It
+runs at every corner with six mismatch seeds, 21 runs in all.
 
 The time step is at most 1/50 of a 5.76 GHz cycle (3.5 ps). The lead is the delay between two driven
-edges, so the step error does not build up over the run as an oscillator's phase error does. At ss seed
-3, where the row misses, the step was checked against 400 steps a cycle (scratch decks r400_12, s200_12,
-s100_12 and s50_12, 12 ns each, figures over the window that ends at 8 ns, schematic). The CPU times are
-from a loaded machine, with the 100 and 50 step runs side by side.
+edges, so the step error does not build up over the run as an oscillator's phase error does. With the
+first-cut D3 at ss, seed 3, the step was checked against 400 steps a cycle (scratch decks r400_12,
+s200_12, s100_12 and s50_12, 12 ns each, figures over the window that ends at 8 ns, schematic). The CPU
+times are from a loaded machine, with the 100 and 50 step runs side by side.
 
 | Steps a 5.76 GHz cycle | I lead (deg) | Swing (mVppd) | CPU, 12 ns (s) |
 |---|---|---|---|
@@ -215,33 +207,22 @@ The stop time stays at 8 ns. In the 400-step run the lead reads 86.605, 86.591, 
 
 ### CPU time
 
-The table gives the lowest and highest lead of the nominal run and the six seeds, the nominal swing and
-the CPU time of all seven runs, from `signoff sim` at each corner (runs base_halfrate_<corner> at 200 steps
-a cycle and new_halfrate_<corner> at 50, schematic).
-
-| Corner | Lead at 200 steps (deg) | Lead at 50 steps (deg) | Swing at 200 and 50 steps (mVppd) | CPU at 200 and 50 steps (s) |
-|---|---|---|---|---|
-| tt | 88.950 to 91.737 | 88.951 to 91.740 | 800.9, 800.8 | 191, 52 |
-| ss | 86.583 to 90.977 | 86.578 to 90.971 | 584.7, 584.4 | 214, 48 |
-| ff | 89.157 to 91.823 | 89.160 to 91.827 | 927.8, 927.9 | 177, 47 |
-
-No run moves by more than 0.007 deg, and the bench takes about 150 CPU seconds over the three corners
-instead of 580.
+In the clean-clone run started at 04:31 the bench took 13 CPU seconds a corner, 39 s for its 21 runs,
+at 1.8 to 1.9 s a run.
 
 ### I/Q error of D3 (half_iq)
 
 Without mismatch D3 gives exactly 90 deg, so half_iq is set by the offsets of the int Q buffer, D3 and
 the hout buffers. The kit draws each device's mismatch in the order in which the netlist expands, so a
-fixed seed gives other draws once a deck gains or loses devices. The drain-switched enables (see the
-bias note, How an enable works) changed the device count of every block, so every seed drew anew, and
+fixed seed gives other draws once a deck gains or loses devices. The drain-switched enables (Bias and
+enables, How an enable works) changed the device count of every block, so every seed drew anew, and
 the row then missed at ss, seed 3 (93.54 deg), with D3 at scale=2 and the hout buffers at the default
-pair. With the former device count restored by placeholder devices in a
-scratch copy, the new cells read 88.64 deg at that seed against 88.62 deg for the former cells, so the
-cells themselves do not move the lead.
+pair. With the former device count restored by placeholder devices in a scratch copy, the new cells
+read 88.64 deg at that seed against 88.62 deg for the former cells, so the cells themselves do not move
+the lead.
 
-The table gives the present design, D3 at scale=3 and the hout buffers at pair=3.5
-(`signoff sim signoff/nelquad.toml halfrate --corner <corner>` in run folders build/signoff/final_tt
-and final_ff, and with `--samples 18` in final_ss, schematic). Each run takes 3.2 to 5.4 CPU seconds.
+The table gives the present design, D3 at scale=3 and the hout buffers at pair=3.5, from the halfrate
+bench in the clean-clone run started at 04:31 on 22 December 2026.
 
 | Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing (mVppd) | Lowest swing (mVppd) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -249,21 +230,24 @@ and final_ff, and with `--samples 18` in final_ss, schematic). Each run takes 3.
 | ss | 90.00 | 88.11 | 91.00 | 92.38 | 90.39 | 90.61 | 88.97 | 807 | 780 |
 | ff | 90.00 | 89.83 | 90.77 | 92.22 | 90.28 | 90.72 | 89.31 | 1128 | 1098 |
 
-half_iq holds at every corner with 0.62 deg to spare (ss, seed 3). At ss, seeds 7 to 18 read 87.36 to
-91.47 deg, so the lead spreads by 1.25 deg (standard deviation over seeds 1 to 18) against 1.59 deg
-before, and seed 18 at 87.36 deg is the closest of the 18 to a limit. The bench holds only six seeds, so
+half_iq holds at every corner with 0.62 deg to spare (ss, seed 3). The same seeds were run at ss with
+seeds 7 to 18 added (`signoff sim signoff/nelquad.toml halfrate --corner ss --samples 18`, run folder
+build/signoff/final_ss), which read 87.36 to 91.47 deg, so the lead spreads by 1.25 deg (standard
+deviation over seeds 1 to 18) against 1.59 deg before, and seed 18 at 87.36 deg is the closest of the 18
+to a limit. The bench holds only six seeds, so
 a seventh draw can still land outside by that margin. half_swing holds with 380 mV to spare at ss.
 
 #### Where the error comes from
 
-The group shares below were taken with D3 at scale=2 and the hout buffers at the default pair, and
-were not taken again for the present sizes. The drawn values can be read and set in a run. `print @n.xd3.xm5.nsg13_lv_nmos[delvto]` gives a device's
-threshold draw, and `alter` on delvto, factuo, w and l (for rppd, nsmm_rsh, nsmm_w and nsmm_l of its
-r3_cmc instance, which the kit draws around 1, not 0) before the transient puts one group of devices
-back to nominal while every other device keeps its draw. With every group but the bias cell put back,
-all 18 seeds read 90.00 deg, and the groups' shares add up to the total within 0.04 deg (ss, seeds 3 and
-5). The table gives each group's share, the lead with its draws less the lead without them, as the root
-mean square over the six seeds and at the missing seed (scratch runs v/z_<group>, schematic).
+The group shares below were taken with D3 at scale=2 and the hout buffers at the default pair, and were
+not taken again for the present sizes. The drawn values can be read and set in a run.
+`print @n.xd3.xm5.nsg13_lv_nmos[delvto]` gives a device's threshold draw, and `alter` on delvto,
+factuo, w and l (for rppd, nsmm_rsh, nsmm_w and nsmm_l of its r3_cmc instance, which the kit draws
+around 1, not 0) before the transient puts one group of devices back to nominal while every other
+device keeps its draw. With every group but the bias cell put back, all 18 seeds read 90.00 deg, and
+the groups' shares add up to the total within 0.04 deg (ss, seeds 3 and 5). The table gives each
+group's share, the lead with its draws less the lead without them, as the root mean square over the six
+seeds and at the missing seed (scratch runs v/z_<group>, schematic).
 
 | Group | tt (deg rms) | ss (deg rms) | ff (deg rms) | ss, seed 3 (deg) |
 |---|---|---|---|---|
@@ -345,9 +329,9 @@ because the bench instances both from the same default.
 Four variants with D3's pairs at 0.2 um clear the row on the six seeds, the best 0.96 deg inside (the
 clock pair at 24 um, D3's latch and tracking pairs at 0.2 um and the cmlbuf pair at 20 um, which the
 halfrate bench confirmed at all three corners, scratch logs new_<corner>). Over 18 seeds at ss they
-spread as widely as D3 at scale=2 with the default pairs (1.60 against 1.59 deg) and still read 86.76 deg at seed 18, so
-they only move which seeds fail, and D3 at 0.2 um has so little speed left at ss that one of them lost
-division at seed 12. None of them was taken.
+spread as widely as D3 at scale=2 with the default pairs (1.60 against 1.59 deg) and still read 86.76
+deg at seed 18, so they only move which seeds fail, and D3 at 0.2 um has so little speed left at ss that
+one of them lost division at seed 12. None of them was taken.
 
 The one change that narrows the spread at ss by itself is the wider clock pair. At 12 um the pair cannot
 steer D3's doubled tail fully, so D3's edges are slow, and scaling the pair with the tail raises the
@@ -356,22 +340,16 @@ tanks' load but not its balance: int Q then drives a heavier load than int I, an
 at 5.76 GHz falls from 29.1 to 27.6 fF a side at tt while int I stays at 29.1 fF (AC at the balanced
 operating point, scratch decks cin/cin_base and cin/c24, schematic), so the core bench was run on it.
 Its nominal runs (`signoff sim signoff/nelquad.toml core --corner <corner> --samples 0`, runs
-nelquad.sim.core at tt, core_base_<corner> at ss and ff and core_clk24_<corner>, schematic) read I's
-lead over Q at the out buffers as given below, with the frequencies 0.5 to 0.7 MHz higher. The lighter Q
-tank takes the core's own lead closer to 90 deg, so at the nominal part the change does the core no
-harm, but the seeds of the core bench were not run and it was not taken, because the row still misses
-with it.
-
-| Corner | Lead, band 0 and band 15, D3 at scale=2 (deg) | With the clock pair at 24 um (deg) |
-|---|---|---|
-| tt | 90.20, 90.10 | 90.00, 90.01 |
-| ss | 90.18, 90.09 | 90.00, 90.00 |
-| ff | 90.20, 90.11 | 90.02, 90.01 |
+nelquad.sim.core at tt, core_base_<corner> at ss and ff and core_clk24_<corner>, made on the schematic
+core before the extraction entered the loop) read I's lead over Q at the out buffers within 0.02 deg of
+90 deg on bands 0 and 15 at every corner, against 90.09 to 90.20 deg with the 12 um pair, with the
+frequencies 0.5 to 0.7 MHz higher. The seeds of the core bench were not run on it, and it was not taken
+alone, because the half-rate row still missed with it.
 
 Together with a wider cmlbuf pair it reaches 1.21 deg, still 92.43 deg at ss, seed 3, and the int pairs
 then load each tank by about 7 fF a side more for every 4 um (scratch deck cin/n.cir with D1 as the
-load: 29.1, 36.5 and 43.9 fF a side at 16, 20 and 24 um, tt), against the 2.8 % of bandwidth margin at
-the low end.
+load: 29.1, 36.5 and 43.9 fF a side at 16, 20 and 24 um, tt), which the low end's bandwidth margin
+(4.9 % at ss in the clean-clone run started at 04:31) cannot carry.
 
 Attempt 3 left half_iq open. For six seeds a corner to hold with margin, the spread at ss had to fall
 towards 1 deg.
@@ -413,29 +391,11 @@ The 48 um and 56 um hout pairs spread alike over 18 seeds, and only the 56 um pa
 seeds 0.5 deg inside at ss, so the present design carries a margin of 0.62 deg at seed 3 and 0.36 deg
 at seed 18, not more.
 
-The 36 um clock pair loads int Q more than D1 loads int I. The core bench was run on the present design
-at every corner with its six seeds (`signoff sim signoff/nelquad.toml core --corner <corner>`, run
-folders build/signoff/core_<corner>, schematic), and the modes bench at ss (run folder
-build/signoff/modes_ss, schematic).
-
-| Corner | iq_lead, nominal, band 0 and band 15 (deg) | iq_lead, six seeds (deg) | out_swing, nominal (mV) | Lowest swing of any seed (mV) |
-|---|---|---|---|---|
-| tt | 89.99, 90.00 | 88.68 to 91.90 | 897 | 869 |
-| ss | 90.01, 90.00 | 88.28 to 92.11 | 627 | 604 |
-| ff | 90.01, 89.89 | 88.57 to 91.94 | 1052 | 1022 |
-
-The modes bench (`signoff sim signoff/nelquad.toml modes --corner <corner>`, run folders
-build/signoff/modes_<corner>, schematic) reads 32 fb cycles at every count and seq 1 at every corner, so
-modes_count_min, modes_count_max and modes_seq are met. The larger D3 tails and clock pairs that come on
-with half_en move its other figures against the bias note (Results), which still gives the former ones,
-as does the real-number model's mode shift.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| vbn_step_mv (full to half), former and present | 4.4, 8.3 | 4.5, 7.4 | 4.7, 9.2 |
-| tank_min_pct, lowest, former and present | 94.4, 92.1 | 94.8, 92.6 | 94.9, 92.3 |
-| mode_shift_mhz, former and present | 17.6, 20.0 | 17.3, 19.2 | 18.3, 20.4 |
-| vbn_dip_mv, present | 0.00 | 0.00 | 2.22 |
+The 36 um clock pair loads int Q more than D1 loads int I. On the extracted core the core bench holds
+iq_lead at 88.36 to 91.54 deg over every corner and seed (Behind the quadrature core), and the modes
+bench holds modes_count_min, modes_count_max and modes_seq at every corner with its half-rate outputs
+at 400 mVppd 0.68 to 0.82 ns after the change to half mode (Bias and enables, Results), both in the
+clean-clone run started at 04:31.
 
 While the half-rate path is on, D3 draws 3 mA more than at scale=2 by its nominal tails. The full-rate
 mode, in which the loop bench takes the power row, keeps D3 and the hout buffers off.
@@ -447,7 +407,7 @@ mode, in which the loop bench takes the power row, keeps D3 and the hout buffers
 | The first divider (equal 16 um pairs, 1 mA a latch, 400 ohm) needed 0.6 Vppd at 5.76 GHz and stopped dividing at ss | sg13_lv_nmos at 35 uA/um gives a gm/Id of only about 9 /V, and a clock of 0.3 Vppd leaves part of the tail on the tracking pair, so the latch gain in hold fell below one and an initial imbalance decayed | latch pair twice the tracking pair, 490 ohm loads, 1.5 mA tails; the curve now bottoms at 0.04 to 0.08 Vppd |
 | A wider divider (24 um pairs) divided at low frequency but failed at 6.5 GHz at ss | its own capacitance pulled the self-oscillation down | kept the clock and tracking pairs at 12 and 10 um |
 | The buffer gave 388 to 436 mVppd at ss with 145 ohm loads | the 0.6 Vppd input only partly switches the pair; the swing was the same at 2.88 GHz, so bandwidth was not the limit | 190 ohm loads (4/2.6 um) |
-| A series enable switch under the buffer's input pair left 0.29 V on the tail | the switch took 70 mV, and the hout buffers see an input common mode near vdd - 0.3 V | every tail was switched at its gate instead, which later pulled vbn down at each enable (bias note); the tails now have a drain switch again, sized for its drop (200 um in the buffer, 10 to 20 mV at ss) |
+| A series enable switch under the buffer's input pair left 0.29 V on the tail | the switch took 70 mV, and the hout buffers see an input common mode near vdd - 0.3 V | every tail was switched at its gate instead, which later pulled vbn down at each enable (Bias and enables); the tails now have a drain switch again, sized for its drop (200 um in the buffer, 10 to 20 mV at ss) |
 | cml2cmos gave a 60 % duty cycle | the inverter was self-biased by a MOS resistor from its own output, which sets the output's mean, not its crossing, to the threshold | bias from a replica inverter that carries no signal; 49 to 50 % at every corner |
 | seqflop read 1 in both orders at ss | the 1/0.5 um PMOS mirror could not lift the amplifier output above the inverter threshold | 4/0.25 um mirror and an inverter threshold near 0.7 V |
 | Divider outputs stayed at zero in the first chain runs | the symmetric circuit starts on its balanced operating point | an initial condition on one output in every deck |

@@ -7,7 +7,11 @@ input, so their figures follow the MOS corner and the supply. The window compara
 resistor-set bias and cmim capacitors, so its figures also follow the passive corner.
 
 Every figure below is from a schematic transient run with trap integration and one ngspice thread.
-Each figure names the scratch deck or bench script that produced it, in the run folder. Corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C) and ff (1.26 V, -40 C).
+Each figure names the scratch deck or bench that produced it. The cells' own decks hold no quadrature
+core, so the core's extraction does not enter them. The figures of the vwin, loop and model benches
+are from the clean-clone run of `.ci/run` started at 04:31 on 22 December 2026, in which every bench
+that holds the quadrature core simulated its drawn layout's extraction. Corners are tt (1.2 V, 27 C),
+ss (1.14 V, 105 C) and ff (1.26 V, -40 C).
 
 ## tspcdiv2
 
@@ -25,11 +29,11 @@ rising edge of `clk`. The cell has 13 transistors, all at l = 0.13 um, with 1 um
 | Divides at 180 MHz with 500 ps input edges | yes | yes | yes | tspc_slow.py (schematic) |
 | Supply current of T1 to T5 in the chain | 58 uA | 54 uA | 62 uA | chain_tt.cir, chain_ss.cir, chain_ff.cir (schematic) |
 
-The range was checked with each divider driving a second tspcdiv2, and the chain decks run T1 to T5
-as in the loop, with T3 driving the pfd (T3 now drives the fb buffer, see clkbuf) and T5 clocked by the reference through 100 ohm with
-100 ps edges. The current excludes the drive of the T1 clock input, which comes from cml2cmos.
-Because the sampled and precharged nodes are dynamic, the low end was checked down to 10 MHz at
-ss (105 C), where the divider still counts correctly.
+The range was checked with each divider driving a second tspcdiv2, and the chain decks run T1 to T5 as
+in the loop, with T3 driving the pfd (T3 now drives the fb buffer, see clkbuf) and T5 clocked by the
+reference through 100 ohm with 100 ps edges. The current excludes the drive of the T1 clock input, which
+comes from cml2cmos. Because the sampled and precharged nodes are dynamic, the low end was checked down
+to 10 MHz at ss (105 C), where the divider still counts correctly.
 
 ### Presetting a state
 
@@ -64,14 +68,16 @@ matches the delay of the inverter. Each copy then drives its output through two 
 8 um PMOS, half that NMOS), sized for the pump switch gates (about 60 fF on `up` and `upb`, 20 fF on
 `dn` and `dnb`). The dn side repeats the up side exactly, so both flops see the same load. The
 splitting inverter has a 2.5 um PMOS against a 1 um NMOS, which makes the inverted copy lead by about
-30 ps at the start of a pulse and 5 ps at its end. That lead sets the charge balance of the pump (see
-doc/pump.md), so keep it when you resize the cell. The cell has 82 transistors at l = 0.13 um except
+30 ps at the start of a pulse and 5 ps at its end. That lead sets the charge balance of the pump
+(Bias generator, charge pump and loop filter, Static phase error in lock), so keep it when you resize
+the cell. The cell has 82 transistors at l = 0.13 um except
 the two delay inverters.
 
 | Figure | tt | ss | ff | Deck |
 |---|---|---|---|---|
 | Reset delay, later flop output to `rst` | 269 ps | 374 ps | 194 ps | diag_lock2.py, pump run folder (schematic) |
 | Reset pulse (up and dn width at lock) | 281 to 284 ps | 394 to 396 ps | 208 to 213 ps | diag_lock2.py, pump run folder (schematic) |
+| Reset pulse, both inputs on one reference through their buffers, pump as load | 273 ps | 381 ps | 203 ps | model bench, clean-clone run started at 04:31 |
 | up minus dn at zero error, matched input edges | -0.1 ps | -0.1 ps | 0.0 ps | pfd_ph_*_+0_5556.cir (schematic) |
 | up minus dn at zero error, fb with 50 ps edges | -14 ps | -14 ps | -14 ps | pfd_ph_*_+0_5556.cir (schematic) |
 | Complement skew at vdd/2, upb against up and dnb against dn | -31 to -5 ps | -43 to -6 ps | -20 to -5 ps | openq.py, pump run folder (schematic) |
@@ -81,9 +87,9 @@ the two delay inverters.
 | up and dn duty, fb 10 % fast | 5 % and 50 % | 7 % and 43 % | 4 % and 48 % | pfd_fq_*.cir (schematic) |
 | Supply current in lock | 60 uA | 56 uA | 65 uA | chain_tt.cir, chain_ss.cir, chain_ff.cir (schematic) |
 
-The reset delay, reset pulse and complement skew rows were measured with the real pump and loop
-filter as loads. The other rows were measured with 10 fF loads and the earlier output stage, and must be
-repeated for the present cell.
+The reset delay, reset pulse and complement skew rows were measured with the real pump and loop filter
+as loads, and the model bench's reset pulse with the pump on a held vctrl. The other rows were measured
+with 10 fF loads and the earlier output stage, and must be repeated for the present cell.
 
 In the bench, ref comes from a source with 100 ps edges through 100 ohm and fb from a source with
 50 ps edges, with the phase error taken between the mid-rail crossings of the two sources. Over
@@ -123,7 +129,7 @@ directly.
 | reference at the pad node, rise | 60 | 60 | 60 |
 | delay, fb_div to fb | 115 | 162 | 83 |
 | delay, reference pad node to ref_buf | 115 | 154 | 91 |
-| largest rise of ref_buf and fb in the ten-cycle twin run (loop bench) | 45.6, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
+| largest rise of ref_buf and fb in the ten-cycle twin run (loop bench, clean-clone run started at 04:31, extracted core) | 45.6, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
 
 The two delays differ because the first stage sees a 100 ps reference edge against T3's 27 to 46 ps.
 That difference only moves the output clock against the reference pad, and the detector never sees
@@ -143,7 +149,7 @@ T3 and more supply current, which the detector does not need, because with match
 up and dn agree to 0.1 ps at zero error (pfd table above).
 
 The slow edge was the cause of the steady charge that the ten-cycle twin runs carried at zero
-phase error (see the loop document, Loop with the detector buffers). The scratch deck offset runs
+phase error before the buffers (Closed loop, Design failures). The scratch deck offset runs
 the bias, pfd and pump open loop with vctrl held at the corner's lock point by a source, the
 reference from its pad source, and fb from a copy of T3's output stage driven by a source with 60 ps
 edges. fb slides through the reference by 5 ps a cycle over 32 cycles, and a line through the pump's
@@ -160,20 +166,22 @@ driving the pfd, T4 and 10 fF, and "buffered" the present one (schematic).
 | charge a cycle at zero error, buffered (fC) | -0.34 | -0.43 | -0.09 |
 | error at zero charge, buffered (ps) | +1.8 | +2.8 | +0.4 |
 
-The direct charge matches the twin runs' steady gap of the sign-off run (6.64, 9.55 and 4.89 fC)
-within 1.1 fC, and the buffered one the gap of the loop bench with the buffers (-0.47, 0.04 and
--0.09 fC).
+The direct charge matches the steady gap that the twin runs carried before the buffers (6.64, 9.55
+and 4.89 fC in the clean-clone run started at 09:02 on 21 December 2026, schematic core) within 1.1 fC.
+The buffered charge lies within 0.23 fC of the steady gap of the loop bench in the clean-clone run
+started at 04:31 (-0.21, -0.20 and -0.08 fC, extracted core).
 
 ## vwin
 
 The window detector has two comparators, `lo` (vctrl below vlo) and `hi` (vctrl above vhi), each a
 matched pair of source followers, a resistor-loaded preamplifier, a StrongARM latch and an SR latch
 (cells/vwin.spice, 70 transistors, 8 rppd resistors and 4 cmim capacitors). The low comparator has a
-second, small stage between its preamplifier and its latch. Both latches evaluate while clk is low, so they decide on the falling edge of the reference, half a cycle from the pump
-pulse, and hold their result while they reset; the controller reads them at the next clk90 rising
-edge. The followers and preamplifiers are never switched, so nothing is sampled from vctrl, and
-nothing but follower gates touches it. The SR latches power up in an arbitrary state: `lo` and `hi`
-are valid after the first falling edge of ref.
+second, small stage between its preamplifier and its latch. Both latches evaluate while clk is low, so
+they decide on the falling edge of the reference, half a cycle from the pump pulse, and hold their
+result while they reset; the controller reads them at the next clk90 rising edge. The followers and
+preamplifiers are never switched, so nothing is sampled from vctrl, and nothing but follower gates
+touches it. The SR latches power up in an arbitrary state: `lo` and `hi` are valid after the first
+falling edge of ref.
 
 Why this design and these sizes:
 
@@ -224,55 +232,53 @@ above vlo, `hi_trip_rising_minus_vhi_mv` positive when hi sets above vhi. `trip_
 of the four distances, the figure the row vwin_offset holds to its max of 5 mV, which the model bench
 reads as its allowance. The measurement code has unit tests with known answers (tests/test_vwin.py).
 
-Results of the last runs (schematic, 21 December 2026, runs G_s and G_n): `signoff sim
-signoff/nelquad.toml vwin --samples 6` for the seeds and `--samples 0` for the nominal parts, and
-the scratch deck capt.py (the cell alone, clk held low, ac at 1 MHz) for the load. The seeds are the same draws at each corner.
+The table is from the vwin bench in the clean-clone run started at 04:31 on 22 December 2026
+(`signoff sim signoff/nelquad.toml vwin` at tt, ss and ff, six mismatch seeds a corner, trtol 20). The
+seeds are the same draws at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Largest trip distance, six seeds (row vwin_offset, at most 5 mV) | 3.82 mV (seed 4, hi falling) | 4.22 mV (seed 5, hi falling) | 3.50 mV (seed 4, hi falling) |
-| Trip distances, six seeds: lo rising, lo falling | -0.90 to +1.61, -2.05 to +0.46 mV | -0.90 to +2.20, -2.65 to +0.45 mV | -0.60 to +1.98, -1.75 to +0.83 mV |
+| Trip distances, six seeds: lo rising, lo falling | -0.90 to +1.61, -2.05 to +0.46 mV | -0.90 to +2.20, -2.65 to +0.45 mV | -0.59 to +1.98, -1.74 to +0.83 mV |
 | Trip distances, six seeds: hi rising, hi falling | -3.07 to +2.74, -3.82 to +1.93 mV | -3.11 to +3.07, -4.22 to +1.97 mV | -2.95 to +2.43, -3.50 to +2.18 mV |
-| Nominal part: lo rising, lo falling, hi rising, hi falling | +0.72, -0.73, +0.25, -0.28 mV | +1.02, -1.03, +0.56, -0.57 mV | +0.44, -0.42, +0.25, -0.31 mV |
-| Hysteresis (rising less falling), worst comparator (the low one), six seeds | 1.15 to 1.45 mV | 1.75 to 2.05 mV | 1.15 mV |
-| Kickback on 1 pF, peak within a cycle | 0.33 to 0.34 mV | 0.30 to 0.32 mV | 0.35 to 0.36 mV |
+| Hysteresis (rising less falling), worst comparator, six seeds | 1.15 to 1.45 mV | 1.75 mV | 1.15 mV |
+| Kickback on 1 pF, peak within a cycle | 0.33 to 0.35 mV | 0.30 to 0.32 mV | 0.36 mV |
 | Net charge left on vctrl a cycle, over a ramp up and down | +0.002 fC | +0.002 fC | +0.002 fC |
-| Supply current of the cell | 100 to 102 uA | 78 to 79 uA | 132 to 135 uA |
-| Slowest output edge after ref falls | 0.69 ns | 0.92 ns | 0.48 ns |
-| vctrl load at vlo, mid window, vhi (capt.py) | 34.3, 34.9, 73.3 fF | 34.6, 36.0, 75.3 fF | 34.6, 34.5, 56.7 fF |
-| The old cell's load at the same points | 3.2, 3.6, 3.3 fF | 3.0, 3.1, 3.1 fF | 3.5, 3.6, 3.6 fF |
-| CPU seconds, 7 runs | 333 | 326 | 363 |
+| Supply current of the cell | 97 to 98 uA | 76 to 77 uA | 125 to 126 uA |
+| Slowest output edge after ref falls | 0.68 ns | 0.86 ns | 0.45 ns |
+| CPU seconds, six runs | 88 | 84 | 82 |
 
-The clean-clone run of `.ci/run` started at 13:59 on 21 December 2026 read the same worst trips
-(3.82, 4.22 and 3.50 mV at tt, ss and ff) and took 814 CPU seconds for the bench. signoff runs only
-the six seeds a corner there, because the bench's one row has samples. At 0.1 to 0.135 mA the cell
-takes about 0.15 mW, inside the 2.0 mW that the plan's power budget gives the pfd, pump, bias, window
-comparators and logic together.
+Two figures come from runs that were not repeated, made on 21 December 2026 before the extraction
+entered the loop (schematic). The nominal parts (`--samples 0`, run G_n, trtol 10) trip at +0.72,
+-0.73, +0.25 and -0.28 mV at tt (lo rising, lo falling, hi rising, hi falling), +1.02, -1.03, +0.56
+and -0.57 mV at ss, and +0.44, -0.42, +0.25 and -0.31 mV at ff. The scratch deck capt.py (the cell
+alone, clk held low, ac at 1 MHz) gives the cell's load on vctrl.
+
+| vctrl load (capt.py) | tt | ss | ff |
+|---|---|---|---|
+| at vlo, mid window, vhi | 34.3, 34.9, 73.3 fF | 34.6, 36.0, 75.3 fF | 34.6, 34.5, 56.7 fF |
+| the old cell at the same points | 3.2, 3.6, 3.3 fF | 3.0, 3.1, 3.1 fF | 3.5, 3.6, 3.6 fF |
+
+At 76 to 126 uA the cell takes at most 0.16 mW (ff), inside the 2.0 mW that the plan's power budget gives
+the pfd, pump, bias, window comparators and logic together.
 
 The load rises above mid window because the low side's pmos followers run out of headroom under vdd
-there (their current sources leave saturation), which only happens where the low comparator's answer is not in
-doubt. The model bench takes its vctrl load at mid window with the cell clocked from a held ref: it
-read 0.708, 0.668 and 0.753 pF at tt, ss and ff, 31 fF more than with the old cell. With the 5 mV
-allowance the model bench meets bandwidth_low (2.057 MHz at ss), bandwidth_high (4.421 MHz at ff) and
-peaking (1.38 dB at ff) in the clean-clone run started at 13:59 on 21 December 2026 (model figures on
-schematic blocks, doc/loop_model.md, Results).
+there (their current sources leave saturation), which only happens where the low comparator's answer
+is not in doubt. In the clean-clone run started at 04:31 the model bench read the whole vctrl load,
+with the cell clocked from a held ref, as 0.823, 0.792 and 0.859 pF at tt, ss and ff (band 7 at 0.600,
+0.570 and 0.630 V, extracted core). With the 5 mV allowance it met bandwidth_low (2.097 MHz at ss),
+bandwidth_high (3.763 MHz at ff) and peaking (1.458 dB at ff) in that run (Loop model, Results).
 
-The bench now runs at trtol 20 instead of 10. The six tt seeds of the clean-clone run, each run from
+The bench runs at trtol 20 instead of 10. The six tt seeds of an earlier clean-clone run, each run from
 its kept deck with trtol 20 (scratch folder vwin, schematic), took 11,049 to 11,072 points against
 12,453 to 12,645. Every trip read the same to 0.001 mV except one in each of seeds 5 and 6, which
-moved by one decision (0.3 mV), so trip_mv at tt stays 3.82 mV (seed 4), and the hysteresis, net
-charge and kickback move by at most 0.3 mV, 0.00002 fC and 0.011 mV. The slowest output edge reads up
-to 0.07 ns earlier, because its crossing is read between coarser points. Seed 4, which stopped at
-trtol 20 before the source's edges took 4 ns, ran. At ss the bench itself was run with its six seeds
-(`signoff sim signoff/nelquad.toml vwin --corner ss --samples 6`, schematic): every trip_mv reads as
-in the clean-clone run to 0.0002 mV (worst 4.224 mV, seed 5), the hysteresis of seed 5 moves by one
-decision (2.05 to 1.75 mV), no run needed gear, and the runs took 10,674 to 10,707 points against
-12,031 to 12,137 and 219 CPU seconds against 249. Seed 1 at tt run side by side with the former
-setting (scratch folder pair) took 39.1 against 45.1 CPU seconds, 13 % less.
+moved by one decision (0.3 mV), and the hysteresis, net charge and kickback moved by at most 0.3 mV,
+0.00002 fC and 0.011 mV. The slowest output edge reads up to 0.07 ns earlier, because its crossing is
+read between coarser points.
 
-What is still open: the bench's 18 runs take 814 CPU seconds in that run, part of the CI budget that
-stands in `signoff/pending` (ci_budget). The high side sets the largest trips (its nmos followers, 1.6
-mV a pair at one sigma, which only the vctrl load limits, and up to 1.1 mV of hysteresis at ss).
+The bench's 18 runs took 254 CPU seconds in the clean-clone run started at 04:31. The high side sets
+the largest trips (its nmos followers, 1.6 mV a pair at one sigma, which only the vctrl load limits,
+and up to 1.1 mV of hysteresis at ss).
 
 ## Design failures
 
@@ -292,7 +298,7 @@ mV a pair at one sigma, which only the vctrl load limits, and up to 1.1 mV of hy
 | vwin | A second stage on both sides, with the first stages at half current and 160 kohm, raised the hysteresis of both sides to about 2.3 mV; with the first stages as before, the high side's hysteresis rose to 1.4 mV at ss and seed 4 tripped beyond -4.6 mV falling. | The slower first-stage outputs, and on the high side a second stage at 0.42 V of common mode with 0.21 V outputs. | The high side keeps one stage. |
 | vwin bench | With vctrl fed by a current into 1 pF, the 0.3 V move between the taps ended 16 mV short at tt, so hi never tripped; counting the comparators' 40 fF in the current still left some seeds' ramps starting past their tap. | The comparators' load, 30 to 75 fF and not constant, took its share of the charge, and the low side's followers slew at 2.5 uA into 0.5 pF after a move up. | vctrl is fed through 20 kohm from a source that leads the ramp by its lag, and the high tap comes first, so the move goes down. |
 | vwin bench | One seed (tt, seed 4) stopped with a time step too small where the move begins, at trtol 20. | Numerical, at the source's slope change. | trtol 10 and 4 ns source edges; trtol 10, a 100 ps step and gear each ran the seed with the same trips to 0.01 mV. |
-| vwin bench | A run took 158 CPU seconds with the whole bias cell and a 50 ps step, against about 14 s planned for 21 runs in 300 s. | The cell's PSP devices at about 57 time points a reference cycle over some 230 cycles. | The ladder and tap capacitors alone, a 200 ps step, trtol 10 and ramps of +-6 mV: 45 to 53 s a run, 1,020 s for 21 runs, still over the 300 s (open). |
+| vwin bench | A run took 158 CPU seconds with the whole bias cell and a 50 ps step, against about 14 s planned for 21 runs in 300 s. | The cell's PSP devices at about 57 time points a reference cycle over some 230 cycles. | The ladder and tap capacitors alone, a 200 ps step, trtol 10 and ramps of +-6 mV: 45 to 53 s a run, 1,020 s for 21 runs. With trtol 20 and the six seeds a corner that signoff runs, the bench took 254 s for its 18 runs in the clean-clone run started at 04:31. |
 | vwin | `hi` stayed low with vctrl 10 mV above vhi at tt. | The NAND latch loaded the StrongARM outputs directly, and its input capacitance depended on the state it held, so the comparator favoured its previous decision. | Two equal inverters were placed between each comparator and its latch, so the comparator sees the same load whatever the latch holds. |
 | vwin | The kickback reached +1.86 mV at ff with vctrl at 0.4 V. | The PMOS input pair was 2 um wide. | The pair was reduced to 1 um. |
 | vwin | The kickback at the reset edge reached -0.93 mV at ff. | The high comparator was clocked one inverter later than the low one, so their opposite kicks did not overlap. | The low comparator is clocked through an always-on transmission gate that matches the inverter delay, which brought the worst peak to 0.97 mV at the evaluation edge. |

@@ -9,6 +9,9 @@ response to a phase step with the transistors' (`step_agree_pct`).
 
 Run it at one corner with `make model CORNER=ss`, which then runs the logic bench around the model.
 
+Every transistor run that holds the quadrature core simulates the capacitance-only extraction of its
+drawn layout (Quadrature core layout (qvco), Extraction), and every other cell its schematic.
+
 ## Block measurements
 
 Every measurement is a transistor run on the corner's header and cells, made through
@@ -28,8 +31,9 @@ Every measurement is a transistor run on the corner's header and cells, made thr
 The ramped filter run stands for a small-signal run, because its 0.1 V swing leaves the rppd and cmim
 values at those of 0.60 V. vctrl also carries the varactors' channel capacitance (their gates sit on
 the tanks, which the coils hold at vdd at loop frequencies), the pump's output switches and the
-comparator inputs. At tt this load is 0.64 pF at the lock point of band 7 (0.45 to 0.77 pF over the
-window), so C2 in the loop is about 1.65 pF, not the filter's 1.0 pF. The load is a small-signal
+comparator inputs. At tt this load is 0.823 pF on band 7 at mid window (0.600 V) in the model bench
+and 0.832 pF at the loop bench's lock point (band 6, 0.580 V), so C2 in the loop is 1.84 pF, not the
+filter's 1.0 pF (clean-clone run started at 04:31 on 22 December 2026). The load is a small-signal
 value at the operating point, with the core not oscillating.
 
 ### Mode shift
@@ -43,8 +47,13 @@ period error and the unsettled amplitude at 3.5 ns fall out of the difference. T
 stages that the tank buffers drive (D1, D3 and the sequence flop) but not D2, the level converter, the
 TSPC dividers or the half-rate output buffers, which load D1 and D3 rather than the tanks. The model
 adds the shift as one constant on every band and level, and the logic bench's mode cases use it. The
-bench prints it as `mode_shift_mhz`, which gates nothing. The extra run costs 9 to 13 CPU seconds a
-corner.
+bench prints it as `mode_shift_mhz`, which gates nothing. The extra run took 3.3 to 4.2 CPU seconds a
+corner in the clean-clone run started at 04:31 on 22 December 2026.
+
+In that run the model bench read +19.21, +18.34 and +19.94 MHz at tt, ss and ff. The modes bench,
+which runs the whole top, read +22.26 MHz on band 9 at 0.581 V (tt), +21.59 MHz on band 4 at 0.462 V
+(ss) and +19.74 MHz on band 8 at 0.657 V (ff). The shift that the model takes as one constant
+therefore moves by up to 3.3 MHz between decks, bands and levels, a small share of a band step.
 
 ### Oscillator
 
@@ -64,29 +73,24 @@ varactor's peak (design review R20).
 | spline of band 7's five runs, band 6 anchored at 0.55 V | 340.9 | 374.0 | 386.2 | 237.6 | 386.2 |
 | cubic of band 7's five runs, band 6 anchored at 0.55 V | 334.3 | 361.8 | 376.1 | 230.7 | 378.2 |
 
-The runs are the model bench's oscillator deck at ff (scratch runs scan_b6 and scan_b7, schematic,
-bands 6 and 7 every 25 mV from 0.35 to 0.85 V), and `tests/cases/gain_scan_ff.txt` keeps them. A unit
-test holds the bench's highest gain on band 6 within 1 % of the highest 25 mV secant and shows the
-cubic's slope below it. The spline moves the highest gain at ff from 378 to 386 MHz/V, and so
-bandwidth_high from 4.31 to 4.41 MHz in a model bench run at ff on the former comparators
-(`signoff sim`, schematic), still within its 4.5 MHz. The remaining error at 0.80 V (238
-against 231 MHz/V) comes from the form itself, because band 6's curve near the top of the window is
-not exactly band 7's.
-
-At tt the cubic was further off. The model bench at tt (`signoff sim` on this version, schematic)
-reads the highest gain on band 4 as 403 MHz/V with the spline, where the cubic had read 378 MHz/V, and
-runs of band 4 every 25 mV from 0.45 to 0.65 V (scratch runs scan_b4 at tt, schematic) read a
-highest 25 mV secant of 399 MHz/V at 0.51 V.
+The runs are the model bench's oscillator deck at ff (scratch runs scan_b6 and scan_b7, bands 6 and
+7 every 25 mV from 0.35 to 0.85 V, made on the schematic core before the extraction entered the
+loop), and `tests/cases/gain_scan_ff.txt` keeps them. A unit test holds the bench's highest gain on
+band 6 within 1 % of the highest 25 mV secant and shows the cubic's slope below it. The remaining
+error at 0.80 V (238 against 231 MHz/V) comes from the form itself, because band 6's curve near the
+top of the window is not exactly band 7's.
 
 The bands that the search can pick are those whose range over v_lo to v_hi meets 5.62 to 5.90 GHz,
 because only there can a target settle with vwin inside. Bands 5 and 9 are run with the reference
 band, and the set is then completed with one run a band until every band in it has been measured.
 
-This form was checked against fixed-vctrl runs at six levels on bands 4, 7 and 10 at tt (scratch
-runs g_b4, g_b7 and g_b10, schematic, 4.5 ns each). With G taken from band 7 and one anchor at
-0.45 V, band 4 is predicted within 2.7 MHz and band 10 within 1.1 MHz. The gain over each 0.1 V step
-is predicted within 8 % on band 4 (403 against 376 MHz/V over 0.45 to 0.55 V is the worst) and 4 % on
-band 10. The cubic of band 7 itself stays within 1.3 MHz of its runs.
+This form was checked against fixed-vctrl runs at six levels on bands 4, 7 and 10 at tt (scratch runs
+g_b4, g_b7 and g_b10, 4.5 ns each, made on the schematic core before the extraction entered the loop).
+With G taken from band 7 and one anchor at 0.45 V, band 4 is predicted within 2.7 MHz and band 10
+within 1.1 MHz. The gain over each 0.1 V step is predicted within 8 % on band 4 (403 against 376 MHz/V
+over 0.45 to 0.55 V is the worst) and 4 % on band 10. The extracted core's wiring adds mostly fixed
+capacitance to each tank, which the form takes into a_band. In the clean-clone run started at 04:31 on
+22 December 2026 the cubic of band 7 stays within 1.11, 0.36 and 0.27 MHz of its runs at tt, ss and ff.
 
 #### Why fixed levels and not a vctrl ramp
 
@@ -94,8 +98,9 @@ One transient a band with vctrl ramped across the window would be cheaper, but t
 gates sit behind 0.26 pF and 20 kohm, a time constant of about 6 ns, so their bias does not follow a
 ramp of a few nanoseconds. Averaging a down and an up sweep does not cancel it, because at this speed
 the gates follow vctrl through the capacitive divider on both sweeps and the error has the same sign.
-The table compares band 7 at tt (schematic, scratch runs ramp_b7 and rampup_b7, 2.5 ns of start-up,
-then 4 ns down and 4 ns up between 0.32 and 0.88 V, or up first) with fixed-vctrl runs of 9 ns.
+The table compares band 7 at tt (scratch runs ramp_b7 and rampup_b7, made on the schematic core
+before the extraction entered the loop, 2.5 ns of start-up, then 4 ns down and 4 ns up between 0.32
+and 0.88 V, or up first) with fixed-vctrl runs of 9 ns.
 
 | Run | Error at 0.35, 0.50, 0.65, 0.80 V (MHz) | Gain over 0.35-0.50, 0.50-0.65, 0.65-0.80 V (MHz/V) | CPU (s) |
 |---|---|---|---|
@@ -108,14 +113,16 @@ the five fixed levels and one anchor a band that the bench now takes.
 
 #### Run length and deck
 
-The runs stop at 3.5 ns, while the amplitude is still settling. Cutting the 4.5 ns scratch runs above
-at 3.5 ns reads every frequency 0.45 to 0.84 MHz higher, nearly the same at every level, so the gain
-moves by about 1 MHz/V. The bench's own runs at tt and ss, cut from 4.0 to 3.5 ns, give the same bands,
-KVCO ends within 1.1 MHz/V and bandwidth ends within 0.012 MHz. The serializer loads take their bias from the IP's own
-bias cell instead of a second one: band 7 at 0.60 V then reads 5.72699 against 5.72687 GHz, and the run
-takes 15.9 against 18.1 s (scratch runs light_b7 and full_b7, tt, side by side). Trapezoidal
-integration at 50 steps a cycle reads every frequency about 0.1 % low (`doc/qvco.md`), which leaves
-the gain alone and moves a band by about a tenth of a band step.
+The runs stop at 3.5 ns, while the amplitude is still settling. The figures of this paragraph were made
+on the schematic core before the extraction entered the loop. Cutting the 4.5 ns scratch runs above at
+3.5 ns read every frequency 0.45 to 0.84 MHz higher, nearly the same at every level, so the gain moves
+by about 1 MHz/V. The bench's own runs at tt and ss, cut from 4.0 to 3.5 ns, gave the same bands, KVCO
+ends within 1.1 MHz/V and bandwidth ends within 0.012 MHz. With the serializer loads biased from the
+IP's own bias cell instead of a second one, band 7 at 0.60 V read 5.72699 against 5.72687 GHz, and the
+run took 15.9 against 18.1 s (scratch runs light_b7 and full_b7, tt, side by side). The loads now take
+a buffered copy of the IP's vbn (CPU time, below). Trapezoidal integration at 50 steps a cycle reads
+every frequency about 0.1 % low (Quadrature core (qvco), Tuning), which leaves the gain alone and moves
+a band by about a tenth of a band step.
 
 ## Linear model
 
@@ -153,36 +160,41 @@ clocks them, ref held low. The results of the model bench are in the table under
 ## Lock from reset
 
 `lock_us` is the worst lock time of the controller's RTL around the real-number model
-(`tb/lock_run.sv`, compiled with Icarus in the run folder, `doc/model.md`) over six targets: 5.62,
-5.69, 5.76, 5.83 and 5.90 GHz, and a count tie at the hold point of the middle band that the search
-can pick. The runs read the fit file that the bench has just written, two at a time. The bench fails
-when any of these runs raises error or does not lock.
+(`tb/lock_run.sv`, compiled with Icarus in the run folder, see Real-number model, Running the benches)
+over six targets: 5.62, 5.69, 5.76, 5.83 and 5.90 GHz, and a count tie at the hold point of the middle
+band that the search can pick. The runs read the fit file that the bench has just written, two at a
+time. The bench fails when any of these runs raises error or does not lock.
 
 ## Step comparison
 
-The loop bench writes a fit file of its own in its run folder from the lock band's curve (its three
-fit runs), the band step of its band estimate and the same block runs as above. These add about 12 CPU
-seconds to a bench of 2,000 to 3,400. It then runs `tb/step_run.sv` on the lock band and the lock
-point, with and without the 100 ps step, for twelve reference cycles. Both the transistors' and the
-model's responses are taken as the stepped run less its twin from the first cycle that carries the
-step, so that a preset off frequency drifts out. step_agree_pct is the largest gap between the two
-over the last four cycles, each as a share of the transistors' own correction in that cycle (the step
-less the error). The measure fails when the transistors do not correct the step.
+The loop bench writes a fit file of its own in its run folder from the lock band's curve (its three fit
+runs), the band step of its band estimate and the same block runs as above. These add about 6 CPU
+seconds to a bench of 680 to 971 s (clean-clone run started at 04:31 on 22 December 2026). It then runs
+`tb/step_run.sv` on the lock band and the lock point, with and without the 100 ps step, for twelve
+reference cycles. Both the transistors' and the model's responses are taken as the stepped run less its
+twin from the first cycle that carries the step, so that a preset off frequency drifts out.
+step_agree_pct is the largest gap between the two over the last four cycles, each as a share of the
+transistors' own correction in that cycle (the step less the error). The measure fails when the
+transistors do not correct the step.
 
-The loop bench at tt (`signoff sim signoff/nelquad.toml loop --corner tt`, full mode, schematic)
-gives the following, in ps, with step_agree_pct = 4.9 %.
+The loop bench at tt in the clean-clone run started at 04:31 on 22 December 2026 (full mode,
+extracted quadrature core) gives the following, in ps, with step_agree_pct = 3.01 %.
 
 | Cycle after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors | -100.0 | -97.3 | -91.6 | -83.9 | -75.3 | -66.6 | -58.1 | -50.1 | -42.6 |
-| model | -100.0 | -95.5 | -88.6 | -80.8 | -72.7 | -64.9 | -57.5 | -50.7 | -44.4 |
+| transistors | -100.0 | -98.2 | -94.5 | -89.5 | -83.6 | -77.1 | -70.3 | -63.4 | -56.6 |
+| model | -100.0 | -97.6 | -93.6 | -88.5 | -82.6 | -76.4 | -70.1 | -63.8 | -57.6 |
 
-The same run reads lock = 1, a correction of 57.4 ps, a twin drift of -3.8 ps a cycle and 26.0 mW, as
-before, and took 3,379 CPU seconds under a load of about 7 (settling run 837 s, ten-cycle runs 1,055
-and 1,018 s). Its block runs took 11.8 s and the two model runs 0.1 s.
+The same run reads lock = 1, a correction of 43.4 ps (42.4 ps for the model), a twin drift of
++1.29 ps a cycle and 27.35 mW, and took 802 CPU seconds (settling run 163 s, ten-cycle runs 267 and
+264 s). Its block runs took 4.5 s, the vctrl load 1 s and each model run less than 0.01 s. At ss
+step_agree_pct reads 2.65 % and at ff 11.09 % (Closed loop, Results).
 
-Against that record, the model at 1.3 times its pump current (`+icp_scale=1.3`) reads 32.1 %, at
-1/1.3 times 21.5 % and at 1.25 times 27.7 %, so a loop gain 25 % off fails the row.
+The unit tests keep an earlier record of the loop bench at tt, whose lock band was 7 at 0.6900 V
+(`signoff sim signoff/nelquad.toml loop --corner tt`, made on the schematic core before the
+extraction entered the loop, step_agree_pct 4.9 %). Against that record the model at 1.3 times its
+pump current (`+icp_scale=1.3`) reads 32.1 %, at 1/1.3 times 21.5 % and at 1.25 times 27.7 %, so a
+loop gain 25 % off fails the row.
 `tests/test_step_agree.py` keeps this as a test on the recorded response and its fit file
 (`tests/cases/step_tt_full.txt`, `tests/cases/fit_loop_tt.txt`). Its other tests take both responses
 from the continuous-time linear model: equal models read 0 %, a drift common to the step run and its
@@ -195,63 +207,58 @@ judged against the sampled real-number model.
 
 ## Results
 
-Model figures of the model bench in `signoff sim signoff/nelquad.toml model --corner tt` (and ss, ff)
-on this version, run on 21 December 2026 after the relock repair, the drain-switched enables and the
-pump's re-centring at 163 uA (schematic blocks, the linear model for bandwidth and peaking, the
-real-number model with the controller's RTL for lock), with the window of 11/30 to 19/30 of vdd
-widened by the comparators' 5 mV allowance, the gain from the spline through the reference runs, and
-the vctrl load in C2. The ff run's log was not kept, so its band numbers are not given.
+The figures below are the model bench's in the clean-clone run of `.ci/run` started at 04:31 on
+22 December 2026: block runs on transistors with the extracted quadrature core, the linear model for
+bandwidth and peaking, and the real-number model with the controller's RTL for lock. The window is
+the bias cell's taps widened by the comparators' 5 mV allowance, the gain is the slope of the spline
+through the reference runs, and C2 holds the vctrl load.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Icp R (V) | 1.452 | 1.320 | 1.610 |
-| vctrl load beside C2 (pF) | 0.708 | 0.668 | 0.753 |
-| hold time constant (us) | 1.134 | 1.444 | not kept |
-| bands the search can pick | 4 to 9 | 2 to 7 | 7 bands |
-| lowest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 235 (band 9) | 241 (band 7) | 209 |
-| highest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 417 (band 4) | 411 (band 2) | 391 |
-| bandwidth at the lowest and highest KVCO (MHz) | 2.27, 4.16 | 2.11, 3.73 | 2.28, 4.30 |
-| bw_mhz (the end with the smaller margin) | 2.27 | 2.11 | 4.30 |
-| peaking_db | 1.15 | 1.03 | 1.37 |
-| window_overlap_pct (window narrowed by 5 mV at each end) | 70.4 | 51.9 | 105.7 |
-| mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +17.59 | +16.82 | +18.18 |
-| lock_us (worst target) | 13.98 | 17.23 | 15.50 |
-| cpu_s, of which the lock runs | 149, 19 | 150, 18 | 163, 19 |
+| Icp R (V) | 1.452 | 1.319 | 1.609 |
+| window taps of the bias cell (V) | 0.440, 0.760 | 0.418, 0.722 | 0.462, 0.798 |
+| vctrl load beside C2, band 7 at mid window (pF) | 0.823 | 0.792 | 0.859 |
+| hold time constant (us) | 1.134 | 1.444 | 0.891 |
+| bands the search can pick | 3 to 9 | 1 to 6 | 5 to 12 |
+| lowest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 218 (band 9) | 238 (band 6) | 195 (band 12) |
+| highest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 371 (band 3) | 377 (band 1) | 342 (band 5) |
+| bandwidth at the lowest and highest KVCO (MHz) | 2.127, 3.699 | 2.097, 3.422 | 2.137, 3.763 |
+| bw_mhz (the end with the smaller margin) | 2.127 | 2.097 | 2.137 |
+| peaking_db | 1.224 | 1.052 | 1.458 |
+| window_overlap_pct (window narrowed by 5 mV at each end) | 75.6 | 60.0 | 99.3 |
+| mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +19.21 | +18.34 | +19.94 |
+| lock_us (worst target) | 15.87 (5.69 GHz) | 15.68 (5.76 GHz) | 16.08 (5.62 GHz) |
+| cpu_s, of which the lock runs | 55, 5.7 | 54, 5.5 | 64, 5.7 |
 
-The bandwidth ends moved with the drain-switched enables (doc/bias.md), which raised the highest
-KVCO by 3 to 4 % at every corner: with the former 169 uA pump the same runs read 2.36 to 4.33, 2.19 to
-3.89 and 2.36 to 4.48 MHz, which left 0.5 % to bandwidth_high at ff. The pump's 26 output fingers
-(163 uA) centre the ends again, with 5.4 % to spare at the low end (ss) and 4.4 % at the high end
-(ff) (pump document, Loop gain over the operating range, attempt 10). lock_us is set by the
-controller's waits and the search, so the pump current does not move it. The half-mode run took 10.1,
-9.3 and 12.9 CPU seconds at tt, ss and ff in the runs on the former cells. The CPU seconds of a deck
-move by up to about 40 % between runs on this machine.
-
-The first version of this loop (200 uA, window 1/3 to 2/3 of vdd, C2 alone) read 2.60 to 4.80, 2.12 to
-4.36 and 2.35 to 5.32 MHz and missed bandwidth_high at tt and ff. The repair is recorded in the pump
-document (Loop gain over the operating range). The run started at 09:02 the same day, with the cubic's
-gain, the window at the taps and the former comparators, read 2.34, 2.09 and 4.31 MHz.
+The low end sets bw_mhz at every corner. The extracted core carries about 130 fF of wiring on each
+tank node, which the varactors do not tune, so the gain on the pickable bands is lower than on the
+schematic core with its 10 fF estimates (235 to 417 MHz/V at tt there). bandwidth_low holds with
+4.9 % to spare at ss and bandwidth_high with 16 % at ff, while peaking reaches 1.458 dB at ff against
+at most 1.5 dB. The gain still spans 1.58 to 1.76 to 1 over the pickable bands at a corner, against
+the plan's +-20 %, which stays open as kvco_spread in `signoff/pending`. lock_us is set by the
+controller's waits and the search, so the pump current does not move it.
 
 ## Pump-mirror fault
 
 The fault `fault_pump_mirror` (`tests/faults/pump_mirror.patch`) doubles the widths and fingers of the
 pump's up source and down sink (XM27 and XM29 in `cells/cp.spice`) and leaves their cascodes alone. It
-reruns this bench at every corner and must fail bandwidth_high. In the clean-clone sign-off run it
-read bw_mhz 8.30, 6.38 and 7.21 MHz and icp_r_v 3.12, 2.32 and 2.71 V at tt, ss and ff, so the row
-fails at every corner and the faults group passes. Icp does not quite double, because the unchanged
-cascodes leave the doubled sources closer to triode.
+reruns this bench at every corner and must fail bandwidth_high. In the clean-clone run started at
+04:31 on 22 December 2026 it read bw_mhz 6.82, 5.93 and 7.25 MHz and icp_r_v 2.61, 2.23 and 3.00 V
+at tt, ss and ff, so the row fails at every corner and the faults group passes. Icp does not quite
+double, because the unchanged cascodes leave the doubled sources closer to triode.
 
 ## CPU time
 
-In the sign-off run the bench took 117 to 144 CPU seconds a corner, and its fault 512 s over three
-corners. In the clean-clone run of `.ci/run` started at 09:02 on 21 December 2026 it took 150 to 184
-s a corner and its fault 440 s, with bw_mhz 2.339, 2.090 and 4.312 MHz at tt, ss and ff; CPU seconds of the same
-deck vary by up to about 40 % between runs an hour apart on this machine (`doc/loop.md`, Runs at once). The earlier runs of the first loop, below, took 166 to 195 CPU seconds a corner at a machine
-load of about 7. The oscillator runs take
-130 to 158 s of it (11 or 12 runs of 11 to 14 s), the block runs about 12 s (7 s of that the reset
-run) and the six lock runs 23 to 25 s. At ss two of the oscillator runs (bands 1 and 9) fall outside
-the final set of bands. The figures come from the runs above, made two runs side by side while the
-machine carried a load of about 7, which raises CPU seconds by up to about 20 % (`doc/loop.md`).
+In the clean-clone run started at 04:31 on 22 December 2026 the bench took 55, 54 and 64 CPU seconds
+at tt, ss and ff, and its fault 167 s over the three corners, 341 s together. Of a corner's seconds
+the 12 or 13 oscillator runs take about 3 to 4 s each, the block runs 4.0 to 4.5 s (about 3 s of that
+the reset run), the vctrl load about 1 s and the six lock runs 5.5 to 5.7 s. At ss band 9, one of the
+first anchors, falls outside the final set of bands. CPU seconds of the same deck vary by up to about
+40 % between runs an hour apart on this machine (Closed loop, Runs at once).
+
+The bench's settings were chosen on the schematic core before the extraction entered the loop, in the
+runs named below. Their CPU seconds were measured two runs side by side while the machine carried a
+load of about 7, and read higher than those of the run above.
 
 | Change | Measured against | CPU | Figures |
 |---|---|---|---|
@@ -263,19 +270,17 @@ machine carried a load of about 7, which raises CPU seconds by up to about 20 % 
 | reset run of 3 cycles at 20 ps instead of 4 at 10 ps | the first tt run of the bench | 7.2 against 15.6 s | 273 against 272 ps |
 
 The first anchors (bands 5 and 9) could follow the band step of the reference corner instead of
-being fixed, which would have saved two runs at ss. Stopping at 3.0 ns moves the frequencies by
-about 1.5 MHz at tt and drops band 3 from the set, so 3.5 ns is kept.
-
-The pump-mirror fault reruns this bench at every corner, so the bench and its fault added 892 CPU
-seconds to the sign-off run.
+being fixed, which would save a run at ss. Stopping at 3.0 ns moved the frequencies by about 1.5 MHz
+at tt and changed the set of pickable bands, so 3.5 ns is kept.
 
 ## Design failures and misses
 
 | Failure | Cause | Fix or status |
 |---|---|---|
 | A ramp of 4 ns a sweep read band 7 up to 8 MHz high at 0.35 V and its gain up to 9 % low (tt, scratch runs ramp_b7 and rampup_b7) | the slice-B varactor gates settle through 20 kohm and 0.26 pF in about 6 ns | fixed-vctrl runs on one band and one run a band at v_hold, with the 1/f^2 form |
-| bandwidth_high missed at tt (4.80 MHz) and ff (5.32 MHz) with the first loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 413 and 417 MHz/V inside vwin, against 230 and 185 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | a narrower window and a pump current centred on the measured gain (pump document, Loop gain over the operating range); met in the sign-off run |
+| bandwidth_high missed at tt (4.80 MHz) and ff (5.32 MHz) with the first loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 413 and 417 MHz/V inside vwin, against 230 and 185 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | a narrower window and a pump current centred on the measured gain (Bias generator, charge pump and loop filter, Loop gain over the operating range); met in the sign-off run |
 | step_agree missed at tt (22.6 %) and ss (20.9 %), met at ff (7.1 %), with the 181 uA pump (`signoff sim signoff/nelquad.toml loop` at each corner, schematic, runs loop181_tt, loop181_ss and loop181_ff). The model corrected the step about 10 % faster than the transistors at tt | the model's C2 was the filter's 1.0 pF alone, and the varactors, pump and comparators add about 0.64 pF on vctrl | the bench adds the measured vctrl load to C2. Replayed on the recorded tt run, the model with 1.6 pF reads 3.0 % at tt, and with 1.55 pF 11.4 % at ff (step runs on those runs' fit files). Adding the load also raised the bandwidth at the high end, so the pump was re-centred at 169 uA |
 | A unit test held the third-order loop below the second-order one | C2 costs phase margin, so the loop peaks more and its -3 dB point moves up (3.07 against 2.73 MHz for the plan's values) | the test now holds the opposite, as the plan's own figures show |
 | The recorded transistor response does not reject the continuous-time model at 1.3 times the pump current (12.4 %) | the continuous-time model corrects more slowly than the sampled loop | listed miss in `tests/test_step_agree.py`; the loop bench compares with the sampled real-number model |
 | The model bench read the highest gain inside the window at ff as 378 MHz/V (band 6), where runs every 25 mV read 384 MHz/V near 0.54 V, so bandwidth_high read 4.31 instead of about 4.41 MHz (design review R20) | the slope of a cubic in 1/f^2 is a parabola, which flattens the varactor's peak | the gain takes the slope of a spline through the same five reference runs; a unit test holds it to the scan |
+| On the extracted core with the former fixed tank capacitor (14.35 um square) and bank bits (4.5 um wide, 4.5, 9, 18 and 36 um long), the bands at ss overlapped by 22.3 % at the window's taps (bands 7 and 8, a step of 59.3 MHz against 73 MHz of tuning a band in the 0.294 V window), against at least 30 %, and band 0 reached only 5.909 GHz, 9 MHz above the 5.90 GHz it must cover (scratch runs `signoff sim signoff/nelquad.toml tuning --corner ss` on 22 December 2026) | the drawn core's wiring lowered the bands, and the fixed load on each bank bit's switch side takes a larger share of a small bit's step, so bits 0 to 2 read 2.12, 4.37 and 8.87 LSBs at ss (fits of 1/f^2 over the 16 bands) | the fixed capacitor is drawn 14.35 x 13.35 um and bits 0 to 2 are drawn long (4.5 x 5.0, 4.5 x 9.45 and 4.5 x 18.3 um), so they read 1.98, 3.97 and 7.90 LSBs; band_overlap reads 43.6 % at ss (design review R22) |

@@ -64,10 +64,12 @@ The tt test input (tests/cases/fit_tt.txt) is made from the loop values of the p
 architecture, Loop) and an oscillator fitted to the first loop's figures: band 8 gives 5.69 GHz at 0.60 V, the band step is 65 MHz there,
 bands 0 to 15 span 6.28 to 5.29 GHz at 0.60 V, and band 7 reaches 5.76 GHz at 0.6154 V with
 316 MHz/V. Its mode shift is the 20.17 MHz that the model bench measured at tt (`signoff sim
-signoff/nelquad.toml model --corner tt`, schematic), because the plan gives none.
-tests/cases/fit_garbled.txt is the same file with a unit after the C2 value. tests/cases/fit_ss.txt
-is the fit file of the model bench at ss, copied unchanged under a first line that names its run, and
-the logic bench's relock cases read it.
+signoff/nelquad.toml model --corner tt`, made on the schematic core before the extraction entered the
+loop), because the plan gives none. On the extracted core the model bench reads +19.21 MHz at tt
+(clean-clone run started at 04:31 on 22 December 2026). tests/cases/fit_garbled.txt is the same file
+with a unit after the C2 value. tests/cases/fit_ss.txt is the fit file of the model bench at ss on
+21 December 2026, made on the schematic core, copied unchanged under a first line that names its run,
+and the logic bench's relock cases read it.
 
 The loop bench writes its fit file through the same functions and never changes mode, so it calls
 `fit_record` without a mode shift. The record then holds 0 and the file's first line says that the
@@ -184,9 +186,9 @@ machine move by about 20 % between repeated runs.
 ### Hold switch
 
 With hold closed from vctrl = 1.05 V the model gives 0.684 V at 200 ns, 0.561 V at 1 us and 0.484 V
-at 3 us (a scratch testbench around the model). The pump's transistor run from the same start gives
-0.637 V, 0.556 V and 0.493 V (Bias generator, charge pump and loop filter, Hold; tt, schematic),
-where v_hold is 0.480 V and is pulled 13 mV high.
+at 3 us (a scratch testbench around the model). The pump's transistor run from the same start with
+the first ladder gives 0.637 V, 0.556 V and 0.493 V (Bias generator, charge pump and loop filter,
+Hold; tt), where v_hold is 0.480 V and is pulled 13 mV high.
 
 ### Accuracy and CPU time
 
@@ -211,13 +213,14 @@ CPU time excludes the testbench's report.
 ## What the model leaves out
 
 - The pump is ideal: its currents do not depend on vctrl, and switch charge, the follower's offset and
-  the static phase offset of the transistor loop (about -3 ps at tt) are absent. With equal currents
-  the model locks at zero error.
+  the static phase offset of the transistor loop (+0.4 to +1.6 ps over the corners, Closed loop,
+  Results) are absent. With equal currents the model locks at zero error.
 - The dividers, the pfd and T5 have no delay, so fb rises exactly n_div VCO cycles apart and the pfd
   sees the reference edge at the testbench's time.
 - There is no noise, no start-up transient of the core amplitude and no pulling of the oscillator by
-  the serializer load. The mode shift is one constant, taken on band 7 at 0.60 V, and the change of
-  mode is a step of frequency, with no dip of vbn (design review R17).
+  the serializer load. The mode shift is one constant, taken on band 7 at 0.60 V, while the modes
+  bench reads it up to 3.3 MHz higher on other bands and levels (Loop model, Mode shift). The change
+  of mode is a step of frequency, with no dip of vbn (design review R17).
 - The core oscillates on the same curve after a Q-leads-I start as after a good one.
 - vctrl is clamped at the rails only at events, so between two events it can pass a rail by the
   charge of one event interval.
