@@ -10,14 +10,17 @@ import measure
 import simulate
 from simulate import progress, report
 
-# The loop bench's lock band and lock point at each corner (doc/loop.md). They are fixed here so that
+# The loop bench's lock band and lock point on the extracted core, keyed by the corner's name and its
+# temperature in C, because a row can run a corner at another temperature. ss at -40 C comes from the
+# loop bench's band estimate and fit at that temperature (doc/bias.md). They are fixed here so that
 # the bench needs no fit runs: the counts and dips do not hang on the exact lock point, and the mode
 # shift moves little over a few mV of vctrl.
-LOCK_POINT = {"tt": (6, 0.5808), "ss": (3, 0.4624), "ff": (9, 0.6572)}
+LOCK_POINT = {("tt", 27): (6, 0.5808), ("ss", 105): (3, 0.4624), ("ff", -40): (9, 0.6572),
+              ("ss", -40): (3, 0.4316)}
 # The band each corner switches to while the core runs, as an override or a band step does: 6 to 9
 # turns every bank bit over at once (an override), 3 to 4 three bits (a step to a slower band), and
 # 9 to 8 steps down by one bit. Another corner steps one band slower, or faster from band 15.
-BAND_CHANGE = {"tt": 9, "ss": 4, "ff": 8}
+BAND_CHANGE = {("tt", 27): 9, ("ss", 105): 4, ("ff", -40): 8}
 BAND_BITS = ("b0", "b1", "b2", "b3")
 
 # Controller steps, in the sequencer's order and compressed in time. The bias starts settled at its
@@ -26,31 +29,36 @@ BAND_BITS = ("b0", "b1", "b2", "b3")
 START = 1e-9
 SEQUENCE = [
     (START, {"core_en": 1, "full_en": 1}, "core_en in full mode"),
-    (9e-9, {"seq_en": 1}, "sequence check"),
-    (11e-9, {"seq_en": 0}, "check done"),
-    (23e-9, "band", "band change"),
-    (30e-9, {"full_en": 0, "half_en": 1}, "full to half"),
-    (44e-9, {"full_en": 1, "half_en": 0}, "half to full"),
+    (11e-9, {"seq_en": 1}, "sequence check"),
+    (13e-9, {"seq_en": 0}, "check done"),
+    (15e-9, "band", "band change"),
+    (21e-9, {"full_en": 0, "half_en": 1}, "full to half"),
+    (28e-9, {"full_en": 1, "half_en": 0}, "half to full"),
 ]
-# The controller reads the flop only in its check. The bench reads it again after each mode
-# change, so that the sequence is shown to hold through the change.
+# The controller reads the flop only in its check. The bench reads it again after each change, so
+# that the sequence is shown to hold through the change.
 READS = [
-    (26e-9, {"seq_en": 1}, "read after the band change"),
-    (28e-9, {"seq_en": 0}, "read done"),
-    (40e-9, {"seq_en": 1}, "read after full to half"),
-    (42e-9, {"seq_en": 0}, "read done"),
-    (54e-9, {"seq_en": 1}, "read after half to full"),
-    (56e-9, {"seq_en": 0}, "read done"),
+    (18e-9, {"seq_en": 1}, "read after the band change"),
+    (20e-9, {"seq_en": 0}, "read done"),
+    (25e-9, {"seq_en": 1}, "read after full to half"),
+    (27e-9, {"seq_en": 0}, "read done"),
+    (32e-9, {"seq_en": 1}, "read after half to full"),
+    (34e-9, {"seq_en": 0}, "read done"),
 ]
-STOP = 58e-9
+# The run ends one fb cycle of the slowest band (5.9 ns) and some margin after the last read, so that
+# an fb edge follows every step at any phase of fb.
+STOP = 40.5e-9
 CONTROLS = ("core_en", "full_en", "half_en", "seq_en")
 MODE_CHANGES = ("full to half", "half to full")
 CHANGES = ("band change",) + MODE_CHANGES
 KICK_AFTER = 0.5e-9
-# fb cycles are counted once the divider chain runs: both edges after this time from core_en. The
-# level converter's coupling node starts parked low and settles with about 9 ns, so fb's first edges
-# come about 20 ns after core_en.
-COUNT_AFTER = 19e-9
+# The count starts with the fb cycle open at this time after core_en. fb's first edge comes at most
+# one fb cycle after the level converter's first edge, 3.6 to 6.8 ns after core_en at tt, ss, ff and
+# ss at -40 C, so an edge has always come before the count starts.
+COUNT_AFTER = 9.5e-9
+# Time constant of the level converter's tail after its enable (0.14 ns at ss, 1.14 V, -40 C,
+# doc/cml.md). The bench runs full mode for at least five of them before its first change.
+CONVERTER_TAU = 0.14e-9
 # windows for the settled tank amplitude and frequency, ending at a mode change
 SETTLED_WINDOW = 3e-9
 FREQUENCY_CYCLES = 16
@@ -75,6 +83,15 @@ class ModesError(measure.MeasureError):
 
 # Deck
 
+def lock_point(name, temp):
+    """The lock band, the held vctrl and the band to change to, at a corner and temperature."""
+    key = (name, int(round(temp)))
+    if key not in LOCK_POINT:
+        raise simulate.SimulationError(f"no lock point for corner {name} at {temp:g} C")
+    band, vctrl = LOCK_POINT[key]
+    return band, vctrl, BAND_CHANGE.get(key, band + 1 if band < 15 else band - 1)
+
+
 def schedule(band=None, new_band=None):
     """Every control change in time order, with its name; the band change sets every bank bit."""
     steps = []
@@ -90,6 +107,9 @@ def schedule(band=None, new_band=None):
     times = [step[0] for step in steps]
     if len(set(times)) != len(times):
         raise ModesError("two control steps at the same time")
+    if times[1] <= START + max(COUNT_AFTER, 5 * CONVERTER_TAU):
+        raise ModesError(f"{steps[1][2]} at {times[1] * 1e9:.2f} ns comes before the count starts or within "
+                         f"five of the level converter's time constants of core_en")
     return steps
 
 
@@ -248,27 +268,58 @@ def centred_edges(fast, slow):
     return fast + (mean - 0.5) * float(np.median(np.diff(fast)))
 
 
-def fb_counts(time, tank, fb, start, vdd):
-    """VCO cycles in each fb cycle whose both rising edges come after start.
+def edge_counts(vco, fb, start, stop):
+    """VCO cycles in each fb cycle from the one open at start to stop, and the span they cover.
 
-    The stretches from start to the first fb edge and from the last one to the end of the run are
-    counted too where they already hold more than a whole fb cycle, so that an fb that starts late
-    or stops before the end reads as a long cycle, and one without two edges reads as one cycle.
+    vco and fb are rising edge times. The cycle open at start begins at the last fb edge before it.
+    Where fb has no edge before start, the stretch from start to its first edge is counted if it
+    already holds more than a whole fb cycle, and so is the stretch from the last edge to stop, so
+    that an fb that starts late or stops reads as a long cycle. An fb with fewer than two edges from
+    start on reads as one cycle from start to stop. The span runs from the first counted edge, or
+    start, to the last counted edge, or stop.
     """
-    vco = measure.crossings(time, tank, 0.0)
-    edges = measure.crossings(time, fb, vdd / 2)
-    edges = edges[edges > start]
+    vco = np.asarray(vco, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if not (np.all(np.isfinite(vco)) and np.all(np.isfinite(fb))):
+        raise ModesError("count: not a number in the edges")
+    if not start < stop:
+        raise ModesError("count: the count starts after it stops")
+    fb = fb[fb <= stop]
+    earlier = fb[fb <= start]
+    edges = fb[fb > start]
+    if earlier.size:
+        edges = np.concatenate([earlier[-1:], edges])
     if edges.size < 2:
-        # no whole fb cycle: the stretch from start to the end reads as one
-        return edges, np.array([np.count_nonzero(vco >= start)])
+        return edges, np.array([np.count_nonzero((vco >= start) & (vco < stop))]), (start, stop)
     vco = centred_edges(vco, edges)
     counts = list(measure.cycle_counts(vco, edges))
     divide = np.median(counts)
-    for first, last in ((start, edges[0]), (edges[-1], time[-1])):
-        partial = int(np.count_nonzero((vco >= first) & (vco < last)))
+    first, last = edges[0], edges[-1]
+    stretches = [(start, edges[0])] if earlier.size == 0 else []
+    for begin, end in stretches + [(edges[-1], stop)]:
+        partial = int(np.count_nonzero((vco >= begin) & (vco < end)))
         if partial > divide:
             counts.append(partial)
-    return edges, np.asarray(counts)
+            first, last = min(first, begin), max(last, end)
+    return edges, np.asarray(counts), (float(first), float(last))
+
+
+def fb_counts(time, tank, fb, start, vdd):
+    """edge_counts on the tank's rising zero crossings and fb's rising crossings of half the supply."""
+    time, _ = measure._check(time, tank, "tank")
+    vco = measure.crossings(time, tank, 0.0)
+    edges = measure.crossings(time, fb, vdd / 2)
+    return edge_counts(vco, edges, start, time[-1])
+
+
+def check_counted(changes, span):
+    """Fail unless every (time, name) change lies strictly inside the counted span."""
+    first, last = span
+    outside = [(at, name) for at, name in changes if not first < at < last]
+    if outside:
+        listed = ", ".join(f"{name} at {at * 1e9:.2f} ns" for at, name in outside)
+        raise ModesError(f"outside the counted fb cycles ({first * 1e9:.2f} to {last * 1e9:.2f} ns): "
+                         f"{listed}; move the schedule or the count's start")
 
 
 def count_range(counts):
@@ -308,14 +359,21 @@ def frequency_before(time, value, at, cycles=FREQUENCY_CYCLES):
 
 def main():
     here = simulate.corner()
-    if here.name not in LOCK_POINT:
-        raise simulate.SimulationError(f"no lock point for corner {here.name}")
-    band, vctrl = LOCK_POINT[here.name]
-    new_band = BAND_CHANGE.get(here.name, band + 1 if band < 15 else band - 1)
-    progress(f"modes bench at {here.name}: band {band}, then {new_band}, vctrl held at {vctrl} V")
+    band, vctrl, new_band = lock_point(here.name, here.temp)
+    progress(f"modes bench at {here.name}, {here.temp:g} C: band {band}, then {new_band}, vctrl held at {vctrl} V")
     waves, cpu = simulate.run(here, "modes", modes_deck(here, band, vctrl, new_band))
     time = waves["time"]
     steps = schedule(band, new_band)
+
+    # fb cycles from the one open when the count starts, every change inside them
+    edges, counts, span = fb_counts(time, waves["tank_i"], waves["fb"], START + COUNT_AFTER, here.vdd)
+    progress(f"fb cycles counted from {span[0] * 1e9:.2f} to {span[1] * 1e9:.2f} ns")
+    for edge, count in zip(edges[1:], counts):
+        progress(f"fb cycle ending at {edge * 1e9:.2f} ns: {count} VCO cycles")
+    for count in counts[max(edges.size - 1, 0):]:
+        progress(f"fb missing for {count} VCO cycles at the start or the end of the count")
+    lowest, highest = count_range(counts)
+    check_counted([(at, name) for at, _, name in steps[1:]], span)
 
     # vbn and vbp against their operating point, and the step of every control change against the
     # level just before it, which leaves out the slow return from core_en's step
@@ -356,14 +414,6 @@ def main():
                  f"{(appears - change_times['full to half']) * 1e9:.2f} ns after full to half")
     except ModesError as error:
         progress(f"half-rate output: {error}")
-
-    # fb cycles once the core runs
-    edges, counts = fb_counts(time, waves["tank_i"], waves["fb"], START + COUNT_AFTER, here.vdd)
-    for edge, count in zip(edges[1:], counts):
-        progress(f"fb cycle ending at {edge * 1e9:.2f} ns: {count} VCO cycles")
-    for count in counts[max(edges.size - 1, 0):]:
-        progress(f"fb missing for {count} VCO cycles at the start or the end of the count")
-    lowest, highest = count_range(counts)
 
     # the flop after the start and after each change
     reads = [(at, name) for at, changes, name in steps if changes.get("seq_en") == 0]

@@ -1,37 +1,30 @@
 * CML to CMOS clock converter
 .subckt cml2cmos inp inn out en vbn vdd vss
 
-* differential amplifier
-XM1 an inp src vss sg13_lv_nmos w=4u l=0.13u ng=2 $ switches the divider's 0.6 Vppd
-XM2 ap inn src vss sg13_lv_nmos w=4u l=0.13u ng=2 $ switches the divider's 0.6 Vppd
-XR1 vdd an vss rppd w=1u l=5u $ about 1.4 kohm, 0.4 V swing
-XR2 vdd ap vss rppd w=1u l=5u $ balances the divider's load
+* input pair
+XM1 a inp src vss sg13_lv_nmos w=4u l=0.13u ng=2 $ small on D2, and D2's 0.8 Vppd still steers the whole tail
+XM2 b inn src vss sg13_lv_nmos w=4u l=0.13u ng=2 $ small on D2, and D2's 0.8 Vppd still steers the whole tail
 XM3 td vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=3 $ 0.3 mA from the 100 uA reference
+XM4 src en td vss sg13_lv_nmos w=20u l=0.13u ng=2 $ switches the tail's drain as in the buffer, 15 mV at 0.25 mA, ss
 
-* coupling into an inverter biased at its own threshold
-XC1 an x cap_cmim w=5u l=5u $ about 40 fF, ten times the inverter input
-XM4 y x vdd vdd sg13_lv_pmos w=2u l=0.13u $ first gain stage
-XM5 y x ny vss sg13_lv_nmos w=1u l=0.13u $ first gain stage
-XM6 ny en vss vss sg13_lv_nmos w=2u l=0.13u $ matches the replica's switch
+* diode loads
+* The input is DC-coupled. An AC-coupled inverter biased through pass devices rectified its own
+* swing and lost its output at ss, 1.14 V, -40 C, so the pair now steers the tail into two mirrors.
+XM5 a a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ wide, so the pair's drain stays near 0.4 V at ss, 1.14 V, -40 C
+XM6 b b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as XM5
 
-* threshold replica
-* Bias x from a replica that carries no signal. Feedback from y itself would set the
-* duty cycle to the threshold over vdd instead of 50 %.
-XM7 vt vt vdd vdd sg13_lv_pmos w=2u l=0.13u $ copy of XM4
-XM8 vt vt nt vss sg13_lv_nmos w=1u l=0.13u $ copy of XM5
-XM9 nt en vss vss sg13_lv_nmos w=2u l=0.13u $ copy of XM6, cuts the replica current
-XM10 x en vt vss sg13_lv_nmos w=0.15u l=2u $ long, about 200 kohm, high-pass near 20 MHz
-XM11 x enb vt vdd sg13_lv_pmos w=0.15u l=2u $ long, about 200 kohm, high-pass near 20 MHz
-XM12 x enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks x low, out then rests high
+* push-pull output
+* Both mirrors are 1:1. The falling edge of y passes one mirror more than the rising edge, and a
+* ratio of 1.25 moved the duty cycle by 4 to 5 %, further than the extra mirror does.
+XM7 y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ copy of XM5, pulls y up with the tail current while inp is high
+XM8 m b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ copy of XM6, feeds the nmos mirror while inn is high
+XM9 m m vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ half the pmos width for a like overdrive, keeps m fast
+XM10 y m vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ copy of XM9, pulls y down with the tail current
+XM11 y en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, holds y high only while en is low and no mirror drives it, so out rests high
 
 * output inverters
-XM13 z y vdd vdd sg13_lv_pmos w=2u l=0.13u $ fan-out of two
-XM14 z y vss vss sg13_lv_nmos w=1u l=0.13u $ fan-out of two
-XM15 out z vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the TSPC clock
-XM16 out z vss vss sg13_lv_nmos w=2u l=0.13u $ drives the TSPC clock
-
-* tail enable
-XM17 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
-XM18 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter
-XM19 src en td vss sg13_lv_nmos w=20u l=0.13u ng=2 $ switches the tail's drain as in the buffer, 15 mV at 0.25 mA, ss
+XM12 z y vdd vdd sg13_lv_pmos w=2u l=0.13u $ fan-out of two
+XM13 z y vss vss sg13_lv_nmos w=1u l=0.13u $ fan-out of two
+XM14 out z vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the TSPC clock
+XM15 out z vss vss sg13_lv_nmos w=2u l=0.13u $ drives the TSPC clock
 .ends cml2cmos

@@ -181,16 +181,101 @@ def test_counts_of_a_recorded_drift():
     assert list(measure.cycle_counts(modes.centred_edges(vco, fb), fb)) == [32, 32, 32, 32]
 
 
+def test_edge_counts_take_the_cycle_open_at_the_start():
+    fast = edges(0.0, 1.0, 200)
+    slow = edges(0.3, 32.0, 6)
+    found, counts, span = modes.edge_counts(fast, slow, 40.0, 161.0)
+    assert found[0] == pytest.approx(32.3)              # open at 40
+    assert list(counts) == [32, 32, 32, 32]
+    assert span == (pytest.approx(32.3), pytest.approx(160.3))
+
+
+def test_edge_counts_see_a_cycle_gained_in_the_open_cycle():
+    fast = edges(0.0, 1.0, 200)
+    # fb delayed by one fast cycle from 40 on, inside the cycle open when the count starts
+    slow = np.array([0.3, 32.3, 65.3, 97.3, 129.3])
+    _, counts, _ = modes.edge_counts(fast, slow, 40.0, 130.0)
+    assert list(counts) == [33, 32, 32]
+    # counted only from the next edge on, as the former rule did, the gain is missed
+    assert list(measure.cycle_counts(modes.centred_edges(fast, slow[2:]), slow[2:])) == [32, 32]
+
+
+def test_edge_counts_without_an_edge_before_the_start():
+    fast = edges(0.0, 1.0, 200)
+    slow = edges(20.3, 32.0, 5)
+    found, counts, span = modes.edge_counts(fast, slow, 10.0, 149.0)
+    # ten cycles before the first edge are less than a whole fb cycle, so the span starts at it
+    assert found[0] == pytest.approx(20.3) and span[0] == pytest.approx(20.3)
+    assert list(counts) == [32, 32, 32, 32]
+    # an fb that starts 40 cycles late reads a long first cycle and the span starts with the count
+    _, counts, span = modes.edge_counts(fast, slow + 30.0, 10.0, 179.0)
+    assert max(counts) == 40 and span[0] == 10.0
+
+
+def test_edge_counts_garbled_or_reversed_input_fails():
+    fast = edges(0.0, 1.0, 200)
+    slow = edges(0.3, 32.0, 6)
+    garbled = slow.copy()
+    garbled[2] = np.nan
+    with pytest.raises(MeasureError):
+        modes.edge_counts(fast, garbled, 40.0, 161.0)
+    with pytest.raises(MeasureError):
+        modes.edge_counts(fast, slow, 161.0, 40.0)
+
+
+def test_check_counted_names_a_change_outside_the_span():
+    modes.check_counted([(50.0, "band change"), (150.0, "read done")], (32.3, 160.3))
+    with pytest.raises(MeasureError, match="sequence check at 20.00 ns"):
+        modes.check_counted([(20e-9, "sequence check"), (50e-9, "band change")], (32.3e-9, 160.3e-9))
+    with pytest.raises(MeasureError, match="read done"):
+        modes.check_counted([(160.3e-9, "read done")], (32.3e-9, 160.3e-9))
+
+
+def recorded_edges(name):
+    rows = dict(line.split(None, 1) for line in (CASES / name).read_text().splitlines()
+                if line and not line.startswith("#"))
+    return {key: np.array(value.split(), dtype=float) * 1e-9 for key, value in rows.items()}
+
+
+def test_recorded_tt_edges_read_33_with_a_cycle_added_at_the_band_change():
+    case = recorded_edges("modes_edges_tt.txt")
+    start, change = case["start"][0], case["band_change"][0]
+    vco, fb = case["vco"], case["fb"]
+    _, counts, span = modes.edge_counts(vco, fb, start, fb[-1])
+    assert list(counts) == [32] * 5
+    assert span == (fb[0], fb[-1]) and span[0] < start < change < span[1]
+    # a divider that gains one VCO cycle at the band change delays every later fb edge by one
+    period = np.median(np.diff(vco))
+    gained = np.where(fb > change, fb + period, fb)
+    _, counts, _ = modes.edge_counts(vco, gained, start, gained[-1])
+    assert list(counts) == [32, 33, 32, 32, 32]
+    # and one that drops a cycle reads 31
+    dropped = np.where(fb > change, fb - period, fb)
+    _, counts, _ = modes.edge_counts(vco, dropped, start, dropped[-1])
+    assert list(counts) == [32, 31, 32, 32, 32]
+
+
+def test_recorded_tt_edges_missing_rows_fail():
+    case = recorded_edges("modes_edges_tt.txt")
+    with pytest.raises(MeasureError):
+        modes.edge_counts(case["vco"][:2], case["fb"], case["start"][0], case["fb"][-1])
+
+
 def test_fb_counts_from_waveforms():
     time = np.arange(0, 40e-9, 1 / (F_VCO * 50))
     vco = np.sin(2 * np.pi * F_VCO * time)
     fb = np.where((time * F_VCO / 32) % 1.0 < 0.5, VDD, 0.0)   # divide by 32, rising on a VCO crossing
-    found, counts = modes.fb_counts(time, vco, fb, 1e-9, VDD)
+    found, counts, span = modes.fb_counts(time, vco, fb, 1e-9, VDD)
     assert found.size == counts.size + 1
+    # fb first rises at 32 VCO cycles, and the count from 7 ns takes the cycle open then
+    sample = 1 / (F_VCO * 50)
+    assert span == (pytest.approx(32 / F_VCO, abs=sample), pytest.approx(found[-1]))
+    found, counts, span = modes.fb_counts(time, vco, fb, 7e-9, VDD)
+    assert found[0] == pytest.approx(32 / F_VCO, abs=sample) and span[0] == found[0]
     assert list(counts) == [32] * counts.size
     # half the rate reads 64
     fb = np.where((time * F_VCO / 64) % 1.0 < 0.5, VDD, 0.0)
-    _, counts = modes.fb_counts(time, vco, fb, 1e-9, VDD)
+    _, counts, _ = modes.fb_counts(time, vco, fb, 1e-9, VDD)
     assert list(counts) == [64] * counts.size
 
 
@@ -199,21 +284,21 @@ def test_fb_counts_catch_an_fb_that_stops_or_starts_late():
     vco = np.sin(2 * np.pi * F_VCO * time)
     fb = np.where((time * F_VCO / 32) % 1.0 < 0.5, VDD, 0.0)
     stopped = np.where(time < 25e-9, fb, 0.0)           # no edge for the last 15 ns
-    _, counts = modes.fb_counts(time, vco, stopped, 1e-9, VDD)
+    _, counts, _ = modes.fb_counts(time, vco, stopped, 1e-9, VDD)
     assert max(counts) > 64                             # about 18 ns without an edge
     assert min(counts) == 32
     late = np.where(time > 15e-9, fb, 0.0)               # the first edge 14 ns after start
-    _, counts = modes.fb_counts(time, vco, late, 1e-9, VDD)
+    _, counts, _ = modes.fb_counts(time, vco, late, 1e-9, VDD)
     assert max(counts) > 64 and min(counts) == 32
 
 
 def test_fb_counts_without_fb_edges_read_one_long_cycle():
     time = np.arange(0, 20e-9, 1 / (F_VCO * 50))
     vco = np.sin(2 * np.pi * F_VCO * time)
-    _, counts = modes.fb_counts(time, vco, np.zeros(time.size), 1e-9, VDD)
+    _, counts, _ = modes.fb_counts(time, vco, np.zeros(time.size), 1e-9, VDD)
     assert list(counts) == [pytest.approx(F_VCO * 19e-9, abs=1)]
     # neither the tank nor fb runs: a count of zero
-    _, counts = modes.fb_counts(time, 0 * vco + 1e-3, np.zeros(time.size), 1e-9, VDD)
+    _, counts, _ = modes.fb_counts(time, 0 * vco + 1e-3, np.zeros(time.size), 1e-9, VDD)
     assert list(counts) == [0]
     assert modes.count_range(counts) == (0, 0)
 
@@ -282,6 +367,19 @@ def test_frequency_before_reads_the_mode_before_a_change():
     assert modes.frequency_before(time, value, 20e-9) == pytest.approx(1.01 * F_VCO, rel=2e-4)
 
 
+# lock points
+
+def test_lock_point_follows_the_temperature():
+    assert modes.lock_point("ss", 105) == (3, 0.4624, 4)
+    assert modes.lock_point("tt", 27.0) == (6, 0.5808, 9)
+    cold = modes.lock_point("ss", -40)
+    assert cold[:2] != (3, 0.4624) and cold[2] != cold[0]
+    with pytest.raises(modes.simulate.SimulationError):
+        modes.lock_point("ss", 27)
+    with pytest.raises(modes.simulate.SimulationError):
+        modes.lock_point("ss_cold", -40)
+
+
 # control plan
 
 def test_schedule_follows_the_sequencer():
@@ -317,13 +415,25 @@ def test_band_change_sets_only_the_bits_that_turn():
     assert steps["band change"] == {"b0": 0, "b1": 1}
 
 
-def test_band_change_comes_after_the_count_starts_and_before_the_mode_changes():
-    names = [name for _, _, name in modes.schedule(7, 8)]
-    times = [time for time, _, _ in modes.schedule(7, 8)]
+def test_every_change_comes_after_the_count_starts_and_the_converter_settles():
+    steps = modes.schedule(7, 8)
+    names = [name for _, _, name in steps]
+    times = [time for time, _, _ in steps]
+    assert names[0] == "core_en in full mode"
+    assert min(times[1:]) > modes.START + modes.COUNT_AFTER
+    assert min(times[1:]) >= modes.START + 5 * modes.CONVERTER_TAU
     change = names.index("band change")
-    assert modes.START + modes.COUNT_AFTER < times[change]
     # the flop is read and closed again before full to half
     assert names[change + 1:change + 4] == ["read after the band change", "read done", "full to half"]
+    # an fb cycle of the slowest band fits after the last step
+    assert modes.STOP - times[-1] > 5.9e-9
+
+
+def test_schedule_with_a_change_before_the_count_fails(monkeypatch):
+    monkeypatch.setattr(modes, "SEQUENCE", modes.SEQUENCE[:1] + [(5e-9, {"seq_en": 1}, "early check")])
+    monkeypatch.setattr(modes, "READS", [])
+    with pytest.raises(MeasureError, match="early check"):
+        modes.schedule(7, 8)
 
 
 def test_control_sources_start_from_the_initial_level():
@@ -334,6 +444,6 @@ def test_control_sources_start_from_the_initial_level():
     text = modes.control_sources(Corner(), steps, names=("b0", "b3"), edge=100e-12, ohms=100,
                                  initial={"b0": 1, "b3": 0})
     lines = text.splitlines()
-    # b0 starts high and falls at 23 ns, b3 starts low and rises then
-    assert lines[0] == "vdrive_b0 b0_drive 0 pwl(0.000000e+00 1.2 2.295000e-08 1.2 2.305000e-08 0)"
-    assert lines[2] == "vdrive_b3 b3_drive 0 pwl(0.000000e+00 0 2.295000e-08 0 2.305000e-08 1.2)"
+    # b0 starts high and falls at 15 ns, b3 starts low and rises then
+    assert lines[0] == "vdrive_b0 b0_drive 0 pwl(0.000000e+00 1.2 1.495000e-08 1.2 1.505000e-08 0)"
+    assert lines[2] == "vdrive_b3 b3_drive 0 pwl(0.000000e+00 0 1.495000e-08 0 1.505000e-08 1.2)"

@@ -26,12 +26,14 @@ drain voltage the tail has without it.
 | cmlbuf hout I, Q | half_en | 2 x 62.5 | as above | 10 | 0.19 |
 | cmldiv2 D1, D2 | core_en | 2 x 37.5 each | 2 x 160 um, 16 fingers, each | 6 | 0.14 to 0.16 |
 | cmldiv2 D3 (scale=3) | half_en | 2 x 112.5 | 2 x 480 um, 48 fingers | 5 (at scale=2) | 0.11 (at scale=2) |
-| cml2cmos | core_en | 7.5 | 20 um, 2 fingers | 16 | 0.27 |
+| cml2cmos | core_en | 7.5 | 20 um, 2 fingers | 14 | 0.23 |
 | seqflop | seq_en | 2 x 12.5 and 1.25 | 2 x 30 um and 2 um | 16 and 25 | 0.23 |
 
 The drops and drain voltages are means over the last 2 ns of a run with every block on from the
 operating point (scratch deck steady_ss, schematic, band 5, vctrl 0.7114 V). Each switch is sized so
-that its drop is small against the drain voltage that its tail already had. The tails of the
+that its drop is small against the drain voltage that its tail already had. The cml2cmos row comes from the
+present converter's level deck at ss instead (CML clock blocks, Converter figures), whose input pair
+sits in triode while its gate is high. The tails of the
 dividers and the hout buffers sit at 0.1 to 0.2 V of drain voltage, so their switches are the widest
 for their current. A drop on the drain side costs the tail only drain voltage, not gate voltage, so the
 tail currents and swings stay as they were (core, tuning and halfrate benches below).
@@ -54,8 +56,8 @@ only slow that.
 | seq_en on or off | 26 | vbn steps by up to 41 mV | vbn steps 1 to 3 mV |
 
 Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
-enable are gone, so the clock generator has 30 fewer PSP devices. cml2cmos keeps its inverter, which
-drives the coupling node's bias switches. The loop bench's 6 ns clock-generator fit deck (band 7,
+enable are gone, so the clock generator has 30 fewer PSP devices. cml2cmos has no enable inverter
+either, because its input is DC-coupled and one PMOS on en holds its output high. The loop bench's 6 ns clock-generator fit deck (band 7,
 0.6585 V) took 57.9 and 59.6 CPU seconds on the new cells against 84.2 and 69.6 s on the former ones at
 tt, and 62.7 against 64.3 s at ff, each pair side by side with the same number of points (scratch runs
 cpupair, cpupair2 and cpupair_ff). The saving lies between 2 and 31 %, inside the machine's own spread.
@@ -70,31 +72,57 @@ and the pump (scratch deck bias_start/start_CORNER, schematic).
 The bench also switches the band while the core runs, as a band step of the controller or a band
 override does. `benches/modes.py` runs the bias cell, the clock generator with a serializer load on each output
 (`nelquad_clock`), and the pump idle on its filter (cp_en and hold low), with the top's 30 fF of wire on
-vbn. vctrl is held by a source at the loop bench's lock point of each corner (band 7 at 0.6627 V, band
-5 at 0.7050 V and band 9 at 0.6287 V at tt, ss and ff, from its fits in the clean-clone run started at
-18:46 on 21 December 2026), fixed in the bench so that it needs no fit runs. A lock point that moves by
-a few mV moves the frequency by about 1 MHz a mV and neither the counts nor the sequence. The run
-starts from the operating point with every enable low, so the bias is settled and the core is off. The controls follow the sequencer's order, compressed in time.
+vbn. vctrl is held by a source at the loop bench's lock point on the extracted core, fixed in the bench
+so that it needs no fit runs. The bench looks the lock point up by the corner's name and its
+temperature, because the own rows below also run ss at -40 C.
+
+| Corner | Lock band, vctrl (V) | Band change |
+|---|---|---|
+| tt (27 C) | 6, 0.5808 | 6 to 9, every bank bit turns (an override) |
+| ss (105 C) | 3, 0.4624 | 3 to 4, three bits (a step to a slower band) |
+| ff (-40 C) | 9, 0.6572 | 9 to 8, one bit down |
+| ss at -40 C | 3, 0.4316 | 3 to 4 |
+
+The ss point at -40 C is the loop bench's band estimate and fit at that temperature (scratch run
+lockpoint, ss with `.temp -40`, extracted core, 62 CPU seconds): band 3 at 0.4316 V, 375 MHz/V. A lock
+point that moves by a few mV moves the frequency by about 1 MHz a mV and neither the counts nor the
+sequence. The run starts from the operating point with every enable low, so the bias is settled and the
+core is off. The controls follow the sequencer's order, compressed in time.
 
 | Time (ns) | Step |
 |---|---|
 | 1 | core_en and full_en rise (full mode), and a 2 mA quadrature kick favouring Q-leads-I fades over 0.3 ns from 1.5 ns |
-| 9 to 11 | seq_en high, the sequence check, read at 11 ns |
-| 23 | band change: 7 to 8 at tt (every bank bit turns), 5 to 6 at ss (two bits), 9 to 8 at ff (one bit down) |
-| 26 to 28 | seq_en high, a read |
-| 30 | full to half: full_en falls and half_en rises on the same edge |
-| 40 to 42 | seq_en high, a read that the controller does not make |
-| 44 | half to full |
-| 54 to 56 | seq_en high, a read |
-| 58 | end |
+| 10.5 | the count starts with the fb cycle open at this time |
+| 11 to 13 | seq_en high, the sequence check, read at 13 ns |
+| 15 | band change |
+| 18 to 20 | seq_en high, a read |
+| 21 | full to half: full_en falls and half_en rises on the same edge |
+| 25 to 27 | seq_en high, a read that the controller does not make |
+| 28 | half to full |
+| 32 to 34 | seq_en high, a read |
+| 40.5 | end |
 
-The level converter's coupling node starts parked low and settles through about 200 kohm, so fb's
-first edge comes 20 to 24 ns after core_en (the sequencer waits 32 cycles, 356 ns, before it counts).
-The bench counts VCO cycles in every fb cycle whose both edges come after 20 ns, and also the
-stretches before the first and after the last fb edge when they already exceed a cycle, so an fb
-that starts late or stops reads as a long cycle. The VCO crossings are moved by one fixed time so that
-the fb edges fall midway between them. Without that, one fb cycle at ss read 33 while the divider's
-delay was still settling by 25 ps a cycle (tests/cases/modes_fb_drift_ss.txt).
+The level converter follows D2 from the first cycle after core_en, because its tail settles with a
+time constant of 0.14 ns even at ss, 1.14 V, -40 C (CML clock blocks, Converter figures). fb's first
+edge therefore comes once the tanks are up and T1 to T3 have turned over, 3.6 to 6.8 ns after core_en
+at tt, ss, ff and ss at -40 C, and never later than one fb cycle after the converter's first edge. The
+count starts 9.5 ns after core_en, when an fb edge has always come, and the first change follows 0.5
+ns later, about 70 of the converter's time constants after core_en. The sequencer itself waits 32
+cycles (356 ns) before it counts.
+
+The count takes the fb cycle that is open when it starts, from the last fb edge before 10.5 ns, and
+every whole fb cycle after it. Where fb has no edge before the count starts, the stretch from 10.5 ns
+to its first edge is counted too if it already holds more than a whole cycle, and so is the stretch
+from the last edge to the end of the run, so an fb that starts late or stops reads as a long cycle.
+Every step after core_en (the check, the band change, both mode changes and every read) must lie
+between the first and the last counted fb edge, or inside a counted stretch. If one does not, the bench
+names it and exits with an error, so a schedule that leaves a change uncounted at some corner cannot
+pass. The run ends 6.5 ns after the last read, more than an fb cycle of the slowest band a corner can
+change to, so an fb edge follows the last read at any phase of fb. A divider that gains or drops one
+VCO cycle at the band change then reads 33 or 31 in the cycle that holds it (tests/cases/modes_edges_tt.txt,
+the edges of the tt run below). The VCO crossings are moved by one fixed time so that the fb edges fall
+midway between them. Without that, one fb cycle at ss read 33 while the divider's delay was still
+settling by 25 ps a cycle (tests/cases/modes_fb_drift_ss.txt).
 
 It prints the following.
 
@@ -112,7 +140,9 @@ It prints the following.
 | mode_shift_mhz | half-mode frequency less the mean of the full-mode ones before and after it |
 
 The rows modes_count_min and modes_count_max hold every fb cycle at exactly 32 VCO cycles, and
-modes_seq holds every read at 1, at tt, ss and ff.
+modes_seq holds every read at 1, at tt, ss and ff. The own rows modes_count_min_cold,
+modes_count_max_cold and modes_seq_cold hold the same at ss, 1.14 V, -40 C, where the level converter
+has the least gain.
 
 The time step is at most 1/40 of a 5.76 GHz cycle at reltol 1e-3. At ss, on the same controls with a
 64 ns run, 40 and 50 steps a cycle were checked against 100 steps at reltol 1e-4 (scratch runs s40_ss,
@@ -134,49 +164,51 @@ against 172 s with the default sparse solver, on the same 5,313 points, with eve
 
 ## Results
 
-The table is from `signoff sim signoff/nelquad.toml modes --corner CORNER` at tt, ss and ff on
-21 December 2026, schematic, with the band change, the KLU solver and vctrl held at the lock points
-that the loop bench's fits gave in the clean-clone run started at 18:46.
+The table is from `signoff sim signoff/nelquad.toml modes --corner CORNER` at tt, ss and ff and from
+`signoff sim signoff/nelquad.toml modes --corner ss --at temp=-40`, on 22 December 2026
+with the DC-coupled level converter, extracted core, vctrl held at the lock points above.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band change | 7 to 8 | 5 to 6 | 9 to 8 |
-| vbn_rise_mv (at core_en) | 26.5 | 25.2 | 28.1 |
-| vbn_step_mv (half to full) | 8.4 | 7.6 | 9.3 |
-| band_tank_min_pct | 59.9 | 89.5 | 98.8 |
-| band_step_mhz | -60.9 | -63.5 | +50.0 |
-| tank_min_pct (full to half, half to full) | 99.4, 91.9 | 99.5, 92.6 | 99.6, 92.2 |
-| fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
-| seq after the start, the band change, full to half, half to full | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
-| f_full_mhz, f_half_mhz (new band) | 5696.5, 5715.6 | 5692.9, 5710.5 | 5807.5, 5826.6 |
-| mode_shift_mhz | +20.9 | +18.9 | +20.4 |
-| half-rate outputs at 400 mVppd after full to half (ns) | 0.73 | 0.99 | 0.68 |
-| cpu_s | 274 | 215 | 329 |
+| Figure | tt | ss | ff | ss at -40 C |
+|---|---|---|---|---|
+| band change | 6 to 9 | 3 to 4 | 9 to 8 | 3 to 4 |
+| vbn_rise_mv (at core_en) | 31.7 | 29.9 | 33.7 | 24.4 |
+| vbn_step_mv (half to full) | 8.7 | 7.6 | 9.4 | 5.8 |
+| band_tank_min_pct | 59.3 | 77.3 | 98.5 | 75.2 |
+| band_step_mhz | -150.7 | -54.8 | +48.4 | -56.6 |
+| tank_min_pct (full to half, half to full) | 99.7, 91.8 | 99.7, 92.8 | 99.2, 91.9 | 99.3, 92.0 |
+| fb's first edge, counted span (ns) | 6.86, 6.86 to 35.03 | 7.76, 7.76 to 35.65 | 7.07, 7.07 to 40.20 | 4.61, 10.16 to 38.07 |
+| counted fb cycles, fb_cycles_min, fb_cycles_max | 5, 32, 32 | 5, 32, 32 | 6, 32, 32 | 5, 32, 32 |
+| seq after the check, the band change, full to half, half to full | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
+| f_full_mhz, f_half_mhz (new band) | 5609.3, 5629.8 | 5706.7, 5725.9 | 5806.6, 5825.3 | 5708.5, 5727.8 |
+| mode_shift_mhz | +22.3 | +23.2 | +20.5 | +24.1 |
+| half-rate outputs at 400 mVppd after full to half (ns) | 0.75 | 0.88 | 0.75 | 0.73 |
+| cpu_s | 67 | 60 | 88 | 72 |
 
-A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The change from 7 to 8, which
-turns every bank bit over at once, pulls the I tank's peak from 0.687 V to 0.412 V within 1.2 ns, and
-it recovers to 0.637 V, band 8's own level, about 3 ns later. The bank switches' gates couple their
-100 ps edges into the tanks, and the frequency steps by a whole band in less than a cycle. One or two
-bits give a dip of 1 to 10 %. Every band change restarts the controller's lock windows and clears
-locked until four clean windows pass (`doc/controller.md`), so the dip falls where locked is already
-low, and the loop itself moves vctrl by a whole band step after it.
+A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The change from 6 to 9 at tt,
+which turns every bank bit over at once, takes the tanks to 59 % of their settled peak. The bank
+switches' gates couple their 100 ps edges into the tanks, and the frequency steps by a whole band in
+less than a cycle. Three bits give a dip to 75 to 77 % at ss, and one bit 98.5 % at ff. Every band
+change restarts the controller's lock windows and clears locked until four clean windows pass
+(`doc/controller.md`), so the dip falls where locked is already low, and the loop itself moves vctrl
+by a whole band step after it.
 
-The tanks lose no swing at full to half (99.4 % or more). At half to full they settle about 8 % lower,
+The tanks lose no swing at full to half (99.2 % or more). At half to full they settle about 8 % lower,
 which is the out buffers' load coming back rather than a dip: in a run without the plate the I tank's
 peak went from 0.544 V before the change to 0.517, 0.515 and 0.517 V at 1, 5 and 15 ns after it
 (scratch run new1_ss). The mode shift is about a third of a band step, upward in half mode, where the
 out buffers, with their tails off, load the tanks less. The real-number model takes it from the model
 bench (`doc/model.md`).
 
-On the former cells the same bench at ss (scratch run oldcells_ss, schematic) reads vbn_dip_mv 482
-(90 %), no fb edge from 20 to 58 ns (fb_cycles_min and fb_cycles_max 219), seq 0 after the start and
-after full to half, and half-rate outputs that never reach 400 mVppd, so modes_count_max and
-modes_seq fail there.
+On the cells before the drain-switched enables the same bench at ss (scratch run oldcells_ss,
+schematic) read vbn_dip_mv 482 (90 %), no fb edge from 20 to 58 ns (fb_cycles_min and fb_cycles_max
+219), seq 0 after the start and after full to half, and half-rate outputs that never reached 400
+mVppd.
 
-The bench took 215 to 329 CPU seconds a corner in these runs, all three side by side, and 291 to
-372 s a corner in the clean-clone run started at 18:46 with the sparse solver. fb's late start (20 to
-24 ns) and one whole full-mode fb cycle before the change set most of the run's length. The band
-change and its read fill part of that wait, so they add no time.
+The bench took 60 to 88 CPU seconds a corner in these runs, against 98, 83 and 118 s at tt, ss and ff
+in the clean-clone run started at 04:31 on 22 December 2026, which ran the former converter and a
+58 ns schedule. The run now stops at 40.5 ns. The cold run at ss adds 72 s, so the four runs together
+take 287 s against 299 s for the former three. The wait for the tanks and for fb's first edge (9.5 ns)
+and an fb cycle after the last read (6.5 ns) set about 40 % of the run's length.
 
 ## Effect on the other rows
 
@@ -221,4 +253,5 @@ the row 0.47 and 0.31 deg inside its limit, about 1.7 sigma a seed. The row stan
 | With drain switches alone core_en raised vbn by 55 mV and lowered vbp by 60 mV at ss (scratch run a_ss) | a tail's channel passing from triode into saturation gives about 1 fC per um2 back to vbn | 9.5 pF cap_cmim on vbn, 26 mV |
 | The bench read 33 VCO cycles in one fb cycle while the divider divided right (scratch run new1_ss) | fb's edge sat near a VCO crossing while the divider's delay settled by 25 ps a cycle | VCO crossings moved to fall midway between the fb edges before counting |
 | fb's first edge came about 21 ns after core_en, so the first bench plan counted the start-up | the level converter's coupling node settles through about 200 kohm from parked low | the count starts 19 ns after core_en, and the first mode change comes at 30 ns |
+| The band change at 23 ns lay in the uncounted fb cycle from 19.05 to 24.55 ns at tt, and at ss fb's first edge came at 23.75 ns, after it, so a divider that gains one VCO cycle at the band change still read 32 and 32 at tt and ss, and the sequence check was never inside a counted cycle | the count took only fb cycles with both edges after 20 ns, and the level converter's slow start left fb no earlier edge | the count takes the fb cycle open when it starts, the bench exits with an error when a step after core_en lies outside the counted cycles, and with the DC-coupled converter the count starts at 10.5 ns, the steps run from 11 to 34 ns and the run stops at 40.5 ns |
 | half_iq read 93.54 deg at ss, seed 3, after the cell change | every seed drew anew, and the row has about 1.7 sigma of margin per seed | open (`signoff/pending`, half_iq) |

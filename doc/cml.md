@@ -12,7 +12,7 @@ stage draws no current and its outputs rest at vdd.
 | cmlbuf | out I, out Q, int I, int Q, hout I, hout Q | 2.5 mA |
 | cmldiv2 | D1, D2 (scale=1), D3 (scale=3) | 2 x 1.5 mA times scale |
 | seqflop | one, on during the sequence check | 2 x 0.5 mA + 50 uA |
-| cml2cmos | one, behind D2 | 0.3 mA |
+| cml2cmos | one, behind D2 | 0.3 mA, and as much again in its output mirrors |
 | serload | model of the serializer clock input, one per output buffer | 1 mA |
 
 The tails sit at 0.25 to 0.35 V of drain voltage, well below the 0.52 V of the bias cell's diode, so
@@ -80,13 +80,62 @@ every tail is off and the block draws no current (0.000 mA measured).
 
 ## cml2cmos
 
-An NMOS pair (4/0.13 um, 0.3 mA) into rppd loads of 1/5 um (about 1.4 kohm) converts D2's output to a
-single-ended swing of about 0.4 V. That node is coupled through a 5 x 5 um cmim capacitor into an
-inverter. The inverter input is biased at the threshold of a replica inverter through a long
-transmission gate (0.15/2 um), so the crossing sits at the inverter's own threshold at every corner and
-the output duty cycle stays within 1 % of 50 %. Two more inverters (2/1 um and 4/2 um) drive the TSPC
-clock. While en is low the tail and the replica are off, the inverter input is held low and out rests
-high.
+The converter takes D2's output straight into an NMOS pair (4/0.13 um) on a 0.3 mA tail. Each side of
+the pair feeds a PMOS diode (8/0.13 um). The diode on the inp side is copied 1:1 into the output node
+y, which it pulls up, and the diode on the inn side is copied 1:1 into an NMOS mirror (4/0.13 um),
+which pulls y down. y therefore swings from rail to rail with the tail current in either direction,
+and two inverters (2/1 um and 4/2 um) drive the TSPC clock. out is high while inp is high. While en is
+low the tail switch is open, no mirror conducts, a 0.5/0.13 um PMOS holds y high and out rests high.
+
+There is no coupling capacitor and no bias node, so nothing settles after en but the tail current. D2's
+outputs sit between vdd and about vdd - 0.5 V, where the pair's drains, a diode drop below vdd,
+leave the pair in triode when its gate is high. The tail still takes its current there, with about
+0.2 V of drain voltage at ss, 1.14 V, -40 C, because the diodes are wide enough to hold the pair's
+drains near 0.4 V there.
+
+The falling edge of y passes one mirror more than the rising edge, so the duty cycle sits 1 to 4 %
+above 50 %. T1 divides on the rising edge only, and its precharge and evaluate phases have room for
+that. A ratio of 1.25 on the NMOS mirror took the duty cycle 4 to 5 % lower, so a ratio other than
+1:1 would trade one error for another.
+
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | in | D2's master output |
+| out | out | CMOS clock for T1, high while inp is high, high while en is low |
+| en | in | core_en, active high |
+| vbn | in | tail bias |
+
+### Converter figures
+
+The figures below are from scratch decks in the run folder conv, schematic with no quadrature core.
+The chain deck (chain_<corner>) drives an int buffer from an ideal 5.76 GHz sine of 0.6 Vppd around
+vdd - 0.05 V, 1 Vppd at ss_bcs, where D1 does not divide from 0.6 Vppd in that deck, and runs D1, D2,
+the converter, T1 to T3 and the fb buffer for 12 ns with core_en rising at 1 ns. Its figures are taken
+over the last 4 ns. The level deck (nd_<corner>) drives the converter alone from a 1.44 GHz sine at D2's
+levels through 490 ohm a side, with T1 as its load. The settling decks (s2_<corner>, s3_<corner>) step
+en at 2 ns and 1 ns with the bias cell on vbn.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| D2 output in the chain deck (Vppd) | 1.09 | 0.83 | 1.35 | 0.94 | 0.93 | 0.74 | 1.38 |
+| duty cycle of out (%) | 52.5 | 52.8 | 51.8 | 54.2 | 51.1 | 52.6 | 51.9 |
+| D2's crossing to out rising (ps) | 150 | 198 | 120 | 189 | 144 | 191 | 131 |
+| out, low and high (V) | -0.05, 1.27 | -0.05, 1.21 | -0.04, 1.33 | -0.09, 1.25 | -0.03, 1.19 | -0.05, 1.21 | -0.04, 1.32 |
+| current (mA) | 0.53 | 0.43 | 0.64 | 0.42 | 0.57 | 0.49 | 0.54 |
+| level deck, 0.4 Vppd at 1.44 GHz: duty cycle (%) | 51.9 | 54.2 | 50.2 | 56.2 | 49.4 | 55.0 | 49.7 |
+
+The levels of out include the T1 clock's kick-back. The former converter drew 0.37 mA at tt and 0.45
+mA at ff in the same chain deck. In the level deck T1 still divides from 0.4 Vppd at every corner,
+against 0.74 to 1.38 Vppd from D2, and from 0.2 Vppd at tt and ff, but not at ss_cold, where 0.3 Vppd
+is the least that works. At 1.65 GHz, D2's output at a 6.6 GHz VCO, the duty cycle is 53.1 and 54.5 %
+at ss and ss_cold with D2's full swing.
+
+After en rises, the converter's supply current reaches 63 % of its step in 0.11 ns at tt and 0.14 ns
+at ss_cold (settling deck s3), and every output edge from 0.71 ns (tt) and 0.76 ns (ss_cold) after en
+on lies within 1.5 ps of its final time (settling deck s2). With the same drive in 40 to 50 ns decks
+(set_base_<corner>, set_res_<corner>), the former converter's coupling node settled with a time constant of 5.2 and 7.4 ns, and its first output edge came 8.5 and
+19.7 ns after en. Holding the coupling node on the threshold through a 35 kohm rppd instead gave 2.7
+and 4.8 ns, with the first edge 5.8 and 14.8 ns after en.
 
 ## serload
 
@@ -122,8 +171,6 @@ tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low
 | D1 output, 2.88 GHz (mVppd) | 795 | 623 | 923 |
 | D2 output, 1.44 GHz (mVppd) | 1032 | 793 | 1183 |
 | D3 and hout I lead over Q (deg, fundamental) | 90.0 | 90.0 | 90.1 |
-| cml2cmos duty cycle (%) | 49.3 | 49.9 | 49.3 |
-| cml2cmos output levels (V) | -0.03 to 1.25 | -0.03 to 1.18 | -0.03 to 1.31 |
 | seqflop, product order | 1 | 1 | 1 |
 | seqflop, swapped | 0 | 0 | 0 |
 | seqflop settling after en (5.76 GHz cycles) | 4.4 | 6.1 | 3.4 |
@@ -135,7 +182,6 @@ tspcdiv2 load, unless the table says otherwise), with a 0.6 Vppd source, the low
 | cmldiv2 D1, D2, D3 | 2.35, 2.25, 2.34 | 1.86, 1.73, 1.84 | 2.87, 2.80, 2.87 |
 | seqflop, enabled | 0.88 | 0.72 | 1.06 |
 | seqflop, en low | 0.000 | 0.000 | 0.000 |
-| cml2cmos | 0.34 | 0.29 | 0.43 |
 | serload | 0.86 | 0.72 | 1.03 |
 
 ### Divider range
@@ -154,7 +200,7 @@ input frequency and above 200 mVppd), from an ideal sine at vdd - 0.2 V common m
 Through the int buffer from the 0.6 Vppd source, the whole chain divides correctly at 5.0 and 6.5 GHz
 at every corner (scratch decks chain_<corner>_5_0.15_0 and chain_<corner>_6.5_0.15_0, schematic). The
 int buffer then gives 480 and 445 mVppd at ss and 599 and 569 mVppd at ff, so the smallest margin over
-the curve is 1.5 times, at ff and 5.0 GHz. The cml2cmos duty cycle over that range is 48.2 to 50.6 %.
+the curve is 1.5 times, at ff and 5.0 GHz.
 
 ### Mismatch
 
@@ -449,6 +495,7 @@ mode, in which the loop bench takes the power row, keeps D3 and the hout buffers
 | The buffer gave 388 to 436 mVppd at ss with 145 ohm loads | the 0.6 Vppd input only partly switches the pair; the swing was the same at 2.88 GHz, so bandwidth was not the limit | 190 ohm loads (4/2.6 um) |
 | A series enable switch under the buffer's input pair left 0.29 V on the tail | the switch took 70 mV, and the hout buffers see an input common mode near vdd - 0.3 V | every tail was switched at its gate instead, which later pulled vbn down at each enable (bias note); the tails now have a drain switch again, sized for its drop (200 um in the buffer, 10 to 20 mV at ss) |
 | cml2cmos gave a 60 % duty cycle | the inverter was self-biased by a MOS resistor from its own output, which sets the output's mean, not its crossing, to the threshold | bias from a replica inverter that carries no signal; 49 to 50 % at every corner |
+| fb stopped at ss, 1.14 V, -40 C (modes bench at ss_cold), and in the chain deck fb had its last edge at 26 ns of a 40 ns run (chain deck base_ss_cold, former cell) | the pass devices that held the coupling node on the replica's threshold rectified its 0.36 V swing and pumped the node 40 to 50 mV above it, where the first inverter no longer reached vdd; a resistor in their place held the node but settled with 4.8 ns there (Crossed corners, The level converter at ss_cold) | the input is DC-coupled into a pair with 1:1 mirrors and a push-pull output, which swings rail to rail from 0.3 Vppd at ss_cold and settles with the tail current (0.14 ns) |
 | seqflop read 1 in both orders at ss | the 1/0.5 um PMOS mirror could not lift the amplifier output above the inverter threshold | 4/0.25 um mirror and an inverter threshold near 0.7 V |
 | Divider outputs stayed at zero in the first chain runs | the symmetric circuit starts on its balanced operating point | an initial condition on one output in every deck |
 | A plain zero-crossing count reported wrong division ratios below 4 GHz | clock feedthrough makes small glitches on the divider output at every clock edge | crossings are counted with 50 mV of hysteresis |

@@ -29,7 +29,7 @@ It takes about 95 CPU seconds in all, so it stays outside CI.
 
 The loop bench is not run at the crossed corners, because its ten-cycle transistor runs take 600 to
 1,100 CPU seconds each. The logic bench bears on no corner. The modes bench keeps its lock points by
-corner name, so `benches/crossed.toml` hands it one for each crossed corner: the band nearest 5.76 GHz
+corner name and temperature, so `benches/crossed.toml` hands it one for each crossed corner: the band nearest 5.76 GHz
 at 0.6 V, with vctrl on a straight line between that band's two tuning runs at that corner (ss_cold band
 4 at 0.598 V, ff_hot band 9 at 0.549 V, ss_bcs band 11 at 0.616 V, ff_wcs band 3 at 0.685 V). The core
 there ran at 5,754 to 5,786 MHz in full mode, so these are close to the lock points.
@@ -73,6 +73,9 @@ the core, over bands 0 and 15.
 | peaking (model.peaking_db) | at most 1.5 dB | 1.33 | 1.25 | 1.60 | 0.80 | missed at ss_bcs |
 | lock_time (model.lock_us) | at most 20 us | 15.7 | 16.1 | 18.3 | 16.7 | met |
 
+The modes rows at ss_cold hold since the level converter's input was DC-coupled (The level converter
+at ss_cold, below).
+
 The model bench judges the bandwidth at whichever end of the KVCO range lies nearer its limit. Its two
 ends read 1.53 and 3.80 MHz at ss_cold, 2.53 and 4.06 at ff_hot, 1.80 and 3.34 at ss_bcs, and 3.20 and
 4.98 at ff_wcs. The figures behind them are as follows.
@@ -89,33 +92,59 @@ beside them, so they run up to about 80 % above what the same decks take alone.
 
 ### The level converter at ss_cold
 
-At ss_cold the feedback clock stops 3 ns after the full-to-half change, at 33 ns, and the bench counts
-164 VCO cycles without an fb edge. D1 and D2 keep toggling. The level converter (`cells/cml2cmos.spice`)
-loses its output: its coupling node x settles at about 0.62 to 0.63 V, 40 to 50 mV above the replica's
-threshold vt (0.58 V), while swinging 0.36 V, and the first inverter's output no longer rises above 0.8
-to 0.87 V, so T1 stops. The two long pass devices that bias x from vt carry the 0.36 V swing with
-unequal conduction in its two halves, so the mean of x is pumped away from vt. At 1.14 V and -40 C the
-pass devices and the inverter are all near their thresholds (scratch deck modes_sscold, the modes deck
-at ss_cold with the converter's nodes saved, schematic). With x centred on vt by a linear resistor the
-inverter still does not switch fully at 1.44 GHz there, so the converter needs more gain or swing at
-this corner, not only a better bias for x. The changes tried are in the design failures below. At tt and
-ss the same node also settles above vt, by 20 to 25 mV, but there it is still by about 50 ns and fb runs
-to the end of the modes deck stretched to 100 ns, with the first inverter's high level at 1.19 V of 1.2
-V at tt and 0.99 V of 1.14 V at ss (scratch deck converter_long, schematic). No change was taken,
-because a change to the converter moves the loop bench's fb edges and needs the loop bench again at tt,
-ss and ff, so it stands in `signoff/pending` (crossed_level_converter).
+In the run above fb stopped at ss_cold 3 ns after the full-to-half change, at 33 ns, and the bench
+counted 164 VCO cycles without an fb edge. D1 and D2 kept toggling, but the level converter
+(`cells/cml2cmos.spice`) lost its output. It then coupled D2's output through a capacitor into an
+inverter whose input x was held on a replica's threshold vt through two long pass devices. These
+carried x's 0.36 V swing with unequal conduction in its two halves, so the mean of x crept 40 to 50 mV
+above vt with a time constant of about 9 ns, and at 1.14 V and -40 C the first inverter no longer
+reached vdd, so T1 stopped (scratch deck modes_sscold, schematic). The same modes deck with the mode
+changes moved to 90 and 104 ns read one fb cycle ending at 29.8 ns and then no fb edge for 505 VCO
+cycles, to the end of the run at 118 ns (schematic core). In the product fb2 then stops, the core check sees a dead core
+and raises error_seq, so the IP would not start on slow parts at -40 C.
 
-A sixth change held x on vt through a 35 kohm rppd (0.5/66 um), fed from vt through a 1/0.13 um pass
-gate that cuts its current while en is low, and made the first inverter and its replica 4/2 um. In the
-modes deck at ss_cold, stopped at 45 ns (scratch folder conv, schematic), fb then ran from 10.8 ns every
-5.6 ns, x stayed within 7 mV of vt, and the first inverter swung 0.06 to 1.15 V. The whole modes bench
-held every fb cycle at 32 VCO cycles and seq at 1 at tt, ss, ff and the four crossed corners. The loop
-bench's anchor deck at ss, which enables the clock generator from time zero with the CML dividers
-preset, then found no operating point: dynamic and true gmin stepping and source stepping failed, and
-the transient operating point ran for more than 10 minutes (scratch folder anchor, and a clean-clone
-run of `.ci/run` that was stopped for it). The same deck with the pass-gate bias finds its operating
-point in dynamic gmin stepping. The change was therefore taken out again, and the converter keeps its
-pass-gate bias.
+Six changes to the AC-coupled converter were tried first (design failures below). The sixth held x on
+vt through a 35 kohm rppd and kept fb running at every corner of the modes bench, but the loop bench's
+anchor deck at ss, on the schematic core of the time, found no operating point. On the extracted core
+the same anchor deck at ss now finds its operating point and runs (scratch deck anc_res_ss_tran, 35
+CPU seconds). That bias does not rectify, but it settles slowly: with an ideal 1.44 GHz drive at D2's
+levels, x settled with a time constant of 2.7 ns at tt and 4.8 ns at ss_cold, and the converter's
+first edge came 14.8 ns after en at ss_cold (CML clock blocks, Converter figures).
+
+The converter is now DC-coupled (CML clock blocks, cml2cmos). D2's output steers a 0.3 mA tail into
+two PMOS diodes, whose 1:1 mirrors pull the output node up and down from rail to rail. It has no
+coupling node and no bias that can drift, it clocks T1 from 0.3 Vppd at ss_cold against the 0.94 Vppd
+that D2 gives there, and it settles with its tail current, 0.11 ns at tt and 0.14 ns at ss_cold.
+The figures with it, all on the extracted core, are as follows.
+
+| Run | Result |
+|---|---|
+| `signoff sim benches/crossed.toml modes --corner ss_cold` (lock point band 4 at 0.598 V) | fb's first edge at 4.6 ns, 5 counted fb cycles of 32 VCO cycles from 10.16 to 38.17 ns, seq 1 at all four reads, 70 CPU seconds |
+| the same deck with the mode changes at 90 and 104 ns, the other steps as at the failure, stop at 118 ns (scratch run long_ss_cold) | fb from 4.61 to 116.81 ns, every one of the 18 cycles from the one open at 20 ns at 32 VCO cycles, 194 CPU seconds |
+| `signoff sim signoff/nelquad.toml modes --corner ss --at temp=-40` (band 3 at 0.4316 V) | 5 counted fb cycles of 32 from 10.16 to 38.07 ns, seq 1, 72 CPU seconds |
+| `signoff sim benches/crossed.toml modes --corner CORNER` at ff_hot, ss_bcs and ff_wcs, one after the other | 32 VCO cycles in every counted fb cycle and seq 1 at each, 69, 61 and 74 CPU seconds |
+
+A change of the converter moves the loop bench's fb edges, so the loop bench was run again at tt, ss
+and ff (`signoff sim signoff/nelquad.toml loop --corner CORNER`, each in its own run folder). Every
+loop row holds.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock, band and lock point (V) | 1, 6, 0.5801 | 1, 3, 0.4619 | 1, 9, 0.6566 |
+| ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
+| twin, static phase error (ps) | +5.4 | +3.5 | +0.2 |
+| twin, largest departure of the gap before the step (fC) | 2.21 | 1.45 | 3.12 |
+| power, twin run (mW) | 27.51 | 21.05 | 35.44 |
+| step_agree_pct | 3.0 | 5.1 | 10.9 |
+| CPU of the bench (s) | 806 | 670 | 1,006 |
+
+The static phase error rose from +0.4 to +1.6 ps over the corners in the clean-clone run started at
+04:31 on 22 December 2026 to +0.2 to +5.4 ps, well inside the 50 ps of the lock row, and was not traced.
+The power at tt rose by 0.2 mW with the converter's output mirrors. At ff the twin's gap departs by
+3.12 fC before the step, against 3.49 fC before (twin_start_ff in the open items). The pump and model
+benches hold their rows at tt (`signoff sim signoff/nelquad.toml pfdcp --corner tt`: spur -63.44 dBc,
+91 CPU seconds; `... model --corner tt`: bandwidth 2.13 MHz, peaking 1.22 dB, lock in 15.87 us, 56 CPU
+seconds). Neither of them simulates the converter, because their fits run the core alone.
 
 ### Bandwidth and peaking
 
@@ -160,7 +189,8 @@ about 240 MHz/V at tt.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| fb stops at ss_cold 3 ns after the full-to-half change, and the modes bench counts 164 VCO cycles in an fb cycle | The level converter's coupling node settles 40 to 50 mV above its replica threshold at 1.14 V and -40 C, and the inverter behind it no longer reaches vdd | Not mended. Scratch deck modes_sscold at ss_cold, schematic, 40 ns: pass devices 0.3/1 um (four times the conductance) stopped fb at 8 ns, 0.3/0.5 um (eight times) at 7 ns, 0.3/1 um with the replica at twice its current at 8 ns; a first inverter and replica PMOS of 3 um kept fb running to 40 ns, but x still climbed (0.624 V at 38 ns) and the inverter's high level fell to 0.94 V; a 100 kohm rppd in place of the pass devices centred x on vt within 1 mV, but the inverter's output then swung only 0.32 to 1.13 V and fb never rose; a 35 kohm rppd with the inverter and replica at 4/2 um kept fb running at every corner of the modes bench, but the ss anchor deck then found no operating point. Listed as crossed_level_converter. |
+| fb stops at ss_cold 3 ns after the full-to-half change, and the modes bench counts 164 VCO cycles in an fb cycle | The level converter's coupling node settles 40 to 50 mV above its replica threshold at 1.14 V and -40 C, and the inverter behind it no longer reaches vdd | Six changes to the AC-coupled converter did not serve. Scratch deck modes_sscold at ss_cold, schematic, 40 ns: pass devices 0.3/1 um (four times the conductance) stopped fb at 8 ns, 0.3/0.5 um (eight times) at 7 ns, 0.3/1 um with the replica at twice its current at 8 ns; a first inverter and replica PMOS of 3 um kept fb running to 40 ns, but x still climbed (0.624 V at 38 ns) and the inverter's high level fell to 0.94 V; a 100 kohm rppd in place of the pass devices centred x on vt within 1 mV, but the inverter's output then swung only 0.32 to 1.13 V and fb never rose; a 35 kohm rppd with the inverter and replica at 4/2 um kept fb running at every corner of the modes bench, but the ss anchor deck on the schematic core then found no operating point. The converter's input is now DC-coupled: D2's output steers a 0.3 mA tail into 1:1 mirrors with a push-pull output, which has no coupling node to drift and settles in 0.14 ns at ss_cold; the modes bench reads 32, 32 and 1 at ss_cold and at ss, -40 C, and the loop bench locks at tt, ss and ff with it. |
+| The resistor bias of the sixth change, with its operating point found, still gave the converter's first edge 14.8 ns after en at ss_cold and a coupling-node time constant of 4.8 ns, against the 1.5 ns that its 35 kohm and 40 fF suggest (scratch decks set_res_<corner>, ideal 1.44 GHz drive) | at 1 MHz the coupling node sees 104 fF at tt and 116 fF at ss_cold, the cmim capacitor with the first inverter's gate and its Miller share, through 42 and 112 kohm, because at ss_cold the 1/0.13 um pass gate, whose gates sit only 0.57 V from vt, adds about 70 kohm to the rppd's 38 kohm (scratch AC decks acx/x_<corner>); the node also starts parked low, 0.57 V from vt | not taken; the DC-coupled converter has no coupling node |
 | Bandwidth 1.53 MHz at ss_cold and 1.80 MHz at ss_bcs, 4.98 MHz at ff_wcs | KVCO and Icp R spread 3.25 to 1 over the crossings | Not mended, listed as crossed_bandwidth |
 | Peaking 1.60 dB at ss_bcs | Low KVCO with the bcs filter's lower R and C | Not mended, listed as crossed_peaking |
 | The modes bench has no lock point at a crossed corner and stops there (found in its code before the runs) | Its lock points are kept by corner name | `benches/crossed.toml` runs it with a lock point for each crossed corner from its tuning runs |
