@@ -27,15 +27,18 @@ the drain voltage the tail has without it.
 | cmlbuf hout I, Q | half_en | 2 x 62.5 | as above | 10 | 0.19 |
 | cmldiv2 D1, D2 | core_en | 2 x 37.5 each | 2 x 160 um, 16 fingers, each | 6 | 0.14 to 0.16 |
 | cmldiv2 D3 (scale=3) | half_en | 2 x 112.5 | 2 x 480 um, 48 fingers | 5 (at scale=2) | 0.11 (at scale=2) |
-| cml2cmos | core_en | 7.5 | 20 um, 2 fingers | 16 | 0.27 |
+| cml2cmos | core_en | 7.5 | 20 um, 2 fingers | 14 | 0.23 |
 | seqflop | seq_en | 2 x 12.5 and 1.25 | 2 x 30 um and 2 um | 16 and 25 | 0.23 |
 
 The drops and drain voltages are means over the last 2 ns of a run with every block on from the
 operating point (scratch deck steady_ss, band 5, vctrl 0.7114 V, D3 at scale=2, made on the schematic
-core before the extraction entered the loop). Each switch is sized so that its drop is small against
-the drain voltage that its tail already had. The tails of the dividers and the hout buffers sit at 0.1
-to 0.2 V of drain voltage, so their switches are the widest for their current. A drop on the drain side
-costs the tail only drain voltage, not gate voltage, so the tail currents and swings stay as they were.
+core before the extraction entered the loop). Each switch is sized so
+that its drop is small against the drain voltage that its tail already had. The cml2cmos row comes from the
+present converter's level deck at ss instead (CML clock blocks, Converter figures), whose input pair
+sits in triode while its gate is high. The tails of the
+dividers and the hout buffers sit at 0.1 to 0.2 V of drain voltage, so their switches are the widest
+for their current. A drop on the drain side costs the tail only drain voltage, not gate voltage, so the
+tail currents and swings stay as they were (core, tuning and halfrate benches below).
 
 When a tail's switch closes, its channel passes from triode at zero drain voltage into saturation and
 gives about a third of its charge back to vbn, about 1 fC per um2 of gate. vbn therefore rises a little
@@ -48,8 +51,8 @@ and because it adds no PSP device to the runs. vbp has no decoupling of its own.
 the NMOS copy and the PMOS diode, and a plate on it would only slow that.
 
 Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
-enable are gone, so the clock generator has 30 fewer PSP devices than before. cml2cmos keeps its
-inverter, which drives the coupling node's bias switches.
+enable are gone, so the clock generator has 30 fewer PSP devices than before. cml2cmos has no enable
+inverter either, because its input is DC-coupled and one PMOS on en holds its output high.
 
 The kit draws each device's mismatch in the order in which the netlist expands, so a change in the
 number of devices draws every seed anew. The drain-switched enables changed the count of every block,
@@ -67,34 +70,59 @@ The modes bench (`benches/modes.py`) starts the core, runs the sequence check, s
 while the core runs, as a band step of the controller or a band override does, and changes the mode
 both ways. It holds the bias cell, the clock generator with a serializer load on each output
 (`nelquad_clock`, with the quadrature core from its drawn layout's extraction), and the pump idle on
-its filter (cp_en and hold low), with the top's 30 fF of wire on vbn. vctrl is held by a source
-at the loop bench's lock point of each corner, band 6 at 0.5808 V at tt, band 3 at 0.4624 V at ss and
-band 9 at 0.6572 V at ff, which the loop bench's settling run read on the extracted core in the
-clean-clone run of `.ci/run` started at 04:31 on 22 December 2026. The points are fixed in the bench so
-that it needs no fit runs. A lock point that moves by a few mV moves the frequency by about 0.3 MHz a
-mV (331 MHz/V at tt in that run) and neither the counts nor the sequence. The run starts from the
-operating point with every enable low, so the bias is settled and the core is off. The controls follow
-the sequencer's order, compressed in time.
+its filter (cp_en and hold low), with the top's 30 fF of wire on vbn. vctrl is held by a source at
+the loop bench's lock point on the extracted core, fixed in the bench so that it needs no fit runs.
+The points at tt, ss and ff are those that the loop bench's settling run read in the clean-clone run
+of `.ci/run` started at 04:31 on 22 December 2026. The bench looks the lock point up by the corner's
+name and its temperature, because the own rows below also run ss at -40 C.
+
+| Corner | Lock band, vctrl (V) | Band change |
+|---|---|---|
+| tt (27 C) | 6, 0.5808 | 6 to 9, every bank bit turns (an override) |
+| ss (105 C) | 3, 0.4624 | 3 to 4, three bits (a step to a slower band) |
+| ff (-40 C) | 9, 0.6572 | 9 to 8, one bit down |
+| ss at -40 C | 3, 0.4316 | 3 to 4 |
+
+The ss point at -40 C is the loop bench's band estimate and fit at that temperature (scratch run
+lockpoint, ss with `.temp -40`, extracted core, 62 CPU seconds): band 3 at 0.4316 V, 375 MHz/V. A lock
+point that moves by a few mV moves the frequency by about 1 MHz a mV and neither the counts nor the
+sequence. The run starts from the operating point with every enable low, so the bias is settled and the
+core is off. The controls follow the sequencer's order, compressed in time.
 
 | Time (ns) | Step |
 |---|---|
 | 1 | core_en and full_en rise (full mode), and a 2 mA quadrature kick favouring Q-leads-I fades over 0.3 ns from 1.5 ns |
-| 9 to 11 | seq_en high, the sequence check, read at 11 ns |
-| 23 | band change: 6 to 9 at tt (an override that turns every bank bit over), 3 to 4 at ss (three bits, a step to a slower band), 9 to 8 at ff (one bit down) |
-| 26 to 28 | seq_en high, a read |
-| 30 | full to half: full_en falls and half_en rises on the same edge |
-| 40 to 42 | seq_en high, a read that the controller does not make |
-| 44 | half to full |
-| 54 to 56 | seq_en high, a read |
-| 58 | end |
+| 10.5 | the count starts with the fb cycle open at this time |
+| 11 to 13 | seq_en high, the sequence check, read at 13 ns |
+| 15 | band change |
+| 18 to 20 | seq_en high, a read |
+| 21 | full to half: full_en falls and half_en rises on the same edge |
+| 25 to 27 | seq_en high, a read that the controller does not make |
+| 28 | half to full |
+| 32 to 34 | seq_en high, a read |
+| 40.5 | end |
 
-The level converter's coupling node starts parked low and settles through about 200 kohm, so fb's
-first edge comes 20 to 24 ns after core_en (the sequencer waits 32 cycles, 356 ns, before it counts).
-The bench counts VCO cycles in every fb cycle whose both edges come after 20 ns, and also the
-stretches before the first and after the last fb edge when they already exceed a cycle, so an fb
-that starts late or stops reads as a long cycle. The VCO crossings are moved by one fixed time so that
-the fb edges fall midway between them. Without that, one fb cycle at ss read 33 while the divider's
-delay was still settling by 25 ps a cycle (tests/cases/modes_fb_drift_ss.txt).
+The level converter follows D2 from the first cycle after core_en, because its tail settles with a
+time constant of 0.14 ns even at ss, 1.14 V, -40 C (CML clock blocks, Converter figures). fb's first
+edge therefore comes once the tanks are up and T1 to T3 have turned over, 3.6 to 6.8 ns after core_en
+at tt, ss, ff and ss at -40 C, and never later than one fb cycle after the converter's first edge. The
+count starts 9.5 ns after core_en, when an fb edge has always come, and the first change follows 0.5
+ns later, about 70 of the converter's time constants after core_en. The sequencer itself waits 32
+cycles (356 ns) before it counts.
+
+The count takes the fb cycle that is open when it starts, from the last fb edge before 10.5 ns, and
+every whole fb cycle after it. Where fb has no edge before the count starts, the stretch from 10.5 ns
+to its first edge is counted too if it already holds more than a whole cycle, and so is the stretch
+from the last edge to the end of the run, so an fb that starts late or stops reads as a long cycle.
+Every step after core_en (the check, the band change, both mode changes and every read) must lie
+between the first and the last counted fb edge, or inside a counted stretch. If one does not, the bench
+names it and exits with an error, so a schedule that leaves a change uncounted at some corner cannot
+pass. The run ends 6.5 ns after the last read, more than an fb cycle of the slowest band a corner can
+change to, so an fb edge follows the last read at any phase of fb. A divider that gains or drops one
+VCO cycle at the band change then reads 33 or 31 in the cycle that holds it (tests/cases/modes_edges_tt.txt,
+the edges of the tt run below). The VCO crossings are moved by one fixed time so that the fb edges fall
+midway between them. Without that, one fb cycle at ss read 33 while the divider's delay was still
+settling by 25 ps a cycle (tests/cases/modes_fb_drift_ss.txt).
 
 It prints the following.
 
@@ -112,7 +140,9 @@ It prints the following.
 | mode_shift_mhz | half-mode frequency less the mean of the full-mode ones before and after it |
 
 The rows modes_count_min and modes_count_max hold every fb cycle at exactly 32 VCO cycles, and
-modes_seq holds every read at 1, at tt, ss and ff.
+modes_seq holds every read at 1, at tt, ss and ff. The own rows modes_count_min_cold,
+modes_count_max_cold and modes_seq_cold hold the same at ss, 1.14 V, -40 C, where the level converter
+has the least gain.
 
 The time step is at most 1/40 of a 5.76 GHz cycle at reltol 1e-3. At ss, on the same controls with a
 64 ns run, 40 and 50 steps a cycle were checked against 100 steps at reltol 1e-4 (scratch runs s40_ss,
@@ -134,43 +164,36 @@ waveform within 0.3 mV.
 
 ## Results
 
-The table is from the modes bench in the clean-clone run started at 04:31 on 22 December 2026
-(`signoff sim signoff/nelquad.toml modes` at tt, ss and ff, extracted quadrature core).
+The table is from `signoff sim signoff/nelquad.toml modes --corner CORNER` at tt, ss and ff and from
+`signoff sim signoff/nelquad.toml modes --corner ss --at temp=-40`, on 22 December 2026
+with the DC-coupled level converter, extracted core, vctrl held at the lock points above.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock point held | band 6, 0.5808 V | band 3, 0.4624 V | band 9, 0.6572 V |
-| band change | 6 to 9 | 3 to 4 | 9 to 8 |
-| vbn at the operating point, core off (V) | 0.5156 | 0.5371 | 0.4919 |
-| vbn_rise_mv at core_en (vbn_rise_pct) | 31.7 (6.1) | 29.9 (5.6) | 33.7 (6.8) |
-| vbn_dip_mv | 0.00 | 0.00 | 1.46 (half to full) |
-| vbn_step_mv (half to full) | 8.4 | 7.2 | 9.0 |
-| vbn step at full to half (mV) | +7.0 | +6.8 | +7.6 |
-| band_tank_min_pct | 59.7 | 78.0 | 99.2 |
-| band_step_mhz | -152.5 | -55.6 | +48.2 |
-| tank_min_pct (full to half, half to full) | 99.5, 92.0 | 99.4, 92.5 | 99.5, 92.7 |
-| fb_cycles_min, fb_cycles_max | 32, 32 | 32, 32 | 32, 32 |
-| seq after the start, the band change, full to half, half to full | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
-| f_full_mhz, f_half_mhz (new band) | 5605.8, 5626.8 | 5703.5, 5721.5 | 5805.2, 5823.4 |
-| mode_shift_mhz | +22.3 | +21.6 | +19.7 |
-| half-rate outputs at 400 mVppd after full to half (ns) | 0.81 | 0.82 | 0.68 |
-| I's lead over Q at the tanks at the end (deg) | 89.82 | 89.78 | 89.72 |
-| cpu_s | 98 | 83 | 118 |
+| Figure | tt | ss | ff | ss at -40 C |
+|---|---|---|---|---|
+| band change | 6 to 9 | 3 to 4 | 9 to 8 | 3 to 4 |
+| vbn_rise_mv (at core_en) | 31.7 | 29.9 | 33.7 | 24.4 |
+| vbn_step_mv (half to full) | 8.7 | 7.6 | 9.4 | 5.8 |
+| band_tank_min_pct | 59.3 | 77.3 | 98.5 | 75.2 |
+| band_step_mhz | -150.7 | -54.8 | +48.4 | -56.6 |
+| tank_min_pct (full to half, half to full) | 99.7, 91.8 | 99.7, 92.8 | 99.2, 91.9 | 99.3, 92.0 |
+| fb's first edge, counted span (ns) | 6.86, 6.86 to 35.03 | 7.76, 7.76 to 35.65 | 7.07, 7.07 to 40.20 | 4.61, 10.16 to 38.07 |
+| counted fb cycles, fb_cycles_min, fb_cycles_max | 5, 32, 32 | 5, 32, 32 | 6, 32, 32 | 5, 32, 32 |
+| seq after the check, the band change, full to half, half to full | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
+| f_full_mhz, f_half_mhz (new band) | 5609.3, 5629.8 | 5706.7, 5725.9 | 5806.6, 5825.3 | 5708.5, 5727.8 |
+| mode_shift_mhz | +22.3 | +23.2 | +20.5 | +24.1 |
+| half-rate outputs at 400 mVppd after full to half (ns) | 0.75 | 0.88 | 0.75 | 0.73 |
+| cpu_s | 67 | 60 | 88 | 72 |
 
-vbn rises by 30 to 34 mV at core_en and returns slowly. At ss it is still 15.3 mV above its operating
-point when the band changes, 22 ns later. The sequence flop's reads step vbn by 1.1 to 3.4 mV at ss,
-and the mode changes by 6.8 to 9.0 mV at every corner.
+A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The change from 6 to 9 at tt,
+which turns every bank bit over at once, takes the tanks to 59 % of their settled peak. The bank
+switches' gates couple their 100 ps edges into the tanks, and the frequency steps by a whole band in
+less than a cycle. Three bits give a dip to 75 to 77 % at ss, and one bit 98.5 % at ff. Every band
+change restarts the controller's lock windows and clears locked until four clean windows pass
+(`doc/controller.md`), so the dip falls where locked is already low, and the loop itself moves vctrl
+by a whole band step after it.
 
-A band change keeps every fb cycle at 32 VCO cycles and I leading Q. The override from 6 to 9 at tt
-turns every bank bit over at once and moves the frequency by three bands (-152 MHz), and the smallest
-half-cycle peak of either tank in the 3 ns after it is 59.7 % of the amplitude before it. The bank
-switches' gates couple their 100 ps edges into the tanks. Three bits at ss take the peak to 78.0 %,
-and one bit at ff to 99.2 %. Every band change restarts the controller's lock windows and clears locked
-until four clean windows pass (Controller, Acquisition, lock and tracking), so the dip falls where
-locked is already low, and the loop itself moves vctrl by a whole band step after it.
-
-The tanks lose no swing at full to half (99.4 % or more). At half to full they settle 7 to 8 % lower,
-which is the out buffers' load coming back rather than a dip. In a run without the plate the I tank's
+The tanks lose no swing at full to half (99.2 % or more). At half to full they settle about 8 % lower,
+which is the out buffers' load coming back rather than a dip: in a run without the plate the I tank's
 peak went from 0.544 V before the change to 0.517, 0.515 and 0.517 V at 1, 5 and 15 ns after it
 (scratch run new1_ss, made on the schematic core before the extraction entered the loop). The mode
 shift is between a third and a half of a band step at the new band (tuning bench, same run), upward
@@ -178,9 +201,12 @@ in half mode, where the out buffers, with their tails off, load the tanks less. 
 takes its shift from the model bench, which read +19.2, +18.3 and +19.9 MHz on band 7 at 0.600 V in the
 same run (Loop model, Mode shift).
 
-The bench took 98, 83 and 118 CPU seconds at tt, ss and ff in that run, 300 s in all. fb's late start
-(20 to 24 ns) and one whole full-mode fb cycle before the change set most of the run's length. The
-band change and its read fill part of that wait, so they add no time.
+The bench took 60 to 88 CPU seconds a corner in these runs, against 98, 83 and 118 s at tt, ss and ff
+in the clean-clone run started at 04:31 on 22 December 2026, which ran the former converter and a
+58 ns schedule. The run now stops at 40.5 ns. The cold run at ss adds 72 s, so the four runs together
+take 287 s against 299 s for the former three. The wait for the tanks and for fb's first edge (9.5 ns)
+and an fb cycle after the last read (6.5 ns) set about 40 % of the run's length.
+
 
 ## Design failures
 
@@ -190,4 +216,5 @@ band change and its read fill part of that wait, so they add no time.
 | With drain switches alone core_en raised vbn by 55 mV and lowered vbp by 60 mV at ss (scratch run a_ss) | a tail's channel passing from triode into saturation gives about 1 fC per um2 back to vbn | 9.5 pF cap_cmim on vbn, which halves the rise (29.9 mV at ss in the clean-clone run started at 04:31) |
 | The bench read 33 VCO cycles in one fb cycle while the divider divided right (scratch run new1_ss) | fb's edge sat near a VCO crossing while the divider's delay settled by 25 ps a cycle | VCO crossings moved to fall midway between the fb edges before counting |
 | fb's first edge came about 21 ns after core_en, so the first bench plan counted the start-up | the level converter's coupling node settles through about 200 kohm from parked low | the count starts 19 ns after core_en, and the first mode change comes at 30 ns |
+| The band change at 23 ns lay in the uncounted fb cycle from 19.05 to 24.55 ns at tt, and at ss fb's first edge came at 23.75 ns, after it, so a divider that gains one VCO cycle at the band change still read 32 and 32 at tt and ss, and the sequence check was never inside a counted cycle | the count took only fb cycles with both edges after 20 ns, and the level converter's slow start left fb no earlier edge | the count takes the fb cycle open when it starts, the bench exits with an error when a step after core_en lies outside the counted cycles, and with the DC-coupled converter the count starts at 10.5 ns, the steps run from 11 to 34 ns and the run stops at 40.5 ns |
 | half_iq read 93.54 deg at ss, seed 3, after the cell change | every seed drew anew, and the row then had about 1.7 sigma of margin per seed | D3 at scale=3 with its clock pair scaled with the tail, and the hout buffers at a 56 um input pair (CML clock blocks, I/Q error of D3), which read 92.38 deg at that seed in the clean-clone run started at 04:31 |
