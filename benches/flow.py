@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 DESIGN = Path("ihp-sg13g2") / "nelquad_ctrl" / "base"
 CORNERS = ("slow", "fast")
+ENABLES = ("core_en", "full_en", "half_en")
+ENABLE_FIELDS = ("load", "max_load", "slew", "max_slew")
 
 
 class BenchError(RuntimeError):
@@ -58,6 +60,35 @@ def read_slack(text):
         raise BenchError("timing report lacks " + ", ".join(missing))
     return {kind: min(slack[kind, corner] for corner in CORNERS)
             for kind in ("setup_slack", "hold_slack")}
+
+
+def read_enables(text):
+    """Return each enable output's load and slew at slow, in pF and ns, with their limits."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 10 or fields[0] != "enable" or tuple(fields[2::2]) != ENABLE_FIELDS:
+            raise BenchError(f"unexpected line in the enable report: {line!r}")
+        port = fields[1]
+        if port not in ENABLES:
+            raise BenchError(f"unknown enable in the enable report: {port!r}")
+        if port in found:
+            raise BenchError(f"{port} reported twice")
+        values = {key: number(value, f"{key} of {port}") for key, value in zip(fields[2::2], fields[3::2])}
+        if not all(math.isfinite(value) and value > 0 for value in values.values()):
+            raise BenchError(f"{port}: a load, slew or limit is not a positive number")
+        found[port] = values
+    missing = [port for port in ENABLES if port not in found]
+    if missing:
+        raise BenchError("enable report lacks " + ", ".join(missing))
+    return found
+
+
+def enable_violations(values):
+    """Slew and capacitance limits that an enable output exceeds, 0 to 2."""
+    return int(values["slew"] > values["max_slew"]) + int(values["load"] > values["max_load"])
 
 
 def read_checks(text):
@@ -177,6 +208,13 @@ def main():
     drc = read_drc_count(read_file(WORK / "drc.lyrdb"))
     final = read_file(logs / "6_report.log")
     print(f"routing violations {routing}, antenna violations {antennas}, DRC violations {drc}")
+
+    enables = read_enables(read_file(WORK / "enables.rpt"))
+    for port, values in enables.items():
+        print(f"{port}_load_pf = {values['load']:.4f}")
+        print(f"{port}_slew_ns = {values['slew']:.4f}")
+        print(f"{port}_violations = {enable_violations(values)}")
+    print(f"enable_violations = {sum(enable_violations(values) for values in enables.values())}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"setup_slack_ns = {slack['setup_slack']:.4f}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Closed-loop bench
 
+import concurrent.futures
 import os
 import sys
 
@@ -58,7 +59,7 @@ def pfd_idle(here, instance):
 
 # Settling run: transistor pfd, cp, lf and bias, fitted oscillator and dividers
 
-def settle_deck(here, fit):
+def settle_deck(here, fit, max_step=SETTLE_MAX_STEP):
     first_fb = 2e-9
     cycles = int(SETTLE_STOP * fixtures.F_REF) + 1
     edges = fixtures.reference_edges(first_fb + SETTLE_ERROR, cycles)
@@ -71,7 +72,23 @@ def settle_deck(here, fit):
         ".ic " + pfd_idle(here, "xpfd"),
     ])
     vectors = {"ref_in": "v(ref_buf)", "fb_in": "v(fb)", "control": "v(vctrl)"}
-    return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, SETTLE_MAX_STEP)
+    return simulate.deck(here, "settling run", body, vectors, SETTLE_STOP, max_step)
+
+
+def settle_run(here, fit):
+    """The settling run, repeated once at half the maximum step where ngspice stops on a step too small.
+
+    A 200 ps step can land on the fitted divider's edge, about 90 ps wide, and in rare runs ngspice
+    then stops (tt, the start at 0.57999 V, where 0.57998 and 0.58000 V run through). 100 ps reads the
+    lock figures within 0.15 ps of 200 ps.
+    """
+    try:
+        return simulate.run(here, "settle", settle_deck(here, fit))
+    except simulate.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        progress(f"settle stopped on a step too small, repeated at {SETTLE_MAX_STEP / 2 * 1e12:.0f} ps")
+        return simulate.run(here, "settle", settle_deck(here, fit, SETTLE_MAX_STEP / 2))
 
 
 # Ten reference cycles on transistors, from lock, with and without a phase step
@@ -288,8 +305,11 @@ def main():
     progress("settling run and the two ten-cycle runs, side by side")
     step_deck, enable = tran_deck(here, band, fit, half, STEP)
     twin_deck, _ = tran_deck(here, band, fit, half, 0.0)
-    decks = {"settle": settle_deck(here, fit), "tran_step": step_deck, "tran_twin": twin_deck}
-    runs = simulate.run_all(here, decks)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=simulate.jobs()) as pool:
+        futures = {"settle": pool.submit(settle_run, here, fit),
+                   "tran_step": pool.submit(simulate.run, here, "tran_step", step_deck),
+                   "tran_twin": pool.submit(simulate.run, here, "tran_twin", twin_deck)}
+        runs = {name: future.result() for name, future in futures.items()}
     cpu += sum(run[1] for run in runs.values())
     for name, (_, seconds) in runs.items():
         progress(f"{name}: {seconds:.0f} s of CPU")

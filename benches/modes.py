@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Enable and mode-change bench
 
+import os
 import sys
 
 import numpy as np
@@ -46,7 +47,9 @@ STOP = 58e-9
 CONTROLS = ("core_en", "full_en", "half_en", "seq_en")
 MODE_CHANGES = ("full to half", "half to full")
 CHANGES = ("band change",) + MODE_CHANGES
-KICK_AFTER = 0.5e-9
+# The start kick and the divider tips wait for the tails. Behind the enable buffers the supply current
+# reaches 90 % of its step 0.92 ns after the controller's edge at ss.
+KICK_AFTER = 1.2e-9
 # fb cycles are counted once the divider chain runs: both edges after this time from core_en. The
 # level converter's coupling node starts parked low and settles with about 9 ns, so fb's first edges
 # come about 20 ns after core_en.
@@ -61,6 +64,16 @@ STEP_BEFORE = 0.5e-9
 STEP_AFTER = 3e-9
 ENABLE_EDGE = 100e-12
 ENABLE_OHMS = 100
+# The flow puts an sg13g2_buf_1 on every controller output, so one drives each enable buffer. Its
+# 20 to 80 % output transition at 1 fF, over 0.6, gives a linear rise and fall, and the slope of the
+# transition from 1 to 23.4 fF, over ln 4 and averaged over rise and fall, a series resistance. Both
+# are read at an input transition of 0.0966 ns from the kit's Liberty: sg13g2_stdcell_typ_1p20V_25C
+# for tt, slow_1p08V_125C for ss (weaker than at 1.14 V) and fast_1p32V_m40C for ff. The band bits
+# and seq_en keep the 100 ohm source.
+CONTROLLER_DRIVE = {"tt": (2.40e3, 30e-12, 29e-12), "ss": (3.88e3, 43e-12, 41e-12),
+                    "ff": (1.55e3, 23e-12, 22e-12)}
+ENABLES = ("core_en", "full_en", "half_en")
+SWITCH_GATES = {"core_en": "xclock.core_sw", "full_en": "xclock.full_sw", "half_en": "xclock.half_sw"}
 # 40 steps a VCO cycle at reltol 1e-3 read every figure of a run at 100 steps and reltol 1e-4 within
 # 0.1 % and the mode shift within 0.07 MHz, for 17 % fewer points than 50 steps (doc/bias.md). The
 # frequencies themselves read about 9 MHz low, alike in both modes.
@@ -93,10 +106,12 @@ def schedule(band=None, new_band=None):
     return steps
 
 
-def control_sources(here, steps, names=CONTROLS, edge=ENABLE_EDGE, ohms=ENABLE_OHMS, initial=None):
+def control_sources(here, steps, names=CONTROLS, edge=ENABLE_EDGE, ohms=ENABLE_OHMS, initial=None,
+                    fall_edge=None):
     """Each control as a CMOS level through a driver's resistance, with real edges, low at first
-    unless initial gives its level."""
+    unless initial gives its level. A falling edge takes fall_edge where it is given."""
     initial = initial or {}
+    fall_edge = edge if fall_edge is None else fall_edge
     lines = []
     for name in names:
         level = int(initial.get(name, 0))
@@ -104,11 +119,20 @@ def control_sources(here, steps, names=CONTROLS, edge=ENABLE_EDGE, ohms=ENABLE_O
         for time, changes, _ in steps:
             if name not in changes or changes[name] == level:
                 continue
-            points += [(time - edge / 2, level * here.vdd), (time + edge / 2, changes[name] * here.vdd)]
+            ramp = edge if changes[name] > level else fall_edge
+            points += [(time - ramp / 2, level * here.vdd), (time + ramp / 2, changes[name] * here.vdd)]
             level = changes[name]
         text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
         lines += [f"vdrive_{name} {name}_drive 0 pwl({text})", f"rdrive_{name} {name}_drive {name} {ohms}"]
     return "\n".join(lines)
+
+
+def controller_drive(here):
+    """Series resistance, rise and fall of the controller's output cell, by the corner's process."""
+    process = os.environ.get("SIGNOFF_PROCESS") or here.name
+    if process not in CONTROLLER_DRIVE:
+        raise ModesError(f"no controller drive for process {process}")
+    return CONTROLLER_DRIVE[process]
 
 
 def tip(node_p, node_n, at, name, charge=5e-15, length=0.2e-9):
@@ -124,10 +148,14 @@ def modes_deck(here, band, vctrl, new_band, stop=STOP):
     steps = schedule(band, new_band)
     tank = ("xclock.ti_p", "xclock.ti_n"), ("xclock.tq_p", "xclock.tq_n")
     half_start = next(time for time, _, name in steps if name == "full to half")
+    ohms, rise, fall = controller_drive(here)
+    others = tuple(name for name in CONTROLS if name not in ENABLES) + BAND_BITS
     body = "\n".join([
         fixtures.supplies(here),
         fixtures.levels(here, cp_en=0, hold=0, up=0, dn=0, upb=1, dnb=1),
-        control_sources(here, steps, names=CONTROLS + BAND_BITS, initial=fixtures.band_bits(band)),
+        "* enables from the controller's output cells, into the enable buffers",
+        control_sources(here, steps, names=ENABLES, edge=rise, fall_edge=fall, ohms=ohms),
+        control_sources(here, steps, names=others, initial=fixtures.band_bits(band)),
         f"vfix vctrl 0 {vctrl}",
         fixtures.clock_generator(),
         "* idle pump and its filter, on vbn and vbp as in the top",
@@ -146,6 +174,8 @@ def modes_deck(here, band, vctrl, new_band, stop=STOP):
     vectors = {"tank_i": "v(xclock.ti_p)-v(xclock.ti_n)", "tank_q": "v(xclock.tq_p)-v(xclock.tq_n)",
                "fb": "v(fb)", "seq": "v(seq)", "vbn": "v(vbn)", "vbp": "v(vbp)",
                "half_i": "v(hck_ip)-v(hck_in)"}
+    vectors.update({f"{name}_gate": f"v({node})" for name, node in SWITCH_GATES.items()})
+    vectors.update({f"{name}_input": f"v({name})" for name in ENABLES})
     step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
     return simulate.deck(here, f"enables, band and mode changes, band {band} to {new_band}, vctrl {vctrl} V",
                          body, vectors,
@@ -182,6 +212,32 @@ def excursion(time, value, settled, start, stop, name="vbn"):
     """
     _, inside = _window(time, value, start, stop, name)
     return settled - float(inside.min()), float(inside.max()) - settled
+
+
+def enable_edge(time, value, start, stop, vdd, rising):
+    """10 to 90 % of the supply on the one edge of an enable between start and stop, in seconds."""
+    time, value = _window(time, value, start, stop, "edge")
+    direction = "rise" if rising else "fall"
+    try:
+        edges = measure.transition_times(time, value, 0.1 * vdd, 0.9 * vdd, direction)
+    except measure.MeasureError as error:
+        raise ModesError(f"edge: no whole {direction} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns "
+                         f"({error})") from None
+    if edges.size != 1:
+        raise ModesError(f"edge: {edges.size} {direction}s from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float(edges[0])
+
+
+def enable_changes(steps, name):
+    """(time, rising, next step's time) for every change of an enable, from a low start."""
+    level, found = 0, []
+    times = [at for at, _, _ in steps]
+    for index, (at, changes, _) in enumerate(steps):
+        if name in changes and changes[name] != level:
+            following = times[index + 1] if index + 1 < len(times) else None
+            found.append((at, changes[name] > level, following))
+            level = changes[name]
+    return found
 
 
 def peaks(time, value):
@@ -337,6 +393,21 @@ def main():
             steps_mv.append((name, 1e3 * max(local_fall, local_rise)))
     progress(f"vbn {settled:.4f} V and vbp {settled_vbp:.4f} V at the operating point, core off")
 
+    # each enable's edges at its switch gates, and their delay behind the controller's edge
+    edges_ps = {}
+    for name in ENABLES:
+        edges_ps[name] = []
+        for at, rising, following in enable_changes(steps, name):
+            until = following if following is not None else time[-1]
+            edge = enable_edge(time, waves[f"{name}_gate"], at - ENABLE_EDGE, until, here.vdd, rising)
+            direction = "rise" if rising else "fall"
+            inputs = measure.crossings(time, waves[f"{name}_input"], here.vdd / 2, direction)
+            gates = measure.crossings(time, waves[f"{name}_gate"], here.vdd / 2, direction)
+            delay = measure.edge_delays(inputs[inputs > at - ENABLE_EDGE][:1], gates)[0]
+            progress(f"{name} {direction}s at {at * 1e9:.0f} ns: {edge * 1e12:.0f} ps from 10 to 90 % at its "
+                     f"switch gates, {delay * 1e12:.0f} ps after its input")
+            edges_ps[name].append(edge * 1e12)
+
     # tanks through the band and mode changes
     change_times = {name: at for at, _, name in steps}
     amplitudes = []
@@ -401,6 +472,8 @@ def main():
         name, pct = worst_amplitude([entry for entry in amplitudes if entry[0].startswith(change)])
         progress(f"smallest tank amplitude at {name}")
         report("tank_min_pct", pct)
+    for name in ENABLES:
+        report(f"{name}_edge_ps", max(edges_ps[name]))
     report("fb_cycles_min", lowest)
     report("fb_cycles_max", highest)
     for bit in bits:

@@ -30,12 +30,12 @@ cw_iq_n iq_n vss 15f
 
 * core and tank buffers
 xtank vctrl ti_p ti_n tq_p tq_n ii_p ii_n iq_p iq_n ck_ip ck_in ck_qp ck_qn
-+ b0 b1 b2 b3 core_en full_en vbn vdd vss nelquad_core
++ b0 b1 b2 b3 core_sw full_sw vbn vdd vss nelquad_core
 
 * feedback divider by 32
-xd1 ii_p ii_n d1_ip d1_in d1_qp d1_qn core_en vbn vdd vss cmldiv2
-xd2 d1_ip d1_in d2_ip d2_in d2_qp d2_qn core_en vbn vdd vss cmldiv2
-xlevel d2_ip d2_in c1440 core_en vbn vdd vss cml2cmos
+xd1 ii_p ii_n d1_ip d1_in d1_qp d1_qn core_sw vbn vdd vss cmldiv2
+xd2 d1_ip d1_in d2_ip d2_in d2_qp d2_qn core_sw vbn vdd vss cmldiv2
+xlevel d2_ip d2_in c1440 core_sw vbn vdd vss cml2cmos
 xt1 c1440 c720 c720_b vdd vss tspcdiv2
 xt2 c720 c360 c360_b vdd vss tspcdiv2
 xt3 c360 fb_div fb_div_b vdd vss tspcdiv2
@@ -44,12 +44,18 @@ xt3 c360 fb_div fb_div_b vdd vss tspcdiv2
 xfbbuf fb_div fb vdd vss clkbuf
 
 * half-rate path, D3 and hout pairs widened for their offsets
-xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_en vbn vdd vss cmldiv2 scale=3
-xhout_i d3_ip d3_in hck_ip hck_in half_en vbn vdd vss cmlbuf pair=3.5
-xhout_q d3_qp d3_qn hck_qp hck_qn half_en vbn vdd vss cmlbuf pair=3.5
+xd3 iq_p iq_n d3_ip d3_in d3_qp d3_qn half_sw vbn vdd vss cmldiv2 scale=3
+xhout_i d3_ip d3_in hck_ip hck_in half_sw vbn vdd vss cmlbuf pair=3.5
+xhout_q d3_qp d3_qn hck_qp hck_qn half_sw vbn vdd vss cmlbuf pair=3.5
 
 * sequence check
 xseq ii_p ii_n iq_p iq_n seq_en seq vbn vdd vss seqflop
+
+* enable buffers, a size unit for every 26 um2 of switch gate
+* The controller's output cells are rated for 0.3 pF, against up to 2 pF of switch gate on an enable.
+xen_core core_en core_sw vdd vss enbuf size=8 $ 201 um2, 2.0 pF: qvco, int buffers, D1, D2, cml2cmos
+xen_full full_en full_sw vdd vss enbuf size=2 $ 52 um2, 0.43 pF: out buffers
+xen_half half_en half_sw vdd vss enbuf size=7 $ 177 um2, 1.8 pF: D3 at scale=3, hout buffers
 
 * estimated wire loads, 0.1 fF/um
 cw_d1_ip d1_ip vss 8f

@@ -18,6 +18,10 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
+# Each enable drives only the input of its enbuf cell in the analog top, 5.7 fF
+# from the charge over the swing at ss, 1.08 V and 125 C, in a short ngspice run.
+set_load 0.006 [get_ports {core_en full_en half_en}]
+
 # register port, from clk90 logic outside
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_input_delay -clock clk90 -max [expr 0.2 * $clk90_period] $register_inputs

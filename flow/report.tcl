@@ -25,6 +25,20 @@ set area [open $::env(FLOW_AREA) w]
 puts $area "die [lindex $die 0] [lindex $die 1] [lindex $die 2] [lindex $die 3]"
 close $area
 
+# load, slew and their limits at each enable output, slow
+set enables [open $::env(FLOW_ENABLES) w]
+foreach port {core_en full_en half_en} {
+  sta::redirect_string_begin
+  report_check_types -scenes slow -max_slew -max_capacitance -net $port -verbose -digits 4
+  set text [sta::redirect_string_end]
+  if {![regexp {\nmax slew\s+(\S+)\s*\nslew\s+(\S+)} $text -> max_slew slew]
+      || ![regexp {\nmax capacitance\s+(\S+)\s*\ncapacitance\s+(\S+)} $text -> max_load load]} {
+    error "no slew or capacitance check on $port at slow"
+  }
+  puts $enables "enable $port load $load max_load $max_load slew $slew max_slew $max_slew"
+}
+close $enables
+
 # unconstrained endpoints, missing port delays, loops
 check_setup -verbose > $::env(FLOW_CHECKS)
 

@@ -30,6 +30,7 @@ klayout -zz -rd in_gds="$results/6_final.gds" -rd report_file="$work/drc.lyrdb" 
 echo "== timing at slow and fast"
 NELQUAD_ROOT=$root FLOW_RESULTS=$results \
   FLOW_REPORT=$work/timing.rpt FLOW_AREA=$work/die.rpt FLOW_CHECKS=$work/checks.rpt \
+  FLOW_ENABLES=$work/enables.rpt \
   SLOW_LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
   FAST_LIB=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
   openroad -no_init -no_splash -threads "$cores" -exit "$root/flow/report.tcl" \

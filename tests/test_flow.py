@@ -48,6 +48,42 @@ def test_slack_empty_fails():
         flow.read_slack("")
 
 
+# enable outputs at slow
+def test_enables_known_answer():
+    enables = flow.read_enables(read("flow_enables.rpt"))
+    assert enables["core_en"] == {"load": 0.0077, "max_load": 0.3, "slew": 0.0638, "max_slew": 2.5074}
+    assert enables["half_en"]["slew"] == 0.0737
+    assert [flow.enable_violations(values) for values in enables.values()] == [0, 0, 0]
+
+
+def test_enables_over_their_limits():
+    enables = flow.read_enables(read("flow_enables_over.rpt"))
+    assert flow.enable_violations(enables["core_en"]) == 2
+    assert flow.enable_violations(enables["full_en"]) == 1
+    assert flow.enable_violations(enables["half_en"]) == 0
+
+
+def test_enables_missing_port_fails():
+    text = "\n".join(line for line in read("flow_enables.rpt").splitlines() if "half_en" not in line)
+    with pytest.raises(flow.BenchError, match="lacks half_en"):
+        flow.read_enables(text)
+
+
+def test_enables_garbled_fails():
+    with pytest.raises(flow.BenchError, match="not a number"):
+        flow.read_enables(read("flow_enables.rpt").replace("0.0638", "0.06x8"))
+    with pytest.raises(flow.BenchError, match="unexpected line"):
+        flow.read_enables(read("flow_enables.rpt").replace("max_slew 2.5074\n", "\n", 1))
+    with pytest.raises(flow.BenchError, match="positive"):
+        flow.read_enables(read("flow_enables.rpt").replace("0.0077", "-0.0077"))
+
+
+def test_enables_twice_fails():
+    text = read("flow_enables.rpt")
+    with pytest.raises(flow.BenchError, match="twice"):
+        flow.read_enables(text + text.splitlines()[0] + "\n")
+
+
 # constraint checks
 def test_checks_clean():
     flow.read_checks(read("flow_checks_clean.rpt"))

@@ -19,6 +19,10 @@ the reports and prints these figures:
 | area_um2 | die area of the routed block, power ring included |
 | cell_area_um2 | area of the standard cells without fill |
 | cells | standard cells without fill |
+| core_en_load_pf, full_en_load_pf, half_en_load_pf | capacitance on each enable output at slow, the enable buffer's input and the routed wire |
+| core_en_slew_ns, full_en_slew_ns, half_en_slew_ns | 20 to 80 % transition at each enable output at slow |
+| core_en_violations, full_en_violations, half_en_violations | slew and capacitance limits of the output's cell that the enable exceeds at slow, 0 to 2 |
+| enable_violations | the three counts above summed, held at 0 by the project's own row flow_enable_limits |
 | cpu_s | CPU seconds of the flow's processes (user and system) |
 
 The bench fails with a message when a report is missing, a line it needs cannot be read, or
@@ -35,7 +39,7 @@ The flow needs openroad, yosys and klayout on the path and nothing from HOME.
 | flow/nelquad_ctrl.sdc | clocks, port delays, derates and exceptions |
 | flow/tracks.tcl | routing tracks on the cells' grid |
 | flow/fastroute.tcl | global routing layers and their adjustment |
-| flow/report.tcl | worst slack at each corner and the die, after the flow |
+| flow/report.tcl | worst slack at each corner, the die and the enable outputs' load and slew at slow, after the flow |
 
 ## Constraints
 
@@ -50,7 +54,11 @@ window is covered too. The clock uncertainty is 0.2 ns for setup and 0.05 ns for
 
 Every cell and net delay is derated by 5 %, early by 0.95 and late by 1.05
 (set_timing_derate in the SDC), so the flow repairs and reports with the derate. The inputs are
-driven by sg13g2_buf_4 and the outputs carry 10 fF.
+driven by sg13g2_buf_4 and the outputs carry 10 fF, except core_en, full_en and half_en. Each of
+these drives only the input of an enable buffer in the analog top, 5.7 fF at slow from the charge
+over the swing in a short ngspice run (Bias and enables, Enable buffers), so they carry 6 fF. The
+flow places an sg13g2_buf_1 at every output port, and at slow the enables see 7.7 to 10.1 fF with
+the routed wire, against the 0.3 pF that the cell is rated for.
 
 | Ports | Constraint | Reason |
 |---|---|---|
@@ -106,31 +114,36 @@ density is set by its cells. The flow's LVS target does not work as installed, s
 ## Results
 
 Every figure below is from one run of `signoff sim signoff/nelquad.toml flow` with HOME set to an
-empty folder, on the RTL as it is now (routed layout, parasitics extracted by the flow, both corners
-from that one set). The worst setup path is vwin_hi into its clk90 flop at fast, where the clock
+empty folder, on the RTL and the constraints as they are now (run flow_enbuf, started at 05:12 on
+22 December 2026, routed layout, parasitics extracted by the flow, both corners from that one set).
+The bench run just before it with the former 10 fF on the enables (`python3 benches/flow.py`, run
+flow_before) read the same slack, violations, area and cells, so the lighter load moved no cell or
+path. The worst setup path is vwin_hi into its clk90 flop at fast, where the clock
 tree is quickest against the port's input delay. The worst hold path is regs.enable into the
 sequencer's state register at fast, after the flow's hold repair.
 
 | Figure | Slow | Fast | Run |
 |---|---|---|---|
-| setup slack, 5 % derate | 0.844 ns | 0.711 ns | bench flow |
-| hold slack, 5 % derate | 0.301 ns | 0.097 ns | bench flow |
-| setup at slow and hold at fast without the derate | 0.879 ns | 0.104 ns | scratch deck derate.tcl on the same run |
+| setup slack, 5 % derate | 0.844 ns | 0.711 ns | run flow_enbuf |
+| hold slack, 5 % derate | 0.301 ns | 0.097 ns | run flow_enbuf |
+| setup at slow and hold at fast without the derate | 0.879 ns | 0.104 ns | scratch deck derate.tcl on an earlier run with the same cells |
 
 | Figure | Value | Run |
 |---|---|---|
-| setup_slack_ns, hold_slack_ns | 0.711 ns, 0.097 ns | bench flow |
-| detailed routing violations | 0 (408, 111 and 63 after the first three passes) | bench flow |
-| antenna violations | 0 | bench flow |
-| KLayout DRC markers, density rules off | 0 | bench flow |
-| violations | 0 | bench flow |
-| check_setup findings | none | bench flow |
-| die area | 142,287 um2 (377.2 um square) | bench flow |
-| cell area | 32,574 um2, 28 % of the core | bench flow |
-| cells without fill | 2,014, of which 259 flops, 196 repair buffers (44 of them for hold) and 117 clock buffers and inverters | bench flow |
-| slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on the same run |
-| crossings | 4 paths from clk90 to fb2, each into a synchroniser, and 22 from fb2 to clk90 (18 Gray bits and the watchdog flag into synchronisers, the flag to locked, hold and cp_en), the least slack 6.86 ns | scratch deck cdc.tcl on the same run |
-| CPU | 467.6 s (detailed routing 255, global routing with its pin access 53, KLayout DRC 41, the rest 118), 5.3 minutes on 2 cores | bench flow |
+| setup_slack_ns, hold_slack_ns | 0.711 ns, 0.097 ns | run flow_enbuf |
+| detailed routing violations | 0 (408, 111 and 63 after the first three passes) | run flow_enbuf |
+| antenna violations | 0 | run flow_enbuf |
+| KLayout DRC markers, density rules off | 0 | run flow_enbuf |
+| violations | 0 | run flow_enbuf |
+| check_setup findings | none | run flow_enbuf |
+| die area | 142,287 um2 (377.2 um square) | run flow_enbuf |
+| cell area | 32,574 um2, 28 % of the core | run flow_enbuf |
+| cells without fill | 2,014, of which 259 flops, 196 repair buffers (44 of them for hold) and 117 clock buffers and inverters | run flow_enbuf |
+| enable outputs at slow, load and slew | 7.7 fF and 63.8 ps (core_en), 10.1 fF and 78.1 ps (full_en), 9.5 fF and 73.7 ps (half_en), against 0.3 pF and 2.51 ns | run flow_enbuf |
+| enable_violations | 0 | run flow_enbuf |
+| slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on an earlier run with the same cells |
+| crossings | 4 paths from clk90 to fb2, each into a synchroniser, and 22 from fb2 to clk90 (18 Gray bits and the watchdog flag into synchronisers, the flag to locked, hold and cp_en), the least slack 6.86 ns | scratch deck cdc.tcl on an earlier run with the same cells |
+| CPU | 171.1 s (detailed routing 98, global routing with its pin access 18, KLayout DRC and the rest 55), 1.9 minutes on 2 cores | run flow_enbuf |
 
 The synthesised netlist has 1,950 cells, and the flow's repair and clock tree add the rest. Note
 that the CPU time of the detailed router varies with the placement, and placement moves with any
@@ -143,6 +156,7 @@ rules were not checked, and the typical corner was not timed.
 
 | Failure | Cause | Fix |
 |---|---|---|
+| Every output carried 10 fF, so the slack and the limits described a block that drives 10 fF, while core_en, full_en and half_en drove up to 2 pF of switch gate (Bias and enables, Enable buffers) | the analog top had no buffer on the enables | an enable buffer on each of the three in the analog top, whose 6 fF input the flow now loads them with, and the flow reports each one's load, slew and limit violations at slow |
 | The first DRC run reported 14 markers | all of them were the deck's global density rules over the whole block (Activ, Metal1 to Metal5, their fill coverage, TopMetal1 and TopMetal2), since the block has no fill | the DRC runs with the density rules off, which the chip's fill must meet (written down above) |
 | The first run to the routed block took about 1,030 CPU seconds, 736 of them in detailed routing and about 105 in each of the two pin access runs | with the cells abutted at 45 % utilization, pin access and the first routing pass (216 CPU seconds, 517 violations, mostly Metal2 spacing and shorts) were slow | a free site beside each cell cut pin access to about 29 CPU seconds and, at 35 % utilization, the whole flow to 507 CPU seconds, and 25 % gave 461 |
 | After routing, STA found a path from the fb2 watchdog flag into the clk90 register read data (reg_rdata[0]) | STATUS.locked was the output locked, which the fb2-domain flag gates with no synchroniser | STATUS.locked is taken from the clk90 lock flag and the synchronised watchdog flag, and the logic bench still passes (failures 0, oob_flagged 1, unknown_outputs 0) |

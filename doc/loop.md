@@ -541,6 +541,7 @@ minutes, which covers the longest ten-cycle run (about 20 minutes) and the bench
 | A fit run at ff (band 9, 0.40 V) found no operating point. | Newton and gmin stepping failed on the whole clock generator at -40 C. | Every deck sets rshunt = 1e12 (1 Tohm from each node to ground). |
 | The first ss loop bench stopped with "time does not increase" after its runs had finished. | ngspice writes repeated time points at breakpoints, and wrdata prints seven significant digits, so two rows carried the same time. | `benches/simulate.py` drops a row whose time does not increase on the previous one, and still fails a file whose time runs backwards. |
 | The settling run stopped with "timestep too small" at node xmain_bias.l1, at tt with trtol 15 (58 ns) and at ff with a 500 ps maximum step (0.93 us). | Newton failed to converge until the step fell to 6.25e-22 s, below ngspice's least step of 1e-11 times the maximum step (5e-21 s at 500 ps). Why it does not converge there was not found. | The settling run keeps its 50 ps maximum step and the default trtol. |
+| The settling run stopped with "timestep too small" at node xmain_bias.l1 at 44 ns, at tt with the enable buffers in the clock generator's fits, which moved the start to 0.57999 V (loop bench at tt, 22 December 2026). Sixteen starts from 0.57990 to 0.58010 V and a rerun at 100 ps ran through (scratch decks settle/scan and settle/half). | The failure above, now at the 200 ps maximum step, on one start value. Why Newton does not converge there was still not found. | A settling run that stops on a step too small is repeated once at 100 ps, which reads the lock figures within 0.15 ps of 200 ps, and a unit test checks that no other failure is repeated. |
 | tran_vctrl_step_mv read -20.9 mV at tt with trtol=15, against -22.7 mV at trtol 7 and -23.8 mV at trtol 50, while the phase difference held to 0.04 ps. | vctrl is read at the last time point, which carries the ripple of the filter's 9 kohm and 1 pF branch. The twin's own path moves with the oscillator's numerical frequency error (its final vctrl read 0.7027, 0.7053 and 0.7137 V), and the vctrl difference follows it by up to 3.5 mV (ff). | None needed for lock, because only the sign of this figure is checked. Read it to about 4 mV, and take the phase difference for the comparison with the model. |
 | step_agree read 12.0 % at ff in the clean-clone run of 09:02 on 21 December 2026, and the transistors corrected the step about 14 % more than the model after eight cycles. | The gain at the lock point came from the quadratic through 0.40, 0.60 and 0.80 V, which read 320 MHz/V at ff (band 9, 0.614 V), while runs 25 mV either side read 365 MHz/V. The settling run's behavioural oscillator carried the same low gain (design review R20). | The gain and the lock point come from the two close runs. The loop bench at ff then read step_agree 5.9 %, with the model correcting 55.2 ps against the transistors' 54.5 ps (`signoff sim signoff/nelquad.toml loop --corner ff`, schematic, before the detector buffers were sized). |
 | A bench's looser reltol, passed to `simulate.deck` as an option, changed nothing in the core decks. | `simulate.deck` appended a bench's options to its own `.option` line, and ngspice keeps the first of two values given on one line, so reltol stayed 1e-4. | `simulate.deck` puts a bench's options on a line of their own, which overrides the defaults, and a unit test checks the line. |
