@@ -400,3 +400,51 @@ with the drawn core extracted in every bench of the loop (R22).
        allowance (the max of the vwin_offset row), read in the same run, with band_low, band_high
        and band_overlap judged there at tt, ss and ff; it prints the two levels (vctrl_low_v,
        vctrl_high_v) and refuses taps that spread over the bands. ``tests/test_tuning.py``.
+
+A review of the drawn core, the repairs and the crossed corners found that the IP did not start on
+slow parts at -40 C, that the enables' switch gates were driven by nothing that exists, and that the
+modes bench did not count the cycles that hold the changes it claims to cover (R23, R24, R27).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - R23
+     - DRIVERS_R23
+   * - R24
+     - At ss, 1.14 V, -40 C with wcs passives the modes bench, with its mode changes moved to 90
+       and 104 ns, read one fb cycle of 32 VCO cycles ending at 29.8 ns and then no fb edge for 505
+       VCO cycles. The level converter's coupling node was biased from its replica through long
+       pass devices that rectified its 0.36 V swing, so its mean crept 40 to 50 mV above the
+       threshold with a time constant of about 9 ns, and the first inverter stopped reaching vdd.
+       In the product fb2 stops and the core check raises error_seq.
+     - high
+     - The converter is coupled at DC (``cells/cml2cmos.spice``): D2's output steers a 0.3 mA tail
+       into two PMOS diodes, whose 1:1 mirrors pull the output node up and down from rail to rail.
+       It has no coupling node that can drift, clocks T1 from 0.3 Vppd at ss and -40 C against the
+       0.94 Vppd that D2 gives there, and settles with its tail current (0.14 ns at ss and -40 C).
+       The resistor bias of the sixth recorded attempt was measured too: it does not rectify, but
+       settles with 4.8 ns there. FIGURES_R24
+     - ``modes`` bench at ss and -40 C in CI, held by the own rows modes_count_min_cold,
+       modes_count_max_cold and modes_seq_cold; the loop bench at tt, ss and ff with the new fb
+       edges; ``signoff sim benches/crossed.toml modes`` at the four crossed corners (outside CI).
+   * - R27
+     - The modes bench counted fb cycles from 20 ns, but at tt the band change at 23 ns sat in the
+       uncounted cycle from 19.05 to 24.55 ns, at ss fb's first edge came at 23.75 ns, after it,
+       and core_en and the sequence check were never inside a counted cycle. A divider that gains
+       one cycle at the band change still read 32 and 32 at tt and ss.
+     - medium
+     - The bench counts the fb cycle that is open when counting starts (10.5 ns), places every
+       change between counted fb edges (the steps run from 11 to 34 ns, the run stops at 40.5 ns),
+       and exits with an error that names a step after core_en lying outside the counted cycles.
+       With the DC-coupled converter fb's first edge comes 3.6 to 6.8 ns after core_en, about 70 of
+       the converter's time constants before the first change.
+     - ``tests/test_modes.py``: the recorded tt edges of a modes run
+       (``tests/cases/modes_edges_tt.txt``) read 32 in every counted cycle, 33 with one VCO cycle
+       added across the band change and 31 with one dropped; a step outside the counted span
+       fails the bench. The ``modes`` rows at tt, ss, ff and at ss and -40 C.

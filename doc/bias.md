@@ -10,14 +10,11 @@ on and off while the others run, and what that does to vbn.
 A tail's gate is tied to vbn at all times. An NMOS switch in the tail's drain, between the tail and
 the pair that it feeds, starts and stops the block. With the enable low, the switch is open, the tail's
 drain rests at vss with no current, and the block's outputs rest at vdd. With the enable high, the
-tail takes its current at once: at core_en the supply current reaches 90 % of its step 0.19 ns
-after core_en crosses half the supply (ss, scratch run tailup_ss, made on the schematic core before
-the extraction entered the loop), so the bench's start kick, 0.5 ns after core_en, finds the tails up.
-The enables are driven straight onto the switch gates, so core_en carries about 200 um2 of gate
-(about 2 pF), half_en 135 um2 and full_en 52 um2, and each needs a buffer cell at the controller's
-output. The bench drives them through 100 ohm with 100 ps edges. When you add a CML block, tie its
-tail gate to vbn and put its enable switch in the tail's drain, sized for a drop that is small against
-the drain voltage the tail has without it.
+tail takes its current at once: at core_en the supply current reaches 90 % of its step 0.21 ns
+after the switch gates cross half the supply (ss, scratch run tails/ss). The switch gates are driven
+by the enable buffers (below). When you add a CML block, tie its tail gate to vbn, put its enable
+switch in the tail's drain, sized for a drop that is small against the drain voltage the tail has
+without it, and give the enable buffer that drives it one size unit more for every 26 um2 of gate.
 
 | Block | Enable | Tail gate on vbn (um2) | Drain switch (sg13_lv_nmos, l = 0.13 um) | Drop at ss (mV) | Tail drain at ss (V) |
 |---|---|---|---|---|---|
@@ -42,13 +39,20 @@ tail currents and swings stay as they were (core, tuning and halfrate benches be
 
 When a tail's switch closes, its channel passes from triode at zero drain voltage into saturation and
 gives about a third of its charge back to vbn, about 1 fC per um2 of gate. vbn therefore rises a little
-when blocks are switched on and falls a little when they are switched off (Results). The former enable
-switched each tail's gate from 0 V onto vbn and took about 4 fC per um2 from vbn, which pulled vbn
-down to 0.055 V at core_en (Design failures). A 9.5 pF cap_cmim plate (80 um x 80 um, in the bias cell)
-on vbn, about the tail gates' own 10 pF, halves the step that remains. cap_cmim was chosen over MOS
-gate capacitance because its value does not depend on vbn, which sits near threshold (0.49 to 0.54 V),
-and because it adds no PSP device to the runs. vbp has no decoupling of its own. It follows vbn through
-the NMOS copy and the PMOS diode, and a plate on it would only slow that.
+when blocks are switched on and falls a little when they are switched off. The former enable switched
+each tail's gate from 0 V onto vbn and took about 4 fC per um2 from vbn. A 9.5 pF cap_cmim plate
+(80 um x 80 um, in the bias cell) on vbn, about the tail gates' own 10 pF, halves the step that
+remains. cap_cmim was chosen over MOS gate capacitance because its value does not depend on vbn, which
+sits near threshold (0.49 to 0.54 V), and because it adds no PSP device to the runs. vbp has no
+decoupling of its own. It follows vbn through the NMOS copy and the PMOS diode, and a plate on it would
+only slow that.
+
+| Change | Gate switched from 0 V before (um2) | Former cells (modes bench at ss, scratch run oldcells_ss) | Now (modes bench, ss, run modes_ss) |
+|---|---|---|---|
+| core_en in full mode | 587.5 (core, int and out buffers, D1, D2, cml2cmos) | vbn falls from 0.537 to 0.055 V | vbn rises 29.6 mV, then returns over about 40 ns |
+| full to half | 275 on (D3, hout buffers), 125 off (out buffers) | vbn falls from 0.501 to 0.308 V | vbn steps +5.5 mV |
+| half to full | 125 on, 275 off | vbn falls from 0.473 to 0.348 V | vbn steps -7.4 mV |
+| seq_en on or off | 26 | vbn steps by up to 41 mV | vbn steps 1 to 3 mV |
 
 Each block has one switch per tail, and the enable inverter, pass device and pull-down of the former
 enable are gone, so the clock generator has 30 fewer PSP devices than before. cml2cmos has no enable
@@ -63,6 +67,38 @@ The bias cell starts with the extra load. With the supply stepped to its value i
 1 % of its final value after 182, 251 and 130 ns at tt, ss and ff, against the controller's bias wait
 of 64 cycles (711 ns). That run carries 900 um2 of NMOS gate on vbn in place of the tails, the plate
 and the pump (scratch deck bias_start/start_CORNER, schematic, no quadrature core in the deck).
+
+## Enable buffers
+
+The controller drives every output through an sg13g2_buf_1, which the flow places at its ports and
+which the kit's Liberty rates for 0.3 pF. The switch gates on core_en and half_en take about 2 pF,
+so each of core_en, full_en and half_en drives the switch gates through an enable buffer (enbuf) in
+nelquad_clock. Every bench that takes the enables through nelquad_clock or nelquad gets the buffers.
+The core and tuning benches hold the enables of nelquad_core at fixed levels and have none. seq_en
+(8 um2 of gate in the sequence flop) and the band bits are driven by the controller directly.
+
+An enable buffer is two inverters, so the switch gates follow the enable's polarity. The input stage
+(1 um NMOS, 2 um PMOS) is the same at every size, and the output stage has `size` units of 1 um NMOS
+and 2 um PMOS, one unit for every 26 um2 of switch gate. The input stage loads the controller with
+5.7 fF at slow (ss, 1.08 V, 125 C) and 6.0 fF at tt, from the charge drawn over the swing in a short
+ngspice run (scratch decks size/cin_slow and size/cin_tt), so the flow loads these three outputs with
+6 fF (Controller flow, Constraints).
+
+| Enable | Switch gate (um2) | Charge over swing (pF) | Size | 10 to 90 % at the switch gates, tt, ss, ff (ps) | Delay from the controller's edge, tt, ss, ff (ps) |
+|---|---|---|---|---|---|
+| core_en | 201 | 2.0 | 8 | 909, 1202, 664 | 508, 691, 369 |
+| full_en | 52 | 0.43 | 2 | 641 to 793, 907 to 1069, 480 to 569 | 376 to 431, 560 to 585, 268 to 310 |
+| half_en | 177 | 1.8 | 7 | 747 to 949, 1023 to 1225, 589 to 704 | 500 to 535, 674 to 753, 367 to 398 |
+
+The charge is the one that the former 100 ohm sources delivered to the switch gates in the modes
+bench at tt (scratch run base_tt), about 10 fF per um2 of drawn gate. The edges and delays are from
+the modes bench runs below, over every change of each enable. The edges are slower than the 100 ohm
+sources gave on the same bench (core_en 498 to 537 ps, full_en 123 to 149 ps, half_en 352 to 522 ps,
+scratch runs base_tt, base_ss and base_ff), so that the switch gates' edges couple no more into vbn
+and the tanks than before (Results). A delay of 0.7 ns is small against the controller's 11.1 ns clock. The buffers draw current
+only while an enable changes, 1.7 nA at rest at tt in full mode (scratch deck size/leak). The loop
+bench's power row reads the top's supply, buffers included, and read 27.35 mW at tt with every loop
+row met (`signoff sim signoff/nelquad.toml loop --corner tt`, run loop_tt, 888.6 CPU seconds).
 
 ## Testbench modes
 
@@ -138,6 +174,7 @@ It prints the following.
 | band_step_mhz | VCO frequency over 16 cycles before full to half, on the new band, less that before the band change |
 | f_full_mhz, f_half_mhz | VCO frequency over 16 cycles before the full-to-half change and before the half-to-full change, on the new band |
 | mode_shift_mhz | half-mode frequency less the mean of the full-mode ones before and after it |
+| core_en_edge_ps, full_en_edge_ps, half_en_edge_ps | slowest 10 to 90 % edge of each enable at its switch gates over its changes in the run, on the supply's levels |
 
 The rows modes_count_min and modes_count_max hold every fb cycle at exactly 32 VCO cycles, and
 modes_seq holds every read at 1, at tt, ss and ff. The own rows modes_count_min_cold,
