@@ -415,7 +415,29 @@ modes bench did not count the cycles that hold the changes it claims to cover (R
      - Fix
      - Covering test
    * - R23
-     - DRIVERS_R23
+     - The enables' switch gates hung straight on the controller's outputs: 201 um2 of gate on
+       core_en (2.0 pF by charge over swing at tt), 177 um2 on half_en with D3 at scale=3 (1.8 pF)
+       and 52 um2 on full_en (0.43 pF), while the routed controller drives each of them from an
+       sg13g2_buf_1, rated for 0.3 pF. The flow timed every output into 10 fF, and the modes bench
+       drove the enables through 100 ohm with 100 ps edges, which no cell of the controller gives.
+     - high
+     - An enable buffer of transistors (``cells/enbuf.spice``: a fixed input inverter and an output
+       inverter of one unit for every 26 um2 of gate) drives each enable inside the clock generator
+       (``cells/nelquad.spice``): size 8 on core_en, 7 on half_en and 2 on full_en. Its input is 5.7
+       fF at slow (charge over swing), which the flow puts on the three outputs
+       (``flow/nelquad_ctrl.sdc``). The modes bench drives each buffer's input from a ramp and a
+       series resistance standing for the buf_1, read from the kit's Liberty at each corner
+       (2.40 kohm at tt, 3.88 kohm at slow, 1.55 kohm at fast). The edges at the switch gates are
+       0.5 to 1.2 ns from 10 to 90 %, slower than the former ideal drive, so vbn and the tanks get no
+       harder kick, and the start kick waits 1.2 ns behind core_en for the tails. In the clean-clone
+       run started at 06:17 on 22 December 2026 core_en's edge read 904, 1196 and 659 ps at tt, ss
+       and ff, the flow saw 7.7 to 10.1 fF with 64 to 78 ps of slew on the enables at slow and no
+       violation, with setup and hold slack of 0.711 and 0.097 ns, and every modes row held.
+     - ``modes`` bench at tt, ss, ff and at ss and -40 C: core_en_edge_ps, full_en_edge_ps and
+       half_en_edge_ps, with every modes row through the buffers. ``flow`` bench: each enable's
+       load, slew and limits at slow, held by the own row flow_enable_limits (at most 0) beside
+       flow_setup, flow_hold and flow_violations. ``tests/test_enable_edge.py`` and
+       ``tests/test_flow.py``.
    * - R24
      - At ss, 1.14 V, -40 C with wcs passives the modes bench, with its mode changes moved to 90
        and 104 ns, read one fb cycle of 32 VCO cycles ending at 29.8 ns and then no fb edge for 505
@@ -429,7 +451,9 @@ modes bench did not count the cycles that hold the changes it claims to cover (R
        It has no coupling node that can drift, clocks T1 from 0.3 Vppd at ss and -40 C against the
        0.94 Vppd that D2 gives there, and settles with its tail current (0.14 ns at ss and -40 C).
        The resistor bias of the sixth recorded attempt was measured too: it does not rectify, but
-       settles with 4.8 ns there. FIGURES_R24
+       settles with 4.8 ns there. In the clean-clone run started at 06:17 on 22 December 2026 the
+       modes bench at ss and -40 C read 32 VCO cycles in every counted fb cycle and seq 1 after
+       every change, and the loop bench held every row at tt, ss and ff.
      - ``modes`` bench at ss and -40 C in CI, held by the own rows modes_count_min_cold,
        modes_count_max_cold and modes_seq_cold; the loop bench at tt, ss and ff with the new fb
        edges; ``signoff sim benches/crossed.toml modes`` at the four crossed corners (outside CI).

@@ -31,7 +31,7 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 
 Every figure below comes from `signoff run` on both configurations as `make test` runs it in
 `.ci/run` on a clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V,
--40 C, bcs passives); the run started at 04:31 on 22 December 2026 and ended with status 0.
+-40 C, bcs passives); the run started at 06:17 on 22 December 2026 and ended with status 0.
 `signoff/qvco.toml` read SIGNOFF PASS and `signoff/nelquad.toml` SIGNOFF OPEN, with every row met but
 the jitter row, whose bench is not built yet. The Netlist column says what each row simulated:
 "extracted core" is the quadrature core's capacitance-only extraction of the drawn layout with every
@@ -39,7 +39,7 @@ other cell from its schematic (signoff's own table calls these rows schematic, b
 have no layout), "schematic" has no quadrature core in its bench, and "model" is the real-number or
 linear model fitted from the extracted core's runs. A row with mismatch seeds gives the worst of six
 seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off. The `signoff
-run` processes took 4,475 s (nelquad) and 166 s (qvco) of user and system CPU, 4,641 s in all, within
+run` processes took 4,816 s (nelquad) and 174 s (qvco) of user and system CPU, 4,990 s in all, within
 the 12,600 that CI allows.
 
 | Row | Limit | Worst | Where | Netlist | Status |
@@ -54,18 +54,19 @@ the 12,600 that CI allows.
 | 2.88 GHz swing | at least 400 mVppd | 807 mVppd | ss | schematic | met |
 | reference spur, fb through the product's own output stage | at most -42 dBc | -62.1 dBc | ss | extracted core | met |
 | lock on transistors at tt | 1 | 1 | tt | extracted core | met |
-| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +0.4 to +1.6 ps) | tt, ss, ff | extracted core | met |
-| power at tt, buffers included | at most 45 mW (stretch 30) | 27.3 mW | tt | extracted core | met |
-| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 11.1 % | ff | extracted core and model | met |
+| lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +0.1 to +5.4 ps) | tt, ss, ff | extracted core | met |
+| power at tt, clock buffers and enable buffers included | at most 45 mW (stretch 30) | 27.5 mW | tt | extracted core | met |
+| model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 10.9 % | ff | extracted core and model | met |
 | bandwidth, KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.10 MHz, 3.76 MHz | ss, ff | model | met |
 | jitter-transfer peaking | at most 1.5 dB | 1.46 dB | ff | model | met |
 | lock from reset, band search included | at most 20 us | 16.1 us | ff | model | met |
 | window comparator trip from its tap (the project's own row, vwin_offset) | at most 5 mV | 4.22 mV | ss, seed 5 | schematic | met |
-| VCO cycles in every fb cycle through core_en, the sequence check, a band change and both mode changes (own rows modes_count_min, modes_count_max) | exactly 32 | 32 | every corner | extracted core | met |
-| sequence flop after the start, the band change and each mode change (own row modes_seq) | 1 | 1 | every corner | extracted core | met |
+| VCO cycles in every fb cycle that holds core_en's start, the sequence check, a band change and both mode changes, the enables driven through their buffers (own rows modes_count_min, modes_count_max, and _cold at ss and -40 C) | exactly 32 | 32 | tt, ss, ff and ss at -40 C | extracted core | met |
+| sequence flop after the start, the band change and each mode change (own rows modes_seq and modes_seq_cold) | 1 | 1 | tt, ss, ff and ss at -40 C | extracted core | met |
 | logic bench failures, out-of-band flag, unknown outputs after reset (Icarus) | 0, 1, 0 | 0, 1, 0 | tt | model | met |
 | controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.711 ns, 0.097 ns | fast | routed controller | met |
 | routing, antenna and DRC violations of the routed controller | 0 | 0 | | routed controller | met |
+| slew and capacitance limits at slow on core_en, full_en and half_en, each loaded by its enable buffer (own row flow_enable_limits) | 0 | 0 (7.7 to 10.1 fF, 64 to 78 ps) | slow | routed controller | met |
 | I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.60 deg (89.60 to 89.90) | tt | extracted core | met |
 | tank Q at 5.76 GHz with the wiring's resistance over Q with it shorted, codes 0000 and 1111 (own row tank_q_ratio, `signoff/qvco.toml`, tt only) | at least 0.9 | 0.931 (0.931 to 0.953) | tt | resistance extraction | met |
 | drawn core DRC errors and LVS (`signoff/qvco.toml`) | 0, match | 0, match | | layout | met |
@@ -85,40 +86,41 @@ passes the kit's DRC and LVS, and the tank bench holds its tanks' Q on a resista
 bench that holds the core, in `signoff/nelquad.toml` and in `signoff/qvco.toml`, simulates its
 capacitance-only extraction, with 129.6 to 130.5 fF of wiring a tank node, and the loop is fitted from
 the extracted core's own runs. The bands are judged at the window comparators' taps, where the loop
-can settle (design review R22).
+can settle (design review R22). The level converter behind D2 is coupled at DC, so fb runs from
+the first cycles after core_en at ss and -40 C as at every sign-off corner (design review R24), and the
+controller's core_en, full_en and half_en reach their switch gates through transistor buffers in the
+clock generator (`cells/enbuf.spice`, design review R23).
 
 ![Drawn quadrature core: each tank's devices on one row between its two TopMetal1 plates, the coupling devices at the centre, the Q half mirroring the I half](doc/layout.png)
 
-The CPU seconds of each bench in the run started at 04:31, summed over its runs as `make cpu` prints
+The CPU seconds of each bench in the run started at 06:17, summed over its runs as `make cpu` prints
 them, are as follows.
 
-| Bench | Runs | tt | ss | ff | All |
-|---|---|---|---|---|---|
-| loop | 3 | 802 | 680 | 971 | 2,453 |
-| core | 21 | 126 | 115 | 149 | 390 |
-| modes | 3 | 98 | 83 | 118 | 300 |
-| pfdcp | 3 | 90 | 86 | 92 | 269 |
-| vwin | 18 | 88 | 84 | 82 | 254 |
-| tuning | 3 | 70 | 63 | 78 | 211 |
-| flow | 1 | 183 | | | 183 |
-| model | 3 | 55 | 54 | 64 | 174 |
-| halfrate | 21 | 13 | 13 | 13 | 39 |
-| logic | 1 | 5 | | | 5 |
-| drawn, extracted core (`signoff/qvco.toml`) | 3 | 15 | 13 | 17 | 45 |
-| tank, resistance extraction (`signoff/qvco.toml`) | 1 | 7 | | | 7 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | 167 |
-| fault_override_holdoff (logic bench) | 1 | | | | 4 |
-| fault_search_compare (logic bench) | 1 | | | | 1 |
-| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | 48 |
-| fault_thin_tank (layout and tank bench at tt) | 1 | | | | 7 |
-| fault_coupling_wire (layout and LVS) | 0 | | | | |
-| total | 90 | | | | 4,557 |
+| Bench | Runs | tt | ss | ff | ss at -40 C | All |
+|---|---|---|---|---|---|---|
+| loop | 3 | 927 | 755 | 1,089 | | 2,771 |
+| core | 21 | 124 | 112 | 146 | | 382 |
+| modes | 4 | 81 | 67 | 98 | 81 | 326 |
+| pfdcp | 3 | 87 | 84 | 92 | | 263 |
+| vwin | 18 | 89 | 85 | 83 | | 257 |
+| tuning | 3 | 69 | 62 | 77 | | 208 |
+| flow | 1 | 190 | | | | 190 |
+| model | 3 | 54 | 52 | 65 | | 171 |
+| halfrate | 21 | 13 | 13 | 13 | | 38 |
+| logic | 1 | 5 | | | | 5 |
+| drawn, extracted core (`signoff/qvco.toml`) | 3 | 15 | 14 | 18 | | 46 |
+| tank, resistance extraction (`signoff/qvco.toml`) | 1 | 8 | | | | 8 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | | 173 |
+| fault_override_holdoff (logic bench) | 1 | | | | | 4 |
+| fault_search_compare (logic bench) | 1 | | | | | 1 |
+| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | | 49 |
+| fault_thin_tank (layout and tank bench at tt) | 1 | | | | | 8 |
+| fault_coupling_wire (layout and LVS) | 0 | | | | | |
+| total | 91 | | | | | 4,900 |
 
-The whole `signoff run` processes took 4,641 s of user and system CPU. The benches took 8 % more
-than in the run started at 02:59 on the schematic core with its four estimated wire loads (4,220 s),
-with the extracted core's 451 wiring capacitors, but that is within the machine's own spread. In the
-clean-clone run started at 23:47 on 21 December 2026 the nelquad process took 11,303 s on benches that read the same
-figures as the run started at 02:59, so the machine's speed can move the total by almost three times
+The whole `signoff run` processes took 4,990 s of user and system CPU. In the clean-clone run
+started at 23:47 on 21 December 2026 the nelquad process took 11,303 s on benches that read the same
+figures as the run started at 02:59 the next day in 4,135 s, so the machine's speed can move the total by almost three times
 (`doc/loop.md`, Runs at once), and a run on a slow or loaded machine can still come near the limit.
 The ten-cycle runs and the modes bench use ngspice's KLU solver, which took 10 to 12 % off them on the
 same points (`doc/loop.md`, Levers for the CPU budget). The benches hold ngspice to one run a core
@@ -175,8 +177,8 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
-| modes | bias, clock generator with its serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt, an override), full to half and half to full |
-| flow | none (RTL) | setup_slack_ns, hold_slack_ns, violations, area_um2, cells | the controller through the kit's OpenROAD flow, timed at slow and fast with a 5 % derate, KLayout DRC (`doc/flow.md`) |
+| modes | bias, clock generator with its enable buffers and serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, core_en_edge_ps, full_en_edge_ps, half_en_edge_ps, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, the enable buffers driven with the controller's buf_1 drive from the kit's Liberty, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt, an override), full to half and half to full, every change inside a counted fb cycle; tt, ss, ff and ss at -40 C |
+| flow | none (RTL) | setup_slack_ns, hold_slack_ns, violations, area_um2, cells, each enable's load_pf and slew_ns, enable_violations | the controller through the kit's OpenROAD flow, timed at slow and fast with a 5 % derate, each enable output loaded by its buffer's input, KLayout DRC (`doc/flow.md`) |
 | drawn | qvco (extracted from the layout), its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |
 | tank | qvco (resistance extraction of the layout) and its coils | q_ratio, q_rc_..., q_shorted_..., r_max_i_ohm, r_max_q_ohm | AC at 5.76 GHz from each coil port with the core off, codes 0000 and 1111, with the wiring's resistance and with it shorted, tt only, in `signoff/qvco.toml` |
 
