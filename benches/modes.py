@@ -56,8 +56,8 @@ CHANGES = ("band change",) + MODE_CHANGES
 # reaches 90 % of its step 0.92 ns after the controller's edge at ss.
 KICK_AFTER = 1.2e-9
 # The count starts with the fb cycle open at this time after core_en. fb's first edge comes at most
-# one fb cycle after the level converter's first edge, 3.6 to 6.8 ns after core_en at tt, ss, ff and
-# ss at -40 C, so an edge has always come before the count starts.
+# one fb cycle after the level converter's first edge, up to 7.5 ns after core_en at tt, ss, ff and
+# ss at -40 C with the enable buffers, so an edge has always come before the count starts.
 COUNT_AFTER = 9.5e-9
 # Time constant of the level converter's tail after its enable (0.14 ns at ss, 1.14 V, -40 C,
 # doc/cml.md). The bench runs full mode for at least five of them before its first change.

@@ -35,7 +35,7 @@ width. The out and int buffers take the default, so the tanks see the same load 
 buffers take pair=3.5 (56/0.13 um, 28 fingers), because their offset against D3's output edges is a
 large part of the half-rate I/Q error at ss (see I/Q error of D3 below). They load only D3, and the
 wider pair also raises the half-rate swing into a serload from 536 to 807 mVppd at ss (halfrate
-bench, clean-clone run of `.ci/run` started at 04:31 on 22 December 2026).
+bench, clean-clone run of `.ci/run` started at 06:17 on 22 December 2026).
 
 ## cmldiv2
 
@@ -54,7 +54,7 @@ scale latches in parallel at the same current density and the same speed. D1 and
 takes scale=3, because its offsets set the half-rate I/Q error (see I/Q error of D3 below). D3 then
 draws three times the current of D1 while the half-rate path is on, and its 36 um clock pair loads the
 int Q buffer more than D1 loads int I. The core bench's seeds hold with that imbalance, 88.36 to 91.54
-deg on the extracted core in the clean-clone run started at 04:31 (I/Q error of D3).
+deg on the extracted core in the clean-clone run started at 06:17 (I/Q error of D3).
 
 When you simulate the divider, start it from an initial condition on one output (for example
 `.ic v(d1ip)={vdd-0.2}`). The circuit is exactly symmetric, so the operating point is the balanced
@@ -211,7 +211,7 @@ seqph_<corner>, schematic).
 
 The core bench runs the quadrature core from its drawn layout's extraction with its four tank buffers,
 a serload on each out buffer, D1, D3 and two sequence flops (one with clock and data swapped), started
-with Q ahead of I. The table is from the core bench in the clean-clone run started at 04:31 on
+with Q ahead of I. The table is from the core bench in the clean-clone run started at 06:17 on
 22 December 2026 (`signoff sim signoff/nelquad.toml core` at tt, ss and ff, bands 0 and 15, six
 mismatch seeds a corner), with I's lead over Q and the swing read at the out buffers into their
 serloads.
@@ -224,7 +224,7 @@ serloads.
 
 iq_lead holds with 1.36 deg to spare (ss, seed 1) and out_swing with 197 mV (ss, band 15). The sequence
 flop read 1 in the product order and 0 with clock and data swapped in all 42 band runs. The bench took
-126, 115 and 149 CPU seconds at tt, ss and ff for its seven runs a corner.
+124, 112 and 146 CPU seconds at tt, ss and ff for its seven runs a corner.
 
 ## Half-rate bench
 
@@ -253,7 +253,7 @@ The stop time stays at 8 ns. In the 400-step run the lead reads 86.605, 86.591, 
 
 ### CPU time
 
-In the clean-clone run started at 04:31 the bench took 13 CPU seconds a corner, 39 s for its 21 runs,
+In the clean-clone run started at 06:17 the bench took 13 CPU seconds a corner, 38 s for its 21 runs,
 at 1.8 to 1.9 s a run.
 
 ### I/Q error of D3 (half_iq)
@@ -268,7 +268,7 @@ read 88.64 deg at that seed against 88.62 deg for the former cells, so the cells
 the lead.
 
 The table gives the present design, D3 at scale=3 and the hout buffers at pair=3.5, from the halfrate
-bench in the clean-clone run started at 04:31 on 22 December 2026.
+bench in the clean-clone run started at 06:17 on 22 December 2026.
 
 | Corner | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Nominal swing (mVppd) | Lowest swing (mVppd) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -395,7 +395,7 @@ alone, because the half-rate row still missed with it.
 Together with a wider cmlbuf pair it reaches 1.21 deg, still 92.43 deg at ss, seed 3, and the int pairs
 then load each tank by about 7 fF a side more for every 4 um (scratch deck cin/n.cir with D1 as the
 load: 29.1, 36.5 and 43.9 fF a side at 16, 20 and 24 um, tt), which the low end's bandwidth margin
-(4.9 % at ss in the clean-clone run started at 04:31) cannot carry.
+(4.9 % at ss in the clean-clone run started at 06:17) cannot carry.
 
 Attempt 3 left half_iq open. For six seeds a corner to hold with margin, the spread at ss had to fall
 towards 1 deg.
@@ -439,9 +439,9 @@ at seed 18, not more.
 
 The 36 um clock pair loads int Q more than D1 loads int I. On the extracted core the core bench holds
 iq_lead at 88.36 to 91.54 deg over every corner and seed (Behind the quadrature core), and the modes
-bench holds modes_count_min, modes_count_max and modes_seq at every corner with its half-rate outputs
-at 400 mVppd 0.68 to 0.82 ns after the change to half mode (Bias and enables, Results), both in the
-clean-clone run started at 04:31.
+bench holds modes_count_min, modes_count_max and modes_seq at every corner and at ss and -40 C, with
+its half-rate outputs at 400 mVppd 1.43 to 1.59 ns after the change to half mode, behind the enable
+buffers (Bias and enables, Results), both in the clean-clone run started at 06:17.
 
 While the half-rate path is on, D3 draws 3 mA more than at scale=2 by its nominal tails. The full-rate
 mode, in which the loop bench takes the power row, keeps D3 and the hout buffers off.

@@ -133,12 +133,14 @@ parts as timed and as measured in the lock-time sweep (model, `make logic-sweep`
 | each long trial, 192 more cycles | 192 | 2.13 |
 | pump takeover to lock (four windows of 73 cycles and the loop's settling), measured | | 3.2 to 4.3 |
 
-In the sweep the pump takes over 9.27 to 9.73 us after reset with one long trial and 11.36 to
-11.89 us with two. Every target of the sweep went long at least once. Three long trials, which need
-three trials to read exactly 64, give the worst search. The model bench meets it at 5.62 GHz at tt
-and at ff, where the pump takes over at 14.1 us and lock follows at 18.26 us. A tie that settles
-outside vwin adds about 1.16 us before its band step, which would give about 19.4 us. No target of the
-sweep or of the model bench needed such a step.
+In the sweep the pump takes over 9.27 to 9.73 us after reset with one long trial and 11.36 to 11.89
+us with two. Every target of the sweep went long at least once. Three long trials, which need three
+trials to read exactly 64, give the worst search. The model bench met it at 5.62 GHz at tt and at ff
+in a run made on the schematic core before the extraction entered the loop, where the pump took over
+at 14.1 us and lock followed at 18.26 us. A tie that settles outside vwin adds about 1.16 us before
+its band step, which would give about 19.4 us. No target of the sweep or of the model bench needed
+such a step. In the clean-clone run started at 06:17 on 22 December 2026 the model bench's slowest
+target locked in 16.07 us (5.62 GHz at ff).
 
 ## Errors
 

@@ -28,8 +28,8 @@ at the sign-off corners.
 `make drift` runs the drift bench (`benches/drift.py`) at tt, ss and ff through the same configuration.
 It takes about 95 CPU seconds in all, so it stays outside CI.
 
-The loop bench is not run at the crossed corners, because it took 680 to 971 CPU seconds a corner in the
-clean-clone run of `.ci/run` started at 04:31 on 22 December 2026. The logic bench bears on no corner.
+The loop bench is not run at the crossed corners, because it took 755 to 1,089 CPU seconds a corner in
+the clean-clone run of `.ci/run` started at 06:17 on 22 December 2026. The logic bench bears on no corner.
 The modes bench keeps its lock points by corner name and temperature, so `benches/crossed.toml` hands it
 one for each crossed corner: the band nearest 5.76 GHz at 0.6 V, with vctrl on a straight line between
 that band's two tuning runs at that corner (ss_cold band 4 at 0.598 V, ff_hot band 9 at 0.549 V, ss_bcs
@@ -48,7 +48,7 @@ the comparators' taps. Since then the core carries its drawn wiring (129.6 to 13
 its fixed tank capacitor and smaller bank bits were redrawn, and the tuning bench reads every band at
 the taps, so a new `make crossed` would read other band ends, overlaps, gains and bandwidths. At the
 sign-off corners the extraction took the lowest KVCO on the pickable bands at tt from 235 to 218 MHz/V
-(model bench, clean-clone run started at 04:31). The runs were made by these calls, each with
+(model bench, clean-clone run started at 06:17). The runs were made by these calls, each with
 `NQ_JOBS=1`:
 
 - `signoff sim benches/crossed.toml tuning halfrate core vwin pfdcp model --corner ss_cold,ff_hot,ss_bcs,ff_wcs --samples 2 -j 3`
@@ -132,30 +132,29 @@ The figures with it, all on the extracted core, are as follows.
 |---|---|
 | `signoff sim benches/crossed.toml modes --corner ss_cold` (lock point band 4 at 0.598 V) | fb's first edge at 4.6 ns, 5 counted fb cycles of 32 VCO cycles from 10.16 to 38.17 ns, seq 1 at all four reads, 70 CPU seconds |
 | the same deck with the mode changes at 90 and 104 ns, the other steps as at the failure, stop at 118 ns (scratch run long_ss_cold) | fb from 4.61 to 116.81 ns, every one of the 18 cycles from the one open at 20 ns at 32 VCO cycles, 194 CPU seconds |
-| `signoff sim signoff/nelquad.toml modes --corner ss --at temp=-40` (band 3 at 0.4316 V) | 5 counted fb cycles of 32 from 10.16 to 38.07 ns, seq 1, 72 CPU seconds |
+| the modes bench at ss and -40 C in the clean-clone run started at 06:17, with the enable buffers (`signoff sim signoff/nelquad.toml modes --corner ss --at temp=-40`, band 3 at 0.4316 V) | 6 counted fb cycles of 32 from 4.96 to 38.43 ns, seq 1, 81 CPU seconds |
 | `signoff sim benches/crossed.toml modes --corner CORNER` at ff_hot, ss_bcs and ff_wcs, one after the other | 32 VCO cycles in every counted fb cycle and seq 1 at each, 69, 61 and 74 CPU seconds |
 
-A change of the converter moves the loop bench's fb edges, so the loop bench was run again at tt, ss
-and ff (`signoff sim signoff/nelquad.toml loop --corner CORNER`, each in its own run folder). Every
-loop row holds.
+A change of the converter moves the loop bench's fb edges. The loop bench in the clean-clone run
+started at 06:17 on 22 December 2026, which also holds the enable buffers, meets every loop row.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock, band and lock point (V) | 1, 6, 0.5801 | 1, 3, 0.4619 | 1, 9, 0.6566 |
+| lock, band and lock point (V) | 1, 6, 0.5800 | 1, 3, 0.4618 | 1, 9, 0.6562 |
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
-| twin, static phase error (ps) | +5.4 | +3.5 | +0.2 |
-| twin, largest departure of the gap before the step (fC) | 2.21 | 1.45 | 3.12 |
+| twin, static phase error (ps) | +5.4 | +3.5 | +0.1 |
+| twin, largest departure of the gap before the step (fC) | 2.21 | 1.45 | 3.08 |
 | power, twin run (mW) | 27.51 | 21.05 | 35.44 |
-| step_agree_pct | 3.0 | 5.1 | 10.9 |
-| CPU of the bench (s) | 806 | 670 | 1,006 |
+| step_agree_pct | 3.02 | 5.12 | 10.94 |
+| CPU of the bench (s) | 927 | 755 | 1,089 |
 
 The static phase error rose from +0.4 to +1.6 ps over the corners in the clean-clone run started at
-04:31 on 22 December 2026 to +0.2 to +5.4 ps, well inside the 50 ps of the lock row, and was not traced.
-The power at tt rose by 0.2 mW with the converter's output mirrors. At ff the twin's gap departs by
-3.12 fC before the step, against 3.49 fC before (twin_start_ff in the open items). The pump and model
-benches hold their rows at tt (`signoff sim signoff/nelquad.toml pfdcp --corner tt`: spur -63.44 dBc,
-91 CPU seconds; `... model --corner tt`: bandwidth 2.13 MHz, peaking 1.22 dB, lock in 15.87 us, 56 CPU
-seconds). Neither of them simulates the converter, because their fits run the core alone.
+04:31 on 22 December 2026, on the AC-coupled converter, to +0.1 to +5.4 ps, well inside the 50 ps of
+the lock row, and was not traced. The power at tt rose by 0.2 mW with the converter's output mirrors.
+At ff the twin's gap departs by 3.08 fC before the step, against 3.49 fC before (twin_start_ff in the
+open items). The pump and model benches hold their rows at every corner in the same run (at tt, spur
+-63.44 dBc, bandwidth 2.127 MHz, peaking 1.224 dB and lock in 15.87 us). Neither of them simulates the
+converter, because their fits run the core alone.
 
 ### Bandwidth and peaking
 
@@ -165,7 +164,7 @@ fell to 180 MHz/V at ss_cold, and Icp R reached 1.65 V at ff_wcs against 1.28 V 
 The peaking at ss_bcs came from a low KVCO with the bcs filter's lower R and C (8.23 kohm, 49.9 pF),
 which both lower the damping. Both stand in `signoff/pending` (crossed_bandwidth, crossed_peaking). On
 the drawn core the bandwidth at the sign-off corners spans 2.097 to 3.763 MHz (model bench, clean-clone
-run started at 04:31), a spread of 1.79 to 1, but the crossed corners were not run on it. A flatter
+run started at 06:17), a spread of 1.79 to 1, but the crossed corners were not run on it. A flatter
 varactor curve or a pump current that follows the corner (the TRIM register's icp_trim has no analog
 trim yet) would serve both, and neither was tried.
 
@@ -202,9 +201,9 @@ the loop bandwidth the loop takes it up as well, and above it a supply ripple mo
 frequency at about 240 MHz/V at tt.
 
 On the drawn core those lock points no longer sit at 5.76 GHz at tt and ss. In the tuning bench of the
-clean-clone run started at 04:31, band 7 at tt reaches at most 5.7506 GHz and band 5 at ss at most
-5.7180 GHz inside the window, where the loop bench locks band 6 at 0.5808 V, band 3 at 0.4624 V and
-band 9 at 0.6572 V. A new `make drift` would run tt and ss off the lock frequency until the drift bench
+clean-clone run started at 06:17, band 7 at tt reaches at most 5.7506 GHz and band 5 at ss at most
+5.7180 GHz inside the window, where the loop bench settles on band 6 at 0.5806 V, band 3 at 0.4627 V and
+band 9 at 0.6568 V. A new `make drift` would run tt and ss off the lock frequency until the drift bench
 takes the extracted core's lock points.
 
 ## Design failures
@@ -217,5 +216,5 @@ takes the extracted core's lock points.
 | Peaking 1.60 dB at ss_bcs | Low KVCO with the bcs filter's lower R and C | Not mended, listed as crossed_peaking |
 | The modes bench has no lock point at a crossed corner and stops there (found in its code before the runs) | Its lock points are kept by corner name | `benches/crossed.toml` runs it with a lock point for each crossed corner from its tuning runs |
 | The first crossed call ran tuning, pfdcp and model on mismatch seeds too | signoff runs every bench of a call on every seed it is given | `make crossed` runs the benches with seeded rows in a call of their own |
-| On the drawn core the drift bench's lock points at tt and ss (band 7 at 0.6670 V, band 5 at 0.7093 V) give at most 5.7506 and 5.7180 GHz (tuning bench, clean-clone run started at 04:31), and the crossed modes bench's lock points come from schematic tuning runs | Both were taken on the schematic core, and the drawn core's wiring, fixed capacitor and bank bits moved every band | `benches/drift.py` takes the loop bench's lock points on the extracted core (band 6 at 0.5801 V, band 3 at 0.4618 V, band 9 at 0.6566 V, clean-clone run started at 04:31); `make drift` was not run again. The crossed modes lock points are not mended: they need the tuning runs of the next `make crossed` |
+| On the drawn core the drift bench's lock points at tt and ss (band 7 at 0.6670 V, band 5 at 0.7093 V) give at most 5.7506 and 5.7180 GHz (tuning bench, clean-clone run started at 06:17), and the crossed modes bench's lock points come from schematic tuning runs | Both were taken on the schematic core, and the drawn core's wiring, fixed capacitor and bank bits moved every band | `benches/drift.py` takes the loop bench's lock points on the extracted core (band 6 at 0.5801 V, band 3 at 0.4618 V, band 9 at 0.6566 V, clean-clone run started at 04:31); `make drift` was not run again. The crossed modes lock points are not mended: they need the tuning runs of the next `make crossed` |
 | The drift bench's header copy joined the .temp and .param lines | The pattern's trailing `\s*` took the newline with it | Patterns match spaces and tabs only; the unit test that caught it stays |

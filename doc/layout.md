@@ -127,7 +127,7 @@ card on the varactor fingers only, and compares the tank's Q at 5.76 GHz from ea
 wiring's resistance against Q with it shorted.
 
 Each tank node carries 129.6 to 130.5 fF of wiring capacitance in the benches' netlist (the
-clean-clone run of `.ci/run` started at 04:31 on 22 December 2026), of which 19.9 fF couples to the
+clean-clone run of `.ci/run` started at 06:17 on 22 December 2026), of which 19.9 fF couples to the
 other node of its tank, 48.7 to 51.6 fF to vss, 21.2 to 21.7 fF to
 its own series node (mostly the pair's interleaved drain and source fingers), 4.9 to 5.8 fF to the
 series node of the coupling device that it gates, and 7.6 to 8.2 fF to vctrl. The I and Q tank
@@ -142,7 +142,7 @@ keeps the quadrature only if every capacitance of the extraction equals its rota
 The mirror image of the I half is the Q half, but the rotation also takes a p node to an n node,
 and the two sides of a row are not alike, so the links, stubs and fingers above balance them by
 load rather than by shape. The largest remaining spreads over the four rotated counterparts in
-`qvco_extracted.spice` of the clean-clone run started at 04:31 on 22 December 2026 are:
+`qvco_extracted.spice` of the clean-clone run started at 06:17 on 22 December 2026 are:
 
 | Capacitance (for ip, then qp, in, qn) | Values (fF) | Spread (fF) |
 |---|---|---|
@@ -165,7 +165,7 @@ a third as much. Balancing the crossings did not move it measurably.
 
 ## Results
 
-The figures are from the clean-clone run of `.ci/run` started at 04:31 on 22 December 2026 on the
+The figures are from the clean-clone run of `.ci/run` started at 06:17 on 22 December 2026 on the
 layout committed with this note (extracted core, no mismatch). `signoff run signoff/qvco.toml` read
 SIGNOFF PASS, and `signoff run signoff/nelquad.toml` simulated the same extraction in all of its
 benches that hold the core. drawn_iq comes from the drawn bench, and the band ends from the tuning
@@ -179,7 +179,7 @@ their 5 mV allowance (design review R22).
 | lowest band frequency, band 15 at the window's low end (GHz) | 5.309 | 5.172 | 5.455 |
 | highest band frequency, band 0 at the window's high end (GHz) | 6.141 | 6.022 | 6.241 |
 | worst overlap of adjacent bands (% of a step) | 58.9 | 43.6 | 76.8 |
-| drawn bench cpu_s | 14.6 | 13.1 | 17.1 |
+| drawn bench cpu_s | 14.9 | 13.7 | 17.9 |
 
 The tank bench runs at tt only, on the resistance extraction:
 
@@ -191,7 +191,7 @@ The tank bench runs at tt only, on the resistance extraction:
 | Q, 1111 | 7.44 | 7.99 | 0.931 |
 
 tank_q_ratio reads 0.931 against its limit of 0.9, the largest resistance from a coil port to a
-plate or drain is 6.30 ohm, and the tank bench takes 7.3 CPU seconds. The whole qvco run took 166
+plate or drain is 6.30 ohm, and the tank bench takes 7.7 CPU seconds. The whole qvco run took 174
 CPU seconds, faults included.
 
 | Check | Result |

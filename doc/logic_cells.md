@@ -9,7 +9,7 @@ resistor-set bias and cmim capacitors, so its figures also follow the passive co
 Every figure below is from a schematic transient run with trap integration and one ngspice thread.
 Each figure names the scratch deck or bench that produced it. The cells' own decks hold no quadrature
 core, so the core's extraction does not enter them. The figures of the vwin, loop and model benches
-are from the clean-clone run of `.ci/run` started at 04:31 on 22 December 2026, in which every bench
+are from the clean-clone run of `.ci/run` started at 06:17 on 22 December 2026, in which every bench
 that holds the quadrature core simulated its drawn layout's extraction. Corners are tt (1.2 V, 27 C),
 ss (1.14 V, 105 C) and ff (1.26 V, -40 C).
 
@@ -77,7 +77,7 @@ the two delay inverters.
 |---|---|---|---|---|
 | Reset delay, later flop output to `rst` | 269 ps | 374 ps | 194 ps | diag_lock2.py, pump run folder (schematic) |
 | Reset pulse (up and dn width at lock) | 281 to 284 ps | 394 to 396 ps | 208 to 213 ps | diag_lock2.py, pump run folder (schematic) |
-| Reset pulse, both inputs on one reference through their buffers, pump as load | 273 ps | 381 ps | 203 ps | model bench, clean-clone run started at 04:31 |
+| Reset pulse, both inputs on one reference through their buffers, pump as load | 273 ps | 381 ps | 203 ps | model bench, clean-clone run started at 06:17 |
 | up minus dn at zero error, matched input edges | -0.1 ps | -0.1 ps | 0.0 ps | pfd_ph_*_+0_5556.cir (schematic) |
 | up minus dn at zero error, fb with 50 ps edges | -14 ps | -14 ps | -14 ps | pfd_ph_*_+0_5556.cir (schematic) |
 | Complement skew at vdd/2, upb against up and dnb against dn | -31 to -5 ps | -43 to -6 ps | -20 to -5 ps | openq.py, pump run folder (schematic) |
@@ -129,7 +129,7 @@ directly.
 | reference at the pad node, rise | 60 | 60 | 60 |
 | delay, fb_div to fb | 115 | 162 | 83 |
 | delay, reference pad node to ref_buf | 115 | 154 | 91 |
-| largest rise of ref_buf and fb in the ten-cycle twin run (loop bench, clean-clone run started at 04:31, extracted core) | 45.6, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
+| largest rise of ref_buf and fb in the ten-cycle twin run (loop bench, clean-clone run started at 06:17, extracted core) | 45.5, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
 
 The two delays differ because the first stage sees a 100 ps reference edge against T3's 27 to 46 ps.
 That difference only moves the output clock against the reference pad, and the detector never sees
@@ -168,8 +168,10 @@ driving the pfd, T4 and 10 fF, and "buffered" the present one (schematic).
 
 The direct charge matches the steady gap that the twin runs carried before the buffers (6.64, 9.55
 and 4.89 fC in the clean-clone run started at 09:02 on 21 December 2026, schematic core) within 1.1 fC.
-The buffered charge lies within 0.23 fC of the steady gap of the loop bench in the clean-clone run
-started at 04:31 (-0.21, -0.20 and -0.08 fC, extracted core).
+The buffered charge lies within 0.06 fC of the steady gap of the loop bench at ss and ff in the
+clean-clone run started at 06:17 (-0.87, -0.46 and -0.03 fC at tt, ss and ff, extracted core), and
+0.53 fC away at tt. The loop bench in that run holds the DC-coupled level converter, and on the former
+converter its gap at tt was -0.21 fC (clean-clone run started at 04:31).
 
 ## vwin
 
@@ -232,7 +234,7 @@ above vlo, `hi_trip_rising_minus_vhi_mv` positive when hi sets above vhi. `trip_
 of the four distances, the figure the row vwin_offset holds to its max of 5 mV, which the model bench
 reads as its allowance. The measurement code has unit tests with known answers (tests/test_vwin.py).
 
-The table is from the vwin bench in the clean-clone run started at 04:31 on 22 December 2026
+The table is from the vwin bench in the clean-clone run started at 06:17 on 22 December 2026
 (`signoff sim signoff/nelquad.toml vwin` at tt, ss and ff, six mismatch seeds a corner, trtol 20). The
 seeds are the same draws at each corner.
 
@@ -246,7 +248,7 @@ seeds are the same draws at each corner.
 | Net charge left on vctrl a cycle, over a ramp up and down | +0.002 fC | +0.002 fC | +0.002 fC |
 | Supply current of the cell | 97 to 98 uA | 76 to 77 uA | 125 to 126 uA |
 | Slowest output edge after ref falls | 0.68 ns | 0.86 ns | 0.45 ns |
-| CPU seconds, six runs | 88 | 84 | 82 |
+| CPU seconds, six runs | 89 | 85 | 83 |
 
 Two figures come from runs that were not repeated, made on 21 December 2026 before the extraction
 entered the loop (schematic). The nominal parts (`--samples 0`, run G_n, trtol 10) trip at +0.72,
@@ -264,7 +266,7 @@ the pfd, pump, bias, window comparators and logic together.
 
 The load rises above mid window because the low side's pmos followers run out of headroom under vdd
 there (their current sources leave saturation), which only happens where the low comparator's answer
-is not in doubt. In the clean-clone run started at 04:31 the model bench read the whole vctrl load,
+is not in doubt. In the clean-clone run started at 06:17 the model bench read the whole vctrl load,
 with the cell clocked from a held ref, as 0.823, 0.792 and 0.859 pF at tt, ss and ff (band 7 at 0.600,
 0.570 and 0.630 V, extracted core). With the 5 mV allowance it met bandwidth_low (2.097 MHz at ss),
 bandwidth_high (3.763 MHz at ff) and peaking (1.458 dB at ff) in that run (Loop model, Results).
@@ -276,7 +278,7 @@ moved by one decision (0.3 mV), and the hysteresis, net charge and kickback move
 0.00002 fC and 0.011 mV. The slowest output edge reads up to 0.07 ns earlier, because its crossing is
 read between coarser points.
 
-The bench's 18 runs took 254 CPU seconds in the clean-clone run started at 04:31. The high side sets
+The bench's 18 runs took 257 CPU seconds in the clean-clone run started at 06:17. The high side sets
 the largest trips (its nmos followers, 1.6 mV a pair at one sigma, which only the vctrl load limits,
 and up to 1.1 mV of hysteresis at ss).
 
@@ -298,7 +300,7 @@ and up to 1.1 mV of hysteresis at ss).
 | vwin | A second stage on both sides, with the first stages at half current and 160 kohm, raised the hysteresis of both sides to about 2.3 mV; with the first stages as before, the high side's hysteresis rose to 1.4 mV at ss and seed 4 tripped beyond -4.6 mV falling. | The slower first-stage outputs, and on the high side a second stage at 0.42 V of common mode with 0.21 V outputs. | The high side keeps one stage. |
 | vwin bench | With vctrl fed by a current into 1 pF, the 0.3 V move between the taps ended 16 mV short at tt, so hi never tripped; counting the comparators' 40 fF in the current still left some seeds' ramps starting past their tap. | The comparators' load, 30 to 75 fF and not constant, took its share of the charge, and the low side's followers slew at 2.5 uA into 0.5 pF after a move up. | vctrl is fed through 20 kohm from a source that leads the ramp by its lag, and the high tap comes first, so the move goes down. |
 | vwin bench | One seed (tt, seed 4) stopped with a time step too small where the move begins, at trtol 20. | Numerical, at the source's slope change. | trtol 10 and 4 ns source edges; trtol 10, a 100 ps step and gear each ran the seed with the same trips to 0.01 mV. |
-| vwin bench | A run took 158 CPU seconds with the whole bias cell and a 50 ps step, against about 14 s planned for 21 runs in 300 s. | The cell's PSP devices at about 57 time points a reference cycle over some 230 cycles. | The ladder and tap capacitors alone, a 200 ps step, trtol 10 and ramps of +-6 mV: 45 to 53 s a run, 1,020 s for 21 runs. With trtol 20 and the six seeds a corner that signoff runs, the bench took 254 s for its 18 runs in the clean-clone run started at 04:31. |
+| vwin bench | A run took 158 CPU seconds with the whole bias cell and a 50 ps step, against about 14 s planned for 21 runs in 300 s. | The cell's PSP devices at about 57 time points a reference cycle over some 230 cycles. | The ladder and tap capacitors alone, a 200 ps step, trtol 10 and ramps of +-6 mV: 45 to 53 s a run, 1,020 s for 21 runs. With trtol 20 and the six seeds a corner that signoff runs, the bench took 257 s for its 18 runs in the clean-clone run started at 06:17. |
 | vwin | `hi` stayed low with vctrl 10 mV above vhi at tt. | The NAND latch loaded the StrongARM outputs directly, and its input capacitance depended on the state it held, so the comparator favoured its previous decision. | Two equal inverters were placed between each comparator and its latch, so the comparator sees the same load whatever the latch holds. |
 | vwin | The kickback reached +1.86 mV at ff with vctrl at 0.4 V. | The PMOS input pair was 2 um wide. | The pair was reduced to 1 um. |
 | vwin | The kickback at the reset edge reached -0.93 mV at ff. | The high comparator was clocked one inverter later than the low one, so their opposite kicks did not overlap. | The low comparator is clocked through an always-on transmission gate that matches the inverter delay, which brought the worst peak to 0.97 mV at the evaluation edge. |

@@ -70,48 +70,57 @@ anchor. That offset, and any drift from the time step, is common to both runs.
 
 ## Results
 
-The figures below are the loop bench's in the clean-clone run of `.ci/run` started at 04:31 on
-22 December 2026, in full mode, with the extracted quadrature core (the real-number model for the step
-comparison). That run read SIGNOFF OPEN for `signoff/nelquad.toml`, with every row met but jitter.
+The figures below are the loop bench's in the clean-clone run of `.ci/run` started at 06:17 on
+22 December 2026 (commit dd0540a), in full mode, with the extracted quadrature core, the DC-coupled
+level converter and the enable buffers (the real-number model for the step comparison). That run read
+SIGNOFF OPEN for `signoff/nelquad.toml`, with every row met but jitter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock | 1 | 1 | 1 |
 | band step at 0.60 V, bands 7 and 8 (MHz) | 46.2 | 50.1 | 40.5 |
-| lock band, lock point from the close runs (V) | 6, 0.5801 | 3, 0.4618 | 9, 0.6566 |
-| gain at the lock point from the close runs, and from the wide fit (MHz/V) | 331, 297 | 334, 351 | 307, 282 |
+| lock band, lock point from the close runs (V) | 6, 0.5800 | 3, 0.4618 | 9, 0.6562 |
+| gain at the lock point from the close runs, and from the wide fit (MHz/V) | 332, 297 | 334, 351 | 308, 282 |
 | window taps of the bias cell (V) | 0.440, 0.760 | 0.418, 0.722 | 0.462, 0.798 |
 | vctrl load beside the filter at the lock point (pF) | 0.832 | 0.869 | 0.850 |
 | reference edge to ref_buf (ps) | 115.6 | 154.4 | 90.9 |
-| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 5.81, 1.34 | 9.22, 6.55 | -0.65, 1.06 |
-| settling run, vctrl at the end (V) | 0.5808 | 0.4624 | 0.6572 |
+| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 5.81, 1.36 | 9.56, 7.59 | -0.64, 1.05 |
+| settling run, vctrl at the end (V) | 0.5806 | 0.4627 | 0.6568 |
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
-| correction of the 100 ps step after nine cycles, transistors and model (ps) | 43.4, 42.4 | 37.7, 36.7 | 43.0, 45.5 |
-| step_agree_pct | 3.01 | 2.65 | 11.09 |
-| vctrl, step run less twin, at the end (mV) | -23.9 | -14.2 | -26.1 |
-| twin drift (ps a cycle) | +1.29 | +2.64 | +0.19 |
-| twin, steady charge gap (fC a cycle) and static phase error (ps) | -0.21, +1.3 | -0.20, +1.6 | -0.08, +0.4 |
-| twin, largest departure of the gap before the step (fC) | 0.84 | 0.41 | 3.49 |
-| twin, 20 to 80 % rise of ref_buf and fb at the detector (ps) | 45.6, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
-| power, twin run (mW) | 27.35 | 20.91 | 35.25 |
-| CPU, whole bench (s) | 802 | 680 | 971 |
+| correction of the 100 ps step after nine cycles, transistors and model (ps) | 43.7, 42.4 | 38.6, 36.7 | 43.2, 45.6 |
+| step_agree_pct | 3.02 | 5.12 | 10.94 |
+| vctrl, step run less twin, at the end (mV) | -24.0 | -14.6 | -26.1 |
+| twin drift (ps a cycle) | +1.10 | +2.92 | +0.14 |
+| twin, steady charge gap (fC a cycle) and static phase error (ps) | -0.87, +5.4 | -0.46, +3.5 | -0.03, +0.1 |
+| twin, largest departure of the gap before the step (fC) | 2.21 | 1.45 | 3.08 |
+| twin, 20 to 80 % rise of ref_buf and fb at the detector (ps) | 45.5, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
+| power, twin run (mW) | 27.51 | 21.05 | 35.44 |
+| CPU, whole bench (s) | 927 | 755 | 1,089 |
 
 The lock band is the one nearest 5.76 GHz at 0.60 V, found from the band step. At ss that puts the
 lock point 44 mV above the window's low tap, where the controller's band search need not end (design
 review W4). The bench does not pick its band by the window yet, which stays open as loop_band_pick in
 `signoff/pending`. The settling run at ss is the least settled of the three, with a spread of
-6.55 ps against the 10 ps that lock allows.
+7.59 ps against the 10 ps that lock allows.
 
 The modes bench (`benches/modes.py`) holds each corner's lock band and the settling run's final vctrl
-from this table. While the core runs it changes band 6 to 9 at tt, an override that turns every bank
-bit over, band 3 to 4 at ss (three bits) and band 9 to 8 at ff (one bit).
+from the clean-clone run started at 04:31 on 22 December 2026 (0.5808, 0.4624 and 0.6572 V), which the
+run above read again within 0.4 mV. While the core runs it changes band 6 to 9 at tt, an override that
+turns every bank bit over, band 3 to 4 at ss (three bits) and band 9 to 8 at ff (one bit).
 
-At ff the model corrects the step 2.0 to 2.7 ps ahead of the transistors from the third cycle on, which
-gives step_agree 11.09 % against at most 20 %. The gap was not traced. At tt and ss the two agree
-within 1.1 ps in every cycle.
+The static phase error reads +5.4, +3.5 and +0.1 ps at tt, ss and ff, against +1.3, +1.6 and +0.4 ps
+in the clean-clone run started at 04:31 on the AC-coupled level converter, well inside the 50 ps of
+the lock row. The rise follows the converter's change and was not traced (Crossed corners, The level
+converter at ss_cold). The power at tt rose from 27.35 to 27.51 mW with the converter's output
+mirrors.
 
-At ff the twin's charge gap departs by 3.49 fC on the anchor edge, the detector's first event, against
-the 3 fC that marks a settled pump, and by about 2.1 fC on the next edge, the last before the step. The
+At ff the model corrects the step 2.0 to 2.6 ps ahead of the transistors from the third cycle on, which
+gives step_agree 10.94 % against at most 20 %. The gap was not traced. At tt the two agree within
+1.4 ps in every cycle. At ss the transistors correct faster from the sixth cycle on, up to 2.0 ps in
+the last, which gives 5.12 %.
+
+At ff the twin's charge gap departs by 3.08 fC on the anchor edge, the detector's first event, against
+the 3 fC that marks a settled pump, and by about 1.8 fC on the next edge, the last before the step. The
 bench prints the pump as not settled there. `lock` does not read this figure, and the edge before the
 step is within the 3 fC. With the pump held off from the operating point, the filter's charge climbs
 the same way in the first 12 ns (5.5 fC from 6 to 11 ns against 5.1 fC with the pump on, scratch deck
@@ -131,7 +140,7 @@ follows (the CI run at tt):
 
 ```
 # tran_step: started
-# tran_step: ended after 279 s (267 s of CPU)
+# tran_step: ended after 350 s (325 s of CPU)
 ```
 
 In the progress file the `#` gives way to the time of day, the bench and the corner, as in
@@ -141,45 +150,49 @@ In the progress file the `#` gives way to the time of day, the bench and the cor
 
 The settling run and the two ten-cycle runs take most of a loop bench, and the three run side by
 side. Nearly all of a time point's CPU goes into evaluating the kit's OSDI device models, so a run
-costs its number of time points. In the CI run a point took about 9 to 10 ms of CPU in a ten-cycle
+costs its number of time points. In the CI run a point took about 10 to 11 ms of CPU in a ten-cycle
 run, with every block on transistors, and about 4 ms in the settling run, whose oscillator and
 dividers are behavioural.
 
-The runs of the loop bench in the clean-clone run started at 04:31 on 22 December 2026 took the
+The runs of the loop bench in the clean-clone run started at 06:17 on 22 December 2026 took the
 following points and CPU seconds.
 
 | Run | tt: points, CPU (s) | ss: points, CPU (s) | ff: points, CPU (s) |
 |---|---|---|---|
 | band estimate, two runs of the core alone | 2,610 each, 7 and 7 | 2,609 each, 7 and 7 | 2,612 each, 7 and 7 |
-| wide fits, three runs of the core alone | 2,608 to 2,614, 7 each | 2,607 to 2,611, 7 each | 2,609 to 2,620, 7 each |
-| close runs, two runs of the clock generator | 3,474 each, 19 and 19 | 3,474 each, 17 and 17 | 3,475 each, 20 and 19 |
-| anchor run | 4,644, 30 | 4,644, 32 | 4,645, 37 |
-| block runs, and the vctrl load | 4.5 s, and 1 s | 4.0 s, and 2 s | 4.4 s, and 1 s |
-| settling run | 41,571, 163 | 40,001, 156 | 43,626, 172 |
-| ten-cycle step run | 30,081, 267 | 21,716, 209 | 38,716, 346 |
-| ten-cycle twin run | 30,476, 264 | 21,852, 209 | 38,336, 336 |
-| whole bench | 802 | 680 | 971 |
+| wide fits, three runs of the core alone | 2,608 to 2,614, 7 each | 2,607 to 2,611, 6 to 7 | 2,609 to 2,620, 7 each |
+| close runs, two runs of the clock generator | 3,474 each, 18 and 18 | 3,474 each, 17 and 15 | 3,475 each, 18 and 18 |
+| anchor run | 4,644, 32 | 4,644, 38 | 4,645, 35 |
+| block runs, and the vctrl load | 4.5 s, and 1 s | 4.1 s, and 1 s | 4.5 s, and 1 s |
+| settling run | 41,606, 166 | 40,000, 160 | 43,569, 175 |
+| ten-cycle step run | 30,081, 325 | 21,685, 239 | 38,718, 415 |
+| ten-cycle twin run | 30,453, 329 | 21,852, 248 | 38,340, 389 |
+| whole bench | 927 | 755 | 1,089 |
 
 The CPU seconds of every bench in the same run, summed over its runs as `make cpu` prints them, are
 as follows.
 
-| Bench | Runs | tt | ss | ff | All |
-|---|---|---|---|---|---|
-| loop | 3 | 802 | 680 | 971 | 2,453 |
-| core | 21 | 126 | 115 | 149 | 390 |
-| modes | 3 | 98 | 83 | 118 | 300 |
-| pfdcp | 3 | 90 | 86 | 92 | 269 |
-| vwin | 18 | 88 | 84 | 82 | 254 |
-| tuning | 3 | 70 | 63 | 78 | 211 |
-| flow | 1 | 183 | | | 183 |
-| model | 3 | 55 | 54 | 64 | 174 |
-| halfrate | 21 | 13 | 13 | 13 | 39 |
-| logic | 1 | 5 | | | 5 |
-| total | 77 | 1,531 | 1,177 | 1,569 | 4,277 |
+| Bench | Runs | tt | ss | ff | ss at -40 C | All |
+|---|---|---|---|---|---|---|
+| loop | 3 | 927 | 755 | 1,089 | | 2,771 |
+| core | 21 | 124 | 112 | 146 | | 382 |
+| modes | 4 | 81 | 67 | 98 | 81 | 326 |
+| pfdcp | 3 | 87 | 84 | 92 | | 263 |
+| vwin | 18 | 89 | 85 | 83 | | 257 |
+| tuning | 3 | 69 | 62 | 77 | | 208 |
+| flow | 1 | 190 | | | | 190 |
+| model | 3 | 54 | 52 | 65 | | 171 |
+| halfrate | 21 | 13 | 13 | 13 | | 38 |
+| logic | 1 | 5 | | | | 5 |
+| total | 78 | 1,639 | 1,229 | 1,662 | 81 | 4,610 |
 
-The faults took 172 s more (fault_pump_mirror 167 s, fault_override_holdoff 4 s and
-fault_search_compare 1 s). The nelquad process took 4,456 s of user and 19 s of system CPU and the
-qvco process 161 and 5 s, 4,641 s in all against the 12,600 that CI allows.
+The faults took 178 s more (fault_pump_mirror 173 s, fault_override_holdoff 4 s and
+fault_search_compare 1 s). The nelquad process took 4,795 s of user and 21 s of system CPU and the
+qvco process 169 and 5 s, 4,991 s in all against the 12,600 that CI allows. The clean-clone run started
+at 04:31 took 4,641 s. Most of the rise is in the loop bench's ten-cycle runs, which took 14 to 25 %
+more CPU on nearly the same points, while its settling run took 2 % more. The ten-cycle runs hold the
+clock generator, which now carries the DC-coupled converter and the enable buffers, but the machine's
+own spread is of the same size (Runs at once). The modes bench gained its run at ss and -40 C.
 
 ### Levers for the CPU budget
 
@@ -223,7 +236,7 @@ core). A budget figure from one run therefore carries that spread.
 
 A bench's `minutes` in `signoff/nelquad.toml` include its wait for a slot. The model, modes, halfrate
 and vwin benches have 30 minutes, which covers the longest ten-cycle run (about 20 minutes on a slow
-machine, and 6 minutes at ff in the CI run above) and the bench's own runs.
+machine, and 7 minutes at ff in the CI run above) and the bench's own runs.
 
 ## Design failures
 
@@ -237,7 +250,7 @@ machine, and 6 minutes at ff in the CI run above) and the bench's own runs.
 | The level converter gave no edges for the first 2.4 ns. | The CML dividers were tipped by 0.3 V to break their symmetry, which charged the converter's coupling capacitor far from its running point. | The tip is 50 mV. |
 | A fit run at ff (band 9, 0.40 V) found no operating point. | Newton and gmin stepping failed on the whole clock generator at -40 C. | Every deck sets rshunt = 1e12 (1 Tohm from each node to ground). |
 | The first ss loop bench stopped with "time does not increase" after its runs had finished. | ngspice writes repeated time points at breakpoints, and wrdata prints seven significant digits, so two rows carried the same time. | `benches/simulate.py` drops a row whose time does not increase on the previous one, and still fails a file whose time runs backwards. |
-| The settling run stopped with "timestep too small" at node xmain_bias.l1, at tt with trtol 15 (58 ns) and at ff with a 500 ps maximum step (0.93 us). | Newton failed to converge until the step fell to 6.25e-22 s, below ngspice's least step of 1e-11 times the maximum step (5e-21 s at 500 ps). Why it does not converge there was not found. | The settling run keeps its 50 ps maximum step and the default trtol. |
+| The settling run stopped with "timestep too small" at node xmain_bias.l1, at tt with trtol 15 (58 ns) and at ff with a 500 ps maximum step (0.93 us). | Newton failed to converge until the step fell to 6.25e-22 s, below ngspice's least step of 1e-11 times the maximum step (5e-21 s at 500 ps). Why it does not converge there was not found. | The settling run keeps the default trtol, and its maximum step went no further than 200 ps. |
 | The settling run stopped with "timestep too small" at node xmain_bias.l1 at 44 ns, at tt with the enable buffers in the clock generator's fits, which moved the start to 0.57999 V (loop bench at tt, 22 December 2026). Sixteen starts from 0.57990 to 0.58010 V and a rerun at 100 ps ran through (scratch decks settle/scan and settle/half). | The failure above, now at the 200 ps maximum step, on one start value. Why Newton does not converge there was still not found. | A settling run that stops on a step too small is repeated once at 100 ps, which reads the lock figures within 0.15 ps of 200 ps, and a unit test checks that no other failure is repeated. |
 | tran_vctrl_step_mv read -20.9 mV at tt with trtol=15, against -22.7 mV at trtol 7 and -23.8 mV at trtol 50, while the phase difference held to 0.04 ps. | vctrl is read at the last time point, which carries the ripple of the filter's 9 kohm and 1 pF branch. The twin's own path moves with the oscillator's numerical frequency error (its final vctrl read 0.7027, 0.7053 and 0.7137 V), and the vctrl difference follows it by up to 3.5 mV (ff). | None needed for lock, because only the sign of this figure is checked. Read it to about 4 mV, and take the phase difference for the comparison with the model. |
 | step_agree read 12.0 % at ff in the clean-clone run of 09:02 on 21 December 2026, and the transistors corrected the step about 14 % more than the model after eight cycles. | The gain at the lock point came from the quadratic through 0.40, 0.60 and 0.80 V, which read 320 MHz/V at ff (band 9, 0.614 V), while runs 25 mV either side read 365 MHz/V. The settling run's behavioural oscillator carried the same low gain (design review R20). | The gain and the lock point come from the two close runs. The loop bench at ff then read step_agree 5.9 %, with the model correcting 55.2 ps against the transistors' 54.5 ps (`signoff sim signoff/nelquad.toml loop --corner ff`, schematic, before the detector buffers were sized). |

@@ -33,7 +33,7 @@ values at those of 0.60 V. vctrl also carries the varactors' channel capacitance
 the tanks, which the coils hold at vdd at loop frequencies), the pump's output switches and the
 comparator inputs. At tt this load is 0.823 pF on band 7 at mid window (0.600 V) in the model bench
 and 0.832 pF at the loop bench's lock point (band 6, 0.580 V), so C2 in the loop is 1.84 pF, not the
-filter's 1.0 pF (clean-clone run started at 04:31 on 22 December 2026). The load is a small-signal
+filter's 1.0 pF (clean-clone run started at 06:17 on 22 December 2026). The load is a small-signal
 value at the operating point, with the core not oscillating.
 
 ### Mode shift
@@ -47,13 +47,13 @@ period error and the unsettled amplitude at 3.5 ns fall out of the difference. T
 stages that the tank buffers drive (D1, D3 and the sequence flop) but not D2, the level converter, the
 TSPC dividers or the half-rate output buffers, which load D1 and D3 rather than the tanks. The model
 adds the shift as one constant on every band and level, and the logic bench's mode cases use it. The
-bench prints it as `mode_shift_mhz`, which gates nothing. The extra run took 3.3 to 4.2 CPU seconds a
-corner in the clean-clone run started at 04:31 on 22 December 2026.
+bench prints it as `mode_shift_mhz`, which gates nothing. The extra run took 3.2 to 4.3 CPU seconds a
+corner in the clean-clone run started at 06:17 on 22 December 2026.
 
 In that run the model bench read +19.21, +18.34 and +19.94 MHz at tt, ss and ff. The modes bench,
-which runs the whole top, read +22.26 MHz on band 9 at 0.581 V (tt), +21.59 MHz on band 4 at 0.462 V
-(ss) and +19.74 MHz on band 8 at 0.657 V (ff). The shift that the model takes as one constant
-therefore moves by up to 3.3 MHz between decks, bands and levels, a small share of a band step.
+which runs the whole top, read +22.38 MHz on band 9 at 0.581 V (tt), +23.33 MHz on band 4 at 0.462 V
+(ss) and +20.42 MHz on band 8 at 0.657 V (ff). The shift that the model takes as one constant
+therefore moves by up to 5.0 MHz between decks, bands and levels, a small share of a band step.
 
 ### Oscillator
 
@@ -89,7 +89,7 @@ g_b4, g_b7 and g_b10, 4.5 ns each, made on the schematic core before the extract
 With G taken from band 7 and one anchor at 0.45 V, band 4 is predicted within 2.7 MHz and band 10
 within 1.1 MHz. The gain over each 0.1 V step is predicted within 8 % on band 4 (403 against 376 MHz/V
 over 0.45 to 0.55 V is the worst) and 4 % on band 10. The extracted core's wiring adds mostly fixed
-capacitance to each tank, which the form takes into a_band. In the clean-clone run started at 04:31 on
+capacitance to each tank, which the form takes into a_band. In the clean-clone run started at 06:17 on
 22 December 2026 the cubic of band 7 stays within 1.11, 0.36 and 0.27 MHz of its runs at tt, ss and ff.
 
 #### Why fixed levels and not a vctrl ramp
@@ -169,7 +169,7 @@ time. The bench fails when any of these runs raises error or does not lock.
 
 The loop bench writes a fit file of its own in its run folder from the lock band's curve (its three fit
 runs), the band step of its band estimate and the same block runs as above. These add about 6 CPU
-seconds to a bench of 680 to 971 s (clean-clone run started at 04:31 on 22 December 2026). It then runs
+seconds to a bench of 755 to 1,089 s (clean-clone run started at 06:17 on 22 December 2026). It then runs
 `tb/step_run.sv` on the lock band and the lock point, with and without the 100 ps step, for twelve
 reference cycles. Both the transistors' and the model's responses are taken as the stepped run less its
 twin from the first cycle that carries the step, so that a preset off frequency drifts out.
@@ -177,18 +177,18 @@ step_agree_pct is the largest gap between the two over the last four cycles, eac
 transistors' own correction in that cycle (the step less the error). The measure fails when the
 transistors do not correct the step.
 
-The loop bench at tt in the clean-clone run started at 04:31 on 22 December 2026 (full mode,
-extracted quadrature core) gives the following, in ps, with step_agree_pct = 3.01 %.
+The loop bench at tt in the clean-clone run started at 06:17 on 22 December 2026 (full mode,
+extracted quadrature core) gives the following, in ps, with step_agree_pct = 3.02 %.
 
 | Cycle after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors | -100.0 | -98.2 | -94.5 | -89.5 | -83.6 | -77.1 | -70.3 | -63.4 | -56.6 |
-| model | -100.0 | -97.6 | -93.6 | -88.5 | -82.6 | -76.4 | -70.1 | -63.8 | -57.6 |
+| transistors | -100.0 | -98.2 | -94.4 | -89.4 | -83.4 | -76.8 | -70.0 | -63.1 | -56.3 |
+| model | -100.0 | -97.6 | -93.6 | -88.5 | -82.6 | -76.4 | -70.1 | -63.7 | -57.6 |
 
-The same run reads lock = 1, a correction of 43.4 ps (42.4 ps for the model), a twin drift of
-+1.29 ps a cycle and 27.35 mW, and took 802 CPU seconds (settling run 163 s, ten-cycle runs 267 and
-264 s). Its block runs took 4.5 s, the vctrl load 1 s and each model run less than 0.01 s. At ss
-step_agree_pct reads 2.65 % and at ff 11.09 % (Closed loop, Results).
+The same run reads lock = 1, a correction of 43.7 ps (42.4 ps for the model), a twin drift of
++1.10 ps a cycle and 27.51 mW, and took 927 CPU seconds (settling run 166 s, ten-cycle runs 325 and
+329 s). Its block runs took 4.5 s, the vctrl load 1 s and each model run less than 0.01 s. At ss
+step_agree_pct reads 5.12 % and at ff 10.94 % (Closed loop, Results).
 
 The unit tests keep an earlier record of the loop bench at tt, whose lock band was 7 at 0.6900 V
 (`signoff sim signoff/nelquad.toml loop --corner tt`, made on the schematic core before the
@@ -207,7 +207,7 @@ judged against the sampled real-number model.
 
 ## Results
 
-The figures below are the model bench's in the clean-clone run of `.ci/run` started at 04:31 on
+The figures below are the model bench's in the clean-clone run of `.ci/run` started at 06:17 on
 22 December 2026: block runs on transistors with the extracted quadrature core, the linear model for
 bandwidth and peaking, and the real-number model with the controller's RTL for lock. The window is
 the bias cell's taps widened by the comparators' 5 mV allowance, the gain is the slope of the spline
@@ -228,7 +228,7 @@ through the reference runs, and C2 holds the vctrl load.
 | window_overlap_pct (window narrowed by 5 mV at each end) | 75.6 | 60.0 | 99.3 |
 | mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +19.21 | +18.34 | +19.94 |
 | lock_us (worst target) | 15.87 (5.69 GHz) | 15.68 (5.76 GHz) | 16.08 (5.62 GHz) |
-| cpu_s, of which the lock runs | 55, 5.7 | 54, 5.5 | 64, 5.7 |
+| cpu_s, of which the lock runs | 54, 6.0 | 52, 5.3 | 65, 5.8 |
 
 The low end sets bw_mhz at every corner. The extracted core carries about 130 fF of wiring on each
 tank node, which the varactors do not tune, so the gain on the pickable bands is lower than on the
@@ -243,16 +243,16 @@ controller's waits and the search, so the pump current does not move it.
 The fault `fault_pump_mirror` (`tests/faults/pump_mirror.patch`) doubles the widths and fingers of the
 pump's up source and down sink (XM27 and XM29 in `cells/cp.spice`) and leaves their cascodes alone. It
 reruns this bench at every corner and must fail bandwidth_high. In the clean-clone run started at
-04:31 on 22 December 2026 it read bw_mhz 6.82, 5.93 and 7.25 MHz and icp_r_v 2.61, 2.23 and 3.00 V
+06:17 on 22 December 2026 it read bw_mhz 6.82, 5.93 and 7.25 MHz and icp_r_v 2.61, 2.23 and 3.00 V
 at tt, ss and ff, so the row fails at every corner and the faults group passes. Icp does not quite
 double, because the unchanged cascodes leave the doubled sources closer to triode.
 
 ## CPU time
 
-In the clean-clone run started at 04:31 on 22 December 2026 the bench took 55, 54 and 64 CPU seconds
-at tt, ss and ff, and its fault 167 s over the three corners, 341 s together. Of a corner's seconds
-the 12 or 13 oscillator runs take about 3 to 4 s each, the block runs 4.0 to 4.5 s (about 3 s of that
-the reset run), the vctrl load about 1 s and the six lock runs 5.5 to 5.7 s. At ss band 9, one of the
+In the clean-clone run started at 06:17 on 22 December 2026 the bench took 54, 52 and 65 CPU seconds
+at tt, ss and ff, and its fault 173 s over the three corners, 344 s together. Of a corner's seconds
+the 12 or 13 oscillator runs take about 3 to 4 s each, the block runs 3.9 to 4.4 s (about 3 s of that
+the reset run), the vctrl load about 1 s and the six lock runs 5.3 to 6.0 s. At ss band 9, one of the
 first anchors, falls outside the final set of bands. CPU seconds of the same deck vary by up to about
 40 % between runs an hour apart on this machine (Closed loop, Runs at once).
 

@@ -66,7 +66,7 @@ bands 0 to 15 span 6.28 to 5.29 GHz at 0.60 V, and band 7 reaches 5.76 GHz at 0.
 316 MHz/V. Its mode shift is the 20.17 MHz that the model bench measured at tt (`signoff sim
 signoff/nelquad.toml model --corner tt`, made on the schematic core before the extraction entered the
 loop), because the plan gives none. On the extracted core the model bench reads +19.21 MHz at tt
-(clean-clone run started at 04:31 on 22 December 2026). tests/cases/fit_garbled.txt is the same file
+(clean-clone run started at 06:17 on 22 December 2026). tests/cases/fit_garbled.txt is the same file
 with a unit after the C2 value. tests/cases/fit_ss.txt is the fit file of the model bench at ss on
 21 December 2026, made on the schematic core, copied unchanged under a first line that names its run,
 and the logic bench's relock cases read it.

@@ -9,7 +9,7 @@ operating range).
 
 The bias cell, the pump and the filter have no layout and are simulated from their schematics. The
 figures of the pump bench, the model bench and the loop bench are from the clean-clone run of `.ci/run`
-started at 04:31 on 22 December 2026, in which every bench that holds the quadrature core simulated its
+started at 06:17 on 22 December 2026, in which every bench that holds the quadrature core simulated its
 drawn layout's extraction, unless a table names an earlier run. The other figures come from scratch
 decks (ngspice 45, kit models, no mismatch seeds), named with each table. Those of the bias cell, pump
 and filter hold no quadrature core, and the few that do say so. The corners are tt (1.2 V, 27 C), ss
@@ -20,7 +20,7 @@ and filter hold no quadrature core, and the few that do say so. The corners are 
 A 30-unit rppd ladder (w=1u l=5u units, 40 kohm, 30 uA) gives vlo at 11/30, vhold at 13/30 and vhi at
 19/30 of vdd, and each tap has a 0.6 pF cmim decoupling capacitor against comparator kickback. The
 window vlo to vhi is 0.44 to 0.76 V at tt, 0.418 to 0.722 V at ss and 0.462 to 0.798 V at ff, and
-vhold lies a quarter into it, as the model bench read them in the clean-clone run started at 04:31.
+vhold lies a quarter into it, as the model bench read them in the clean-clone run started at 06:17.
 The first ladder had 15 units with the taps at 5/15, 6/15 and 10/15 (0.40, 0.48 and 0.80 V at tt). A
 second 15-unit divider (w=1u l=20u units) gives the set point at 7/15 of vdd. It is kept apart from
 the tap ladder because the hold switch loads vhold while C1 charges, and a shared ladder would pass
@@ -45,7 +45,7 @@ its threshold, and then releases it.
 | vlo, vhold, vhi (V) (scratch deck bias_dc, operating point) | 0.440, 0.520, 0.760 | 0.418, 0.494, 0.722 | 0.462, 0.546, 0.798 |
 | cell supply current (uA) | 300 | 251 | 359 |
 
-The modes bench's operating point in the clean-clone run started at 04:31 reads the same vbn (0.5156,
+The modes bench's operating point in the clean-clone run started at 06:17 reads the same vbn (0.5156,
 0.5371 and 0.4919 V) and vbp (0.4846, 0.4194 and 0.5666 V). The reference current follows 7/15 vdd over
 the set resistor, so it moves by -16 % at ss and +18 % at ff. The vbp copy adds a further -3 % at ss and
 +3 % at ff, because its drain (vbp) sits up to 0.12 V away from the vbn diode's drain voltage.
@@ -158,13 +158,13 @@ open and the error held at zero, the first pump's net charge was 0.9 fC (tt), 0.
 The loop settles where the net pump charge per cycle is zero. In the IP both detector inputs come
 through clkbuf with like edges, and the ten-cycle twin run of the loop bench reads the static phase
 error at each corner's own pump current (Closed loop, Results). The table is from the loop bench in
-the clean-clone run started at 04:31, on the extracted core.
+the clean-clone run started at 06:17, on the extracted core.
 
 | Figure (ten-cycle twin run) | tt | ss | ff |
 |---|---|---|---|
-| lock band, settled vctrl (V) | 6, 0.5808 | 3, 0.4624 | 9, 0.6572 |
-| static phase error (ps) | +1.3 | +1.6 | +0.4 |
-| steady charge gap (fC a cycle) | -0.21 | -0.20 | -0.08 |
+| lock band, settled vctrl (V) | 6, 0.5806 | 3, 0.4627 | 9, 0.6568 |
+| static phase error (ps) | +5.4 | +3.5 | +0.1 |
+| steady charge gap (fC a cycle) | -0.87 | -0.46 | -0.03 |
 | rise of ref_buf and fb at the detector, 20 to 80 % (ps) | 46, 46 | 62, 63 | 34, 34 |
 
 The first pump drew 424 uA at tt with both currents on the dump node, which is Icp plus 226 uA. The
@@ -179,14 +179,14 @@ discharges through R and the ladder's output resistance at vhold (about 7 kohm),
 search that starts right after a lost lock should allow for this settling. The 30-unit ladder's
 resistance at vhold is 2 % above the first ladder's, but the hold run was not repeated with it. The
 model bench's hold deck reads a time constant of 1134, 1444 and 891 ns at tt, ss and ff with the
-30-unit ladder (clean-clone run started at 04:31).
+30-unit ladder (clean-clone run started at 06:17).
 
 ## Loop filter (cells/lf.spice)
 
 R is two rppd pieces in series (w=2u l=34.55u each), 9.00 kohm at tt. C1 is four cap_cmim plates of
 96 x 96 um (36,900 um2, 55.4 pF at tt). C2 is one cap_cmim of 25.8 x 25.8 um (1.0 pF). 30 fF of wire is
 placed on the node joining the plates. The model bench measures them at each corner (clean-clone run
-started at 04:31).
+started at 06:17).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -225,8 +225,8 @@ settle it.
 
 The bench fits the core alone at 100 steps a cycle over 4.5 ns, not the whole clock generator as the
 loop bench does, because it needs only the gain and the lock point. In the clean-clone run started at
-04:31 both benches picked the same band at every corner, with lock points within 3 mV of each other
-and gains within 1 MHz/V.
+06:17 both benches picked the same band at every corner, with lock points within 3 mV of each other
+and gains within 2 MHz/V.
 
 The run length and step were checked on the schematic core before the extraction entered the loop.
 In a 0.8 us locked run at ss (run base_pfdcp_ss), windows ending at 0.4, 0.5, 0.6 and 0.7 us gave
@@ -237,7 +237,7 @@ small against the 20 dB between the spur and its limit.
 
 ### Results
 
-The table is from the pump bench in the clean-clone run started at 04:31 on 22 December 2026
+The table is from the pump bench in the clean-clone run started at 06:17 on 22 December 2026
 (`signoff sim signoff/nelquad.toml pfdcp` at tt, ss and ff, extracted quadrature core in the fits).
 
 | Figure | tt | ss | ff |
@@ -248,11 +248,11 @@ The table is from the pump bench in the clean-clone run started at 04:31 on 22 D
 | icp_up_ua, icp_down_ua | 162.07, 160.72 | 132.21, 130.84 | 201.29, 199.49 |
 | icp_r_v (V) | 1.4525 | 1.3207 | 1.6099 |
 | icp_mismatch_pct | 0.83 | 1.04 | 0.90 |
-| cpu_s | 90 | 86 | 92 |
+| cpu_s | 87 | 84 | 92 |
 
 The spur stays at least 20 dB inside its limit of -42 dBc at every corner. The pump currents do not
-depend on the core, since the pump runs hold vctrl with a source. The locked run took 30 to 33 CPU
-seconds of each corner's 86 to 92 s, and the seven fit runs about 7 s each.
+depend on the core, since the pump runs hold vctrl with a source. The locked run took 29 to 34 CPU
+seconds of each corner's 84 to 92 s, and the seven fit runs about 7 s each.
 
 ## Loop gain over the operating range
 
@@ -262,7 +262,7 @@ highest local oscillator gain (KVCO) inside the vctrl window, on every band that
 
 - KVCO peaks near the middle of the window, where both varactor slices move, and falls toward both
   ends. The model bench's runs of band 7 at tt at 0.350, 0.475, 0.600, 0.725 and 0.850 V step by 262,
-  326, 280 and 221 MHz/V (clean-clone run started at 04:31). The peak moves down at ss and up at ff.
+  326, 280 and 221 MHz/V (clean-clone run started at 06:17). The peak moves down at ss and up at ff.
 - KVCO grows roughly as the cube of the frequency, so the bands for 5.90 GHz run about 16 % above
   those for 5.62 GHz.
 - Icp R follows vdd and a further -4 % at ss and +6 % at ff (see Targets not met).
@@ -270,7 +270,7 @@ highest local oscillator gain (KVCO) inside the vctrl window, on every band that
 The model bench takes the local KVCO from its oscillator fit on the bands that the search can pick,
 over the window widened by the comparators' 5 mV allowance (Loop model, Oscillator), and judges the
 third-order loop with the corner's R, C1, C2, vctrl load and icp_r_v at the lowest and the highest.
-The table is from the model bench in the clean-clone run started at 04:31, on the extracted core.
+The table is from the model bench in the clean-clone run started at 06:17, on the extracted core.
 
 | Corner | Window with the allowance (V) | Pickable bands | KVCO, lowest and highest (MHz/V) | Bandwidth at each (MHz) | Peaking (dB) |
 |---|---|---|---|---|---|
@@ -304,7 +304,7 @@ the present loop on the extracted core.
 | 9. Window 11/30 to 19/30 of vdd, 169 uA (27 output fingers), vctrl load included, model bench | 2.34 to 3.89, 2.09 to 3.67, 2.24 to 4.31 | 1.38 | met, with 4.5 % to spare at the low end (ss) and 4.3 % at the high end (ff) |
 | 9, with the comparators' 5 mV allowance and the drain-switched enables, model bench | 2.36 to 4.33, 2.19 to 3.89, 2.36 to 4.48 | 1.34 | met, with 0.5 % to spare at the high end (ff) |
 | 10. 163 uA (26 output fingers, taken), model bench | 2.27 to 4.16, 2.11 to 3.73, 2.28 to 4.30 | 1.37 | met, with 5.4 % to spare at the low end (ss) and 4.4 % at the high end (ff) |
-| 10 on the extracted core, model bench in the clean-clone run started at 04:31 | 2.13 to 3.70, 2.10 to 3.42, 2.14 to 3.76 | 1.46 | met, with 4.9 % to spare at the low end (ss) and 16 % at the high end (ff) |
+| 10 on the extracted core, model bench in the clean-clone run started at 06:17 | 2.13 to 3.70, 2.10 to 3.42, 2.14 to 3.76 | 1.46 | met, with 4.9 % to spare at the low end (ss) and 16 % at the high end (ff) |
 
 With the core's tails raised from 30 to 36 units, the top of the window at ss fell to about 230 MHz/V
 (237 MHz/V at 0.722 V on band 7 in a ramp run), below the 270 MHz/V of the scratch estimate, so
@@ -321,7 +321,7 @@ pump (1.786, 1.624 and 1.980 V) with the current.
 
 The narrower window trims the low-gain ends of the varactor curve. It must still be wider than a
 band step, or vwin stepping would hunt between two bands. In the tuning bench of the clean-clone run
-started at 04:31, which runs every band at the comparators' taps, adjacent bands overlap by at least
+started at 06:17, which runs every band at the comparators' taps, adjacent bands overlap by at least
 58.9, 43.6 and 76.8 % of a step at tt, ss and ff. A flatter varactor curve would have kept the wider
 window, but it needs a second slice bias or a level shift of slice A's source and drain, which was not
 tried.
@@ -330,7 +330,7 @@ tried.
 
 | Target | Result | Reason |
 |---|---|---|
-| Icp within 10 % of its typical value at every corner | 161.4 uA at tt, 131.5 uA at ss (-18.5 %) and 200.4 uA at ff (+24.2 %), the mean of up and down in the pump bench (clean-clone run started at 04:31) | The current follows vdd over rppd by design, so it carries the rppd corner (+-10 %) and the supply (+-5 %). icp_r_v, which sets the loop, stays within 6 % of its vdd scaling. |
+| Icp within 10 % of its typical value at every corner | 161.4 uA at tt, 131.5 uA at ss (-18.5 %) and 200.4 uA at ff (+24.2 %), the mean of up and down in the pump bench (clean-clone run started at 06:17) | The current follows vdd over rppd by design, so it carries the rppd corner (+-10 %) and the supply (+-5 %). icp_r_v, which sets the loop, stays within 6 % of its vdd scaling. |
 | Icp R moving only with vdd | -4.3 % at ss, +5.6 % at ff beyond the vdd scaling (same run) | Drain-voltage error of the vbp copies. A long-channel mirror for vbp was tried and gave the same spread for 25 uA more, so it was dropped. The bandwidth rows carry this spread with 4.9 % and 16 % to spare. |
 
 ## Design failures
@@ -345,4 +345,4 @@ tried.
 | Dump node 0.12 to 0.36 V below vctrl with the up switch on vctrl | Follower output PMOS (10 um) could not source the sink current | Output PMOS widened to 40 um |
 | 5.9 fC net charge per cycle at vctrl 0.85 V, dump 20 mV off | The PMOS mirror of the NMOS input half was dense enough to push the input pair out of saturation at the top of the window | 4 um mirror, 2 um input pair, l=2u NMOS mirror in the PMOS half |
 | vbn rose 33 mV (6.5 %) when hold closed from a high vctrl | The set point shared the tap ladder, and the hold switch loads vhold | Separate divider for the set point, vbn now moves less than 0.3 mV |
-| Static phase error of +55 ps in the closed loop at tt, where 50 ps is the lock limit | The pfd output inverters (2u/1u) were sized for 10 fF and drove about 60 fF of PMOS switch gate. upb and dnb came from a single inverter on the slow flop output and fell over 200 ps, so the dump NMOS cut off early in the dnb fall and the vctrl PMOS opened late in the upb fall. Net down charge was 13 fC a cycle at zero error (up 48 fC and dn 62 fC for equal 288 ps widths). | The pfd splits each flop output through a pass gate and an inverter into two equal tapers (3u/1.5u, then 8u/4u). The error was then -3.3 ps (tt, ss) and -4.4 ps (ff) with the pump unchanged (diag_lock2.py, schematic), and the loop bench reads +0.4 to +1.6 ps with the detector buffers (clean-clone run started at 04:31) |
+| Static phase error of +55 ps in the closed loop at tt, where 50 ps is the lock limit | The pfd output inverters (2u/1u) were sized for 10 fF and drove about 60 fF of PMOS switch gate. upb and dnb came from a single inverter on the slow flop output and fell over 200 ps, so the dump NMOS cut off early in the dnb fall and the vctrl PMOS opened late in the upb fall. Net down charge was 13 fC a cycle at zero error (up 48 fC and dn 62 fC for equal 288 ps widths). | The pfd splits each flop output through a pass gate and an inverter into two equal tapers (3u/1.5u, then 8u/4u). The error was then -3.3 ps (tt, ss) and -4.4 ps (ff) with the pump unchanged (diag_lock2.py, schematic), and the loop bench reads +0.1 to +5.4 ps with the detector buffers and the DC-coupled level converter (clean-clone run started at 06:17) |

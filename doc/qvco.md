@@ -126,10 +126,10 @@ whenever vctrl leaves the taps vlo and vhi, which the bias cell sets at 11/30 an
 taps (Controller, section Acquisition, lock and tracking, and Bias generator, charge pump and loop
 filter, section Bias generator). Over this window, widened by the comparators' 5 mV allowance, the model
 bench reads local KVCO on the bands the search can pick from 218 to 371 MHz/V at tt, 238 to 377 at ss
-and 195 to 342 at ff (clean-clone run started at 04:31 on 22 December 2026, extracted layout). The
+and 195 to 342 at ff (clean-clone run started at 06:17 on 22 December 2026, extracted layout). The
 wiring takes a share of the tank from the varactors. The low end at tt read 235 MHz/V on the schematic
 core with its 10 fF estimates (model bench on 21 December 2026). vctrl sees 0.823 pF at band 7, 0.6 V,
-tt (run started at 04:31).
+tt (run started at 06:17).
 
 ## Testbenches
 
@@ -196,7 +196,7 @@ tank bus, fail LVS and tank_q_ratio.
 
 ## Results
 
-The table gives the clean-clone run of `.ci/run` started at 04:31 on 22 December 2026 (commit 5849d8d),
+The table gives the clean-clone run of `.ci/run` started at 06:17 on 22 December 2026 (commit dd0540a),
 with the extracted layout of the core in every bench. Signoff's table labels the rows of
 `signoff/nelquad.toml` "met on the schematic", because the other cells of each bench have no layout,
 while the quadrature core in them is the extraction. Every row is met.
@@ -212,13 +212,13 @@ while the quadrature core in them is the extraction. Every row is met.
 | out_swing, nominal, bands 0 and 15 (core) | at least 400 mVppd | 934, 859 mVppd | 801, 597 mVppd | 1036, 1021 mVppd |
 | seq_report, nominal and every seed (core) | 1 | 1 | 1 | 1 |
 | drawn_iq, bands 0 and 15 (drawn, `signoff/qvco.toml`) | 87 to 93 deg | 89.60, 89.85 deg | 89.69, 89.82 deg | 89.68, 89.90 deg |
-| CPU seconds: tuning, core (seven runs), drawn | | 70, 126, 15 | 63, 115, 13 | 78, 149, 17 |
+| CPU seconds: tuning, core (seven runs), drawn | | 69, 124, 15 | 62, 112, 14 | 77, 146, 18 |
 
 The worst iq_lead is ss, seed 1, band 15, 1.36 deg inside the limit. The smallest swing of any seed is
 576 mVppd (ss, seed 1, band 15), which the row does not judge. In the last ns of every core run the
 phase moved by at most 0.069 deg and the swing by at most 0.05 %, and in the drawn bench by at most
 0.013 deg and 0.09 %. The stops therefore hold on the extraction. With fault_mode_select applied,
-drawn_iq read 270.11 to 270.34 deg and the row failed, as intended (48 CPU seconds for its three runs).
+drawn_iq read 270.11 to 270.34 deg and the row failed, as intended (49 CPU seconds for its three runs).
 
 ## Design failures
 
