@@ -80,7 +80,7 @@ def settle_run(here, fit):
 
     A 200 ps step can land on the fitted divider's edge, about 90 ps wide, and in rare runs ngspice
     then stops (tt, the start at 0.57999 V, where 0.57998 and 0.58000 V run through). 100 ps reads the
-    lock figures within 0.15 ps of 200 ps.
+    lock figures within 0.15 ps of 200 ps. The CPU of both runs is returned.
     """
     try:
         return simulate.run(here, "settle", settle_deck(here, fit))
@@ -88,7 +88,8 @@ def settle_run(here, fit):
         if "timestep too small" not in str(error).lower():
             raise
         progress(f"settle stopped on a step too small, repeated at {SETTLE_MAX_STEP / 2 * 1e12:.0f} ps")
-        return simulate.run(here, "settle", settle_deck(here, fit, SETTLE_MAX_STEP / 2))
+        waves, cpu = simulate.run(here, "settle", settle_deck(here, fit, SETTLE_MAX_STEP / 2))
+        return waves, cpu + error.cpu
 
 
 # Ten reference cycles on transistors, from lock, with and without a phase step

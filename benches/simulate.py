@@ -22,7 +22,8 @@ ERRORS = re.compile(r"^\s*(error|fatal)|timestep too small|no such vector|"
 
 
 class SimulationError(RuntimeError):
-    pass
+    # CPU seconds of an ngspice run that failed, so that a bench that repeats it can count them
+    cpu = 0.0
 
 
 @dataclass
@@ -189,7 +190,9 @@ def _ngspice(here, name, text):
     found = ERRORS.search(output)
     if process.returncode != 0 or found:
         where = found.group(0) if found else f"exit {process.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+        error = SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+        error.cpu = cpu
+        raise error
     return output, cpu
 
 

@@ -387,8 +387,10 @@ with the drawn core extracted in every bench of the loop (R22).
        0.722 V at ss, 0.462 to 0.798 V at ff). With the bench moved to the window's ends and the
        drawn core extracted, the schematic's bank and fixed capacitor read an overlap of 22.3 % at
        ss (bands 7 and 8) against at least 30 %, and band 0 at ss reached only 5.909 GHz at the
-       window's top against at least 5.90 GHz (`signoff sim signoff/nelquad.toml tuning` at ss, 22
-       December 2026, extracted core).
+       window's top against at least 5.90 GHz (``signoff sim signoff/nelquad.toml tuning`` at ss, 22
+       December 2026, extracted core). The same bench on the schematic core with the same sizes
+       read 6.104 GHz and 44.0 % (``--schematic``), so the drawn core's wiring, about 130 fF a tank
+       node against the schematic's 10 fF estimate, made the miss.
      - high
      - The bands are judged where the loop can settle, and re-centred on the extraction: the fixed
        tank capacitor is drawn 14.35 x 13.35 um (was 14.35 um square), and the bank's smaller bits
@@ -416,7 +418,7 @@ modes bench did not count the cycles that hold the changes it claims to cover (R
      - Covering test
    * - R23
      - The enables' switch gates hung straight on the controller's outputs: 201 um2 of gate on
-       core_en (2.0 pF by charge over swing at tt), 177 um2 on half_en with D3 at scale=3 (1.8 pF)
+       core_en (2.0 pF by charge over swing at tt, scratch run base_tt), 177 um2 on half_en with D3 at scale=3 (1.8 pF)
        and 52 um2 on full_en (0.43 pF), while the routed controller drives each of them from an
        sg13g2_buf_1, rated for 0.3 pF. The flow timed every output into 10 fF, and the modes bench
        drove the enables through 100 ohm with 100 ps edges, which no cell of the controller gives.
@@ -424,12 +426,14 @@ modes bench did not count the cycles that hold the changes it claims to cover (R
      - An enable buffer of transistors (``cells/enbuf.spice``: a fixed input inverter and an output
        inverter of one unit for every 26 um2 of gate) drives each enable inside the clock generator
        (``cells/nelquad.spice``): size 8 on core_en, 7 on half_en and 2 on full_en. Its input is 5.7
-       fF at slow (charge over swing), which the flow puts on the three outputs
+       fF at slow (charge over swing, scratch deck size/cin_slow), which the flow puts on the three outputs
        (``flow/nelquad_ctrl.sdc``). The modes bench drives each buffer's input from a ramp and a
        series resistance standing for the buf_1, read from the kit's Liberty at each corner
        (2.40 kohm at tt, 3.88 kohm at slow, 1.55 kohm at fast). The edges at the switch gates are
-       0.5 to 1.2 ns from 10 to 90 %, slower than the former ideal drive, so vbn and the tanks get no
-       harder kick, and the start kick waits 1.2 ns behind core_en for the tails. In the clean-clone
+       0.57 to 1.24 ns from 10 to 90 %, slower than the former ideal drive. vbn rises less at core_en,
+       but the tank dip at full to half deepens by about 0.4 % and vbn settles 0.1 to 0.2 mV lower
+       at half to full, which was not traced (Bias and enables). The start kick waits 1.2 ns behind
+       core_en for the tails. In the clean-clone
        run started at 06:17 on 22 December 2026 core_en's edge read 904, 1196 and 659 ps at tt, ss
        and ff, the flow saw 7.7 to 10.1 fF with 64 to 78 ps of slew on the enables at slow and no
        violation, with setup and hold slack of 0.711 and 0.097 ns, and every modes row held.
@@ -449,7 +453,8 @@ modes bench did not count the cycles that hold the changes it claims to cover (R
      - The converter is coupled at DC (``cells/cml2cmos.spice``): D2's output steers a 0.3 mA tail
        into two PMOS diodes, whose 1:1 mirrors pull the output node up and down from rail to rail.
        It has no coupling node that can drift, clocks T1 from 0.3 Vppd at ss and -40 C against the
-       0.94 Vppd that D2 gives there, and settles with its tail current (0.14 ns at ss and -40 C).
+       0.94 Vppd that D2 gives there, and settles with its tail current (0.14 ns at ss and -40 C; the scratch level,
+       chain and settling decks of CML clock blocks, Converter figures).
        The resistor bias of the sixth recorded attempt was measured too: it does not rectify, but
        settles with 4.8 ns there. In the clean-clone run started at 06:17 on 22 December 2026 the
        modes bench at ss and -40 C read 32 VCO cycles in every counted fb cycle and seq 1 after

@@ -27,7 +27,9 @@ def fake_run(failures):
     def run(here, name, text):
         calls.append(max_step(text))
         if len(calls) <= len(failures):
-            raise simulate.SimulationError(failures[len(calls) - 1])
+            error = simulate.SimulationError(failures[len(calls) - 1])
+            error.cpu = 9.0
+            raise error
         return {"step": calls[-1]}, 1.0
     return run, calls
 
@@ -36,17 +38,20 @@ def test_step_too_small_repeats_at_half_the_step(monkeypatch):
     print("settling run stops once on a step too small")
     run, calls = fake_run(["settle: ngspice failed (Timestep too small); see settle.log"])
     monkeypatch.setattr(simulate, "run", run)
-    waves, _ = loop.settle_run(HERE, FIT)
+    waves, cpu = loop.settle_run(HERE, FIT)
     assert calls == pytest.approx([200e-12, 100e-12])
     assert waves["step"] == pytest.approx(100e-12)
+    # the stopped run's 9 s count beside the repeat's 1 s
+    assert cpu == pytest.approx(10.0)
 
 
 def test_clean_run_is_not_repeated(monkeypatch):
     print("settling run that runs through")
     run, calls = fake_run([])
     monkeypatch.setattr(simulate, "run", run)
-    loop.settle_run(HERE, FIT)
+    _, cpu = loop.settle_run(HERE, FIT)
     assert calls == pytest.approx([200e-12])
+    assert cpu == pytest.approx(1.0)
 
 
 def test_other_failure_and_second_stop_are_not_hidden(monkeypatch):

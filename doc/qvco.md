@@ -239,7 +239,7 @@ The first twelve rows were found on the schematic core, in scratch runs where no
 | The first fault_mode_select crossed only the Q coupling gates, and the core settled 180 to 189 deg apart | with both couplings in phase the loop through the tanks has no inversion, so they lock in or out of phase | the fault mirrors the gate map, putting the inversion on the I tank |
 | With band 15 stopped at 10 ns, ss seeds 1 and 4 still moved by 0.136 and 0.120 deg in the last ns (clean-clone run started at 07:29 on 21 December 2026) | the new mismatch draws, once the serializer's bias cell left the deck, slow the regrowth at ss for those seeds | band 15 keeps 12 ns, band 0 stops at 10 ns |
 | At the window's ends on the extraction, band_overlap read 22.3 % at ss (bands 7 and 8) against at least 30 % | the bank's smaller bits were lighter than binary (2.12, 4.37 and 8.87 LSBs at ss), because each bit's switch side carries a fixed load that takes a larger share of a small bit's step. The schematic core with the same devices read 2.06, 4.17 and 8.32 LSBs at ss (its tuning bench at 0.35 V, scratch run at commit 83a2707), so the pull-downs and resistor ends give part of it and the drawn wiring the rest. The 0.294 V window at ss leaves each band only about 73 MHz | bits 0 to 2 drawn long (5.0, 9.45 and 18.3 um), 43.6 % at ss |
-| On the extraction band 0 reached only 5.909 GHz at ss at the window's top, against at least 5.90 GHz | the drawn core carries about 130 fF of wiring a tank node where the schematic estimated 10 fF | fixed capacitor 14.35 x 13.35 um, 6.022 GHz at ss and 5.455 GHz at the low end at ff |
+| On the extraction band 0 reached only 5.909 GHz at ss at the window's top, against at least 5.90 GHz | the drawn core carries about 130 fF of wiring a tank node where the schematic estimated 10 fF. The same tuning bench on the schematic core with the same sizes and its 10 fF estimates read 6.104 GHz for band 0 at ss and an overlap of 44.0 % (`signoff sim signoff/nelquad.toml tuning --corner ss --schematic` with the former cells/qvco.spice, 22 December 2026), so the extraction alone took 195 MHz and the overlap down to 22.3 % | fixed capacitor 14.35 x 13.35 um, 6.022 GHz at ss and 5.455 GHz at the low end at ff |
 | Lost margin, not a failed row: the wiring lowered KVCO (218 against 235 MHz/V at the low end at tt), so the bandwidth's low end reads 2.097 MHz at ss (2.108 MHz on the schematic core) and peaking 1.458 dB at ff (1.37 dB on the schematic core) against at most 1.5 dB | the varactors' share of the tank fell | not changed, open in `signoff/pending` (kvco_spread) |
 
 The failures of band_overlap and band_high were read by the tuning bench at each corner on 22 December
