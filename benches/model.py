@@ -37,6 +37,9 @@ HOLD_FIT = (60e-9, 400e-9)
 RESET_CYCLES = 3
 LOAD_FREQUENCY = 1e6
 FIT_NAME = "nelquad.fit"
+LOCK_PHASES = 4
+CORE_START_NS = 3.0
+JUDGEMENT = ("freq_error_pct", "phase_settle_ps", "static_error_ps", "lock_ok")
 
 
 def comparator_allowance(path=ROOT / "signoff" / "nelquad.toml"):
@@ -511,8 +514,11 @@ def fit_record(here, blocks, osc_global, osc_band, mode_shift_hz=None):
 def compile_bench(here, bench, controller=True):
     """Compile the model and one of its benches, with the controller's RTL, by Icarus in the run folder."""
     rtl = sorted((ROOT / "rtl").glob("*.sv")) if controller else []
-    sources = rtl + [ROOT / "model" / "nelquad_model.sv", ROOT / "tb" / f"{bench}.sv"]
-    missing = [str(path.relative_to(ROOT)) for path in sources[-2:] if not path.is_file()]
+    own = [ROOT / "model" / "nelquad_model.sv", ROOT / "tb" / f"{bench}.sv"]
+    if bench == "lock_run":
+        own.insert(1, ROOT / "tb" / "lock_judge.sv")
+    sources = rtl + own
+    missing = [str(path.relative_to(ROOT)) for path in own if not path.is_file()]
     if controller and not rtl:
         missing.append("rtl/*.sv")
     if missing:
@@ -559,23 +565,61 @@ def lock_targets(oscillator, taps):
     return targets, tie_band
 
 
-def lock_times(here, fit_path, targets):
+def start_delays(target, n_div):
+    """Core start delays (ns) a quarter of an fb2 cycle apart at the target, the first the model's own.
+
+    fb2 toggles on every fb rise, so its cycle is 2 n_div VCO cycles.
+    """
+    if not (target > 0 and n_div >= 2):
+        raise measure.MeasureError(f"start phases: target {target:g} Hz, n_div {n_div}")
+    quarter = 2 * n_div / target / LOCK_PHASES * 1e9
+    return [CORE_START_NS + phase * quarter for phase in range(LOCK_PHASES)]
+
+
+def judgement(text):
+    """The lock judge's figures from a lock run's log; lock_ok must read 0 or 1."""
+    figures = {name: figure(text, name) for name in JUDGEMENT}
+    if figures["lock_ok"] not in (0.0, 1.0):
+        raise measure.MeasureError(f"lock_ok reads {figures['lock_ok']:g}")
+    figures["lock_ok"] = bool(figures["lock_ok"])
+    return figures
+
+
+def lock_times(here, fit_path, targets, n_div):
+    """Lock from reset at every target and start phase: the worst lock time, the runs judged bad and
+    the CPU seconds."""
     binary = compile_bench(here, "lock_run")
+    runs = [(index, phase, target, delay) for index, target in enumerate(targets)
+            for phase, delay in enumerate(start_delays(target, n_div))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=simulate.jobs()) as pool:
-        futures = [pool.submit(run_vvp, binary, [f"+fit={fit_path}", f"+target={target:.6e}"],
-                               here.folder / f"lock_run_{index}.log")
-                   for index, target in enumerate(targets)]
+        futures = [pool.submit(run_vvp, binary, [f"+fit={fit_path}", f"+target={target:.6e}",
+                                                 f"+start_delay_ns={delay:.4f}"],
+                               here.folder / f"lock_run_{index}_{phase}.log")
+                   for index, phase, target, delay in runs]
         results = [future.result() for future in futures]
-    times, cpu = [], 0.0
-    for index, (target, (text, status, seconds)) in enumerate(zip(targets, results)):
+
+    # Read every run, then give each target's spread over the phases
+    times, failures, settle, cpu = {}, 0, 0.0, 0.0
+    for (index, phase, target, delay), (text, status, seconds) in zip(runs, results):
         cpu += seconds
         if status != 0:
-            raise simulate.SimulationError(f"lock run at {target / 1e9:.4f} GHz failed (exit {status}); "
-                                           f"see lock_run_{index}.log")
-        value = figure(text, "lock_us")
-        progress(f"target {target / 1e9:.4f} GHz: lock in {value:.2f} us, band {figure(text, 'band'):.0f}")
-        times.append(value)
-    return times, cpu
+            raise simulate.SimulationError(f"lock run at {target / 1e9:.4f} GHz, start {delay:.3f} ns failed "
+                                           f"(exit {status}); see lock_run_{index}_{phase}.log")
+        judged = judgement(text)
+        times.setdefault(index, []).append((figure(text, "lock_us"), int(figure(text, "band"))))
+        settle = max(settle, judged["phase_settle_ps"])
+        if not judged["lock_ok"]:
+            failures += 1
+            progress(f"target {target / 1e9:.4f} GHz, start {delay:.3f} ns: lock judged bad, frequency "
+                     f"{judged['freq_error_pct']:.4f} %, settling {judged['phase_settle_ps']:.3f} ps, "
+                     f"static error {judged['static_error_ps']:.2f} ps")
+    for index, target in enumerate(targets):
+        values = [value for value, _ in times[index]]
+        bands = ", ".join(str(band) for band in sorted({band for _, band in times[index]}))
+        progress(f"target {target / 1e9:.4f} GHz: lock in {min(values):.2f} to {max(values):.2f} us over "
+                 f"{len(values)} start phases, band {bands}")
+    worst = max(value for phases in times.values() for value, _ in phases)
+    return dict(lock_us=worst, failures=failures, settle_ps=settle, cpu=cpu)
 
 
 def main():
@@ -657,14 +701,17 @@ def main():
     report("window_overlap_pct", measure.overlap_pct(
         [sorted(oscillator.frequency(band, narrow)) for band in bands]))
 
-    # lock from reset on the model
+    # lock from reset on the model, judged at every start phase
     targets, tie_band = lock_targets(oscillator, blocks)
-    progress(f"lock runs: {len(targets)} targets, the last a tie at band {tie_band}'s hold point")
+    progress(f"lock runs: {len(targets)} targets, the last a tie at band {tie_band}'s hold point, "
+             f"each at {LOCK_PHASES} core start phases")
     try:
-        times, used = lock_times(here, fit_path, targets)
-        cpu += used
-        report("lock_us", max(times))
-        report("lock_cpu_s", used)
+        lock = lock_times(here, fit_path, targets, fit["n_div"])
+        cpu += lock["cpu"]
+        report("lock_us", lock["lock_us"])
+        report("lock_failures", lock["failures"])
+        report("lock_settle_ps", lock["settle_ps"])
+        report("lock_cpu_s", lock["cpu"])
     finally:
         report("cpu_s", cpu)
     return 0

@@ -30,8 +30,10 @@ module lock_run;
     .fb, .fb2, .clk90, .seq, .vwin_lo, .vwin_hi, .vctrl, .f_vco
   );
 
-  real target, stop_us, after_lock_us, period, t_release, t_lock;
-  bit  reference_on = 1'b0, lock_seen = 1'b0, error_seen = 1'b0;
+  lock_judge judge (.ref_clock, .fb, .locked, .f_vco);
+
+  real target, stop_us, after_lock_us, start_delay_ns, period, t_release, t_lock;
+  bit  reference_on = 1'b0, lock_seen = 1'b0, error_seen = 1'b0, judged = 1'b0, lock_ok;
   real t_error;
 
   // Drive the reference from absolute edge times, so that no rounding builds up
@@ -48,9 +50,12 @@ module lock_run;
     end
   end
 
+  // Judge the first lock from its flag on
   always @(posedge locked) if (rst_n === 1'b1 && !lock_seen) begin
     lock_seen = 1'b1;
     t_lock = $realtime;
+    judge.judge(target, "", lock_ok);
+    judged = 1'b1;
   end
 
   always @(posedge error) if (rst_n === 1'b1 && !error_seen) begin
@@ -61,37 +66,49 @@ module lock_run;
   initial begin
     // Read the run settings
     stop_us = 40.0;
-    after_lock_us = -1.0;
+    after_lock_us = 0.0;
     if (!$value$plusargs("target=%g", target) || !(target > 0)) $fatal(1, "give +target=HZ");
     void'($value$plusargs("stop_us=%g", stop_us));
     void'($value$plusargs("after_lock_us=%g", after_lock_us));
 
-    // Start the reference, then reset with it running
+    // Move the core's start against the reference, which sets the phase of fb2 against the
+    // controller's count windows
     rst_n = 1'bx;
     wait (model.fit_ready);
+    if ($value$plusargs("start_delay_ns=%g", start_delay_ns)) begin
+      if (!(start_delay_ns >= 0)) $fatal(1, "start_delay_ns must not be negative");
+      model.start_delay_ns = start_delay_ns;
+    end
+
+    // Start the reference, then reset with it running
     period = model.n_div / target;
     reference_on = 1'b1;
     #10 rst_n = 1'b0;
     #200 rst_n = 1'b1;
     t_release = $realtime;
 
-    // Run to stop_us, or to after_lock_us past the lock if that comes first, then read DRIFT
+    // Run past the judgement and after_lock_us past the lock, or to stop_us if no lock comes
+    // first, then read DRIFT
     fork
       #(stop_us * 1e3);
       begin
-        wait (lock_seen && after_lock_us >= 0);
-        #(t_lock + after_lock_us * 1e3 - $realtime);
+        wait (judged);
+        if (t_lock + after_lock_us * 1e3 > $realtime) #(t_lock + after_lock_us * 1e3 - $realtime);
       end
     join_any
     disable fork;
     reg_addr = DRIFT;
     repeat (3) @(posedge clk90);
 
+    // A lock found at stop_us is still judged in full
+    wait (judged || !lock_seen);
+
     if (error_seen)
       $fatal(1, "error raised %.3f us after reset release (band %0d)", (t_error - t_release) / 1e3, band);
     if (!lock_seen)
       $fatal(1, "no lock within %.1f us of reset release (band %0d, vctrl %.3f V)", stop_us, band, vctrl);
     $display("lock_us = %.3f", (t_lock - t_release) / 1e3);
+    $display("start_delay_ns = %.4f", model.start_delay_ns);
     $display("band = %0d", band);
     $display("drift = %0d", reg_rdata);
     $finish;

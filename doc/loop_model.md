@@ -4,8 +4,9 @@ The model bench (`benches/model.py`) measures the loop's blocks as transistors a
 the fit file that the real-number model reads, evaluates the linear loop model (`model/loop.py`) at
 the extremes of the oscillator gain, and runs lock from reset on the SystemVerilog model with the
 controller. It prints `bw_mhz`, `peaking_db` and `lock_us` for the rows bandwidth_low, bandwidth_high,
-peaking and lock_time. The loop bench uses the same block measurements to compare the model's
-response to a phase step with the transistors' (`step_agree_pct`).
+peaking and lock_time, and `lock_failures` for the project's own row model_lock_cases. The loop bench
+uses the same block measurements to compare the model's response to a phase step with the
+transistors' (`step_agree_pct`).
 
 Run it at one corner with `make model CORNER=ss`, which then runs the logic bench around the model.
 
@@ -161,9 +162,74 @@ clocks them, ref held low. The results of the model bench are in the table under
 
 `lock_us` is the worst lock time of the controller's RTL around the real-number model
 (`tb/lock_run.sv`, compiled with Icarus in the run folder, see Real-number model, Running the benches)
-over six targets: 5.62, 5.69, 5.76, 5.83 and 5.90 GHz, and a count tie at the hold point of the middle
-band that the search can pick. The runs read the fit file that the bench has just written, two at a
-time. The bench fails when any of these runs raises error or does not lock.
+over six targets and four core start phases. The targets are 5.62, 5.69, 5.76, 5.83 and 5.90 GHz, and
+a count tie at the hold point of the middle band that the search can pick. The core of each run
+starts 3 ns (the model's own delay), then a quarter, a half and three quarters of an fb2 cycle later
+after core_en. fb2 toggles on every fb rise, so its cycle is 2 n_div / target, 11.1 ns at 5.76 GHz
+with the fit's n_div of 32. The start phase sets where the fb2 edges fall in the controller's count
+windows, and it moves the lock time by up to 4.9 us at one target, so a single phase can read short.
+The runs read the fit file that the bench has just written, as many at a time as NQ_JOBS allows, and
+the bench prints the spread of each target over the four phases. The bench fails when any run raises
+error or does not lock.
+
+### Lock judgement
+
+A rise of locked does not show that the loop has settled. A detector that asks for fewer good count
+windows raises it sooner and so improves lock_us. Each lock run therefore hands its first lock to the
+lock judge (`tb/lock_judge.sv`, module lock_judge), which watches ref, fb, locked and f_vco for 2 us
+from the rise of locked. The phase error is the fb rise less the reference rise it is paired with,
+positive when fb lags. A lock is good when every check below holds.
+
+| Check | Limit |
+|---|---|
+| f_vco against the target, at the flag and 1 us later | within 0.1 % |
+| every phase error from 1 to 2 us after the flag, against the error at 2 us | within 2 ps |
+| phase error at 2 us after the flag | within 50 ps |
+| reference rises from 1 to 2 us after the flag | each paired with an fb rise within half a reference period |
+| locked | high for the whole 2 us |
+
+The 2 ps is a twentieth of the 43.5 ps unit interval at 23 Gb/s. The judge prints
+`freq_error_pct` (the larger of its two reads), `phase_settle_ps`, `static_error_ps`, `phase_samples`
+and `lock_ok`. The bench counts the runs with lock_ok = 0 as `lock_failures`, which the row
+model_lock_cases holds at 0 at tt, ss and ff, and prints the largest phase_settle_ps of its runs as
+`lock_settle_ps`.
+
+To judge a lock in another testbench, compile `tb/lock_judge.sv` with it, instantiate
+`lock_judge judge (.ref_clock(ref_clock), .fb(fb), .locked(locked), .f_vco(f_vco))` on the model's
+signals, and call `judge.judge(target_hz, label, ok)` at the rise of locked. The task returns 2 us
+and half a reference period later, and every figure line it prints begins with label when one is
+given. The figures also stay in the instance (`judge.lock_ok`, `judge.phase_settle_ps` and so on).
+
+The judgement separates the detector as built from one that asks for a single good window
+(`tests/cases/lock_windows_cut.patch`, a deliberate test bug applied to a copy of the RTL). The table
+gives the 24 runs of each corner in the model bench runs under Results, and those of the cut detector
+from scratch runs on the same fit files.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| phase_settle_ps, detector as built | 0.001 to 0.016 | 0.003 to 0.248 | 0.001 |
+| static_error_ps, detector as built | -1.21 to -1.20 | -2.42 to -2.37 | -1.02 |
+| freq_error_pct, detector as built | at most 0.0007 | at most 0.0011 | at most 0.0007 |
+| phase_settle_ps, one window | 0.07 to 5.04 | 0.28 to 26.1 | 0.01 to 1.41 |
+| runs judged bad, one window | 5 | 18 | 0 |
+| lock_us, one window | 13.58 | 14.15 | 15.20 |
+
+The static error comes from the unequal up and down currents of the fit. The cut detector fails the
+row at tt and ss. At ff its loop settles within 1.41 ps of its final error a microsecond after the
+flag, so no run there fails. The frequency read stays below 0.021 % in every run, with the cut
+detector as well, so it catches a flag raised while the oscillator is still off its target, not a
+loop still settling in phase.
+
+`tests/test_lock_run.py` checks the judge in about 3 s (33 tests). A testbench of synthetic edges
+(`tests/cases/lock_judge_tb.sv`) gives known answers: a settled lock passes, a phase error that moves
+1.5 ps over the judged microsecond reads 1.5 ps and passes with its sign kept either way, one that
+moves 3 ps in either direction fails, static errors of 60 ps of either sign fail and 45 ps pass,
+f_vco 0.2 % off at the flag or 1 us later fails, the larger of two frequency reads is kept in either
+order, and a lost fb edge or a flag that falls fails. The lock run at 5.62 GHz on the ss test input
+passes as built and fails with the lock windows cut, and a start half an fb2 cycle later locks 2.1 us
+sooner. Recorded logs of those two runs (`tests/cases/lock_run_ss_*.log`), with a figure left out,
+given twice or garbled, test the bench's reading, and made-up logs test the worst over the phases,
+in both orders, and the count of bad locks.
 
 ## Step comparison
 
@@ -227,8 +293,29 @@ through the reference runs, and C2 holds the vctrl load.
 | peaking_db | 1.224 | 1.052 | 1.458 |
 | window_overlap_pct (window narrowed by 5 mV at each end) | 75.6 | 60.0 | 99.3 |
 | mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +19.21 | +18.34 | +19.94 |
-| lock_us (worst target) | 15.87 (5.69 GHz) | 15.68 (5.76 GHz) | 16.08 (5.62 GHz) |
-| cpu_s, of which the lock runs | 54, 6.0 | 52, 5.3 | 65, 5.8 |
+| cpu_s, of which the lock runs at one start phase | 54, 6.0 | 52, 5.3 | 65, 5.8 |
+
+The lock figures come from the model bench runs of 22 December 2026 started at 15:50
+(`signoff sim signoff/nelquad.toml model --corner C` with NQ_JOBS=2, run folders model_tt, model_ss
+and model_ff), which reproduce every figure of the table above. Each target cell gives the shortest
+and longest lock time over the four start phases, in us.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 5.62 GHz | 11.79 to 16.07 | 11.79 to 16.07 | 13.89 to 16.07 |
+| 5.69 GHz | 13.71 to 15.87 | 13.71 to 15.87 | 13.80 to 15.87 |
+| 5.76 GHz | 11.50 to 15.68 | 12.73 to 15.68 | 13.63 to 15.68 |
+| 5.83 GHz | 13.48 to 15.50 | 13.48 to 15.50 | 12.68 to 17.61 |
+| 5.90 GHz | 12.44 to 15.31 | 14.45 to 16.53 | 12.44 to 16.60 |
+| tie (band, target) | 12.88 to 15.75 (6, 5.7355 GHz) | 13.76 to 15.82 (4, 5.7087 GHz) | 12.82 to 15.79 (9, 5.7207 GHz) |
+| lock_us (worst target) | 16.08 (5.62 GHz) | 16.53 (5.90 GHz) | 17.61 (5.83 GHz) |
+| lock_failures | 0 | 0 | 0 |
+| lock_settle_ps | 0.016 | 0.248 | 0.001 |
+| cpu_s, of which the 24 lock runs | 93, 16.2 | 91, 15.4 | 103, 16.2 |
+
+The worst lock leaves 2.39 us to the 20 us of lock_time, at ff. The whole bench took more CPU seconds
+than in the clean-clone run because the oscillator runs read 4.9 to 6.5 s each on the loaded machine,
+against 3 to 4 s there.
 
 The low end sets bw_mhz at every corner. The extracted core carries about 130 fF of wiring on each
 tank node, which the varactors do not tune, so the gain on the pickable bands is lower than on the
@@ -253,8 +340,11 @@ In the clean-clone run started at 06:17 on 22 December 2026 the bench took 54, 5
 at tt, ss and ff, and its fault 173 s over the three corners, 344 s together. Of a corner's seconds
 the 12 or 13 oscillator runs take about 3 to 4 s each, the block runs 3.9 to 4.4 s (about 3 s of that
 the reset run), the vctrl load about 1 s and the six lock runs 5.3 to 6.0 s. At ss band 9, one of the
-first anchors, falls outside the final set of bands. CPU seconds of the same deck vary by up to about
-40 % between runs an hour apart on this machine (Closed loop, Runs at once).
+first anchors, falls outside the final set of bands. The lock runs at four start phases, each ending
+2 us after its lock, take 15.4 to 16.2 s a corner (runs of 15:50 under Results), about 10 s more than
+one 40 us run a target, so with the fault's reruns they add about 60 s to a CI run. CPU seconds of the
+same deck vary by up to about 40 % between runs an hour apart on this machine (Closed loop, Runs at
+once).
 
 The bench's settings were chosen on the schematic core before the extraction entered the loop, in the
 runs named below. Their CPU seconds were measured two runs side by side while the machine carried a
@@ -277,6 +367,7 @@ at tt and changed the set of pickable bands, so 3.5 ns is kept.
 
 | Failure | Cause | Fix or status |
 |---|---|---|
+| lock_us was read at one core start phase, and a lock was judged by its flag alone (design review R28): the ss tie target read 12.91 to 18.05 us over eight start phases against the 17.23 us reported, and with the detector cut to one good window every lock case still passed while lock_us at 5.62 GHz fell from 16.07 to 13.58 us | every run started the core 3 ns after core_en, and nothing looked at the loop after locked rose | every target runs at four start phases a quarter of an fb2 cycle apart and lock_us is the worst of them, and every lock is judged by its frequency and the settling of its phase error (Lock judgement); the cut detector now fails model_lock_cases at tt and ss |
 | A ramp of 4 ns a sweep read band 7 up to 8 MHz high at 0.35 V and its gain up to 9 % low (tt, scratch runs ramp_b7 and rampup_b7) | the slice-B varactor gates settle through 20 kohm and 0.26 pF in about 6 ns | fixed-vctrl runs on one band and one run a band at v_hold, with the 1/f^2 form |
 | bandwidth_high missed at tt (4.80 MHz) and ff (5.32 MHz) with the first loop (model bench runs at tt and ff, schematic) | the gain on the fastest band that the search can pick reaches 413 and 417 MHz/V inside vwin, against 230 and 185 MHz/V on the slowest, a spread of about +-30 % around the middle, where the loop needs +-20 % | a narrower window and a pump current centred on the measured gain (Bias generator, charge pump and loop filter, Loop gain over the operating range); met in the sign-off run |
 | step_agree missed at tt (22.6 %) and ss (20.9 %), met at ff (7.1 %), with the 181 uA pump (`signoff sim signoff/nelquad.toml loop` at each corner, schematic, runs loop181_tt, loop181_ss and loop181_ff). The model corrected the step about 10 % faster than the transistors at tt | the model's C2 was the filter's 1.0 pF alone, and the varactors, pump and comparators add about 0.64 pF on vctrl | the bench adds the measured vctrl load to C2. Replayed on the recorded tt run, the model with 1.6 pF reads 3.0 % at tt, and with 1.55 pF 11.4 % at ff (step runs on those runs' fit files). Adding the load also raised the bandwidth at the high end, so the pump was re-centred at 169 uA |

@@ -94,7 +94,7 @@ port is the escaped name `\ref `, and you connect it as `.\ref (ref_clock)`.
 | start_q_leads_i | START_Q_LEADS_I | +start_q_leads_i=N | the first N starts come up Q-leads-I |
 | icp_scale | ICP_SCALE | +icp_scale=X | pump currents times X |
 | f_shift | | +f_shift=HZ | Hz added to the oscillator |
-| start_delay_ns | START_DELAY_NS | | delay from core_en to the core's first cycle (3 ns) |
+| start_delay_ns | START_DELAY_NS | | delay from core_en to the core's first cycle (3 ns), set by the lock run's +start_delay_ns |
 
 The knobs serve the cases of the design review (Design review of the plan). A dead core (R5) gives
 no fb or fb2 edges, so the controller's start check sees none, and seq stays 0. A step run with
@@ -118,8 +118,8 @@ Both benches are compiled with Icarus and run with vvp. The lock run needs the c
 ```
 iverilog -g2012 -o build/step_run model/nelquad_model.sv tb/step_run.sv
 vvp -n build/step_run +fit=tests/cases/fit_tt.txt +band=7 +v_start=0.6154165258 +step_ps=100 +cycles=10
-iverilog -g2012 -o build/lock_run rtl/*.sv model/nelquad_model.sv tb/lock_run.sv
-vvp -n build/lock_run +fit=tests/cases/fit_tt.txt +target=5.76e9 +stop_us=40
+iverilog -g2012 -o build/lock_run rtl/*.sv model/nelquad_model.sv tb/lock_judge.sv tb/lock_run.sv
+vvp -n build/lock_run +fit=tests/cases/fit_tt.txt +target=5.76e9 +start_delay_ns=5.78
 ```
 
 The step run follows the transistor ten-cycle runs. The core is preset in lock at v_start on the given
@@ -130,12 +130,17 @@ before the step. E is the fb rise nearest the edge less the edge (positive when 
 vctrl half a reference cycle after the edge. The last line is `cpu_s = X`. With +half=1 the run holds
 half_en high and full_en low, so the fit's mode shift applies.
 
-The lock run drives the reference at target / n_div, releases reset 210 ns after time 0 and runs for
-stop_us after the release (40 by default). With +after_lock_us=X it stops X us after the lock instead,
-if that comes first, which saves most of the CPU time of a sweep over targets. It then prints
-`lock_us` (reset release to the first rise of locked), `band` (the band in use at the end) and
-`drift` (the DRIFT register at the end). It exits non-zero if error rises at any time after the
-release or locked never rises.
+The lock run drives the reference at target / n_div and releases reset 210 ns after time 0. With
++start_delay_ns=X the core starts X ns after core_en instead of 3 ns, which moves the phase of fb2
+against the controller's count windows as the core's start-up time does on a chip. At the first rise
+of locked the lock judge (tb/lock_judge.sv) watches the lock for 2 us (Loop model, Lock judgement),
+and the run ends when the judgement does, or X us after the lock with +after_lock_us=X if that is
+later. Without a lock the run ends stop_us after the release (40 by default). The run prints the
+judge's figures (freq_error_pct, phase_settle_ps, static_error_ps, phase_samples and lock_ok), then
+`lock_us` (reset release to the first rise of locked), `start_delay_ns`, `band` (the band in use at
+the end) and `drift` (the DRIFT register at the end). It exits non-zero if error rises at any time
+after the release or locked never rises. A lock that the judge finds bad prints lock_ok = 0 and
+still exits with 0.
 
 tests/test_model_runs.py compiles both benches and checks them in about 3 s (16 tests): a run without a step
 holds the error within 0.1 ps, a step of +100 ps and one of -100 ps are corrected the right way, the
@@ -173,15 +178,16 @@ step run takes 0.03 CPU seconds.
 
 ### Lock from reset
 
-| Target | lock_us | band | drift | CPU (s) |
-|---|---|---|---|---|
-| 5.62 GHz | 13.979 | 9 | 0 | 2.7 |
-| 5.76 GHz | 13.634 | 7 | 0 | 2.8 |
-| 5.90 GHz | 13.317 | 5 | 0 | 2.4 |
+| Target | lock_us | band | drift | phase_settle_ps | static_error_ps | CPU (s) |
+|---|---|---|---|---|---|---|
+| 5.62 GHz | 13.979 | 9 | 0 | 0.001 | 0.000 | 0.6 |
+| 5.76 GHz | 13.634 | 7 | 0 | 0.002 | 0.000 | 0.7 |
+| 5.90 GHz | 13.317 | 5 | 0 | 0.005 | 0.001 | 0.7 |
 
-Each run is 40 us with the default stop_us, on the controller with its 320-cycle hold wait. With
-+after_lock_us=2 the run at 5.76 GHz ends at 15.6 us and takes 1.2 CPU seconds. CPU seconds on this
-machine move by about 20 % between repeated runs.
+Each run starts the core 3 ns after core_en and ends 2 us after the lock, when the judgement ends,
+on the controller with its 320-cycle hold wait (vvp on 22 December 2026). Every lock is judged good,
+with f_vco within 0.00003 % of its target. Run to 40 us, the run at 5.76 GHz takes 1.6 CPU seconds.
+CPU seconds on this machine move by about 20 % between repeated runs.
 
 ### Hold switch
 
