@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import fixtures
+import logic
 import measure
 import oscillator
 import simulate
@@ -665,6 +666,9 @@ def main():
         cpu += used
         report("lock_us", max(times))
         report("lock_cpu_s", used)
+
+        # the controller's cases on this fit
+        cpu += logic.model_cases(fit_path, here.folder)
     finally:
         report("cpu_s", cpu)
     return 0

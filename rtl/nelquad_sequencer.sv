@@ -418,17 +418,23 @@ module nelquad_sequencer (
         trial      <= SETTLE;
         timer      <= '0;
         base_next  = fast ? band : search_base;
-        if (search_bit != 4'd1) begin
+        if (search_bit > 4'd1) begin
           search_base <= base_next;
           search_bit  <= search_bit >> 1;
           band        <= base_next | (search_bit >> 1);
+        end else if (search_bit == 4'd1 && base_next == 4'd0) begin
+          // Count band 0 as a fifth trial when band 1 was slow. The four bit trials never count
+          // it, and without its own count the search can neither tell band 1 from band 0 nor
+          // judge the low end out of band.
+          search_bit <= 4'd0;
+          band       <= 4'd0;
         end else if ((base_next == 4'd15 && short_count >= 8'(SHORT + 2)) ||
-                     (base_next == 4'd0 && short_count <= 8'(SHORT - 4)))
+                     (search_bit == 4'd0 && short_count <= 8'(SHORT - 4)))
           fault_oob = 1'b1;
         else begin
           // Take the fastest band that was slow at v_hold, so that the pump has the larger
           // part of the window, above v_hold, to reach the target.
-          band       <= (base_next == 4'd15 || base_next == 4'd0) ? base_next : base_next + 1'b1;
+          band       <= (base_next == 4'd15 || (search_bit == 4'd0 && !fast)) ? base_next : base_next + 1'b1;
           pump_start = 1'b1;
         end
       end

@@ -7,6 +7,15 @@ module logic_tb;
   localparam real LOCK_LIMIT_US = 20.0;
   localparam real SEARCH_MARGIN = 0.006;
 
+  // target range and centre
+  localparam real F_LOW    = 5.62e9;
+  localparam real F_CENTRE = 5.76e9;
+  localparam real F_HIGH   = 5.90e9;
+
+  // tie targets off the hold point, in counts of the 256-cycle window
+  localparam real TIE_FAST_COUNTS = 1.5;
+  localparam real TIE_SLOW_COUNTS = 0.25;
+
   // STATUS bits
   localparam int LOCKED    = 0;
   localparam int SEQ_OK    = 1;
@@ -23,6 +32,7 @@ module logic_tb;
   logic       ref_clock = 1'b0;
   logic       ref_on = 1'b0;
   real        ref_half_ns = 2.7778;
+  real        target_now = 0.0;
   logic       rst_n;
   logic [2:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
@@ -45,6 +55,8 @@ module logic_tb;
     .\ref (ref_clock), .core_en, .cp_en, .hold, .full_en, .half_en, .seq_en, .band,
     .fb, .fb2, .clk90, .seq, .vwin_lo, .vwin_hi, .vctrl, .f_vco
   );
+
+  lock_judge judge (.ref_clock(ref_clock), .fb(fb), .locked(locked), .f_vco(f_vco));
 
   // counter under test on its own clocks
   logic       unit_clk90 = 1'b0;
@@ -86,11 +98,16 @@ module logic_tb;
   // search monitor
   int  search_band = -1;
   int  long_trials = 0;
-  int  long_fast = 0;
-  int  long_slow = 0;
+  int  tie_fast = 0;
+  int  tie_slow = 0;
   int  core_starts = 0;
   int  band_steps_locked = 0;
   bit  lost_lock = 1'b0;
+
+  // bands of the fit
+  int  pickable [16];
+  int  pickable_count = 0;
+  int  tie_band = -1;
 
   real pump_us = 0.0;
 
@@ -102,11 +119,12 @@ module logic_tb;
     end
 
   always @(posedge clk90)
-    if (dut.sequencer.state == STATE_SEARCH && dut.sequencer.trial == TRIAL_LONG && dut.sequencer.long_done) begin
+    if (dut.sequencer.state == STATE_SEARCH && dut.sequencer.trial == TRIAL_LONG && dut.sequencer.long_done &&
+        band == tie_band) begin
       if (dut.sequencer.long_fast)
-        long_fast++;
+        tie_fast++;
       else
-        long_slow++;
+        tie_slow++;
     end
 
   always @(posedge core_en) core_starts++;
@@ -142,6 +160,27 @@ module logic_tb;
     return model.curve(b, model.v_hold);
   endfunction
 
+  // Find the bands whose window range meets the target range, where a search can end, and take
+  // the middle one for the ties.
+  task automatic find_bands();
+    real low, high;
+    pickable_count = 0;
+    for (int b = 0; b < 16; b++) begin
+      low = model.curve(b, model.v_lo);
+      high = model.curve(b, model.v_hi);
+      if (low > high) begin
+        high = low;
+        low = model.curve(b, model.v_hi);
+      end
+      if (low <= F_HIGH && high >= F_LOW) begin
+        pickable[pickable_count] = b;
+        pickable_count++;
+      end
+    end
+    if (pickable_count == 0) $fatal(1, "no band of the fit reaches %.2f to %.2f GHz inside the window", F_LOW * 1e-9, F_HIGH * 1e-9);
+    tie_band = pickable[pickable_count / 2];
+  endtask
+
   function automatic real now_us();
     return ($realtime - t_release) / 1000.0;
   endfunction
@@ -157,6 +196,7 @@ module logic_tb;
   endtask
 
   task automatic set_target(input real target_hz);
+    target_now = target_hz;
     ref_half_ns = 0.5e9 * model.n_div / target_hz;
     ref_on = 1'b1;
   endtask
@@ -224,6 +264,20 @@ module logic_tb;
     lock_us = ($realtime - t_write) / 1000.0;
   endtask
 
+  // Judge the lock that was just flagged, over the 2 us from the flag
+  task automatic judge_now(input string name, output bit ok);
+    ok = 1'b0;
+    if (locked === 1'b1) judge.judge(target_now, name, ok);
+  endtask
+
+  // A relock after a register write, judged like a lock from reset
+  task automatic relock_judged(input string name, input logic [2:0] address, input logic [7:0] data,
+                               output real fall_us, output real lock_us, output real v_low,
+                               output real v_high, output bit judged);
+    relock_after(address, data, fall_us, lock_us, v_low, v_high);
+    judge_now(name, judged);
+  endtask
+
   // Bands the search may pick: the fastest band slow at v_hold, or its neighbour where the
   // target lies within the long count's resolution of a hold point.
   function automatic bit search_ok(input real target_hz, input int picked);
@@ -238,13 +292,16 @@ module logic_tb;
     return 1'b0;
   endfunction
 
-  // A lock judged on time from t_release, error, the band searched and the long trials.
+  // A lock judged on time from t_release, error, the band searched, the long trials, and the
+  // oscillator's frequency and phase error over the 2 us after the flag.
   task automatic judge_lock(input string name, input real target_hz, input real lock_us);
-    bit ok;
+    bit ok, judged;
     ok = locked === 1'b1 && error === 1'b0 && lock_us <= LOCK_LIMIT_US &&
          search_ok(target_hz, search_band) && long_trials <= 3;
-    check(name, ok, $sformatf("target %.4f GHz, lock %.2f us, band %0d searched %0d, pump from %.2f us, long trials %0d, error %b",
-                              target_hz * 1e-9, lock_us, band, search_band, pump_us, long_trials, error));
+    judge_now(name, judged);
+    check(name, ok && judged,
+          $sformatf("target %.4f GHz, lock %.2f us, band %0d searched %0d, pump from %.2f us, long trials %0d, error %b, judged %0d",
+                    target_hz * 1e-9, lock_us, band, search_band, pump_us, long_trials, error, judged));
   endtask
 
   task automatic lock_case(input string name, input real target_hz, output real lock_us);
@@ -289,10 +346,10 @@ module logic_tb;
     real at_us, t_stop, fall_us, relock_us, v_low, v_high;
     logic [7:0] value, status;
     int steps_seen;
-    bit ok, in_search, reset_values, hold_closed;
+    bit ok, in_search, reset_values, hold_closed, half_judged, full_judged;
 
     // reset in mid-search
-    start_run(5.76e9);
+    start_run(F_CENTRE);
     #5000;
     in_search = dut.searching === 1'b1;
     rst_n = 1'b0;
@@ -308,7 +365,7 @@ module logic_tb;
     wait_for(2, LOCK_LIMIT_US + 5.0, at_us);
     check("reset_mid_search", in_search && reset_values,
           $sformatf("searching when reset %0d, outputs at reset values %0d", in_search, reset_values));
-    judge_lock("lock_5.76GHz", 5.76e9, at_us);
+    judge_lock("lock_5.76GHz", F_CENTRE, at_us);
 
     // read back after lock
     reg_read(3'd0, value);
@@ -329,15 +386,15 @@ module logic_tb;
     reg_write(3'd3, 8'h00);
 
     // half mode and back, each change a relock
-    relock_after(3'd0, 8'h03, fall_us, at_us, v_low, v_high);
+    relock_judged("reg_half_mode_half", 3'd0, 8'h03, fall_us, at_us, v_low, v_high, half_judged);
     reg_read(3'd0, value);
     ok = value == 8'h03 && half_en === 1'b1 && full_en === 1'b0 && fall_us >= 0.0 && fall_us < 0.1 &&
-         locked === 1'b1 && error === 1'b0;
-    relock_after(3'd0, 8'h01, fall_us, relock_us, v_low, v_high);
+         locked === 1'b1 && error === 1'b0 && half_judged;
+    relock_judged("reg_half_mode_full", 3'd0, 8'h01, fall_us, relock_us, v_low, v_high, full_judged);
     check("reg_half_mode", ok && half_en === 1'b0 && full_en === 1'b1 && fall_us >= 0.0 && fall_us < 0.1 &&
-          locked === 1'b1 && error === 1'b0,
-          $sformatf("CTRL 0x%02h in half mode, relock %.2f us, back in full mode (full_en %0d half_en %0d) relock %.2f us",
-                    value, at_us, full_en, half_en, relock_us));
+          locked === 1'b1 && error === 1'b0 && full_judged,
+          $sformatf("CTRL 0x%02h in half mode, relock %.2f us, back in full mode (full_en %0d half_en %0d) relock %.2f us, judged %0d and %0d",
+                    value, at_us, full_en, half_en, relock_us, half_judged, full_judged));
 
     // reference stopped for 5 us
     #1000;
@@ -357,7 +414,7 @@ module logic_tb;
     check("ref_stop", fall_us <= 0.2 && hold_closed && status[REF_LOST],
           $sformatf("locked fell %.3f us after the stop, hold closed %0d, STATUS 0x%02h 1 us after the return",
                     fall_us, hold_closed, status));
-    judge_lock("ref_return_lock", 5.76e9, at_us);
+    judge_lock("ref_return_lock", F_CENTRE, at_us);
 
     // oscillator drifts 150 MHz slow and back, so vctrl crosses v_hi and then v_lo
     #500;
@@ -402,19 +459,26 @@ module logic_tb;
           $sformatf("core off while disabled %0d, core on and STATUS 0x%02h 2 us after enable", ok, status));
   endtask
 
-  // Lock at 5.90 and 5.62 GHz from reset, then a jump of 8 percent, which no band can follow.
+  // Lock at both ends of the range from reset, then jump to the middle of band 0's room above its
+  // hold point. The band locked at the low end misses that target by more than the loss window
+  // even with vctrl at the rail, so lock must be lost, and the new search must count band 0 and
+  // find it slow. A target a quarter step above band 1's hold point then locks from reset on
+  // band 1, where band 0's count must read fast.
   task automatic chain_jump();
-    real at_us, fall_us, railed;
-    int band_before;
+    real at_us, fall_us, railed, jump_target, band1_target, reach;
+    int band_before, jump_searched;
     bit searched;
-    lock_case("lock_5.90GHz", 5.90e9, at_us);
-    lock_case("lock_5.62GHz", 5.62e9, at_us);
+    jump_target = model.curve(0, 0.5 * (model.v_hold + model.v_hi));
+    band1_target = hold_point(1) + 0.25 * (hold_point(0) - hold_point(1));
+    lock_case("lock_5.90GHz", F_HIGH, at_us);
+    lock_case("lock_5.62GHz", F_LOW, at_us);
     #300;
     band_before = band;
+    reach = model.curve(band_before, model.vdd);
     t_release = $realtime;
     search_band = -1;
     long_trials = 0;
-    set_target(6.07e9);
+    set_target(jump_target);
     wait_for(3, 10.0, fall_us);
     railed = vctrl;
     searched = 1'b0;
@@ -425,37 +489,55 @@ module logic_tb;
     disable watch;
     wait_for(2, LOCK_LIMIT_US, at_us);
     check("frequency_jump", searched && fall_us < 10.0 && band != band_before,
-          $sformatf("5.62 to 6.07 GHz, lock lost %.2f us after the jump with vctrl at %.2f V, new search %0d, band %0d (was %0d)",
-                    fall_us, railed, searched, band, band_before));
-    judge_lock("jump_lock", 6.07e9, at_us);
+          $sformatf("%.4f to %.4f GHz (band %0d reaches %.4f GHz at vdd), lock lost %.2f us after the jump with vctrl at %.2f V, new search %0d, band %0d",
+                    F_LOW * 1e-9, jump_target * 1e-9, band_before, reach * 1e-9, fall_us, railed, searched, band));
+    jump_searched = search_band;
+    judge_lock("jump_lock", jump_target, at_us);
+
+    lock_case("lock_band1", band1_target, at_us);
+    check("band0_counted", jump_searched == 0 && search_band == 1,
+          $sformatf("band %0d searched for %.4f GHz (band 0 slow), band %0d searched for %.4f GHz (band 0 fast)",
+                    jump_searched, jump_target * 1e-9, search_band, band1_target * 1e-9));
   endtask
 
-  // Targets 0.3 step either side of band 7's hold point give count ties at band 7. Whether the
-  // short count there reads exactly 64 depends on the phase of fb2 against the window, which the
-  // controller's cycle counts set. A target whose search did not go long is therefore run again
-  // with the core started a quarter of an fb2 cycle later, up to three times.
+  // Two targets at the middle pickable band's hold point, where the short count reads 64 or one
+  // off and a 64 goes on to the long count. TIE_FAST_COUNTS below it the long count must read fast
+  // (257 or 258), and TIE_SLOW_COUNTS above it slow (255 or 256). Only the slow target's faster
+  // neighbour lies within a band step, and it reads fast at any step above 0.5 %. Whether the short
+  // count reads exactly 64 depends on the phase of fb2 against the window, so a target whose
+  // search did not go long at the tie band is run again with the core started an eighth of an fb2
+  // cycle later, up to five times.
   task automatic case_ties();
-    real lock_us, step, quarter_ns;
-    int  most_long;
-    long_fast = 0;
-    long_slow = 0;
+    real lock_us, eighth_ns, target;
+    int  most_long, wrong, fast_before, slow_before;
+    bit  fast_side;
+    string name;
+    tie_fast = 0;
+    tie_slow = 0;
     most_long = 0;
-    step = hold_point(6) - hold_point(7);
-    quarter_ns = 0.5e9 * model.n_div / hold_point(7);
-    for (int side = -1; side <= 1; side += 2) begin
-      for (int phase = 0; phase < 4; phase++) begin
-        model.start_delay_ns = model.START_DELAY_NS + phase * quarter_ns;
-        if (phase > 0)
-          $display("  no long count, core start moved by %.2f ns", phase * quarter_ns);
-        lock_case($sformatf("tie_band7_%+.1fstep", 0.3 * side), hold_point(7) + 0.3 * side * step, lock_us);
+    wrong = 0;
+    eighth_ns = 0.25e9 * model.n_div / hold_point(tie_band);
+    for (int side = 0; side < 2; side++) begin
+      fast_side = side == 0;
+      target = fast_side ? hold_point(tie_band) / (1.0 + TIE_FAST_COUNTS / 256.0)
+                         : hold_point(tie_band) / (1.0 - TIE_SLOW_COUNTS / 256.0);
+      name = $sformatf("tie_band%0d_%s", tie_band, fast_side ? "fast" : "slow");
+      for (int phase = 0; phase < 6; phase++) begin
+        model.start_delay_ns = model.START_DELAY_NS + phase * eighth_ns;
+        fast_before = tie_fast;
+        slow_before = tie_slow;
+        lock_case(name, target, lock_us);
         if (long_trials > most_long) most_long = long_trials;
-        if (long_trials > 0) break;
+        if (fast_side) wrong += tie_slow - slow_before;
+        else wrong += tie_fast - fast_before;
+        if (tie_fast != fast_before || tie_slow != slow_before) break;
+        $display("  no long count at band %0d, core start moved by %.2f ns", tie_band, (phase + 1) * eighth_ns);
       end
     end
     model.start_delay_ns = model.START_DELAY_NS;
-    check("tie_outcomes", long_fast > 0 && long_slow > 0 && most_long <= 3,
-          $sformatf("long counts read fast %0d and slow %0d times, at most %0d long trials in a search",
-                    long_fast, long_slow, most_long));
+    check("tie_outcomes", tie_fast > 0 && tie_slow > 0 && wrong == 0 && most_long <= 3,
+          $sformatf("long counts at band %0d read fast %0d and slow %0d times, %0d against the target's side, at most %0d long trials in a search",
+                    tie_band, tie_fast, tie_slow, wrong, most_long));
   endtask
 
   // Every target outside the bands must raise error_oob.
@@ -487,10 +569,10 @@ module logic_tb;
     real at_us, t_pump;
     logic [7:0] status;
     model.icp_scale = 0.0;
-    start_run(5.76e9);
+    start_run(F_CENTRE);
     while (hold !== 1'b0 && now_us() < 20.0) #10;
     t_pump = $realtime;
-    model.f_shift = 0.04 * 5.76e9;
+    model.f_shift = 0.04 * F_CENTRE;
     wait_for(1, 30.0, at_us);
     at_us = ($realtime - t_pump) / 1000.0;
     reg_read(3'd2, status);
@@ -507,7 +589,7 @@ module logic_tb;
 
     // core that never starts
     model.core_dead = 1'b1;
-    start_run(5.76e9);
+    start_run(F_CENTRE);
     wait_for(1, 5.0, at_us);
     reg_read(3'd2, status);
     check("dead_core", error === 1'b1 && status[ERROR_SEQ] && !status[SEQ_OK] && !status[ERROR_OOB],
@@ -516,7 +598,7 @@ module logic_tb;
 
     // two starts Q-leads-I, then a good one
     model.start_q_leads_i = model.starts + 2;
-    start_run(5.76e9);
+    start_run(F_CENTRE);
     while (dut.seq_ok !== 1'b1 && error !== 1'b1 && now_us() < 5.0) #10;
     at_us = now_us();
     check("q_leads_i_twice", dut.seq_ok === 1'b1 && error === 1'b0 && core_starts == 3,
@@ -524,7 +606,7 @@ module logic_tb;
 
     // three starts Q-leads-I
     model.start_q_leads_i = model.starts + 3;
-    start_run(5.76e9);
+    start_run(F_CENTRE);
     wait_for(2, 5.0, at_us);
     reg_read(3'd2, status);
     check("q_leads_i_thrice", error === 1'b1 && status[ERROR_SEQ] && !status[SEQ_OK] && core_starts == 3
@@ -533,19 +615,20 @@ module logic_tb;
     model.start_q_leads_i = 0;
   endtask
 
-  // Band and mode changes while locked, and a reference stop during the core check, on the fit
-  // given (the ss fit in the bench). The target puts the lock point of the next faster band 30 mV
-  // above v_lo, so that the override's overshoot takes vctrl below v_lo.
+  // Band and mode changes while locked, and a reference stop during the core check. The target
+  // puts the lock point of the next faster band 30 mV above v_lo, so that the override's overshoot
+  // takes vctrl below v_lo.
   task automatic chain_relock();
     real target, f, at_us, fall_us, lock_us, v_low, v_high, stop_ns;
     int  home, faster, far;
     logic [7:0] status;
+    bit  judged;
 
     // band pair nearest 5.76 GHz
     home = -1;
     for (int b = 1; b < 16; b++) begin
       f = model.curve(b - 1, model.v_lo + 0.030);
-      if (home < 0 || (f - 5.76e9) ** 2 < (target - 5.76e9) ** 2) begin
+      if (home < 0 || (f - F_CENTRE) ** 2 < (target - F_CENTRE) ** 2) begin
         home = b;
         target = f;
       end
@@ -559,26 +642,26 @@ module logic_tb;
     #1000;
 
     // half mode and back with the measured shift
-    relock_after(3'd0, 8'h03, fall_us, lock_us, v_low, v_high);
+    relock_judged("mode_half_relock", 3'd0, 8'h03, fall_us, lock_us, v_low, v_high, judged);
     check("mode_half_relock", fall_us >= 0.0 && fall_us < 0.1 && locked === 1'b1 && error === 1'b0 &&
-          half_en === 1'b1 && full_en === 1'b0,
-          $sformatf("locked fell %.2f us after the change, relock %.2f us, band %0d, vctrl %.3f to %.3f V, error %b",
-                    fall_us, lock_us, band, v_low, v_high, error));
+          half_en === 1'b1 && full_en === 1'b0 && judged,
+          $sformatf("locked fell %.2f us after the change, relock %.2f us, band %0d, vctrl %.3f to %.3f V, error %b, judged %0d",
+                    fall_us, lock_us, band, v_low, v_high, error, judged));
     #1000;
-    relock_after(3'd0, 8'h01, fall_us, lock_us, v_low, v_high);
+    relock_judged("mode_full_relock", 3'd0, 8'h01, fall_us, lock_us, v_low, v_high, judged);
     check("mode_full_relock", fall_us >= 0.0 && fall_us < 0.1 && locked === 1'b1 && error === 1'b0 &&
-          half_en === 1'b0 && full_en === 1'b1,
-          $sformatf("locked fell %.2f us after the change, relock %.2f us, band %0d, vctrl %.3f to %.3f V, error %b",
-                    fall_us, lock_us, band, v_low, v_high, error));
+          half_en === 1'b0 && full_en === 1'b1 && judged,
+          $sformatf("locked fell %.2f us after the change, relock %.2f us, band %0d, vctrl %.3f to %.3f V, error %b, judged %0d",
+                    fall_us, lock_us, band, v_low, v_high, error, judged));
     #1000;
 
     // override to the next faster band
     reg_write(3'd1, 8'(faster));
-    relock_after(3'd0, 8'h09, fall_us, lock_us, v_low, v_high);
+    relock_judged("override_next_band", 3'd0, 8'h09, fall_us, lock_us, v_low, v_high, judged);
     check("override_next_band", fall_us >= 0.0 && fall_us < 0.1 && locked === 1'b1 && error === 1'b0 &&
-          band === 4'(faster),
-          $sformatf("band %0d to %0d, relock %.2f us, vctrl down to %.3f V (v_lo %.3f V), error %b",
-                    home, band, lock_us, v_low, model.v_lo, error));
+          band === 4'(faster) && judged,
+          $sformatf("band %0d to %0d, relock %.2f us, vctrl down to %.3f V (v_lo %.3f V), error %b, judged %0d",
+                    home, band, lock_us, v_low, model.v_lo, error, judged));
     #1000;
 
     // override to a band that cannot hold the target
@@ -605,9 +688,10 @@ module logic_tb;
     search_band = -1;
     long_trials = 0;
     wait_for(2, LOCK_LIMIT_US, at_us);
-    check("ref_stop_core_check", locked === 1'b1 && error === 1'b0 && status[REF_LOST] && !status[ERROR_SEQ],
-          $sformatf("stop of %.2f us (250 fb2 edges) with the edge count open, STATUS 0x%02h after the return, lock %.2f us after it, error %b",
-                    stop_ns * 1e-3, status, at_us, error));
+    judge_now("ref_stop_core_check", judged);
+    check("ref_stop_core_check", locked === 1'b1 && error === 1'b0 && status[REF_LOST] && !status[ERROR_SEQ] && judged,
+          $sformatf("stop of %.2f us (250 fb2 edges) with the edge count open, STATUS 0x%02h after the return, lock %.2f us after it, error %b, judged %0d",
+                    stop_ns * 1e-3, status, at_us, error, judged));
   endtask
 
   // Lock time over the range in 20 MHz steps, and at and 0.3 step either side of every hold
@@ -618,7 +702,7 @@ module logic_tb;
     worst = 0.0;
     runs = 0;
     for (int i = 0; i <= 14; i++) begin
-      target = 5.62e9 + i * 0.02e9;
+      target = F_LOW + i * 0.02e9;
       lock_case($sformatf("sweep_%.2fGHz", target * 1e-9), target, lock_us);
       runs++;
       if (lock_us > worst) begin worst = lock_us; worst_target = target; end
@@ -627,7 +711,7 @@ module logic_tb;
       step = hold_point(b - 1) - hold_point(b);
       for (int k = -1; k <= 1; k++) begin
         target = hold_point(b) + 0.3 * k * step;
-        if (target >= 5.62e9 && target <= 5.90e9) begin
+        if (target >= F_LOW && target <= F_HIGH) begin
           lock_case($sformatf("sweep_band%0d_%+0.1fstep", b, 0.3 * k), target, lock_us);
           runs++;
           if (lock_us > worst) begin worst = lock_us; worst_target = target; end
@@ -642,8 +726,12 @@ module logic_tb;
   initial begin
     string only;
     wait (model.fit_ready === 1'b1);
-    $display("logic bench: fit corner %s, band 7 hold point %.4f GHz, band step there %.1f MHz",
-             model.corner, hold_point(7) * 1e-9, (hold_point(6) - hold_point(7)) * 1e-6);
+    find_bands();
+    $display("logic bench: fit corner %s, window %.3f to %.3f V, hold %.3f V, bands %0d to %0d pickable",
+             model.corner, model.v_lo, model.v_hi, model.v_hold, pickable[0], pickable[pickable_count - 1]);
+    $display("  hold points: band 0 %.4f GHz, band 1 %.4f GHz, tie band %0d %.4f GHz (step %.1f MHz)",
+             hold_point(0) * 1e-9, hold_point(1) * 1e-9, tie_band, hold_point(tie_band) * 1e-9,
+             (hold_point(tie_band - 1) - hold_point(tie_band)) * 1e-6);
     if (!$value$plusargs("only=%s", only)) only = "";
 
     if (only == "sweep")

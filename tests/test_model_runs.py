@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIT = CASES / "fit_tt.txt"
+FIT = CASES / "fit_plan_tt.txt"
 BAND = 7
 STEP = 100e-12
 LINE = re.compile(r"^cycle (\d+) error_ps (\S+) vctrl_v (\S+)$")
@@ -233,7 +233,7 @@ def test_lock_from_reset(benches):
 
 
 def test_target_outside_every_band_fails(benches):
-    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=6.5e9", "+stop_us=8"]
+    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=6.5e9", "+stop_us=10"]
     print(" ".join(command[2:]))
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0

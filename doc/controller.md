@@ -7,7 +7,7 @@ domain. Every flop has an asynchronous reset on rst_n, and reset is released in 
 through its own two-flop synchroniser. The IP starts by itself, because CTRL.enable resets to 1.
 
 The RTL is synthesisable SystemVerilog, one module a file. You can check synthesis with
-`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,411
+`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,397
 generic cells with 259 flops and no latch. The SystemVerilog front end reports no warning. The kit's
 OpenROAD flow places and routes it (`make flow`, `doc/flow.md`).
 
@@ -77,9 +77,11 @@ a tie, and only then does the trial go on counting to 256 cycles against 256. At
 go long in one search. A long count of exactly 256, or a fourth short tie, is taken as slow.
 
 The search ends on the fastest band that is slow at v_hold, so vctrl settles between v_hold and one
-band step above it, where the window has most room (v_hold lies near the bottom of vwin). At the ends the
-search raises error_oob when the last band misses by more than one band step: band 15 still fast
-with a count of 66 or more, or band 1 slow with 60 or less and band 0 unmeasured.
+band step above it, where the window has most room (v_hold lies near the bottom of vwin). The four bit
+trials never set band 0, so when band 1 reads slow, band 0 is counted in a fifth trial. If band 0 reads
+fast the search ends on band 1, otherwise on band 0. At the ends the search raises error_oob when the
+last band counted misses by more than a band step: band 15 still fast with a count of 66 or more, or
+band 0 slow with 60 or less.
 
 The hold switch settles vctrl with a time constant that the model bench measures as 1.13, 1.44 and
 0.89 us at tt, ss and ff (Loop model, Results). The first trial therefore starts no earlier than
@@ -130,24 +132,25 @@ parts as timed and as measured in the lock-time sweep (model, `make logic-sweep`
 | bias, start, edge count and sequence reads | 137 | 1.52 |
 | wait for hold settling, until 320 cycles after reset | 183 | 2.03 |
 | four trials of 16 settling, 64 counting and 8 reading cycles | 352 | 3.91 |
+| fifth trial on band 0, when band 1 reads slow | 88 | 0.98 |
 | each long trial, 192 more cycles | 192 | 2.13 |
 | pump takeover to lock (four windows of 73 cycles and the loop's settling), measured | | 3.2 to 4.3 |
 
-In the sweep the pump takes over 9.27 to 9.73 us after reset with one long trial and 11.36 to 11.89
-us with two. Every target of the sweep went long at least once. Three long trials, which need three
-trials to read exactly 64, give the worst search. The model bench met it at 5.62 GHz at tt and at ff
-in a run made on the schematic core before the extraction entered the loop, where the pump took over
-at 14.1 us and lock followed at 18.26 us. A tie that settles outside vwin adds about 1.16 us before
-its band step, which would give about 19.4 us. No target of the sweep or of the model bench needed
-such a step. In the clean-clone run started at 06:17 on 22 December 2026 the model bench's slowest
-target locked in 16.07 us (5.62 GHz at ff).
+In the sweep on the tt fit the pump takes over 7.41 to 7.54 us after reset with no long trial, 9.30
+to 9.73 us with one, 11.35 to 11.85 us with two and 13.48 to 13.91 us with three. The worst search
+has five trials, three of them long. The logic bench met it at 5.90 GHz on the ss fit, where band 1
+is picked after band 0 read fast, with the pump taking over at 14.40 us and lock at 18.36 us. A tie
+that settles outside vwin adds about 1.16 us before its band step, which would give about 19.5 us.
+No target of the sweep or of the logic bench needed such a step. The model bench's slowest targets
+locked in 15.87, 16.28 and 16.08 us at tt, ss and ff (model bench on the extracted core, 22 December
+2026, run folders /tmp/logic/final_model_tt, _ss and _ff).
 
 ## Errors
 
 | Error | Raised when | Then |
 |---|---|---|
 | error_seq | fewer than 12 fb2 edges in 16 cycles, or the third Q-leads-I read | core off, hold closed |
-| error_oob | the search's last band misses by more than a band step, a step is asked past band 0 or 15, a step is asked while band_override is set, or no lock within 7.1 us of the pump taking over, of a band step or of a band or mode change | hold closed, pump off, core on |
+| error_oob | the search ends on band 15 with a count of 66 or more or on band 0 with 60 or less, a step is asked past band 0 or 15, a step is asked while band_override is set, or no lock within 7.1 us of the pump taking over, of a band step or of a band or mode change | hold closed, pump off, core on |
 
 The output error is error_oob or error_seq. With band_override set the search is skipped and the band
 from BAND is used, so a target that this band cannot hold inside vwin raises error_oob at the first
@@ -194,49 +197,71 @@ sees the gate fall before the base of the next count is taken.
 
 The logic testbench (tb/logic_tb.sv) closes the loop around the real-number model (module
 nelquad_model) in Icarus and checks itself. The testbench drives the reference and the register port,
-sets the model's knobs at run time (core_dead, start_q_leads_i, f_shift, start_delay_ns) and takes
-the hold-point frequencies from the model's own curve. It stops at the first failing case, because
-the later cases start from the state the earlier ones left. It prints each case as it runs, then
-failures, oob_flagged and cpu_s.
+sets the model's knobs at run time (core_dead, start_q_leads_i, f_shift, start_delay_ns) and builds
+its targets from the fit it runs on, with the model's own curves. It stops at the first failing case,
+because the later cases start from the state the earlier ones left. It prints each case as it runs,
+then failures, oob_flagged and cpu_s.
 
-`make logic` runs it twice through benches/logic.py, which is also the command bench `logic` of the
-sign-off. The first run takes every case but the relock cases on the tt test fit
-(tests/cases/fit_tt.txt). The second takes the relock cases alone (`+only=relock`) on the ss fit that
-the model bench wrote (tests/cases/fit_ss.txt), because ss has the smallest window (0.418 to
-0.722 V), the largest hold time constant and a band step of 0.17 V in vctrl. The reset test
-(tb/reset_tb.sv) follows. The bench prints the sum of both runs' failures, the first run's
-oob_flagged, the reset test's unknown_outputs and cpu_s. `make logic-sweep` runs the lock-time sweep
-below on the tt fit.
+Every lock is judged by the lock judge (tb/lock_judge.sv, module lock_judge), which watches ref, fb,
+locked and f_vco for 2 us from the flag. A lock passes when f_vco lies within 0.1 % of the target at
+the flag and 1 us later, every reference edge of the second microsecond finds its fb edge, those
+phase errors stay within 2 ps of the last one, the last one is within 50 ps, and locked stays high
+throughout. Locks from reset, after the reference returns, after a mode change and after an override
+are all judged this way.
+
+The fits are those the model bench wrote at tt, ss and ff on the extracted core
+(tests/cases/fit_tt.txt, fit_ss.txt and fit_ff.txt), each copied from the run folder under a first
+line that names the run. `make logic` runs benches/logic.py, which is also the command bench `logic`
+of the sign-off. For each fit it runs every case, then the relock cases alone (`+only=relock`). The
+reset test (tb/reset_tb.sv) follows. The bench prints the failures summed over all six runs,
+oob_flagged, unknown_outputs and cpu_s. oob_flagged is 1 only when both out-of-band targets raised
+error_oob on every fit, so it is the least of the three fits' flags. `make logic-sweep` runs the
+lock-time sweep below on the tt fit.
+
+The model bench runs the same cases on the fit it has just written and prints logic_failures and
+logic_oob_flagged, which the rows model_logic and model_logic_oob hold at tt, ss and ff. The plan's
+own fit (tests/cases/fit_plan_tt.txt, made from the plan's loop values) is kept only for the unit
+tests of the model.
+
+The targets come from the fit as follows. The pickable bands are those whose frequency over the
+window meets 5.62 to 5.90 GHz, and the tie band is the middle one. A band's hold point is its
+frequency at v_hold.
 
 | Case | Checks |
 |---|---|
 | count_crossing | a counter on the testbench's own clocks, 41 windows of 64 cycles at fb2 from 0.9 to 1.1 times clk90, each at a new phase: every count is the floor or the ceiling of the true value |
 | reset_mid_search | reset 5 us after release, during the search: every output at its reset value |
-| lock_5.76GHz, lock_5.90GHz, lock_5.62GHz | lock within 20 us, no error, the band searched is the fastest band slow at v_hold (or its neighbour within 0.6 % of a hold point), at most three long trials |
+| lock_5.76GHz, lock_5.90GHz, lock_5.62GHz | lock within 20 us, no error, the band searched is the fastest band slow at v_hold (or its neighbour within 0.6 % of a hold point), at most three long trials, and the lock judgement passes |
 | reg_ctrl, reg_status, reg_band, reg_unused | CTRL 0x01, STATUS 0x03 after lock, BAND reads the band in use, addresses 6 and 7 read 0 |
-| reg_trim, reg_half_mode | TRIM written and read back and on the trim outputs; mode 1 sets half_en and clears full_en, and each mode change clears locked within 0.1 us and locks again with no error |
-| ref_stop, ref_return_lock | reference stopped for 5 us: locked falls within 0.2 us, hold closed and pump off during the stop, ref_lost read after the return, lock again within 20 us |
+| reg_trim, reg_half_mode | TRIM written and read back and on the trim outputs; mode 1 sets half_en and clears full_en, and each mode change clears locked within 0.1 us and locks again with no error and a good judgement |
+| ref_stop, ref_return_lock | reference stopped for 5 us: locked falls within 0.2 us, hold closed and pump off during the stop, ref_lost read after the return, lock again within 20 us, judged |
 | drift | the model's oscillator drifts 150 MHz slow and back over 15 us: lock held, no error, at least two band steps, DRIFT equal to the steps seen |
 | reg_count | COUNT reads the low byte of 256 +-2 while locked |
 | reg_restart, reg_enable | restart and enable clear the error, turn the core off and back on, and pass the sequence check |
-| frequency_jump, jump_lock | target 5.62 to 6.07 GHz while locked: lock lost within 10 us, new search, lock within 20 us on another band |
-| tie_band7_-0.3step, tie_band7_+0.3step, tie_outcomes | targets 0.3 band step either side of band 7's hold point lock within 20 us, and between them long counts resolve both fast and slow; a target whose search does not go long is run again with the core started a quarter of an fb2 cycle later, up to three times |
+| frequency_jump, jump_lock | target from 5.62 GHz to the middle of band 0's room above its hold point (band 0 at the mean of v_hold and v_hi), which the band locked at 5.62 GHz misses with vctrl at vdd: lock lost within 10 us, new search, lock within 20 us on band 0, judged |
+| lock_band1, band0_counted | a target a quarter band step above band 1's hold point locks from reset on band 1; the jump's search ended on band 0 (band 0 slow) and this one on band 1 (band 0 fast) |
+| tie_bandN_fast, tie_bandN_slow, tie_outcomes | targets 1.5 long counts below and 0.25 long count above the tie band's hold point lock within 20 us, and the long count at the tie band reads fast for the first and slow for the second; a target whose search does not go long at the tie band is run again with the core started an eighth of an fb2 cycle later, up to five times |
 | no_lock_timeout | pump dead and the oscillator moved 4 % once the pump takes over: error_oob from the timeout, 7.1 us after the pump took over |
 | oob_below_band15, oob_above_band0 | targets 0.75 band step beyond the reach of band 15 at v_lo and of band 0 at v_hi raise error_oob, not error_seq, with no lock; oob_flagged is 1 when both do |
 | dead_core | a core that never starts raises error_seq with seq_ok low |
 | q_leads_i_twice, q_leads_i_thrice | two Q-leads-I starts: two restarts, then seq_ok; three: error_seq at the third, core off |
 
-The relock cases run on the ss fit. Their target puts the lock point of one band 30 mV above v_lo,
-and the search picks the next slower band (the home band), whose lock point is a band step higher.
-The band pair is the one whose target lies nearest 5.76 GHz.
+The tie targets are placed so that only the tie band's long count decides. Below the hold point the
+tie band reads 257 or 258 and the next slower band reads slow at any distance. Above it by a quarter
+count the tie band reads 255 or 256, and the next faster band reads fast when the band step exceeds
+0.5 %. The band steps at the tie bands are 0.82 to 1.01 % on the three fits.
+
+The relock cases use a target that puts the lock point of one band 30 mV above v_lo, so the search
+picks the next slower band (the home band), whose lock point is a band step higher. The band pair is
+the one whose target lies nearest 5.76 GHz.
 
 | Case | Checks |
 |---|---|
-| relock_lock, relock_band | lock from reset within 20 us on the home band |
-| mode_half_relock, mode_full_relock | full to half mode with the fit's mode shift, then back: locked clears within 0.1 us, lock returns with no error |
-| override_next_band | BAND set to the next faster band, then CTRL.band_override: locked clears, lock returns on that band with no error, although vctrl overshoots below v_lo on the way |
+| relock_lock, relock_band | lock from reset within 20 us on the home band, judged |
+| mode_half_relock, mode_full_relock | full to half mode with the fit's mode shift, then back: locked clears within 0.1 us, lock returns with no error, judged |
+| override_next_band | BAND set to the next faster band, then CTRL.band_override: locked clears, lock returns on that band with no error and a good judgement, although vctrl overshoots below v_lo on the way |
 | override_out_of_reach | BAND changed to three bands faster than home with the override still set: error_oob, not error_seq, on the overridden band |
-| ref_stop_core_check | after a restart, the reference stops 4 cycles into the core's 16-cycle edge count for 250 fb2 cycles, which would wrap the count to about 10: no error_seq, ref_lost read 1 us after the return, lock within 20 us of the return |
+| ref_stop_core_check | after a restart, the reference stops 4 cycles into the core's 16-cycle edge count for 250 fb2 cycles, which would wrap the count to about 10: no error_seq, ref_lost read 1 us after the return, lock within 20 us of the return, judged |
 
 The reset test (tb/reset_tb.sv) holds rst_n low with clk90 stopped and every other input unknown,
 then with clk90 and fb2 running, then releases reset with vwin and seq still unknown for 60 cycles. It
@@ -244,41 +269,41 @@ counts the outputs that show an X or Z bit at any of these points and prints unk
 
 ## Results
 
-Every figure here comes from the model (the real-number model with the controller RTL in Icarus),
-with the fit file tests/cases/fit_tt.txt (tt) or, for the relock cases, tests/cases/fit_ss.txt (ss).
-The table is from `make logic`, which runs the same script as
-`signoff sim signoff/nelquad.toml logic --corner tt`. That sign-off run read the same figures
-(failures 0, oob_flagged 1, unknown_outputs 0, 15.5 CPU seconds).
+Every figure here comes from the model (the real-number model with the controller RTL in Icarus) on
+the fits of the model bench at each corner, from the logic bench run
+`signoff sim signoff/nelquad.toml logic --corner tt --out /tmp/logic/logic_bench2` on 22 December
+2026. It read failures 0, oob_flagged 1 and unknown_outputs 0 in 35.7 CPU seconds, with 30, 31 and 30
+checks on the tt, ss and ff fits and 7 relock checks on each.
 
-| Figure | Fit | Value |
-|---|---|---|
-| failures | tt, ss | 0 (29 checks on tt, 7 on ss) |
-| oob_flagged | tt | 1 |
-| unknown_outputs | | 0 |
-| lock from reset at 5.76 GHz, after reset in mid-search | tt | 10.70 us |
-| lock at 5.90 GHz from reset, 5.62 GHz from reset | tt | 13.32 us, 10.97 us |
-| half mode and back, each a relock (mode shift 20.2 MHz) | tt | 3.34 us and 3.34 us after the write |
-| locked falling after the reference stops | tt | 0.135 us |
-| lock after the reference returns | tt | 10.71 us |
-| lock after the jump to 6.07 GHz, hold closing on vctrl at 1.20 V | tt | 15.44 us from the jump, on band 2 as the search rule predicts |
-| ties 0.3 step either side of band 7's hold point | tt | 12.89 us, and 14.94 us at the second core start, long counts resolved fast twice and slow once |
-| error_oob, 0.75 step beyond band 15 and beyond band 0 | tt | 9.45 us and 7.64 us after reset |
-| error_oob from the no-lock timeout | tt | 7.11 us after the pump took over |
-| error_seq, dead core and three Q-leads-I starts | tt | 1.37 us and 3.28 us after reset |
-| relock target, lock from reset on band 5 | ss | 5.7311 GHz, 14.95 us, vctrl 0.622 V |
-| half mode and back (mode shift 19.7 MHz) | ss | relock 3.36 us each, vctrl 0.553 to 0.632 V on the way |
-| override from band 5 to band 4 (lock point 0.448 V) | ss | relock 4.18 us, vctrl down to 0.416 V against v_lo 0.418 V, no error |
-| override on to band 2 | ss | error_oob 1.18 us after the write, vctrl 0.103 V |
-| reference stopped 2.92 us inside the core's edge count | ss | no error_seq, ref_lost set, lock 10.38 us after the return |
-| CPU, both runs and the reset test with their compiles | | 15.1 s |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| window, v_hold (V) | 0.440 to 0.760, 0.520 | 0.418 to 0.722, 0.494 | 0.462 to 0.798, 0.546 |
+| pickable bands, tie band | 3 to 9, 6 | 1 to 6, 4 | 5 to 12, 9 |
+| lock at 5.76 GHz after reset in mid-search (us, band) | 15.69, 6 | 12.74, 4 | 13.64, 8 |
+| lock at 5.90 and 5.62 GHz from reset (us) | 13.23, 13.98 | 18.36, 13.98 | 15.31, 16.08 |
+| jump target (GHz), lock lost after the jump, lock (us) | 6.1180, 0.66, 12.41 | 5.9948, 0.67, 13.85 | 6.2132, 0.65, 11.46 |
+| band 1 target (GHz), lock from reset (us) | 6.0268, 15.94 | 5.9044, 16.35 | 6.1239, 13.77 |
+| tie runs to both long outcomes (fast, slow), slowest tie lock (us) | 1, 1, 18.00 | 2, 1, 15.81 | 1, 1, 15.89 |
+| error_oob beyond band 15 and band 0 (us after reset) | 9.32, 8.83 | 11.99, 9.00 | 9.05, 8.70 |
+| error_oob from the no-lock timeout (us after the pump took over) | 7.11 | 7.11 | 7.11 |
+| half mode and back, each a relock (us) | 3.34, 3.34 | 3.34, 3.34 | 5.31, 3.34 |
+| relock target (GHz), home band, lock from reset (us) | 5.7709, 6, 13.62 | 5.7510, 4, 15.71 | 5.7513, 9, 13.57 |
+| override to the next faster band: relock (us), lowest vctrl against v_lo (V) | 4.15, 0.437 / 0.440 | 4.16, 0.418 / 0.418 | 4.16, 0.459 / 0.462 |
+| override three bands faster: error_oob (us after the write) | 1.17 | 1.19 | 1.18 |
+| lock after a reference stop inside the core's edge count (us after the return) | 10.30 | 10.33 | 12.47 |
+| lock judgement, worst over the fit's locks: frequency error (%), phase settling (ps), static error (ps) | 0.00061, 0.009, 1.21 | 0.00118, 0.232, 2.43 | 0.00005, 0.003, 1.02 |
 
-`make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 13
-targets at and 0.3 band step either side of the hold points of bands 4 to 8 that lie in the range.
-Only the controller is reset between runs, so each run starts with vctrl where the run before left it.
-Every run locked with no error on the band the search rule predicts, with one or two long trials.
-The worst lock was 15.91 us (5.68 GHz), and the sweep took 26.7 CPU seconds. No target at tt needed a
-band step during acquisition, because the search leaves vctrl between v_hold less a third of a step
-and v_hold plus one step, inside vwin at this fit.
+The model bench's own rows read logic_failures 0 and logic_oob_flagged 1 at tt, ss and ff (model
+bench on the extracted core, 22 December 2026, run folders /tmp/logic/final_model_tt, _ss and _ff).
+The cases cost 11.5, 11.0 and 10.3 CPU seconds in these runs.
+
+`make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 17
+targets at and 0.3 band step either side of the hold points of bands 3 to 8 that lie in the range,
+on the tt fit. Only the controller is reset between runs, so each run starts with vctrl where the run
+before left it. Every run locked with a good judgement and no error on the band the search rule
+predicts, with none to three long trials, and no run needed a band step during acquisition. The
+worst lock was 18.01 us (5.70 GHz, three long trials), and the sweep took 22.6 CPU seconds
+(22 December 2026).
 
 The model costs about 0.08 CPU seconds for each microsecond simulated with the core running (10 us of
 the model alone, locked, 0.83 s), and the controller alone about 0.006 (40 us, 0.23 s), so the
@@ -286,15 +311,17 @@ model sets the bench's CPU time. The CPU figures vary by about a third with the 
 
 A copy of the counter whose gate is one clk90 cycle short fails count_crossing in 22 of its 41
 windows. A copy of the RTL with band's reset value removed reads unknown_outputs = 1 in the reset
-test. The planted faults were applied to a copy of this version (`git archive`) and run with
-`python3 benches/logic.py`. With tests/faults/search_compare.patch both runs stop at their first lock
-(lock_5.76GHz and relock_lock), where the search picks band 15, with failures = 2 in 2.7 CPU seconds.
-With tests/faults/override_holdoff.patch the ss run stops at override_next_band, where error_oob
-rises 0.27 us after the override, with failures = 1 in 11.5 CPU seconds. The relock cases on the
-former RTL (a scratch copy that carries on past a failure) fail mode_half_relock and
-mode_full_relock (locked never falls), override_next_band (error_oob after 0.27 us),
-override_out_of_reach (which starts from the error that the case before left) and
-ref_stop_core_check (error_seq, the count wrapped).
+test. The planted faults were applied to a copy of this version and run with
+`python3 benches/logic.py` on 22 December 2026.
+
+| Planted fault | Result |
+|---|---|
+| tests/faults/search_compare.patch | every fit stops at its first lock (lock_5.76GHz and relock_lock), where the search picks band 15 (band 0 at ff); failures = 6, oob_flagged 0, 7.4 CPU seconds |
+| tests/faults/override_holdoff.patch | every fit's relock run stops at override_next_band, where error_oob rises 0.26 to 0.30 us after the override; failures = 3, 34.4 CPU seconds |
+| tests/faults/lock_windows.patch (lock on one window) | the lock judgement fails reg_half_mode and mode_half_relock on the tt fit and lock_5.76GHz and relock_lock on the ss fit; the ff fit passes, with the phase settling 0.88 ps against 2 ps; failures = 4, 14.7 CPU seconds |
+
+The former RTL, which takes band 0 uncounted, fails lock_band1 on the tt and ff fits and
+lock_5.90GHz on the ss fit (band 1 at lock, band 0 searched).
 
 ## Design notes
 
@@ -311,3 +338,7 @@ ref_stop_core_check (error_seq, the count wrapped).
 | The first trial after a loss of lock could see up to 87 mV of hold error at ss | The hold wait of 192 cycles was sized on 0.9 us, where the model bench measures 1.44 us at ss | The wait is 320 cycles (3.56 us), which leaves at most 33 mV |
 | With the 320-cycle wait tie_band7_+0.3step read no tie, so tie_outcomes saw no slow long count | Whether a count reads exactly 64 depends on the phase of fb2 at the window, which the controller's cycle counts set | The tie cases run a target again with the core started a quarter of an fb2 cycle later until its search goes long (once at +0.3 step) |
 | tests/test_model_runs.py's lock from reset at 5.76 GHz missed its 12 us bound (13.63 us) | The longer hold wait and one long trial | The bound is 16 us, inside the 20 us row |
+| The logic bench passed on its test fit, while on the model bench's fits of the sign-off run jump_lock failed at tt, so the out-of-band cases never ran and oob_flagged read 0, and tie_outcomes failed at ff; on later fits lock_5.90GHz failed at ss with band 1 at lock and band 0 searched (design review R25) | The cases ran on a fit made from the plan's figures. The search took band 0 without counting it when band 1 read slow, so a target between the hold points of band 1 and band 0 ended on band 0 and the vwin rule stepped it to band 1, and the low-end out-of-band check read band 1's count | Band 0 is counted in a fifth trial, which decides between band 1 and band 0 and judges the low end on band 0's own count. The cases run on the model bench's fits at tt, ss and ff with targets built from each fit, and the model bench runs them on every fit it writes (rows model_logic and model_logic_oob) |
+| On the ff fit the tie targets 0.3 band step either side of band 7's hold point never gave a fast long count | 0.3 of a band step of about 0.85 % is about 0.65 of a long count, so the long count could read 256 on both sides | The tie targets sit 1.5 long counts below and 0.25 above the tie band's hold point, where each outcome is certain once the short count reads 64 |
+| A jump from 5.62 GHz to a quarter step above band 1's hold point at ss never lost lock, and the band was stepped from 6 to 1 while locked | The vwin rule stepped the band every 1.13 us, and the 256-cycle loss windows, which span 2.9 us, averaged the frequency over those steps to 254, inside 256 +-2 | The jump goes to band 0's room, at least 4.8 % above what the band locked at 5.62 GHz reaches at vdd, and band 1 is reached by a lock from reset (lock_band1) |
+| tests/test_model_runs.py's target beyond every band (6.5 GHz on the plan's fit) raised no error within its 8 us run | The trial on band 0 adds 0.98 us, so error_oob rises at 8.43 us | The run stops at 10 us |
