@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import fixtures
+import logic
 import measure
 import oscillator
 import simulate
@@ -712,6 +713,9 @@ def main():
         report("lock_failures", lock["failures"])
         report("lock_settle_ps", lock["settle_ps"])
         report("lock_cpu_s", lock["cpu"])
+
+        # the controller's cases on this fit
+        cpu += logic.model_cases(fit_path, here.folder)
     finally:
         report("cpu_s", cpu)
     return 0

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIT = CASES / "fit_tt.txt"
+FIT = CASES / "fit_plan_tt.txt"
 BAND = 7
 STEP = 100e-12
 LINE = re.compile(r"^cycle (\d+) error_ps (\S+) vctrl_v (\S+)$")
@@ -77,7 +77,8 @@ def benches(tmp_path_factory):
     subprocess.run(["iverilog", "-g2012", "-o", str(step_run), str(ROOT / "model" / "nelquad_model.sv"),
                     str(ROOT / "tb" / "step_run.sv")], check=True)
     subprocess.run(["iverilog", "-g2012", "-o", str(lock_run), *map(str, sorted((ROOT / "rtl").glob("*.sv"))),
-                    str(ROOT / "model" / "nelquad_model.sv"), str(ROOT / "tb" / "lock_run.sv")], check=True)
+                    str(ROOT / "model" / "nelquad_model.sv"), str(ROOT / "tb" / "lock_judge.sv"),
+                    str(ROOT / "tb" / "lock_run.sv")], check=True)
     return {"step": step_run, "lock": lock_run}
 
 
@@ -233,7 +234,7 @@ def test_lock_from_reset(benches):
 
 
 def test_target_outside_every_band_fails(benches):
-    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=6.5e9", "+stop_us=8"]
+    command = ["vvp", "-n", str(benches["lock"]), f"+fit={FIT}", "+target=6.5e9", "+stop_us=10"]
     print(" ".join(command[2:]))
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0

@@ -60,16 +60,14 @@ not a positive frequency at every band ends the run with a non-zero exit and the
 | osc_global A B G1 G2 G3 | curve of every band without its own record | see the file |
 | osc_band BAND C0 C1 C2 C3 | curve of one measured band | band 7 |
 
-The tt test input (tests/cases/fit_tt.txt) is made from the loop values of the plan (nelquad
+The plan's test input (tests/cases/fit_plan_tt.txt) is made from the loop values of the plan (nelquad
 architecture, Loop) and an oscillator fitted to the first loop's figures: band 8 gives 5.69 GHz at 0.60 V, the band step is 65 MHz there,
 bands 0 to 15 span 6.28 to 5.29 GHz at 0.60 V, and band 7 reaches 5.76 GHz at 0.6154 V with
-316 MHz/V. Its mode shift is the 20.17 MHz that the model bench measured at tt (`signoff sim
-signoff/nelquad.toml model --corner tt`, made on the schematic core before the extraction entered the
-loop), because the plan gives none. On the extracted core the model bench reads +19.21 MHz at tt
-(clean-clone run started at 06:17 on 22 December 2026). tests/cases/fit_garbled.txt is the same file
-with a unit after the C2 value. tests/cases/fit_ss.txt is the fit file of the model bench at ss on
-21 December 2026, made on the schematic core, copied unchanged under a first line that names its run,
-and the logic bench's relock cases read it.
+316 MHz/V. Its mode shift is the 20.17 MHz that the model bench measured at tt on the schematic core,
+because the plan gives none. tests/cases/fit_garbled.txt is the same file with a unit after the C2
+value. tests/cases/fit_tt.txt, fit_ss.txt and fit_ff.txt are the fit files of the model bench at
+each corner on the extracted core (22 December 2026), copied unchanged under a first line that names
+the run, and the logic bench runs every case on each of them (doc/controller.md).
 
 The loop bench writes its fit file through the same functions and never changes mode, so it calls
 `fit_record` without a mode shift. The record then holds 0 and the file's first line says that the
@@ -117,9 +115,9 @@ Both benches are compiled with Icarus and run with vvp. The lock run needs the c
 
 ```
 iverilog -g2012 -o build/step_run model/nelquad_model.sv tb/step_run.sv
-vvp -n build/step_run +fit=tests/cases/fit_tt.txt +band=7 +v_start=0.6154165258 +step_ps=100 +cycles=10
+vvp -n build/step_run +fit=tests/cases/fit_plan_tt.txt +band=7 +v_start=0.6154165258 +step_ps=100 +cycles=10
 iverilog -g2012 -o build/lock_run rtl/*.sv model/nelquad_model.sv tb/lock_judge.sv tb/lock_run.sv
-vvp -n build/lock_run +fit=tests/cases/fit_tt.txt +target=5.76e9 +start_delay_ns=5.78
+vvp -n build/lock_run +fit=tests/cases/fit_plan_tt.txt +target=5.76e9 +start_delay_ns=5.78
 ```
 
 The step run follows the transistor ten-cycle runs. The core is preset in lock at v_start on the given
