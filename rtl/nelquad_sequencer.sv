@@ -85,6 +85,7 @@ module nelquad_sequencer (
   logic [1:0] long_trials;
   logic [2:0] good_windows;
   logic       window_clean;
+  logic       inside_since_step;
 
   // window engine
   // A window restarted while a gate is high drops the gate for READ_WAIT cycles first, so
@@ -175,6 +176,7 @@ module nelquad_sequencer (
       long_trials  <= '0;
       good_windows <= '0;
       window_clean <= 1'b0;
+      inside_since_step <= 1'b0;
       window_run   <= 1'b0;
       window_edge  <= 1'b0;
       window_long  <= 1'b0;
@@ -232,6 +234,8 @@ module nelquad_sequencer (
           step_run <= step_run + 1'b1;
         if (vwin_lo || vwin_hi)
           window_clean <= 1'b0;
+        else
+          inside_since_step <= 1'b1;
       end else begin
         holdoff  <= '0;
         step_run <= '0;
@@ -366,6 +370,7 @@ module nelquad_sequencer (
                 locked   <= 1'b1;
                 ref_lost <= 1'b0;
                 drift    <= '0;
+                inside_since_step <= 1'b1;
               end else
                 good_windows <= good_windows + 1'b1;
             end else
@@ -382,10 +387,16 @@ module nelquad_sequencer (
           else if (long_done && (long_count > 10'(LONG + 2) || long_count < 10'(LONG - 2))) begin
             count_last <= long_count[7:0];
             search_start = 1'b1;
+          end else if ((step_up || step_down) && !inside_since_step) begin
+            // A drift step brings vctrl back inside vwin, because a band step is narrower than
+            // the window. A second step asked before that is a jump of the target, which the
+            // loss windows can miss by averaging over steps 104 cycles apart, so search again.
+            search_start = 1'b1;
           end else begin
             if (step_up || step_down) begin
               band    <= step_up ? band + 1'b1 : band - 1'b1;
               holdoff <= '0;
+              inside_since_step <= 1'b0;
               if (drift != 8'hff)
                 drift <= drift + 1'b1;
             end

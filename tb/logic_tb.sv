@@ -6,6 +6,7 @@ module logic_tb;
 
   localparam real LOCK_LIMIT_US = 20.0;
   localparam real SEARCH_MARGIN = 0.006;
+  localparam real WALK_FALL_US = 2.5;
 
   // target range and centre
   localparam real F_LOW    = 5.62e9;
@@ -500,6 +501,59 @@ module logic_tb;
                     jump_searched, jump_target * 1e-9, search_band, band1_target * 1e-9));
   endtask
 
+  // Lock at 5.62 GHz, then jump to a quarter band step above band 1's hold point and back. Every
+  // band between misses the new target with vctrl at the rail, so the vwin rule would step the band
+  // once a holdoff and a vwin run (104 cycles) until it reaches it, while the 256-cycle loss windows
+  // average over the steps. locked must fall at the second step, which leaves 1.2 us of margin to
+  // WALK_FALL_US, and the new search must end on band 1 with band 0 counted fast, or lock at 5.62 GHz.
+  task automatic case_walk_jump();
+    real at_us, fall_us, walk_target;
+    int band_before, steps;
+    bit searched;
+    walk_target = hold_point(1) + 0.25 * (hold_point(0) - hold_point(1));
+    lock_case("walk_lock_5.62GHz", F_LOW, at_us);
+    #300;
+    band_before = band;
+    band_steps_locked = 0;
+    t_release = $realtime;
+    set_target(walk_target);
+    wait_for(3, 10.0, fall_us);
+    steps = band_steps_locked;
+    #50;
+    searched = dut.searching === 1'b1;
+    check("walk_jump", fall_us <= WALK_FALL_US && searched,
+          $sformatf("%.4f to %.4f GHz from band %0d, locked fell %.2f us after the jump (limit %.1f us) after %0d band steps, new search %0d",
+                    F_LOW * 1e-9, walk_target * 1e-9, band_before, fall_us, WALK_FALL_US, steps, searched));
+
+    // judge the new search from the loss of lock
+    t_release = $realtime;
+    search_band = -1;
+    long_trials = 0;
+    wait_for(2, LOCK_LIMIT_US + 5.0, at_us);
+    judge_lock("walk_jump_lock", walk_target, at_us);
+    check("walk_jump_band", search_band == 1 && band == 4'd1,
+          $sformatf("band %0d searched, band %0d at lock", search_band, band));
+
+    // jump back to 5.62 GHz, which the vwin rule would reach with steps up
+    #300;
+    band_before = band;
+    band_steps_locked = 0;
+    t_release = $realtime;
+    set_target(F_LOW);
+    wait_for(3, 10.0, fall_us);
+    steps = band_steps_locked;
+    #50;
+    searched = dut.searching === 1'b1;
+    check("walk_down", fall_us <= WALK_FALL_US && searched,
+          $sformatf("%.4f to %.4f GHz from band %0d, locked fell %.2f us after the jump (limit %.1f us) after %0d band steps, new search %0d",
+                    walk_target * 1e-9, F_LOW * 1e-9, band_before, fall_us, WALK_FALL_US, steps, searched));
+    t_release = $realtime;
+    search_band = -1;
+    long_trials = 0;
+    wait_for(2, LOCK_LIMIT_US + 5.0, at_us);
+    judge_lock("walk_down_lock", F_LOW, at_us);
+  endtask
+
   // Two targets at the middle pickable band's hold point, where the short count reads 64 or one
   // off and a 64 goes on to the long count. TIE_FAST_COUNTS below it the long count must read fast
   // (257 or 258), and TIE_SLOW_COUNTS above it slow (255 or 256). Only the slow target's faster
@@ -742,6 +796,7 @@ module logic_tb;
       if (only == "" || only == "counter") case_counter();
       if (only == "" || only == "576") chain_576();
       if (only == "" || only == "jump") chain_jump();
+      if (only == "" || only == "walk") case_walk_jump();
       if (only == "" || only == "ties") case_ties();
       if (only == "" || only == "oob") case_out_of_band();
       if (only == "" || only == "oob") case_timeout();

@@ -7,8 +7,8 @@ domain. Every flop has an asynchronous reset on rst_n, and reset is released in 
 through its own two-flop synchroniser. The IP starts by itself, because CTRL.enable resets to 1.
 
 The RTL is synthesisable SystemVerilog, one module a file. You can check synthesis with
-`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,397
-generic cells with 259 flops and no latch. The SystemVerilog front end reports no warning. The kit's
+`yosys -p "read_slang rtl/*.sv --top nelquad_ctrl; synth -top nelquad_ctrl"`, which maps it to 1,421
+generic cells with 260 flops and no latch. The SystemVerilog front end reports no warning. The kit's
 OpenROAD flow places and routes it (`make flow`, `doc/flow.md`).
 
 | File | Module |
@@ -117,10 +117,21 @@ band step, error_oob is raised. Relock after a step takes about 2 us to settle a
 so a valid target is not flagged.
 
 While locked, fb2 is counted over windows of 256 cycles, every 265 cycles. A count off by more than 2
-is a loss of lock, which clears locked, closes hold and starts a new search. Note that the lock
-windows pass a frequency error of up to 1.6 % and the loss windows one of up to 0.8 %, so locked
-confirms the frequency only. A pump that has failed with vctrl near v_hold can therefore read as
-locked at a target half a band step from a hold point.
+is a loss of lock, which clears locked, closes hold and starts a new search.
+
+A band step asked while locked is also a loss of lock when vwin has not read inside since the previous
+step, or since lock for the first one. The step is then not taken or counted, and a new search starts.
+A band step moves the lock point by 0.17 to 0.25 V, less than the width of vwin (0.30 to 0.34 V), so
+after a drift step vctrl is back inside within a few cycles. Temperature and supply move the output by
+a few MHz over their whole range (Crossed corners, drift and pushing, section Drift and pushing), far
+less than a band step of about 50 MHz, so a second step with vctrl still outside can only come from a
+jump of the target. Without this rule the band walked toward such a target one step every 104 cycles
+(the holdoff and an 8-cycle vwin run, about 1.15 us) while locked stayed high, because each 256-cycle
+window, which spans 2.9 us, averaged the frequency over several steps.
+
+Note that the lock windows pass a frequency error of up to 1.6 % and the loss windows one of up to
+0.8 %, so locked confirms the frequency only. A pump that has failed with vctrl near v_hold can
+therefore read as locked at a target half a band step from a hold point.
 
 ## Lock time
 
@@ -240,6 +251,8 @@ frequency at v_hold.
 | reg_restart, reg_enable | restart and enable clear the error, turn the core off and back on, and pass the sequence check |
 | frequency_jump, jump_lock | target from 5.62 GHz to the middle of band 0's room above its hold point (band 0 at the mean of v_hold and v_hi), which the band locked at 5.62 GHz misses with vctrl at vdd: lock lost within 10 us, new search, lock within 20 us on band 0, judged |
 | lock_band1, band0_counted | a target a quarter band step above band 1's hold point locks from reset on band 1; the jump's search ended on band 0 (band 0 slow) and this one on band 1 (band 0 fast) |
+| walk_lock_5.62GHz, walk_jump, walk_jump_lock, walk_jump_band | lock at 5.62 GHz from reset, then the target jumps to a quarter band step above band 1's hold point: locked falls within 2.5 us of the jump and a new search runs, which locks within 20 us of the loss on band 1 with band 0 counted fast, judged |
+| walk_down, walk_down_lock | from that lock the target jumps back to 5.62 GHz: locked falls within 2.5 us and the new search locks within 20 us of the loss, judged |
 | tie_bandN_fast, tie_bandN_slow, tie_outcomes | targets 1.5 long counts below and 0.25 long count above the tie band's hold point lock within 20 us, and the long count at the tie band reads fast for the first and slow for the second; a target whose search does not go long at the tie band is run again with the core started an eighth of an fb2 cycle later, up to five times |
 | no_lock_timeout | pump dead and the oscillator moved 4 % once the pump takes over: error_oob from the timeout, 7.1 us after the pump took over |
 | oob_below_band15, oob_above_band0 | targets 0.75 band step beyond the reach of band 15 at v_lo and of band 0 at v_hi raise error_oob, not error_seq, with no lock; oob_flagged is 1 when both do |
@@ -250,6 +263,14 @@ The tie targets are placed so that only the tie band's long count decides. Below
 tie band reads 257 or 258 and the next slower band reads slow at any distance. Above it by a quarter
 count the tie band reads 255 or 256, and the next faster band reads fast when the band step exceeds
 0.5 %. The band steps at the tie bands are 0.82 to 1.01 % on the three fits.
+
+On the walk cases every band between the old and the new target misses the new one with vctrl at a
+rail, so without the rule of the loss of lock the band would walk there while locked. The first step
+comes within about 0.15 us of the jump and the refused second step about 1.15 us later, so the 2.5 us
+bound leaves about 1.2 us of margin. On the tt and ff fits the jump up is larger (from band 9 and band
+12) and the first loss window already reads it off, 0.66 us after the jump. The former RTL, without the
+rule, fails walk_jump on the ss fit (locked still high 10 us after the jump, five band steps) and
+walk_down on the tt and ff fits (locked falls after 3.5 us and three steps).
 
 The relock cases use a target that puts the lock point of one band 30 mV above v_lo, so the search
 picks the next slower band (the home band), whose lock point is a band step higher. The band pair is
@@ -270,10 +291,10 @@ counts the outputs that show an X or Z bit at any of these points and prints unk
 ## Results
 
 Every figure here comes from the model (the real-number model with the controller RTL in Icarus) on
-the fits of the model bench at each corner, from the logic bench run
-`signoff sim signoff/nelquad.toml logic --corner tt --out /tmp/logic/logic_bench2` on 22 December
-2026. It read failures 0, oob_flagged 1 and unknown_outputs 0 in 35.7 CPU seconds, with 30, 31 and 30
-checks on the tt, ss and ff fits and 7 relock checks on each.
+the fits of the model bench at each corner, from the logic bench run `python3 benches/logic.py` on
+22 December 2026 (work folder build/logic). It read failures 0, oob_flagged 1 and unknown_outputs 0 in
+41.8 CPU seconds on a loaded machine, with 36, 37 and 36 checks on the tt, ss and ff fits and 7 relock
+checks on each.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -283,19 +304,26 @@ checks on the tt, ss and ff fits and 7 relock checks on each.
 | lock at 5.90 and 5.62 GHz from reset (us) | 13.23, 13.98 | 18.36, 13.98 | 15.31, 16.08 |
 | jump target (GHz), lock lost after the jump, lock (us) | 6.1180, 0.66, 12.41 | 5.9948, 0.67, 13.85 | 6.2132, 0.65, 11.46 |
 | band 1 target (GHz), lock from reset (us) | 6.0268, 15.94 | 5.9044, 16.35 | 6.1239, 13.77 |
-| tie runs to both long outcomes (fast, slow), slowest tie lock (us) | 1, 1, 18.00 | 2, 1, 15.81 | 1, 1, 15.89 |
-| error_oob beyond band 15 and band 0 (us after reset) | 9.32, 8.83 | 11.99, 9.00 | 9.05, 8.70 |
+| walk_jump from 5.62 GHz to the band 1 target: band before, locked fell (us after the jump), lock (us after the loss) | 9, 0.66, 13.14 | 6, 1.27, 14.20 | 12, 0.66, 13.69 |
+| walk_down from band 1 back to 5.62 GHz: locked fell (us after the jump), lock (us after the loss), band | 1.30, 16.01, 9 | 1.32, 16.00, 6 | 1.31, 16.00, 12 |
+| tie runs to both long outcomes (fast, slow), slowest tie lock (us) | 1, 1, 18.01 | 2, 1, 15.10 | 1, 1, 15.88 |
+| error_oob beyond band 15 and band 0 (us after reset) | 9.32, 8.83 | 9.59, 9.00 | 9.05, 8.70 |
 | error_oob from the no-lock timeout (us after the pump took over) | 7.11 | 7.11 | 7.11 |
 | half mode and back, each a relock (us) | 3.34, 3.34 | 3.34, 3.34 | 5.31, 3.34 |
 | relock target (GHz), home band, lock from reset (us) | 5.7709, 6, 13.62 | 5.7510, 4, 15.71 | 5.7513, 9, 13.57 |
 | override to the next faster band: relock (us), lowest vctrl against v_lo (V) | 4.15, 0.437 / 0.440 | 4.16, 0.418 / 0.418 | 4.16, 0.459 / 0.462 |
 | override three bands faster: error_oob (us after the write) | 1.17 | 1.19 | 1.18 |
 | lock after a reference stop inside the core's edge count (us after the return) | 10.30 | 10.33 | 12.47 |
-| lock judgement, worst over the fit's locks: frequency error (%), phase settling (ps), static error (ps) | 0.00061, 0.009, 1.21 | 0.00118, 0.232, 2.43 | 0.00005, 0.003, 1.02 |
+| lock judgement, worst over the fit's locks: frequency error (%), phase settling (ps), static error (ps) | 0.00010, 0.013, 1.21 | 0.00118, 0.232, 2.43 | 0.00062, 0.003, 1.02 |
 
 The model bench's own rows read logic_failures 0 and logic_oob_flagged 1 at tt, ss and ff (model
-bench on the extracted core, 22 December 2026, run folders /tmp/logic/final_model_tt, _ss and _ff).
-The cases cost 11.5, 11.0 and 10.3 CPU seconds in these runs.
+bench on the extracted core, 22 December 2026, run folders /tmp/logic/final_model_tt, _ss and _ff),
+where the cases cost 11.5, 11.0 and 10.3 CPU seconds. Those runs predate the walk cases. With them the
+model bench at ss (`signoff sim signoff/nelquad.toml model --corner ss`, NQ_JOBS=2, run folder
+/tmp/walk/model_ss, 22 December 2026) wrote the same fit as tests/cases/fit_ss.txt and read
+logic_failures 0, logic_oob_flagged 1 and lock_us 18.36 (5.90 GHz, the worst of four start phases),
+and its cases cost 14.1 CPU seconds. The lock runs give the same times with the former RTL, because
+the rule acts only once locked.
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 17
 targets at and 0.3 band step either side of the hold points of bands 3 to 8 that lie in the range,
@@ -316,9 +344,9 @@ test. The planted faults were applied to a copy of this version and run with
 
 | Planted fault | Result |
 |---|---|
-| tests/faults/search_compare.patch | every fit stops at its first lock (lock_5.76GHz and relock_lock), where the search picks band 15 (band 0 at ff); failures = 6, oob_flagged 0, 7.4 CPU seconds |
-| tests/faults/override_holdoff.patch | every fit's relock run stops at override_next_band, where error_oob rises 0.26 to 0.30 us after the override; failures = 3, 34.4 CPU seconds |
-| tests/faults/lock_windows.patch (lock on one window) | the lock judgement fails reg_half_mode and mode_half_relock on the tt fit and lock_5.76GHz and relock_lock on the ss fit; the ff fit passes, with the phase settling 0.88 ps against 2 ps; failures = 4, 14.7 CPU seconds |
+| tests/faults/search_compare.patch | every fit stops at its first lock (lock_5.76GHz and relock_lock), where the search picks band 15 (band 0 at ff); failures = 6, oob_flagged 0, 7.8 CPU seconds |
+| tests/faults/override_holdoff.patch | every fit's relock run stops at override_next_band, where error_oob rises 0.26 to 0.30 us after the override; failures = 3, 38.7 CPU seconds |
+| tests/faults/lock_windows.patch (lock on one window) | the lock judgement fails reg_half_mode and mode_half_relock on the tt fit and lock_5.76GHz and relock_lock on the ss fit; the ff fit passes, with the phase settling 0.88 ps against 2 ps; failures = 4, 16.5 CPU seconds |
 
 The former RTL, which takes band 0 uncounted, fails lock_band1 on the tt and ff fits and
 lock_5.90GHz on the ss fit (band 1 at lock, band 0 searched).
@@ -329,7 +357,7 @@ lock_5.90GHz on the ss fit (band 1 at lock, band 0 searched).
 |---|---|---|
 | Lock was lost about 2.9 us after every lock | The long gate stayed high through the 64-cycle lock windows, so it never fell and the long count kept an old base | Windows raise only the gates they use, and a window restarted with a gate high drops it for 8 cycles first |
 | With band_override the loop stayed locked with vctrl far outside vwin | The vwin rule was switched off by the override | A step asked while the band is overridden raises error_oob |
-| A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries each band's slope on below v_lo, so with vctrl near 0 V the band came within 0.8 % of the target, the 256-cycle count stayed within 2 and the vwin rule stepped the band while lock held | Not a fault of the controller; the jump case uses 8 %, which no band follows |
+| A jump from 5.90 to 5.62 GHz while locked was followed by four tracking steps with no loss of lock | The model carries each band's slope on below v_lo, so with vctrl near 0 V the band came within 0.8 % of the target, the 256-cycle count stayed within 2 and the vwin rule stepped the band while lock held | The jump case went to 8 %, which no band follows. Such a walk is now a loss of lock at its second step (below), and walk_down covers it |
 | The fb2 domain stayed unknown in the first bench runs | rst_n started low at time 0, so no reset edge reached flops whose clock was not running | The bench starts rst_n unknown, so the first reset is an edge; the reset test covers the stopped clock |
 | At ss an override to the next faster band, with its lock point 30 mV above v_lo, raised error_oob 0.27 us after the write (design review R19) | The override took effect without restarting the holdoff, so the vwin rule read the overshoot below v_lo (0.416 V against 0.418 V), and any step with the override set is out of band | A change of the override, of BAND under it or of the mode restarts the holdoff, timeout and lock windows and clears locked |
 | The former override case jumped three bands and was built to end in error_oob, so it could not show that a valid override works | The case predates the relock | Replaced by override_next_band and override_out_of_reach on the ss fit, where the band step and the hold time constant are largest |
@@ -340,5 +368,5 @@ lock_5.90GHz on the ss fit (band 1 at lock, band 0 searched).
 | tests/test_model_runs.py's lock from reset at 5.76 GHz missed its 12 us bound (13.63 us) | The longer hold wait and one long trial | The bound is 16 us, inside the 20 us row |
 | The logic bench passed on its test fit, while on the model bench's fits of the sign-off run jump_lock failed at tt, so the out-of-band cases never ran and oob_flagged read 0, and tie_outcomes failed at ff; on later fits lock_5.90GHz failed at ss with band 1 at lock and band 0 searched (design review R25) | The cases ran on a fit made from the plan's figures. The search took band 0 without counting it when band 1 read slow, so a target between the hold points of band 1 and band 0 ended on band 0 and the vwin rule stepped it to band 1, and the low-end out-of-band check read band 1's count | Band 0 is counted in a fifth trial, which decides between band 1 and band 0 and judges the low end on band 0's own count. The cases run on the model bench's fits at tt, ss and ff with targets built from each fit, and the model bench runs them on every fit it writes (rows model_logic and model_logic_oob) |
 | On the ff fit the tie targets 0.3 band step either side of band 7's hold point never gave a fast long count | 0.3 of a band step of about 0.85 % is about 0.65 of a long count, so the long count could read 256 on both sides | The tie targets sit 1.5 long counts below and 0.25 above the tie band's hold point, where each outcome is certain once the short count reads 64 |
-| A jump from 5.62 GHz to a quarter step above band 1's hold point at ss never lost lock, and the band was stepped from 6 to 1 while locked | The vwin rule stepped the band every 1.13 us, and the 256-cycle loss windows, which span 2.9 us, averaged the frequency over those steps to 254, inside 256 +-2 | The jump goes to band 0's room, at least 4.8 % above what the band locked at 5.62 GHz reaches at vdd, and band 1 is reached by a lock from reset (lock_band1) |
+| A jump from 5.62 GHz to a quarter step above band 1's hold point at ss never lost lock, and the band was stepped from 6 to 1 while locked, with the output up to about 3 % off its target for about 6 us | The vwin rule stepped the band every 1.13 us, and the 256-cycle loss windows, which span 2.9 us, averaged the frequency over those steps to 254, inside 256 +-2 | A band step asked while locked before vwin has read inside since the previous step is a loss of lock, because a drift step always brings vctrl back inside. walk_jump runs this jump and walk_down the jump back; frequency_jump keeps its target in band 0's room |
 | tests/test_model_runs.py's target beyond every band (6.5 GHz on the plan's fit) raised no error within its 8 us run | The trial on band 0 adds 0.98 us, so error_oob rises at 8.43 us | The run stops at 10 us |
