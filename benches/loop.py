@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import os
+import re
 import sys
 
 import numpy as np
@@ -36,6 +37,9 @@ STEPS_PER_VCO_CYCLE = 50
 # decks of the fits.
 TRAN_OPTIONS = "klu reltol=1e-3 trtol=2 gminsteps=0 noopiter"
 AGREE_CYCLES = 4
+SETTLE_FIT_NAME = "settle.fit"
+# the model's first error must sit on the transistors' to this, or the preset went wrong
+SETTLE_START_TOLERANCE = 1e-12
 
 
 def mode():
@@ -278,6 +282,48 @@ def model_step(here, band, v_start, fit_path, cycles):
     return measure.stepped_cycles(errors["model_step"], errors["model_twin"], STEP), cpu
 
 
+def settle_capacitance(filter_c2):
+    """C2 of the settling run: the filter's own and the wire that the pump path puts on vctrl.
+
+    The settling run's oscillator is behavioural and puts no varactor load on vctrl, so the fit's
+    C2, which carries the core's load, would give the model a slower fast pole than the run has.
+    """
+    wires = re.findall(r"^cw_vctrl vctrl vss (\d+(?:\.\d*)?)f$", fixtures.pump_path(), re.MULTILINE)
+    if len(wires) != 1:
+        raise simulate.SimulationError("the pump path no longer holds one cw_vctrl wire in fF")
+    return filter_c2 + float(wires[0]) * 1e-15
+
+
+def settle_start(ref_edges, fb_edges, errors):
+    """First fb edge and the first phase error of the settling run, for the model's preset."""
+    if ref_edges.size == 0 or fb_edges.size == 0 or errors.size != ref_edges.size:
+        raise measure.MeasureError("settling start: no edges, or errors that do not match them")
+    first_fb = float(fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))])
+    first_error = float(errors[0])
+    if not np.isclose(first_fb - ref_edges[0], first_error, rtol=0, atol=1e-15):
+        raise measure.MeasureError("settling start: the first error is not the nearest fb edge's")
+    return first_fb, first_error
+
+
+def model_settle(here, band, v_start, fit_path, first_fb, first_error, cycles):
+    """The model's phase error at every reference edge of the settling run, from the same preset."""
+    binary = model.compile_bench(here, "settle_run", controller=False)
+    arguments = [f"+fit={fit_path}", f"+band={band}", f"+v_start={v_start:.5f}",
+                 f"+fb_ns={first_fb * 1e9:.6f}", f"+error_ps={first_error * 1e12:.4f}",
+                 f"+cycles={cycles}"]
+    text, status, seconds = model.run_vvp(binary, arguments, here.folder / "model_settle.log")
+    if status != 0:
+        raise simulate.SimulationError(f"model_settle: settle run failed (exit {status}); "
+                                       "see model_settle.log")
+    errors = model_errors(text)
+    if errors.size != cycles:
+        raise measure.MeasureError(f"model_settle: {errors.size} cycles, the transistors {cycles}")
+    if abs(errors[0] - first_error) > SETTLE_START_TOLERANCE:
+        raise measure.MeasureError(f"model_settle: first error {errors[0] * 1e12:.2f} ps, "
+                                   f"the transistors {first_error * 1e12:.2f} ps")
+    return errors, seconds
+
+
 def main():
     here = simulate.corner()
     half = mode() == "half"
@@ -295,6 +341,7 @@ def main():
     cpu += used
     load, used = model.vctrl_load(here, band, fit["v_lock"])
     cpu += used
+    filter_c2 = blocks["c2"]
     blocks["c2"] += load
     osc_global, osc_band = oscillator.fit_curves(band, fit, frequency)
     record = model.fit_record(here, blocks, osc_global, osc_band)
@@ -302,6 +349,9 @@ def main():
     fit_path = here.folder / model.FIT_NAME
     model.write_fit(fit_path, record)
     model.read_fit(fit_path)
+    settle_fit_path = here.folder / SETTLE_FIT_NAME
+    model.write_fit(settle_fit_path, dict(record, c2=settle_capacitance(filter_c2)))
+    model.read_fit(settle_fit_path)
 
     progress("settling run and the two ten-cycle runs, side by side")
     step_deck, enable = tran_deck(here, band, fit, half, STEP)
@@ -371,6 +421,20 @@ def main():
             progress(f"stepped cycle {index}: transistors {ours * 1e12:.2f} ps, model {theirs * 1e12:.2f} ps")
         report("step_agree_pct", measure.step_agree_pct(transistor, response, STEP, AGREE_CYCLES))
         report("step_model_correction_ps", float(response[-1] + STEP) * 1e12)
+
+        # the model over the whole settling run, from its first fb edge and error
+        first_fb, first_error = settle_start(ref_edges, fb_edges, settle_errors)
+        progress(f"model settling from fb at {first_fb * 1e9:.4f} ns, error {first_error * 1e12:.2f} ps, "
+                 f"{settle_errors.size} cycles")
+        settled, used = model_settle(here, band, fit["v_lock"], settle_fit_path, first_fb, first_error,
+                                     settle_errors.size)
+        cpu += used
+        gaps = settled - settle_errors
+        worst = int(np.argmax(np.abs(gaps)))
+        progress(f"settling, largest gap at cycle {worst}: transistors {settle_errors[worst] * 1e12:.2f} ps, "
+                 f"model {settled[worst] * 1e12:.2f} ps")
+        report("settle_agree_pct", measure.settle_agree_pct(settle_errors, settled))
+        report("settle_largest_gap_ps", float(gaps[worst]) * 1e12)
     finally:
         report("cpu_s", cpu)
     return 0

@@ -288,3 +288,24 @@ def stepped_cycles(stepped, twin, step):
     if carrying.size == 0:
         raise MeasureError("stepped cycles: no cycle carries the step")
     return difference[carrying[0]:]
+
+
+def settle_agree_pct(transistor, model):
+    """rms of the model's phase error less the transistors' over a settling run, as a share of the
+    transistors' own rms error.
+
+    Both records hold fb less ref at every reference edge of the same run, in seconds, from the
+    first edge on. The transistors' record is the reference, so the order of the two matters.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape:
+        raise MeasureError("settle agreement: the two records differ in cycles")
+    if transistor.size < 2:
+        raise MeasureError(f"settle agreement: {transistor.size} cycles, need 2")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("settle agreement: not a number in the records")
+    scale = np.sqrt(np.mean(transistor ** 2))
+    if scale == 0:
+        raise MeasureError("settle agreement: the transistors' record holds no error")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / scale)

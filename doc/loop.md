@@ -68,6 +68,60 @@ The twin run removes what the preset gets wrong. The fit runs hold vctrl with a 
 loop the oscillator's start-up moves vctrl through the varactors, so fb starts a little off the
 anchor. That offset, and any drift from the time step, is common to both runs.
 
+## Comparison with the model
+
+The real-number model (`model/nelquad_model.sv`) is compared with the transistors twice, on the fit
+that the loop bench writes at its own corner (`nelquad.fit` in the run folder).
+
+The step comparison runs the model's step run (`tb/step_run.sv`) from the ten-cycle runs' band and
+lock point, with and without the 100 ps step. `step_agree_pct` is the largest gap between the two
+stepped-less-twin responses over the last four of the nine stepped cycles, as a share of the
+transistors' correction in that cycle. Nine cycles are 50 ns, while R C1 is 0.50 us, so this figure
+holds the proportional path (Icp, R and KVCO) and barely sees C1.
+
+The settling comparison holds the integrating path. The model's settling run (`tb/settle_run.sv`)
+starts from the transistor settling run's preset: the same band, vctrl and C1 at the lock point, the
+pump enabled and the detector idle. Its first fb edge and its first reference edge are placed where
+the transistor run has them at the detector's pins, read from that run's waveforms (at tt, fb at
+2.163 ns and a first error of -951.09 ps). The model then runs every reference edge of the 1.6 us
+run, 288 edges at tt, and prints fb less ref at each. The model's fit for this run is the bench's
+fit with the settling run's own C2 (`settle.fit`), which is the filter's C2 and the 20 fF of wire on
+vctrl. The settling run's oscillator is behavioural and puts none of the core's 0.83 pF on vctrl, and
+with the core's load in C2 the model read 6.4 % instead of 3.0 % at tt.
+
+`settle_agree_pct` is the rms over the run of the model's phase error less the transistors', as a
+share of the rms of the transistors' own error. The bench also prints the largest gap and its edge
+(`settle_largest_gap_ps`). The row settle_agree in `signoff/nelquad.toml` holds the figure at
+10 % at tt, ss and ff.
+
+The limit comes from the model with one value scaled in its fits, run in scratch against the
+records of the loop bench at each corner on 22 December 2026 (`signoff sim signoff/nelquad.toml loop
+--corner tt`, and ss and ff, scratch folders loop_tt, loop_ss and loop_ff, extracted core and the
+model). The unscaled rows are the bench's own. 20 % would pass C1 at half its value at tt and ss, so
+the row takes 10 %, which the unscaled model meets with a margin of 1.9 at ff and more elsewhere.
+
+| Model | settle_agree_pct, tt (%) | ss (%) | ff (%) | step_agree_pct, tt (%) |
+|---|---|---|---|---|
+| unscaled | 3.05 | 4.02 | 5.22 | 3.02 |
+| C1 times 0.25 | 43.19 | | | 4.20 |
+| C1 times 0.5 | 19.08 | 17.86 | 23.46 | 2.63 |
+| C1 times 2 | 12.68 | 12.22 | 13.41 | 3.88 |
+| C1 times 4 | 20.19 | | | 4.31 |
+| Icp times 1.1 (both currents) | 8.24 | | | 11.43 |
+| Icp times 1.3 (both currents) | 20.03 | 19.74 | 22.49 | 30.34 |
+| R times 1.3 | 18.37 | | | 12.97 |
+
+At tt the transistors pull in more slowly than the model, by up to 23.8 ps at edge 4, where vctrl
+dips to 0.38 V, below the window over which the model's pump currents are measured. The overshoot
+reads 82.6 ps at edge 49 on the transistors and 84.5 ps at edge 52 on the model, and from there on
+the two agree within 5.9 ps. Over the last 32 edges the transistors read a mean error of +5.8 ps and
+the model +4.4 ps, which is still the tail of its settling, because the model has no static error.
+
+The unit tests (`tests/test_settle_agree.py`) hold the figure's known answers and run the model
+against the recorded tt settling error (`tests/cases/settle_tt.txt`, with its fit
+`settle_fit_tt.txt`). The unscaled model must meet the row there, and C1 at 0.5 and 2 times and Icp
+at 1.3 times must fail it.
+
 ## Results
 
 The figures below are the loop bench's in the clean-clone run of `.ci/run` started at 06:17 on
@@ -89,6 +143,7 @@ SIGNOFF OPEN for `signoff/nelquad.toml`, with every row met but jitter.
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
 | correction of the 100 ps step after nine cycles, transistors and model (ps) | 43.7, 42.4 | 38.6, 36.7 | 43.2, 45.6 |
 | step_agree_pct | 3.02 | 5.12 | 10.94 |
+| settle_agree_pct (%), and the largest gap at a reference edge (ps) | 3.05, 23.8 | 4.02, 38.1 | 5.22, 31.0 |
 | vctrl, step run less twin, at the end (mV) | -24.0 | -14.6 | -26.1 |
 | twin drift (ps a cycle) | +1.10 | +2.92 | +0.14 |
 | twin, steady charge gap (fC a cycle) and static phase error (ps) | -0.87, +5.4 | -0.46, +3.5 | -0.03, +0.1 |
@@ -96,6 +151,14 @@ SIGNOFF OPEN for `signoff/nelquad.toml`, with every row met but jitter.
 | twin, 20 to 80 % rise of ref_buf and fb at the detector (ps) | 45.5, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
 | power, twin run (mW) | 27.51 | 21.05 | 35.44 |
 | CPU, whole bench (s) | 927 | 755 | 1,089 |
+
+The settle_agree_pct row comes from the loop bench runs that added the settling comparison, on 22
+December 2026 (`signoff sim signoff/nelquad.toml loop --corner tt`, and ss and ff, scratch folders
+loop_tt, loop_ss and loop_ff, extracted core and the model). They read every other figure of the table
+again, but for the settling run at ss, whose mean error and spread read 9.46 and 6.22 ps, and the CPU
+(1,287, 1,021 and 1,516 s on a machine shared with other runs). At every corner the largest gap falls
+in the pull-in (edges 4, 6 and 12). The model's settling run adds 0.07 CPU seconds to the bench at each
+corner.
 
 The lock band is the one nearest 5.76 GHz at 0.60 V, found from the band step. At ss that puts the
 lock point 44 mV above the window's low tap, where the controller's band search need not end (design
@@ -257,3 +320,4 @@ machine, and 7 minutes at ff in the CI run above) and the bench's own runs.
 | A bench's looser reltol, passed to `simulate.deck` as an option, changed nothing in the core decks. | `simulate.deck` appended a bench's options to its own `.option` line, and ngspice keeps the first of two values given on one line, so reltol stayed 1e-4. | `simulate.deck` puts a bench's options on a line of their own, which overrides the defaults, and a unit test checks the line. |
 | The twin runs carried a steady 6.64, 9.55 and 4.89 fC a cycle at tt, ss and ff, which in lock asks for -40, -70 and -24 ps of static phase error (clean-clone run started at 09:02 on 21 December 2026, schematic core). | A detection offset, not a leak. T3's output inverter drove the pfd, T4 and 10 fF with 173 to 183 ps edges at ss, against 60 ps on the reference. The pfd and pump alone, open loop at zero error, took 6.66, 9.37 and 3.77 fC a cycle with T3 driving the pfd (scratch deck offset). | Both detector inputs are buffered (clkbuf), the errors are read at ref_buf and fb, and the ten-cycle runs place the reference ahead of the anchor by its buffer's delay. The steady gap now reads -0.21 to -0.08 fC. |
 | In the clean-clone run started at 18:46 on 21 December 2026 the vwin bench's run at ff, seed 4, was stopped at its 10-minute time-out, so the sign-off read FAIL with every row otherwise met or pending. | It waited nine minutes for a slot behind the loop's ten-cycle runs, and a bench's minutes include that wait. | The model, modes, halfrate and vwin benches have 30 minutes. |
+| step_agree passed the model with C1 at 0.25, 0.5, 2 and 4 times its value, which read 4.20, 2.63, 3.88 and 4.31 % against at most 20 % (3.02 % unscaled), while Icp at 1.3 times read 30.3 % (loop bench at tt on 22 December 2026, scratch folder loop_tt, extracted core and the model). | The step comparison reads the last four of nine cycles after the step, about 50 ns, in which the proportional path sets the response, while R C1 is 0.50 us. | The settling comparison runs the model over the whole 1.6 us settling run from the same preset, held by the row settle_agree at 10 %. C1 at half its value reads 19.1 % there. |
