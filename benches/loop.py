@@ -307,7 +307,7 @@ def settle_start(ref_edges, fb_edges, errors):
 
 def model_settle(here, band, v_start, fit_path, first_fb, first_error, cycles):
     """The model's phase error at every reference edge of the settling run, from the same preset."""
-    binary = model.compile_bench(here, "settle_run", controller=False)
+    binary = model.compile_bench(here, "step_run", controller=False)
     arguments = [f"+fit={fit_path}", f"+band={band}", f"+v_start={v_start:.5f}",
                  f"+fb_ns={first_fb * 1e9:.6f}", f"+error_ps={first_error * 1e12:.4f}",
                  f"+cycles={cycles}"]

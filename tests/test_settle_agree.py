@@ -118,7 +118,7 @@ def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("settle_agree")
     print("compiling the model's settling run")
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "settle_run.vvp"),
-                    str(ROOT / "model" / "nelquad_model.sv"), str(ROOT / "tb" / "settle_run.sv")], check=True)
+                    str(ROOT / "model" / "nelquad_model.sv"), str(ROOT / "tb" / "step_run.sv")], check=True)
     return folder
 
 

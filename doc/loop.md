@@ -79,7 +79,7 @@ stepped-less-twin responses over the last four of the nine stepped cycles, as a 
 transistors' correction in that cycle. Nine cycles are 50 ns, while R C1 is 0.50 us, so this figure
 holds the proportional path (Icp, R and KVCO) and barely sees C1.
 
-The settling comparison holds the integrating path. The model's settling run (`tb/settle_run.sv`)
+The settling comparison holds the integrating path. The model's settling run (`tb/step_run.sv` given +fb_ns)
 starts from the transistor settling run's preset: the same band, vctrl and C1 at the lock point, the
 pump enabled and the detector idle. Its first fb edge and its first reference edge are placed where
 the transistor run has them at the detector's pins, read from that run's waveforms (at tt, fb at
