@@ -501,57 +501,47 @@ module logic_tb;
                     jump_searched, jump_target * 1e-9, search_band, band1_target * 1e-9));
   endtask
 
-  // Lock at 5.62 GHz, then jump to a quarter band step above band 1's hold point and back. Every
-  // band between misses the new target with vctrl at the rail, so the vwin rule would step the band
-  // once a holdoff and a vwin run (104 cycles) until it reaches it, while the 256-cycle loss windows
-  // average over the steps. locked must fall at the second step, which leaves 1.2 us of margin to
-  // WALK_FALL_US, and the new search must end on band 1 with band 0 counted fast, or lock at 5.62 GHz.
-  task automatic case_walk_jump();
-    real at_us, fall_us, walk_target;
+  // Jump the target while locked, then judge the loss of lock and the new lock
+  task automatic walk(input string name, input real from_hz, input real to_hz);
+    real at_us, fall_us;
     int band_before, steps;
     bit searched;
-    walk_target = hold_point(1) + 0.25 * (hold_point(0) - hold_point(1));
-    lock_case("walk_lock_5.62GHz", F_LOW, at_us);
     #300;
     band_before = band;
     band_steps_locked = 0;
     t_release = $realtime;
-    set_target(walk_target);
+    set_target(to_hz);
     wait_for(3, 10.0, fall_us);
     steps = band_steps_locked;
     #50;
     searched = dut.searching === 1'b1;
-    check("walk_jump", fall_us <= WALK_FALL_US && searched,
+    check(name, fall_us <= WALK_FALL_US && searched,
           $sformatf("%.4f to %.4f GHz from band %0d, locked fell %.2f us after the jump (limit %.1f us) after %0d band steps, new search %0d",
-                    F_LOW * 1e-9, walk_target * 1e-9, band_before, fall_us, WALK_FALL_US, steps, searched));
+                    from_hz * 1e-9, to_hz * 1e-9, band_before, fall_us, WALK_FALL_US, steps, searched));
 
     // judge the new search from the loss of lock
     t_release = $realtime;
     search_band = -1;
     long_trials = 0;
     wait_for(2, LOCK_LIMIT_US + 5.0, at_us);
-    judge_lock("walk_jump_lock", walk_target, at_us);
+    judge_lock({name, "_lock"}, to_hz, at_us);
+  endtask
+
+  // Lock at 5.62 GHz, then jump to a quarter band step above band 1's hold point and back. Every
+  // band between misses the new target with vctrl at the rail, so the vwin rule would step the band
+  // once a holdoff and a vwin run (104 cycles) until it reaches it, while the 256-cycle loss windows
+  // average over the steps. locked must fall at the second step, which leaves 1.2 us of margin to
+  // WALK_FALL_US, and the new search must end on band 1 with band 0 counted fast, or lock at 5.62 GHz.
+  task automatic case_walk_jump();
+    real at_us, walk_target;
+    walk_target = hold_point(1) + 0.25 * (hold_point(0) - hold_point(1));
+    lock_case("walk_lock_5.62GHz", F_LOW, at_us);
+    walk("walk_jump", F_LOW, walk_target);
     check("walk_jump_band", search_band == 1 && band == 4'd1,
           $sformatf("band %0d searched, band %0d at lock", search_band, band));
 
     // jump back to 5.62 GHz, which the vwin rule would reach with steps up
-    #300;
-    band_before = band;
-    band_steps_locked = 0;
-    t_release = $realtime;
-    set_target(F_LOW);
-    wait_for(3, 10.0, fall_us);
-    steps = band_steps_locked;
-    #50;
-    searched = dut.searching === 1'b1;
-    check("walk_down", fall_us <= WALK_FALL_US && searched,
-          $sformatf("%.4f to %.4f GHz from band %0d, locked fell %.2f us after the jump (limit %.1f us) after %0d band steps, new search %0d",
-                    walk_target * 1e-9, F_LOW * 1e-9, band_before, fall_us, WALK_FALL_US, steps, searched));
-    t_release = $realtime;
-    search_band = -1;
-    long_trials = 0;
-    wait_for(2, LOCK_LIMIT_US + 5.0, at_us);
-    judge_lock("walk_down_lock", F_LOW, at_us);
+    walk("walk_down", walk_target, F_LOW);
   endtask
 
   // Two targets at the middle pickable band's hold point, where the short count reads 64 or one
