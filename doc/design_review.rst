@@ -31,16 +31,17 @@ listed in ``signoff/pending``.
      - high
      - The vwin band-step rule acts from 1 us after the pump takes over, also while acquiring. A
        step past band 0 or 15, or no lock 7.1 us after a step (S2), raises error_oob.
-     - ``logic`` bench: ties 0.3 step either side of band 7's hold point lock with both long-count
-       outcomes, and targets 0.75 step beyond band 15 and band 0 raise error_oob (tt step size).
-       The ``model`` bench's lock_us includes a tie at a middle band's hold point at every
+     - ``logic`` bench on the model bench's fits at tt, ss and ff: targets 1.5 long counts below
+       and a quarter long count above the middle pickable band's hold point lock with both
+       long-count outcomes, and targets beyond band 15 and band 0 raise error_oob on every fit
+       (R25). The ``model`` bench's lock_us includes a tie at a middle band's hold point at every
        corner, and fails if error is raised.
    * - R3
      - A search whose long-count test admits 63 to 65 takes four long counts (12.1 us).
      - medium
      - Only a short count of exactly 64 goes long, so at most three trials go long.
-     - ``logic`` bench: the tie cases count their long trials (at most two seen, in the bench
-       and in ``make logic-sweep`` over 28 targets).
+     - ``logic`` bench: the tie cases count their long trials (at most three seen, in the bench
+       and in ``make logic-sweep`` over 32 targets on the tt fit).
    * - R4
      - A StrongARM sequence sampler clocked by a CML buffer never resets at ss and reads the same
        with its inputs swapped.
@@ -77,8 +78,9 @@ listed in ``signoff/pending``.
      - high
      - A watchdog in the fb2 domain clears locked, sets ref_lost and closes the hold switch after
        8 fb2 cycles without a clk90 toggle.
-     - ``logic`` bench, case ref_stop: locked falls 0.13 us after the reference stops, and lock
-       returns 12.2 us after it comes back (model, tt fit).
+     - ``logic`` bench, case ref_stop: locked falls 0.128 us after the reference stops, and lock
+       returns 15.70 us after it comes back, judged good (model, tt fit, clean-clone run started
+       at 16:40 on 22 December 2026).
    * - R9
      - D3's quadrature is exactly 90 deg without mismatch, so a nominal run cannot see its error.
      - medium
@@ -193,7 +195,9 @@ waveforms of a sign-off run.
        the first reference edge falls on the anchor. The settling run presets the detector too.
      - ``loop`` bench prints each twin cycle's filter charge against the charge its phase error
        asks for, and tran_twin_start_gap_fc, the largest departure of that gap before the step
-       (1.45 fC at tt, against 3 fC allowed).
+       (2.21, 1.45 and 3.08 fC at tt, ss and ff on the extracted core, against the 3 fC taken as a
+       settled pump, in the clean-clone run started at 06:17 on 22 December 2026). The figure has
+       no row, and ff's departure is listed in ``signoff/pending`` (``twin_start_ff``).
 
 The loop-gain change of R10 (vwin at 11/30 to 19/30 of vdd, vhold at 13/30 of vdd, and the pump at
 156 uA, later 169 uA) changes the architecture, so it was read again against the specification by a
@@ -296,10 +300,11 @@ could not see yet (R16 to R20). Each is repaired, and the table below gives the 
        rise in 45, 62 and 33 ps at tt, ss and ff, within 1 ps of each other. The pump bench and
        the settling run drive fb_div through a copy of T3's output stage, with both buffers, T4
        and T5, and the ten-cycle runs put ref_buf's first edge on the anchor.
-     - ``loop`` bench: ``tran_static_error_ps`` (+2.80, -0.27 and +0.41 ps at tt, ss and ff)
-       held within 50 ps by ``lock``, and the rise times at the detector (``tran_ref_rise_ps``,
-       ``tran_fb_rise_ps``). ``pfdcp``: spur_dbc with the real fb edge (-64.1, -63.3 and -65.2
-       dBc). ``tests/test_loop_start.py`` (sign and factor of the static error).
+     - ``loop`` bench: ``tran_static_error_ps`` (+5.42, +3.53 and +0.13 ps at tt, ss and ff)
+       held within 50 ps by ``lock``, and the rise times at the detector (ref_buf 45.5, 62.3 and
+       33.9 ps, fb 46.1, 63.0 and 34.2 ps). ``pfdcp``: spur_dbc with the real fb edge (-63.4,
+       -62.1 and -65.2 dBc). Figures from the clean-clone run started at 06:17 on 22 December
+       2026, extracted core. ``tests/test_loop_start.py`` (sign and factor of the static error).
    * - R19
      - A band override, a new override value or a mode change took effect in ACQUIRE and LOCK
        without restarting the holdoff, timeout or lock windows. At ss an override to the next
@@ -477,3 +482,63 @@ modes bench did not count the cycles that hold the changes it claims to cover (R
        (``tests/cases/modes_edges_tt.txt``) read 32 in every counted cycle, 33 with one VCO cycle
        added across the band change and 31 with one dropped; a step outside the counted span
        fails the bench. The ``modes`` rows at tt, ss, ff and at ss and -40 C.
+
+A second reading of the same commit looked at the verification itself: whether each row, case and
+planted fault can fail when the design is wrong (R25, R26, R28). The figures below are those of the
+clean-clone run started at 16:40 on 22 December 2026, extracted core, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - R25
+     - The logic bench ran its cases on a fit made from the plan's figures. On the model bench's
+       own fits jump_lock failed at tt, so the out-of-band cases never ran and oob_flagged read 0,
+       tie_outcomes failed at ff, and on later fits lock_5.90GHz failed at ss with band 1 at lock
+       and band 0 searched. The search took band 0 without counting it when its base stayed 0,
+       and judged the low end out of band on band 1's count.
+     - high
+     - Band 0 is counted in a fifth trial when band 1 reads slow, which decides between the two
+       and judges the low end on band 0's own count (``rtl/nelquad_sequencer.sv``). Every case is
+       built from the fit it runs on, and the ties sit 1.5 long counts below and a quarter above
+       the middle band's hold point, so each outcome is certain. The fixtures
+       ``tests/cases/fit_tt.txt``, ``fit_ss.txt`` and ``fit_ff.txt`` are copies of the model
+       bench's fit files, each under a line that names its run; the plan's fit stays as
+       ``fit_plan_tt.txt`` for the unit tests. The 5.90 GHz target at ss now locks in up to
+       18.36 us over four start phases, against the 20 us of lock_time.
+     - ``logic`` bench: every case and relock case on the three fits (0 failures, the
+       out-of-band flag raised on each). ``model`` bench: the same cases on the fit it writes at
+       tt, ss and ff, held by the own rows model_logic (0 at each corner) and model_logic_oob (1
+       at each). ``tests/test_logic.py``.
+   * - R26
+     - step_agree compares eight cycles after a phase step, so it sees the proportional path
+       only. With C1 scaled by 0.25 to 4 in the model it read 2.6 to 4.3 % against 20 %.
+     - medium
+     - The loop bench runs the model from the settling run's own band, vctrl and C1 preset, with
+       its first fb edge and first phase error, over the settling run's 288 reference edges, and
+       prints settle_agree_pct, the rms of the model's error less the transistors' as a share of
+       the transistors' rms error. It reads 3.05, 4.02 and 5.22 % at tt, ss and ff. With C1 at
+       half its value it reads 19.1, 17.9 and 23.5 %, and with Icp at 1.3 times 19.7 to 22.5 %
+       (scratch runs on each corner's recorded settling run), so the own row holds it within 10 %.
+     - Own row settle_agree (at most 10 %) at tt, ss and ff. ``tests/test_settle_agree.py``:
+       known answers of the measure, and on the recorded tt settling run the model passes
+       unscaled and fails with C1 at 0.5 and 2 times and Icp at 1.3 times.
+   * - R28
+     - lock_time was read at one core start phase, and a lock was judged by its flag alone. With
+       the lock detector cut to one window every logic, relock and reset case still passed, and
+       lock_us fell.
+     - medium
+     - lock_us is the worst of six targets at four core start phases a quarter of an fb2 cycle
+       apart: 16.08, 18.36 and 17.61 us at tt, ss and ff, with up to 4.9 us between the phases
+       of one target. Every lock of the model bench and of the logic bench is judged
+       (``tb/lock_judge.sv``): the oscillator within 0.1 % of its target at the flag and 1 us
+       later, and every phase error from 1 to 2 us after the flag within 2 ps of the error at
+       2 us, which must lie within 50 ps. The worst settling read 0.25 ps, at ss.
+     - Own row model_lock_cases (0 judged bad at tt, ss and ff). ``fault_lock_windows``
+       (``tests/faults/lock_windows.patch``, the detector cut to one window) fails logic_bench
+       with 4 failed cases. ``tests/test_lock_run.py``.

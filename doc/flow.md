@@ -113,8 +113,8 @@ density is set by its cells. The flow's LVS target does not work as installed, s
 
 ## Results
 
-Every figure below is from the flow bench in the clean-clone run of `.ci/run` started at 06:17 on
-22 December 2026 (commit dd0540a, `signoff sim signoff/nelquad.toml flow`), on the RTL and the
+Every figure below is from the flow bench in the clean-clone run of `.ci/run` started at 16:40 on
+22 December 2026 (`signoff sim signoff/nelquad.toml flow`), on the RTL and the
 constraints as they are now (routed layout, parasitics extracted by the flow, both corners from that
 one set). A bench run with the former 10 fF on the enables (`python3 benches/flow.py`, run
 flow_before) read the same slack, violations, area and cells, so the lighter load moved no cell or
@@ -124,28 +124,28 @@ sequencer's state register at fast, after the flow's hold repair.
 
 | Figure | Slow | Fast | Run |
 |---|---|---|---|
-| setup slack, 5 % derate | 0.844 ns | 0.711 ns | bench flow |
-| hold slack, 5 % derate | 0.301 ns | 0.097 ns | bench flow |
+| setup slack, 5 % derate | 0.847 ns | 0.709 ns | bench flow |
+| hold slack, 5 % derate | 0.320 ns | 0.105 ns | bench flow |
 | setup at slow and hold at fast without the derate | 0.879 ns | 0.104 ns | scratch deck derate.tcl on an earlier run with the same cells |
 
 | Figure | Value | Run |
 |---|---|---|
-| setup_slack_ns, hold_slack_ns | 0.711 ns, 0.097 ns | bench flow |
-| detailed routing violations | 0 (408, 111 and 63 after the first three passes) | bench flow |
+| setup_slack_ns, hold_slack_ns | 0.709 ns, 0.105 ns | bench flow |
+| detailed routing violations | 0 (414, 38 and 42 after the first three passes) | bench flow |
 | antenna violations | 0 | bench flow |
 | KLayout DRC markers, density rules off | 0 | bench flow |
 | violations | 0 | bench flow |
 | check_setup findings | none | bench flow |
-| die area | 142,287 um2 (377.2 um square) | bench flow |
-| cell area | 32,574 um2, 28 % of the core | bench flow |
-| cells without fill | 2,014, of which 259 flops, 196 repair buffers (44 of them for hold) and 117 clock buffers and inverters | bench flow |
-| enable outputs at slow, load and slew | 7.7 fF and 63.8 ps (core_en), 10.1 fF and 78.1 ps (full_en), 9.5 fF and 73.7 ps (half_en), against 0.3 pF and 2.51 ns | bench flow |
+| die area | 128,515 um2 (358.5 um square) | bench flow |
+| cell area | 30,522 um2, 29 % of the core | bench flow |
+| cells without fill | 1,780, of which 260 flops | bench flow |
+| enable outputs at slow, load and slew | 7.9 fF and 66.7 ps (core_en), 8.7 fF and 70.1 ps (full_en), 7.8 fF and 63.4 ps (half_en), against 0.3 pF and 2.51 ns | bench flow |
 | enable_violations | 0 | bench flow |
 | slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on an earlier run with the same cells |
 | crossings | 4 paths from clk90 to fb2, each into a synchroniser, and 22 from fb2 to clk90 (18 Gray bits and the watchdog flag into synchronisers, the flag to locked, hold and cp_en), the least slack 6.86 ns | scratch deck cdc.tcl on an earlier run with the same cells |
-| CPU | 190.3 s (detailed routing 109, global routing with its pin access 19, KLayout DRC and the rest 62), on 2 cores | bench flow |
+| CPU | 391.5 s on 2 cores, where the run started at 06:17 took 190.3 s on the former RTL in a session on another machine | bench flow |
 
-The synthesised netlist has 1,950 cells, and the flow's repair and clock tree add the rest. Note
+The synthesised netlist has 1,620 cells, and the flow's repair and clock tree add the rest. Note
 that the CPU time of the detailed router varies with the placement, and placement moves with any
 change of the RTL.
 

@@ -124,9 +124,9 @@ at 1.3 times must fail it.
 
 ## Results
 
-The figures below are the loop bench's in the clean-clone run of `.ci/run` started at 06:17 on
-22 December 2026 (commit dd0540a), in full mode, with the extracted quadrature core, the DC-coupled
-level converter and the enable buffers (the real-number model for the step comparison). That run read
+The figures below are the loop bench's in the clean-clone run of `.ci/run` started at 16:40 on
+22 December 2026, in full mode, with the extracted quadrature core, the DC-coupled level converter
+and the enable buffers (the real-number model for the step and settling comparisons). That run read
 SIGNOFF OPEN for `signoff/nelquad.toml`, with every row met but jitter.
 
 | Figure | tt | ss | ff |
@@ -138,7 +138,7 @@ SIGNOFF OPEN for `signoff/nelquad.toml`, with every row met but jitter.
 | window taps of the bias cell (V) | 0.440, 0.760 | 0.418, 0.722 | 0.462, 0.798 |
 | vctrl load beside the filter at the lock point (pF) | 0.832 | 0.869 | 0.850 |
 | reference edge to ref_buf (ps) | 115.6 | 154.4 | 90.9 |
-| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 5.81, 1.36 | 9.56, 7.59 | -0.64, 1.05 |
+| settling run at 1.6 us, mean error and spread over the last 32 cycles (ps) | 5.81, 1.36 | 9.46, 6.22 | -0.64, 1.05 |
 | settling run, vctrl at the end (V) | 0.5806 | 0.4627 | 0.6568 |
 | ten-cycle runs, VCO cycles in every fb cycle | 32 | 32 | 32 |
 | correction of the 100 ps step after nine cycles, transistors and model (ps) | 43.7, 42.4 | 38.6, 36.7 | 43.2, 45.6 |
@@ -150,21 +150,20 @@ SIGNOFF OPEN for `signoff/nelquad.toml`, with every row met but jitter.
 | twin, largest departure of the gap before the step (fC) | 2.21 | 1.45 | 3.08 |
 | twin, 20 to 80 % rise of ref_buf and fb at the detector (ps) | 45.5, 46.1 | 62.3, 63.0 | 33.9, 34.2 |
 | power, twin run (mW) | 27.51 | 21.05 | 35.44 |
-| CPU, whole bench (s) | 927 | 755 | 1,089 |
+| CPU, whole bench (s) | 1,875 | 1,622 | 2,250 |
 
-The settle_agree_pct row comes from the loop bench runs that added the settling comparison, on 22
-December 2026 (`signoff sim signoff/nelquad.toml loop --corner tt`, and ss and ff, scratch folders
-loop_tt, loop_ss and loop_ff, extracted core and the model). They read every other figure of the table
-again, but for the settling run at ss, whose mean error and spread read 9.46 and 6.22 ps, and the CPU
-(1,287, 1,021 and 1,516 s on a machine shared with other runs). At every corner the largest gap falls
-in the pull-in (edges 4, 6 and 12). The model's settling run adds 0.07 CPU seconds to the bench at each
-corner.
+The clean-clone run started at 06:17 on the same day, on the bench before the settling comparison,
+read every figure of the table alike, but for the settling run at ss, whose mean error and spread
+read 9.56 and 7.59 ps, and the CPU (927, 755 and 1,089 s), which every bench of this run read about
+twice over, the unchanged benches as well. The ss difference was not traced. At every corner the
+largest gap of the settling comparison falls in the pull-in (edges 4, 6 and 12). The model's
+settling run adds 0.07 CPU seconds to the bench at each corner.
 
 The lock band is the one nearest 5.76 GHz at 0.60 V, found from the band step. At ss that puts the
 lock point 44 mV above the window's low tap, where the controller's band search need not end (design
 review W4). The bench does not pick its band by the window yet, which stays open as loop_band_pick in
 `signoff/pending`. The settling run at ss is the least settled of the three, with a spread of
-7.59 ps against the 10 ps that lock allows.
+6.22 ps against the 10 ps that lock allows.
 
 The modes bench (`benches/modes.py`) holds each corner's lock band and the settling run's final vctrl
 from the clean-clone run started at 04:31 on 22 December 2026 (0.5808, 0.4624 and 0.6572 V), which the

@@ -273,18 +273,18 @@ judged against the sampled real-number model.
 
 ## Results
 
-The figures below are the model bench's in the clean-clone run of `.ci/run` started at 06:17 on
+The figures below are the model bench's in the clean-clone run of `.ci/run` started at 16:40 on
 22 December 2026: block runs on transistors with the extracted quadrature core, the linear model for
 bandwidth and peaking, and the real-number model with the controller's RTL for lock. The window is
 the bias cell's taps widened by the comparators' 5 mV allowance, the gain is the slope of the spline
-through the reference runs, and C2 holds the vctrl load.
+through the reference runs, and C2 holds the vctrl load. Each target's cell gives the shortest and
+longest lock time over the four start phases, in us.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Icp R (V) | 1.452 | 1.319 | 1.609 |
 | window taps of the bias cell (V) | 0.440, 0.760 | 0.418, 0.722 | 0.462, 0.798 |
 | vctrl load beside C2, band 7 at mid window (pF) | 0.823 | 0.792 | 0.859 |
-| hold time constant (us) | 1.134 | 1.444 | 0.891 |
 | bands the search can pick | 3 to 9 | 1 to 6 | 5 to 12 |
 | lowest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 218 (band 9) | 238 (band 6) | 195 (band 12) |
 | highest local KVCO, v_lo - 5 mV to v_hi + 5 mV (MHz/V) | 371 (band 3) | 377 (band 1) | 342 (band 5) |
@@ -293,29 +293,20 @@ through the reference runs, and C2 holds the vctrl load.
 | peaking_db | 1.224 | 1.052 | 1.458 |
 | window_overlap_pct (window narrowed by 5 mV at each end) | 75.6 | 60.0 | 99.3 |
 | mode_shift_mhz (half less full mode, band 7 at 0.60 V) | +19.21 | +18.34 | +19.94 |
-| cpu_s, of which the lock runs at one start phase | 54, 6.0 | 52, 5.3 | 65, 5.8 |
-
-The lock figures come from the model bench runs of 22 December 2026 started at 15:50
-(`signoff sim signoff/nelquad.toml model --corner C` with NQ_JOBS=2, run folders model_tt, model_ss
-and model_ff), which reproduce every figure of the table above. Each target cell gives the shortest
-and longest lock time over the four start phases, in us.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| 5.62 GHz | 11.79 to 16.07 | 11.79 to 16.07 | 13.89 to 16.07 |
-| 5.69 GHz | 13.71 to 15.87 | 13.71 to 15.87 | 13.80 to 15.87 |
-| 5.76 GHz | 11.50 to 15.68 | 12.73 to 15.68 | 13.63 to 15.68 |
-| 5.83 GHz | 13.48 to 15.50 | 13.48 to 15.50 | 12.68 to 17.61 |
-| 5.90 GHz | 12.44 to 15.31 | 14.45 to 16.53 | 12.44 to 16.60 |
-| tie (band, target) | 12.88 to 15.75 (6, 5.7355 GHz) | 13.76 to 15.82 (4, 5.7087 GHz) | 12.82 to 15.79 (9, 5.7207 GHz) |
-| lock_us (worst target) | 16.08 (5.62 GHz) | 16.53 (5.90 GHz) | 17.61 (5.83 GHz) |
+| lock at 5.62 GHz | 11.79 to 16.07 | 11.79 to 16.07 | 13.89 to 16.07 |
+| lock at 5.69 GHz | 13.71 to 15.87 | 13.71 to 15.87 | 13.80 to 15.87 |
+| lock at 5.76 GHz | 11.50 to 15.68 | 12.73 to 15.68 | 13.63 to 15.68 |
+| lock at 5.83 GHz | 13.48 to 15.50 | 13.48 to 15.50 | 12.68 to 17.61 |
+| lock at 5.90 GHz | 12.44 to 15.31 | 13.49 to 18.36 | 12.44 to 16.60 |
+| lock at the tie (band, target) | 12.88 to 15.75 (6, 5.7355 GHz) | 13.76 to 15.82 (4, 5.7087 GHz) | 12.82 to 15.79 (9, 5.7207 GHz) |
+| lock_us (worst target) | 16.08 (5.62 GHz) | 18.36 (5.90 GHz) | 17.61 (5.83 GHz) |
 | lock_failures | 0 | 0 | 0 |
 | lock_settle_ps | 0.016 | 0.248 | 0.001 |
-| cpu_s, of which the 24 lock runs | 93, 16.2 | 91, 15.4 | 103, 16.2 |
+| logic_failures, logic_oob_flagged | 0, 1 | 0, 1 | 0, 1 |
+| cpu_s, of which the 24 lock runs | 154, 19.4 | 150, 18.1 | 179, 23.8 |
 
-The worst lock leaves 2.39 us to the 20 us of lock_time, at ff. The whole bench took more CPU seconds
-than in the clean-clone run because the oscillator runs read 4.9 to 6.5 s each on the loaded machine,
-against 3 to 4 s there.
+The worst lock leaves 1.64 us to the 20 us of lock_time, at ss, where 5.90 GHz lies between the hold
+points of band 1 and band 0 and the search counts band 0 in a fifth trial (`doc/controller.md`).
 
 The low end sets bw_mhz at every corner. The extracted core carries about 130 fF of wiring on each
 tank node, which the varactors do not tune, so the gain on the pickable bands is lower than on the
@@ -330,21 +321,20 @@ controller's waits and the search, so the pump current does not move it.
 The fault `fault_pump_mirror` (`tests/faults/pump_mirror.patch`) doubles the widths and fingers of the
 pump's up source and down sink (XM27 and XM29 in `cells/cp.spice`) and leaves their cascodes alone. It
 reruns this bench at every corner and must fail bandwidth_high. In the clean-clone run started at
-06:17 on 22 December 2026 it read bw_mhz 6.82, 5.93 and 7.25 MHz and icp_r_v 2.61, 2.23 and 3.00 V
+16:40 on 22 December 2026 it read bw_mhz 6.82, 5.93 and 7.25 MHz and icp_r_v 2.61, 2.23 and 3.00 V
 at tt, ss and ff, so the row fails at every corner and the faults group passes. Icp does not quite
 double, because the unchanged cascodes leave the doubled sources closer to triode.
 
 ## CPU time
 
-In the clean-clone run started at 06:17 on 22 December 2026 the bench took 54, 52 and 65 CPU seconds
-at tt, ss and ff, and its fault 173 s over the three corners, 344 s together. Of a corner's seconds
-the 12 or 13 oscillator runs take about 3 to 4 s each, the block runs 3.9 to 4.4 s (about 3 s of that
-the reset run), the vctrl load about 1 s and the six lock runs 5.3 to 6.0 s. At ss band 9, one of the
-first anchors, falls outside the final set of bands. The lock runs at four start phases, each ending
-2 us after its lock, take 15.4 to 16.2 s a corner (runs of 15:50 under Results), about 10 s more than
-one 40 us run a target, so with the fault's reruns they add about 60 s to a CI run. CPU seconds of the
-same deck vary by up to about 40 % between runs an hour apart on this machine (Closed loop, Runs at
-once).
+In the clean-clone run started at 16:40 on 22 December 2026 the bench took 154, 150 and 179 CPU
+seconds at tt, ss and ff, and its fault 370 s over the three corners, 852 s together. The same benches
+took 54, 52 and 65 s in the clean-clone run started at 06:17, in a session on another machine,
+where every bench of the run read about half the seconds it reads here. Of a corner's seconds the 12
+or 13 oscillator runs take most, the 24 lock runs at four start phases, each ending 2 us after its
+lock, take 18 to 24 s, and the controller's cases on the corner's fit about 14 s. At ss band 9, one
+of the first anchors, falls outside the final set of bands. CPU seconds of the same deck vary by up
+to about 40 % between runs an hour apart on one machine (Closed loop, Runs at once).
 
 The bench's settings were chosen on the schematic core before the extraction entered the loop, in the
 runs named below. Their CPU seconds were measured two runs side by side while the machine carried a
