@@ -42,7 +42,10 @@ seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-
 run` processes took 10,341 s (nelquad) and 301 s (qvco) of user and system CPU, 10,642 s in all, within
 the 12,600 that CI allows. Every bench read about twice the seconds of the run started at 06:17 on the
 same day in a session on another machine, the benches that did not change as well, so the machine
-sets most of the rise, and the budget keeps 1,958 s for what is still to come.
+sets most of the rise, and the budget keeps 1,958 s for what is still to come. The clean-clone run
+started at 17:16 on the same day, on the present commit with the same circuits, benches and logic
+and only refactored testbench code, read every row's figure alike, with status 0, in 10,112 s
+(nelquad) and 384 s (qvco).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
