@@ -18,7 +18,8 @@ from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 JUDGE = ROOT / "tb" / "lock_judge.sv"
-FIT_SS = CASES / "fit_ss.txt"
+# the ss fit of 21 December 2026 (schematic core), on which the recorded ss logs were made
+FIT_SS = CASES / "lock_fit_ss.txt"
 
 
 def figures(text):
@@ -134,7 +135,7 @@ def test_lock_windows_cut_fails(lock_benches):
     assert built.returncode == 0 and cut.returncode == 0, built.stdout + cut.stdout
     built, cut = model.judgement(built.stdout), model.judgement(cut.stdout)
     assert built["lock_ok"] and built["phase_settle_ps"] < 0.5
-    assert not cut["lock_ok"] and cut["phase_settle_ps"] > 4
+    assert not cut["lock_ok"] and cut["phase_settle_ps"] > 10
 
 
 def test_start_delay_moves_the_lock(lock_benches):
@@ -143,7 +144,7 @@ def test_start_delay_moves_the_lock(lock_benches):
     later = lock_run(lock_benches["built"], "+start_delay_ns=8.694")
     assert model.figure(later.stdout, "start_delay_ns") == pytest.approx(8.694)
     assert model.figure(first.stdout, "start_delay_ns") == pytest.approx(3.0)
-    assert abs(model.figure(first.stdout, "lock_us") - model.figure(later.stdout, "lock_us")) > 1.0
+    assert model.figure(first.stdout, "lock_us") - model.figure(later.stdout, "lock_us") > 1.0
     assert model.judgement(later.stdout)["lock_ok"]
 
 

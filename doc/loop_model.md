@@ -225,8 +225,8 @@ loop still settling in phase.
 1.5 ps over the judged microsecond reads 1.5 ps and passes with its sign kept either way, one that
 moves 3 ps in either direction fails, static errors of 60 ps of either sign fail and 45 ps pass,
 f_vco 0.2 % off at the flag or 1 us later fails, the larger of two frequency reads is kept in either
-order, and a lost fb edge or a flag that falls fails. The lock run at 5.62 GHz on the ss test input
-passes as built and fails with the lock windows cut, and a start half an fb2 cycle later locks 2.1 us
+order, and a lost fb edge or a flag that falls fails. The lock run at 5.62 GHz on the ss fit of 21 December 2026 (schematic
+core, `tests/cases/lock_fit_ss.txt`) passes as built and fails with the lock windows cut, and a start half an fb2 cycle later locks 2.1 us
 sooner. Recorded logs of those two runs (`tests/cases/lock_run_ss_*.log`), with a figure left out,
 given twice or garbled, test the bench's reading, and made-up logs test the worst over the phases,
 in both orders, and the count of bad locks.
