@@ -45,7 +45,10 @@ same day in a session on another machine, the benches that did not change as wel
 sets most of the rise, and the budget keeps 1,958 s for what is still to come. The clean-clone run
 started at 17:16 on the same day, on the present commit with the same circuits, benches and logic
 and only refactored testbench code, read every row's figure alike, with status 0, in 10,112 s
-(nelquad) and 384 s (qvco).
+(nelquad) and 384 s (qvco), and the one started at 17:58 on the same code with the lock judge's unit
+tests on their own fit read them alike again in 11,350 s and 336 s, 11,686 s in all. The same code
+thus moved by 11 % between runs an hour apart, which leaves less than 1,000 s of the limit for the
+noise bench on such a machine.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|

@@ -323,7 +323,9 @@ model bench at ss (`signoff sim signoff/nelquad.toml model --corner ss`, NQ_JOBS
 /tmp/walk/model_ss, 22 December 2026) wrote the same fit as tests/cases/fit_ss.txt and read
 logic_failures 0, logic_oob_flagged 1 and lock_us 18.36 (5.90 GHz, the worst of four start phases),
 and its cases cost 14.1 CPU seconds. The lock runs give the same times with the former RTL, because
-the rule acts only once locked.
+the rule acts only once locked. In the clean-clone runs of `.ci/run` started at 16:40 and 17:16 on
+22 December 2026 the model bench read logic_failures 0 and logic_oob_flagged 1 at tt, ss and ff, and
+the logic bench failures 0, oob_flagged 1 and unknown_outputs 0 on the committed fits.
 
 `make logic-sweep` locks from reset at 15 targets from 5.62 to 5.90 GHz in 20 MHz steps and at 17
 targets at and 0.3 band step either side of the hold points of bands 3 to 8 that lie in the range,
