@@ -36,12 +36,13 @@ define watched
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: help loop bench model logic logic-sweep flow crossed drift layout layout-build test unit signoff pending cpu verdicts check-corner check-mode check-block
+.PHONY: help loop bench model noise logic logic-sweep flow crossed drift layout layout-build test unit signoff pending cpu verdicts check-corner check-mode check-block
 
 help:
 	@echo "make loop [CORNER=tt|ss|ff] [MODE=full|half]"
 	@echo "make bench BLOCK=qvco|halfrate|pfdcp|loop|modes [CORNER=...]"
 	@echo "make model [CORNER=tt|ss|ff]   fits, linear loop, lock on the model, then the logic bench"
+	@echo "make noise [CORNER=tt|ss|ff]   jitter budget: impulse sensitivity, .noise of every block, the loop's shaping"
 	@echo "make logic     controller logic bench on the model and its reset test"
 	@echo "make logic-sweep  lock from reset over 5.62 to 5.90 GHz and the bands' hold points"
 	@echo "make flow      controller through the OpenROAD flow, slack at slow and fast, violations"
@@ -70,6 +71,14 @@ model: check-corner $(DRAWN)
 	signoff sim $(CONFIG) model --corner $(CORNER) || status=1; \
 	echo "== logic bench"; \
 	$(MAKE) --no-print-directory logic || status=1; exit $$status
+
+# the bench writes its budget table and phase-noise plot into its run folder
+NOISE_RUN = build/signoff/nelquad.sim.noise/spec/noise/$(CORNER)
+noise: check-corner $(DRAWN)
+	$(call watched,signoff sim $(CONFIG) noise --corner $(CORNER))
+	@cat $(NOISE_RUN)/budget.txt
+	@cp $(NOISE_RUN)/phase_noise.png build/phase_noise_$(CORNER).png
+	@echo "phase noise by source in build/phase_noise_$(CORNER).png"
 
 bench: check-block check-corner $(DRAWN)
 	$(call watched,for name in $(bench_$(BLOCK)); do \

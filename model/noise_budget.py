@@ -200,10 +200,11 @@ def level_dbc(values, what):
 
 # Budget
 
-def budget(loop, sources, f_out=F_OUT, band=BAND):
+def budget(loop, sources, f_out=F_OUT, band=BAND, core=None):
     """Random jitter over band from independent sources through the loop.
 
-    The free-running core is the sum of the unshaped "vco" sources of block qvco.
+    The free-running core is the sum of the unshaped "vco" sources named in core, or by default of
+    those of block qvco.
     """
     loop = checked_loop(loop)
     band = checked_band(band)
@@ -220,7 +221,16 @@ def budget(loop, sources, f_out=F_OUT, band=BAND):
         raise MeasureError(f"f_out must be a frequency in Hz, got {f_out!r}") from None
     if not (np.isfinite(f_out) and f_out > 0):
         raise MeasureError(f"f_out must be a frequency above 0, got {f_out!r}")
-    core_sources = [source for source in sources if source.block == CORE_BLOCK and source.shaping == "vco"]
+    if core is None:
+        core_sources = [source for source in sources if source.block == CORE_BLOCK and source.shaping == "vco"]
+    else:
+        core = set(core)
+        unknown = sorted(core - set(names))
+        if unknown:
+            raise MeasureError(f"core sources not in the budget: {', '.join(unknown)}")
+        core_sources = [source for source in sources if source.name in core and source.shaping == "vco"]
+        if len(core_sources) != len(core):
+            raise MeasureError("a core source is not shaped as the oscillator's own noise")
     if not core_sources:
         raise MeasureError(f"no oscillator-shaped source of block {CORE_BLOCK}, so no free-running core")
 

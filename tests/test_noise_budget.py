@@ -135,6 +135,19 @@ def test_spot_levels_of_the_output_and_the_free_running_core():
     assert core.core_dbc[1e7] == pytest.approx(-130.0, abs=1e-9)
 
 
+def test_named_core_sources_make_the_free_running_core():
+    loop = Loop(**PLAN)
+    coil = nb.Source("core coils", "coil", "vco", lambda f: 3e-6 / f ** 2)
+    resistor = nb.Source("resistor", "lf", "vco", lambda f: 1e6 / f ** 2)
+    sources = [core_source(1e-6), coil, resistor]
+    result = nb.budget(loop, sources, core=[sources[0].name, "core coils"])
+    assert result.core_dbc[1e6] == pytest.approx(10 * np.log10(4e-6 / 1e12 / 2), abs=1e-9)
+    with pytest.raises(MeasureError):
+        nb.budget(loop, sources, core=["no such source"])
+    with pytest.raises(MeasureError):
+        nb.budget(loop, [flat_source(1e-13, "output"), core_source()], core=["flat"])
+
+
 # reference profile
 
 def test_reference_profile_is_scaled_and_interpolated():

@@ -1,0 +1,167 @@
+# Jitter budget
+
+The random jitter of nelquad is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so the noise bench (`benches/noise.py`, `make noise CORNER=tt`) builds the
+figure from two simulated quantities: how far a small charge moves the oscillator's phase at each point
+of its cycle (the impulse sensitivity), and each device's noise at frozen states of the circuit
+(.noise). The budget in `model/noise_budget.py` shapes every source by the loop's transfer at the
+corner and integrates the output's phase noise from 10 kHz to 90 MHz. The reference is taken as
+noiseless in the row's figure (`rj_ps`). The bench also prints the figure with an assumed crystal
+reference profile (`rj_reference_ps`), which the datasheet states as an assumption and which adds
+about 1 fs.
+
+A jitter figure from a noiseless transient is never given as random jitter here.
+
+## Method
+
+### Lock point and loop
+
+The bench finds its own lock point. Two runs of the loaded core (core, coils, tank buffers, serializer
+loads, D1 and D3) at bands 7 and 8 and 0.60 V give the band nearest 5.76 GHz, and two runs 25 mV either
+side of the estimated level give the lock level and the local KVCO as their secant, as the loop bench's
+close runs do. The pump currents, the filter's R, C1 and C2, and the detector's reset pulse come from
+the same block runs as the model bench (`model.measure_blocks`), and the capacitance that the core,
+the idle pump and the comparators put on vctrl is added to C2. The loop transfer is that of
+`model/loop.py` with N = 32.
+
+### Impulse sensitivity
+
+`benches/isf.py` kicks the drawn core's capacitance-only extraction at the lock band and level. One
+transient at 200 steps a VCO cycle carries 20 kicks of 4 fC into ti_p, 4 cycles apart and a twentieth
+of a cycle later each time, so they step through the cycle. 4 fC is about 0.45 % of ti_p's charge
+swing. An unkicked twin run carries the same pulses at zero charge, which keeps the time points of
+both runs alike. Each kick's phase shift is read from the zero crossings against the twin, averaging
+the I tank's crossing with the Q tank's next one, because the I and Q phases settle apart after a kick
+and the common phase settles first. The residual settling is taken off by one decaying mode fitted over
+all windows. Against a reference train with kicks 16 cycles apart, this reads the rms sensitivity
+within 0.1 % and each point within 2 % at tt.
+
+At tt a third run checks the measurement. A kick of twice the charge moves the phase 1.999 times as far,
+and kicks into tq_p read the ti_p curve a quarter cycle later within 3.1 % rms. ti_n and tq_n take the
+ti_p and tq_p curves half a cycle later.
+
+### Device noise of the core
+
+`benches/corenoise.py` holds the four tank nodes with voltage sources at 16 states through the cycle,
+taken from the twin run, and runs .noise with the default solver (KLU breaks .noise). Four linear
+current-controlled sources sum the held currents, each weighted by its node's sensitivity at that state,
+so every device's output density is its noise times its effective sensitivity squared. The white part
+is read at the carrier and averaged over the states, S_phi(f) = mean(S_w) / (2 pi f)^2. The states come
+in pairs half a cycle apart with the nodes swapped, and a pair whose densities differ by more than a
+factor of 2 is left out. Every pair agreed within 1 % at every corner.
+
+Flicker enters through the cycle mean of each device's signed effective sensitivity, since slow noise
+is the same over the cycle. .noise gives magnitudes, so each state also runs the output with a fixed
+anchor added and taken off (the summed held currents, or a tank's differential current), and the
+difference gives each device's sign. A held state puts the series nodes and tails at their static
+levels, and it predicts 2.2 to 3.0 times the frequency shift that a current drawn out of vbn gives the
+running core. Two short transients measure that shift at each corner, and the flicker of the bias cell
+and the tails is scaled by the ratio squared.
+
+The wiring's loss (design review R30) is measured on signoff's resistance extraction of the same
+layout (`build/layout/qvco_rc.spice`) at 2 of the 16 states (4 at tt). The white part of the figure is
+the capacitance-only one scaled by the ratio of the two netlists on those states, and the wiring's
+own thermal noise is one of the core's groups. The core's netlist is therefore given as
+"capacitance-only extraction, white part scaled by the resistance extraction".
+
+### Other sources
+
+`benches/loopnoise.py` gives every other block's noise.
+
+| Source | How it is measured | Shaping |
+|---|---|---|
+| pump and bias | .noise of the pump and bias cell with vctrl held at the lock level, both currents on and both off; noise above half the reference enters by the on-time over the period, slower noise by its square | input |
+| loop resistor | .noise of the filter at vctrl with the pump open, checked against 4kTR C1/(C1+C2+sRC1C2) | oscillator |
+| feedback chain | each node on the int I buffer, D1, D2, the level converter, T1 to T3 and the fb buffer frozen at its own crossing: the charge that its noise current collects while the edge slews, over its capacitance and slope | input |
+| detector, reference buffer | the same on the pfd's up and dn paths and on clkbuf | input |
+| output buffers | the out I buffer's noise at 5.76 GHz into its serializer load, balanced, over its edge's slope | output |
+
+The dividers have no DC switching point (a latch stays latched), so every node of an edge is frozen at
+its own crossing from short transients, with every device terminal held at its transient level.
+
+## Results
+
+Noise bench, `signoff sim signoff/nelquad.toml noise` at each corner on 22 December 2026 (tt started at
+22:46, ss and ff at 22:49), drawn core from its extraction and every other cell from its schematic. All
+figures are estimates from simulated impulse sensitivity and device noise.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| lock band, level (V), KVCO (MHz/V) | 6, 0.5793, 322 | 3, 0.4610, 341 | 9, 0.6559, 316 |
+| Icp (uA), R (kohm), C1 (pF), C2 with load (pF) | 161, 9.00, 55.4, 1.84 | 131, 10.04, 60.9, 1.98 | 200, 8.03, 49.8, 1.76 |
+| sensitivity rms (rad/pC), mean (rad/pC) | 461.6, -4.68 | 515.3, -5.20 | 425.1, -4.17 |
+| free-running core, L(1 MHz), L(10 MHz) (dBc/Hz) | -103.6, -132.0 | -100.4, -129.2 | -109.8, -136.0 |
+| core flicker corner (MHz) | 19.0 | 27.6 | 5.6 |
+| resistance over capacitance-only extraction, white part | 0.979 | 0.990 | 0.980 |
+| pump on-time (ps) | 273 | 381 | 203 |
+| fb edge, detector edge, reference buffer edge, white (fs rms) | 309, 412, 92 | 509, 689, 158 | 201, 239, 54 |
+| output buffers' floor (dBc/Hz) | -164.6 | -162.3 | -166.8 |
+| locked output L(100 kHz), L(1 MHz), L(10 MHz) (dBc/Hz) | -104.5, -106.7, -124.5 | -100.5, -103.4, -122.4 | -108.7, -110.9, -126.6 |
+| random jitter, 10 kHz to 90 MHz (ps rms) | 0.329 | 0.483 | 0.212 |
+| with the assumed reference profile (ps rms) | 0.330 | 0.484 | 0.213 |
+| CPU (s) | 403 | 394 | 396 |
+
+The jitter row (at most 1.5 ps) and its stretch (at most 1.1 ps) are met at every corner, the worst at
+ss.
+
+### Budget by source
+
+Share of the jitter variance (%) and rms jitter (fs), same runs.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| pump and bias | 37.1, 201 | 30.3, 266 | 51.3, 152 |
+| core, bias cell's noise on the tails | 30.9, 183 | 35.4, 287 | 12.7, 76 |
+| detector | 13.6, 121 | 17.6, 203 | 11.7, 73 |
+| loop resistor | 7.3, 89 | 5.6, 114 | 10.8, 70 |
+| feedback chain | 7.3, 89 | 7.9, 136 | 7.9, 60 |
+| core, coils | 1.3, 38 | 1.0, 48 | 1.9, 29 |
+| reference buffer | 0.7, 27 | 0.9, 45 | 0.6, 17 |
+| core, cross pairs | 0.7, 27 | 0.7, 39 | 0.9, 21 |
+| core, wiring, tails, coupling pairs, bank switches, varactors, buffers and the rest | 1.4 | 1.0 | 3.1 |
+| output buffers | 0.0, 2 | 0.0, 3 | 0.0, 2 |
+| total (fs rms) | 329 | 483 | 212 |
+
+![Phase noise by source at ss, the worst corner (estimate)](phase_noise_ss.png)
+
+The plot is generated: the noise bench writes it into its run folder through `model/noise_budget.py`
+(`plot`), and this copy comes from the ss run above. `make noise` copies it to
+`build/phase_noise_CORNER.png`.
+
+The in-band noise comes from the pump, the detector and the feedback chain, and the loop's 2 to 4 MHz
+bandwidth takes off most of the core's own noise. The core's part of the jitter is the slow noise of
+the bias cell, which reaches both tails through vbn and moves the frequency by 0.25 to 0.89 MHz/uA in
+the running core. It sets the free-running core's flicker corner at 6 to 28 MHz. A filter on vbn at the
+tails would take most of it off. The white part of the core is half the coils' loss.
+
+## What the estimate leaves out
+
+- The sampled nature of the detector: the loop is taken as continuous in time up to 90 MHz, half the
+  reference, where a sampled loop departs from it.
+- The half-rate path, the window comparators' noise on vctrl and the bias noise into the CML tails of
+  the dividers, which are held in the frozen states.
+- Correlation between sources: every source is independent, so their variances add. The reset path
+  is taken to cancel between the two pump currents, which differ by 0.4 to 0.8 %.
+- The white part of the core's noise is read at the carrier only, and the flicker fit uses 18 kHz to
+  576 kHz.
+- The sensitivity is that of the capacitance-only extraction. The resistance extraction runs at
+  5.454 GHz against 5.764 GHz at tt with the same band and level, with a 2.5 % smaller swing
+  (scratch transients of 2.5 ns), so its tanks carry about 12 % more capacitance, and the held states
+  keep the capacitance-only tank voltages. The ratio of the two netlists' white parts (0.979 at tt)
+  therefore does not show the 1/Q^2 rise that the tank bench's Q ratio predicts (about 1.15), and
+  design review R30 stays open (`core_wiring_noise` in `signoff/pending`).
+- signoff's resistance extraction feeds vss and vdd from one label each, which puts the tail mirrors'
+  sources 67 to 100 ohm from vss, so on that netlist the tails draw 1.07 mA instead of 3.45 mA at tt.
+  The bench joins the rail nodes to their ports, as a supply grid at integration would
+  (`rc_rails` in `signoff/pending`).
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The I tank's crossings alone read each kick's shift 4 to 6 % off within the CPU budget | After a kick the I and Q phases settle apart more slowly than their common phase | The shift averages the I crossing with the Q tank's next one, and one decaying mode fitted over all windows takes off the rest |
+| The doubled kick read 2.34 when appended to the main train | It landed 0.1 rad from the kick it was compared with | The checks run in their own run at tt, with the doubled kick at the first kick's exact time |
+| The swing check tripped at ss with the first kick after 12 cycles | The tank was still 1.2 % short of its final swing | The first kick comes after 14 cycles |
+| The tails drew 1.07 mA on the resistance extraction | One label a rail puts the tail sources 67 to 100 ohm from vss | The bench joins the rail nodes to their ports |
+| The held states gave 2.2 to 3.0 times the running core's pushing from vbn | A held state puts the series nodes and tails at their static levels | The bias cell's and tails' flicker is scaled by the measured ratio squared |
+| The detector deck at ss read edges before it had settled | Its stop time was too short at the slow corner | Its stop was raised to 2.5 ns, and a guard refuses unsettled edges |
