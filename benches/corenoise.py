@@ -1,7 +1,6 @@
 # Phase noise of the quadrature core
 
 import concurrent.futures
-import importlib.util
 import re
 from dataclasses import dataclass
 
@@ -91,10 +90,9 @@ class CoreNoise:
         """Offset where the flicker part meets the white part (Hz)."""
         return self.flicker / self.white
 
-    def sources(self, source=None):
-        """One budget source a device group, shaped as the oscillator's own noise."""
-        if source is None:
-            source = budget_source()
+    def sources(self, source):
+        """One budget source a device group, shaped as the oscillator's own noise; source is the
+        budget's Source class."""
         found = []
         for name in GROUPS:
             white, flicker = self.groups.get(name, (0.0, 0.0))
@@ -104,17 +102,6 @@ class CoreNoise:
                                 unshaped=lambda f, w=white, k=flicker: w / np.asarray(f) ** 2
                                 + k / np.asarray(f) ** 3))
         return found
-
-
-def budget_source():
-    """The budget's Source class, loaded by path from model/noise_budget.py."""
-    path = simulate.ROOT / "model" / "noise_budget.py"
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    spec = importlib.util.spec_from_file_location("noise_budget", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.Source
 
 
 # Netlists

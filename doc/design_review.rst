@@ -542,3 +542,30 @@ clean-clone run started at 16:40 on 22 December 2026, extracted core, unless a r
      - Own row model_lock_cases (0 judged bad at tt, ss and ff). ``fault_lock_windows``
        (``tests/faults/lock_windows.patch``, the detector cut to one window) fails logic_bench
        with 4 failed cases. ``tests/test_lock_run.py``.
+   * - R30
+     - Every bench simulates the core's capacitance-only extraction, which leaves out the drawn
+       wiring's loss. The tank bench reads Q 7.46 against 8.00 (I tank) on the resistance
+       extraction at tt, so a noise budget on the capacitance-only netlist would read the core's
+       share about 0.6 dB low and leave out the wiring's own noise.
+     - medium
+     - The noise bench runs the core's held states on signoff's resistance extraction as well (2 of
+       the 16 states, 4 at tt) and scales the capacitance-only white part by the ratio on the same
+       states, with the wiring's thermal noise as a group of its own (14 % of the core's white part
+       at tt). The figure names its netlist. The ratio reads 0.979, 0.990 and 0.980 at tt, ss and
+       ff, not the 1.15 that the Q ratio gives, because the held states keep the capacitance-only
+       swing and the resistance extraction runs 5.4 % slower with about 12 % more tank capacitance
+       (``doc/noise.md``).
+     - ``noise`` bench prints the core's white phase noise at 1 MHz on both netlists at tt and
+       their ratio (``core_rc_ratio`` at every corner). Pending: the ratio does not agree with the
+       Q ratio (``core_wiring_noise`` in ``signoff/pending``).
+   * - R31
+     - Both bandwidth rows read one figure, the KVCO end with the smaller margin, so the sign-off
+       table printed bandwidth_high as 2.137 MHz at ff while the loop's highest bandwidth is
+       3.763 MHz.
+     - low
+     - The locked limits read bandwidth_low on ``model.bw_low_kvco_mhz`` and bandwidth_high on
+       ``model.bw_high_kvco_mhz``, which the model bench prints. The project copies the locked
+       file.
+     - The sign-off table of the clean-clone run shows each end at its own corner, and
+       ``fault_pump_mirror`` (twice the pump mirror's ratio) still fails bandwidth_high.
+
