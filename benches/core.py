@@ -11,10 +11,9 @@ from simulate import progress, report
 BANDS = (0, 15)
 VCTRL = 0.60
 KICK = 1e-9
-# Band 0 keeps a slow swing drift of about 0.1 % a ns. At 12 ns every corner and seed read within
-# 0.1 deg and 1 % of a 20 ns run, and band 0 at 10 ns within 0.03 deg and 0.31 % of 12 ns. Band 15
-# at ss still moved 0.14 deg in the ns before 10 ns at one seed, so it keeps 12 ns.
-STOP = {0: 10e-9, 15: 12e-9}
+# On the extracted core every corner and seed read band 15 at 10 ns within 0.05 deg and 0.1 % of
+# 12 ns. Band 0 keeps 10 ns, because at ff, seed 6, it still moved 0.5 deg in the ns before 9 ns.
+STOP = 10e-9
 CYCLES = 12
 SWING_CYCLES = 4
 SETTLE_CHECK = 1e-9
@@ -41,7 +40,7 @@ def core_deck(here, band, stop=None, swapped_flop=True, includes=()):
               fixtures.kick(*tank, fixtures.F_TARGET, lead="q", amplitude=3e-3, stop=KICK)]
     step = 1 / (fixtures.F_TARGET * STEPS_PER_CYCLE)
     return simulate.deck(here, f"core from Q-leads-I start, band {band}", "\n".join(lines), vectors,
-                         stop or STOP[band], step, options=OPTIONS)
+                         stop or STOP, step, options=OPTIONS)
 
 
 def settled_figures(waves, band):

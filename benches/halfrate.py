@@ -8,7 +8,8 @@ import measure
 import simulate
 from simulate import progress, report
 
-STOP = 8e-9
+# At 5 ns every corner and seed read the lead within 0.005 deg and the swing within 1.8 mV of 8 ns
+STOP = 5e-9
 CYCLES = 8
 # 50 steps a 5.76 GHz cycle keep the lead within 0.005 deg of a 400-step run, because it is taken
 # from two driven edges and no oscillator phase builds up over the run

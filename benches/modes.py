@@ -86,8 +86,11 @@ SWITCH_GATES = {"core_en": "xclock.core_sw", "full_en": "xclock.full_sw", "half_
 # 0.1 % and the mode shift within 0.07 MHz, for 17 % fewer points than 50 steps (doc/bias.md). The
 # frequencies themselves read about 9 MHz low, alike in both modes.
 STEPS_PER_CYCLE = 40
-# KLU takes about 12 % off this deck with the same points
-OPTIONS = "klu reltol=1e-3"
+# KLU takes about 12 % off this deck with the same points. Truncation, not the step limit, set the
+# points at the default trtol: trtol 20 leaves the counts and reads alone on 13 % fewer points.
+# Direct Newton and both gmin steppings fail before source stepping finds the operating point, so
+# the deck goes straight to it (doc/bias.md).
+OPTIONS = "klu reltol=1e-3 trtol=20 gminsteps=0 noopiter"
 
 
 class ModesError(measure.MeasureError):

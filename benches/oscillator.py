@@ -14,6 +14,11 @@ FIT_VCTRL = (0.40, 0.60, 0.80)
 # the lock point at 0.6142 against 0.6143 V and the gain at 366 against 365 MHz/V, for 73 instead of
 # 214 CPU seconds of wide runs.
 CLOSE_VCTRL = 0.025
+# A first guess of the gain places the pfdcp bench's first pair of close runs. Its band runs and
+# close runs take 50 steps a cycle, and each reading is corrected for the trapezoidal rule's period
+# error, which brings them within 0.5 MHz of 100-step runs so corrected (doc/pump.md).
+GUESS_GAIN = 300e6
+LOCK_FIT_STEPS_PER_CYCLE = 50
 WINDOW = (0.35, 0.85)
 FB_EDGE_GAIN = 20
 FB_SOURCE_OHMS = 200
@@ -95,29 +100,32 @@ def fit_deck(here, band, vctrl, stop, half, alone):
     return clock_deck(here, band, vctrl, stop, half, False)
 
 
-def band_estimate(here, half, alone=False):
+def band_estimate(here, half, alone=False, steps_per_cycle=None):
     """Two short runs at mid window give the band step; the band nearest the target is taken.
 
-    alone runs the core without its dividers. Returns the band, the frequencies of bands 7 and 8 at
-    0.60 V and the CPU seconds.
+    alone runs the core without its dividers. steps_per_cycle runs the core alone at that step
+    instead, and corrects each reading for it as lock_fit does. Returns the band, the frequencies of
+    bands 7 and 8 at 0.60 V and the CPU seconds.
     """
     progress("band estimate: bands 7 and 8 at 0.60 V")
-    runs = simulate.run_all(here, {f"band{band}": fit_deck(here, band, 0.6, 4e-9, half, alone)
-                                   for band in (7, 8)})
+    if steps_per_cycle is None:
+        decks = {f"band{band}": fit_deck(here, band, 0.6, 4e-9, half, alone) for band in (7, 8)}
+    else:
+        decks = {f"band{band}": alone_deck(here, band, 0.6, steps_per_cycle=steps_per_cycle)
+                 for band in (7, 8)}
+    runs = simulate.run_all(here, decks)
     frequency = {band: measure.frequency(runs[f"band{band}"][0]["time"],
                                          runs[f"band{band}"][0]["tank_i"], cycles=8)
                  for band in (7, 8)}
+    if steps_per_cycle is not None:
+        time_step = 1 / (fixtures.F_TARGET * steps_per_cycle)
+        frequency = {band: float(trapezoidal_frequency(value, time_step)) for band, value in frequency.items()}
     step = frequency[7] - frequency[8]
     if step <= 0:
         raise simulate.SimulationError(f"band 7 is not above band 8: {frequency}")
     band = int(np.clip(np.rint(8 + (frequency[8] - fixtures.F_TARGET) / step), 0, 15))
     progress(f"band {band} (band 8 at {frequency[8] / 1e9:.4f} GHz, step {step / 1e6:.1f} MHz)")
     return band, frequency, sum(run[1] for run in runs.values())
-
-
-def choose_band(here, half, alone=False):
-    band, _, cpu = band_estimate(here, half, alone)
-    return band, cpu
 
 
 def fit_curves(band, fit, frequency):
@@ -162,18 +170,15 @@ def local_curve(wide, v_wide, low, high, step=CLOSE_VCTRL, target=fixtures.F_TAR
     return coefficients, float(v_lock), gain
 
 
-def fit(here, band, half, anchor=True, alone=False):
+def fit(here, band, half, anchor=True):
     """Frequency against vctrl, the lock point and its gain, and the anchor fb edge there.
 
     Three wide runs find the region, two runs close to it give the lock point and its gain, and the
     anchor is the first fb rise after ANCHOR_AFTER in a run at the lock point, at the detector's input
     with the top's loads. The same run gives the delay from a reference edge to ref_buf, so a
     transistor run started from the same preset puts its reference edges that much ahead of the
-    anchor. alone fits the core without its dividers, which gives no anchor.
+    anchor.
     """
-    if alone and anchor:
-        raise simulate.SimulationError("the core alone has no fb edge to anchor on")
-
     def frequencies(levels, prefix, alone):
         decks = {f"{prefix}{index}": fit_deck(here, band, vctrl, FIT_STOP, half, alone)
                  for index, vctrl in enumerate(levels)}
@@ -186,7 +191,7 @@ def fit(here, band, half, anchor=True, alone=False):
         return found, sum(run[1] for run in runs.values())
 
     # wide runs for the lock point, on the core alone in full mode
-    wide_frequencies, cpu = frequencies(FIT_VCTRL, "fit", alone or not half)
+    wide_frequencies, cpu = frequencies(FIT_VCTRL, "fit", not half)
     wide = np.polyfit(FIT_VCTRL, wide_frequencies, 2)
     roots = [root.real for root in np.roots(wide - [0, 0, fixtures.F_TARGET])
              if abs(root.imag) < 1e-9 and WINDOW[0] - 0.2 <= root.real <= WINDOW[1] + 0.2]
@@ -196,7 +201,7 @@ def fit(here, band, half, anchor=True, alone=False):
     v_wide = float(min(roots, key=lambda root: abs(root - 0.6)))
 
     # close runs for the gain
-    (low, high), used = frequencies((v_wide - CLOSE_VCTRL, v_wide + CLOSE_VCTRL), "close", alone)
+    (low, high), used = frequencies((v_wide - CLOSE_VCTRL, v_wide + CLOSE_VCTRL), "close", False)
     cpu += used
     coefficients, v_lock, gain = local_curve(wide, v_wide, low, high)
     wide_gain = float(np.polyval(np.polyder(wide), v_lock))
@@ -218,6 +223,101 @@ def fit(here, band, half, anchor=True, alone=False):
     progress(f"lock point {v_lock:.4f} V gives {at_lock / 1e9:.4f} GHz, "
              f"reference to ref_buf {np.mean(delay) * 1e12:.1f} ps")
     return dict(result, anchor=float(edges[0]), ref_delay=float(np.mean(delay))), cpu + anchor_cpu
+
+
+# Lock point of the core alone
+
+def first_guess(band, frequency, target=fixtures.F_TARGET):
+    """vctrl where a band should meet the target, from bands 7 and 8 at 0.60 V and GUESS_GAIN."""
+    step = frequency[7] - frequency[8]
+    if not step > 0:
+        raise measure.MeasureError(f"band 7 is not above band 8: {frequency}")
+    return 0.6 + (target - (frequency[8] - (band - 8) * step)) / GUESS_GAIN
+
+
+def mirror_level(levels, frequencies, target=fixtures.F_TARGET):
+    """The third run's level: a run of the pair mirrored about the pair's own lock point.
+
+    The secant of a quadratic over two levels is its slope midway between them, so that run and the
+    third one read the gain at the lock point. The nearer run is mirrored where it lies at least
+    CLOSE_VCTRL from the lock point, the farther one otherwise, which keeps the runs close to it.
+    """
+    (low, high), (f_low, f_high) = levels, frequencies
+    if not (high > low and f_low > 0 and f_high > 0):
+        raise measure.MeasureError(f"close pair: {f_low:.6g} and {f_high:.6g} Hz at {low:.4f} and "
+                                   f"{high:.4f} V")
+    secant = (f_high - f_low) / (high - low)
+    if secant <= 0:
+        raise measure.MeasureError(f"close pair: the frequency falls from {f_low / 1e9:.4f} to "
+                                   f"{f_high / 1e9:.4f} GHz as vctrl rises")
+    estimate = (low + high) / 2 + (target - (f_low + f_high) / 2) / secant
+    near, far = sorted((low, high), key=lambda level: abs(level - estimate))
+    mirrored = near if abs(near - estimate) >= CLOSE_VCTRL else far
+    return 2 * estimate - mirrored
+
+
+def three_point_curve(levels, frequencies, target=fixtures.F_TARGET):
+    """The quadratic through three runs, its lock point between them and its gain there."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.shape != (3,) or frequencies.shape != (3,) or not np.all(np.isfinite(frequencies)):
+        raise measure.MeasureError("three-point fit: three levels and three frequencies needed")
+    if np.any(frequencies <= 0) or np.min(np.diff(np.sort(levels))) < 1e-3:
+        raise measure.MeasureError(f"three-point fit: {frequencies} Hz at {levels} V")
+    coefficients = np.polyfit(levels, frequencies, 2)
+    roots = [root.real for root in np.roots(coefficients - [0, 0, target])
+             if abs(root.imag) < 1e-12 and levels.min() <= root.real <= levels.max()]
+    if len(roots) != 1:
+        raise measure.MeasureError(f"three-point fit: {len(roots)} lock points between "
+                                   f"{levels.min():.4f} and {levels.max():.4f} V")
+    v_lock = float(roots[0])
+    gain = float(np.polyval(np.polyder(coefficients), v_lock))
+    if gain <= 0:
+        raise measure.MeasureError(f"three-point fit: gain {gain / 1e6:.0f} MHz/V at {v_lock:.4f} V")
+    return coefficients, v_lock, gain
+
+
+def trapezoidal_frequency(frequency, step):
+    """An oscillator's frequency from the one that a trapezoidal run at a fixed step reads.
+
+    The rule turns a tank's phase by 2 atan(omega h / 2) a step instead of omega h, so it reads about
+    (2 pi f h)^2 / 12 low.
+    """
+    phase = np.pi * np.asarray(frequency, dtype=float) * step
+    if not (step > 0 and np.all(np.isfinite(phase)) and np.all(phase > 0) and np.all(phase < np.pi / 4)):
+        raise measure.MeasureError(f"trapezoidal frequency: {frequency} Hz at a {step:.4g} s step")
+    return np.tan(phase) / (np.pi * step)
+
+
+def alone_frequencies(here, band, levels, prefix):
+    """Frequencies of the core alone at each level, corrected for the step, and their CPU seconds."""
+    decks = {f"{prefix}{index}": alone_deck(here, band, vctrl, steps_per_cycle=LOCK_FIT_STEPS_PER_CYCLE)
+             for index, vctrl in enumerate(levels)}
+    runs = simulate.run_all(here, decks)
+    step = 1 / (fixtures.F_TARGET * LOCK_FIT_STEPS_PER_CYCLE)
+    found = [float(trapezoidal_frequency(measure.frequency(runs[name][0]["time"], runs[name][0]["tank_i"],
+                                                           cycles=16), step))
+             for name in decks]
+    for vctrl, frequency in zip(levels, found):
+        progress(f"band {band} at {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz")
+    return found, sum(run[1] for run in runs.values())
+
+
+def lock_fit(here, band, frequency):
+    """Lock point, gain and a local quadratic of the core alone, from three runs at a band.
+
+    A pair of runs CLOSE_VCTRL either side of the first guess places the third (mirror_level).
+    frequency holds bands 7 and 8 at 0.60 V from band_estimate.
+    """
+    centre = first_guess(band, frequency)
+    levels = [centre - CLOSE_VCTRL, centre + CLOSE_VCTRL]
+    found, cpu = alone_frequencies(here, band, levels, "close")
+
+    third = mirror_level(levels, found)
+    extra, used = alone_frequencies(here, band, [third], "third")
+    coefficients, v_lock, gain = three_point_curve(levels + [third], found + extra)
+    progress(f"lock point {v_lock:.4f} V, gain {gain / 1e6:.0f} MHz/V (first guess {centre:.4f} V)")
+    return dict(coefficients=coefficients, v_lock=v_lock, gain=gain), cpu + used
 
 
 def behavioural(here, fit, first_fb):

@@ -9,15 +9,18 @@ import oscillator
 import simulate
 from simulate import progress, report
 
-# The stop leaves 8 cycles to settle ahead of the 64 measured. A 100 ps step with trtol 20 read the
-# spur within 0.35 dB of a 50 ps step at the default trtol, on 40 % fewer points (doc/pump.md).
+# The stop leaves 8 cycles to settle ahead of the 64 measured. A 200 ps step with trtol 20 reads the
+# spur within 0.05 dB of a 100 ps step, which read it within 0.35 dB of 50 ps at the default trtol
+# (doc/pump.md).
 LOCK_STOP = 0.4e-6
-LOCK_STEP = 100e-12
+LOCK_STEP = 200e-12
 LOCK_OPTIONS = "trtol=20"
 SPUR_CYCLES = 64
-PUMP_STOP = 60e-9
+# The held pump current is flat once the detector has turned over: a window of 20 to 40 ns reads
+# both currents within 0.05 uA of 20 to 60 ns (doc/pump.md).
+PUMP_STOP = 40e-9
 PUMP_EDGE = 5e-9
-PUMP_WINDOW = (20e-9, 60e-9)
+PUMP_WINDOW = (20e-9, 40e-9)
 PUMP_VCTRL = 0.6
 PROBE_DROP = 0.1
 
@@ -66,9 +69,10 @@ def main():
     here = simulate.corner()
     progress(f"pfdcp bench at {here.name}")
     cpu = 0.0
-    band, used = oscillator.choose_band(here, False, alone=True)
+    band, frequency, used = oscillator.band_estimate(here, False, alone=True,
+                                                     steps_per_cycle=oscillator.LOCK_FIT_STEPS_PER_CYCLE)
     cpu += used
-    fit, used = oscillator.fit(here, band, False, anchor=False, alone=True)
+    fit, used = oscillator.lock_fit(here, band, frequency)
     cpu += used
     progress(f"band {band}, gain {fit['gain'] / 1e6:.0f} MHz/V at {fit['v_lock']:.3f} V")
 

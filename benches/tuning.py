@@ -18,11 +18,14 @@ from simulate import progress, report
 
 SETTLED = 2.2e-9
 SWITCH = 0.1e-9
-STOP = 2 * SETTLED + SWITCH
+# The core is already running when vctrl reaches the high end, so its frequency there settles
+# sooner than after the start: 1.5 ns moves every band's reading by at most 0.5 MHz (doc/qvco.md).
+HIGH_HOLD = 1.5e-9
+STOP = SETTLED + SWITCH + HIGH_HOLD
 CYCLES = 6
-# 50 steps a VCO cycle at reltol 1e-3. The trapezoidal rule then reads a few MHz low in every band
+# 40 steps a VCO cycle at reltol 1e-3. The trapezoidal rule then reads about 0.2 % low in every band
 # alike, which moves neither the overlap nor the band ends by a share of their margins (doc/qvco.md).
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 40
 OPTIONS = "reltol=1e-3"
 
 

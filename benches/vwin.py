@@ -24,7 +24,10 @@ STEP = 0.3e-3          # vctrl moves this much a decision (a reference cycle)
 # what is left of the lag is a few percent of 1 mV. The trips use vctrl as simulated.
 C_LOAD = 40e-15
 EDGE = 4e-9
-SETTLE_CYCLES = 10     # cycles at rest before each tap's ramps, after power-up and after the move
+SETTLE_CYCLES = 10     # cycles at rest after the move, before the low tap's ramps
+# The comparators start from their operating point, so 2 cycles at rest after power-up read the high
+# trips as 10 did. The move's own settling would show in the kickback after a shorter rest there.
+START_CYCLES = 2
 MOVE = 120e-9          # the move from the high tap's region to the low tap's, 2.7 mV/ns
 FIRST_EDGE = 2e-9      # first rising edge of the reference
 SAMPLE_DELAY = 2.0e-9  # lo and hi are read this long after ref falls: the decision must be latched
@@ -33,8 +36,9 @@ SAMPLE_DELAY = 2.0e-9  # lo and hi are read this long after ref falls: the decis
 # 3 mV. trtol 20 once stopped one seed (tt, seed 4) with a time step too small where the move began,
 # before the source's slope changes took 4 ns. Now every tt seed runs at trtol 20 on 12 % fewer
 # points, with every trip within one decision (0.3 mV) of trtol 10. A trap run that still stops so
-# is repeated with gear (about 40 % more CPU).
-MAX_STEP = 200e-12
+# is repeated with gear (about 40 % more CPU). 400 ps reads every trip at the same decisions as
+# 200 ps on about 17 % fewer points (doc/logic_cells.md).
+MAX_STEP = 400e-12
 OPTIONS = "trtol=20"
 TAPS = {"lo": 11 / 30, "hi": 19 / 30}
 ORDER = ("hi", "lo")
@@ -56,7 +60,7 @@ def schedule(vdd):
         if index:
             segments.append(("move", tap, time, time + MOVE, level, low))
             time += MOVE
-        rest = SETTLE_CYCLES * period + (FIRST_EDGE if not index else 0.0)
+        rest = SETTLE_CYCLES * period if index else START_CYCLES * period + FIRST_EDGE
         segments.append(("rest", tap, time, time + rest, low, low))
         time += rest
         segments.append(("up", tap, time, time + ramp, low, high))
@@ -263,7 +267,7 @@ def main():
         nets.append(net_charge(time, waves["control"], waves["fed"], ramps[0][0] + EDGE,
                                ramps[-1][1] - EDGE, period))
     net = max(nets, key=abs)
-    supply = float(np.mean(waves["supply"][time > FIRST_EDGE + period]))
+    supply = mean_current(time, waves["supply"], FIRST_EDGE + period)
     delay = decision_delay(time, waves, found, here.vdd)
     progress(f"kickback {kick * 1e3:.3f} mV on {C_VCTRL * 1e12:.1f} pF, net {net * 1e15:+.4f} fC a cycle "
              f"over the ramps, supply {supply * 1e6:.1f} uA, slowest output {delay * 1e9:.2f} ns after ref falls")
@@ -278,6 +282,18 @@ def main():
     report("decision_ns", delay * 1e9)
     report("cpu_s", cpu)
     return 0
+
+
+def mean_current(time, current, start):
+    """Mean of a current over time from start to the end of the run.
+
+    The simulator crowds its points at the clock edges, where the latches draw their spikes, so a
+    plain mean of the samples reads high.
+    """
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < time[-1]:
+        raise measure.MeasureError(f"mean current: {start * 1e9:.2f} ns is outside the run")
+    return measure.average_power(time, current, 1.0, start, time[-1])
 
 
 def decision_delay(time, waves, found, vdd):

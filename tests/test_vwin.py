@@ -193,6 +193,31 @@ def test_net_charge_known_answer():
     assert found == pytest.approx(0.1e-15, rel=0.02)
 
 
+
+# supply current
+
+def test_mean_current_weighs_time_not_samples():
+    """70 uA with a 1 mA triangular spike 0.2 ns wide each cycle, sampled densely in the spikes."""
+    spike = np.linspace(0, 0.2e-9, 51)
+    quiet = np.linspace(0.2e-9, PERIOD, 29)[1:-1]
+    phase = np.concatenate([spike, quiet])
+    time = np.concatenate([cycle * PERIOD + phase for cycle in range(20)] + [[20 * PERIOD]])
+    current = 70e-6 + 0.93e-3 * np.maximum(0, 1 - np.abs(time % PERIOD - 0.1e-9) / 0.1e-9)
+    expected = 70e-6 + 0.93e-3 * 0.1e-9 / PERIOD
+    assert vwin.mean_current(time, current, 0.0) == pytest.approx(expected, rel=1e-3)
+    assert np.mean(current) > 2 * expected
+
+
+def test_mean_current_refuses_a_start_outside_the_run_and_garbled_data():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        vwin.mean_current(time, np.full(101, 1e-6), 12e-9)
+    current = np.full(101, 1e-6)
+    current[50] = np.nan
+    with pytest.raises(MeasureError):
+        vwin.mean_current(time, current, 0.0)
+
+
 # the ladder taken from the bias cell
 
 def test_ladder_takes_the_thirty_units_and_two_tap_capacitors(tmp_path):

@@ -230,7 +230,7 @@ flop read 1 in the product order and 0 with clock and data swapped in all 42 ban
 
 The sign-off bench `halfrate` drives the int Q buffer from a 5.76 GHz sine of 0.7 Vppd around
 vdd - 0.15 V through 50 ohm a side, with D3, both hout buffers and two serloads behind it. It holds no
-quadrature core, so the core's extraction does not enter it. It runs 8 ns and takes the I lead over Q
+quadrature core, so the core's extraction does not enter it. It runs 5 ns and takes the I lead over Q
 from the rising crossings of the last 8 cycles at 2.88 GHz and the swing from the last 4 cycles. It
 runs at every corner with six mismatch seeds, 21 runs in all.
 
@@ -247,14 +247,22 @@ times are from a loaded machine, with the 100 and 50 step runs side by side.
 | 100 | 86.5810 | 585.87 | 20.8 |
 | 50 | 86.5777 | 585.60 | 11.1 |
 
-The stop time stays at 8 ns. In the 400-step run the lead reads 86.605, 86.591, 86.584, 86.583 and
-86.597 deg with the window ending at 4, 5, 6, 8 and 12 ns, and the swing grows by about 1 mV a ns up to
-589 mVppd at 12 ns. A shorter run would move the swing by more than the coarser step does.
+In the 400-step run the lead reads 86.605, 86.591, 86.584, 86.583 and 86.597 deg with the window
+ending at 4, 5, 6, 8 and 12 ns, and the swing grows by about 1 mV a ns up to 589 mVppd at 12 ns. The
+bench stops at 5 ns. Read at 5 ns from the 8 ns runs of the present D3 at tt, ss and ff, nominal and
+six seeds (scratch folders hr_old_<corner>_s<seed>, 22 December 2026), the lead moved by at most
+0.0044 deg, 0.7 % of the 0.6 deg between the worst seed (92.38 deg, ss, seed 3) and the half_iq limit,
+and the swing by 0.7 to 1.7 mV, 0.4 % of the 394 mV between the smallest swing and the half_swing
+limit, on 37 % fewer points.
 
 ### CPU time
 
 In the clean-clone run started at 06:17 the bench took 13 CPU seconds a corner, 38 s for its 21 runs,
-at 1.8 to 1.9 s a run.
+at 1.8 to 1.9 s a run. The 5 ns stop was measured with the 8 ns deck and the 5 ns deck run side by side
+for all 21 runs on 23 December 2026 (scratch folders hrg<seed>_old_<corner> and
+hrg<seed>_new_<corner>): 48.6 against 71.0 CPU seconds, 32 % less, on 37 % fewer points, with every
+lead within 0.0044 deg and every swing within 1.7 mV of the 8 ns runs. The runs sit at the step limit
+(2,312 points for 2,304 steps of 8 ns), so trtol 20 took nothing off them.
 
 ### I/Q error of D3 (half_iq)
 

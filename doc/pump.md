@@ -202,31 +202,38 @@ counts it in C2 (Loop model, Block measurements).
 
 The sign-off bench `pfdcp` keeps the pfd, pump, filter and bias as transistors, with both detector
 input buffers (clkbuf), T4 and T5 as the top has them, so the detector sees the product's edges and
-loads. It first fits the oscillator at the corner (two band runs, three wide fit runs and two runs
-25 mV either side of the lock point, each the extracted core with its tank buffers, without the
-dividers), so the spur takes the gain measured at the lock point, and then runs three decks, which
-carry no serializer loads and so no serializer bias. In the locked run the fitted divider drives a copy
-of T3's output stage through 200 ohm, and that stage drives fb_div, the fb buffer's input. The
-reference enters at the pad through 100 ohm with 100 ps edges and its own buffer. The pump runs clock
-one buffer input and tie the other to ground through 100 ohm.
+loads. It first fits the oscillator at the corner in five runs of the extracted core with its tank
+buffers, without the dividers. Bands 7 and 8 at 0.60 V pick the band, as in the loop bench. A pair of
+runs 25 mV either side of a first guess (band 8's frequency, the band step and 300 MHz/V) gives a
+straight line to the target, and a third run mirrors one of the pair about that line's lock point: the
+nearer one where it lies at least 25 mV from it, the farther one otherwise. The quadratic through the
+three runs gives the lock point and the gain there, so the spur takes the gain measured at the lock
+point. The bench then runs three decks, which carry no serializer loads and so no serializer bias. In
+the locked run the fitted divider drives a copy of T3's output stage through 200 ohm, and that stage
+drives fb_div, the fb buffer's input. The reference enters at the pad through 100 ohm with 100 ps edges
+and its own buffer. The pump runs clock one buffer input and tie the other to ground through 100 ohm.
 
 | Run | Length | Maximum step | Prints |
 |---|---|---|---|
-| locked, with the fitted oscillator and divider by 32 | 0.4 us | 100 ps, trtol 20 | spur_dbc |
-| pump up, vctrl held at 0.6 V | 60 ns | 50 ps | icp_up_ua, icp_r_v |
-| pump down, vctrl held at 0.6 V | 60 ns | 50 ps | icp_down_ua |
+| locked, with the fitted oscillator and divider by 32 | 0.4 us | 200 ps, trtol 20 | spur_dbc |
+| pump up, vctrl held at 0.6 V | 40 ns | 50 ps | icp_up_ua, icp_r_v |
+| pump down, vctrl held at 0.6 V | 40 ns | 50 ps | icp_down_ua |
 
-icp_mismatch_pct comes from both pump runs. The spur is taken from the vctrl ripple at 180 MHz over the
-last 64 reference cycles. The ripple is integrated on the simulator's own time points, because the
-reset pulse is shorter than any practical resampling grid. A version that resampled at 64 points a
-cycle moved the estimate by up to 0.4 dB with the position of the window against the reference edges.
-The locked run starts at the fitted lock point with fb on a reference edge, so 8 cycles are enough to
-settle it.
+The pump currents are averaged from 20 to 40 ns, and icp_mismatch_pct comes from both pump runs. The
+spur is taken from the vctrl ripple at 180 MHz over the last 64 reference cycles. The ripple is
+integrated on the simulator's own time points, because the reset pulse is shorter than any practical
+resampling grid. A version that resampled at 64 points a cycle moved the estimate by up to 0.4 dB with
+the position of the window against the reference edges. The locked run starts at the fitted lock point
+with fb on a reference edge, so 8 cycles are enough to settle it.
 
-The bench fits the core alone at 100 steps a cycle over 4.5 ns, not the whole clock generator as the
-loop bench does, because it needs only the gain and the lock point. In the clean-clone run started at
-06:17 both benches picked the same band at every corner, with lock points within 3 mV of each other
-and gains within 2 MHz/V.
+The bench fits the core alone over 4.5 ns, not the whole clock generator as the loop bench does,
+because it needs only the gain and the lock point. Its band runs and close runs take 50 steps a cycle.
+At a fixed step h the trapezoidal rule reads an oscillator about (2 pi f h)^2 / 12 low, 7.6 MHz at 50
+steps a cycle, and the bench undoes that on each reading. Its lock point therefore lies about 6 mV
+below the loop bench's, whose runs at 100 steps read about 1.9 MHz low and are not corrected. In the
+clean-clone run started at 06:17, with the former fit at 100 steps and without the correction, both
+benches picked the same band at every corner, with lock points within 3 mV of each other and gains
+within 2 MHz/V.
 
 The run length and step were checked on the schematic core before the extraction entered the loop.
 In a 0.8 us locked run at ss (run base_pfdcp_ss), windows ending at 0.4, 0.5, 0.6 and 0.7 us gave
@@ -234,6 +241,27 @@ In a 0.8 us locked run at ss (run base_pfdcp_ss), windows ending at 0.4, 0.5, 0.
 decks t10_04 and c50_04). A 100 ps step with trtol 20 took 40 % fewer points than 50 ps with the
 default trtol and moved the spur by at most 0.35 dB at tt, ss and ff (scratch folder pfd), which is
 small against the 20 dB between the spur and its limit.
+
+### Levers for the CPU budget
+
+The settings are constants in `benches/pfdcp.py` and, for the fit, in `benches/oscillator.py`. Each
+lever was measured on 22 and 23 December 2026 with the former deck or bench and the new one run side by
+on the same machine, extracted core, in the scratch folders named in the last column. The spur is held
+to within 0.1 dB, half a percent of the 20 dB between it and its limit, and less than the 0.35 dB that
+the step setting above was allowed.
+
+| Run | Setting | Reason | Measured in |
+|---|---|---|---|
+| fit | a close pair about a first guess and a third run mirrored about the pair's lock point, in place of three wide runs and a close pair | The quadratic through the three close runs takes the place of the wide runs' curvature. At 100 steps a cycle the bench took 128 against 152 CPU seconds at tt, with the lock point at 0.5772 against 0.5773 V and the gain at 329 against 331 MHz/V. Mirroring the farther run every time put ss's third run 91 mV from the lock point and read the gain 2 % low (327 against 334 MHz/V), so the nearer run is mirrored where it can be. | pf_old_tt and pf_new_tt, pf_old_ss and pf_new_ss |
+| fit | band and close runs at 50 steps a cycle, corrected for the trapezoidal rule | Side by side, each run took half the points and 33 to 40 % less CPU. At tt, band 6, the corrected readings at 50 steps lay within 0.5 MHz of corrected 100-step runs, which put the lock point within 1.4 mV and the gain within 0.6 %. Uncorrected, 50 steps read 5.2 MHz low and put the lock point 16 mV high. Runs of 3.5 ns, as the model bench takes for KVCO, read the gain at tt 6 % low (310 against 331 MHz/V) and were not taken. The corrected band runs read band 8 2.3 MHz above the loop bench's uncorrected ones at tt, which moves the band pick by 0.05 of a band (tt 5.99, ss 3.43 and ff 8.74 before it), and the first guess by 8 mV. | fit50_tt, pfg_new_tt |
+| locked run | 200 ps maximum step instead of 100 ps | On the same fit the spur moved by 0.035 dB at tt, 0.045 dB at ss and 0.043 dB at ff, on 14 to 17 % fewer points and 6 to 13 % less CPU. | lk_tt, lk_ss and lk_ff |
+| pump runs | stop at 40 ns, currents from 20 to 40 ns | The held current is flat once the detector has turned over. Every current read within 0.03 uA of the window from 20 to 60 ns at tt, ss and ff, icp_mismatch_pct within 0.021 points and icp_r_v within 0.01 %, on a third fewer points. | waveforms of pf_old_tt, pf_old_ss and pf_old_ff |
+| locked and pump runs | gminsteps=0 noopiter refused | Source stepping would find the operating point in half the CPU of gmin stepping, but it leaves the detector's flops in another state at tt and ff (up and dn low where gmin stepping leaves both high), so the locked run would start elsewhere. | lockop |
+| whole bench | the four settings above | 122.1 against 201.0 CPU seconds at tt, 122.7 against 185.8 s at ss and 121.0 against 172.0 s at ff, 35 % less, on 46 % fewer points (15,885 against 29,960 at tt). At tt the band runs took 9 and 10 against 16 and 17 s, the fit runs 9 to 11 s against five of 13 to 16 s, the locked run 61 against 68 s and the pump runs 7 against 12 and 13 s. spur_dbc read -63.478 against -63.440 dBc at tt, -62.043 against -62.104 at ss and -65.173 against -65.190 at ff. The lock point lies 7 to 9 mV lower (the trapezoidal correction), and the gain at it within 2 % (332 against 331, 336 against 334, 312 against 306 MHz/V). icp_up_ua and icp_down_ua moved by at most 0.03 uA and icp_mismatch_pct by 0.021 points. | pfh_old_<corner> and pfh_new_<corner> |
+| locked run | 200 ps kept, not 300 ps | 300 ps took 5 % fewer points and 3 % less CPU at tt (71.5 against 73.5 s). | lk3 |
+| pump runs | 50 ps kept, not 100 ps | 100 ps saved 0.8 CPU seconds a run at tt. | lk3 |
+| locked run | default solver kept | KLU took 72.9 against 72.2 CPU seconds on the same points at tt. | klu_locked |
+| locked run | 0.4 us kept | vctrl and its ripple still settle over the first 150 ns at tt, and windows of 32 to 48 cycles in shorter runs read -62.8 to -63.5 dBc against -63.43 dBc for the 64 cycles, which is more than the spur may move. | waveforms of pf_old_tt |
 
 ### Results
 

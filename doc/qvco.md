@@ -98,12 +98,12 @@ a 3 mA drive for 1.5 ns), the phase came within 1 deg of its final value 2.5 to 
 and the amplitude took up to about 8 ns at ss, band 15. If you start the core in a bench without a
 preset, run it at least 10 ns before you measure.
 
-Band 15 at ss is the slow case. The tails mirror vbn, which follows vdd over an rppd resistor, and at ss
-each tail carries about 16 % less than at tt, just where the devices are weakest. With 30 units the
+Band 15 at ss is the slow case. The tails mirror vbn, which follows vdd over an rppd resistor, and at
+ss each tail carries about 16 % less than at tt, just where the devices are weakest. With 30 units the
 wanted mode regrew by only about 25 % a ns there (design review, R12). The tails have 36 units, which
 gives about 3.0 mA a tank at ss, the current that tt had with 30 units. The core bench's band 15 now
-settles well inside its 12 ns stop at every corner and seed (Results). The larger swing also lowers the
-phase error from mismatch at ss.
+settles well inside its 10 ns stop at every corner and seed (Testbenches). The larger swing also lowers
+the phase error from mismatch at ss.
 
 ## Tuning
 
@@ -137,21 +137,23 @@ tt (run started at 06:17).
 
 The tuning bench (`benches/tuning.py`) runs each of the 16 bands with the core, its coils and four
 buffers, D1, D3, the sequence flop, the serializer loads and the bias cell. vctrl is a B source at the
-bias cell's own vlo plus the comparators' allowance (5 mV, the limit of the vwin_offset row) for 2.2 ns,
-and is then ramped in 0.1 ns to vhi less the allowance, in the same run, so each corner reads its own
-taps. The frequency is read over the last six cycles before each end, and vctrl over the last quarter of
-each segment. The bench prints both levels (vctrl_low_v, vctrl_high_v) and refuses the figures if either
-spreads by more than 1 mV over the bands. From these it reports f_min_ghz (band_low), f_max_ghz
-(band_high) and overlap_pct (band_overlap), the worst share of a band step that two adjacent bands have
-in common.
+bias cell's own vlo plus the comparators' allowance (5 mV, the limit of the vwin_offset row) for
+2.2 ns, and is then ramped in 0.1 ns to vhi less the allowance and held there for 1.5 ns, in the same
+run, so each corner reads its own taps. The frequency is read over the last six cycles before each end,
+and vctrl over the last quarter of each segment. The bench prints both levels (vctrl_low_v,
+vctrl_high_v) and refuses the figures if either spreads by more than 1 mV over the bands. From these it
+reports f_min_ghz (band_low), f_max_ghz (band_high) and overlap_pct (band_overlap), the worst share of
+a band step that two adjacent bands have in common.
 
-The bench runs at 50 steps a cycle and reltol 1e-3. The readings are not fully settled at 2.2 ns,
+The bench runs at 40 steps a cycle and reltol 1e-3. The readings are not fully settled at 2.2 ns,
 because the tank amplitude is still growing, but runs that settle 6 ns at ss (scratch decks l50_b<band>,
 schematic) moved the band ends by up to 7.4 MHz, nearly alike in adjacent bands, and read a larger
-overlap than the bench, which therefore errs on the safe side. Trapezoidal integration at 50 steps a
-cycle reads every frequency about 0.1 % low (every band 4.0 to 6.4 MHz below 100 steps at tt, runs
-t50_tuning_tt and slot_tuning_tt, schematic), again nearly alike in adjacent bands, which moves neither
-the overlap nor the band ends by a share of their margins.
+overlap than the bench, which therefore errs on the safe side. At the high end the core is already
+running, and its frequency settles within about 1 ns of the ramp. Trapezoidal integration reads every
+frequency low, about 0.1 % at 50 steps a cycle (every band 4.0 to 6.4 MHz below 100 steps at tt, runs
+t50_tuning_tt and slot_tuning_tt, schematic) and 2.9 to 4.0 MHz lower again at 40 steps (every band
+at ss, scratch folder tun40_ss), nearly alike in adjacent bands, which moves neither the overlap nor
+the band ends by a share of their margins.
 
 ### Core bench
 
@@ -165,17 +167,20 @@ nominal models and six mismatch seeds.
 |---|---|
 | Integration | trap, reltol 1e-3, trtol 20 |
 | Largest step | 1/35 of a 5.76 GHz cycle (4.96 ps) |
-| Stop | 10 ns for band 0, 12 ns for band 15 |
+| Stop | 10 ns for both bands |
 | i_lead_deg (iq_lead) | mean phase of the outputs over the last 12 cycles |
 | swing_mvppd (out_swing) | smaller of the two output swings over the last 4 cycles |
 | seq_ok (seq_report) | 1 when, at the stop, the sequence flop reads 1 and the swapped flop reads 0 |
 
 For each band the bench also prints how far the phase and the swing moved in the last ns. A figure
-counts as settled when it moves by less than 0.1 deg and 1 %. Band 15 keeps 12 ns, because at 10 ns two
-seeds at ss still moved by 0.136 and 0.120 deg (clean-clone run started at 07:29 on 21 December 2026,
-schematic). The step setting reads within 0.008 deg and 0.14 % of 200 steps a cycle at reltol 1e-4
-(scratch folder core, schematic) and took about 20 % less CPU than 50 steps at the default trtol when
-the two ran side by side (scratch folder pair, schematic).
+counts as settled when it moves by less than 0.1 deg and 1 %. On the schematic core band 15 needed
+12 ns (Design failures). On the extraction both bands settle by 10 ns: in 12 ns runs at tt, ss and ff,
+nominal and six seeds each, band 15 moved by at most 0.049 deg and 0.17 % in the ns before 10 ns, and
+its figures at 10 ns lay within 0.042 deg and 0.08 % of those at 12 ns. Band 0 does not stop earlier,
+because at ff, seed 6, it still moved 0.50 deg in the ns before 9 ns. The step setting reads within
+0.008 deg and 0.14 % of 200 steps a cycle at reltol 1e-4 (scratch folder core, schematic) and took
+about 20 % less CPU than 50 steps at the default trtol when the two ran side by side (scratch folder
+pair, schematic).
 
 ### Drawn core bench
 
@@ -193,6 +198,25 @@ instead of the Q tank in the schematic and in the layout script alike. This mirr
 only Q leading I can start. LVS still matches, and only the simulation of the extracted core catches it
 (design review, R14). The configuration's other two faults, a coupling gate without its wire and a thin
 tank bus, fail LVS and tank_q_ratio.
+
+### Levers for the CPU budget
+
+The settings are constants in `benches/tuning.py` and `benches/core.py`. Each lever was measured on
+22 and 23 December 2026 with the former bench or deck and the new one run side by side on the same
+machine, on the extracted core, in the scratch folders named in the last column. The tuning figures are
+held to within 3 MHz at the band ends, 2.5 % of band_high's 122 MHz margin at ss (band_low moves the
+safe way), and the overlap to within 1.2 points at ss, 9 % of its 13.6-point margin there. The core's
+phase is held to within 0.05 deg, 4 % of the 1.36 deg between its worst seed and the row's limit.
+
+| Run | Setting | Reason | Measured in |
+|---|---|---|---|
+| tuning, every band | the high end held 1.5 ns instead of 2.2 ns | The core is already running when vctrl reaches the high end. Read at 1.5 ns from the 2.2 ns runs of every band at tt, ss and ff, band_high moved by at most 0.5 MHz and band_overlap by at most 0.5 points (ss, 44.03 against 43.55 %), on 16 % fewer points. At 1.2 ns the readings still followed the ramp (band_overlap 39.2 % at ss). A hold of 1.6 ns took 114.7 against 126.4 CPU seconds at tt. | tun_old_<corner>, tun_old_tt and tun_new_tt |
+| tuning, every band | 40 steps a VCO cycle instead of 50 | The bench took 79.3 against 88.3 CPU seconds at ss on 15 % fewer points. Every band read 2.9 to 4.0 MHz lower, and band_overlap read 0.67 points higher. | tun40_ss |
+| tuning, whole bench | both settings above | 149.4 against 176.2 CPU seconds at tt, 123.4 against 150.5 s at ss and 180.9 against 211.1 s at ff, 16 % less, on 19 to 29 % fewer points (16,555 against 21,578 at tt). Every band end read 0.3 to 4.0 MHz lower: band_high 6.0191 against 6.0218 GHz at ss and band_low 5.4524 against 5.4551 GHz at ff. band_overlap read 44.70 against 43.55 % at ss, 59.93 against 58.87 % at tt and 80.13 against 76.79 % at ff, where its margin is 47 points. | tng_old_<corner> and tng_new_<corner> |
+| core, band 15 | stop at 10 ns instead of 12 ns | Read at 10 ns from the 12 ns runs at tt, ss and ff, nominal and six seeds, the phase moved by at most 0.042 deg and the swing by at most 0.08 %, and in the ns before 10 ns the phase moved by at most 0.049 deg and the swing by 0.17 %, inside the bench's own 0.1 deg and 1 %. At ss, seed 1, the worst seed of the iq_lead row, the run read 88.352 against 88.362 deg and took 26.9 against 30.6 CPU seconds. | core_old_<corner>_s<seed>, core_old_ss and core_new_ss |
+| core, band 0 | stop kept at 10 ns | Stopped at 9.5 ns, ff, seed 6, still moved 0.14 deg in its last ns, and 0.50 deg before 9 ns. | core_old_ff_s6 |
+| core, both bands | 35 steps a cycle kept | 30 steps took 10 to 14 % fewer points but hardly less CPU on band 0 (17.5 against 17.2 s at ss, seed 1), and moved its phase by 0.03 deg. | core_steps_ss1 |
+| core, both bands | default solver kept | KLU took 22 against 19 CPU seconds on a run of the core with its buffers. | |
 
 ## Results
 
