@@ -158,6 +158,7 @@ run, prints the open items of `signoff/pending`, and ends with each configuratio
 | `make loop CORNER=tt MODE=full` | the loop bench at one corner (tt, ss or ff) in full or half mode |
 | `make bench BLOCK=qvco CORNER=tt` | one block's benches: qvco (tuning and core), halfrate, pfdcp, loop, modes (enables, a band change and mode changes while the clock runs) |
 | `make model CORNER=tt` | the model bench at one corner (block fits, bandwidth, peaking, lock time), then the logic bench |
+| `make noise CORNER=tt` | the noise bench at one corner: the core's impulse sensitivity, .noise of every block, the jitter budget by source, and the phase noise by source in `build/phase_noise_CORNER.png` (`doc/noise.md`) |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus, around the model |
 | `make logic-sweep` | lock from reset over 5.62 to 5.90 GHz and each band's hold point, model at tt |
 | `make flow` | the controller through the kit's OpenROAD flow into `build/flow/`: setup and hold slack at slow and fast with a 5 % derate, violations, area and cells |
@@ -187,6 +188,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | pfdcp | pfd, cp, lf, bias, both clkbuf, T4, T5 and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
 | model | every cell | bw_mhz, peaking_db, lock_us | pump, filter, bias, hold and detector runs, the oscillator on every band the search can pick, the linear loop at the lowest and highest KVCO inside vwin, the controller's RTL around the model from reset over 5.62 to 5.90 GHz and a tie |
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
+| noise | every cell | rj_ps, rj_reference_ps, share_..._pct, core_pn_1mhz_dbc, core_pn_10mhz_dbc, pn_100khz_dbc, pn_1mhz_dbc, pn_10mhz_dbc, core_rc_ratio | the lock band, level and KVCO from four runs of the loaded core, the block runs, 20 charge kicks into ti_p against an unkicked twin, .noise at 16 held states on the extracted core and at 2 (tt 4) on the resistance extraction, the pushing check, .noise of the pump, filter and every edge of the detector, reference buffer and feedback chain, the budget through the linear loop (estimates) |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
 | modes | bias, clock generator with its enable buffers and serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, core_en_edge_ps, full_en_edge_ps, half_en_edge_ps, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, the enable buffers driven with the controller's buf_1 drive from the kit's Liberty, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt, an override), full to half and half to full, every change inside a counted fb cycle; tt, ss, ff and ss at -40 C |
@@ -242,7 +244,7 @@ sequence and timing. Its registers are as follows.
 | `signoff` | the project's sign-off. Only its last line `SIGNOFF PASS` is signed off. SIGNOFF OPEN means every failure is on the pending list. |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices and corners |
-| Python 3 with numpy, pytest | bench scripts, measurements and their tests (`requirements.txt`) |
+| Python 3 with numpy, matplotlib, pytest | bench scripts, measurements, the jitter budget's plot and their tests (`requirements.txt`) |
 | Icarus Verilog | the logic bench, the reset test and the model's lock and step runs |
 | GNU make | the targets above |
 
@@ -252,6 +254,8 @@ sequence and timing. Its registers are as follows.
 - `doc/qvco.md`, `doc/cml.md`, `doc/logic_cells.md`, `doc/pump.md`, `doc/bias.md`: design notes of the blocks, each with
   its design failures, their causes and fixes.
 - `doc/loop.md`: the closed loop, its runs and CPU times.
+- `doc/noise.md`: the jitter budget, its method, the budget by source at each corner and what the
+  estimate leaves out.
 - `doc/controller.md`: the controller, its registers, sequence and testbench.
 - `doc/model.md`: the real-number model and its fit file. `doc/loop_model.md`: the model bench, the
   linear loop model and the step comparison.
