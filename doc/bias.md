@@ -246,7 +246,7 @@ folders named in the last column.
 |---|---|---|---|
 | every run | trtol 20 instead of the default | At the default trtol the truncation error, not the 40-step limit, set the points (35 steps a cycle took 10,975 points against 11,065 at tt), and trtol 20 brings the deck close to the step limit. The counts (32, 32) and the four reads (1) stayed the same at tt, ss, ff and ss at -40 C. No other figure feeds a row, and they moved by at most 0.005 mV (vbn_rise_mv, vbn_step_mv), 0.14 points (band_tank_min_pct, tank_min_pct), 5.3 ps (half_en_edge_ps at ff, 0.7 %), 3.8 MHz (f_full_mhz and f_half_mhz at ff, which read about 9 MHz low already), 0.70 MHz (band_step_mhz) and 0.64 MHz (mode_shift_mhz at ss and -40 C, 2.7 %). The runs took 105 against 133 CPU seconds at tt, 107 against 117 s at ss, whose run was already near the step limit, 117 against 148 s at ff and 98 against 119 s at ss and -40 C, 17.5 % less in all. | md_old_<corner> and md_new_<corner>, mdcold_old_ss and mdcold_new_ss |
 | every run | gminsteps=0 noopiter | Direct Newton and both gmin steppings fail on this deck before source stepping finds the operating point. Going to source stepping at once finds the same point, every saved node equal at time zero, in 1.6 instead of 8.7 CPU seconds. | modes_tt, decks opA and opB |
-| every run | both settings above | 104.3 against 139.5 CPU seconds at tt, 25 % less. The runs at ss, ff and ss at -40 C read every figure as with trtol 20 alone. | mdf_old_tt and mdf_new_tt, mdf_only_ss, mdf_only_ff and mdfcold_only_ss |
+| every run | both settings above | 104.3 against 139.5 CPU seconds at tt and 100.3 against 124.9 s at ss, 25 and 20 % less. The runs at ss, ff and ss at -40 C read every figure as with trtol 20 alone. | mdf_old_tt and mdf_new_tt, mdg_old_ss and mdg_new_ss, mdf_only_ss, mdf_only_ff and mdfcold_only_ss |
 | every run | 40 steps a cycle kept | With trtol 20, 35 steps took 9 % fewer points but only 3.5 % less CPU. | modes_tt, decks m40t20b and m35t20 |
 | every run | trtol 30 refused | 9,480 against 9,588 points and 5 % less CPU than trtol 20, which is already close to the step limit. | modes_tt, decks m40t20 and m40t30 |
 

@@ -225,7 +225,7 @@ The vwin bench (`signoff sim signoff/nelquad.toml vwin`, benches/vwin.py) runs t
 bias cell's ladder and tap capacitors alone (taken from the bias cell in the netlist), clocked by the
 180 MHz reference through 100 ohm with 100 ps edges. vctrl is a 1 pF capacitor (the filter's C2) fed
 through 20 kohm from a source that leads the ramp by its lag, softer than the filter's own 9 kohm to
-55 pF, so the kickback and any charge left show on it. vctrl rests 5 cycles at vhi - 6 mV after the
+55 pF, so the kickback and any charge left show on it. vctrl rests 2 cycles at vhi - 6 mV after the
 first reference edge, ramps at 0.3 mV a decision to vhi + 6 mV and back, moves down in 120 ns, rests 10
 cycles, and ramps through vlo the same way. Each decision is read 2 ns after ref falls. A trip is the
 midpoint between the last decision that still reads the start side and the next one, less the tap as
@@ -262,11 +262,11 @@ alone, clk held low, ac at 1 MHz) gives the cell's load on vctrl.
 | at vlo, mid window, vhi | 34.3, 34.9, 73.3 fF | 34.6, 36.0, 75.3 fF | 34.6, 34.5, 56.7 fF |
 | the old cell at the same points | 3.2, 3.6, 3.3 fF | 3.0, 3.1, 3.1 fF | 3.5, 3.6, 3.6 fF |
 
-The supply current in this table is the plain mean of the simulator's samples, which crowd at the
-clock edges where the latches draw their spikes, so it reads high. The bench now takes the mean over
-time, which the same decks read as 69.6 to 71.1 uA at tt, 58.7 to 59.7 uA at ss and 85.1 to 87.2 uA
-at ff (scratch folders vwf<seed>_new_<corner>, 22 December 2026). At 87 uA the cell takes at most
-0.11 mW (ff), inside the 2.0 mW that the plan's power budget gives the pfd, pump, bias, window
+The supply current of the run started at 06:17 is the plain mean of the simulator's samples, which
+crowd at the clock edges where the latches draw their spikes, so it reads high. The bench now takes the
+mean over time, which the same decks read as 69.6 to 71.1 uA at tt, 58.7 to 59.7 uA at ss and 85.1 to
+87.2 uA at ff (scratch folders vwg<seed>_new_<corner>, 23 December 2026). At 87 uA the cell takes at
+most 0.11 mW (ff), inside the 2.0 mW that the plan's power budget gives the pfd, pump, bias, window
 comparators and logic together.
 
 The load rises above mid window because the low side's pmos followers run out of headroom under vdd
@@ -295,8 +295,9 @@ corner netlists, in the scratch folders named in the last column.
 
 | Run | Setting | Reason | Measured in |
 |---|---|---|---|
-| every run | 400 ps maximum step instead of 200 ps, and 5 cycles at rest after power-up instead of 10 | The comparators start from their operating point, so the shorter first rest leaves the high tap's ramps as they were, and whole cycles keep every decision at its place on the ramps. Over the nominal run and six seeds at tt, ss and ff, every trip read the same decision (within 0.0007 mV), the hysteresis within 0.00003 mV, the kickback within 0.014 mV, the net charge within 0.00005 fC and the slowest output edge within 0.013 ns, on 19 % fewer points (230,340 against 185,832) and 13 % less CPU (476 against 415 s for the 21 runs). 300 ps read the same trips at tt and at ss, seed 5, on 11 % fewer points. | vwf<seed>_old_<corner> and vwf<seed>_new_<corner>, vw_step_tt and vw_step_ss5 |
+| every run | 400 ps maximum step instead of 200 ps, and 2 cycles at rest after power-up instead of 10 | The comparators start from their operating point, so the shorter first rest leaves the high tap's ramps as they were, and whole cycles keep every decision at its place on the ramps. Over the nominal run and six seeds at tt, ss and ff, every trip read the same decision (within 0.0007 mV), the hysteresis within 0.00003 mV, the kickback within 0.014 mV, the net charge within 0.00005 fC and the slowest output edge within 0.013 ns, on 21 % fewer points (182,959 against 230,340) and 14 % less CPU (414 against 483 s for the 21 runs). 300 ps read the same trips at tt and at ss, seed 5, on 11 % fewer points. | vwg<seed>_old_<corner> and vwg<seed>_new_<corner>, vw_step_tt and vw_step_ss5 |
 | supply_ua | mean over time instead of the mean of the samples | Not a lever but needed for one: the plain mean followed the points, 97.5 uA at 200 ps and 102.2 uA at 300 ps at tt, while the mean over time read 70.50 uA at both. | vw_step_tt |
+| every run | 400 ps kept, not 500 ps | 500 ps read the same decisions at tt (nominal and seed 4), ss (seed 5) and ff (seed 4), but took only 3 to 4 % fewer points, and no less CPU at ss and ff. | vw5 |
 | every run | trtol kept at 20 | trtol 30 took 8 % fewer points but moved ss, seed 5, by one decision on both falling trips (hi falling -4.22 to -3.92 mV) and its slowest output edge from 0.82 to 1.16 ns. | vw_step_ss5 |
 | rest after the move | kept at 10 cycles, and the move at 120 ns | Five cycles and a 64 ns move took 9 % off the CPU, but the kickback figure takes its peak in that rest, where vctrl still settles from the move (0.34 mV at tt against 0.10 mV at most over the ramps), and it rose to 0.50 mV. | vw_old_tt and vw_new_tt |
 | every ramp | 6 mV either side of the tap kept | A narrower span would take a decision off each end of a ramp for every 0.3 mV, but failing cells were read at 5.2 and 5.37 mV (Design failures), which a span close to the 5 mV row would turn into a bench error without a figure. | |

@@ -224,7 +224,8 @@ spur is taken from the vctrl ripple at 180 MHz over the last 64 reference cycles
 integrated on the simulator's own time points, because the reset pulse is shorter than any practical
 resampling grid. A version that resampled at 64 points a cycle moved the estimate by up to 0.4 dB with
 the position of the window against the reference edges. The locked run starts at the fitted lock point
-with fb on a reference edge, so 8 cycles are enough to settle it.
+with fb on a reference edge, and its first 8 cycles are left out of the window. Its mean vctrl still
+moves by about 12 mV over the first 150 ns at tt, so the window holds some of that settling.
 
 The bench fits the core alone over 4.5 ns, not the whole clock generator as the loop bench does,
 because it needs only the gain and the lock point. Its band runs and close runs take 50 steps a cycle.
@@ -246,14 +247,14 @@ small against the 20 dB between the spur and its limit.
 
 The settings are constants in `benches/pfdcp.py` and, for the fit, in `benches/oscillator.py`. Each
 lever was measured on 22 and 23 December 2026 with the former deck or bench and the new one run side by
-on the same machine, extracted core, in the scratch folders named in the last column. The spur is held
-to within 0.1 dB, half a percent of the 20 dB between it and its limit, and less than the 0.35 dB that
-the step setting above was allowed.
+side on the same machine, extracted core, in the scratch folders named in the last column. The spur is
+held to within 0.1 dB, half a percent of the 20 dB between it and its limit, and less than the 0.35 dB
+that the step setting above was allowed.
 
 | Run | Setting | Reason | Measured in |
 |---|---|---|---|
 | fit | a close pair about a first guess and a third run mirrored about the pair's lock point, in place of three wide runs and a close pair | The quadratic through the three close runs takes the place of the wide runs' curvature. At 100 steps a cycle the bench took 128 against 152 CPU seconds at tt, with the lock point at 0.5772 against 0.5773 V and the gain at 329 against 331 MHz/V. Mirroring the farther run every time put ss's third run 91 mV from the lock point and read the gain 2 % low (327 against 334 MHz/V), so the nearer run is mirrored where it can be. | pf_old_tt and pf_new_tt, pf_old_ss and pf_new_ss |
-| fit | band and close runs at 50 steps a cycle, corrected for the trapezoidal rule | Side by side, each run took half the points and 33 to 40 % less CPU. At tt, band 6, the corrected readings at 50 steps lay within 0.5 MHz of corrected 100-step runs, which put the lock point within 1.4 mV and the gain within 0.6 %. Uncorrected, 50 steps read 5.2 MHz low and put the lock point 16 mV high. Runs of 3.5 ns, as the model bench takes for KVCO, read the gain at tt 6 % low (310 against 331 MHz/V) and were not taken. The corrected band runs read band 8 2.3 MHz above the loop bench's uncorrected ones at tt, which moves the band pick by 0.05 of a band (tt 5.99, ss 3.43 and ff 8.74 before it), and the first guess by 8 mV. | fit50_tt, pfg_new_tt |
+| fit | band and close runs at 50 steps a cycle, corrected for the trapezoidal rule | Side by side, each run took half the points and 33 to 40 % less CPU. At tt, band 6, the corrected readings at 50 steps lay within 0.5 MHz of corrected 100-step runs, which put the lock point within 1.4 mV and the gain within 0.6 %. Uncorrected, 50 steps read 5.2 MHz low and put the lock point 16 mV high. Runs of 3.5 ns, as the model bench takes for KVCO, read the gain at tt 6 % low (310 against 331 MHz/V) and were not taken. The corrected band runs read band 8 2.3 MHz higher than the loop bench's runs at tt, which moves the unrounded band pick by 0.05 of a band (5.99 at tt, 3.43 at ss and 8.74 at ff before the change) and the first guess by 8 mV. | fit50_tt, pfg_new_tt |
 | locked run | 200 ps maximum step instead of 100 ps | On the same fit the spur moved by 0.035 dB at tt, 0.045 dB at ss and 0.043 dB at ff, on 14 to 17 % fewer points and 6 to 13 % less CPU. | lk_tt, lk_ss and lk_ff |
 | pump runs | stop at 40 ns, currents from 20 to 40 ns | The held current is flat once the detector has turned over. Every current read within 0.03 uA of the window from 20 to 60 ns at tt, ss and ff, icp_mismatch_pct within 0.021 points and icp_r_v within 0.01 %, on a third fewer points. | waveforms of pf_old_tt, pf_old_ss and pf_old_ff |
 | locked and pump runs | gminsteps=0 noopiter refused | Source stepping would find the operating point in half the CPU of gmin stepping, but it leaves the detector's flops in another state at tt and ff (up and dn low where gmin stepping leaves both high), so the locked run would start elsewhere. | lockop |

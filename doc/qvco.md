@@ -212,10 +212,10 @@ phase is held to within 0.05 deg, 4 % of the 1.36 deg between its worst seed and
 |---|---|---|---|
 | tuning, every band | the high end held 1.5 ns instead of 2.2 ns | The core is already running when vctrl reaches the high end. Read at 1.5 ns from the 2.2 ns runs of every band at tt, ss and ff, band_high moved by at most 0.5 MHz and band_overlap by at most 0.5 points (ss, 44.03 against 43.55 %), on 16 % fewer points. At 1.2 ns the readings still followed the ramp (band_overlap 39.2 % at ss). A hold of 1.6 ns took 114.7 against 126.4 CPU seconds at tt. | tun_old_<corner>, tun_old_tt and tun_new_tt |
 | tuning, every band | 40 steps a VCO cycle instead of 50 | The bench took 79.3 against 88.3 CPU seconds at ss on 15 % fewer points. Every band read 2.9 to 4.0 MHz lower, and band_overlap read 0.67 points higher. | tun40_ss |
-| tuning, whole bench | both settings above | 149.4 against 176.2 CPU seconds at tt, 123.4 against 150.5 s at ss and 180.9 against 211.1 s at ff, 16 % less, on 19 to 29 % fewer points (16,555 against 21,578 at tt). Every band end read 0.3 to 4.0 MHz lower: band_high 6.0191 against 6.0218 GHz at ss and band_low 5.4524 against 5.4551 GHz at ff. band_overlap read 44.70 against 43.55 % at ss, 59.93 against 58.87 % at tt and 80.13 against 76.79 % at ff, where its margin is 47 points. | tng_old_<corner> and tng_new_<corner> |
-| core, band 15 | stop at 10 ns instead of 12 ns | Read at 10 ns from the 12 ns runs at tt, ss and ff, nominal and six seeds, the phase moved by at most 0.042 deg and the swing by at most 0.08 %, and in the ns before 10 ns the phase moved by at most 0.049 deg and the swing by 0.17 %, inside the bench's own 0.1 deg and 1 %. At ss, seed 1, the worst seed of the iq_lead row, the run read 88.352 against 88.362 deg and took 26.9 against 30.6 CPU seconds. | core_old_<corner>_s<seed>, core_old_ss and core_new_ss |
+| tuning, whole bench | both settings above | Deck by deck, each old band beside its new one: 139.7 against 161.3 CPU seconds at tt, 118.6 against 143.4 s at ss and 116.6 against 135.6 s at ff, 15 % less, on 22 to 31 % fewer points (16,105 against 21,578 at tt). The whole benches side by side read every band end 0.3 to 4.0 MHz lower: band_high 6.0193 against 6.0218 GHz at ss and band_low 5.4524 against 5.4551 GHz at ff. band_overlap read 44.70 against 43.55 % at ss, 60.00 against 58.87 % at tt and 80.13 against 76.79 % at ff, where its margin is 47 points. | tunp_<corner>, tnh_old_<corner> and tnh_new_<corner> |
+| core, band 15 | stop at 10 ns instead of 12 ns | Read at 10 ns from the 12 ns runs at tt, ss and ff, nominal and six seeds, the phase moved by at most 0.042 deg and the swing by at most 0.08 %, and in the ns before 10 ns the phase moved by at most 0.049 deg and the swing by 0.17 %, inside the bench's own 0.1 deg and 1 %. At ss, seed 1, the worst seed of the iq_lead row, the bench read 88.352 against 88.362 deg. Band 15's seven decks at ss took 106.7 against 133.9 CPU seconds, deck beside deck, and band 0's took 135.0 s, so the bench takes about 10 % less. The whole bench took 26.9 against 30.6 s at ss, seed 1, 26.6 against 28.5 s at tt and 34.2 against 37.5 s at ff. | core_old_<corner>_s<seed>, corep, core_old_ss and core_new_ss, coref_old_tt and coref_new_tt, coreg_old_ff and coreg_new_ff |
 | core, band 0 | stop kept at 10 ns | Stopped at 9.5 ns, ff, seed 6, still moved 0.14 deg in its last ns, and 0.50 deg before 9 ns. | core_old_ff_s6 |
-| core, both bands | 35 steps a cycle kept | 30 steps took 10 to 14 % fewer points but hardly less CPU on band 0 (17.5 against 17.2 s at ss, seed 1), and moved its phase by 0.03 deg. | core_steps_ss1 |
+| core, both bands | 35 steps a cycle kept | 30 steps took 10 to 14 % fewer points but hardly less CPU on band 0 (17.5 against 17.2 s at ss, seed 1). On band 15 alone, 30 and 25 steps moved the phase by up to 0.15 and 0.09 deg at ff, more than the stop above. | core_steps_ss1, c30, c25 |
 | core, both bands | default solver kept | KLU took 22 against 19 CPU seconds on a run of the core with its buffers. | |
 
 ## Results
