@@ -11,8 +11,7 @@ from simulate import progress, report
 # The configuration of the drawn core holds only qvco, so the stages around it come from their
 # schematics here.
 AROUND = ("cells/cmlbuf.spice", "cells/cmldiv2.spice", "cells/seqflop.spice", "cells/bias.spice")
-# The nominal phase at 10 ns lies within 0.03 deg of a 20 ns run at every corner. The core bench
-# runs 12 ns only for the swing, which this bench does not judge.
+# The nominal phase at 10 ns lies within 0.03 deg of a 20 ns run at every corner
 STOP = 10e-9
 
 
