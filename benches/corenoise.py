@@ -53,8 +53,7 @@ PUSHED_GROUPS = ("bias cell", "tails")
 
 # Bias points: the rc netlist only corrects the extracted one's white part, which one pair can give
 FEWEST = {"extracted": 8, "rc": 2}
-POINTS = {"extracted": 16, "rc": 2}
-RC_POINTS_TT = 4
+POINTS = {"extracted": 12, "rc": 2}
 RC_AGREEMENT = 2.0
 
 
@@ -640,12 +639,11 @@ def figure(here, band, vctrl, sensitivity):
 
     The extracted netlist gives the figure. Its white part is scaled by the rc netlist's on the same
     states, and the flicker of the groups fed by the tail current by the pushing check. The rc
-    netlist costs 13 to 19 CPU s a held state against 3 s, so it runs on one pair, and on two at tt
-    where both netlists' figures are printed.
+    netlist costs 13 to 19 CPU s a held state against 3 s, so it runs on one pair.
     """
     extracted, cpu = measure(here, band, vctrl, sensitivity, "extracted")
     moved, push_cpu = pushing(here, band, vctrl)
-    rc_points = RC_POINTS_TT if here.name == "tt" else POINTS["rc"]
+    rc_points = POINTS["rc"]
     rc, rc_cpu = measure(here, band, vctrl, sensitivity, "rc", rc_points)
     core = pushed(with_wiring(extracted, rc), moved)
 

@@ -5,8 +5,6 @@ import json
 import re
 import sys
 
-import numpy as np
-
 import corenoise
 import fixtures
 import isf
@@ -17,11 +15,7 @@ import oscillator
 import simulate
 from simulate import progress, report
 
-# first guess of the gain, only to place the two close runs
-GUESS_GAIN = 300e6
-CLOSE_VCTRL = oscillator.CLOSE_VCTRL
-CLOSE_ROUNDS = 3
-# the lock point must give the target to this in the kicked run's own frequency
+# the lock band's frequency must meet the target to this in the unkicked run
 LOCK_TOLERANCE = 5e6
 # the doubled kick and the Q kicks run at this corner only
 CHECK_CORNER = "tt"
@@ -31,39 +25,16 @@ ESTIMATE = ("rj_ps and every phase-noise figure here are estimates from simulate
             "transient), not a measurement")
 
 
-def close_runs(here, band, centre):
-    """Frequencies of the loaded core at centre -+ the close step, and their CPU seconds."""
-    levels = (centre - CLOSE_VCTRL, centre + CLOSE_VCTRL)
-    decks = {f"close{index}": oscillator.alone_deck(here, band, vctrl, oscillator.FIT_STOP)
-             for index, vctrl in enumerate(levels)}
-    runs = simulate.run_all(here, decks)
-    found = [measure.frequency(runs[name][0]["time"], runs[name][0]["tank_i"], cycles=16)
-             for name in sorted(decks)]
-    for vctrl, frequency in zip(levels, found):
-        progress(f"band {band} at {vctrl:.4f} V: {frequency / 1e9:.4f} GHz")
-    return found, sum(seconds for _, seconds in runs.values())
-
-
 def lock_point(here):
     """The band nearest the target at 0.60 V, and the level and local gain where it meets the target.
 
-    Two short runs give the band, and pairs of runs 25 mV either side of the estimate give the
-    local gain as their secant, as the loop bench's close runs do.
+    The pfdcp bench's fit of the core alone gives them: two band runs and three close runs at 50
+    steps a cycle, each reading corrected for the trapezoidal rule.
     """
-    band, frequency, cpu = oscillator.band_estimate(here, False, alone=True)
-    step = frequency[7] - frequency[8]
-    centre = 0.6 + (fixtures.F_TARGET - (frequency[8] - (band - 8) * step)) / GUESS_GAIN
-    for _ in range(CLOSE_ROUNDS):
-        (low, high), used = close_runs(here, band, centre)
-        cpu += used
-        gain = (high - low) / (2 * CLOSE_VCTRL)
-        if gain <= 0:
-            raise measure.MeasureError(f"band {band}: the frequency falls as vctrl rises near {centre:.3f} V")
-        v_lock = centre + (fixtures.F_TARGET - (low + high) / 2) / gain
-        if abs(v_lock - centre) <= CLOSE_VCTRL:
-            return dict(band=band, v_lock=float(v_lock), kvco=float(gain)), cpu
-        centre = v_lock
-    raise measure.MeasureError(f"band {band}: no lock point within {CLOSE_ROUNDS} pairs of close runs")
+    steps = oscillator.LOCK_FIT_STEPS_PER_CYCLE
+    band, frequency, cpu = oscillator.band_estimate(here, False, alone=True, steps_per_cycle=steps)
+    fit, used = oscillator.lock_fit(here, band, frequency)
+    return dict(band=band, v_lock=fit["v_lock"], kvco=fit["gain"]), cpu + used
 
 
 def loop_of(lock, budget):

@@ -549,7 +549,7 @@ clean-clone run started at 16:40 on 22 December 2026, extracted core, unless a r
        share about 0.6 dB low and leave out the wiring's own noise.
      - medium
      - The noise bench runs the core's held states on signoff's resistance extraction as well (2 of
-       the 16 states, 4 at tt) and scales the capacitance-only white part by the ratio on the same
+       the 12 states) and scales the capacitance-only white part by the ratio on the same
        states, with the wiring's thermal noise as a group of its own (14 % of the core's white part
        at tt). The figure names its netlist. The ratio reads 0.979, 0.990 and 0.980 at tt, ss and
        ff, not the 1.15 that the Q ratio gives, because the held states keep the capacitance-only

@@ -52,21 +52,22 @@ noise bench on such a machine.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| lowest band frequency, band 15 at the comparators' low tap plus their 5 mV allowance | at most 5.62 GHz | 5.455 GHz | ff | extracted core | met |
-| highest band frequency, band 0 at the high tap less the allowance | at least 5.90 GHz | 6.022 GHz | ss | extracted core | met |
-| overlap of adjacent bands inside the same window | at least 30 % of a step | 43.6 % | ss | extracted core | met |
-| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 88.36 deg (88.36 to 91.54) | ss, seed 1 | extracted core | met |
+| lowest band frequency, band 15 at the comparators' low tap plus their 5 mV allowance | at most 5.62 GHz | 5.452 GHz | ff | extracted core | met |
+| highest band frequency, band 0 at the high tap less the allowance | at least 5.90 GHz | 6.019 GHz | ss | extracted core | met |
+| overlap of adjacent bands inside the same window | at least 30 % of a step | 44.7 % | ss | extracted core | met |
+| I leads Q at the outputs, from a Q-leads-I start, bands 0 and 15 | 87 to 93 deg | 88.35 deg (88.35 to 91.54) | ss, seed 1 | extracted core | met |
 | sequence flop reads right in both orders | 1 | 1 | every corner | extracted core | met |
 | full-rate swing into the serializer input | at least 400 mVppd | 597 mVppd | ss | extracted core | met |
 | 2.88 GHz I leads Q | 87 to 93 deg | 92.4 deg (88.1 to 92.4) | ss, seed 3 | schematic | met |
 | 2.88 GHz swing | at least 400 mVppd | 807 mVppd | ss | schematic | met |
-| reference spur, fb through the product's own output stage | at most -42 dBc | -62.1 dBc | ss | extracted core | met |
+| reference spur, fb through the product's own output stage | at most -42 dBc | -62.0 dBc | ss | extracted core | met |
 | lock on transistors at tt | 1 | 1 | tt | extracted core | met |
 | lock on transistors at every corner, static phase error within 50 ps | 1 | 1 (static error +0.1 to +5.4 ps) | tt, ss, ff | extracted core | met |
 | power at tt, clock buffers and enable buffers included | at most 45 mW (stretch 30) | 27.5 mW | tt | extracted core | met |
 | model against transistors, phase step, on the gain measured at the lock point | at most 20 % | 10.9 % | ff | extracted core and model | met |
 | model against transistors over the whole settling run from its own preset, rms difference over the transistors' rms error (own row settle_agree, design review R26) | at most 10 % | 5.22 % | ff | extracted core and model | met |
-| bandwidth, KVCO over the window widened by the comparators' 5 mV allowance | 2.0 to 4.5 MHz | 2.10 MHz, 3.76 MHz | ss, ff | model | met |
+| bandwidth at the lowest KVCO over the window widened by the comparators' 5 mV allowance | at least 2.0 MHz | 2.10 MHz | ss | model | met |
+| bandwidth at the highest KVCO over the same window | at most 4.5 MHz | 3.76 MHz | ff | model | met |
 | jitter-transfer peaking | at most 1.5 dB | 1.46 dB | ff | model | met |
 | lock from reset, band search included, worst of six targets at four core start phases | at most 20 us | 18.4 us | ss | model | met |
 | lock runs judged bad: oscillator beyond 0.1 % of its target, or phase error not settled within 2 ps from 1 to 2 us after the flag (own row model_lock_cases, design review R28) | 0 | 0 | tt, ss, ff | model | met |
@@ -81,7 +82,7 @@ noise bench on such a machine.
 | I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.60 deg (89.60 to 89.90) | tt | extracted core | met |
 | tank Q at 5.76 GHz with the wiring's resistance over Q with it shorted, codes 0000 and 1111 (own row tank_q_ratio, `signoff/qvco.toml`, tt only) | at least 0.9 | 0.931 (0.931 to 0.953) | tt | resistance extraction | met |
 | drawn core DRC errors and LVS (`signoff/qvco.toml`) | 0, match | 0, match | | layout | met |
-| integrated random jitter (estimate) | at most 1.5 ps (stretch 1.1) | none | | | pending, needs the noise bench |
+| integrated random jitter, 10 kHz to 90 MHz, reference noiseless (estimate from the core's impulse sensitivity and every block's .noise, shaped by the linear loop; `doc/noise.md`) | at most 1.5 ps (stretch 1.1) | 0.483 ps (0.212 to 0.483) | ss | extracted core, schematic cells and model | met, stretch met |
 
 The loop's own figures (lock point, gain, settling error, step correction, static phase error) are in
 `doc/loop.md`, the model bench's (KVCO over the pickable bands, the comparators' allowance, vctrl
@@ -188,7 +189,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | pfdcp | pfd, cp, lf, bias, both clkbuf, T4, T5 and the fitted oscillator | spur_dbc, icp_r_v, icp_mismatch_pct | the oscillator fit, 0.4 us in lock, two pump ramps |
 | model | every cell | bw_mhz, peaking_db, lock_us | pump, filter, bias, hold and detector runs, the oscillator on every band the search can pick, the linear loop at the lowest and highest KVCO inside vwin, the controller's RTL around the model from reset over 5.62 to 5.90 GHz and a tie |
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
-| noise | every cell | rj_ps, rj_reference_ps, share_..._pct, core_pn_1mhz_dbc, core_pn_10mhz_dbc, pn_100khz_dbc, pn_1mhz_dbc, pn_10mhz_dbc, core_rc_ratio | the lock band, level and KVCO from four runs of the loaded core, the block runs, 20 charge kicks into ti_p against an unkicked twin, .noise at 16 held states on the extracted core and at 2 (tt 4) on the resistance extraction, the pushing check, .noise of the pump, filter and every edge of the detector, reference buffer and feedback chain, the budget through the linear loop (estimates) |
+| noise | every cell | rj_ps, rj_reference_ps, share_..._pct, core_pn_1mhz_dbc, core_pn_10mhz_dbc, pn_100khz_dbc, pn_1mhz_dbc, pn_10mhz_dbc, core_rc_ratio | the lock band, level and KVCO from five runs of the loaded core, the block runs, 20 charge kicks into ti_p against an unkicked twin, .noise at 12 held states on the extracted core and at 2 on the resistance extraction, the pushing check, .noise of the pump, filter and every edge of the detector, reference buffer and feedback chain, the budget through the linear loop (estimates) |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
 | logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
 | modes | bias, clock generator with its enable buffers and serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, core_en_edge_ps, full_en_edge_ps, half_en_edge_ps, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, the enable buffers driven with the controller's buf_1 drive from the kit's Liberty, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt, an override), full to half and half to full, every change inside a counted fb cycle; tt, ss, ff and ss at -40 C |

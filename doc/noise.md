@@ -16,10 +16,11 @@ A jitter figure from a noiseless transient is never given as random jitter here.
 
 ### Lock point and loop
 
-The bench finds its own lock point. Two runs of the loaded core (core, coils, tank buffers, serializer
-loads, D1 and D3) at bands 7 and 8 and 0.60 V give the band nearest 5.76 GHz, and two runs 25 mV either
-side of the estimated level give the lock level and the local KVCO as their secant, as the loop bench's
-close runs do. The pump currents, the filter's R, C1 and C2, and the detector's reset pulse come from
+The bench finds its own lock point with the pfdcp bench's fit of the loaded core (core, coils, tank
+buffers, serializer loads, D1 and D3). Two runs at bands 7 and 8 and 0.60 V give the band nearest
+5.76 GHz, a pair of runs 25 mV either side of a first guess places a third, and the quadratic through
+the three gives the lock level and the local KVCO there. These runs take 50 steps a cycle, and each
+reading is corrected for the trapezoidal rule's period error. The pump currents, the filter's R, C1 and C2, and the detector's reset pulse come from
 the same block runs as the model bench (`model.measure_blocks`), and the capacitance that the core,
 the idle pump and the comparators put on vctrl is added to C2. The loop transfer is that of
 `model/loop.py` with N = 32.
@@ -42,7 +43,7 @@ ti_p and tq_p curves half a cycle later.
 
 ### Device noise of the core
 
-`benches/corenoise.py` holds the four tank nodes with voltage sources at 16 states through the cycle,
+`benches/corenoise.py` holds the four tank nodes with voltage sources at 12 states through the cycle,
 taken from the twin run, and runs .noise with the default solver (KLU breaks .noise). Four linear
 current-controlled sources sum the held currents, each weighted by its node's sensitivity at that state,
 so every device's output density is its noise times its effective sensitivity squared. The white part
@@ -59,7 +60,7 @@ running core. Two short transients measure that shift at each corner, and the fl
 and the tails is scaled by the ratio squared.
 
 The wiring's loss (design review R30) is measured on signoff's resistance extraction of the same
-layout (`build/layout/qvco_rc.spice`) at 2 of the 16 states (4 at tt). The white part of the figure is
+layout (`build/layout/qvco_rc.spice`) at 2 of the 12 states, half a cycle apart. The white part of the figure is
 the capacitance-only one scaled by the ratio of the two netlists on those states, and the wiring's
 own thermal noise is one of the core's groups. The core's netlist is therefore given as
 "capacitance-only extraction, white part scaled by the resistance extraction".
