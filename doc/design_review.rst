@@ -551,10 +551,10 @@ clean-clone run started at 16:40 on 22 December 2026, extracted core, unless a r
      - The noise bench runs the core's held states on signoff's resistance extraction as well (2 of
        the 12 states) and scales the capacitance-only white part by the ratio on the same
        states, with the wiring's thermal noise as a group of its own (14 % of the core's white part
-       at tt). The figure names its netlist. The ratio reads 0.979, 0.990 and 0.980 at tt, ss and
-       ff, not the 1.15 that the Q ratio gives, because the held states keep the capacitance-only
-       swing and the resistance extraction runs 5.4 % slower with about 12 % more tank capacitance
-       (``doc/noise.md``).
+       at tt). The figure names its netlist. The ratio reads 0.982, 0.991 and 0.981 at tt, ss and
+       ff (clean-clone run started at 01:01 on 23 December 2026), not the 1.15 that the Q ratio gives. The held states keep the capacitance-only swing,
+       and the resistance extraction runs 5.4 % slower with about 12 % more tank capacitance
+       (``doc/noise.md``); which of these sets the gap was not traced.
      - ``noise`` bench prints the core's white phase noise at 1 MHz on both netlists at tt and
        their ratio (``core_rc_ratio`` at every corner). Pending: the ratio does not agree with the
        Q ratio (``core_wiring_noise`` in ``signoff/pending``).

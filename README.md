@@ -31,24 +31,19 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 
 Every figure below comes from `signoff run` on both configurations as `make test` runs it in
 `.ci/run` on a clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V,
--40 C, bcs passives); the run started at 16:40 on 22 December 2026 and ended with status 0.
-`signoff/qvco.toml` read SIGNOFF PASS and `signoff/nelquad.toml` SIGNOFF OPEN, with every row met but
-the jitter row, whose bench is not built yet. The Netlist column says what each row simulated:
-"extracted core" is the quadrature core's capacitance-only extraction of the drawn layout with every
-other cell from its schematic (signoff's own table calls these rows schematic, because the other cells
-have no layout), "schematic" has no quadrature core in its bench, and "model" is the real-number or
-linear model fitted from the extracted core's runs. A row with mismatch seeds gives the worst of six
-seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off. The `signoff
-run` processes took 10,341 s (nelquad) and 301 s (qvco) of user and system CPU, 10,642 s in all, within
-the 12,600 that CI allows. Every bench read about twice the seconds of the run started at 06:17 on the
-same day in a session on another machine, the benches that did not change as well, so the machine
-sets most of the rise, and the budget keeps 1,958 s for what is still to come. The clean-clone run
-started at 17:16 on the same day, on the present commit with the same circuits, benches and logic
-and only refactored testbench code, read every row's figure alike, with status 0, in 10,112 s
-(nelquad) and 384 s (qvco), and the one started at 17:58 on the same code with the lock judge's unit
-tests on their own fit read them alike again in 11,350 s and 336 s, 11,686 s in all. The same code
-thus moved by 11 % between runs an hour apart, which leaves less than 1,000 s of the limit for the
-noise bench on such a machine.
+-40 C, bcs passives); the run started at 01:01 on 23 December 2026 and ended with status 0.
+`signoff/nelquad.toml` and `signoff/qvco.toml` both read SIGNOFF PASS, with every row met. The items
+that are still open stand in `signoff/pending` (the datasheet, the crossed corners, the wiring's share
+of the core's noise and others), none of which signoff judges. The Netlist column says what each row
+simulated: "extracted core" is the quadrature core's capacitance-only extraction of the drawn layout
+with every other cell from its schematic (signoff's own table calls these rows schematic, because the
+other cells have no layout), "schematic" has no quadrature core in its bench, and "model" is the
+real-number or linear model fitted from the extracted core's runs. A row with mismatch seeds gives the
+worst of six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off. The
+`signoff run` processes took 10,506 s (nelquad) and 408 s (qvco) of user and system CPU, 10,914 s in
+all, within the 12,600 that CI allows. The run started at 00:19 on the same day, before the noise
+bench's lock point took the pfdcp bench's fit and its core 12 held states instead of 16, read every
+other row alike and 0.483 ps of jitter at ss, in 10,861 s.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -82,7 +77,7 @@ noise bench on such a machine.
 | I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.60 deg (89.60 to 89.90) | tt | extracted core | met |
 | tank Q at 5.76 GHz with the wiring's resistance over Q with it shorted, codes 0000 and 1111 (own row tank_q_ratio, `signoff/qvco.toml`, tt only) | at least 0.9 | 0.931 (0.931 to 0.953) | tt | resistance extraction | met |
 | drawn core DRC errors and LVS (`signoff/qvco.toml`) | 0, match | 0, match | | layout | met |
-| integrated random jitter, 10 kHz to 90 MHz, reference noiseless (estimate from the core's impulse sensitivity and every block's .noise, shaped by the linear loop; `doc/noise.md`) | at most 1.5 ps (stretch 1.1) | 0.483 ps (0.212 to 0.483) | ss | extracted core, schematic cells and model | met, stretch met |
+| integrated random jitter, 10 kHz to 90 MHz, reference noiseless (estimate from the core's impulse sensitivity and every block's .noise, shaped by the linear loop; `doc/noise.md`) | at most 1.5 ps (stretch 1.1) | 0.485 ps (0.213 to 0.485) | ss | extracted core, schematic cells and model | met, stretch met |
 
 The loop's own figures (lock point, gain, settling error, step correction, static phase error) are in
 `doc/loop.md`, the model bench's (KVCO over the pickable bands, the comparators' allowance, vctrl
@@ -105,39 +100,38 @@ clock generator (`cells/enbuf.spice`, design review R23).
 
 ![Drawn quadrature core: each tank's devices on one row between its two TopMetal1 plates, the coupling devices at the centre, the Q half mirroring the I half](doc/layout.png)
 
-The CPU seconds of each bench in the run started at 16:40, summed over its runs as `make cpu` prints
+The CPU seconds of each bench in the run started at 01:01, summed over its runs as `make cpu` prints
 them, are as follows.
 
 | Bench | Runs | tt | ss | ff | ss at -40 C | All |
 |---|---|---|---|---|---|---|
-| loop | 3 | 1,875 | 1,622 | 2,250 | | 5,747 |
-| core | 21 | 264 | 231 | 294 | | 788 |
-| modes | 4 | 173 | 168 | 196 | 182 | 719 |
-| pfdcp | 3 | 201 | 187 | 197 | | 584 |
-| vwin | 18 | 194 | 184 | 199 | | 577 |
-| model | 3 | 154 | 150 | 179 | | 482 |
-| tuning | 3 | 142 | 131 | 157 | | 430 |
-| flow | 1 | 392 | | | | 392 |
-| halfrate | 21 | 23 | 23 | 23 | | 69 |
-| logic | 1 | 52 | | | | 52 |
-| drawn, extracted core (`signoff/qvco.toml`) | 3 | 27 | 25 | 30 | | 82 |
-| tank, resistance extraction (`signoff/qvco.toml`) | 1 | 16 | | | | 16 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | | 370 |
-| fault_override_holdoff (logic bench) | 1 | | | | | 41 |
-| fault_lock_windows (logic bench) | 1 | | | | | 16 |
-| fault_search_compare (logic bench) | 1 | | | | | 8 |
-| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | | 82 |
-| fault_thin_tank (layout and tank bench at tt) | 1 | | | | | 17 |
+| loop | 3 | 2,015 | 1,378 | 1,739 | | 5,132 |
+| noise | 3 | 467 | 388 | 425 | | 1,281 |
+| core | 21 | 344 | 268 | 276 | | 888 |
+| model | 3 | 176 | 145 | 145 | | 465 |
+| modes | 4 | 125 | 105 | 109 | 107 | 445 |
+| tuning | 3 | 162 | 127 | 140 | | 429 |
+| vwin | 18 | 129 | 119 | 134 | | 383 |
+| pfdcp | 3 | 134 | 113 | 131 | | 378 |
+| flow | 1 | 332 | | | | 332 |
+| logic | 1 | 54 | | | | 54 |
+| halfrate | 21 | 17 | 19 | 16 | | 52 |
+| drawn, extracted core (`signoff/qvco.toml`) | 3 | 48 | 38 | 39 | | 126 |
+| tank, resistance extraction (`signoff/qvco.toml`) | 1 | 24 | | | | 24 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | | 485 |
+| fault_override_holdoff (logic bench) | 1 | | | | | 57 |
+| fault_lock_windows (logic bench) | 1 | | | | | 23 |
+| fault_search_compare (logic bench) | 1 | | | | | 11 |
+| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | | 96 |
+| fault_thin_tank (layout and tank bench at tt) | 1 | | | | | 23 |
 | fault_coupling_wire (layout and LVS) | 0 | | | | | |
-| total | 92 | | | | | 10,472 |
+| total | 95 | | | | | 10,684 |
 
-The whole `signoff run` processes took 10,642 s of user and system CPU. In the clean-clone run
-started at 23:47 on 21 December 2026 the nelquad process took 11,303 s on benches that read the same
-figures as the run started at 02:59 the next day in 4,135 s, so the machine's speed can move the total by almost three times
-(`doc/loop.md`, Runs at once), and a run on a slow or loaded machine can still come near the limit.
-The ten-cycle runs and the modes bench use ngspice's KLU solver, which took 10 to 12 % off them on the
-same points (`doc/loop.md`, Levers for the CPU budget). The benches hold ngspice to one run a core
-across every bench that signoff runs at once; NQ_SLOTS sets another count.
+The machine's speed moves the total by 10 % or more between runs of the same code (`doc/loop.md`,
+Runs at once). The pfdcp, tuning, core, halfrate, modes and vwin benches were shortened for the noise
+bench, each against a side-by-side run of its former deck with the same figures (their notes' tables
+of levers). The ten-cycle runs and the modes bench use ngspice's KLU solver. The benches hold ngspice
+to one run a core across every bench that signoff runs at once; NQ_SLOTS sets another count.
 
 ## Getting started
 

@@ -37,8 +37,8 @@ and the common phase settles first. The residual settling is taken off by one de
 all windows. Against a reference train with kicks 16 cycles apart, this reads the rms sensitivity
 within 0.1 % and each point within 2 % at tt.
 
-At tt a third run checks the measurement. A kick of twice the charge moves the phase 1.999 times as far,
-and kicks into tq_p read the ti_p curve a quarter cycle later within 3.1 % rms. ti_n and tq_n take the
+At tt a third run checks the measurement. A kick of twice the charge moves the phase 2.006 times as far,
+and kicks into tq_p read the ti_p curve a quarter cycle later within 3.5 % rms (Results). ti_n and tq_n take the
 ti_p and tq_p curves half a cycle later.
 
 ### Device noise of the core
@@ -56,7 +56,7 @@ is the same over the cycle. .noise gives magnitudes, so each state also runs the
 anchor added and taken off (the summed held currents, or a tank's differential current), and the
 difference gives each device's sign. A held state puts the series nodes and tails at their static
 levels, and it predicts 2.2 to 3.0 times the frequency shift that a current drawn out of vbn gives the
-running core. Two short transients measure that shift at each corner, and the flicker of the bias cell
+running core (the cause was not traced). Two short transients measure that shift at each corner, and the flicker of the bias cell
 and the tails is scaled by the ratio squared.
 
 The wiring's loss (design review R30) is measured on signoff's resistance extraction of the same
@@ -82,46 +82,50 @@ its own crossing from short transients, with every device terminal held at its t
 
 ## Results
 
-Noise bench, `signoff sim signoff/nelquad.toml noise` at each corner on 22 December 2026 (tt started at
-22:46, ss and ff at 22:49), drawn core from its extraction and every other cell from its schematic. All
-figures are estimates from simulated impulse sensitivity and device noise.
+Noise bench in the clean-clone run of `.ci/run` started at 01:01 on 23 December 2026 (`signoff run
+signoff/nelquad.toml`, status 0), drawn core from its capacitance-only extraction and every other
+cell from its schematic. All figures are estimates from simulated impulse sensitivity and device
+noise.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| lock band, level (V), KVCO (MHz/V) | 6, 0.5793, 322 | 3, 0.4610, 341 | 9, 0.6559, 316 |
-| Icp (uA), R (kohm), C1 (pF), C2 with load (pF) | 161, 9.00, 55.4, 1.84 | 131, 10.04, 60.9, 1.98 | 200, 8.03, 49.8, 1.76 |
-| sensitivity rms (rad/pC), mean (rad/pC) | 461.6, -4.68 | 515.3, -5.20 | 425.1, -4.17 |
-| free-running core, L(1 MHz), L(10 MHz) (dBc/Hz) | -103.6, -132.0 | -100.4, -129.2 | -109.8, -136.0 |
-| core flicker corner (MHz) | 19.0 | 27.6 | 5.6 |
-| resistance over capacitance-only extraction, white part | 0.979 | 0.990 | 0.980 |
+| lock band, level (V), KVCO (MHz/V) | 6, 0.5702, 332 | 3, 0.4530, 336 | 9, 0.6449, 312 |
+| Icp (uA), R (kohm), C1 (pF), C2 with load (pF) | 161, 9.00, 55.4, 1.85 | 131, 10.04, 60.9, 1.99 | 200, 8.03, 49.8, 1.77 |
+| unkicked frequency at the lock point (GHz) | 5.7581 | 5.7581 | 5.7577 |
+| sensitivity rms (rad/pC), mean (rad/pC) | 461.1, -4.62 | 515.8, -5.26 | 425.3, -4.06 |
+| twice the charge, shift ratio; tq_p kicks against ti_p a quarter cycle later (rms) | 2.006, 3.5 % | | |
+| free-running core, L(1 MHz), L(10 MHz) (dBc/Hz) | -103.5, -131.9 | -100.4, -129.2 | -109.4, -135.9 |
+| core flicker corner (MHz) | 19.9 | 27.6 | 6.1 |
+| core's white part at 1 MHz on the same 2 states, capacitance-only and resistance extraction (dBc/Hz), ratio | -117.77, -117.85, 0.982 | -115.80, -115.84, 0.991 | -119.25, -119.33, 0.981 |
+| pushing from vbn, held states and running core (MHz/uA) | -1.40, -0.58 | -1.93, -0.89 | -0.82, -0.26 |
 | pump on-time (ps) | 273 | 381 | 203 |
 | fb edge, detector edge, reference buffer edge, white (fs rms) | 309, 412, 92 | 509, 689, 158 | 201, 239, 54 |
 | output buffers' floor (dBc/Hz) | -164.6 | -162.3 | -166.8 |
-| locked output L(100 kHz), L(1 MHz), L(10 MHz) (dBc/Hz) | -104.5, -106.7, -124.5 | -100.5, -103.4, -122.4 | -108.7, -110.9, -126.6 |
-| random jitter, 10 kHz to 90 MHz (ps rms) | 0.329 | 0.483 | 0.212 |
-| with the assumed reference profile (ps rms) | 0.330 | 0.484 | 0.213 |
-| CPU (s) | 403 | 394 | 396 |
+| locked output L(100 kHz), L(1 MHz), L(10 MHz) (dBc/Hz) | -104.5, -106.7, -124.3 | -100.5, -103.3, -122.6 | -108.7, -110.8, -126.7 |
+| random jitter, 10 kHz to 90 MHz (ps rms) | 0.332 | 0.485 | 0.213 |
+| with the assumed reference profile (ps rms) | 0.332 | 0.485 | 0.214 |
+| CPU (s) | 467 | 388 | 425 |
 
 The jitter row (at most 1.5 ps) and its stretch (at most 1.1 ps) are met at every corner, the worst at
-ss.
+ss. The three corners took 1,281 CPU seconds.
 
 ### Budget by source
 
-Share of the jitter variance (%) and rms jitter (fs), same runs.
+Share of the jitter variance (%) and rms jitter (fs), same run.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| pump and bias | 37.1, 201 | 30.3, 266 | 51.3, 152 |
-| core, bias cell's noise on the tails | 30.9, 183 | 35.4, 287 | 12.7, 76 |
-| detector | 13.6, 121 | 17.6, 203 | 11.7, 73 |
-| loop resistor | 7.3, 89 | 5.6, 114 | 10.8, 70 |
-| feedback chain | 7.3, 89 | 7.9, 136 | 7.9, 60 |
-| core, coils | 1.3, 38 | 1.0, 48 | 1.9, 29 |
-| reference buffer | 0.7, 27 | 0.9, 45 | 0.6, 17 |
-| core, cross pairs | 0.7, 27 | 0.7, 39 | 0.9, 21 |
-| core, wiring, tails, coupling pairs, bank switches, varactors, buffers and the rest | 1.4 | 1.0 | 3.1 |
+| pump and bias | 37.5, 203 | 29.7, 264 | 50.4, 151 |
+| core, bias cell's noise on the tails | 30.4, 183 | 36.4, 292 | 14.2, 80 |
+| detector | 13.7, 122 | 17.4, 202 | 11.5, 72 |
+| loop resistor | 7.5, 90 | 5.4, 113 | 10.6, 69 |
+| feedback chain | 7.3, 90 | 7.8, 135 | 7.8, 60 |
+| core, coils | 1.3, 37 | 1.0, 48 | 1.9, 30 |
+| reference buffer | 0.7, 27 | 0.8, 44 | 0.6, 17 |
+| core, cross pairs | 0.6, 26 | 0.7, 40 | 0.9, 20 |
+| core, wiring, tails, coupling pairs, bank switches, varactors, tank buffers and the rest | 1.2 | 0.8 | 2.0 |
 | output buffers | 0.0, 2 | 0.0, 3 | 0.0, 2 |
-| total (fs rms) | 329 | 483 | 212 |
+| total (fs rms) | 332 | 485 | 213 |
 
 ![Phase noise by source at ss, the worst corner (estimate)](phase_noise_ss.png)
 
@@ -133,7 +137,7 @@ The in-band noise comes from the pump, the detector and the feedback chain, and 
 bandwidth takes off most of the core's own noise. The core's part of the jitter is the slow noise of
 the bias cell, which reaches both tails through vbn and moves the frequency by 0.25 to 0.89 MHz/uA in
 the running core. It sets the free-running core's flicker corner at 6 to 28 MHz. A filter on vbn at the
-tails would take most of it off. The white part of the core is half the coils' loss.
+tails could take most of it off, which was not tried. The white part of the core is half the coils' loss.
 
 ## What the estimate leaves out
 
@@ -146,11 +150,12 @@ tails would take most of it off. The white part of the core is half the coils' l
 - The white part of the core's noise is read at the carrier only, and the flicker fit uses 18 kHz to
   576 kHz.
 - The sensitivity is that of the capacitance-only extraction. The resistance extraction runs at
-  5.454 GHz against 5.764 GHz at tt with the same band and level, with a 2.5 % smaller swing
+  5.454 GHz against 5.764 GHz at tt with band 6 and 0.5793 V, with a 2.5 % smaller swing
   (scratch transients of 2.5 ns), so its tanks carry about 12 % more capacitance, and the held states
-  keep the capacitance-only tank voltages. The ratio of the two netlists' white parts (0.979 at tt)
-  therefore does not show the 1/Q^2 rise that the tank bench's Q ratio predicts (about 1.15), and
-  design review R30 stays open (`core_wiring_noise` in `signoff/pending`).
+  keep the capacitance-only tank voltages. The ratio of the two netlists' white parts (0.982 at tt)
+  does not show the 1/Q^2 rise that the tank bench's Q ratio predicts (about 1.15). Which of these
+  differences sets the gap was not traced, and design review R30 stays open (`core_wiring_noise` in
+  `signoff/pending`).
 - signoff's resistance extraction feeds vss and vdd from one label each, which puts the tail mirrors'
   sources 67 to 100 ohm from vss, so on that netlist the tails draw 1.07 mA instead of 3.45 mA at tt.
   The bench joins the rail nodes to their ports, as a supply grid at integration would
@@ -164,5 +169,5 @@ tails would take most of it off. The white part of the core is half the coils' l
 | The doubled kick read 2.34 when appended to the main train | It landed 0.1 rad from the kick it was compared with | The checks run in their own run at tt, with the doubled kick at the first kick's exact time |
 | The swing check tripped at ss with the first kick after 12 cycles | The tank was still 1.2 % short of its final swing | The first kick comes after 14 cycles |
 | The tails drew 1.07 mA on the resistance extraction | One label a rail puts the tail sources 67 to 100 ohm from vss | The bench joins the rail nodes to their ports |
-| The held states gave 2.2 to 3.0 times the running core's pushing from vbn | A held state puts the series nodes and tails at their static levels | The bias cell's and tails' flicker is scaled by the measured ratio squared |
+| The held states gave 2.2 to 3.0 times the running core's pushing from vbn | Not traced. A held state puts the series nodes and tails at their static levels, which the running core need not follow, but no run separated that | The bias cell's and tails' flicker is scaled by the measured ratio squared |
 | The detector deck at ss read edges before it had settled | Its stop time was too short at the slow corner | Its stop was raised to 2.5 ns, and a guard refuses unsettled edges |
