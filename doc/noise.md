@@ -35,7 +35,8 @@ both runs alike. Each kick's phase shift is read from the zero crossings against
 the I tank's crossing with the Q tank's next one, because the I and Q phases settle apart after a kick
 and the common phase settles first. The residual settling is taken off by one decaying mode fitted over
 all windows. Against a reference train with kicks 16 cycles apart, this reads the rms sensitivity
-within 0.1 % and each point within 2 % at tt.
+within 0.1 % and each point within 2 % at tt (scratch runs of the extracted core on 22 December
+2026).
 
 At tt a third run checks the measurement. A kick of twice the charge moves the phase 2.006 times as far,
 and kicks into tq_p read the ti_p curve a quarter cycle later within 3.5 % rms (Results). ti_n and tq_n take the
@@ -49,13 +50,13 @@ current-controlled sources sum the held currents, each weighted by its node's se
 so every device's output density is its noise times its effective sensitivity squared. The white part
 is read at the carrier and averaged over the states, S_phi(f) = mean(S_w) / (2 pi f)^2. The states come
 in pairs half a cycle apart with the nodes swapped, and a pair whose densities differ by more than a
-factor of 2 is left out. Every pair agreed within 1 % at every corner.
+factor of 2 is left out. Every pair agreed within 1 % at every corner in the run under Results.
 
 Flicker enters through the cycle mean of each device's signed effective sensitivity, since slow noise
 is the same over the cycle. .noise gives magnitudes, so each state also runs the output with a fixed
 anchor added and taken off (the summed held currents, or a tank's differential current), and the
 difference gives each device's sign. A held state puts the series nodes and tails at their static
-levels, and it predicts 2.2 to 3.0 times the frequency shift that a current drawn out of vbn gives the
+levels, and it predicts 2.2 to 3.1 times (run under Results) the frequency shift that a current drawn out of vbn gives the
 running core (the cause was not traced). Two short transients measure that shift at each corner, and the flicker of the bias cell
 and the tails is scaled by the ratio squared.
 
@@ -163,11 +164,14 @@ tails could take most of it off, which was not tried. The white part of the core
 
 ## Design failures
 
+The figures in this table come from scratch runs of the extracted core on 22 December 2026, but for
+the pushing ratio, which is that of the run under Results.
+
 | Failure | Cause | Fix |
 |---|---|---|
 | The I tank's crossings alone read each kick's shift 4 to 6 % off within the CPU budget | After a kick the I and Q phases settle apart more slowly than their common phase | The shift averages the I crossing with the Q tank's next one, and one decaying mode fitted over all windows takes off the rest |
 | The doubled kick read 2.34 when appended to the main train | It landed 0.1 rad from the kick it was compared with | The checks run in their own run at tt, with the doubled kick at the first kick's exact time |
 | The swing check tripped at ss with the first kick after 12 cycles | The tank was still 1.2 % short of its final swing | The first kick comes after 14 cycles |
 | The tails drew 1.07 mA on the resistance extraction | One label a rail puts the tail sources 67 to 100 ohm from vss | The bench joins the rail nodes to their ports |
-| The held states gave 2.2 to 3.0 times the running core's pushing from vbn | Not traced. A held state puts the series nodes and tails at their static levels, which the running core need not follow, but no run separated that | The bias cell's and tails' flicker is scaled by the measured ratio squared |
+| The held states gave 2.2 to 3.1 times the running core's pushing from vbn | Not traced. A held state puts the series nodes and tails at their static levels, which the running core need not follow, but no run separated that | The bias cell's and tails' flicker is scaled by the measured ratio squared |
 | The detector deck at ss read edges before it had settled | Its stop time was too short at the slow corner | Its stop was raised to 2.5 ns, and a guard refuses unsettled edges |
