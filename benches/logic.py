@@ -154,10 +154,15 @@ def main():
         print(f"{corner} fit: failures {results[-1]['failures']}, out-of-band flag {results[-1]['oob_flagged']}",
               flush=True)
     found = combine(results)
+    # the watchdog's cases run on their own clocks and bear on no fit
+    print("== watchdog", flush=True)
+    watchdog = figures(run(["vvp", "-n", logic_image, f"+fit={FITS['tt']}", "+only=watchdog"], workdir),
+                       ["failures", "watchdog_false_flags"])
     reset = figures(run(["vvp", "-n", reset_image], workdir), ["unknown_outputs"])
 
-    print(f"failures = {found['failures']}")
+    print(f"failures = {found['failures'] + watchdog['failures']}")
     print(f"oob_flagged = {found['oob_flagged']}")
+    print(f"watchdog_false_flags = {watchdog['watchdog_false_flags']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"cpu_s = {cpu_used():.1f}")
     return 0

@@ -83,6 +83,82 @@ module logic_tb;
     #(unit_fb2_half) unit_fb2 = ~unit_fb2;
   end
 
+  // Watchdog, and a second controller, on their own clocks. wd_ref runs at 90 MHz; wd_clk90 follows
+  // it while wd_ref_on is set, which changes only while wd_ref is low, so a stop leaves clk90 low
+  // after a whole cycle. fb2 rises one period after each wd_ref rise plus wd_offset and a spread drawn
+  // uniformly over +-wd_spread (fixed seed), so in lock its edges sit on clk90's and each
+  // synchroniser resolves either way at random; with wd_ratio other than 1 it runs free instead.
+  localparam real WD_PERIOD = 11.1111;
+  logic       wd_ref = 1'b0;
+  logic       wd_run = 1'b0;
+  logic       wd_ref_on = 1'b0;
+  logic       wd_fb_on = 1'b0;
+  logic       wd_fb2 = 1'b0;
+  logic       wd_rst_n = 1'b0;
+  real        wd_offset = 0.0;
+  real        wd_spread = 0.0;
+  real        wd_ratio = 1.0;
+  int         wd_seed = 36;
+  logic       wd_clk90;
+  logic       wd_lost, wd_lost_90;
+  int         wd_flags = 0;
+  int         watchdog_false_flags = -1;
+
+  assign wd_clk90 = wd_ref && wd_ref_on;
+
+  nelquad_watchdog unit_watchdog (
+    .clk90(wd_clk90), .rst90_n(wd_rst_n), .fb2(wd_fb2), .rstfb_n(wd_rst_n),
+    .lost(wd_lost), .lost_90(wd_lost_90)
+  );
+
+  always @(posedge wd_lost) wd_flags++;
+
+  always begin
+    if (!wd_run) wait (wd_run);
+    #(WD_PERIOD / 2) wd_ref = ~wd_ref;
+  end
+
+  function automatic real wd_uniform();
+    return ($random(wd_seed) & 32'h7fffffff) / 2147483648.0;
+  endfunction
+
+  always @(posedge wd_ref) if (wd_fb_on && wd_ratio == 1.0) begin
+    real delay;
+    delay = WD_PERIOD + wd_offset + wd_spread * (2.0 * wd_uniform() - 1.0);
+    wd_fb2 <= #(delay) 1'b1;
+    wd_fb2 <= #(delay + WD_PERIOD / 2) 1'b0;
+  end
+
+  always begin
+    if (!(wd_fb_on && wd_ratio != 1.0)) wait (wd_fb_on && wd_ratio != 1.0);
+    #(WD_PERIOD / wd_ratio / 2) wd_fb2 = ~wd_fb2;
+  end
+
+  // The second controller sees fb2 while its core is on: the gate moves only while fb2 is low.
+  logic       sc_rst_n;
+  logic       sc_core_on = 1'b0;
+  logic       sc_fb2;
+  logic [7:0] sc_rdata;
+  logic       sc_locked, sc_error, sc_core_en, sc_cp_en, sc_hold, sc_full_en, sc_half_en, sc_seq_en;
+  logic [3:0] sc_band;
+  logic [1:0] sc_icp_trim, sc_tail_trim;
+  int         sc_flags = 0;
+  int         sc_falls = 0;
+
+  always @(negedge wd_fb2) sc_core_on = sc_core_en === 1'b1;
+  assign sc_fb2 = wd_fb2 && sc_core_on;
+
+  nelquad_ctrl unit_ctrl (
+    .clk90(wd_clk90), .rst_n(sc_rst_n), .fb2(sc_fb2), .seq(sc_core_en), .vwin_lo(1'b0),
+    .vwin_hi(1'b0), .reg_addr(3'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata(sc_rdata),
+    .locked(sc_locked), .error(sc_error), .core_en(sc_core_en), .cp_en(sc_cp_en), .hold(sc_hold),
+    .full_en(sc_full_en), .half_en(sc_half_en), .seq_en(sc_seq_en), .band(sc_band),
+    .icp_trim(sc_icp_trim), .tail_trim(sc_tail_trim)
+  );
+
+  always @(posedge unit_ctrl.lost) sc_flags++;
+  always @(negedge sc_locked) sc_falls++;
+
   // reference source
   always begin
     if (!ref_on) wait (ref_on);
@@ -153,6 +229,7 @@ module logic_tb;
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("oob_flagged = %0d", oob_flagged);
+    if (watchdog_false_flags >= 0) $display("watchdog_false_flags = %0d", watchdog_false_flags);
     $display("cpu_s = %.2f", cpu_seconds());
     $finish;
   endtask
@@ -339,6 +416,109 @@ module logic_tb;
     end
     unit_on = 1'b0;
     check("count_crossing", bad == 0, $sformatf("41 windows at fb2 / clk90 from 0.900 to 1.100, %0d outside the floor and ceiling", bad));
+  endtask
+
+  // Reference watchdog. While both clocks run it must never flag, whichever way its synchronisers
+  // resolve: fb2 on clk90 with a random spread of +-1 ps and of +-0.1 ps for 200 us each, fixed
+  // offsets of +2 ps and +-100 ps, and fb2 running free at 0.9 to 1.1 and at 1.5 and 2 times clk90.
+  // A second controller on the same clocks locks at clk90's rate and holds lock for 100 us with the
+  // spread of +-1 ps (without a lock within 40 us, it still runs the 100 us and counts the flags). A stopped clk90 must still raise the flag by the WD_STOP_EDGES-th fb2 rise after
+  // its last rising edge, as the watchdog with a toggle every clk90 cycle did at worst, and the flag
+  // must clear once clk90 runs again.
+  localparam int WD_STOP_EDGES = 12;
+
+  task automatic wd_restart();
+    wd_rst_n = 1'b0;
+    #20;
+    wd_rst_n = 1'b1;
+    repeat (4) @(posedge wd_ref);
+    wd_flags = 0;
+  endtask
+
+  task automatic wd_hold(input real offset_ns, input real spread_ns, input real ratio, input real us,
+                         output int flags);
+    wd_offset = offset_ns;
+    wd_spread = spread_ns;
+    wd_ratio = ratio;
+    wd_restart();
+    #(us * 1000.0);
+    flags = wd_flags;
+  endtask
+
+  task automatic case_watchdog();
+    int  wide, narrow, fixed, free, flags, late, stuck, stops;
+    int  edges, worst;
+    real t_edge, lock_us;
+    real offsets [4] = '{0.0, 0.002, -0.1, 0.1};
+    wd_run = 1'b1;
+    wd_ref_on = 1'b1;
+    wd_fb_on = 1'b1;
+
+    wd_hold(0.0, 0.001, 1.0, 200.0, wide);
+    wd_hold(0.0, 0.0001, 1.0, 200.0, narrow);
+    fixed = 0;
+    for (int i = 1; i < 4; i++) begin
+      wd_hold(offsets[i], 0.0, 1.0, 20.0, flags);
+      fixed += flags;
+    end
+    free = 0;
+    for (int i = 0; i <= 42; i++) begin
+      wd_hold(0.0, 0.0, i <= 40 ? 0.9 + 0.005 * i : 0.5 * (i - 38), 2.0, flags);
+      free += flags;
+    end
+
+    // stops after 20 to 35 cycles at each offset, with the spread of +-1 ps
+    worst = 0;
+    late = 0;
+    stuck = 0;
+    stops = 0;
+    for (int i = 0; i < 16; i++) begin
+      wd_offset = offsets[i % 4];
+      wd_spread = 0.001;
+      wd_ratio = 1.0;
+      wd_restart();
+      repeat (20 + i) @(posedge wd_ref);
+      t_edge = $realtime;
+      @(negedge wd_ref) wd_ref_on = 1'b0;
+      while (wd_lost !== 1'b1 && $realtime < t_edge + 40.0 * WD_PERIOD) #0.01;
+      // fb2 rises a whole number of periods after t_edge, give or take the offset
+      edges = $rtoi(($realtime - t_edge) / WD_PERIOD + 0.5);
+      if (edges > worst) worst = edges;
+      if (wd_lost !== 1'b1 || edges > WD_STOP_EDGES) late++;
+      repeat (2) @(posedge wd_ref);
+      @(negedge wd_ref) wd_ref_on = 1'b1;
+      repeat (16) @(posedge wd_ref);
+      if (wd_lost !== 1'b0) stuck++;
+      stops++;
+    end
+
+    // the whole controller, from reset into lock and 100 us in lock
+    wd_offset = 0.0;
+    wd_spread = 0.001;
+    wd_ratio = 1.0;
+    wd_ref_on = 1'b1;
+    sc_rst_n = 1'b0;
+    #100;
+    sc_flags = 0;
+    sc_falls = 0;
+    t_edge = $realtime;
+    sc_rst_n = 1'b1;
+    while (sc_locked !== 1'b1 && $realtime < t_edge + 40000.0) #10;
+    lock_us = ($realtime - t_edge) / 1000.0;
+    #100000;
+    wd_run = 1'b0;
+    wd_fb_on = 1'b0;
+
+    watchdog_false_flags = wide + narrow + fixed + free + sc_flags;
+    check("watchdog_coincident", wide + narrow + fixed + free == 0,
+          $sformatf("loss flags with both clocks running: %0d in 200 us at +-1 ps, %0d in 200 us at +-0.1 ps, %0d at +2 and +-100 ps, %0d with fb2 free at 0.9 to 2 times clk90",
+                    wide, narrow, fixed, free));
+    check("watchdog_stop", late == 0 && stuck == 0,
+          $sformatf("%0d stops: flag by fb2 rise %0d after clk90's last rise (limit %0d), %0d late, %0d not cleared 16 cycles after the return",
+                    stops, worst, WD_STOP_EDGES, late, stuck));
+    check("watchdog_ctrl_lock", lock_us < 40.0 && sc_falls == 0 && sc_flags == 0 && sc_error === 1'b0,
+          $sformatf("controller on clk90's rate at +-1 ps: lock %.2f us after reset (bound 40), then 100 us; %0d loss flags and %0d falls of locked in all, error %b",
+                    lock_us, sc_flags, sc_falls, sc_error));
   endtask
 
   // Target 5.76 GHz: reset in mid-search, then registers, mode changes, reference stop, drift,
@@ -782,6 +962,8 @@ module logic_tb;
       case_sweep();
     else if (only == "relock")
       chain_relock();
+    else if (only == "watchdog")
+      case_watchdog();
     else begin
       if (only == "" || only == "counter") case_counter();
       if (only == "" || only == "576") chain_576();
