@@ -113,41 +113,44 @@ density is set by its cells. The flow's LVS target does not work as installed, s
 
 ## Results
 
-Every figure below is from the flow bench in the clean-clone run of `.ci/run` started at 16:40 on
-22 December 2026 (`signoff sim signoff/nelquad.toml flow`), on the RTL and the
-constraints as they are now (routed layout, parasitics extracted by the flow, both corners from that
-one set). A bench run with the former 10 fF on the enables (`python3 benches/flow.py`, run
-flow_before) read the same slack, violations, area and cells, so the lighter load moved no cell or
-path. The worst setup path is vwin_hi into its clk90 flop at fast, where the clock
-tree is quickest against the port's input delay. The worst hold path is regs.enable into the
-sequencer's state register at fast, after the flow's hold repair.
+Every figure below is from the flow bench run `signoff sim signoff/nelquad.toml flow` on
+23 December 2026 (flow in build/flow/), on the RTL and the constraints as they are now, with the
+watchdog's half-rate toggle (routed layout, parasitics extracted by the flow, both corners from that
+one set). The worst setup path is vwin_hi into its clk90 flop at fast, where the clock tree is
+quickest against the port's input delay. The worst hold path is the watchdog's new half-rate flop
+into itself at fast, after the flow's hold repair.
 
 | Figure | Slow | Fast | Run |
 |---|---|---|---|
-| setup slack, 5 % derate | 0.847 ns | 0.709 ns | bench flow |
-| hold slack, 5 % derate | 0.320 ns | 0.105 ns | bench flow |
-| setup at slow and hold at fast without the derate | 0.879 ns | 0.104 ns | scratch deck derate.tcl on an earlier run with the same cells |
+| setup slack, 5 % derate | 0.854 ns | 0.713 ns | bench flow |
+| hold slack, 5 % derate | 0.335 ns | 0.110 ns | bench flow |
+| setup at slow and hold at fast without the derate | 0.879 ns | 0.104 ns | scratch deck derate.tcl on an earlier run with the former RTL |
 
 | Figure | Value | Run |
 |---|---|---|
-| setup_slack_ns, hold_slack_ns | 0.709 ns, 0.105 ns | bench flow |
-| detailed routing violations | 0 (414, 38 and 42 after the first three passes) | bench flow |
+| setup_slack_ns, hold_slack_ns | 0.713 ns, 0.110 ns | bench flow |
+| detailed routing violations | 0 (537, 127 and 56 after the first three passes) | bench flow |
 | antenna violations | 0 | bench flow |
 | KLayout DRC markers, density rules off | 0 | bench flow |
 | violations | 0 | bench flow |
 | check_setup findings | none | bench flow |
-| die area | 128,515 um2 (358.5 um square) | bench flow |
-| cell area | 30,522 um2, 29 % of the core | bench flow |
-| cells without fill | 1,780, of which 260 flops | bench flow |
-| enable outputs at slow, load and slew | 7.9 fF and 66.7 ps (core_en), 8.7 fF and 70.1 ps (full_en), 7.8 fF and 63.4 ps (half_en), against 0.3 pF and 2.51 ns | bench flow |
+| die area | 139,375 um2 (373.3 um square) | bench flow |
+| cell area | 31,986 um2, 28 % of the core | bench flow |
+| cells without fill | 1,946, of which 261 flops | bench flow |
+| enable outputs at slow, load and slew | 8.0 fF and 68.1 ps (core_en), 8.7 fF and 69.8 ps (full_en), 8.6 fF and 67.8 ps (half_en), against 0.3 pF and 2.51 ns | bench flow |
 | enable_violations | 0 | bench flow |
-| slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on an earlier run with the same cells |
-| crossings | 4 paths from clk90 to fb2, each into a synchroniser, and 22 from fb2 to clk90 (18 Gray bits and the watchdog flag into synchronisers, the flag to locked, hold and cp_en), the least slack 6.86 ns | scratch deck cdc.tcl on an earlier run with the same cells |
-| CPU | 391.5 s on 2 cores, where the run started at 06:17 took 190.3 s on the former RTL in a session on another machine | bench flow |
+| slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on an earlier run with the former RTL |
+| crossings | 4 paths from clk90 to fb2, each into a synchroniser, and 22 from fb2 to clk90 (18 Gray bits and the watchdog flag into synchronisers, the flag to locked, hold and cp_en), the least slack 6.86 ns | scratch deck cdc.tcl on an earlier run with the former RTL |
+| CPU | 460.1 s on 2 cores, with a second flow running beside it | bench flow |
 
-The synthesised netlist has 1,620 cells, and the flow's repair and clock tree add the rest. Note
-that the CPU time of the detailed router varies with the placement, and placement moves with any
-change of the RTL.
+The synthesised netlist has 1,875 cells, and the flow's repair and clock tree add the rest. The same
+flow on the former watchdog (`python3 benches/flow.py` in a checkout of the former commit, run on
+23 December 2026 beside the one above) read 1,620 synthesised and 1,780 placed cells, 128,515 um2,
+setup 0.709 ns, hold 0.105 ns, no violations and 302.8 CPU seconds. The watchdog adds one flop; the
+rest of the difference is the synthesis's speed-driven mapping and buffering (sg13g2_buf_1 106 to
+170, sg13g2_buf_2 4 to 27), which maps the flattened design anew on any change. Note that the CPU
+time of the detailed router varies with the placement, and placement moves with any change of the
+RTL.
 
 `make flow` runs the same bench script and was not run on its own. No LVS was run, the density
 rules were not checked, and the typical corner was not timed.
