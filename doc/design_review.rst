@@ -576,7 +576,8 @@ clean-clone run started at 16:40 on 22 December 2026, extracted core, unless a r
        lost lock after it was declared, because a synchroniser that resolves alternately reads a
        toggle that changes every cycle as the same value at every fb2 edge.
      - high
-     - The watchdog's toggle changes every second clk90 cycle (``rtl/nelquad_watchdog.sv``), which
+     - The watchdog's toggle changes every second clk90 cycle, as the second flop of a two-flop
+       Johnson counter (``rtl/nelquad_watchdog.sv``), which
        reads the same at three fb2 edges in a row at most, however the synchroniser resolves,
        against the 8 quiet cycles that raise the flag. A stopped reference is flagged by the 12th
        fb2 rise after clk90's last rise, as before.

@@ -15,21 +15,20 @@ module nelquad_watchdog (
   logic       ack;
   logic       ack_fb;
 
-  // Toggle every second clk90 cycle. In lock fb2's edges sit on clk90's, and the first synchroniser
-  // flop may read the toggle as it was just before or just after each clk90 edge. A toggle that
-  // changed every cycle could then read old, new, old, new: the same value at every fb2 edge, as if
-  // the reference had stopped. Held for two cycles, it reads the same at three fb2 edges in a row at
-  // most, whichever way the flop resolves, and stays below 8 quiet cycles with fb2 up to about three
-  // times clk90's rate. Its last change comes no later than clk90's last edge, so a stop is flagged
-  // as early as before.
+  // Toggle every second clk90 cycle: toggle and half form a two-flop Johnson counter (00, 01, 11,
+  // 10). In lock fb2's edges sit on clk90's, and the first synchroniser flop may read the toggle as it
+  // was just before or just after each clk90 edge. A toggle that changed every cycle could then read
+  // old, new, old, new: the same value at every fb2 edge, as if the reference had stopped. Held for
+  // two cycles, it reads the same at three fb2 edges in a row at most, whichever way the flop
+  // resolves, and stays below 8 quiet cycles with fb2 up to about three times clk90's rate. Its last
+  // change comes no later than clk90's last edge, so a stop is flagged as early as before.
   always_ff @(posedge clk90 or negedge rst90_n)
     if (!rst90_n) begin
       half   <= 1'b0;
       toggle <= 1'b0;
     end else begin
-      half <= ~half;
-      if (half)
-        toggle <= ~toggle;
+      half   <= ~toggle;
+      toggle <= half;
     end
 
   nelquad_sync toggle_sync (

@@ -72,7 +72,7 @@ other row alike and 0.483 ps of jitter at ss, in 10,861 s.
 | logic bench failures, out-of-band flag, unknown outputs after reset (Icarus), every case on the model bench's fits at tt, ss and ff | 0, 1, 0 | 0, 1, 0 | tt | model | met |
 | the controller's cases on the fit the model bench writes at each corner (own rows model_logic and model_logic_oob, design review R25) | 0, 1 | 0, 1 | tt, ss, ff | model | met |
 | reference watchdog's loss flags while the reference runs, fb2's edges on clk90's plus a random +-1 or +-0.1 ps, watchdog alone and a whole controller in lock (own row logic_watchdog, design review R34) | 0 | 0 | tt | RTL in Icarus | met |
-| controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.713 ns, 0.110 ns | fast | routed controller | met |
+| controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.711 ns, 0.103 ns | fast | routed controller | met |
 | routing, antenna and DRC violations of the routed controller | 0 | 0 | | routed controller | met |
 | slew and capacitance limits at slow on core_en, full_en and half_en, each loaded by its enable buffer (own row flow_enable_limits) | 0 | 0 (7.7 to 10.1 fF, 64 to 78 ps) | slow | routed controller | met |
 | I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.60 deg (89.60 to 89.90) | tt | extracted core | met |

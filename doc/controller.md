@@ -177,7 +177,8 @@ sets ref_lost and starts a new search, and an acknowledge back into the fb2 doma
 The flag is set in preference to the acknowledge, so a reference that stops again at once is still
 caught.
 
-The toggle changes every second clk90 cycle, not every cycle. In lock fb2's edges sit on clk90's,
+The toggle changes every second clk90 cycle, not every cycle: it is the second flop of a two-flop
+Johnson counter. In lock fb2's edges sit on clk90's,
 and the first synchroniser flop reads the toggle as it was just before or just after a clk90 edge,
 either way at random. A toggle that changed every cycle could then be read old, new, old, new, which
 is the same value at every fb2 edge and looks like a stopped reference: with fb2's edges on clk90's
@@ -313,7 +314,7 @@ Every figure here comes from the model (the real-number model with the controlle
 the fits of the model bench at each corner, from the logic bench run
 `signoff sim signoff/nelquad.toml logic` on 23 December 2026 (run folder
 build/signoff/nelquad.sim.logic). It read failures 0, oob_flagged 1, watchdog_false_flags 0 and
-unknown_outputs 0 in 47.5 CPU seconds, with the same case details on the three fits as the run of
+unknown_outputs 0 in 44.2 CPU seconds, with the same case details on the three fits as the run of
 22 December 2026 on the former watchdog (`python3 benches/logic.py`, 36, 37 and 36 checks on the tt,
 ss and ff fits and 7 relock checks on each).
 
@@ -359,7 +360,7 @@ worst lock was 18.01 us (5.70 GHz, three long trials), and the sweep took 22.6 C
 The watchdog cases (run `vvp -n logic_tb.vvp +only=watchdog` in /tmp/wd on 23 December 2026, the
 same cases as the bench's) read:
 
-| Figure | Watchdog as built (half-rate toggle) | Former watchdog (toggle every cycle) |
+| Figure | Watchdog as built (Johnson counter) | Former watchdog (toggle every cycle) |
 |---|---|---|
 | loss flags, 200 us at +-1 ps | 0 | 37 |
 | loss flags, 200 us at +-0.1 ps | 0 | 31 |
@@ -367,7 +368,7 @@ same cases as the bench's) read:
 | stops: latest flag, in fb2 rises after clk90's last rise (16 stops) | 12 | 12 |
 | controller at +-1 ps: lock after reset, flags and falls of locked in 140 us | 14.88 us, 0, 0 | no lock within 40 us, 23 flags, 2 falls |
 | watchdog_false_flags | 0 | 91 |
-| CPU | 2.5 s | 1.4 s (stops at the first failure) |
+| CPU | 2.4 s | 1.4 s (stops at the first failure) |
 
 The model costs about 0.08 CPU seconds for each microsecond simulated with the core running (10 us of
 the model alone, locked, 0.83 s), and the controller alone about 0.006 (40 us, 0.23 s), so the
@@ -382,7 +383,7 @@ test. The planted faults were applied to a copy of this version and run with
 |---|---|
 | tests/faults/search_compare.patch | every fit stops at its first lock (lock_5.76GHz and relock_lock), where the search picks band 15 (band 0 at ff); failures = 6, oob_flagged 0, 7.8 CPU seconds |
 | tests/faults/override_holdoff.patch | every fit's relock run stops at override_next_band, where error_oob rises 0.26 to 0.30 us after the override; failures = 3, 38.7 CPU seconds |
-| tests/faults/watchdog_toggle.patch (the toggle every clk90 cycle again) | every fit passes; the watchdog run fails watchdog_coincident with 37 and 31 flags; failures = 1, watchdog_false_flags = 91, 48.3 CPU seconds (23 December 2026) |
+| tests/faults/watchdog_toggle.patch (the toggle every clk90 cycle again) | every fit passes; the watchdog run fails watchdog_coincident with 37 and 31 flags; failures = 1, watchdog_false_flags = 91, 44.4 CPU seconds (23 December 2026) |
 | tests/faults/lock_windows.patch (lock on one window) | the lock judgement fails reg_half_mode and mode_half_relock on the tt fit and lock_5.76GHz and relock_lock on the ss fit; the ff fit passes, with the phase settling 0.88 ps against 2 ps; failures = 4, 16.5 CPU seconds |
 
 The former RTL, which takes band 0 uncounted, fails lock_band1 on the tt and ff fits and
@@ -399,7 +400,7 @@ lock_5.90GHz on the ss fit (band 1 at lock, band 0 searched).
 | At ss an override to the next faster band, with its lock point 30 mV above v_lo, raised error_oob 0.27 us after the write (design review R19) | The override took effect without restarting the holdoff, so the vwin rule read the overshoot below v_lo (0.416 V against 0.418 V), and any step with the override set is out of band | A change of the override, of BAND under it or of the mode restarts the holdoff, timeout and lock windows and clears locked |
 | The former override case jumped three bands and was built to end in error_oob, so it could not show that a valid override works | The case predates the relock | Replaced by override_next_band and override_out_of_reach on the ss fit, where the band step and the hold time constant are largest |
 | The mode case passed by construction, and its check that locked stays high no longer holds | The model ignored full_en and half_en, and a mode change now relocks by design | The model adds the measured mode shift in half mode, and reg_half_mode checks the relock after each change |
-| With fb2's edges on clk90's, as in lock, the watchdog raised its flag while the reference ran, about once every 6 us at +-1 ps, which dropped lock and started a new search | The toggle changed every clk90 cycle, so a synchroniser that resolved alternately before and after clk90's edge read the same value at every fb2 edge, and eight such reads counted as a stopped reference; no case held the two clocks' edges together with a random offset | The toggle changes every second clk90 cycle, which reads the same at three fb2 edges in a row at most; the watchdog cases and the row logic_watchdog hold it (design review R34) |
+| With fb2's edges on clk90's, as in lock, the watchdog raised its flag while the reference ran, about once every 6 us at +-1 ps, which dropped lock and started a new search | The toggle changed every clk90 cycle, so a synchroniser that resolved alternately before and after clk90's edge read the same value at every fb2 edge, and eight such reads counted as a stopped reference; no case held the two clocks' edges together with a random offset | The toggle changes every second clk90 cycle (a two-flop Johnson counter), which reads the same at three fb2 edges in a row at most; the watchdog cases and the row logic_watchdog hold it (design review R34) |
 | A reference stop during the core's edge count raised error_seq | The watchdog acted only in the search and later, so the count kept the 250 fb2 edges of the stop and wrapped to about 10 | The watchdog restarts the core check in START, EDGES and CHECK |
 | The first trial after a loss of lock could see up to 87 mV of hold error at ss | The hold wait of 192 cycles was sized on 0.9 us, where the model bench measures 1.44 us at ss | The wait is 320 cycles (3.56 us), which leaves at most 33 mV |
 | With the 320-cycle wait tie_band7_+0.3step read no tie, so tie_outcomes saw no slow long count | Whether a count reads exactly 64 depends on the phase of fb2 at the window, which the controller's cycle counts set | The tie cases run a target again with the core started a quarter of an fb2 cycle later until its search goes long (once at +0.3 step) |

@@ -113,44 +113,55 @@ density is set by its cells. The flow's LVS target does not work as installed, s
 
 ## Results
 
-Every figure below is from the flow bench run `signoff sim signoff/nelquad.toml flow` on
-23 December 2026 (flow in build/flow/), on the RTL and the constraints as they are now, with the
-watchdog's half-rate toggle (routed layout, parasitics extracted by the flow, both corners from that
-one set). The worst setup path is vwin_hi into its clk90 flop at fast, where the clock tree is
-quickest against the port's input delay. The worst hold path is the watchdog's new half-rate flop
-into itself at fast, after the flow's hold repair.
+Every figure below is from the flow bench (`python3 benches/flow.py`) run on 23 December 2026 in a
+checkout of the RTL as it is now, with the watchdog's toggle as a two-flop Johnson counter (routed
+layout, parasitics extracted by the flow, both corners from that one set). Two other forms of the same
+half-rate toggle ran beside it, each with two cores (table below). The worst setup path is vwin_hi
+into its clk90 flop at fast, where the clock tree is quickest against the port's input delay. The
+worst hold path is the watchdog's toggle into its half-rate flop at fast, after the flow's hold
+repair.
 
 | Figure | Slow | Fast | Run |
 |---|---|---|---|
-| setup slack, 5 % derate | 0.854 ns | 0.713 ns | bench flow |
-| hold slack, 5 % derate | 0.335 ns | 0.110 ns | bench flow |
+| setup slack, 5 % derate | 0.834 ns | 0.711 ns | bench flow |
+| hold slack, 5 % derate | 0.319 ns | 0.103 ns | bench flow |
 | setup at slow and hold at fast without the derate | 0.879 ns | 0.104 ns | scratch deck derate.tcl on an earlier run with the former RTL |
 
 | Figure | Value | Run |
 |---|---|---|
-| setup_slack_ns, hold_slack_ns | 0.713 ns, 0.110 ns | bench flow |
-| detailed routing violations | 0 (537, 127 and 56 after the first three passes) | bench flow |
+| setup_slack_ns, hold_slack_ns | 0.711 ns, 0.103 ns | bench flow |
+| detailed routing violations | 0 (395, 34 and 40 after the first three passes) | bench flow |
 | antenna violations | 0 | bench flow |
 | KLayout DRC markers, density rules off | 0 | bench flow |
 | violations | 0 | bench flow |
 | check_setup findings | none | bench flow |
-| die area | 139,375 um2 (373.3 um square) | bench flow |
-| cell area | 31,986 um2, 28 % of the core | bench flow |
-| cells without fill | 1,946, of which 261 flops | bench flow |
-| enable outputs at slow, load and slew | 8.0 fF and 68.1 ps (core_en), 8.7 fF and 69.8 ps (full_en), 8.6 fF and 67.8 ps (half_en), against 0.3 pF and 2.51 ns | bench flow |
+| die area | 128,734 um2 (358.8 um square) | bench flow |
+| cell area | 30,475 um2, 29 % of the core | bench flow |
+| cells without fill | 1,778, of which 261 flops | bench flow |
+| enable outputs at slow, load and slew | 7.9 fF and 66.2 ps (core_en), 8.4 fF and 68.4 ps (full_en), 8.3 fF and 66.2 ps (half_en), against 0.3 pF and 2.51 ns | bench flow |
 | enable_violations | 0 | bench flow |
 | slew, capacitance and fanout limits | all met, the tightest a fanout of 8 against 8 | scratch deck cdc.tcl on an earlier run with the former RTL |
 | crossings | 4 paths from clk90 to fb2, each into a synchroniser, and 22 from fb2 to clk90 (18 Gray bits and the watchdog flag into synchronisers, the flag to locked, hold and cp_en), the least slack 6.86 ns | scratch deck cdc.tcl on an earlier run with the former RTL |
-| CPU | 460.1 s on 2 cores, with a second flow running beside it | bench flow |
+| CPU | 288.5 s on 2 cores, with two other flows beside it | bench flow |
 
-The synthesised netlist has 1,875 cells, and the flow's repair and clock tree add the rest. The same
-flow on the former watchdog (`python3 benches/flow.py` in a checkout of the former commit, run on
-23 December 2026 beside the one above) read 1,620 synthesised and 1,780 placed cells, 128,515 um2,
-setup 0.709 ns, hold 0.105 ns, no violations and 302.8 CPU seconds. The watchdog adds one flop; the
-rest of the difference is the synthesis's speed-driven mapping and buffering (sg13g2_buf_1 106 to
-170, sg13g2_buf_2 4 to 27), which maps the flattened design anew on any change. Note that the CPU
-time of the detailed router varies with the placement, and placement moves with any change of the
-RTL.
+The synthesised netlist has 1,621 cells, and the flow's repair and clock tree add the rest. The
+synthesis maps the flattened design anew with a speed-driven script, so a change of one flop can move
+the whole netlist, and the router's CPU follows the netlist:
+
+| Half-rate toggle in rtl/nelquad_watchdog.sv | Synthesised cells | Cells, area | Routing violations after passes 1 to 3 | Flow CPU |
+|---|---|---|---|---|
+| toggle <= half, half <= ~toggle (Johnson counter, as built) | 1,621 | 1,778, 128,734 um2 | 395, 34, 40 | 288.5 s |
+| toggle changed when half is set, half <= ~half | 1,875 | 1,946, 139,375 um2 | 537, 127, 56 | 448.2 s |
+| toggle <= toggle ^ half, half <= ~half | 1,986 | 2,059, 144,009 um2 | 489, 71, 54 | 338.5 s |
+
+All three met every row (setup 0.711 to 0.723 ns, hold 0.098 to 0.110 ns, no violations). In the
+clean-clone run of `.ci/run` started at 10:49 on 23 December 2026 the second form took 697 CPU
+seconds of a whole run that came to 12,930 s, above the 12,600 that CI allows (README, CPU), which is
+why the first form was taken. The former watchdog, whose toggle changed every cycle, read 1,620
+synthesised and 1,780 placed cells, 128,515 um2, setup 0.709 ns, hold 0.105 ns, no violations and
+302.8 CPU seconds (`python3 benches/flow.py` in a checkout of the former commit, the same day). Note
+that the CPU time of the detailed router varies with the placement, and placement moves with any
+change of the RTL.
 
 `make flow` runs the same bench script and was not run on its own. No LVS was run, the density
 rules were not checked, and the typical corner was not timed.
