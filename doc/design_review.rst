@@ -570,19 +570,8 @@ clean-clone run started at 16:40 on 22 December 2026, extracted core, unless a r
        ``fault_pump_mirror`` (twice the pump mirror's ratio) still fails bandwidth_high.
 
    * - R34
-     - In lock fb2's and clk90's edges coincide, and the flow constrains the two clocks as
-       asynchronous. With each fb2 rise on clk90's plus a random +-1 ps the reference watchdog raised
-       its flag 37 times in 200 us with the reference running, and a controller on those clocks
-       lost lock after it was declared, because a synchroniser that resolves alternately reads a
-       toggle that changes every cycle as the same value at every fb2 edge.
+     - With fb2's edges on clk90's plus a random +-1 ps, the watchdog flagged a running reference
+       and lock fell.
      - high
-     - The watchdog's toggle changes every second clk90 cycle, as the second flop of a two-flop
-       Johnson counter (``rtl/nelquad_watchdog.sv``), which
-       reads the same at three fb2 edges in a row at most, however the synchroniser resolves,
-       against the 8 quiet cycles that raise the flag. A stopped reference is flagged by the 12th
-       fb2 rise after clk90's last rise, as before.
-     - ``logic`` bench's watchdog cases (``watchdog_coincident``, ``watchdog_stop``,
-       ``watchdog_ctrl_lock``) and the project's row logic_watchdog (watchdog_false_flags 0).
-       ``fault_watchdog_toggle`` (``tests/faults/watchdog_toggle.patch``, the toggle every cycle
-       again) fails logic_watchdog with 91 flags. The flow routes the controller again with its
-       slack and routing rows met.
+     - Half-rate toggle, a two-flop Johnson counter.
+     - ``logic`` watchdog cases, row logic_watchdog, ``fault_watchdog_toggle``.

@@ -21,7 +21,7 @@ module nelquad_watchdog (
   // old, new, old, new: the same value at every fb2 edge, as if the reference had stopped. Held for
   // two cycles, it reads the same at three fb2 edges in a row at most, whichever way the flop
   // resolves, and stays below 8 quiet cycles with fb2 up to about three times clk90's rate. Its last
-  // change comes no later than clk90's last edge, so a stop is flagged as early as before.
+  // change comes no later than clk90's last edge, so a stop raises the flag by the 12th fb2 edge.
   always_ff @(posedge clk90 or negedge rst90_n)
     if (!rst90_n) begin
       half   <= 1'b0;

@@ -423,9 +423,9 @@ module logic_tb;
   // offsets of +2 ps and +-100 ps, and fb2 running free at 0.9 to 1.1 and at 1.5 and 2 times clk90.
   // A second controller on the same clocks locks at clk90's rate and holds lock for 100 us with the
   // spread of +-1 ps (without a lock within 40 us it still runs the 100 us and counts the flags).
-  // A stopped clk90 must still raise the flag by the WD_STOP_EDGES-th fb2 rise after its last rising
-  // edge, as the watchdog with a toggle every clk90 cycle did at worst, and the flag must clear once
-  // clk90 runs again.
+  // A stopped clk90 must raise the flag by the WD_STOP_EDGES-th fb2 rise after its last rising edge
+  // (two synchroniser flops, 8 quiet cycles, the flag's flop, and the toggle's last change up to a
+  // cycle before clk90's last edge), and the flag must clear once clk90 runs again.
   localparam int WD_STOP_EDGES = 12;
 
   task automatic wd_restart();

@@ -181,15 +181,12 @@ The toggle changes every second clk90 cycle, not every cycle: it is the second f
 Johnson counter. In lock fb2's edges sit on clk90's,
 and the first synchroniser flop reads the toggle as it was just before or just after a clk90 edge,
 either way at random. A toggle that changed every cycle could then be read old, new, old, new, which
-is the same value at every fb2 edge and looks like a stopped reference: with fb2's edges on clk90's
-plus a random +-1 ps, the former watchdog flagged 37 times in 200 us (watchdog_coincident below). A
-toggle held for two cycles changes at every second clk90 edge, and each fb2 edge reads the value
+is the same value at every fb2 edge and looks like a stopped reference. A toggle held for two cycles changes at every second clk90 edge, and each fb2 edge reads the value
 before or after its own clk90 edge; the edges between two changes read the held value whichever way
 they resolve, so the toggle reads the same at three fb2 edges in a row at most. The quiet count stays
 below 8 with fb2 up to about three times clk90's rate (the bench runs it to twice), where fb2 is at
 most 1.13 times that rate (the flow's bound of 6.5 GHz on the VCO, Controller flow, Constraints). The toggle's last change comes no later than clk90's last edge, so a
-stopped reference is flagged no later than before: by the 12th fb2 rise after clk90's last rise in
-the bench's 16 stops, as the former watchdog did.
+stopped reference is flagged by the 12th fb2 rise after clk90's last rise (watchdog_stop below).
 
 The watchdog acts in every state. In START, EDGES and CHECK the core check starts again from the
 32-cycle wait, because an edge count that was open while clk90 stood still holds every fb2 edge of
@@ -259,7 +256,7 @@ frequency at v_hold.
 |---|---|
 | count_crossing | a counter on the testbench's own clocks, 41 windows of 64 cycles at fb2 from 0.9 to 1.1 times clk90, each at a new phase: every count is the floor or the ceiling of the true value |
 | watchdog_coincident | a watchdog on the testbench's own clocks, clk90 at 90 MHz and each fb2 rise one period after a clk90 rise plus a uniform random offset (fixed seed): no loss flag in 200 us at +-1 ps, 200 us at +-0.1 ps, 20 us each at fixed offsets of +2, -100 and +100 ps, and 2 us at each of 43 free-running fb2 rates from 0.9 to 1.1 and at 1.5 and 2 times clk90 |
-| watchdog_stop | 16 stops of clk90 after 20 to 35 cycles, at the four fixed offsets with +-1 ps: the flag rises by the 12th fb2 rise after clk90's last rise, as the former watchdog's did at worst, and clears within 16 cycles of clk90's return |
+| watchdog_stop | 16 stops of clk90 after 20 to 35 cycles, at the four fixed offsets with +-1 ps: the flag rises by the 12th fb2 rise after clk90's last rise and clears within 16 cycles of clk90's return |
 | watchdog_ctrl_lock | a second controller on the same clocks, fb2 gated by its core_en, seq tied to core_en and vwin inside, at +-1 ps: lock within 40 us of reset, then 100 us with no loss flag, no fall of locked and no error (flags and falls counted from reset) |
 | reset_mid_search | reset 5 us after release, during the search: every output at its reset value |
 | lock_5.76GHz, lock_5.90GHz, lock_5.62GHz | lock within 20 us, no error, the band searched is the fastest band slow at v_hold (or its neighbour within 0.6 % of a hold point), at most three long trials, and the lock judgement passes |
@@ -357,18 +354,17 @@ predicts, with none to three long trials, and no run needed a band step during a
 worst lock was 18.01 us (5.70 GHz, three long trials), and the sweep took 22.6 CPU seconds
 (22 December 2026).
 
-The watchdog cases (run `vvp -n logic_tb.vvp +only=watchdog` in /tmp/wd on 23 December 2026, the
-same cases as the bench's) read:
+The watchdog cases (`vvp -n logic_tb.vvp +only=watchdog`, the bench's image compiled in /tmp/wd on
+23 December 2026) read:
 
-| Figure | Watchdog as built (Johnson counter) | Former watchdog (toggle every cycle) |
-|---|---|---|
-| loss flags, 200 us at +-1 ps | 0 | 37 |
-| loss flags, 200 us at +-0.1 ps | 0 | 31 |
-| loss flags at +2, -100 and +100 ps, and fb2 free at 0.9 to 2 times clk90 | 0 | 0 |
-| stops: latest flag, in fb2 rises after clk90's last rise (16 stops) | 12 | 12 |
-| controller at +-1 ps: lock after reset, flags and falls of locked in 140 us | 14.88 us, 0, 0 | no lock within 40 us, 23 flags, 2 falls |
-| watchdog_false_flags | 0 | 91 |
-| CPU | 2.4 s | 1.4 s (stops at the first failure) |
+| Figure | Value |
+|---|---|
+| loss flags, 200 us at +-1 ps and 200 us at +-0.1 ps | 0, 0 |
+| loss flags at +2, -100 and +100 ps, and with fb2 free at 0.9 to 2 times clk90 | 0, 0 |
+| stops: latest flag, in fb2 rises after clk90's last rise (16 stops) | 12 |
+| controller at +-1 ps: lock after reset, loss flags and falls of locked in 140 us | 14.88 us, 0, 0 |
+| watchdog_false_flags | 0 |
+| CPU | 2.4 s |
 
 The model costs about 0.08 CPU seconds for each microsecond simulated with the core running (10 us of
 the model alone, locked, 0.83 s), and the controller alone about 0.006 (40 us, 0.23 s), so the
@@ -400,7 +396,7 @@ lock_5.90GHz on the ss fit (band 1 at lock, band 0 searched).
 | At ss an override to the next faster band, with its lock point 30 mV above v_lo, raised error_oob 0.27 us after the write (design review R19) | The override took effect without restarting the holdoff, so the vwin rule read the overshoot below v_lo (0.416 V against 0.418 V), and any step with the override set is out of band | A change of the override, of BAND under it or of the mode restarts the holdoff, timeout and lock windows and clears locked |
 | The former override case jumped three bands and was built to end in error_oob, so it could not show that a valid override works | The case predates the relock | Replaced by override_next_band and override_out_of_reach on the ss fit, where the band step and the hold time constant are largest |
 | The mode case passed by construction, and its check that locked stays high no longer holds | The model ignored full_en and half_en, and a mode change now relocks by design | The model adds the measured mode shift in half mode, and reg_half_mode checks the relock after each change |
-| With fb2's edges on clk90's, as in lock, the watchdog raised its flag while the reference ran, about once every 6 us at +-1 ps, which dropped lock and started a new search | The toggle changed every clk90 cycle, so a synchroniser that resolved alternately before and after clk90's edge read the same value at every fb2 edge, and eight such reads counted as a stopped reference; no case held the two clocks' edges together with a random offset | The toggle changes every second clk90 cycle (a two-flop Johnson counter), which reads the same at three fb2 edges in a row at most; the watchdog cases and the row logic_watchdog hold it (design review R34) |
+| With fb2's edges on clk90's, as in lock, the watchdog raised its flag while the reference ran: 37 flags in 200 us at +-1 ps and 31 at +-0.1 ps, none at fixed offsets of +2 or +-100 ps; a controller on those clocks did not lock within 40 us and lost lock twice later (watchdog_false_flags 91, watchdog cases on 23 December 2026) | The toggle changed every clk90 cycle, so a synchroniser that resolved alternately before and after clk90's edge read the same value at every fb2 edge, and eight such reads counted as a stopped reference; no case held the two clocks' edges together with a random offset | The toggle changes every second clk90 cycle (a two-flop Johnson counter), which reads the same at three fb2 edges in a row at most; the stop is still flagged by the 12th fb2 rise, as before; the watchdog cases and the row logic_watchdog hold it (design review R34) |
 | A reference stop during the core's edge count raised error_seq | The watchdog acted only in the search and later, so the count kept the 250 fb2 edges of the stop and wrapped to about 10 | The watchdog restarts the core check in START, EDGES and CHECK |
 | The first trial after a loss of lock could see up to 87 mV of hold error at ss | The hold wait of 192 cycles was sized on 0.9 us, where the model bench measures 1.44 us at ss | The wait is 320 cycles (3.56 us), which leaves at most 33 mV |
 | With the 320-cycle wait tie_band7_+0.3step read no tie, so tie_outcomes saw no slow long count | Whether a count reads exactly 64 depends on the phase of fb2 at the window, which the controller's cycle counts set | The tie cases run a target again with the core started a quarter of an fb2 cycle later until its search goes long (once at +0.3 step) |

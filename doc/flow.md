@@ -114,9 +114,8 @@ density is set by its cells. The flow's LVS target does not work as installed, s
 ## Results
 
 Every figure below is from the flow bench (`python3 benches/flow.py`) run on 23 December 2026 in a
-checkout of the RTL as it is now, with the watchdog's toggle as a two-flop Johnson counter (routed
-layout, parasitics extracted by the flow, both corners from that one set). Two other forms of the same
-half-rate toggle ran beside it, each with two cores (table below). The worst setup path is vwin_hi
+checkout of the RTL as it is now (routed layout, parasitics extracted by the flow, both corners from
+that one set), with two other flows running beside it. The worst setup path is vwin_hi
 into its clk90 flop at fast, where the clock tree is quickest against the port's input delay. The
 worst hold path is the watchdog's toggle into its half-rate flop at fast, after the flow's hold
 repair.
@@ -146,22 +145,7 @@ repair.
 
 The synthesised netlist has 1,621 cells, and the flow's repair and clock tree add the rest. The
 synthesis maps the flattened design anew with a speed-driven script, so a change of one flop can move
-the whole netlist, and the router's CPU follows the netlist:
-
-| Half-rate toggle in rtl/nelquad_watchdog.sv | Synthesised cells | Cells, area | Routing violations after passes 1 to 3 | Flow CPU |
-|---|---|---|---|---|
-| toggle <= half, half <= ~toggle (Johnson counter, as built) | 1,621 | 1,778, 128,734 um2 | 395, 34, 40 | 288.5 s |
-| toggle changed when half is set, half <= ~half | 1,875 | 1,946, 139,375 um2 | 537, 127, 56 | 448.2 s |
-| toggle <= toggle ^ half, half <= ~half | 1,986 | 2,059, 144,009 um2 | 489, 71, 54 | 338.5 s |
-
-All three met every row (setup 0.711 to 0.723 ns, hold 0.098 to 0.110 ns, no violations). In the
-clean-clone run of `.ci/run` started at 10:49 on 23 December 2026 the second form took 697 CPU
-seconds of a whole run that came to 12,930 s, above the 12,600 that CI allows (README, CPU), which is
-why the first form was taken. The former watchdog, whose toggle changed every cycle, read 1,620
-synthesised and 1,780 placed cells, 128,515 um2, setup 0.709 ns, hold 0.105 ns, no violations and
-302.8 CPU seconds (`python3 benches/flow.py` in a checkout of the former commit, the same day). Note
-that the CPU time of the detailed router varies with the placement, and placement moves with any
-change of the RTL.
+the whole netlist, and the detailed router's CPU follows the netlist and its placement.
 
 `make flow` runs the same bench script and was not run on its own. No LVS was run, the density
 rules were not checked, and the typical corner was not timed.
@@ -171,6 +155,7 @@ rules were not checked, and the typical corner was not timed.
 | Failure | Cause | Fix |
 |---|---|---|
 | Every output carried 10 fF, so the slack and the limits described a block that drives 10 fF, while core_en, full_en and half_en drove up to 2 pF of switch gate (Bias and enables, Enable buffers) | the analog top had no buffer on the enables | an enable buffer on each of the three in the analog top, whose 6 fF input the flow now loads them with, and the flow reports each one's load, slew and limit violations at slow |
+| With the watchdog's half-rate toggle written as a flop enabled by a second one, the controller synthesised to 1,875 cells against 1,620, placed 1,946 on 139,375 um2, and the flow took 448 CPU seconds beside two other flows (697 in the clean-clone run started at 10:49 on 23 December 2026, whose whole run came to 12,930 s) | the speed-driven mapping of the flattened design; an XOR form gave 1,986 cells and 339 s in the same batch | the toggle as a two-flop Johnson counter, which maps to 1,621 cells and took 288.5 s in the same batch, every row met in all three |
 | The first DRC run reported 14 markers | all of them were the deck's global density rules over the whole block (Activ, Metal1 to Metal5, their fill coverage, TopMetal1 and TopMetal2), since the block has no fill | the DRC runs with the density rules off, which the chip's fill must meet (written down above) |
 | The first run to the routed block took about 1,030 CPU seconds, 736 of them in detailed routing and about 105 in each of the two pin access runs | with the cells abutted at 45 % utilization, pin access and the first routing pass (216 CPU seconds, 517 violations, mostly Metal2 spacing and shorts) were slow | a free site beside each cell cut pin access to about 29 CPU seconds and, at 35 % utilization, the whole flow to 507 CPU seconds, and 25 % gave 461 |
 | After routing, STA found a path from the fb2 watchdog flag into the clk90 register read data (reg_rdata[0]) | STATUS.locked was the output locked, which the fb2-domain flag gates with no synchroniser | STATUS.locked is taken from the clk90 lock flag and the synchronised watchdog flag, and the logic bench still passes (failures 0, oob_flagged 1, unknown_outputs 0) |
