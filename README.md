@@ -31,7 +31,7 @@ ctrl (rtl/, clk90): sequencer, band search, lock and loss of lock, drift trackin
 
 Every figure below comes from `signoff run` on both configurations as `make test` runs it in
 `.ci/run` on a clean clone, at tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V,
--40 C, bcs passives); the run started at 01:01 on 23 December 2026 and ended with status 0.
+-40 C, bcs passives); the run started at 12:13 on 23 December 2026 and ended with status 0.
 `signoff/nelquad.toml` and `signoff/qvco.toml` both read SIGNOFF PASS, with every row met. The items
 that are still open stand in `signoff/pending` (the datasheet, the crossed corners, the wiring's share
 of the core's noise and others), none of which signoff judges. The Netlist column says what each row
@@ -40,10 +40,11 @@ with every other cell from its schematic (signoff's own table calls these rows s
 other cells have no layout), "schematic" has no quadrature core in its bench, and "model" is the
 real-number or linear model fitted from the extracted core's runs. A row with mismatch seeds gives the
 worst of six seeds at every corner. Only the last line of `signoff`, SIGNOFF PASS, is a sign-off. The
-`signoff run` processes took 10,506 s (nelquad) and 408 s (qvco) of user and system CPU, 10,914 s in
-all, within the 12,600 that CI allows. The run started at 00:19 on the same day, before the noise
-bench's lock point took the pfdcp bench's fit and its core 12 held states instead of 16, read every
-other row alike and 0.483 ps of jitter at ss, in 10,861 s.
+`signoff run` processes took 10,034 s (nelquad) and 301 s (qvco) of user and system CPU, 10,335 s in
+all, within the 12,600 that CI allows. The run started at 10:49 on the same day, on the same
+transistor benches, read every row alike and took 12,930 s, of which 697 s were the flow's on an
+earlier form of the watchdog's toggle (`doc/flow.md`, Design failures) and the rest the machine's
+speed in that hour (`doc/loop.md`, Runs at once).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -74,7 +75,7 @@ other row alike and 0.483 ps of jitter at ss, in 10,861 s.
 | reference watchdog's loss flags while the reference runs, fb2's edges on clk90's plus a random +-1 or +-0.1 ps, watchdog alone and a whole controller in lock (own row logic_watchdog, design review R34) | 0 | 0 | tt | RTL in Icarus | met |
 | controller setup and hold slack at slow and fast with a 5 % derate, routed with the kit's OpenROAD flow | at least 0 ns | 0.711 ns, 0.103 ns | fast | routed controller | met |
 | routing, antenna and DRC violations of the routed controller | 0 | 0 | | routed controller | met |
-| slew and capacitance limits at slow on core_en, full_en and half_en, each loaded by its enable buffer (own row flow_enable_limits) | 0 | 0 (7.7 to 10.1 fF, 64 to 78 ps) | slow | routed controller | met |
+| slew and capacitance limits at slow on core_en, full_en and half_en, each loaded by its enable buffer (own row flow_enable_limits) | 0 | 0 (7.9 to 8.4 fF, 66 to 68 ps) | slow | routed controller | met |
 | I leads Q on the drawn core alone (`signoff/qvco.toml`) | 87 to 93 deg | 89.60 deg (89.60 to 89.90) | tt | extracted core | met |
 | tank Q at 5.76 GHz with the wiring's resistance over Q with it shorted, codes 0000 and 1111 (own row tank_q_ratio, `signoff/qvco.toml`, tt only) | at least 0.9 | 0.931 (0.931 to 0.953) | tt | resistance extraction | met |
 | drawn core DRC errors and LVS (`signoff/qvco.toml`) | 0, match | 0, match | | layout | met |
@@ -101,32 +102,33 @@ clock generator (`cells/enbuf.spice`, design review R23).
 
 ![Drawn quadrature core: each tank's devices on one row between its two TopMetal1 plates, the coupling devices at the centre, the Q half mirroring the I half](doc/layout.png)
 
-The CPU seconds of each bench in the run started at 01:01, summed over its runs as `make cpu` prints
+The CPU seconds of each bench in the run started at 12:13, summed over its runs as `make cpu` prints
 them, are as follows.
 
 | Bench | Runs | tt | ss | ff | ss at -40 C | All |
 |---|---|---|---|---|---|---|
-| loop | 3 | 2,015 | 1,378 | 1,739 | | 5,132 |
-| noise | 3 | 467 | 388 | 425 | | 1,281 |
-| core | 21 | 344 | 268 | 276 | | 888 |
-| model | 3 | 176 | 145 | 145 | | 465 |
-| modes | 4 | 125 | 105 | 109 | 107 | 445 |
-| tuning | 3 | 162 | 127 | 140 | | 429 |
-| vwin | 18 | 129 | 119 | 134 | | 383 |
-| pfdcp | 3 | 134 | 113 | 131 | | 378 |
-| flow | 1 | 332 | | | | 332 |
-| logic | 1 | 54 | | | | 54 |
-| halfrate | 21 | 17 | 19 | 16 | | 52 |
-| drawn, extracted core (`signoff/qvco.toml`) | 3 | 48 | 38 | 39 | | 126 |
-| tank, resistance extraction (`signoff/qvco.toml`) | 1 | 24 | | | | 24 |
-| fault_pump_mirror (model bench at three corners) | 3 | | | | | 485 |
-| fault_override_holdoff (logic bench) | 1 | | | | | 57 |
-| fault_lock_windows (logic bench) | 1 | | | | | 23 |
-| fault_search_compare (logic bench) | 1 | | | | | 11 |
-| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | | 96 |
-| fault_thin_tank (layout and tank bench at tt) | 1 | | | | | 23 |
+| loop | 3 | 1,637 | 1,377 | 1,835 | | 4,848 |
+| noise | 3 | 446 | 365 | 388 | | 1,199 |
+| core | 21 | 287 | 272 | 332 | | 891 |
+| model | 3 | 168 | 159 | 182 | | 509 |
+| tuning | 3 | 148 | 128 | 162 | | 437 |
+| modes | 4 | 102 | 97 | 112 | 99 | 409 |
+| pfdcp | 3 | 135 | 126 | 138 | | 399 |
+| vwin | 18 | 133 | 118 | 118 | | 369 |
+| flow | 1 | 318 | | | | 318 |
+| halfrate | 21 | 24 | 19 | 17 | | 60 |
+| logic | 1 | 55 | | | | 55 |
+| drawn, extracted core (`signoff/qvco.toml`) | 3 | 29 | 27 | 32 | | 87 |
+| tank, resistance extraction (`signoff/qvco.toml`) | 1 | 16 | | | | 16 |
+| fault_pump_mirror (model bench at three corners) | 3 | | | | | 340 |
+| fault_watchdog_toggle (logic bench) | 1 | | | | | 46 |
+| fault_override_holdoff (logic bench) | 1 | | | | | 42 |
+| fault_lock_windows (logic bench) | 1 | | | | | 21 |
+| fault_search_compare (logic bench) | 1 | | | | | 10 |
+| fault_mode_select (layout and drawn bench at three corners) | 3 | | | | | 82 |
+| fault_thin_tank (layout and tank bench at tt) | 1 | | | | | 15 |
 | fault_coupling_wire (layout and LVS) | 0 | | | | | |
-| total | 95 | | | | | 10,684 |
+| total | 96 | | | | | 10,153 |
 
 The machine's speed moves the total by 10 % or more between runs of the same code (`doc/loop.md`,
 Runs at once). The pfdcp, tuning, core, halfrate, modes and vwin benches were shortened for the noise
@@ -186,7 +188,7 @@ simulations at once on the machine than it has cores, whatever runs them (`NQ_SL
 | loop | every cell | lock, step_agree_pct, power_mw, settle_..., tran_... | the oscillator fit and block runs, a 1.6 us settling run, two ten-cycle runs on transistors, the model's step run on the same fit |
 | noise | every cell | rj_ps, rj_reference_ps, share_..._pct, core_pn_1mhz_dbc, core_pn_10mhz_dbc, pn_100khz_dbc, pn_1mhz_dbc, pn_10mhz_dbc, core_rc_ratio | the lock band, level and KVCO from five runs of the loaded core, the block runs, 20 charge kicks into ti_p against an unkicked twin, .noise at 12 held states on the extracted core and at 2 on the resistance extraction, the pushing check, .noise of the pump, filter and every edge of the detector, reference buffer and feedback chain, the budget through the linear loop (estimates) |
 | vwin | vwin and the bias cell's ladder | the four trip distances from their taps, trip_mv, hysteresis, kickback, net charge, supply, decision time | vctrl on 1 pF through 20 kohm ramped at 0.3 mV a decision up and down through each tap, 6 mismatch seeds a corner |
-| logic | none (RTL and model) | failures, oob_flagged, unknown_outputs | the self-checking testbench around the model, and the reset test (Icarus) |
+| logic | none (RTL and model) | failures, oob_flagged, watchdog_false_flags, unknown_outputs | the self-checking testbench around the model, the watchdog's cases on their own clocks, and the reset test (Icarus) |
 | modes | bias, clock generator with its enable buffers and serializer loads, the pump idle | fb_cycles_min, fb_cycles_max, seq, core_en_edge_ps, full_en_edge_ps, half_en_edge_ps, vbn_rise_mv, vbn_step_mv, band_tank_min_pct, tank_min_pct, mode_shift_mhz | vctrl held at the lock point, the enable buffers driven with the controller's buf_1 drive from the kit's Liberty, core_en from a settled bias with a Q-leads-I kick, the sequence check, a band change (every bank bit at tt, an override), full to half and half to full, every change inside a counted fb cycle; tt, ss, ff and ss at -40 C |
 | flow | none (RTL) | setup_slack_ns, hold_slack_ns, violations, area_um2, cells, each enable's load_pf and slew_ns, enable_violations | the controller through the kit's OpenROAD flow, timed at slow and fast with a 5 % derate, each enable output loaded by its buffer's input, KLayout DRC (`doc/flow.md`) |
 | drawn | qvco (extracted from the layout), its coils, four tank buffers and their loads | i_lead_deg | bands 0 and 15 from a Q-leads-I start, in `signoff/qvco.toml` |

@@ -115,7 +115,9 @@ density is set by its cells. The flow's LVS target does not work as installed, s
 
 Every figure below is from the flow bench (`python3 benches/flow.py`) run on 23 December 2026 in a
 checkout of the RTL as it is now (routed layout, parasitics extracted by the flow, both corners from
-that one set), with two other flows running beside it. The worst setup path is vwin_hi
+that one set), with two other flows running beside it. The flow bench in the clean-clone run of
+`.ci/run` started at 12:13 that day read the same slack, violations, area and cells in 317.8 CPU
+seconds. The worst setup path is vwin_hi
 into its clk90 flop at fast, where the clock tree is quickest against the port's input delay. The
 worst hold path is the watchdog's toggle into its half-rate flop at fast, after the flow's hold
 repair.
